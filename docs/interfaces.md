@@ -1,0 +1,83 @@
+# ipamdqslice: interfaces and timing plan
+
+The contract between the blocks of cells/ and the parents in lane/. Ports are those of
+shared/specification/blocks.md; what this page adds (the reset ports, the exact timing of every hand-over and
+the analog levels) is what lets each block be designed and benched on its own and still fit the lane.
+
+## Units and rates
+
+| name | value |
+|---|---|
+| UI (one PAM4 symbol) | 1/14 GHz = 71.43 ps |
+| T7 (forwarded clock period) | 142.86 ps = 2 UI |
+| T3.5 (quarter-rate clocks) | 285.71 ps = 4 UI |
+| T1.75 (half-word clock) | 571.43 ps = 8 UI |
+| supply | vdd = VDDQ = {vdd} (0.7 V typical, 0.665 V slow, 0.735 V fast); ground vss |
+
+Every block: ports in the order of blocks.md, then any added port, then `vdd vss`. Devices are ASAP7 BSIM-CMG,
+l=20n, sized by nfin; instance names start with N (transistors), R, C. Wire loads: a capacitor of {0.15f*wload}
+to vss on each local (internal) net and {1f*wload} on each clock net inside the block. Ideal resistors and
+capacitors are written {R*rscale} and {C*cscale}. No B, E, F, G, H source, switch or XSPICE part in a cell.
+
+Added ports (all blocks keep the blocks.md names in front of them):
+- `rst` on tx_ser2to1, rx_demux1to2 and clk_div2quad: active-high asynchronous reset of the internal divider,
+  held high by the bench from t = 0 and released once; it sets a known phase so that runs repeat.
+
+## TX
+
+Bit order: symbol k has msb d(2k), lsb d(2k+1). PAM4 level = 2 msb + lsb (0..3); level 0 is the lowest pad
+voltage.
+
+- Bench clocks ck0, ck90, ck180, ck270: 3.5 GHz, rail to rail, 15 ps 0-100 % ramps, each through 100 ohm; ck90
+  rises 1 UI after ck0.
+- **tx_ser2to1** (d0..d15, ck0, ck180, q0..q7, ck1g75, rst, vdd, vss). ck1g75 = ck0 divided by two (the half-word
+  clock that the logic launches d0..d15 on). While rst is high ck1g75 is low; the first ck0 rising edge after rst
+  falls makes ck1g75 rise. The logic (the bench) changes d0..d15 right after each falling edge of ck1g75; the block
+  takes symbols 0..3 (d0..d7) out on q0..q7 for one T3.5 and symbols 4..7 (d8..d15) for the next, q changing
+  shortly after a ck0 rising edge (retimed by ck0 flops). q(2m) is the msb and q(2m+1) the lsb of output symbol
+  m = 0..3; output symbol 0 goes on the line first.
+- **tx_therm_enc** (msb, lsb, mu0, mu1, mu2, md0, md1, vdd, vss): static gates. mu0 = msb + lsb, mu1 = msb,
+  mu2 = msb lsb, md0 = not msb (on at levels 0 and 1), md1 = not lsb (on at levels 0 and 2). Four of them, one for each output symbol m of tx_ser2to1.
+- **tx_ser4to1** (d0, d1, d2, d3, ck0, ck90, ck180, ck270, q, vdd, vss): one for each driver branch (mu0, mu1,
+  mu2, md0, md1). d(m) = that branch's bit of output symbol m; all four change together, 20 to 100 ps after a ck0
+  rising edge, and hold for the rest of T3.5. q sends d0, d1, d2, d3 in that order, one UI each, at 14 GS/s, at a
+  fixed latency, true polarity (q high = the branch conducts). q drives the driver's branch input.
+- **tx_driver** (mu0, mu1, mu2, md0, md1, cmu0_0..4, cmu1_0..4, cmu2_0..4, cmd0_0..4, cmd1_0..4, pad, vdd, vss):
+  true-polarity branch inputs, static 5-bit codes (1 = segment enabled), pre-drivers inside. Pad levels into a
+  50 ohm load to ground: 0, vdd/6, vdd/3, vdd/2; output impedance 50 ohm at each level.
+
+## Channel and pads (channel/, not IP)
+
+The pad node of the driver carries 200 fF*cscale of pad and ESD capacitance; the 50 ohm single-ended trace loses
+6 dB at 7 GHz; the receiver pad carries 200 fF*cscale. The forwarded clock runs on a complementary pair of the same
+trace, driven by the bench through 50 ohm (0 to vdd Thevenin, so about 0 to vdd/2 on the line), and terminated at
+the receiver by 50 ohm to ground on each leg.
+
+## RX
+
+- **rx_term** (pad, en, vdd, vss): 50 ohm to vss at the highest level when en is high.
+- **rx_ctle** (in, vref, ibias, outp, outn, vdd, vss): in = the receiver pad (0 to about vdd/2), vref = vdd/4 from a
+  ratio ladder in the receiver parent (the mid-level of the pad), ibias = the bench's reference current (a current
+  sink of 20 uA into the block's ibias pin: the bench pulls 20 uA out of ibias to vss through a current source with
+  a large resistor in parallel). outp - outn is the equalised signal, positive for pad above vref.
+- **rx_refdac** (cl0..cl5, cm0..cm5, ch0..ch5, rlp, rln, rmp, rmn, rhp, rhn, vdd, vss): three 6-bit codes; each
+  threshold is a differential pair (rXp - rXn) at the common mode that the slicer wants. One for each phase.
+- **rx_slicer** (inp, inn, refp, refn, clk, q, qb, vdd, vss): decides (inp - inn) > (refp - refn) on the rising
+  edge of clk; q holds the decision (latched) until the next decision, so it is valid from clk rising + clock-to-q
+  for a whole T3.5. Twelve of them: phase p (clock ck(90 p)), threshold t (0 low, 1 mid, 2 high).
+- **rx_demux1to2** (d0..d11, ck0, ck90, ck180, ck270, q0..q23, ck1g75, rst, vdd, vss): d(3p + t) from the slicer of
+  phase p and threshold t; each d(3p+t) changes only within 80 ps after the rising edge of ck(90 p). One T3.5 of
+  decisions (d0..d11 sampled in one pass p = 0, 1, 2, 3) goes to q0..q11 and the next to q12..q23; all q change
+  together after a rising edge of ck1g75 and are stable at its next rising edge (sample q on ck1g75 rising).
+- Decoding in the lane: level = (number of thresholds passed) = d(3p) + d(3p+1) + d(3p+2).
+
+## Forwarded clock
+
+- **clk_rx** (ckp, ckn, ck, ckb, vdd, vss): the terminated 7 GHz pair (each leg about 0.05 to 0.30 V at typical,
+  common mode near vdd/4) to complementary CMOS ck, ckb. One serves eight DQs: its output drives eight clk_delay
+  inputs (in the lane's one-slice deck, one clk_delay plus seven replica loads).
+- **clk_delay** (in, inb, c0..c5, out, outb, vdd, vss): 6-bit switched-load delay, c0 the least significant; range
+  at least 72 ps from code 0 to 63, monotonic, no step over 4 ps.
+- **clk_div2quad** (ck, ckb, ck0, ck90, ck180, ck270, rst, vdd, vss): 7 GHz in, four 3.5 GHz phases out: ck0 and
+  ck180 change on rising edges of ck, ck90 and ck270 on its falling edges, ck90 rising one UI after ck0. It drives
+  three slicers and one demultiplexer input on each phase.
