@@ -1,0 +1,86 @@
+"""What the lane bench measures from its waveforms: decisions, errors, the CTLE-output eye, energy."""
+import numpy as np
+
+from model import pam4, waveform
+from lane.deck import UI, PHASES, THRESH, SUPPLIES, ENERGY_WEIGHT
+
+ALIGN_WINDOW = 48     # symbols: longer than the lane's latency, shorter than PRBS7's period of 127
+
+
+def current(w, supply):
+    """Current delivered by supply vdd_<supply> (ngspice's branch current is into its + node: negated)."""
+    for name in (f"i(vdd_{supply})", f"vdd_{supply}#branch"):
+        if name in w:
+            return -w[name]
+    raise KeyError(f"no current of vdd_{supply} in the waveforms")
+
+
+def received_symbols(w, vdd):
+    """Sample q0..q23 at the rising edges of the demultiplexer's ck1g75: 8 symbols an edge, in time order."""
+    t = w["time"]
+    edges = waveform.crossings(t, w["v(rx_ck1g75)"], vdd / 2, "rise")
+    edges = edges[edges < t[-1] - 1e-12]
+    if len(edges) < 4:
+        raise ValueError(f"ck1g75 of the demultiplexer rose {len(edges)} times: the receiver's clock is dead")
+    q = np.array([waveform.sample(t, w[f"v(q{k})"], edges) > vdd / 2 for k in range(24)]).astype(int)
+    levels = []
+    bubbles = 0
+    for j in range(len(edges)):
+        th = q[:, j].reshape(8, 3)          # symbol m: q(3m) low, q(3m+1) mid, q(3m+2) high
+        lv, b = pam4.decode_thermometer(th)
+        levels.extend(lv)
+        bubbles += b
+    return np.array(levels), bubbles, edges
+
+
+def compare(received, sent):
+    lat, err, n = pam4.align(received, sent, ALIGN_WINDOW)
+    return {"latency_symbols": lat, "symbol_errors": err, "symbols_checked": n}
+
+
+def ctle_eye(w, vdd, sent):
+    """The CTLE's differential output at the slicers' sampling instants (rising edges of the four phases).
+
+    Each sample is decided against its own phase's three DAC thresholds, aligned with the sent levels, and the
+    sub-eye heights are taken over the compared samples, grouped by the level that was sent.
+    """
+    t = w["time"]
+    x_all = w["v(ctle_p)"] - w["v(ctle_n)"]
+    inst, phase = [], []
+    for p, ck in enumerate(PHASES):
+        e = waveform.crossings(t, w[f"v(r{ck})"], vdd / 2, "rise")
+        inst.extend(e)
+        phase.extend([p] * len(e))
+    order = np.argsort(inst)
+    inst = np.array(inst)[order]
+    phase = np.array(phase)[order]
+    inst_ok = inst < t[-1]
+    inst, phase = inst[inst_ok], phase[inst_ok]
+    x = waveform.sample(t, x_all, inst)
+    thr = np.zeros((4, 3))
+    for p in range(4):
+        for k, (tc, _) in enumerate(THRESH):
+            thr[p, k] = np.mean(w[f"v(xrx.r{p}{tc}p)"] - w[f"v(xrx.r{p}{tc}n)"])
+    dec = (x[:, None] > thr[phase]).sum(axis=1)
+    lat, err, n = pam4.align(dec, sent, ALIGN_WINDOW)
+    start = ALIGN_WINDOW - 1
+    xs = x[start:start + n]
+    labels = np.asarray(sent)[start - lat:start - lat + n]
+    heights = pam4.subeye_heights(xs, labels)
+    return {"heights": heights, "analog_errors": err, "analog_latency": lat, "samples": xs, "labels": labels,
+            "instants": inst[start:start + n], "phase": phase[start:start + n], "thresholds": thr}
+
+
+def energy(w, vdd, n_symbols):
+    """Supply energy per bit over a steady window as long as n_symbols, ending one T3.5 before the run ends."""
+    t = w["time"]
+    t1 = t[-1] - 4 * UI
+    t0 = t1 - n_symbols * UI
+    out = {}
+    total = 0.0
+    for s in SUPPLIES:
+        e = waveform.energy(t, np.full_like(t, vdd), current(w, s), t0, t1)
+        out[s] = e / (2 * n_symbols)
+        total += ENERGY_WEIGHT[s] * e
+    out["total"] = total / (2 * n_symbols)
+    return out

@@ -1,0 +1,165 @@
+"""The lane's deck: PRBS7 PAM4 symbols through every transistor block, the pads and the channel.
+
+Timing (docs/interfaces.md): the bench's quadrature 3.5 GHz TX clocks rise at T0 + n*T35 (+ one UI a phase); rst
+falls at T0 + 1.5*T35, so tx_ser2to1's half-word clock ck1g75 first rises at the ck0 edge T0 + 2*T35 and falls at
+T0 + 3*T35, T0 + 5*T35, ...; the bench, standing in for the logic, changes the word d0..d15 WORD_LAUNCH after each
+falling edge of ck1g75. Word w carries symbols 8w .. 8w+7 (symbol k of the word: d(2k) msb, d(2k+1) lsb). The
+forwarded 7 GHz clock rises at T0 + phase + n*T7 on the positive leg. Every bench source drives through a source
+resistance with 15 ps (0-100 %) ramps, as a real buffer would.
+"""
+import os
+
+try:
+    import tomllib
+except ModuleNotFoundError:  # Python < 3.11
+    import tomli as tomllib
+
+from model import prbs
+
+UI = 1.0 / 14e9
+T7 = 2 * UI
+T35 = 4 * UI
+T175 = 8 * UI
+T0 = 100e-12
+T_RST = T0 + 1.5 * T35
+WORD_LAUNCH = 40e-12
+RAMP = 15e-12
+R_SRC_CLK = 100.0     # the bench's clock and data buffers, ohm
+R_SRC_FWD = 50.0      # the forwarded clock's line driver, matched to the trace
+IBIAS = 20e-6         # the reference current that the bench pulls out of the CTLE's ibias pin
+
+PHASES = ["ck0", "ck90", "ck180", "ck270"]
+BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
+THRESH = [("l", "low"), ("m", "mid"), ("h", "high")]
+SUPPLIES = ["ser", "drv", "ctle", "dac", "slc", "dmx", "ckrx", "dly", "div", "ld"]
+# Energy counted for the slice (the specification's energy row): all but the seven other DQs' delay lines (ld);
+# the clock receiver, shared by eight DQs, counts one eighth.
+ENERGY_WEIGHT = {"ser": 1, "drv": 1, "ctle": 1, "dac": 1, "slc": 1, "dmx": 1, "ckrx": 1 / 8, "dly": 1, "div": 1,
+                 "ld": 0}
+
+
+def read_codes(path):
+    with open(path, "rb") as fh:
+        c = tomllib.load(fh)
+    for b in BRANCHES:
+        v = c["driver"][b]
+        if not 0 <= v < 32:
+            raise ValueError(f"driver code {b} = {v} is not 5-bit")
+    for _, name in THRESH:
+        v = c["refdac"][name]
+        if not 0 <= v < 64:
+            raise ValueError(f"DAC code {name} = {v} is not 6-bit")
+    if not 0 <= c["delay"]["code"] < 64:
+        raise ValueError("delay code is not 6-bit")
+    return c
+
+
+def bits(value, n):
+    return [(value >> k) & 1 for k in range(n)]
+
+
+def pwl(times_values, name, node, rsrc, gnd="0"):
+    """A PWL bench source behind a source resistance; times_values: list of (t, v-expression)."""
+    pts = " ".join(f"{t:.6e} {v}" for t, v in times_values)
+    return [f"V{name} {name}_s {gnd} PWL({pts})", f"R{name} {name}_s {node} {rsrc:g}"]
+
+
+def step_source(name, node, levels, t_change, rsrc, vdd_expr="{vdd}"):
+    """A digital bench source: levels[i] (0/1) held from t_change[i] (t_change[0] = 0) with RAMP edges."""
+    pts = [(0.0, vdd_expr if levels[0] else "0")]
+    for lv_prev, lv, t in zip(levels[:-1], levels[1:], t_change[1:]):
+        if lv != lv_prev:
+            pts.append((t, vdd_expr if lv_prev else "0"))
+            pts.append((t + RAMP, vdd_expr if lv else "0"))
+    return pwl(pts, name, node, rsrc)
+
+
+def clock_source(name, node, period, first_mid, rsrc, gnd="0"):
+    """Rail-to-rail square clock whose rising edges cross mid-swing at first_mid + n*period."""
+    td = first_mid - RAMP / 2
+    while td < 0:
+        td += period
+    return [f"V{name} {name}_s {gnd} PULSE(0 {{vdd}} {td:.6e} {RAMP:.3e} {RAMP:.3e} {period / 2 - RAMP:.6e} "
+            f"{period:.6e})", f"R{name} {name}_s {node} {rsrc:g}"]
+
+
+class Plan:
+    """How long the run is and which symbols it sends."""
+
+    def __init__(self, nwords, seed=0x7F):
+        self.nwords = nwords
+        self.seed = seed
+        self.msb, self.lsb, self.levels = prbs.prbs7_symbols(8 * nwords, seed)
+        # word w is on the d inputs from word_time[w]; word 0 from t = 0
+        self.word_time = [0.0] + [T0 + (2 * w + 1) * T35 + WORD_LAUNCH for w in range(1, nwords)]
+        self.t_stop = self.word_time[-1] + T175 + 4 * T35
+
+    def d_levels(self, k):
+        """Levels of input d(k) word by word."""
+        sym, which = divmod(k, 2)
+        src = self.lsb if which else self.msb
+        return [int(src[8 * w + sym]) for w in range(self.nwords)]
+
+
+def build(plan, codes, root, header, netlist, wave_file):
+    """The whole lane deck as text."""
+    j = os.path.join
+    L = ["* ipamdqslice lane: PRBS7 PAM4 through every transistor block, pads and channel (lane/deck.py)",
+         f".include {header}",
+         f".include {netlist}",
+         f".include {j(root, 'channel', 'channel.sp')}",
+         f".include {j(root, 'lane', 'tx_slice.sp')}",
+         f".include {j(root, 'lane', 'rx_slice.sp')}",
+         f".include {j(root, 'lane', 'clk_path.sp')}",
+         "* supplies, one a block group, so that each group's energy is integrated apart"]
+    for s in SUPPLIES:
+        L.append(f"Vdd_{s} vdd_{s} 0 {{vdd}}")
+    L.append("Vcode_hi chi 0 {vdd}")
+    L.append("* TX clocks (quadrature 3.5 GHz) and reset from the bench")
+    for p, ck in enumerate(PHASES):
+        L += clock_source(f"t{ck}", f"t{ck}", T35, T0 + p * UI, R_SRC_CLK)
+    L += pwl([(0.0, "{vdd}"), (T_RST, "{vdd}"), (T_RST + RAMP, "0")], "rst", "rst", R_SRC_CLK)
+    L.append("* the word d0..d15, launched by the bench after each falling edge of ck1g75")
+    for k in range(16):
+        L += step_source(f"d{k}", f"d{k}", plan.d_levels(k), plan.word_time, R_SRC_CLK)
+    L.append("* the forwarded 7 GHz clock, a complementary pair driven through 50 ohm")
+    t_fwd = T0 + codes["bench"]["fwd_clock_phase_ps"] * 1e-12
+    L += clock_source("fp", "fp_near", T7, t_fwd, R_SRC_FWD)
+    L += clock_source("fn", "fn_near", T7, t_fwd + T7 / 2, R_SRC_FWD)
+    L.append("* the reference current of the CTLE")
+    L.append(f"Iref ibias 0 {IBIAS:g}")
+    L.append("Rref ibias 0 10meg")
+    # codes
+    drv = []
+    for b in BRANCHES:
+        drv += ["chi" if x else "0" for x in bits(codes["driver"][b], 5)]
+    dac = []
+    for p in range(4):
+        for _, name in THRESH:
+            dac += ["chi" if x else "0" for x in bits(codes["refdac"][name], 6)]
+    dly = ["chi" if x else "0" for x in bits(codes["delay"]["code"], 6)]
+    L.append("* TX slice, channel, RX slice, forwarded-clock path")
+    L.append("xtx " + " ".join(f"d{k}" for k in range(16)) + " " + " ".join(f"t{ck}" for ck in PHASES)
+             + " rst pad_near tx_ck1g75 " + " ".join(drv) + " vdd_ser vdd_drv 0 tx_slice")
+    L.append("xch pad_near pad_far channel_dq")
+    L.append("xchk fp_near fn_near fp_far fn_far channel_ck")
+    L.append("xck fp_far fn_far " + " ".join(dly) + " rst " + " ".join(f"r{ck}" for ck in PHASES)
+             + " vdd_ckrx vdd_dly vdd_div vdd_ld 0 clk_path")
+    L.append("xrx pad_far ibias " + " ".join(f"r{ck}" for ck in PHASES) + " rst " + " ".join(dac) + " "
+             + " ".join(f"q{k}" for k in range(24)) + " rx_ck1g75 ctle_p ctle_n"
+             + " vdd_ctle vdd_dac vdd_slc vdd_dmx 0 rx_slice")
+    vecs = (["v(rx_ck1g75)"] + [f"v(q{k})" for k in range(24)] + ["v(ctle_p)", "v(ctle_n)"]
+            + [f"v(r{ck})" for ck in PHASES]
+            + [f"v(xrx.r{p}{t}{s})" for p in range(4) for t, _ in THRESH for s in "pn"]
+            + ["v(pad_near)", "v(pad_far)", "v(tx_ck1g75)"]
+            + [f"i(vdd_{s})" for s in SUPPLIES])
+    L += [".control",
+          "set wr_singlescale",
+          "set wr_vecnames",
+          "option numdgt=7",
+          f"tran 1p {plan.t_stop:.6e} 0 1p",
+          f"wrdata {wave_file} " + " ".join(vecs),
+          ".endc",
+          ".options interp",
+          ".end"]
+    return "\n".join(L) + "\n", vecs

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Command bench `lane`: the whole transistor lane at one corner, PRBS7 PAM4 through pads and channel.
+
+signoff runs it from the project's root with SIGNOFF_HEADER (models, temperature, parameters of the corner),
+SIGNOFF_NETLIST (the twelve blocks), SIGNOFF_DIR (its run folder) and SIGNOFF_VDD set. It writes the deck, runs
+ngspice once, compares the recovered symbols with those sent, and prints "name = number" figures. It exits
+non-zero when the simulation or any measurement fails. `--header/--netlist/--dir` stand in for the variables.
+"""
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lane import deck, analyse          # noqa: E402
+from model.wrdata import read_wrdata, WaveformError   # noqa: E402
+
+NWORDS = 28            # 224 symbols: run-in, the alignment window of 48, then at least 127 compared
+BAD_LOG = re.compile(r"(timestep too small|singular matrix|aborted|error:|fatal|simulation\(s\) aborted|"
+                     r"no such vector|unknown subckt|could not find)", re.I)
+
+
+def fail(msg):
+    print(f"lane: FAILED: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def write_spiceinit(d):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        fail("PDK_ROOT is not set: the ASAP7 device models cannot be loaded")
+    osdi = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
+    if not os.path.isfile(osdi):
+        fail(f"no BSIM-CMG OSDI model at {osdi}")
+    with open(os.path.join(d, ".spiceinit"), "w") as fh:
+        fh.write(f"set num_threads=1\nosdi {osdi}\n")
+
+
+def run_ngspice(d, deck_file, log_file):
+    t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_file, "w") as log:
+        rc = subprocess.call(["ngspice", "-b", deck_file], cwd=d, stdout=log, stderr=subprocess.STDOUT)
+    t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
+    text = open(log_file, errors="replace").read()
+    if rc != 0:
+        fail(f"ngspice exited {rc}; see {log_file}")
+    m = BAD_LOG.search(text)
+    if m:
+        fail(f"ngspice log says '{m.group(0)}'; see {log_file}")
+    return cpu
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0.7")))
+    ap.add_argument("--codes", default=os.path.join(ROOT, "lane", "codes.toml"))
+    ap.add_argument("--words", type=int, default=NWORDS)
+    a = ap.parse_args()
+    for k in ("header", "netlist", "dir"):
+        if not getattr(a, k):
+            fail(f"no {k}: set SIGNOFF_{k.upper()} or --{k}")
+    os.makedirs(a.dir, exist_ok=True)
+    codes = deck.read_codes(a.codes)
+    plan = deck.Plan(a.words)
+    wave = os.path.join(a.dir, "lane_wave.txt")
+    text, vecs = deck.build(plan, codes, ROOT, os.path.abspath(a.header), os.path.abspath(a.netlist), wave)
+    deck_file = os.path.join(a.dir, "lane.sp")
+    with open(deck_file, "w") as fh:
+        fh.write(text)
+    write_spiceinit(a.dir)
+    if os.path.exists(wave):
+        os.remove(wave)
+    wall = time.time()
+    cpu = run_ngspice(a.dir, deck_file, os.path.join(a.dir, "lane_ngspice.log"))
+    wall = time.time() - wall
+    try:
+        w = read_wrdata(wave, expect=[v.lower() for v in vecs if v.startswith("v(")], t_end=plan.t_stop * 0.999)
+    except WaveformError as exc:
+        fail(str(exc))
+    try:
+        rec, bubbles, _ = analyse.received_symbols(w, a.vdd)
+        cmp = analyse.compare(rec, plan.levels)
+        eye = analyse.ctle_eye(w, a.vdd, plan.levels)
+        en = analyse.energy(w, a.vdd, cmp["symbols_checked"])
+    except (ValueError, KeyError) as exc:
+        fail(str(exc))
+    bits_sim = 2 * 8 * plan.nwords
+    print(f"lane at {os.environ.get('SIGNOFF_CORNER', 'the given header')}: codes from lane/codes.toml, "
+          f"PRBS7 seed 0x{plan.seed:X}, {8 * plan.nwords} symbols sent")
+    fig = {
+        "symbols_checked": cmp["symbols_checked"],
+        "symbol_errors": cmp["symbol_errors"],
+        "latency_symbols": cmp["latency_symbols"],
+        "thermometer_bubbles": bubbles,
+        "subeye_height_mv": 1e3 * min(eye["heights"]),
+        "subeye_low_mv": 1e3 * eye["heights"][0],
+        "subeye_mid_mv": 1e3 * eye["heights"][1],
+        "subeye_high_mv": 1e3 * eye["heights"][2],
+        "ctle_decision_errors": eye["analog_errors"],
+        "energy_pj_per_bit": 1e12 * en["total"],
+    }
+    for s in deck.SUPPLIES:
+        fig[f"energy_{s}_pj_per_bit"] = 1e12 * en[s]
+    fig["bits_simulated"] = bits_sim
+    fig["cpu_s_per_bit"] = cpu / bits_sim
+    fig["wall_s"] = wall
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+"""PAM4 decisions, alignment with what was sent, and sub-eye heights.
+
+The receiver has three slicers a phase (thresholds low, mid, high); their decisions are a thermometer code and the
+received level is the number of thresholds passed. A code that is not a thermometer (e.g. low 0, mid 1) is a
+bubble: its level is still the count, and bubbles are counted apart.
+"""
+import numpy as np
+
+
+def decode_thermometer(bits):
+    """bits: array (N, 3) of 0/1 decisions (low, mid, high). Returns (levels, bubbles)."""
+    b = np.asarray(bits)
+    if b.ndim != 2 or b.shape[1] != 3:
+        raise ValueError(f"thermometer decisions must be N x 3, got shape {b.shape}")
+    if not np.isin(b, (0, 1)).all():
+        raise ValueError("thermometer decisions must be 0 or 1")
+    levels = b.sum(axis=1).astype(int)
+    ok = (b[:, 0] >= b[:, 1]) & (b[:, 1] >= b[:, 2])
+    return levels, int(np.count_nonzero(~ok))
+
+
+def align(received, sent, window):
+    """Find the latency L (in symbols, 0 <= L < window) that best matches received[n] with sent[n - L].
+
+    Every candidate compares the same received symbols, r[window-1 : window-1+n], against
+    sent[window-1-L : window-1-L+n], with n = min(len(r), len(s)) - (window - 1), so that the count compared does
+    not depend on L and no received symbol is compared with one that was never sent (a run goes on past its last
+    word). Returns (latency, errors, compared). The window must be shorter than the pattern's period so that the
+    latency is unique.
+    """
+    r = np.asarray(received)
+    s = np.asarray(sent)
+    start = window - 1
+    n = min(len(r), len(s)) - start
+    if window < 1 or n < 1:
+        raise ValueError(f"alignment window {window} leaves nothing to compare of {len(r)} received and "
+                         f"{len(s)} sent symbols")
+    best = None
+    for lat in range(window):
+        lo = start - lat
+        err = int(np.count_nonzero(r[start:start + n] != s[lo:lo + n]))
+        if best is None or err < best[1]:
+            best = (lat, err)
+    return best[0], best[1], n
+
+
+def subeye_heights(samples, levels):
+    """Heights of the three sub-eyes from samples grouped by the level that was sent.
+
+    Sub-eye k lies between level k and k+1: min(samples of level k+1) - max(samples of level k). A closed eye
+    gives a negative height. Every level must be present.
+    """
+    x = np.asarray(samples, dtype=float)
+    lv = np.asarray(levels)
+    if x.shape != lv.shape:
+        raise ValueError("samples and levels differ in length")
+    for k in range(4):
+        if not np.any(lv == k):
+            raise ValueError(f"level {k} was never sent: its sub-eyes cannot be measured")
+    return [float(x[lv == k + 1].min() - x[lv == k].max()) for k in range(3)]
+
+
+def rlm(levels_v):
+    """Level separation mismatch ratio of four levels: min(A, B, C) / mean(A, B, C).
+
+    (A Design of Multi-Level Single-Ended Transmitters for Memory Interfaces, Section 2.2.1.)
+    """
+    lv = np.sort(np.asarray(levels_v, dtype=float))
+    if lv.size != 4:
+        raise ValueError("RLM needs four levels")
+    gaps = np.diff(lv)
+    if gaps.mean() <= 0:
+        raise ValueError("levels do not spread")
+    return float(gaps.min() / gaps.mean())
