@@ -7,6 +7,7 @@ ngspice once, compares the recovered symbols with those sent, and prints "name =
 non-zero when the simulation or any measurement fails. `--header/--netlist/--dir` stand in for the variables.
 """
 import argparse
+import json
 import os
 import re
 import resource
@@ -77,6 +78,9 @@ def main():
     with open(deck_file, "w") as fh:
         fh.write(text)
     write_spiceinit(a.dir)
+    with open(os.path.join(a.dir, "lane_run.json"), "w") as fh:
+        json.dump({"words": plan.nwords, "seed": plan.seed, "vdd": a.vdd,
+                   "corner": os.environ.get("SIGNOFF_CORNER", "given header"), "codes": codes}, fh, indent=1)
     if os.path.exists(wave):
         os.remove(wave)
     wall = time.time()

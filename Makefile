@@ -1,0 +1,44 @@
+# ipamdqslice: every target does its own set-up on a fresh machine (a virtual environment in .venv).
+PY      := .venv/bin/python
+CONFIG  := signoff/ipamdqslice.toml
+CORNER  ?= tt_0p70V_25C
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+
+.PHONY: all check lane signoff parents channel standins plots venv clean
+
+all: check
+
+$(PY):
+	python3 -m venv .venv
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q numpy scipy matplotlib pytest
+
+venv: $(PY)
+
+# The tests (what .ci/run calls).
+check: $(PY)
+	$(PY) -m pytest -q tests
+
+# The transistor lane at one corner (typical unless CORNER is given): symbols, errors, eye height, energy.
+lane: $(PY)
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# The whole sign-off run; its last line is the verdict.
+signoff: $(PY)
+	signoff run $(CONFIG)
+
+# Generated sources, each from its committed generator.
+parents: $(PY)
+	$(PY) lane/make_parents.py
+channel: $(PY)
+	$(PY) channel/make_channel.py
+standins: $(PY)
+	$(PY) benches/behavioural/make_standins.py
+
+# Plots in docs/, each from a named run.
+plots: $(PY)
+	$(PY) docs/plot_channel_loss.py
+	$(PY) docs/plot_eye.py build/signoff/ipamdqslice.sim.lane/spec/lane/$(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,88 @@
+"""The lane bench's own plumbing: its parents are what their generator writes, its deck is what the timing plan
+says, and a run that cannot be read fails instead of printing figures."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lane import deck, make_parents, analyse   # noqa: E402
+
+
+def test_parents_are_generated(tmp_path):
+    make_parents.main(["make_parents.py", str(tmp_path)])
+    for name in make_parents.FILES:
+        with open(os.path.join(ROOT, "lane", name)) as fh:
+            committed = fh.read()
+        assert (tmp_path / name).read_text() == committed, f"lane/{name} differs from make_parents.py's output"
+
+
+def test_codes_are_in_range(tmp_path):
+    c = deck.read_codes(os.path.join(ROOT, "lane", "codes.toml"))
+    assert set(c["driver"]) >= set(deck.BRANCHES)
+    bad = tmp_path / "bad.toml"
+    bad.write_text(open(os.path.join(ROOT, "lane", "codes.toml")).read().replace("mu0 = ", "mu0 = 40 #"))
+    with pytest.raises(ValueError):
+        deck.read_codes(str(bad))
+
+
+def test_word_timing_follows_the_plan():
+    p = deck.Plan(6)
+    # word w >= 1 is launched WORD_LAUNCH after the ck1g75 falling edge at T0 + (2w+1) T35
+    assert p.word_time[1] == pytest.approx(deck.T0 + 3 * deck.T35 + deck.WORD_LAUNCH)
+    assert np.diff(p.word_time[1:]) == pytest.approx([deck.T175] * 4)
+    # symbol k of word w is d(2k) msb and d(2k+1) lsb
+    for k in range(8):
+        assert [2 * a + b for a, b in zip(p.d_levels(2 * k), p.d_levels(2 * k + 1))] == list(p.levels[k::8])
+
+
+def test_energy_weights_count_one_eighth_of_the_clock_receiver():
+    assert analyse.ENERGY_WEIGHT["ckrx"] == pytest.approx(1 / 8)
+    assert analyse.ENERGY_WEIGHT["ld"] == 0
+    assert all(analyse.ENERGY_WEIGHT[s] == 1 for s in ("ser", "drv", "ctle", "dac", "slc", "dmx", "dly", "div"))
+
+
+def _demux_waves(t_end, levels):
+    """q0..q23 holding levels[0] before 1 ns and levels[1] after; ck1g75 rising at 0.5, 1.5, 2.5 ... ns."""
+    t = np.linspace(0, t_end, int(round(t_end / 1e-12)) + 1)
+    w = {"time": t, "v(rx_ck1g75)": np.where((t % 1e-9) < 0.5e-9, 0.0, 0.7)}
+    for k in range(24):
+        m, th = divmod(k, 3)                     # symbol m: q(3m) low, q(3m+1) mid, q(3m+2) high threshold
+        w[f"v(q{k})"] = np.where(t < 1e-9, 0.7 * (levels[0][m] > th), 0.7 * (levels[1][m] > th))
+    return w
+
+
+def test_received_symbols_from_a_known_demultiplexer_output():
+    levels = [[0, 1, 2, 3, 3, 2, 1, 0], [1, 1, 3, 3, 0, 0, 2, 2]]
+    rec, bub, edges = analyse.received_symbols(_demux_waves(4.2e-9, levels), 0.7)
+    assert len(edges) == 4
+    assert list(rec[:16]) == levels[0] + levels[1]          # a reversed symbol order would not match
+    assert bub == 0
+    with pytest.raises(ValueError, match="dead"):             # three edges: the receiver's clock is dead
+        analyse.received_symbols(_demux_waves(3.2e-9, levels), 0.7)
+
+
+def test_bench_fails_on_a_broken_netlist(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text("* empty corner\n.param vdd=0.7 rscale=1 cscale=1 wload=1\n")
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* no cells at all\n")
+    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/nonexistent"))
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "lane", "run_lane.py"), "--header", str(header),
+                        "--netlist", str(netlist), "--dir", str(tmp_path / "run"), "--words", "4"],
+                       capture_output=True, text=True, env=env, timeout=300)
+    assert r.returncode != 0
+    assert "FAILED" in r.stderr
+    assert "symbol_errors" not in r.stdout
+
+
+def test_bench_fails_without_its_inputs(tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "lane", "run_lane.py")], capture_output=True,
+                       text=True, env=env, timeout=60)
+    assert r.returncode != 0
+    assert "SIGNOFF_HEADER" in r.stderr
