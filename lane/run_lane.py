@@ -22,8 +22,10 @@ from lane import deck, analyse          # noqa: E402
 from model.wrdata import read_wrdata, WaveformError   # noqa: E402
 
 NWORDS = 28            # 224 symbols: run-in, the alignment window of 48, then at least 127 compared
-BAD_LOG = re.compile(r"(timestep too small|singular matrix|aborted|error:|fatal|simulation\(s\) aborted|"
-                     r"no such vector|unknown subckt|could not find)", re.I)
+# What voids a run. A 'singular matrix' warning that gmin stepping then resolves does not; an operating point that
+# every stepping method failed to find does.
+BAD_LOG = re.compile(r"(timestep too small|source stepping failed|aborted|error:|fatal|no such vector|"
+                     r"unknown subckt|could not find|transient solution failed)", re.I)
 
 
 def fail(msg):

@@ -1,0 +1,110 @@
+* rx_refdac: three 6-bit threshold DACs for the three slicers of one phase (low cl0..cl5, mid cm0..cm5, high
+* ch0..ch5; bit 0 the least significant). Each threshold is the differential pair rXp - rXn at about 0.2 vdd.
+* Topology (rx_refdac_thr, one a threshold): each code bit c(i) drives two CMOS inverters in series,
+* c(i) -> c(i)n -> c(i)b (pmos_slvt / nmos_slvt nfin=4). c(i)b drives the 2R leg of bit i of a voltage-mode R-2R
+* ladder for the p output, c(i)n the same leg of a second ladder for the n output, so that n carries the
+* complement code 63 - k and p - n = alpha vdd (2k - 63)/64. Each ladder: 2R = 400k legs, R = 200k between bit
+* nodes, 2R termination to vss at the LSB end; its MSB node is the output (Thevenin 200k). Ra = 51.7k to vss and
+* Rb = 332k to vdd at the output scale the ladder by alpha = 0.183 and lift it by 0.11 vdd: output = 0.183 V(ladder)
+* + 0.11 vdd, i.e. 2 mV a code on each side, 4 mV a code in p - n at vdd = 0.7 V, range -126 to +126 mV, common
+* mode 0.2 vdd = 140 mV at tt (the CTLE's output CM at tt, benches/rx_ctle.sp). Co = 30 fF on each output holds the
+* reference against slicer kickback; the output resistance is 36.6k.
+* Why R-2R driven by inverters: 24 transistors a threshold (a 64-tap string with a 64:1 pass-gate tree would need
+* about 260), so the lane deck stays small; no DC current flows through a matched switch, and a threshold shift of
+* a driver device changes its on-resistance (about 1 kohm at nfin=4) by a small share of the 400k leg, so the
+* codes stay monotonic under mismatch. Sizes: R = 200k keeps the static current near 22 uA for the three
+* thresholds (benches/rx_refdac.sp) with settling to 1 mV in about 4 ns after a full-scale code step; nfin=4 drivers
+* keep the pull-up / pull-down on-resistance difference small against 2R, which sets the largest step error
+* (at the mid-code carry 31 -> 32). Values from benches/rx_refdac.sp at tt_0p70V_25C: step 3.99 mV, smallest step
+* 3.70 mV, range -125.7 to +125.7 mV, settling 3.8 ns to 1 mV, 21.9 uA.
+.subckt rx_refdac_thr c0 c1 c2 c3 c4 c5 p n vdd vss
+Nia0 c0n c0 vdd vdd pmos_slvt l=20n nfin=4
+Nib0 c0n c0 vss vss nmos_slvt l=20n nfin=4
+Nic0 c0b c0n vdd vdd pmos_slvt l=20n nfin=4
+Nid0 c0b c0n vss vss nmos_slvt l=20n nfin=4
+Nia1 c1n c1 vdd vdd pmos_slvt l=20n nfin=4
+Nib1 c1n c1 vss vss nmos_slvt l=20n nfin=4
+Nic1 c1b c1n vdd vdd pmos_slvt l=20n nfin=4
+Nid1 c1b c1n vss vss nmos_slvt l=20n nfin=4
+Nia2 c2n c2 vdd vdd pmos_slvt l=20n nfin=4
+Nib2 c2n c2 vss vss nmos_slvt l=20n nfin=4
+Nic2 c2b c2n vdd vdd pmos_slvt l=20n nfin=4
+Nid2 c2b c2n vss vss nmos_slvt l=20n nfin=4
+Nia3 c3n c3 vdd vdd pmos_slvt l=20n nfin=4
+Nib3 c3n c3 vss vss nmos_slvt l=20n nfin=4
+Nic3 c3b c3n vdd vdd pmos_slvt l=20n nfin=4
+Nid3 c3b c3n vss vss nmos_slvt l=20n nfin=4
+Nia4 c4n c4 vdd vdd pmos_slvt l=20n nfin=4
+Nib4 c4n c4 vss vss nmos_slvt l=20n nfin=4
+Nic4 c4b c4n vdd vdd pmos_slvt l=20n nfin=4
+Nid4 c4b c4n vss vss nmos_slvt l=20n nfin=4
+Nia5 c5n c5 vdd vdd pmos_slvt l=20n nfin=4
+Nib5 c5n c5 vss vss nmos_slvt l=20n nfin=4
+Nic5 c5b c5n vdd vdd pmos_slvt l=20n nfin=4
+Nid5 c5b c5n vss vss nmos_slvt l=20n nfin=4
+* p ladder, legs driven by c(i)b
+Rtp p0 vss {400k*rscale}
+Rlp0 c0b p0 {400k*rscale}
+Rsp0 p0 p1 {200k*rscale}
+Rlp1 c1b p1 {400k*rscale}
+Rsp1 p1 p2 {200k*rscale}
+Rlp2 c2b p2 {400k*rscale}
+Rsp2 p2 p3 {200k*rscale}
+Rlp3 c3b p3 {400k*rscale}
+Rsp3 p3 p4 {200k*rscale}
+Rlp4 c4b p4 {400k*rscale}
+Rsp4 p4 p {200k*rscale}
+Rlp5 c5b p {400k*rscale}
+Rap p vss {51.7k*rscale}
+Rbp p vdd {332k*rscale}
+Cop p vss {30f*cscale}
+* n ladder, legs driven by c(i)n
+Rtn n0 vss {400k*rscale}
+Rln0 c0n n0 {400k*rscale}
+Rsn0 n0 n1 {200k*rscale}
+Rln1 c1n n1 {400k*rscale}
+Rsn1 n1 n2 {200k*rscale}
+Rln2 c2n n2 {400k*rscale}
+Rsn2 n2 n3 {200k*rscale}
+Rln3 c3n n3 {400k*rscale}
+Rsn3 n3 n4 {200k*rscale}
+Rln4 c4n n4 {400k*rscale}
+Rsn4 n4 n {200k*rscale}
+Rln5 c5n n {400k*rscale}
+Ran n vss {51.7k*rscale}
+Rbn n vdd {332k*rscale}
+Con n vss {30f*cscale}
+Cw1 c0n vss {0.15f*wload}
+Cw2 c0b vss {0.15f*wload}
+Cw3 c1n vss {0.15f*wload}
+Cw4 c1b vss {0.15f*wload}
+Cw5 c2n vss {0.15f*wload}
+Cw6 c2b vss {0.15f*wload}
+Cw7 c3n vss {0.15f*wload}
+Cw8 c3b vss {0.15f*wload}
+Cw9 c4n vss {0.15f*wload}
+Cw10 c4b vss {0.15f*wload}
+Cw11 c5n vss {0.15f*wload}
+Cw12 c5b vss {0.15f*wload}
+Cw13 p0 vss {0.15f*wload}
+Cw14 p1 vss {0.15f*wload}
+Cw15 p2 vss {0.15f*wload}
+Cw16 p3 vss {0.15f*wload}
+Cw17 p4 vss {0.15f*wload}
+Cw18 n0 vss {0.15f*wload}
+Cw19 n1 vss {0.15f*wload}
+Cw20 n2 vss {0.15f*wload}
+Cw21 n3 vss {0.15f*wload}
+Cw22 n4 vss {0.15f*wload}
+.ends
+.subckt rx_refdac cl0 cl1 cl2 cl3 cl4 cl5 cm0 cm1 cm2 cm3 cm4 cm5 ch0 ch1 ch2 ch3 ch4 ch5 rlp rln rmp rmn rhp rhn vdd vss
+Xlo cl0 cl1 cl2 cl3 cl4 cl5 rlp rln vdd vss rx_refdac_thr
+Xmid cm0 cm1 cm2 cm3 cm4 cm5 rmp rmn vdd vss rx_refdac_thr
+Xhi ch0 ch1 ch2 ch3 ch4 ch5 rhp rhn vdd vss rx_refdac_thr
+Cw1 rlp vss {0.15f*wload}
+Cw2 rln vss {0.15f*wload}
+Cw3 rmp vss {0.15f*wload}
+Cw4 rmn vss {0.15f*wload}
+Cw5 rhp vss {0.15f*wload}
+Cw6 rhn vss {0.15f*wload}
+.ends
