@@ -1,0 +1,141 @@
+* tx_ser4to1 bench: quadrature 3.5 GHz clocks and data through 100 ohm, driver pre-driver replica load
+* ck0 rises (mid-ramp) at 100.0 ps + k T3.5, ck90/ck180/ck270 1/2/3 UI later; 15 ps ramps, rail to rail.
+* Word n (d0..d3) is applied after ck0 edge n-1, launched 20/100/60 ps (in turn) after it: the two ends and the
+* middle of the input contract. Words: 0110, 1100 (run-in), 1010 x4, 0101 x4 (alternating pattern across all four
+* positions, both polarities), 12 words of PRBS7 (x^7 + x^6 + 1, seed 0x7f: 48 UI), 0000, 1111.
+* Load: the input of the driver's pre-driver: inverter pmos 8 / nmos 6 (own supply) with 4 fF at q and 4 fF at
+* its output. Latency: ck0 edge to the q rising edge of d0 of the first 1010 word. UI widths: every mid-rail
+* crossing interval inside the 1010 and 0101 sections. Bits: q sampled at mid-UI, using the measured latency.
+* Power: mean vdd current of the cell; clock load: charge each phase takes in one rising ramp.
+Vdd vdd 0 {vdd}
+Vsck0 sck0 0 pulse(0 {vdd} 92.500p 15.0p 15.0p 127.857p 285.714p)
+Rsck0 sck0 ck0 {100*rscale}
+Vsck90 sck90 0 pulse(0 {vdd} 163.929p 15.0p 15.0p 127.857p 285.714p)
+Rsck90 sck90 ck90 {100*rscale}
+Vsck180 sck180 0 pulse(0 {vdd} 235.357p 15.0p 15.0p 127.857p 285.714p)
+Rsck180 sck180 ck180 {100*rscale}
+Vsck270 sck270 0 pulse(0 {vdd} 21.071p 15.0p 15.0p 127.857p 285.714p)
+Rsck270 sck270 ck270 {100*rscale}
+Vsd0 sd0 0 pwl(0.00p {0} 192.50p {0} 207.50p {vdd} 1541.07p {vdd} 1556.07p {0} 3621.07p {0} 3636.07p {vdd} 3866.79p {vdd} 3881.79p {0} 4112.50p {0} 4127.50p {vdd} 4723.93p {vdd} 4738.93p {0} 5335.36p {0} 5350.36p {vdd} 6192.50p {vdd} 6207.50p {0} 6438.21p {0} 6453.21p {vdd})
+Rsd0 sd0 d0 {100*rscale}
+Vsd1 sd1 0 pwl(0.00p {vdd} 438.21p {vdd} 453.21p {0} 1541.07p {0} 1556.07p {vdd} 2763.93p {vdd} 2778.93p {0} 3621.07p {0} 3636.07p {vdd} 3866.79p {vdd} 3881.79p {0} 4478.21p {0} 4493.21p {vdd} 4723.93p {vdd} 4738.93p {0} 5335.36p {0} 5350.36p {vdd} 5826.79p {vdd} 5841.79p {0} 6438.21p {0} 6453.21p {vdd})
+Rsd1 sd1 d1 {100*rscale}
+Vsd2 sd2 0 pwl(0.00p {vdd} 192.50p {vdd} 207.50p {0} 438.21p {0} 453.21p {vdd} 1541.07p {vdd} 1556.07p {0} 3009.64p {0} 3024.64p {vdd} 3255.36p {vdd} 3270.36p {0} 3866.79p {0} 3881.79p {vdd} 4112.50p {vdd} 4127.50p {0} 4478.21p {0} 4493.21p {vdd} 5335.36p {vdd} 5350.36p {0} 5581.07p {0} 5596.07p {vdd} 6192.50p {vdd} 6207.50p {0} 6438.21p {0} 6453.21p {vdd})
+Rsd2 sd2 d2 {100*rscale}
+Vsd3 sd3 0 pwl(0.00p {0} 1541.07p {0} 1556.07p {vdd} 2763.93p {vdd} 2778.93p {0} 4478.21p {0} 4493.21p {vdd} 4723.93p {vdd} 4738.93p {0} 6438.21p {0} 6453.21p {vdd})
+Rsd3 sd3 d3 {100*rscale}
+xdut d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vdd 0 tx_ser4to1
+* load: replica of the driver's pre-driver input (pmos 8 / nmos 6 fins) and 4 fF of gate at q
+Vddl vddl 0 {vdd}
+Nlp qo q vddl vddl pmos_lvt l=20n nfin=8
+Nln qo q 0 0 nmos_lvt l=20n nfin=6
+Cl q 0 {4f*cscale}
+Clo qo 0 {4f*cscale}
+.control
+tran 0.5p 6957.1p
+meas tran vddv avg v(vdd) from=10p to=50p >> meas_detail.txt
+let vhalf = vddv/2
+let v20 = 0.2*vddv
+let v80 = 0.8*vddv
+meas tran tlat trig v(ck0) val=$&vhalf rise=1 td=375.7p targ v(q) val=$&vhalf rise=1 td=564.3p >> meas_detail.txt
+let lat_ps = tlat*1e12
+echo "latency_ck0_to_q_d0_ps = $&lat_ps"
+let tlat0 = tlat
+let pwmin = 1
+let pwmax = 0
+let tr_max = 0
+let tf_max = 0
+let nw = 0
+let tsa = 385.7143e-12 + tlat0 - 35.7143e-12
+let tsb = 1528.5714e-12 + tlat0 - 35.7143e-12
+let n = 1
+let tprev = 0
+while n <= 20
+  meas tran tc when v(q)=$&vhalf cross=$&n td=$&tsa >> meas_detail.txt
+  if tc lt tsb
+    if n gt 1
+      let pw = tc - tprev
+      if pw lt pwmin
+        let pwmin = pw
+      end
+      if pw gt pwmax
+        let pwmax = pw
+      end
+      let nw = nw + 1
+    end
+  end
+  let tprev = tc
+  let n = n + 1
+end
+let tsa = 1528.5714e-12 + tlat0 - 35.7143e-12
+let tsb = 2671.4286e-12 + tlat0 - 35.7143e-12
+let n = 1
+let tprev = 0
+while n <= 20
+  meas tran tc when v(q)=$&vhalf cross=$&n td=$&tsa >> meas_detail.txt
+  if tc lt tsb
+    if n gt 1
+      let pw = tc - tprev
+      if pw lt pwmin
+        let pwmin = pw
+      end
+      if pw gt pwmax
+        let pwmax = pw
+      end
+      let nw = nw + 1
+    end
+  end
+  let tprev = tc
+  let n = n + 1
+end
+echo "ui_widths_measured = $&nw"
+let pwmin_ps = pwmin*1e12
+let pwmax_ps = pwmax*1e12
+echo "ui_width_min_ps = $&pwmin_ps"
+echo "ui_width_max_ps = $&pwmax_ps"
+meas tran trise trig v(q) val=$&v20 rise=2 td=671.43p targ v(q) val=$&v80 rise=2 td=671.43p >> meas_detail.txt
+meas tran tfall trig v(q) val=$&v80 fall=2 td=671.43p targ v(q) val=$&v20 fall=2 td=671.43p >> meas_detail.txt
+let trise_ps = trise*1e12
+let tfall_ps = tfall*1e12
+echo "rise_20_80_ps = $&trise_ps"
+echo "fall_20_80_ps = $&tfall_ps"
+compose expb values 1 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 0 0 0
+let errs = 0
+let nb = 0
+let i = 0
+while i < 88
+  let ts = 100.0000e-12 + tlat0 + (i + 0.5)*71.4286e-12
+  meas tran vs find v(q) at=$&ts >> meas_detail.txt
+  let bv = vs gt vhalf
+  if bv ne expb[i]
+    let errs = errs + 1
+  end
+  let nb = nb + 1
+  let i = i + 1
+end
+echo "bit_errors = $&errs"
+echo "bits_checked = $&nb"
+meas tran iavg avg i(vdd) from=671.4p to=6385.7p >> meas_detail.txt
+let p_uw = -iavg*vddv*1e6
+echo "power_uw = $&p_uw"
+let cksum = 0
+meas tran qc0 integ i(vsck0) from=2376.21p to=2403.21p >> meas_detail.txt
+let c0_ff = -qc0/vddv*1e15
+echo "clock_load_ck0_ff = $&c0_ff"
+let cksum = cksum + c0_ff
+meas tran qc1 integ i(vsck90) from=2447.64p to=2474.64p >> meas_detail.txt
+let c1_ff = -qc1/vddv*1e15
+echo "clock_load_ck90_ff = $&c1_ff"
+let cksum = cksum + c1_ff
+meas tran qc2 integ i(vsck180) from=2519.07p to=2546.07p >> meas_detail.txt
+let c2_ff = -qc2/vddv*1e15
+echo "clock_load_ck180_ff = $&c2_ff"
+let cksum = cksum + c2_ff
+meas tran qc3 integ i(vsck270) from=2590.50p to=2617.50p >> meas_detail.txt
+let c3_ff = -qc3/vddv*1e15
+echo "clock_load_ck270_ff = $&c3_ff"
+let cksum = cksum + c3_ff
+let pck_uw = cksum*1e-15*vddv*vddv*3.500000e+09*1e6
+echo "clock_power_cv2f_uw = $&pck_uw"
+.endc
+.end

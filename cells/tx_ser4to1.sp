@@ -1,0 +1,112 @@
+* tx_ser4to1: quarter-rate 4:1 serialiser of one driver branch: four bits a T3.5 (285.7 ps) in, 14 GS/s out on
+* quadrature 3.5 GHz clocks (ck90 rises 1 UI = 71.43 ps after ck0, ck180 2 UI, ck270 3 UI; each high for 2 UI).
+* Ports: d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vdd vss. q sends d0, d1, d2, d3 in that order, true polarity.
+*
+* Times below count from the ck0 rising edge after which d0..d3 change (t = 0); inputs change 20..100 ps (up to
+* 1.4 UI) and hold to 305.7 ps (4.28 UI).
+* Topology
+*   lat: static latch, transparent while ck is high: transmission gate (ckb = the opposite phase) into node x,
+*     inverter x -> qb (output, inverted), clocked-inverter keeper qb -> x while ck is low.
+*   First rank: all four inputs into latches on ck90 (transparent 1..3 UI). They close at 3 UI = 214 ps, 114 ps
+*     after the latest input change and 91 ps before the earliest next one: the middle of the input's stable time.
+*   Retiming chains, one more latch for each later bit, each on the next phase: d1: ck90 -> ck180; d2: ck90 ->
+*     ck180 -> ck270; d3: ck90 -> ck180 -> ck270 -> ck0. A latch closing at c UI holds its bit from about c - 2 UI
+*     to c + 2 UI; the last latch of bit k closes at c = 3 + k UI.
+*   Polarity: a0 and c2 (odd chains) carry the inverted bit; b1 and e3 get one inverter each, so all four mux
+*     inputs carry the inverted bit.
+*   Mux: four tri-state inverters onto node m. Input k conducts while the two phases that bound its 1 UI window
+*     are high (nmos stack) and the two opposite phases are low (pmos stack): d0 in 3..4 UI (ck180 ck270 / ck0
+*     ck90), d1 in 4..5 (ck270 ck0 / ck90 ck180), d2 in 5..6 (ck0 ck90 / ck180 ck270), d3 in 6..7 (ck90 ck180 /
+*     ck270 ck0). In each stack the data device sits at the rail, the clock that closes the window in the middle
+*     and the clock that opens it next to m, so the inner nodes are charged before the window opens. Between two
+*     windows one stack turns off as the next turns on on the same edge pair, so m is always driven: a repeated
+*     bit gives no glitch. m -> inverter -> inverter -> q.
+* Timing margins
+*   Bit k is selected from 3 + k to 4 + k UI and its source latch closes at 3 + k UI: it is stable from about
+*     2 UI before its window opens (d0: from the latest input, 100 ps + latch delay, 1.6 UI before) to 1 UI plus a
+*     latch delay after it closes, so the mux never sees a bit change inside its window.
+*   Input window: local runs of this bench with every word launched at one delay after ck0 had no bit error for
+*     launches from -70 to +200 ps at ss_0p665V_100C and ff_0p735V_0C (+205 ps failed at ss, +212 ps at ff; -70
+*     and +200 ps passed again with the corners' rscale and cscale): the contract's 20..100 ps sits with about
+*     90 ps of room on each side.
+*   Latency: q shows d0 from 3 UI + tmux after t = 0 (the ck270 rising edge that opens window 0), tmux = 27.6 ps at
+*     tt; d1, d2, d3 follow one UI each. The same edge count holds at every corner; only tmux moves.
+* Sizes (all lvt: an lvt inverter's FO4 delay is about 4 ps at tt against 3.3 ps for slvt and 5.5 ps for rvt,
+*   local run; with lvt the slow corner keeps the margins above and 16 ps edges, so slvt would only leak more):
+*   latches: transmission gate 1/1, inverter 2/2, keeper 1/1; chain inverters 2/2. Every latch has more than 1 UI
+*     of slack, so minimum gates keep the clock load low (0.5 to 0.9 fF of gate a phase plus 1 fF of wire).
+*   tri-state stacks 3/3/3: m carries four stacks' drains and the first buffer; 4 pmos / 3 nmos or 3 pmos / 4 nmos
+*     fins moved the UI widths by about 4 ps either way (local runs at tt), 3/3 kept them balanced.
+*   first buffer pmos 4 / nmos 5: trims the rise/fall balance of the chain (with 3/3 the high UIs came 2.4 ps
+*     shorter than the low ones; with 4/5 the widths span 70.8 to 72.0 ps at tt).
+*   output inverter pmos 8 / nmos 6: the driver's branch input is about 4.7 fF (4 fF of gate and the replica
+*     pre-driver inverter); 8/6 gives 20-80 % edges of about 10 ps at tt.
+* Wire loads: {0.15f*wload} on each internal net, {1f*wload} on each of the four clock nets; none on series-stack
+*   nodes (shared diffusion).
+* Run: benches/tx_ser4to1.sp (1010 and 0101 sections, 48 UI of PRBS7, 88 bits checked, pre-driver replica load).
+*   tt_0p70V_25C: latency 241.9 ps (3 UI + 27.6 ps) from ck0 to the start of d0; UI widths 70.8 to 72.0 ps;
+*     20-80 % rise 9.9 ps, fall 10.5 ps; 0 errors in 88 bits; 20.8 uW from vdd; clock load 1.54 fF (ck0, ck180)
+*     and 1.89 fF (ck90, ck270), 11.8 uW as C vdd^2 f.
+*   ss_0p665V_100C: latency 251.9 ps, UI widths 69.1 to 73.8 ps, rise 16.1 ps, fall 15.9 ps, 0 errors.
+*   ff_0p735V_0C: latency 236.4 ps, UI widths 70.9 to 72.3 ps, rise 6.6 ps, fall 7.4 ps, 0 errors.
+* latch: transparent while ck high (ckb = complementary phase), inverting output qb
+.subckt tx_ser4to1_lat d ck ckb qb vdd vss
+Nt1 d ck x vss nmos_lvt l=20n nfin=1
+Nt2 d ckb x vdd pmos_lvt l=20n nfin=1
+Ni1 qb x vss vss nmos_lvt l=20n nfin=2
+Ni2 qb x vdd vdd pmos_lvt l=20n nfin=2
+Nk1 k1 qb vss vss nmos_lvt l=20n nfin=1
+Nk2 x ckb k1 vss nmos_lvt l=20n nfin=1
+Nk3 k2 qb vdd vdd pmos_lvt l=20n nfin=1
+Nk4 x ck k2 vdd pmos_lvt l=20n nfin=1
+Cx x vss {0.15f*wload}
+Cq qb vss {0.15f*wload}
+.ends
+.subckt tx_ser4to1_inv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=2
+Np y a vdd vdd pmos_lvt l=20n nfin=2
+Cy y vss {0.15f*wload}
+.ends
+* tri-state inverter: drives m with not(a) while (ca and cb) high, i.e. pa and pb low
+* ca: closing clock (middle), cb: opening clock (next to the output)
+.subckt tx_ser4to1_tri a ca cb pa pb m vdd vss
+Nn1 n1 a vss vss nmos_lvt l=20n nfin=3
+Nn2 n2 ca n1 vss nmos_lvt l=20n nfin=3
+Nn3 m cb n2 vss nmos_lvt l=20n nfin=3
+Np1 p1 a vdd vdd pmos_lvt l=20n nfin=3
+Np2 p2 pa p1 vdd pmos_lvt l=20n nfin=3
+Np3 m pb p2 vdd pmos_lvt l=20n nfin=3
+.ends
+.subckt tx_ser4to1 d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vdd vss
+* first rank: all four inputs on ck90 latches (transparent 1..3 UI after ck0 rises)
+Xa0 d0 ck90 ck270 a0 vdd vss tx_ser4to1_lat
+Xa1 d1 ck90 ck270 a1 vdd vss tx_ser4to1_lat
+Xa2 d2 ck90 ck270 a2 vdd vss tx_ser4to1_lat
+Xa3 d3 ck90 ck270 a3 vdd vss tx_ser4to1_lat
+Xb1 a1 ck180 ck0 b1 vdd vss tx_ser4to1_lat
+Xb2 a2 ck180 ck0 b2 vdd vss tx_ser4to1_lat
+Xb3 a3 ck180 ck0 b3 vdd vss tx_ser4to1_lat
+Xc2 b2 ck270 ck90 c2 vdd vss tx_ser4to1_lat
+Xc3 b3 ck270 ck90 c3 vdd vss tx_ser4to1_lat
+Xe3 c3 ck0 ck180 e3 vdd vss tx_ser4to1_lat
+* polarity: a0, c2 carry the inverted bit; b1, e3 the true bit -> invert those two
+Xi1 b1 b1n vdd vss tx_ser4to1_inv
+Xi3 e3 e3n vdd vss tx_ser4to1_inv
+* mux: window k selected by AND of two adjacent phases
+Xm0 a0  ck180 ck270 ck0   ck90  m vdd vss tx_ser4to1_tri
+Xm1 b1n ck270 ck0   ck90  ck180 m vdd vss tx_ser4to1_tri
+Xm2 c2  ck0   ck90  ck180 ck270 m vdd vss tx_ser4to1_tri
+Xm3 e3n ck90  ck180 ck270 ck0   m vdd vss tx_ser4to1_tri
+* the mux inputs carry the inverted bits, so m carries the true bit; mb, then q (true polarity)
+Nb1 mb m vss vss nmos_lvt l=20n nfin=5
+Nb2 mb m vdd vdd pmos_lvt l=20n nfin=4
+Nb3 q mb vss vss nmos_lvt l=20n nfin=6
+Nb4 q mb vdd vdd pmos_lvt l=20n nfin=8
+Cm m vss {0.15f*wload}
+Cmb mb vss {0.15f*wload}
+Cq q vss {0.15f*wload}
+Cc0 ck0 vss {1f*wload}
+Cc1 ck90 vss {1f*wload}
+Cc2 ck180 vss {1f*wload}
+Cc3 ck270 vss {1f*wload}
+.ends

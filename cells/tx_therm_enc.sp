@@ -1,0 +1,61 @@
+* tx_therm_enc: thermometer encoder of one PAM4 symbol for the impedance-matched driver
+* (A Design of Multi-Level Single-Ended Transmitters for Memory Interfaces, Section 3.2, Figure 3.2.9; placed
+* ahead of the 4:1 serialiser so that the 4:1 retimes it, Section 3.1).
+*   mu0 = msb + lsb, mu1 = msb, mu2 = msb lsb, md0 = not msb, md1 = not lsb.
+* Ports: msb lsb mu0 mu1 mu2 md0 md1 vdd vss. Static CMOS, no clock.
+*
+* Topology: every output goes through two stages so that the five branch inputs of the driver switch together.
+*   stage 1: mb = not msb, lb = not lsb (inverters); md = msb, ld = lsb through an always-on transmission gate
+*            (nmos gate at vdd, pmos gate at vss), a non-inverting stage whose delay stands in for the inverter's.
+*   stage 2: mu0 = nand(mb, lb), mu1 = not mb, mu2 = nor(mb, lb), md0 = not md, md1 = not ld.
+* The mu outputs are positive-unate and the md outputs negative-unate in the inputs, so with inverting gates alone
+* they would need different stage counts; the transmission gate gives both the same count.
+*
+* Sizes (all lvt; the lvt inverter FO4 delay is about 4 ps at tt, ample for a stage that switches once a T3.5):
+*   stage-1 inverters pmos 4 / nmos 4 on both inputs: mb drives 16 fins (nand, inverter, nor), lb 12. With 3/3 on
+*     lsb the worst skew was 3.6 ps at tt (local run of the bench); equal 4/4 gave 2.8 ps.
+*   transmission gates 1/1, the smallest: md0 and md1 still come 0.5 to 1 ps before the mean mu delays; 2/2 made
+*     them 1.4 ps earlier still (local run at tt).
+*   nand2: nmos 4 + 4 in series, pmos 2 parallel; nor2: pmos 4 + 4 in series, nmos 2 parallel; inverters 2/2:
+*     each output stage drives like a 2/2 inverter into one tx_ser4to1 input latch (about 0.5 fF with wire).
+* What is left of the skew is the two-input gates' own spread (one input switching against both, and the charge
+*   of the stack's inner node): mu0 and mu2 each span about 2.5 ps.
+* Wire loads: {0.15f*wload} on each internal net (mb, lb, md, ld); none on the series-stack nodes (shared diffusion).
+* Run: benches/tx_therm_enc.sp (every level-to-level step, tx_ser4to1 latch replica loads).
+*   tt_0p70V_25C: mean delays mu0 10.0, mu1 9.8, mu2 10.3, md0 9.3, md1 9.3 ps; all arcs 8.5 to 11.3 ps; worst skew
+*     2.8 ps; 3.2 uW at one level step a T3.5.
+*   ss_0p665V_100C: arcs 10.6 to 14.3 ps, worst skew 3.7 ps. ff_0p735V_0C: arcs 7.1 to 9.5 ps, worst skew 2.4 ps.
+.subckt tx_therm_enc msb lsb mu0 mu1 mu2 md0 md1 vdd vss
+* stage 1
+Na1 mb msb vss vss nmos_lvt l=20n nfin=4
+Na2 mb msb vdd vdd pmos_lvt l=20n nfin=4
+Na3 lb lsb vss vss nmos_lvt l=20n nfin=4
+Na4 lb lsb vdd vdd pmos_lvt l=20n nfin=4
+Nt1 msb vdd md vss nmos_lvt l=20n nfin=1
+Nt2 msb vss md vdd pmos_lvt l=20n nfin=1
+Nt3 lsb vdd ld vss nmos_lvt l=20n nfin=1
+Nt4 lsb vss ld vdd pmos_lvt l=20n nfin=1
+* stage 2
+* mu0 = nand(mb, lb)
+Nb1 mu0 mb n1 vss nmos_lvt l=20n nfin=4
+Nb2 n1 lb vss vss nmos_lvt l=20n nfin=4
+Nb3 mu0 mb vdd vdd pmos_lvt l=20n nfin=2
+Nb4 mu0 lb vdd vdd pmos_lvt l=20n nfin=2
+* mu1 = not mb
+Nc1 mu1 mb vss vss nmos_lvt l=20n nfin=2
+Nc2 mu1 mb vdd vdd pmos_lvt l=20n nfin=2
+* mu2 = nor(mb, lb)
+Nd1 mu2 mb vss vss nmos_lvt l=20n nfin=2
+Nd2 mu2 lb vss vss nmos_lvt l=20n nfin=2
+Nd3 mu2 mb p1 vdd pmos_lvt l=20n nfin=4
+Nd4 p1 lb vdd vdd pmos_lvt l=20n nfin=4
+* md0 = not md, md1 = not ld
+Ne1 md0 md vss vss nmos_lvt l=20n nfin=2
+Ne2 md0 md vdd vdd pmos_lvt l=20n nfin=2
+Ne3 md1 ld vss vss nmos_lvt l=20n nfin=2
+Ne4 md1 ld vdd vdd pmos_lvt l=20n nfin=2
+Cw1 mb vss {0.15f*wload}
+Cw2 lb vss {0.15f*wload}
+Cw3 md vss {0.15f*wload}
+Cw4 ld vss {0.15f*wload}
+.ends
