@@ -1,0 +1,89 @@
+* clk_delay bench: codes 0, 1, 15, 16, 31, 32, 47, 48, 63 at 7 GHz
+* Source: complementary rail-to-rail 7 GHz clock, 15 ps ramps, each leg through 100 ohm (stands for clk_rx).
+* Load: the clock inputs of clk_div2quad on out and on outb, as a transistor replica: its two latches put
+* 2 + 2 NMOS clock fins and 2 + 2 PMOS clock fins on each clock net, an inverter of nfin 4/4.
+* Delay: input crossing of vdd/2 to output crossing of vdd/2, sixth rising edge (the line starts from a
+* defined low state, so output edge k belongs to input edge k at any code).
+.param per=142.857p
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+vip ip 0 pulse(0 {vdd} 20p 15p 15p {per/2-15p} {per})
+vin inn 0 pulse({vdd} 0 20p 15p 15p {per/2-15p} {per})
+rip ip in 100
+rin inn inb 100
+vc0 c0 0 {b0*vdd}
+vc1 c1 0 {b1*vdd}
+vc2 c2 0 {b2*vdd}
+vc3 c3 0 {b3*vdd}
+vc4 c4 0 {b4*vdd}
+vc5 c5 0 {b5*vdd}
+xdut in inb c0 c1 c2 c3 c4 c5 out outb vdd 0 clk_delay
+* clk_div2quad clock-input replica on each output
+Nlp1 lo1 out vddl vddl pmos_lvt l=20n nfin=4
+Nln1 lo1 out 0 0 nmos_lvt l=20n nfin=4
+Nlp2 lo2 outb vddl vddl pmos_lvt l=20n nfin=4
+Nln2 lo2 outb 0 0 nmos_lvt l=20n nfin=4
+.control
+compose codes values 0 1 15 16 31 32 47 48 63
+let dly = codes*0
+let n = length(codes)
+let dworst = 50
+let i0ua = 0
+let i63ua = 0
+let i = 0
+while i < n
+  let code = codes[i]
+  let p0 = code % 2
+  let p1 = floor(code/2) % 2
+  let p2 = floor(code/4) % 2
+  let p3 = floor(code/8) % 2
+  let p4 = floor(code/16) % 2
+  let p5 = floor(code/32) % 2
+  alterparam b0 = $&p0
+  alterparam b1 = $&p1
+  alterparam b2 = $&p2
+  alterparam b3 = $&p3
+  alterparam b4 = $&p4
+  alterparam b5 = $&p5
+  reset
+  save in out outb vdd vdd#branch
+  tran 1p 1.3n
+  let vh = v(vdd)[0]/2
+  meas tran tir when v(in)=$&vh rise=6
+  meas tran tor when v(out)=$&vh rise=6
+  meas tran tof when v(out)=$&vh fall=1 td=tor
+  meas tran iavg avg i(vdd) from=tir to=tir+428.571p
+  let dnow = (tor-tir)*1e12
+  let duty = (tof-tor)/142.857e-12*100
+  let iua = -iavg*1e6
+  echo "code $&code delay $&dnow ps, out duty $&duty %, supply $&iua uA"
+  if abs(duty-50) > abs(dworst-50)
+    let dworst = duty
+  end
+  if code = 0
+    let i0ua = iua
+  end
+  if code = 63
+    let i63ua = iua
+  end
+  let dly[i] = dnow
+  let i = i + 1
+end
+let d0 = dly[0]
+let d31 = dly[4]
+let d32 = dly[5]
+let d63 = dly[8]
+let rng = d63 - d0
+let s3132 = d32 - d31
+echo "delay_c0_ps = $&d0"
+echo "delay_c31_ps = $&d31"
+echo "delay_c32_ps = $&d32"
+echo "delay_c63_ps = $&d63"
+echo "range_ps = $&rng"
+echo "step_c31_c32_ps = $&s3132"
+echo "duty_pct = $&dworst"
+echo "supply_c0_ua = $&i0ua"
+echo "supply_c63_ua = $&i63ua"
+.endc
+.end
