@@ -35,17 +35,19 @@ def main(argv):
     x = 1e3 * (w["v(ctle_p)"] - w["v(ctle_n)"])
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     span = np.linspace(-deck.UI, deck.UI, 201)
-    for ti in eye["instants"]:
+    c = eye["centre"]
+    for ti in c["instants"]:
         seg = np.interp(ti + span, t, x)
         ax.plot(span * 1e12, seg, color="tab:blue", alpha=0.15, lw=0.8)
     thr = 1e3 * eye["thresholds"].mean(axis=0)
     for k, th in enumerate(thr):
         ax.axhline(th, color="tab:red", lw=1, ls="--", label="DAC thresholds (mean of 4 phases)" if k == 0 else None)
-    ax.axvline(0, color="k", lw=0.8, ls=":", label="sampling instant (phase clock rising)")
-    h = [1e3 * v for v in eye["heights"]]
-    ax.set_title(f"CTLE output eye, transistor lane at {corner}\n{len(eye['instants'])} symbols; "
-                 f"sub-eyes {h[0]:.0f} / {h[1]:.0f} / {h[2]:.0f} mV at the sampling instants", fontsize=9)
-    ax.set_xlabel("time from the sampling instant (ps)")
+    ax.axvline(-1e12 * c["offset"], color="k", lw=0.8, ls=":", label="phase clocks cross mid-swing")
+    h = [1e3 * v for v in c["heights"]]
+    ax.set_title(f"CTLE output eye, transistor lane at {corner}, {len(c['instants'])} symbols\n"
+                 f"sub-eyes {h[0]:.0f} / {h[1]:.0f} / {h[2]:.0f} mV at the eye's centre, "
+                 f"{1e12 * c['offset']:+.0f} ps from the clock crossings", fontsize=9)
+    ax.set_xlabel("time from the eye's centre (ps)")
     ax.set_ylabel("outp - outn (mV)")
     ax.legend(fontsize=7, loc="upper right")
     ax.text(0.01, 0.01, f"run: {os.path.relpath(run, ROOT)} (docs/plot_eye.py)", transform=ax.transAxes,

@@ -38,11 +38,14 @@ def compare(received, sent):
     return {"latency_symbols": lat, "symbol_errors": err, "symbols_checked": n}
 
 
-def ctle_eye(w, vdd, sent):
-    """The CTLE's differential output at the slicers' sampling instants (rising edges of the four phases).
+def ctle_eye(w, vdd, sent, offsets=np.linspace(-UI / 2, UI / 2, 21)):
+    """The CTLE's differential output at the slicers' sampling instants, and the eye's centre.
 
-    Each sample is decided against its own phase's three DAC thresholds, aligned with the sent levels, and the
-    sub-eye heights are taken over the compared samples, grouped by the level that was sent.
+    The slicers sample on the rising edges of the four phase clocks; a StrongARM decides a few picoseconds after
+    its clock crosses mid-swing, so the eye is also scanned over one UI around those crossings (offsets). At each
+    offset every sample is decided against its own phase's three DAC thresholds and aligned with the sent levels;
+    the sub-eye heights are taken over the compared samples, grouped by the level that was sent. The eye's centre
+    is the offset where the worst sub-eye is highest.
     """
     t = w["time"]
     x_all = w["v(ctle_p)"] - w["v(ctle_n)"]
@@ -54,21 +57,30 @@ def ctle_eye(w, vdd, sent):
     order = np.argsort(inst)
     inst = np.array(inst)[order]
     phase = np.array(phase)[order]
-    inst_ok = inst < t[-1]
-    inst, phase = inst[inst_ok], phase[inst_ok]
-    x = waveform.sample(t, x_all, inst)
+    keep = (inst + offsets.min() > t[0]) & (inst + offsets.max() < t[-1])
+    inst, phase = inst[keep], phase[keep]
     thr = np.zeros((4, 3))
     for p in range(4):
         for k, (tc, _) in enumerate(THRESH):
             thr[p, k] = np.mean(w[f"v(xrx.r{p}{tc}p)"] - w[f"v(xrx.r{p}{tc}n)"])
-    dec = (x[:, None] > thr[phase]).sum(axis=1)
-    lat, err, n = pam4.align(dec, sent, ALIGN_WINDOW)
     start = ALIGN_WINDOW - 1
-    xs = x[start:start + n]
-    labels = np.asarray(sent)[start - lat:start - lat + n]
-    heights = pam4.subeye_heights(xs, labels)
-    return {"heights": heights, "analog_errors": err, "analog_latency": lat, "samples": xs, "labels": labels,
-            "instants": inst[start:start + n], "phase": phase[start:start + n], "thresholds": thr}
+    scan = []
+    for off in offsets:
+        x = waveform.sample(t, x_all, inst + off)
+        dec = (x[:, None] > thr[phase]).sum(axis=1)
+        lat, err, n = pam4.align(dec, sent, ALIGN_WINDOW)
+        labels = np.asarray(sent)[start - lat:start - lat + n]
+        try:
+            h = pam4.subeye_heights(x[start:start + n], labels)
+        except ValueError:
+            continue
+        scan.append({"offset": off, "heights": h, "errors": err, "latency": lat, "samples": x[start:start + n],
+                     "labels": labels, "instants": inst[start:start + n] + off, "phase": phase[start:start + n]})
+    if not scan:
+        raise ValueError("no sampling offset gave all four levels: the CTLE output carries no PAM4 eye")
+    at_clock = min(scan, key=lambda r: abs(r["offset"]))
+    centre = max(scan, key=lambda r: min(r["heights"]))
+    return {"centre": centre, "at_clock": at_clock, "thresholds": thr, "scan": scan}
 
 
 def energy(w, vdd, n_symbols):

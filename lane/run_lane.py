@@ -21,7 +21,7 @@ sys.path.insert(0, ROOT)
 from lane import deck, analyse          # noqa: E402
 from model.wrdata import read_wrdata, WaveformError   # noqa: E402
 
-NWORDS = 28            # 224 symbols: run-in, the alignment window of 48, then at least 127 compared
+NWORDS = 23            # 184 symbols: the alignment window of 48 (run-in and latency), then 137 compared
 # What voids a run. A 'singular matrix' warning that gmin stepping then resolves does not; an operating point that
 # every stepping method failed to find does.
 BAD_LOG = re.compile(r"(timestep too small|source stepping failed|aborted|error:|fatal|no such vector|"
@@ -107,11 +107,13 @@ def main():
         "symbol_errors": cmp["symbol_errors"],
         "latency_symbols": cmp["latency_symbols"],
         "thermometer_bubbles": bubbles,
-        "subeye_height_mv": 1e3 * min(eye["heights"]),
-        "subeye_low_mv": 1e3 * eye["heights"][0],
-        "subeye_mid_mv": 1e3 * eye["heights"][1],
-        "subeye_high_mv": 1e3 * eye["heights"][2],
-        "ctle_decision_errors": eye["analog_errors"],
+        "subeye_height_mv": 1e3 * min(eye["centre"]["heights"]),
+        "subeye_low_mv": 1e3 * eye["centre"]["heights"][0],
+        "subeye_mid_mv": 1e3 * eye["centre"]["heights"][1],
+        "subeye_high_mv": 1e3 * eye["centre"]["heights"][2],
+        "eye_centre_offset_ps": 1e12 * eye["centre"]["offset"],
+        "subeye_height_at_clock_mv": 1e3 * min(eye["at_clock"]["heights"]),
+        "ctle_decision_errors_at_centre": eye["centre"]["errors"],
         "energy_pj_per_bit": 1e12 * en["total"],
     }
     for s in deck.SUPPLIES:
