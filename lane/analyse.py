@@ -62,7 +62,8 @@ def ctle_eye(w, vdd, sent, offsets=np.linspace(-UI / 2, UI / 2, 21)):
     thr = np.zeros((4, 3))
     for p in range(4):
         for k, (tc, _) in enumerate(THRESH):
-            thr[p, k] = np.mean(w[f"v(xrx.r{p}{tc}p)"] - w[f"v(xrx.r{p}{tc}n)"])
+            d = w[f"v(xrx.r{p}{tc}p)"] - w[f"v(xrx.r{p}{tc}n)"]      # time average: the record is not uniform
+            thr[p, k] = np.sum(0.5 * (d[1:] + d[:-1]) * np.diff(t)) / (t[-1] - t[0])
     start = ALIGN_WINDOW - 1
     scan = []
     for off in offsets:

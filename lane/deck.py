@@ -7,6 +7,7 @@ falling edge of ck1g75. Word w carries symbols 8w .. 8w+7 (symbol k of the word:
 forwarded 7 GHz clock rises at T0 + phase + n*T7 on the positive leg. Every bench source drives through a source
 resistance with 15 ps (0-100 %) ramps, as a real buffer would.
 """
+import math
 import os
 
 try:
@@ -75,12 +76,16 @@ def step_source(name, node, levels, t_change, rsrc, vdd_expr="{vdd}"):
 
 
 def clock_source(name, node, period, first_mid, rsrc, gnd="0"):
-    """Rail-to-rail square clock whose rising edges cross mid-swing at first_mid + n*period."""
-    td = first_mid - RAMP / 2
-    while td < 0:
-        td += period
-    return [f"V{name} {name}_s {gnd} PULSE(0 {{vdd}} {td:.6e} {RAMP:.3e} {RAMP:.3e} {period / 2 - RAMP:.6e} "
-            f"{period:.6e})", f"R{name} {name}_s {node} {rsrc:g}"]
+    """Rail-to-rail square clock whose rising edges cross mid-swing at first_mid + n*period.
+
+    v = vdd/2 (1 + tanh(K sin(2 pi (t - first_mid) / period))): a square wave with edges as fast as RAMP
+    (10-90 % in 0.8 RAMP, as a linear RAMP), flat to well under a millivolt between them, and with no
+    breakpoints: a PULSE source stops the time step at each of its corners, which in this deck of many clocks
+    cost about two time points in three.
+    """
+    k = 2 * math.atanh(0.8) / (2 * math.pi / period * 0.8 * RAMP)
+    arg = f"{k:.6g}*sin({2 * math.pi / period:.9e}*(time-{first_mid:.6e}))"
+    return [f"B{name} {name}_s {gnd} V={{vdd}}*0.5*(1+tanh({arg}))", f"R{name} {name}_s {node} {rsrc:g}"]
 
 
 class Plan:
@@ -156,10 +161,15 @@ def build(plan, codes, root, header, netlist, wave_file):
     L += [".control",
           "set wr_singlescale",
           "set wr_vecnames",
-          "option numdgt=7",
-          f"tran 1p {plan.t_stop:.6e} 0 1p",
+          "option numdgt=12",   # time steps after a breakpoint can be 1e-17 s
+          # Time step at most 2 ps: 4 ps lost convergence at a reset edge in a trial run (timestep too small),
+          # 1 ps costs 1.7 times the CPU for the same waveform to within the output step.
+          f"tran 1p {plan.t_stop:.6e} 0 2p",
           f"wrdata {wave_file} " + " ".join(vecs),
           ".endc",
-          ".options interp",
+          # KLU: the sparse solver for a deck of this size (about 9100 equations). Every accepted time point is
+          # written as it is (no interp: ngspice's interp writes at most one row a time step, so with steps
+          # longer than the output step it drops rows); the measurements interpolate between points.
+          ".options klu",
           ".end"]
     return "\n".join(L) + "\n", vecs

@@ -88,16 +88,32 @@ def clk_path():
                                                                                    "vdd_ld", "vss"]
     out = [HEADER.format(name="clk_path"),
            "* Forwarded-clock path of one DQ: 50 ohm terminations of the complementary pair, clk_rx (shared by",
-           "* eight DQs: besides this slice's clk_delay it drives seven more, fed from vdd_ld so that their energy",
-           "* is not this slice's), this slice's clk_delay and clk_div2quad.",
+           "* eight DQs: besides this slice's clk_delay it drives the inputs of seven more), this slice's clk_delay",
+           "* and clk_div2quad.",
+           "*",
+           "* The seven other DQs' delay lines are stood in for by replicas of clk_delay's input: its input",
+           "* inverters (nfin 4/4, on ck and on ckb) each driving the chain's first nfin 8/8 inverter, with the",
+           "* same wire loads. That is all of a delay line that clk_rx sees (the gate and Miller charge of the",
+           "* input stage swinging as in the full block; the switched loads further in reach it only through the",
+           "* second stage's Miller charge); the rest of those lines only adds run time. They are",
+           "* fed from vdd_ld, so that their energy is not this slice's.",
+           ".subckt clk_path_dly_input in inb vdd vss",
+           "Xia in n0a vdd vss clk_delay_inv n=4",
+           "Xja n0a n1a vdd vss clk_delay_inv n=8",
+           "Xib inb n0b vdd vss clk_delay_inv n=4",
+           "Xjb n0b n1b vdd vss clk_delay_inv n=8",
+           "Cw0a n0a vss {0.15f*wload}",
+           "Cw1a n1a vss {0.15f*wload}",
+           "Cw0b n0b vss {0.15f*wload}",
+           "Cw1b n1b vss {0.15f*wload}",
+           ".ends clk_path_dly_input",
            wrap([".subckt clk_path"] + ports),
            "Rtp ckp vss {50*rscale}",
            "Rtn ckn vss {50*rscale}",
            "xckrx ckp ckn ck ckb vdd_ckrx vss clk_rx",
            "xdly ck ckb " + " ".join(f"dc{k}" for k in range(6)) + " dck dckb vdd_dly vss clk_delay"]
     for k in range(7):
-        out.append(f"xdly_other{k} ck ckb " + " ".join(f"dc{k2}" for k2 in range(6))
-                   + f" oth{k} othb{k} vdd_ld vss clk_delay")
+        out.append(f"xdly_other{k} ck ckb vdd_ld vss clk_path_dly_input")
     out.append("xdiv dck dckb " + " ".join(PHASES) + " rst vdd_div vss clk_div2quad")
     out.append(".ends clk_path\n")
     return "\n".join(out)
