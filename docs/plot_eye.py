@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """docs/eye-typical.png: the transistor lane's eye at the CTLE output, with the three slicer thresholds.
 
-    python3 docs/plot_eye.py RUN_DIR [OUT.png]
+    python3 docs/plot_eye.py RUN_DIR [OUT.png] [CORNER]
 
 RUN_DIR is a lane bench's run folder (signoff sim ... lane leaves it under build/signoff/); the plot folds the
 differential CTLE output over two UI around every sampling instant of the compared symbols (the rising edges of
@@ -27,7 +27,7 @@ def main(argv):
     out = argv[2] if len(argv) > 2 else os.path.join(ROOT, "docs", "eye-typical.png")
     with open(os.path.join(run, "lane_run.json")) as fh:
         info = json.load(fh)
-    corner, vdd = info["corner"], info["vdd"]
+    corner, vdd = (argv[3] if len(argv) > 3 else info["corner"]), info["vdd"]
     w = read_wrdata(os.path.join(run, "lane_wave.txt"))
     plan = deck.Plan(info["words"], info["seed"])
     eye = analyse.ctle_eye(w, vdd, plan.levels)
@@ -50,8 +50,9 @@ def main(argv):
     ax.set_xlabel("time from the eye's centre (ps)")
     ax.set_ylabel("outp - outn (mV)")
     ax.legend(fontsize=7, loc="upper right")
-    ax.text(0.01, 0.01, f"run: {os.path.relpath(run, ROOT)} (docs/plot_eye.py)", transform=ax.transAxes,
-            fontsize=6, color="gray")
+    ax.text(0.01, 0.01, f"schematic (transistors), lane bench run {os.path.basename(os.path.normpath(run))}, "
+            f"delay code {info['codes']['delay']['code']}, {2 * 8 * info['words']} bits simulated (docs/plot_eye.py)",
+            transform=ax.transAxes, fontsize=6, color="gray")
     fig.tight_layout()
     fig.savefig(out)
     print(f"wrote {out}")

@@ -39,9 +39,16 @@ ENERGY_WEIGHT = {"ser": 1, "drv": 1, "ctle": 1, "dac": 1, "slc": 1, "dmx": 1, "c
                  "ld": 0}
 
 
-def read_codes(path):
+def read_codes(path, corner=None):
+    """The lane's codes; corner: a corner name under [delay.corner] picks that corner's delay code."""
     with open(path, "rb") as fh:
         c = tomllib.load(fh)
+    per_corner = c["delay"].get("corner", {})
+    for name, v in per_corner.items():
+        if not 0 <= v < 64:
+            raise ValueError(f"delay code {v} of corner {name} is not 6-bit")
+    if corner is not None and corner in per_corner:
+        c["delay"]["code"] = per_corner[corner]
     for b in BRANCHES:
         v = c["driver"][b]
         if not 0 <= v < 32:
@@ -106,8 +113,9 @@ class Plan:
         return [int(src[8 * w + sym]) for w in range(self.nwords)]
 
 
-def build(plan, codes, root, header, netlist, wave_file):
-    """The whole lane deck as text."""
+def circuit(plan, codes, root, header, netlist, with_tx=True, with_clk=True):
+    """The lane's circuit (no analysis). Without the TX slice the line's near end is 50 ohm to ground; without
+    the forwarded-clock path its terminations stand alone and the four phase clocks are held low (1 kohm)."""
     j = os.path.join
     L = ["* ipamdqslice lane: PRBS7 PAM4 through every transistor block, pads and channel (lane/deck.py)",
          f".include {header}",
@@ -144,27 +152,90 @@ def build(plan, codes, root, header, netlist, wave_file):
             dac += ["chi" if x else "0" for x in bits(codes["refdac"][name], 6)]
     dly = ["chi" if x else "0" for x in bits(codes["delay"]["code"], 6)]
     L.append("* TX slice, channel, RX slice, forwarded-clock path")
-    L.append("xtx " + " ".join(f"d{k}" for k in range(16)) + " " + " ".join(f"t{ck}" for ck in PHASES)
-             + " rst pad_near tx_ck1g75 " + " ".join(drv) + " vdd_ser vdd_drv 0 tx_slice")
+    if with_tx:
+        L.append("xtx " + " ".join(f"d{k}" for k in range(16)) + " " + " ".join(f"t{ck}" for ck in PHASES)
+                 + " rst pad_near tx_ck1g75 " + " ".join(drv) + " vdd_ser vdd_drv 0 tx_slice")
+    else:
+        L.append("Rno_tx pad_near 0 50")
     L.append("xch pad_near pad_far channel_dq")
     L.append("xchk fp_near fn_near fp_far fn_far channel_ck")
-    L.append("xck fp_far fn_far " + " ".join(dly) + " rst " + " ".join(f"r{ck}" for ck in PHASES)
-             + " vdd_ckrx vdd_dly vdd_div vdd_ld 0 clk_path")
+    if with_clk:
+        L.append("xck fp_far fn_far " + " ".join(dly) + " rst " + " ".join(f"r{ck}" for ck in PHASES)
+                 + " vdd_ckrx vdd_dly vdd_div vdd_ld 0 clk_path")
+    else:
+        L += ["Rno_ckp fp_far 0 50", "Rno_ckn fn_far 0 50"] + [f"Rno_{ck} r{ck} 0 1k" for ck in PHASES]
     L.append("xrx pad_far ibias " + " ".join(f"r{ck}" for ck in PHASES) + " rst " + " ".join(dac) + " "
              + " ".join(f"q{k}" for k in range(24)) + " rx_ck1g75 ctle_p ctle_n"
              + " vdd_ctle vdd_dac vdd_slc vdd_dmx 0 rx_slice")
+    return L
+
+
+def build_op(plan, codes, root, header, netlist, op_file):
+    """The start-up deck: the operating point of the receiver (the lane without its TX slice and its
+    forwarded-clock path: phase clocks low, reset high), every node printed.
+
+    ngspice finds no operating point of the whole lane at some delay codes (gmin and source stepping both fail,
+    docs/failures/lane-operating-point.md); the receiver alone converges at once at every corner. Its node
+    voltages start the lane's transient (build(..., ic=...)): the receiver's slow bias nodes (vref behind
+    7.5 kohm and 200 fF, the CTLE's reference gate behind about 1 Mohm and 1 pF, the DAC outputs behind 37 kohm
+    and 30 fF, the tail mirror's gate) begin settled, and the TX slice and the clock path, whose states their
+    resets set and whose slowest node (clk_rx's coupling, 0.35 ns) settles within the run-in, power up from 0 V.
+    """
+    L = circuit(plan, codes, root, header, netlist, with_tx=False, with_clk=False)
+    L += [".control", "option numdgt=12", "op", f"print all > {op_file}", ".endc", ".options klu", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def read_op(path):
+    """Node voltages from ngspice's 'print all' after op: {node: volts}; branch currents and the models'
+    internal nodes (names with '#') are left out. A line that does not read as 'name = number' is an error."""
+    out = {}
+    with open(path) as fh:
+        for n, line in enumerate(fh, 1):
+            if not line.strip():
+                continue
+            parts = line.split("=")
+            if len(parts) != 2:
+                raise ValueError(f"{path} line {n} is not 'name = value': {line.strip()!r}")
+            name, val = parts[0].strip(), parts[1].strip()
+            try:
+                v = float(val)
+            except ValueError:
+                raise ValueError(f"{path} line {n}: {val!r} is not a number") from None
+            if "#" in name:
+                continue
+            if not math.isfinite(v):
+                raise ValueError(f"{path} line {n}: node {name} is {val}")
+            out[name] = v
+    if not out:
+        raise ValueError(f"{path} holds no node voltages: the operating point was not written")
+    return out
+
+
+def build(plan, codes, root, header, netlist, wave_file, ic=None):
+    """The whole lane deck as text, and the vectors that it writes. ic: node voltages that start the transient
+    (uic), from build_op's run; without them ngspice looks for the whole lane's operating point itself."""
+    L = circuit(plan, codes, root, header, netlist, with_tx=True)
     vecs = (["v(rx_ck1g75)"] + [f"v(q{k})" for k in range(24)] + ["v(ctle_p)", "v(ctle_n)"]
             + [f"v(r{ck})" for ck in PHASES]
             + [f"v(xrx.r{p}{t}{s})" for p in range(4) for t, _ in THRESH for s in "pn"]
             + ["v(pad_near)", "v(pad_far)", "v(tx_ck1g75)"]
             + [f"i(vdd_{s})" for s in SUPPLIES])
+    uic = ""
+    if ic:
+        L.append("* the transient starts from the receiver's operating point (build_op); other nodes from 0 V")
+        items = [f"v({k})={v:.9g}" for k, v in sorted(ic.items())]
+        for i in range(0, len(items), 8):
+            L.append((".ic " if i == 0 else "+ ") + " ".join(items[i:i + 8]))
+        uic = " uic"
     L += [".control",
           "set wr_singlescale",
           "set wr_vecnames",
           "option numdgt=12",   # time steps after a breakpoint can be 1e-17 s
-          # Time step at most 2 ps: 4 ps lost convergence at a reset edge in a trial run (timestep too small),
-          # 1 ps costs 1.7 times the CPU for the same waveform to within the output step.
-          f"tran 1p {plan.t_stop:.6e} 0 2p",
+          # Time step at most 1 ps (the kit's models need 1 ps or less): at 2 ps the whole typical run stopped
+          # at 9.84 ns with "timestep too small" (with KLU and with SPARSE), and at 4 ps the fast one at 0.18 ns
+          # (docs/failures/lane-time-step.md); 1 ps costs about 1.7 times the CPU of 2 ps.
+          f"tran 1p {plan.t_stop:.6e} 0 1p{uic}",
           f"wrdata {wave_file} " + " ".join(vecs),
           ".endc",
           # KLU: the sparse solver for a deck of this size (about 9100 equations). Every accepted time point is

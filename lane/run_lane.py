@@ -72,21 +72,35 @@ def main():
         if not getattr(a, k):
             fail(f"no {k}: set SIGNOFF_{k.upper()} or --{k}")
     os.makedirs(a.dir, exist_ok=True)
-    codes = deck.read_codes(a.codes)
+    codes = deck.read_codes(a.codes, os.environ.get("SIGNOFF_CORNER"))
     plan = deck.Plan(a.words)
     wave = os.path.join(a.dir, "lane_wave.txt")
-    text, vecs = deck.build(plan, codes, ROOT, os.path.abspath(a.header), os.path.abspath(a.netlist), wave)
+    header, netlist = os.path.abspath(a.header), os.path.abspath(a.netlist)
+    write_spiceinit(a.dir)
+    # 1. the operating point of the receiver (the lane without its TX slice and its clock path)
+    op_file = os.path.join(a.dir, "lane_op.txt")
+    if os.path.exists(op_file):
+        os.remove(op_file)
+    op_deck = os.path.join(a.dir, "lane_op.sp")
+    with open(op_deck, "w") as fh:
+        fh.write(deck.build_op(plan, codes, ROOT, header, netlist, op_file))
+    cpu_op = run_ngspice(a.dir, op_deck, os.path.join(a.dir, "lane_op_ngspice.log"))
+    try:
+        ic = deck.read_op(op_file)
+    except (OSError, ValueError) as exc:
+        fail(f"start-up operating point: {exc}")
+    # 2. the whole lane from there
+    text, vecs = deck.build(plan, codes, ROOT, header, netlist, wave, ic=ic)
     deck_file = os.path.join(a.dir, "lane.sp")
     with open(deck_file, "w") as fh:
         fh.write(text)
-    write_spiceinit(a.dir)
     with open(os.path.join(a.dir, "lane_run.json"), "w") as fh:
         json.dump({"words": plan.nwords, "seed": plan.seed, "vdd": a.vdd,
                    "corner": os.environ.get("SIGNOFF_CORNER", "given header"), "codes": codes}, fh, indent=1)
     if os.path.exists(wave):
         os.remove(wave)
     wall = time.time()
-    cpu = run_ngspice(a.dir, deck_file, os.path.join(a.dir, "lane_ngspice.log"))
+    cpu = cpu_op + run_ngspice(a.dir, deck_file, os.path.join(a.dir, "lane_ngspice.log"))
     wall = time.time() - wall
     try:
         w = read_wrdata(wave, expect=[v.lower() for v in vecs if v.startswith("v(")], t_end=plan.t_stop * 0.999)

@@ -86,3 +86,55 @@ def test_bench_fails_without_its_inputs(tmp_path):
                        text=True, env=env, timeout=60)
     assert r.returncode != 0
     assert "SIGNOFF_HEADER" in r.stderr
+
+
+def test_read_op_known_answer(tmp_path):
+    f = tmp_path / "op.txt"
+    f.write_text("vdd_ctle = 7.000000000000e-01\nxrx.vref = 1.752236950324e-01\n"
+                 "vdd_ctle#branch = -3.1e-04\nn.xrx.xctle.nm1#t = 1.0e-01\n\nibias = 4.46e-01\n")
+    op = deck.read_op(str(f))
+    assert op == {"vdd_ctle": 0.7, "xrx.vref": pytest.approx(0.1752236950324), "ibias": 0.446}
+
+
+@pytest.mark.parametrize("text", ["xrx.vref = 1.7e-01\nxrx.gr 2.2e-01\n",       # no '='
+                                  "xrx.vref = 1.7e-01\nxrx.gr = -nan\n",        # a failed operating point
+                                  "xrx.vref = abc\n",                             # not a number
+                                  "vdd#branch = 1e-3\n",                          # no node at all
+                                  ""])
+def test_read_op_garbled_fails(tmp_path, text):
+    f = tmp_path / "op.txt"
+    f.write_text(text)
+    with pytest.raises(ValueError):
+        deck.read_op(str(f))
+
+
+def test_read_op_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        deck.read_op(str(tmp_path / "none.txt"))
+
+
+def test_lane_deck_starts_from_the_receiver_operating_point():
+    p = deck.Plan(6)
+    c = deck.read_codes(os.path.join(ROOT, "lane", "codes.toml"))
+    op = deck.build_op(p, c, ROOT, "h.sp", "n.sp", "op.txt")
+    assert "\nxrx " in op and "\nxtx " not in op and "\nxck " not in op
+    assert "\nop\n" in op and "print all > op.txt" in op
+    text, _ = deck.build(p, c, ROOT, "h.sp", "n.sp", "w.txt", ic={"xrx.vref": 0.175, "ibias": 0.446})
+    assert "\nxtx " in text and "\nxck " in text and "\nxrx " in text
+    assert ".ic v(ibias)=0.446 v(xrx.vref)=0.175" in text
+    assert " uic\n" in text
+
+
+def test_delay_code_by_corner(tmp_path):
+    f = tmp_path / "codes.toml"
+    base = open(os.path.join(ROOT, "lane", "codes.toml")).read()
+    body = base[:base.index("[delay]")] + ("[delay]\nchosen_by = 'test'\ncode = 5\n[delay.corner]\n"
+                                           "ss_0p665V_100C = 40\nff_0p735V_0C = 20\n\n") + base[base.index("[bench]"):]
+    f.write_text(body)
+    assert deck.read_codes(str(f))["delay"]["code"] == 5
+    assert deck.read_codes(str(f), "tt_0p70V_25C")["delay"]["code"] == 5
+    assert deck.read_codes(str(f), "ss_0p665V_100C")["delay"]["code"] == 40
+    assert deck.read_codes(str(f), "ff_0p735V_0C")["delay"]["code"] == 20
+    f.write_text(body.replace("ff_0p735V_0C = 20", "ff_0p735V_0C = 64"))
+    with pytest.raises(ValueError):
+        deck.read_codes(str(f), "tt_0p70V_25C")
