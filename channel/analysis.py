@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import wrdata   # the project's reader of wrdata tables (the lane's too)
+
 CHANNEL_SP = Path(__file__).resolve().parent / "channel.sp"
 
 # Lines of an ngspice log that mean the run did not do what the deck asked.
@@ -74,25 +76,12 @@ def read_wrdata(path):
     """(names, data) of a wrdata file written with wr_singlescale and wr_vecnames: a header of vector names,
     then rows of numbers, one column for the scale and one (real) or two (complex) for each vector.
     Raises WrdataError on a missing or empty file, a missing header, a non-number, a ragged or non-finite row."""
-    path = Path(path)
-    if not path.is_file():
-        raise WrdataError(f"{path}: no data file (the run wrote nothing)")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise WrdataError(f"{path}: {max(len(lines) - 1, 0)} data rows, too few to use")
-    names = lines[0].split()
+    try:
+        names, data = wrdata.read_table(str(path), min_rows=2)
+    except wrdata.WaveformError as exc:
+        raise WrdataError(str(exc)) from None
     if _is_number(names[0]):
         raise WrdataError(f"{path}: no header line of vector names (set wr_vecnames)")
-    rows = []
-    for i, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise WrdataError(f"{path}:{i}: {len(fields)} fields where the header names {len(names)}")
-        try:
-            rows.append([float(x) for x in fields])
-        except ValueError as exc:
-            raise WrdataError(f"{path}:{i}: not a number: {line.strip()[:80]}") from exc
-    data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WrdataError(f"{path}: non-finite numbers")
     if np.any(np.diff(data[:, 0]) <= 0):

@@ -13,11 +13,11 @@ class WaveformError(RuntimeError):
     """A simulator output that cannot be read as what it should be."""
 
 
-def read_wrdata(path, expect=(), t_end=None, min_rows=2):
-    """Read a wrdata file into {name: numpy array}; 'time' is the scale.
+def read_table(path, min_rows=2):
+    """(header, data) of a wrdata file: the header line split into names, and the rows as a 2-D array.
 
-    expect: vector names that must be present (case-insensitive, as ngspice lowers them).
-    t_end: if given, the last time point must reach t_end within 0.1 %, else the run was cut off.
+    Fails on a missing or empty file, a row whose count differs from the header's, a non-number, or fewer than
+    min_rows rows.
     """
     if not os.path.isfile(path):
         raise WaveformError(f"no waveform file {path}: the simulation did not write it")
@@ -38,7 +38,16 @@ def read_wrdata(path, expect=(), t_end=None, min_rows=2):
                 raise WaveformError(f"{path}:{lineno}: not a number ({exc})") from None
     if len(rows) < min_rows:
         raise WaveformError(f"{path} has {len(rows)} rows of data, fewer than {min_rows}")
-    data = np.array(rows)
+    return header, np.array(rows)
+
+
+def read_wrdata(path, expect=(), t_end=None, min_rows=2):
+    """Read a wrdata file into {name: numpy array}; 'time' is the scale.
+
+    expect: vector names that must be present (case-insensitive, as ngspice lowers them).
+    t_end: if given, the last time point must reach t_end within 0.1 %, else the run was cut off.
+    """
+    header, data = read_table(path, min_rows)
     names = [h.lower() for h in header]
     if names[0] != "time":
         raise WaveformError(f"{path}: the first column is {header[0]!r}, not time")
