@@ -32,32 +32,32 @@ ports in the specification's blocks page.
 Every figure names its source: **transistors** (a schematic simulation of the hand-written blocks on the ASAP7
 models; no layout exists yet) or the channel's fitted **model**. Lane figures come from the lane bench
 (lane/run_lane.py: PRBS7 seed 0x7F, 23 words = 184 symbols = 368 bits simulated, the first 48 symbols used to
-find the latency, 137 compared), with the codes of lane/codes.toml.
+find the latency, 137 compared, energy integrated over the 274 compared bits), with the codes of lane/codes.toml,
+in the sign-off run of `.ci/run` on a clean clone (2026-12-19), which ran the three corners side by side.
 
 | figure | value | limit | source | corner | bits | run |
 |---|---|---|---|---|---|---|
-| symbols compared / symbol errors | 137 / 0 | >= 127 / 0 | transistors | tt_0p70V_25C | 368 simulated | lane bench, delay code 8, 1 ps step (run k8 of the delay-code sweep, 2026-12-19) |
-| symbol errors at delay codes 32 / 56 | 2 / 6 | | transistors | tt_0p70V_25C | 368 each | the same sweep (runs k32, k56) |
-| latency | 24 symbols | | transistors | tt_0p70V_25C | 368 | run k8 |
-| worst sub-eye height, CTLE output (low / mid / high) | 48.6 mV (52.0 / 50.9 / 48.6) at the eye's centre, 17.9 ps after the clock crossing | >= 25 mV (binds at ss) | transistors | tt_0p70V_25C | 137 symbols | run k8; docs/eye-typical.png |
-| energy per bit (driver 0.117, delay line 0.009, CTLE 0.008, clock receiver / 8 0.007, slicers 0.005, demux 0.003, DAC 0.003, serialiser 0.003, divider 0.002) | 0.151 pJ/bit | <= 0.7 pJ/bit | transistors | tt_0p70V_25C | 274 bits integrated | run k8 |
-| CPU per simulated bit | 5.9 s (with seven other runs on the 8 cores) | aim <= 1 | transistors | tt_0p70V_25C | 368 | run k8 |
-| symbols / errors, worst sub-eye | 137 / 0, 42.4 mV | >= 127 / 0, >= 25 mV | transistors | ss_0p665V_100C | 368 | lane bench, delay code 32, 2 ps step (before the step became 1 ps) |
-| symbols / errors, worst sub-eye | 137 / 0, 53.5 mV | >= 127 / 0 | transistors | ff_0p735V_0C | 368 | lane bench, delay code 32, 1 ps step |
+| symbols compared / symbol errors | 137 / 0 | >= 127 / 0 | transistors | tt_0p70V_25C | 368 simulated | signoff run, lane, delay code 8 |
+| latency | 24 symbols | | transistors | tt_0p70V_25C | 368 | signoff run, lane |
+| worst sub-eye height, CTLE output (low / mid / high) | 48.6 mV (52.0 / 50.9 / 48.6) at the eye's centre, 17.9 ps after the clock crossing | >= 25 mV (binds at ss) | transistors | tt_0p70V_25C | 137 symbols | signoff run, lane; docs/eye-typical.png |
+| energy per bit (driver 0.117, delay line 0.009, CTLE 0.008, clock receiver / 8 0.007, slicers 0.005, demux 0.003, DAC 0.003, serialiser 0.003, divider 0.002) | 0.151 pJ/bit | <= 0.7 pJ/bit | transistors | tt_0p70V_25C | 274 | signoff run, lane |
+| CPU per simulated bit | 5.7 s | aim <= 1 | transistors | tt_0p70V_25C | 368 | signoff run, lane |
+| symbols / errors, worst sub-eye, energy | 137 / 0, 42.3 mV, 0.117 pJ/bit | >= 127 / 0, >= 25 mV | transistors | ss_0p665V_100C | 368 | signoff run, lane, delay code 32 |
+| symbols / errors, worst sub-eye, energy | 137 / 0, 53.5 mV, 0.208 pJ/bit | >= 127 / 0 | transistors | ff_0p735V_0C | 368 | signoff run, lane, delay code 32 |
+| symbol errors at delay codes 8 / 32 / 56 | 0 / 2 / 6 | | transistors | tt_0p70V_25C | 368 each | lane bench runs of the delay-code sweep that chose code 8 (lane/codes.toml) |
+| delay line range / largest step / smallest step | 120.0 / 2.31 / 1.21 ps | >= 72 / <= 4 / > 0 ps | transistors | ss_0p665V_100C | | signoff run, delay (benches/delay.sp), 64 codes |
 | channel loss at 7 GHz (pads included) | 6.00 dB | 6 dB | model (RLGC ladder, ngspice .ac) | | | channel/make_channel.py; docs/channel-loss.png |
-| delay line range / largest step / smallest step | 120.0 / 2.31 / 1.21 ps | >= 72 / <= 4 / > 0 ps | transistors | ss_0p665V_100C | | bench delay (benches/delay.sp), 64 codes |
 | driver levels, Zout at the four levels | 0 / 116.8 / 233.7 / 349.4 mV; 49.7 / 50.5 / 50.4 / 51.0 ohm | | transistors | tt_0p70V_25C | | bench tx_driver, codes 18 18 18 20 20 |
 | CTLE DC gain, peaking at 7 GHz | -3.0 dB, 6.1 dB | | transistors | tt_0p70V_25C | | bench rx_ctle |
 | slicer clock-to-q at 20 mV, smallest input decided | 33 ps, 0.1 mV | | transistors | tt_0p70V_25C | | bench rx_slicer |
 | divider phase error | 0.001 ps | | transistors | tt_0p70V_25C | | bench clk_div2quad |
 | demux bits checked / errors | 456 / 0 | | transistors | tt_0p70V_25C | 456 | bench rx_demux1to2 (decisions 20, 40, 80 ps after their clock) |
 
-The ss figures above come from a run with a 2 ps maximum step, before the lane's step became 1 ps; the tt and ff
-runs are the committed bench. The sign-off run in CI (`signoff run`) runs the committed bench at all three
-corners and leaves its figures under build/signoff/. The energy counts the slice's own supplies; the TX's
-quadrature clocks and the word come from bench sources, so the TX clock tree is not in it. The lane's CPU cost is
-about six times the aim: the kit's BSIM-CMG devices cost about 12 us an evaluation and the lane has about 3400
-of them at a 1 ps step (docs/failures/lane-cpu-breakpoints.md, docs/failures/lane-time-step.md).
+The energy counts the slice's own supplies; the TX's quadrature clocks and the word come from bench sources, so
+the TX clock tree is not in it. The lane's driver codes are the typical ones at every corner (the driver bench's
+codes for ss and ff are not used yet); its delay code is one a corner, until the training's delay sweep sets it.
+The lane's CPU cost is about six times the aim: the kit's BSIM-CMG devices cost about 12 us an evaluation and the
+lane has about 3400 of them at a 1 ps step (docs/failures/lane-cpu-breakpoints.md, docs/failures/lane-time-step.md).
 
 ![CTLE output eye at typical](docs/eye-typical.png)
 
