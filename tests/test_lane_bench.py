@@ -138,3 +138,75 @@ def test_delay_code_by_corner(tmp_path):
     f.write_text(body.replace("ff_0p735V_0C = 20", "ff_0p735V_0C = 64"))
     with pytest.raises(ValueError):
         deck.read_codes(str(f), "tt_0p70V_25C")
+
+
+def _eye_waves(centre, levels_mv, latency=5, n=160):
+    """Four phase clocks rising at 20 ps + m UI (symbol m on phase m mod 4); the CTLE's differential output is
+    a triangle for each symbol, peaking at its clock crossing + centre, zero UI/2 away, scaled by that symbol's
+    level (levels_mv[level]); the received symbol m is the sent symbol m - latency. Constant DAC thresholds."""
+    from model import prbs
+    UI = deck.UI
+    _, _, sent = prbs.prbs7_symbols(n, 0x7F)
+    sent = np.asarray(sent)
+    t = np.arange(0.0, (n + latency + 2) * UI, 0.25e-12)
+    w = {"time": t}
+    x = np.zeros_like(t)
+    for m in range(latency, n + latency):
+        tc = 20e-12 + m * UI + centre
+        tri = np.clip(1 - np.abs(t - tc) / (UI / 2), 0, None)
+        x += 1e-3 * levels_mv[sent[m - latency]] * tri
+    w["v(ctle_p)"], w["v(ctle_n)"] = 0.14 + x / 2, 0.14 - x / 2
+    for p, ck in enumerate(deck.PHASES):
+        ph = 2 * np.pi * (t - 20e-12 - p * UI) / (4 * UI)
+        w[f"v(r{ck})"] = 0.35 * (1 + np.sin(ph))            # rises through 0.35 V at 20 ps + (p + 4k) UI
+    for p in range(4):
+        for (tc, _), th in zip(deck.THRESH, (-0.080, 0.0, 0.085)):
+            w[f"v(xrx.r{p}{tc}p)"] = np.full_like(t, 0.14 + th / 2)
+            w[f"v(xrx.r{p}{tc}n)"] = np.full_like(t, 0.14 - th / 2)
+    return w, sent
+
+
+@pytest.mark.parametrize("centre", [+2 * deck.UI / 20, -2 * deck.UI / 20])
+@pytest.mark.parametrize("levels, worst", [((-120, -40, 45, 130), 0), ((-130, -45, 40, 120), 2)])
+def test_ctle_eye_centre_and_worst_sub_eye(centre, levels, worst):
+    w, sent = _eye_waves(centre, levels)
+    eye = analyse.ctle_eye(w, 0.7, sent)
+    c = eye["centre"]
+    assert c["offset"] == pytest.approx(centre, abs=1e-15)          # the sign of the offset is kept
+    assert c["errors"] == 0
+    assert c["latency"] == 4        # the first clock edge, within UI/2 of the record's start, is not sampled
+    expect = [1e-3 * (levels[k + 1] - levels[k]) for k in range(3)]
+    assert c["heights"] == pytest.approx(expect, rel=1e-2)
+    assert int(np.argmin(c["heights"])) == worst                     # the worst sub-eye, on either side
+    # at the clock crossing itself the eye is smaller by the triangle's slope
+    a = eye["at_clock"]
+    assert a["offset"] == pytest.approx(0.0, abs=1e-15)
+    assert min(a["heights"]) == pytest.approx(min(expect) * (1 - abs(centre) / (deck.UI / 2)), rel=1e-2)
+
+
+def test_ctle_eye_closed_and_missing_inputs():
+    w, sent = _eye_waves(0.0, (0, 0, 0, 0))
+    eye = analyse.ctle_eye(w, 0.7, sent)
+    assert all(max(r["heights"]) <= 0 for r in eye["scan"])          # a closed eye has no positive height
+    w, sent = _eye_waves(0.0, (-120, -40, 45, 130))
+    del w["v(rck90)"]
+    with pytest.raises(KeyError):
+        analyse.ctle_eye(w, 0.7, sent)
+
+
+def test_lane_energy_counts_weights_and_its_window():
+    UI = deck.UI
+    t = np.linspace(0, 200 * UI, 20001)
+    w = {"time": t}
+    for s in deck.SUPPLIES:
+        w[f"i(vdd_{s})"] = np.zeros_like(t)
+    w["i(vdd_drv)"] = np.full_like(t, -1e-3)          # ngspice: a delivering source's branch current is negative
+    w["i(vdd_ckrx)"] = np.full_like(t, -8e-3)         # counts one eighth
+    w["i(vdd_ld)"] = np.full_like(t, -5e-3)           # the other DQs' loads count nothing
+    w["i(vdd_ctle)"] = np.where(t < 50 * UI, -1.0, 0.0)   # outside the window (the last 100 + 4 UI)
+    en = analyse.energy(w, 0.7, 100)
+    per_ma = 0.7 * 1e-3 * UI / 2                        # 1 mA for one symbol time, per bit
+    assert en["drv"] == pytest.approx(per_ma, rel=1e-6)
+    assert en["ckrx"] == pytest.approx(8 * per_ma, rel=1e-6)
+    assert en["ctle"] == pytest.approx(0.0, abs=1e-30)
+    assert en["total"] == pytest.approx(2 * per_ma, rel=1e-6)
