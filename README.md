@@ -75,7 +75,9 @@ On a fresh machine with ngspice, the ASAP7 kit under $PDK_ROOT and signoff on PA
 (a Python virtual environment in .venv with numpy, scipy, matplotlib and pytest):
 
 - `make lane`: the transistor lane at typical (`signoff sim signoff/ipamdqslice.toml lane --corner
-  tt_0p70V_25C`), printing the symbols compared, the symbol errors, the sub-eye height and the energy per bit.
+  tt_0p70V_25C`), printing the symbols compared, the symbol errors, the sub-eye height and the energy per bit;
+  it succeeds when the lane's PRBS rows are met (signoff sim itself exits non-zero while the model's rows of the
+  same bench have no figure). `make lane CORNER=ss_0p665V_100C` runs another corner. About 35 minutes.
 - `make check`: the tests (pytest), which `.ci/run` calls.
 - `make signoff`: the whole sign-off run; `make plots`: the plots in docs/ from a named run.
 - One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`.
