@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import wrdata   # the project's reader of wrdata tables (the lane's too)
+from measure import wrdata   # the project's reader of wrdata tables (the lane's too)
 
 CHANNEL_SP = Path(__file__).resolve().parent / "channel.sp"
 

@@ -19,7 +19,7 @@ import numpy as np                # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from lane import analyse, deck            # noqa: E402
-from model.wrdata import read_wrdata      # noqa: E402
+from measure.wrdata import read_wrdata      # noqa: E402
 
 
 def main(argv):

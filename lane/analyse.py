@@ -1,7 +1,7 @@
 """What the lane bench measures from its waveforms: decisions, errors, the CTLE-output eye, energy."""
 import numpy as np
 
-from model import pam4, waveform
+from measure import pam4, waveform
 from lane.deck import UI, PHASES, THRESH, SUPPLIES, ENERGY_WEIGHT
 
 ALIGN_WINDOW = 48     # symbols: longer than the lane's latency, shorter than PRBS7's period of 127

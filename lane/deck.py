@@ -15,7 +15,7 @@ try:
 except ModuleNotFoundError:  # Python < 3.11
     import tomli as tomllib
 
-from model import prbs
+from measure import prbs
 
 UI = 1.0 / 14e9
 T7 = 2 * UI

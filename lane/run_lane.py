@@ -9,9 +9,6 @@ non-zero when the simulation or any measurement fails. `--header/--netlist/--dir
 import argparse
 import json
 import os
-import re
-import resource
-import subprocess
 import sys
 import time
 
@@ -19,44 +16,28 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from lane import deck, analyse          # noqa: E402
-from model.wrdata import read_wrdata, WaveformError   # noqa: E402
+from blocks import common               # noqa: E402
+from measure.wrdata import read_wrdata, WaveformError   # noqa: E402
 
 NWORDS = 23            # 184 symbols: the alignment window of 48 (run-in and latency), then 137 compared
-# What voids a run. A 'singular matrix' warning that gmin stepping then resolves does not; an operating point that
-# every stepping method failed to find does.
-BAD_LOG = re.compile(r"(timestep too small|source stepping failed|aborted|error:|fatal|no such vector|"
-                     r"unknown subckt|could not find|transient solution failed)", re.I)
 
 
 def fail(msg):
-    print(f"lane: FAILED: {msg}", file=sys.stderr)
-    sys.exit(1)
+    common.fail("lane", msg)
 
 
 def write_spiceinit(d):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        fail("PDK_ROOT is not set: the ASAP7 device models cannot be loaded")
-    osdi = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
-    if not os.path.isfile(osdi):
-        fail(f"no BSIM-CMG OSDI model at {osdi}")
-    with open(os.path.join(d, ".spiceinit"), "w") as fh:
-        fh.write(f"set num_threads=1\nosdi {osdi}\n")
+    try:
+        common.write_spiceinit(d)
+    except common.SimError as exc:
+        fail(str(exc))
 
 
 def run_ngspice(d, deck_file, log_file):
-    t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_file, "w") as log:
-        rc = subprocess.call(["ngspice", "-b", deck_file], cwd=d, stdout=log, stderr=subprocess.STDOUT)
-    t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
-    text = open(log_file, errors="replace").read()
-    if rc != 0:
-        fail(f"ngspice exited {rc}; see {log_file}")
-    m = BAD_LOG.search(text)
-    if m:
-        fail(f"ngspice log says '{m.group(0)}'; see {log_file}")
-    return cpu
+    try:
+        return common.run_ngspice(d, deck_file, log_file)
+    except common.SimError as exc:
+        fail(str(exc))
 
 
 def main():

@@ -1,5 +1,3 @@
-"""ipamdqslice model package: the lane's measurements (PRBS, waveform reading, decoding, eyes, energy).
-
-The peak-distortion model of the specification comes later; what is here is the measurement code that the
-transistor lane's bench uses, each function with its pytest cases in tests/.
-"""
+"""ipamdqslice model: peak-distortion analysis of the link from pulse responses that block simulations of one
+corner give (model/params.py says what they hand over), the ZQ path, and the symbol-level mode that the logic
+trains against. Its error rates are estimates, with the noise and jitter that model/params.py names."""

@@ -144,7 +144,7 @@ def _eye_waves(centre, levels_mv, latency=5, n=160):
     """Four phase clocks rising at 20 ps + m UI (symbol m on phase m mod 4); the CTLE's differential output is
     a triangle for each symbol, peaking at its clock crossing + centre, zero UI/2 away, scaled by that symbol's
     level (levels_mv[level]); the received symbol m is the sent symbol m - latency. Constant DAC thresholds."""
-    from model import prbs
+    from measure import prbs
     UI = deck.UI
     _, _, sent = prbs.prbs7_symbols(n, 0x7F)
     sent = np.asarray(sent)

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import prbs, wrdata, waveform, pam4
+from measure import prbs, wrdata, waveform, pam4
 
 
 # ---- PRBS7 and the PAM4 mapping ----------------------------------------------------------------------------

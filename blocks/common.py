@@ -1,0 +1,63 @@
+"""What every command bench's ngspice run shares: the .spiceinit, the run itself, and what voids a run."""
+import os
+import re
+import resource
+import subprocess
+import sys
+
+# What voids a run. A 'singular matrix' warning that gmin stepping then resolves does not; an operating point that
+# every stepping method failed to find does.
+BAD_LOG = re.compile(r"(timestep too small|source stepping failed|aborted|error:|fatal|no such vector|"
+                     r"unknown subckt|could not find|transient solution failed)", re.I)
+
+
+class SimError(RuntimeError):
+    """A simulation that failed: ngspice's exit code, or its log names a failure."""
+
+
+def fail(who, msg):
+    print(f"{who}: FAILED: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def write_spiceinit(d):
+    """.spiceinit in run folder d: one thread, the kit's BSIM-CMG through OSDI."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimError("PDK_ROOT is not set: the ASAP7 device models cannot be loaded")
+    osdi = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
+    if not os.path.isfile(osdi):
+        raise SimError(f"no BSIM-CMG OSDI model at {osdi}")
+    with open(os.path.join(d, ".spiceinit"), "w") as fh:
+        fh.write(f"set num_threads=1\nosdi {osdi}\n")
+
+
+def run_ngspice(d, deck_file, log_file):
+    """Run ngspice -b on deck_file in folder d; return the CPU seconds it took. Raises SimError on a failure."""
+    if not os.path.exists(os.path.join(d, ".spiceinit")):
+        write_spiceinit(d)
+    t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_file, "w") as log:
+        rc = subprocess.call(["ngspice", "-b", deck_file], cwd=d, stdout=log, stderr=subprocess.STDOUT)
+    t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
+    text = open(log_file, errors="replace").read()
+    if rc != 0:
+        raise SimError(f"ngspice exited {rc}; see {log_file}")
+    m = BAD_LOG.search(text)
+    if m:
+        raise SimError(f"ngspice log says '{m.group(0)}'; see {log_file}")
+    return cpu
+
+
+def signoff_env(args_header=None, args_netlist=None, args_dir=None):
+    """SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR (or the given stand-ins) as absolute paths, and the corner."""
+    header = args_header or os.environ.get("SIGNOFF_HEADER")
+    netlist = args_netlist or os.environ.get("SIGNOFF_NETLIST")
+    d = args_dir or os.environ.get("SIGNOFF_DIR")
+    for k, v in (("header", header), ("netlist", netlist), ("dir", d)):
+        if not v:
+            raise SimError(f"no {k}: set SIGNOFF_{k.upper()} or --{k}")
+    os.makedirs(d, exist_ok=True)
+    return (os.path.abspath(header), os.path.abspath(netlist), os.path.abspath(d),
+            os.environ.get("SIGNOFF_CORNER", "given header"), float(os.environ.get("SIGNOFF_VDD", "0.7")))

@@ -1,0 +1,122 @@
+"""The model's parameters: what the block simulations of one corner hand to the peak-distortion model.
+
+One dict (written as JSON by the benches that measure the blocks, blocks/), every value in SI units, every
+figure from a simulation of that corner in the same bench run, or from a synthetic set (model/synthetic.py) for
+the logic's own cases. Times are seconds, voltages volts, currents amperes.
+
+    corner   str     corner name (or "synthetic: ...")
+    vdd      float   supply of that corner
+    source   str     which decks made it (for the record)
+
+    zq:                                   the ZQ path: replica tx_driver on the ZQ pad, ZQ resistor, comparator
+      v_pad          [N]     pad voltages of the branch I-V tables, 0..vdd, rising
+      i_pu_full      [3][N]  current out of pull-up branch mu0, mu1, mu2 into the pad, branch at code code_max, at
+                             each v_pad (the other branches off); the cell's conductance is proportional to its
+                             code (segments are binary copies of one unit), so code c gives c/code_max of it
+      i_md0_full     [N]     current from the pad into pull-down md0 at code code_max
+      i_md1_full     [N]     the same for md1
+      code_max       int     31 (5-bit segments)
+      r_zq_ohm       float   the external ZQ resistor (a bench part, exact)
+      refs_v         [3]     the comparator's references VDDQ/6, VDDQ/3, VDDQ/2 from its own ladder (rsel 0, 1, 2)
+      comparator_offset_v float  input-referred offset: out = 1 when v(zq) > refs_v[rsel] + offset
+      term_v_pad     [M]     (optional, once rx_term has trim legs) pad voltages of the termination's I-V
+      term_i         [T][M]  current into rx_term at trim code t = 0..T-1 at each term_v_pad
+
+    link:                                 TX serialiser and driver at the calibrated codes, pads, channel, rx_term,
+                                          rx_ctle: the differential CTLE output outp - outn
+      ui_s           float   one symbol, 1/14 GHz
+      dt_s           float   sample step of the pulse responses
+      levels_v       [4]     CTLE output with level 0, 1, 2, 3 held for long
+      pulses_v       [3][K]  CTLE output for one symbol of level 1, 2, 3 sent among level 0, less levels_v[0];
+                             sample i is at i*dt_s after the TX clock crossing that launches that symbol
+      driver_codes   {mu0 mu1 mu2 md0 md1: int}   the codes the pulses were simulated with
+
+    dac:
+      thr_v          [4][3][64]  differential threshold (refp - refn) of phase p, threshold t (low, mid, high) at
+                                 each 6-bit code
+    slicer:
+      offset_v       [4][3]  input-referred offset of each slicer (decides 1 when x > thr + offset)
+      aperture_s     float   the slicer's effective sampling instant after its clock's mid-swing crossing
+    clock:
+      path_delay_s   [64]    from the forwarded clock's rising crossing at the bench source to the rising mid-swing
+                             crossing of the divider's ck0, at each delay code (channel pair, clk_rx, clk_delay,
+                             clk_div2quad); the bench's forwarded clock rises together with the TX clock ck0
+                             (plus fwd_clock_phase_s)
+      fwd_clock_phase_s float  the bench's forwarded-clock edge after TX ck0 (a property of the bench)
+      phase_error_s  [4]     ck0, ck90, ck180, ck270 crossings less their ideal 0, 1, 2, 3 UI after ck0
+      jitter_rms_s   float   the delay line's rms jitter from .noise
+    noise:
+      rj_rms_s       float   random jitter a path (0.6 ps: the specification's assumption)
+      rj_paths       int     paths that add it (TX data and RX clock: 2)
+      vn_rms_v       float   rms input noise (1 mV: the specification's assumption)
+"""
+import json
+
+import numpy as np
+
+REQUIRED = {
+    "zq": ["v_pad", "i_pu_full", "i_md0_full", "i_md1_full", "code_max", "r_zq_ohm", "refs_v",
+           "comparator_offset_v"],
+    "link": ["ui_s", "dt_s", "levels_v", "pulses_v"],
+    "dac": ["thr_v"],
+    "slicer": ["offset_v", "aperture_s"],
+    "clock": ["path_delay_s", "fwd_clock_phase_s", "phase_error_s", "jitter_rms_s"],
+    "noise": ["rj_rms_s", "rj_paths", "vn_rms_v"],
+}
+SHAPES = {
+    ("zq", "i_pu_full"): (3, None), ("zq", "refs_v"): (3,), ("link", "levels_v"): (4,),
+    ("link", "pulses_v"): (3, None), ("dac", "thr_v"): (4, 3, 64), ("slicer", "offset_v"): (4, 3),
+    ("clock", "path_delay_s"): (64,), ("clock", "phase_error_s"): (4,),
+}
+
+
+class ParamsError(ValueError):
+    pass
+
+
+def validate(p, parts=None):
+    """Check that the parts named (default: all) are present, finite and of the right shapes; return p."""
+    if "vdd" not in p:
+        raise ParamsError("params: no vdd")
+    for part in parts or REQUIRED:
+        if part not in p:
+            raise ParamsError(f"params: no part {part!r}")
+        for key in REQUIRED[part]:
+            if key not in p[part]:
+                raise ParamsError(f"params: {part}.{key} is missing")
+            a = np.asarray(p[part][key], dtype=float)
+            if not np.all(np.isfinite(a)):
+                raise ParamsError(f"params: {part}.{key} is not finite")
+            want = SHAPES.get((part, key))
+            if want and (a.ndim != len(want) or any(w is not None and w != s for w, s in zip(want, a.shape))):
+                raise ParamsError(f"params: {part}.{key} has shape {a.shape}, want {want}")
+    if "zq" in (parts or REQUIRED):
+        n = len(p["zq"]["v_pad"])
+        for key in ("i_md0_full", "i_md1_full"):
+            if len(p["zq"][key]) != n:
+                raise ParamsError(f"params: zq.{key} has {len(p['zq'][key])} points, v_pad {n}")
+        if np.asarray(p["zq"]["i_pu_full"]).shape[1] != n:
+            raise ParamsError("params: zq.i_pu_full does not match v_pad")
+        if np.any(np.diff(p["zq"]["v_pad"]) <= 0):
+            raise ParamsError("params: zq.v_pad does not rise")
+    return p
+
+
+def load(path, parts=None):
+    with open(path) as fh:
+        return validate(json.load(fh), parts)
+
+
+def save(p, path):
+    def plain(x):
+        if isinstance(x, dict):
+            return {k: plain(v) for k, v in x.items()}
+        if isinstance(x, (list, tuple)):
+            return [plain(v) for v in x]
+        if isinstance(x, np.ndarray):
+            return plain(x.tolist())
+        if isinstance(x, np.generic):
+            return x.item()
+        return x
+    with open(path, "w") as fh:
+        json.dump(plain(p), fh, indent=1)
