@@ -2,7 +2,8 @@
 """Fit the board-trace-plus-package channel and write channel/channel.sp.
 
 The channel (docs/interfaces.md, "Channel and pads"): a 50 ohm single-ended trace that loses 6 dB at 7 GHz
-between 50 ohm ports, with 200 fF of pad and ESD capacitance at each end. It is written as
+between 50 ohm ports on its own, with 200 fF of pad and ESD capacitance at each end on top of that (the harder
+reading of the specification: the pads add their loss to the trace's 6 dB). It is written as
 
     pad C -- lossy RLGC ladder (N sections, short delay) -- ideal lossless T line (rest of the delay) -- pad C
 
@@ -23,8 +24,8 @@ adds (1/Rd_k) x^2 / (1 + x^2) to Re Y (f_k = 1 / (2 pi Rd_k C_k)). With the corn
 space and the branch strengths solved by non-negative least squares, the sums follow sqrt(f) and f over the band.
 L0 and C0 then set the ladder's impedance to Z0 and its delay to N * TAU_SECTION at F_FIT, counting the inductance
 and capacitance that the branches still add there. Finally one factor scales all the loss branches together
-until the whole channel_dq (pads included, cscale = 1) has |S21| = -6.0 dB at 7 GHz between 50 ohm ports, computed
-from the exact ABCD matrix of the netlist that is written.
+until the trace alone (channel_trace, no pads) has |S21| = -6.0 dB at 7 GHz between 50 ohm ports, computed from
+the exact ABCD matrix of the netlist that is written; channel_dq, with the pads, loses more.
 
 Run:  python channel/make_channel.py      (writes channel/channel.sp and prints the fit)
 """
@@ -37,7 +38,7 @@ from scipy.optimize import brentq, least_squares, nnls
 # ---- The channel's figures --------------------------------------------------------------------------------
 Z0 = 50.0                 # ohm, trace impedance and port impedance
 F_FIT = 7e9               # Hz, the PAM4 Nyquist frequency of 14 GBd
-S21_TARGET_DB = -6.0      # |S21| of channel_dq at F_FIT, pads included
+S21_TARGET_DB = -6.0      # |S21| of the trace alone (channel_trace) at F_FIT; the pads come on top
 C_PAD = 200e-15           # F, pad and ESD capacitance at each end (the chip's; written {200f*cscale})
 
 # ---- The model's choices ----------------------------------------------------------------------------------
@@ -171,9 +172,9 @@ def db(x):
 
 
 def fit():
-    """Loss (nepers at F_FIT) of the trace that makes |S21| of channel_dq equal S21_TARGET_DB at F_FIT."""
+    """Loss (nepers at F_FIT) of the trace that makes |S21| of the trace alone equal S21_TARGET_DB at F_FIT."""
     f = np.array([F_FIT])
-    return brentq(lambda a: db(s21(abcd_dq(ladder_values(a), f)))[0] - S21_TARGET_DB, 0.1, 1.0, xtol=1e-9)
+    return brentq(lambda a: db(s21(abcd_trace(ladder_values(a), f)))[0] - S21_TARGET_DB, 0.1, 1.0, xtol=1e-9)
 
 
 # ---- Writing the netlist ----------------------------------------------------------------------------------
@@ -255,8 +256,8 @@ def build():
     report = [
         "Fit (numpy ABCD of this netlist, cscale = 1, 50 ohm ports): |S21| of channel_dq =",
         "  " + ", ".join(f"{x:.2f} dB at {g / 1e9:g} GHz" for x, g in zip(dq, f_rep)) + ".",
-        f"Target {S21_TARGET_DB:.1f} dB at {F_FIT / 1e9:g} GHz with the pads; the trace alone (no pads): "
-        + ", ".join(f"{x:.2f}" for x in trace) + " dB.",
+        f"Target {S21_TARGET_DB:.1f} dB at {F_FIT / 1e9:g} GHz for the trace alone (no pads): "
+        + ", ".join(f"{x:.2f}" for x in trace) + " dB; the pads come on top.",
         f"Return loss of channel_dq: {rl_fit:.1f} dB at {F_FIT / 1e9:g} GHz, worst {np.min(rl):.1f} dB over "
         f"0.1-20 GHz (at {band[np.argmin(rl)] / 1e9:.1f} GHz, the pads).",
         f"Ladder: {N_SECTIONS} T sections, {TAU_SECTION * 1e12:g} ps each at {F_FIT / 1e9:g} GHz; R_dc = {R_DC:g} ohm; "
@@ -266,8 +267,8 @@ def build():
         f"Dielectric branches (series R-C): corners {', '.join(f'{x / 1e9:.3g}' for x in DIEL_FC)} GHz, "
         f"f-proportional fit within {100 * DIEL_ERR:.1f} % over the same band.",
         "  (errors relative to max(target, target at 7 GHz / 4))",
-        f"tests/test_channel.py holds ngspice's .ac of channel_dq to {S21_TARGET_DB:.1f} +- 0.1 dB at 7 GHz and its "
-        "transient pulse response to the inverse FFT of that S21.",
+        f"tests/test_channel.py holds ngspice's .ac of channel_trace to {S21_TARGET_DB:.1f} +- 0.1 dB at 7 GHz, that of "
+        "channel_dq to this fit, and its transient pulse response to the inverse FFT of that S21.",
         f"Flight time: T line TD = {TD_TLINE * 1e12:g} ps plus the ladder's {ladder_td * 1e12:.1f} ps (group delay "
         f"at {F_FIT / 1e9:g} GHz, pads included) = {(TD_TLINE + ladder_td) * 1e12:.1f} ps.",
         "Subcircuits: channel_dq near far; channel_ck nearp nearn farp farn (two uncoupled copies of channel_dq);",

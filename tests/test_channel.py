@@ -209,11 +209,12 @@ def channel_ac(tmp_path_factory):
     """ngspice .ac, 0 to 200 GHz in 50 MHz steps, of channel_dq and of both legs of channel_ck."""
     folder = tmp_path_factory.mktemp("channel_ac")
     body = dq_bench("") + ["Vp sp 0 dc 0 ac 1", "Rp sp np 50", "Vn sn 0 dc 0 ac 1", "Rn sn nn 50",
-                           "Xck np nn fp fn channel_ck", "Rfp fp 0 50", "Rfn fn 0 50"]
+                           "Xck np nn fp fn channel_ck", "Rfp fp 0 50", "Rfn fn 0 50",
+                           "Vt st 0 dc 0 ac 1", "Rt st tn 50", "Xtr tn tf channel_trace", "Rtf tf 0 50"]
     ngspice(an.channel_deck("channel ac", body, [f"ac lin {N_AC} 0 {F_STOP:g}",
-                                                 "wrdata ac.txt v(far) v(src) v(fp) v(fn)"]), folder, "ac")
-    f, (vf, vs, vp, vn) = read_ac(folder / "ac.txt", 4, 0.0, F_STOP, N_AC)
-    return f, an.s21_from_nodes(vf, vs), 2 * vp, 2 * vn
+                                                 "wrdata ac.txt v(far) v(src) v(fp) v(fn) v(tf)"]), folder, "ac")
+    f, (vf, vs, vp, vn, vt) = read_ac(folder / "ac.txt", 5, 0.0, F_STOP, N_AC)
+    return f, an.s21_from_nodes(vf, vs), 2 * vp, 2 * vn, 2 * vt
 
 
 def at(f, x, f0):
@@ -223,14 +224,17 @@ def at(f, x, f0):
 
 
 def test_channel_s21_at_7ghz(channel_ac):
-    f, s21, _, _ = channel_ac
-    loss = an.db(at(f, s21, 7e9))
-    assert abs(loss - S21_DB_AT_7G) <= S21_TOL_DB, f"|S21| at 7 GHz = {loss:.3f} dB, target {S21_DB_AT_7G} dB"
+    """The trace alone loses 6 dB at 7 GHz; the pads come on top, so the DQ line with its pads loses more."""
+    f, s21, _, _, s21_trace = channel_ac
+    loss = an.db(at(f, s21_trace, 7e9))
+    assert abs(loss - S21_DB_AT_7G) <= S21_TOL_DB, f"trace |S21| at 7 GHz = {loss:.3f} dB, target {S21_DB_AT_7G} dB"
+    with_pads = an.db(at(f, s21, 7e9))
+    assert with_pads < loss - 0.1, f"channel_dq {with_pads:.3f} dB is not below the trace's {loss:.3f} dB"
 
 
 def test_channel_s21_matches_the_fit(channel_ac):
     """ngspice's S21 of the written netlist equals the script's ABCD model (the netlist is written correctly)."""
-    f, s21, _, _ = channel_ac
+    f, s21, _, _, _ = channel_ac
     v = mk.build()[0]
     pick = np.array([0.1e9, 1e9, 3.5e9, 7e9, 14e9, 20e9, 40e9])
     model = mk.s21(mk.abcd_dq(v, pick))
@@ -241,7 +245,7 @@ def test_channel_s21_matches_the_fit(channel_ac):
 
 
 def test_channel_ck_legs_match_dq(channel_ac):
-    _, s21, s21p, s21n = channel_ac
+    _, s21, s21p, s21n, _ = channel_ac
     assert np.allclose(s21p, s21, rtol=1e-6, atol=1e-9)
     assert np.allclose(s21n, s21, rtol=1e-6, atol=1e-9)
 
@@ -249,7 +253,7 @@ def test_channel_ck_legs_match_dq(channel_ac):
 def test_channel_pulse_tran_matches_ac(channel_ac, tmp_path):
     """One-UI trapezoid (15 ps edges) through channel_dq: transient (0.5 ps steps) against .ac S21 x pulse
     spectrum, inverse FFT."""
-    f, s21, _, _ = channel_ac
+    f, s21, _, _, _ = channel_ac
     deck = an.channel_deck("channel pulse", dq_bench(an.trapezoid_pwl(1.0, DELAY, EDGE, FLAT)),
                            [f"tran {T_MAX_STEP:g} {T_PULSE:g} 0 {T_MAX_STEP:g}", "wrdata tran.txt v(far)"])
     ngspice(deck, tmp_path, "pulse")
