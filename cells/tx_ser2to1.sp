@@ -38,12 +38,14 @@
 *   divider: nand pmos 1 parallel / nmos 2+2, nor pmos 4+4 / nmos 2 parallel: e drives four inverter inputs.
 *   sel and selb inverters 3/3: each drives 16 transmission-gate and keeper gates (about 1.5 fF).
 *   ck1g75: 2/2 then 4/4, to drive the logic's clock buffer (about 2.5 fF with wire).
-* Wire loads: {0.15f*wload} on each internal net, {1f*wload} on ck0 and ck180; none on series-stack nodes.
+* Wire loads: {0.15f*wload} on each internal net, {1f*wload} on the clock nets ck0, ck180 and ck1g75; none on
+* series-stack nodes.
 * Run: benches/tx_ser2to1.sp (rst release, 11 PRBS7 words, 168 output bits checked).
-*   tt_0p70V_25C: clock-to-q 23.2 to 23.9 ps; ck1g75 rises 31.7 ps after R1 (ck0 edge number 1) and falls 34.7 ps
-*     after its ck0 edge; 0 errors in 168 bits; 20.5 uW from vdd plus 2.1 fF a clock phase (7.2 uW as C vdd^2 f).
-*   ss_0p665V_100C: clock-to-q 29.1 to 30.8 ps, ck1g75 +42.0 ps, 0 errors. ff_0p735V_0C: clock-to-q 19.5 to
-*     19.8 ps, ck1g75 +25.5 ps, 0 errors.
+*   tt_0p70V_25C: clock-to-q 23.2 to 23.9 ps; ck1g75 (with its 1 fF of wire) rises 33.9 ps after R1 (ck0 edge
+*     number 1) and falls 36.5 ps after its ck0 edge; 0 errors in 168 bits; 21.2 uW from vdd plus 2.1 fF a clock
+*     phase (7.2 uW as C vdd^2 f).
+*   ss_0p665V_100C: clock-to-q 29.1 to 30.8 ps, ck1g75 +45.2 ps, 0 errors. ff_0p735V_0C: clock-to-q 19.5 to
+*     19.8 ps, ck1g75 +27.1 ps, 0 errors.
 * flop: master transparent while ck low, slave while ck high; q = d sampled at ck rising; ckb = ck180
 .subckt tx_ser2to1_ff d ck ckb q vdd vss
 Nm1 d ckb x1 vss nmos_lvt l=20n nfin=1
@@ -173,7 +175,7 @@ Cw1 rstb vss {0.15f*wload}
 Cw2 sel vss {0.15f*wload}
 Cw3 selb vss {0.15f*wload}
 Cw4 hb vss {0.15f*wload}
-Cw5 ck1g75 vss {0.15f*wload}
+Cw5 ck1g75 vss {1f*wload}
 Cc1 ck0 vss {1f*wload}
 Cc2 ck180 vss {1f*wload}
 .ends
