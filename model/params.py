@@ -21,6 +21,7 @@ the logic's own cases. Times are seconds, voltages volts, currents amperes.
       comparator_offset_v float  input-referred offset: out = 1 when v(zq) > refs_v[rsel] + offset
       term_v_pad     [M]     (optional, once rx_term has trim legs) pad voltages of the termination's I-V
       term_i         [T][M]  current into rx_term at trim code t = 0..T-1 at each term_v_pad
+                             (both optional, but together; validate() checks their shapes when present)
 
     link:                                 TX serialiser and driver at the calibrated codes, pads, channel, rx_term,
                                           rx_ctle: the differential CTLE output outp - outn
@@ -99,6 +100,16 @@ def validate(p, parts=None):
             raise ParamsError("params: zq.i_pu_full does not match v_pad")
         if np.any(np.diff(p["zq"]["v_pad"]) <= 0):
             raise ParamsError("params: zq.v_pad does not rise")
+        z = p["zq"]
+        if ("term_v_pad" in z) != ("term_i" in z):
+            raise ParamsError("params: zq.term_v_pad and zq.term_i come together or not at all")
+        if "term_i" in z:
+            tv = np.asarray(z["term_v_pad"], dtype=float)
+            ti = np.asarray(z["term_i"], dtype=float)
+            if tv.ndim != 1 or ti.ndim != 2 or ti.shape[1] != tv.size:
+                raise ParamsError(f"params: zq.term_i has shape {ti.shape}, want [T][{tv.size}]")
+            if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))) or np.any(np.diff(tv) <= 0):
+                raise ParamsError("params: zq.term_v_pad/term_i are not finite or term_v_pad does not rise")
     return p
 
 

@@ -1,0 +1,153 @@
+"""Peak-distortion analysis of the PAM4 link from its pulse responses (model/link.py).
+
+Sampling instant tau: seconds after the launch of the symbol that is sampled (the centred symbol). Cursor k of
+the pulse of level a at tau is
+
+    c_a[k](tau) = p_a(tau + k UI)      (k = 0 main, k > 0 post-cursors from earlier symbols, k < 0 pre-cursors)
+
+and c_0[k] = 0 (level 0 adds nothing). With the main symbol of level a and every other symbol free to be any of
+the four levels, each cursor independently:
+
+    ISI_max(tau) = sum_{k != 0} max_a c_a[k](tau),   ISI_min(tau) = sum_{k != 0} min_a c_a[k](tau)
+
+Sub-eye i lies between levels i and i + 1 (i = 0 low, 1 mid, 2 high):
+
+    inner top    = levels_v[0] + c_{i+1}[0] + ISI_min     inner bottom = levels_v[0] + c_i[0] + ISI_max
+    outer top    = levels_v[0] + c_{i+1}[0] + ISI_max     outer bottom = levels_v[0] + c_i[0] + ISI_min
+    height_i     = inner top - inner bottom               (negative: closed)
+
+The width of a sub-eye is the span of tau around its best phase over which its height stays positive, with the
+crossings interpolated linearly, in UI (0 for an eye that never opens; at most 1 UI). Phases are scanned over one
+UI centred on the main cursor's instant (the peak of the level-3 pulse): phase u in -0.5..+0.5 UI is
+tau = t_main + u UI.
+
+On a given symbol pattern (pattern_eye), the same heights and widths come from the samples of the symbols
+actually sent (measure.pam4.subeye_heights: min of level i + 1 less max of level i) instead of the worst case.
+"""
+import numpy as np
+
+from measure import pam4
+from model.link import Link
+
+
+def _link(x):
+    return x if isinstance(x, Link) else Link(x)
+
+
+def phase_grid(link, n=129):
+    """tau over one UI centred on the main cursor (n points, ends included) and the phases u in UI."""
+    lk = _link(link)
+    u = np.linspace(-0.5, 0.5, n)
+    return lk.t_main + u * lk.ui, u
+
+
+def cursors(link, tau):
+    """c[a][k] for a = 0..3 (row 0 all zero) and k = -k_pre..k_post (returned as the array of k)."""
+    lk = _link(link)
+    k = np.arange(-lk.span_ui, lk.span_ui + 1)
+    c = np.zeros((4, k.size))
+    for a in (1, 2, 3):
+        c[a] = lk.pulse(a, tau + k * lk.ui)
+    keep = np.any(c != 0.0, axis=0) | (k == 0)
+    return c[:, keep], k[keep]
+
+
+def worst_case(link, tau):
+    """Peak-distortion levels and heights of the three sub-eyes at one instant tau (module docstring)."""
+    lk = _link(link)
+    c, k = cursors(lk, tau)
+    main = c[:, k == 0][:, 0]
+    isi = c[:, k != 0]
+    isi_max = float(np.sum(isi.max(axis=0)))
+    isi_min = float(np.sum(isi.min(axis=0)))
+    l0 = lk.levels_v[0]
+    inner_top = np.array([l0 + main[i + 1] + isi_min for i in range(3)])
+    inner_bot = np.array([l0 + main[i] + isi_max for i in range(3)])
+    outer_top = np.array([l0 + main[i + 1] + isi_max for i in range(3)])
+    outer_bot = np.array([l0 + main[i] + isi_min for i in range(3)])
+    return {"heights_v": inner_top - inner_bot, "inner_top_v": inner_top, "inner_bottom_v": inner_bot,
+            "outer_top_v": outer_top, "outer_bottom_v": outer_bot, "isi_max_v": isi_max, "isi_min_v": isi_min,
+            "main_v": main, "tau_s": float(tau)}
+
+
+def span_width(u, h, at=None):
+    """Width (in the units of u) of the region where h > 0 around index `at` (default: the largest h), its
+    crossings interpolated linearly; 0 if h is not positive there. Returns (width, left, right, index)."""
+    u = np.asarray(u, dtype=float)
+    h = np.asarray(h, dtype=float)
+    i = int(np.argmax(h)) if at is None else int(at)
+    if not h[i] > 0:
+        return 0.0, float(u[i]), float(u[i]), i
+    lo = i
+    while lo > 0 and h[lo - 1] > 0:
+        lo -= 1
+    hi = i
+    while hi < h.size - 1 and h[hi + 1] > 0:
+        hi += 1
+    left = u[lo] if lo == 0 else u[lo - 1] + (u[lo] - u[lo - 1]) * (-h[lo - 1]) / (h[lo] - h[lo - 1])
+    right = u[hi] if hi == h.size - 1 else u[hi] + (u[hi + 1] - u[hi]) * h[hi] / (h[hi] - h[hi + 1])
+    return float(right - left), float(left), float(right), i
+
+
+def _summary(u, heights, taus):
+    """Widths, best phases and the worst sub-eye from heights (3, n) over phases u."""
+    widths, best = [], []
+    for i in range(3):
+        w, left, right, j = span_width(u, heights[i])
+        widths.append(w)
+        best.append({"u": float(u[j]), "tau_s": float(taus[j]), "height_v": float(heights[i][j]),
+                     "left_u": left, "right_u": right})
+    worst_w = int(np.argmin(widths))
+    return {"widths_ui": widths, "best": best, "worst_width_subeye": worst_w,
+            "worst_width_ui": float(widths[worst_w])}
+
+
+def worst_case_eye(link, n=129):
+    """Peak-distortion heights of the three sub-eyes over one UI of phases, and their widths (UI)."""
+    lk = _link(link)
+    taus, u = phase_grid(lk, n)
+    heights = np.array([worst_case(lk, t)["heights_v"] for t in taus]).T
+    out = _summary(u, heights, taus)
+    out.update({"u": u, "tau_s": taus, "heights_v": heights})
+    return out
+
+
+def pattern_samples(link, levels, tau, first=0, last=None, periodic=False):
+    """Samples y(n UI + tau) of the symbols n = first..last of `levels` (the line holds level 0 before symbol
+    0, as model.link.Link.waveform; periodic=True repeats the pattern before and after instead)."""
+    lk = _link(link)
+    lv = np.asarray(levels, dtype=int)
+    last = lv.size - 1 if last is None else last
+    if not 0 <= first <= last < lv.size:
+        raise ValueError(f"symbols {first}..{last} are not within the {lv.size} sent")
+    n = np.arange(first, last + 1)
+    if periodic:
+        reps = int(np.ceil((lk.span_ui + 1) / lv.size)) + 1
+        seq = np.tile(lv, 2 * reps + 1)
+        off = reps * lv.size
+        return lk.waveform(seq, (n + off) * lk.ui + tau), lv[n]
+    return lk.waveform(lv, n * lk.ui + tau), lv[n]
+
+
+def pattern_eye(link, levels, first=0, last=None, periodic=False, n=129):
+    """Sub-eye heights (min of level i + 1 less max of level i over the symbols sent) over one UI of phases,
+    and their widths (UI): the figures to compare with the transistor lane's eye on the same pattern."""
+    lk = _link(link)
+    taus, u = phase_grid(lk, n)
+    heights = []
+    for t in taus:
+        y, sent = pattern_samples(lk, levels, t, first, last, periodic)
+        heights.append(pam4.subeye_heights(y, sent))
+    heights = np.array(heights).T
+    out = _summary(u, heights, taus)
+    out.update({"u": u, "tau_s": taus, "heights_v": heights})
+    return out
+
+
+def heights_at(link, tau, levels=None, first=0, last=None, periodic=False):
+    """Heights of the three sub-eyes at one instant tau: worst case, or on a pattern if levels is given."""
+    lk = _link(link)
+    if levels is None:
+        return worst_case(lk, tau)["heights_v"]
+    y, sent = pattern_samples(lk, levels, tau, first, last, periodic)
+    return np.array(pam4.subeye_heights(y, sent))

@@ -1,0 +1,164 @@
+"""Known-answer cases of the model's ZQ path (model/zq.py) and of the parameter schema (model/params.py).
+
+Linear branch tables make the pad an ideal resistive divider: a pull-up of code c is (150 ohm) x 18 / c, a
+pull-down md0 (75 ohm) x 20 / c, md1 (150 ohm) x 20 / c, so the three-point loop's answer is known in closed form.
+"""
+import copy
+
+import numpy as np
+import pytest
+
+from model import params as pm
+from model import synthetic, zq
+
+VDD = 0.7
+
+
+def linear_params(r_zq=50.0, offset=0.0):
+    p = synthetic.params(r_zq=r_zq, vdd=VDD)
+    v = np.linspace(0.0, VDD, 71)
+    r_pu_full = 150.0 * 18 / 31                      # code 18 of it: 150 ohm
+    p["zq"].update({
+        "v_pad": v, "i_pu_full": np.array([(VDD - v) / r_pu_full] * 3),
+        "i_md0_full": v / (75.0 * 20 / 31), "i_md1_full": v / (150.0 * 20 / 31),
+        "comparator_offset_v": offset, "term_v_pad": v,
+        "term_i": np.array([v * (0.012 + 0.001 * t) for t in range(16)]),
+    })
+    return pm.validate(p)
+
+
+ON1 = {"mu0": True, "md0": True}                      # level 1: mu0 + md0
+CODES = {"mu0": 18, "mu1": 18, "mu2": 18, "md0": 20, "md1": 20}
+
+
+def test_pad_voltage_is_the_divider():
+    z = zq.ZqPath(linear_params())
+    # 150 ohm against 75 || 50 = 30 ohm: vdd / 6
+    assert z.pad_voltage(CODES, ON1) == pytest.approx(VDD / 6, abs=1e-6)
+    # level 2: 75 ohm against 150 || 50 = 37.5 ohm: vdd / 3; level 3: 50 against 50
+    assert z.pad_voltage(CODES, {"mu0": 1, "mu1": 1, "md1": 1}) == pytest.approx(VDD / 3, abs=1e-6)
+    assert z.pad_voltage(CODES, {"mu0": 1, "mu1": 1, "mu2": 1}) == pytest.approx(VDD / 2, abs=1e-6)
+    # half the code: twice the resistance (a factor-2 slip in code / code_max would show)
+    assert z.pad_voltage({"mu0": 9}, {"mu0": True}) == pytest.approx(VDD * 50 / 350, abs=1e-6)
+    assert z.pad_voltage(CODES, {"md0": True, "md1": True}) == 0.0
+    # the termination at trim 8 is 50 ohm: mu0 + mu1 + mu2 (50 ohm) against 25 ohm gives vdd / 3
+    assert z.pad_voltage(CODES, {"mu0": 1, "mu1": 1, "mu2": 1}, term_trim=8) == pytest.approx(VDD / 3, abs=1e-6)
+
+
+def test_compare_and_its_offset_sign():
+    on = {"mu0": True, "mu1": True, "md1": True}       # exactly vdd / 3
+    lo = dict(CODES, md1=21)                            # a little below
+    hi = dict(CODES, md1=19)                            # a little above
+    z = zq.ZqPath(linear_params())
+    assert z.compare(1, hi, on) == 1 and z.compare(1, lo, on) == 0
+    assert z.compare(0, lo, on) == 1 and z.compare(2, hi, on) == 0
+    v_hi = z.pad_voltage(hi, on)
+    # a positive offset raises the trip point: just above the reference is then 0
+    z_off = zq.ZqPath(linear_params(offset=v_hi - VDD / 3 + 1e-4))
+    assert z_off.compare(1, hi, on) == 0
+    z_neg = zq.ZqPath(linear_params(offset=-(v_hi - VDD / 3) - 1e-3))
+    assert z_neg.compare(1, lo, on) == 1
+
+
+def test_bad_inputs_fail():
+    z = zq.ZqPath(linear_params())
+    with pytest.raises(ValueError):
+        z.pad_voltage(dict(CODES, mu0=32), ON1)
+    with pytest.raises(ValueError):
+        z.compare(3, CODES, ON1)
+    with pytest.raises(ValueError):
+        z.pad_voltage(CODES, ON1, term_trim=16)
+    p = linear_params()
+    del p["zq"]["term_i"]
+    with pytest.raises(pm.ParamsError):
+        zq.ZqPath(p)
+    p = linear_params()
+    p["zq"]["v_pad"] = np.linspace(0.0, VDD / 2, 71)   # does not reach vdd
+    with pytest.raises(pm.ParamsError):
+        zq.ZqPath(p)
+
+
+@pytest.mark.parametrize("part,key", [("zq", "refs_v"), ("link", "pulses_v"), ("dac", "thr_v"),
+                                      ("clock", "path_delay_s"), ("noise", "vn_rms_v")])
+def test_missing_key_fails(part, key):
+    p = synthetic.params()
+    del p[part][key]
+    with pytest.raises(pm.ParamsError, match=key):
+        pm.validate(p)
+
+
+@pytest.mark.parametrize("part,key,bad", [("zq", "i_pu_full", np.zeros((2, 71))), ("dac", "thr_v", np.zeros((4, 3, 32))),
+                                          ("slicer", "offset_v", np.zeros((3, 4))),
+                                          ("zq", "i_md0_full", np.zeros(70)),
+                                          ("link", "levels_v", [0.0, 0.1, float("nan"), 0.3]),
+                                          ("zq", "term_i", np.zeros((16, 70)))])
+def test_wrong_shape_or_value_fails(part, key, bad):
+    p = synthetic.params()
+    p[part][key] = bad
+    with pytest.raises(pm.ParamsError):
+        pm.validate(p)
+
+
+def test_three_point_known_answer_50_ohm():
+    r = zq.solve_three_point(linear_params())
+    e = r["exact"]
+    # 250 ohm composite at vdd/6: 18 x 150 / 250 = 10.8; 100 ohm at vdd/3: 27; 50 ohm at vdd/2: 54
+    assert e["C0"] == pytest.approx(10.8, abs=1e-4) and e["C1"] == e["C0"]
+    assert e["C3"] == pytest.approx(27.0, abs=1e-4) and e["C6"] == pytest.approx(54.0, abs=1e-4)
+    assert e["C_MU0"] == pytest.approx(18.0, abs=1e-3)
+    assert e["C2"] == pytest.approx(20.0, abs=1e-3) and e["C5"] == pytest.approx(20.0, abs=1e-3)
+    assert {k: r[k] for k in CODES} == CODES
+    assert r["term_trim"] == 8 and not r["saturated"]
+    assert np.allclose(r["levels_v"], [0, VDD / 6, VDD / 3, VDD / 2], atol=1e-5)
+    assert r["rlm"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_three_point_known_answer_55_ohm():
+    r = zq.solve_three_point(linear_params(r_zq=55.0))
+    # 275 ohm at vdd/6: 18 x 150 / 275 = 9.818 units -> C_MU0 = 16.36 -> 16 (168.75 ohm);
+    # md0 || 55 = 168.75 / 5 -> md0 = 87.35 ohm = code 20 x 75 / 87.35 = 17.17 -> 17
+    c0 = 18 * 150 / 275
+    assert r["exact"]["C0"] == pytest.approx(c0, abs=1e-4)
+    assert r["exact"]["C_MU0"] == pytest.approx(5 / 3 * c0, abs=1e-3)
+    r_md0 = 1 / (1 / (150 * 18 / 16 / 5) - 1 / 55)
+    assert r["exact"]["C2"] == pytest.approx(20 * 75 / r_md0, abs=1e-3)
+    assert r["mu0"] == 16 and r["md0"] == 17
+    # the loop's integers: C0 from below is 10 (first code above), C1 from above 9: (10 + 9) x 5/6 = 15.8 -> 16
+    assert r["loop"]["C0"] == 10 and r["loop"]["C1"] == 9 and r["loop"]["mu0"] == 16
+    # termination: nearest 55 ohm is G = 1/55 = 0.012 + 6.18 x 0.001 -> trim 6; the loop's pull-up at
+    # C3 + C4 = 25 + 24 units (55.1 ohm) holds the pad at vdd/3 for rx_term = 55.2 ohm (trim 6.11): first trim
+    # below it is 7
+    assert r["term_trim"] == 6 and r["loop"]["term_trim"] == 7
+
+
+def test_three_point_saturates_on_a_small_resistor():
+    r = zq.solve_three_point(linear_params(r_zq=15.0))
+    assert r["saturated"]
+    assert all(0 <= r[k] <= 31 for k in CODES)
+
+
+def test_synthetic_codes_near_the_cell():
+    r = zq.solve_three_point(synthetic.params())
+    for k in ("mu0", "mu1", "mu2"):
+        assert abs(r[k] - 18) <= 2
+    for k in ("md0", "md1"):
+        assert abs(r[k] - 20) <= 2
+    lv = np.array(r["levels_v"])
+    assert np.allclose(lv, [0, VDD / 6, VDD / 3, VDD / 2], atol=3e-3)
+    assert r["term_trim"] == 8
+    gaps = np.diff(lv)
+    assert r["rlm"] == pytest.approx(gaps.min() / gaps.mean()) and r["rlm"] > 0.95
+    # a larger resistor needs less conductance: every pull-up code falls
+    r2 = zq.solve_three_point(synthetic.params(r_zq=60.0))
+    assert all(r2[k] < r[k] for k in ("mu0", "md0")) and r2["exact"]["C6"] < r["exact"]["C6"]
+
+
+def test_params_round_trip(tmp_path):
+    p = synthetic.params()
+    pm.save(p, tmp_path / "p.json")
+    q = pm.load(tmp_path / "p.json")
+    assert zq.ZqPath(q).pad_voltage(CODES, ON1) == pytest.approx(zq.ZqPath(p).pad_voltage(CODES, ON1))
+    broken = copy.deepcopy(q)
+    broken["zq"]["v_pad"] = broken["zq"]["v_pad"][::-1]
+    with pytest.raises(pm.ParamsError):
+        pm.validate(broken)
