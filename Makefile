@@ -11,7 +11,7 @@ all: check
 $(PY):
 	python3 -m venv .venv
 	$(PY) -m pip install -q --upgrade pip
-	$(PY) -m pip install -q numpy scipy matplotlib pytest
+	$(PY) -m pip install -q numpy scipy matplotlib pytest cocotb
 
 venv: $(PY)
 

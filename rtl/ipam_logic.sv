@@ -1,0 +1,273 @@
+// ipam_logic: the logic of the DQ slice (NDQ DQs, one forwarded clock): register block, training sequencer, the
+// three-point ZQ loop with the termination trim, and per DQ the 16:8 serialiser, the 8:16 deserialiser, PRBS7
+// generator and checkers, threshold adaptation, the delay sweep and word alignment.
+// Clocks: clk is the 875 MHz word clock (the register bus, the sequencer, ZQ and all per-DQ training logic);
+// tx_ck1g75[d] and rx_ck1g75[d] are the 1.75 GHz clocks that DQ d's tx_ser2to1 and rx_demux1to2 hand over (only
+// the 16:8 and 8:16 stages run on them; each crossing is a 4-entry Gray-pointer FIFO). rst is asynchronous and
+// active high; each domain releases it through its own synchroniser.
+// Register map and status codes: docs/registers.md. Bit layouts of the outputs:
+//   zq_code, drv_code [4:0] cmu0 (bit 0 = cmu0_0), [9:5] cmu1, [14:10] cmu2, [19:15] cmd0, [24:20] cmd1
+//   zq_on [0] mu0 [1] mu1 [2] mu2 [3] md0 [4] md1 (1 = the branch conducts)
+//   dac_code [72d + 6(3p + t) +: 6]: DQ d, phase p (ck0, ck90, ck180, ck270), threshold t (low, mid, high)
+//   dly_code [6d +: 6]; tx_d [16d +: 16] = tx_ser2to1 d0..d15; rx_q [24d +: 24] = rx_demux1to2 q0..q23
+//   train_status [3:0] state, [7:4] fail step, [11:8] fail code, [12] busy, [13] pass, [14] fail
+// Checked with: verilator --lint-only -Wall --top-module ipam_logic rtl/*.sv (clean; the signal named unused
+// below collects register bits and engine flags that nothing reads), yosys -p "read_slang rtl/*.sv --top
+// ipam_logic; synth -top ipam_logic; check -assert" (no latch), iverilog -g2012 (verif/: the cocotb bench and the
+// reset test). Timing constraints: clk and each DQ's tx_ck1g75 / rx_ck1g75 are asynchronous to each other; the
+// only paths between them are the hand-over FIFOs' entries and Gray pointers, and sync2's first flops.
+
+module ipam_logic #(
+  parameter int NDQ = 8
+) (
+  input  logic              clk,
+  input  logic              rst,
+  // register bus (word clock): write when we; rdata is the register at addr of the previous cycle
+  input  logic [7:0]        addr,
+  input  logic [31:0]       wdata,
+  input  logic              we,
+  output logic [31:0]       rdata,
+  // data path
+  input  logic [NDQ-1:0]    tx_ck1g75,
+  output logic [16*NDQ-1:0] tx_d,
+  input  logic [NDQ-1:0]    rx_ck1g75,
+  input  logic [24*NDQ-1:0] rx_q,
+  input  logic [32*NDQ-1:0] tx_word,        // mission words, one a DQ a word clock
+  output logic [32*NDQ-1:0] rx_word,        // recovered words
+  output logic [NDQ-1:0]    rx_word_valid,
+  // ZQ block
+  output logic [24:0]       zq_code,
+  output logic [4:0]        zq_on,
+  output logic              zq_term_en,
+  output logic [3:0]        zq_term_trim,
+  output logic [1:0]        zq_rsel,
+  output logic              zq_clk,
+  input  logic              zq_out,
+  // calibration codes in use
+  output logic [24:0]       drv_code,
+  output logic [3:0]        term_trim,
+  output logic [72*NDQ-1:0] dac_code,
+  output logic [6*NDQ-1:0]  dly_code,
+  output logic [15:0]       train_status
+);
+  logic rst_w;
+  rst_sync u_rs (.clk(clk), .rst_in(rst), .rst_out(rst_w));
+
+  // ---------------- registers ----------------
+  logic        r_mis_prbs;
+  logic [3:0]  r_step_en;
+  logic [23:0] r_to_zq, r_to_thr, r_to_dly, r_to_mis;
+  logic [7:0]  r_zq_settle, r_lock_words, r_dly_settle, r_dly_count, r_align_words;
+  logic [6:0]  r_thr_k;
+  logic [11:0] r_track;
+  logic [5:0]  r_min_win;
+  logic [24:0] r_ovr_drv;
+  logic        r_ovr_drv_en, r_ovr_term_en;
+  logic [3:0]  r_ovr_term;
+  logic        p_start, p_clr, p_inject;
+  logic [71:0] r_dac_ovr [NDQ];
+  logic [5:0]  r_dly_ovr [NDQ];
+  logic [3:0]  r_al_ovr  [NDQ];
+  logic [NDQ-1:0] r_dac_ovr_en, r_dly_ovr_en, r_al_ovr_en;
+
+  localparam logic [71:0] DAC_RST = {4{6'd52, 6'd31, 6'd11}};   // lane/codes.toml: high, mid, low
+
+  always_ff @(posedge clk or posedge rst_w)
+    if (rst_w) begin
+      r_mis_prbs <= 1'b0; r_step_en <= 4'hF;
+      r_to_zq <= 24'd16384; r_to_thr <= 24'd4096; r_to_dly <= 24'd4096; r_to_mis <= 24'd256;
+      r_zq_settle <= 8'd8; r_lock_words <= 8'd16; r_thr_k <= 7'd4; r_track <= 12'd512;
+      r_dly_settle <= 8'd8; r_dly_count <= 8'd32; r_min_win <= 6'd1; r_align_words <= 8'd4;
+      r_ovr_drv <= {5'd20, 5'd20, 5'd18, 5'd18, 5'd18}; r_ovr_drv_en <= 1'b0;
+      r_ovr_term <= 4'd8; r_ovr_term_en <= 1'b0;
+      p_start <= 1'b0; p_clr <= 1'b0; p_inject <= 1'b0;
+      for (int d = 0; d < NDQ; d++) begin
+        r_dac_ovr[d] <= DAC_RST; r_dly_ovr[d] <= 6'd32; r_al_ovr[d] <= '0;
+      end
+      r_dac_ovr_en <= '0; r_dly_ovr_en <= '0; r_al_ovr_en <= '0;
+    end else begin
+      p_start <= 1'b0; p_clr <= 1'b0; p_inject <= 1'b0;
+      if (we) begin
+        case (addr)
+          8'h00: begin p_start <= wdata[0]; p_clr <= wdata[1]; p_inject <= wdata[2]; r_mis_prbs <= wdata[3]; end
+          8'h01: r_step_en <= wdata[3:0];
+          8'h04: r_to_zq  <= wdata[23:0];
+          8'h05: r_to_thr <= wdata[23:0];
+          8'h06: r_to_dly <= wdata[23:0];
+          8'h07: r_to_mis <= wdata[23:0];
+          8'h08: r_zq_settle <= (wdata[7:0] == 8'd0) ? 8'd1 : wdata[7:0];
+          8'h09: begin
+            r_lock_words <= (wdata[7:0] == 8'd0) ? 8'd1 : wdata[7:0];
+            r_thr_k      <= (wdata[14:8] == 7'd0) ? 7'd1 : wdata[14:8];
+            r_track      <= (wdata[27:16] < 12'd64) ? 12'd64 : wdata[27:16];
+          end
+          8'h0A: begin
+            r_dly_settle <= wdata[7:0];
+            r_dly_count  <= (wdata[15:8] == 8'd0) ? 8'd1 : wdata[15:8];
+            r_min_win    <= (wdata[21:16] == 6'd0) ? 6'd1 : wdata[21:16];
+          end
+          8'h0B: r_align_words <= (wdata[7:0] == 8'd0) ? 8'd1 : wdata[7:0];
+          8'h14: begin r_ovr_drv <= wdata[24:0]; r_ovr_drv_en <= wdata[31]; end
+          8'h15: begin r_ovr_term <= wdata[3:0]; r_ovr_term_en <= wdata[31]; end
+          default: ;
+        endcase
+        for (int d = 0; d < NDQ; d++) begin
+          if (addr[7:4] == 4'(d + 4) && addr[3:2] == 2'd1)
+            r_dac_ovr[d][18*addr[1:0] +: 18] <= {wdata[21:16], wdata[13:8], wdata[5:0]};
+          if (addr[7:4] == 4'(d + 4) && addr[3:0] == 4'd9) begin
+            r_dac_ovr_en[d] <= wdata[0]; r_dly_ovr_en[d] <= wdata[1]; r_al_ovr_en[d] <= wdata[2];
+            r_dly_ovr[d] <= wdata[13:8]; r_al_ovr[d] <= wdata[19:16];
+          end
+        end
+      end
+    end
+
+  // ---------------- ZQ ----------------
+  logic        zq_start, zq_abort, zq_busy, zq_done, zq_range;
+  logic [7:0]  zq_sat;
+  logic [3:0]  zq_sub, zq_cterm, cal_trim;
+  logic [24:0] cal_code;
+  logic [6:0]  zc0, zc1, zc2, zc3, zc4, zc5, zc6;
+  zq_cal u_zq (.clk(clk), .rst(rst_w), .start(zq_start), .abort(zq_abort), .settle(r_zq_settle),
+               .zq_out(zq_out), .zq_code(zq_code), .zq_on(zq_on), .zq_term_en(zq_term_en),
+               .zq_term_trim(zq_term_trim), .zq_rsel(zq_rsel), .zq_clk(zq_clk), .busy(zq_busy), .done(zq_done),
+               .range(zq_range), .sat(zq_sat), .sub(zq_sub), .cal_code(cal_code), .cal_trim(cal_trim),
+               .c0(zc0), .c1(zc1), .c2(zc2), .c3(zc3), .c4(zc4), .c5(zc5), .c6(zc6), .cterm(zq_cterm));
+  assign drv_code  = r_ovr_drv_en  ? r_ovr_drv  : cal_code;
+  assign term_trim = r_ovr_term_en ? r_ovr_term : cal_trim;
+
+  // ---------------- DQs ----------------
+  logic thr_start, dly_start, align_start;
+  logic [1:0] tx_src;
+  logic [3:0] st, fail_step, fail_code;
+  logic [NDQ-1:0] locked, thr_busy, thr_done, thr_sat, thr_clip, dly_busy, dly_done, dly_nowin, al_busy, al_done;
+  logic [NDQ-1:0] urun, orun, pt_strobe;
+  logic [5:0]  win_start [NDQ];
+  logic [6:0]  win_len   [NDQ];
+  logic [3:0]  al_off    [NDQ];
+  logic [31:0] err_cnt [NDQ], bub_cnt [NDQ], word_cnt [NDQ];
+  logic [5:0]  pt_code [NDQ];
+  logic [15:0] pt_err  [NDQ];
+  logic [5:0]  last_pt_code [NDQ];
+  logic [15:0] last_pt_err  [NDQ];
+
+  always_comb
+    case (st)
+      4'd4:    tx_src = 2'd1;                          // word alignment: the marker
+      4'd5:    tx_src = r_mis_prbs ? 2'd0 : 2'd2;      // mission mode: the mission words (or PRBS7)
+      default: tx_src = 2'd0;                          // training and idle: PRBS7
+    endcase
+
+  for (genvar d = 0; d < NDQ; d++) begin : g_dq
+    logic [31:0] txw;
+    logic [47:0] raw;
+    logic        raw_valid;
+    dq_core u_core (
+      .clk(clk), .rst(rst_w), .tx_src(tx_src), .inject(p_inject), .tx_word_in(tx_word[32*d +: 32]),
+      .tx_word(txw), .raw(raw), .raw_valid(raw_valid), .clr(p_clr), .thr_start(thr_start),
+      .dly_start(dly_start), .align_start(align_start), .lock_words(r_lock_words), .thr_k(r_thr_k),
+      .track_words(r_track), .dly_settle(r_dly_settle), .dly_count(r_dly_count), .dly_min_win(r_min_win),
+      .align_words(r_align_words), .dac_ovr_en(r_dac_ovr_en[d]), .dac_ovr(r_dac_ovr[d]),
+      .dly_ovr_en(r_dly_ovr_en[d]), .dly_ovr(r_dly_ovr[d]), .align_ovr_en(r_al_ovr_en[d]),
+      .align_ovr(r_al_ovr[d]), .dac_code(dac_code[72*d +: 72]), .dly_code(dly_code[6*d +: 6]),
+      .locked(locked[d]), .thr_busy(thr_busy[d]), .thr_done(thr_done[d]), .thr_sat(thr_sat[d]), .thr_clip(thr_clip[d]),
+      .dly_busy(dly_busy[d]), .dly_done(dly_done[d]), .dly_nowin(dly_nowin[d]), .win_start(win_start[d]),
+      .win_len(win_len[d]), .align_busy(al_busy[d]), .align_done(al_done[d]), .align_off(al_off[d]),
+      .err_cnt(err_cnt[d]), .bub_cnt(bub_cnt[d]), .word_cnt(word_cnt[d]), .rx_word(rx_word[32*d +: 32]),
+      .rx_word_valid(rx_word_valid[d]), .pt_strobe(pt_strobe[d]), .pt_code(pt_code[d]), .pt_err(pt_err[d]));
+    dq_tx_ser16to8 u_tx (.clk(clk), .rst_w(rst_w), .word(txw), .ck1g75(tx_ck1g75[d]), .rst_a(rst),
+                         .d(tx_d[16*d +: 16]), .underrun(urun[d]));
+    dq_rx_des8to16 u_rx (.ck1g75(rx_ck1g75[d]), .rst_a(rst), .q(rx_q[24*d +: 24]), .clk(clk), .rst_w(rst_w),
+                         .raw(raw), .raw_valid(raw_valid), .overrun(orun[d]));
+    always_ff @(posedge clk or posedge rst_w)
+      if (rst_w) begin last_pt_code[d] <= '0; last_pt_err[d] <= '0; end
+      else if (pt_strobe[d]) begin last_pt_code[d] <= pt_code[d]; last_pt_err[d] <= pt_err[d]; end
+  end
+
+  // ---------------- sequencer ----------------
+  ipam_seq u_seq (.clk(clk), .rst(rst_w), .start(p_start), .step_en(r_step_en), .to_zq(r_to_zq),
+                  .to_thr(r_to_thr), .to_dly(r_to_dly), .to_mis(r_to_mis), .zq_done(zq_done), .zq_range(zq_range),
+                  .thr_done(&thr_done), .thr_sat(|thr_sat), .dly_done(&dly_done), .dly_nowin(|dly_nowin),
+                  .mis_done(&al_done), .zq_start(zq_start), .zq_abort(zq_abort), .thr_start(thr_start),
+                  .dly_start(dly_start), .align_start(align_start), .state(st), .fail_step(fail_step),
+                  .fail_code(fail_code));
+
+  // DQs that failed the step (or had not finished at its time-out); the first eight
+  localparam int NFD = (NDQ < 8) ? NDQ : 8;
+  logic [7:0] fail_dq;
+  always_comb begin
+    fail_dq = '0;
+    for (int d = 0; d < NFD; d++)
+      case (fail_step)
+        4'd2: fail_dq[d] = (fail_code == 4'd1) ? ~thr_done[d] : thr_sat[d];
+        4'd3: fail_dq[d] = (fail_code == 4'd1) ? ~dly_done[d] : dly_nowin[d];
+        4'd4: fail_dq[d] = ~al_done[d];
+        default: ;
+      endcase
+  end
+
+  logic busy, pass, fail;
+  assign busy = (st >= 4'd1 && st <= 4'd4);
+  assign pass = (st == 4'd5);
+  assign fail = (st == 4'd6);
+  assign train_status = {1'b0, fail, pass, busy, fail_code, fail_step, st};
+
+  // ---------------- read side ----------------
+  // per-DQ registers: offset addr[3:0] of DQ dsel = addr[7:4] - 4 (read on the clock edge only)
+  localparam int DW = (NDQ > 1) ? $clog2(NDQ) : 1;
+  logic [3:0]    dsel4;
+  logic [DW-1:0] dsel;
+  logic          dsel_ok;
+  assign dsel4   = addr[7:4] - 4'd4;
+  assign dsel    = dsel4[DW-1:0];
+  assign dsel_ok = (addr >= 8'h40) && (32'(dsel4) < NDQ);
+  function automatic logic [31:0] dac_word(input logic [17:0] c);     // {high, mid, low} -> register layout
+    return {10'd0, c[17:12], 2'd0, c[11:6], 2'd0, c[5:0]};
+  endfunction
+
+  always_ff @(posedge clk or posedge rst_w)
+    if (rst_w) rdata <= '0;
+    else begin
+      rdata <= '0;
+      case (addr)
+        8'h01: rdata <= {28'd0, r_step_en};
+        8'h00: rdata <= {28'd0, r_mis_prbs, 3'd0};
+        8'h02: rdata <= {2'd0, |orun, |urun, zq_sub, fail_dq, zq_range, fail, pass, busy, fail_code, fail_step, st};
+        8'h03: rdata <= {24'd0, zq_sat};
+        8'h04: rdata <= {8'd0, r_to_zq};
+        8'h05: rdata <= {8'd0, r_to_thr};
+        8'h06: rdata <= {8'd0, r_to_dly};
+        8'h07: rdata <= {8'd0, r_to_mis};
+        8'h08: rdata <= {24'd0, r_zq_settle};
+        8'h09: rdata <= {4'd0, r_track, 1'b0, r_thr_k, r_lock_words};
+        8'h0A: rdata <= {10'd0, r_min_win, r_dly_count, r_dly_settle};
+        8'h0B: rdata <= {24'd0, r_align_words};
+        8'h10: rdata <= {7'd0, drv_code};
+        8'h11: rdata <= {28'd0, term_trim};
+        8'h12: rdata <= {1'b0, zc3, 1'b0, zc2, 1'b0, zc1, 1'b0, zc0};
+        8'h13: rdata <= {4'd0, zq_cterm, 1'b0, zc6, 1'b0, zc5, 1'b0, zc4};
+        8'h14: rdata <= {r_ovr_drv_en, 6'd0, r_ovr_drv};
+        8'h15: rdata <= {r_ovr_term_en, 27'd0, r_ovr_term};
+        default: ;
+      endcase
+      if (dsel_ok)
+        case (addr[3:0])
+          4'd0, 4'd1, 4'd2, 4'd3: rdata <= dac_word(dac_code[72*dsel + 18*addr[1:0] +: 18]);
+          4'd4, 4'd5, 4'd6, 4'd7: rdata <= dac_word(r_dac_ovr[dsel][18*addr[1:0] +: 18]);
+          4'd8:  rdata <= {6'd0, dly_nowin[dsel], dly_done[dsel], 1'b0, win_len[dsel], 2'd0, win_start[dsel], 2'd0,
+                           dly_code[6*dsel +: 6]};
+          4'd9:  rdata <= {12'd0, r_al_ovr[dsel], 2'd0, r_dly_ovr[dsel], 5'd0, r_al_ovr_en[dsel], r_dly_ovr_en[dsel],
+                           r_dac_ovr_en[dsel]};
+          4'd10: rdata <= err_cnt[dsel];
+          4'd11: rdata <= bub_cnt[dsel];
+          4'd12: rdata <= word_cnt[dsel];
+          4'd13: rdata <= {17'd0, thr_clip[dsel], orun[dsel], urun[dsel], al_off[dsel], 2'd0, al_done[dsel], dly_nowin[dsel],
+                           dly_done[dsel], thr_sat[dsel], thr_done[dsel], locked[dsel]};
+          4'd14: rdata <= {last_pt_err[dsel], 10'd0, last_pt_code[dsel]};
+          default: ;
+        endcase
+    end
+  // bits that no register holds, and engine flags that the status does not need (lint: named unused)
+  logic unused;
+  assign unused = ^{wdata[30:28], zq_busy, thr_busy, dly_busy, al_busy, dsel4};
+endmodule

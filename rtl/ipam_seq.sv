@@ -1,0 +1,95 @@
+// Training sequencer: ZQ calibration, then threshold adaptation, then the delay sweep, then mission mode (entered
+// through word alignment); each step only if its bit of step_en is set, each with its own time-out (word-clock
+// cycles, from a register with a reset value). The status says which step failed and why (docs/registers.md):
+//   state      0 idle, 1 ZQ, 2 threshold adaptation, 3 delay sweep, 4 word alignment, 5 mission mode, 6 failed
+//   fail_step  0 none, 1 ZQ, 2 threshold, 3 delay, 4 mission entry (alignment)
+//   fail_code  0 none, 1 time-out, 2 no open delay window, 3 ZQ code out of range, 4 threshold code at an end
+//              of the DAC's range
+// A step whose engine cannot finish (a ZQ search held at the end of its range, a reference that never locks, a
+// marker that never arrives) ends in its time-out; the ZQ engine is aborted so that it puts out its clamped codes.
+
+module ipam_seq (
+  input  logic        clk,
+  input  logic        rst,
+  input  logic        start,
+  input  logic [3:0]  step_en,        // [0] ZQ [1] threshold [2] delay [3] mission entry
+  input  logic [23:0] to_zq, to_thr, to_dly, to_mis,
+  input  logic        zq_done, zq_range,
+  input  logic        thr_done, thr_sat,     // all DQs done / any DQ at an end of the DAC range
+  input  logic        dly_done, dly_nowin,   // all DQs done / any DQ without an open window
+  input  logic        mis_done,              // all DQs aligned
+  output logic        zq_start, zq_abort, thr_start, dly_start, align_start,
+  output logic [3:0]  state,
+  output logic [3:0]  fail_step,
+  output logic [3:0]  fail_code
+);
+  localparam logic [3:0] ST_IDLE = 4'd0, ST_ZQ = 4'd1, ST_THR = 4'd2, ST_DLY = 4'd3, ST_MIS = 4'd4,
+                         ST_PASS = 4'd5, ST_FAIL = 4'd6;
+  logic [23:0] tcnt;
+  logic        entered;   // the step's start pulse has gone out (its done flags are the new ones from then)
+
+  // the first enabled step at or after s
+  function automatic logic [3:0] next_step(input logic [3:0] s, input logic [3:0] en);
+    if (s <= ST_ZQ  && en[0]) return ST_ZQ;
+    if (s <= ST_THR && en[1]) return ST_THR;
+    if (s <= ST_DLY && en[2]) return ST_DLY;
+    if (s <= ST_MIS && en[3]) return ST_MIS;
+    return ST_PASS;
+  endfunction
+
+  function automatic logic [23:0] tout(input logic [3:0] s);
+    case (s)
+      ST_ZQ:   return to_zq;
+      ST_THR:  return to_thr;
+      ST_DLY:  return to_dly;
+      default: return to_mis;
+    endcase
+  endfunction
+
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin
+      state <= ST_IDLE; fail_step <= '0; fail_code <= '0; tcnt <= '0; entered <= 1'b0;
+      zq_start <= 1'b0; zq_abort <= 1'b0; thr_start <= 1'b0; dly_start <= 1'b0; align_start <= 1'b0;
+    end else begin
+      zq_start <= 1'b0; zq_abort <= 1'b0; thr_start <= 1'b0; dly_start <= 1'b0; align_start <= 1'b0;
+      if (start) begin
+        state <= next_step(ST_ZQ, step_en); tcnt <= tout(next_step(ST_ZQ, step_en));
+        fail_step <= '0; fail_code <= '0; entered <= 1'b0;
+      end else if (state >= ST_ZQ && state <= ST_MIS) begin
+        if (!entered) begin
+          entered     <= 1'b1;
+          zq_start    <= (state == ST_ZQ);
+          thr_start   <= (state == ST_THR);
+          dly_start   <= (state == ST_DLY);
+          align_start <= (state == ST_MIS);
+        end else if (tcnt == 24'd0) begin
+          state <= ST_FAIL; fail_step <= state; fail_code <= 4'd1;
+          zq_abort <= (state == ST_ZQ);
+        end else begin
+          tcnt <= tcnt - 24'd1;
+          // the engines' done flags fall on their start pulse; one cycle after 'entered' they are fresh
+          if (!zq_start && !thr_start && !dly_start && !align_start) begin
+            case (state)
+              ST_ZQ: if (zq_done) begin
+                if (zq_range) begin state <= ST_FAIL; fail_step <= ST_ZQ; fail_code <= 4'd3; end
+                else begin state <= next_step(ST_THR, step_en); tcnt <= tout(next_step(ST_THR, step_en));
+                           entered <= 1'b0; end
+              end
+              ST_THR: if (thr_done) begin
+                if (thr_sat) begin state <= ST_FAIL; fail_step <= ST_THR; fail_code <= 4'd4; end
+                else begin state <= next_step(ST_DLY, step_en); tcnt <= tout(next_step(ST_DLY, step_en));
+                           entered <= 1'b0; end
+              end
+              ST_DLY: if (dly_done) begin
+                if (dly_nowin) begin state <= ST_FAIL; fail_step <= ST_DLY; fail_code <= 4'd2; end
+                else begin state <= next_step(ST_MIS, step_en); tcnt <= tout(next_step(ST_MIS, step_en));
+                           entered <= 1'b0; end
+              end
+              ST_MIS: if (mis_done) state <= ST_PASS;
+              default: ;
+            endcase
+          end
+        end
+      end
+    end
+endmodule

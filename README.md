@@ -72,7 +72,7 @@ and every block, bench and fault of the specification not built yet stands in si
 ## Use
 
 On a fresh machine with ngspice, the ASAP7 kit under $PDK_ROOT and signoff on PATH, each target sets itself up
-(a Python virtual environment in .venv with numpy, scipy, matplotlib and pytest):
+(a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest and cocotb):
 
 - `make lane`: the transistor lane at typical (`signoff sim signoff/ipamdqslice.toml lane --corner
   tt_0p70V_25C`), printing the symbols compared, the symbol errors, the sub-eye height and the energy per bit;

@@ -1,0 +1,79 @@
+# ipamdqslice logic: register map and status codes
+
+The logic (rtl/, top `ipam_logic`, parameter NDQ = 8) has one simple synchronous bus on the 875 MHz word clock:
+`addr[7:0]`, `wdata[31:0]`, `we` (write on the rising edge of clk while `we` is high) and `rdata[31:0]` (the
+register at the `addr` of the previous cycle: registered read). Registers are 32 bits; bits not listed read 0 and
+ignore writes. "rw" registers keep what was written; "pulse" bits act once and read 0; "ro" registers read state.
+Reset values are given in brackets. Time-outs and counts are in word-clock cycles (= words, 1.143 ns each).
+
+## Global registers
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0x00 | CTRL | rw / pulse | [0] start training (pulse), [1] clear the per-DQ counters (pulse), [2] inject one PRBS7 bit error on every DQ (pulse: bit 0 of one word flipped), [3] mission PRBS: in mission mode send PRBS7 instead of the `tx_word` input (rw) [0] |
+| 0x01 | STEP_EN | rw | [0] ZQ calibration, [1] threshold adaptation, [2] delay sweep, [3] mission entry (word alignment) [0xF]; a step whose bit is 0 is skipped, so that steps can be run alone |
+| 0x02 | STATUS | ro | [3:0] state, [7:4] fail step, [11:8] fail code (tables below), [12] busy, [13] pass (mission mode), [14] fail, [15] ZQ range flag, [23:16] DQs that failed the step (or had not finished at its time-out; DQ 0..7), [27:24] ZQ search at the end (0..6 = C0..C6, 7 = termination, 8 = finished), [28] a TX hand-over FIFO under-ran, [29] an RX hand-over FIFO over-ran |
+| 0x03 | ZQ_SAT | ro | [7:0] one flag a ZQ search (C0..C6, termination): it reached an end of its code range |
+| 0x04 | TO_ZQ | rw | [23:0] time-out of the ZQ step [16384] |
+| 0x05 | TO_THR | rw | [23:0] time-out of threshold adaptation [4096] |
+| 0x06 | TO_DLY | rw | [23:0] time-out of the delay sweep [4096] |
+| 0x07 | TO_MIS | rw | [23:0] time-out of mission entry (word alignment) [256] |
+| 0x08 | ZQ_CFG | rw | [7:0] cycles a code is applied before each comparison (>= 1) [8]; a comparison takes this + 6 cycles |
+| 0x09 | THR_CFG | rw | [7:0] lock words: error-free msb words before the PRBS reference locks (>= 1) [16]; [14:8] k: votes an integrator step (1..127) [4]; [27:16] words a tracking phase (>= 64) [512] |
+| 0x0A | DLY_CFG | rw | [7:0] words to settle after each code change [8]; [15:8] words counted a code (>= 1) [32]; [21:16] narrowest window accepted (>= 1) [1] |
+| 0x0B | MIS_CFG | rw | [7:0] consecutive words in which the marker must sit at the same offset (>= 1) [4] |
+| 0x10 | DRV_CODE | ro | [24:0] driver codes in use (`drv_code`): [4:0] cmu0, [9:5] cmu1, [14:10] cmu2, [19:15] cmd0, [24:20] cmd1 [18 18 18 20 20, lane/codes.toml's typical codes, until calibrated] |
+| 0x11 | TERM_TRIM | ro | [3:0] termination trim in use (`term_trim`) [8] |
+| 0x12 | ZQ_COUNT0 | ro | [6:0] C0, [14:8] C1, [22:16] C2, [30:24] C3: the counts of the last calibration |
+| 0x13 | ZQ_COUNT1 | ro | [6:0] C4, [14:8] C5, [22:16] C6, [27:24] termination count |
+| 0x14 | OVR_DRV | rw | [24:0] driver codes (layout of DRV_CODE) [18 18 18 20 20], [31] use them instead of the calibrated ones [0] |
+| 0x15 | OVR_TERM | rw | [3:0] termination trim [8], [31] use it instead of the calibrated one [0] |
+
+## Per-DQ registers
+
+DQ d (0..NDQ-1) at base 0x40 + 0x10 d (DQ 0 at 0x40, DQ 7 at 0xB0); offsets:
+
+| offset | name | access | bits |
+|---|---|---|---|
+| 0x0..0x3 | DAC_Pp | ro | phase p (ck0, ck90, ck180, ck270) codes in use: [5:0] low, [13:8] mid, [21:16] high threshold |
+| 0x4..0x7 | DAC_OVR_Pp | rw | the same layout: the codes that adaptation starts from, and that the DACs get while the DAC override is enabled (except while adaptation runs) [11, 31, 52: lane/codes.toml's typical codes] |
+| 0x8 | DLY | ro | [5:0] delay code in use, [13:8] widest error-free window's first code, [22:16] its length (0: none), [24] sweep done, [25] no window |
+| 0x9 | OVR | rw | [0] DAC override enable, [1] delay override enable (holds outside the sweep), [2] word-alignment override enable [0]; [13:8] delay override code [32]; [19:16] alignment override offset [0] |
+| 0xA | ERR | ro | PRBS7 errors since the last clear: bits that break the self-synchronising checker's recurrence (one wrong bit counts three times) plus thermometer bubbles (saturating) |
+| 0xB | BUB | ro | thermometer bubbles (decision patterns other than 000, 001, 011, 111) since the last clear |
+| 0xC | WORDS | ro | received words since the last clear |
+| 0xD | DQ_STATUS | ro | [0] PRBS reference locked, [1] adaptation done, [2] adaptation ended with a code at an end of the DAC range (0 or 63), [3] sweep done, [4] no window, [5] aligned, [11:8] word offset (symbols), [12] TX FIFO under-run, [13] RX FIFO over-run, [14] a tracked level's median sat at an end of the DAC range (an outer level beyond it; the threshold is then pulled towards the middle by half of what lies beyond) |
+| 0xE | SWEEP_PT | ro | the last delay code the sweep finished: [5:0] code, [31:16] its error count |
+
+## Status codes
+
+| state (STATUS[3:0]) | meaning |
+|---|---|
+| 0 | idle (after reset) |
+| 1 | ZQ calibration running |
+| 2 | threshold adaptation running |
+| 3 | delay sweep running |
+| 4 | mission entry: word alignment running (the transmitters send the marker word) |
+| 5 | mission mode: training passed; the transmitters send `tx_word` (or PRBS7, CTRL[3]) and `rx_word` carries the recovered words |
+| 6 | failed (fail step and fail code say where and why) |
+
+| fail step (STATUS[7:4]) | fail code (STATUS[11:8]) |
+|---|---|
+| 0 none | 0 none |
+| 1 ZQ calibration | 1 time-out: the step did not finish within its TO_ register (a ZQ search held at the end of its range, a reference that never locked, a marker that never arrived) |
+| 2 threshold adaptation | 2 no open delay window: no run of at least DLY_CFG[21:16] error-free delay codes (the code returns to the one in use before the sweep) |
+| 3 delay sweep | 3 ZQ code out of range: a code derived by (3.3.11) to (3.3.15) was clamped to 0..31, or a search finished at its first code |
+| 4 mission entry (alignment) | 4 threshold code at an end of the DAC range: an adapted code ended at 0 or 63 |
+
+The training status output `train_status[15:0]` is {0, fail, pass, busy, fail code, fail step, state}.
+
+## Bit layouts of the other outputs
+
+- `zq_code[24:0]` as DRV_CODE; `zq_on[4:0]`: [0] mu0, [1] mu1, [2] mu2, [3] md0, [4] md1 (1 = the branch
+  conducts); `zq_rsel[1:0]` 0, 1, 2 for VDDQ/6, VDDQ/3, VDDQ/2; `zq_clk` rises once a comparison; `zq_out` is read
+  through a two-flop synchroniser 3 cycles after `zq_clk` falls.
+- `dac_code[72 d + 6 (3 p + t) +: 6]`: DQ d, phase p, threshold t (0 low, 1 mid, 2 high); `dly_code[6 d +: 6]`.
+- `tx_d[16 d +: 16]` = DQ d's tx_ser2to1 d0..d15 (changed after each falling edge of that DQ's `tx_ck1g75`);
+  `rx_q[24 d +: 24]` = DQ d's rx_demux1to2 q0..q23 (sampled on the rising edge of its `rx_ck1g75`).
+- `tx_word[32 d +: 32]`, `rx_word[32 d +: 32]`, `rx_word_valid[d]`: mission words (symbol k = bits 2k msb,
+  2k+1 lsb, symbol 0 first on the line).
