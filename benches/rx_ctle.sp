@@ -1,17 +1,42 @@
-rx_ctle bench: gain and peaking (.ac), DC output levels and RLM (.dc), output common mode and supply current (.op)
+rx_ctle bench: gain and peaking (.ac), DC levels, RLM, output CM and supply current (.dc), supply rejection (.tran)
 * signoff supplies models, .temp, .param vdd rscale cscale wload and the rx_ctle netlist.
 * Input side: the pad node 'in' is driven from a source through 50 ohm (the channel's impedance), carries the
-* 200 fF pad capacitance and a transistor replica of rx_term (39.6 ohm * rscale and nmos_slvt nfin=500, gate high).
-* vref comes from a vdd/4 ratio ladder (30k/10k with 1 pF), as in the receiver parent.
+* 200 fF pad capacitance and a transistor replica of rx_term (39.6 ohm * rscale and nmos_slvt nfin=500, gate on vdd
+* as rx_term's enable is in the receiver parent).
+* vref comes from a vdd/4 ratio ladder (30k/10k with 200 fF), as in the receiver parent (lane/rx_slice.sp).
+* Supply: vsup through 0.2 ohm of source resistance to the vdd node, which feeds the CTLE, the vref ladder and the
+* termination's gate, as vdd_ctle does in the receiver parent.
 * vprobe (0 V) measures the CTLE's own input current for its input capacitance at 7 GHz.
 * ibias: the bench pulls 20 uA out of the pin to vss (current source with 1 Mohm across it).
 * Load: the signal inputs of the twelve slicers (three a phase, four phases) on each output: pmos_slvt nfin=8
-* gates with the source at vdd and the drain at vss, as in rx_slicer during evaluation.
-vdd vdd 0 {vdd}
+* gates with the source at vdd and the drain at vss, as in rx_slicer during evaluation; the slicers' own supply
+* (vrep) is separate, as vdd_slc is in the parent. The wire from each output to the twelve slicer inputs
+* (12 x 0.15 fF a net) is in the cell.
+* Supply rejection: a 10 mV sine on vsup at 100 MHz, 1 GHz and 3.5 GHz, the pad held at each centre between
+* levels (vdd/12, vdd/4, 5 vdd/12: where the slicers decide); after 6 ns plus 3 periods, 4 periods are correlated
+* with the sine (a one-bin DFT) for the amplitude of the supply node's ripple and of the differential output's.
+* psrr_db_F = 20 log10(supply ripple / differential output ripple), the worst of the three pad levels at F;
+* ripple_out_mv_F the largest differential output ripple there (amplitude, for 10 mV on the supply node);
+* psrr_db the worst of all; supply_ripple_min_mv the smallest supply-node ripple of the nine runs (shows the sine
+* was there). Figures (transistors; after: this deck, signoff sim ... rx_ctle --corner C; before: this deck on
+* the previous rx_ctle), supply rejection at 100 MHz / 1 GHz / 3.5 GHz in dB, worst ripple in mV:
+*   corner           before: gr with 1 pF to vss only          after: gr with 824 fF to vss, 171 fF to vdd
+*   tt_0p70V_25C     14.0 / 12.6 / 8.0 dB   2.0 / 2.3 / 4.0   30.2 / 28.4 / 22.3 dB   0.31 / 0.38 / 0.76
+*   ss_0p665V_100C   13.8 / 12.4 / 7.8 dB   2.0 / 2.4 / 4.1   29.9 / 27.3 / 21.9 dB   0.32 / 0.43 / 0.81
+*   ff_0p735V_0C     14.3 / 13.4 / 9.5 dB   1.9 / 2.1 / 3.4   39.9 / 33.4 / 25.6 dB   0.10 / 0.21 / 0.53
+* Before, gi carried 0.17 of the ripple (Ca3) and gr none (its 1 pF filtered it above 160 kHz): about 2 mV out at
+* every pad level. After, the worst is at the pad at 5 vdd/12 (near the top level, where the in-side tail has
+* the least headroom and converts more of the common-mode ripple): at tt and 100 MHz, 0.03 / 0.05 / 0.31 mV for
+* the pad at vdd/12 / vdd/4 / 5 vdd/12. About half of the 100 MHz residual at the top comes from the termination
+* replica, whose gate is on vdd (0.22 mV of pad ripple; 0.17 mV out with that gate on a still source). Capacitors
+* from vref to gr (600 / 224 / 171 fF to vref / vss / vdd) gave only 14.3 / 14.3 / 10.2 dB at tt: vref is no AC
+* ground (docs/failures/rx_ctle-supply-ripple-ref-gate.md).
+vsup vsup 0 dc {vdd} sin({vdd} 0 1e8)
+Rsup vsup vdd 0.2
 vrep vrep 0 {vdd}
 Rr1 vdd vref {30k*rscale}
 Rr2 vref 0 {10k*rscale}
-Cr vref 0 {1p*cscale}
+Cr vref 0 {200f*cscale}
 Ib ibias 0 20u
 Rb ibias 0 1meg
 vsrc src 0 dc 0.35 ac 1
@@ -54,14 +79,19 @@ let vdv = v(vdd)[0]
 let u1 = vdv/6
 let u2 = vdv/3
 let u3 = vdv/2
+let ulo = vdv/12
+let uhi = 5*vdv/12
 let vrr = v(vref)[0]
 meas dc l0 find vd when v(in)=0
 meas dc l1 find vd when v(in)=$&u1
 meas dc l2 find vd when v(in)=$&u2
 meas dc l3 find vd when v(in)=$&u3
 meas dc vsmid find v(src) when v(in)=$&vrr
+meas dc vslo find v(src) when v(in)=$&ulo
+meas dc vshi find v(src) when v(in)=$&uhi
+set pads = ( $&vslo $&vsmid $&vshi )
 meas dc cm find v(outp) when v(in)=$&vrr
-meas dc idd find i(vdd) when v(in)=$&vrr
+meas dc idd find i(vsup) when v(in)=$&vrr
 * headroom: in-side input device source-drain at pad = 0, in-side tail source-drain at pad = vdd/2
 let vsdin = v(xdut.sa) - v(outn)
 let vsdtl = v(vdd) - v(xdut.sa)
@@ -118,5 +148,60 @@ let yin = imag(i(vprobe)/v(in))
 meas ac yi7 find yin at=7g
 let cin = yi7/(2*3.14159265*7e9)*1e15
 echo "input_cap_ff = $&cin"
+* supply rejection (see the header)
+alter vsrc ac = 0
+set wst = 1000
+set smin = 1000
+let vdc = @vsup[dc]
+set vdcs = $&vdc
+set fqs = ( 1e8 1e9 3.5e9 )
+foreach fnm 100mhz 1ghz 3p5ghz
+  set fq = $fqs[1]
+  shift fqs
+  set wpr = 1000
+  set wro = 0
+  alter @vsup[sin] = [ $vdcs 0.01 $fq ]
+  foreach vs $pads
+    alter vsrc dc = $vs
+    let tp = 1/$fq
+    let t1 = 6e-9 + 3*tp
+    let t2 = t1 + 4*tp
+    let tmx = tp/200
+    set t1s = $&t1
+    set t2s = $&t2
+    set tmxs = $&tmx
+    tran $tmxs $t2s 0 $tmxs
+    let wt = 2*3.14159265*$fq*time
+    let dc1 = v(outp,outn)*cos(wt)
+    let ds1 = v(outp,outn)*sin(wt)
+    let sc1 = v(vdd)*cos(wt)
+    let ss1 = v(vdd)*sin(wt)
+    meas tran odc integ dc1 from=$t1s to=$t2s
+    meas tran ods integ ds1 from=$t1s to=$t2s
+    meas tran osc integ sc1 from=$t1s to=$t2s
+    meas tran oss integ ss1 from=$t1s to=$t2s
+    let ao = 2/($t2s - $t1s)*sqrt(odc^2 + ods^2)
+    let as = 2/($t2s - $t1s)*sqrt(osc^2 + oss^2)
+    let pr = 20*log10(as/ao)
+    let aom = ao*1e3
+    let asm = as*1e3
+    if asm < $smin
+      set smin = $&asm
+    end
+    if pr < $wpr
+      set wpr = $&pr
+    end
+    if aom > $wro
+      set wro = $&aom
+    end
+  end
+  if $wpr < $wst
+    set wst = $wpr
+  end
+  echo "psrr_db_$fnm = $wpr"
+  echo "ripple_out_mv_$fnm = $wro"
+end
+echo "psrr_db = $wst"
+echo "supply_ripple_min_mv = $smin"
 .endc
 .end

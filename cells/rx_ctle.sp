@@ -3,10 +3,19 @@
 * its own tail) gives the peaking; the tails mirror the bench's 20 uA reference current.
 * Topology and reasons for the sizes:
 *  - Compensated attenuator at each gate. in -> gi: Ra1 = 33.3k to in, Ra2 = 87.5k to vss, Ra3 = 117k to vdd give
-*    gi = 0.6 in + 0.12 V (at vdd = 0.7 V); Ca1 = 78.75f, Ca2 = 25f, Ca3 = 22.5f keep the same ratio at high
-*    frequency (Ca2 is 30f less about 5f of gate load of Nm1). vref -> gr: the same divider at 50 times the
-*    resistance (1.665M, 4.375M, 5.85M) with Cb2 = 1 pF, so that both gates see the
-*    same mapping and the ref gate stays still when outp moves (Cgd of Nm2 into a 1 pF node).
+*    gi = 0.6 in + 0.171 vdd (0.12 V at vdd = 0.7 V); Ca1 = 78.75f, Ca2 = 25f, Ca3 = 22.5f keep the same ratio at
+*    high frequency (Ca2 is 30f less about 5f of gate load of Nm1). vref -> gr: the same divider at 50 times the
+*    resistance (1.665M, 4.375M, 5.85M), so that both gates see the same DC mapping, with Cb2 = 824f to vss and
+*    Cb3 = 171f to vdd: with the 5f of Nm2's gate, 1 pF in all, of which Cb3 is 0.171, the share of vdd that Ra3
+*    and Rb3 give. A supply ripple thus reaches gr as it reaches gi, 0.171 of it at every frequency (each divider
+*    is compensated: the resistors set the share at low frequency, the capacitors at high), and stays common
+*    mode. gr has no capacitor to vref on purpose: vref is not an AC ground (the receiver's ladder has 7.5k and
+*    200 fF, and itself carries vdd/4 of the ripple up to about 100 MHz), so capacitors from vref in the
+*    Ca1 : Ca2 : Ca3 proportions gave gr the wrong share (supply rejection 14 dB at 100 MHz and 1 GHz, against 30
+*    and 28 dB without them: benches/rx_ctle.sp, tt_0p70V_25C, pad at 5 vdd/12); without one, vref reaches gr
+*    only below 160 kHz (1 Mohm x 1 pF), so the ladder's own ripple is filtered too. 1 pF keeps gr still when
+*    outp moves (Cgd of Nm2); giving gr the in side's 131 fF instead (103.75f to vss, 22.5f to vdd) lost 0.1 dB
+*    of DC gain and 0.13 dB of peaking for no better rejection.
 *    Why: at 0.7 V a PMOS pair whose gate swings 0 to 0.35 V cannot keep the in-side tail saturated at the top level
 *    and the in-side device out of triode at the bottom level at the same time; the bottom level step compressed
 *    (docs/failures/rx_ctle-headroom-compression.md). The attenuator shrinks the gate swing to 0.21 V and the 0.12 V
@@ -23,10 +32,20 @@
 *    (the current through Rs at the outer levels stays well below the tail current); Cs places the zero so that the
 *    gain at 7 GHz is about 6 dB above DC with the poles of the 1 kohm loads.
 *  - Loads Rl1, Rl2 = 1k to vss: output CM = 150 uA x 1k = 0.14 V (follows rscale), the PMOS slicer's input range;
-*    Co = 3f on each output places the peak near 7 GHz with the twelve slicers' gates.
-* Run: benches/rx_ctle.sp at tt_0p70V_25C: DC gain -3.0 dB, 6.1 dB of peaking at 7 GHz (peak 7.3 GHz), output CM
-* 141 mV, DC levels -122.2 / -41.6 / +41.5 / +123.6 mV for the pad at 0 / vdd/6 / vdd/3 / vdd/2, RLM 0.984, 323 uA,
-* 32 fF of input capacitance at 7 GHz.
+*    each output net runs to the twelve slicers' inputs: Cw8, Cw9 = 12 x 0.15 fF of that wire (the slicer cell has
+*    none on its input ports), on top of the net's own 0.15 fF (Cw5, Cw6). Co = 1.2f on each output places the
+*    peak near 7 GHz with the twelve slicers' gates and that wire (3f before the wire was counted; alone, the
+*    1.8 fF of wire took 0.24 dB of the peaking and moved the peak to 6.7 GHz).
+* Run: benches/rx_ctle.sp (signoff sim ... rx_ctle --corner C, transistors):
+*   corner          DC gain   peaking at 7 GHz (peak)  levels, pad 0 / vdd/6 / vdd/3 / vdd/2  RLM    current  CM
+*   tt_0p70V_25C    -2.96 dB  6.10 dB (7.29 GHz)       -122.2 / -41.6 / +41.5 / +123.6 mV  0.984  323 uA   141 mV
+*   ss_0p665V_100C  -3.14 dB  5.78 dB (5.97 GHz)       -112.1 / -38.5 / +38.7 / +115.9 mV  0.968  319 uA   161 mV
+*   ff_0p735V_0C    -3.20 dB  5.53 dB (8.64 GHz)       -125.4 / -42.6 / +42.2 / +123.6 mV  0.981  336 uA   123 mV
+* input capacitance 32 / 37 / 28 fF at 7 GHz. Against the cell with gr on 1 pF to vss and Co = 3f (and no wire to
+* the slicers): DC levels, RLM, current and DC gain identical in that deck (the resistors are unchanged);
+* peaking at 7 GHz 6.10 / 5.74 / 5.56 dB then, the gain curve within 0.04 dB up to 7 GHz at every corner. Supply
+* rejection (10 mV on vdd, pad at the three centres between levels, worst): 30 / 28 / 22 dB at 100 MHz / 1 GHz /
+* 3.5 GHz at tt (14 / 13 / 8 dB before), 30 / 27 / 22 dB at ss, 40 / 33 / 26 dB at ff.
 .subckt rx_ctle in vref ibias outp outn vdd vss
 Ra1 in gi {33.3k*rscale}
 Ra2 gi vss {87.5k*rscale}
@@ -37,7 +56,8 @@ Ca3 gi vdd {22.5f*cscale}
 Rb1 vref gr {1.665meg*rscale}
 Rb2 gr vss {4.375meg*rscale}
 Rb3 gr vdd {5.85meg*rscale}
-Cb2 gr vss {1p*cscale}
+Cb2 gr vss {824f*cscale}
+Cb3 gr vdd {171f*cscale}
 Nb ibias ibias vdd vdd pmos_slvt l=20n nfin=8
 Cb ibias vdd {100f*cscale}
 Nt1 sa ibias vdd vdd pmos_slvt l=20n nfin=60
@@ -48,8 +68,8 @@ Rs sa sb {1.1k*rscale}
 Cs sa sb {110f*cscale}
 Rl1 outn vss {1k*rscale}
 Rl2 outp vss {1k*rscale}
-Co1 outn vss {3f*cscale}
-Co2 outp vss {3f*cscale}
+Co1 outn vss {1.2f*cscale}
+Co2 outp vss {1.2f*cscale}
 Cw1 gi vss {0.15f*wload}
 Cw2 gr vss {0.15f*wload}
 Cw3 sa vss {0.15f*wload}
@@ -57,4 +77,6 @@ Cw4 sb vss {0.15f*wload}
 Cw5 outp vss {0.15f*wload}
 Cw6 outn vss {0.15f*wload}
 Cw7 ibias vss {0.15f*wload}
+Cw8 outp vss {12*0.15f*wload}
+Cw9 outn vss {12*0.15f*wload}
 .ends
