@@ -1,15 +1,77 @@
-* rx_term: receiver termination, 50 ohm from pad to vss when en is high.
-* Topology: an ideal series resistor (39.6 ohm * rscale) from pad to an internal node, and one NMOS switch
-* (nmos_slvt nfin=500, gate = en) from that node to vss. The resistor sits on the pad side so that the switch's
-* drain capacitance is behind 39.6 ohm, not on the pad.
-* Sizes: the switch is about 10 ohm at Vgs = 0.7 V (about 5 kohm a fin at tt), a fifth of the total, so that the
-* total is 50 ohm at pad = vdd/2 and the triode switch's nonlinearity stays small: benches/rx_term.sp at
-* tt_0p70V_25C gives 49.5 ohm at 0 V and 50.0 ohm at 350 mV (1 % over the PAM4 range). A smaller share would be more
-* linear but needs a larger device (more gate load on en, more area); a larger share varies more with level and corner.
-* slvt for the lowest on-resistance a fin. No trim: the total follows rscale and the switch's corner
-* (benches/rx_term.sp: about 60 ohm at ss_0p665V_100C, 42 ohm at ff_0p735V_0C).
-.subckt rx_term pad en vdd vss
-Rt pad mid {39.6*rscale}
-Nsw mid en vss vss nmos_slvt l=20n nfin=500
+* rx_term: receiver termination, 50 ohm from pad to vss when en is high, with a 4-bit binary trim
+* (t0 least significant; a larger code gives more conductance, i.e. lower resistance).
+* Topology: five legs in parallel from pad to vss, each an ideal series resistor (rscale) on the pad side and an
+* nmos_slvt switch behind it (the switch's drain capacitance sits behind the resistor, not on the pad). Every
+* leg is a scaled copy of one unit, 1108.8 ohm * rscale + 18 fins: the base leg is 20 units (55.44 ohm + 360 fins,
+* gate = en), the trim legs are 1, 2, 4, 8 units (gate = en AND t_k). All legs have the same resistor-to-switch
+* ratio, so the total at any code is (20 + code) units of one shape: the conductance is proportional to
+* 20 + code at every pad voltage, and the shape of the I-V (its nonlinearity) is the untrimmed design's.
+* Sizes: at code 8 (mid-range) the termination is 28 units = 39.6 ohm + 504 fins, the untrimmed design (a 10 ohm
+* triode switch, a fifth of the total, so the switch's nonlinearity stays near 1 % over 0..vdd/2: a smaller share
+* would be more linear but needs more fins, a larger one varies more with level and corner). The corner spread of
+* the untrimmed design is 60 ohm at ss_0p665V_100C and 42 ohm at ff_0p735V_0C (1.20 and 0.84 of typical): code c
+* gives about 50 * 28 / (20 + c) * {1.20, 1, 0.84} ohm, so 50 ohm needs c = 13.6 at ss, 8 at tt and 3.5 at ff,
+* with 1.4 codes to spare at ss and 3.5 at ff. A step is 1/(20 + c) of the conductance: 3 to 4.3 %, so the nearest
+* code is within about 2.2 % of 50 ohm at every corner. The base sets the trade: with base B, ss needs code
+* 0.2 B + 9.6 (B = 20: 13.6, 1.4 codes to spare; B = 25: 14.6, almost none), and a smaller base has coarser steps
+* (B = 12: 5 % a step at tt, so the nearest code could miss 50 ohm by 2.5 % before any nonlinearity). benches/rx_term.sp (resistance at vdd/2): code 8 gives 49.9 ohm at tt_0p70V_25C (49.4 at 0 V,
+* 1.1 % over 0..vdd/2, as untrimmed), codes 0..15 span 69.9..39.9 ohm at tt, 83.2..47.6 at ss_0p665V_100C
+* (nearest 50: code 13, 50.5 ohm) and 58.7..33.6 at ff_0p735V_0C (code 4, 49.0 ohm).
+* Gates: g_k = NOT(NAND(en, t_k)), NAND2 1 fin a device, inverter 2/2 fins (lvt): static; the switch gate sits at
+* vdd when on, as with en on the base leg. Wire loads: {0.15f*wload} on each local net.
+.subckt rx_term pad en t0 t1 t2 t3 vdd vss
+* base leg, 20 units
+Rt pad mid {55.44*rscale}
+Nsw mid en vss vss nmos_slvt l=20n nfin=360
+* trim legs: 1, 2, 4, 8 units
+Rt0 pad m0 {1108.8*rscale}
+Nsw0 m0 g0 vss vss nmos_slvt l=20n nfin=18
+Rt1 pad m1 {554.4*rscale}
+Nsw1 m1 g1 vss vss nmos_slvt l=20n nfin=36
+Rt2 pad m2 {277.2*rscale}
+Nsw2 m2 g2 vss vss nmos_slvt l=20n nfin=72
+Rt3 pad m3 {138.6*rscale}
+Nsw3 m3 g3 vss vss nmos_slvt l=20n nfin=144
+* gate logic: nk = NAND(en, t_k), g_k = NOT(nk)
+Nn0a n0 en vdd vdd pmos_lvt l=20n nfin=1
+Nn0b n0 t0 vdd vdd pmos_lvt l=20n nfin=1
+Nn0c n0 en x0 vss nmos_lvt l=20n nfin=1
+Nn0d x0 t0 vss vss nmos_lvt l=20n nfin=1
+Ng0p g0 n0 vdd vdd pmos_lvt l=20n nfin=2
+Ng0n g0 n0 vss vss nmos_lvt l=20n nfin=2
+Nn1a n1 en vdd vdd pmos_lvt l=20n nfin=1
+Nn1b n1 t1 vdd vdd pmos_lvt l=20n nfin=1
+Nn1c n1 en x1 vss nmos_lvt l=20n nfin=1
+Nn1d x1 t1 vss vss nmos_lvt l=20n nfin=1
+Ng1p g1 n1 vdd vdd pmos_lvt l=20n nfin=2
+Ng1n g1 n1 vss vss nmos_lvt l=20n nfin=2
+Nn2a n2 en vdd vdd pmos_lvt l=20n nfin=1
+Nn2b n2 t2 vdd vdd pmos_lvt l=20n nfin=1
+Nn2c n2 en x2 vss nmos_lvt l=20n nfin=1
+Nn2d x2 t2 vss vss nmos_lvt l=20n nfin=1
+Ng2p g2 n2 vdd vdd pmos_lvt l=20n nfin=2
+Ng2n g2 n2 vss vss nmos_lvt l=20n nfin=2
+Nn3a n3 en vdd vdd pmos_lvt l=20n nfin=1
+Nn3b n3 t3 vdd vdd pmos_lvt l=20n nfin=1
+Nn3c n3 en x3 vss nmos_lvt l=20n nfin=1
+Nn3d x3 t3 vss vss nmos_lvt l=20n nfin=1
+Ng3p g3 n3 vdd vdd pmos_lvt l=20n nfin=2
+Ng3n g3 n3 vss vss nmos_lvt l=20n nfin=2
 Cw1 mid vss {0.15f*wload}
+Cw2 m0 vss {0.15f*wload}
+Cw3 m1 vss {0.15f*wload}
+Cw4 m2 vss {0.15f*wload}
+Cw5 m3 vss {0.15f*wload}
+Cw6 n0 vss {0.15f*wload}
+Cw7 n1 vss {0.15f*wload}
+Cw8 n2 vss {0.15f*wload}
+Cw9 n3 vss {0.15f*wload}
+Cw10 g0 vss {0.15f*wload}
+Cw11 g1 vss {0.15f*wload}
+Cw12 g2 vss {0.15f*wload}
+Cw13 g3 vss {0.15f*wload}
+Cw14 x0 vss {0.15f*wload}
+Cw15 x1 vss {0.15f*wload}
+Cw16 x2 vss {0.15f*wload}
+Cw17 x3 vss {0.15f*wload}
 .ends

@@ -19,6 +19,7 @@ the logic's own cases. Times are seconds, voltages volts, currents amperes.
       r_zq_ohm       float   the external ZQ resistor (a bench part, exact)
       refs_v         [3]     the comparator's references VDDQ/6, VDDQ/3, VDDQ/2 from its own ladder (rsel 0, 1, 2)
       comparator_offset_v float  input-referred offset: out = 1 when v(zq) > refs_v[rsel] + offset
+      comparator_offsets_v [3]   (optional) the offset at each reference, which model/zq.py then uses
       term_v_pad     [M]     (optional, once rx_term has trim legs) pad voltages of the termination's I-V
       term_i         [T][M]  current into rx_term at trim code t = 0..T-1 at each term_v_pad
                              (both optional, but together; validate() checks their shapes when present)

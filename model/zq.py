@@ -10,7 +10,8 @@ with each i_b_full the branch's current at code code_max, interpolated linearly 
 segments are binary copies of one unit, so a branch's current is proportional to its code; model/params.py).
 The left side falls and the right side rises with v, so the root on 0..vdd is unique (scipy.optimize.brentq).
 
-The comparator: out = 1 when v > refs_v[rsel] + comparator_offset_v.
+The comparator: out = 1 when v > refs_v[rsel] + offset[rsel]: comparator_offsets_v[rsel] where the block
+measurement gives one a reference (optional key), else comparator_offset_v for all three.
 
 solve_three_point(params) gives the codes that the three-point calibration of A Design of Multi-Level
 Single-Ended Transmitters for Memory Interfaces, Section 3.3, finds on this model, with this slice's changes:
@@ -60,6 +61,12 @@ class ZqPath:
             raise ParamsError(f"params: zq.r_zq_ohm = {self.r_zq} is not positive")
         self.refs_v = np.asarray(z["refs_v"], dtype=float)
         self.offset_v = float(z["comparator_offset_v"])
+        # one offset a reference where the block measurement gives them (the pair sees a different common mode at
+        # each tap), else the single figure for all three
+        offs = z.get("comparator_offsets_v")
+        self.offsets_v = (np.asarray(offs, dtype=float) if offs is not None else np.full(3, self.offset_v))
+        if self.offsets_v.shape != (3,) or not np.all(np.isfinite(self.offsets_v)):
+            raise ParamsError(f"params: zq.comparator_offsets_v must be 3 finite numbers, got {offs!r}")
         self.term_v_pad = self.term_i = None
         if "term_v_pad" in z or "term_i" in z:
             if "term_v_pad" not in z or "term_i" not in z:
@@ -119,7 +126,7 @@ class ZqPath:
         """The ZQ comparator: 1 when the pad is above reference rsel (0, 1, 2: VDDQ/6, /3, /2) plus its offset."""
         if rsel not in (0, 1, 2):
             raise ValueError(f"rsel {rsel} is not 0, 1 or 2")
-        return int(self.pad_voltage(codes, on, term_trim) > self.refs_v[rsel] + self.offset_v)
+        return int(self.pad_voltage(codes, on, term_trim) > self.refs_v[rsel] + self.offsets_v[rsel])
 
     # ---- helpers for the calibration ---------------------------------------------------------------------
     def composite(self, c, base=None):
@@ -187,7 +194,7 @@ def solve_three_point(params, r_zq=None):
     """
     zq = ZqPath(params, r_zq)
     cm = zq.code_max
-    ref = zq.refs_v + zq.offset_v
+    ref = zq.refs_v + zq.offsets_v
     exact, loop = {}, {}
     sat = False
 

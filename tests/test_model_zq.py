@@ -162,3 +162,25 @@ def test_params_round_trip(tmp_path):
     broken["zq"]["v_pad"] = broken["zq"]["v_pad"][::-1]
     with pytest.raises(pm.ParamsError):
         pm.validate(broken)
+
+
+def test_offset_a_reference_is_used_where_given():
+    """comparator_offsets_v (one a reference) overrides the single offset, each at its own rsel; a garbled one fails."""
+    import copy
+    from model import synthetic, zq as mzq
+    from model.params import ParamsError
+    p = synthetic.params()
+    codes = {"mu0": 18, "mu1": 18, "mu2": 18, "md0": 0, "md1": 0}
+    on = {"mu0": True, "mu1": True, "mu2": True, "md0": False, "md1": False}
+    path = mzq.ZqPath(p)
+    v = path.pad_voltage(codes, on)
+    q = copy.deepcopy(p)
+    # put the reference at VDDQ/2 just below the pad by its own offset, and the others far above
+    q["zq"]["comparator_offsets_v"] = [0.5, 0.5, v - p["zq"]["refs_v"][2] - 1e-4]
+    assert mzq.ZqPath(q).compare(2, codes, on) == 1
+    q["zq"]["comparator_offsets_v"] = [0.5, 0.5, v - p["zq"]["refs_v"][2] + 1e-4]
+    assert mzq.ZqPath(q).compare(2, codes, on) == 0
+    assert mzq.ZqPath(q).compare(0, codes, on) == 0       # rsel 0 takes its own (large) offset, not rsel 2's
+    q["zq"]["comparator_offsets_v"] = [0.0, 0.0]
+    with pytest.raises(ParamsError):
+        mzq.ZqPath(q)

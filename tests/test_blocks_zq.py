@@ -1,0 +1,187 @@
+"""Measurement arithmetic of blocks/zq.py: Zout from operating points, comparator flip points, the code
+proportionality check, and the readers of what ngspice wrote (known answers, factor 2, sign, garbled input)."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from blocks import zq   # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+# ---- Zout ----------------------------------------------------------------------------------------------------
+def pad_voltages(zout, r_load, v0=0.2, i=0.5e-3):
+    r_par = zout * r_load / (zout + r_load)
+    return v0 + r_par * i, v0 - r_par * i
+
+
+@pytest.mark.parametrize("zout", [40.0, 50.0, 61.5])
+def test_zout_from_points_known(zout):
+    vp, vm = pad_voltages(zout, 50.0)
+    assert zq.zout_from_points(vp, vm, 0.5e-3, 50.0) == pytest.approx(zout, rel=1e-9)
+
+
+def test_zout_from_points_factor_two_and_load():
+    vp, vm = pad_voltages(50.0, 50.0)
+    # the parallel load is taken out: without it the figure would be 25 ohm; with the test current counted once
+    # instead of twice (a factor 2 in dV/dI) it would be 1 / (1 / 50 - 1 / 50): no figure at all
+    assert zq.zout_from_points(vp, vm, 0.5e-3, 50.0) == pytest.approx(50.0)
+    assert zq.zout_from_points(vp, vm, 0.5e-3, 1e12) == pytest.approx(25.0, rel=1e-6)
+    vp2, vm2 = pad_voltages(40.0, 100.0)
+    assert zq.zout_from_points(vp2, vm2, 0.5e-3, 100.0) == pytest.approx(40.0)
+
+
+def test_zout_from_points_swapped_or_garbled_fails():
+    vp, vm = pad_voltages(50.0, 50.0)
+    with pytest.raises(zq.MeasureError):
+        zq.zout_from_points(vm, vp, 0.5e-3, 50.0)          # points swapped: negative dV/dI
+    with pytest.raises(zq.MeasureError):
+        zq.zout_from_points(float("nan"), vm, 0.5e-3, 50.0)
+    with pytest.raises(zq.MeasureError):
+        zq.zout_from_points(vp, vm, 0.0, 50.0)
+    with pytest.raises(zq.MeasureError):                   # dV/dI above the load: not a driver in parallel
+        zq.zout_from_points(0.2 + 60 * 0.5e-3, 0.2 - 60 * 0.5e-3, 0.5e-3, 50.0)
+
+
+def test_zout_from_sweep_known_with_curvature():
+    i = np.linspace(-0.5e-3, 0.5e-3, 11)
+    r_par = 45.0 * 50.0 / 95.0
+    v = 0.3 + r_par * i + 2e3 * i ** 2                     # a curved I-V: the even term does not move the slope
+    assert zq.zout_from_sweep(i, v, 50.0) == pytest.approx(45.0, rel=1e-9)
+    with pytest.raises(zq.MeasureError):
+        zq.zout_from_sweep(i, -v, 50.0)                   # sign: falling with the current
+    with pytest.raises(zq.MeasureError):
+        zq.zout_from_sweep(i[:5], v, 50.0)                # missing points
+    with pytest.raises(zq.MeasureError):
+        zq.zout_from_sweep(i, np.where(i > 0, np.nan, v), 50.0)
+
+
+# ---- comparator flips ----------------------------------------------------------------------------------------
+def test_flip_point_rising_and_falling():
+    v = [-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0]
+    assert zq.flip_point(v, [0, 0, 0, 0, 1, 1, 1, 1, 1], rising=True) == pytest.approx(-0.25)
+    assert zq.flip_point(v, [0, 0, 0, 0, 0, 0, 1, 1, 1], rising=True) == pytest.approx(0.75)
+    vd = v[::-1]
+    assert zq.flip_point(vd, [1, 1, 1, 1, 1, 1, 0, 0, 0], rising=False) == pytest.approx(-0.75)
+
+
+def test_flip_point_bad_input_fails():
+    v = [-1.0, -0.5, 0.0, 0.5, 1.0]
+    for outs in ([0, 0, 0, 0, 0], [1, 1, 1, 1, 1], [0, 1, 0, 1, 1], [0, 0, 2, 1, 1], [1, 1, 0, 0, 0]):
+        with pytest.raises(zq.MeasureError):
+            zq.flip_point(v, outs, rising=True)
+    with pytest.raises(zq.MeasureError):
+        zq.flip_point(v[::-1], [0, 0, 1, 1, 1], rising=True)    # the ramp does not rise
+    with pytest.raises(zq.MeasureError):
+        zq.flip_point(v, [0, 0, 1, 1], rising=True)            # a decision missing
+
+
+def test_comparator_flip_from_ramp():
+    outs = [0] + [0, 0, 0, 1, 1, 1, 1, 1, 1]                    # RAMP_MV: -5, then -2 .. +2 mV
+    assert zq.comparator_flip(outs) == pytest.approx(-0.75)
+    with pytest.raises(zq.MeasureError):
+        zq.comparator_flip([1] + outs[1:])                       # the -5 mV decision said 1
+    with pytest.raises(zq.MeasureError):
+        zq.comparator_flip(outs[:-1])
+
+
+def test_decisions_sampled_after_each_edge():
+    t0, T, vdd = zq.T0_ZQ, zq.T_ZQ, 0.7
+    want = [0, 1, 1, 0, 1]
+    t = np.linspace(0, t0 + 5 * T, 20001)
+    k = np.clip(np.floor((t - t0 - 40e-12) / T).astype(int), -1, 4)
+    out = np.where(k < 0, 0.0, vdd * np.array(want)[np.maximum(k, 0)])
+    assert zq.decisions(t, out, vdd, 5).tolist() == want
+    with pytest.raises(zq.MeasureError):
+        zq.decisions(t, out, vdd, 6)                             # the run ends before decision 5
+    with pytest.raises(zq.MeasureError):
+        zq.decisions(t, np.full_like(t, vdd / 2), vdd, 5)        # no logic level
+
+
+# ---- code proportionality ------------------------------------------------------------------------------------
+def test_check_proportional():
+    v = np.linspace(0, 0.7, 36)
+    i31 = 5e-3 * (1 - v / 0.7) ** 1.3
+    assert zq.check_proportional(i31, i31 * 16 / 31, 16) < 1e-12
+    with pytest.raises(zq.MeasureError):
+        zq.check_proportional(i31, i31 * 16 / 31 * 1.015, 16)    # 1.5 % off
+    with pytest.raises(zq.MeasureError):
+        zq.check_proportional(i31, i31 * 32 / 31, 16)            # a factor of 2
+    with pytest.raises(zq.MeasureError):
+        zq.check_proportional(i31, i31[:-1], 16)
+    with pytest.raises(zq.MeasureError):
+        zq.check_proportional(0 * i31, 0 * i31, 16)
+
+
+# ---- readers -------------------------------------------------------------------------------------------------
+def test_read_dc_table():
+    tab = zq.read_dc_table(os.path.join(CASES, "blocks_zq_dc_table.txt"), ["i(vm_a)", "i(vm_b)"])
+    assert tab["scale"].tolist() == [0.0, 0.1, 0.2]
+    assert tab["i(vm_b)"].tolist() == [-2e-3, -1e-3, 0.0]
+    with pytest.raises(zq.MeasureError):
+        zq.read_dc_table(os.path.join(CASES, "blocks_zq_dc_table.txt"), ["i(vm_c)"])
+    with pytest.raises(zq.MeasureError):
+        zq.read_dc_table(os.path.join(CASES, "blocks_zq_dc_garbled.txt"), ["i(vm_a)"])
+    with pytest.raises(zq.MeasureError):
+        zq.read_dc_table(os.path.join(CASES, "no_such_file.txt"), ["i(vm_a)"])
+
+
+def test_read_figures():
+    log = os.path.join(CASES, "blocks_zq_figures.log")
+    f = zq.read_figures(log, ["ref0_v", "tap0_v", "ref1_v"])
+    assert f == {"ref0_v": 0.116667, "tap0_v": 0.116667, "ref1_v": 0.233333}
+    with pytest.raises(zq.MeasureError):
+        zq.read_figures(log, ["ref2_v"])                         # printed twice
+    with pytest.raises(zq.MeasureError):
+        zq.read_figures(log, ["tap1_v"])                         # missing
+
+
+def test_term_instance_and_codes():
+    assert zq.term_instance("t", "p", 5, "vdd") == "Xt p chi chi 0 chi 0 vdd 0 rx_term"
+    for bad in (None, 16, -1, 2.5):
+        with pytest.raises(zq.MeasureError):
+            zq.term_instance("t", "p", bad, "vdd")
+    lines = zq.driver_instance("d", "pad", {"mu0": 18, "md1": 1}, {"mu0": 1}, "vdd")
+    inst = lines[-1].split()
+    # ports: 5 inputs, then cmu0_0..4 (18 = 0b10010, bit 0 first), ..., cmd1_0..4, pad vdd vss
+    assert inst[6:11] == ["0", "chi", "0", "0", "chi"]
+    assert inst[26:31] == ["chi", "0", "0", "0", "0"]
+    assert inst[31:] == ["pad", "vdd", "0", "tx_driver"]
+    with pytest.raises(zq.MeasureError):
+        zq.driver_instance("d", "pad", {"mu0": 32}, {}, "vdd")
+
+
+def test_run_tran_retries_only_on_timestep_too_small(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(d, name, text, fail_with):
+        calls.append(text)
+        if len(calls) <= fail_with[0]:
+            with open(os.path.join(d, name + ".log"), "w") as fh:
+                fh.write(fail_with[1])
+            raise zq.common.SimError("ngspice log says it")
+        return 1.0
+
+    # stops once with "timestep too small": run again at the next step, and the first log is kept aside
+    state = (1, "doAnalyses: TRAN:  Timestep too small; time = 7.06e-08\n")
+    monkeypatch.setattr(zq, "_run", lambda d, n, t: fake_run(d, n, t, state))
+    assert zq._run_tran(str(tmp_path), "c", lambda tmax: f"tmax {tmax:g}") >= 1.0
+    assert calls == ["tmax 2e-12", "tmax 1.5e-12"]
+    assert os.path.isfile(os.path.join(tmp_path, "c.tmax2.0p.log"))
+    # any other failure is not retried
+    calls.clear()
+    state = (1, "Error: no such vector v(out0)\n")
+    with pytest.raises(zq.common.SimError):
+        zq._run_tran(str(tmp_path), "c", lambda tmax: f"tmax {tmax:g}")
+    assert len(calls) == 1
+    # every step stops: the last failure is raised
+    calls.clear()
+    state = (9, "Timestep too small\n")
+    with pytest.raises(zq.common.SimError):
+        zq._run_tran(str(tmp_path), "c", lambda tmax: f"tmax {tmax:g}")
+    assert len(calls) == 3
