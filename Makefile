@@ -47,7 +47,7 @@ standins: $(PY)
 # Plots in docs/, each from a named run.
 plots: $(PY)
 	$(PY) docs/plot_channel_loss.py
-	$(PY) docs/plot_eye.py build/signoff/ipamdqslice.sim.lane/spec/lane/$(CORNER)
+	$(PY) docs/plot_eye.py build/signoff/ipamdqslice.sim.lane/spec/lane/$(CORNER)/lane
 
 clean:
 	rm -rf build

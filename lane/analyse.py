@@ -1,10 +1,38 @@
-"""What the lane bench measures from its waveforms: decisions, errors, the CTLE-output eye, energy."""
+"""What the lane bench measures from its waveforms: decisions at the timing plan's latency, the CTLE-output eye at
+the slicers' sampling instant with its timing margins, the drift of the receiver's bias nodes, and energy.
+
+Timing plan (docs/interfaces.md, lane/deck.py):
+- TX: symbol k is launched by the TX clock crossing deck.TX_LAUNCH0 + k UI; it reaches the CTLE output a fixed
+  data delay D later. D is measured in the run (measure.pam4.data_delay: the sent symbols' correlation with the
+  CTLE output, i.e. the pulse response's main cursor) and must lie in DATA_DELAY_WINDOW, the plan's range for the
+  serialiser's mux delay, the driver, the channel's flight time (198.8 ps, channel/channel.sp) and the CTLE; a
+  slip of the transmitter's words or half-words falls outside it.
+- RX: each ck1g75 edge (rising or falling) follows a ck180 rising edge by less than 2 UI (ck1g75 is ck180 divided
+  by two) and captures the pass of decisions whose ck0 slicer edge lies PASS_BEFORE_CK180 = 6 UI before that ck180
+  edge (rx_demux1to2: stage A takes phase p two quarters after its edge, stage B moves phases 0 and 1 on to ck0
+  and ck90). After a rising edge q0..q11 hold the pass captured on the falling edge before it and q12..q23 the pass
+  captured on the rising edge itself; q is read mid-cycle, T1.75/2 after the rising edge. Received symbol m of an
+  edge (q(3m) low, q(3m+1) mid, q(3m+2) high) is the decision of phase m mod 4 of its pass.
+- The sampling instant of a decision is its phase clock's rising mid-swing crossing plus the slicer's aperture
+  (codes["aperture_s"], its effective sampling instant). The symbol it decides is the one whose main cursor
+  (launch + D) lies nearest that instant. So every received symbol has its own expected symbol, and the latency
+  (received index less sent index) follows from the plan, not from a search; the best latency of an alignment
+  search is printed for information only.
+"""
 import numpy as np
 
-from measure import pam4, waveform
-from lane.deck import UI, PHASES, THRESH, SUPPLIES, ENERGY_WEIGHT
+from measure import pam4, waveform, eye as eyemargin
+from lane.deck import (UI, T175, PHASES, THRESH, SUPPLIES, ENERGY_WEIGHT, TX_LAUNCH0, BIAS_NODES,
+                       R_SRC_FWD)
 
-ALIGN_WINDOW = 48     # symbols: longer than the lane's latency, shorter than PRBS7's period of 127
+RUN_IN = 47              # received symbols before the compared ones: reset release, the first words, settling
+ALIGN_WINDOW = 48        # the information figure's latency search: 0..47 symbols
+PASS_BEFORE_CK180 = 6 * UI
+DATA_DELAY_WINDOW = (2 * UI, 6 * UI)
+RAIL_FRACTION = 0.1      # q read mid-cycle must lie within 0.1 vdd of a rail
+DRIFT_LIMIT_V = 0.5e-3   # bias nodes: change of the T1.75 average from the window's start to its end
+EYE_STEP = UI / 140      # the margin scan: about 0.5 ps steps over +-1 UI around the sampling instant
+EYE_OFFSETS = EYE_STEP * np.arange(-140, 141)
 
 
 def current(w, supply):
@@ -15,85 +43,258 @@ def current(w, supply):
     raise KeyError(f"no current of vdd_{supply} in the waveforms")
 
 
-def received_symbols(w, vdd):
-    """Sample q0..q23 at the rising edges of the demultiplexer's ck1g75: 8 symbols an edge, in time order."""
-    t = w["time"]
-    edges = waveform.crossings(t, w["v(rx_ck1g75)"], vdd / 2, "rise")
-    edges = edges[edges < t[-1] - 1e-12]
-    if len(edges) < 4:
-        raise ValueError(f"ck1g75 of the demultiplexer rose {len(edges)} times: the receiver's clock is dead")
-    q = np.array([waveform.sample(t, w[f"v(q{k})"], edges) > vdd / 2 for k in range(24)]).astype(int)
-    levels = []
-    bubbles = 0
-    for j in range(len(edges)):
-        th = q[:, j].reshape(8, 3)          # symbol m: q(3m) low, q(3m+1) mid, q(3m+2) high
-        lv, b = pam4.decode_thermometer(th)
-        levels.extend(lv)
-        bubbles += b
-    return np.array(levels), bubbles, edges
+def phase_edges(w, vdd):
+    return [waveform.crossings(w["time"], w[f"v(r{ck})"], vdd / 2, "rise") for ck in PHASES]
 
 
-def compare(received, sent):
-    lat, err, n = pam4.align(received, sent, ALIGN_WINDOW)
-    return {"latency_symbols": lat, "symbol_errors": err, "symbols_checked": n}
+def _pass(c, edges):
+    """The four clock crossings of the pass that the ck1g75 edge at c captures; None for a pass that would have
+    been sampled before the phase clocks started."""
+    before = edges[2][edges[2] < c]
+    if before.size == 0 or c - before[-1] >= 2 * UI:
+        raise ValueError(f"the ck1g75 edge at {c:.6g} s follows no ck180 rising edge within 2 UI: the "
+                         "demultiplexer's clock is off the timing plan")
+    t_nom = before[-1] - PASS_BEFORE_CK180
+    if t_nom < edges[0][0] - UI / 2:
+        return None
+    t_a = waveform.nearest(edges[0], t_nom, UI / 2)
+    return [waveform.nearest(edges[m], t_a + m * UI, UI / 2) for m in range(4)]
 
 
-def ctle_eye(w, vdd, sent, offsets=np.linspace(-UI / 2, UI / 2, 21)):
-    """The CTLE's differential output at the slicers' sampling instants, and the eye's centre.
+def demux_plan(w, vdd, aperture):
+    """Where the demultiplexer's outputs are read and which sampling instant each received symbol comes from.
 
-    The slicers sample on the rising edges of the four phase clocks; a StrongARM decides a few picoseconds after
-    its clock crosses mid-swing, so the eye is also scanned over one UI around those crossings (offsets). At each
-    offset every sample is decided against its own phase's three DAC thresholds and aligned with the sent levels;
-    the sub-eye heights are taken over the compared samples, grouped by the level that was sent. The eye's centre
-    is the offset where the worst sub-eye is highest.
+    Returns (read_times (J,), instants (J, 8): sampling instants (clock crossing + aperture) of the 8 received
+    symbols of each read, NaN where the pass was taken before the first ck1g75 falling edge).
     """
     t = w["time"]
-    x_all = w["v(ctle_p)"] - w["v(ctle_n)"]
-    inst, phase = [], []
-    for p, ck in enumerate(PHASES):
-        e = waveform.crossings(t, w[f"v(r{ck})"], vdd / 2, "rise")
-        inst.extend(e)
-        phase.extend([p] * len(e))
-    order = np.argsort(inst)
-    inst = np.array(inst)[order]
-    phase = np.array(phase)[order]
-    keep = (inst + offsets.min() > t[0]) & (inst + offsets.max() < t[-1])
-    inst, phase = inst[keep], phase[keep]
+    ck = w["v(rx_ck1g75)"]
+    rises = waveform.crossings(t, ck, vdd / 2, "rise")
+    falls = waveform.crossings(t, ck, vdd / 2, "fall")
+    edges = phase_edges(w, vdd)
+    reads = rises + T175 / 2
+    keep = reads < t[-1]
+    rises, reads = rises[keep], reads[keep]
+    if rises.size < 4:
+        raise ValueError(f"ck1g75 of the demultiplexer rose {rises.size} times: the receiver's clock is dead")
+    inst = np.full((rises.size, 8), np.nan)
+    for j, e in enumerate(rises):
+        f = falls[(falls < e) & (falls > e - T175)]
+        a = _pass(f[-1], edges) if f.size else None
+        b = _pass(e, edges)
+        if a is not None:
+            inst[j, :4] = a
+        if b is not None:
+            inst[j, 4:] = b
+    return reads, inst + aperture
+
+
+def received_symbols(w, vdd, read_times):
+    """q0..q23 read at read_times: (levels, bubbles, q voltages (24, J)), 8 symbols a read in time order."""
+    t = w["time"]
+    qv = np.array([waveform.sample(t, w[f"v(q{k})"], read_times) for k in range(24)])
+    q = (qv > vdd / 2).astype(int)
+    levels, bubbles = [], []
+    for j in range(q.shape[1]):
+        th = q[:, j].reshape(8, 3)          # symbol m: q(3m) low, q(3m+1) mid, q(3m+2) high
+        lv, _ = pam4.decode_thermometer(th)
+        levels.extend(lv)
+        bubbles.extend(~((th[:, 0] >= th[:, 1]) & (th[:, 1] >= th[:, 2])))
+    return np.array(levels), np.array(bubbles, dtype=bool), qv
+
+
+def rail_check(qv, vdd):
+    """Every q read must lie within RAIL_FRACTION * vdd of vss or vdd; returns the worst distance from a rail."""
+    qv = np.asarray(qv, dtype=float)
+    if qv.size == 0:
+        raise ValueError("no q was read")
+    off = np.minimum(np.abs(qv), np.abs(qv - vdd))
+    worst = float(off.max())
+    if not np.isfinite(worst) or worst > RAIL_FRACTION * vdd:
+        k, j = np.unravel_index(int(np.nanargmax(off)), off.shape)
+        raise ValueError(f"q{k} read at {qv[k, j]:.3f} V (read {j}): not within {RAIL_FRACTION:g} vdd of a rail")
+    return worst
+
+
+def data_delay(w, sent):
+    """D: from a symbol's launching TX clock crossing to its main cursor at the CTLE output (measured, checked
+    against the plan's window)."""
+    x = w["v(ctle_p)"] - w["v(ctle_n)"]
+    k0, k1 = 16, len(sent) - 12          # after the TX's reset words; the last symbols' cursors near the run's end
+    taus = np.arange(0.0, 8 * UI, 1e-12)
+    d, r = pam4.data_delay(w["time"], x, TX_LAUNCH0 + k0 * UI, np.asarray(sent)[k0:k1], taus)
+    if not DATA_DELAY_WINDOW[0] <= d <= DATA_DELAY_WINDOW[1]:
+        raise ValueError(f"the data reach the CTLE output {d * 1e12:.1f} ps after their launch, outside the timing "
+                         f"plan's {DATA_DELAY_WINDOW[0] * 1e12:.0f} to {DATA_DELAY_WINDOW[1] * 1e12:.0f} ps: "
+                         "a word or half-word slipped in the transmitter")
+    return d, r
+
+
+def expected_symbols(instants, d):
+    """The sent symbol index that each sampling instant decides: the one whose main cursor lies nearest."""
+    return np.rint((np.asarray(instants) - TX_LAUNCH0 - d) / UI)
+
+
+def compared_positions(instants, k_exp, n_received, n_sent):
+    """Received positions that are compared: after the run-in, read from a whole pass, with a sent symbol."""
+    r = np.arange(RUN_IN, n_received)
+    ok = np.isfinite(instants[r]) & (k_exp[r] >= 0) & (k_exp[r] < n_sent)
+    r = r[ok]
+    if r.size == 0 or np.any(np.diff(r) != 1):
+        raise ValueError("the compared received symbols are not one run after the run-in")
+    return r
+
+
+def thresholds(w, t0, t1):
+    """The DAC thresholds rXp - rXn of each phase, averaged over t0..t1 (the compared window alone)."""
     thr = np.zeros((4, 3))
     for p in range(4):
         for k, (tc, _) in enumerate(THRESH):
-            d = w[f"v(xrx.r{p}{tc}p)"] - w[f"v(xrx.r{p}{tc}n)"]      # time average: the record is not uniform
-            thr[p, k] = np.sum(0.5 * (d[1:] + d[:-1]) * np.diff(t)) / (t[-1] - t[0])
-    start = ALIGN_WINDOW - 1
-    scan = []
-    for off in offsets:
-        x = waveform.sample(t, x_all, inst + off)
-        dec = (x[:, None] > thr[phase]).sum(axis=1)
-        lat, err, n = pam4.align(dec, sent, ALIGN_WINDOW)
-        labels = np.asarray(sent)[start - lat:start - lat + n]
-        try:
-            h = pam4.subeye_heights(x[start:start + n], labels)
-        except ValueError:
-            continue
-        scan.append({"offset": off, "heights": h, "errors": err, "latency": lat, "samples": x[start:start + n],
-                     "labels": labels, "instants": inst[start:start + n] + off, "phase": phase[start:start + n]})
-    if not scan:
-        raise ValueError("no sampling offset gave all four levels: the CTLE output carries no PAM4 eye")
-    at_clock = min(scan, key=lambda r: abs(r["offset"]))
-    centre = max(scan, key=lambda r: min(r["heights"]))
-    return {"centre": centre, "at_clock": at_clock, "thresholds": thr, "scan": scan}
+            d = w[f"v(xrx.r{p}{tc}p)"] - w[f"v(xrx.r{p}{tc}n)"]
+            thr[p, k] = waveform.mean(w["time"], d, t0, t1)
+    return thr
 
 
-def energy(w, vdd, n_symbols):
-    """Supply energy per bit over a steady window as long as n_symbols, ending one T3.5 before the run ends."""
+def drift(w, t0, t1, nodes=BIAS_NODES):
+    """Change of each node's T1.75 average from the start of t0..t1 to its end: {node: volts}."""
+    if t1 - t0 < 2 * T175:
+        raise ValueError("the drift window is shorter than two T1.75")
     t = w["time"]
-    t1 = t[-1] - 4 * UI
-    t0 = t1 - n_symbols * UI
+    return {n: waveform.mean(t, w[n], t1 - T175, t1) - waveform.mean(t, w[n], t0, t0 + T175) for n in nodes}
+
+
+def ctle_eye(w, vdd, instants, labels, phase, thr, offsets=EYE_OFFSETS):
+    """The CTLE's differential output at the slicers' sampling instants, gated there (offset 0), and scanned
+    over offsets around them with the same compared symbols (labels: the levels sent).
+
+    Returns heights at the instant, each sub-eye's left and right margins, widths, the scan's best offset (where
+    the worst sub-eye is highest: information only), and the decisions at the instant against each phase's
+    thresholds.
+    """
+    t = w["time"]
+    x_all = w["v(ctle_p)"] - w["v(ctle_n)"]
+    instants = np.asarray(instants, dtype=float)
+    labels = np.asarray(labels)
+    scan = np.array([pam4.subeye_heights(waveform.sample(t, x_all, instants + off), labels) for off in offsets])
+    i0 = int(np.nonzero(offsets == 0)[0][0])
+    left, right = eyemargin.margins(offsets, scan)
+    x = waveform.sample(t, x_all, instants)
+    dec = (x[:, None] > thr[phase]).sum(axis=1)
+    ib = int(np.argmax(scan.min(axis=1)))
+    return {"heights": [float(v) for v in scan[i0]], "left": left, "right": right,
+            "widths": [a + b for a, b in zip(left, right)], "best_offset": float(offsets[ib]),
+            "best_heights": [float(v) for v in scan[ib]], "decision_errors": int(np.count_nonzero(dec != labels)),
+            "samples": x, "labels": labels, "instants": instants, "phase": phase, "thresholds": thr,
+            "offsets": np.asarray(offsets), "scan": scan}
+
+
+def energy(w, vdd, t0, t1, n_bits):
+    """Supply energy per bit over t0..t1 (the compared symbols), and the forwarded clock's bench line driver and
+    receiver terminations apart (not the slice's)."""
+    t = w["time"]
     out = {}
     total = 0.0
     for s in SUPPLIES:
         e = waveform.energy(t, np.full_like(t, vdd), current(w, s), t0, t1)
-        out[s] = e / (2 * n_symbols)
+        out[s] = e / n_bits
         total += ENERGY_WEIGHT[s] * e
-    out["total"] = total / (2 * n_symbols)
+    out["total"] = total / n_bits
+    drv = term = 0.0
+    for leg, vt in (("p", "i(vtp)"), ("n", "i(vtn)")):
+        vs, vn, vf = w[f"v(f{leg}_s)"], w[f"v(f{leg}_near)"], w[f"v(f{leg}_far)"]
+        drv += waveform.energy(t, vs, (vs - vn) / R_SRC_FWD, t0, t1)
+        term += waveform.energy(t, vf, w[vt], t0, t1)
+    out["fwd_clock"] = drv / n_bits
+    out["fwd_clock_term"] = term / n_bits
     return out
+
+
+def _mode(a):
+    v, c = np.unique(a, return_counts=True)
+    return v[np.argmax(c)]
+
+
+def evaluate(w, vdd, sent, aperture):
+    """Every figure of one lane run from its waveforms w; sent: the PAM4 levels sent; aperture: the slicer's
+    effective sampling instant after its clock's crossing. Raises ValueError when a check fails."""
+    sent = np.asarray(sent)
+    reads, inst = demux_plan(w, vdd, aperture)
+    rec, bub, qv = received_symbols(w, vdd, reads)
+    instants = inst.reshape(-1)
+    d, corr = data_delay(w, sent)
+    k_exp = np.full(instants.shape, -1.0)
+    fin = np.isfinite(instants)
+    k_exp[fin] = expected_symbols(instants[fin], d)
+    r = compared_positions(instants, k_exp, len(rec), len(sent))
+    k = k_exp[r].astype(int)
+    lat = r - k
+    rail = rail_check(qv[:, np.unique(r // 8)], vdd)
+    errors = pam4.symbol_errors(rec[r], bub[r], sent[k])
+    n = r.size
+    # the information figure: the best of an alignment search over 0..47 symbols (a bubble never matches)
+    lat_best, err_best, _ = pam4.align(np.where(bub, -1, rec), sent, ALIGN_WINDOW)
+    t0 = instants[r[0]] - UI / 2
+    t1 = t0 + n * UI
+    thr = thresholds(w, t0, t1)
+    dr = drift(w, t0, t1)
+    worst_node = max(dr, key=lambda k_: abs(dr[k_]))
+    if abs(dr[worst_node]) > DRIFT_LIMIT_V:
+        raise ValueError(f"{worst_node} drifts {dr[worst_node] * 1e3:+.3f} mV over the compared window (limit "
+                         f"{DRIFT_LIMIT_V * 1e3:g} mV): the lane did not start from its operating point")
+    phase = (r % 8) % 4
+    eye = ctle_eye(w, vdd, instants[r], sent[k], phase, thr)
+    en = energy(w, vdd, t0, t1, 2 * n)
+    fig = {
+        "symbols_checked": n,
+        "first_symbol_compared": int(k[0]),
+        "last_symbol_compared": int(k[-1]),
+        "symbol_errors": errors,
+        "thermometer_bubbles": int(np.count_nonzero(bub[r])),
+        "latency_symbols": int(_mode(lat)),
+        "latency_spread_symbols": int(lat.max() - lat.min()),
+        "latency_best_alignment_symbols": int(lat_best),
+        "symbol_errors_at_best_alignment": int(err_best),
+        "data_delay_ps": 1e12 * d,
+        "data_delay_correlation": corr,
+        "q_worst_from_rail_mv": 1e3 * rail,
+        "aperture_ps": 1e12 * aperture,
+        "subeye_height_mv": 1e3 * min(eye["heights"]),
+        "subeye_low_mv": 1e3 * eye["heights"][0],
+        "subeye_mid_mv": 1e3 * eye["heights"][1],
+        "subeye_high_mv": 1e3 * eye["heights"][2],
+    }
+    for j, name in enumerate(("low", "mid", "high")):
+        fig[f"subeye_{name}_left_ps"] = 1e12 * eye["left"][j]
+        fig[f"subeye_{name}_right_ps"] = 1e12 * eye["right"][j]
+    fig["subeye_width_ui"] = min(eye["widths"]) / UI
+    fig["eye_best_offset_ps"] = 1e12 * eye["best_offset"]
+    fig["subeye_height_at_best_offset_mv"] = 1e3 * min(eye["best_heights"])
+    fig["ctle_decision_errors"] = eye["decision_errors"]
+    fig["drift_worst_mv"] = 1e3 * abs(dr[worst_node])
+    fig["drift_worst_node"] = worst_node
+    for name, key in (("vref", "v(xrx.vref)"), ("ibias", "v(ibias)"), ("ctle_ref_gate", "v(xrx.xctle.gr)")):
+        fig[f"drift_{name}_mv"] = 1e3 * dr[key]
+    fig["drift_dac_worst_mv"] = 1e3 * max(abs(v) for k_, v in dr.items() if k_.startswith("v(xrx.r"))
+    fig["energy_pj_per_bit"] = 1e12 * en["total"]
+    for s in SUPPLIES:
+        fig[f"energy_{s}_pj_per_bit"] = 1e12 * en[s]
+    fig["energy_fwd_clock_pj_per_bit"] = 1e12 * en["fwd_clock"]
+    fig["energy_fwd_clock_term_pj_per_bit"] = 1e12 * en["fwd_clock_term"]
+    fig["energy_window_ps"] = 1e12 * (t1 - t0)
+    fig["eye"] = eye
+    return fig
+
+
+def notes(fig):
+    """The plain-text lines that go with the figures."""
+    return [
+        f"latency: {fig['latency_symbols']} symbols from the timing plan (data delay {fig['data_delay_ps']:.1f} ps, "
+        f"sampling instants at the phase clocks' crossings + {fig['aperture_ps']:.1f} ps); the best of an alignment "
+        f"search would be {fig['latency_best_alignment_symbols']} (information only)",
+        "eye: sub-eye heights at the slicers' sampling instant, margins from a scan around it; "
+        "eye_best_offset_ps is information only",
+        "energy: the slice's supplies over the compared symbols (clock receiver one eighth; not the other DQs' "
+        "delay-line inputs, the logic's input replicas, the bench's TX clock and data buffers); outside the slice "
+        "and printed apart: the forwarded clock's bench line driver (energy_fwd_clock_pj_per_bit, its 50 ohm, "
+        "line and terminations) of which the receiver's terminations energy_fwd_clock_term_pj_per_bit",
+    ]

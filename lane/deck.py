@@ -23,6 +23,10 @@ T35 = 4 * UI
 T175 = 8 * UI
 T0 = 100e-12
 T_RST = T0 + 1.5 * T35
+# The TX clock crossing that launches symbol 0 (docs/interfaces.md, tx_ser2to1 and tx_ser4to1): the first ck0 rising
+# edge after rst falls, R1 = T0 + 2 T35, puts symbols 0..3 of word 0 on tx_ser2to1's q; tx_ser4to1 sends its d0 from
+# the ck270 edge 3 UI after that ck0 edge (plus its mux delay). Symbol k is launched by the crossing TX_LAUNCH0 + k UI.
+TX_LAUNCH0 = T0 + 2 * T35 + 3 * UI
 WORD_LAUNCH = 40e-12
 RAMP = 15e-12
 R_SRC_CLK = 100.0     # the bench's clock and data buffers, ohm
@@ -32,34 +36,99 @@ IBIAS = 20e-6         # the reference current that the bench pulls out of the CT
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
 THRESH = [("l", "low"), ("m", "mid"), ("h", "high")]
-SUPPLIES = ["ser", "drv", "ctle", "dac", "slc", "dmx", "ckrx", "dly", "div", "ld"]
-# Energy counted for the slice (the specification's energy row): all but the seven other DQs' delay lines (ld);
-# the clock receiver, shared by eight DQs, counts one eighth.
+SUPPLIES = ["ser", "drv", "ctle", "dac", "slc", "dmx", "ckrx", "dly", "div", "ld", "lg"]
+# Energy counted for the slice (the specification's energy row): all but the seven other DQs' delay lines (ld) and
+# the logic's input replicas (lg); the clock receiver, shared by eight DQs, counts one eighth.
 ENERGY_WEIGHT = {"ser": 1, "drv": 1, "ctle": 1, "dac": 1, "slc": 1, "dmx": 1, "ckrx": 1 / 8, "dly": 1, "div": 1,
-                 "ld": 0}
+                 "ld": 0, "lg": 0}
+
+
+def read_bench(path):
+    """The bench's own settings from lane/codes.toml ([bench] fwd_clock_phase_ps): not codes of the slice."""
+    with open(path, "rb") as fh:
+        c = tomllib.load(fh)
+    try:
+        v = c["bench"]["fwd_clock_phase_ps"]
+    except KeyError:
+        raise ValueError(f"{path}: no [bench] fwd_clock_phase_ps") from None
+    if isinstance(v, bool) or not (isinstance(v, (int, float)) and math.isfinite(v) and -T7 * 1e12 < v < T7 * 1e12):
+        raise ValueError(f"fwd_clock_phase_ps = {v!r} is not a phase within one forwarded-clock period")
+    return {"fwd_clock_phase_ps": float(v)}
 
 
 def read_codes(path, corner=None):
-    """The lane's codes; corner: a corner name under [delay.corner] picks that corner's delay code."""
-    with open(path, "rb") as fh:
-        c = tomllib.load(fh)
-    per_corner = c["delay"].get("corner", {})
-    for name, v in per_corner.items():
-        if not 0 <= v < 64:
-            raise ValueError(f"delay code {v} of corner {name} is not 6-bit")
-    if corner is not None and corner in per_corner:
-        c["delay"]["code"] = per_corner[corner]
-    for b in BRANCHES:
-        v = c["driver"][b]
-        if not 0 <= v < 32:
-            raise ValueError(f"driver code {b} = {v} is not 5-bit")
-    for _, name in THRESH:
-        v = c["refdac"][name]
-        if not 0 <= v < 64:
-            raise ValueError(f"DAC code {name} = {v} is not 6-bit")
-    if not 0 <= c["delay"]["code"] < 64:
-        raise ValueError("delay code is not 6-bit")
-    return c
+    """What lane/codes.toml still holds: {"bench": read_bench(path)}. The slice's codes are no longer kept there
+    (they come from training, check_codes); corner is accepted for old callers and not used."""
+    return {"bench": read_bench(path)}
+
+
+def _code(v, nbits, what):
+    if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v < (1 << nbits):
+        raise ValueError(f"{what} = {v!r} is not a {nbits}-bit code")
+    return v
+
+
+def check_codes(codes, term_trim_legs):
+    """The codes that training found, as run() takes them, checked and normalised:
+    {"driver": {mu0 mu1 mu2 md0 md1: 0..31}, "term_trim": 0..15 or None, "dac": 4 x 3 (phase, low/mid/high: 0..63),
+     "delay": 0..63, "aperture_s": the slicer's effective sampling instant after its clock's mid-swing crossing}.
+    term_trim_legs: whether rx_term has trim legs (then term_trim must be a code; without them it must be None)."""
+    try:
+        drv = codes["driver"]
+        out = {"driver": {b: _code(drv[b], 5, f"driver code {b}") for b in BRANCHES}}
+        dac = codes["dac"]
+        if len(dac) != 4 or any(len(row) != 3 for row in dac):
+            raise ValueError(f"dac codes must be 4 phases x 3 thresholds, got {dac!r}")
+        out["dac"] = [[_code(dac[p][t], 6, f"dac code of phase {p}, threshold {THRESH[t][1]}") for t in range(3)]
+                      for p in range(4)]
+        out["delay"] = _code(codes["delay"], 6, "delay code")
+        ap = codes["aperture_s"]
+        tt = codes.get("term_trim")
+    except KeyError as exc:
+        raise ValueError(f"codes: {exc.args[0]!r} is missing") from None
+    except TypeError:
+        raise ValueError(f"codes are not of the form run() takes: {codes!r}") from None
+    if isinstance(ap, bool) or not isinstance(ap, (int, float)) or not math.isfinite(ap) or not 0 <= ap < UI:
+        raise ValueError(f"aperture_s = {ap!r}: the slicer's sampling instant must lie 0 to 1 UI after its clock")
+    out["aperture_s"] = float(ap)
+    if term_trim_legs:
+        if tt is None:
+            raise ValueError("rx_term has trim legs: term_trim must be the code that training found, not None")
+        out["term_trim"] = _code(tt, 4, "term_trim")
+    else:
+        if tt is not None:
+            raise ValueError(f"term_trim = {tt!r}, but this rx_term has no trim legs")
+        out["term_trim"] = None
+    return out
+
+
+def parent_term_trim(root):
+    """Whether the committed rx_slice parent wires rx_term's trim legs (ports tt0..tt3), and the rx_term port list
+    that it was written for."""
+    from lane import make_parents
+    with open(os.path.join(root, "lane", "rx_slice.sp")) as fh:
+        text = fh.read()
+    ports = make_parents.subckt_ports(text, "rx_slice")
+    written_for = None
+    for line in text.splitlines():
+        if line.startswith("* written for rx_term ports:"):
+            written_for = line.split(":", 1)[1].split()
+    if written_for is None:
+        raise ValueError("lane/rx_slice.sp does not say which rx_term it was written for: rerun lane/make_parents.py")
+    return "tt0" in ports, written_for
+
+
+def check_netlist_term(root, netlist):
+    """The rx_term of the netlist that is simulated must have the ports that the parent was written for.
+    Returns whether it has trim legs."""
+    from lane import make_parents
+    has_trim, written_for = parent_term_trim(root)
+    with open(netlist) as fh:
+        ports = make_parents.subckt_ports(fh.read(), "rx_term")
+    if ports != written_for:
+        raise ValueError(f"the netlist's rx_term has ports '{' '.join(ports)}', lane/rx_slice.sp was written for "
+                         f"'{' '.join(written_for)}': rerun lane/make_parents.py")
+    return has_trim
 
 
 def bits(value, n):
@@ -113,9 +182,11 @@ class Plan:
         return [int(src[8 * w + sym]) for w in range(self.nwords)]
 
 
-def circuit(plan, codes, root, header, netlist, with_tx=True, with_clk=True):
-    """The lane's circuit (no analysis). Without the TX slice the line's near end is 50 ohm to ground; without
-    the forwarded-clock path its terminations stand alone and the four phase clocks are held low (1 kohm)."""
+def circuit(plan, codes, bench, root, header, netlist, with_tx=True, with_clk=True, with_rx=True):
+    """The lane's circuit (no analysis); codes as check_codes returns them, bench as read_bench. Without the TX
+    slice the line's near end is 50 ohm to ground; without the forwarded-clock path its terminations stand alone
+    and the four phase clocks are held low (1 kohm); without the receiver the line's far end is 50 ohm to ground
+    and the phase clocks drive nothing."""
     j = os.path.join
     L = ["* ipamdqslice lane: PRBS7 PAM4 through every transistor block, pads and channel (lane/deck.py)",
          f".include {header}",
@@ -136,7 +207,7 @@ def circuit(plan, codes, root, header, netlist, with_tx=True, with_clk=True):
     for k in range(16):
         L += step_source(f"d{k}", f"d{k}", plan.d_levels(k), plan.word_time, R_SRC_CLK)
     L.append("* the forwarded 7 GHz clock, a complementary pair driven through 50 ohm")
-    t_fwd = T0 + codes["bench"]["fwd_clock_phase_ps"] * 1e-12
+    t_fwd = T0 + bench["fwd_clock_phase_ps"] * 1e-12
     L += clock_source("fp", "fp_near", T7, t_fwd, R_SRC_FWD)
     L += clock_source("fn", "fn_near", T7, t_fwd + T7 / 2, R_SRC_FWD)
     L.append("* the reference current of the CTLE")
@@ -147,10 +218,11 @@ def circuit(plan, codes, root, header, netlist, with_tx=True, with_clk=True):
     for b in BRANCHES:
         drv += ["chi" if x else "0" for x in bits(codes["driver"][b], 5)]
     dac = []
-    for p in range(4):
-        for _, name in THRESH:
-            dac += ["chi" if x else "0" for x in bits(codes["refdac"][name], 6)]
-    dly = ["chi" if x else "0" for x in bits(codes["delay"]["code"], 6)]
+    for p in range(4):                       # each phase's DAC its own three codes
+        for t in range(3):
+            dac += ["chi" if x else "0" for x in bits(codes["dac"][p][t], 6)]
+    dly = ["chi" if x else "0" for x in bits(codes["delay"], 6)]
+    trim = [] if codes["term_trim"] is None else ["chi" if x else "0" for x in bits(codes["term_trim"], 4)]
     L.append("* TX slice, channel, RX slice, forwarded-clock path")
     if with_tx:
         L.append("xtx " + " ".join(f"d{k}" for k in range(16)) + " " + " ".join(f"t{ck}" for ck in PHASES)
@@ -160,30 +232,51 @@ def circuit(plan, codes, root, header, netlist, with_tx=True, with_clk=True):
     L.append("xch pad_near pad_far channel_dq")
     L.append("xchk fp_near fn_near fp_far fn_far channel_ck")
     if with_clk:
+        L.append("* the terminations' currents are sensed by 0 V sources (the forwarded clock is not this slice's)")
+        L += ["Vtp vtp 0 0", "Vtn vtn 0 0"]
         L.append("xck fp_far fn_far " + " ".join(dly) + " rst " + " ".join(f"r{ck}" for ck in PHASES)
-                 + " vdd_ckrx vdd_dly vdd_div vdd_ld 0 clk_path")
+                 + " vdd_ckrx vdd_dly vdd_div vdd_ld vtp vtn 0 clk_path")
     else:
         L += ["Rno_ckp fp_far 0 50", "Rno_ckn fn_far 0 50"] + [f"Rno_{ck} r{ck} 0 1k" for ck in PHASES]
-    L.append("xrx pad_far ibias " + " ".join(f"r{ck}" for ck in PHASES) + " rst " + " ".join(dac) + " "
-             + " ".join(f"q{k}" for k in range(24)) + " rx_ck1g75 ctle_p ctle_n"
-             + " vdd_ctle vdd_dac vdd_slc vdd_dmx 0 rx_slice")
+    if with_rx:
+        L.append("xrx pad_far ibias " + " ".join(f"r{ck}" for ck in PHASES) + " rst " + " ".join(dac) + " "
+                 + (" ".join(trim) + " " if trim else "")
+                 + " ".join(f"q{k}" for k in range(24)) + " rx_ck1g75 ctle_p ctle_n"
+                 + " vdd_ctle vdd_dac vdd_slc vdd_dmx vdd_lg 0 rx_slice")
+    else:
+        L.append("Rno_rx pad_far 0 50")
     return L
 
 
-def build_op(plan, codes, root, header, netlist, op_file):
-    """The start-up deck: the operating point of the receiver (the lane without its TX slice and its
-    forwarded-clock path: phase clocks low, reset high), every node printed.
+OP_PARTS = {
+    # part: (with_tx, with_clk, with_rx)
+    "rx": (False, False, True),     # the receiver: phase clocks held low, reset high, the line's near end 50 ohm
+    "clk": (False, True, False),    # the forwarded-clock path with its line and sources, reset high
+    "lane": (True, True, True),     # the whole lane, started from the two above as a .nodeset
+}
 
-    ngspice finds no operating point of the whole lane at some delay codes (gmin and source stepping both fail,
-    docs/failures/lane-operating-point.md); the receiver alone converges at once at every corner. Its node
-    voltages start the lane's transient (build(..., ic=...)): the receiver's slow bias nodes (vref behind
-    7.5 kohm and 200 fF, the CTLE's reference gate behind about 1 Mohm and 1 pF, the DAC outputs behind 37 kohm
-    and 30 fF, the tail mirror's gate) begin settled, and the TX slice and the clock path, whose states their
-    resets set and whose slowest node (clk_rx's coupling, 0.35 ns) settles within the run-in, power up from 0 V.
+
+def build_op(plan, codes, bench, root, header, netlist, op_file, part="rx", nodeset=None):
+    """A start-up deck: the operating point of one part of the lane at t = 0 (reset high), every node printed.
+
+    The lane starts in three steps (docs/failures/lane-operating-point.md): the receiver's operating point and the
+    forwarded-clock path's, each of which converges on its own, are merged into a .nodeset for the whole lane's
+    operating point; the transient starts (uic) from the whole lane's operating point when ngspice finds it, and
+    otherwise from the two parts' (the TX slice from 0 V under its reset). The bench checks in either case that
+    the receiver's slow bias nodes do not drift over the compared window (analyse.drift).
     """
-    L = circuit(plan, codes, root, header, netlist, with_tx=False, with_clk=False)
+    with_tx, with_clk, with_rx = OP_PARTS[part]
+    L = circuit(plan, codes, bench, root, header, netlist, with_tx=with_tx, with_clk=with_clk, with_rx=with_rx)
+    if nodeset:
+        L.append("* hints from the receiver's and the clock path's own operating points")
+        L += _node_lines(".nodeset", nodeset)
     L += [".control", "option numdgt=12", "op", f"print all > {op_file}", ".endc", ".options klu", ".end"]
     return "\n".join(L) + "\n"
+
+
+def _node_lines(card, nodes):
+    items = [f"v({k})={v:.9g}" for k, v in sorted(nodes.items())]
+    return [(card + " " if i == 0 else "+ ") + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
 
 
 def read_op(path):
@@ -212,21 +305,27 @@ def read_op(path):
     return out
 
 
-def build(plan, codes, root, header, netlist, wave_file, ic=None):
+# The receiver's slow bias nodes, whose drift over the compared window the bench checks (analyse.drift): vref
+# (7.5 kohm, 200 fF), the CTLE's tail-mirror gate (ibias, 100 fF) and reference gate (gr, about 1 Mohm and 1 pF), the
+# twelve DAC outputs (36.6 kohm, 30 fF).
+BIAS_NODES = (["v(xrx.vref)", "v(ibias)", "v(xrx.xctle.gr)"]
+              + [f"v(xrx.r{p}{t}{s})" for p in range(4) for t, _ in THRESH for s in "pn"])
+# The forwarded clock's bench line driver (Thevenin source and its 50 ohm) and the receiver's terminations.
+FWD_VECS = ["v(fp_s)", "v(fn_s)", "v(fp_near)", "v(fn_near)", "v(fp_far)", "v(fn_far)", "i(vtp)", "i(vtn)"]
+
+
+def build(plan, codes, bench, root, header, netlist, wave_file, ic=None, ic_from=""):
     """The whole lane deck as text, and the vectors that it writes. ic: node voltages that start the transient
-    (uic), from build_op's run; without them ngspice looks for the whole lane's operating point itself."""
-    L = circuit(plan, codes, root, header, netlist, with_tx=True)
+    (uic), from build_op's runs (ic_from says which); without them ngspice looks for the operating point itself."""
+    L = circuit(plan, codes, bench, root, header, netlist, with_tx=True)
     vecs = (["v(rx_ck1g75)"] + [f"v(q{k})" for k in range(24)] + ["v(ctle_p)", "v(ctle_n)"]
-            + [f"v(r{ck})" for ck in PHASES]
-            + [f"v(xrx.r{p}{t}{s})" for p in range(4) for t, _ in THRESH for s in "pn"]
-            + ["v(pad_near)", "v(pad_far)", "v(tx_ck1g75)"]
+            + [f"v(r{ck})" for ck in PHASES] + BIAS_NODES
+            + ["v(pad_near)", "v(pad_far)", "v(tx_ck1g75)"] + FWD_VECS
             + [f"i(vdd_{s})" for s in SUPPLIES])
     uic = ""
     if ic:
-        L.append("* the transient starts from the receiver's operating point (build_op); other nodes from 0 V")
-        items = [f"v({k})={v:.9g}" for k, v in sorted(ic.items())]
-        for i in range(0, len(items), 8):
-            L.append((".ic " if i == 0 else "+ ") + " ".join(items[i:i + 8]))
+        L.append(f"* the transient starts from {ic_from or 'an operating point'} (build_op)")
+        L += _node_lines(".ic", ic)
         uic = " uic"
     L += [".control",
           "set wr_singlescale",

@@ -10,12 +10,45 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+CELLS = os.path.join(os.path.dirname(HERE), "cells")
 
 BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
 DRV_CODES = [f"c{b}_{k}" for b in BRANCHES for k in range(5)]       # cmu0_0 .. cmd1_4
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 THRESH = ["l", "m", "h"]
 DAC_BITS = 6
+
+
+TRIM_PINS = ["t0", "t1", "t2", "t3"]       # rx_term's binary trim legs, t0 the least significant
+TERM_TRIM = [f"tt{k}" for k in range(4)]  # rx_slice's ports that carry them
+
+
+def subckt_ports(text, name):
+    """The port list of subcircuit `name` in a netlist's text (continuation lines joined; parameters dropped)."""
+    lines, cur = [], None
+    for line in text.splitlines():
+        if line.startswith("+") and cur is not None:
+            cur += " " + line[1:]
+            continue
+        if cur is not None:
+            lines.append(cur)
+        cur = line
+    if cur is not None:
+        lines.append(cur)
+    for line in lines:
+        w = line.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1].lower() == name.lower():
+            return [x.lower() for x in w[2:] if "=" not in x]
+    raise ValueError(f"no .subckt {name} in the netlist")
+
+
+def rx_term_ports(path=None):
+    """rx_term's ports as the cell file declares them: `pad en vdd vss` or, with trim legs, `pad en t0..t3 vdd vss`."""
+    with open(path or os.path.join(CELLS, "rx_term.sp")) as fh:
+        ports = subckt_ports(fh.read(), "rx_term")
+    if ports not in (["pad", "en", "vdd", "vss"], ["pad", "en"] + TRIM_PINS + ["vdd", "vss"]):
+        raise ValueError(f"rx_term ports {' '.join(ports)}: neither 'pad en vdd vss' nor 'pad en t0 t1 t2 t3 vdd vss'")
+    return ports
 
 
 def dac_codes(p):
@@ -54,22 +87,37 @@ def tx_slice():
     return "\n".join(out)
 
 
-def rx_slice():
+def rx_slice(term_cell=None):
+    """The RX slice parent; term_cell: the rx_term cell file whose ports it is written for (default cells/)."""
     codes = [c for p in range(4) for c in dac_codes(p)]
     q = [f"q{k}" for k in range(24)]
-    ports = ["pad", "ibias"] + PHASES + ["rst"] + codes + q + ["ck1g75", "outp", "outn",
-             "vdd_ctle", "vdd_dac", "vdd_slc", "vdd_dmx", "vss"]
+    term = rx_term_ports(term_cell)
+    trim = TERM_TRIM if "t0" in term else []
+    ports = ["pad", "ibias"] + PHASES + ["rst"] + codes + trim + q + ["ck1g75", "outp", "outn",
+             "vdd_ctle", "vdd_dac", "vdd_slc", "vdd_dmx", "vdd_lg", "vss"]
     out = [HEADER.format(name="rx_slice"),
-           "* RX slice: rx_term on the pad (enabled), rx_ctle (pad against vref), four rx_refdac (one a phase),",
-           "* twelve rx_slicer (phase p, threshold t: instance xslc_p_t) and rx_demux1to2. vref = vdd/4, the",
-           "* mid-level of the pad, comes from an ideal 3:1 ratio ladder (30 kohm over 10 kohm, 17.5 uA at 0.7 V),",
-           "* written with rscale like every ideal resistor; a ratio holds under the resistors' spread. The CTLE",
-           "* output outp, outn is a port so that the bench can record the eye at the slicers' inputs.",
+           f"* written for rx_term ports: {' '.join(term)}",
+           "* RX slice: rx_term on the pad (enabled" + (", its trim legs t0..t3 on ports tt0..tt3" if trim else "")
+           + "), rx_ctle (pad against vref),",
+           "* four rx_refdac (one a phase, each with its own codes), twelve rx_slicer (phase p,",
+           "* threshold t: instance xslc_p_t) and rx_demux1to2. vref = vdd/4, the mid-level of the pad, comes from an",
+           "* ideal 3:1 ratio ladder (30 kohm over 10 kohm, 17.5 uA at 0.7 V), written with rscale like every ideal",
+           "* resistor; a ratio holds under the resistors' spread. The CTLE output outp, outn is a port so that the",
+           "* bench can record the eye at the slicers' inputs.",
+           "* The demultiplexer's outputs q0..q23 and its clock ck1g75 go to the logic: each is loaded by a replica of",
+           "* the logic's input (rx_slice_logic_input: an inverter nfin 2/2, lvt, into its own 0.15 fF of wire) and",
+           "* by the wire to the logic ({0.15f*wload} on each q, {1f*wload} more on the clock ck1g75). The replicas",
+           "* are fed from vdd_lg, so that their energy is the logic's, not this slice's.",
+           ".subckt rx_slice_logic_input a vdd vss",
+           "Np y a vdd vdd pmos_lvt l=20n nfin=2",
+           "Nn y a vss vss nmos_lvt l=20n nfin=2",
+           "Cw y vss {0.15f*wload}",
+           ".ends rx_slice_logic_input",
            wrap([".subckt rx_slice"] + ports),
            "Rvref_top vdd_ctle vref {30k*rscale}",
            "Rvref_bot vref vss {10k*rscale}",
            "Cvref vref vss {200f*cscale}",
-           "xterm pad vdd_ctle vdd_ctle vss rx_term",
+           "xterm pad vdd_ctle " + (" ".join(TERM_TRIM) + " " if trim else "") + "vdd_ctle vss rx_term",
            "xctle pad vref ibias outp outn vdd_ctle vss rx_ctle"]
     for p in range(4):
         out.append(wrap([f"xdac{p}"] + dac_codes(p)
@@ -79,17 +127,23 @@ def rx_slice():
             out.append(f"xslc_{p}_{t} outp outn r{p}{th}p r{p}{th}n {ck} dec{3*p+t} decb{3*p+t} vdd_slc vss rx_slicer")
     out.append(wrap(["xdmx"] + [f"dec{k}" for k in range(12)] + PHASES + q + ["ck1g75", "rst", "vdd_dmx", "vss",
                                                                                 "rx_demux1to2"]))
+    for n in q + ["ck1g75"]:
+        out.append(f"xlg_{n} {n} vdd_lg vss rx_slice_logic_input")
+    for n in q:
+        out.append(f"Cwlg_{n} {n} vss {{0.15f*wload}}")
+    out.append("Cwlg_ck1g75 ck1g75 vss {1f*wload}")
     out.append(".ends rx_slice\n")
     return "\n".join(out)
 
 
 def clk_path():
     ports = ["ckp", "ckn"] + [f"dc{k}" for k in range(6)] + ["rst"] + PHASES + ["vdd_ckrx", "vdd_dly", "vdd_div",
-                                                                                   "vdd_ld", "vss"]
+                                                                                   "vdd_ld", "vtp", "vtn", "vss"]
     out = [HEADER.format(name="clk_path"),
            "* Forwarded-clock path of one DQ: 50 ohm terminations of the complementary pair, clk_rx (shared by",
            "* eight DQs: besides this slice's clk_delay it drives the inputs of seven more), this slice's clk_delay",
-           "* and clk_div2quad.",
+           "* and clk_div2quad. The terminations return to ports vtp, vtn (0 V at the bench, which senses their",
+           "* currents: the forwarded clock's line and terminations are not this slice's energy).",
            "*",
            "* The seven other DQs' delay lines are stood in for by replicas of clk_delay's input: its input",
            "* inverters (nfin 4/4, on ck and on ckb) each driving the chain's first nfin 8/8 inverter, with the",
@@ -108,8 +162,8 @@ def clk_path():
            "Cw1b n1b vss {0.15f*wload}",
            ".ends clk_path_dly_input",
            wrap([".subckt clk_path"] + ports),
-           "Rtp ckp vss {50*rscale}",
-           "Rtn ckn vss {50*rscale}",
+           "Rtp ckp vtp {50*rscale}",
+           "Rtn ckn vtn {50*rscale}",
            "xckrx ckp ckn ck ckb vdd_ckrx vss clk_rx",
            "xdly ck ckb " + " ".join(f"dc{k}" for k in range(6)) + " dck dckb vdd_dly vss clk_delay"]
     for k in range(7):

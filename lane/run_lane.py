@@ -1,14 +1,20 @@
 #!/usr/bin/env python3
 """Command bench `lane`: the whole transistor lane at one corner, PRBS7 PAM4 through pads and channel.
 
-signoff runs it from the project's root with SIGNOFF_HEADER (models, temperature, parameters of the corner),
-SIGNOFF_NETLIST (the twelve blocks), SIGNOFF_DIR (its run folder) and SIGNOFF_VDD set. It writes the deck, runs
-ngspice once, compares the recovered symbols with those sent, and prints "name = number" figures. It exits
-non-zero when the simulation or any measurement fails. `--header/--netlist/--dir` stand in for the variables.
+run(codes, header, netlist, d, vdd, corner) is what the block chain (blocks/run.py) calls with the codes that the
+training logic found on the model: it writes the decks, runs ngspice (the start-up operating points, then the
+transient), compares the recovered symbols with those sent at the latency of the timing plan, and returns the
+figures (and the eye's data for a plot). It raises LaneError when a simulation or a measurement fails.
+
+main() is the same as a standalone run with the codes given as a JSON file (--codes-json, in the form run()
+takes); the header, netlist and run folder come from SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR or from
+--header/--netlist/--dir. It prints "name = number" figures and exits non-zero when anything fails. No code of the
+slice is kept in the project: lane/codes.toml holds only the bench's own forwarded-clock phase.
 """
 import argparse
 import json
 import os
+import resource
 import sys
 import time
 
@@ -19,105 +25,159 @@ from lane import deck, analyse          # noqa: E402
 from blocks import common               # noqa: E402
 from measure.wrdata import read_wrdata, WaveformError   # noqa: E402
 
-NWORDS = 23            # 184 symbols: the alignment window of 48 (run-in and latency), then 137 compared
+NWORDS = 23            # 184 symbols sent; received symbols after a run-in of 47 are compared (145 at tt)
+BENCH_FILE = os.path.join(ROOT, "lane", "codes.toml")
 
 
-def fail(msg):
-    common.fail("lane", msg)
+class LaneError(common.SimError):
+    """A lane run that failed: a simulation, a start-up, or a measurement (a SimError, as the block chain
+    expects of a simulation that failed)."""
 
 
-def write_spiceinit(d):
-    try:
-        common.write_spiceinit(d)
-    except common.SimError as exc:
-        fail(str(exc))
-
-
-def run_ngspice(d, deck_file, log_file):
+def _ngspice(d, deck_file, log_file):
     try:
         return common.run_ngspice(d, deck_file, log_file)
     except common.SimError as exc:
-        fail(str(exc))
+        raise LaneError(str(exc)) from None
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0.7")))
-    ap.add_argument("--codes", default=os.path.join(ROOT, "lane", "codes.toml"))
-    ap.add_argument("--words", type=int, default=NWORDS)
-    a = ap.parse_args()
-    for k in ("header", "netlist", "dir"):
-        if not getattr(a, k):
-            fail(f"no {k}: set SIGNOFF_{k.upper()} or --{k}")
-    os.makedirs(a.dir, exist_ok=True)
-    codes = deck.read_codes(a.codes, os.environ.get("SIGNOFF_CORNER"))
-    plan = deck.Plan(a.words)
-    wave = os.path.join(a.dir, "lane_wave.txt")
-    header, netlist = os.path.abspath(a.header), os.path.abspath(a.netlist)
-    write_spiceinit(a.dir)
-    # 1. the operating point of the receiver (the lane without its TX slice and its clock path)
-    op_file = os.path.join(a.dir, "lane_op.txt")
+def _op(d, name, text):
+    """Run one start-up operating-point deck; return (node voltages or None, CPU seconds, why it failed)."""
+    op_file = os.path.join(d, f"{name}.txt")
     if os.path.exists(op_file):
         os.remove(op_file)
-    op_deck = os.path.join(a.dir, "lane_op.sp")
-    with open(op_deck, "w") as fh:
-        fh.write(deck.build_op(plan, codes, ROOT, header, netlist, op_file))
-    cpu_op = run_ngspice(a.dir, op_deck, os.path.join(a.dir, "lane_op_ngspice.log"))
+    deck_file = os.path.join(d, f"{name}.sp")
+    with open(deck_file, "w") as fh:
+        fh.write(text.replace("__OP_FILE__", op_file))
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        ic = deck.read_op(op_file)
+        cpu = common.run_ngspice(d, deck_file, os.path.join(d, f"{name}_ngspice.log"))
+    except common.SimError as exc:
+        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)       # a failed attempt's CPU counts too
+        return None, (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime), str(exc)
+    try:
+        return deck.read_op(op_file), cpu, ""
     except (OSError, ValueError) as exc:
-        fail(f"start-up operating point: {exc}")
+        return None, cpu, str(exc)
+
+
+def run(codes, header, netlist, d, vdd, corner, words=NWORDS):
+    """The transistor lane with the given codes (see deck.check_codes) at the corner of `header`.
+    Returns a dict of figures ("name": number) and, under "eye", the CTLE-output eye's data for a plot."""
+    header, netlist, d = os.path.abspath(header), os.path.abspath(netlist), os.path.abspath(d)
+    os.makedirs(d, exist_ok=True)
+    try:
+        has_trim = deck.check_netlist_term(ROOT, netlist)
+        c = deck.check_codes(codes, has_trim)
+        bench = deck.read_bench(BENCH_FILE)
+    except (OSError, ValueError) as exc:
+        raise LaneError(str(exc)) from None
+    try:
+        common.write_spiceinit(d)
+    except common.SimError as exc:
+        raise LaneError(str(exc)) from None
+    plan = deck.Plan(words)
+    # 1. start-up: the receiver's and the clock path's operating points, then the whole lane's from them
+    cpu = 0.0
+    parts = {}
+    for part in ("rx", "clk"):
+        ic, t, why = _op(d, f"lane_op_{part}", deck.build_op(plan, c, bench, ROOT, header, netlist, "__OP_FILE__",
+                                                             part=part))
+        cpu += t
+        if ic is None:
+            raise LaneError(f"start-up: no operating point of the {part} part: {why}")
+        parts[part] = ic
+    merged = dict(parts["clk"])
+    merged.update(parts["rx"])
+    ic, t, why = _op(d, "lane_op_lane", deck.build_op(plan, c, bench, ROOT, header, netlist, "__OP_FILE__",
+                                                      part="lane", nodeset=merged))
+    cpu += t
+    if ic is not None:
+        start = "the whole lane's operating point"
+    else:
+        ic, start = merged, "the receiver's and the clock path's operating points (no operating point of the whole lane: " + why + ")"
+    cpu_start = cpu
     # 2. the whole lane from there
-    text, vecs = deck.build(plan, codes, ROOT, header, netlist, wave, ic=ic)
-    deck_file = os.path.join(a.dir, "lane.sp")
+    wave = os.path.join(d, "lane_wave.txt")
+    text, vecs = deck.build(plan, c, bench, ROOT, header, netlist, wave, ic=ic, ic_from=start.split(" (")[0])
+    deck_file = os.path.join(d, "lane.sp")
     with open(deck_file, "w") as fh:
         fh.write(text)
-    with open(os.path.join(a.dir, "lane_run.json"), "w") as fh:
-        json.dump({"words": plan.nwords, "seed": plan.seed, "vdd": a.vdd,
-                   "corner": os.environ.get("SIGNOFF_CORNER", "given header"), "codes": codes}, fh, indent=1)
+    with open(os.path.join(d, "lane_run.json"), "w") as fh:
+        json.dump({"words": plan.nwords, "seed": plan.seed, "vdd": vdd, "corner": corner, "codes": c,
+                   "bench": bench, "start": start}, fh, indent=1)
     if os.path.exists(wave):
         os.remove(wave)
     wall = time.time()
-    cpu = cpu_op + run_ngspice(a.dir, deck_file, os.path.join(a.dir, "lane_ngspice.log"))
+    cpu += _ngspice(d, deck_file, os.path.join(d, "lane_ngspice.log"))
     wall = time.time() - wall
     try:
         w = read_wrdata(wave, expect=[v.lower() for v in vecs if v.startswith("v(")], t_end=plan.t_stop * 0.999)
     except WaveformError as exc:
-        fail(str(exc))
+        raise LaneError(str(exc)) from None
     try:
-        rec, bubbles, _ = analyse.received_symbols(w, a.vdd)
-        cmp = analyse.compare(rec, plan.levels)
-        eye = analyse.ctle_eye(w, a.vdd, plan.levels)
-        en = analyse.energy(w, a.vdd, cmp["symbols_checked"])
+        fig = analyse.evaluate(w, vdd, plan.levels, c["aperture_s"])
     except (ValueError, KeyError) as exc:
-        fail(str(exc))
+        raise LaneError(str(exc)) from None
+    fig["start_from_whole_lane_op"] = int(start.startswith("the whole lane"))
+    fig["start"] = start
     bits_sim = 2 * 8 * plan.nwords
-    print(f"lane at {os.environ.get('SIGNOFF_CORNER', 'the given header')}: codes from lane/codes.toml, "
-          f"PRBS7 seed 0x{plan.seed:X}, {8 * plan.nwords} symbols sent")
-    fig = {
-        "symbols_checked": cmp["symbols_checked"],
-        "symbol_errors": cmp["symbol_errors"],
-        "latency_symbols": cmp["latency_symbols"],
-        "thermometer_bubbles": bubbles,
-        "subeye_height_mv": 1e3 * min(eye["centre"]["heights"]),
-        "subeye_low_mv": 1e3 * eye["centre"]["heights"][0],
-        "subeye_mid_mv": 1e3 * eye["centre"]["heights"][1],
-        "subeye_high_mv": 1e3 * eye["centre"]["heights"][2],
-        "eye_centre_offset_ps": 1e12 * eye["centre"]["offset"],
-        "subeye_height_at_clock_mv": 1e3 * min(eye["at_clock"]["heights"]),
-        "ctle_decision_errors_at_centre": eye["centre"]["errors"],
-        "energy_pj_per_bit": 1e12 * en["total"],
-    }
-    for s in deck.SUPPLIES:
-        fig[f"energy_{s}_pj_per_bit"] = 1e12 * en[s]
     fig["bits_simulated"] = bits_sim
     fig["cpu_s_per_bit"] = cpu / bits_sim
+    fig["cpu_start_s"] = cpu_start
     fig["wall_s"] = wall
+    with open(os.path.join(d, "lane_figures.json"), "w") as fh:      # the figures and the eye's data, for plots
+        json.dump(_plain(fig), fh, indent=1)
+    return fig
+
+
+def _plain(x):
+    if isinstance(x, dict):
+        return {k: _plain(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_plain(v) for v in x]
+    if hasattr(x, "tolist"):
+        return x.tolist()
+    return x
+
+
+def print_figures(fig, out=sys.stdout):
     for k, v in fig.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+        if isinstance(v, (dict, list, str)) or v is None:
+            continue
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", file=out)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0.7")))
+    ap.add_argument("--codes-json", help="the codes, in the form run() takes (the training's output)")
+    ap.add_argument("--words", type=int, default=NWORDS)
+    a = ap.parse_args(argv)
+    for k in ("header", "netlist", "dir"):
+        if not getattr(a, k):
+            common.fail("lane", f"no {k}: set SIGNOFF_{k.upper()} or --{k}")
+    if not a.codes_json:
+        common.fail("lane", "no codes: give --codes-json (the lane runs with the codes that training found; "
+                            "blocks/run.py calls run() with them)")
+    try:
+        with open(a.codes_json) as fh:
+            codes = json.load(fh)
+    except (OSError, ValueError) as exc:
+        common.fail("lane", f"codes {a.codes_json}: {exc}")
+    corner = os.environ.get("SIGNOFF_CORNER", "the given header")
+    try:
+        fig = run(codes, a.header, a.netlist, a.dir, a.vdd, corner, a.words)
+    except LaneError as exc:
+        common.fail("lane", str(exc))
+    print(f"lane at {corner}: codes from {a.codes_json}, PRBS7 seed 0x7F, {8 * a.words} symbols sent; "
+          f"started from {fig['start']}")
+    for line in analyse.notes(fig):
+        print(line)
+    print_figures(fig)
     return 0
 
 

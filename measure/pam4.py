@@ -72,3 +72,41 @@ def rlm(levels_v):
     if gaps.mean() <= 0:
         raise ValueError("levels do not spread")
     return float(gaps.min() / gaps.mean())
+
+
+def symbol_errors(received, bubbles, expected):
+    """Symbol errors of decoded symbols against the expected ones: a wrong level, or a thermometer bubble (a
+    decision that is not a thermometer code counts as an error even when its count of ones is right)."""
+    r = np.asarray(received)
+    b = np.asarray(bubbles, dtype=bool)
+    e = np.asarray(expected)
+    if not (r.shape == b.shape == e.shape):
+        raise ValueError("received, bubbles and expected differ in length")
+    return int(np.count_nonzero((r != e) | b))
+
+
+def data_delay(t, x, t_first, sent, taus):
+    """Delay from each symbol's launch to where the received waveform x carries it: the tau among taus at which
+    x(t_first + k UI + tau) correlates best (Pearson) with the sent levels (symbol k launched at t_first + k UI).
+
+    With a PRBS the correlation against tau is the link's pulse response (its autocorrelation is nearly a single
+    spike), so the best tau is the pulse's main cursor. Returns (tau, correlation there). taus that put a sample
+    outside the record are an error; so is a waveform that does not correlate at all (correlation <= 0.5).
+    """
+    from measure.waveform import sample
+    ui = 1.0 / 14e9
+    s = np.asarray(sent, dtype=float) - np.mean(sent)
+    if s.size < 8 or not np.any(s):
+        raise ValueError("too few or constant sent symbols to find the data's delay")
+    t_launch = t_first + ui * np.arange(s.size)
+    best = None
+    for tau in np.asarray(taus, dtype=float):
+        y = sample(t, x, t_launch + tau)
+        y = y - y.mean()
+        den = np.sqrt(np.sum(y * y) * np.sum(s * s))
+        r = float(np.sum(y * s) / den) if den > 0 else 0.0
+        if best is None or r > best[1]:
+            best = (float(tau), r)
+    if best[1] <= 0.5:
+        raise ValueError(f"the received waveform does not carry the sent symbols (best correlation {best[1]:.2f})")
+    return best

@@ -37,3 +37,24 @@ def energy(t, vsupply, isupply, t0, t1):
     grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
     p = np.interp(grid, t, np.asarray(vsupply, dtype=float) * np.asarray(isupply, dtype=float))
     return float(np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(grid)))
+
+
+def mean(t, v, t0, t1):
+    """Time average of v over t0..t1 (trapezoids on the record's own, possibly uneven, time points)."""
+    t = np.asarray(t, dtype=float)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise ValueError(f"averaging window {t0:.4g}..{t1:.4g} s is not inside the record {t[0]:.4g}..{t[-1]:.4g} s")
+    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    y = np.interp(grid, t, np.asarray(v, dtype=float))
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(grid)) / (t1 - t0))
+
+
+def nearest(times, target, tol):
+    """The element of the sorted array times nearest to target; an error when none lies within tol of it."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise ValueError("no edge to pick from")
+    k = int(np.argmin(np.abs(times - target)))
+    if abs(times[k] - target) > tol:
+        raise ValueError(f"no edge within {tol:.3g} s of {target:.6g} s (nearest {times[k]:.6g} s)")
+    return float(times[k])

@@ -1,5 +1,7 @@
-"""The lane bench's own plumbing: its parents are what their generator writes, its deck is what the timing plan
-says, and a run that cannot be read fails instead of printing figures."""
+"""The lane bench: its parents are what their generator writes, its deck wires the codes it is given, and its
+measurements (decisions at the timing plan's latency, the eye at the sampling instant with its margins, drift,
+energy) give known answers on a synthetic record (tests/lane_synth.py) and fail on a broken one."""
+import json
 import os
 import subprocess
 import sys
@@ -9,8 +11,16 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from lane import deck, make_parents, analyse   # noqa: E402
+from lane_synth import lane_waves, UI          # noqa: E402
+
+CODES = {"driver": {"mu0": 18, "mu1": 18, "mu2": 18, "md0": 20, "md1": 20}, "term_trim": None,
+         "dac": [[11, 31, 52], [12, 30, 53], [10, 33, 50], [9, 29, 55]], "delay": 8, "aperture_s": 15e-12}
+PLAIN_CELL = "* rx_term without trim legs (test input)\n.subckt rx_term pad en vdd vss\n.ends\n"
+TRIM_CELL = ("* rx_term with trim legs (test input)\n.subckt rx_term pad en t0 t1 t2 t3 vdd vss\n"
+             "Rt pad mid {39.6*rscale}\nNsw mid en vss vss nmos_slvt l=20n nfin=500\n.ends\n")
 
 
 def test_parents_are_generated(tmp_path):
@@ -21,13 +31,108 @@ def test_parents_are_generated(tmp_path):
         assert (tmp_path / name).read_text() == committed, f"lane/{name} differs from make_parents.py's output"
 
 
-def test_codes_are_in_range(tmp_path):
-    c = deck.read_codes(os.path.join(ROOT, "lane", "codes.toml"))
-    assert set(c["driver"]) >= set(deck.BRANCHES)
-    bad = tmp_path / "bad.toml"
-    bad.write_text(open(os.path.join(ROOT, "lane", "codes.toml")).read().replace("mu0 = ", "mu0 = 40 #"))
+# ---- codes ---------------------------------------------------------------------------------------------------
+def test_codes_checked():
+    c = deck.check_codes(CODES, term_trim_legs=False)
+    assert c["dac"][2] == [10, 33, 50] and c["term_trim"] is None and c["aperture_s"] == 15e-12
+    assert deck.check_codes(dict(CODES, term_trim=8), term_trim_legs=True)["term_trim"] == 8
+
+
+@pytest.mark.parametrize("change, legs", [
+    ({"driver": dict(CODES["driver"], md1=32)}, False),          # not 5-bit
+    ({"driver": {"mu0": 1, "mu1": 1, "mu2": 1, "md0": 1}}, False),  # a branch missing
+    ({"dac": [[11, 31, 52]] * 3}, False),                        # three phases
+    ({"dac": [[11, 31]] * 4}, False),                            # two thresholds
+    ({"dac": [[11, 31, 64]] * 4}, False),                        # not 6-bit
+    ({"delay": -1}, False), ({"delay": 8.0}, False),
+    ({"aperture_s": -1e-12}, False), ({"aperture_s": 80e-12}, False), ({"aperture_s": float("nan")}, False),
+    ({"term_trim": 8}, False),                                   # a trim code for a cell without legs
+    ({"term_trim": None}, True),                                 # no trim code for a cell with legs
+    ({"term_trim": 16}, True),
+])
+def test_codes_rejected(change, legs):
     with pytest.raises(ValueError):
-        deck.read_codes(str(bad))
+        deck.check_codes(dict(CODES, **change), term_trim_legs=legs)
+    c = dict(CODES)
+    del c["delay"]
+    with pytest.raises(ValueError):
+        deck.check_codes(c, term_trim_legs=False)
+
+
+def test_bench_settings_hold_no_code():
+    b = deck.read_bench(os.path.join(ROOT, "lane", "codes.toml"))
+    assert b == {"fwd_clock_phase_ps": 0.0}
+    assert deck.read_codes(os.path.join(ROOT, "lane", "codes.toml")) == {"bench": b}
+    import tomllib
+    with open(os.path.join(ROOT, "lane", "codes.toml"), "rb") as fh:
+        assert set(tomllib.load(fh)) == {"bench"}
+
+
+@pytest.mark.parametrize("text", ["[bench]\nfwd_clock_phase_ps = 'zero'\n", "[bench]\n", "[bench]\nfwd_clock_phase_ps = 500.0\n",
+                                  "[bench]\nfwd_clock_phase_ps = true\n"])
+def test_bench_settings_garbled(tmp_path, text):
+    f = tmp_path / "codes.toml"
+    f.write_text(text)
+    with pytest.raises(ValueError):
+        deck.read_bench(str(f))
+
+
+def _xrx_ports(lines):
+    xrx = [ln for ln in lines if ln.startswith("xrx ")][0].split()
+    return xrx[1:-1]
+
+
+@pytest.mark.parametrize("trim", [None, 9])
+def test_deck_wires_each_phase_dac_and_the_trim(tmp_path, trim):
+    cell = tmp_path / "rx_term.sp"
+    cell.write_text(PLAIN_CELL if trim is None else TRIM_CELL)
+    text = make_parents.rx_slice(str(cell))
+    if trim is None:
+        assert "\nxterm pad vdd_ctle vdd_ctle vss rx_term" in text and "tt0" not in text
+    else:
+        assert "\nxterm pad vdd_ctle tt0 tt1 tt2 tt3 vdd_ctle vss rx_term" in text
+    ports = make_parents.subckt_ports(text, "rx_slice")
+    c = deck.check_codes(dict(CODES, term_trim=trim), term_trim_legs=trim is not None)
+    lines = deck.circuit(deck.Plan(4), c, {"fwd_clock_phase_ps": 0.0}, ROOT, "h.sp", "n.sp")
+    nodes = _xrx_ports(lines)
+    assert len(nodes) == len(ports)
+    at = dict(zip(ports, nodes))
+    for p in range(4):
+        for t, tc in enumerate("lmh"):
+            code = sum((at[f"p{p}c{tc}{k}"] == "chi") << k for k in range(6))
+            assert code == CODES["dac"][p][t]          # each phase its own codes, bit 0 the least significant
+    if trim is not None:
+        assert sum((at[f"tt{k}"] == "chi") << k for k in range(4)) == trim
+    assert at["q0"] == "q0" and at["ck1g75"] == "rx_ck1g75"
+
+
+def test_netlist_term_must_match_the_parent(tmp_path):
+    cells = tmp_path / "cells.sp"
+    with open(os.path.join(ROOT, "cells", "rx_term.sp")) as fh:
+        cells.write_text(fh.read())
+    has_trim, written_for = deck.parent_term_trim(ROOT)
+    assert deck.check_netlist_term(ROOT, str(cells)) == has_trim
+    cells.write_text(TRIM_CELL if not has_trim else PLAIN_CELL)
+    with pytest.raises(ValueError, match="make_parents"):
+        deck.check_netlist_term(ROOT, str(cells))
+    cells.write_text("* no rx_term\n")
+    with pytest.raises(ValueError):
+        deck.check_netlist_term(ROOT, str(cells))
+
+
+def test_rx_term_ports_garbled(tmp_path):
+    cell = tmp_path / "rx_term.sp"
+    cell.write_text(".subckt rx_term pad en t0 t1 vdd vss\n.ends\n")
+    with pytest.raises(ValueError):
+        make_parents.rx_term_ports(str(cell))
+
+
+def test_logic_input_replicas_load_q_and_ck1g75():
+    text = make_parents.rx_slice()
+    for n in [f"q{k}" for k in range(24)] + ["ck1g75"]:
+        assert f"\nxlg_{n} {n} vdd_lg vss rx_slice_logic_input" in text
+    assert "\nCwlg_ck1g75 ck1g75 vss {1f*wload}" in text
+    assert "Np y a vdd vdd pmos_lvt l=20n nfin=2" in text and "Nn y a vss vss nmos_lvt l=20n nfin=2" in text
 
 
 def test_word_timing_follows_the_plan():
@@ -38,54 +143,32 @@ def test_word_timing_follows_the_plan():
     # symbol k of word w is d(2k) msb and d(2k+1) lsb
     for k in range(8):
         assert [2 * a + b for a, b in zip(p.d_levels(2 * k), p.d_levels(2 * k + 1))] == list(p.levels[k::8])
+    # symbol 0 leaves tx_ser4to1 on the ck270 edge 3 UI after R1, the first ck0 edge after rst falls
+    assert deck.TX_LAUNCH0 == pytest.approx(deck.T0 + 11 * UI)
+    assert deck.T_RST < deck.TX_LAUNCH0 - 3 * UI <= deck.T_RST + deck.T35
 
 
-def test_energy_weights_count_one_eighth_of_the_clock_receiver():
+def test_energy_weights_leave_out_what_is_not_the_slice():
     assert analyse.ENERGY_WEIGHT["ckrx"] == pytest.approx(1 / 8)
-    assert analyse.ENERGY_WEIGHT["ld"] == 0
+    assert analyse.ENERGY_WEIGHT["ld"] == 0 and analyse.ENERGY_WEIGHT["lg"] == 0
     assert all(analyse.ENERGY_WEIGHT[s] == 1 for s in ("ser", "drv", "ctle", "dac", "slc", "dmx", "dly", "div"))
 
 
-def _demux_waves(t_end, levels):
-    """q0..q23 holding levels[0] before 1 ns and levels[1] after; ck1g75 rising at 0.5, 1.5, 2.5 ... ns."""
-    t = np.linspace(0, t_end, int(round(t_end / 1e-12)) + 1)
-    w = {"time": t, "v(rx_ck1g75)": np.where((t % 1e-9) < 0.5e-9, 0.0, 0.7)}
-    for k in range(24):
-        m, th = divmod(k, 3)                     # symbol m: q(3m) low, q(3m+1) mid, q(3m+2) high threshold
-        w[f"v(q{k})"] = np.where(t < 1e-9, 0.7 * (levels[0][m] > th), 0.7 * (levels[1][m] > th))
-    return w
-
-
-def test_received_symbols_from_a_known_demultiplexer_output():
-    levels = [[0, 1, 2, 3, 3, 2, 1, 0], [1, 1, 3, 3, 0, 0, 2, 2]]
-    rec, bub, edges = analyse.received_symbols(_demux_waves(4.2e-9, levels), 0.7)
-    assert len(edges) == 4
-    assert list(rec[:16]) == levels[0] + levels[1]          # a reversed symbol order would not match
-    assert bub == 0
-    with pytest.raises(ValueError, match="dead"):             # three edges: the receiver's clock is dead
-        analyse.received_symbols(_demux_waves(3.2e-9, levels), 0.7)
-
-
-def test_bench_fails_on_a_broken_netlist(tmp_path):
-    header = tmp_path / "header.sp"
-    header.write_text("* empty corner\n.param vdd=0.7 rscale=1 cscale=1 wload=1\n")
-    netlist = tmp_path / "cells.sp"
-    netlist.write_text("* no cells at all\n")
-    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/nonexistent"))
-    r = subprocess.run([sys.executable, os.path.join(ROOT, "lane", "run_lane.py"), "--header", str(header),
-                        "--netlist", str(netlist), "--dir", str(tmp_path / "run"), "--words", "4"],
-                       capture_output=True, text=True, env=env, timeout=300)
-    assert r.returncode != 0
-    assert "FAILED" in r.stderr
-    assert "symbol_errors" not in r.stdout
-
-
-def test_bench_fails_without_its_inputs(tmp_path):
-    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    r = subprocess.run([sys.executable, os.path.join(ROOT, "lane", "run_lane.py")], capture_output=True,
-                       text=True, env=env, timeout=60)
-    assert r.returncode != 0
-    assert "SIGNOFF_HEADER" in r.stderr
+# ---- start-up decks ----------------------------------------------------------------------------------------
+def test_start_up_decks():
+    p = deck.Plan(6)
+    c = deck.check_codes(CODES, False)
+    b = {"fwd_clock_phase_ps": 0.0}
+    rx = deck.build_op(p, c, b, ROOT, "h.sp", "n.sp", "op.txt", part="rx")
+    assert "\nxrx " in rx and "\nxtx " not in rx and "\nxck " not in rx and "print all > op.txt" in rx
+    ck = deck.build_op(p, c, b, ROOT, "h.sp", "n.sp", "op.txt", part="clk")
+    assert "\nxck " in ck and "\nxrx " not in ck and "\nxtx " not in ck
+    la = deck.build_op(p, c, b, ROOT, "h.sp", "n.sp", "op.txt", part="lane", nodeset={"xrx.vref": 0.175})
+    assert "\nxck " in la and "\nxrx " in la and "\nxtx " in la and "\n.nodeset v(xrx.vref)=0.175" in la
+    text, vecs = deck.build(p, c, b, ROOT, "h.sp", "n.sp", "w.txt", ic={"xrx.vref": 0.175, "ibias": 0.446},
+                            ic_from="the whole lane's operating point")
+    assert ".ic v(ibias)=0.446 v(xrx.vref)=0.175" in text and " uic\n" in text
+    assert set(deck.BIAS_NODES) <= set(vecs) and set(deck.FWD_VECS) <= set(vecs)
 
 
 def test_read_op_known_answer(tmp_path):
@@ -113,100 +196,182 @@ def test_read_op_missing_file_fails(tmp_path):
         deck.read_op(str(tmp_path / "none.txt"))
 
 
-def test_lane_deck_starts_from_the_receiver_operating_point():
-    p = deck.Plan(6)
-    c = deck.read_codes(os.path.join(ROOT, "lane", "codes.toml"))
-    op = deck.build_op(p, c, ROOT, "h.sp", "n.sp", "op.txt")
-    assert "\nxrx " in op and "\nxtx " not in op and "\nxck " not in op
-    assert "\nop\n" in op and "print all > op.txt" in op
-    text, _ = deck.build(p, c, ROOT, "h.sp", "n.sp", "w.txt", ic={"xrx.vref": 0.175, "ibias": 0.446})
-    assert "\nxtx " in text and "\nxck " in text and "\nxrx " in text
-    assert ".ic v(ibias)=0.446 v(xrx.vref)=0.175" in text
-    assert " uic\n" in text
+# ---- the bench as a command ---------------------------------------------------------------------------------
+def test_bench_fails_on_a_broken_netlist(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text("* empty corner\n.param vdd=0.7 rscale=1 cscale=1 wload=1\n")
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* no cells at all\n")
+    codes = tmp_path / "codes.json"
+    codes.write_text(json.dumps(CODES))
+    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/nonexistent"))
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "lane", "run_lane.py"), "--header", str(header),
+                        "--netlist", str(netlist), "--dir", str(tmp_path / "run"), "--words", "4",
+                        "--codes-json", str(codes)], capture_output=True, text=True, env=env, timeout=300)
+    assert r.returncode != 0
+    assert "FAILED" in r.stderr
+    assert "symbol_errors" not in r.stdout
 
 
-def test_delay_code_by_corner(tmp_path):
-    f = tmp_path / "codes.toml"
-    base = open(os.path.join(ROOT, "lane", "codes.toml")).read()
-    body = base[:base.index("[delay]")] + ("[delay]\nchosen_by = 'test'\ncode = 5\n[delay.corner]\n"
-                                           "ss_0p665V_100C = 40\nff_0p735V_0C = 20\n\n") + base[base.index("[bench]"):]
-    f.write_text(body)
-    assert deck.read_codes(str(f))["delay"]["code"] == 5
-    assert deck.read_codes(str(f), "tt_0p70V_25C")["delay"]["code"] == 5
-    assert deck.read_codes(str(f), "ss_0p665V_100C")["delay"]["code"] == 40
-    assert deck.read_codes(str(f), "ff_0p735V_0C")["delay"]["code"] == 20
-    f.write_text(body.replace("ff_0p735V_0C = 20", "ff_0p735V_0C = 64"))
-    with pytest.raises(ValueError):
-        deck.read_codes(str(f), "tt_0p70V_25C")
+def test_bench_fails_without_codes(tmp_path):
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "lane", "run_lane.py"), "--header", "h", "--netlist",
+                        "n", "--dir", str(tmp_path)], capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0 and "codes-json" in r.stderr
 
 
-def _eye_waves(centre, levels_mv, latency=5, n=160):
-    """Four phase clocks rising at 20 ps + m UI (symbol m on phase m mod 4); the CTLE's differential output is
-    a triangle for each symbol, peaking at its clock crossing + centre, zero UI/2 away, scaled by that symbol's
-    level (levels_mv[level]); the received symbol m is the sent symbol m - latency. Constant DAC thresholds."""
-    from measure import prbs
-    UI = deck.UI
-    _, _, sent = prbs.prbs7_symbols(n, 0x7F)
-    sent = np.asarray(sent)
-    t = np.arange(0.0, (n + latency + 2) * UI, 0.25e-12)
-    w = {"time": t}
-    x = np.zeros_like(t)
-    for m in range(latency, n + latency):
-        tc = 20e-12 + m * UI + centre
-        tri = np.clip(1 - np.abs(t - tc) / (UI / 2), 0, None)
-        x += 1e-3 * levels_mv[sent[m - latency]] * tri
-    w["v(ctle_p)"], w["v(ctle_n)"] = 0.14 + x / 2, 0.14 - x / 2
-    for p, ck in enumerate(deck.PHASES):
-        ph = 2 * np.pi * (t - 20e-12 - p * UI) / (4 * UI)
-        w[f"v(r{ck})"] = 0.35 * (1 + np.sin(ph))            # rises through 0.35 V at 20 ps + (p + 4k) UI
-    for p in range(4):
-        for (tc, _), th in zip(deck.THRESH, (-0.080, 0.0, 0.085)):
-            w[f"v(xrx.r{p}{tc}p)"] = np.full_like(t, 0.14 + th / 2)
-            w[f"v(xrx.r{p}{tc}n)"] = np.full_like(t, 0.14 - th / 2)
-    return w, sent
+def test_bench_fails_without_its_inputs(tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "lane", "run_lane.py")], capture_output=True,
+                       text=True, env=env, timeout=60)
+    assert r.returncode != 0
+    assert "SIGNOFF_HEADER" in r.stderr
 
 
-@pytest.mark.parametrize("centre", [+2 * deck.UI / 20, -2 * deck.UI / 20])
+# ---- measurements on a synthetic record with a known answer --------------------------------------------------
+def _f(g, span):
+    return g / (g + span)          # where sub-eye of gap g closes, in UI from the cursor (tests/lane_synth.py)
+
+
+@pytest.mark.parametrize("c", [+5e-12, -5e-12])
 @pytest.mark.parametrize("levels, worst", [((-120, -40, 45, 130), 0), ((-130, -45, 40, 120), 2)])
-def test_ctle_eye_centre_and_worst_sub_eye(centre, levels, worst):
-    w, sent = _eye_waves(centre, levels)
-    eye = analyse.ctle_eye(w, 0.7, sent)
-    c = eye["centre"]
-    assert c["offset"] == pytest.approx(centre, abs=1e-15)          # the sign of the offset is kept
-    assert c["errors"] == 0
-    assert c["latency"] == 4        # the first clock edge, within UI/2 of the record's start, is not sampled
-    expect = [1e-3 * (levels[k + 1] - levels[k]) for k in range(3)]
-    assert c["heights"] == pytest.approx(expect, rel=1e-2)
-    assert int(np.argmin(c["heights"])) == worst                     # the worst sub-eye, on either side
-    # at the clock crossing itself the eye is smaller by the triangle's slope
-    a = eye["at_clock"]
-    assert a["offset"] == pytest.approx(0.0, abs=1e-15)
-    assert min(a["heights"]) == pytest.approx(min(expect) * (1 - abs(centre) / (deck.UI / 2)), rel=1e-2)
+def test_lane_figures_known_answer(c, levels, worst):
+    w, sent, exp = lane_waves(levels_mv=levels, c=c)
+    fig = analyse.evaluate(w, 0.7, sent, 15e-12)
+    want_lat = {r - k for r, k in exp.items() if r >= analyse.RUN_IN and k >= 0}
+    assert len(want_lat) == 1 and fig["latency_symbols"] == want_lat.pop()
+    assert fig["latency_spread_symbols"] == 0 and fig["symbol_errors"] == 0
+    assert fig["latency_best_alignment_symbols"] == fig["latency_symbols"]
+    assert fig["symbols_checked"] >= 127
+    assert fig["data_delay_ps"] == pytest.approx(3.6 * UI * 1e12, abs=1.0)
+    gaps = np.diff(levels)
+    span = levels[3] - levels[0]
+    f = abs(c) / UI
+    h = [(1 - f) * g - f * span for g in gaps]                       # heights at the sampling instant
+    assert [fig[f"subeye_{n}_mv"] for n in ("low", "mid", "high")] == pytest.approx(h, abs=0.3)
+    assert fig["subeye_height_mv"] == pytest.approx(min(h), abs=0.3)
+    e = fig["eye"]
+    assert int(np.argmin(e["heights"])) == worst and int(np.argmin(e["widths"])) == worst
+    for j, n in enumerate(("low", "mid", "high")):
+        half = _f(gaps[j], span) * UI * 1e12
+        assert fig[f"subeye_{n}_left_ps"] == pytest.approx(half + c * 1e12, abs=0.2)    # the instant is c late
+        assert fig[f"subeye_{n}_right_ps"] == pytest.approx(half - c * 1e12, abs=0.2)
+    assert fig["subeye_width_ui"] == pytest.approx(2 * _f(min(gaps), span), abs=0.005)
+    assert fig["eye_best_offset_ps"] == pytest.approx(-c * 1e12, abs=0.6)   # information: back to the cursor
+    assert fig["ctle_decision_errors"] == 0
 
 
-def test_ctle_eye_closed_and_missing_inputs():
-    w, sent = _eye_waves(0.0, (0, 0, 0, 0))
-    eye = analyse.ctle_eye(w, 0.7, sent)
-    assert all(max(r["heights"]) <= 0 for r in eye["scan"])          # a closed eye has no positive height
-    w, sent = _eye_waves(0.0, (-120, -40, 45, 130))
+def test_latency_follows_the_clock_and_data_delay():
+    lat = []
+    for d in (3.0 * UI, 4.0 * UI, 5.0 * UI):
+        w, sent, exp = lane_waves(d=d)
+        fig = analyse.evaluate(w, 0.7, sent, 15e-12)
+        want = {r - k for r, k in exp.items() if r >= analyse.RUN_IN and k >= 0}
+        assert {fig["latency_symbols"]} == want
+        lat.append(fig["latency_symbols"])
+    assert len(set(lat)) > 1                # the plan's latency moves with the timing, not a constant
+
+
+def _read_slot(w, read, m):
+    """The time span of read `read` (after the rising edge `read` of ck1g75) and the q indices of slot m."""
+    t = w["time"]
+    rises = t[1:][(w["v(rx_ck1g75)"][1:] > 0.35) & (w["v(rx_ck1g75)"][:-1] <= 0.35)]
+    span = (t >= rises[read] + 42e-12) & (t < rises[read + 1] + 42e-12)
+    return span, [3 * m, 3 * m + 1, 3 * m + 2]
+
+
+def test_thermometer_bubble_is_a_symbol_error():
+    w, sent, exp = lane_waves()
+    base = analyse.evaluate(w, 0.7, sent, 15e-12)
+    # a compared slot that carries level 1 (low 1, mid 0, high 0): swap its low and high outputs -> (0, 0, 1)
+    r = next(r for r in sorted(exp) if r >= 80 and exp[r] >= 0 and sent[exp[r]] == 1)
+    span, (lo, _, hi) = _read_slot(w, r // 8, r % 8)
+    a, b = w[f"v(q{lo})"].copy(), w[f"v(q{hi})"].copy()
+    w[f"v(q{lo})"][span], w[f"v(q{hi})"][span] = b[span], a[span]
+    fig = analyse.evaluate(w, 0.7, sent, 15e-12)
+    assert fig["thermometer_bubbles"] == 1
+    assert fig["symbol_errors"] == base["symbol_errors"] + 1       # the count of ones is still 1: an error anyway
+
+
+def test_word_slip_fails():
+    w, sent, exp = lane_waves()
+    base = analyse.evaluate(w, 0.7, sent, 15e-12)
+    # the demultiplexer's outputs one read (8 symbols) late
+    t = w["time"]
+    shift = int(round(8 * UI / (t[1] - t[0])))
+    for k in range(24):
+        w[f"v(q{k})"] = np.concatenate((np.zeros(shift), w[f"v(q{k})"][:-shift]))
+    fig = analyse.evaluate(w, 0.7, sent, 15e-12)
+    assert fig["symbol_errors"] > 50
+    assert fig["latency_symbols"] == base["latency_symbols"]                 # the plan does not move
+    assert fig["latency_best_alignment_symbols"] == base["latency_symbols"] + 8   # a search would
+    assert fig["symbol_errors_at_best_alignment"] == 0
+
+
+@pytest.mark.parametrize("d", [1.5 * UI, 3.6 * UI + 8 * UI])
+def test_transmitter_slip_fails(d):
+    w, sent, _ = lane_waves(d=d)
+    with pytest.raises(ValueError):
+        analyse.evaluate(w, 0.7, sent, 15e-12)
+
+
+def test_q_off_a_rail_fails():
+    w, sent, exp = lane_waves()
+    r = next(r for r in sorted(exp) if r >= 80)
+    span, (lo, _, _) = _read_slot(w, r // 8, r % 8)
+    w[f"v(q{lo})"][span] = 0.5 * w[f"v(q{lo})"][span] + 0.17          # 0.17 or 0.52 V: off both rails by > 70 mV
+    with pytest.raises(ValueError, match="rail"):
+        analyse.evaluate(w, 0.7, sent, 15e-12)
+
+
+@pytest.mark.parametrize("node", ["v(xrx.vref)", "v(xrx.xctle.gr)", "v(xrx.r2hn)"])
+def test_drift_fails(node):
+    w, sent, _ = lane_waves()
+    t = w["time"]
+    w[node] = w[node] + 0.2e-3 * t / t[-1]             # 0.2 mV over the record: passes
+    fig = analyse.evaluate(w, 0.7, sent, 15e-12)
+    assert fig["drift_worst_node"] == node and 0.05 < fig["drift_worst_mv"] < 0.2
+    w[node] = w[node] + 1.0e-3 * t / t[-1]             # 1.2 mV over the record, about 0.8 over the window: fails
+    with pytest.raises(ValueError, match="drift"):
+        analyse.evaluate(w, 0.7, sent, 15e-12)
+
+
+def test_thresholds_averaged_over_the_compared_window_alone():
+    w, sent, _ = lane_waves()
+    t = w["time"]
+    early = t < 3e-9                                    # before the compared symbols
+    w["v(xrx.r1mp)"] = np.where(early, 0.5, w["v(xrx.r1mp)"])
+    thr = analyse.thresholds(w, 4e-9, 12e-9)
+    assert thr[1, 1] == pytest.approx(0.0, abs=1e-9)
+    assert thr[0, 2] == pytest.approx(0.085, abs=1e-9) and thr[3, 0] == pytest.approx(-0.080, abs=1e-9)
+
+
+def test_energy_window_and_forwarded_clock_apart():
+    w, sent, _ = lane_waves()
+    t = w["time"]
+    w["i(vdd_drv)"] = np.where(t < 3e-9, -1.0, -2e-3)   # a huge current before the window counts nothing
+    fig = analyse.evaluate(w, 0.7, sent, 15e-12)
+    per_ma = 0.7 * 1e-3 * UI / 2 * 1e12                 # pJ a bit for 1 mA over one symbol
+    assert fig["energy_drv_pj_per_bit"] == pytest.approx(2 * per_ma, rel=1e-6)
+    # 1 mA on each supply: ser drv ctle dac slc dmx dly div at 1 (drv 2 mA), ckrx 1/8, ld and lg not counted
+    assert fig["energy_pj_per_bit"] == pytest.approx((9 + 1 / 8) * per_ma, rel=1e-6)
+    # line driver: 0.7 V behind 50 ohm into 0.35 V (7 mA) a leg; terminations 0.35 V at 7 mA a leg
+    assert fig["energy_fwd_clock_pj_per_bit"] == pytest.approx(2 * 0.7 * 7 * per_ma / 0.7, rel=1e-6)
+    assert fig["energy_fwd_clock_term_pj_per_bit"] == pytest.approx(2 * 0.35 * 7 * per_ma / 0.7, rel=1e-6)
+    assert fig["energy_window_ps"] == pytest.approx(fig["symbols_checked"] * UI * 1e12)
+
+
+def test_missing_waveform_fails():
+    w, sent, _ = lane_waves()
     del w["v(rck90)"]
     with pytest.raises(KeyError):
-        analyse.ctle_eye(w, 0.7, sent)
+        analyse.evaluate(w, 0.7, sent, 15e-12)
+    w, sent, _ = lane_waves()
+    w["v(rx_ck1g75)"] = np.zeros_like(w["time"])
+    with pytest.raises(ValueError, match="dead"):
+        analyse.evaluate(w, 0.7, sent, 15e-12)
 
 
-def test_lane_energy_counts_weights_and_its_window():
-    UI = deck.UI
-    t = np.linspace(0, 200 * UI, 20001)
-    w = {"time": t}
-    for s in deck.SUPPLIES:
-        w[f"i(vdd_{s})"] = np.zeros_like(t)
-    w["i(vdd_drv)"] = np.full_like(t, -1e-3)          # ngspice: a delivering source's branch current is negative
-    w["i(vdd_ckrx)"] = np.full_like(t, -8e-3)         # counts one eighth
-    w["i(vdd_ld)"] = np.full_like(t, -5e-3)           # the other DQs' loads count nothing
-    w["i(vdd_ctle)"] = np.where(t < 50 * UI, -1.0, 0.0)   # outside the window (the last 100 + 4 UI)
-    en = analyse.energy(w, 0.7, 100)
-    per_ma = 0.7 * 1e-3 * UI / 2                        # 1 mA for one symbol time, per bit
-    assert en["drv"] == pytest.approx(per_ma, rel=1e-6)
-    assert en["ckrx"] == pytest.approx(8 * per_ma, rel=1e-6)
-    assert en["ctle"] == pytest.approx(0.0, abs=1e-30)
-    assert en["total"] == pytest.approx(2 * per_ma, rel=1e-6)
+def test_closed_eye_has_no_margin():
+    w, sent, _ = lane_waves(levels_mv=(-120, -40, 45, 130), c=30e-12)   # sampling 30 ps off the cursor
+    fig = analyse.evaluate(w, 0.7, sent, 15e-12)
+    assert fig["subeye_height_mv"] < 0 and fig["subeye_width_ui"] == 0
