@@ -55,7 +55,9 @@ the receiver by 50 ohm to ground on each leg.
 
 ## RX
 
-- **rx_term** (pad, en, vdd, vss): 50 ohm to vss at the highest level when en is high.
+- **rx_term** (pad, en, t0, t1, t2, t3, vdd, vss): 50 ohm to vss at the highest level when en is high, at the
+  trim code t3..t0 (binary, t0 least significant; a larger code is more conductance) that the logic's ZQ loop
+  finds against the ZQ resistor; code 8 is the untrimmed design.
 - **rx_ctle** (in, vref, ibias, outp, outn, vdd, vss): in = the receiver pad (0 to about vdd/2), vref = vdd/4 from a
   ratio ladder in the receiver parent (the mid-level of the pad), ibias = the bench's reference current (a current
   sink of 20 uA into the block's ibias pin: the bench pulls 20 uA out of ibias to vss through a current source with
@@ -69,7 +71,32 @@ the receiver by 50 ohm to ground on each leg.
   phase p and threshold t; each d(3p+t) changes only within 80 ps after the rising edge of ck(90 p). One T3.5 of
   decisions (d0..d11 sampled in one pass p = 0, 1, 2, 3) goes to q0..q11 and the next to q12..q23; all q change
   together after a rising edge of ck1g75 and are stable at its next rising edge (sample q on ck1g75 rising).
-- Decoding in the lane: level = (number of thresholds passed) = d(3p) + d(3p+1) + d(3p+2).
+- Decoding in the lane and in the logic: a symbol's three decisions must be a thermometer code (low >= mid >=
+  high); level = the count of thresholds passed, and a code that is not a thermometer (a bubble) is a symbol
+  error.
+
+## ZQ block
+
+- The ZQ pad carries a replica **tx_driver** (the same cell; its branch inputs mu0..md1 held static by the logic's
+  zq_on[4:0], its codes zq_code[24:0] in the cell's port order), the external ZQ resistor (50 ohm to vss, a bench
+  part) and a replica **rx_term** (en = zq_term_en, trim = zq_term_trim[3:0]).
+- **zq_comparator** (zq, rsel0, rsel1, clk, out, vdd, vss): compares the ZQ pad with VDDQ/6, VDDQ/3 or VDDQ/2 (rsel
+  = 0, 1, 2) from its own ratio ladder; out = 1 when the pad is above, decided on the rising edge of clk (the logic's
+  zq_clk, 218.75 MHz = 875 MHz / 4) and held until the next decision.
+- The three-point loop (rtl/zq_cal.sv; A Design of Multi-Level Single-Ended Transmitters for Memory Interfaces,
+  Section 3.3) sets drv_code[24:0] and term_trim[3:0] for the slice's eight DQs; docs/registers.md has its
+  registers and status codes.
+
+## Codes and timing in the lane
+
+- Every code of the lane comes from the logic trained on the model of that corner (blocks/run.py): the driver and
+  termination codes from the ZQ loop, each phase's three DAC codes from threshold adaptation, the delay code from
+  the delay sweep. lane/codes.toml keeps only the bench's clock relation.
+- Latency: symbol k leaves the bench at T0 + (11 + k) UI; the data delay from launch to the CTLE output is
+  measured from the PRBS correlation and must lie within 2 to 6 UI (a TX word or half-word slip lies outside);
+  each rising edge of ck1g75 captures the pass whose ck0 edge lies 6 UI before its ck180 edge; the symbol expected
+  in each slot is the one whose cursor lies nearest that slot's sampling instant (lane/analyse.py). The alignment
+  search that the lane once used is printed for information only.
 
 ## Forwarded clock
 
