@@ -4,6 +4,9 @@
 * 2 + 2 NMOS clock fins and 2 + 2 PMOS clock fins on each clock net, an inverter of nfin 4/4.
 * Delay: input crossing of vdd/2 to output crossing of vdd/2, sixth rising edge (the line starts from a
 * defined low state, so output edge k belongs to input edge k at any code).
+* Swing: at code 63, min and max of each of the sixteen loaded nodes over the last 0.4 ns; swing_min_pct is
+* the smallest (max - min) / vdd of them (100 % = rail to rail; an edge too slow for the half period shows
+* as a node that no longer reaches a rail).
 .param per=142.857p
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 vdd vdd 0 {vdd}
@@ -30,6 +33,7 @@ let dly = codes*0
 let n = length(codes)
 let dworst = 50
 let i0ua = 0
+let swmin = 1000
 let i63ua = 0
 let i = 0
 while i < n
@@ -47,7 +51,8 @@ while i < n
   alterparam b4 = $&p4
   alterparam b5 = $&p5
   reset
-  save in out outb vdd vdd#branch
+  save in out outb vdd vdd#branch xdut.n1a xdut.n2a xdut.n5a xdut.n6a xdut.n9a xdut.n10a xdut.n13a xdut.n14a
+  save xdut.n1b xdut.n2b xdut.n5b xdut.n6b xdut.n9b xdut.n10b xdut.n13b xdut.n14b
   tran 1p 1.3n
   let vh = v(vdd)[0]/2
   meas tran tir when v(in)=$&vh rise=6
@@ -66,6 +71,15 @@ while i < n
   end
   if code = 63
     let i63ua = iua
+    foreach nd n1a n2a n5a n6a n9a n10a n13a n14a n1b n2b n5b n6b n9b n10b n13b n14b
+      meas tran vmx max v(xdut.$nd) from=0.9n to=1.3n
+      meas tran vmn min v(xdut.$nd) from=0.9n to=1.3n
+      let sw = (vmx - vmn)/v(vdd)[0]*100
+      echo "code 63 node $nd swings $&vmn .. $&vmx V"
+      if sw < swmin
+        let swmin = sw
+      end
+    end
   end
   let dly[i] = dnow
   let i = i + 1
@@ -85,5 +99,6 @@ echo "step_c31_c32_ps = $&s3132"
 echo "duty_pct = $&dworst"
 echo "supply_c0_ua = $&i0ua"
 echo "supply_c63_ua = $&i63ua"
+echo "swing_min_pct = $&swmin"
 .endc
 .end

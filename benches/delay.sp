@@ -6,6 +6,8 @@
 * inverter nfin 4/4, written here as one inverter of nfin 28/28); each divider phase carries three slicer
 * clock inputs and one demultiplexer clock input (inverters nfin 4/4 x 3 and 2/2, written as one of 14/14).
 * Replica loads run from their own supply. rst of the divider is high from t = 0 and released at 200..215 ps.
+* Code pins: each driven through 2 kohm (the logic's output) by a static source set by alterparam in series
+* with a source of the live schedule below (0 V during the sweep).
 * Each code: static code sources set by alterparam, then a 0.9 ns transient. The delay of a code is the rising
 * vdd/2 crossing of clk_delay's out less the rising vdd/2 crossing of clk_rx's ck that caused it, taken on
 * the first ck edge after 0.45 ns. The out edge is the first one later than (previous code's delay - 30 ps)
@@ -13,7 +15,19 @@
 * a whole period is 142.9 ps.
 * Figures: range_ps = delay(63) - delay(0); max_step_ps and min_step_ps = the largest and smallest
 * delay(k+1) - delay(k) over k = 0..62 (a negative min_step_ps would be a non-monotonic step).
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+* Live code changes (the training sweeps the code while the clock runs): one 19.5 ns transient with the code
+* 31, then 32 at 2 ns, 31 at 5.5 ns, 63 at 9 ns, 0 at 12.5 ns, 63 at 16 ns (20 ps edges). Figures:
+* - live_divider_slip_ps: at the end of each interval, (rising ck0 - the sweep's delay of that code) modulo
+*   4 UI, less the same in the first interval, wrapped to +-2 UI: 0 when every edge of out and outb reached the
+*   divider once; a lost or added edge (or a runt that toggles the divider) moves ck0 by 142.9 ps.
+* - live_min_pulse_ps: the narrowest high or low pulse of out or outb over the 16 periods from 0.1 ns before
+*   each change (71.4 ps when the delay stands still).
+* - live_ck0_dev_ps: the largest |ck0 period - 4 UI| over the 8 ck0 periods after the neighbour changes
+*   31 -> 32 and 32 -> 31 (every change's ck0 period extremes are echoed).
+* - live_settle_ps: delay at the end of each interval (0.35 ns before the next change) less the sweep's delay
+*   of that code, wrapped to +-half a period.
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 lv=0 tr=20p
+.param hi={lv*vdd}
 * operating point by source stepping: the clock path has no stable symmetric DC state to step gmin through
 .option gminsteps=0
 vdd vdd 0 {vdd}
@@ -30,12 +44,21 @@ Nl7pp l7p ck vddl vddl pmos_lvt l=20n nfin=28
 Nl7pn l7p ck 0 0 nmos_lvt l=20n nfin=28
 Nl7np l7n ckb vddl vddl pmos_lvt l=20n nfin=28
 Nl7nn l7n ckb 0 0 nmos_lvt l=20n nfin=28
-vc0 c0 0 {b0*vdd}
-vc1 c1 0 {b1*vdd}
-vc2 c2 0 {b2*vdd}
-vc3 c3 0 {b3*vdd}
-vc4 c4 0 {b4*vdd}
-vc5 c5 0 {b5*vdd}
+* live schedule, bits c0..c4 (all alike) and c5
+vs0 s0 0 pwl(0 {hi} 2n {hi} {2n+tr} 0 5.5n 0 {5.5n+tr} {hi} 12.5n {hi} {12.5n+tr} 0 16n 0 {16n+tr} {hi})
+vs5 s5 0 pwl(0 0 2n 0 {2n+tr} {hi} 5.5n {hi} {5.5n+tr} 0 9n 0 {9n+tr} {hi} 12.5n {hi} {12.5n+tr} 0 16n 0 {16n+tr} {hi})
+vc0 q0 s0 {b0*vdd}
+vc1 q1 s0 {b1*vdd}
+vc2 q2 s0 {b2*vdd}
+vc3 q3 s0 {b3*vdd}
+vc4 q4 s0 {b4*vdd}
+vc5 q5 s5 {b5*vdd}
+rc0 q0 c0 2k
+rc1 q1 c1 2k
+rc2 q2 c2 2k
+rc3 q3 c3 2k
+rc4 q4 c4 2k
+rc5 q5 c5 2k
 xdly ck ckb c0 c1 c2 c3 c4 c5 out outb vdd 0 clk_delay
 vrst r 0 pwl(0 {vdd} 200p {vdd} 215p 0)
 rrst r rst 100
@@ -55,6 +78,7 @@ let d0 = 0
 let dlast = 0
 let maxs = -1000
 let mins = 1000
+let dly = vector(64)*0
 let code = 0
 while code < 64
   let p0 = code % 2
@@ -93,6 +117,7 @@ while code < 64
     end
   end
   echo "code $&code delay $&dnow ps"
+  let dly[code] = dnow*1e-12
   let dprev = dnow
   let dlast = dnow
   destroy all
@@ -102,5 +127,107 @@ let rng = dlast - d0
 echo "range_ps = $&rng"
 echo "max_step_ps = $&maxs"
 echo "min_step_ps = $&mins"
+* ---- live code changes
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 0
+alterparam b4 = 0
+alterparam b5 = 0
+alterparam lv = 1
+reset
+save ck out outb ck0 vdd
+tran 1p 19.5n
+let vh = v(vdd)[0]/2
+let per = 142.857e-12
+let p4 = 2*per
+compose tch values 2n 5.5n 9n 12.5n 16n 19.5n
+compose lcode values 31 32 31 63 0 63
+let slip = 0
+let sett = 0
+let minp = 1
+let dev = 0
+let i = 0
+while i < 6
+  let ts = tch[i] - 0.35n
+  meas tran tc when v(ck)=$&vh rise=1 td=$&ts
+  meas tran to when v(out)=$&vh rise=1 td=tc
+  meas tran t0 when v(ck0)=$&vh rise=1 td=tc
+  let dref = dly[lcode[i]]
+  let e = (to - tc) - dref
+  let e = (e - per*floor(e/per + 0.5))*1e12
+  let ph = t0 - dref
+  let ph = ph - p4*floor(ph/p4)
+  if i = 0
+    let ph0 = ph
+  end
+  let sl = ph - ph0
+  let sl = (sl - p4*floor(sl/p4 + 0.5))*1e12
+  if abs(sl) > abs(slip)
+    let slip = sl
+  end
+  if abs(e) > abs(sett)
+    let sett = e
+  end
+  if i > 0
+    let tw = tch[i-1] - 0.1n
+    let pmin = 1
+    let pmax = 0
+    meas tran ta when v(out)=$&vh rise=1 td=$&tw
+    meas tran tb when v(outb)=$&vh rise=1 td=$&tw
+    meas tran tq when v(ck0)=$&vh rise=1 td=$&tw
+    let k = 0
+    while k < 16
+      meas tran taf when v(out)=$&vh fall=1 td=ta
+      meas tran ta1 when v(out)=$&vh rise=1 td=taf
+      meas tran tbf when v(outb)=$&vh fall=1 td=tb
+      meas tran tb1 when v(outb)=$&vh rise=1 td=tbf
+      let wd = vector(4)
+      let wd[0] = taf - ta
+      let wd[1] = ta1 - taf
+      let wd[2] = tbf - tb
+      let wd[3] = tb1 - tbf
+      if vecmin(wd) < minp
+        let minp = vecmin(wd)
+      end
+      let ta = ta1
+      let tb = tb1
+      let k = k + 1
+    end
+    let k = 0
+    while k < 8
+      meas tran tq1 when v(ck0)=$&vh rise=1 td=tq+10p
+      let pq = tq1 - tq
+      if pq < pmin
+        let pmin = pq
+      end
+      if pq > pmax
+        let pmax = pq
+      end
+      let tq = tq1
+      let k = k + 1
+    end
+    if i < 3
+      if abs(pmin - p4) > dev
+        let dev = abs(pmin - p4)
+      end
+      if abs(pmax - p4) > dev
+        let dev = abs(pmax - p4)
+      end
+    end
+    let c1 = lcode[i-1]
+    let c2 = lcode[i]
+    let pmin = pmin*1e12
+    let pmax = pmax*1e12
+    echo "live change $&c1 -> $&c2: ck0 period $&pmin .. $&pmax ps"
+  end
+  let i = i + 1
+end
+let minp = minp*1e12
+let dev = dev*1e12
+echo "live_divider_slip_ps = $&slip"
+echo "live_min_pulse_ps = $&minp"
+echo "live_ck0_dev_ps = $&dev"
+echo "live_settle_ps = $&sett"
 .endc
 .end

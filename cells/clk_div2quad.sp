@@ -29,6 +29,11 @@
 *   10 % more supply current).
 * benches/clk_div2quad.sp: phase error 0.001 / 0.013 / 0.002 ps, worst duty 50.39 / 50.66 / 50.27 %, supply
 * 46 / 41 / 54 uA at tt / ss / ff.
+* Input duty: ck90 and ck270 follow rising ckb, so an input duty off 50 % moves them by (duty - 50 %) x
+* 142.9 ps: at 45 % and 55 % input duty the worst quadrature error is 7.15 ps at tt, ss and ff (ck90 and
+* ck270 -7.14 ps at 45 %, +7.14 ps at 55 %, ck180 within 0.02 ps; benches/clk_div2quad.sp). The divider
+* does not correct duty: clk_rx's self-biased inverters and clk_delay's paired loads keep it near 50 %
+* (clk_delay's out 46.5..48.6 % worst over codes and corners, i.e. up to 5 ps of quadrature error at ss).
 .subckt clk_div2quad_inv i o vdd vss n=1
 Np o i vdd vdd pmos_lvt l=20n nfin={n}
 Nn o i vss vss nmos_lvt l=20n nfin={n}
