@@ -1,11 +1,12 @@
-* tx_ser4to1 bench: quadrature 3.5 GHz clocks and data through 100 ohm, driver pre-driver replica load
+* tx_ser4to1 bench: quadrature 3.5 GHz clocks and data through 100 ohm, loaded by the driver's md0 branch input
 * ck0 rises (mid-ramp) at 100.0 ps + k T3.5, ck90/ck180/ck270 1/2/3 UI later; 15 ps ramps, rail to rail.
 * Word n (d0..d3) is applied after ck0 edge n-1, launched 20/100/60 ps (in turn) after it: the two ends and the
 * middle of the input contract. Words: 0110, 1100 (run-in), 1010 x4, 0101 x4 (alternating pattern across all four
 * positions, both polarities), 12 words of PRBS7 (x^7 + x^6 + 1, seed 0x7f: 48 UI), 0000, 1111.
-* Load: the input of the driver's pre-driver: inverter pmos 8 / nmos 6 (own supply) with 4 fF at q and 4 fF at
-* its output. Latency: ck0 edge to the q rising edge of d0 of the first 1010 word. UI widths: every mid-rail
-* crossing interval inside the 1010 and 0101 sections. Bits: q sampled at mid-UI, using the measured latency.
+* Load: the driver's md0 branch input (replica of its pre-driver chain's first three stages, below). Latency: ck0
+* edge to the q rising edge of d0 of the first 1010 word. UI widths: every mid-rail crossing interval inside the
+* 1010 and 0101 sections, and the mean of the high and of the low ones. Bits: q sampled at mid-UI, using the
+* measured latency.
 * Power: mean vdd current of the cell; clock load: charge each phase takes in one rising ramp.
 Vdd vdd 0 {vdd}
 Vsck0 sck0 0 pulse(0 {vdd} 92.500p 15.0p 15.0p 127.857p 285.714p)
@@ -25,12 +26,19 @@ Rsd2 sd2 d2 {100*rscale}
 Vsd3 sd3 0 pwl(0.00p {0} 1541.07p {0} 1556.07p {vdd} 2763.93p {vdd} 2778.93p {0} 4478.21p {0} 4493.21p {vdd} 4723.93p {vdd} 4738.93p {0} 6438.21p {0} 6453.21p {vdd})
 Rsd3 sd3 d3 {100*rscale}
 xdut d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vdd 0 tx_ser4to1
-* load: replica of the driver's pre-driver input (pmos 8 / nmos 6 fins) and 4 fF of gate at q
+* load: the driver's md0 branch input (the worst branch: its first pre-driver inverter is nfin 2/2, the others' 1/1),
+* a replica of the first three stages of tx_driver's md0 chain (inverters nfin 2, 8, 24, lvt, equal P and N) with the
+* chain's {0.15f*wload} on md0_a1, md0_a2, md0_a3, on its own supply
 Vddl vddl 0 {vdd}
-Nlp qo q vddl vddl pmos_lvt l=20n nfin=8
-Nln qo q 0 0 nmos_lvt l=20n nfin=6
-Cl q 0 {4f*cscale}
-Clo qo 0 {4f*cscale}
+Nl1p la1 q vddl vddl pmos_lvt l=20n nfin=2
+Nl1n la1 q 0 0 nmos_lvt l=20n nfin=2
+Nl2p la2 la1 vddl vddl pmos_lvt l=20n nfin=8
+Nl2n la2 la1 0 0 nmos_lvt l=20n nfin=8
+Nl3p la3 la2 vddl vddl pmos_lvt l=20n nfin=24
+Nl3n la3 la2 0 0 nmos_lvt l=20n nfin=24
+Cla1 la1 0 {0.15f*wload}
+Cla2 la2 0 {0.15f*wload}
+Cla3 la3 0 {0.15f*wload}
 .control
 tran 0.5p 6957.1p
 meas tran vddv avg v(vdd) from=10p to=50p >> meas_detail.txt
@@ -46,53 +54,49 @@ let pwmax = 0
 let tr_max = 0
 let tf_max = 0
 let nw = 0
-let tsa = 385.7143e-12 + tlat0 - 35.7143e-12
-let tsb = 1528.5714e-12 + tlat0 - 35.7143e-12
-let n = 1
-let tprev = 0
-while n <= 20
-  meas tran tc when v(q)=$&vhalf cross=$&n td=$&tsa >> meas_detail.txt
-  if tc lt tsb
-    if n gt 1
-      let pw = tc - tprev
-      if pw lt pwmin
-        let pwmin = pw
+let nhi = 0
+let shi = 0
+let nlo = 0
+let slo = 0
+let sec = 0
+while sec < 2
+  let tsa = 385.7143e-12 + sec*1142.8571e-12 + tlat0 - 35.7143e-12
+  let tsb = tsa + 1142.8571e-12
+  let n = 1
+  let tprev = 0
+  while n <= 20
+    meas tran tc when v(q)=$&vhalf cross=$&n td=$&tsa >> meas_detail.txt
+    if tc lt tsb
+      if n gt 1
+        let pw = tc - tprev
+        let pwmin = min(pwmin, pw)
+        let pwmax = max(pwmax, pw)
+        let nw = nw + 1
+        let tmid = (tc + tprev)/2
+        meas tran vmid find v(q) at=$&tmid >> meas_detail.txt
+        if vmid gt vhalf
+          let nhi = nhi + 1
+          let shi = shi + pw
+        else
+          let nlo = nlo + 1
+          let slo = slo + pw
+        end
       end
-      if pw gt pwmax
-        let pwmax = pw
-      end
-      let nw = nw + 1
     end
+    let tprev = tc
+    let n = n + 1
   end
-  let tprev = tc
-  let n = n + 1
-end
-let tsa = 1528.5714e-12 + tlat0 - 35.7143e-12
-let tsb = 2671.4286e-12 + tlat0 - 35.7143e-12
-let n = 1
-let tprev = 0
-while n <= 20
-  meas tran tc when v(q)=$&vhalf cross=$&n td=$&tsa >> meas_detail.txt
-  if tc lt tsb
-    if n gt 1
-      let pw = tc - tprev
-      if pw lt pwmin
-        let pwmin = pw
-      end
-      if pw gt pwmax
-        let pwmax = pw
-      end
-      let nw = nw + 1
-    end
-  end
-  let tprev = tc
-  let n = n + 1
+  let sec = sec + 1
 end
 echo "ui_widths_measured = $&nw"
 let pwmin_ps = pwmin*1e12
 let pwmax_ps = pwmax*1e12
 echo "ui_width_min_ps = $&pwmin_ps"
 echo "ui_width_max_ps = $&pwmax_ps"
+let hi_ps = shi/nhi*1e12
+let lo_ps = slo/nlo*1e12
+echo "ui_width_high_mean_ps = $&hi_ps"
+echo "ui_width_low_mean_ps = $&lo_ps"
 meas tran trise trig v(q) val=$&v20 rise=2 td=671.43p targ v(q) val=$&v80 rise=2 td=671.43p >> meas_detail.txt
 meas tran tfall trig v(q) val=$&v80 fall=2 td=671.43p targ v(q) val=$&v20 fall=2 td=671.43p >> meas_detail.txt
 let trise_ps = trise*1e12

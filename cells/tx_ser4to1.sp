@@ -20,7 +20,7 @@
 *     ck270 ck0). In each stack the data device sits at the rail, the clock that closes the window in the middle
 *     and the clock that opens it next to m, so the inner nodes are charged before the window opens. Between two
 *     windows one stack turns off as the next turns on on the same edge pair, so m is always driven: a repeated
-*     bit gives no glitch. m -> inverter -> inverter -> q.
+*     bit gives no glitch. m -> inverter (mb) -> inverter -> q.
 * Timing margins
 *   Bit k is selected from 3 + k to 4 + k UI and its source latch closes at 3 + k UI: it is stable from about
 *     2 UI before its window opens (d0: from the latest input, 100 ps + latch delay, 1.6 UI before) to 1 UI plus a
@@ -28,27 +28,38 @@
 *   Input window: local runs of this bench with every word launched at one delay after ck0 had no bit error for
 *     launches from -70 to +200 ps at ss_0p665V_100C and ff_0p735V_0C (+205 ps failed at ss, +212 ps at ff; -70
 *     and +200 ps passed again with the corners' rscale and cscale): the contract's 20..100 ps sits with about
-*     90 ps of room on each side.
-*   Latency: q shows d0 from 3 UI + tmux after t = 0 (the ck270 rising edge that opens window 0), tmux = 27.6 ps at
+*     90 ps of room on each side. (Measured with the earlier output stage; the latches and the mux that set the
+*     window are unchanged.)
+*   Latency: q shows d0 from 3 UI + tmux after t = 0 (the ck270 rising edge that opens window 0), tmux = 19.4 ps at
 *     tt; d1, d2, d3 follow one UI each. The same edge count holds at every corner; only tmux moves.
 * Sizes (all lvt: an lvt inverter's FO4 delay is about 4 ps at tt against 3.3 ps for slvt and 5.5 ps for rvt,
-*   local run; with lvt the slow corner keeps the margins above and 16 ps edges, so slvt would only leak more):
+*   local run; with lvt the slow corner keeps the margins above and 5 ps edges at q, so slvt would only leak more):
 *   latches: transmission gate 1/1, inverter 2/2, keeper 1/1; chain inverters 2/2. Every latch has more than 1 UI
 *     of slack, so minimum gates keep the clock load low (0.5 to 0.9 fF of gate a phase plus 1 fF of wire).
 *   tri-state stacks 3/3/3: m carries four stacks' drains and the first buffer; 4 pmos / 3 nmos or 3 pmos / 4 nmos
 *     fins moved the UI widths by about 4 ps either way (local runs at tt), 3/3 kept them balanced.
-*   first buffer pmos 4 / nmos 5: trims the rise/fall balance of the chain (with 3/3 the high UIs came 2.4 ps
-*     shorter than the low ones; with 4/5 the widths span 70.8 to 72.0 ps at tt).
-*   output inverter pmos 8 / nmos 6: the driver's branch input is about 4.7 fF (4 fF of gate and the replica
-*     pre-driver inverter); 8/6 gives 20-80 % edges of about 10 ps at tt.
+*   output stage, sized for the next block's real input: q drives one tx_driver branch input, the first inverter of
+*     that branch's pre-driver chain, nfin 1/1 for mu0..mu2 and md1, 2/2 for md0 (the worst): 0.23 fF of gate with
+*     its Miller charge for md0 (an lvt inverter takes 0.116 fF an nfin, local run at tt), 0.38 fF with q's own
+*     0.15 fF of wire. Output inverter pmos 2 / nmos 2, the size of md0's input inverter: fan-out about 1.7, 20-80 %
+*     edges of 3 ps at tt and 5 ps at ss; 1/1 (fan-out 3) gave 5.8 ps rises and a 0.5 ps worse high/low balance
+*     (local run at tt). An earlier cut had pmos 8 / nmos 6 for a branch input taken as 4.7 fF, twelve times the real
+*     one (docs/failures/tx_ser4to1-output-stage-load.md).
+*   first buffer (m -> mb) nmos 5 / pmos 3: its N/P ratio trims the rise/fall balance of the chain (a high UI starts
+*     on a pmos stack and ends on an nmos stack). With the 2/2 output stage, mb at 2/2 made the high UIs 5.2 ps
+*     shorter than the low ones, 3/2 1.0 ps, 4/3 2.7 ps, 5/3 0.4 ps (local runs at tt). Its 8 gate fins keep m's load
+*     (beside the four stacks' drains) near that of the earlier 4/5.
 * Wire loads: {0.15f*wload} on each internal net, {1f*wload} on each of the four clock nets; none on series-stack
 *   nodes (shared diffusion).
-* Run: benches/tx_ser4to1.sp (1010 and 0101 sections, 48 UI of PRBS7, 88 bits checked, pre-driver replica load).
-*   tt_0p70V_25C: latency 241.9 ps (3 UI + 27.6 ps) from ck0 to the start of d0; UI widths 70.8 to 72.0 ps;
-*     20-80 % rise 9.9 ps, fall 10.5 ps; 0 errors in 88 bits; 20.8 uW from vdd; clock load 1.54 fF (ck0, ck180)
-*     and 1.89 fF (ck90, ck270), 11.8 uW as C vdd^2 f.
-*   ss_0p665V_100C: latency 251.9 ps, UI widths 69.1 to 73.8 ps, rise 16.1 ps, fall 15.9 ps, 0 errors.
-*   ff_0p735V_0C: latency 236.4 ps, UI widths 70.9 to 72.3 ps, rise 6.6 ps, fall 7.4 ps, 0 errors.
+* Run: benches/tx_ser4to1.sp (1010 and 0101 sections, 48 UI of PRBS7, 88 bits checked; q loaded by a replica of
+*   tx_driver's md0 pre-driver chain, inverters nfin 2, 8, 24).
+*   tt_0p70V_25C: latency 233.7 ps (3 UI + 19.4 ps) from ck0 to the start of d0; UI widths 70.7 to 72.1 ps (high
+*     mean 71.2, low mean 71.7); 20-80 % rise 3.4 ps, fall 3.0 ps; 0 errors in 88 bits; 8.4 uW from vdd; clock load
+*     1.54 fF (ck0, ck180) and 1.89 fF (ck90, ck270), 11.8 uW as C vdd^2 f.
+*   ss_0p665V_100C: latency 239.3 ps, UI widths 69.4 to 73.4 ps (high 70.0, low 72.9), rise 4.8 ps, fall 4.0 ps,
+*     0 errors.
+*   ff_0p735V_0C: latency 230.5 ps, UI widths 70.9 to 72.3 ps (high 71.9, low 71.0), rise 2.7 ps, fall 2.5 ps,
+*     0 errors.
 * latch: transparent while ck high (ckb = complementary phase), inverting output qb
 .subckt tx_ser4to1_lat d ck ckb qb vdd vss
 Nt1 d ck x vss nmos_lvt l=20n nfin=1
@@ -99,9 +110,9 @@ Xm2 c2  ck0   ck90  ck180 ck270 m vdd vss tx_ser4to1_tri
 Xm3 e3n ck90  ck180 ck270 ck0   m vdd vss tx_ser4to1_tri
 * the mux inputs carry the inverted bits, so m carries the true bit; mb, then q (true polarity)
 Nb1 mb m vss vss nmos_lvt l=20n nfin=5
-Nb2 mb m vdd vdd pmos_lvt l=20n nfin=4
-Nb3 q mb vss vss nmos_lvt l=20n nfin=6
-Nb4 q mb vdd vdd pmos_lvt l=20n nfin=8
+Nb2 mb m vdd vdd pmos_lvt l=20n nfin=3
+Nb3 q mb vss vss nmos_lvt l=20n nfin=2
+Nb4 q mb vdd vdd pmos_lvt l=20n nfin=2
 Cm m vss {0.15f*wload}
 Cmb mb vss {0.15f*wload}
 Cq q vss {0.15f*wload}

@@ -20,11 +20,17 @@
 *     each output stage drives like a 2/2 inverter into one tx_ser4to1 input latch (about 0.5 fF with wire).
 * What is left of the skew is the two-input gates' own spread (one input switching against both, and the charge
 *   of the stack's inner node): mu0 and mu2 each span about 2.5 ps.
-* Wire loads: {0.15f*wload} on each internal net (mb, lb, md, ld); none on the series-stack nodes (shared diffusion).
-* Run: benches/tx_therm_enc.sp (every level-to-level step, tx_ser4to1 latch replica loads).
-*   tt_0p70V_25C: mean delays mu0 10.0, mu1 9.8, mu2 10.3, md0 9.3, md1 9.3 ps; all arcs 8.5 to 11.3 ps; worst skew
-*     2.8 ps; 3.2 uW at one level step a T3.5.
-*   ss_0p665V_100C: arcs 10.6 to 14.3 ps, worst skew 3.7 ps. ff_0p735V_0C: arcs 7.1 to 9.5 ps, worst skew 2.4 ps.
+* Wire loads: {0.15f*wload} on each internal net (mb, lb, md, ld) and on each of the five outputs (the wire from the
+*   encoder to its tx_ser4to1 input: the TX slice's parent holds no wire of its own, so the cell carries it); none on
+*   the series-stack nodes (shared diffusion).
+* The size trials above are local runs of the bench as it was then (its 0.3 fF at each output in place of the
+*   output wire and the latch replica's own wire loads).
+* Run: benches/tx_therm_enc.sp (every level-to-level step; each output into a replica of tx_ser4to1's first-rank
+*   latch with its wire loads; the output wire is the cell's own).
+*   tt_0p70V_25C: mean delays mu0 9.4, mu1 9.1, mu2 9.6, md0 8.6, md1 8.6 ps; all arcs 8.0 to 10.7 ps; worst skew
+*     2.6 ps; 3.2 uW at one level step a T3.5.
+*   ss_0p665V_100C: arcs 9.7 to 13.0 ps, worst skew 3.3 ps. ff_0p735V_0C: arcs 6.8 to 9.2 ps, worst skew 2.4 ps.
+*   (All 72 arcs found at each corner: arcs_bad = 0.)
 .subckt tx_therm_enc msb lsb mu0 mu1 mu2 md0 md1 vdd vss
 * stage 1
 Na1 mb msb vss vss nmos_lvt l=20n nfin=4
@@ -58,4 +64,9 @@ Cw1 mb vss {0.15f*wload}
 Cw2 lb vss {0.15f*wload}
 Cw3 md vss {0.15f*wload}
 Cw4 ld vss {0.15f*wload}
+Cw5 mu0 vss {0.15f*wload}
+Cw6 mu1 vss {0.15f*wload}
+Cw7 mu2 vss {0.15f*wload}
+Cw8 md0 vss {0.15f*wload}
+Cw9 md1 vss {0.15f*wload}
 .ends

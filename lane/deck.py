@@ -36,11 +36,11 @@ IBIAS = 20e-6         # the reference current that the bench pulls out of the CT
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
 THRESH = [("l", "low"), ("m", "mid"), ("h", "high")]
-SUPPLIES = ["ser", "drv", "ctle", "dac", "slc", "dmx", "ckrx", "dly", "div", "ld", "lg"]
+SUPPLIES = ["ser", "drv", "tck", "ctle", "dac", "slc", "dmx", "ckrx", "dly", "div", "ld", "lg"]
 # Energy counted for the slice (the specification's energy row): all but the seven other DQs' delay lines (ld) and
 # the logic's input replicas (lg); the clock receiver, shared by eight DQs, counts one eighth.
-ENERGY_WEIGHT = {"ser": 1, "drv": 1, "ctle": 1, "dac": 1, "slc": 1, "dmx": 1, "ckrx": 1 / 8, "dly": 1, "div": 1,
-                 "ld": 0, "lg": 0}
+ENERGY_WEIGHT = {"ser": 1, "drv": 1, "tck": 1, "ctle": 1, "dac": 1, "slc": 1, "dmx": 1, "ckrx": 1 / 8, "dly": 1,
+                 "div": 1, "ld": 0, "lg": 0}
 
 
 def read_bench(path):
@@ -226,7 +226,7 @@ def circuit(plan, codes, bench, root, header, netlist, with_tx=True, with_clk=Tr
     L.append("* TX slice, channel, RX slice, forwarded-clock path")
     if with_tx:
         L.append("xtx " + " ".join(f"d{k}" for k in range(16)) + " " + " ".join(f"t{ck}" for ck in PHASES)
-                 + " rst pad_near tx_ck1g75 " + " ".join(drv) + " vdd_ser vdd_drv 0 tx_slice")
+                 + " rst pad_near tx_ck1g75 " + " ".join(drv) + " vdd_ser vdd_drv vdd_tck 0 tx_slice")
     else:
         L.append("Rno_tx pad_near 0 50")
     L.append("xch pad_near pad_far channel_dq")

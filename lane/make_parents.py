@@ -15,6 +15,7 @@ CELLS = os.path.join(os.path.dirname(HERE), "cells")
 BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
 DRV_CODES = [f"c{b}_{k}" for b in BRANCHES for k in range(5)]       # cmu0_0 .. cmd1_4
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
+TX_CK = [f"{p}_buf" for p in PHASES]  # the TX slice's clocks after tx_clkbuf
 THRESH = ["l", "m", "h"]
 DAC_BITS = 6
 
@@ -69,18 +70,21 @@ def wrap(words, indent="+ ", width=110):
 
 def tx_slice():
     d = [f"d{k}" for k in range(16)]
-    ports = d + PHASES + ["rst", "pad", "ck1g75"] + DRV_CODES + ["vdd_ser", "vdd_drv", "vss"]
+    ports = d + PHASES + ["rst", "pad", "ck1g75"] + DRV_CODES + ["vdd_ser", "vdd_drv", "vdd_tck", "vss"]
     out = [HEADER.format(name="tx_slice"),
-           "* TX slice: tx_ser2to1 (8 symbols a 1.75 GHz cycle to 4 a 3.5 GHz cycle), four tx_therm_enc (one a",
-           "* symbol), five tx_ser4to1 (one a driver branch: mu0 mu1 mu2 md0 md1) and tx_driver. The serialiser",
-           "* path is fed from vdd_ser, the driver from vdd_drv, so that the bench can integrate each one's energy.",
+           "* TX slice: tx_clkbuf (the quadrature 3.5 GHz clocks from the ports ck0..ck270 to the buffered nets",
+           "* ck0_buf..ck270_buf), tx_ser2to1 (8 symbols a 1.75 GHz cycle to 4 a 3.5 GHz cycle, on ck0_buf and",
+           "* ck180_buf), four tx_therm_enc (one a symbol), five tx_ser4to1 (one a driver branch: mu0 mu1 mu2 md0",
+           "* md1, on all four buffered phases) and tx_driver. The serialiser path is fed from vdd_ser, the driver",
+           "* from vdd_drv and the clock buffers from vdd_tck, so that the bench can integrate each one's energy.",
            wrap([".subckt tx_slice"] + ports)]
     q = [f"q{k}" for k in range(8)]
-    out.append(wrap(["xser2"] + d + ["ck0", "ck180"] + q + ["ck1g75", "rst", "vdd_ser", "vss", "tx_ser2to1"]))
+    out.append(wrap(["xtck"] + PHASES + TX_CK + ["vdd_tck", "vss", "tx_clkbuf"]))
+    out.append(wrap(["xser2"] + d + [TX_CK[0], TX_CK[2]] + q + ["ck1g75", "rst", "vdd_ser", "vss", "tx_ser2to1"]))
     for m in range(4):
         out.append(f"xenc{m} q{2*m} q{2*m+1} " + " ".join(f"{b}_s{m}" for b in BRANCHES) + f" vdd_ser vss tx_therm_enc")
     for b in BRANCHES:
-        out.append(f"xser4_{b} " + " ".join(f"{b}_s{m}" for m in range(4)) + " " + " ".join(PHASES)
+        out.append(f"xser4_{b} " + " ".join(f"{b}_s{m}" for m in range(4)) + " " + " ".join(TX_CK)
                    + f" {b} vdd_ser vss tx_ser4to1")
     out.append(wrap(["xdrv"] + BRANCHES + DRV_CODES + ["pad", "vdd_drv", "vss", "tx_driver"]))
     out.append(".ends tx_slice\n")

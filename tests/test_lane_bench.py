@@ -151,7 +151,7 @@ def test_word_timing_follows_the_plan():
 def test_energy_weights_leave_out_what_is_not_the_slice():
     assert analyse.ENERGY_WEIGHT["ckrx"] == pytest.approx(1 / 8)
     assert analyse.ENERGY_WEIGHT["ld"] == 0 and analyse.ENERGY_WEIGHT["lg"] == 0
-    assert all(analyse.ENERGY_WEIGHT[s] == 1 for s in ("ser", "drv", "ctle", "dac", "slc", "dmx", "dly", "div"))
+    assert all(analyse.ENERGY_WEIGHT[s] == 1 for s in ("ser", "drv", "tck", "ctle", "dac", "slc", "dmx", "dly", "div"))
 
 
 # ---- start-up decks ----------------------------------------------------------------------------------------
@@ -352,8 +352,8 @@ def test_energy_window_and_forwarded_clock_apart():
     fig = analyse.evaluate(w, 0.7, sent, 15e-12)
     per_ma = 0.7 * 1e-3 * UI / 2 * 1e12                 # pJ a bit for 1 mA over one symbol
     assert fig["energy_drv_pj_per_bit"] == pytest.approx(2 * per_ma, rel=1e-6)
-    # 1 mA on each supply: ser drv ctle dac slc dmx dly div at 1 (drv 2 mA), ckrx 1/8, ld and lg not counted
-    assert fig["energy_pj_per_bit"] == pytest.approx((9 + 1 / 8) * per_ma, rel=1e-6)
+    # 1 mA on each supply: ser drv tck ctle dac slc dmx dly div at 1 (drv 2 mA), ckrx 1/8, ld and lg not counted
+    assert fig["energy_pj_per_bit"] == pytest.approx((10 + 1 / 8) * per_ma, rel=1e-6)
     # line driver: 0.7 V behind 50 ohm into 0.35 V (7 mA) a leg; terminations 0.35 V at 7 mA a leg
     assert fig["energy_fwd_clock_pj_per_bit"] == pytest.approx(2 * 0.7 * 7 * per_ma / 0.7, rel=1e-6)
     assert fig["energy_fwd_clock_term_pj_per_bit"] == pytest.approx(2 * 0.35 * 7 * per_ma / 0.7, rel=1e-6)
