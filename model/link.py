@@ -5,6 +5,8 @@ Waveform (symbol n launched n UI after symbol 0; pulses_v[a-1] for a symbol of l
 
     y(t) = levels_v[0] + sum_n p_{a_n}(t - n UI)
 
+with each pulse scaled (pulse_scale, at most 10 % from 1) so that a long run of its level settles at levels_v.
+
 Sampling instants (clock part; whole periods T4 = 4 UI of the 3.5 GHz phases):
 
     t(m, p) = fwd_clock_phase_s + path_delay_s[code] + p UI + phase_error_s[p] + aperture_s + m T4
@@ -22,7 +24,7 @@ PARTS = ["link", "dac", "slicer", "clock", "noise"]
 
 
 class Link:
-    def __init__(self, params, level_tolerance_v=5e-3):
+    def __init__(self, params, level_tolerance_v=5e-3, max_pulse_scale_error=0.1):
         validate(params, PARTS)
         lk = params["link"]
         self.ui = float(lk["ui_s"])
@@ -47,7 +49,22 @@ class Link:
         # the top is flat to 1e-6)
         top = np.nonzero(self.pulses[2] >= self.pulses[2].max() * (1 - 1e-6))[0]
         self.t_main = float(0.5 * (self.t_pulse[top[0]] + self.t_pulse[top[-1]]))
+        # The transistor pulses of isolated symbols do not add up exactly to the held levels (the driver's and
+        # the termination's nonlinearity, the edges' timing: blocks/link.py reports by how much). Each pulse is
+        # scaled so that a long run of its level settles at levels_v (pulse_scale, printed by the blocks bench);
+        # a set that needs more than max_pulse_scale_error of it is refused as broken.
+        self.pulse_scale = self.normalise_pulses(max_pulse_scale_error)
         self.check_levels(level_tolerance_v)
+
+    def normalise_pulses(self, max_err):
+        run = self.run_levels()
+        scale = (self.levels_v[1:] - self.levels_v[0]) / (run[1:] - self.levels_v[0])
+        if not np.all(np.isfinite(scale)) or np.max(np.abs(scale - 1)) > max_err:
+            raise ParamsError("params: the pulses summed over a long run do not reproduce levels_v: "
+                              f"{np.round(run * 1e3, 2)} mV against {np.round(self.levels_v * 1e3, 2)} mV "
+                              f"(more than {100 * max_err:g} % apart)")
+        self.pulses = self.pulses * scale[:, None]
+        return scale
 
     # ---- pulses and waveform -----------------------------------------------------------------------------
     def pulse(self, a, t):

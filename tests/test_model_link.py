@@ -29,8 +29,21 @@ def rect_params(levels_v=(-0.125, -0.04, 0.045, 0.125), delay=150e-12, vn=1e-3):
 def test_levels_are_reproduced_and_a_broken_set_fails():
     L = link.Link(synthetic.params())
     assert np.max(np.abs(L.run_levels() - L.levels_v)) < 0.2e-3
+    assert np.allclose(L.pulse_scale, 1.0, atol=1e-3)
+    # pulses 3 % short (7.5 mV at level 3): each is scaled back by 1/0.97 so that long runs settle at levels_v
     p = synthetic.params()
-    p["link"]["pulses_v"] = p["link"]["pulses_v"] * 0.97        # 7.5 mV short at level 3
+    p["link"]["pulses_v"] = p["link"]["pulses_v"] * 0.97
+    L = link.Link(p)
+    assert np.allclose(L.pulse_scale, 1 / 0.97, rtol=2e-3)
+    assert np.max(np.abs(L.run_levels() - L.levels_v)) < 0.3e-3
+    # one pulse 3 % long, the others right: only that one is scaled, and down
+    p = synthetic.params()
+    p["link"]["pulses_v"] = np.asarray(p["link"]["pulses_v"]) * np.array([[1.0], [1.03], [1.0]])
+    s = link.Link(p).pulse_scale
+    assert s[1] == pytest.approx(1 / 1.03, rel=2e-3) and abs(s[0] - 1) < 1e-3 and abs(s[2] - 1) < 1e-3
+    # pulses half their size (a factor of 2): refused, not scaled
+    p = synthetic.params()
+    p["link"]["pulses_v"] = p["link"]["pulses_v"] * 0.5
     with pytest.raises(pm.ParamsError, match="levels_v"):
         link.Link(p)
 

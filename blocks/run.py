@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""Command benches `blocks` and `lane`: the slice measures its blocks at one corner, builds the model from them,
+runs its own training logic on the model, and judges the codes that the logic found on transistors.
+
+    python3 blocks/run.py blocks      block simulations, the model, the training logic on the model; then the
+                                      driver at the ZQ codes (Zout at the four levels, far-end RLM, the same codes
+                                      frozen over supply and temperature) and the model's sub-eye width at 1e-12
+    python3 blocks/run.py lane        all of the above again (benches share no results), then the whole
+                                      transistor lane with every code that the logic found, and the model's
+                                      prediction for that corner, those codes and that sampling instant against
+                                      the transistors'
+
+signoff runs it from the project's root with SIGNOFF_HEADER (models, temperature, parameters of the corner),
+SIGNOFF_NETLIST (every block), SIGNOFF_DIR (its run folder) and SIGNOFF_VDD set; --header/--netlist/--dir stand in.
+Every figure comes from a simulation of this run at this corner; nothing is read from another run. It prints
+"name = number" lines and exits non-zero when a simulation, the training or a measurement fails.
+
+The order (docs/training.md):
+  1. blocks/zq.py measure_zq: the replica driver's branch I-V, the ZQ comparator's references and offset, the
+     termination's I-V at each trim code (transistors);
+  2. verif/train.py train(steps = zq): the logic's three-point ZQ loop and termination trim on the ZQ model;
+  3. blocks/link.py measure_all_link at those driver codes and that trim: pulse responses through pads, channel,
+     rx_term and rx_ctle, the DAC's transfer, the slicer's offset and sampling instant, the clock path's delay a
+     code, its jitter from .noise and the divider's phase errors (transistors);
+  4. train(all steps) on the whole model: ZQ again (it must find the same codes), threshold adaptation, the delay
+     sweep; the codes of DQ 0 are the slice's;
+  5. blocks/zq.py measure_driver at those codes (transistors): Zout, levels, far-end RLM; and again with the codes
+     frozen at vdd -5 % / +5 % and at 0 and 100 C;
+  6. model/report.py: the model's sub-eye heights and widths at the trained codes, width at 1e-12 (an estimate);
+  7. (lane) lane/run_lane.py run() with those codes, and the model on the same symbols at the same instant.
+"""
+import argparse
+import json
+import os
+import re
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from blocks import common          # noqa: E402
+from model import params as mparams   # noqa: E402
+
+BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
+
+
+def say(msg):
+    print(f"# {msg}", flush=True)
+
+
+def header_at(header, d, name, vdd=None, temp=None):
+    """A copy of the corner's header with the supply or the temperature changed (codes frozen, conditions moved)."""
+    text = open(header).read()
+    if vdd is not None:
+        text, n = re.subn(r"^\.param vdd=\S+", f".param vdd={vdd:.6g}", text, flags=re.M)
+        if n != 1:
+            raise common.SimError(f"{header}: no single '.param vdd=' line to change")
+    if temp is not None:
+        text, n = re.subn(r"^\.temp \S+", f".temp {temp:g}", text, flags=re.M)
+        if n != 1:
+            raise common.SimError(f"{header}: no single '.temp' line to change")
+    path = os.path.join(d, f"header_{name}.sp")
+    with open(path, "w") as fh:
+        fh.write(text)
+    return path
+
+
+def print_figures(fig):
+    for k, v in fig.items():
+        if isinstance(v, bool):
+            v = int(v)
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
+
+
+def train_and_measure(header, netlist, d, vdd, corner):
+    """Steps 1 to 6: returns (params, training result, figures)."""
+    from blocks import zq as bzq, link as blink
+    from verif import train as vtrain
+    from model import report as mreport
+
+    t0 = time.time()
+    sub = lambda name: os.makedirs(os.path.join(d, name), exist_ok=True) or os.path.join(d, name)  # noqa: E731
+    p = {"corner": corner, "vdd": vdd,
+         "source": f"blocks/run.py at {corner}: blocks/zq.py, blocks/link.py decks of this run"}
+    say("1. ZQ path: replica driver branch I-V, comparator, termination (transistors)")
+    p["zq"] = bzq.measure_zq(header, netlist, sub("zq"), vdd)
+    mparams.validate(p, parts=["zq"])
+    say("2. the logic's ZQ loop on the ZQ model")
+    r1 = vtrain.train(p, sub("train_zq"), steps=("zq",), seed=1)
+    if r1.get("status") != "pass":
+        # the logic's verdict, not a failed simulation: the slice goes on with the codes its loop left (a failed
+        # calibration leaves saturated codes), and the rows judge what they give; the status is printed
+        say(f"   ZQ calibration on the model ended '{r1.get('status')}' (step {r1.get('fail_step')}, "
+            f"{r1.get('fail_reason')}): going on with the codes that the loop left")
+    codes = {b: int(r1["zq"][b]) for b in BRANCHES}
+    trim = r1["zq"].get("term_trim")
+    say(f"   driver codes {codes}, termination trim {trim}")
+    say("3. link: pulse responses, DAC, slicer, clock path (transistors)")
+    p.update(blink.measure_all_link(header, netlist, sub("link"), vdd, codes, term_trim=trim))
+    mparams.validate(p)
+    mparams.save(p, os.path.join(d, "params.json"))
+    say("4. the logic's whole training on the model")
+    r2 = vtrain.train(p, sub("train"), steps=("zq", "threshold", "delay"), seed=1)
+    with open(os.path.join(d, "training.json"), "w") as fh:
+        json.dump(r2, fh, indent=1)
+    if r2.get("status") != "pass":
+        say(f"   training on the model ended '{r2.get('status')}' (step {r2.get('fail_step')}, "
+            f"{r2.get('fail_reason')}): going on with the codes that the logic left")
+    if {b: int(r2["zq"][b]) for b in BRANCHES} != codes or r2["zq"].get("term_trim") != trim:
+        raise common.SimError(f"the whole training found ZQ codes {r2['zq']}, the ZQ step alone {r1['zq']}: "
+                              f"the same loop on the same ZQ model must find the same codes")
+    dac = [[int(c) for c in row] for row in r2["dac"]]
+    delay = int(r2["delay"])
+    say("5. the driver at the ZQ codes (transistors)")
+    drv = bzq.measure_driver(header, netlist, sub("driver"), vdd, codes, trim)
+    frozen = {}
+    text = open(header).read()
+    temp = float(re.search(r"^\.temp (\S+)", text, flags=re.M).group(1))
+    for name, v, tc in (("vdd_m5pct", 0.95 * vdd, None), ("vdd_p5pct", 1.05 * vdd, None),
+                        ("temp_0c", None, 0.0), ("temp_100c", None, 100.0)):
+        h = header_at(header, sub("frozen"), name, vdd=v, temp=tc)
+        frozen[name] = bzq.measure_driver(h, netlist, sub(f"frozen_{name}"), v if v else vdd, codes, trim)
+    say("6. the model at the trained codes (estimates)")
+    mfig = mreport.figures(p, dac, delay)
+    from model.link import Link
+    scale = Link(p).pulse_scale
+    fig = {"zout_min_ohm": drv["zout_min_ohm"], "zout_max_ohm": drv["zout_max_ohm"]}
+    for k, z in enumerate(drv["zout_ohm"]):
+        fig[f"zout_level{k}_ohm"] = z
+    fig["rlm"] = drv["rlm"]
+    for k, v in enumerate(drv["levels_far_v"]):
+        fig[f"far_level{k}_mv"] = 1e3 * v
+    for name, fr in frozen.items():
+        fig[f"zout_min_{name}_ohm"] = fr["zout_min_ohm"]
+        fig[f"zout_max_{name}_ohm"] = fr["zout_max_ohm"]
+        fig[f"rlm_{name}"] = fr["rlm"]
+    fig["subeye_width_ui"] = mfig["subeye_width_ui"]
+    for k, v in mfig.items():
+        if k != "subeye_width_ui" and isinstance(v, (int, float)):
+            fig[f"model_{k}"] = v
+    for a, sc in enumerate(scale, 1):
+        fig[f"model_pulse_scale_level{a}"] = float(sc)
+    for b in BRANCHES:
+        fig[f"code_{b}"] = codes[b]
+    if trim is not None:
+        fig["code_term_trim"] = trim
+    for ph in range(4):
+        for t, name in enumerate(("low", "mid", "high")):
+            fig[f"code_dac_p{ph}_{name}"] = dac[ph][t]
+    fig["code_delay"] = delay
+    fig["training_zq_pass"] = int(r1.get("status") == "pass")
+    fig["training_pass"] = int(r2.get("status") == "pass")
+    # the step that failed (0 none, 1 ZQ, 2 threshold adaptation, 3 delay sweep, 4 mission) and why
+    # (docs/registers.md's fail codes)
+    steps = {None: 0, "zq": 1, "threshold": 2, "delay": 3, "mission": 4}
+    fig["training_fail_step"] = steps[r2.get("fail_step")]
+    fig["training_fail_code"] = int(r2.get("fail_code") or 0)
+    fig["blocks_wall_s"] = time.time() - t0
+    return p, r2, {"codes": codes, "term_trim": trim, "dac": dac, "delay": delay}, fig
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("bench", choices=["blocks", "lane"])
+    ap.add_argument("--header")
+    ap.add_argument("--netlist")
+    ap.add_argument("--dir")
+    a = ap.parse_args()
+    try:
+        header, netlist, d, corner, vdd = common.signoff_env(a.header, a.netlist, a.dir)
+        common.write_spiceinit(d)
+        p, tr, codes, fig = train_and_measure(header, netlist, d, vdd, corner)
+    except (common.SimError, mparams.ParamsError, ValueError, KeyError, OSError) as exc:
+        common.fail(a.bench, str(exc))
+    print(f"{a.bench} at {corner}: every code below was found by the logic (rtl/) trained on the model built "
+          f"from this run's block simulations", flush=True)
+    if a.bench == "blocks":
+        print_figures(fig)
+        return 0
+    from lane import run_lane
+    from model import report as mreport
+    lane_codes = {"driver": codes["codes"], "term_trim": codes["term_trim"], "dac": codes["dac"],
+                  "delay": codes["delay"], "aperture_s": p["slicer"]["aperture_s"]}
+    try:
+        lf = run_lane.run(lane_codes, header, netlist, os.path.join(d, "lane"), vdd, corner)
+        cmp = mreport.compare_lane(p, codes["dac"], codes["delay"], lf)
+    except (common.SimError, ValueError, KeyError, OSError) as exc:
+        common.fail("lane", str(exc))
+    out = {k: v for k, v in lf.items() if isinstance(v, (int, float))}
+    out.update(cmp)
+    for k in ("code_mu0", "code_mu1", "code_mu2", "code_md0", "code_md1", "code_term_trim", "code_delay"):
+        if k in fig:
+            out[k] = fig[k]
+    print_figures(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
