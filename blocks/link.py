@@ -177,7 +177,8 @@ def _driver_lines(codes):
 
 
 def link_deck(header, netlist, codes, term_trim, plan, wave_file, root=ROOT):
-    """The pulse transient: bench clocks and data, five tx_ser4to1, tx_driver, channel_dq, the receiver."""
+    """The pulse transient: bench clocks, tx_clkbuf, bench data, five tx_ser4to1, tx_driver, channel_dq, the
+    receiver. The launch instants are read at the bench clocks' nodes (the buffer's inputs), as in the lane."""
     L = _hdr(header, netlist, "link: pulse responses, TX serialisers + driver + channel + rx_term + rx_ctle",
              root, channel=True)
     L += ["Vdd_ser vdd_ser 0 {vdd}", "Vdd_drv vdd_drv 0 {vdd}", "Vdd_rx vdd_rx 0 {vdd}", "Vchi chi 0 {vdd}",
@@ -192,9 +193,13 @@ def link_deck(header, netlist, codes, term_trim, plan, wave_file, root=ROOT):
         for k in range(4):
             lv = [BRANCH_ON[b](plan.levels[4 * n + k]) for n in range(nwords)]
             L += ldeck.step_source(f"d{b}_{k}", f"d{b}_{k}", lv, t_change, R_SRC_CLK)
+    # the TX clock buffer between the bench clocks and the serialisers, as in the lane's TX slice (there it also
+    # drives tx_ser2to1's ck0 and ck180, about a fifth more load on those two phases, which this deck leaves out)
+    L.append("xtck " + " ".join(f"t{ck}" for ck in PHASES) + " " + " ".join(f"b{ck}" for ck in PHASES)
+             + " vdd_ser 0 tx_clkbuf")
     for b in BRANCHES:
         L.append(f"xser4_{b} " + " ".join(f"d{b}_{k}" for k in range(4)) + " "
-                 + " ".join(f"t{ck}" for ck in PHASES) + f" {b} vdd_ser 0 tx_ser4to1")
+                 + " ".join(f"b{ck}" for ck in PHASES) + f" {b} vdd_ser 0 tx_ser4to1")
     L += _driver_lines(codes)
     L += _rx_lines(netlist, term_trim)
     vecs = ["v(outp)", "v(outn)", "v(tck270)"]

@@ -5,7 +5,8 @@ Waveform (symbol n launched n UI after symbol 0; pulses_v[a-1] for a symbol of l
 
     y(t) = levels_v[0] + sum_n p_{a_n}(t - n UI)
 
-with each pulse scaled (pulse_scale, at most 10 % from 1) so that a long run of its level settles at levels_v.
+with each pulse scaled (pulse_scale, at most 10 % from 1) so that a long run of its level sits at levels_v at the
+main cursor's phase.
 
 Sampling instants (clock part; whole periods T4 = 4 UI of the 3.5 GHz phases):
 
@@ -75,13 +76,16 @@ class Link:
         return np.interp(t, self.t_pulse, self.pulses[a - 1], left=0.0, right=0.0)
 
     def run_levels(self):
-        """The settled value of a long run of each level: levels_v[0] + sum_n p_a(t - n UI), averaged over
-        one UI of t well after the start (the check against levels_v)."""
-        t = self.t_pulse[-1] + np.linspace(0.0, self.ui, 16, endpoint=False)
+        """The value of a long run of each level at the main cursor's phase: levels_v[0] + sum_n p_a(t - n UI) at
+        t = t_main + whole UIs, late enough that every pulse has ended (the check against levels_v, at the phase
+        where the slicers sample; between those instants the transistor pulses do not add up to a flat run,
+        docs/failures/model-pulse-superposition.md)."""
+        m = self.span_ui + 1
+        t = np.array([self.t_main + m * self.ui])
         out = [self.levels_v[0]]
         for a in (1, 2, 3):
-            s = sum(self.pulse(a, t - n * self.ui) for n in range(self.span_ui + 1))
-            out.append(self.levels_v[0] + float(np.mean(s)))
+            s = sum(self.pulse(a, t - n * self.ui) for n in range(m + 2))
+            out.append(self.levels_v[0] + float(s[0]))
         return np.array(out)
 
     def check_levels(self, tol):

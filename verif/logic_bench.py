@@ -47,7 +47,7 @@ class Bench:
     def __init__(self, dut, ndq, params=None, seed=1, r_zq=None):
         self.dut, self.ndq, self.seed = dut, ndq, seed
         self.params = params
-        self.link = Link(params) if params is not None else None
+        self.link = Link(params) if params is not None and "link" in params else None
         self.zq = ZqPath(params, r_zq) if params is not None else None
         self.source = "off"            # off, zeros, loopback, model
         self.zq_stuck = None           # None: the model answers; 0 or 1: a stuck comparator

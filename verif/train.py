@@ -44,7 +44,8 @@ FAIL_REASONS = {0: "none", 1: "time-out", 2: "no open delay window", 3: "ZQ code
 def train(params, workdir, steps=("zq", "threshold", "delay"), seed=1, overrides=None, ndq=8):
     from model.params import save, validate
     from verif import sim
-    validate(params)
+    # the ZQ step alone needs only the ZQ part of the model (the link is measured at the codes it finds)
+    validate(params, parts=["zq"] if set(steps) <= {"zq"} else None)
     unknown = [s for s in steps if s not in ("zq", "threshold", "delay", "mission")]
     if unknown:
         raise ValueError(f"unknown steps {unknown}")
@@ -82,9 +83,9 @@ async def run_in_cocotb(dut, ndq):
 
     with open(os.environ["IPAM_TRAIN"]) as fh:
         cfg = json.load(fh)
-    params = load(cfg["params"])
-    ov = cfg["overrides"]
     steps = cfg["steps"]
+    params = load(cfg["params"], parts=["zq"] if set(steps) <= {"zq"} else None)
+    ov = cfg["overrides"]
     b = lb.Bench(dut, ndq, params, cfg["seed"])
     b.source = "off"
     b.start_loops()
