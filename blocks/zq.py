@@ -304,8 +304,10 @@ def _run_tran(d, name, make):
                   f"{TMAX[k + 1] * 1e12:.1f} ps", file=sys.stderr)
 
 
-def comparator_deck(header, netlist, vdd, out_file, tmax=TMAX[0]):
-    """Three zq_comparators (rsel 0, 1, 2), each pad through 25 ohm || 200 fF ramped around its reference."""
+def comparator_deck(header, netlist, vdd, out_file, tmax=TMAX[0], centres=None, op_only=False):
+    """Three zq_comparators (rsel 0, 1, 2), each pad through 25 ohm || 200 fF ramped around centres[k] (volts: the
+    references as an operating point of the same deck found them; vdd/6, vdd/3, vdd/2 when not given). op_only:
+    the operating point alone (the references and taps), no transient."""
     L = _hdr(header, netlist, "ZQ comparator: references and offset, 218.75 MHz clock")
     n = len(RAMP_MV)
     t_stop = T0_ZQ + (n - 0.5) * T_ZQ
@@ -323,7 +325,8 @@ def comparator_deck(header, netlist, vdd, out_file, tmax=TMAX[0]):
             ta = 0.0 if j == 0 else T0_ZQ + (j - 0.5) * T_ZQ + 10e-12
             tb = T0_ZQ + (j + 0.5) * T_ZQ - 10e-12
             pts += [(ta, mv), (tb, mv)]
-        pw = " ".join(f"{t:.6e} {{vdd/{frac}+{mv * 1e-3:.6e}}}" for t, mv in pts)
+        centre = f"vdd/{frac}" if centres is None else f"{centres[k]:.9g}"
+        pw = " ".join(f"{t:.6e} {{{centre}+{mv * 1e-3:.6e}}}" for t, mv in pts)
         L += [f"Vz{k} zg{k} 0 pwl({pw})", f"Rz{k} zg{k} zq{k} 25", f"Cz{k} zq{k} 0 {{200f*cscale}}",
               f"Xc{k} zq{k} rs0_{k} rs1_{k} clk{k} out{k} vdd 0 zq_comparator",
               f"Nlp{k} lo{k} out{k} vdd vdd pmos_lvt l=20n nfin=2",
@@ -333,6 +336,9 @@ def comparator_deck(header, netlist, vdd, out_file, tmax=TMAX[0]):
     for k, tap in enumerate(("t1", "t2", "t3")):
         L += [f"let x = v(xc{k}.ref)", f'echo "ref{k}_v = $&x"',
               f"let x = v(xc{k}.{tap})", f'echo "tap{k}_v = $&x"']
+    if op_only:
+        L += [".endc", TRAN_OPTIONS, ".end"]
+        return "\n".join(L) + "\n", t_stop
     L += [f"tran 1p {t_stop:.6e} 0 {tmax:.3g}", f"wrdata {out_file} v(out0) v(out1) v(out2) v(clk0)", ".endc",
           TRAN_OPTIONS, ".end"]
     return "\n".join(L) + "\n", t_stop
@@ -350,7 +356,7 @@ def decisions(t, out, vdd, n, t0=T0_ZQ, period=T_ZQ):
 
 
 def comparator_flip(outs):
-    """The flip point (mV from the ideal reference) of one ramp of decisions (RAMP_MV: -5 mV, then -2 to +2 mV
+    """The flip point (mV from the ramp's centre) of one ramp of decisions (RAMP_MV: -5 mV, then -2 to +2 mV
     in 0.5 mV steps)."""
     o = np.asarray(outs)
     if o.size != len(RAMP_MV) or o[0] != 0:
@@ -388,12 +394,16 @@ def measure_zq(header, netlist, d, vdd, r_zq=50.0):
     term_i = np.array([tt[f"i(vm_t{t})"] for t in range(16)])
     if not np.all(term_i[:, -1] > 0):
         raise MeasureError("rx_term: no current into the termination at vdd")
-    # comparator
-    t_stop = comparator_deck(header, netlist, vdd, "comparator.txt")[1]
-    cpu += _run_tran(d, "comparator", lambda tmax: comparator_deck(header, netlist, vdd, "comparator.txt", tmax)[0])
-    fig = read_figures(os.path.join(d, "comparator.log"), [f"{n}{k}_v" for n in ("ref", "tap") for k in range(3)])
+    # comparator: the references that the ladder and the selector give (an operating point), then a ramp of
+    # decisions around each of them (a selector or ladder that gives another voltage is measured as it is)
+    names = [f"{n}{k}_v" for n in ("ref", "tap") for k in range(3)]
+    cpu += _run(d, "comparator_op", comparator_deck(header, netlist, vdd, "comparator.txt", op_only=True)[0])
+    fig = read_figures(os.path.join(d, "comparator_op.log"), names)
     refs = [fig[f"ref{k}_v"] for k in range(3)]
     taps = [fig[f"tap{k}_v"] for k in range(3)]
+    t_stop = comparator_deck(header, netlist, vdd, "comparator.txt", centres=refs)[1]
+    cpu += _run_tran(d, "comparator", lambda tmax: comparator_deck(header, netlist, vdd, "comparator.txt", tmax,
+                                                                   centres=refs)[0])
     try:
         from measure.wrdata import read_wrdata
         w = read_wrdata(os.path.join(d, "comparator.txt"), expect=("v(out0)", "v(out1)", "v(out2)"), t_end=t_stop)
@@ -402,8 +412,8 @@ def measure_zq(header, netlist, d, vdd, r_zq=50.0):
     offsets = []
     for k, frac in enumerate((6, 3, 2)):
         o = decisions(w["time"], w[f"v(out{k})"], vdd, len(RAMP_MV))
-        # the ramp is around vdd/frac; the offset is against the reference actually at the pair
-        offsets.append(vdd / frac + comparator_flip(o) * 1e-3 - refs[k])
+        # the ramp is around the reference actually at the pair; the flip's distance from it is the offset
+        offsets.append(comparator_flip(o) * 1e-3)
     return {
         "v_pad": v_pad.tolist(),
         "i_pu_full": [cur[b].tolist() for b in ("mu0", "mu1", "mu2")],

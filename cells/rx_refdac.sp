@@ -4,19 +4,27 @@
 * c(i) -> c(i)n -> c(i)b (pmos_slvt / nmos_slvt nfin=4). c(i)b drives the 2R leg of bit i of a voltage-mode R-2R
 * ladder for the p output, c(i)n the same leg of a second ladder for the n output, so that n carries the
 * complement code 63 - k and p - n = alpha vdd (2k - 63)/64. Each ladder: 2R = 400k legs, R = 200k between bit
-* nodes, 2R termination to vss at the LSB end; its MSB node is the output (Thevenin 200k). Ra = 51.7k to vss and
-* Rb = 332k to vdd at the output scale the ladder by alpha = 0.183 and lift it by 0.11 vdd: output = 0.183 V(ladder)
-* + 0.11 vdd, i.e. 2 mV a code on each side, 4 mV a code in p - n at vdd = 0.7 V, range -126 to +126 mV, common
-* mode 0.2 vdd = 140 mV at tt (the CTLE's output CM at tt, benches/rx_ctle.sp). Co = 30 fF on each output holds the
-* reference against slicer kickback; the output resistance is 36.6k.
+* nodes, 2R termination to vss at the LSB end; its MSB node is the output (Thevenin 200k). Ra = 94.8k to vss and
+* Rb = 1230k to vdd at the output scale the ladder by alpha = 0.306 and lift it by 0.0497 vdd: about 3.3 mV a code
+* on each side, 6.7 mV a code in p - n at vdd = 0.7 V, range -210 to +210 mV, common mode 0.2 vdd = 140 mV at tt
+* (the CTLE's output CM at tt, benches/rx_ctle.sp). Co = 30 fF on each output holds the reference against slicer
+* kickback; the output resistance is 61.1k.
+* Range and step are set by the mismatch bench (mismatch/run.py, ss_0p665V_100C, 20 seeds, delvtrand 15 mV over
+* the root of the fins): the slicers' input-referred offsets are 26.7 mV sigma (-55 to +62 mV, mostly from the
+* latch pairs), and the logic tracks the levels either side of each threshold with the slicer itself, so the DAC
+* must reach the outer CTLE levels (about +-116 mV at ss) less a slicer's offset: 174 mV over those seeds. The
+* first scaling (Ra 51.7k, Rb 332k: +-119 mV, 3.8 mV a code at ss) left the threshold error at 26.0 mV
+* (docs/failures/mismatch-dac-range.md); this one gives +-199.5 mV at ss (outer level plus 3.1 sigma of offset) and
+* a largest step of 6.37 mV, so half a step (3.2 mV) stays under a third of the specification's 10 mV.
 * Why R-2R driven by inverters: 24 transistors a threshold (a 64-tap string with a 64:1 pass-gate tree would need
 * about 260), so the lane deck stays small; no DC current flows through a matched switch, and a threshold shift of
 * a driver device changes its on-resistance (about 1 kohm at nfin=4) by a small share of the 400k leg, so the
-* codes stay monotonic under mismatch. Sizes: R = 200k keeps the static current near 22 uA for the three
+* codes stay monotonic under mismatch. Sizes: R = 200k keeps the static current near 14 uA for the three
 * thresholds (benches/rx_refdac.sp) with settling to 1 mV in about 4 ns after a full-scale code step; nfin=4 drivers
 * keep the pull-up / pull-down on-resistance difference small against 2R, which sets the largest step error
-* (at the mid-code carry 31 -> 32). Values from benches/rx_refdac.sp at tt_0p70V_25C: step 3.99 mV, smallest step
-* 3.70 mV, range -125.7 to +125.7 mV, settling 3.8 ns to 1 mV, 21.9 uA.
+* (at the mid-code carry 31 -> 32). Values from benches/rx_refdac.sp: tt_0p70V_25C step 6.67 mV, range -210.1 to
+* +210.1 mV, CM 139.9 mV; ss_0p665V_100C step 6.33 mV (largest 6.37, smallest 5.75), range -199.5 to +199.5 mV,
+* CM 132.8 mV, settling 3.87 ns to 1 mV, 13.7 uA; ff_0p735V_0C step 7.01 mV, range -220.7 to +220.7 mV.
 .subckt rx_refdac_thr c0 c1 c2 c3 c4 c5 p n vdd vss
 Nia0 c0n c0 vdd vdd pmos_slvt l=20n nfin=4
 Nib0 c0n c0 vss vss nmos_slvt l=20n nfin=4
@@ -55,8 +63,8 @@ Rsp3 p3 p4 {200k*rscale}
 Rlp4 c4b p4 {400k*rscale}
 Rsp4 p4 p {200k*rscale}
 Rlp5 c5b p {400k*rscale}
-Rap p vss {51.7k*rscale}
-Rbp p vdd {332k*rscale}
+Rap p vss {94.8k*rscale}
+Rbp p vdd {1230k*rscale}
 Cop p vss {30f*cscale}
 * n ladder, legs driven by c(i)n
 Rtn n0 vss {400k*rscale}
@@ -71,8 +79,8 @@ Rsn3 n3 n4 {200k*rscale}
 Rln4 c4n n4 {400k*rscale}
 Rsn4 n4 n {200k*rscale}
 Rln5 c5n n {400k*rscale}
-Ran n vss {51.7k*rscale}
-Rbn n vdd {332k*rscale}
+Ran n vss {94.8k*rscale}
+Rbn n vdd {1230k*rscale}
 Con n vss {30f*cscale}
 Cw1 c0n vss {0.15f*wload}
 Cw2 c0b vss {0.15f*wload}

@@ -18,7 +18,7 @@
 // outer level beyond it: the mean is then pulled towards the middle by half of what lies beyond; status only).
 
 module dq_thr_adapt #(
-  parameter logic [5:0] RST_LO = 6'd11, RST_MID = 6'd31, RST_HI = 6'd52  // lane/codes.toml's typical codes
+  parameter logic [5:0] RST_LO = 6'd19, RST_MID = 6'd31, RST_HI = 6'd44  // -83 / -3 / +83 mV: rx_refdac's codes nearest the CTLE's mid-levels at tt
 ) (
   input  logic        clk,
   input  logic        rst,

@@ -70,7 +70,7 @@ module ipam_logic #(
   logic [3:0]  r_al_ovr  [NDQ];
   logic [NDQ-1:0] r_dac_ovr_en, r_dly_ovr_en, r_al_ovr_en;
 
-  localparam logic [71:0] DAC_RST = {4{6'd52, 6'd31, 6'd11}};   // lane/codes.toml: high, mid, low
+  localparam logic [71:0] DAC_RST = {4{6'd44, 6'd31, 6'd19}};   // high, mid, low: +83 / -3 / -83 mV (rx_refdac at tt)
 
   always_ff @(posedge clk or posedge rst_w)
     if (rst_w) begin

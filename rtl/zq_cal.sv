@@ -138,7 +138,7 @@ module zq_cal (
       state <= S_IDLE; sub <= 4'd8; val <= '0; tc <= '0; first <= 1'b0;
       zq_clk <= 1'b0; done <= 1'b0; range <= 1'b0; sat <= '0;
       c0 <= '0; c1 <= '0; c2 <= '0; c3 <= '0; c4 <= '0; c5 <= '0; c6 <= '0; cterm <= '0;
-      cal_code <= {5'd20, 5'd20, 5'd18, 5'd18, 5'd18};   // lane/codes.toml's typical codes until calibrated
+      cal_code <= {5'd20, 5'd20, 5'd18, 5'd18, 5'd18};   // the driver's typical codes (cells/tx_driver.sp) until calibrated
       cal_trim <= 4'd8;
     end else begin
       case (state)

@@ -99,7 +99,7 @@ async def run_in_cocotb(dut, ndq):
     for k, v in ov.get("timeouts", {}).items():
         await b.write(regs_to[k], int(v))
     if "dac" in ov or "delay" in ov:
-        dac = np.asarray(ov.get("dac", [[11, 31, 52]] * 4), dtype=int)
+        dac = np.asarray(ov.get("dac", [[19, 31, 44]] * 4), dtype=int)
         for dq in range(ndq):
             for p in range(4):
                 c = dac[p]

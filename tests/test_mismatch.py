@@ -1,0 +1,253 @@
+"""Known-answer cases for the mismatch bench's own arithmetic (mismatch/run.py, mismatch/standin.py)."""
+import os
+import re
+
+import numpy as np
+import pytest
+
+from blocks.common import SimError
+from mismatch import run as R
+from mismatch import standin
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ---- the delvtrand draw ----------------------------------------------------------------------------------------
+def test_draw_sigma_scales_with_one_over_root_nfin():
+    n = 20000
+    nfins = [1] * n + [4] * n + [16] * n
+    dv = R.draw_delvtrand(np.random.default_rng(7), nfins)
+    for j, want in enumerate((15e-3, 7.5e-3, 3.75e-3)):         # 1/nfin would give 3.75 mV at nfin 4
+        s = dv[j * n:(j + 1) * n].std()
+        assert abs(s / want - 1) < 0.03, (j, s)
+    assert abs(dv.mean()) < 0.3e-3
+
+
+def test_draw_bad_nfin():
+    with pytest.raises(ValueError):
+        R.draw_delvtrand(np.random.default_rng(1), [4, 0])
+
+
+def test_fixed_seeds_reproduce():
+    assert len(R.SEEDS) == 20 and R.SEEDS[0] == ("seed_01", 1001) and R.SEEDS[-1] == ("seed_20", 1020)
+    nf_s, nf_d = [8, 8, 2], [4, 4]
+    a = R.seed_draws(np.random.default_rng(1001), nf_s, nf_d)
+    b = R.seed_draws(np.random.default_rng(1001), nf_s, nf_d)
+    c = R.seed_draws(np.random.default_rng(1002), nf_s, nf_d)
+    assert list(a)[:4] == [(0, "slicer", 0), (0, "slicer", 1), (0, "slicer", 2), (0, "dac")]
+    assert len(a) == 16
+    for k in a:
+        assert np.array_equal(a[k], b[k])
+        assert not np.array_equal(a[k], c[k])
+    # the first value of seed_01 is the generator's first normal draw scaled by 15 mV / sqrt(8)
+    assert a[(0, "slicer", 0)][0] == pytest.approx(np.random.default_rng(1001).standard_normal() * 15e-3 / np.sqrt(8))
+
+
+# ---- netlist copies --------------------------------------------------------------------------------------------
+def test_devices_and_mismatched_copy():
+    subs = R.read_subckts(open(os.path.join(CASES, "mismatch_cells.sp")).read())
+    devs = R.devices(subs, "top")
+    assert [(d[0], d[2]) for d in devs] == [("Nt1", 8), ("Xa.Nl1", 4), ("Xa.Nl2", 2), ("Nt2", 1),
+                                           ("Xb.Nl1", 4), ("Xb.Nl2", 2)]
+    vals = [1e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3]
+    text = R.mismatched_copy(subs, "top", "s01", vals)
+    copies = R.read_subckts(text)
+    assert set(copies) == {"top_s01", "leaf_s01_xa", "leaf_s01_xb"}
+    got = {}
+    for name, (_, body) in copies.items():
+        for line in body:
+            m = re.search(r"delvtrand=(\S+)", line)
+            if m:
+                got[(name, line.split()[0])] = float(m.group(1))
+    assert got == {("top_s01", "Nt1"): 1e-3, ("leaf_s01_xa", "Nl1"): 2e-3, ("leaf_s01_xa", "Nl2"): 3e-3,
+                   ("top_s01", "Nt2"): 4e-3, ("leaf_s01_xb", "Nl1"): 5e-3, ("leaf_s01_xb", "Nl2"): 6e-3}
+    xa = [l for l in copies["top_s01"][1] if l.startswith("Xa")][0]
+    assert xa.split()[-1] == "leaf_s01_xa"
+    with pytest.raises(ValueError):
+        R.mismatched_copy(subs, "top", "s01", vals[:5])
+    with pytest.raises(ValueError):
+        R.mismatched_copy(subs, "top", "s01", vals + [7e-3])
+    with pytest.raises(ValueError):
+        R.devices(subs, "nosuch")
+
+
+# ---- the flip-point finder -------------------------------------------------------------------------------------
+@pytest.mark.parametrize("thr", [0.3e-3, -1.1e-3, 1.9e-3])
+def test_flip_point_known_ramps_both_directions(thr):
+    up = R.ramp(0.0, 2e-3, 0.5e-3)
+    want = np.floor((thr - up[0]) / 0.5e-3) * 0.5e-3 + up[0] + 0.25e-3    # midpoint of the step it lies in
+    f_up = R.flip_point(up, (up > thr).astype(int))
+    dn = up[::-1]
+    f_dn = R.flip_point(dn, (dn > thr).astype(int))
+    assert f_up == pytest.approx(want, abs=1e-9)
+    assert f_dn == pytest.approx(want, abs=1e-9)
+    assert abs(f_up - thr) <= 0.25e-3 + 1e-12
+
+
+def test_flip_point_hysteresis_seen():
+    up = R.ramp(0.0, 2e-3, 0.5e-3)
+    f_up = R.flip_point(up, (up > 1.2e-3).astype(int))        # rising ramp flips late (1.25 mV)
+    dn = up[::-1]
+    f_dn = R.flip_point(dn, (dn > -1.2e-3).astype(int))       # falling ramp flips early (-1.25 mV)
+    assert f_up - f_dn == pytest.approx(2.5e-3, abs=1e-9)
+    assert (f_up + f_dn) / 2 == pytest.approx(0.0, abs=1e-9)
+
+
+def test_flip_point_dither_zone():
+    up = R.ramp(0.0, 3e-3, 0.25e-3)
+    d = (up > 0.6e-3).astype(int)
+    zone = (up > -0.4e-3) & (up < 1.6e-3)                       # alternating decisions 1 mV either side of 0.6 mV
+    d[zone] = np.arange(zone.sum()) % 2
+    f = R.flip_point(up, d)
+    assert abs(f - 0.6e-3) <= 0.25e-3
+    assert R.flip_point(up[::-1], d[::-1]) == pytest.approx(f, abs=1e-12)
+
+
+def test_flip_point_out_of_window_and_bad_input():
+    up = R.ramp(0.0, 2e-3, 0.5e-3)
+    with pytest.raises(R.OutOfWindow) as e:
+        R.flip_point(up, np.zeros(up.size, int))
+    assert e.value.side == +1
+    with pytest.raises(R.OutOfWindow) as e:
+        R.flip_point(up, np.ones(up.size, int))
+    assert e.value.side == -1
+    with pytest.raises(ValueError):                             # decisions fall with the input: a sign error
+        R.flip_point(up, (up < 0.3e-3).astype(int))
+    with pytest.raises(ValueError):                             # no order at all
+        R.flip_point(up, np.arange(up.size) % 2)
+    with pytest.raises(ValueError):
+        R.flip_point([0, 1e-3, 3e-3], [0, 1, 1])               # not a uniform ramp
+    with pytest.raises(ValueError):
+        R.flip_point(up, (up > 0).astype(int)[:-1])
+
+
+def test_find_flips_moves_its_window(monkeypatch):
+    thr = {"a": 0.7e-3, "b": 12.2e-3, "c": -9.6e-3}
+
+    def fake_decide(runner, tag, header, netlist, mm, vdd, cases, dacs, vth, max_step=None, reltol=None):
+        return {c["name"]: [int(v > thr[c["name"]]) for v in c["values"]] for c in cases}
+
+    monkeypatch.setattr(R, "decide", fake_decide)
+    cases = [{"name": k} for k in thr]
+    win = dict(halfwidth=2e-3, step=0.5e-3, both=True)          # moves of 3.5 mV, at most R.MAX_SHIFTS = 12
+    assert R.MAX_SHIFTS == 12
+    out = R.find_flips(None, "t", "", "", "", 0.7, cases, {k: 0.0 for k in thr}, win)
+    for k, t in thr.items():
+        u, d = out[k]
+        assert abs(u - t) <= 0.25e-3 + 1e-12 and abs(d - t) <= 0.25e-3 + 1e-12
+    with pytest.raises(SimError):                               # too far for MAX_SHIFTS window moves
+        thr["a"] = 60e-3                                        # 12 moves of 3.5 mV reach 42 mV
+        R.find_flips(None, "t", "", "", "", 0.7, [{"name": "a"}], {"a": 0.0}, win)
+
+
+def test_find_flips_wrong_presets_fail(monkeypatch):
+    def inverted(runner, tag, header, netlist, mm, vdd, cases, dacs, vth, max_step=None, reltol=None):
+        return {c["name"]: [int(v < 0) for v in c["values"]] for c in cases}
+
+    monkeypatch.setattr(R, "decide", inverted)
+    with pytest.raises(SimError):
+        R.find_flips(None, "t", "", "", "", 0.7, [{"name": "a"}], {"a": 0.0}, R.FINE)
+
+
+def test_deck_holds_each_value_across_its_edge():
+    vals = [-0.02, 0.001, 0.002, -0.003]
+    case = {"name": "k", "sub": "rx_slicer", "values": vals, "cm_in": 0.16, "ref": ("cm", 0.13, 0.0)}
+    deck, names = R.slicer_deck("t", "h", "n", "m", [case], [], 0.665)
+    line = [l for l in deck.splitlines() if l.startswith("vip_k ")][0]
+    nums = [float(x[:-1]) * (1e-12 if x.endswith("p") else 1e-3)
+            for x in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    t, v = np.array(nums[0::2]), np.array(nums[1::2])
+    for k, want in enumerate(vals):
+        edge = R.T_FIRST + k * R.T_CLK
+        assert np.interp(edge, t, v) == pytest.approx(want / 2, abs=1e-9)
+        assert np.interp(edge - 0.3 * R.T_CLK, t, v) == pytest.approx(want / 2, abs=1e-9)
+        assert np.interp(edge + 0.45 * R.T_CLK, t, v) == pytest.approx(want / 2, abs=1e-9)
+    assert names == [[f"q_k_{k}" for k in range(4)]]
+    ats = [float(m) * 1e-12 for m in re.findall(r"find v\(q_k\) at=([0-9.]+)p", deck)]
+    assert ats == pytest.approx([R.T_FIRST + k * R.T_CLK + R.T_SAMPLE for k in range(4)], abs=1e-15)
+
+
+# ---- the worst over seeds and thresholds ----------------------------------------------------------------------
+def test_worst_both_orders():
+    e = {("seed_01", 0, 0): 1e-3, ("seed_02", 0, 2): -5e-3, ("seed_03", 0, 1): 2e-3, ("seed_04", 0, 0): 4.9e-3}
+    assert R.worst(e) == (("seed_02", 0, 2), -5e-3)
+    assert R.worst(dict(reversed(list(e.items())))) == (("seed_02", 0, 2), -5e-3)
+    e[("seed_05", 0, 1)] = 6e-3
+    assert R.worst(e) == (("seed_05", 0, 1), 6e-3)
+    with pytest.raises(ValueError):
+        R.worst({})
+    with pytest.raises(ValueError):
+        R.worst({"a": float("nan")})
+
+
+# ---- reading the simulation's output ---------------------------------------------------------------------------
+def test_parse_values_good_missing_garbled():
+    log = "q_a_0               =  6.650000e-01\nq_a_1 = 1.2e-3\nnoise line\n"
+    assert R.parse_values(log, ["q_a_0", "q_a_1"]) == {"q_a_0": 0.665, "q_a_1": 1.2e-3}
+    with pytest.raises(SimError):
+        R.parse_values(log, ["q_a_0", "q_a_2"])
+    with pytest.raises(SimError):
+        R.parse_values("q_a_0 = 6.6.5e-01\n", ["q_a_0"])
+    with pytest.raises(SimError):
+        R.parse_values("q_a_0 = nan\n", ["q_a_0"])
+    with pytest.raises(SimError):
+        R.parse_values("", ["q_a_0"])
+
+
+# ---- targets and the stand-in adaptation -----------------------------------------------------------------------
+def test_targets_no_isi_are_midpoints():
+    lv = [-0.10, -0.03, 0.04, 0.12]
+    p = standin.standin_link_params(lv, 0.665, "test")
+    t = R.targets_v(p, 32)[0]
+    assert t.shape == (4, 3)
+    for ph in range(4):
+        assert t[ph] == pytest.approx([-0.065, 0.005, 0.08], abs=1e-9)
+        assert R.targets_v(p, 32)[2][ph] == pytest.approx(lv, abs=1e-9)
+        m = R.level_means_v(p, ph, 32)                          # the own superposition agrees
+        assert (m[:-1] + m[1:]) / 2 == pytest.approx([-0.065, 0.005, 0.08], abs=1e-9)
+
+
+def test_targets_follow_the_sampling_instant():
+    h = np.array([0.06, 0.12, 0.18])                            # main cursors; a post-cursor of half of each
+    p = standin.standin_link_params([-0.09, -0.03, 0.03, 0.09], 0.665, "test")
+    k = len(p["link"]["pulses_v"][0])
+    p["link"]["pulses_v"] = [list(np.r_[np.full(k, x), np.full(k, x / 2)]) for x in h]
+    p["link"]["levels_v"] = list(-0.09 + np.r_[0, 1.5 * h])    # long runs: 1.5 times the cursor
+    t_first = R.targets_v(p, 32)[0]
+    spacing = np.diff(t_first[0])
+    assert spacing == pytest.approx([0.06, 0.06], abs=2e-3)    # cursor spacing, not the DC spacing of 0.09
+    m = R.level_means_v(p, 0, 32)
+    assert (m[:-1] + m[1:]) / 2 == pytest.approx(t_first[0], abs=1e-9)
+    with pytest.raises(ValueError):                             # no rising levels: a broken pulse set
+        p["link"]["pulses_v"] = [list(np.zeros(2 * k))] * 3
+        R.level_means_v(p, 0, 32)
+
+
+def test_nearest_codes_follow_the_offset_sign():
+    thr = np.tile(np.linspace(-0.12, 0.12, 64), (4, 3, 1))
+    off = np.zeros((4, 3))
+    tgt = np.array([[-0.075, 0.0, 0.077]] * 4)
+    c0 = standin.nearest_codes(thr, off, tgt)
+    off[0, 2] = +0.02            # the slicer flips 20 mV late: the DAC must go 20 mV lower
+    off[1, 0] = -0.02
+    c1 = standin.nearest_codes(thr, off, tgt)
+    step = 0.24 / 63
+    assert abs(c1[0, 2] - c0[0, 2] - (-0.02 / step)) <= 1
+    assert abs(c1[1, 0] - c0[1, 0] - (0.02 / step)) <= 1
+    assert c1[2, 1] == c0[2, 1]
+
+
+def test_dac_deck_sets_each_code_bit_lsb_first():
+    deck, names = R.dac_deck("t", "h", "n", "m", [{"inst": "d", "sub": "rx_refdac", "ops": [(0, 5, 63), (1, 32, 62)]}],
+                             0.665)
+    alters = re.findall(r"^alter vc_d_(\d)(\d) dc = (\S+)$", deck, re.M)
+    assert len(alters) == 2 * 18
+    first, second = alters[:18], alters[18:]
+    got = {(int(t), int(b)): float(v) > 0 for t, b, v in first}
+    for t, code in enumerate((0, 5, 63)):
+        assert [got[(t, b)] for b in range(6)] == [bool(code >> b & 1) for b in range(6)]
+    got = {(int(t), int(b)): float(v) > 0 for t, b, v in second}
+    assert [got[(1, b)] for b in range(6)] == [False] * 5 + [True]     # 32: only c5
+    assert names == ["t_d_0_0", "t_d_1_5", "t_d_2_63", "t_d_0_1", "t_d_1_32", "t_d_2_62"]
+    with pytest.raises(ValueError):
+        R.dac_deck("t", "h", "n", "m", [{"inst": "d", "sub": "x", "ops": [(0, 64, 0)]}], 0.665)

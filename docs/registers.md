@@ -22,7 +22,7 @@ Reset values are given in brackets. Time-outs and counts are in word-clock cycle
 | 0x09 | THR_CFG | rw | [7:0] lock words: error-free msb words before the PRBS reference locks (>= 1) [16]; [14:8] k: votes an integrator step (1..127) [4]; [27:16] words a tracking phase (>= 64) [512] |
 | 0x0A | DLY_CFG | rw | [7:0] words to settle after each code change [8]; [15:8] words counted a code (>= 1) [32]; [21:16] narrowest window accepted (>= 1) [1] |
 | 0x0B | MIS_CFG | rw | [7:0] consecutive words in which the marker must sit at the same offset (>= 1) [4] |
-| 0x10 | DRV_CODE | ro | [24:0] driver codes in use (`drv_code`): [4:0] cmu0, [9:5] cmu1, [14:10] cmu2, [19:15] cmd0, [24:20] cmd1 [18 18 18 20 20, lane/codes.toml's typical codes, until calibrated] |
+| 0x10 | DRV_CODE | ro | [24:0] driver codes in use (`drv_code`): [4:0] cmu0, [9:5] cmu1, [14:10] cmu2, [19:15] cmd0, [24:20] cmd1 [18 18 18 20 20, the driver's typical codes (cells/tx_driver.sp), until calibrated] |
 | 0x11 | TERM_TRIM | ro | [3:0] termination trim in use (`term_trim`) [8] |
 | 0x12 | ZQ_COUNT0 | ro | [6:0] C0, [14:8] C1, [22:16] C2, [30:24] C3: the counts of the last calibration |
 | 0x13 | ZQ_COUNT1 | ro | [6:0] C4, [14:8] C5, [22:16] C6, [27:24] termination count |
@@ -36,7 +36,7 @@ DQ d (0..NDQ-1) at base 0x40 + 0x10 d (DQ 0 at 0x40, DQ 7 at 0xB0); offsets:
 | offset | name | access | bits |
 |---|---|---|---|
 | 0x0..0x3 | DAC_Pp | ro | phase p (ck0, ck90, ck180, ck270) codes in use: [5:0] low, [13:8] mid, [21:16] high threshold |
-| 0x4..0x7 | DAC_OVR_Pp | rw | the same layout: the codes that adaptation starts from, and that the DACs get while the DAC override is enabled (except while adaptation runs) [11, 31, 52: lane/codes.toml's typical codes] |
+| 0x4..0x7 | DAC_OVR_Pp | rw | the same layout: the codes that adaptation starts from, and that the DACs get while the DAC override is enabled (except while adaptation runs) [19, 31, 44: rx_refdac's codes nearest the thresholds -83 / -3 / +83 mV at tt] |
 | 0x8 | DLY | ro | [5:0] delay code in use, [13:8] widest error-free window's first code, [22:16] its length (0: none), [24] sweep done, [25] no window |
 | 0x9 | OVR | rw | [0] DAC override enable, [1] delay override enable (holds outside the sweep), [2] word-alignment override enable [0]; [13:8] delay override code [32]; [19:16] alignment override offset [0] |
 | 0xA | ERR | ro | PRBS7 errors since the last clear: bits that break the self-synchronising checker's recurrence (one wrong bit counts three times) plus thermometer bubbles (saturating) |
