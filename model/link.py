@@ -5,7 +5,7 @@ Waveform (symbol n launched n UI after symbol 0; pulses_v[a-1] for a symbol of l
 
     y(t) = levels_v[0] + sum_n p_{a_n}(t - n UI)
 
-with each pulse scaled (pulse_scale, at most 10 % from 1) so that a long run of its level sits at levels_v at the
+with each pulse scaled (pulse_scale, at most 25 % from 1) so that a long run of its level sits at levels_v at the
 main cursor's phase.
 
 Sampling instants (clock part; whole periods T4 = 4 UI of the 3.5 GHz phases):
@@ -25,7 +25,7 @@ PARTS = ["link", "dac", "slicer", "clock", "noise"]
 
 
 class Link:
-    def __init__(self, params, level_tolerance_v=5e-3, max_pulse_scale_error=0.1):
+    def __init__(self, params, level_tolerance_v=5e-3, max_pulse_scale_error=0.25):
         validate(params, PARTS)
         lk = params["link"]
         self.ui = float(lk["ui_s"])

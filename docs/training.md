@@ -1,0 +1,41 @@
+# Training: how every code of the slice is found
+
+Every code that the transistor lane and the `blocks` bench use is found by the slice's own logic (rtl/, run in
+Icarus under cocotb by verif/train.py) on the model (model/) built from block simulations of the same corner in
+the same bench run (blocks/run.py). No code is picked by hand or from a run that judges it.
+
+| step | blocks | what is simulated (transistors) | what the logic does on the model | codes |
+|---|---|---|---|---|
+| 1 | blocks/zq.py measure_zq | replica tx_driver's branch I-V (each branch alone at code 31, and at 16 to check that conductance is proportional to the code), zq_comparator's references and offset at each rsel, rx_term's I-V at its 16 trim codes | | |
+| 2 | verif/train.py, step zq | | three-point ZQ loop against the ZQ resistor (rtl/zq_cal.sv) | drv_code (mu0 mu1 mu2 md0 md1), term_trim |
+| 3 | blocks/link.py measure_all_link | pulse responses of the TX path (tx_clkbuf, tx_ser4to1, tx_driver at the step-2 codes) through pads, channel, rx_term (step-2 trim) and rx_ctle; rx_refdac's 64 codes; the slicer's offset and effective sampling instant; the forwarded-clock path's delay at the 64 codes, its phase errors and the delay line's jitter from .noise | | |
+| 4 | verif/train.py, all steps | | ZQ again (the same codes), threshold adaptation of the twelve slicers (rtl/dq_thr_adapt.sv), the delay sweep over 64 codes (rtl/dq_dly_sweep.sv) | dac (4 phases x 3), dly_code |
+| 5 | blocks/zq.py measure_driver | the driver at the step-2 codes: Zout at the four levels, levels into 50 ohm, far-end levels through the channel into rx_term, RLM; again at vdd -5 % / +5 % and 0 / 100 C with the codes frozen | | |
+| 6 | model/report.py | | | the model's sub-eye heights and widths at those codes (estimates) |
+| 7 (lane) | lane/run_lane.py run | the whole transistor lane with every code above, PRBS7 through pads and channel | | |
+
+## The three-point ZQ loop as ported (A Design of Multi-Level Single-Ended Transmitters for Memory Interfaces, Section 3.3)
+
+The external ZQ resistor is the only reference (the reference's second block, against the receiver's
+termination, has no counterpart on a controller's pin, so Delta0 = Delta1 = 0 and its C0/C1 and C3/C4 pairs are
+both taken against the resistor, searched from opposite directions so that their sum halves the quantisation).
+In this driver md1 is off at level 1, so level 1 is mu0 + md0:
+- C0 from below, C1 from above: the composite pull-up (mu0 first) against VDDQ/6; mu0 = round(5/6 (C0 + C1)),
+  (3.3.11);
+- C2: md0 with mu0 at its code, against VDDQ/6: md0 = C2 ((3.3.14) becomes C_MD0 = C2);
+- C3 from below, C4 from above against VDDQ/3: mu1 = round(2/3 (C3 + C4)) - mu0, (3.3.12);
+- C5: md1 with mu0 and mu1 at their codes, against VDDQ/3: md1 = C5, (3.3.15);
+- C6 from above, the composite over mu0..mu2 against VDDQ/2: mu2 = C6 - round(2/3 (C3 + C4)), (3.3.13);
+- the termination: the pull-ups at C3 + C4 (50 ohm at VDDQ/3) with the replica rx_term on the ZQ pad beside the
+  resistor, against VDDQ/3: the first trim code from 0 whose decision is low.
+
+A ZQ resistor beyond the code range saturates a search; the step then ends in its time-out with a failing status
+(docs/registers.md), and the benches go on with the codes that the loop left, so that the rows judge them.
+
+## Threshold adaptation and the delay sweep
+
+With the PRBS7 reference locked on the mid slicers, each slicer tracks the median of each of the two levels either
+side of its threshold (code up when it says above for a symbol of that level, down otherwise), and its code is set
+to the mean of the two medians: each slicer's own offset is inside what it tracks. The delay sweep then counts PRBS
+errors at each of the 64 codes over a fixed count of words and centres the sampling clock in the widest error-free
+window, or fails plainly when there is none. docs/plot_training.py draws the trace (docs/training.png).
