@@ -45,7 +45,9 @@ reached a code end (0 or 63), the DAC's step and range, and the reference range 
 targets (reference_needed_mv) and at the level means either side, which the logic's adaptation tracks with the
 slicer itself (reference_needed_levels_mv; beyond the DAC's range the logic pulls the threshold in).
 Figures are transistor figures except the targets and the codes, which are the model's (or its stand-in's).
-The targets are taken at delay code 32 (the threshold step comes before the delay sweep, and 32 is the middle code).
+The delay code: the logic trained on the nominal model (threshold adaptation and the delay sweep, verif/train.py)
+sets it; every seed's adaptation then runs with that code held, and the targets are taken there (code 32, the
+middle code, only with the stand-in).
 Phases: by default phase 0 (ck0: three slicers and their DAC) is under mismatch and the other three keep the
 nominal link's values; --phases 4 puts all twelve slicers and four DACs under mismatch for about four times the
 CPU (one phase: about 16 CPU minutes at ss in all, the ZQ measurement and the training included; --jobs N runs N
@@ -668,8 +670,9 @@ def adaptation(params):
     if "zq" not in params:
         return None, "stand-in (mismatch/standin.py: nearest code to the target; verif/train.py needs a zq part)"
     kw = {"ndq": 1} if "ndq" in inspect.signature(train).parameters else {}
-    return (lambda ps, wd: train(ps, wd, steps=("threshold",), seed=1, **kw)), \
-        f"verif/train.py train(steps=('threshold',), seed=1{', ndq=1' if kw else ''})"
+    return (lambda ps, wd, steps=("threshold",), overrides=None:
+            train(ps, wd, steps=steps, seed=1, overrides=overrides, **kw)), \
+        f"verif/train.py train(steps=('threshold',), seed=1{', ndq=1' if kw else ''}, the delay code held)"
 
 
 def main(argv=None):
@@ -728,9 +731,19 @@ def main(argv=None):
         if "thr_v" not in params.get("dac", {}):
             params.setdefault("dac", {})["thr_v"] = np.repeat(thr_nom[None], 4, axis=0).tolist()
         mparams.validate(params, ["link", "dac", "slicer", "clock"])
-        delay_code = DELAY_CODE_DEFAULT
         if "noise" not in params:
             params["noise"] = standin.standin_link_params(ctle_lv, vdd, corner)["noise"]
+        train, train_from = adaptation(params)
+        delay_code = DELAY_CODE_DEFAULT
+        if train is not None:
+            # the delay code that the logic's own training finds on the nominal model, held for every seed
+            try:
+                nominal = train(params, os.path.join(d, "train_nominal"), steps=("threshold", "delay"))
+            except RuntimeError as e:
+                raise SimError(f"nominal training could not run: {e}")
+            if nominal.get("status") != "pass":
+                raise SimError(f"nominal training ended {nominal.get('fail_step')} {nominal.get('fail_reason')}")
+            delay_code = int(nominal["delay"])
         tgt, tgt_from, lvl_means = targets_v(params, delay_code)
 
         # slicer offsets at the reference each slicer will work at (its target less its predicted offset)
@@ -750,7 +763,6 @@ def main(argv=None):
 
         # adaptation on the model; each mismatched DAC measured at the codes that the nearest-code rule gives on
         # the nominal DAC and three either side, then at any code the adaptation lands on that is not measured yet
-        train, train_from = adaptation(params)
         thr_mm = {(n, p): thr_nom.copy() for n, _ in seeds for p in phases}
         measured = {(n, p): [set(), set(), set()] for n, _ in seeds for p in phases}
         code_end_fail = []
@@ -770,7 +782,7 @@ def main(argv=None):
                 res = standin.standin_train(ps, wd, steps=("threshold",), targets_v=tgt, delay_code=delay_code)
             else:
                 try:
-                    res = train(ps, wd)
+                    res = train(ps, wd, overrides={"delay": delay_code})
                 except RuntimeError as e:
                     raise SimError(f"{n}: the training could not run: {e}")
             c = np.asarray(res.get("dac"), dtype=int)

@@ -19,7 +19,7 @@ Blocks:
   of a level step sum to the step: the defaults give a main cursor of 0.833 of it (71 mV of an 85 mV step), a
   pre-cursor of 4.2 % and post-cursors of 9.3, 2.2, 0.7 %, and a peak-distortion sub-eye of about 28 mV (a main
   cursor of 60 mV would leave 25 mV of ISI, which closes the peak-distortion eye of PAM4).
-- DAC: thr_v = 4 mV x (code - 31.5) at every phase and threshold (-126..+126 mV, as rx_refdac's range).
+- DAC: thr_v = 6.67 mV x (code - 31.5) at every phase and threshold (-210..+210 mV, as rx_refdac's range at tt).
 - Slicer: aperture 10 ps, offsets 0 unless given.
 - Clock: path_delay_s = base + 1.6 ps x code, base set so that code center_code samples ck0 at the peak of h;
   phase errors 0 unless given; delay-line jitter 0.3 ps rms.
@@ -87,7 +87,7 @@ def unit_pulse(t, t_lat=150e-12, edge_sigma_s=20e-12, tau_slow_s=60e-12, slow_fr
 def params(r_zq=50.0, vdd=0.7, offsets=None, comparator_offset_v=None, levels_mv=(0.0, 85.0, 170.0, 250.0),
            common_mode_mv=125.0, slow_fraction=0.2, edge_sigma_s=20e-12, tau_slow_s=60e-12, t_lat_s=150e-12,
            n_ui=16, dt_s=1e-12, delay_step_s=1.6e-12, center_code=31.5, phase_error_s=None,
-           jitter_rms_s=0.3e-12, aperture_s=10e-12, dac_step_v=4e-3, corner="synthetic"):
+           jitter_rms_s=0.3e-12, aperture_s=10e-12, dac_step_v=6.67e-3, corner="synthetic"):
     """A complete params dict (every part of model/params.py) of ideal-ish blocks (module docstring).
 
     offsets: None (all zero), an array [4][3] of slicer offsets (V), or a dict with optional keys "slicer"

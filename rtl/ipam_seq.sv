@@ -1,6 +1,11 @@
 // Training sequencer: ZQ calibration, then threshold adaptation, then the delay sweep, then mission mode (entered
 // through word alignment); each step only if its bit of step_en is set, each with its own time-out (word-clock
-// cycles, from a register with a reset value). The status says which step failed and why (docs/registers.md):
+// cycles, from a register with a reset value). When both threshold adaptation and the delay sweep are enabled, a
+// first delay sweep runs before the adaptation, on the DACs' start codes (the nominal thresholds): adaptation
+// tracks the levels with the slicers themselves and needs an open eye, and at the delay register's reset code the
+// clock can sit in the data's crossing (it did at ss_0p665V_100C, docs/failures/logic-threshold-closed-eye.md);
+// the second sweep then centres the clock on the adapted thresholds. Both sweeps report as step 3.
+// The status says which step failed and why (docs/registers.md):
 //   state      0 idle, 1 ZQ, 2 threshold adaptation, 3 delay sweep, 4 word alignment, 5 mission mode, 6 failed
 //   fail_step  0 none, 1 ZQ, 2 threshold, 3 delay, 4 mission entry (alignment)
 //   fail_code  0 none, 1 time-out, 2 no open delay window, 3 ZQ code out of range, 4 threshold code at an end
@@ -27,6 +32,7 @@ module ipam_seq (
                          ST_PASS = 4'd5, ST_FAIL = 4'd6;
   logic [23:0] tcnt;
   logic        entered;   // the step's start pulse has gone out (its done flags are the new ones from then)
+  logic        pre;       // the delay sweep under way is the first one, ahead of threshold adaptation
 
   // the first enabled step at or after s
   function automatic logic [3:0] next_step(input logic [3:0] s, input logic [3:0] en);
@@ -35,6 +41,13 @@ module ipam_seq (
     if (s <= ST_DLY && en[2]) return ST_DLY;
     if (s <= ST_MIS && en[3]) return ST_MIS;
     return ST_PASS;
+  endfunction
+
+  // the step that follows ZQ (or starts training when ZQ is off): the first delay sweep when adaptation and the
+  // sweep are both enabled, else the next enabled step
+  function automatic logic [3:0] after_zq(input logic [3:0] en);
+    if (en[1] && en[2]) return ST_DLY;
+    return next_step(ST_THR, en);
   endfunction
 
   function automatic logic [23:0] tout(input logic [3:0] s);
@@ -48,12 +61,17 @@ module ipam_seq (
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
-      state <= ST_IDLE; fail_step <= '0; fail_code <= '0; tcnt <= '0; entered <= 1'b0;
+      state <= ST_IDLE; fail_step <= '0; fail_code <= '0; tcnt <= '0; entered <= 1'b0; pre <= 1'b0;
       zq_start <= 1'b0; zq_abort <= 1'b0; thr_start <= 1'b0; dly_start <= 1'b0; align_start <= 1'b0;
     end else begin
       zq_start <= 1'b0; zq_abort <= 1'b0; thr_start <= 1'b0; dly_start <= 1'b0; align_start <= 1'b0;
       if (start) begin
-        state <= next_step(ST_ZQ, step_en); tcnt <= tout(next_step(ST_ZQ, step_en));
+        if (step_en[0]) begin
+          state <= ST_ZQ; tcnt <= tout(ST_ZQ); pre <= 1'b0;
+        end else begin
+          state <= after_zq(step_en); tcnt <= tout(after_zq(step_en)); pre <= (after_zq(step_en) == ST_DLY)
+                                                                              && step_en[1];
+        end
         fail_step <= '0; fail_code <= '0; entered <= 1'b0;
       end else if (state >= ST_ZQ && state <= ST_MIS) begin
         if (!entered) begin
@@ -72,8 +90,8 @@ module ipam_seq (
             case (state)
               ST_ZQ: if (zq_done) begin
                 if (zq_range) begin state <= ST_FAIL; fail_step <= ST_ZQ; fail_code <= 4'd3; end
-                else begin state <= next_step(ST_THR, step_en); tcnt <= tout(next_step(ST_THR, step_en));
-                           entered <= 1'b0; end
+                else begin state <= after_zq(step_en); tcnt <= tout(after_zq(step_en));
+                           pre <= step_en[1] && step_en[2]; entered <= 1'b0; end
               end
               ST_THR: if (thr_done) begin
                 if (thr_sat) begin state <= ST_FAIL; fail_step <= ST_THR; fail_code <= 4'd4; end
@@ -82,6 +100,7 @@ module ipam_seq (
               end
               ST_DLY: if (dly_done) begin
                 if (dly_nowin) begin state <= ST_FAIL; fail_step <= ST_DLY; fail_code <= 4'd2; end
+                else if (pre) begin state <= ST_THR; tcnt <= tout(ST_THR); pre <= 1'b0; entered <= 1'b0; end
                 else begin state <= next_step(ST_MIS, step_en); tcnt <= tout(next_step(ST_MIS, step_en));
                            entered <= 1'b0; end
               end

@@ -14,8 +14,8 @@ UI = synthetic.UI
 
 
 def rect_params(levels_v=(-0.125, -0.04, 0.045, 0.125), delay=150e-12, vn=1e-3):
-    """One-UI rectangular pulses launched `delay` after their TX clock: no ISI at all."""
-    p = synthetic.params()
+    """One-UI rectangular pulses launched `delay` after their TX clock: no ISI at all; a DAC of 4 mV a code."""
+    p = synthetic.params(dac_step_v=4e-3)
     dt = p["link"]["dt_s"]
     t = np.arange(p["link"]["pulses_v"].shape[1]) * dt
     h = ((t >= delay) & (t < delay + UI)).astype(float)
