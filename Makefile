@@ -19,10 +19,11 @@ venv: $(PY)
 check: $(PY)
 	$(PY) -m pytest -q tests
 
-# The transistor lane at one corner (typical unless CORNER is given): symbols, errors, eye height, energy.
-# signoff sim exits non-zero while any row of the lane bench is unmet, and the model's rows have no figure yet
-# (signoff/pending); so the target keeps what it printed and succeeds only when the lane's own PRBS rows
-# (errors and symbols compared, at every corner) are met at this corner.
+# The bench lane at one corner (typical unless CORNER is given): block simulations, the model, training on the
+# model, then the transistor lane with the codes it found: symbols, errors, eye height, energy, the model's
+# agreement. signoff sim exits non-zero while any row of the lane bench is unmet (signoff/pending lists those), so
+# the target keeps what it printed and succeeds only when the lane's own PRBS rows (errors and symbols compared,
+# at every corner) are met at this corner.
 lane: $(PY)
 	@mkdir -p build
 	-signoff sim $(CONFIG) lane --corner $(CORNER) > build/lane.$(CORNER).txt 2>&1
@@ -44,10 +45,15 @@ channel: $(PY)
 standins: $(PY)
 	$(PY) benches/behavioural/make_standins.py
 
-# Plots in docs/, each from a named run.
+# Plots in docs/, each from a named run: the lane's eye and the training trace at CORNER, the model's bathtub at the
+# slow corner (from `make lane` or `signoff sim ... lane` and `signoff sim ... blocks --corner ss_0p665V_100C`).
+RUN ?= signoff sim of the work tree
 plots: $(PY)
 	$(PY) docs/plot_channel_loss.py
 	$(PY) docs/plot_eye.py build/signoff/ipamdqslice.sim.lane/spec/lane/$(CORNER)/lane
+	$(PY) docs/plot_training.py build/signoff/ipamdqslice.sim.lane/spec/lane/$(CORNER)
+	$(PY) docs/plot_bathtub.py build/signoff/ipamdqslice.sim.blocks/spec/blocks/ss_0p665V_100C/params.json \
+	  docs/bathtub.png --run "$(RUN), blocks, ss_0p665V_100C"
 
 clean:
 	rm -rf build

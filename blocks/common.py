@@ -15,6 +15,25 @@ class SimError(RuntimeError):
     """A simulation that failed: ngspice's exit code, or its log names a failure."""
 
 
+class MeasureError(RuntimeError):
+    """A simulator output from which a figure can not be taken."""
+
+
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_figures(log_file, names):
+    """{name: float} from 'name = number' lines of an ngspice log; a name missing or printed twice is an error."""
+    text = open(log_file, errors="replace").read()
+    out = {}
+    for n in names:
+        hits = re.findall(rf"^\s*{re.escape(n)}\s*=\s*({NUM})\s*$", text, flags=re.M)
+        if len(hits) != 1:
+            raise MeasureError(f"{log_file}: {len(hits)} lines '{n} = number' (want 1)")
+        out[n] = float(hits[0])
+    return out
+
+
 def fail(who, msg):
     print(f"{who}: FAILED: {msg}", file=sys.stderr)
     sys.exit(1)

@@ -65,8 +65,7 @@ LAUNCH_PHASE = {0: "ck270", 1: "ck0", 2: "ck90", 3: "ck180"}
 LAUNCH_UI = 3                # symbol s launched at T0 + (s + LAUNCH_UI) UI
 
 
-class MeasureError(RuntimeError):
-    """A waveform from which a figure can not be taken (missing edge, too short, not settled)."""
+MeasureError = common.MeasureError
 
 
 def _hdr(header, netlist, title, root=ROOT, channel=False):
@@ -232,19 +231,8 @@ def levels_deck(header, netlist, codes, term_trim, root=ROOT):
     return "\n".join(L) + "\n"
 
 
-NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def read_figures(log_file, names):
-    """{name: float} from 'name = number' lines of an ngspice log; a name missing or printed twice is an error."""
-    text = open(log_file, errors="replace").read()
-    out = {}
-    for n in names:
-        hits = re.findall(rf"^\s*{re.escape(n)}\s*=\s*({NUM})\s*$", text, flags=re.M)
-        if len(hits) != 1:
-            raise MeasureError(f"{log_file}: {len(hits)} lines '{n} = number' (want 1)")
-        out[n] = float(hits[0])
-    return out
+NUM = common.NUM
+read_figures = common.read_figures
 
 
 def settled_mean(t, y, t1, span):

@@ -68,8 +68,7 @@ RAMP_MV = [-5.0] + [-2.0 + 0.5 * k for k in range(9)]
 LEVEL_ON = [dict(md0=1, md1=1), dict(mu0=1, md0=1), dict(mu0=1, mu1=1, md1=1), dict(mu0=1, mu1=1, mu2=1)]
 
 
-class MeasureError(RuntimeError):
-    """A simulator output from which a figure can not be taken."""
+MeasureError = common.MeasureError
 
 
 # --------------------------------------------------------------------------------------------------------------
@@ -162,19 +161,8 @@ def read_dc_table(path, expect):
     return out
 
 
-NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def read_figures(log_file, names):
-    """{name: float} from 'name = number' lines of an ngspice log; a name missing or printed twice fails."""
-    text = open(log_file, errors="replace").read()
-    out = {}
-    for n in names:
-        hits = re.findall(rf"^\s*{re.escape(n)}\s*=\s*({NUM})\s*$", text, flags=re.M)
-        if len(hits) != 1:
-            raise MeasureError(f"{log_file}: {len(hits)} lines '{n} = number' (want 1)")
-        out[n] = float(hits[0])
-    return out
+NUM = common.NUM
+read_figures = common.read_figures
 
 
 # --------------------------------------------------------------------------------------------------------------

@@ -19,6 +19,7 @@ from model import synthetic
 from model.link import Link
 from model.zq import solve_three_point
 from verif import logic_bench as lb
+from verif import wordio
 
 NDQ = int(os.environ.get("IPAM_NDQ", "8"))
 
@@ -83,16 +84,8 @@ def model_window(params, dac, seed=None, nsym=508):
         ok = (n >= 20)
         want = lb.thermometer(lv[n[ok]])
         errs.append(int(np.sum(np.any(dec[ok] != want, axis=1))))
-    best, start, run = (0, None), None, 0
-    for c, e in enumerate(errs):
-        if e == 0:
-            start = c if run == 0 else start
-            run += 1
-            if run > best[0]:
-                best = (run, start)
-        else:
-            run = 0
-    return errs, best[1], best[0]
+    start, length, _ = wordio.sweep_centre(dict(enumerate(errs)))
+    return errs, start, length
 
 
 @cocotb.test()
