@@ -7,8 +7,11 @@
 * nodes, 2R termination to vss at the LSB end; its MSB node is the output (Thevenin 200k). Ra = 94.8k to vss and
 * Rb = 1230k to vdd at the output scale the ladder by alpha = 0.306 and lift it by 0.0497 vdd: about 3.3 mV a code
 * on each side, 6.7 mV a code in p - n at vdd = 0.7 V, range -210 to +210 mV, common mode 0.2 vdd = 140 mV at tt
-* (the CTLE's output CM at tt, benches/rx_ctle.sp). Co = 30 fF on each output holds the reference against slicer
-* kickback; the output resistance is 61.1k.
+* (the CTLE's output CM at tt, benches/rx_ctle.sp). The output resistance is 61.1k; Co = 12 fF on each output (with
+* the slicer's reference gate and wire, about 15 fF) holds the reference against slicer kickback with a time
+* constant of about 0.9 ns at tt (1.2 ns at ss): the kickback's average (a few mV of common mode on both
+* outputs at tt) settles within the lane's run-in. With 30 fF (2.2 ns, 2.9 ns at ss) the lane's outputs were still
+* moving 0.85 mV over its compared window at tt (docs/failures/rx_refdac-settling-kickback.md).
 * Range and step are set by the mismatch bench (mismatch/run.py, ss_0p665V_100C, 20 seeds, delvtrand 15 mV over
 * the root of the fins): the slicers' input-referred offsets are 26.7 mV sigma (-55 to +62 mV, mostly from the
 * latch pairs), and the logic tracks the levels either side of each threshold with the slicer itself, so the DAC
@@ -65,7 +68,7 @@ Rsp4 p4 p {200k*rscale}
 Rlp5 c5b p {400k*rscale}
 Rap p vss {94.8k*rscale}
 Rbp p vdd {1230k*rscale}
-Cop p vss {30f*cscale}
+Cop p vss {12f*cscale}
 * n ladder, legs driven by c(i)n
 Rtn n0 vss {400k*rscale}
 Rln0 c0n n0 {400k*rscale}
@@ -81,7 +84,7 @@ Rsn4 n4 n {200k*rscale}
 Rln5 c5n n {400k*rscale}
 Ran n vss {94.8k*rscale}
 Rbn n vdd {1230k*rscale}
-Con n vss {30f*cscale}
+Con n vss {12f*cscale}
 Cw1 c0n vss {0.15f*wload}
 Cw2 c0b vss {0.15f*wload}
 Cw3 c1n vss {0.15f*wload}
