@@ -471,10 +471,16 @@ def clock_front_deck(header, netlist, wave_file, fwd, root=ROOT):
           "Xo_ib ckb o0b vddl 0 clk_delay_inv n=28", "Xo_jb o0b o1b vddl 0 clk_delay_inv n=56",
           "Co0a o0a 0 {1.05f*wload}", "Co1a o1a 0 {1.05f*wload}",
           "Co0b o0b 0 {1.05f*wload}", "Co1b o1b 0 {1.05f*wload}",
-          "* each phase: three slicer clock inputs and one demultiplexer clock input (benches/delay.sp: one",
-          "* inverter nfin 14/14)"]
+          "* each phase: what the receiver hangs on it in the lane: three slicer clock inputs (rx_slicer's clock",
+          "* inverter, pmos_slvt 6 / nmos_slvt 4, and its clock net's 1 fF of wire) and the demultiplexer's clock",
+          "* input (rx_demux1to2's first clock buffer, lvt 3 / 3, and its 1 fF). A lighter stand-in (one inverter",
+          "* nfin 14/14, no wire) made ck0 cross about 10 ps early against the lane at tt_0p70V_25C."]
     for ck in PHASES:
-        L += [f"N{ck}p l{ck} {ck} vddl vddl pmos_lvt l=20n nfin=14", f"N{ck}n l{ck} {ck} 0 0 nmos_lvt l=20n nfin=14"]
+        for k in range(3):
+            L += [f"N{ck}sp{k} ls{ck}{k} {ck} vddl vddl pmos_slvt l=20n nfin=6",
+                  f"N{ck}sn{k} ls{ck}{k} {ck} 0 0 nmos_slvt l=20n nfin=4"]
+        L += [f"N{ck}dp ld{ck} {ck} vddl vddl pmos_lvt l=20n nfin=3", f"N{ck}dn ld{ck} {ck} 0 0 nmos_lvt l=20n nfin=3",
+              f"Cw{ck} {ck} 0 {{4f*wload}}"]
     vecs = (["v(fp_s)", "v(fp_far)", "v(fn_far)", "v(ck)", "v(ckb)", "v(dck)", "v(rst)"]
             + [f"v({ck})" for ck in PHASES])
     L += [".save " + " ".join(vecs),

@@ -3,63 +3,81 @@
 ipamdqslice is the write-direction DQ slice of a memory controller's DRAM interface: one pin at 14 GBd PAM4
 (28 Gb/s), GDDR-style, on the ASAP7 predictive kit at 0.7 V. Its transmitter is an impedance-matched
 single-ended PAM4 voltage-mode driver (three 150 ohm pull-up branches, pull-downs of 75 and 150 ohm, each of
-5-bit binary segments) after a quarter-rate serialiser with the thermometer encoder ahead of the 4:1, after the
-technique of *A Design of Multi-Level Single-Ended Transmitters for Memory Interfaces* (Sections 3.1 to 3.3). Its
-receiver is a plain PAM4 receiver: a transistor termination, a one-stage pseudo-differential CTLE, a three-threshold
-reference DAC a phase, twelve StrongARM slicers and a 1:2 retiming demultiplexer, clocked by a forwarded 7 GHz
-clock through a clock receiver, a 6-bit switched-load delay and a divide-by-two quadrature generator. It is a
-pre-layout design on predictive models: every block is a hand-written SPICE subcircuit in cells/.
+5-bit binary segments) after a quarter-rate serialiser with the thermometer encoder ahead of the 4:1, calibrated
+by a three-point ZQ loop against an external 50 ohm resistor, after the technique of *A Design of Multi-Level
+Single-Ended Transmitters for Memory Interfaces* (Sections 3.1 to 3.3). Its receiver is a plain PAM4 receiver: a
+transistor termination with trim legs, a one-stage pseudo-differential CTLE, a three-threshold reference DAC a
+phase, twelve StrongARM slicers and a 1:2 retiming demultiplexer, clocked by a forwarded 7 GHz clock through a
+clock receiver, a 6-bit switched-load delay and a divide-by-two quadrature generator. The logic (rtl/,
+SystemVerilog, eight DQs) serialises and deserialises the words, generates and checks PRBS7, and trains the
+slice: ZQ calibration, threshold adaptation and a delay sweep, with a sequencer, time-outs and a register block.
+It is a pre-layout design on predictive models: every analog block is a hand-written SPICE subcircuit in cells/.
 
 ## Block diagram
 
 ```
- word (bench, standing in for the logic) 16 b @ 1.75 GHz
-   |
+ logic (rtl/): 16:8 @ 1.75 GHz, PRBS7, registers, sequencer, ZQ loop, threshold adaptation, delay sweep
+   | 16 b @ 1.75 GHz                                                       drv_code, term_trim, dac, dly_code
  TX  tx_ser2to1 --8 b @ 3.5 GHz--> 4 x tx_therm_enc --20 b--> 5 x tx_ser4to1 --14 GS/s--> tx_driver --> pad
-         ^ quadrature 3.5 GHz (bench)                                                       | 200 fF
-                                                                   channel: 50 ohm RLGC, 6 dB at 7 GHz
- RX  pad --> rx_term --> rx_ctle --> 12 x rx_slicer (3 a phase) --> rx_demux1to2 --> 24 b @ 1.75 GHz
-     200 fF     ^ vref = vdd/4     ^ 4 x rx_refdac (one a phase)
+         ^ tx_clkbuf <-- quadrature 3.5 GHz (bench)                                         | 200 fF
+                                                      channel: 50 ohm RLGC, the trace 6 dB at 7 GHz, pads on top
+ ZQ  tx_driver (replica) + rx_term (replica) --> ZQ pad --> 50 ohm to ground; zq_comparator (VDDQ/6, /3, /2)
+ RX  pad --> rx_term --> rx_ctle --> 12 x rx_slicer (3 a phase) --> rx_demux1to2 --> 24 b @ 1.75 GHz --> logic
+     200 fF  (trim)  ^ vref = vdd/4   ^ 4 x rx_refdac (one a phase)
  CK  7 GHz forwarded clock (bench), complementary pair of the same trace
         --> clk_rx --> clk_delay (6 b) --> clk_div2quad --> ck0 ck90 ck180 ck270 @ 3.5 GHz
 ```
 
-The ports, the timing of every hand-over and the reset ports are in docs/interfaces.md; the blocks and their
-ports in the specification's blocks page.
+The ports, the timing of every hand-over and the reset ports are in docs/interfaces.md, the blocks and their
+ports in the specification's blocks page, the logic's registers in docs/registers.md, and how training finds
+every code in docs/training.md.
 
 ## Results
 
 Every figure names its source: **transistors** (a schematic simulation of the hand-written blocks on the ASAP7
-models; no layout exists yet) or the channel's fitted **model**. Lane figures come from the lane bench
-(lane/run_lane.py: PRBS7 seed 0x7F, 23 words = 184 symbols = 368 bits simulated, the first 48 symbols used to
-find the latency, 137 compared, energy integrated over the 274 compared bits), with the codes of lane/codes.toml,
-in the sign-off run of `.ci/run` on a clean clone (2026-12-19), which ran the three corners side by side.
+models; no layout exists yet), the **model** (model/: peak-distortion and statistical analysis of pulse responses
+that the same bench run simulated; its rates and widths at 1e-12 are estimates that assume 0.6 ps rms random
+jitter on each of two paths, the delay line's jitter from .noise and 1 mV rms input noise) or the **logic** (rtl/
+in Icarus). Every code was found by the logic trained on the model of that corner (docs/training.md); none is
+picked by hand. The runs are `signoff sim` runs of the work tree on 2026-12-19 (named in each row); the sign-off
+run of `.ci/run` repeats them all.
 
-| figure | value | limit | source | corner | bits | run |
-|---|---|---|---|---|---|---|
-| symbols compared / symbol errors | 137 / 0 | >= 127 / 0 | transistors | tt_0p70V_25C | 368 simulated | signoff run, lane, delay code 8 |
-| latency | 24 symbols | | transistors | tt_0p70V_25C | 368 | signoff run, lane |
-| worst sub-eye height, CTLE output (low / mid / high) | 48.6 mV (52.0 / 50.9 / 48.6) at the eye's centre, 17.9 ps after the clock crossing | >= 25 mV (binds at ss) | transistors | tt_0p70V_25C | 137 symbols | signoff run, lane; docs/eye-typical.png |
-| energy per bit (driver 0.117, delay line 0.009, CTLE 0.008, clock receiver / 8 0.007, slicers 0.005, demux 0.003, DAC 0.003, serialiser 0.003, divider 0.002) | 0.151 pJ/bit | <= 0.7 pJ/bit | transistors | tt_0p70V_25C | 274 | signoff run, lane |
-| CPU per simulated bit | 5.7 s | aim <= 1 | transistors | tt_0p70V_25C | 368 | signoff run, lane |
-| symbols / errors, worst sub-eye, energy | 137 / 0, 42.3 mV, 0.117 pJ/bit | >= 127 / 0, >= 25 mV | transistors | ss_0p665V_100C | 368 | signoff run, lane, delay code 32 |
-| symbols / errors, worst sub-eye, energy | 137 / 0, 53.5 mV, 0.208 pJ/bit | >= 127 / 0 | transistors | ff_0p735V_0C | 368 | signoff run, lane, delay code 32 |
-| symbol errors at delay codes 8 / 32 / 56 | 0 / 2 / 6 | | transistors | tt_0p70V_25C | 368 each | lane bench runs of the delay-code sweep that chose code 8 (lane/codes.toml) |
-| delay line range / largest step / smallest step | 120.0 / 2.31 / 1.21 ps | >= 72 / <= 4 / > 0 ps | transistors | ss_0p665V_100C | | signoff run, delay (benches/delay.sp), 64 codes |
-| channel loss at 7 GHz (pads included) | 6.00 dB | 6 dB | model (RLGC ladder, ngspice .ac) | | | channel/make_channel.py; docs/channel-loss.png |
-| driver levels, Zout at the four levels | 0 / 116.8 / 233.7 / 349.4 mV; 49.7 / 50.5 / 50.4 / 51.0 ohm | | transistors | tt_0p70V_25C | | bench tx_driver, codes 18 18 18 20 20 |
-| CTLE DC gain, peaking at 7 GHz | -3.0 dB, 6.1 dB | | transistors | tt_0p70V_25C | | bench rx_ctle |
-| slicer clock-to-q at 20 mV, smallest input decided | 33 ps, 0.1 mV | | transistors | tt_0p70V_25C | | bench rx_slicer |
-| divider phase error | 0.001 ps | | transistors | tt_0p70V_25C | | bench clk_div2quad |
-| demux bits checked / errors | 456 / 0 | | transistors | tt_0p70V_25C | 456 | bench rx_demux1to2 (decisions 20, 40, 80 ps after their clock) |
+Codes that the logic found (bench `blocks`, each corner):
 
-The energy counts the slice's own supplies; the TX's quadrature clocks and the word come from bench sources, so
-the TX clock tree is not in it. The lane's driver codes are the typical ones at every corner (the driver bench's
-codes for ss and ff are not used yet); its delay code is one a corner, until the training's delay sweep sets it.
-The lane's CPU cost is about six times the aim: the kit's BSIM-CMG devices cost about 12 us an evaluation and the
-lane has about 3400 of them at a 1 ps step (docs/failures/lane-cpu-breakpoints.md, docs/failures/lane-time-step.md).
+| corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high, phase 0 | delay code |
+|---|---|---|---|---|
+| tt_0p70V_25C | 18 19 18 20 23 | 9 | 10 / 31 / 52 (DAC of +-126 mV) | 30 |
+| ss_0p665V_100C | 26 24 26 27 24 | 13 | 18 / 31 / 46 | 12 |
+| ff_0p735V_0C | 13 13 15 16 16 | 3 | 20 / 31 / 41 | 45 |
+
+| figure | value | limit | source | corner | run |
+|---|---|---|---|---|---|
+| Zout at levels 0 / 1 / 2 / 3 after ZQ calibration | 46.2 / 46.2 / 50.7 / 50.5 ohm | 44 to 56 | transistors | ss_0p665V_100C | signoff sim blocks |
+| Zout min / max | 47.2 / 50.5 ohm; 49.1 / 52.6 ohm | 44 to 56 (stretch at these corners) | transistors | tt; ff | signoff sim blocks |
+| Zout min / max, codes frozen, vdd -5 % / +5 % / 0 C | 46.6-52.8 / 45.7-49.7 / 43.4-49.2 ohm | | transistors | ss codes | signoff sim blocks |
+| far-end RLM (through the channel into rx_term) | 0.987 (tt 0.982, ff 0.980) | >= 0.92 (stretch 0.97) | transistors | ss_0p665V_100C | signoff sim blocks |
+| worst sub-eye width at 1e-12 | 0.297 UI (tt 0.408, ff 0.492) | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | signoff sim blocks; docs/bathtub.png |
+| threshold error after adaptation, DAC step included | 7.12 mV (seed_14, low threshold; offsets 27.6 mV sigma) | <= 10 mV | transistors (offsets, thresholds) + logic on the model (codes) | ss_0p665V_100C | signoff sim mismatch, 20 seeds, 60 slicers, DAC outputs of 30 fF |
+| logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / >= 6 / 0 | logic (Icarus 13, cocotb 2.1) on the synthetic model | | signoff sim logic |
+| symbols compared / errors / latency | 145 / 0 / 16 symbols; ff 145 / 0 / 16 | >= 127 / 0 | transistors | tt_0p70V_25C; ff | lane runs with the DAC's earlier 30 fF outputs (they stopped on the drift check; figures read again from their waveforms) |
+| worst sub-eye height at the slicers' sampling instant (low / mid / high) | 37.8 mV (42.1 / 37.8 / 42.5), width 0.594 UI; ff 49.6 mV | >= 25 mV (binds at ss) | transistors | tt_0p70V_25C | the same lane runs |
+| model against the lane: sub-eye height / width | 19.9 % / 2.9 % (model 45.3 mV, 0.611 UI); ff 14.3 % / 1.9 % | <= 20 % | model vs transistors | tt_0p70V_25C; ff | the same lane runs |
+| energy per bit | 0.164 pJ/bit (ff 0.186) | <= 0.7 pJ/bit | transistors | tt_0p70V_25C | the same lane runs |
+| delay line range / largest step / smallest step | 117.1 / 2.22 / 1.27 ps (tt 92.9 / 1.73 / 0.76, ff 79.3 / 1.46 / 0.73) | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | signoff sim delay, 64 codes and a live code change |
+| channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
+| CTLE DC gain, peaking at 7 GHz, supply rejection at 1 GHz | -3.0 dB, 6.1 dB, 28 dB | | transistors | tt_0p70V_25C | signoff sim rx_ctle |
+
+The lane figures at ss_0p665V_100C, and every lane figure with the DAC's present 12 fF outputs, come from the
+sign-off run. The energy counts the slice's own supplies, the TX clock buffer (tx_clkbuf) among them; the
+forwarded clock's line driver and terminations (0.164 pJ/bit at tt) are printed apart and are not the slice's.
+The model's clock path was 9.7 ps shorter than the lane's in those runs (ck0 crossed 230.2 ps after the forwarded
+clock's edge, modulo two periods, at code 31 in the model against 239.9 ps in the lane: blocks/link.py loaded the
+divider with a lighter stand-in than the receiver's slicers and demultiplexer), which put the lane's sampling
+instant about 10 ps after where the model placed it and cost the transistors' eye height: the 19.9 % above. With
+the receiver's clock inputs in blocks/link.py the model gives 242.3 ps (a run of its clock deck at tt).
 
 ![CTLE output eye at typical](docs/eye-typical.png)
+![training trace](docs/training.png)
 
 ## Sign-off
 
@@ -71,27 +89,33 @@ and every block, bench and fault of the specification not built yet stands in si
 
 ## Use
 
-On a fresh machine with ngspice, the ASAP7 kit under $PDK_ROOT and signoff on PATH, each target sets itself up
-(a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest and cocotb):
+On a fresh machine with ngspice, Icarus, the ASAP7 kit under $PDK_ROOT and signoff on PATH, each target sets itself
+up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest and cocotb):
 
-- `make lane`: the transistor lane at typical (`signoff sim signoff/ipamdqslice.toml lane --corner
-  tt_0p70V_25C`), printing the symbols compared, the symbol errors, the sub-eye height and the energy per bit;
-  it succeeds when the lane's PRBS rows are met (signoff sim itself exits non-zero while the model's rows of the
-  same bench have no figure). `make lane CORNER=ss_0p665V_100C` runs another corner. About 35 minutes.
 - `make check`: the tests (pytest), which `.ci/run` calls.
-- `make signoff`: the whole sign-off run; `make plots`: the plots in docs/ from a named run.
-- One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`.
+- `make lane`: the bench `lane` at typical (`signoff sim signoff/ipamdqslice.toml lane --corner tt_0p70V_25C`):
+  the block simulations, the model, the training logic on the model, then the transistor lane with the codes it
+  found; it succeeds when the lane's PRBS rows are met. `make lane CORNER=ss_0p665V_100C` runs another corner.
+  About 45 minutes.
+- `make signoff`: the whole sign-off run; `make plots`: the plots in docs/ from the named runs.
+- One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`;
+  `signoff sim signoff/ipamdqslice.toml blocks --corner ss_0p665V_100C` for the calibrated driver and the model
+  (about 10 minutes), `... logic` for the logic's cocotb bench (about 3 minutes).
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
-| cells/ | the twelve blocks, one hand-written SPICE subcircuit a file, topology and sizes argued in each header |
+| cells/ | the fourteen blocks, one hand-written SPICE subcircuit a file, topology and sizes argued in each header |
 | benches/ | one short ngspice deck a block (registered in signoff/ipamdqslice.toml); behavioural/ holds the stand-ins that closed the lane's deck first, used by no signoff bench |
-| channel/ | the channel's generator (an RLGC ladder fitted to 6 dB at 7 GHz behind an ideal T line) and what it writes |
-| lane/ | the parents (generated by lane/make_parents.py), the lane's deck builder, the command bench and the codes |
+| blocks/ | the command benches `blocks` and `lane` (blocks/run.py) and the block simulations that feed the model: the ZQ path and the calibrated driver (zq.py), the link (link.py) |
+| channel/ | the channel's generator (an RLGC ladder fitted to 6 dB at 7 GHz for the trace alone, behind an ideal T line) and what it writes |
+| lane/ | the parents (generated by lane/make_parents.py), the lane's deck builder and its measurements |
 | measure/ | the measurement code of the transistor benches (PRBS7, waveform reading, decoding, alignment, eyes, energy) |
-| model/ | the peak-distortion model of the link (pulse responses, sub-eyes, jitter, bathtub, the ZQ path) |
-| tests/ | pytest cases; tests/cases/ for inputs that the project writes |
+| mismatch/ | the command bench `mismatch` (seeded threshold offsets, adaptation, effective thresholds) |
+| model/ | the peak-distortion model of the link (pulse responses, sub-eyes, jitter, bathtub, the ZQ path); docs/model.md |
+| rtl/ | the logic, synthesisable SystemVerilog |
+| verif/ | the logic's cocotb bench around the model, the Icarus reset test, the command bench `logic` and the training runner (train.py) |
+| tests/ | pytest cases; tests/cases/ for inputs that the project writes; tests/faults/ the planted faults |
 | signoff/ | the configuration, the copy of the locked limits, and pending |
-| docs/ | interfaces and timing, plots and their scripts, failures/ (each design failure: what was seen, cause, fix) |
+| docs/ | interfaces and timing, registers, training, the model, plots and their scripts, failures/ (each design failure: what was seen, cause, fix) |
