@@ -132,7 +132,7 @@ def test_read_dc_table():
 
 
 def test_read_figures():
-    log = os.path.join(CASES, "blocks_zq_figures.log")
+    log = os.path.join(CASES, "blocks_zq_figures.txt")
     f = zq.read_figures(log, ["ref0_v", "tap0_v", "ref1_v"])
     assert f == {"ref0_v": 0.116667, "tap0_v": 0.116667, "ref1_v": 0.233333}
     with pytest.raises(zq.MeasureError):
