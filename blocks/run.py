@@ -13,7 +13,10 @@ runs its own training logic on the model, and judges the codes that the logic fo
 signoff runs it from the project's root with SIGNOFF_HEADER (models, temperature, parameters of the corner),
 SIGNOFF_NETLIST (every block), SIGNOFF_DIR (its run folder) and SIGNOFF_VDD set; --header/--netlist/--dir stand in.
 Every figure comes from a simulation of this run at this corner; nothing is read from another run. It prints
-"name = number" lines and exits non-zero when a simulation, the training or a measurement fails.
+"name = number" lines and exits non-zero when a simulation or a measurement fails, or the training can not run.
+A training that runs and ends in a failing status is the logic's verdict, not a failed simulation: the bench goes
+on with the codes that the logic left (a failed ZQ calibration leaves saturated codes), prints training_pass and
+the step that failed, and the rows judge what those codes give.
 
 The order (docs/training.md):
   1. blocks/zq.py measure_zq: the replica driver's branch I-V, the ZQ comparator's references and offset, the
