@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """docs/training.png: the training trace of the logic (rtl/) run on the model at one corner.
 
-    python3 docs/plot_training.py RUN_DIR [OUT.png]
+    python3 docs/plot_training.py RUN_DIR [OUT.png] [RUN_NAME]
 
 RUN_DIR is a `blocks` (or `lane`) bench run folder: training.json is what verif/train.py returned for the whole
 training there (the ZQ comparisons, DQ 0's threshold codes a model block, the delay sweep's error counts a code),
@@ -28,6 +28,7 @@ def main(argv):
         r = json.load(fh)
     with open(os.path.join(run, "params.json")) as fh:
         corner = json.load(fh)["corner"]
+    name = argv[3] if len(argv) > 3 else os.path.basename(os.path.normpath(run))
     tr = r["trace"]
     fig, ax = plt.subplots(3, 1, figsize=(6.4, 7.2), dpi=100)
     zq = np.asarray(tr["zq"], dtype=float)
@@ -51,7 +52,7 @@ def main(argv):
         for t in range(3):
             ax[1].step(words - words[0], codes[:, p, t], where="post", lw=0.9,
                        color=f"C{t}", alpha=0.5 + 0.125 * p, label=f"{names[t]}" if p == 0 else None)
-    ax[1].set_xlabel("words since adaptation began (DQ 0, 4 phases each)")
+    ax[1].set_xlabel("words since the first model block (DQ 0, 4 phases; after the first delay sweep)")
     ax[1].set_ylabel("DAC code")
     ax[1].set_title("threshold adaptation: " + "; ".join(
         "p%d %s" % (p, "/".join(str(c) for c in r["dac"][p])) for p in range(4)), fontsize=9)
@@ -63,11 +64,11 @@ def main(argv):
     ax[2].set_ylabel("PRBS errors counted")
     ax[2].set_title("delay sweep: errors a code, and the centre of the widest error-free window", fontsize=9)
     ax[2].legend(fontsize=7)
-    fig.suptitle(f"training of the logic on the model, {corner} (run {os.path.basename(os.path.normpath(run))})",
+    fig.suptitle(f"training of the logic on the model, {corner}\nrun: {name}",
                  fontsize=9)
     fig.text(0.01, 0.005, "model (symbol-level, with its noise and jitter), logic in Icarus; docs/plot_training.py",
              fontsize=6, color="gray")
-    fig.tight_layout(rect=(0, 0.01, 1, 0.97))
+    fig.tight_layout(rect=(0, 0.01, 1, 0.95))
     fig.savefig(out)
     print(f"wrote {out}")
 
