@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """docs/eye-typical.png: the transistor lane's eye at the CTLE output, with the slicers' thresholds.
 
-    python3 docs/plot_eye.py RUN_DIR [OUT.png] [CORNER]
+    python3 docs/plot_eye.py RUN_DIR [OUT.png] [CORNER] [RUN_NAME]
 
 RUN_DIR is a lane run's folder (the `lane` bench leaves it under build/signoff/.../lane/CORNER/lane/): the plot reads
 the waveforms (lane_wave.txt), the run's codes (lane_run.json) and its figures (lane_figures.json, whose "eye" holds
@@ -32,6 +32,7 @@ def main(argv):
         fig_data = json.load(fh)
     eye = fig_data["eye"]
     corner, vdd = (argv[3] if len(argv) > 3 else info["corner"]), info["vdd"]
+    run_name = argv[4] if len(argv) > 4 else os.path.basename(os.path.normpath(run))
     w = read_wrdata(os.path.join(run, "lane_wave.txt"))
     t = w["time"]
     x = 1e3 * (w["v(ctle_p)"] - w["v(ctle_n)"])
@@ -51,7 +52,7 @@ def main(argv):
     ax.set_xlabel("time from the sampling instant (ps)")
     ax.set_ylabel("outp - outn (mV)")
     ax.legend(fontsize=7, loc="upper right")
-    ax.text(0.01, 0.01, f"schematic (transistors), lane run {os.path.basename(os.path.normpath(run))}, "
+    ax.text(0.01, 0.01, f"schematic (transistors), lane run {run_name}, "
             f"delay code {info['codes']['delay']}, {fig_data['bits_simulated']} bits simulated (docs/plot_eye.py)",
             transform=ax.transAxes, fontsize=6, color="gray")
     fig.tight_layout()

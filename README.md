@@ -39,42 +39,42 @@ models; no layout exists yet), the **model** (model/: peak-distortion and statis
 that the same bench run simulated; its rates and widths at 1e-12 are estimates that assume 0.6 ps rms random
 jitter on each of two paths, the delay line's jitter from .noise and 1 mV rms input noise) or the **logic** (rtl/
 in Icarus). Every code was found by the logic trained on the model of that corner (docs/training.md); none is
-picked by hand. The runs are `signoff sim` runs of the work tree on 2026-12-19 (named in each row); the sign-off
-run of `.ci/run` repeats them all.
+picked by hand. Unless a row says otherwise the run is the sign-off run of `.ci/run` on a clean clone of
+2026-12-19 (CI's run below), whose benches ran the three corners side by side.
 
-Codes that the logic found (bench `blocks`, each corner):
+Codes that the logic found (bench `blocks` of that run; the lane's training at the same corner finds the same):
 
-| corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high, phase 0 | delay code |
+| corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high (every phase) | delay code |
 |---|---|---|---|---|
-| tt_0p70V_25C | 18 19 18 20 23 | 9 | 10 / 31 / 52 (DAC of +-126 mV) | 30 |
-| ss_0p665V_100C | 26 24 26 27 24 | 13 | 18 / 31 / 46 | 12 |
-| ff_0p735V_0C | 13 13 15 16 16 | 3 | 20 / 31 / 41 | 45 |
+| tt_0p70V_25C | 18 19 18 20 23 | 9 | 18 / 31 / 44 | 21 |
+| ss_0p665V_100C | 26 24 26 27 24 | 13 | 18 / 31 / 45 | 40 |
+| ff_0p735V_0C | 13 13 15 16 16 | 3 | 19 / 31 / 43 | 40 |
 
 | figure | value | limit | source | corner | run |
 |---|---|---|---|---|---|
-| Zout at levels 0 / 1 / 2 / 3 after ZQ calibration | 46.2 / 46.2 / 50.7 / 50.5 ohm | 44 to 56 | transistors | ss_0p665V_100C | signoff sim blocks |
-| Zout min / max | 47.2 / 50.5 ohm; 49.1 / 52.6 ohm | 44 to 56 (stretch at these corners) | transistors | tt; ff | signoff sim blocks |
-| Zout min / max, codes frozen, vdd -5 % / +5 % / 0 C | 46.6-52.8 / 45.7-49.7 / 43.4-49.2 ohm | | transistors | ss codes | signoff sim blocks |
-| far-end RLM (through the channel into rx_term) | 0.987 (tt 0.982, ff 0.980) | >= 0.92 (stretch 0.97) | transistors | ss_0p665V_100C | signoff sim blocks |
-| worst sub-eye width at 1e-12 | 0.297 UI (tt 0.408, ff 0.492) | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | signoff sim blocks; docs/bathtub.png |
-| threshold error after adaptation, DAC step included | 7.12 mV (seed_14, low threshold; offsets 27.6 mV sigma) | <= 10 mV | transistors (offsets, thresholds) + logic on the model (codes) | ss_0p665V_100C | signoff sim mismatch, 20 seeds, 60 slicers, DAC outputs of 30 fF |
-| logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / >= 6 / 0 | logic (Icarus 13, cocotb 2.1) on the synthetic model | | signoff sim logic |
-| symbols compared / errors / latency | 145 / 0 / 16 symbols; ff 145 / 0 / 16 | >= 127 / 0 | transistors | tt_0p70V_25C; ff | lane runs with the DAC's earlier 30 fF outputs (they stopped on the drift check; figures read again from their waveforms) |
-| worst sub-eye height at the slicers' sampling instant (low / mid / high) | 37.8 mV (42.1 / 37.8 / 42.5), width 0.594 UI; ff 49.6 mV | >= 25 mV (binds at ss) | transistors | tt_0p70V_25C | the same lane runs |
-| model against the lane: sub-eye height / width | 19.9 % / 2.9 % (model 45.3 mV, 0.611 UI); ff 14.3 % / 1.9 % | <= 20 % | model vs transistors | tt_0p70V_25C; ff | the same lane runs |
-| energy per bit | 0.164 pJ/bit (ff 0.186) | <= 0.7 pJ/bit | transistors | tt_0p70V_25C | the same lane runs |
-| delay line range / largest step / smallest step | 117.1 / 2.22 / 1.27 ps (tt 92.9 / 1.73 / 0.76, ff 79.3 / 1.46 / 0.73) | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | signoff sim delay, 64 codes and a live code change |
+| Zout at levels 0 / 1 / 2 / 3 after ZQ calibration | 46.2 / 46.2 / 50.7 / 50.5 ohm | 44 to 56 | transistors | ss_0p665V_100C | CI, blocks |
+| Zout min / max | 47.2 / 50.5 ohm; 49.1 / 52.6 ohm | 44 to 56 (stretch at these corners) | transistors | tt; ff | CI, blocks |
+| Zout min-max with the ss codes frozen: vdd -5 % / +5 % / 0 C | 46.6-52.8 / 45.7-49.7 / 43.4-49.2 ohm | (printed, no row) | transistors | ss codes | CI, blocks |
+| far-end RLM (through the channel into rx_term) | 0.987 (tt 0.982, ff 0.980) | >= 0.92 (stretch 0.97) | transistors | ss_0p665V_100C | CI, blocks |
+| worst sub-eye width at 1e-12 | 0.297 UI (tt 0.408, ff 0.492) | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, blocks; docs/bathtub.png |
+| threshold error after adaptation, DAC step included | 6.28 mV (seed_12, low threshold; offsets 27.6 mV sigma; codes 7 to 54) | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds, the 3 slicers of phase 0 and their DAC |
+| logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / >= 6 / 0 | logic (Icarus 13, cocotb 2.1) on the synthetic model | | CI, logic |
+| symbols compared / symbol errors / bubbles / latency (timing plan's) | 145 / 0 / 0 / 15 symbols (tt 145 / 0 / 0 / 16, ff 145 / 0 / 0 / 16) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F, 184 symbols = 368 bits simulated, symbols 31 to 175 compared |
+| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 44.7 mV (48.0 / 49.0 / 44.7), 12.0 / 26.1 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane, 145 symbols |
+| the same at tt and ff | 49.5 mV (50.9 / 49.5 / 51.7), 17.2 / 25.1 ps; 52.0 mV | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane, 145 symbols; docs/eye-typical.png |
+| worst sub-eye width (lane) | 0.533 UI (tt 0.593, ff 0.666) | | transistors | ss_0p665V_100C | CI, lane |
+| model against the lane: worst sub-eye height / width | 3.4 % / 1.4 % (model 46.3 mV, 0.541 UI); tt 4.5 % / 3.2 %; ff 7.8 % / 1.9 % | <= 20 % | model vs transistors, same codes, symbols and instant | ss_0p665V_100C | CI, lane |
+| energy per bit (driver 0.121, delay line 0.013, CTLE 0.008, clock receiver / 8 0.001, slicers 0.005, TX clock buffer 0.004, demux 0.003, serialiser 0.002, divider 0.002, DAC 0.002) | 0.162 pJ/bit (ss 0.147, ff 0.184); forwarded clock's line and terminations apart: 0.164 | <= 0.7 pJ/bit | transistors | tt_0p70V_25C | CI, lane, the 290 compared bits |
+| slow nodes' drift over the compared window (worst) | 0.20 mV (ss 0.37, ff 0.07) | <= 0.5 mV (the run fails beyond) | transistors | tt_0p70V_25C | CI, lane |
+| CPU per simulated bit | 6.3 s (ss 6.9, ff 5.8) | aim <= 1 | transistors | tt_0p70V_25C | CI, lane, 368 bits |
+| delay line range / largest step / smallest step | 117.1 / 2.22 / 1.27 ps (tt 92.9 / 1.73 / 0.76, ff 79.3 / 1.46 / 0.73) | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay (tt and ff: signoff sim delay); a live code change loses no edge (ck0's period moves 14.3 ps at most) |
 | channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
 | CTLE DC gain, peaking at 7 GHz, supply rejection at 1 GHz | -3.0 dB, 6.1 dB, 28 dB | | transistors | tt_0p70V_25C | signoff sim rx_ctle |
 
-The lane figures at ss_0p665V_100C, and every lane figure with the DAC's present 12 fF outputs, come from the
-sign-off run. The energy counts the slice's own supplies, the TX clock buffer (tx_clkbuf) among them; the
-forwarded clock's line driver and terminations (0.164 pJ/bit at tt) are printed apart and are not the slice's.
-The model's clock path was 9.7 ps shorter than the lane's in those runs (ck0 crossed 230.2 ps after the forwarded
-clock's edge, modulo two periods, at code 31 in the model against 239.9 ps in the lane: blocks/link.py loaded the
-divider with a lighter stand-in than the receiver's slicers and demultiplexer), which put the lane's sampling
-instant about 10 ps after where the model placed it and cost the transistors' eye height: the 19.9 % above. With
-the receiver's clock inputs in blocks/link.py the model gives 242.3 ps (a run of its clock deck at tt).
+The energy counts the slice's own supplies, the TX clock buffer (tx_clkbuf) among them; the forwarded clock's line
+driver and terminations are printed apart (energy_fwd_clock_pj_per_bit) and are not the slice's. The model's
+clock path was 9.7 ps short of the lane's in the first runs of the day (its divider loads were lighter than the
+receiver's, docs/failures/model-clock-path-loads.md); the runs above have the receiver's real clock inputs.
 
 ![CTLE output eye at typical](docs/eye-typical.png)
 ![training trace](docs/training.png)
