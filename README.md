@@ -86,6 +86,10 @@ the project's benches at the typical, slow and fast corners and holds each figur
 limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, included by signoff/ipamdqslice.toml).
 Only a last line of `SIGNOFF PASS` is signed off. Today's verdict is **SIGNOFF OPEN**: every row that is not met
 and every block, bench and fault of the specification not built yet stands in signoff/pending, which CI prints.
+CI's run on a clean clone (2026-12-19, 8 cores) took 58 min 56 s (214 CPU minutes) and ended SIGNOFF OPEN: lock
+passed, 20 of 23 rows met (the three open are the flow's, in pending), and the four planted faults (the logic's
+thermometer decode, the ZQ comparator's selector, the CTLE's degeneration, the delay line's weights) were each
+caught by the row they aim at.
 
 ## Use
 
