@@ -175,6 +175,16 @@ def _driver_lines(codes):
             "xch pad_near pad_far channel_dq"]
 
 
+def _tran_lines(vecs, t_stop, wave_file):
+    """The end of a transient deck: save vecs, a 1 ps maximum step to t_stop (the kit's models need it), wrdata of
+    vecs into wave_file, KLU."""
+    return [".save " + " ".join(vecs),
+            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+            f"tran 1p {t_stop:.6e} 0 1p",
+            f"wrdata {wave_file} " + " ".join(vecs),
+            ".endc", ".options klu", ".end"]
+
+
 def link_deck(header, netlist, codes, term_trim, plan, wave_file, root=ROOT):
     """The pulse transient: bench clocks, tx_clkbuf, bench data, five tx_ser4to1, tx_driver, channel_dq, the
     receiver. The launch instants are read at the bench clocks' nodes (the buffer's inputs), as in the lane."""
@@ -202,12 +212,7 @@ def link_deck(header, netlist, codes, term_trim, plan, wave_file, root=ROOT):
     L += _driver_lines(codes)
     L += _rx_lines(netlist, term_trim)
     vecs = ["v(outp)", "v(outn)", "v(tck270)"]
-    L += [".save " + " ".join(vecs),
-          ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-          f"tran 1p {plan.t_stop:.6e} 0 1p",
-          f"wrdata {wave_file} " + " ".join(vecs),
-          ".endc", ".options klu", ".end"]
-    return "\n".join(L) + "\n", vecs
+    return "\n".join(L + _tran_lines(vecs, plan.t_stop, wave_file)) + "\n", vecs
 
 
 def levels_deck(header, netlist, codes, term_trim, root=ROOT):
@@ -483,12 +488,7 @@ def clock_front_deck(header, netlist, wave_file, fwd, root=ROOT):
               f"Cw{ck} {ck} 0 {{4f*wload}}"]
     vecs = (["v(fp_s)", "v(fp_far)", "v(fn_far)", "v(ck)", "v(ckb)", "v(dck)", "v(rst)"]
             + [f"v({ck})" for ck in PHASES])
-    L += [".save " + " ".join(vecs),
-          ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-          f"tran 1p {FRONT_STOP:.6e} 0 1p",
-          f"wrdata {wave_file} " + " ".join(vecs),
-          ".endc", ".options klu", ".end"]
-    return "\n".join(L) + "\n", vecs
+    return "\n".join(L + _tran_lines(vecs, FRONT_STOP, wave_file)) + "\n", vecs
 
 
 def replay_segment(t, ck, ckb, vdd, t_from=REPLAY_FROM, length=REPLAY_LEN, dt=1e-12, lead=20e-12):

@@ -52,8 +52,8 @@ class Link:
         self.t_main = float(0.5 * (self.t_pulse[top[0]] + self.t_pulse[top[-1]]))
         # The transistor pulses of isolated symbols do not add up exactly to the held levels (the driver's and
         # the termination's nonlinearity, the edges' timing: blocks/link.py reports by how much). Each pulse is
-        # scaled so that a long run of its level settles at levels_v (pulse_scale, printed by the blocks bench);
-        # a set that needs more than max_pulse_scale_error of it is refused as broken.
+        # scaled so that a long run of its level sits at levels_v at the main cursor's phase (pulse_scale, printed
+        # by the blocks bench); a set that needs more than max_pulse_scale_error of it is refused as broken.
         self.pulse_scale = self.normalise_pulses(max_pulse_scale_error)
         self.check_levels(level_tolerance_v)
 

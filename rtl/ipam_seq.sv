@@ -69,8 +69,7 @@ module ipam_seq (
         if (step_en[0]) begin
           state <= ST_ZQ; tcnt <= tout(ST_ZQ); pre <= 1'b0;
         end else begin
-          state <= after_zq(step_en); tcnt <= tout(after_zq(step_en)); pre <= (after_zq(step_en) == ST_DLY)
-                                                                              && step_en[1];
+          state <= after_zq(step_en); tcnt <= tout(after_zq(step_en)); pre <= (after_zq(step_en) == ST_DLY);
         end
         fail_step <= '0; fail_code <= '0; entered <= 1'b0;
       end else if (state >= ST_ZQ && state <= ST_MIS) begin
