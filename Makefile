@@ -4,7 +4,7 @@ CONFIG  := signoff/ipamdqslice.toml
 CORNER  ?= tt_0p70V_25C
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all check lane signoff parents channel standins plots venv clean
+.PHONY: all check lane signoff wireloads parents channel standins plots venv clean
 
 all: check
 
@@ -36,6 +36,14 @@ lane: $(PY)
 # The whole sign-off run; its last line is the verdict.
 signoff: $(PY)
 	signoff run $(CONFIG)
+
+# The wire-load study (outside CI): every bench that a row names, at every corner, with wload = 2, and
+# docs/wire-loads.md (wireloads/report.py) against the sign-off run in BASE (its output folder), named BASE_NAME.
+BASE      ?= build/signoff/ipamdqslice
+BASE_NAME ?= signoff run of the work tree
+JOBS      ?= 8
+wireloads: $(PY)
+	$(PY) wireloads/run.py --base $(BASE) --base-name "$(BASE_NAME)" -j $(JOBS)
 
 # Generated sources, each from its committed generator.
 parents: $(PY)

@@ -5,7 +5,8 @@
 * Loads: ck and ckb of clk_rx carry this slice's clk_delay and seven more clk_delay input stages (each an
 * inverter nfin 4/4, written here as one inverter of nfin 28/28); each divider phase carries three slicer
 * clock inputs and one demultiplexer clock input (inverters nfin 4/4 x 3 and 2/2, written as one of 14/14).
-* Replica loads run from their own supply. rst of the divider is high from t = 0 and released at 200..215 ps.
+* Replica loads run from their own supply, each output with its wire ({0.15f*wload} for each stage lumped in
+* it). rst of the divider is high from t = 0 and released at 200..215 ps.
 * Code pins: each driven through 2 kohm (the logic's output) by a static source set by alterparam in series
 * with a source of the live schedule below (0 V during the sweep).
 * Each code: static code sources set by alterparam, then a 0.9 ns transient. The delay of a code is the rising
@@ -44,6 +45,9 @@ Nl7pp l7p ck vddl vddl pmos_lvt l=20n nfin=28
 Nl7pn l7p ck 0 0 nmos_lvt l=20n nfin=28
 Nl7np l7n ckb vddl vddl pmos_lvt l=20n nfin=28
 Nl7nn l7n ckb 0 0 nmos_lvt l=20n nfin=28
+* their outputs' wire, seven times a stage's local net
+Cl7p l7p 0 {7*0.15f*wload}
+Cl7n l7n 0 {7*0.15f*wload}
 * live schedule, bits c0..c4 (all alike) and c5
 vs0 s0 0 pwl(0 {hi} 2n {hi} {2n+tr} 0 5.5n 0 {5.5n+tr} {hi} 12.5n {hi} {12.5n+tr} 0 16n 0 {16n+tr} {hi})
 vs5 s5 0 pwl(0 0 2n 0 {2n+tr} {hi} 5.5n {hi} {5.5n+tr} 0 9n 0 {9n+tr} {hi} 12.5n {hi} {12.5n+tr} 0 16n 0 {16n+tr} {hi})
@@ -72,6 +76,11 @@ Nd2p d2 ck180 vddl vddl pmos_lvt l=20n nfin=14
 Nd2n d2 ck180 0 0 nmos_lvt l=20n nfin=14
 Nd3p d3 ck270 vddl vddl pmos_lvt l=20n nfin=14
 Nd3n d3 ck270 0 0 nmos_lvt l=20n nfin=14
+* their outputs' wire, four times a stage's local net
+Cd0 d0 0 {4*0.15f*wload}
+Cd1 d1 0 {4*0.15f*wload}
+Cd2 d2 0 {4*0.15f*wload}
+Cd3 d3 0 {4*0.15f*wload}
 .control
 let dprev = 0
 let d0 = 0

@@ -69,30 +69,20 @@ Nld11 0 s2hn vrep vrep pmos_slvt l=20n nfin=8
 .tran 1p 5n 0 1p
 .control
 set noaskquit
+* Each op makes a plot of its own: a result is carried back to the first plot (p0) in a string variable and the
+* op's plot is destroyed, so that 69 operating points do not pile up.
 op
 set p0 = $curplot
 let vdv = v(vdd)
+* --- mid threshold over all 64 codes (low and high DACs at code 0); code bit j = floor(k/2^j) mod 2
 let thr = vector(64)
 let k = 0
 while k lt 64
-  let bb = floor(k/1) - 2*floor(k/2)
-  let vb = bb*vdv
-  alter vcm0 dc = $&vb
-  let bb = floor(k/2) - 2*floor(k/4)
-  let vb = bb*vdv
-  alter vcm1 dc = $&vb
-  let bb = floor(k/4) - 2*floor(k/8)
-  let vb = bb*vdv
-  alter vcm2 dc = $&vb
-  let bb = floor(k/8) - 2*floor(k/16)
-  let vb = bb*vdv
-  alter vcm3 dc = $&vb
-  let bb = floor(k/16) - 2*floor(k/32)
-  let vb = bb*vdv
-  alter vcm4 dc = $&vb
-  let bb = floor(k/32) - 2*floor(k/64)
-  let vb = bb*vdv
-  alter vcm5 dc = $&vb
+  foreach j 0 1 2 3 4 5
+    let bb = floor(k/2^$j) - 2*floor(k/2^($j+1))
+    let vb = bb*vdv
+    alter vcm$j dc = $&vb
+  end
   op
   let tmp_tk = v(rmp) - v(rmn)
   set s_tk = "$&tmp_tk"
@@ -122,284 +112,54 @@ let stepmax = stepmax*1e3
 echo "step_mv = $&stepavg"
 echo "step_min_mv = $&stepmin"
 echo "step_max_mv = $&stepmax"
-let kk = 0
-let bb = floor(kk/1) - 2*floor(kk/2)
-let vb = bb*vdv
-alter vcl0 dc = $&vb
-let bb = floor(kk/2) - 2*floor(kk/4)
-let vb = bb*vdv
-alter vcl1 dc = $&vb
-let bb = floor(kk/4) - 2*floor(kk/8)
-let vb = bb*vdv
-alter vcl2 dc = $&vb
-let bb = floor(kk/8) - 2*floor(kk/16)
-let vb = bb*vdv
-alter vcl3 dc = $&vb
-let bb = floor(kk/16) - 2*floor(kk/32)
-let vb = bb*vdv
-alter vcl4 dc = $&vb
-let bb = floor(kk/32) - 2*floor(kk/64)
-let vb = bb*vdv
-alter vcl5 dc = $&vb
-let bb = floor(kk/1) - 2*floor(kk/2)
-let vb = bb*vdv
-alter vcm0 dc = $&vb
-let bb = floor(kk/2) - 2*floor(kk/4)
-let vb = bb*vdv
-alter vcm1 dc = $&vb
-let bb = floor(kk/4) - 2*floor(kk/8)
-let vb = bb*vdv
-alter vcm2 dc = $&vb
-let bb = floor(kk/8) - 2*floor(kk/16)
-let vb = bb*vdv
-alter vcm3 dc = $&vb
-let bb = floor(kk/16) - 2*floor(kk/32)
-let vb = bb*vdv
-alter vcm4 dc = $&vb
-let bb = floor(kk/32) - 2*floor(kk/64)
-let vb = bb*vdv
-alter vcm5 dc = $&vb
-let bb = floor(kk/1) - 2*floor(kk/2)
-let vb = bb*vdv
-alter vch0 dc = $&vb
-let bb = floor(kk/2) - 2*floor(kk/4)
-let vb = bb*vdv
-alter vch1 dc = $&vb
-let bb = floor(kk/4) - 2*floor(kk/8)
-let vb = bb*vdv
-alter vch2 dc = $&vb
-let bb = floor(kk/8) - 2*floor(kk/16)
-let vb = bb*vdv
-alter vch3 dc = $&vb
-let bb = floor(kk/16) - 2*floor(kk/32)
-let vb = bb*vdv
-alter vch4 dc = $&vb
-let bb = floor(kk/32) - 2*floor(kk/64)
-let vb = bb*vdv
-alter vch5 dc = $&vb
-op
-let tmp_lo0 = (v(rlp)-v(rln))*1e3
-set s_lo0 = "$&tmp_lo0"
-let tmp_mi0 = (v(rmp)-v(rmn))*1e3
-set s_mi0 = "$&tmp_mi0"
-let tmp_hi0 = (v(rhp)-v(rhn))*1e3
-set s_hi0 = "$&tmp_hi0"
-set pn = $curplot
-setplot $p0
-destroy $pn
-let lo0 = $s_lo0
-let mi0 = $s_mi0
-let hi0 = $s_hi0
-let kk = 31
-let bb = floor(kk/1) - 2*floor(kk/2)
-let vb = bb*vdv
-alter vcl0 dc = $&vb
-let bb = floor(kk/2) - 2*floor(kk/4)
-let vb = bb*vdv
-alter vcl1 dc = $&vb
-let bb = floor(kk/4) - 2*floor(kk/8)
-let vb = bb*vdv
-alter vcl2 dc = $&vb
-let bb = floor(kk/8) - 2*floor(kk/16)
-let vb = bb*vdv
-alter vcl3 dc = $&vb
-let bb = floor(kk/16) - 2*floor(kk/32)
-let vb = bb*vdv
-alter vcl4 dc = $&vb
-let bb = floor(kk/32) - 2*floor(kk/64)
-let vb = bb*vdv
-alter vcl5 dc = $&vb
-let bb = floor(kk/1) - 2*floor(kk/2)
-let vb = bb*vdv
-alter vcm0 dc = $&vb
-let bb = floor(kk/2) - 2*floor(kk/4)
-let vb = bb*vdv
-alter vcm1 dc = $&vb
-let bb = floor(kk/4) - 2*floor(kk/8)
-let vb = bb*vdv
-alter vcm2 dc = $&vb
-let bb = floor(kk/8) - 2*floor(kk/16)
-let vb = bb*vdv
-alter vcm3 dc = $&vb
-let bb = floor(kk/16) - 2*floor(kk/32)
-let vb = bb*vdv
-alter vcm4 dc = $&vb
-let bb = floor(kk/32) - 2*floor(kk/64)
-let vb = bb*vdv
-alter vcm5 dc = $&vb
-let bb = floor(kk/1) - 2*floor(kk/2)
-let vb = bb*vdv
-alter vch0 dc = $&vb
-let bb = floor(kk/2) - 2*floor(kk/4)
-let vb = bb*vdv
-alter vch1 dc = $&vb
-let bb = floor(kk/4) - 2*floor(kk/8)
-let vb = bb*vdv
-alter vch2 dc = $&vb
-let bb = floor(kk/8) - 2*floor(kk/16)
-let vb = bb*vdv
-alter vch3 dc = $&vb
-let bb = floor(kk/16) - 2*floor(kk/32)
-let vb = bb*vdv
-alter vch4 dc = $&vb
-let bb = floor(kk/32) - 2*floor(kk/64)
-let vb = bb*vdv
-alter vch5 dc = $&vb
-op
-let tmp_lo31 = (v(rlp)-v(rln))*1e3
-set s_lo31 = "$&tmp_lo31"
-let tmp_mi31 = (v(rmp)-v(rmn))*1e3
-set s_mi31 = "$&tmp_mi31"
-let tmp_hi31 = (v(rhp)-v(rhn))*1e3
-set s_hi31 = "$&tmp_hi31"
-set pn = $curplot
-setplot $p0
-destroy $pn
-let lo31 = $s_lo31
-let mi31 = $s_mi31
-let hi31 = $s_hi31
-let kk = 32
-let bb = floor(kk/1) - 2*floor(kk/2)
-let vb = bb*vdv
-alter vcl0 dc = $&vb
-let bb = floor(kk/2) - 2*floor(kk/4)
-let vb = bb*vdv
-alter vcl1 dc = $&vb
-let bb = floor(kk/4) - 2*floor(kk/8)
-let vb = bb*vdv
-alter vcl2 dc = $&vb
-let bb = floor(kk/8) - 2*floor(kk/16)
-let vb = bb*vdv
-alter vcl3 dc = $&vb
-let bb = floor(kk/16) - 2*floor(kk/32)
-let vb = bb*vdv
-alter vcl4 dc = $&vb
-let bb = floor(kk/32) - 2*floor(kk/64)
-let vb = bb*vdv
-alter vcl5 dc = $&vb
-let bb = floor(kk/1) - 2*floor(kk/2)
-let vb = bb*vdv
-alter vcm0 dc = $&vb
-let bb = floor(kk/2) - 2*floor(kk/4)
-let vb = bb*vdv
-alter vcm1 dc = $&vb
-let bb = floor(kk/4) - 2*floor(kk/8)
-let vb = bb*vdv
-alter vcm2 dc = $&vb
-let bb = floor(kk/8) - 2*floor(kk/16)
-let vb = bb*vdv
-alter vcm3 dc = $&vb
-let bb = floor(kk/16) - 2*floor(kk/32)
-let vb = bb*vdv
-alter vcm4 dc = $&vb
-let bb = floor(kk/32) - 2*floor(kk/64)
-let vb = bb*vdv
-alter vcm5 dc = $&vb
-let bb = floor(kk/1) - 2*floor(kk/2)
-let vb = bb*vdv
-alter vch0 dc = $&vb
-let bb = floor(kk/2) - 2*floor(kk/4)
-let vb = bb*vdv
-alter vch1 dc = $&vb
-let bb = floor(kk/4) - 2*floor(kk/8)
-let vb = bb*vdv
-alter vch2 dc = $&vb
-let bb = floor(kk/8) - 2*floor(kk/16)
-let vb = bb*vdv
-alter vch3 dc = $&vb
-let bb = floor(kk/16) - 2*floor(kk/32)
-let vb = bb*vdv
-alter vch4 dc = $&vb
-let bb = floor(kk/32) - 2*floor(kk/64)
-let vb = bb*vdv
-alter vch5 dc = $&vb
-op
-let tmp_lo32 = (v(rlp)-v(rln))*1e3
-set s_lo32 = "$&tmp_lo32"
-let tmp_mi32 = (v(rmp)-v(rmn))*1e3
-set s_mi32 = "$&tmp_mi32"
-let tmp_hi32 = (v(rhp)-v(rhn))*1e3
-set s_hi32 = "$&tmp_hi32"
-let tmp_cmv = (v(rlp)+v(rln)+v(rmp)+v(rmn)+v(rhp)+v(rhn))/6*1e3
-set s_cmv = "$&tmp_cmv"
-let tmp_idd = -i(vdd)*1e6
-set s_idd = "$&tmp_idd"
-set pn = $curplot
-setplot $p0
-destroy $pn
-let lo32 = $s_lo32
-let mi32 = $s_mi32
-let hi32 = $s_hi32
-let cmv = $s_cmv
-let idd = $s_idd
-let kk = 63
-let bb = floor(kk/1) - 2*floor(kk/2)
-let vb = bb*vdv
-alter vcl0 dc = $&vb
-let bb = floor(kk/2) - 2*floor(kk/4)
-let vb = bb*vdv
-alter vcl1 dc = $&vb
-let bb = floor(kk/4) - 2*floor(kk/8)
-let vb = bb*vdv
-alter vcl2 dc = $&vb
-let bb = floor(kk/8) - 2*floor(kk/16)
-let vb = bb*vdv
-alter vcl3 dc = $&vb
-let bb = floor(kk/16) - 2*floor(kk/32)
-let vb = bb*vdv
-alter vcl4 dc = $&vb
-let bb = floor(kk/32) - 2*floor(kk/64)
-let vb = bb*vdv
-alter vcl5 dc = $&vb
-let bb = floor(kk/1) - 2*floor(kk/2)
-let vb = bb*vdv
-alter vcm0 dc = $&vb
-let bb = floor(kk/2) - 2*floor(kk/4)
-let vb = bb*vdv
-alter vcm1 dc = $&vb
-let bb = floor(kk/4) - 2*floor(kk/8)
-let vb = bb*vdv
-alter vcm2 dc = $&vb
-let bb = floor(kk/8) - 2*floor(kk/16)
-let vb = bb*vdv
-alter vcm3 dc = $&vb
-let bb = floor(kk/16) - 2*floor(kk/32)
-let vb = bb*vdv
-alter vcm4 dc = $&vb
-let bb = floor(kk/32) - 2*floor(kk/64)
-let vb = bb*vdv
-alter vcm5 dc = $&vb
-let bb = floor(kk/1) - 2*floor(kk/2)
-let vb = bb*vdv
-alter vch0 dc = $&vb
-let bb = floor(kk/2) - 2*floor(kk/4)
-let vb = bb*vdv
-alter vch1 dc = $&vb
-let bb = floor(kk/4) - 2*floor(kk/8)
-let vb = bb*vdv
-alter vch2 dc = $&vb
-let bb = floor(kk/8) - 2*floor(kk/16)
-let vb = bb*vdv
-alter vch3 dc = $&vb
-let bb = floor(kk/16) - 2*floor(kk/32)
-let vb = bb*vdv
-alter vch4 dc = $&vb
-let bb = floor(kk/32) - 2*floor(kk/64)
-let vb = bb*vdv
-alter vch5 dc = $&vb
-op
-let tmp_lo63 = (v(rlp)-v(rln))*1e3
-set s_lo63 = "$&tmp_lo63"
-let tmp_mi63 = (v(rmp)-v(rmn))*1e3
-set s_mi63 = "$&tmp_mi63"
-let tmp_hi63 = (v(rhp)-v(rhn))*1e3
-set s_hi63 = "$&tmp_hi63"
-set pn = $curplot
-setplot $p0
-destroy $pn
-let lo63 = $s_lo63
-let mi63 = $s_mi63
-let hi63 = $s_hi63
+* --- codes 0, 31, 32, 63 (index n = 0..3) on all three DACs: thresholds in mV, common mode and supply current
+let lo = vector(4)
+let mi = vector(4)
+let hi = vector(4)
+let cm = vector(4)
+let id = vector(4)
+let n = 0
+foreach kk 0 31 32 63
+  foreach b l m h
+    foreach j 0 1 2 3 4 5
+      let bb = floor($kk/2^$j) - 2*floor($kk/2^($j+1))
+      let vb = bb*vdv
+      alter vc$b$j dc = $&vb
+    end
+  end
+  op
+  let tmp_lo = (v(rlp)-v(rln))*1e3
+  set s_lo = "$&tmp_lo"
+  let tmp_mi = (v(rmp)-v(rmn))*1e3
+  set s_mi = "$&tmp_mi"
+  let tmp_hi = (v(rhp)-v(rhn))*1e3
+  set s_hi = "$&tmp_hi"
+  let tmp_cmv = (v(rlp)+v(rln)+v(rmp)+v(rmn)+v(rhp)+v(rhn))/6*1e3
+  set s_cmv = "$&tmp_cmv"
+  let tmp_idd = -i(vdd)*1e6
+  set s_idd = "$&tmp_idd"
+  set pn = $curplot
+  setplot $p0
+  destroy $pn
+  let lo[n] = $s_lo
+  let mi[n] = $s_mi
+  let hi[n] = $s_hi
+  let cm[n] = $s_cmv
+  let id[n] = $s_idd
+  let n = n + 1
+end
+let lo32 = lo[2]
+let mi32 = mi[2]
+let hi32 = hi[2]
+let mi31 = mi[1]
+let lo0 = lo[0]
+let lo63 = lo[3]
+let mi0 = mi[0]
+let mi63 = mi[3]
+let hi0 = hi[0]
+let hi63 = hi[3]
+let cmv = cm[2]
+let idd = id[2]
 echo "thr_lo_code32_mv = $&lo32"
 echo "thr_mid_code32_mv = $&mi32"
 echo "thr_hi_code32_mv = $&hi32"
@@ -412,96 +172,31 @@ echo "thr_hi_min_mv = $&hi0"
 echo "thr_hi_max_mv = $&hi63"
 echo "ref_cm_mv = $&cmv"
 echo "supply_current_ua = $&idd"
-let best = 0
-let err = 1
-let k = 0
-while k lt 64
-  let e = abs(thr[k] - (-0.08186))
-  if e lt err
-    let err = e
-    let best = k
+* --- first-cut codes: for each DAC the code whose mid threshold (of the sweep) is nearest its target (V)
+let tgt_l = -0.08186
+let tgt_m = -3e-05
+let tgt_h = 0.08255
+foreach b l m h
+  let best = 0
+  let err = 1
+  let k = 0
+  while k lt 64
+    let e = abs(thr[k] - tgt_$b)
+    if e lt err
+      let err = e
+      let best = k
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  let code_$b = best
 end
-let code_lo = best
-let best = 0
-let err = 1
-let k = 0
-while k lt 64
-  let e = abs(thr[k] - (-3e-05))
-  if e lt err
-    let err = e
-    let best = k
+foreach b l m h
+  foreach j 0 1 2 3 4 5
+    let bb = floor(code_$b/2^$j) - 2*floor(code_$b/2^($j+1))
+    let vb = bb*vdv
+    alter vc$b$j dc = $&vb
   end
-  let k = k + 1
 end
-let code_mid = best
-let best = 0
-let err = 1
-let k = 0
-while k lt 64
-  let e = abs(thr[k] - (0.08255))
-  if e lt err
-    let err = e
-    let best = k
-  end
-  let k = k + 1
-end
-let code_hi = best
-let bb = floor(code_lo/1) - 2*floor(code_lo/2)
-let vb = bb*vdv
-alter vcl0 dc = $&vb
-let bb = floor(code_lo/2) - 2*floor(code_lo/4)
-let vb = bb*vdv
-alter vcl1 dc = $&vb
-let bb = floor(code_lo/4) - 2*floor(code_lo/8)
-let vb = bb*vdv
-alter vcl2 dc = $&vb
-let bb = floor(code_lo/8) - 2*floor(code_lo/16)
-let vb = bb*vdv
-alter vcl3 dc = $&vb
-let bb = floor(code_lo/16) - 2*floor(code_lo/32)
-let vb = bb*vdv
-alter vcl4 dc = $&vb
-let bb = floor(code_lo/32) - 2*floor(code_lo/64)
-let vb = bb*vdv
-alter vcl5 dc = $&vb
-let bb = floor(code_mid/1) - 2*floor(code_mid/2)
-let vb = bb*vdv
-alter vcm0 dc = $&vb
-let bb = floor(code_mid/2) - 2*floor(code_mid/4)
-let vb = bb*vdv
-alter vcm1 dc = $&vb
-let bb = floor(code_mid/4) - 2*floor(code_mid/8)
-let vb = bb*vdv
-alter vcm2 dc = $&vb
-let bb = floor(code_mid/8) - 2*floor(code_mid/16)
-let vb = bb*vdv
-alter vcm3 dc = $&vb
-let bb = floor(code_mid/16) - 2*floor(code_mid/32)
-let vb = bb*vdv
-alter vcm4 dc = $&vb
-let bb = floor(code_mid/32) - 2*floor(code_mid/64)
-let vb = bb*vdv
-alter vcm5 dc = $&vb
-let bb = floor(code_hi/1) - 2*floor(code_hi/2)
-let vb = bb*vdv
-alter vch0 dc = $&vb
-let bb = floor(code_hi/2) - 2*floor(code_hi/4)
-let vb = bb*vdv
-alter vch1 dc = $&vb
-let bb = floor(code_hi/4) - 2*floor(code_hi/8)
-let vb = bb*vdv
-alter vch2 dc = $&vb
-let bb = floor(code_hi/8) - 2*floor(code_hi/16)
-let vb = bb*vdv
-alter vch3 dc = $&vb
-let bb = floor(code_hi/16) - 2*floor(code_hi/32)
-let vb = bb*vdv
-alter vch4 dc = $&vb
-let bb = floor(code_hi/32) - 2*floor(code_hi/64)
-let vb = bb*vdv
-alter vch5 dc = $&vb
 op
 let tmp_tlo = (v(rlp)-v(rln))*1e3
 set s_tlo = "$&tmp_tlo"
@@ -515,12 +210,16 @@ destroy $pn
 let tlo = $s_tlo
 let tmi = $s_tmi
 let thi = $s_thi
+let code_lo = code_l
+let code_mid = code_m
+let code_hi = code_h
 echo "code_lo = $&code_lo"
 echo "code_mid = $&code_mid"
 echo "code_hi = $&code_hi"
 echo "thr_lo_first_mv = $&tlo"
 echo "thr_mid_first_mv = $&tmi"
 echo "thr_hi_first_mv = $&thi"
+* --- xdut2: mid code 0 -> 63 at 1 ns; settling to within 1 mV of the value at 4.9 ns
 run
 let d2 = v(s2mp) - v(s2mn)
 meas tran dfin find d2 at=4.9n

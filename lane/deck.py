@@ -252,24 +252,19 @@ OP_PARTS = {
     # part: (with_tx, with_clk, with_rx)
     "rx": (False, False, True),     # the receiver: phase clocks held low, reset high, the line's near end 50 ohm
     "clk": (False, True, False),    # the forwarded-clock path with its line and sources, reset high
-    "lane": (True, True, True),     # the whole lane, started from the two above as a .nodeset
 }
 
 
-def build_op(plan, codes, bench, root, header, netlist, op_file, part="rx", nodeset=None):
+def build_op(plan, codes, bench, root, header, netlist, op_file, part="rx"):
     """A start-up deck: the operating point of one part of the lane at t = 0 (reset high), every node printed.
 
-    The lane starts in three steps (docs/failures/lane-operating-point.md): the receiver's operating point and the
-    forwarded-clock path's, each of which converges on its own, are merged into a .nodeset for the whole lane's
-    operating point; the transient starts (uic) from the whole lane's operating point when ngspice finds it, and
-    otherwise from the two parts' (the TX slice from 0 V under its reset). The bench checks in either case that
-    the receiver's slow bias nodes do not drift over the compared window (analyse.drift).
+    The lane starts from two parts' operating points (docs/failures/lane-operating-point.md): the receiver's and
+    the forwarded-clock path's, each of which converges on its own, merged; the transient starts (uic) from them,
+    the TX slice from 0 V under its reset. The bench checks that the receiver's slow bias nodes do not drift over
+    the compared window (analyse.drift).
     """
     with_tx, with_clk, with_rx = OP_PARTS[part]
     L = circuit(plan, codes, bench, root, header, netlist, with_tx=with_tx, with_clk=with_clk, with_rx=with_rx)
-    if nodeset:
-        L.append("* hints from the receiver's and the clock path's own operating points")
-        L += _node_lines(".nodeset", nodeset)
     L += [".control", "option numdgt=12", "op", f"print all > {op_file}", ".endc", ".options klu", ".end"]
     return "\n".join(L) + "\n"
 

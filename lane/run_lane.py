@@ -25,7 +25,8 @@ from lane import deck, analyse          # noqa: E402
 from blocks import common               # noqa: E402
 from measure.wrdata import read_wrdata, WaveformError   # noqa: E402
 
-NWORDS = 23            # 184 symbols sent; received symbols after a run-in of 47 are compared (145 at tt)
+NWORDS = 37            # 296 symbols sent; received symbols after a run-in of 47 are compared (257: two PRBS7
+                       # periods, 254 symbols, and three more)
 BENCH_FILE = os.path.join(ROOT, "lane", "codes.toml")
 
 
@@ -77,7 +78,10 @@ def run(codes, header, netlist, d, vdd, corner, words=NWORDS):
     except common.SimError as exc:
         raise LaneError(str(exc)) from None
     plan = deck.Plan(words)
-    # 1. start-up: the receiver's and the clock path's operating points, then the whole lane's from them
+    # 1. start-up: the receiver's and the clock path's operating points, merged; the TX slice starts from 0 V under
+    # its reset. No operating point of the whole lane is sought: ngspice finds none at most codes and corners, and
+    # a failed search (gmin and source stepping, then a transient op) cost about 14 CPU minutes at tt
+    # (docs/failures/lane-operating-point.md), with the same start as without it.
     cpu = 0.0
     parts = {}
     for part in ("rx", "clk"):
@@ -87,15 +91,9 @@ def run(codes, header, netlist, d, vdd, corner, words=NWORDS):
         if ic is None:
             raise LaneError(f"start-up: no operating point of the {part} part: {why}")
         parts[part] = ic
-    merged = dict(parts["clk"])
-    merged.update(parts["rx"])
-    ic, t, why = _op(d, "lane_op_lane", deck.build_op(plan, c, bench, ROOT, header, netlist, "__OP_FILE__",
-                                                      part="lane", nodeset=merged))
-    cpu += t
-    if ic is not None:
-        start = "the whole lane's operating point"
-    else:
-        ic, start = merged, "the receiver's and the clock path's operating points (no operating point of the whole lane: " + why + ")"
+    ic = dict(parts["clk"])
+    ic.update(parts["rx"])
+    start = "the receiver's and the clock path's operating points (the TX slice from 0 V under its reset)"
     cpu_start = cpu
     # 2. the whole lane from there
     wave = os.path.join(d, "lane_wave.txt")
@@ -119,7 +117,6 @@ def run(codes, header, netlist, d, vdd, corner, words=NWORDS):
         fig = analyse.evaluate(w, vdd, plan.levels, c["aperture_s"])
     except (ValueError, KeyError) as exc:
         raise LaneError(str(exc)) from None
-    fig["start_from_whole_lane_op"] = int(start.startswith("the whole lane"))
     fig["start"] = start
     bits_sim = 2 * 8 * plan.nwords
     fig["bits_simulated"] = bits_sim

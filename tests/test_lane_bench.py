@@ -163,10 +163,10 @@ def test_start_up_decks():
     assert "\nxrx " in rx and "\nxtx " not in rx and "\nxck " not in rx and "print all > op.txt" in rx
     ck = deck.build_op(p, c, b, ROOT, "h.sp", "n.sp", "op.txt", part="clk")
     assert "\nxck " in ck and "\nxrx " not in ck and "\nxtx " not in ck
-    la = deck.build_op(p, c, b, ROOT, "h.sp", "n.sp", "op.txt", part="lane", nodeset={"xrx.vref": 0.175})
-    assert "\nxck " in la and "\nxrx " in la and "\nxtx " in la and "\n.nodeset v(xrx.vref)=0.175" in la
+    with pytest.raises(KeyError):          # no operating point of the whole lane is sought
+        deck.build_op(p, c, b, ROOT, "h.sp", "n.sp", "op.txt", part="lane")
     text, vecs = deck.build(p, c, b, ROOT, "h.sp", "n.sp", "w.txt", ic={"xrx.vref": 0.175, "ibias": 0.446},
-                            ic_from="the whole lane's operating point")
+                            ic_from="the receiver's and the clock path's operating points")
     assert ".ic v(ibias)=0.446 v(xrx.vref)=0.175" in text and " uic\n" in text
     assert set(deck.BIAS_NODES) <= set(vecs) and set(deck.FWD_VECS) <= set(vecs)
 

@@ -102,7 +102,7 @@ the receiver by 50 ohm to ground on each leg.
 
 - **clk_rx** (ckp, ckn, ck, ckb, vdd, vss): the terminated 7 GHz pair (each leg about 0.05 to 0.30 V at typical,
   common mode near vdd/4) to complementary CMOS ck, ckb. One serves eight DQs: its output drives eight clk_delay
-  inputs (in the lane's one-slice deck, one clk_delay plus seven replica loads).
+  inputs (in the lane's one-slice deck, one clk_delay plus one replica of seven clk_delay inputs, lumped).
 - **clk_delay** (in, inb, c0..c5, out, outb, vdd, vss): 6-bit switched-load delay, c0 the least significant; range
   at least 72 ps from code 0 to 63, monotonic, no step over 4 ps.
 - **clk_div2quad** (ck, ckb, ck0, ck90, ck180, ck270, rst, vdd, vss): 7 GHz in, four 3.5 GHz phases out: ck0 and
