@@ -74,6 +74,10 @@ Cw3 x2 vss {0.15f*wload}
 Cw4 y2 vss {0.15f*wload}
 Cw5 y3 vss {0.15f*wload}
 Cw6 q vss {0.15f*wload}
+Cw7 k1 vss {0.15f*wload}
+Cw8 k2 vss {0.15f*wload}
+Cw9 k3 vss {0.15f*wload}
+Cw10 k4 vss {0.15f*wload}
 .ends
 * latch for the upper half: transparent while sel low (selb high), true output l
 .subckt tx_ser2to1_lat d sel selb l vdd vss
@@ -90,6 +94,8 @@ Ni4 l y vdd vdd pmos_lvt l=20n nfin=1
 Cw1 x vss {0.15f*wload}
 Cw2 y vss {0.15f*wload}
 Cw3 l vss {0.15f*wload}
+Cw4 k1 vss {0.15f*wload}
+Cw5 k2 vss {0.15f*wload}
 .ends
 * 2:1 transmission-gate mux: m = a while sel low, b while sel high
 .subckt tx_ser2to1_mux a b sel selb m vdd vss
@@ -131,6 +137,12 @@ Cw2 a vss {0.15f*wload}
 Cw3 m vss {0.15f*wload}
 Cw4 c vss {0.15f*wload}
 Cw5 e vss {0.15f*wload}
+Cw6 n1 vss {0.15f*wload}
+Cw7 n2 vss {0.15f*wload}
+Cw8 k1 vss {0.15f*wload}
+Cw9 k2 vss {0.15f*wload}
+Cw10 k3 vss {0.15f*wload}
+Cw11 k4 vss {0.15f*wload}
 .ends
 .subckt tx_ser2to1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck0 ck180
 + q0 q1 q2 q3 q4 q5 q6 q7 ck1g75 rst vdd vss

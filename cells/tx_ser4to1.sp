@@ -72,6 +72,8 @@ Nk3 k2 qb vdd vdd pmos_lvt l=20n nfin=1
 Nk4 x ck k2 vdd pmos_lvt l=20n nfin=1
 Cx x vss {0.15f*wload}
 Cq qb vss {0.15f*wload}
+Ck1 k1 vss {0.15f*wload}
+Ck2 k2 vss {0.15f*wload}
 .ends
 .subckt tx_ser4to1_inv a y vdd vss
 Nn y a vss vss nmos_lvt l=20n nfin=2
@@ -87,6 +89,10 @@ Nn3 m cb n2 vss nmos_lvt l=20n nfin=3
 Np1 p1 a vdd vdd pmos_lvt l=20n nfin=3
 Np2 p2 pa p1 vdd pmos_lvt l=20n nfin=3
 Np3 m pb p2 vdd pmos_lvt l=20n nfin=3
+Cn1 n1 vss {0.15f*wload}
+Cn2 n2 vss {0.15f*wload}
+Cp1 p1 vss {0.15f*wload}
+Cp2 p2 vss {0.15f*wload}
 .ends
 .subckt tx_ser4to1 d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vdd vss
 * first rank: all four inputs on ck90 latches (transparent 1..3 UI after ck0 rises)

@@ -69,4 +69,6 @@ Cw6 mu1 vss {0.15f*wload}
 Cw7 mu2 vss {0.15f*wload}
 Cw8 md0 vss {0.15f*wload}
 Cw9 md1 vss {0.15f*wload}
+Cw10 n1 vss {0.15f*wload}
+Cw11 p1 vss {0.15f*wload}
 .ends

@@ -37,6 +37,14 @@ PHASES = ["ck0", "ck90", "ck180", "ck270"]
 BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
 THRESH = [("l", "low"), ("m", "mid"), ("h", "high")]
 SUPPLIES = ["ser", "drv", "tck", "ctle", "dac", "slc", "dmx", "ckrx", "dly", "div", "ld", "lg"]
+# The TX slice's supplies ramp from 0 V over TX_SUPPLY_RAMP at the start, while rst is high (it falls at T_RST =
+# 528 ps): the slice starts from 0 V, and a full supply on 0 V nodes at t = 0 drove Newton out of range at the fast
+# corner in the first few hundred ps (docs/failures/lane-time-step.md).
+TX_SUPPLIES = ("ser", "drv", "tck")
+TX_SUPPLY_RAMP = 200e-12
+# The transient's maximum step and integration method (docs/failures/lane-time-step.md).
+TMAX = 2e-12
+METHOD = "gear"
 # Energy counted for the slice (the specification's energy row): all but the seven other DQs' delay lines (ld) and
 # the logic's input replicas (lg); the clock receiver, shared by eight DQs, counts one eighth.
 ENERGY_WEIGHT = {"ser": 1, "drv": 1, "tck": 1, "ctle": 1, "dac": 1, "slc": 1, "dmx": 1, "ckrx": 1 / 8, "dly": 1,
@@ -197,7 +205,11 @@ def circuit(plan, codes, bench, root, header, netlist, with_tx=True, with_clk=Tr
          f".include {j(root, 'lane', 'clk_path.sp')}",
          "* supplies, one a block group, so that each group's energy is integrated apart"]
     for s in SUPPLIES:
-        L.append(f"Vdd_{s} vdd_{s} 0 {{vdd}}")
+        if s in TX_SUPPLIES:
+            # the TX slice starts from 0 V (no operating point of it is sought): its supplies power up with it
+            L.append(f"Vdd_{s} vdd_{s} 0 PWL(0 0 {TX_SUPPLY_RAMP:.6e} {{vdd}})")
+        else:
+            L.append(f"Vdd_{s} vdd_{s} 0 {{vdd}}")
     L.append("Vcode_hi chi 0 {vdd}")
     L.append("* TX clocks (quadrature 3.5 GHz) and reset from the bench")
     for p, ck in enumerate(PHASES):
@@ -326,15 +338,18 @@ def build(plan, codes, bench, root, header, netlist, wave_file, ic=None, ic_from
           "set wr_singlescale",
           "set wr_vecnames",
           "option numdgt=12",   # time steps after a breakpoint can be 1e-17 s
-          # Time step at most 1 ps (the kit's models need 1 ps or less): at 2 ps the whole typical run stopped
-          # at 9.84 ns with "timestep too small" (with KLU and with SPARSE), and at 4 ps the fast one at 0.18 ns
-          # (docs/failures/lane-time-step.md); 1 ps costs about 1.7 times the CPU of 2 ps.
-          f"tran 1p {plan.t_stop:.6e} 0 1p{uic}",
+          # Time step at most 2 ps, Gear integration (docs/failures/lane-time-step.md): it was 1 ps while the TX
+          # cells' series-stack nodes carried no capacitance of their own, and Newton diverged at such a node
+          # within a 2 ps step across a clock edge; with those nodes loaded, the trapezoidal rule at 2 ps still
+          # stopped at the fast corner, Gear at 2 ps ran at every corner, at 3 and 4 ps it stopped. rusage prints
+          # the time points and iterations into the log.
+          f"tran 1p {plan.t_stop:.6e} 0 {TMAX * 1e12:g}p{uic}",
+          "rusage all",
           f"wrdata {wave_file} " + " ".join(vecs),
           ".endc",
           # KLU: the sparse solver for a deck of this size (about 9100 equations). Every accepted time point is
           # written as it is (no interp: ngspice's interp writes at most one row a time step, so with steps
           # longer than the output step it drops rows); the measurements interpolate between points.
-          ".options klu",
+          f".options klu method={METHOD}",
           ".end"]
     return "\n".join(L) + "\n", vecs

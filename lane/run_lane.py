@@ -25,8 +25,9 @@ from lane import deck, analyse          # noqa: E402
 from blocks import common               # noqa: E402
 from measure.wrdata import read_wrdata, WaveformError   # noqa: E402
 
-NWORDS = 37            # 296 symbols sent; received symbols after a run-in of 47 are compared (257: two PRBS7
-                       # periods, 254 symbols, and three more)
+NWORDS = 23            # 184 symbols sent; received symbols after a run-in of 47 are compared (145 at tt). Two
+                       # PRBS7 periods (254 symbols compared) need 37 words, which at the lane's present CPU per
+                       # bit would hold CI over its time (docs/failures/lane-time-step.md)
 BENCH_FILE = os.path.join(ROOT, "lane", "codes.toml")
 
 
