@@ -4,7 +4,7 @@ loads doubled (wload = 2), and the report docs/wire-loads.md (wireloads/report.p
 
     python3 wireloads/run.py --base build/signoff/ipamdqslice --base-name "NAME OF THAT RUN" [-j 8]
 
-It runs, from the project's root:
+It runs, from the project's root, 1 and 2 side by side:
   1. signoff sim signoff/ipamdqslice.toml BENCHES --corner ALL --at wload=2 --out build/wireloads/wload2
   2. signoff sim signoff/ipamdqslice.toml BENCHES' --corner THE REST --out build/wireloads/wload1: at wload = 1,
      the benches that the sign-off run runs at fewer corners than all (their rows bind at fewer), at the others,
@@ -51,13 +51,20 @@ def plan(rows, corners):
     return benches, rest
 
 
-def sim(benches, corners, out, jobs, at=None):
+def start(benches, corners, out, jobs, at=None):
+    """Start one signoff sim run in the background; finish() waits for it."""
     cmd = ["signoff", "sim", CONFIG] + benches + ["--corner", ",".join(corners), "-j", str(jobs), "--out", out]
     if at:
         cmd += ["--at", at]
     print("#", " ".join(cmd), flush=True)
-    with open(out.rstrip("/") + ".txt", "w") as fh:
-        rc = subprocess.call(cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT)
+    fh = open(os.path.join(ROOT, out.rstrip("/") + ".txt"), "w")
+    return cmd, out, fh, subprocess.Popen(cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT)
+
+
+def finish(run):
+    cmd, out, fh, proc = run
+    rc = proc.wait()
+    fh.close()
     if not os.path.isfile(os.path.join(ROOT, out, "spec", "values.csv")):
         raise SystemExit(f"wireloads: {' '.join(cmd)} exited {rc} and wrote no values.csv (see {out}.txt)")
     return rc
@@ -74,7 +81,8 @@ def main(argv=None):
     rows, corners = report.read_limits()
     benches, rest = plan(rows, corners)
     os.makedirs(os.path.join(ROOT, a.out), exist_ok=True)
-    sim(benches, corners, os.path.join(a.out, "wload2"), a.jobs, at="wload=2")
+    # both runs side by side: the study's lane is the long pole, the wload = 1 runs are short
+    runs = [start(benches, corners, os.path.join(a.out, "wload2"), a.jobs, at="wload=2")]
     extra = None
     if rest:
         # one run a set of corners (signoff sim takes one corner list for all its benches)
@@ -86,7 +94,9 @@ def main(argv=None):
                              "one extra run folder is read")
         (cs, bs), = groups.items()
         extra = os.path.join(a.out, "wload1")
-        sim(bs, list(cs), extra, a.jobs)
+        runs.append(start(bs, list(cs), extra, max(1, a.jobs // 4)))
+    for r in runs:
+        finish(r)
     args = ["--base", a.base, "--base-name", a.base_name, "--study", os.path.join(a.out, "wload2"),
             "--study-name", a.study_name] + [f"--not-run={b}={why}" for b, why in NOT_BUILT.items()] + [f"--once={b}" for b in sorted(NO_CORNERS)]
     if extra:
