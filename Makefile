@@ -4,7 +4,7 @@ CONFIG  := signoff/ipamdqslice.toml
 CORNER  ?= tt_0p70V_25C
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all check lane signoff wireloads parents channel standins plots venv clean
+.PHONY: all check lane signoff wireloads parents decks channel standins plots venv clean
 
 all: check
 
@@ -48,6 +48,8 @@ wireloads: $(PY)
 # Generated sources, each from its committed generator.
 parents: $(PY)
 	$(PY) lane/make_parents.py
+decks: $(PY)
+	for g in benches/make_*.py; do $(PY) $$g || exit 1; done
 channel: $(PY)
 	$(PY) channel/make_channel.py
 standins: $(PY)

@@ -21,7 +21,8 @@ capacitors are written {R*rscale} and {C*cscale}. No B, E, F, G, H source, switc
 
 Added ports (all blocks keep the blocks.md names in front of them):
 - `rst` on tx_ser2to1, rx_demux1to2 and clk_div2quad: active-high asynchronous reset of the internal divider,
-  held high by the bench from t = 0 and released once; it sets a known phase so that runs repeat.
+  held high by the bench from t = 0 and released once; it sets a known phase so that runs repeat. In rx_demux1to2
+  it also holds every flop's clock low (its flops are dynamic).
 
 ## TX
 
@@ -71,6 +72,8 @@ the receiver by 50 ohm to ground on each leg.
   phase p and threshold t; each d(3p+t) changes only within 80 ps after the rising edge of ck(90 p). One T3.5 of
   decisions (d0..d11 sampled in one pass p = 0, 1, 2, 3) goes to q0..q11 and the next to q12..q23; all q change
   together after a rising edge of ck1g75 and are stable at its next rising edge (sample q on ck1g75 rising).
+  The flops are dynamic: while rst is high their clocks rest low and q is held at 1; q holds no data through a
+  stopped clock, and the logic ignores q while ck1g75 is stopped (the pipeline refills within two ck1g75 cycles).
 - Decoding in the lane and in the logic: a symbol's three decisions must be a thermometer code (low >= mid >=
   high); level = the count of thresholds passed, and a code that is not a thermometer (a bubble) is a symbol
   error.
