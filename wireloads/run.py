@@ -94,7 +94,7 @@ def main(argv=None):
                              "one extra run folder is read")
         (cs, bs), = groups.items()
         extra = os.path.join(a.out, "wload1")
-        runs.append(start(bs, list(cs), extra, max(1, a.jobs // 4)))
+        runs.append(start(bs, list(cs), extra, max(1, a.jobs // 2)))
     for r in runs:
         finish(r)
     args = ["--base", a.base, "--base-name", a.base_name, "--study", os.path.join(a.out, "wload2"),
