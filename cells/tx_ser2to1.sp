@@ -40,6 +40,8 @@
 *   ck1g75: 2/2 then 4/4, to drive the logic's clock buffer (about 2.5 fF with wire).
 * Wire loads: {0.15f*wload} on each internal net, {1f*wload} on the clock nets ck0, ck180 and ck1g75; none on
 * series-stack nodes.
+* The figures of this run were taken before the series-stack nodes carried {0.15f*wload} (docs/failures/
+* lane-time-step.md) and were not rerun since.
 * Run: benches/tx_ser2to1.sp (rst release, 11 PRBS7 words, 168 output bits checked).
 *   tt_0p70V_25C: clock-to-q 23.2 to 23.9 ps; ck1g75 (with its 1 fF of wire) rises 33.9 ps after R1 (ck0 edge
 *     number 1) and falls 36.5 ps after its ck0 edge; 0 errors in 168 bits; 21.2 uW from vdd plus 2.1 fF a clock

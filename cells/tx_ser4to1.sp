@@ -51,6 +51,9 @@
 *     (beside the four stacks' drains) near that of the earlier 4/5.
 * Wire loads: {0.15f*wload} on each internal net, {1f*wload} on each of the four clock nets; none on series-stack
 *   nodes (shared diffusion).
+* The figures of this run were taken before the series-stack nodes carried {0.15f*wload} (docs/failures/
+* lane-time-step.md); with those capacitors the same bench gave UI widths of 68.5 to 74.4 ps at tt, 65.0 to 77.7 ps
+* at ss and 70.2 to 74.0 ps at ff (docs/failures/tx_ser4to1-stack-node-load.md); the rest was not rerun.
 * Run: benches/tx_ser4to1.sp (1010 and 0101 sections, 48 UI of PRBS7, 88 bits checked; q loaded by a replica of
 *   tx_driver's md0 pre-driver chain, inverters nfin 2, 8, 24).
 *   tt_0p70V_25C: latency 233.7 ps (3 UI + 19.4 ps) from ck0 to the start of d0; UI widths 70.7 to 72.1 ps (high

@@ -25,6 +25,8 @@
 *   the series-stack nodes (shared diffusion).
 * The size trials above are local runs of the bench as it was then (its 0.3 fF at each output in place of the
 *   output wire and the latch replica's own wire loads).
+* The figures of this run were taken before the series-stack nodes carried {0.15f*wload} (docs/failures/
+* lane-time-step.md) and were not rerun since.
 * Run: benches/tx_therm_enc.sp (every level-to-level step; each output into a replica of tx_ser4to1's first-rank
 *   latch with its wire loads; the output wire is the cell's own).
 *   tt_0p70V_25C: mean delays mu0 9.4, mu1 9.1, mu2 9.6, md0 8.6, md1 8.6 ps; all arcs 8.0 to 10.7 ps; worst skew

@@ -53,8 +53,10 @@ to 1.5 ps against the 2 ps time grid, it stopped in each of 4 runs, between 0.19
    project's other cells carry on their stack nodes (rx_demux1to2, clk_div2quad): tx_ser2to1 (flop and latch
    keepers k1..k4, the divider's n1, n2, k1..k4), tx_ser4to1 (latch keepers k1, k2; tri-state stacks n1, n2, p1,
    p2) and tx_therm_enc (nand n1, nor p1). The kit's extracted standard cells (asap7sc7p5t R netlists) give such a
-   shared-diffusion node 1 to 10 aF to VSS and some 20 to 150 aF of coupling to its gates, so 0.15 fF is the
-   pessimistic side of the estimate. With it the whole lane ran at 2 ps at tt_0p70V_25C (12 words, 10.5 ns).
+   shared-diffusion node a few aF to VSS and some 20 to 150 aF of coupling to its gates, so 0.15 fF is the
+   pessimistic side of the estimate (0.5 to 41 aF, medians 1 to 6 aF, over 307 such nodes of the R netlists).
+   With it the whole lane ran at 2 ps at tt_0p70V_25C (12 words, 10.5 ns). It costs tx_ser4to1 uniform UI widths
+   (docs/failures/tx_ser4to1-stack-node-load.md).
 2. The fast corner still stopped, in the whole lane (with the lean demultiplexer and with the old one alike) at
    0.343 ns with the trapezoidal rule at 2 ps: before rst falls, while the TX slice, which starts from 0 V (no
    operating point of it converges: a try of the TX slice alone failed after 463 CPU s), settles under a full
