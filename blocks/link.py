@@ -1036,7 +1036,9 @@ def ramp_decisions(t, clk, q, x, vdd, n, t_first=SLICER_T0):
     tau, dec, slope = [], [], []
     for k in range(n):
         e = edges[k]
-        near = zx[np.abs(zx - e) < 0.4 * T35]
+        # the swept instants lie within -16 .. +74 ps of the edge; the ramp's return crosses zero again about
+        # 114 ps after the edge, which a 0.4 T35 window (114.3 ps) took in with the wire loads doubled
+        near = zx[np.abs(zx - e) < 0.3 * T35]
         if near.size != 1:
             raise MeasureError(f"cycle {k}: {near.size} input zero crossings near the clock edge (want 1)")
         tz = float(near[0])

@@ -277,6 +277,17 @@ def test_ramp_decisions_and_flip_instant():
         assert L.flip_instant(tau[::-1], dec[::-1])[0] == pytest.approx(flip)
 
 
+def test_ramp_decisions_leave_out_the_ramps_return():
+    # the input returns across zero 100 ps after each edge (within 0.4 T35, outside 0.3 T35): one crossing a cycle
+    taus = np.arange(-16e-12, 60.1e-12, 4e-12)
+    t, clk, q, x = synthetic_slicer(taus, 11e-12, True)
+    edges = 300e-12 + T35 * np.arange(len(taus))
+    for e in edges:
+        x[(t > e + 100e-12) & (t < e + 140e-12)] = -0.012
+    tau, dec, slope = L.ramp_decisions(t, clk, q, x, 0.7, len(taus), t_first=300e-12)
+    assert np.allclose(tau, taus, atol=0.05e-12)
+
+
 def test_flip_instant_mixed_zone_and_no_flip():
     tau = np.arange(10) * 1e-12
     flip, d0, zone = L.flip_instant(tau, np.array([1, 1, 1, 0, 1, 0, 1, 0, 0, 0]))

@@ -40,15 +40,15 @@ that the same bench run simulated; its rates and widths at 1e-12 are estimates t
 jitter on each of two paths, the delay line's jitter from .noise and 1 mV rms input noise) or the **logic** (rtl/
 in Icarus). Every code was found by the logic trained on the model of that corner (docs/training.md); none is
 picked by hand. Unless a row says otherwise the run is the sign-off run of `.ci/run` on a clean clone of
-2026-12-19 (CI's run below), whose benches ran the three corners side by side.
+2026-12-19 of commit e8b2e90 (CI's run below), whose benches ran the three corners side by side.
 
 Codes that the logic found (bench `blocks` of that run; the lane's training at the same corner finds the same):
 
 | corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high (every phase) | delay code |
 |---|---|---|---|---|
-| tt_0p70V_25C | 18 19 18 20 23 | 9 | 18 / 31 / 44 | 21 |
-| ss_0p665V_100C | 26 24 26 27 24 | 13 | 18 / 31 / 45 | 40 |
-| ff_0p735V_0C | 13 13 15 16 16 | 3 | 19 / 31 / 43 | 40 |
+| tt_0p70V_25C | 18 19 18 20 23 | 9 | 18 / 31 / 44 | 24 |
+| ss_0p665V_100C | 26 24 26 27 24 | 13 | 18 / 31 / 46 (phases 0, 2), 45 (phases 1, 3) | 41 |
+| ff_0p735V_0C | 13 13 15 16 16 | 3 | 19 / 31 / 43 | 41 |
 
 | figure | value | limit | source | corner | run |
 |---|---|---|---|---|---|
@@ -56,17 +56,17 @@ Codes that the logic found (bench `blocks` of that run; the lane's training at t
 | Zout min / max | 47.2 / 50.5 ohm; 49.1 / 52.6 ohm | 44 to 56 (stretch at these corners) | transistors | tt; ff | CI, blocks |
 | Zout min-max with the ss codes frozen: vdd -5 % / +5 % / 0 C | 46.6-52.8 / 45.7-49.7 / 43.4-49.2 ohm | (printed, no row) | transistors | ss codes | CI, blocks |
 | far-end RLM (through the channel into rx_term) | 0.987 (tt 0.982, ff 0.980) | >= 0.92 (stretch 0.97) | transistors | ss_0p665V_100C | CI, blocks |
-| worst sub-eye width at 1e-12 | 0.297 UI (tt 0.408, ff 0.492) | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, blocks; docs/bathtub.png |
-| threshold error after adaptation, DAC step included | 6.28 mV (seed_12, low threshold; offsets 27.6 mV sigma; codes 7 to 54) | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds, the 3 slicers of phase 0 and their DAC |
+| worst sub-eye width at 1e-12 | 0.304 UI (tt 0.409, ff 0.507) | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, blocks; docs/bathtub.png (an earlier run of the day) |
+| threshold error after adaptation, DAC step included | 4.95 mV (seed_17, phase 0, low threshold) | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / >= 6 / 0 | logic (Icarus 13, cocotb 2.1) on the synthetic model | | CI, logic |
-| symbols compared / symbol errors / bubbles / latency (timing plan's) | 145 / 0 / 0 / 15 symbols (tt 145 / 0 / 0 / 16, ff 145 / 0 / 0 / 16) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F, 184 symbols = 368 bits simulated, symbols 31 to 175 compared |
-| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 44.7 mV (48.0 / 49.0 / 44.7), 12.0 / 26.1 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane, 145 symbols |
-| the same at tt and ff | 49.5 mV (50.9 / 49.5 / 51.7), 17.2 / 25.1 ps; 52.0 mV | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane, 145 symbols; docs/eye-typical.png |
-| worst sub-eye width (lane) | 0.533 UI (tt 0.593, ff 0.666) | | transistors | ss_0p665V_100C | CI, lane |
-| model against the lane: worst sub-eye height / width | 3.4 % / 1.4 % (model 46.3 mV, 0.541 UI); tt 4.5 % / 3.2 %; ff 7.8 % / 1.9 % | <= 20 % | model vs transistors, same codes, symbols and instant | ss_0p665V_100C | CI, lane |
-| energy per bit (driver 0.121, delay line 0.013, CTLE 0.008, clock receiver / 8 0.001, slicers 0.005, TX clock buffer 0.004, demux 0.003, serialiser 0.002, divider 0.002, DAC 0.002) | 0.162 pJ/bit (ss 0.147, ff 0.184); forwarded clock's line and terminations apart: 0.164 | <= 0.7 pJ/bit | transistors | tt_0p70V_25C | CI, lane, the 290 compared bits |
-| slow nodes' drift over the compared window (worst) | 0.20 mV (ss 0.37, ff 0.07) | <= 0.5 mV (the run fails beyond) | transistors | tt_0p70V_25C | CI, lane |
-| CPU per simulated bit | 6.3 s (ss 6.9, ff 5.8) | aim <= 1 | transistors | tt_0p70V_25C | CI, lane, 368 bits |
+| symbols compared / symbol errors / bubbles / latency (timing plan's) | 145 / 0 / 0 / 15 symbols (tt 145 / 0 / 0 / 16, ff 145 / 0 / 0 / 16) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F, 184 symbols = 368 bits simulated, symbols 32 to 176 compared |
+| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 46.8 mV (50.7 / 49.3 / 46.8), 11.6 / 26.8 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane, 145 symbols |
+| the same at tt and ff | 46.1 mV (47.4 / 46.1 / 49.2), 21.6 / 21.7 ps; 50.7 mV (52.8 / 50.7 / 55.3) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane, 145 symbols; docs/eye-typical.png (an earlier run of the day) |
+| worst sub-eye width (lane) | 0.536 UI (tt 0.593, ff 0.655) | | transistors | ss_0p665V_100C | CI, lane |
+| model against the lane: worst sub-eye height / width | 1.7 % / 10.0 % (model 47.6 mV, 0.590 UI); tt 1.3 % / 8.2 %; ff 10.7 % / 6.8 % | <= 20 % | model vs transistors, same codes, symbols and instant | ss_0p665V_100C | CI, lane |
+| energy per bit (driver 0.121, delay line 0.013, CTLE 0.008, clock receiver / 8 0.001, slicers 0.005, TX clock buffer 0.004, demux 0.003, serialiser 0.003, divider 0.002, DAC 0.002) | 0.163 pJ/bit (ss 0.147, ff 0.185) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the 145 compared symbols |
+| slow nodes' drift over the compared window (worst) | 0.19 mV (ss 0.37, ff 0.07) | <= 0.5 mV (the run fails beyond) | transistors | tt_0p70V_25C | CI, lane |
+| CPU per simulated bit (start-up included) | 3.12 s (ss 2.73, ff 3.26) | aim <= 2 (not met) | transistors: 2 ps Gear, about 2900 devices | tt_0p70V_25C | CI, lane, 368 bits (184 symbols) a corner |
 | delay line range / largest step / smallest step | 117.1 / 2.22 / 1.27 ps (tt 92.9 / 1.73 / 0.76, ff 79.3 / 1.46 / 0.73) | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay (tt and ff: signoff sim delay); a live code change loses no edge (ck0's period moves 14.3 ps at most) |
 | channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
 | CTLE DC gain, peaking at 7 GHz, supply rejection at 1 GHz | -3.0 dB, 6.1 dB, 28 dB | | transistors | tt_0p70V_25C | signoff sim rx_ctle |
