@@ -86,10 +86,12 @@ the project's benches at the typical, slow and fast corners and holds each figur
 limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, included by signoff/ipamdqslice.toml).
 Only a last line of `SIGNOFF PASS` is signed off. Today's verdict is **SIGNOFF OPEN**: every row that is not met
 and every block, bench and fault of the specification not built yet stands in signoff/pending, which CI prints.
-CI's run on a clean clone (2026-12-19, 8 cores) took 58 min 56 s (214 CPU minutes) and ended SIGNOFF OPEN: lock
-passed, 20 of 23 rows met (the three open are the flow's, in pending), and the four planted faults (the logic's
-thermometer decode, the ZQ comparator's selector, the CTLE's degeneration, the delay line's weights) were each
-caught by the row they aim at.
+CI's run on a clean clone of commit e8b2e90 (2026-12-19, 8 cores) took 51 min 49 s (`== CI took 3109 s on 8
+cores`) and ended SIGNOFF OPEN, exit 0: lock passed, 20 of 23 rows met (the three open are the flow's, in
+pending), and the four planted faults (the logic's thermometer decode, the ZQ comparator's selector, the CTLE's
+degeneration, the delay line's weights) were each caught by the row they aim at. The benches took 34.6 minutes and
+the fault runs 16.4; for the last 12 minutes of the fault runs the wire-load study shared the machine, so the
+time is longer than CI alone would take, and over the 45 minutes that CI should stay under.
 
 ## Use
 
