@@ -102,7 +102,7 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 - `make lane`: the bench `lane` at typical (`signoff sim signoff/ipamdqslice.toml lane --corner tt_0p70V_25C`):
   the block simulations, the model, the training logic on the model, then the transistor lane with the codes it
   found; it succeeds when the lane's PRBS rows are met. `make lane CORNER=ss_0p665V_100C` runs another corner.
-  About 45 minutes.
+  About 30 minutes.
 - `make signoff`: the whole sign-off run; `make plots`: the plots in docs/ from the named runs.
 - `make wireloads BASE=<a sign-off run's output folder> BASE_NAME="<that run>"`: the wire-load study (outside CI):
   every bench that a row names, at every corner, with the estimated wire loads doubled (wload = 2), and
