@@ -17,3 +17,11 @@ The window is 0.3 T35 (85.7 ps): it holds every swept instant and leaves out the
 found one crossing, that crossing was the swept one, which lies within the new window too, so every run that
 passed before gives the same figures. tests/test_blocks_link.py has a case with the return 100 ps after the
 edge, which the old window took in.
+
+## Then, at ss_0p665V_100C with wload = 2
+With the window mended, the benches blocks and lane at ss_0p665V_100C with wload = 2 stopped in the same
+measurement's second pass: "slicer ramps overlap: tau out of range" (blocks/link.py slicer_deck): the fine sweep
+around the flip that the first pass found would put a ramp's crossing after the point where the deck's ramp
+returns (110 ps after the edge). Not looked into yet: whether the slicer's effective sampling instant at ss with
+twice the wire really lies that late (a finding for rx_slicer) or the first pass's flip is mis-read. Until then
+the rows of those two benches have no wload = 2 figure at ss (docs/wire-loads.md says so).
