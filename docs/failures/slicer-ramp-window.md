@@ -25,3 +25,10 @@ around the flip that the first pass found would put a ramp's crossing after the 
 returns (110 ps after the edge). Not looked into yet: whether the slicer's effective sampling instant at ss with
 twice the wire really lies that late (a finding for rx_slicer) or the first pass's flip is mis-read. Until then
 the rows of those two benches have no wload = 2 figure at ss (docs/wire-loads.md says so).
+
+## And at tt_0p70V_25C with wload = 2
+The benches blocks and lane at tt_0p70V_25C with wload = 2 passed the slicer measurement and stopped in the
+clock path's: "fewer than two ck0 edges to time the divider" (blocks/link.py). Not looked into yet: whether the
+divider fails to toggle in that deck with twice the wire (a finding for clk_div2quad or the delay line's
+output) or the measurement's window is short. The delay bench, which runs the same path over all 64 codes, is
+the check to read beside it in docs/wire-loads.md.
