@@ -80,9 +80,9 @@ def run(codes, header, netlist, d, vdd, corner, words=NWORDS):
         raise LaneError(str(exc)) from None
     plan = deck.Plan(words)
     # 1. start-up: the receiver's and the clock path's operating points, merged; the TX slice starts from 0 V under
-    # its reset. No operating point of the whole lane is sought: ngspice finds none at most codes and corners, and
-    # a failed search (gmin and source stepping, then a transient op) cost about 14 CPU minutes at tt
-    # (docs/failures/lane-operating-point.md), with the same start as without it.
+    # its reset. No operating point of the whole lane is sought: in the runs of docs/failures/lane-operating-point.md
+    # ngspice found none at tt or ff (at ss it was still searching after 20 minutes), the failed search cost about
+    # 14 CPU minutes at tt, and the transient then started from these same voltages.
     cpu = 0.0
     parts = {}
     for part in ("rx", "clk"):
