@@ -447,8 +447,14 @@ def measure_link(header, netlist, d, vdd, driver_codes, term_trim=None, plan=Non
 # clock: the forwarded-clock path's delay at each code, the divider's phases, the delay line's jitter
 # --------------------------------------------------------------------------------------------------------------
 N_CODES = 64
-FRONT_STOP = 2.6e-9         # the front run: clk_rx's coupling settles with about 0.35 ns (skew of ckb at ss)
-REPLAY_FROM = 2.1e-9        # settled edges (ck, ckb, the phases) are taken after this
+REPLAY_FROM = 2.1e-9        # settled edges (ck, ckb, the phases) are taken after this: clk_rx's coupling
+                            # settles with about 0.35 ns (skew of ckb at ss)
+SETTLED_TO = 2.6e-9         # the settled ck edge (source -> ck, ck -> dck) and ck0 edge (the phase errors) are
+                            # the last ones that leave room after them before this (the front run's old end)
+# the front run's end: the divider is timed on the two ck0 edges within two 3.5 GHz periods after REPLAY_FROM,
+# whatever the path's delay (a stop at 2.6 ns held only one at tt_0p70V_25C with wload = 2: 2326.4 ps, the next
+# at 2612.1 ps), and 0.1 ns more for the last one's crossing
+FRONT_STOP = REPLAY_FROM + 2 * T35 + 0.1e-9
 REPLAY_LEN = 0.32e-9        # the first rising edge at 20 ps, then the line's delay (at most about 200 ps at ss)
 
 
@@ -562,10 +568,14 @@ def source_edges(c_edges, far_rise, src_rise, max_rx=0.5 * T7):
     return np.array(S), np.array(K)
 
 
-def divider_delay(dck_rise, ck0_rise, t_from, max_div=0.5 * T7):
-    """(median, spread) of rising dck -> rising ck0 over the ck0 edges after t_from."""
+def divider_delay(dck_rise, ck0_rise, t_from, t_to=None, max_div=T7):
+    """(median, spread) of rising dck -> rising ck0 over the ck0 edges in (t_from, t_to] (t_to None: all after
+    t_from). ck0 rises on a rising dck edge: the last one before it within max_div, one 7 GHz period, which holds
+    one rising dck edge (the master latch switches 17 to 27 ps after it, the output inverter adds the rest: 74.8 ps
+    in all at ss_0p665V_100C with wload = 2, more than the half period that bounded the search before)."""
     ds = []
-    for E in ck0_rise[ck0_rise > t_from]:
+    sel = ck0_rise > t_from if t_to is None else (ck0_rise > t_from) & (ck0_rise <= t_to)
+    for E in ck0_rise[sel]:
         D = last_in(dck_rise, E - max_div, E, "rising dck edge before a ck0 edge")
         ds.append(E - D)
     if len(ds) < 2:
@@ -735,19 +745,21 @@ def front_figures(w, vdd, fwd):
     ck = crossings(t, w["v(ck)"], half, "rise")
     dck = crossings(t, w["v(dck)"], half, "rise")
     ph = [crossings(t, w[f"v({c})"], half, "rise") for c in PHASES]
-    C = last_in(ck, REPLAY_FROM, t[-1] - 250e-12, "settled rising ck edge")
+    C = last_in(ck, REPLAY_FROM, SETTLED_TO - 250e-12, "settled rising ck edge")
     S, K = source_edges(np.array([C]), far, src)
     d_rx = C - S[0]
     d0 = first_after(dck, C + 20e-12, "dck edge after the settled ck edge", T7) - C
-    div, div_spread = divider_delay(dck, ph[0], t_from=REPLAY_FROM)
+    div, div_spread = divider_delay(dck, ph[0], t_from=REPLAY_FROM, t_to=REPLAY_FROM + 2 * T35)
     t_rel = float(crossings(t, w["v(rst)"], half, "fall")[0])
-    E1 = first_after(ph[0], t_rel, "first ck0 edge after reset", 2 * T7)
-    D1 = last_in(dck, E1 - 0.5 * T7, E1, "dck edge of the first ck0 edge")
+    # reset holds ck0 low, so its first rise after the release is the divider's start, however late the path's
+    # first edges come (291.5 ps after the release at ss_0p665V_100C with wload = 2, past the 2 T7 of before)
+    E1 = first_after(ph[0], t_rel, "first ck0 edge after reset", REPLAY_FROM - t_rel)
+    D1 = last_in(dck, E1 - T7, E1, "dck edge of the first ck0 edge")
     before = dck[dck < D1 - 1e-12]
     D0 = float(before[-1]) if before.size else 0.0     # the dck edge before it, if the line made one by then
     C1 = last_in(ck, D1 - d0 - 10e-12, D1 - d0 + 10e-12, "ck edge of the first ck0 edge")
     _, K1 = source_edges(np.array([C1]), far, src)
-    E = last_in(ph[0], REPLAY_FROM - 0.2e-9, t[-1] - T35 - 10e-12, "settled ck0 edge")
+    E = last_in(ph[0], REPLAY_FROM - 0.2e-9, SETTLED_TO - T35 - 10e-12, "settled ck0 edge")
     perr = phase_errors(ph[0], ph[1:], E + 1e-12)
     return {"source_to_ck_s": d_rx, "line_delay_code0_s": d0, "divider_delay_s": div,
             "divider_delay_spread_s": div_spread, "t_rst_release_s": t_rel, "first_dck_s": D1,
@@ -797,7 +809,7 @@ def divider_parity(d_line, t_rel, first_dck, dck_before, first_index, n_back=2):
 def measure_clock(header, netlist, d, vdd, fwd_clock_phase_s=None, jitter_codes=(0, 63)):
     """Part 'clock' (transistors): path_delay_s at every code, phase_error_s, fwd_clock_phase_s, jitter_rms_s.
 
-    Two transients. The front run (clock_front_deck): the whole path at code 0 for 1.6 ns gives source -> ck
+    Two transients. The front run (clock_front_deck): the whole path at code 0 to FRONT_STOP gives source -> ck
     (traced edge by edge: the bench source, the far end of channel_ck, clk_rx's ck), the divider's dck -> ck0,
     its phases, and where its reset lets it start. The lines run (clock_lines_deck): clk_delay at each of the 64
     codes on the recorded ck, ckb, each with a divider as its load, gives ck -> out of each code. (The code is
@@ -952,6 +964,13 @@ def measure_dac(header, netlist, d, vdd):
 SLICER_A = 12e-3          # the input ramp runs from -A to +A (differential) ...
 SLICER_TR = 60e-12        # ... over 2 TR: 0.2 mV/ps, linear across the slicer's whole sampling window
 SLICER_T0 = 300e-12       # first rising clock edge (bench source) of the slicer run
+# each ramp returns to its start from SLICER_RET to SLICER_RET + 40 ps after its cycle's edge at the source,
+# once the decision is latched; a ramp must reach its end before that: tau - lag + TR < SLICER_RET, tau < 100 ps.
+# At 110 ps (before: tau < 70 ps) the fine sweep at ss_0p665V_100C with wload = 2 did not fit (the clock reaches
+# the slicer 32.5 ps after the source edge, 16.3 ps at tt with wload = 1, and the slicer samples 21.9 ps after
+# that: the sweep wanted tau up to 72 ps). The next cycle's ramp starts no earlier than 189.7 ps after the edge
+# (tau >= -16 ps), after the return's end at 180 ps.
+SLICER_RET = 140e-12
 
 
 def cm_deck(header, netlist, root=ROOT):
@@ -979,7 +998,7 @@ def slicer_deck(header, netlist, cm_in, cm_ref, taus_b, taus_c, lag, wave_file, 
     slicers' gates, pmos_slvt nfin 88); its references from a DAC-like source (36.6 kohm and 30 fF to the DAC's
     mid-code CM, refp = refn). In cycle k slicer B's input ramps from -A to +A and slicer C's from +A to -A, each
     crossing zero (at the source) taus[k] - lag after the cycle's clock edge at the source; each returns to its
-    start 110 ps after the edge, once the decision is latched. Replica inputs (the same source and network, a
+    start SLICER_RET (140 ps) after the edge, once the decision is latched. Replica inputs (the same source and network, a
     96-fin gate in place of the slicer) show the input without the slicer's kickback: the waveform of the lane's
     CTLE output, against which the model samples."""
     n = len(taus_b)
@@ -1001,8 +1020,8 @@ def slicer_deck(header, netlist, cm_in, cm_ref, taus_b, taus_c, lag, wave_file, 
         pts_p, pts_n = [(0.0, -sign)], []
         for te, tau in zip(t_edges, taus):
             tz = te + tau - lag
-            pts_p += [(tz - SLICER_TR, -sign), (tz + SLICER_TR, sign), (te + 110e-12, sign),
-                      (te + 150e-12, -sign)]
+            pts_p += [(tz - SLICER_TR, -sign), (tz + SLICER_TR, sign), (te + SLICER_RET, sign),
+                      (te + SLICER_RET + 40e-12, -sign)]
         if any(b[0] <= a[0] for a, b in zip(pts_p[:-1], pts_p[1:])):
             raise ValueError("slicer ramps overlap: tau out of range")
         xs_p = " ".join(f"{t:.6e} {cm_in + 0.5 * SLICER_A * s:.6f}" for t, s in pts_p)
@@ -1036,8 +1055,9 @@ def ramp_decisions(t, clk, q, x, vdd, n, t_first=SLICER_T0):
     tau, dec, slope = [], [], []
     for k in range(n):
         e = edges[k]
-        # the swept instants lie within -16 .. +74 ps of the edge; the ramp's return crosses zero again about
-        # 114 ps after the edge, which a 0.4 T35 window (114.3 ps) took in with the wire loads doubled
+        # the swept instants lie within about -60 .. +60 ps of the edge (the coarse sweep at ss_0p665V_100C with
+        # wload = 2 and at ff_0p735V_0C); the ramp's return crosses zero again 136 to 155 ps after the edge
+        # (114 ps when the return began at 110 ps, which a 0.4 T35 window of 114.3 ps took in with wload = 2)
         near = zx[np.abs(zx - e) < 0.3 * T35]
         if near.size != 1:
             raise MeasureError(f"cycle {k}: {near.size} input zero crossings near the clock edge (want 1)")
@@ -1068,7 +1088,7 @@ def flip_instant(tau, dec):
     return 0.5 * (lo + hi), int(dec[0]), float(hi - lo)
 
 
-def measure_slicer(header, netlist, d, vdd, coarse=np.arange(-16e-12, 68.1e-12, 4e-12), fine_half=6e-12,
+def measure_slicer(header, netlist, d, vdd, coarse=np.arange(-16e-12, 84.1e-12, 4e-12), fine_half=6e-12,
                    fine_step=0.5e-12):
     """Part 'slicer' (transistors): aperture_s and offset_v from input ramps swept across the clock edge.
 
@@ -1083,6 +1103,10 @@ def measure_slicer(header, netlist, d, vdd, coarse=np.arange(-16e-12, 68.1e-12, 
     common.write_spiceinit(d)
     cpu = _run(d, "slicer_cm", cm_deck(header, netlist))
     cm = read_figures(os.path.join(d, "slicer_cm.log"), ["ctle_cm", "ref_cm"])
+    # coarse: nominal instants to 84 ps (to 68 ps before): the measured ones start about 28 ps lower at tt and
+    # 43 ps lower at ss_0p665V_100C with wload = 2, where the flip lay between the last two points of the old
+    # sweep; with 84 ps it lies four points inside, and the fine sweep around any flip that it brackets stays
+    # under SLICER_RET + lag - TR (100 ps)
     lag = 20e-12
     passes = []
     res = {}

@@ -195,6 +195,46 @@ def test_divider_delay_and_phase_errors():
         L.phase_errors(ck0, [ck90, np.array([]), ck270], E + 1e-12)
 
 
+def synthetic_front(div, k_start, vdd=0.7, d_far=200e-12, d_rx=230e-12, d_line=60e-12, ck0_at=2.33e-9,
+                    t_rel=536e-12):
+    """The front run's waveforms to L.FRONT_STOP: source edges from t_s every T7, the far end d_far and ck d_rx
+    after them, dck d_line after ck (ck and dck only from source edge k_start on: the path's start-up), rst falling
+    at t_rel, and ck0 rising div after the first dck edge after t_rel, then every T35 (one settled edge at
+    ck0_at), its phases UI apart. Every clock is low before its first edge."""
+    t = np.arange(0, L.FRONT_STOP, 0.5e-12)
+    t_s = (ck0_at - d_rx - d_line - div) % (2 * T7)
+
+    def gated(first, period):
+        return synthetic_clock(t, first, period, vdd) * (t > first - period / 4)
+    t_ck = t_s + d_rx + k_start * T7
+    dck_first = t_ck + d_line
+    while dck_first <= t_rel:
+        dck_first += T7
+    e1 = dck_first + div
+    w = {"time": t, "v(fp_s)": gated(t_s, T7), "v(ck)": gated(t_ck, T7), "v(dck)": gated(t_ck + d_line, T7),
+         "v(rst)": vdd / 2 * (1 - np.tanh((t - t_rel) / 5e-12))}
+    w["v(fp_far)"] = gated(t_s + d_far, T7)
+    w["v(fn_far)"] = vdd - w["v(fp_far)"]
+    for p, ck in enumerate(L.PHASES):
+        w[f"v({ck})"] = gated(e1 + p * UI, T35)
+    return w, t_s, dck_first
+
+
+@pytest.mark.parametrize("div, k_start, k1", [
+    (54.8e-12, 0, 0),     # tt_0p70V_25C, wload = 2: ck0 at 2326 and 2612 ps; a stop at 2.6 ns held only the first
+    (74.8e-12, 2, 2)])    # ss_0p665V_100C, wload = 2: dck -> ck0 over 0.5 T7, the first ck0 rise 291 ps after rst
+def test_front_figures_time_the_divider_on_two_edges(div, k_start, k1):
+    w, t_s, dck_first = synthetic_front(div, k_start)
+    fr = L.front_figures(w, 0.7, 0.0)
+    assert fr["divider_delay_s"] == pytest.approx(div, abs=0.02e-12)
+    assert fr["divider_delay_spread_s"] < 0.02e-12
+    assert fr["source_to_ck_s"] == pytest.approx(230e-12, abs=0.02e-12)
+    assert fr["line_delay_code0_s"] == pytest.approx(60e-12, abs=0.02e-12)
+    assert fr["first_dck_s"] == pytest.approx(dck_first, abs=0.02e-12) and fr["dck_before_first_s"] == 0.0
+    assert fr["first_source_index"] == k1
+    assert np.allclose(fr["phase_error_s"], 0.0, atol=0.02e-12)
+
+
 def test_edge_slopes_alternate_along_chain():
     vdd = 0.7
     t = np.arange(0, 400e-12, 0.25e-12)
@@ -286,6 +326,40 @@ def test_ramp_decisions_leave_out_the_ramps_return():
         x[(t > e + 100e-12) & (t < e + 140e-12)] = -0.012
     tau, dec, slope = L.ramp_decisions(t, clk, q, x, 0.7, len(taus), t_first=300e-12)
     assert np.allclose(tau, taus, atol=0.05e-12)
+
+
+def test_slicer_deck_holds_a_late_flip():
+    """The fine sweep of ss_0p665V_100C with wload = 2: the clock reaches the slicer 32.5 ps after the source edge,
+    the replica input lags its source by 9.1 ps and the slicer samples 21.9 ps after its clock edge, so the sweep
+    wants nominal instants of 60 to 72 ps (lag 20 ps). With the ramp's return at 110 ps the deck refused them
+    ("slicer ramps overlap"); with it at 140 ps the deck's own ramps, sampled at that instant, give back 21.9 ps."""
+    taus = 66e-12 + np.arange(-6e-12, 6e-12 + 1e-15, 0.5e-12)
+    lag, clk_lag, rep_lag, t_s = 20e-12, 32.5e-12, 9.1e-12, 21.9e-12
+    text, vecs, t_stop = L.slicer_deck("h.sp", "n.sp", 0.16, 0.13, taus, taus, lag, "w.txt")
+
+    def pwl(node):
+        m = [ln for ln in text.splitlines() if ln.startswith(f"V{node} {node}_s 0 PWL(")]
+        assert len(m) == 1
+        v = np.array(m[0].split("PWL(")[1].rstrip(")").split(), dtype=float)
+        return v[0::2], v[1::2]
+    (tp, vp), (tn, vn) = pwl("ibpr"), pwl("ibnr")
+    t = np.arange(0, t_stop, 0.25e-12)
+    x = np.interp(t - rep_lag, tp, vp) - np.interp(t - rep_lag, tn, vn)     # replica input, rising ramps
+    edges = L.SLICER_T0 + clk_lag + T35 * np.arange(len(taus))
+    clk = synthetic_clock(t, edges[0], T35)
+    q = np.zeros_like(t)
+    for e in edges:
+        q[t > e + 30e-12] = 0.7 * float(np.interp(e + t_s, t, x) > 0)
+    tau, dec, slope = L.ramp_decisions(t, clk, q, x, 0.7, len(taus))
+    assert np.allclose(tau, taus - lag - clk_lag + rep_lag, atol=0.05e-12)
+    assert np.allclose(slope, L.SLICER_A / L.SLICER_TR, rtol=1e-3)
+    flip, d0, zone = L.flip_instant(tau, dec)
+    assert d0 == 1 and flip == pytest.approx(t_s, abs=0.26e-12) and zone == pytest.approx(0.5e-12, abs=0.01e-12)
+    # each ramp holds its end until the return, which starts SLICER_RET after the source edge
+    te = L.SLICER_T0 + T35 * np.arange(len(taus))
+    assert np.allclose(np.interp(te + L.SLICER_RET - 1e-12, tp, vp - np.interp(tp, tn, vn)), L.SLICER_A)
+    with pytest.raises(ValueError):
+        L.slicer_deck("h.sp", "n.sp", 0.16, 0.13, taus + 30e-12, taus, lag, "w.txt")   # past the return
 
 
 def test_flip_instant_mixed_zone_and_no_flip():
