@@ -25,9 +25,8 @@ from lane import deck, analyse          # noqa: E402
 from blocks import common               # noqa: E402
 from measure.wrdata import read_wrdata, WaveformError   # noqa: E402
 
-NWORDS = 23            # 184 symbols sent; received symbols after a run-in of 47 are compared (145 at tt). Two
-                       # PRBS7 periods (254 symbols compared) need 37 words, which at the lane's present CPU per
-                       # bit would hold CI over its time (docs/failures/lane-time-step.md)
+NWORDS = 37            # 296 symbols sent (592 bits); received symbols after a run-in are compared: 257 at tt
+                       # (symbols 31 to 287), over two PRBS7 periods (254)
 BENCH_FILE = os.path.join(ROOT, "lane", "codes.toml")
 
 
@@ -120,6 +119,7 @@ def run(codes, header, netlist, d, vdd, corner, words=NWORDS):
         raise LaneError(str(exc)) from None
     fig["start"] = start
     bits_sim = 2 * 8 * plan.nwords
+    fig["symbols_sent"] = 8 * plan.nwords
     fig["bits_simulated"] = bits_sim
     fig["cpu_s_per_bit"] = cpu / bits_sim
     fig["cpu_start_s"] = cpu_start

@@ -126,16 +126,21 @@ def compare_lane(params, dac_codes, delay_code, lane_figures, levels=None, first
     height_model_error_pct and width_model_error_pct = |model - transistors| / transistors (worst sub-eye height
     at the slicers' instant, worst sub-eye width around it), with the model's figures beside them.
 
-    levels default to the lane's PRBS7 (seed 0x7F, 184 symbols); the symbols compared are first..last, by default
-    the lane's first_symbol_compared and last_symbol_compared, else 47..183 (the lane's first 48 find the
-    latency). The lane's figures are read from height_key / width_key, or the first of HEIGHT_KEYS (mV) and
+    levels default to the lane's PRBS7 (seed 0x7F) of the lane's symbols_sent symbols (an error if the figures
+    have none); the symbols compared are first..last, by default the lane's first_symbol_compared and
+    last_symbol_compared, else 47 to the last symbol sent (the lane's first 48 find the latency); a range outside
+    the symbols sent is an error. The lane's figures are read from height_key / width_key, or the first of HEIGHT_KEYS (mV) and
     WIDTH_KEYS (UI) present. A missing figure is an error, never a silent pass.
     """
     if levels is None:
-        levels = prbs.prbs7_symbols(184, seed=0x7F)[2]
+        if "symbols_sent" not in lane_figures:
+            raise KeyError("the lane's figures say not how many symbols it sent (symbols_sent), and no levels given")
+        levels = prbs.prbs7_symbols(int(lane_figures["symbols_sent"]), seed=0x7F)[2]
     levels = np.asarray(levels, dtype=int)
     first = int(lane_figures.get("first_symbol_compared", 47)) if first is None else first
     last = int(lane_figures.get("last_symbol_compared", levels.size - 1)) if last is None else last
+    if not 0 <= first <= last < levels.size:
+        raise ValueError(f"symbols {first}..{last} compared, but {levels.size} symbols sent")
     hk = height_key or next((k for k in HEIGHT_KEYS if k in lane_figures), None)
     wk = width_key or next((k for k in WIDTH_KEYS if k in lane_figures), None)
     if hk is None or wk is None or hk not in lane_figures or wk not in lane_figures:

@@ -256,10 +256,23 @@ def test_compare_lane_known_errors_and_widths_at_the_instant():
     h, w = 1e3 * min(pw["heights_v"]), min(pw["widths_ui"])
     assert 0 < w <= min(pw["widths_best_ui"]) + 1e-9
     same = report.compare_lane(p, [[32] * 3] * 4, 31, {"subeye_height_mv": h, "subeye_width_ui": w,
-                                                        "first_symbol_compared": 47, "last_symbol_compared": 183})
+                                                        "first_symbol_compared": 47, "last_symbol_compared": 183},
+                               levels=lv)
     assert same["height_model_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert same["width_model_error_pct"] == pytest.approx(0.0, abs=1e-9)
-    off = report.compare_lane(p, [[32] * 3] * 4, 31, {"subeye_height_mv": 2 * h, "subeye_width_ui": w / 2})
+    off = report.compare_lane(p, [[32] * 3] * 4, 31, {"subeye_height_mv": 2 * h, "subeye_width_ui": w / 2},
+                              levels=lv)
+    # the symbols sent come from the lane's figures when no levels are given; none there, or a compared range
+    # beyond them, is an error
+    by_count = report.compare_lane(p, [[32] * 3] * 4, 31, {"subeye_height_mv": h, "subeye_width_ui": w,
+                                                            "symbols_sent": 184, "first_symbol_compared": 47,
+                                                            "last_symbol_compared": 183})
+    assert by_count["height_model_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(KeyError):
+        report.compare_lane(p, [[32] * 3] * 4, 31, {"subeye_height_mv": h, "subeye_width_ui": w})
+    with pytest.raises(ValueError):
+        report.compare_lane(p, [[32] * 3] * 4, 31, {"subeye_height_mv": h, "subeye_width_ui": w,
+                                                    "symbols_sent": 184, "last_symbol_compared": 184})
     assert off["height_model_error_pct"] == pytest.approx(50.0) and off["width_model_error_pct"] == pytest.approx(100.0)
     # sampled half a UI off the eye (delay code 9 is 22.4 x 1.6 ps = 0.5 UI from the centre): closed at the
     # instant, so its width there is 0, though the eye is open elsewhere in the scan
