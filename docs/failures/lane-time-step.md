@@ -90,3 +90,24 @@ carries ngspice's rusage.
   that ran. Iterations a time point are 4.3 (Gear, 2 ps); looser node tolerances (vntol 1e-5, abstol 1e-10)
   changed neither the iterations nor the CPU (3.37 s a bit) nor the heights (within 0.01 mV). What is left to
   cut is devices (the TX serialisers, the static code inverters of the DACs and the driver) or Newton iterations.
+
+## Then: the CPU a bit depends on what shares the machine
+- Seen: on the machine of 2026-12-19's later runs (8 cores, one thread each) the same lane deck (2 ps Gear, the
+  circuit above) took 0.88 CPU s a bit at tt (signoff sim lane --corner tt_0p70V_25C, 368 bits, with up to three
+  other ngspice runs beside it), 1.12 s a bit in a 12-word hand run with four beside it, and 1.16 s a bit with 37
+  words (592 bits, 257 symbols compared, 0 errors, sub-eyes 47.1 / 45.0 / 48.5 mV) with three beside it; the CI
+  run of e8b2e90 had given 3.12 / 2.73 / 3.26 on the machine of that day, with every bench and, for its last
+  12 minutes, the wire-load study beside it.
+- Cause: ngspice's rusage counts the CPU time of the process, and that time grows when other runs share the
+  cores' caches and memory: eight copies of one 4-word lane deck, run side by side, took 177 to 191 s of transient
+  each against 109 s for the same deck alone (1.7 times); a pure-Python loop run eight times side by side took as
+  long as one alone, so the cores themselves were not shared. The 2 s a bit is a property of the deck and the
+  machine together: the deck does about 4.3 Newton iterations a time point at about 3 us a device-iteration alone
+  (294.6 s of load for 33402 iterations of 2899 devices), about 12 us in the earlier runs.
+- What was done: nothing in the circuit or the step. The lane compares 257 symbols (37 words) and the CI run
+  prints its CPU a bit at each corner beside the other benches.
+- Tried and not kept: reltol 2e-3 (12 words, tt): 18474 iterations against 19156, CPU a bit 1.07 against 1.12,
+  heights within 0.01 mV: 5 %, not worth a looser tolerance. A 3 ps step (Gear) stopped at 0.778 ns at tt
+  ("timestep too small" after a singular matrix at the internal drain node of a MOS capacitor of clk_delay's
+  cell on n13, xck.xdly.xc13a3.ncn): the same kind of Newton failure as above, at a node that carries no
+  capacitance of its own; not pursued, since 2 ps holds the CPU under 2 s a bit here.
