@@ -454,8 +454,15 @@ SETTLED_TO = 2.6e-9         # the settled ck edge (source -> ck, ck -> dck) and 
 # the front run's end: the divider is timed on the two ck0 edges within two 3.5 GHz periods after REPLAY_FROM,
 # whatever the path's delay (a stop at 2.6 ns held only one at tt_0p70V_25C with wload = 2: 2326.4 ps, the next
 # at 2612.1 ps), and 0.1 ns more for the last one's crossing
-FRONT_STOP = REPLAY_FROM + 2 * T35 + 0.1e-9
-REPLAY_LEN = 0.32e-9        # the first rising edge at 20 ps, then the line's delay (at most about 200 ps at ss)
+# The lines run times each code's line on the REPLAY_EDGE-th rising edge of the replayed clock, after the line has
+# run REPLAY_EDGE - 1 periods: a loaded node that does not settle within a half period starts an edge of the
+# running clock short of the rail, so the line's first edge from rest is slower than a running one (at code 53 at
+# ss_0p665V_100C with wload = 2, 209.2 ps from rest against 199.8 ps running, which put the model's clock 10.6 ps
+# late against the lane's; docs/failures/model-clock-line-from-rest.md). The replay: 20 ps of lead, the periods,
+# then the line's delay (at most about 240 ps at ss with wload = 2).
+REPLAY_EDGE = 4
+REPLAY_LEN = 20e-12 + (REPLAY_EDGE - 1) * T7 + 0.30e-9
+FRONT_STOP = max(REPLAY_FROM + 2 * T35 + 0.1e-9, REPLAY_FROM + 1.01 * T7 + REPLAY_LEN)
 
 
 def clock_front_deck(header, netlist, wave_file, fwd, root=ROOT):
@@ -514,8 +521,8 @@ def clock_lines_deck(header, netlist, g, ck, ckb, wave_prefix, vdd, probe_codes=
     """clk_delay at each code in turn (static code pins, alterparam), into clk_div2quad (reset held: its clock
     inputs load the line as in the lane), driven by the clk_rx output ck, ckb recorded in the front run (where
     this very line at code 0 and seven more line inputs loaded it), replayed from 20 ps before a rising edge of
-    ck: the line starts at rest, as between two edges, and its first rising edge is timed. Each code's run stops
-    once out has risen past 0.9 vdd (ngspice 'stop when') and writes wave_prefix_<code>.txt."""
+    ck for REPLAY_LEN: the line starts at rest and runs REPLAY_EDGE - 1 periods before the edge that is timed
+    (line_delays_replay). Each code's run writes wave_prefix_<code>.txt."""
     L = _hdr(header, netlist, "clock lines: clk_delay at each code on the recorded clk_rx output", root)
     L += [".param " + " ".join(f"b{b}=0" for b in range(6)), "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}"]
     # a B source's pwl() of time (a PWL source would stop the time step at each of its points)
@@ -529,7 +536,7 @@ def clock_lines_deck(header, netlist, g, ck, ckb, wave_prefix, vdd, probe_codes=
     for c in codes:
         vecs = ["v(ck)", "v(o)"] + ([f"v(xl.n{k}a)" for k in range(17)] if c in probe_codes else [])
         L += [f"alterparam b{b} = {(c >> b) & 1}" for b in range(6)]
-        L += ["reset", "save " + " ".join(vecs), f"stop when v(o) > {0.9 * vdd:.4f}",
+        L += ["reset", "save " + " ".join(vecs),
               f"tran 1p {g[-1]:.6e} 0 1p", f"wrdata {wave_prefix}_{c}.txt " + " ".join(vecs),
               "delete all", "destroy all"]
     L += [".endc", ".end"]
@@ -767,14 +774,25 @@ def front_figures(w, vdd, fwd):
             "first_source_index": int(K1[0]), "src_rise_s": src, "phase_error_s": perr}
 
 
-def line_delays_replay(t, ck, outs, vdd):
-    """ck -> out of each line: the first rising crossing of out more than 20 ps after ck's first rising crossing."""
-    R = crossings(t, ck, vdd / 2, "rise")
-    if R.size == 0:
-        raise MeasureError("the replayed clock has no rising edge")
-    R = R[0]
-    return R, np.array([first_after(crossings(t, o, vdd / 2, "rise"), R + 20e-12, "rising edge of a line's out",
-                                    t[-1]) - R for o in outs])
+def line_delays_replay(t, ck, outs, vdd, edge=REPLAY_EDGE):
+    """ck -> out of each line on ck's edge-th rising crossing (R), the line running: out's rising crossing
+    nearest R + the first edge's delay from rest (out's first rising crossing more than 20 ps after ck's first),
+    within a quarter period (more than one edge is in flight in a long line, so the first rising crossing after
+    R may be the previous edge's). Returns (R, delays)."""
+    rises = crossings(t, ck, vdd / 2, "rise")
+    if rises.size < edge:
+        raise MeasureError(f"the replayed clock has {rises.size} rising edges, fewer than {edge}")
+    R1, R = rises[0], rises[edge - 1]
+    out = []
+    for o in outs:
+        xs = crossings(t, o, vdd / 2, "rise")
+        d_rest = first_after(xs, R1 + 20e-12, "rising edge of a line's out", t[-1]) - R1
+        near = xs[np.abs(xs - (R + d_rest)) < T7 / 4]
+        if near.size != 1:
+            raise MeasureError(f"{near.size} rising edges of a line's out within {T7 / 4 * 1e12:.0f} ps of "
+                               f"{(R + d_rest) * 1e12:.1f} ps (its running edge; want 1)")
+        out.append(near[0] - R)
+    return R, np.array(out)
 
 
 def divider_parity(d_line, t_rel, first_dck, dck_before, first_index, n_back=2):

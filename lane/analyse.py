@@ -58,7 +58,16 @@ def _pass(c, edges):
     if t_nom < edges[0][0] - UI / 2:
         return None
     t_a = waveform.nearest(edges[0], t_nom, UI / 2)
-    return [waveform.nearest(edges[m], t_a + m * UI, UI / 2) for m in range(4)]
+    try:
+        return [waveform.nearest(edges[m], t_a + m * UI, UI / 2) for m in range(4)]
+    except ValueError:
+        # The divider's first pass after its reset: its phases need a period to fall into quadrature (at
+        # ss_0p665V_100C with wload = 2 the first ck90 edge came 33 ps after the first ck0 edge, not 71 ps, and
+        # the next pass was within 7 ps of the plan). That pass is not read, like one before the clocks start
+        # (it lies in the run-in); off the plan on any later pass is an error.
+        if t_a == edges[0][0]:
+            return None
+        raise
 
 
 def demux_plan(w, vdd, aperture):

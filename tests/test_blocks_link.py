@@ -124,17 +124,32 @@ def test_settled_mean():
 # ---------------------------------------------------------------------------------------------------- clock
 def test_line_delays_replay_and_missing_edge():
     vdd = 0.7
-    t = np.arange(0, 300e-12, 0.5e-12)
-    ck = vdd / 2 * (1 + np.tanh((t - 35e-12) / 4e-12))
-    delays = [60e-12, 61.3e-12, 150e-12]
-    outs = [vdd / 2 * (1 + np.tanh((t - 35e-12 - dl) / 5e-12)) for dl in delays]
+    T = L.T7
+    t = np.arange(0, L.REPLAY_LEN, 0.5e-12)
+    r = 20e-12 + T * np.arange(L.REPLAY_EDGE)            # ck's rising edges, the timed one last
+
+    def square(edges, w):
+        """A clock that rises at each of edges and falls half a period later."""
+        v = np.zeros_like(t)
+        for e in edges:
+            v += np.tanh((t - e) / w) - np.tanh((t - e - T / 2) / w)
+        return vdd / 2 * np.clip(v, 0, 2)
+
+    ck = square(r, 4e-12)
+    # lines whose first edge from rest is slower than their running edges (as a loaded node that starts a running
+    # edge short of the rail): a short line, and a long one (209.2 ps from rest, 199.8 running, as at code 53 at
+    # ss with wload = 2), where the previous edge's out also rises after the timed ck edge
+    lines = [(60e-12, 60e-12), (61.3e-12, 60.1e-12), (209.2e-12, 199.8e-12)]
+    outs = [square([r[0] + d_rest] + list(r[1:] + d_run), 5e-12) for d_rest, d_run in lines]
     R, got = L.line_delays_replay(t, ck, outs, vdd)
-    assert R == pytest.approx(35e-12, abs=0.01e-12)
-    assert np.allclose(got, delays, atol=0.02e-12)
+    assert R == pytest.approx(r[-1], abs=0.05e-12)
+    assert np.allclose(got, [d for _, d in lines], atol=0.05e-12)
     with pytest.raises(L.MeasureError):
         L.line_delays_replay(t, ck, [np.zeros_like(t)], vdd)
     with pytest.raises(L.MeasureError):
         L.line_delays_replay(t, np.zeros_like(t), outs, vdd)
+    with pytest.raises(L.MeasureError):                  # fewer rising edges than the one to time
+        L.line_delays_replay(t, square(r[:2], 4e-12), outs, vdd)
 
 
 def test_replay_segment_starts_before_a_rise():

@@ -375,3 +375,21 @@ def test_closed_eye_has_no_margin():
     w, sent, _ = lane_waves(levels_mv=(-120, -40, 45, 130), c=30e-12)   # sampling 30 ps off the cursor
     fig = analyse.evaluate(w, 0.7, sent, 15e-12)
     assert fig["subeye_height_mv"] < 0 and fig["subeye_width_ui"] == 0
+
+
+def test_divider_first_pass_off_the_plan_is_not_read():
+    # phase clocks in quadrature from t0, a ck180 edge 6 UI after a ck0 edge captures that ck0 edge's pass
+    t0, T = 1e-9, 4 * UI
+    edges = [np.array([t0 + m * UI + k * T for k in range(8)]) for m in range(4)]
+    c = edges[2][1] + 1e-12                      # a ck1g75 edge just after the second ck180 edge
+    inst = analyse._pass(c, edges)               # its pass: the ck0 edge 6 UI before, the first
+    assert inst == pytest.approx([t0 + m * UI for m in range(4)])
+    # the divider's start: the first ck90 edge 33 ps after the first ck0 edge (as at ss with wload = 2): not read
+    start = [e.copy() for e in edges]
+    start[1][0] = t0 + 33e-12
+    assert analyse._pass(c, start) is None
+    # the same slip on a later pass is an error
+    later = [e.copy() for e in edges]
+    later[1][2] = edges[0][2] + 33e-12
+    with pytest.raises(ValueError):
+        analyse._pass(edges[2][3] + 1e-12, later)
