@@ -27,3 +27,11 @@ line). The front run lasts to 2.99 ns to hold the longer replay. Runs of measure
 116.7 ps at ss (the delay bench, a separate deck, gives 117.1). The part's CPU grew from about 50 s to 134 to
 157 s. tests/test_blocks_link.py has lines whose first edge is slower than their running ones, a long line
 among them.
+
+
+## Before it: the lane's measurement stopped on the divider's first pass
+The same lane run had first stopped in lane/analyse.py ("no edge within 35.7 ps of 1.02289 ns"): at the divider's
+start after reset the first ck90 edge came 33 ps after the first ck0 edge, not one UI (71.4 ps), and the pass
+that the first ck1g75 edge reads was taken on those edges; from the next pass on, the phases were within 7 ps of
+the plan. That pass lies in the run-in, so it is now left unread, like a pass taken before the clocks start; the
+same slip on any later pass still stops the run (tests/test_lane_bench.py).
