@@ -14,7 +14,8 @@ subcircuits copied too, every transistor line given its literal delvtrand): the 
 deck, need no parameter passing through rx_refdac's nested thresholds, and follow any change of the cells.
 
 Per seed, on transistors (ngspice, the corner's header, 3.5 GHz clock of 15 ps ramps through 100 ohm, each slicer
-loaded by a flop input on q and qb, the kit's 1 ps maximum step; see MAX_STEP):
+loaded by a flop input on q and qb (an inverter each, its output with a local net's wire), the kit's 1 ps maximum
+step; see MAX_STEP):
 1. Offset of each mismatched slicer alone, at the reference it will work at: inputs from a 1 kohm / 6 fF source
    (the CTLE's output) at the CTLE's output common mode for that threshold (the mean of the two adjacent levels'),
    references through 36 kohm / 30 fF (the DAC's output) at the DAC's common mode +- R/2, R = the threshold's
@@ -22,7 +23,8 @@ loaded by a flop input on q and qb, the kit's 1 ps maximum step; see MAX_STEP):
    missed the slicer's effective threshold at the outer thresholds by up to 13 mV: the signal and reference pairs'
    gains differ by up to about 12 % under mismatch, so the offset moves with the reference.) A coarse ramp up
    (2 mV steps) finds the flip within 2 mV; a fine ramp up and down (0.5 mV steps) gives the flip as the mean of
-   the two; a window that misses the flip moves (a bounded count).
+   the two; a window that misses the flip moves (a bounded count), and a window whose moves go back to one tried
+   before widens to span both (the up and the down flip then lie either side of the step between the two).
 2. The DAC's transfer: the nominal DAC at all 64 codes, and each mismatched DAC at the codes that the adaptation
    lands on and two either side (operating points, outputs loaded by slicer reference inputs); the adaptation is
    run again on those values until it lands on measured codes (at most three rounds). The other codes of a
@@ -89,6 +91,10 @@ T_RAMP = 20e-12            # input steps, half a period before each edge
 T_SAMPLE = 0.55 * T_CLK    # q is read this long after each edge (clock-to-q is about 43 ps at ss)
 R_SRC_IN, C_IN = "1k", "6f"        # CTLE output stand-in (as benches/rx_slicer.sp)
 R_SRC_REF, C_REF = "36k", "30f"    # DAC output stand-in for the offset (benches/rx_slicer.sp)
+# The wire of a local net on the outputs of the flop-input stand-ins (inverters on q and qb). The kit's cards carry no
+# junction or fringe capacitance, so without it those outputs had only their gate overlap to q: at ff_0p735V_0C the
+# coarse ramps (2 ps) stopped with 'timestep too small' as the latch flipped (docs/failures/mismatch-wire-load-stops.md).
+LOAD_WIRE = "0.15f*wload"
 
 # Time step. The flips move with the maximum step, by about 0.5 mV a ps on a 50 mV offset (mismatched slicers at
 # ss: 50.2 / 50.5 / 52.1 / 55.2 mV at 0.5 / 1 / 2 / 3 ps), so the fine and final ramps run at the kit's 1 ps
@@ -429,7 +435,8 @@ def slicer_deck(title, header, netlist, mm_file, cases, dacs, vdd, max_step=None
               f"Nlq1_{s} lq_{s} q_{s} vdd vdd pmos_slvt l=20n nfin=2",
               f"Nlq2_{s} lq_{s} q_{s} 0 0 nmos_slvt l=20n nfin=2",
               f"Nlb1_{s} lb_{s} qb_{s} vdd vdd pmos_slvt l=20n nfin=2",
-              f"Nlb2_{s} lb_{s} qb_{s} 0 0 nmos_slvt l=20n nfin=2"]
+              f"Nlb2_{s} lb_{s} qb_{s} 0 0 nmos_slvt l=20n nfin=2",
+              f"Clq_{s} lq_{s} 0 {{{LOAD_WIRE}}}", f"Clb_{s} lb_{s} 0 {{{LOAD_WIRE}}}"]
         names.append([f"q_{s}_{k}" for k in range(n)])
     t_stop = T_FIRST + (n - 1) * T_CLK + T_SAMPLE + 10e-12
     L += [f".tran 1p {t_stop * 1e12:.3f}p 0 {max_step or MAX_STEP}", ".control", "set noaskquit", "run"]
@@ -530,9 +537,12 @@ class Runner:
         try:
             cpu = run_ngspice(sub, "deck.sp", log)
         except SimError as e:
-            if "timestep too small" not in str(e).lower() or not re.search(r"^\.tran 1p \S+ 0 [2-9]p$", text, re.M):
+            # ngspice 45 may exit 1 on 'timestep too small' (the message then names only the exit code): read the log
+            said = str(e) + (open(log, errors="replace").read() if os.path.exists(log) else "")
+            if "timestep too small" not in said.lower() or not re.search(r"^\.tran 1p \S+ 0 [2-9]p$", text, re.M):
                 raise
-            # the longer maximum step failed here: once more at the kit's 1 ps step
+            # the longer maximum step failed here: once more at the kit's 1 ps step (the failed log kept beside)
+            os.replace(log, os.path.join(sub, "deck_failed_long_step.log"))
             text = re.sub(r"^\.tran 1p (\S+) 0 [2-9]p$", r".tran 1p \1 0 1p", text, flags=re.M)
             with open(os.path.join(sub, "deck.sp"), "w") as fh:
                 fh.write(text)
@@ -577,8 +587,10 @@ def decide(runner, tag, header, netlist, mm_file, vdd, cases, dacs_of_case, vth,
 def find_flips(runner, tag, header, netlist, mm_file, vdd, cases, centre, window, dacs_of_case=None):
     """Flip point(s) of each case {name, sub, cm_in, ref} around centre[name] with window (halfwidth, step, both):
     returns {name: (up flip, down flip or None)}; a window that misses the flip moves, at most MAX_SHIFTS times."""
-    hw, st, both = window["halfwidth"], window["step"], window["both"]
+    hw0, st, both = window["halfwidth"], window["step"], window["both"]
     centre = dict(centre)
+    half = {c["name"]: hw0 for c in cases}            # a case's window widens only when its moves go back
+    tried = {c["name"]: [centre[c["name"]]] for c in cases}
     todo = list(cases)
     done = {}
     for attempt in range(MAX_SHIFTS + 1):
@@ -586,15 +598,21 @@ def find_flips(runner, tag, header, netlist, mm_file, vdd, cases, centre, window
             break
         runs = []
         for c in todo:
+            hw = half[c["name"]]
             up = ramp(centre[c["name"]], hw, st)
             seq = [up[0] - hw - 0.02] + list(up)
             if both:
                 seq += [up[-1] + hw + 0.02] + list(up[::-1])
             runs.append(dict(c, values=seq))
-        dec = decide(runner, f"{tag}{attempt}", header, netlist, mm_file, vdd, runs, dacs_of_case or {},
-                     vdd / 2, window.get("max_step"), window.get("reltol"))
+        dec = {}
+        for hw in sorted(set(half[c["name"]] for c in todo)):      # a deck's cases decide equally often
+            grp = [r for r in runs if half[r["name"]] == hw]
+            dec.update(decide(runner, f"{tag}{attempt}" + ("" if hw == hw0 else f"w{len(grp[0]['values'])}"),
+                              header, netlist, mm_file, vdd, grp, dacs_of_case or {}, vdd / 2,
+                              window.get("max_step"), window.get("reltol")))
         again = []
         for c in todo:
+            hw = half[c["name"]]
             up = ramp(centre[c["name"]], hw, st)
             d = dec[c["name"]]
             n = len(up)
@@ -606,7 +624,16 @@ def find_flips(runner, tag, header, netlist, mm_file, vdd, cases, centre, window
                 f_dn = flip_point(up[::-1], d[n + 2:2 * n + 2]) if both else None
                 done[c["name"]] = (f_up, f_dn)
             except OutOfWindow as e:
-                centre[c["name"]] += e.side * (2 * hw - st)
+                nm, move = c["name"], e.side * (2 * hw - st)
+                if any(abs(centre[nm] + move - x) < st / 4 for x in tried[nm]):
+                    # back to a window tried before: the up and the down ramp flip either side of the step between
+                    # the two windows (about 1 mV apart: hysteresis, the reference settling in the deck), so each
+                    # window holds one of them; next, one window that spans both, on the same grid
+                    centre[nm] += move / 2
+                    half[nm] = hw + abs(move) / 2
+                else:
+                    centre[nm] += move
+                tried[nm].append(centre[nm])
                 again.append(c)
         todo = again
     if todo:

@@ -251,3 +251,65 @@ def test_dac_deck_sets_each_code_bit_lsb_first():
     assert names == ["t_d_0_0", "t_d_1_5", "t_d_2_63", "t_d_0_1", "t_d_1_32", "t_d_2_62"]
     with pytest.raises(ValueError):
         R.dac_deck("t", "h", "n", "m", [{"inst": "d", "sub": "x", "ops": [(0, 64, 0)]}], 0.665)
+
+
+def test_find_flips_widens_when_its_moves_go_back(monkeypatch):
+    # The up ramp flips at 87.6 mV and the down ramp at 88.6 mV (wire-load study, ss_0p665V_100C at wload = 2,
+    # os08p0t2: 88.05 and 88.55 mV). From a centre of 89.3 mV the fine windows of 3 mV, moved by 2.5 mV, hold one flip
+    # each ([87.8, 90.8] the down one, [85.3, 88.3] the up one): the old search went back and forth until its 12
+    # moves ran out. One window over both finds each flip within half a step.
+    thr_up, thr_dn = 87.6e-3, 88.6e-3
+
+    def fake_decide(runner, tag, header, netlist, mm, vdd, cases, dacs, vth, max_step=None, reltol=None):
+        out = {}
+        for c in cases:
+            n = (len(c["values"]) - 2) // 2
+            out[c["name"]] = [int(v > (thr_up if k <= n else thr_dn)) for k, v in enumerate(c["values"])]
+        return out
+
+    monkeypatch.setattr(R, "decide", fake_decide)
+    u, d = R.find_flips(None, "fine", "", "", "", 0.7, [{"name": "a"}], {"a": 89.3e-3}, R.FINE)["a"]
+    assert u == pytest.approx(87.55e-3, abs=1e-9) and d == pytest.approx(88.55e-3, abs=1e-9)
+
+
+def test_runner_reruns_at_1ps_when_ngspice_exits_1_on_timestep_too_small(monkeypatch, tmp_path):
+    # ngspice 45 exits 1 on 'timestep too small' (ff_0p735V_0C coarse ramps at 2 ps); the SimError then names the
+    # exit code only, and the old check of its text never ran the 1 ps retry.
+    calls = []
+
+    def fake_ngspice(d, deck_file, log_file):
+        text = open(os.path.join(d, deck_file)).read()
+        calls.append(re.search(r"^\.tran .*$", text, re.M).group(0))
+        with open(log_file, "w") as fh:
+            if " 0 2p\n" in text or "* stiff" in text:
+                fh.write('doAnalyses: TRAN:  Timestep too small; time = 1.3e-10, timestep = 2.5e-24: trouble with '
+                         'node "inp_a"\n')
+                raise R.SimError(f"ngspice exited 1; see {log_file}")
+            fh.write("q_a_0 = 7.0e-01\n")
+        return 1.5
+
+    monkeypatch.setattr(R, "run_ngspice", fake_ngspice)
+    monkeypatch.setattr(R, "write_spiceinit", lambda d: None)
+    run = R.Runner(str(tmp_path), 1)
+    deck = "* t\n.tran 1p 3981.429p 0 2p\n.end\n"
+    assert run.run([("coarse0_0", deck, ["q_a_0"])]) == [{"q_a_0": 0.7}]
+    assert calls == [".tran 1p 3981.429p 0 2p", ".tran 1p 3981.429p 0 1p"]
+    assert (tmp_path / "000_coarse0_0" / "deck_failed_long_step.log").exists()
+    calls.clear()
+    with pytest.raises(R.SimError):                             # a deck already at 1 ps is not run again
+        run.run([("fine0_0", "* stiff\n" + deck.replace(" 0 2p", " 0 1p"), ["q_a_0"])])
+    assert calls == [".tran 1p 3981.429p 0 1p"]
+
+
+def test_slicer_deck_load_outputs_have_a_wire():
+    # The inverters that stand in for the flop inputs on q and qb drove nets with no capacitor: on the kit's cards
+    # (no junction or fringe capacitance) a drain-only net has just its gate overlap to q, and at ff_0p735V_0C the
+    # coarse ramps stopped with 'timestep too small' as the latch flipped. Every such net now has a local wire.
+    case = {"name": "k", "sub": "rx_slicer", "values": [0.0, 0.001, 0.002], "cm_in": 0.16, "ref": ("cm", 0.13, 0.0)}
+    deck, _ = R.slicer_deck("t", "h", "n", "m", [case], [], 0.665)
+    lines = [l.split() for l in deck.splitlines() if l[:1] in "NC" and len(l.split()) >= 4]
+    drains = {t[1] for t in lines if t[0].startswith("N")}
+    caps = {t[1]: t[3] for t in lines if t[0].startswith("C") and t[2] == "0"}
+    for net in ("lq_k", "lb_k"):
+        assert net in drains
+        assert caps.get(net) == "{0.15f*wload}", net
