@@ -40,14 +40,14 @@ that the same bench run simulated; its rates and widths at 1e-12 are estimates t
 jitter on each of two paths, the delay line's jitter from .noise and 1 mV rms input noise) or the **logic** (rtl/
 in Icarus). Every code was found by the logic trained on the model of that corner (docs/training.md); none is
 picked by hand. Unless a row says otherwise the run is the sign-off run of `.ci/run` on a clean clone of
-2026-12-19 of commit e8b2e90 (CI's run below), whose benches ran the three corners side by side.
+2026-12-19 of commit 1594bf3 (CI's run below), whose benches ran the three corners side by side.
 
 Codes that the logic found (bench `blocks` of that run; the lane's training at the same corner finds the same):
 
 | corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high (every phase) | delay code |
 |---|---|---|---|---|
-| tt_0p70V_25C | 18 19 18 20 23 | 9 | 18 / 31 / 44 | 24 |
-| ss_0p665V_100C | 26 24 26 27 24 | 13 | 18 / 31 / 46 (phases 0, 2), 45 (phases 1, 3) | 41 |
+| tt_0p70V_25C | 18 19 18 20 23 | 9 | 18 / 31 / 44 (phase 2 low: 17) | 24 |
+| ss_0p665V_100C | 26 24 26 27 24 | 13 | 18 / 31 / 45 (phase 2 high: 46) | 5 |
 | ff_0p735V_0C | 13 13 15 16 16 | 3 | 19 / 31 / 43 | 41 |
 
 | figure | value | limit | source | corner | run |
@@ -56,18 +56,19 @@ Codes that the logic found (bench `blocks` of that run; the lane's training at t
 | Zout min / max | 47.2 / 50.5 ohm; 49.1 / 52.6 ohm | 44 to 56 (stretch at these corners) | transistors | tt; ff | CI, blocks |
 | Zout min-max with the ss codes frozen: vdd -5 % / +5 % / 0 C | 46.6-52.8 / 45.7-49.7 / 43.4-49.2 ohm | (printed, no row) | transistors | ss codes | CI, blocks |
 | far-end RLM (through the channel into rx_term) | 0.987 (tt 0.982, ff 0.980) | >= 0.92 (stretch 0.97) | transistors | ss_0p665V_100C | CI, blocks |
-| worst sub-eye width at 1e-12 | 0.304 UI (tt 0.409, ff 0.507) | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, blocks; docs/bathtub.png (an earlier run of the day) |
-| threshold error after adaptation, DAC step included | 4.95 mV (seed_17, phase 0, low threshold) | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds |
+| worst sub-eye width at 1e-12 | 0.303 UI (tt 0.409, ff 0.507) | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, blocks; docs/bathtub.png (this run, ss) |
+| threshold error after adaptation, DAC step included | 7.05 mV (seed_14, phase 0, low threshold) | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / >= 6 / 0 | logic (Icarus 13, cocotb 2.1) on the synthetic model | | CI, logic |
-| symbols compared / symbol errors / bubbles / latency (timing plan's) | 145 / 0 / 0 / 15 symbols (tt 145 / 0 / 0 / 16, ff 145 / 0 / 0 / 16) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F, 184 symbols = 368 bits simulated, symbols 32 to 176 compared |
-| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 46.8 mV (50.7 / 49.3 / 46.8), 11.6 / 26.8 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane, 145 symbols |
-| the same at tt and ff | 46.1 mV (47.4 / 46.1 / 49.2), 21.6 / 21.7 ps; 50.7 mV (52.8 / 50.7 / 55.3) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane, 145 symbols; docs/eye-typical.png (an earlier run of the day) |
-| worst sub-eye width (lane) | 0.536 UI (tt 0.593, ff 0.655) | | transistors | ss_0p665V_100C | CI, lane |
-| model against the lane: worst sub-eye height / width | 1.7 % / 10.0 % (model 47.6 mV, 0.590 UI); tt 1.3 % / 8.2 %; ff 10.7 % / 6.8 % | <= 20 % | model vs transistors, same codes, symbols and instant | ss_0p665V_100C | CI, lane |
-| energy per bit (driver 0.121, delay line 0.013, CTLE 0.008, clock receiver / 8 0.001, slicers 0.005, TX clock buffer 0.004, demux 0.003, serialiser 0.003, divider 0.002, DAC 0.002) | 0.163 pJ/bit (ss 0.147, ff 0.185) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the 145 compared symbols |
-| slow nodes' drift over the compared window (worst) | 0.19 mV (ss 0.37, ff 0.07) | <= 0.5 mV (the run fails beyond) | transistors | tt_0p70V_25C | CI, lane |
-| CPU per simulated bit (start-up included) | 3.12 s (ss 2.73, ff 3.26) | aim <= 2 (not met) | transistors: 2 ps Gear, about 2900 devices | tt_0p70V_25C | CI, lane, 368 bits (184 symbols) a corner |
-| delay line range / largest step / smallest step | 117.1 / 2.22 / 1.27 ps (tt 92.9 / 1.73 / 0.76, ff 79.3 / 1.46 / 0.73) | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay (tt and ff: signoff sim delay); a live code change loses no edge (ck0's period moves 14.3 ps at most) |
+| symbols compared / symbol errors / bubbles / latency (timing plan's) | 257 / 0 / 0 / 16 symbols (tt 257 / 0 / 0 / 16, ff 257 / 0 / 0 / 16) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F, 296 symbols = 592 bits simulated, symbols 31 to 287 compared (two PRBS7 periods and three symbols) |
+| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 47.8 mV (48.7 / 47.8 / 52.1), 19.2 / 21.0 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane, 257 symbols |
+| the same at tt and ff | 45.0 mV (47.1 / 45.0 / 48.5), 21.6 / 21.7 ps; 50.4 mV (52.8 / 50.4 / 55.1) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane, 257 symbols; docs/eye-typical.png (this run, tt) |
+| worst sub-eye width (lane) | 0.529 UI (tt 0.593, ff 0.654) | | transistors | ss_0p665V_100C | CI, lane |
+| model against the lane: worst sub-eye height / width | 2.0 % / 10.4 % (model 46.8 mV, 0.584 UI); tt 3.9 % / 7.9 %; ff 11.7 % / 6.7 % | <= 20 % | model vs transistors, same codes, symbols and instant | ss_0p665V_100C | CI, lane |
+| energy per bit (driver 0.119, delay line 0.013, CTLE 0.008, clock receiver / 8 0.001, slicers 0.005, TX clock buffer 0.004, demux 0.003, serialiser 0.003, divider 0.002, DAC 0.002) | 0.160 pJ/bit (ss 0.138, ff 0.183) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the 257 compared symbols |
+| slow nodes' drift over the compared window (worst) | 0.21 mV (ss 0.37, ff 0.11) | <= 0.5 mV (the run fails beyond) | transistors | tt_0p70V_25C | CI, lane |
+| CPU per simulated bit (start-up included) | 0.70 s (ss 0.64, ff 0.75) | aim <= 2 | transistors: 2 ps Gear, about 2900 devices; rusage CPU, which grows with what shares the machine (docs/failures/lane-time-step.md) | tt_0p70V_25C | CI, lane, 592 bits (296 symbols) a corner, the three corners and the other benches side by side |
+| delay line range / largest step / smallest step | 117.1 / 2.21 / 1.27 ps (tt 92.9 / 1.73 / 0.77, ff 79.4 / 1.46 / 0.74) | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay (tt and ff: the wire-load study's wload = 1 run of 1594bf3); a live code change loses no edge (ck0's period moves 14.3 ps at most) |
+| every row with the estimated wire loads doubled (0.3 fF a local net, 2 fF a clock net) | all met at every corner (docs/wire-loads.md); the largest moves: worst sub-eye at ss 47.8 -> 44.1 mV, the model's width agreement at ss 10.4 -> 19.5 %, the model's sub-eye width at ss 0.303 -> 0.255 UI, delay range at ss 117.1 -> 134.2 ps, energy at tt 0.160 -> 0.178 pJ/bit; the lane at ss compared 249 symbols | each row's | transistors (the sub-eye width: model) | every corner | `make wireloads` of 1594bf3 against CI's run of 1594bf3 |
 | channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
 | CTLE DC gain, peaking at 7 GHz, supply rejection at 1 GHz | -3.0 dB, 6.1 dB, 28 dB | | transistors | tt_0p70V_25C | signoff sim rx_ctle |
 
@@ -86,12 +87,12 @@ the project's benches at the typical, slow and fast corners and holds each figur
 limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, included by signoff/ipamdqslice.toml).
 Only a last line of `SIGNOFF PASS` is signed off. Today's verdict is **SIGNOFF OPEN**: every row that is not met
 and every block, bench and fault of the specification not built yet stands in signoff/pending, which CI prints.
-CI's run on a clean clone of commit e8b2e90 (2026-12-19, 8 cores) took 51 min 49 s (`== CI took 3109 s on 8
+CI's run on a clean clone of commit 1594bf3 (2026-12-19, 8 cores) took 16 min 4 s (`== CI took 964 s on 8
 cores`) and ended SIGNOFF OPEN, exit 0: lock passed, 20 of 23 rows met (the three open are the flow's, in
 pending), and the four planted faults (the logic's thermometer decode, the ZQ comparator's selector, the CTLE's
-degeneration, the delay line's weights) were each caught by the row they aim at. The benches took 34.6 minutes and
-the fault runs 16.4; for the last 12 minutes of the fault runs the wire-load study shared the machine, so the
-time is longer than CI alone would take, and over the 45 minutes that CI should stay under.
+degeneration, the delay line's weights) were each caught by the row they aim at. The benches took 12.1 minutes (the
+lane's, the long pole: its block stage, then 592 bits at each corner) and the fault runs 3.8; nothing else ran on
+the machine.
 
 ## Use
 
@@ -102,11 +103,11 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 - `make lane`: the bench `lane` at typical (`signoff sim signoff/ipamdqslice.toml lane --corner tt_0p70V_25C`):
   the block simulations, the model, the training logic on the model, then the transistor lane with the codes it
   found; it succeeds when the lane's PRBS rows are met. `make lane CORNER=ss_0p665V_100C` runs another corner.
-  About 30 minutes.
+  About 15 minutes alone (the block stage about 4, then 592 bits at about 1 CPU second a bit).
 - `make signoff`: the whole sign-off run; `make plots`: the plots in docs/ from the named runs.
 - `make wireloads BASE=<a sign-off run's output folder> BASE_NAME="<that run>"`: the wire-load study (outside CI):
   every bench that a row names, at every corner, with the estimated wire loads doubled (wload = 2), and
-  docs/wire-loads.md, written by wireloads/report.py, with every row at both wire loads. About 45 minutes on 8
+  docs/wire-loads.md, written by wireloads/report.py, with every row at both wire loads. About 22 minutes on 8
   cores.
 - One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`;
   `signoff sim signoff/ipamdqslice.toml blocks --corner ss_0p665V_100C` for the calibrated driver and the model
