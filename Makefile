@@ -4,7 +4,7 @@ CONFIG  := signoff/ipamdqslice.toml
 CORNER  ?= tt_0p70V_25C
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all check lane signoff wireloads parents decks channel standins plots venv clean
+.PHONY: all check lane signoff wireloads datasheet parents decks channel standins plots venv clean
 
 all: check
 
@@ -44,6 +44,12 @@ BASE_NAME ?= signoff run of the work tree
 JOBS      ?= 8
 wireloads: $(PY)
 	$(PY) wireloads/run.py --base $(BASE) --base-name "$(BASE_NAME)" -j $(JOBS)
+
+# docs/datasheet.md (docs/make_datasheet.py) from a sign-off run's output folder RUN_DIR, named RUN_NAME.
+RUN_DIR  ?= build/signoff/ipamdqslice
+RUN_NAME ?= signoff run of the work tree
+datasheet: $(PY)
+	$(PY) docs/make_datasheet.py --run $(RUN_DIR) --run-name "$(RUN_NAME)"
 
 # Generated sources, each from its committed generator.
 parents: $(PY)

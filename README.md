@@ -104,7 +104,9 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
   the block simulations, the model, the training logic on the model, then the transistor lane with the codes it
   found; it succeeds when the lane's PRBS rows are met. `make lane CORNER=ss_0p665V_100C` runs another corner.
   About 15 minutes alone (the block stage about 4, then 592 bits at about 1 CPU second a bit).
-- `make signoff`: the whole sign-off run; `make plots`: the plots in docs/ from the named runs.
+- `make signoff`: the whole sign-off run; `make plots`: the plots in docs/ from the named runs; `make datasheet
+  RUN_DIR=<a sign-off run's output folder> RUN_NAME="<that run>"`: docs/datasheet.md (every row with its corner,
+  limit, figure, source and status, the pins, the block diagram, the codes, the energy by block, the plots).
 - `make wireloads BASE=<a sign-off run's output folder> BASE_NAME="<that run>"`: the wire-load study (outside CI):
   every bench that a row names, at every corner, with the estimated wire loads doubled (wload = 2), and
   docs/wire-loads.md, written by wireloads/report.py, with every row at both wire loads. About 22 minutes on 8
@@ -130,4 +132,4 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 | verif/ | the logic's cocotb bench around the model, the Icarus reset test, the command bench `logic` and the training runner (train.py) |
 | tests/ | pytest cases; tests/cases/ for inputs that the project writes; tests/faults/ the planted faults |
 | signoff/ | the configuration, the copy of the locked limits, and pending |
-| docs/ | interfaces and timing, registers, training, the model, plots and their scripts, failures/ (each design failure: what was seen, cause, fix) |
+| docs/ | the datasheet (datasheet.md, written by make_datasheet.py), interfaces and timing, registers, training, the model, the wire-load study (wire-loads.md), plots and their scripts, failures/ (each design failure: what was seen, cause, fix) |
