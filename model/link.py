@@ -186,3 +186,25 @@ def _levels(levels):
     if lv.ndim != 1 or lv.size == 0 or not np.all(np.isin(lv, (0, 1, 2, 3))):
         raise ValueError("levels must be a non-empty 1-D sequence of PAM4 levels 0..3")
     return lv.astype(int)
+
+
+def shift_levels(params, dv_v):
+    """A copy of params whose held levels at the CTLE output are levels_v + dv_v (dv_v: four volts, one a level),
+    and whose waveform follows them: each level's response is scaled so that it ends on its new step from level
+    0 (how a DC offset of the receiver's front end, such as the CTLE's own mismatch, moves every sample of the
+    link). The other parts are copied unchanged."""
+    import copy
+    dv = np.asarray(dv_v, dtype=float)
+    if dv.shape != (4,) or not np.all(np.isfinite(dv)):
+        raise ValueError(f"dv_v must be four finite volts, got {dv_v!r}")
+    q = copy.deepcopy(params)
+    lk = q["link"]
+    lv = np.asarray(lk["levels_v"], dtype=float)
+    new = lv + dv
+    if not np.all(np.diff(new) > 0):
+        raise ValueError(f"the shifted levels {new} do not rise")
+    pulses = np.asarray(lk["pulses_v"], dtype=float)
+    scale = (new[1:] - new[0]) / (lv[1:] - lv[0])
+    lk["pulses_v"] = (pulses * scale[:, None]).tolist()
+    lk["levels_v"] = new.tolist()
+    return q

@@ -156,3 +156,15 @@ def test_params_without_a_part_fail():
     del p["slicer"]
     with pytest.raises(pm.ParamsError):
         link.Link(p)
+
+
+def test_shift_levels_moves_every_run_by_its_own_shift():
+    from model import synthetic
+    p = synthetic.params()
+    dv = [0.004, -0.002, 0.001, 0.006]
+    got = (link.Link(link.shift_levels(p, dv)).run_levels() - link.Link(p).run_levels()) * 1e3
+    assert np.max(np.abs(got - 1e3 * np.asarray(dv))) < 0.01          # mV
+    with pytest.raises(ValueError):
+        link.shift_levels(p, [0.0, 0.0, float("nan"), 0.0])
+    with pytest.raises(ValueError):
+        link.shift_levels(p, [0.0, 0.5, 0.0, 0.0])                    # levels no longer rise
