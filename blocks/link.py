@@ -1173,7 +1173,8 @@ def noise_part():
 
 def measure_all_link(header, netlist, d, vdd, driver_codes, term_trim=None):
     """Parts link, dac, slicer, clock and noise of one corner (transistors), each in a sub-folder of d."""
-    out = {"link": measure_link(header, netlist, os.path.join(d, "link"), vdd, driver_codes, term_trim),
+    from blocks import tx_edges
+    out = {"link": tx_edges.measure_edges(header, netlist, os.path.join(d, "link"), vdd, driver_codes, term_trim),
            "dac": measure_dac(header, netlist, os.path.join(d, "dac"), vdd),
            "slicer": measure_slicer(header, netlist, os.path.join(d, "slicer"), vdd),
            "clock": measure_clock(header, netlist, os.path.join(d, "clock"), vdd),

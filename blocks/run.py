@@ -22,14 +22,17 @@ The order (docs/training.md):
   1. blocks/zq.py measure_zq: the replica driver's branch I-V, the ZQ comparator's references and offset, the
      termination's I-V at each trim code (transistors);
   2. verif/train.py train(steps = zq): the logic's three-point ZQ loop and termination trim on the ZQ model;
-  3. blocks/link.py measure_all_link at those driver codes and that trim: pulse responses through pads, channel,
-     rx_term and rx_ctle, the DAC's transfer, the slicer's offset and sampling instant, the clock path's delay a
-     code, its jitter from .noise and the divider's phase errors (transistors);
+  3. blocks/link.py measure_all_link at those driver codes and that trim: the edge responses of the twelve
+     transitions and the serialiser slots' shifts through pads, channel, rx_term and rx_ctle (blocks/tx_edges.py),
+     the DAC's transfer, the slicer's offset and sampling instant, the clock path's delay a code, its jitter from
+     .noise and the divider's phase errors (transistors);
   4. train(all steps) on the whole model: ZQ again (it must find the same codes), threshold adaptation, the delay
      sweep; the codes of DQ 0 are the slice's;
   5. blocks/zq.py measure_driver at those codes (transistors): Zout, levels, far-end RLM; and again with the codes
      frozen at vdd -5 % / +5 % and at 0 and 100 C;
-  6. model/report.py: the model's sub-eye heights and widths at the trained codes, width at 1e-12 (an estimate);
+  6. model/report.py: the model's sub-eye heights and widths at the trained codes: each of the twelve slicers'
+     width at 1e-12 at its trained threshold around its trained instant (an estimate), the worst of them the
+     row's figure;
   7. (lane) lane/run_lane.py run() with those codes, and the model on the same symbols at the same instant.
 """
 import argparse
@@ -99,7 +102,7 @@ def train_and_measure(header, netlist, d, vdd, corner):
     codes = {b: int(r1["zq"][b]) for b in BRANCHES}
     trim = r1["zq"].get("term_trim")
     say(f"   driver codes {codes}, termination trim {trim}")
-    say("3. link: pulse responses, DAC, slicer, clock path (transistors)")
+    say("3. link: edge responses, DAC, slicer, clock path (transistors)")
     p.update(blink.measure_all_link(header, netlist, sub("link"), vdd, codes, term_trim=trim))
     mparams.validate(p)
     mparams.save(p, os.path.join(d, "params.json"))
@@ -126,8 +129,6 @@ def train_and_measure(header, netlist, d, vdd, corner):
         frozen[name] = bzq.measure_driver(h, netlist, sub(f"frozen_{name}"), v if v else vdd, codes, trim)
     say("6. the model at the trained codes (estimates)")
     mfig = mreport.figures(p, dac, delay)
-    from model.link import Link
-    scale = Link(p).pulse_scale
     fig = {"zout_min_ohm": drv["zout_min_ohm"], "zout_max_ohm": drv["zout_max_ohm"]}
     for k, z in enumerate(drv["zout_ohm"]):
         fig[f"zout_level{k}_ohm"] = z
@@ -142,8 +143,16 @@ def train_and_measure(header, netlist, d, vdd, corner):
     for k, v in mfig.items():
         if k != "subeye_width_ui" and isinstance(v, (int, float)):
             fig[f"model_{k}"] = v
-    for a, sc in enumerate(scale, 1):
-        fig[f"model_pulse_scale_level{a}"] = float(sc)
+    ck = p["link"]["check"]
+    fig["edge_tail_misfit_worst_mv"] = ck["tail_misfit_worst_mv"]
+    fig["edge_settle_residual_worst_mv"] = ck["settle_residual_worst_mv"]
+    fig["edge_level0_tran_minus_op_mv"] = ck["level0_tran_minus_op_mv"]
+    fig["edge_slot0_section_lag_rise_ps"] = ck["slot0_section_lag_rise_ps"]
+    fig["edge_slot0_section_lag_fall_ps"] = ck["slot0_section_lag_fall_ps"]
+    for k in range(4):
+        for col, name in enumerate(("rise", "fall")):
+            fig[f"edge_slot{k}_shift_{name}_ps"] = 1e12 * float(p["link"]["slot_shift_s"][k][col])
+    fig["edge_slot_shift_spread_ps"] = ck["slot_shift_spread_ps"]
     for b in BRANCHES:
         fig[f"code_{b}"] = codes[b]
     if trim is not None:

@@ -252,6 +252,8 @@ def evaluate(w, vdd, sent, aperture):
                          f"{DRIFT_LIMIT_V * 1e3:g} mV): the lane did not start from its operating point")
     phase = (r % 8) % 4
     eye = ctle_eye(w, vdd, instants[r], sent[k], phase, thr)
+    eye["symbols"] = k                          # the sent symbol that each compared instant decides
+    eye["t_launch0_s"] = TX_LAUNCH0             # symbol 0's launch: the model's time origin
     en = energy(w, vdd, t0, t1, 2 * n)
     fig = {
         "symbols_checked": n,
@@ -276,6 +278,11 @@ def evaluate(w, vdd, sent, aperture):
         fig[f"subeye_{name}_left_ps"] = 1e12 * eye["left"][j]
         fig[f"subeye_{name}_right_ps"] = 1e12 * eye["right"][j]
     fig["subeye_width_ui"] = min(eye["widths"]) / UI
+    for p in range(4):                          # each phase's three slicers on their own symbols
+        sel = phase == p
+        hp = pam4.subeye_heights(eye["samples"][sel], sent[k][sel])
+        for j, name in enumerate(("low", "mid", "high")):
+            fig[f"subeye_{name}_p{p}_mv"] = 1e3 * hp[j]
     fig["eye_best_offset_ps"] = 1e12 * eye["best_offset"]
     fig["subeye_height_at_best_offset_mv"] = 1e3 * min(eye["best_heights"])
     fig["ctle_decision_errors"] = eye["decision_errors"]

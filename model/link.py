@@ -1,12 +1,28 @@
-"""The link at symbol level: the CTLE output by superposition of the pulse responses, sampled by the four clock
-phases and decided by the three slicers of each phase.
+"""The link at symbol level: the CTLE output built from the transmitter's edge responses (the multiple-edge-response
+method), sampled by the four clock phases and decided by the three slicers of each phase.
 
-Waveform (symbol n launched n UI after symbol 0; pulses_v[a-1] for a symbol of level a, level 0 adds nothing):
+Edges. s_ij(t) is the CTLE output (outp - outn) after a transition from level i, held for long, to level j, less
+levels_v[i]; t counts from the nominal TX clock crossing that launches the new symbol (the bench source's mid-swing
+crossing, as the lane's TX_LAUNCH0 + k UI). The table edges_v[i][j] holds it for the symbols of serialiser slot 0;
+s_ii = 0. A symbol n goes out in slot n mod 4 (four symbols a word, symbol 0 of a word in slot 0); slot k's edges
+are slot 0's moved by slot_shift_s[k][0] where the level rises (j > i) and slot_shift_s[k][1] where it falls:
+s^(k)_ij(t) = s_ij(t - shift). Every edge settles on its step: r_ij(t) = s_ij(t) - (levels_v[j] - levels_v[i])
+goes to zero; the table's last sample must be within settle_tolerance_v of it (the check that long runs land on
+the held levels: a run of level a is exactly levels_v[a], since r_aa = 0).
 
-    y(t) = levels_v[0] + sum_n p_{a_n}(t - n UI)
+Waveform. With a_n the level of symbol n (level 0 held before symbol 0, the last symbol held after the sequence)
+and m = floor(t / UI) the last symbol launched at t:
 
-with each pulse scaled (pulse_scale, at most 25 % from 1) so that a long run of its level sits at levels_v at the
-main cursor's phase.
+    y(t) = levels_v[a_m] + sum_{n <= m} r^(n mod 4)_{a_(n-1) a_n}(t - n UI)
+
+(the step form s = (L_j - L_i) + r summed from the far past telescopes to the level of the last symbol). Around a
+sampled symbol n0 at instant tau after its launch the same sum is written as a chain of edge terms:
+
+    y = levels_v[a_n0] + sum_{k >= 0} r_{a_(n0-k-1) a_(n0-k)}(tau + k UI) + sum_{q >= 1} s_{a_(n0+q-1) a_(n0+q)}(tau - q UI)
+
+(past edges as residuals that decay, later symbols' edges as steps that have barely begun: the pre-cursors); each
+term depends on two neighbouring symbols only, which is what peak distortion (model/pda.py: a search over the
+symbol sequence) and the statistical eye (model/stateye.py: a four-state recursion) work on: chain().
 
 Sampling instants (clock part; whole periods T4 = 4 UI of the 3.5 GHz phases):
 
@@ -17,15 +33,20 @@ With a seed, the noise is Gaussian of vn_rms_v on each sample (one draw a sampli
 slicers, as input-referred noise of the CTLE is), and each instant moves by a Gaussian of
 sigma_t = sqrt(rj_paths rj_rms_s^2 + jitter_rms_s^2); both from numpy.random.default_rng(seed).
 """
+import copy
+
 import numpy as np
 
 from model.params import ParamsError, validate
 
 PARTS = ["link", "dac", "slicer", "clock", "noise"]
+SLOTS = 4
+SETTLE_TOLERANCE_V = 1e-3     # an edge's last sample against its step: 1 mV, a tenth of the agreement budget's
+                              # 20 % of a 45 mV sub-eye
 
 
 class Link:
-    def __init__(self, params, level_tolerance_v=5e-3, max_pulse_scale_error=0.25):
+    def __init__(self, params, settle_tolerance_v=SETTLE_TOLERANCE_V):
         validate(params, PARTS)
         lk = params["link"]
         self.ui = float(lk["ui_s"])
@@ -33,10 +54,26 @@ class Link:
         if not (self.ui > 0 and self.dt > 0):
             raise ParamsError("params: link.ui_s and link.dt_s must be positive")
         self.levels_v = np.asarray(lk["levels_v"], dtype=float)
-        self.pulses = np.asarray(lk["pulses_v"], dtype=float)
-        self.t_pulse = np.arange(self.pulses.shape[1]) * self.dt
-        self.span_ui = int(np.ceil(self.t_pulse[-1] / self.ui)) + 1
-        self.thr_v = np.asarray(params["dac"]["thr_v"], dtype=float)
+        if not np.all(np.diff(self.levels_v) > 0):
+            raise ParamsError(f"params: link.levels_v {self.levels_v} do not rise")
+        self.edges = np.asarray(lk["edges_v"], dtype=float)
+        self.shift = np.asarray(lk["slot_shift_s"], dtype=float)
+        k = self.edges.shape[2]
+        self.t_edge = np.arange(k) * self.dt
+        self.steps = self.levels_v[None, :] - self.levels_v[:, None]            # steps[i][j] = L_j - L_i
+        if np.any(self.edges[np.arange(4), np.arange(4)] != 0.0):
+            raise ParamsError("params: link.edges_v[i][i] (no transition) must be zero")
+        # r_ij = s_ij - step: the residual that decays; its last sample is the settling check
+        self.resid = self.edges - self.steps[:, :, None]
+        self.settle_residual_v = np.abs(self.resid[:, :, -1])
+        worst = float(self.settle_residual_v.max())
+        if worst > settle_tolerance_v:
+            i, j = np.unravel_index(int(np.argmax(self.settle_residual_v)), (4, 4))
+            raise ParamsError(f"params: edge {i} -> {j} ends {1e3 * self.resid[i, j, -1]:+.2f} mV from its step "
+                              f"(tolerance {1e3 * settle_tolerance_v:g} mV): long runs would not land on levels_v")
+        self.span_ui = int(np.ceil((self.t_edge[-1] + np.abs(self.shift).max()) / self.ui)) + 1
+        thr = params["dac"]["thr_v"]
+        self.thr_v = np.asarray(thr, dtype=float)
         self.offset_v = np.asarray(params["slicer"]["offset_v"], dtype=float)
         self.aperture = float(params["slicer"]["aperture_s"])
         ck = params["clock"]
@@ -46,75 +83,76 @@ class Link:
         nz = params["noise"]
         self.vn = float(nz["vn_rms_v"])
         self.sigma_t = float(np.sqrt(nz["rj_paths"] * nz["rj_rms_s"] ** 2 + ck["jitter_rms_s"] ** 2))
-        # the main cursor's instant: the peak of the largest pulse after its launch (the middle of its top where
-        # the top is flat to 1e-6)
-        top = np.nonzero(self.pulses[2] >= self.pulses[2].max() * (1 - 1e-6))[0]
-        self.t_main = float(0.5 * (self.t_pulse[top[0]] + self.t_pulse[top[-1]]))
-        # The transistor pulses of isolated symbols do not add up exactly to the held levels (the driver's and
-        # the termination's nonlinearity, the edges' timing: blocks/link.py reports by how much). Each pulse is
-        # scaled so that a long run of its level sits at levels_v at the main cursor's phase (pulse_scale, printed
-        # by the blocks bench); a set that needs more than max_pulse_scale_error of it is refused as broken.
-        self.pulse_scale = self.normalise_pulses(max_pulse_scale_error)
-        self.check_levels(level_tolerance_v)
+        # the main cursor's instant: the peak of the response to one symbol of level 3 among level 0 in slot 0,
+        # s_03(t) + s_30(t - UI) (the middle of its top where the top is flat to 1e-6)
+        g = np.arange(0.0, self.t_edge[-1] + self.dt / 2, self.dt)
+        p3 = self.edge(0, 3, 0, g) + self.edge(3, 0, 1, g - self.ui)
+        top = np.nonzero(p3 >= p3.max() * (1 - 1e-6))[0]
+        self.t_main = float(0.5 * (g[top[0]] + g[top[-1]]))
 
-    def normalise_pulses(self, max_err):
-        run = self.run_levels()
-        scale = (self.levels_v[1:] - self.levels_v[0]) / (run[1:] - self.levels_v[0])
-        if not np.all(np.isfinite(scale)) or np.max(np.abs(scale - 1)) > max_err:
-            raise ParamsError("params: the pulses summed over a long run do not reproduce levels_v: "
-                              f"{np.round(run * 1e3, 2)} mV against {np.round(self.levels_v * 1e3, 2)} mV "
-                              f"(more than {100 * max_err:g} % apart)")
-        self.pulses = self.pulses * scale[:, None]
-        return scale
-
-    # ---- pulses and waveform -----------------------------------------------------------------------------
-    def pulse(self, a, t):
-        """p_a(t) for level a = 1..3 (0 for a = 0), zero before launch and after the table."""
+    # ---- edges ---------------------------------------------------------------------------------------------
+    def _lookup(self, table, i, j, slot, t):
+        """table[i, j] (the residuals r) of slot `slot` at times t (arrays of one shape; i, j, slot integer arrays
+        or scalars): linear interpolation, the first sample before the table (the edge has not begun) and 0 after
+        it (an edge beyond its table has settled)."""
+        i, j, slot = np.broadcast_arrays(np.asarray(i), np.asarray(j), np.asarray(slot))
         t = np.asarray(t, dtype=float)
-        if a == 0:
-            return np.zeros_like(t)
-        return np.interp(t, self.t_pulse, self.pulses[a - 1], left=0.0, right=0.0)
+        i, j, slot = (np.broadcast_to(a, t.shape) for a in (i, j, slot))
+        fall = (j < i).astype(int)
+        x = (t - self.shift[slot % SLOTS, fall]) / self.dt
+        k = self.t_edge.size
+        i0 = np.clip(np.floor(x).astype(int), 0, k - 2)
+        f = np.clip(x - i0, 0.0, 1.0)
+        v = table[i, j, i0] * (1 - f) + table[i, j, i0 + 1] * f
+        v = np.where(x < 0, table[i, j, 0], v)
+        return np.where(x > k - 1, 0.0, v)
 
-    def run_levels(self):
-        """The value of a long run of each level at the main cursor's phase: levels_v[0] + sum_n p_a(t - n UI) at
-        t = t_main + whole UIs, late enough that every pulse has ended (the check against levels_v, at the phase
-        where the slicers sample; between those instants the transistor pulses do not add up to a flat run,
-        docs/failures/model-pulse-superposition.md)."""
-        m = self.span_ui + 1
-        t = np.array([self.t_main + m * self.ui])
-        out = [self.levels_v[0]]
-        for a in (1, 2, 3):
-            s = sum(self.pulse(a, t - n * self.ui) for n in range(m + 2))
-            out.append(self.levels_v[0] + float(s[0]))
-        return np.array(out)
+    def edge(self, i, j, slot, t):
+        """s_ij of a symbol in `slot` at t after its launch (its first sample, about 0, before the table begins;
+        the step after it)."""
+        return self._lookup(self.resid, i, j, slot, t) + self.steps[i, j]
 
-    def check_levels(self, tol):
-        got = self.run_levels()
-        err = got - self.levels_v
-        if np.max(np.abs(err)) > tol:
-            raise ParamsError("params: the pulses summed over a long run do not reproduce levels_v: "
-                              f"{np.round(got * 1e3, 2)} mV against {np.round(self.levels_v * 1e3, 2)} mV "
-                              f"(tolerance {tol * 1e3:g} mV)")
-        return err
+    def residual(self, i, j, slot, t):
+        """r_ij of a symbol in `slot` at t after its launch (-step before the edge begins, 0 after the table)."""
+        return self._lookup(self.resid, i, j, slot, t)
 
+    # ---- waveform ------------------------------------------------------------------------------------------
     def waveform(self, levels, t):
-        """y(t) for the symbol sequence `levels` (0..3), symbol n launched at n UI; before symbol 0 the line
-        holds level 0."""
+        """y(t) for the symbol sequence `levels` (0..3), symbol n launched at n UI in slot n mod 4; before symbol 0
+        the line holds level 0, after the last symbol its level."""
         lv = _levels(levels)
         t = np.asarray(t, dtype=float)
-        y = np.full(t.shape, self.levels_v[0])
-        n_last = np.floor(t / self.ui).astype(int)
-        for k in range(self.span_ui + 1):
-            n = n_last - k
-            ok = (n >= 0) & (n < lv.size)
-            if not np.any(ok):
-                continue
-            a = np.where(ok, lv[np.clip(n, 0, lv.size - 1)], 0)
-            tau = t - n * self.ui
-            for lev in (1, 2, 3):
-                sel = ok & (a == lev)
-                y[sel] += self.pulse(lev, tau[sel])
-        return y
+        shape = t.shape
+        t = t.reshape(-1)
+        m = np.floor(t / self.ui).astype(int)
+        k = np.arange(self.span_ui + 1)
+        n = m[:, None] - k[None, :]
+
+        def level(idx):
+            return np.where(idx < 0, 0, lv[np.clip(idx, 0, lv.size - 1)])
+
+        cur, prev = level(n), level(n - 1)
+        tau = t[:, None] - n * self.ui
+        r = self._lookup(self.resid, prev, cur, n % SLOTS, tau)
+        y = self.levels_v[level(m)] + r.sum(axis=1)
+        return y.reshape(shape)
+
+    def chain(self, slot, tau):
+        """The edge terms around a sampled symbol of `slot` at instant tau after its launch (module docstring).
+
+        Returns (G, main): G[e] (4 x 4) is the term of edge e between chain symbols e and e + 1, G[e][i][j] its
+        value for levels i then j, ordered from the oldest edge to the newest; chain symbol main + 1 is the sampled
+        one (its own edge is G[main]); y = levels_v[level of the sampled symbol] + sum_e G[e][a_e][a_(e+1)]."""
+        ii, jj = np.meshgrid(np.arange(4), np.arange(4), indexing="ij")
+        terms = []
+        for k in range(self.span_ui, -1, -1):                 # past edges and the sampled symbol's own
+            terms.append(self._lookup(self.resid, ii, jj, slot - k, np.full((4, 4), tau + k * self.ui)))
+        q = 1
+        while tau - q * self.ui > -self.ui:                    # later symbols' edges (their steps, about 0 at launch)
+            t = np.full((4, 4), tau - q * self.ui)
+            terms.append(self._lookup(self.resid, ii, jj, slot + q, t) + self.steps)
+            q += 1
+        return np.array(terms), self.span_ui
 
     # ---- clock -------------------------------------------------------------------------------------------
     def _code(self, delay_code):
@@ -142,6 +180,17 @@ class Link:
         t, _ = self.instants(delay_code, 4)
         return float(t[p] - self.centred_symbol(t[p]) * self.ui)
 
+    def slot(self, delay_code, p):
+        """The serialiser slot of the symbols that phase p samples (0..3)."""
+        t, _ = self.instants(delay_code, 4)
+        return int(self.centred_symbol(t[p]) % SLOTS)
+
+    def thresholds(self, dac_codes):
+        """[4][3] effective thresholds (DAC output at the codes plus each slicer's offset)."""
+        codes = _dac_codes(dac_codes, self.thr_v.shape[2])
+        return np.array([[self.thr_v[p][t][codes[p][t]] + self.offset_v[p][t] for t in range(3)]
+                         for p in range(4)])
+
     # ---- the contract ------------------------------------------------------------------------------------
     def sample(self, levels, dac_codes, delay_code, seed=None):
         """Decisions of the twelve slicers on the symbols `levels`.
@@ -154,12 +203,7 @@ class Link:
         offsets, "sigma_t_s" and "vn_v" (the noise assumed, 0 if seed is None).
         """
         lv = _levels(levels)
-        codes = np.asarray(dac_codes)
-        if codes.shape != (4, 3) or not np.all((codes >= 0) & (codes < self.thr_v.shape[2])) \
-                or not np.all(codes == np.round(codes)):
-            raise ValueError(f"dac_codes must be integers 0..{self.thr_v.shape[2] - 1} of shape (4, 3), got "
-                             f"{codes.shape}")
-        codes = codes.astype(int)
+        codes = _dac_codes(dac_codes, self.thr_v.shape[2])
         t0 = self.ck0_instant(delay_code)
         last = lv.size - 1
         rows = max(int(np.floor(((last + 0.5) * self.ui + self.t_main - t0) / self.ui)) + 2, 0)
@@ -188,12 +232,19 @@ def _levels(levels):
     return lv.astype(int)
 
 
+def _dac_codes(dac_codes, n_codes):
+    codes = np.asarray(dac_codes)
+    if codes.shape != (4, 3) or not np.all((codes >= 0) & (codes < n_codes)) \
+            or not np.all(codes == np.round(codes)):
+        raise ValueError(f"dac_codes must be integers 0..{n_codes - 1} of shape (4, 3), got {codes.shape}")
+    return codes.astype(int)
+
+
 def shift_levels(params, dv_v):
     """A copy of params whose held levels at the CTLE output are levels_v + dv_v (dv_v: four volts, one a level),
-    and whose waveform follows them: each level's response is scaled so that it ends on its new step from level
-    0 (how a DC offset of the receiver's front end, such as the CTLE's own mismatch, moves every sample of the
-    link). The other parts are copied unchanged."""
-    import copy
+    and whose waveform follows them: each transition's response is scaled so that it ends on its new step (how a
+    DC offset of the receiver's front end, such as the CTLE's own mismatch, moves every sample of the link). The
+    other parts are copied unchanged."""
     dv = np.asarray(dv_v, dtype=float)
     if dv.shape != (4,) or not np.all(np.isfinite(dv)):
         raise ValueError(f"dv_v must be four finite volts, got {dv_v!r}")
@@ -203,8 +254,10 @@ def shift_levels(params, dv_v):
     new = lv + dv
     if not np.all(np.diff(new) > 0):
         raise ValueError(f"the shifted levels {new} do not rise")
-    pulses = np.asarray(lk["pulses_v"], dtype=float)
-    scale = (new[1:] - new[0]) / (lv[1:] - lv[0])
-    lk["pulses_v"] = (pulses * scale[:, None]).tolist()
+    edges = np.asarray(lk["edges_v"], dtype=float)
+    old_step = lv[None, :] - lv[:, None]
+    new_step = new[None, :] - new[:, None]
+    scale = np.divide(new_step, old_step, out=np.zeros((4, 4)), where=old_step != 0)
+    lk["edges_v"] = (edges * scale[:, :, None]).tolist()
     lk["levels_v"] = new.tolist()
     return q

@@ -24,14 +24,18 @@ the logic's own cases. Times are seconds, voltages volts, currents amperes.
       term_i         [T][M]  current into rx_term at trim code t = 0..T-1 at each term_v_pad
                              (both optional, but together; validate() checks their shapes when present)
 
-    link:                                 TX serialiser and driver at the calibrated codes, pads, channel, rx_term,
-                                          rx_ctle: the differential CTLE output outp - outn
+    link:                                 TX serialisers and driver at the calibrated codes, pads, channel,
+                                          rx_term, rx_ctle: the differential CTLE output outp - outn
       ui_s           float   one symbol, 1/14 GHz
-      dt_s           float   sample step of the pulse responses
-      levels_v       [4]     CTLE output with level 0, 1, 2, 3 held for long
-      pulses_v       [3][K]  CTLE output for one symbol of level 1, 2, 3 sent among level 0, less levels_v[0];
-                             sample i is at i*dt_s after the TX clock crossing that launches that symbol
-      driver_codes   {mu0 mu1 mu2 md0 md1: int}   the codes the pulses were simulated with
+      dt_s           float   sample step of the edge responses
+      levels_v       [4]     CTLE output with level 0, 1, 2, 3 held for long (operating points), rising
+      edges_v        [4][4][K]  edge responses of serialiser slot 0: edges_v[i][j][k] is the CTLE output k dt_s
+                             after the nominal TX clock crossing that launches a transition from level i (held
+                             for long) to level j, less levels_v[i]; edges_v[i][i] = 0; each settles on
+                             levels_v[j] - levels_v[i] by its last sample (model/link.py checks it)
+      slot_shift_s   [4][2]  slot k's edges against slot 0's: [k][0] for rising transitions (j > i), [k][1] for
+                             falling ones; slot 0's are 0 (a symbol n goes out in slot n mod 4)
+      driver_codes   {mu0 mu1 mu2 md0 md1: int}   the codes the edges were simulated with
 
     dac:
       thr_v          [4][3][64]  differential threshold (refp - refn) of phase p, threshold t (low, mid, high) at
@@ -59,7 +63,7 @@ import numpy as np
 REQUIRED = {
     "zq": ["v_pad", "i_pu_full", "i_md0_full", "i_md1_full", "code_max", "r_zq_ohm", "refs_v",
            "comparator_offset_v"],
-    "link": ["ui_s", "dt_s", "levels_v", "pulses_v"],
+    "link": ["ui_s", "dt_s", "levels_v", "edges_v", "slot_shift_s"],
     "dac": ["thr_v"],
     "slicer": ["offset_v", "aperture_s"],
     "clock": ["path_delay_s", "fwd_clock_phase_s", "phase_error_s", "jitter_rms_s"],
@@ -67,7 +71,7 @@ REQUIRED = {
 }
 SHAPES = {
     ("zq", "i_pu_full"): (3, None), ("zq", "refs_v"): (3,), ("link", "levels_v"): (4,),
-    ("link", "pulses_v"): (3, None), ("dac", "thr_v"): (4, 3, 64), ("slicer", "offset_v"): (4, 3),
+    ("link", "edges_v"): (4, 4, None), ("link", "slot_shift_s"): (4, 2), ("dac", "thr_v"): (4, 3, 64), ("slicer", "offset_v"): (4, 3),
     ("clock", "path_delay_s"): (64,), ("clock", "phase_error_s"): (4,),
 }
 

@@ -1,25 +1,22 @@
-"""Peak-distortion analysis of the PAM4 link from its pulse responses (model/link.py).
+"""Peak-distortion analysis of the PAM4 link from its edge responses (model/link.py).
 
-Sampling instant tau: seconds after the launch of the symbol that is sampled (the centred symbol). Cursor k of
-the pulse of level a at tau is
-
-    c_a[k](tau) = p_a(tau + k UI)      (k = 0 main, k > 0 post-cursors from earlier symbols, k < 0 pre-cursors)
-
-and c_0[k] = 0 (level 0 adds nothing). With the main symbol of level a and every other symbol free to be any of
-the four levels, each cursor independently:
-
-    ISI_max(tau) = sum_{k != 0} max_a c_a[k](tau),   ISI_min(tau) = sum_{k != 0} min_a c_a[k](tau)
+Sampling instant tau: seconds after the launch of the symbol that is sampled (the sampled symbol, of serialiser
+slot `slot`). At tau the sample is a chain of edge terms (model/link.py, Link.chain): y = levels_v[a] +
+sum_e G_e(a_e, a_(e+1)), each term set by two neighbouring symbols, the sampled one's level a fixed. The worst case
+is a search over the symbol sequence: the largest and smallest sum over every sequence with the sampled symbol at
+level a, by dynamic programming over the chain (four states, the level of the symbol; exact, since each term
+couples only two neighbours; with edges that differ from a scaled pulse a cursor-by-cursor worst case would not
+be a reachable sequence).
 
 Sub-eye i lies between levels i and i + 1 (i = 0 low, 1 mid, 2 high):
 
-    inner top    = levels_v[0] + c_{i+1}[0] + ISI_min     inner bottom = levels_v[0] + c_i[0] + ISI_max
-    outer top    = levels_v[0] + c_{i+1}[0] + ISI_max     outer bottom = levels_v[0] + c_i[0] + ISI_min
+    inner top    = min over sequences of y with the sampled symbol at level i + 1
+    inner bottom = max over sequences of y with it at level i
     height_i     = inner top - inner bottom               (negative: closed)
 
 The width of a sub-eye is the span of tau around its best phase over which its height stays positive, with the
 crossings interpolated linearly, in UI (0 for an eye that never opens; at most 1 UI). Phases are scanned over one
-UI centred on the main cursor's instant (the peak of the level-3 pulse): phase u in -0.5..+0.5 UI is
-tau = t_main + u UI.
+UI centred on the main cursor's instant (Link.t_main): phase u in -0.5..+0.5 UI is tau = t_main + u UI.
 
 On a given symbol pattern (pattern_eye), the same heights and widths come from the samples of the symbols
 actually sent (measure.pam4.subeye_heights: min of level i + 1 less max of level i) instead of the worst case.
@@ -41,33 +38,33 @@ def phase_grid(link, n=129):
     return lk.t_main + u * lk.ui, u
 
 
-def cursors(link, tau):
-    """c[a][k] for a = 0..3 (row 0 all zero) and k = -k_pre..k_post (returned as the array of k)."""
-    lk = _link(link)
-    k = np.arange(-lk.span_ui, lk.span_ui + 1)
-    c = np.zeros((4, k.size))
-    for a in (1, 2, 3):
-        c[a] = lk.pulse(a, tau + k * lk.ui)
-    keep = np.any(c != 0.0, axis=0) | (k == 0)
-    return c[:, keep], k[keep]
+def chain_extremes(G, main, level, best=np.max):
+    """The largest (best=np.max) or smallest (np.min) sum_e G[e][a_e][a_(e+1)] over every level sequence
+    a_0 .. a_E with a_(main + 1) = level: a forward pass over the chain, one value a state."""
+    worst = -np.inf if best is np.max else np.inf
+    v = np.zeros(4)
+    for e in range(G.shape[0]):
+        v = best(v[:, None] + G[e], axis=0)
+        if e == main:
+            keep = np.full(4, worst)
+            keep[level] = v[level]
+            v = keep
+    return float(best(v))
 
 
-def worst_case(link, tau):
-    """Peak-distortion levels and heights of the three sub-eyes at one instant tau (module docstring)."""
+def worst_case(link, tau, slot=0):
+    """Peak-distortion levels and heights of the three sub-eyes at one instant tau of a symbol in `slot`."""
     lk = _link(link)
-    c, k = cursors(lk, tau)
-    main = c[:, k == 0][:, 0]
-    isi = c[:, k != 0]
-    isi_max = float(np.sum(isi.max(axis=0)))
-    isi_min = float(np.sum(isi.min(axis=0)))
-    l0 = lk.levels_v[0]
-    inner_top = np.array([l0 + main[i + 1] + isi_min for i in range(3)])
-    inner_bot = np.array([l0 + main[i] + isi_max for i in range(3)])
-    outer_top = np.array([l0 + main[i + 1] + isi_max for i in range(3)])
-    outer_bot = np.array([l0 + main[i] + isi_min for i in range(3)])
+    G, main = lk.chain(slot, tau)
+    lo = [lk.levels_v[a] + chain_extremes(G, main, a, np.min) for a in range(4)]
+    hi = [lk.levels_v[a] + chain_extremes(G, main, a, np.max) for a in range(4)]
+    inner_top = np.array([lo[i + 1] for i in range(3)])
+    inner_bot = np.array([hi[i] for i in range(3)])
+    outer_top = np.array([hi[i + 1] for i in range(3)])
+    outer_bot = np.array([lo[i] for i in range(3)])
     return {"heights_v": inner_top - inner_bot, "inner_top_v": inner_top, "inner_bottom_v": inner_bot,
-            "outer_top_v": outer_top, "outer_bottom_v": outer_bot, "isi_max_v": isi_max, "isi_min_v": isi_min,
-            "main_v": main, "tau_s": float(tau)}
+            "outer_top_v": outer_top, "outer_bottom_v": outer_bot, "level_min_v": np.array(lo),
+            "level_max_v": np.array(hi), "tau_s": float(tau), "slot": int(slot)}
 
 
 def span_width(u, h, at=None):
@@ -102,11 +99,11 @@ def _summary(u, heights, taus):
             "worst_width_ui": float(widths[worst_w])}
 
 
-def worst_case_eye(link, n=129):
-    """Peak-distortion heights of the three sub-eyes over one UI of phases, and their widths (UI)."""
+def worst_case_eye(link, n=129, slot=0):
+    """Peak-distortion heights of the three sub-eyes of `slot` over one UI of phases, and their widths (UI)."""
     lk = _link(link)
     taus, u = phase_grid(lk, n)
-    heights = np.array([worst_case(lk, t)["heights_v"] for t in taus]).T
+    heights = np.array([worst_case(lk, t, slot)["heights_v"] for t in taus]).T
     out = _summary(u, heights, taus)
     out.update({"u": u, "tau_s": taus, "heights_v": heights})
     return out
@@ -144,10 +141,11 @@ def pattern_eye(link, levels, first=0, last=None, periodic=False, n=129):
     return out
 
 
-def heights_at(link, tau, levels=None, first=0, last=None, periodic=False):
-    """Heights of the three sub-eyes at one instant tau: worst case, or on a pattern if levels is given."""
+def heights_at(link, tau, levels=None, first=0, last=None, periodic=False, slot=0):
+    """Heights of the three sub-eyes at one instant tau: worst case (of `slot`), or on a pattern if levels is
+    given (every symbol first..last, whatever its slot)."""
     lk = _link(link)
     if levels is None:
-        return worst_case(lk, tau)["heights_v"]
+        return worst_case(lk, tau, slot)["heights_v"]
     y, sent = pattern_samples(lk, levels, tau, first, last, periodic)
     return np.array(pam4.subeye_heights(y, sent))

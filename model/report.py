@@ -7,7 +7,7 @@ pattern figures are the model's noise-free waveform on the symbols given, sample
 """
 import numpy as np
 
-from measure import pam4, prbs
+from measure import eye as eyemargin, pam4, prbs
 from model import pda
 from model.link import Link
 from model.stateye import StatEye
@@ -16,142 +16,180 @@ TARGET = 1e-12
 NAMES = ("low", "mid", "high")
 
 
-def _thresholds(lk, dac_codes):
-    codes = np.asarray(dac_codes)
-    if codes.shape != (4, 3):
-        raise ValueError(f"dac codes must be 4 x 3, got shape {codes.shape}")
-    return np.array([[lk.thr_v[p][t][int(codes[p][t])] + lk.offset_v[p][t] for t in range(3)] for p in range(4)])
-
-
 def figures(params, dac_codes, delay_code, target=TARGET, stat=None):
-    """Model figures at the trained DAC codes (4 x 3) and delay code:
+    """Model figures at the trained DAC codes (4 x 3) and delay code, slicer by slicer: phase p samples the
+    symbols of serialiser slot Link.slot(code, p) at its trained instant Link.tau(code, p), each of its three
+    slicers at its trained threshold (DAC output at its code plus its offset).
 
-      subeye_width_ui            statistical width at the target rate (1e-12), worst of the three sub-eyes (UI)
-      subeye_width_worst         which sub-eye that is (0 low, 1 mid, 2 high)
-      subeye{i}_width_ui         each sub-eye's statistical width at the target
-      subeye{i}_height_1e12_mv   statistical height at the target at the sampling phase, worst of the four phases
-      subeye_height_1e12_worst_mv
-      pda_subeye{i}_height_mv    peak-distortion (worst-case) height at the sampling phase, worst of the phases
-      pda_height_worst_mv
-      pda_subeye{i}_width_ui     peak-distortion width; pda_width_worst_ui
-      sampling_phase_ui          ck0's sampling instant in the UI, from the main cursor's instant (0 = the peak
-                                 of the pulse; -0.5..0.5); sampling_phase_p{p}_ui for each phase
-      sampling_offset_from_centre_ui   ck0's instant less the centre of the worst sub-eye's window at the target
-      ber_estimate               the estimated error rate at the sampling phases and the trained thresholds, worst
-                                 of the sub-eyes and phases; ber_estimate_log10
+      subeye_width_ui            the worst of the twelve slicers' widths at the target rate (1e-12): the span of
+                                 open instants at the slicer's own threshold that holds its own instant (UI)
+      subeye_width_worst_phase, subeye_width_worst   which slicer that is (phase; sub-eye 0 low, 1 mid, 2 high)
+      subeye_width_p{p}_{low,mid,high}_ui, ..._left_ps, ..._right_ps   each slicer's width and margins
+      subeye_width_fixed_threshold_ui   for reference: the worst over phases and sub-eyes of the widest span at
+                                 one fixed threshold (the best such threshold of each sub-eye)
+      subeye_width_contour_ui    for reference: the worst of the contour's spans (the best threshold anew at
+                                 every instant: the bathtub's width)
+      subeye{i}_height_1e12_mv   statistical height at the target at the slicers' instants, worst of the phases
+      pda_subeye{i}_height_mv    peak-distortion height at the slicers' instants, worst of the phases
+      pda_subeye{i}_width_ui     peak-distortion width around the best phase, worst of the slots
+      sampling_phase_p{p}_ui     phase p's instant less the main cursor's, in UI (-0.5..0.5)
+      sampling_offset_from_centre_ui   the worst slicer's instant less the centre of its open span (UI)
+      ber_estimate               the estimated error rate at the trained instants and thresholds, worst of the
+                                 twelve slicers; ber_estimate_log10
       ber_assumptions            (text) the noise and jitter assumed; ber_note (text)
     """
     lk = params if isinstance(params, Link) else Link(params)
     se = stat or StatEye(lk)
-    thr = _thresholds(lk, dac_codes)
+    thr = lk.thresholds(dac_codes)
     out = {}
-    widths, worst, det = se.widths(target)
-    out["subeye_width_ui"] = float(widths[worst])
-    out["subeye_width_worst"] = int(worst)
-    for i in range(3):
-        out[f"subeye{i}_width_ui"] = float(widths[i])
+    slots = [lk.slot(delay_code, p) for p in range(4)]
     taus = [lk.tau(delay_code, p) for p in range(4)]
-    h_stat = np.array([se.heights(t, target) for t in taus])          # (4 phases, 3 sub-eyes)
-    h_pda = np.array([pda.worst_case(lk, t)["heights_v"] for t in taus])
+    worst = (np.inf, None, None, None)
+    bers = []
+    for p in range(4):
+        sw = se.slicer_widths(slots[p], taus[p], thr[p], target)
+        for i, name in enumerate(NAMES):
+            w = sw[i]
+            out[f"subeye_width_p{p}_{name}_ui"] = float(w["width_ui"])
+            out[f"subeye_width_p{p}_{name}_left_ps"] = 1e12 * float(w["left_s"])
+            out[f"subeye_width_p{p}_{name}_right_ps"] = 1e12 * float(w["right_s"])
+            if w["width_ui"] < worst[0]:
+                worst = (w["width_ui"], p, i, w)
+        out[f"slot_p{p}"] = int(slots[p])
+        bers.append(se.bers(slots[p], taus[p], thr[p]))
+    out["subeye_width_ui"] = float(worst[0])
+    out["subeye_width_worst_phase"] = int(worst[1])
+    out["subeye_width_worst"] = int(worst[2])
+    out["subeye_width_worst_left_ps"] = 1e12 * float(worst[3]["left_s"])
+    out["subeye_width_worst_right_ps"] = 1e12 * float(worst[3]["right_s"])
+    fixed = [se.fixed_threshold_widths(target, slot=slots[p]) for p in range(4)]
+    contour = [se.widths(target, slot=slots[p])[0] for p in range(4)]
+    out["subeye_width_fixed_threshold_ui"] = float(min(w for f in fixed for w, _ in f))
+    out["subeye_width_contour_ui"] = float(min(min(c) for c in contour))
+    for i in range(3):
+        out[f"subeye{i}_width_fixed_threshold_ui"] = float(min(f[i][0] for f in fixed))
+        out[f"subeye{i}_width_contour_ui"] = float(min(c[i] for c in contour))
+    h_stat = np.array([se.heights(slots[p], taus[p], target) for p in range(4)])      # (4 phases, 3 sub-eyes)
+    h_pda = np.array([pda.worst_case(lk, taus[p], slots[p])["heights_v"] for p in range(4)])
     for i in range(3):
         out[f"subeye{i}_height_1e12_mv"] = float(1e3 * h_stat[:, i].min())
         out[f"pda_subeye{i}_height_mv"] = float(1e3 * h_pda[:, i].min())
     out["subeye_height_1e12_worst_mv"] = float(1e3 * h_stat.min())
     out["pda_height_worst_mv"] = float(1e3 * h_pda.min())
-    wc = pda.worst_case_eye(lk)
+    wc = [pda.worst_case_eye(lk, slot=s_) for s_ in sorted(set(slots))]
     for i in range(3):
-        out[f"pda_subeye{i}_width_ui"] = float(wc["widths_ui"][i])
-    out["pda_width_worst_ui"] = float(wc["worst_width_ui"])
-    u = [(t - lk.t_main) / lk.ui for t in taus]
-    out["sampling_phase_ui"] = float(u[0])
+        out[f"pda_subeye{i}_width_ui"] = float(min(w["widths_ui"][i] for w in wc))
+    out["pda_width_worst_ui"] = float(min(w["worst_width_ui"] for w in wc))
     for p in range(4):
-        out[f"sampling_phase_p{p}_ui"] = float(u[p])
-    d = det[worst]
-    out["sampling_offset_from_centre_ui"] = float(u[0] - 0.5 * (d["left_u"] + d["right_u"]))
-    ber = np.array([se.bers(taus[p], thr[p]) for p in range(4)])
+        out[f"sampling_phase_p{p}_ui"] = float((taus[p] - lk.t_main) / lk.ui)
+    out["sampling_phase_ui"] = out["sampling_phase_p0_ui"]
+    w = worst[3]
+    out["sampling_offset_from_centre_ui"] = float(0.5 * (w["left_s"] - w["right_s"]) / lk.ui) \
+        if worst[0] > 0 else float("nan")
+    ber = np.array(bers)
     out["ber_estimate"] = float(ber.max())
     out["ber_estimate_log10"] = float(np.log10(max(ber.max(), 1e-300)))
     out["ber_assumptions"] = se.assumptions()
-    out["ber_note"] = ("estimated error rate of the worst sub-eye and phase at the trained thresholds and delay code "
-                       "(of the symbols of that sub-eye's two levels); an estimate of the model, not a measurement")
+    out["ber_note"] = ("estimated error rate of the worst of the twelve slicers at its trained threshold and instant "
+                       "(of the symbols of its sub-eye's two levels); an estimate of the model, not a measurement")
     return out
 
 
-def pattern_at_clock(params, levels, delay_code, first=0, last=None, offsets_s=None):
-    """The model's noise-free samples of `levels` where the slicers sample at `delay_code` (each symbol by the
-    phase whose row is centred on it), shifted by each offset: the model's side of the lane's eye.
-
-    Returns {"heights_v": (n_offsets, 3) heights over symbols first..last, "offsets_s"}.
-    """
+def pattern_at_instants(params, levels, t_s, symbols, offsets_s=None):
+    """The model's noise-free samples of `levels` at the instants t_s (model time: symbol 0 launched at 0), the
+    sample at t_s[k] being of symbol symbols[k], shifted by each offset: heights (n_offsets, 3) of the sub-eyes
+    over those samples (measure.pam4.subeye_heights), and the samples at offset 0."""
     lk = params if isinstance(params, Link) else Link(params)
     lv = np.asarray(levels, dtype=int)
-    last = lv.size - 1 if last is None else last
+    t = np.asarray(t_s, dtype=float)
+    k = np.asarray(symbols, dtype=int)
+    if t.shape != k.shape or t.ndim != 1 or t.size == 0 or np.any(k < 0) or np.any(k >= lv.size):
+        raise ValueError("instants and symbols must be two 1-D arrays of one length, the symbols among those sent")
     offs = np.zeros(1) if offsets_s is None else np.asarray(offsets_s, dtype=float)
-    t, _ = lk.instants(delay_code, last + int(np.ceil(lk.t_main / lk.ui)) + 4)
-    n = lk.centred_symbol(t)
-    sel = (n >= first) & (n <= last)
-    if np.count_nonzero(sel) != last - first + 1:
-        raise ValueError(f"the sampling rows do not cover symbols {first}..{last}")
-    hs = []
-    for o in offs:
-        y = lk.waveform(lv, t[sel] + o)
-        hs.append(pam4.subeye_heights(y, lv[n[sel]]))
-    return {"heights_v": np.array(hs), "offsets_s": offs}
+    hs = [pam4.subeye_heights(lk.waveform(lv, t + o), lv[k]) for o in offs]
+    return {"heights_v": np.array(hs), "offsets_s": offs, "samples_v": lk.waveform(lv, t)}
 
 
-def pattern_width(params, levels, delay_code, first=0, last=None, n=129):
-    """Each sub-eye on the pattern around the slicers' instants, scanned over offsets of -0.5..0.5 UI:
-    widths_ui, the span with a positive height that holds the instant itself (0 if the sub-eye is closed there;
-    the lane's definition, left + right margin), widths_best_ui the span around the scan's best offset, and
-    heights_v at the instant (offset 0)."""
-    lk = params if isinstance(params, Link) else Link(params)
-    if n % 2 == 0:
-        raise ValueError("the scan needs an odd number of offsets, so that it holds offset 0")
-    u = np.linspace(-0.5, 0.5, n)
-    r = pattern_at_clock(lk, levels, delay_code, first, last, u * lk.ui)
-    h = r["heights_v"].T
-    i0 = n // 2
-    return {"widths_ui": [pda.span_width(u, h[i], at=i0)[0] for i in range(3)],
-            "widths_best_ui": [pda.span_width(u, h[i])[0] for i in range(3)],
-            "heights_v": h[:, i0], "u": u, "scan_heights_v": h}
+def compare_lane(params, dac_codes, delay_code, lane_figures, levels=None):
+    """The model against the transistor lane, like for like: the model's waveform at the lane's own sampling
+    instants (each compared symbol's phase clock crossing plus the aperture, from lane_figures["eye"], moved to
+    the model's time by the lane's TX_LAUNCH0, t_launch0_s), on the same symbols, scanned over the lane's own
+    offsets; each sub-eye's height at the instants and width (left + right margin, measure/eye.py) against the
+    lane's same sub-eye.
 
+      height_model_error_pct, width_model_error_pct   the largest |model - transistors| / transistors over the
+                                 three sub-eyes (the rows' figures)
+      model_subeye_{low,mid,high}_mv, ..._width_ui, height_error_{name}_pct, width_error_{name}_pct
+      model_subeye_{name}_p{p}_mv and lane_subeye_{name}_p{p}_mv   the same heights phase by phase (printed)
+      model_instant_offset_p{p}_ps   the model's own sampling instant (its clock model at delay_code) less the
+                                 lane's, phase by phase (median over the compared symbols)
 
-HEIGHT_KEYS = ("subeye_height_mv",)          # lane/analyse.py: worst sub-eye height at the slicers' instant (mV)
-WIDTH_KEYS = ("subeye_width_ui",)            # and the worst sub-eye's left + right margin (UI)
-
-
-def compare_lane(params, dac_codes, delay_code, lane_figures, levels=None, first=None, last=None,
-                 height_key=None, width_key=None):
-    """The model against the transistor lane on the same pattern, codes and sampling instants:
-    height_model_error_pct and width_model_error_pct = |model - transistors| / transistors (worst sub-eye height
-    at the slicers' instant, worst sub-eye width around it), with the model's figures beside them.
-
-    levels default to the lane's PRBS7 (seed 0x7F) of the lane's symbols_sent symbols (an error if the figures
-    have none); the symbols compared are first..last, by default the lane's first_symbol_compared and
-    last_symbol_compared, else 47 to the last symbol sent (the lane's first 48 find the latency); a range outside
-    the symbols sent is an error. The lane's figures are read from height_key / width_key, or the first of HEIGHT_KEYS (mV) and
-    WIDTH_KEYS (UI) present. A missing figure is an error, never a silent pass.
-    """
+    levels default to the lane's PRBS7 (seed 0x7F) of its symbols_sent symbols. A missing figure, a missing eye
+    or a sub-eye of zero height or width in the lane is an error, never a silent pass."""
+    for k in ("symbols_sent", "eye"):
+        if k not in lane_figures:
+            raise KeyError(f"the lane's figures have no {k!r}")
+    eye = lane_figures["eye"]
+    for k in ("instants", "symbols", "labels", "phase", "offsets", "t_launch0_s"):
+        if k not in eye:
+            raise KeyError(f"the lane's eye has no {k!r}")
     if levels is None:
-        if "symbols_sent" not in lane_figures:
-            raise KeyError("the lane's figures say not how many symbols it sent (symbols_sent), and no levels given")
         levels = prbs.prbs7_symbols(int(lane_figures["symbols_sent"]), seed=0x7F)[2]
     levels = np.asarray(levels, dtype=int)
-    first = int(lane_figures.get("first_symbol_compared", 47)) if first is None else first
-    last = int(lane_figures.get("last_symbol_compared", levels.size - 1)) if last is None else last
-    if not 0 <= first <= last < levels.size:
-        raise ValueError(f"symbols {first}..{last} compared, but {levels.size} symbols sent")
-    hk = height_key or next((k for k in HEIGHT_KEYS if k in lane_figures), None)
-    wk = width_key or next((k for k in WIDTH_KEYS if k in lane_figures), None)
-    if hk is None or wk is None or hk not in lane_figures or wk not in lane_figures:
-        raise KeyError(f"the lane's figures have no worst sub-eye height ({HEIGHT_KEYS}) or width ({WIDTH_KEYS})")
+    sym = np.asarray(eye["symbols"], dtype=int)
+    if np.any(sym < 0) or np.any(sym >= levels.size) or not np.array_equal(levels[sym], np.asarray(eye["labels"])):
+        raise ValueError("the lane's compared symbols are not those of the pattern given")
     lk = Link(params)
-    pw = pattern_width(lk, levels, delay_code, first, last)
-    m_h = 1e3 * float(np.min(pw["heights_v"]))
-    m_w = float(np.min(pw["widths_ui"]))
-    t_h, t_w = float(lane_figures[hk]), float(lane_figures[wk])
-    if t_h == 0 or t_w == 0:
-        raise ValueError("the lane's worst sub-eye height or width is zero: no relative agreement can be formed")
-    return {"model_pattern_height_worst_mv": m_h, "model_pattern_width_worst_ui": m_w,
-            "height_model_error_pct": 100.0 * abs(m_h - t_h) / abs(t_h),
-            "width_model_error_pct": 100.0 * abs(m_w - t_w) / abs(t_w)}
+    t_model = np.asarray(eye["instants"], dtype=float) - float(eye["t_launch0_s"])
+    offsets = np.asarray(eye["offsets"], dtype=float)
+    r = pattern_at_instants(lk, levels, t_model, sym, offsets)
+    i0 = int(np.nonzero(offsets == 0)[0][0])
+    left, right = eyemargin.margins(offsets, r["heights_v"])
+    out = {}
+    errs_h, errs_w = [], []
+    for i, name in enumerate(NAMES):
+        m_h = 1e3 * float(r["heights_v"][i0][i])
+        m_w = (left[i] + right[i]) / lk.ui
+        t_h = float(lane_figures[f"subeye_{name}_mv"])
+        t_w = 1e-12 * (float(lane_figures[f"subeye_{name}_left_ps"]) + float(lane_figures[f"subeye_{name}_right_ps"]))
+        t_w /= lk.ui
+        if t_h <= 0 or t_w <= 0:
+            raise ValueError(f"the lane's {name} sub-eye is closed: no relative agreement can be formed")
+        out[f"model_subeye_{name}_mv"] = m_h
+        out[f"model_subeye_{name}_width_ui"] = m_w
+        out[f"model_subeye_{name}_left_ps"] = 1e12 * left[i]
+        out[f"model_subeye_{name}_right_ps"] = 1e12 * right[i]
+        out[f"height_error_{name}_pct"] = 100.0 * abs(m_h - t_h) / t_h
+        out[f"width_error_{name}_pct"] = 100.0 * abs(m_w - t_w) / t_w
+        errs_h.append(out[f"height_error_{name}_pct"])
+        errs_w.append(out[f"width_error_{name}_pct"])
+    out["height_model_error_pct"] = float(max(errs_h))
+    out["width_model_error_pct"] = float(max(errs_w))
+    out["height_model_error_worst"] = int(np.argmax(errs_h))
+    out["width_model_error_worst"] = int(np.argmax(errs_w))
+    out["model_pattern_height_worst_mv"] = float(min(out[f"model_subeye_{n}_mv"] for n in NAMES))
+    out["model_pattern_width_worst_ui"] = float(min(out[f"model_subeye_{n}_width_ui"] for n in NAMES))
+    # phase by phase at the instants
+    ph = np.asarray(eye["phase"], dtype=int)
+    x_lane = np.asarray(eye.get("samples", []), dtype=float)
+    for p in range(4):
+        sel = ph == p
+        if not np.any(sel):
+            continue
+        hm = pam4.subeye_heights(r["samples_v"][sel], levels[sym[sel]])
+        for i, name in enumerate(NAMES):
+            out[f"model_subeye_{name}_p{p}_mv"] = 1e3 * float(hm[i])
+        if x_lane.size == ph.size:
+            hl = pam4.subeye_heights(x_lane[sel], levels[sym[sel]])
+            for i, name in enumerate(NAMES):
+                out[f"lane_subeye_{name}_p{p}_mv"] = 1e3 * float(hl[i])
+    # the model's own instants against the lane's
+    rows = int(np.ceil((t_model.max() + 8 * lk.ui) / lk.ui)) + 8
+    tm, pm_ = lk.instants(delay_code, rows)
+    n = lk.centred_symbol(tm)
+    own = dict(zip(n.tolist(), tm.tolist()))
+    for p in range(4):
+        d = [own[k] - t for k, t, q in zip(sym, t_model, ph) if q == p and k in own]
+        if d:
+            out[f"model_instant_offset_p{p}_ps"] = 1e12 * float(np.median(d))
+    return out

@@ -1,28 +1,39 @@
-"""The statistical eye of the PAM4 link: error-rate estimates from the pulse responses, Gaussian input noise and
-Gaussian sampling jitter.
+"""The statistical eye of the PAM4 link: error-rate estimates from the edge responses, Gaussian input noise and
+Gaussian sampling jitter, sub-eye by sub-eye and slicer by slicer.
 
-At an instant tau (seconds after the launch of the sampled symbol, as in model/pda.py) the sample of a symbol of
-level a is
+At an instant tau after the launch of a sampled symbol of serialiser slot `slot`, of level b, the sample is a chain
+of edge terms (model/link.py, Link.chain)
 
-    y = levels_v[0] + c_a[0](tau) + ISI(tau) + n,     ISI = sum_{k != 0} c_{A_k}[k](tau),   n ~ N(0, vn_rms_v)
+    y = levels_v[b] + sum_e G_e(a_e, a_(e+1)) + n,     n ~ N(0, vn_rms_v)
 
-with the other symbols A_k independent and equiprobable over the four levels (c_0 = 0). The distribution of ISI
-is the convolution over the cursors of their four equiprobable values, on a voltage grid of bin_v (each value
-split linearly between its two neighbouring bins, so that the mean is kept). Its convolution with the noise gives
+with every other symbol independent and equiprobable over the four levels. Its distribution comes from a
+four-state recursion along the chain: P_e[a] is the distribution (on a voltage grid of bin_v; each value split
+linearly between its two neighbouring bins, so that the mean is kept) of the partial sum over edges before e,
+with chain symbol e at level a; P_(e+1)[j] = sum_i w_j shift(P_e[i], G_e(i, j)), w_j = 1/4 for a free symbol; at
+the sampled symbol the recursion forks into one chain for each level b (w = 1), and each fork runs on over the
+later symbols' edges. With the noise:
 
-    F(x) = P(ISI + n < x),   S(x) = P(ISI + n > x)
+    F_b(x) = P(y + n < x | b),   S_b(x) = P(y + n > x | b)
 
 and for sub-eye i (levels i and i + 1) and a threshold thr:
 
-    P_hi(tau, thr) = F(thr - levels_v[0] - c_{i+1}[0])    (a symbol of level i + 1 decided below thr)
-    P_lo(tau, thr) = S(thr - levels_v[0] - c_i[0])        (a symbol of level i decided above thr)
+    P_hi(tau, thr) = F_(i+1)(thr)      (a symbol of level i + 1 decided below thr)
+    P_lo(tau, thr) = S_i(thr)          (a symbol of level i decided above thr)
     BER_i(tau, thr) = (P_hi + P_lo) / 2                    (of the symbols of those two levels)
 
 Jitter moves the instant by a Gaussian of sigma_t = sqrt(rj_paths rj_rms_s^2 + jitter_rms_s^2); the error
-probability is averaged over it on a uniform grid of instants (step at most sigma_t / 8, to n_sigma sigma_t).
-The bathtub is BER_i at its best threshold against the phase; the width at a target rate is the span of phases
-around the best where the bathtub stays below the target (in UI; 0 if it never does); the height at a target is
-q_hi - q_lo, where P_hi(tau, q_hi) = target and P_lo(tau, q_lo) = target (negative: closed).
+probability is averaged over it on a uniform grid of instants (step at most sigma_t / 3, to n_sigma sigma_t).
+
+Widths at a target rate (1e-12):
+- as the slice uses it (slicer_widths): a slicer of phase p samples the symbols of one slot at its trained
+  instant tau_p with its trained threshold thr (DAC output at its code plus its offset); its sub-eye is open at
+  instant tau where BER_i(tau, thr) < target; the width is the span of open instants that holds tau_p, with the
+  left margin tau_p - left edge and the right margin right edge - tau_p (edges interpolated in log rate); a
+  sub-eye closed at tau_p has width 0;
+- for reference, at one fixed threshold a sub-eye (fixed_threshold_widths: the threshold whose open span is the
+  widest) and the contour's span (widths: the best threshold taken anew at every instant, the bathtub's width).
+The threshold grid of a sub-eye runs from a quarter of a step below level i to a quarter above level i + 1, so that
+every threshold at which a width edge can fall is on it; a contour that reaches the grid's end is an error.
 
 Every rate here is an estimate of the model, with the noise and jitter of assumptions() and independent,
 equiprobable symbols; no rate is measured.
@@ -30,8 +41,7 @@ equiprobable symbols; no rate is measured.
 import numpy as np
 from scipy.special import ndtr, ndtri
 
-from model import pda
-from model.link import Link
+from model.link import Link, SLOTS
 
 FLOOR = 1e-300
 
@@ -41,8 +51,30 @@ def q_inverse(p):
     return float(-ndtri(p))
 
 
+def open_span(x, margin, at):
+    """The span of x around index `at` over which margin > 0, its ends interpolated linearly in margin:
+    (left, right) in the units of x, or None when margin[at] <= 0. An open span that reaches an end of x is an
+    error (the scan was too short to see the edge)."""
+    x = np.asarray(x, dtype=float)
+    m = np.asarray(margin, dtype=float)
+    if not m[at] > 0:
+        return None
+    lo = at
+    while lo > 0 and m[lo - 1] > 0:
+        lo -= 1
+    hi = at
+    while hi < m.size - 1 and m[hi + 1] > 0:
+        hi += 1
+    if lo == 0 or hi == m.size - 1:
+        raise ValueError("the open span reaches the end of the scan: widen it")
+    left = x[lo - 1] + (x[lo] - x[lo - 1]) * (-m[lo - 1]) / (m[lo] - m[lo - 1])
+    right = x[hi] + (x[hi + 1] - x[hi]) * m[hi] / (m[hi] - m[hi + 1])
+    return float(left), float(right)
+
+
 class StatEye:
-    def __init__(self, link, bin_v=0.1e-3, n_thr=97, step_s=None, n_sigma=7.0, vn_v=None, sigma_t_s=None):
+    def __init__(self, link, bin_v=0.1e-3, n_thr=201, step_s=None, n_sigma=7.0, vn_v=None, sigma_t_s=None,
+                 span_ui=1.0):
         self.link = link if isinstance(link, Link) else Link(link)
         lk = self.link
         self.vn = lk.vn if vn_v is None else float(vn_v)
@@ -51,8 +83,9 @@ class StatEye:
             raise ValueError("noise and jitter must not be negative")
         self.h = float(bin_v)
         self.n_thr = int(n_thr)
-        self.step = float(step_s) if step_s else (self.sigma_t / 8 if self.sigma_t > 0 else lk.ui / 256)
+        self.step = float(step_s) if step_s else (self.sigma_t / 3 if self.sigma_t > 0 else lk.ui / 256)
         self.step = min(self.step, lk.ui / 64)
+        self.span_ui = float(span_ui)
         self.m = int(np.ceil(n_sigma * self.sigma_t / self.step)) if self.sigma_t > 0 else 0
         d = np.arange(-self.m, self.m + 1) * self.step
         w = np.exp(-0.5 * (d / self.sigma_t) ** 2) if self.sigma_t > 0 else np.ones(1)
@@ -64,155 +97,267 @@ class StatEye:
         else:
             self.k_f = np.where(mm > 0, 1.0, np.where(mm == 0, 0.5, 0.0))
         self.k_s = self.k_f[::-1].copy()
-        self._map = None
+        self._maps = {}
 
     # ---- the statement that goes with every rate ----------------------------------------------------------
     def assumptions(self):
-        nz = self.link
         return (f"model estimate: Gaussian input noise {self.vn * 1e3:.2f} mV rms, Gaussian jitter "
-                f"{self.sigma_t * 1e12:.2f} ps rms (random jitter and delay-line jitter, root-sum-square), ISI of "
-                f"the pulse responses with independent equiprobable levels; UI {nz.ui * 1e12:.2f} ps")
+                f"{self.sigma_t * 1e12:.2f} ps rms (random jitter and delay-line jitter, root-sum-square), the "
+                f"transmitter's edge responses with independent equiprobable levels; UI {self.link.ui * 1e12:.2f} ps")
 
     # ---- distributions at one instant -----------------------------------------------------------------------
-    def isi_pmf(self, tau):
-        """(x0, pmf): the ISI distribution on the grid x0 + j bin_v."""
-        c, k = pda.cursors(self.link, tau)
-        isi = c[:, k != 0]
-        pmf = np.ones(1)
-        o = 0
-        for col in isi.T:
-            if not np.any(col):
-                continue
-            q = col / self.h
+    def level_pmfs(self, slot, tau):
+        """(x0, pmfs): pmfs[b] the distribution of y - levels_v[b] (no noise) for a sampled symbol of level b, on
+        the grid x0 + k bin_v (the same grid for the four levels)."""
+        G, main = self.link.chain(slot, tau)
+        h = self.h
+        # an edge whose sixteen values lie within bin_v / 20 of each other (the far past of a settled tail) adds
+        # its mean, a constant, instead of a recursion step (its endpoints are free and equiprobable; the edges
+        # that touch the sampled symbol always take the step): at most bin_v / 40 each
+        e_idx = np.arange(G.shape[0])
+        spread = G.max(axis=(1, 2)) - G.min(axis=(1, 2))
+        flat = (spread < h / 20) & (e_idx != main) & (e_idx != main + 1)
+        const = float(G[flat].mean(axis=(1, 2)).sum()) if np.any(flat) else 0.0
+        G = G.copy()
+        G[flat] = 0.0
+        lo = float(np.sum(np.minimum(G.min(axis=(1, 2)), 0.0)))
+        hi = float(np.sum(np.maximum(G.max(axis=(1, 2)), 0.0)))
+        o = int(np.floor(lo / h)) - 1
+        n = int(np.ceil(hi / h)) - o + 3
+        P = np.zeros((4, n))
+        P[:, -o] = 0.25
+
+        def step(P, g, weight):
+            new = np.zeros_like(P)
+            q = g / h
             qi = np.floor(q).astype(int)
             fr = q - qi
-            lo = qi.min()
-            new = np.zeros(pmf.size + qi.max() - lo + 1)
-            for a in range(4):
-                s = qi[a] - lo
-                new[s:s + pmf.size] += 0.25 * (1 - fr[a]) * pmf
-                new[s + 1:s + 1 + pmf.size] += 0.25 * fr[a] * pmf
-            pmf = new
-            o += lo
-        return o * self.h, pmf
+            for i in range(P.shape[0]):
+                src = P[i]
+                for j in range(4):
+                    k = qi[i, j]
+                    if k >= 0:
+                        new[j, k:] += weight * (1 - fr[i, j]) * src[:n - k]
+                        new[j, k + 1:] += weight * fr[i, j] * src[:n - k - 1]
+                    else:
+                        new[j, :n + k] += weight * (1 - fr[i, j]) * src[-k:]
+                        new[j, :n + k + 1] += weight * fr[i, j] * src[-k - 1:]
+            return new
 
-    def tails(self, tau):
-        """(x, F, S) on a grid: F(x) = P(ISI + n < x), S(x) = P(ISI + n > x)."""
-        x0, pmf = self.isi_pmf(tau)
+        for e in range(main + 1):
+            if flat[e]:
+                continue                      # a constant: added to the grid's origin below
+            P = step(P, G[e], 1.0 if e == main else 0.25)
+        out = []
+        for b in range(4):
+            Q = np.zeros_like(P)
+            Q[b] = P[b]
+            for e in range(main + 1, G.shape[0]):
+                if not flat[e]:
+                    Q = step(Q, G[e], 0.25)
+            out.append(Q.sum(axis=0))
+        return o * h + const, np.array(out)
+
+    def tails(self, slot, tau):
+        """(x, F, S): for each level b, F[b](x) = P(y + n < levels_v[b] + x | b), S[b](x) = P(... > ...)."""
+        x0, pmfs = self.level_pmfs(slot, tau)
         m = self.noise_m
-        f = np.convolve(pmf, self.k_f)
-        s = np.convolve(pmf, self.k_s)
-        # terms beyond the kernel: a pmf bin more than m bins below x counts fully in F, above x in S
-        cum = np.concatenate([np.zeros(1), np.cumsum(pmf)])
-        idx = np.arange(f.size)
-        f += cum[np.clip(idx - 2 * m, 0, pmf.size)]
-        s += pmf.sum() - cum[np.clip(idx + 1, 0, pmf.size)]
-        x = x0 + (idx - m) * self.h
-        return x, np.clip(f, 0.0, 1.0), np.clip(s, 0.0, 1.0)
+        F, S = [], []
+        for pmf in pmfs:
+            f = np.convolve(pmf, self.k_f)
+            s = np.convolve(pmf, self.k_s)
+            cum = np.concatenate([np.zeros(1), np.cumsum(pmf)])
+            idx = np.arange(f.size)
+            f += cum[np.clip(idx - 2 * m, 0, pmf.size)]
+            s += pmf.sum() - cum[np.clip(idx + 1, 0, pmf.size)]
+            F.append(np.clip(f, 0.0, 1.0))
+            S.append(np.clip(s, 0.0, 1.0))
+        x = x0 + (np.arange(F[0].size) - m) * self.h
+        return x, np.array(F), np.array(S)
 
-    def level_errors(self, tau, thr):
-        """P_hi and P_lo (each [3][len(thr)] or [3] for scalar-per-sub-eye thresholds thr[i]) at instant tau,
-        with noise, without jitter."""
-        x, f, s = self.tails(tau)
-        lf, ls = np.log(np.maximum(f, FLOOR)), np.log(np.maximum(s, FLOOR))
-        c, k = pda.cursors(self.link, tau)
-        main = c[:, k == 0][:, 0]
-        l0 = self.link.levels_v[0]
+    def level_errors(self, slot, tau, thr):
+        """P_hi and P_lo ([3] lists, sub-eye i evaluated at the thresholds thr[i], volts) at instant tau, with
+        noise, without jitter."""
+        x, F, S = self.tails(slot, tau)
+        lv = self.link.levels_v
+        lf, ls = np.log(np.maximum(F, FLOOR)), np.log(np.maximum(S, FLOOR))
         p_hi, p_lo = [], []
         for i in range(3):
             t = np.asarray(thr[i], dtype=float)
-            p_hi.append(np.exp(np.interp(t - l0 - main[i + 1], x, lf, left=np.log(FLOOR), right=0.0)))
-            p_lo.append(np.exp(np.interp(t - l0 - main[i], x, ls, left=0.0, right=np.log(FLOOR))))
+            p_hi.append(np.exp(np.interp(t - lv[i + 1], x, lf[i + 1], left=np.log(FLOOR), right=0.0)))
+            p_lo.append(np.exp(np.interp(t - lv[i], x, ls[i], left=0.0, right=np.log(FLOOR))))
         return p_hi, p_lo
 
-    def jittered_errors(self, tau, thr):
-        """P_hi, P_lo averaged over the jitter around instant tau."""
-        acc_hi = acc_lo = None
-        for d, w in zip(self.jit_offsets, self.jit_weights):
-            ph, pl = self.level_errors(tau + d, thr)
-            if acc_hi is None:
-                acc_hi = [w * a for a in ph]
-                acc_lo = [w * a for a in pl]
-            else:
-                acc_hi = [a + w * b for a, b in zip(acc_hi, ph)]
-                acc_lo = [a + w * b for a, b in zip(acc_lo, pl)]
-        return acc_hi, acc_lo
+    def _raw_log_errors(self, slot, taus, thr):
+        """log P_hi, log P_lo (3, len(taus), thresholds) without jitter at the instants taus."""
+        lh = np.zeros((3, len(taus), len(thr[0])))
+        ll = np.zeros_like(lh)
+        for j, t in enumerate(taus):
+            ph, pl = self.level_errors(slot, t, thr)
+            lh[:, j] = np.log(np.maximum(ph, FLOOR))
+            ll[:, j] = np.log(np.maximum(pl, FLOOR))
+        return lh, ll
 
-    def ber(self, subeye, tau, thr):
-        """Estimated error rate of sub-eye `subeye` at instant tau and threshold thr (V): (P_hi + P_lo) / 2."""
-        thrs = [[thr]] * 3
-        ph, pl = self.jittered_errors(tau, thrs)
-        return float(0.5 * (ph[subeye][0] + pl[subeye][0]))
+    def _jittered(self, slot, centres, thr):
+        """P_hi, P_lo (3, len(centres), thresholds) averaged over the jitter around each instant of `centres` (a
+        uniform grid of the fine step, or one instant): the jitter-free rates are taken on a grid of raw_step
+        (UI / 64) and interpolated in log rate to every jittered instant (the log rate is smooth in the instant
+        where it matters: a Gaussian tail's log is a parabola), then weighted by the Gaussian."""
+        lk = self.link
+        centres = np.atleast_1d(np.asarray(centres, dtype=float))
+        pts = (centres[:, None] + self.jit_offsets[None, :]).reshape(-1)
+        raw_step = min(lk.ui / 64, self.step * 4) if self.sigma_t > 0 else lk.ui / 64
+        lo = np.floor((pts.min() - lk.t_main) / raw_step) - 1
+        hi = np.ceil((pts.max() - lk.t_main) / raw_step) + 1
+        taus = lk.t_main + np.arange(lo, hi + 1) * raw_step
+        lh, ll = self._raw_log_errors(slot, taus, thr)
+        w = self.jit_weights[None, None, :, None]
+        n_j = self.jit_offsets.size
+        out_h = np.zeros((3, centres.size, lh.shape[2]))
+        out_l = np.zeros_like(out_h)
+        for c0 in range(0, centres.size, 32):                 # in chunks: the jittered points of 32 instants
+            sl = slice(c0 * n_j, min(c0 + 32, centres.size) * n_j)
+            x = (pts[sl] - taus[0]) / raw_step
+            i0 = np.clip(np.floor(x).astype(int), 0, taus.size - 2)
+            f = (x - i0)[None, :, None]
+            nc = x.size // n_j
+            ph = np.exp(lh[:, i0] * (1 - f) + lh[:, i0 + 1] * f).reshape(3, nc, n_j, -1)
+            pl = np.exp(ll[:, i0] * (1 - f) + ll[:, i0 + 1] * f).reshape(3, nc, n_j, -1)
+            out_h[:, c0:c0 + nc] = (ph * w).sum(axis=2)
+            out_l[:, c0:c0 + nc] = (pl * w).sum(axis=2)
+        return out_h, out_l
 
-    def bers(self, tau, thr3):
+    def jittered_errors(self, slot, tau, thr):
+        """P_hi, P_lo ([3] lists of arrays over thr[i]) averaged over the jitter around instant tau."""
+        ph, pl = self._jittered(slot, [tau], thr)
+        return [ph[i, 0] for i in range(3)], [pl[i, 0] for i in range(3)]
+
+    def bers(self, slot, tau, thr3):
         """Estimated error rates of the three sub-eyes at instant tau, sub-eye i at threshold thr3[i] (V)."""
-        ph, pl = self.jittered_errors(tau, [[t] for t in thr3])
+        ph, pl = self.jittered_errors(slot, tau, [[t] for t in thr3])
         return [float(0.5 * (ph[i][0] + pl[i][0])) for i in range(3)]
 
-    # ---- the map over one UI ----------------------------------------------------------------------------------
+    # ---- the map around the main cursor -------------------------------------------------------------------
     def thresholds(self):
-        """The threshold grid of each sub-eye: from level i to level i + 1 of the main cursor at its peak."""
-        lk = self.link
-        c, k = pda.cursors(lk, lk.t_main)
-        main = lk.levels_v[0] + c[:, k == 0][:, 0]
-        return [np.linspace(main[i], main[i + 1], self.n_thr) for i in range(3)]
+        """The threshold grid of each sub-eye: a quarter step below level i to a quarter above level i + 1."""
+        lv = self.link.levels_v
+        out = []
+        for i in range(3):
+            d = lv[i + 1] - lv[i]
+            out.append(np.linspace(lv[i] - 0.25 * d, lv[i + 1] + 0.25 * d, self.n_thr))
+        return out
 
-    def error_map(self):
-        """P_hi[i], P_lo[i] (phases x thresholds) over one UI centred on the main cursor, with jitter."""
-        if self._map is not None:
-            return self._map
+    def error_map(self, slot, extra_thr=None):
+        """P_hi[i], P_lo[i] (instants x thresholds) of slot `slot` with jitter, over t_main +- span_ui UI, at the
+        grid thresholds followed by extra_thr[i] (a few more thresholds of each sub-eye, e.g. the slicers'). One
+        map a slot is kept: asked again without extra_thr, or with the same, it is not computed again."""
+        key = int(slot) % SLOTS
+        extra = None if extra_thr is None else [np.atleast_1d(np.asarray(t, dtype=float)) for t in extra_thr]
+        if key in self._maps:
+            have = self._maps[key]["extra"]
+            if extra is None or (have is not None and all(np.array_equal(a, b) for a, b in zip(have, extra))):
+                return self._maps[key]
         lk = self.link
-        n_half = int(np.ceil(lk.ui / 2 / self.step))
-        u = np.arange(-n_half, n_half + 1) * self.step / lk.ui
-        u = u[np.abs(u) <= 0.5 + 1e-12]
+        n_half = int(np.ceil(self.span_ui * lk.ui / self.step))
+        grid = self.thresholds()
+        thr = [np.concatenate([grid[i], extra[i] if extra is not None else []]) for i in range(3)]
+        n = 2 * n_half + 1
         ext = np.arange(-n_half - self.m, n_half + self.m + 1) * self.step
-        thr = self.thresholds()
-        raw_hi = np.zeros((3, ext.size, self.n_thr))
-        raw_lo = np.zeros((3, ext.size, self.n_thr))
-        for j, d in enumerate(ext):
-            ph, pl = self.level_errors(lk.t_main + d, thr)
-            raw_hi[:, j], raw_lo[:, j] = ph, pl
-        w = self.jit_weights
-        sel = np.abs(ext / lk.ui) <= 0.5 + 1e-12
-        first = int(np.argmax(sel))
-        n = int(sel.sum())
-        p_hi = np.zeros((3, n, self.n_thr))
-        p_lo = np.zeros((3, n, self.n_thr))
-        for mi, wm in enumerate(w):
-            sl = slice(first + mi - self.m, first + mi - self.m + n)
-            p_hi += wm * raw_hi[:, sl]
-            p_lo += wm * raw_lo[:, sl]
-        self._map = {"u": ext[sel] / lk.ui, "tau_s": lk.t_main + ext[sel], "thr_v": thr, "p_hi": p_hi,
-                     "p_lo": p_lo}
-        return self._map
+        p_hi, p_lo = self._jittered(slot, lk.t_main + np.arange(-n_half, n_half + 1) * self.step, thr)
+        u = ext[self.m:self.m + n] / lk.ui
+        out = {"u": u, "tau_s": lk.t_main + u * lk.ui, "thr_v": thr, "n_grid": self.n_thr, "p_hi": p_hi,
+               "p_lo": p_lo, "ber": 0.5 * (p_hi + p_lo), "extra": extra}
+        self._maps[key] = out
+        return out
 
-    def bathtub(self):
-        """(u, tau, ber[3][n], best_thr[3][n]): each sub-eye's error rate at its best threshold against phase."""
-        mp = self.error_map()
-        ber = 0.5 * (mp["p_hi"] + mp["p_lo"])
+    def bathtub(self, slot=0):
+        """(u, tau, ber[3][n], best_thr[3][n]) over one UI around the main cursor: each sub-eye's error rate at
+        its best threshold of the grid against phase."""
+        mp = self.error_map(slot)
+        sel = np.abs(mp["u"]) <= 0.5 + 1e-12
+        ber = mp["ber"][:, sel, :mp["n_grid"]]
         j = np.argmin(ber, axis=2)
         best = np.take_along_axis(ber, j[:, :, None], axis=2)[:, :, 0]
         thr = np.array([mp["thr_v"][i][j[i]] for i in range(3)])
-        return mp["u"], mp["tau_s"], best, thr
+        return mp["u"][sel], mp["tau_s"][sel], best, thr
 
-    def widths(self, target=1e-12):
-        """Width (UI) of each sub-eye at the target rate: the span of phases around the best where the
-        bathtub stays below it (edges interpolated in log rate); 0 where it never does. Returns (widths,
-        worst sub-eye, details)."""
-        u, tau, ber, _ = self.bathtub()
+    def _check_grid(self, ber, target):
+        """A threshold grid whose end rows are open at the target would hide a width edge beyond them."""
+        if np.any(ber[:, :, 0] < target) or np.any(ber[:, :, -1] < target):
+            raise ValueError("the 1e-12 contour reaches an end of the threshold grid: widen it")
+
+    def widths(self, target=1e-12, slot=0):
+        """The contour's span: width (UI) of each sub-eye of `slot` at the target rate, the best threshold taken
+        anew at every instant (the bathtub), around the best instant within half a UI of the main cursor; 0 where
+        it never opens. Returns (widths, worst sub-eye, details)."""
+        mp = self.error_map(slot)
+        ber = mp["ber"][:, :, :mp["n_grid"]]
+        self._check_grid(ber, target)
+        best = ber.min(axis=2)
+        u = mp["u"]
+        near = np.abs(u) <= 0.5 + 1e-12
         out, det = [], []
         for i in range(3):
-            margin = np.log10(target) - np.log10(np.maximum(ber[i], FLOOR))
-            w, left, right, j = pda.span_width(u, margin)
-            out.append(w)
-            det.append({"left_u": left, "right_u": right, "best_u": float(u[j]), "best_tau_s": float(tau[j]),
-                        "best_ber": float(ber[i][j])})
+            margin = np.log10(target) - np.log10(np.maximum(best[i], FLOOR))
+            j = int(np.argmax(np.where(near, margin, -np.inf)))
+            sp = open_span(u, margin, j)
+            out.append(0.0 if sp is None else sp[1] - sp[0])
+            det.append({"left_u": sp[0] if sp else float(u[j]), "right_u": sp[1] if sp else float(u[j]),
+                        "best_u": float(u[j]), "best_tau_s": float(mp["tau_s"][j]), "best_ber": float(best[i][j])})
         return out, int(np.argmin(out)), det
 
-    def heights(self, tau, target=1e-12):
-        """Height (V) of each sub-eye at instant tau at the target rate: q_hi - q_lo (module docstring)."""
+    def fixed_threshold_widths(self, target=1e-12, slot=0):
+        """Each sub-eye's widest open span (UI) at one fixed threshold of the grid, and that threshold (V)."""
+        mp = self.error_map(slot)
+        ber = mp["ber"][:, :, :mp["n_grid"]]
+        self._check_grid(ber, target)
+        out = []
+        for i in range(3):
+            best = (0.0, float("nan"))
+            for k in range(mp["n_grid"]):
+                margin = np.log10(target) - np.log10(np.maximum(ber[i, :, k], FLOOR))
+                j = int(np.argmax(margin))
+                if margin[j] <= 0:
+                    continue
+                sp = open_span(mp["u"], margin, j)
+                if sp[1] - sp[0] > best[0]:
+                    best = (sp[1] - sp[0], float(mp["thr_v"][i][k]))
+            out.append(best)
+        return out
+
+    def slicer_widths(self, slot, tau_p, thr3, target=1e-12):
+        """The three slicers of one phase: its symbols of `slot` sampled at instant tau_p (s after their launch),
+        sub-eye i at threshold thr3[i] (V). Returns for each sub-eye {"width_ui", "left_s", "right_s", "ber"}:
+        the span of open instants that holds tau_p and the margins either side of it (0 when closed there)."""
+        mp = self.error_map(slot, extra_thr=[[t] for t in thr3])
+        lk = self.link
+        x = mp["tau_s"]
+        if not x[0] < tau_p < x[-1]:
+            raise ValueError(f"the slicer's instant {tau_p * 1e12:.1f} ps lies outside the map around the main "
+                             f"cursor ({x[0] * 1e12:.1f} to {x[-1] * 1e12:.1f} ps)")
+        out = []
+        for i in range(3):
+            ber = mp["ber"][i, :, mp["n_grid"]]
+            margin = np.log10(target) - np.log10(np.maximum(ber, FLOOR))
+            # the margin at tau_p itself, between the two grid instants around it
+            m_at = float(np.interp(tau_p, x, margin))
+            b_at = float(10 ** np.interp(tau_p, x, np.log10(np.maximum(ber, FLOOR))))
+            if m_at <= 0:
+                out.append({"width_ui": 0.0, "left_s": 0.0, "right_s": 0.0, "ber": b_at})
+                continue
+            k = int(np.searchsorted(x, tau_p))
+            xs = np.insert(x, k, tau_p)
+            ms = np.insert(margin, k, m_at)
+            left, right = open_span(xs, ms, k)
+            out.append({"width_ui": (right - left) / lk.ui, "left_s": tau_p - left, "right_s": right - tau_p,
+                        "ber": b_at})
+        return out
+
+    def heights(self, slot, tau, target=1e-12):
+        """Height (V) of each sub-eye of `slot` at instant tau at the target rate: q_hi - q_lo, where
+        P_hi(tau, q_hi) = target and P_lo(tau, q_lo) = target (negative: closed)."""
         thr = self.thresholds()
-        ph, pl = self.jittered_errors(tau, thr)
+        ph, pl = self.jittered_errors(slot, tau, thr)
         out = []
         for i in range(3):
             t = thr[i]

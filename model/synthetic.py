@@ -11,14 +11,14 @@ Blocks:
 - rx_term: 16 trim codes of conductance G(t) = G0 + t Gu, 50 ohm at trim 8 at VDDQ/2, rising slightly with the pad
   voltage as a triode switch does: i = G(t) (v - theta v^2) / (1 - theta VDDQ/2).
 - ZQ comparator: references exactly VDDQ/6, VDDQ/3, VDDQ/2, offset 0 unless given.
-- Link: pulses p_a(t) = (levels_v[a] - levels_v[0]) h(t), with h(t) = s(t - t_lat) - s(t - t_lat - UI) the
-  response to one UI of a step response s(t) = (1 - b) Phi(t / sigma_edge) + b (1 - e^(-t / tau_slow)) (t > 0):
-  an equalised edge (channel and CTLE together, Gaussian, sigma_edge 20 ps, which gives the pre-cursor) and a
-  slow first-order tail of weight b = 0.2 (the channel's low-frequency loss that the CTLE leaves; the post-cursors).
-  Since s(inf) = 1, the pulses of a long run of one level sum to that level: sum_n h(t - n UI) = 1. So the cursors
-  of a level step sum to the step: the defaults give a main cursor of 0.833 of it (71 mV of an 85 mV step), a
-  pre-cursor of 4.2 % and post-cursors of 9.3, 2.2, 0.7 %, and a peak-distortion sub-eye of about 28 mV (a main
-  cursor of 60 mV would leave 25 mV of ISI, which closes the peak-distortion eye of PAM4).
+- Link: edges s_ij(t) = (levels_v[j] - levels_v[i]) s(t - t_lat - d_ij) of a step response
+  s(t) = (1 - b) Phi(t / sigma_edge) + b (1 - e^(-t / tau_slow)) (t > 0): an equalised edge (channel and CTLE
+  together, Gaussian, sigma_edge 20 ps, which gives the pre-cursor) and a slow first-order tail of weight b = 0.2
+  (the channel's low-frequency loss that the CTLE leaves; the post-cursors); d_ij = 0 on rising transitions and
+  fall_delay_s on falling ones (0 by default: then the link is linear and a symbol's response is the pulse
+  (L_a - L_0) (s(t) - s(t - UI)), whose cursors sum to its step). The defaults give a main cursor of 0.833 of a
+  step (71 mV of an 85 mV step), a pre-cursor of 4.2 % and post-cursors of 9.3, 2.2, 0.7 %, and a
+  peak-distortion sub-eye of about 28 mV. slot_shift_s moves the edges of slots 1..3 (0 by default).
 - DAC: thr_v = 6.67 mV x (code - 31.5) at every phase and threshold (-210..+210 mV, as rx_refdac's range at tt).
 - Slicer: aperture 10 ps, offsets 0 unless given.
 - Clock: path_delay_s = base + 1.6 ps x code, base set so that code center_code samples ck0 at the peak of h;
@@ -76,18 +76,38 @@ def zq_part(vdd=0.7, r_zq=50.0, comparator_offset_v=0.0, n=71, vth=0.25, k=0.044
     }
 
 
+def unit_step(t, t_lat=150e-12, edge_sigma_s=20e-12, tau_slow_s=60e-12, slow_fraction=0.2):
+    """s(t - t_lat): the unit step response of the module docstring, 0 well before t_lat, 1 long after."""
+    x = np.asarray(t, dtype=float) - t_lat
+    tail = np.where(x > 0, 1 - np.exp(-np.maximum(x, 0.0) / tau_slow_s), 0.0)
+    return (1 - slow_fraction) * ndtr(x / edge_sigma_s) + slow_fraction * tail
+
+
 def unit_pulse(t, t_lat=150e-12, edge_sigma_s=20e-12, tau_slow_s=60e-12, slow_fraction=0.2, ui=UI):
     """h(t): the response to one UI of s(t) (module docstring); sum over n of h(t - n UI) is 1."""
-    def s(x):
-        tail = np.where(x > 0, 1 - np.exp(-np.maximum(x, 0.0) / tau_slow_s), 0.0)
-        return (1 - slow_fraction) * ndtr(x / edge_sigma_s) + slow_fraction * tail
-    return s(t - t_lat) - s(t - t_lat - ui)
+    return (unit_step(t, t_lat, edge_sigma_s, tau_slow_s, slow_fraction)
+            - unit_step(t - ui, t_lat, edge_sigma_s, tau_slow_s, slow_fraction))
+
+
+def edges(levels_v, t, t_lat=150e-12, edge_sigma_s=20e-12, tau_slow_s=60e-12, slow_fraction=0.2,
+          fall_delay_s=0.0):
+    """edges_v[i][j] on the times t (module docstring): (L_j - L_i) s(t - t_lat - d_ij), the first sample 0."""
+    lv = np.asarray(levels_v, dtype=float)
+    out = np.zeros((4, 4, np.size(t)))
+    for i in range(4):
+        for j in range(4):
+            if i != j:
+                d = fall_delay_s if j < i else 0.0
+                out[i, j] = (lv[j] - lv[i]) * unit_step(t - d, t_lat, edge_sigma_s, tau_slow_s, slow_fraction)
+    out[:, :, 0] = 0.0
+    return out
 
 
 def params(r_zq=50.0, vdd=0.7, offsets=None, comparator_offset_v=None, levels_mv=(0.0, 85.0, 170.0, 250.0),
            common_mode_mv=125.0, slow_fraction=0.2, edge_sigma_s=20e-12, tau_slow_s=60e-12, t_lat_s=150e-12,
            n_ui=16, dt_s=1e-12, delay_step_s=1.6e-12, center_code=31.5, phase_error_s=None,
-           jitter_rms_s=0.3e-12, aperture_s=10e-12, dac_step_v=6.67e-3, corner="synthetic"):
+           jitter_rms_s=0.3e-12, aperture_s=10e-12, dac_step_v=6.67e-3, fall_delay_s=0.0, slot_shift_s=None,
+           corner="synthetic"):
     """A complete params dict (every part of model/params.py) of ideal-ish blocks (module docstring).
 
     offsets: None (all zero), an array [4][3] of slicer offsets (V), or a dict with optional keys "slicer"
@@ -106,7 +126,8 @@ def params(r_zq=50.0, vdd=0.7, offsets=None, comparator_offset_v=None, levels_mv
     levels_v = (np.asarray(levels_mv, dtype=float) - common_mode_mv) * 1e-3
     t = np.arange(int(round(n_ui * UI / dt_s))) * dt_s
     h = unit_pulse(t, t_lat_s, edge_sigma_s, tau_slow_s, slow_fraction)
-    pulses = np.array([(levels_v[a] - levels_v[0]) * h for a in (1, 2, 3)])
+    e = edges(levels_v, t, t_lat_s, edge_sigma_s, tau_slow_s, slow_fraction, fall_delay_s)
+    shift = np.zeros((4, 2)) if slot_shift_s is None else np.asarray(slot_shift_s, dtype=float)
 
     # the clock: code center_code puts ck0's sampling instant on the peak of h (whole UIs added for a plausible
     # forwarded-clock latency of 150 to 221 ps)
@@ -123,7 +144,7 @@ def params(r_zq=50.0, vdd=0.7, offsets=None, comparator_offset_v=None, levels_mv
         "vdd": float(vdd),
         "source": "model/synthetic.py: ideal-ish blocks, no simulation",
         "zq": zq_part(vdd, r_zq, comp_off),
-        "link": {"ui_s": UI, "dt_s": dt_s, "levels_v": levels_v, "pulses_v": pulses,
+        "link": {"ui_s": UI, "dt_s": dt_s, "levels_v": levels_v, "edges_v": e, "slot_shift_s": shift,
                  "driver_codes": {"mu0": 18, "mu1": 18, "mu2": 18, "md0": 20, "md1": 20}},
         "dac": {"thr_v": np.broadcast_to(thr, (4, 3, 64)).copy()},
         "slicer": {"offset_v": slicer_off, "aperture_s": aperture_s},

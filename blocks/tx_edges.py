@@ -1,0 +1,272 @@
+"""Part 'link' of the model (model/params.py) from transistors: the edge responses of the TX path at the CTLE output.
+
+What is simulated (one corner, the calibrated driver codes and termination trim): the bench's quadrature 3.5 GHz
+clocks through 100 ohm into tx_clkbuf, the five tx_ser4to1 fed by bench data, tx_driver, channel_dq with its pads,
+rx_term, rx_ctle with vref from the ladder and the twelve slicers' gates on its outputs (blocks/link.py's
+link_deck, as in the lane), integrated as the lane is (Gear, 2 ps: lane/deck.py's METHOD and TMAX), so that the
+model and the lane it is compared with share the integration.
+
+The sequence (EdgePlan): level 0 for LEAD symbols, then an Eulerian circuit of the twelve transitions between the
+four levels, 0 1 0 2 0 3 1 2 1 3 2 3 0, each new level held HOLD symbols, every transition in serialiser slot 0;
+then a slot section of 0 <-> 3 transitions held 5 or 6 symbols, a rise and a fall in each of the four slots.
+
+The edges (slot 0): the window of edge m (HOLD UI from its nominal launch, the bench clock's mid-swing crossing
+at its source: symbol s goes out at T0 + (s + 3) UI, blocks/link.py's timing) is the CTLE output less level
+a_0 (from the operating points, link_levels) less the edges before it, each continued past its window; the window
+less its step is the edge's residual r, continued past the window by the residual of a cheap linear step run (the
+channel and receiver alone, driven from a 50 ohm source: the tail of the channel's skin-effect branches, about
+1.6 ns) scaled by least squares over the window's last FIT_UI, to TAIL_UI. The rms misfit of that fit (mV) is the
+check that the transistor run lands on the held levels of the operating points: a constant offset between them
+can not be fitted by a decaying tail. Its worst is refused beyond MAX_MISFIT_V.
+
+The slot shifts: each transition of the slot section crosses the middle of its step (levels 0 and 3) at a time
+that the slot-0 edges predict (model/link.py's waveform on the whole sequence, shifts 0) and at the time that the
+run shows; their difference is the section edge's lag. Slot k's shift (rise, fall) is its lag less the lag of
+slot 0's own edge of the same direction in the section (so that what the slot-0 edges miss in the section's
+history cancels); slot 0's lag in the section against the circuit's own edges is printed as a consistency check.
+
+Every figure is from transistors (schematic) at the corner of the header; the arithmetic is in plain functions
+with pytest cases in tests/test_blocks_tx_edges.py.
+"""
+import os
+
+import numpy as np
+
+from blocks import common
+from blocks import link as blink
+from lane import deck as ldeck
+from measure.waveform import crossings
+from measure.wrdata import read_wrdata
+
+UI = ldeck.UI
+T0 = ldeck.T0
+DT = blink.DT
+LEAD = 4
+HOLD = 8
+CIRCUIT = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0]       # each of the twelve transitions once
+FIT_UI = 3
+TAIL_UI = blink.TAIL_UI
+MAX_MISFIT_V = 1e-3
+SLOT_SECTION = [(3, 5), (0, 5), (3, 5), (0, 6), (3, 5), (0, 5), (3, 5), (0, 5)]    # (level, held symbols)
+
+
+class EdgePlan:
+    """The symbol sequence of the edge run (module docstring): levels, the circuit's transitions (symbol, from,
+    to) and the slot section's (symbol, from, to, slot)."""
+
+    def __init__(self, lead=LEAD, hold=HOLD):
+        if lead % 4 or hold % 4 or lead < 4 or hold < 4 + FIT_UI:
+            raise ValueError("lead and hold must be whole words; hold long enough for the fit")
+        self.lead, self.hold = lead, hold
+        lv = [0] * lead
+        self.edges = []
+        for a, b in zip(CIRCUIT[:-1], CIRCUIT[1:]):
+            self.edges.append((len(lv), a, b))
+            lv += [b] * hold
+        lv += [0]                                   # one more of level 0: the section starts in slot 1
+        self.section = []
+        prev = 0
+        for a, n in SLOT_SECTION:
+            self.section.append((len(lv), prev, a, len(lv) % 4))
+            lv += [a] * n
+            prev = a
+        lv += [prev] * 3
+        lv += [prev] * (-len(lv) % 4)               # whole words (the bench data is a word a T3.5)
+        self.levels = lv
+        self.nsym = len(lv)
+        self.t_stop = self.launch(self.nsym) + 2 * UI
+        slots = {(s % 4, b > a) for s, a, b, _ in self.section}
+        if len(slots) != 8 or any(s % 4 for s, _, _ in self.edges):
+            raise ValueError("the plan must hold the circuit in slot 0 and a rise and a fall in every slot")
+
+    @staticmethod
+    def launch(s):
+        """Nominal launch instant of symbol s: its TX clock's mid-swing crossing at the bench source."""
+        return T0 + (s + blink.LAUNCH_UI) * UI
+
+
+def lane_integration(text):
+    """The deck with the lane's integration (lane/deck.py: Gear, TMAX) in place of link_deck's 1 ps trapezoid."""
+    tmax = f"{ldeck.TMAX * 1e12:g}p"
+    lines = []
+    found = 0
+    for ln in text.splitlines():
+        if ln.startswith("tran 1p "):
+            parts = ln.split()
+            ln = f"tran {tmax} {parts[2]} 0 {tmax}"
+            found += 1
+        lines.append(ln)
+    if found != 1:
+        raise common.SimError("the edge deck has no single 'tran 1p' line to set the lane's integration on")
+    i = lines.index(".end")
+    lines.insert(i, f".options method={ldeck.METHOD}")
+    return "\n".join(lines) + "\n"
+
+
+def step_tail_deck(header, netlist, term_trim, t_launch, n_ui, wave_file, root=blink.ROOT):
+    """The slow tail: the channel and receiver driven from a 50 ohm source (the driver's impedance) by one step of
+    vdd/3 (open circuit, 15 ps ramp) at t_launch, held; and the operating point with the step's final value."""
+    L = blink._hdr(header, netlist, "edge tail: channel and receiver from a 50 ohm source, one step", root,
+                   channel=True)
+    L += [".param vfin=0", "Vdd_rx vdd_rx 0 {vdd}",
+          f"Vs s 0 DC {{vfin}} PWL(0 0 {t_launch:.6e} 0 {t_launch + ldeck.RAMP:.6e} {{vdd/3}})",
+          "Rs s pad_near 50", "xch pad_near pad_far channel_dq"]
+    L += blink._rx_lines(netlist, term_trim)
+    t_stop = t_launch + n_ui * UI
+    L += [".save v(outp) v(outn)", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+          f"tran 1p {t_stop:.6e} 0 1p", f"wrdata {wave_file} v(outp) v(outn)", "destroy all",
+          "alterparam vfin = {vdd/3}", "reset", "op", "let yfin = v(outp) - v(outn)", 'echo "tail_final = $&yfin"',
+          ".endc", ".options klu", ".end"]
+    return "\n".join(L) + "\n", t_stop
+
+
+def crossing_50(t, y, y0, y1):
+    """The first instant at which y crosses the middle of y0 and y1 (linear interpolation); None if it never does."""
+    mid = 0.5 * (y0 + y1)
+    xs = crossings(t, y, mid, "rise" if y1 > y0 else "fall")
+    return float(xs[0]) if xs.size else None
+
+
+def continue_residual(r_window, tail_resid, fit_samples, n_out):
+    """The residual r of one edge over its window continued to n_out samples by a * tail_resid, a fitted by least
+    squares over the window's last fit_samples (tail_resid: the linear step run's residual, aligned on the same
+    grid, at least n_out long). Returns (continued r, a, rms misfit over the fit span in volts)."""
+    r_window = np.asarray(r_window, dtype=float)
+    tail_resid = np.asarray(tail_resid, dtype=float)
+    k = r_window.size
+    if tail_resid.size < n_out or k <= fit_samples or n_out <= k:
+        raise common.MeasureError("the tail run is too short for the table, or the window too short for the fit")
+    a_, b_ = r_window[k - fit_samples:], tail_resid[k - fit_samples:k]
+    if not np.any(b_):
+        raise common.MeasureError("the tail run's residual is zero over the fit span")
+    a = float(np.dot(a_, b_) / np.dot(b_, b_))
+    misfit = float(np.sqrt(np.mean((a_ - a * b_) ** 2)))
+    return np.concatenate((r_window, a * tail_resid[k:n_out])), a, misfit
+
+
+def extract_edges(t, y, levels_v, plan, tail_t, tail_y, tail_final, t_tail_launch, dt=DT, tail_ui=TAIL_UI):
+    """The slot-0 edges of the circuit: (edges [4][4][K], check). t, y: the edge run's time and CTLE output;
+    levels_v: the held levels (operating points); tail_*: the linear step run, its final value (operating point)
+    and its step's launch."""
+    lv = np.asarray(levels_v, dtype=float)
+    usamp = int(round(UI / dt))
+    n_out = tail_ui * usamp
+    k_win = plan.hold * usamp
+    # the tail run's residual, aligned so that its step's middle falls where the transistor edge's does
+    g = np.interp(t_tail_launch + dt * np.arange(n_out + 4 * usamp), tail_t, tail_y, right=np.nan)
+    if not np.all(np.isfinite(g)):
+        raise common.MeasureError("the tail run is shorter than the table")
+    g0 = float(np.interp(t_tail_launch, tail_t, tail_y))
+    g_res = (g - tail_final) / (tail_final - g0)            # -1 before the step, 0 when settled
+    g_mid = int(np.argmax(g_res > -0.5))
+    edges = np.zeros((4, 4, n_out))
+    lag = {}
+    misfits, scales, done = {}, {}, []
+    for s, a, b in plan.edges:
+        tl = plan.launch(s)
+        grid = tl + dt * np.arange(k_win)
+        if grid[-1] > t[-1]:
+            raise common.MeasureError("an edge window runs past the record")
+        w = np.interp(grid, t, y) - lv[plan.levels[0]]
+        for s2, a2, b2 in done:                             # less the edges before it, continued
+            sh = int(round((plan.launch(s) - plan.launch(s2)) / dt))
+            w -= edges[a2, b2, sh:sh + k_win]
+        step = lv[b] - lv[a]
+        r = w - step
+        mid = int(np.argmax((w / step) > 0.5))
+        if not 0 < mid < k_win - 1:
+            raise common.MeasureError(f"edge {a} -> {b}: no crossing of its middle within its window")
+        shift = g_mid - mid
+        tr = g_res[shift:] if shift >= 0 else np.concatenate((np.full(-shift, -1.0), g_res))
+        tr = tr * abs(step) * np.sign(step)
+        if tr.size < n_out:
+            tr = np.concatenate((tr, np.zeros(n_out - tr.size)))
+        rr, sc, mf = continue_residual(r, tr, FIT_UI * usamp, n_out)
+        edges[a, b] = rr + step
+        misfits[(a, b)], scales[(a, b)] = mf, sc
+        lag[(a, b)] = mid * dt
+        done.append((s, a, b))
+    worst = max(misfits, key=misfits.get)
+    check = {"tail_misfit_mv": {f"{a}{b}": 1e3 * v for (a, b), v in misfits.items()},
+             "tail_scale": {f"{a}{b}": v for (a, b), v in scales.items()},
+             "tail_misfit_worst_mv": 1e3 * misfits[worst], "tail_misfit_worst_edge": f"{worst[0]}->{worst[1]}",
+             "mid_crossing_ps": {f"{a}{b}": 1e12 * v for (a, b), v in lag.items()},
+             "settle_residual_worst_mv": 1e3 * float(np.max(np.abs(edges[:, :, -1] - (lv[None, :] - lv[:, None])))),
+             "level0_tran_minus_op_mv": 1e3 * (float(np.interp(plan.launch(plan.edges[0][0]), t, y)) - lv[0])}
+    if misfits[worst] > MAX_MISFIT_V:
+        raise common.MeasureError(f"edge {worst[0]} -> {worst[1]}: its window's last {FIT_UI} UI miss the linear "
+                                  f"tail by {1e3 * misfits[worst]:.2f} mV rms (limit {1e3 * MAX_MISFIT_V:g} mV): "
+                                  "the transient does not land on the held levels")
+    return edges, check
+
+
+def slot_shifts(t, y, levels_v, edges, plan, dt=DT):
+    """(slot_shift_s [4][2], check): each slot-section transition's mid crossing, measured, less the one that the
+    slot-0 edges predict on the whole sequence; slot k's shift is its lag less slot 0's lag of the same direction
+    in the section."""
+    from model.link import Link
+    lv = np.asarray(levels_v, dtype=float)
+    part = {"ui_s": UI, "dt_s": dt, "levels_v": lv.tolist(), "edges_v": edges, "slot_shift_s": np.zeros((4, 2))}
+    dummy = {"vdd": 0.7, "link": part, "dac": {"thr_v": np.zeros((4, 3, 64))},
+             "slicer": {"offset_v": np.zeros((4, 3)), "aperture_s": 0.0},
+             "clock": {"path_delay_s": np.zeros(64), "fwd_clock_phase_s": 0.0, "phase_error_s": np.zeros(4),
+                       "jitter_rms_s": 0.0},
+             "noise": {"rj_rms_s": 0.0, "rj_paths": 0, "vn_rms_v": 0.0}}
+    lk = Link(dummy)
+    t0 = plan.launch(0)
+    lags = {}
+    for s, a, b, slot in plan.section:
+        g = plan.launch(s) + dt * np.arange(int(round(5 * UI / dt)))
+        ym = np.interp(g, t, y)
+        yp = lk.waveform(plan.levels, g - t0)
+        cm = crossing_50(g, ym, lv[a], lv[b])
+        cp = crossing_50(g, yp, lv[a], lv[b])
+        if cm is None or cp is None:
+            raise common.MeasureError(f"slot {slot} transition {a} -> {b}: no crossing of its middle within 5 UI")
+        lags[(slot, int(b > a))] = cm - cp
+    shift = np.zeros((4, 2))
+    for k in range(4):
+        for d, col in ((1, 0), (0, 1)):                 # rise: column 0, fall: column 1
+            shift[k, col] = lags[(k, d)] - lags[(0, d)]
+    check = {"section_lag_ps": {f"slot{k}_{'rise' if d else 'fall'}": 1e12 * v for (k, d), v in lags.items()},
+             "slot0_section_lag_rise_ps": 1e12 * lags[(0, 1)], "slot0_section_lag_fall_ps": 1e12 * lags[(0, 0)],
+             "slot_shift_spread_ps": 1e12 * float(np.ptp(shift))}
+    return shift, check
+
+
+def measure_edges(header, netlist, d, vdd, driver_codes, term_trim=None, plan=None):
+    """Part 'link' (transistors): the held levels (operating points), the slot-0 edges and the slot shifts."""
+    os.makedirs(d, exist_ok=True)
+    common.write_spiceinit(d)
+    plan = plan or EdgePlan()
+    codes = {b: int(driver_codes[b]) for b in ldeck.BRANCHES}
+    for b, v in codes.items():
+        if not 0 <= v < 32:
+            raise common.SimError(f"driver code {b} = {v} is not 5-bit")
+    cpu = blink._run(d, "link_levels", blink.levels_deck(header, netlist, codes, term_trim))
+    f = common.read_figures(os.path.join(d, "link_levels.log"), [f"level_{a}" for a in range(4)])
+    lv = [f[f"level_{a}"] for a in range(4)]
+    if not all(b > a for a, b in zip(lv, lv[1:])):
+        raise common.MeasureError(f"the held levels at the CTLE output do not rise: {lv}")
+    wave = os.path.join(d, "edges_wave.txt")
+    text, vecs = blink.link_deck(header, netlist, codes, term_trim, plan, wave)
+    cpu += blink._run(d, "edges", lane_integration(text))
+    w = read_wrdata(wave, expect=vecs, t_end=plan.t_stop)
+    twave = os.path.join(d, "edges_tail_wave.txt")
+    ttext, t_stop = step_tail_deck(header, netlist, term_trim, blink.TAIL_LAUNCH, TAIL_UI + 8, twave)
+    cpu += blink._run(d, "edges_tail", ttext)
+    tw = read_wrdata(twave, expect=["v(outp)", "v(outn)"], t_end=t_stop)
+    fin = common.read_figures(os.path.join(d, "edges_tail.log"), ["tail_final"])["tail_final"]
+    t, y = w["time"], w["v(outp)"] - w["v(outn)"]
+    edges, check = extract_edges(t, y, lv, plan, tw["time"], tw["v(outp)"] - tw["v(outn)"], fin,
+                                 blink.TAIL_LAUNCH)
+    shift, sc = slot_shifts(t, y, lv, edges, plan)
+    check.update(sc)
+    # the launching clock at the serialisers' pin against the nominal source crossing (information)
+    xs = crossings(t, w["v(tck270)"], vdd / 2, "rise")
+    nominal = plan.launch(plan.edges[0][0])
+    near = xs[np.abs(xs - nominal) < UI / 2]
+    check["launch_clock_lag_ps"] = 1e12 * float(near[0] - nominal) if near.size == 1 else float("nan")
+    check["cpu_s"] = cpu
+    return {"ui_s": UI, "dt_s": DT, "levels_v": lv, "edges_v": edges.tolist(), "slot_shift_s": shift.tolist(),
+            "driver_codes": codes, "term_trim": term_trim, "check": check}
