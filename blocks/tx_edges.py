@@ -15,9 +15,14 @@ at its source: symbol s goes out at T0 + (s + 3) UI, blocks/link.py's timing) is
 a_0 (from the operating points, link_levels) less the edges before it, each continued past its window; the window
 less its step is the edge's residual r, continued past the window by the residual of a cheap linear step run (the
 channel and receiver alone, driven from a 50 ohm source: the tail of the channel's skin-effect branches, about
-1.6 ns) scaled by least squares over the window's last FIT_UI, to TAIL_UI. The rms misfit of that fit (mV) is the
-check that the transistor run lands on the held levels of the operating points: a constant offset between them
-can not be fitted by a decaying tail. Its worst is refused beyond MAX_MISFIT_V.
+1.6 ns) scaled by least squares over the window's last FIT_UI, to TAIL_UI; the rms misfit of that fit is refused
+beyond MAX_MISFIT_V (1 mV, a tenth of the model's agreement budget on a 45 mV sub-eye).
+
+The run ends with a run of level 3 of LANDING symbols. The check that long runs land on the held levels: the
+model built from these edges and shifts (model/link.py's waveform on the whole sequence) against the run, over its
+last UI: the difference (landing residual) is refused beyond MAX_MISFIT_V; a transient that settles off the
+operating points' level, which the edges' continuation can not follow, shows here. The worst difference over the
+whole slot section is printed too (section_prediction_worst_mv: superposition of the edges on another history).
 
 The slot shifts: each transition of the slot section crosses the middle of its step (levels 0 and 3) at a time
 that the slot-0 edges predict (model/link.py's waveform on the whole sequence, shifts 0) and at the time that the
@@ -42,12 +47,13 @@ UI = ldeck.UI
 T0 = ldeck.T0
 DT = blink.DT
 LEAD = 4
-HOLD = 8
+HOLD = 12
 CIRCUIT = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0]       # each of the twelve transitions once
-FIT_UI = 3
+FIT_UI = 4
 TAIL_UI = blink.TAIL_UI
 MAX_MISFIT_V = 1e-3
 SLOT_SECTION = [(3, 5), (0, 5), (3, 5), (0, 6), (3, 5), (0, 5), (3, 5), (0, 5)]    # (level, held symbols)
+LANDING = 24
 
 
 class EdgePlan:
@@ -70,8 +76,9 @@ class EdgePlan:
             self.section.append((len(lv), prev, a, len(lv) % 4))
             lv += [a] * n
             prev = a
-        lv += [prev] * 3
-        lv += [prev] * (-len(lv) % 4)               # whole words (the bench data is a word a T3.5)
+        self.landing = len(lv)
+        lv += [3] * LANDING
+        lv += [3] * (-len(lv) % 4)                  # whole words (the bench data is a word a T3.5)
         self.levels = lv
         self.nsym = len(lv)
         self.t_stop = self.launch(self.nsym) + 2 * UI
@@ -137,8 +144,8 @@ def continue_residual(r_window, tail_resid, fit_samples, n_out):
     if tail_resid.size < n_out or k <= fit_samples or n_out <= k:
         raise common.MeasureError("the tail run is too short for the table, or the window too short for the fit")
     a_, b_ = r_window[k - fit_samples:], tail_resid[k - fit_samples:k]
-    if not np.any(b_):
-        raise common.MeasureError("the tail run's residual is zero over the fit span")
+    if not np.any(b_) or np.ptp(b_) == 0:
+        raise common.MeasureError("the tail run's residual is zero or flat over the fit span")
     a = float(np.dot(a_, b_) / np.dot(b_, b_))
     misfit = float(np.sqrt(np.mean((a_ - a * b_) ** 2)))
     return np.concatenate((r_window, a * tail_resid[k:n_out])), a, misfit
@@ -170,7 +177,8 @@ def extract_edges(t, y, levels_v, plan, tail_t, tail_y, tail_final, t_tail_launc
         w = np.interp(grid, t, y) - lv[plan.levels[0]]
         for s2, a2, b2 in done:                             # less the edges before it, continued
             sh = int(round((plan.launch(s) - plan.launch(s2)) / dt))
-            w -= edges[a2, b2, sh:sh + k_win]
+            seg = edges[a2, b2, sh:sh + k_win]
+            w -= np.concatenate((seg, np.full(k_win - seg.size, lv[b2] - lv[a2])))   # settled past the table
         step = lv[b] - lv[a]
         r = w - step
         mid = int(np.argmax((w / step) > 0.5))
@@ -196,7 +204,7 @@ def extract_edges(t, y, levels_v, plan, tail_t, tail_y, tail_final, t_tail_launc
     if misfits[worst] > MAX_MISFIT_V:
         raise common.MeasureError(f"edge {worst[0]} -> {worst[1]}: its window's last {FIT_UI} UI miss the linear "
                                   f"tail by {1e3 * misfits[worst]:.2f} mV rms (limit {1e3 * MAX_MISFIT_V:g} mV): "
-                                  "the transient does not land on the held levels")
+                                  "the edge can not be continued past its window")
     return edges, check
 
 
@@ -228,9 +236,24 @@ def slot_shifts(t, y, levels_v, edges, plan, dt=DT):
     for k in range(4):
         for d, col in ((1, 0), (0, 1)):                 # rise: column 0, fall: column 1
             shift[k, col] = lags[(k, d)] - lags[(0, d)]
-    check = {"section_lag_ps": {f"slot{k}_{'rise' if d else 'fall'}": 1e12 * v for (k, d), v in lags.items()},
+    # the model with these shifts against the run: over the section, and at the end of the run of level 3
+    part["slot_shift_s"] = shift
+    lk = Link(dummy)
+    g = np.arange(plan.launch(plan.section[0][0]), plan.launch(plan.nsym) - dt, dt)
+    err = np.interp(g, t, y) - lk.waveform(plan.levels, g - t0)
+    sec = g < plan.launch(plan.landing)
+    end = g > plan.launch(plan.nsym) - 2 * UI
+    landing = float(np.mean(err[end]))
+    check = {"section_prediction_worst_mv": 1e3 * float(np.max(np.abs(err[sec]))),
+             "landing_residual_mv": 1e3 * landing,
+             "landing_run_ui": plan.nsym - plan.landing,
+             "section_lag_ps": {f"slot{k}_{'rise' if d else 'fall'}": 1e12 * v for (k, d), v in lags.items()},
              "slot0_section_lag_rise_ps": 1e12 * lags[(0, 1)], "slot0_section_lag_fall_ps": 1e12 * lags[(0, 0)],
              "slot_shift_spread_ps": 1e12 * float(np.ptp(shift))}
+    if abs(landing) > MAX_MISFIT_V:
+        raise common.MeasureError(f"after a run of {plan.nsym - plan.landing} symbols of level 3 the run sits "
+                                  f"{1e3 * landing:+.2f} mV from what its edges predict (limit "
+                                  f"{1e3 * MAX_MISFIT_V:g} mV): the transient does not land on the held levels")
     return shift, check
 
 
