@@ -24,3 +24,8 @@ broken (a factor of 2 is). The model's agreement with the transistor lane (rows 
 model_width_agreement) judges what this leaves. The cure that removes the cause is an edge-based model (rising
 and falling step responses of each level pair instead of one pulse a level); it needs step responses that
 blocks/link.py does not simulate yet.
+
+## The cure (later)
+The pulse scale is gone: the model is built from the edge responses of the twelve transitions
+(blocks/tx_edges.py, model/link.py; docs/model.md), which superpose by construction, and runs of a level land on
+its held level without a scale. See model-edge-window.md for what the edge measurement met first.

@@ -1,0 +1,20 @@
+# The edge measurement: windows of 8 UI could not be continued
+
+## What was seen
+The first edge run (blocks/tx_edges.py, tt_0p70V_25C, the ZQ codes 18 19 18 20 23 and trim 9 of that corner,
+each new level held 8 UI, the continuation fitted over the window's last 3 UI) stopped on its own check: edge
+0 -> 3 missed the linear tail by 3.22 mV rms over the fit span (limit 1 mV); 1 -> 3 by 3.07, 2 -> 3 by 2.12, the
+others 0.05 to 1.3 mV.
+
+## Cause
+The window was too short for the response. An edge reaches the CTLE output about 4 UI after its launch (the
+serialiser, the driver, 199 ps of flight in the channel, the CTLE: the 0 -> 3 edge crosses its middle 281 ps
+after the launching clock), and the CTLE's peaking overshoots by about 19 mV (8 %) and recovers over the next
+3 UI. A window of 8 UI fitted its last 3 UI inside that recovery, where the transistor edge and the linear tail
+run (a 15 ps step from 50 ohm into the same channel and receiver) still differ in shape, most at level 3, where
+the termination and the CTLE compress.
+
+## Fix
+Each level is held 12 UI and the continuation is fitted over the last 4 (8 to 12 UI after the launch, 4 to 8 UI
+after the edge arrives, on the channel's slow tail): the misfits fell to 0.01 to 0.16 mV on the same corner and
+codes. The run is 196 symbols (10.3 ns) against 52 for the pulses before; it runs at the lane's 2 ps Gear step.
