@@ -78,8 +78,8 @@ def test_bad_inputs_fail():
         zq.ZqPath(p)
 
 
-@pytest.mark.parametrize("part,key", [("zq", "refs_v"), ("link", "pulses_v"), ("dac", "thr_v"),
-                                      ("clock", "path_delay_s"), ("noise", "vn_rms_v")])
+@pytest.mark.parametrize("part,key", [("zq", "refs_v"), ("link", "edges_v"), ("link", "slot_shift_s"),
+                                      ("dac", "thr_v"), ("clock", "path_delay_s"), ("noise", "vn_rms_v")])
 def test_missing_key_fails(part, key):
     p = synthetic.params()
     del p[part][key]
@@ -91,6 +91,8 @@ def test_missing_key_fails(part, key):
                                           ("slicer", "offset_v", np.zeros((3, 4))),
                                           ("zq", "i_md0_full", np.zeros(70)),
                                           ("link", "levels_v", [0.0, 0.1, float("nan"), 0.3]),
+                                          ("link", "edges_v", np.zeros((4, 3, 20))),
+                                          ("link", "slot_shift_s", np.zeros((4, 3))),
                                           ("zq", "term_i", np.zeros((16, 70)))])
 def test_wrong_shape_or_value_fails(part, key, bad):
     p = synthetic.params()

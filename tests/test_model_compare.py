@@ -1,0 +1,135 @@
+"""model/report.py compare_lane against a lane eye made from the model itself: the model's waveform tabulated on
+a 0.1 ps grid in the lane's time (symbol 0 launched at TX_LAUNCH0) and measured by the lane's own code
+(lane/analyse.py ctle_eye) at the model's sampling instants. Its errors are then 0; a lane with twice the heights
+or widths gives the known errors; sub-eyes are compared by name, never the model's worst with the lane's worst;
+a missing or garbled figure fails."""
+import copy
+
+import numpy as np
+import pytest
+
+from lane import analyse
+from measure import prbs
+from model import link, report, synthetic
+from test_model_link import SHIFTS
+
+UI = synthetic.UI
+N = 184                                   # symbols sent; the lane compares 47 .. 183
+CODES = np.array([[11, 32, 53]] * 4)
+DELAY = 31
+NAMES = ("low", "mid", "high")
+
+
+def lane_from_model(p, shift_s=0.0):
+    """The lane's figures with its eye measured on the model's waveform at the model's own instants + shift_s."""
+    L = link.Link(p)
+    levels = prbs.prbs7_symbols(N, seed=0x7F)[2]
+    t, ph = L.instants(DELAY, N + 8)
+    n = L.centred_symbol(t)
+    keep = (n >= analyse.RUN_IN) & (n < N)
+    t, ph, n = t[keep] + shift_s, ph[keep], n[keep]
+    grid = np.arange(0.0, (N + 6) * UI, 0.1e-12)
+    y = L.waveform(levels, grid)
+    t0 = analyse.TX_LAUNCH0
+    w = {"time": grid + t0, "v(ctle_p)": y / 2, "v(ctle_n)": -y / 2}
+    eye = analyse.ctle_eye(w, 0.7, t + t0, levels[n], ph, L.thresholds(CODES))
+    eye["symbols"] = n
+    eye["t_launch0_s"] = t0
+    fig = {"symbols_sent": N, "eye": eye}
+    for j, name in enumerate(NAMES):
+        fig[f"subeye_{name}_mv"] = 1e3 * eye["heights"][j]
+        fig[f"subeye_{name}_left_ps"] = 1e12 * eye["left"][j]
+        fig[f"subeye_{name}_right_ps"] = 1e12 * eye["right"][j]
+    return fig
+
+
+@pytest.fixture(scope="module")
+def case():
+    p = synthetic.params(fall_delay_s=10e-12, slot_shift_s=SHIFTS)
+    return p, lane_from_model(p)
+
+
+def test_the_model_against_itself_agrees(case):
+    p, lane = case
+    c = report.compare_lane(p, CODES, DELAY, lane)
+    assert c["height_model_error_pct"] == pytest.approx(0.0, abs=0.01)
+    assert c["width_model_error_pct"] == pytest.approx(0.0, abs=0.01)
+    for j, name in enumerate(NAMES):
+        assert c[f"model_subeye_{name}_mv"] == pytest.approx(lane[f"subeye_{name}_mv"], abs=0.01)
+        assert c[f"model_subeye_{name}_left_ps"] == pytest.approx(lane[f"subeye_{name}_left_ps"], abs=0.01)
+        assert c[f"model_subeye_{name}_right_ps"] == pytest.approx(lane[f"subeye_{name}_right_ps"], abs=0.01)
+        assert c[f"model_subeye_{name}_mv"] > 5.0 and c[f"model_subeye_{name}_width_ui"] > 0.1
+        for q in range(4):
+            assert c[f"model_subeye_{name}_p{q}_mv"] == pytest.approx(c[f"lane_subeye_{name}_p{q}_mv"], abs=0.01)
+    for q in range(4):
+        assert c[f"model_instant_offset_p{q}_ps"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_lane_instants_3_ps_late_are_seen():
+    p = synthetic.params(fall_delay_s=10e-12, slot_shift_s=SHIFTS)
+    c = report.compare_lane(p, CODES, DELAY, lane_from_model(p, shift_s=3e-12))
+    for q in range(4):
+        assert c[f"model_instant_offset_p{q}_ps"] == pytest.approx(-3.0, abs=1e-6)
+    assert c["height_model_error_pct"] == pytest.approx(0.0, abs=0.05)   # the same instants compared
+
+
+def test_twice_the_lane_gives_the_known_errors(case):
+    p, lane = case
+    big = copy.deepcopy(lane)
+    for name in NAMES:
+        big[f"subeye_{name}_mv"] *= 2
+        big[f"subeye_{name}_left_ps"] *= 2
+        big[f"subeye_{name}_right_ps"] *= 2
+    c = report.compare_lane(p, CODES, DELAY, big)
+    assert c["height_model_error_pct"] == pytest.approx(50.0, abs=0.05)      # |m - 2m| / 2m
+    assert c["width_model_error_pct"] == pytest.approx(50.0, abs=0.05)
+    small = copy.deepcopy(lane)
+    for name in NAMES:
+        small[f"subeye_{name}_left_ps"] /= 2
+        small[f"subeye_{name}_right_ps"] /= 2
+    assert report.compare_lane(p, CODES, DELAY, small)["width_model_error_pct"] == pytest.approx(100.0, abs=0.1)
+
+
+def test_sub_eyes_are_compared_by_name_not_worst_with_worst(case):
+    p, lane = case
+    c0 = report.compare_lane(p, CODES, DELAY, lane)
+    m = np.array([c0[f"model_subeye_{n}_mv"] for n in NAMES])
+    k = int(np.argmin(m))                                   # the model's worst sub-eye
+    other = copy.deepcopy(lane)
+    other[f"subeye_{NAMES[k]}_mv"] = 2 * m[k]              # the lane's worst is now another sub-eye
+    assert int(np.argmin([other[f"subeye_{n}_mv"] for n in NAMES])) != k
+    c = report.compare_lane(p, CODES, DELAY, other)
+    for j, name in enumerate(NAMES):
+        assert c[f"height_error_{name}_pct"] == pytest.approx(50.0 if j == k else 0.0, abs=0.05)
+    assert c["height_model_error_pct"] == pytest.approx(50.0, abs=0.05) and c["height_model_error_worst"] == k
+
+
+@pytest.mark.parametrize("where,key", [(None, "eye"), (None, "symbols_sent"), (None, "subeye_mid_mv"),
+                                       (None, "subeye_high_left_ps"), ("eye", "instants"), ("eye", "symbols"),
+                                       ("eye", "labels"), ("eye", "phase"), ("eye", "offsets"),
+                                       ("eye", "t_launch0_s")])
+def test_a_missing_figure_fails(case, where, key):
+    p, lane = case
+    bad = copy.deepcopy(lane)
+    del (bad if where is None else bad[where])[key]
+    with pytest.raises(KeyError):
+        report.compare_lane(p, CODES, DELAY, bad)
+
+
+def test_garbled_or_closed_lane_figures_fail(case):
+    p, lane = case
+    bad = copy.deepcopy(lane)
+    bad["eye"]["labels"] = np.array(bad["eye"]["labels"])
+    bad["eye"]["labels"][3] = (bad["eye"]["labels"][3] + 1) % 4     # not the symbol sent there
+    with pytest.raises(ValueError):
+        report.compare_lane(p, CODES, DELAY, bad)
+    bad = copy.deepcopy(lane)
+    bad["symbols_sent"] = 150                                       # compared symbols beyond those sent
+    with pytest.raises(ValueError):
+        report.compare_lane(p, CODES, DELAY, bad)
+    for key, v in (("subeye_low_mv", 0.0), ("subeye_high_mv", -3.0), ("subeye_mid_left_ps", -20.0)):
+        bad = copy.deepcopy(lane)
+        bad[key] = v
+        bad["subeye_mid_right_ps"] = 0.0 if key == "subeye_mid_left_ps" else bad["subeye_mid_right_ps"]
+        with pytest.raises(ValueError, match="closed"):
+            report.compare_lane(p, CODES, DELAY, bad)
