@@ -205,8 +205,11 @@ class StatEye:
         where it matters: a Gaussian tail's log is a parabola), then weighted by the Gaussian."""
         lk = self.link
         centres = np.atleast_1d(np.asarray(centres, dtype=float))
+        if self.sigma_t == 0:                     # no jitter: the rates at the instants themselves
+            lh, ll = self._raw_log_errors(slot, centres, thr)
+            return np.exp(lh), np.exp(ll)
         pts = (centres[:, None] + self.jit_offsets[None, :]).reshape(-1)
-        raw_step = min(lk.ui / 64, self.step * 4) if self.sigma_t > 0 else lk.ui / 64
+        raw_step = min(lk.ui / 64, self.step * 4)
         lo = np.floor((pts.min() - lk.t_main) / raw_step) - 1
         hi = np.ceil((pts.max() - lk.t_main) / raw_step) + 1
         taus = lk.t_main + np.arange(lo, hi + 1) * raw_step
@@ -291,9 +294,8 @@ class StatEye:
         anew at every instant (the bathtub), around the best instant within half a UI of the main cursor; 0 where
         it never opens. Returns (widths, worst sub-eye, details)."""
         mp = self.error_map(slot)
-        ber = mp["ber"][:, :, :mp["n_grid"]]
-        self._check_grid(ber, target)
-        best = ber.min(axis=2)
+        self._check_grid(mp["ber"][:, :, :mp["n_grid"]], target)
+        best = mp["ber"].min(axis=2)              # every threshold of the map: the grid and any slicer's
         u = mp["u"]
         near = np.abs(u) <= 0.5 + 1e-12
         out, det = [], []
@@ -307,14 +309,15 @@ class StatEye:
         return out, int(np.argmin(out)), det
 
     def fixed_threshold_widths(self, target=1e-12, slot=0):
-        """Each sub-eye's widest open span (UI) at one fixed threshold of the grid, and that threshold (V)."""
+        """Each sub-eye's widest open span (UI) at one fixed threshold of the map (the grid and any slicer's), and
+        that threshold (V)."""
         mp = self.error_map(slot)
-        ber = mp["ber"][:, :, :mp["n_grid"]]
-        self._check_grid(ber, target)
+        ber = mp["ber"]
+        self._check_grid(ber[:, :, :mp["n_grid"]], target)
         out = []
         for i in range(3):
             best = (0.0, float("nan"))
-            for k in range(mp["n_grid"]):
+            for k in range(ber.shape[2]):
                 margin = np.log10(target) - np.log10(np.maximum(ber[i, :, k], FLOOR))
                 j = int(np.argmax(margin))
                 if margin[j] <= 0:

@@ -240,9 +240,6 @@ def test_jitter_moves_a_linear_edge_by_the_known_amount():
     assert x12 == pytest.approx(1e-12 * stateye.q_inverse(8e-12), abs=0.1e-12)       # 6.74 ps
 
 
-@pytest.mark.xfail(strict=True, reason="model/stateye.py _jittered: with no jitter the rate at an instant is "
-                   "interpolated in log rate from a grid of UI / 64 (1.1 ps), so a sharp edge 0.3 ps away reads "
-                   "1e-160 for 1/8")
 @pytest.mark.parametrize("slot,shift", [(0, 0.0), (2, 3e-12)])
 def test_jitter_free_rate_is_the_rate_at_the_instant(slot, shift):
     r = 60e-12

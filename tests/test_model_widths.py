@@ -83,9 +83,6 @@ def test_fixed_threshold_and_contour_are_never_narrower_than_a_slicer():
     assert fixed[1][0] * UI == pytest.approx(UI - 0.5 * R - 2 * 0.3e-12 * stateye.q_inverse(8e-12), abs=0.5 * PS)
 
 
-@pytest.mark.xfail(strict=True, reason="model/stateye.py fixed_threshold_widths and widths search the threshold "
-                   "grid only: a slicer whose threshold lies between grid points, nearer the best one, is wider "
-                   "than both reference widths")
 def test_a_slicer_between_grid_thresholds_is_not_wider_than_the_references():
     L = link.Link(edge_params(rise=R, sigma_t=0.3e-12))
     se = stateye.StatEye(L, n_thr=21, span_ui=0.5)
@@ -129,8 +126,7 @@ def test_figures_pick_the_worst_slicer_in_either_order(thr_p1_mid, thr_p3_low, w
         for i in range(3):
             n = ("low", "mid", "high")[i]
             assert f[f"subeye_width_p{q}_{n}_ui"] * UI == pytest.approx(widths[(q, i)], abs=0.5 * PS)
-    # the references are never narrower than the worst slicer (a slicer at a threshold between grid points, as the
-    # outer ones here, can be wider than its sub-eye's references: the xfail above)
+    # the references are never narrower than the worst slicer (they search the slicers' thresholds too)
     assert f["subeye_width_contour_ui"] >= f["subeye_width_fixed_threshold_ui"] - 1e-12
     assert f["subeye_width_fixed_threshold_ui"] >= f["subeye_width_ui"] - 1e-12
 
