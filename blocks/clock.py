@@ -1,0 +1,496 @@
+"""Block measurement of one corner for the model's part clock: the forwarded-clock path's delay at each of the delay
+line's 64 codes (path_delay_s), the divider's phase errors and the delay line's jitter (jitter_rms_s).
+
+The whole path at code 0 (source to ck0, the divider's start after its reset: clock_front_deck), then clk_delay
+at each code on the recorded clk_rx output, with its divider as the load (clock_lines_deck); jitter from .noise
+(threshold_deck, noise_deck, delay_line_jitter, jitter_from_noise). The decks are written, run and read as
+blocks/decks.py says; the arithmetic (edges, the divider's delay, parity and phases, the jitter sum) has pytest
+cases in tests/test_blocks_clock.py.
+"""
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from blocks import common                       # noqa: E402
+from blocks.decks import (UI, T7, T35, T0, T_RST, RAMP, R_SRC_CLK, R_SRC_FWD, PHASES,   # noqa: E402
+                          MeasureError, read_figures, _hdr, _run, _tran_lines)
+from lane import deck as ldeck                  # noqa: E402
+from measure.waveform import crossings          # noqa: E402
+from measure.wrdata import read_wrdata          # noqa: E402
+
+
+N_CODES = 64
+REPLAY_FROM = 2.1e-9        # settled edges (ck, ckb, the phases) are taken after this: clk_rx's coupling
+                            # settles with about 0.35 ns (skew of ckb at ss)
+SETTLED_TO = 2.6e-9         # the settled ck edge (source -> ck, ck -> dck) and ck0 edge (the phase errors) are
+                            # the last ones that leave room after them before this (the front run's old end)
+# the front run's end: the divider is timed on the two ck0 edges within two 3.5 GHz periods after REPLAY_FROM,
+# whatever the path's delay (a stop at 2.6 ns held only one at tt_0p70V_25C with wload = 2: 2326.4 ps, the next
+# at 2612.1 ps), and 0.1 ns more for the last one's crossing
+# The lines run times each code's line on the REPLAY_EDGE-th rising edge of the replayed clock, after the line has
+# run REPLAY_EDGE - 1 periods: a loaded node that does not settle within a half period starts an edge of the
+# running clock short of the rail, so the line's first edge from rest is slower than a running one (at code 53 at
+# ss_0p665V_100C with wload = 2, 209.2 ps from rest against 199.8 ps running, which put the model's clock 10.6 ps
+# late against the lane's; docs/failures/model-clock-line-from-rest.md). The replay: 20 ps of lead, the periods,
+# then the line's delay (at most about 240 ps at ss with wload = 2).
+REPLAY_EDGE = 4
+REPLAY_LEN = 20e-12 + (REPLAY_EDGE - 1) * T7 + 0.30e-9
+FRONT_STOP = max(REPLAY_FROM + 2 * T35 + 0.1e-9, REPLAY_FROM + 1.01 * T7 + REPLAY_LEN)
+
+
+def clock_front_deck(header, netlist, wave_file, fwd, root=ROOT):
+    """The forwarded-clock path as in the lane at code 0: the 7 GHz complementary pair from the bench through
+    50 ohm, channel_ck, the 50 ohm terminations, clk_rx with the seven other DQs' delay-line inputs, this DQ's
+    clk_delay, clk_div2quad (reset as in the lane, rst falling at T_RST) with the slicers' and demultiplexer's
+    clock inputs on each phase."""
+    L = _hdr(header, netlist, "clock front: forwarded-clock path at code 0", root, channel=True)
+    L += ["Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}",
+          "* the forwarded 7 GHz clock: a complementary pair driven through 50 ohm (lane/deck.py)"]
+    L += ldeck.clock_source("fp", "fp_near", T7, T0 + fwd, R_SRC_FWD)
+    L += ldeck.clock_source("fn", "fn_near", T7, T0 + fwd + T7 / 2, R_SRC_FWD)
+    L += ldeck.pwl([(0.0, "{vdd}"), (T_RST, "{vdd}"), (T_RST + RAMP, "0")], "rst", "rst", R_SRC_CLK)
+    L += ["* the path of lane/clk_path.sp: terminations, clk_rx, this DQ's clk_delay (code 0), clk_div2quad",
+          "xchk fp_near fn_near fp_far fn_far channel_ck",
+          "Rtp fp_far 0 {50*rscale}", "Rtn fn_far 0 {50*rscale}",
+          "xckrx fp_far fn_far ck ckb vdd 0 clk_rx",
+          "xdly ck ckb 0 0 0 0 0 0 dck dckb vdd 0 clk_delay",
+          "xdiv dck dckb ck0 ck90 ck180 ck270 rst vdd 0 clk_div2quad",
+          "* the seven other DQs' delay-line inputs on ck and ckb, as lane/clk_path.sp's clk_path_dly_input (an",
+          "* input inverter nfin 4/4 into a chain inverter nfin 8/8, with its wire loads), the seven identical",
+          "* copies driven by the same nets written as one of seven times the fins and the wire",
+          "Xo_ia ck o0a vddl 0 clk_delay_inv n=28", "Xo_ja o0a o1a vddl 0 clk_delay_inv n=56",
+          "Xo_ib ckb o0b vddl 0 clk_delay_inv n=28", "Xo_jb o0b o1b vddl 0 clk_delay_inv n=56",
+          "Co0a o0a 0 {1.05f*wload}", "Co1a o1a 0 {1.05f*wload}",
+          "Co0b o0b 0 {1.05f*wload}", "Co1b o1b 0 {1.05f*wload}",
+          "* each phase: what the receiver hangs on it in the lane: three slicer clock inputs (rx_slicer's clock",
+          "* inverter, pmos_slvt 6 / nmos_slvt 4, and its clock net's 1 fF of wire) and the demultiplexer's clock",
+          "* input (rx_demux1to2's first clock buffer, lvt 3 / 3, and its 1 fF). A lighter stand-in (one inverter",
+          "* nfin 14/14, no wire) made ck0 cross about 10 ps early against the lane at tt_0p70V_25C."]
+    for ck in PHASES:
+        for k in range(3):
+            L += [f"N{ck}sp{k} ls{ck}{k} {ck} vddl vddl pmos_slvt l=20n nfin=6",
+                  f"N{ck}sn{k} ls{ck}{k} {ck} 0 0 nmos_slvt l=20n nfin=4"]
+        L += [f"N{ck}dp ld{ck} {ck} vddl vddl pmos_lvt l=20n nfin=3", f"N{ck}dn ld{ck} {ck} 0 0 nmos_lvt l=20n nfin=3",
+              f"Cw{ck} {ck} 0 {{4f*wload}}"]
+    vecs = (["v(fp_s)", "v(fp_far)", "v(fn_far)", "v(ck)", "v(ckb)", "v(dck)", "v(rst)"]
+            + [f"v({ck})" for ck in PHASES])
+    return "\n".join(L + _tran_lines(vecs, FRONT_STOP, wave_file)) + "\n", vecs
+
+
+def replay_segment(t, ck, ckb, vdd, t_from=REPLAY_FROM, length=REPLAY_LEN, dt=1e-12, lead=20e-12):
+    """ck and ckb of the front run from lead before ck's first rising crossing after t_from, for length, on a dt
+    grid, time counted from the segment's start: (times, ck, ckb)."""
+    r = crossings(t, ck, vdd / 2, "rise")
+    R = first_after(r, t_from, "rising ck edge to replay", T7 * 1.01)
+    t_a = R - lead
+    g = np.arange(0.0, length + dt / 2, dt)
+    if t_a + g[-1] > t[-1]:
+        raise MeasureError("the replayed clock runs past the front run")
+    return g, np.interp(t_a + g, t, ck), np.interp(t_a + g, t, ckb)
+
+
+def clock_lines_deck(header, netlist, g, ck, ckb, wave_prefix, vdd, probe_codes=(0, 63), codes=range(N_CODES),
+                     root=ROOT):
+    """clk_delay at each code in turn (static code pins, alterparam), into clk_div2quad (reset held: its clock
+    inputs load the line as in the lane), driven by the clk_rx output ck, ckb recorded in the front run (where
+    this very line at code 0 and seven more line inputs loaded it), replayed from 20 ps before a rising edge of
+    ck for REPLAY_LEN: the line starts at rest and runs REPLAY_EDGE - 1 periods before the edge that is timed
+    (line_delays_replay). Each code's run writes wave_prefix_<code>.txt."""
+    L = _hdr(header, netlist, "clock lines: clk_delay at each code on the recorded clk_rx output", root)
+    L += [".param " + " ".join(f"b{b}=0" for b in range(6)), "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}"]
+    # a B source's pwl() of time (a PWL source would stop the time step at each of its points)
+    for name, v in (("ck", ck), ("ckb", ckb)):
+        pts = ", ".join(f"{a:.4e}, {b:.6f}" for a, b in zip(g, v))
+        L.append(f"B{name} {name} 0 V=pwl(time, {pts})")
+    L += [f"Vc{b} c{b} 0 {{vdd*b{b}}}" for b in range(6)]
+    L += ["xl ck ckb c0 c1 c2 c3 c4 c5 o ob vdd 0 clk_delay",
+          "xd o ob q0 q90 q180 q270 hi vdd 0 clk_div2quad",
+          ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    for c in codes:
+        vecs = ["v(ck)", "v(o)"] + ([f"v(xl.n{k}a)" for k in range(17)] if c in probe_codes else [])
+        L += [f"alterparam b{b} = {(c >> b) & 1}" for b in range(6)]
+        L += ["reset", "save " + " ".join(vecs),
+              f"tran 1p {g[-1]:.6e} 0 1p", f"wrdata {wave_prefix}_{c}.txt " + " ".join(vecs),
+              "delete all", "destroy all"]
+    L += [".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def last_in(xs, lo, hi, what):
+    sel = xs[(xs >= lo) & (xs <= hi)]
+    if sel.size == 0:
+        raise MeasureError(f"no {what} between {lo * 1e12:.1f} and {hi * 1e12:.1f} ps")
+    return float(sel[-1])
+
+
+def first_after(xs, t, what, within):
+    sel = xs[(xs > t) & (xs <= t + within)]
+    if sel.size == 0:
+        raise MeasureError(f"no {what} within {within * 1e12:.0f} ps after {t * 1e12:.1f} ps")
+    return float(sel[0])
+
+
+def source_edges(c_edges, far_rise, src_rise, max_rx=0.5 * T7):
+    """For each rising ck edge: the far-end rising crossing of the pair before it (clk_rx's delay is below
+    max_rx) and the source's rising crossing that caused it, counted from the start: the k-th rising far-end
+    crossing comes from the k-th rising source crossing (the channel is linear and starts at rest, so it makes
+    no crossing of its own). Returns (source crossings, source index k of each)."""
+    if far_rise.size == 0 or src_rise.size == 0:
+        raise MeasureError("no rising crossing of the forwarded clock at the source or at the far end")
+    S, K = [], []
+    for C in c_edges:
+        F = last_in(far_rise, C - max_rx, C, "far-end rising crossing before a ck edge")
+        k = int(np.nonzero(far_rise == F)[0][0])
+        if k >= src_rise.size:
+            raise MeasureError("more far-end crossings than source crossings")
+        S.append(float(src_rise[k]))
+        K.append(k)
+    return np.array(S), np.array(K)
+
+
+def divider_delay(dck_rise, ck0_rise, t_from, t_to=None, max_div=T7):
+    """(median, spread) of rising dck -> rising ck0 over the ck0 edges in (t_from, t_to] (t_to None: all after
+    t_from). ck0 rises on a rising dck edge: the last one before it within max_div, one 7 GHz period, which holds
+    one rising dck edge (the master latch switches 17 to 27 ps after it, the output inverter adds the rest: 74.8 ps
+    in all at ss_0p665V_100C with wload = 2, more than the half period that bounded the search before)."""
+    ds = []
+    sel = ck0_rise > t_from if t_to is None else (ck0_rise > t_from) & (ck0_rise <= t_to)
+    for E in ck0_rise[sel]:
+        D = last_in(dck_rise, E - max_div, E, "rising dck edge before a ck0 edge")
+        ds.append(E - D)
+    if len(ds) < 2:
+        raise MeasureError("fewer than two ck0 edges to time the divider")
+    ds = np.array(ds)
+    return float(np.median(ds)), float(np.ptp(ds))
+
+
+def phase_errors(ck0_rise, other_rise, t_ref):
+    """ck0, ck90, ck180, ck270 crossings less 0, 1, 2, 3 UI after the last ck0 rise before t_ref; other_rise =
+    the rising crossings of ck90, ck180, ck270 in that order."""
+    E = last_in(ck0_rise, -1.0, t_ref, "ck0 rising edge")
+    out = [0.0]
+    for p, xs in enumerate(other_rise, start=1):
+        tp = first_after(xs, E, f"rising edge of phase {90 * p}", T35)
+        out.append(tp - E - p * UI)
+    return out
+
+
+def edge_slopes(t, v_nodes, vdd, t_start, first_rising):
+    """|dv/dt| at the vdd/2 crossing of each node's edge along the chain, following one edge: node 0's first
+    crossing after t_start in its direction (rising if first_rising), each next node's first crossing after the
+    node before it, the direction alternating. Returns (crossing times, slopes)."""
+    times, slopes = [], []
+    t_prev = t_start
+    rising = first_rising
+    for v in v_nodes:
+        xs = crossings(t, v, vdd / 2, "rise" if rising else "fall")
+        tc = first_after(xs, t_prev, "chain crossing", T7 / 2)
+        i = int(np.searchsorted(t, tc))
+        lo, hi = max(i - 2, 0), min(i + 2, t.size - 1)
+        slopes.append(abs((v[hi] - v[lo]) / (t[hi] - t[lo])))
+        times.append(tc)
+        t_prev = tc
+        rising = not rising
+    return np.array(times), np.array(slopes)
+
+
+def node_pole(freq, psd, lo_frac=0.1):
+    """(S0, f_p) of a node's noise: f_p where the PSD has fallen to half its low-frequency plateau S0 (taken at
+    f_p / 10, iterated from the lowest point); None when it never falls to half within the analysed range."""
+    s0 = psd[0]
+    fp = None
+    for _ in range(4):
+        half = np.nonzero(psd <= s0 / 2)[0]
+        if half.size == 0:
+            return s0, None
+        i = half[0]
+        if i == 0:
+            return s0, None
+        # log-log interpolation between the two points around the half level
+        f1, f2, p1, p2 = freq[i - 1], freq[i], psd[i - 1], psd[i]
+        fp = float(np.exp(np.log(f1) + (np.log(s0 / 2) - np.log(p1)) * (np.log(f2) - np.log(f1))
+                          / (np.log(p2) - np.log(p1))))
+        s0 = float(np.interp(np.log(lo_frac * fp), np.log(freq), psd)) if lo_frac * fp > freq[0] else psd[0]
+    return s0, fp
+
+
+def jitter_from_noise(freq, psd_list, slopes, vdd):
+    """sqrt(sum_k (v_k / SR_k)^2) over the chain's nodes, SR_k the edge's slope at its mid-swing crossing.
+
+    v_k^2 is the noise that builds up on the node while its edge passes, a window of tau_k = vdd / SR_k: the
+    node's noise current (in^2 = S0 (2 pi f_p)^2 C^2, from its plateau S0 and pole f_p) charging its capacitance
+    for tau_k, v_k^2 = S0 (2 pi f_p)^2 tau_k / 2; but no more than the PSD integrated from freq[0] to the window's
+    noise bandwidth 1 / (2 tau_k) (a node faster than the edge reaches its full noise within the window). The
+    plateau itself (an inverter held at its threshold, its intrinsic gain over its own pole of about r_o C, which
+    is longer than the edge) would overstate a moving edge's noise many times."""
+    tot = 0.0
+    per = []
+    for psd, sr in zip(psd_list, slopes):
+        tau = vdd / sr
+        b = 1.0 / (2 * tau)
+        if b > freq[-1] or b < freq[0]:
+            raise MeasureError(f"noise bandwidth {b:.3g} Hz outside the analysed {freq[0]:.3g}..{freq[-1]:.3g} Hz")
+        g = np.concatenate((freq[freq < b], [b]))
+        s = np.interp(g, freq, psd)
+        vn2 = float(np.sum(0.5 * (s[1:] + s[:-1]) * np.diff(g)))
+        s0, fp = node_pole(freq, psd)
+        if fp is not None:
+            vn2 = min(vn2, s0 * (2 * np.pi * fp) ** 2 * tau / 2)
+        per.append(math.sqrt(vn2) / sr)
+        tot += (math.sqrt(vn2) / sr) ** 2
+    return math.sqrt(tot), per
+
+
+def threshold_deck(header, netlist, root=ROOT):
+    """The switching threshold of the delay line's chain inverter (clk_delay_inv, nfin 8; the input stage's
+    nfin 4/4 has the same ratio): input swept, 'switch_threshold = volts' where the output crosses vdd/2."""
+    L = _hdr(header, netlist, "clock noise: switching threshold of the chain inverter", root)
+    L += ["Vdd vdd 0 {vdd}", "Vi i 0 0.35", "Xi i o vdd 0 clk_delay_inv n=8", "Xj o o2 vdd 0 clk_delay_inv n=8",
+          ".control", "option numdgt=12", "op", "let vh = v(vdd)/2", 'set vhs = "$&vh"',
+          "dc vi 0 0.8 0.0005", "meas dc vm when v(o)=$vhs", 'echo "switch_threshold = $&vm"', ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def noise_deck(header, netlist, forced_parity, codes, spec_prefix, vm, vdd, optran=False, root=ROOT):
+    """.noise of the delay line, each inverter of one half of the chain at its switching threshold.
+
+    The chain's nodes n0..n16 and out (k = 0..17) of both halves (a and b): the nodes of parity forced_parity
+    are held by 0 V sources at one voltage vf, so each free node is the output of an inverter whose input is held
+    still at vf: only that inverter (and what loads its node: the next inverter's gate, the switched loads at the
+    code, the keepers) makes its noise. vf = vm, the chain inverter's switching threshold (threshold_deck).
+    out and outb carry the gates of the divider's clock devices (its latches, half on at mid-supply inputs, have
+    no unique operating point, so they are written as their gate load). No KLU (it breaks .noise)."""
+    L = _hdr(header, netlist, f"clock noise: delay-line nodes of parity {1 - forced_parity} at threshold", root)
+    L += ["Vdd vdd 0 {vdd}", f"Vf f 0 dc {vm + 0.05:.6f} ac 1"]
+    for b in range(6):
+        L.append(f"Vc{b} c{b} 0 0")
+    L += ["xdly f f c0 c1 c2 c3 c4 c5 dout doutb vdd 0 clk_delay",
+          "* the divider's clock inputs on out and outb: per input, 4 nmos and 4 pmos fins of clock gate",
+          "Ndna 0 dout 0 0 nmos_lvt l=20n nfin=4", "Ndpa vdd dout vdd vdd pmos_lvt l=20n nfin=4",
+          "Ndnb 0 doutb 0 0 nmos_lvt l=20n nfin=4", "Ndpb vdd doutb vdd vdd pmos_lvt l=20n nfin=4",
+          "Cdw dout 0 {1f*wload}", "Cdwb doutb 0 {1f*wload}"]
+    node = {k: (f"xdly.n{k}a" if k < 17 else "dout") for k in range(18)}
+    node_b = {k: (f"xdly.n{k}b" if k < 17 else "doutb") for k in range(18)}
+    free = [k for k in range(18) if k % 2 != forced_parity]
+    for k in range(18):
+        if k % 2 == forced_parity:
+            L += [f"Vfa{k} {node[k]} f 0", f"Vfb{k} {node_b[k]} f 0"]
+    # the free nodes sit at about vdd/2: a nodeset there lets the operating point start next to its solution
+    L += [f".nodeset v({node[k]})={vdd / 2:.4f} v({node_b[k]})={vdd / 2:.4f}" for k in free]
+    if optran:
+        # every free node at its inverter's threshold (gain about 5 each): at some codes gmin and source stepping
+        # do not converge there; ngspice's transient operating point (taken at once without them) does
+        L.append(".options gminsteps=0 srcsteps=0")
+    # the switched loads' capacitor nodes float while their gates are off (code 0): 1 Gohm to vss each gives
+    # them a DC path (its current noise, 4kT/1G, is nothing against the chain's), without which the operating
+    # point's Newton steps meet singular matrices there
+    net = open(netlist).read()
+    m = re.search(r"^\.subckt\s+clk_delay\s.*?^\.ends", net, flags=re.M | re.S | re.I)
+    cells = re.findall(r"^(X\S+)\s[^\n]*\bclk_delay_cell\b", m.group(0), flags=re.M | re.I) if m else []
+    L += [f"Rflt{i} xdly.{x.lower()}.m 0 1e9" for i, x in enumerate(cells)]
+    # the operating point is found a little off the threshold first, then moved onto it
+    L += [".control", "option numdgt=12", "op", f"alter vf dc = {vm:.6f}"]
+    for c in codes:
+        # each code's operating point starts from the one before (alter, no reset)
+        L += [f"alter vc{b} dc = {((c >> b) & 1) * vdd:.6f}" for b in range(6)]
+        L += ["op"]
+        for k in free:
+            L += [f"let vfree = v({node[k]})", f'echo "dc_{c}_{k} = $&vfree"']
+        for k in free:
+            # noise writes two plots, the spectra and then the integrated noise (current): the one before it
+            L += [f"noise v({node[k]}) vf dec 10 1e6 4e11", "setplot previous",
+                  f"wrdata {spec_prefix}_{c}_{k}.txt onoise_spectrum"]
+    L += [".endc", ".end"]
+    return "\n".join(L) + "\n", free
+
+
+def read_spectrum(path):
+    """(freq, onoise_spectrum) from a wrdata file of a noise plot (two columns, no header)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no noise spectrum {path}: the noise analysis did not write it")
+    a = np.loadtxt(path, ndmin=2)
+    if a.shape[0] < 10 or a.shape[1] != 2 or not np.all(np.isfinite(a)) or np.any(np.diff(a[:, 0]) <= 0):
+        raise MeasureError(f"{path}: not a noise spectrum (two columns, rising frequency, 10 points or more)")
+    return a[:, 0], a[:, 1]
+
+
+def front_figures(w, vdd, fwd):
+    """The front run: source -> ck (settled), ck -> dck and dck -> ck0 at code 0, the phases' errors, and where
+    the divider starts after its reset: rst's falling mid-swing crossing t_rel and the source edge (index k1,
+    0 = the first after t = 0) whose dck edge made the first ck0 rise."""
+    t = w["time"]
+    half = vdd / 2
+    src = crossings(t, w["v(fp_s)"], half, "rise")
+    far = crossings(t, w["v(fp_far)"] - w["v(fn_far)"], 0.0, "rise")
+    ck = crossings(t, w["v(ck)"], half, "rise")
+    dck = crossings(t, w["v(dck)"], half, "rise")
+    ph = [crossings(t, w[f"v({c})"], half, "rise") for c in PHASES]
+    C = last_in(ck, REPLAY_FROM, SETTLED_TO - 250e-12, "settled rising ck edge")
+    S, K = source_edges(np.array([C]), far, src)
+    d_rx = C - S[0]
+    d0 = first_after(dck, C + 20e-12, "dck edge after the settled ck edge", T7) - C
+    div, div_spread = divider_delay(dck, ph[0], t_from=REPLAY_FROM, t_to=REPLAY_FROM + 2 * T35)
+    t_rel = float(crossings(t, w["v(rst)"], half, "fall")[0])
+    # reset holds ck0 low, so its first rise after the release is the divider's start, however late the path's
+    # first edges come (291.5 ps after the release at ss_0p665V_100C with wload = 2, past the 2 T7 of before)
+    E1 = first_after(ph[0], t_rel, "first ck0 edge after reset", REPLAY_FROM - t_rel)
+    D1 = last_in(dck, E1 - T7, E1, "dck edge of the first ck0 edge")
+    before = dck[dck < D1 - 1e-12]
+    D0 = float(before[-1]) if before.size else 0.0     # the dck edge before it, if the line made one by then
+    C1 = last_in(ck, D1 - d0 - 10e-12, D1 - d0 + 10e-12, "ck edge of the first ck0 edge")
+    _, K1 = source_edges(np.array([C1]), far, src)
+    E = last_in(ph[0], REPLAY_FROM - 0.2e-9, SETTLED_TO - T35 - 10e-12, "settled ck0 edge")
+    perr = phase_errors(ph[0], ph[1:], E + 1e-12)
+    return {"source_to_ck_s": d_rx, "line_delay_code0_s": d0, "divider_delay_s": div,
+            "divider_delay_spread_s": div_spread, "t_rst_release_s": t_rel, "first_dck_s": D1,
+            "dck_before_first_s": D0,
+            "first_source_index": int(K1[0]), "src_rise_s": src, "phase_error_s": perr}
+
+
+def line_delays_replay(t, ck, outs, vdd, edge=REPLAY_EDGE):
+    """ck -> out of each line on ck's edge-th rising crossing (R), the line running: out's rising crossing
+    nearest R + the first edge's delay from rest (out's first rising crossing more than 20 ps after ck's first),
+    within a quarter period (more than one edge is in flight in a long line, so the first rising crossing after
+    R may be the previous edge's). Returns (R, delays)."""
+    rises = crossings(t, ck, vdd / 2, "rise")
+    if rises.size < edge:
+        raise MeasureError(f"the replayed clock has {rises.size} rising edges, fewer than {edge}")
+    R1, R = rises[0], rises[edge - 1]
+    out = []
+    for o in outs:
+        xs = crossings(t, o, vdd / 2, "rise")
+        d_rest = first_after(xs, R1 + 20e-12, "rising edge of a line's out", t[-1]) - R1
+        near = xs[np.abs(xs - (R + d_rest)) < T7 / 4]
+        if near.size != 1:
+            raise MeasureError(f"{near.size} rising edges of a line's out within {T7 / 4 * 1e12:.0f} ps of "
+                               f"{(R + d_rest) * 1e12:.1f} ps (its running edge; want 1)")
+        out.append(near[0] - R)
+    return R, np.array(out)
+
+
+def divider_parity(d_line, t_rel, first_dck, dck_before, first_index, n_back=2):
+    """Which source edge starts the divider at each code, as the lane's reset does.
+
+    In the front run (code 0) the dck edge first_dck (from source edge first_index) started the divider and the
+    one before it, dck_before, did not: the divider's effective release lies in (max(t_rel, dck_before),
+    first_dck], t_rel being rst's mid-swing crossing. At code c every dck edge comes d_line[c] - d_line[0]
+    later. An earlier edge (first_dck - j T7 + that shift) that comes after first_dck certainly starts it; one
+    that falls inside the release interval may or may not (the code is marginal; first_index - j + 1 is
+    assumed). Returns (source index of each code's first ck0 edge, marginal codes)."""
+    lo = max(t_rel, dck_before)
+    ks, marginal = [], []
+    for c, dl in enumerate(d_line):
+        shift = dl - d_line[0]
+        k = first_index
+        for j in range(1, n_back + 1):
+            t_j = first_dck - j * T7 + shift
+            if t_j > first_dck:
+                k = first_index - j
+            elif t_j > lo:
+                marginal.append(c)
+                break
+            else:
+                break
+        if k < 0:
+            raise MeasureError("the divider would start before the first source edge")
+        ks.append(k)
+    return np.array(ks), marginal
+
+
+def measure_clock(header, netlist, d, vdd, fwd_clock_phase_s=None, jitter_codes=(0, 63)):
+    """Part 'clock' (transistors): path_delay_s at every code, phase_error_s, fwd_clock_phase_s, jitter_rms_s.
+
+    Two transients. The front run (clock_front_deck): the whole path at code 0 to FRONT_STOP gives source -> ck
+    (traced edge by edge: the bench source, the far end of channel_ck, clk_rx's ck), the divider's dck -> ck0,
+    its phases, and where its reset lets it start. The lines run (clock_lines_deck): clk_delay at each of the 64
+    codes on the recorded ck, ckb, each with a divider as its load, gives ck -> out of each code. (The code is
+    static in each: the cell ramps a live code change over nanoseconds, so a code sweep in one transient would
+    cost far more.) path_delay_s[c] = source -> ck + ck -> out(c) + dck -> ck0 + T7 when, at that code, the
+    divider starts on a source edge that rises with the TX ck180 (odd index) rather than with ck0, so that every
+    path delay counts from a forwarded edge that rises with the TX ck0. jitter_rms_s: the delay line's from
+    .noise, the worse of codes 0 and 63 (delay_line_jitter)."""
+    os.makedirs(d, exist_ok=True)
+    common.write_spiceinit(d)
+    if fwd_clock_phase_s is None:
+        fwd_clock_phase_s = ldeck.read_codes(os.path.join(ROOT, "lane", "codes.toml"))["bench"][
+            "fwd_clock_phase_ps"] * 1e-12
+    wave = os.path.join(d, "clock_front_wave.txt")
+    text, vecs = clock_front_deck(header, netlist, wave, fwd_clock_phase_s)
+    cpu = _run(d, "clock_front", text)
+    w = read_wrdata(wave, expect=vecs, t_end=FRONT_STOP)
+    fr = front_figures(w, vdd, fwd_clock_phase_s)
+    g, ckr, ckbr = replay_segment(w["time"], w["v(ck)"], w["v(ckb)"], vdd)
+    prefix = os.path.join(d, "clock_line")
+    cpu += _run(d, "clock_lines", clock_lines_deck(header, netlist, g, ckr, ckbr, prefix, vdd, jitter_codes))
+    d_line, waves = [], {}
+    for c in range(N_CODES):
+        wc = read_wrdata(f"{prefix}_{c}.txt", expect=["v(ck)", "v(o)"])
+        R, dl = line_delays_replay(wc["time"], wc["v(ck)"], [wc["v(o)"]], vdd)
+        d_line.append(dl[0])
+        if c in jitter_codes:
+            waves[c] = (wc, R)
+    d_line = np.array(d_line)
+    ks, marginal = divider_parity(d_line, fr["t_rst_release_s"], fr["first_dck_s"], fr["dck_before_first_s"],
+                                  fr["first_source_index"])
+    if ks[0] != fr["first_source_index"]:
+        raise MeasureError("the parity rule does not reproduce the front run's divider start at code 0")
+    parity = ks % 2
+    path = fr["source_to_ck_s"] + d_line + fr["divider_delay_s"] + parity * T7
+    slopes = {}
+    for c in jitter_codes:
+        wc, R = waves[c]
+        nodes = [wc[f"v(xl.n{k}a)"] for k in range(17)] + [wc["v(o)"]]
+        slopes[c] = edge_slopes(wc["time"], nodes, vdd, R, first_rising=False)[1]
+    jit, per_node, cpu_n, vm = delay_line_jitter(header, netlist, d, vdd, slopes, jitter_codes)
+    steps = np.diff(path)
+    check = {"line_delay_s": d_line.tolist(), "source_to_ck_s": fr["source_to_ck_s"],
+             "line_delay_code0_front_minus_replay_s": fr["line_delay_code0_s"] - d_line[0],
+             "divider_delay_s": fr["divider_delay_s"], "divider_delay_spread_s": fr["divider_delay_spread_s"],
+             "divider_start_source_index": ks.tolist(), "divider_start_marginal_codes": marginal,
+             "range_s": float(path[-1] - path[0]), "max_step_s": float(np.max(steps)),
+             "min_step_s": float(np.min(steps)),
+             "jitter_rms_s_at_code": {str(c): jit[c] for c in jitter_codes},
+             "jitter_per_node_s": {str(c): per_node[c] for c in jitter_codes},
+             "node_slopes_v_per_s": {str(c): slopes[c].tolist() for c in jitter_codes},
+             "noise_threshold_v": vm, "cpu_s": cpu + cpu_n}
+    return {"path_delay_s": [float(v) for v in path], "fwd_clock_phase_s": fwd_clock_phase_s,
+            "phase_error_s": fr["phase_error_s"], "jitter_rms_s": max(jit.values()), "check": check}
+
+
+def delay_line_jitter(header, netlist, d, vdd, slopes, jitter_codes=(0, 63)):
+    """Jitter of the delay line at each code: .noise of each node with its driving inverter at its switching
+    threshold (noise_deck, both halves of the chain), each node's noise integrated to its edge's bandwidth and
+    divided by its edge's slope (jitter_from_noise), summed in power over the 18 stages."""
+    half = vdd / 2
+    psd = {c: [None] * 18 for c in jitter_codes}
+    cpu = _run(d, "clock_vm", threshold_deck(header, netlist))
+    vm = read_figures(os.path.join(d, "clock_vm.log"), ["switch_threshold"])["switch_threshold"]
+    f = None
+    for parity_forced, c in [(pf, c) for pf in (0, 1) for c in jitter_codes]:
+        tag = f"clock_noise{parity_forced}_{c}"
+        # the default operating-point search first; where it fails, the transient operating point alone
+        for optran in (False, True):
+            ntext, free = noise_deck(header, netlist, parity_forced, (c,), os.path.join(d, tag), vm, vdd, optran)
+            try:
+                cpu += _run(d, tag, ntext)
+                break
+            except common.SimError:
+                if optran:
+                    raise
+        fig = read_figures(os.path.join(d, tag + ".log"), [f"dc_{c}_{k}" for k in free])
+        for k in free:
+            f, s = read_spectrum(os.path.join(d, f"{tag}_{c}_{k}.txt"))
+            psd[c][k] = s ** 2
+            if abs(fig[f"dc_{c}_{k}"] - half) > 0.1 * vdd:
+                raise MeasureError(f"noise point: node {k} at {fig[f'dc_{c}_{k}']:.3f} V, not near vdd/2")
+    jit, per_node = {}, {}
+    for c in jitter_codes:
+        jit[c], per_node[c] = jitter_from_noise(f, psd[c], slopes[c], vdd)
+    return jit, per_node, cpu, vm

@@ -1,0 +1,204 @@
+"""The arithmetic of blocks/clock.py (the forwarded-clock path) on synthetic waveforms with known answers: the delay
+line's running edges, the replayed clock, the divider's start, delay and phases, the source edges, the front run's
+figures, the chain's edge slopes, the jitter from noise; and what must fail (missing edges, a garbled spectrum)."""
+import math
+
+import numpy as np
+import pytest
+
+from blocks import clock as C
+
+UI = C.UI
+T7 = C.T7
+T35 = C.T35
+
+
+def synthetic_clock(t, first, period, vdd=0.7, tau=3e-12):
+    return vdd / 2 * (1 + np.tanh(np.sin(2 * np.pi * (t - first) / period) / 0.3))
+
+
+def test_line_delays_replay_and_missing_edge():
+    vdd = 0.7
+    T = C.T7
+    t = np.arange(0, C.REPLAY_LEN, 0.5e-12)
+    r = 20e-12 + T * np.arange(C.REPLAY_EDGE)            # ck's rising edges, the timed one last
+
+    def square(edges, w):
+        """A clock that rises at each of edges and falls half a period later."""
+        v = np.zeros_like(t)
+        for e in edges:
+            v += np.tanh((t - e) / w) - np.tanh((t - e - T / 2) / w)
+        return vdd / 2 * np.clip(v, 0, 2)
+
+    ck = square(r, 4e-12)
+    # lines whose first edge from rest is slower than their running edges (as a loaded node that starts a running
+    # edge short of the rail): a short line, and a long one (209.2 ps from rest, 199.8 running, as at code 53 at
+    # ss with wload = 2), where the previous edge's out also rises after the timed ck edge
+    lines = [(60e-12, 60e-12), (61.3e-12, 60.1e-12), (209.2e-12, 199.8e-12)]
+    outs = [square([r[0] + d_rest] + list(r[1:] + d_run), 5e-12) for d_rest, d_run in lines]
+    R, got = C.line_delays_replay(t, ck, outs, vdd)
+    assert R == pytest.approx(r[-1], abs=0.05e-12)
+    assert np.allclose(got, [d for _, d in lines], atol=0.05e-12)
+    with pytest.raises(C.MeasureError):
+        C.line_delays_replay(t, ck, [np.zeros_like(t)], vdd)
+    with pytest.raises(C.MeasureError):
+        C.line_delays_replay(t, np.zeros_like(t), outs, vdd)
+    with pytest.raises(C.MeasureError):                  # fewer rising edges than the one to time
+        C.line_delays_replay(t, square(r[:2], 4e-12), outs, vdd)
+
+
+def test_replay_segment_starts_before_a_rise():
+    vdd = 0.7
+    t = np.arange(0, 1.6e-9, 0.5e-12)
+    ck = synthetic_clock(t, 0.3e-9, T7)
+    ckb = vdd - ck
+    g, a, b = C.replay_segment(t, ck, ckb, vdd, t_from=1.15e-9, length=0.3e-9)
+    assert a[0] < 0.01 and b[0] > vdd - 0.01
+    r = C.crossings(g, a, vdd / 2, "rise")
+    assert r[0] == pytest.approx(20e-12, abs=0.1e-12)     # 20 ps before the first rise after t_from
+    with pytest.raises(C.MeasureError):
+        C.replay_segment(t, ck, ckb, vdd, t_from=1.5e-9, length=0.3e-9)
+
+
+def test_divider_parity_follows_the_release():
+    # code 0: the dck edge at 545 ps (source edge 2) started the divider, the one at 402 ps did not; rst's
+    # mid-swing crossing at 536 ps: the release lies in (536, 545] ps
+    d_line = np.array([60e-12, 70e-12, 200e-12, 210e-12, 60e-12 + T7 + 5e-12])
+    ks, marginal = C.divider_parity(d_line, 536e-12, 545e-12, 545e-12 - T7, 2)
+    # +10 ps: the earlier edge at 412 ps, still before the release; +140 ps: at 542 ps, inside it (marginal);
+    # +150 ps: at 552 ps, after the edge that started it: it starts it (one source edge earlier);
+    # T7 + 5 ps: the edge two back (at 407 ps) is still early, so one back
+    assert list(ks) == [2, 2, 2, 1, 1]
+    assert marginal == [2]
+    # unequal values in the other order
+    ks2, m2 = C.divider_parity(d_line[::-1], 536e-12, 545e-12 + T7 + 5e-12, 545e-12 + 5e-12, 3)
+    assert ks2[0] == 3
+    with pytest.raises(C.MeasureError):
+        C.divider_parity(np.array([0.0, T7 + 20e-12]), 536e-12, 545e-12, 402e-12, 0)
+
+
+def test_source_edges_count_from_start():
+    src = 100e-12 + T7 * np.arange(30)
+    far = src + 199e-12
+    ck = far + 30e-12
+    S, K = C.source_edges(ck[[3, 10, 17]], far, src)
+    assert np.allclose(S, src[[3, 10, 17]]) and list(K) == [3, 10, 17]
+    with pytest.raises(C.MeasureError):
+        C.source_edges(ck[[3]], far + 0.6 * T7, src)                # no far-end crossing before the ck edge
+
+
+def test_divider_delay_and_phase_errors():
+    dck = 0.5e-9 + T7 * np.arange(20)
+    ck0 = dck[1::2] + 26e-12
+    ck0[3] += 1e-12
+    med, spread = C.divider_delay(dck, ck0, 0.0)
+    assert med == pytest.approx(26e-12) and spread == pytest.approx(1e-12)
+    E = ck0[4]
+    ck90 = np.array([E + UI + 1e-12])
+    ck180 = np.array([E + 2 * UI - 2e-12])
+    ck270 = np.array([E + 3 * UI + 0.5e-12])
+    e = C.phase_errors(ck0, [ck90, ck180, ck270], E + 1e-12)
+    assert np.allclose(e, [0, 1e-12, -2e-12, 0.5e-12])
+    swapped = C.phase_errors(ck0, [ck180, ck90, ck270], E + 1e-12)   # a swapped phase shows as a large error
+    assert abs(swapped[1]) > 0.9 * UI
+    with pytest.raises(C.MeasureError):
+        C.phase_errors(ck0, [ck90, np.array([]), ck270], E + 1e-12)
+
+
+def synthetic_front(div, k_start, vdd=0.7, d_far=200e-12, d_rx=230e-12, d_line=60e-12, ck0_at=2.33e-9,
+                    t_rel=536e-12):
+    """The front run's waveforms to C.FRONT_STOP: source edges from t_s every T7, the far end d_far and ck d_rx
+    after them, dck d_line after ck (ck and dck only from source edge k_start on: the path's start-up), rst falling
+    at t_rel, and ck0 rising div after the first dck edge after t_rel, then every T35 (one settled edge at
+    ck0_at), its phases UI apart. Every clock is low before its first edge."""
+    t = np.arange(0, C.FRONT_STOP, 0.5e-12)
+    t_s = (ck0_at - d_rx - d_line - div) % (2 * T7)
+
+    def gated(first, period):
+        return synthetic_clock(t, first, period, vdd) * (t > first - period / 4)
+    t_ck = t_s + d_rx + k_start * T7
+    dck_first = t_ck + d_line
+    while dck_first <= t_rel:
+        dck_first += T7
+    e1 = dck_first + div
+    w = {"time": t, "v(fp_s)": gated(t_s, T7), "v(ck)": gated(t_ck, T7), "v(dck)": gated(t_ck + d_line, T7),
+         "v(rst)": vdd / 2 * (1 - np.tanh((t - t_rel) / 5e-12))}
+    w["v(fp_far)"] = gated(t_s + d_far, T7)
+    w["v(fn_far)"] = vdd - w["v(fp_far)"]
+    for p, ck in enumerate(C.PHASES):
+        w[f"v({ck})"] = gated(e1 + p * UI, T35)
+    return w, t_s, dck_first
+
+
+@pytest.mark.parametrize("div, k_start, k1", [
+    (54.8e-12, 0, 0),     # tt_0p70V_25C, wload = 2: ck0 at 2326 and 2612 ps; a stop at 2.6 ns held only the first
+    (74.8e-12, 2, 2)])    # ss_0p665V_100C, wload = 2: dck -> ck0 over 0.5 T7, the first ck0 rise 291 ps after rst
+def test_front_figures_time_the_divider_on_two_edges(div, k_start, k1):
+    w, t_s, dck_first = synthetic_front(div, k_start)
+    fr = C.front_figures(w, 0.7, 0.0)
+    assert fr["divider_delay_s"] == pytest.approx(div, abs=0.02e-12)
+    assert fr["divider_delay_spread_s"] < 0.02e-12
+    assert fr["source_to_ck_s"] == pytest.approx(230e-12, abs=0.02e-12)
+    assert fr["line_delay_code0_s"] == pytest.approx(60e-12, abs=0.02e-12)
+    assert fr["first_dck_s"] == pytest.approx(dck_first, abs=0.02e-12) and fr["dck_before_first_s"] == 0.0
+    assert fr["first_source_index"] == k1
+    assert np.allclose(fr["phase_error_s"], 0.0, atol=0.02e-12)
+
+
+def test_edge_slopes_alternate_along_chain():
+    vdd = 0.7
+    t = np.arange(0, 400e-12, 0.25e-12)
+    taus = [3e-12, 5e-12, 4e-12]
+    nodes = []
+    for k, tau in enumerate(taus):
+        tc = 100e-12 + 10e-12 * k
+        s = 1 if k % 2 else -1                  # node 0 falls, node 1 rises, node 2 falls
+        nodes.append(vdd / 2 * (1 + s * np.tanh((t - tc) / tau)))
+    times, slopes = C.edge_slopes(t, nodes, vdd, 90e-12, first_rising=False)
+    assert np.allclose(times, [100e-12, 110e-12, 120e-12], atol=0.01e-12)
+    assert np.allclose(slopes, [vdd / (2 * tau) for tau in taus], rtol=0.03)
+    with pytest.raises(C.MeasureError):
+        C.edge_slopes(t, nodes, vdd, 90e-12, first_rising=True)   # the first node never rises there
+
+
+def test_jitter_from_flat_noise():
+    vdd = 0.7
+    f = np.logspace(6, np.log10(4e11), 200)
+    s1, s2 = 1e-18, 4e-18                       # V^2/Hz
+    sr1, sr2 = 5e10, 2e10                       # V/s
+    tot, per = C.jitter_from_noise(f, [np.full_like(f, s1), np.full_like(f, s2)], [sr1, sr2], vdd)
+    b1, b2 = sr1 / (2 * vdd), sr2 / (2 * vdd)          # no pole in range: the PSD up to 1 / (2 tau)
+    want = [math.sqrt(s1 * (b1 - 1e6)) / sr1, math.sqrt(s2 * (b2 - 1e6)) / sr2]
+    assert np.allclose(per, want, rtol=1e-3)
+    assert tot == pytest.approx(math.hypot(*want), rel=1e-3)
+    with pytest.raises(C.MeasureError):
+        C.jitter_from_noise(f, [np.full_like(f, s1)], [1e13], vdd)  # bandwidth past the analysed range
+
+
+def test_jitter_single_pole_node():
+    vdd = 0.7
+    f = np.logspace(6, np.log10(4e11), 400)
+    s0, fp, sr = 1e-14, 1e9, 2e10                  # a slow node (pole 1 GHz) and a 35 ps edge
+    psd = s0 / (1 + (f / fp) ** 2)
+    got_s0, got_fp = C.node_pole(f, psd)
+    assert got_fp == pytest.approx(fp, rel=0.02) and got_s0 == pytest.approx(s0, rel=0.02)
+    tau = vdd / sr
+    want = math.sqrt(s0 * (2 * math.pi * fp) ** 2 * tau / 2) / sr
+    tot, per = C.jitter_from_noise(f, [psd], [sr], vdd)
+    assert tot == pytest.approx(want, rel=0.05)
+    # a fast node (pole far above 1 / (2 tau)): the plateau up to 1 / (2 tau) is the smaller
+    psd2 = s0 / (1 + (f / 2e11) ** 2)
+    tot2, _ = C.jitter_from_noise(f, [psd2], [sr], vdd)
+    assert tot2 == pytest.approx(math.sqrt(s0 * (sr / (2 * vdd) - 1e6)) / sr, rel=0.02)
+
+
+def test_read_spectrum_garbled(tmp_path):
+    p = tmp_path / "s.txt"
+    p.write_text("\n".join(f"{f:.6e} {1e-9:.6e}" for f in np.logspace(6, 11, 20)) + "\n")
+    f, s = C.read_spectrum(str(p))
+    assert f.size == 20 and np.all(s == 1e-9)
+    p.write_text("1e6 1e-9\n1e7 1e-9\n")
+    with pytest.raises(C.MeasureError):
+        C.read_spectrum(str(p))
+    with pytest.raises(C.MeasureError):
+        C.read_spectrum(str(tmp_path / "none.txt"))

@@ -1,7 +1,7 @@
 # Divider start after reset: which forwarded edge ck0 follows moves with the corner and the delay code
 
 ## What was seen
-blocks/link.py measure_clock runs the forwarded-clock path as the lane does (rst falling at T_RST = 528.6 ps
+blocks/clock.py measure_clock runs the forwarded-clock path as the lane does (rst falling at T_RST = 528.6 ps
 through 100 ohm with a 15 ps ramp, mid-swing at 536.1 ps at the divider's pin) and traces the first ck0 edge back
 to the bench source edge that caused it (transistors, code 0, run folders /tmp/w_link/run_* of that task):
 - tt_0p70V_25C: the first rising edge that clk_delay puts out at all (556.7 ps, from source edge 1, the one that

@@ -87,7 +87,7 @@ ss_0p665V_100C, wload = 1: every figure is the same with this change as without 
 mismatch/run.py (a copy, run with the sign-off's environment on the same header and cells) and the new one give
 the same 7.054 mV, seed 14, phase 0, low threshold, and every other printed line is the same too. Before the wire
 was added, all 41 decks were the same text; with it, 37 decks differ and no figure moves. That is not the CI
-run's 4.946 mV (seed 17), because the tree under the bench has changed since that run. blocks/link.py now times
+run's 4.946 mV (seed 17), because the tree under the bench has changed since that run. blocks/clock.py now times
 the model's clock path from a running clock. At ss that moved the nominal training's delay code from 42 to 43 and
 the targets of phase 0 from -87.747 / -1.155 / 87.857 mV to -87.506 / -1.309 / 87.383 mV. seed_14's low
 threshold then lands on code 8, not 7: model threshold -84.20 mV, effective -80.45 mV, against the target's

@@ -9,7 +9,7 @@ At wload = 1 the same corner's eye lay 3.6 ps after the instant. The training ce
 so the model's timing was off against the lane's.
 
 ## Cause
-The model's clock path (blocks/link.py measure_clock) is source -> ck + ck -> out of the delay line at the code +
+The model's clock path (blocks/clock.py measure_clock) is source -> ck + ck -> out of the delay line at the code +
 dck -> ck0, the middle term from the lines run, which drove each code's line from rest and timed its first
 rising edge. That first edge is slower than a running one at the heavy codes (the likely reason: the loaded
 nodes do not settle within a half period, so a running clock starts each edge short of the rail and crosses
@@ -25,7 +25,7 @@ The lines run replays the recorded clock for four periods and times each code's 
 line). The front run lasts to 2.99 ns to hold the longer replay. Runs of measure_clock after the change
 (schematic): ss wload = 2 code 53 538.5 ps (lane 536.2), ss wload = 1 code 41 459.9 ps (lane 459.4), range
 116.7 ps at ss (the delay bench, a separate deck, gives 117.1). The part's CPU grew from about 50 s to 134 to
-157 s. tests/test_blocks_link.py has lines whose first edge is slower than their running ones, a long line
+157 s. tests/test_blocks_clock.py has lines whose first edge is slower than their running ones, a long line
 among them.
 
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 In the wire-load study (`make wireloads`, signoff sim ... --at wload=2), the benches blocks and lane stopped at
-tt_0p70V_25C and ss_0p665V_100C in blocks/link.py's slicer measurement: "cycle 0: 2 input zero crossings near
+tt_0p70V_25C and ss_0p665V_100C in blocks/slicer.py's measurement: "cycle 0: 2 input zero crossings near
 the clock edge (want 1)". At wload = 1 the same measurement had run at every corner.
 
 ## Cause
@@ -15,14 +15,14 @@ was a measurement's margin, not the design's.
 ## Fix
 The window is 0.3 T35 (85.7 ps): it holds every swept instant and leaves out the return. Where the old window
 found one crossing, that crossing was the swept one, which lies within the new window too, so every run that
-passed before gives the same figures. tests/test_blocks_link.py has a case with the return 100 ps after the
+passed before gives the same figures. tests/test_blocks_slicer.py has a case with the return 100 ps after the
 edge, which the old window took in.
 
 ## Then, at ss_0p665V_100C with wload = 2
 What was seen: with the window mended, the benches blocks and lane at ss_0p665V_100C with wload = 2 stopped in the
-same measurement's second pass: "slicer ramps overlap: tau out of range" (blocks/link.py slicer_deck).
+same measurement's second pass: "slicer ramps overlap: tau out of range" (blocks/slicer.py slicer_deck).
 
-Cause: the deck, not the slicer. The runs below are blocks/link.py measure_slicer on the schematic, called from a
+Cause: the deck, not the slicer. The runs below are blocks/slicer.py measure_slicer on the schematic, called from a
 script on the sign-off headers and netlists (run folder /tmp/wl2 of that task). The deck sets each ramp's zero
 crossing at tau - lag (lag = 20 ps) after the clock edge at the bench source, and each ramp reaches its end
 SLICER_TR = 60 ps after its crossing; the end must come before the return, which began 110 ps after the source
@@ -50,7 +50,7 @@ aperture is 12.2 ps at tt with wload = 1 (0.9 ps later) and 24.9 ps at ss with w
 rises in 68.8 ps, about what ck0 does in the clock path's front run at ss with wload = 2 (69.7 ps, peak 0.631 V of
 0.665 V).
 
-Fix (blocks/link.py): the ramp's return starts 140 ps after the source edge (SLICER_RET), so tau can go up to
+Fix (blocks/slicer.py): the ramp's return starts 140 ps after the source edge (SLICER_RET), so tau can go up to
 100 ps. The return ends 180 ps after the edge, before the next ramp can start (189.7 ps at the smallest tau of
 -16 ps). The return's zero crossing comes 136.2 ps (ss with wload = 2) to 154.4 ps (ff with wload = 1) after the
 slicer's clock edge, outside the 85.7 ps window.
@@ -59,13 +59,13 @@ it. Any flip that the coarse sweep can bracket leaves the fine sweep under 100 p
 after, at all three corners: the same decisions at every point, and every instant within 1e-6 relative (the
 aperture at tt 11.353427 ps before, 11.353424 ps after; the offset 50.3 nV both times, 4 pV apart), because the extra coarse
 points move the fine sweep's centre by a few femtoseconds. The part's CPU time grew by about a fifth (26 coarse
-cycles, not 22). tests/test_blocks_link.py test_slicer_deck_holds_a_late_flip builds the deck for the fine sweep of
+cycles, not 22). tests/test_blocks_slicer.py test_slicer_deck_holds_a_late_flip builds the deck for the fine sweep of
 ss with wload = 2 (tau 60 to 72 ps), which the old deck refused. It samples the deck's own ramps at 21.9 ps after a
 clock edge 32.5 ps after the source, and reads the flip back at 21.9 ps.
 
 ## And at tt_0p70V_25C with wload = 2
 What was seen: the benches blocks and lane at tt_0p70V_25C with wload = 2 passed the slicer measurement and stopped
-in the clock path's: "fewer than two ck0 edges to time the divider" (blocks/link.py front_figures).
+in the clock path's: "fewer than two ck0 edges to time the divider" (blocks/clock.py front_figures).
 
 Cause: the measurement's window, not the divider. The front run (schematic, code 0) stopped at 2.6 ns, and the
 divider was timed on the ck0 edges after 2.1 ns. That is 500 ps, less than two 3.5 GHz periods (571.4 ps), so it
@@ -87,7 +87,7 @@ wload of wire and the receiver's clock inputs on ck0) adds the other 52 ps. ck0 
 at 0.631 V of 0.665 V in its half period. That is a weak output stage for twice the wire (a note for
 clk_div2quad, not a stop: the phases still come 71.4 ps apart, within 0.49 ps).
 
-Fix (blocks/link.py): the front run goes on to FRONT_STOP = 2.1 ns + 2 T35 + 0.1 ns (2.771 ns). The divider is
+Fix (blocks/clock.py): the front run goes on to FRONT_STOP = 2.1 ns + 2 T35 + 0.1 ns (2.771 ns). The divider is
 timed on the ck0 edges within two 3.5 GHz periods after 2.1 ns, exactly two whatever the path's delay. The settled
 ck and ck0 edges for source to ck, the line at code 0 and the phase errors are still taken before 2.6 ns
 (SETTLED_TO), so they are the same edges as before. The dck edge of a ck0 edge is now searched for over one 7 GHz
@@ -99,7 +99,7 @@ With wload = 2 the part now runs:
 - ss: 74.78 ps, 142.71 ps, 2.68 ps, 0.49 ps, 0.435 ps.
 
 At ss with wload = 2 all 64 codes are marked marginal for the divider's start edge (the first dck edge there is
-the line's very first; docs/failures/clk_div2quad-start-after-reset.md). tests/test_blocks_link.py
+the line's very first; docs/failures/clk_div2quad-start-after-reset.md). tests/test_blocks_clock.py
 test_front_figures_time_the_divider_on_two_edges feeds front_figures synthetic front runs with the timing of tt and
 of ss with wload = 2. The old code stopped on both; the new one gives back the divider's delay, source to ck, the
 line's delay, the start edge and zero phase errors.
