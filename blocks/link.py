@@ -1,6 +1,7 @@
 """Block measurements of one corner for the model's part link (the TX path's pulse responses), and every part of
 one corner (measure_all_link): link here, dac (blocks/dac.py), slicer (blocks/slicer.py), clock (blocks/clock.py)
-and noise (the specification's assumptions).
+and noise (the specification's assumptions). measure_all_link runs the four benches side by side, each in a process
+and a sub-folder of its own, IPAM_JOBS of them at once (default: min(4, the machine's CPU count)).
 
 How the benches write, run and read their decks, and how every block is driven and loaded as in the lane:
 blocks/decks.py, which holds what their decks share.
@@ -22,9 +23,14 @@ cheap run of the channel and receiver alone (50 ohm source, one symbol) scaled t
 The arithmetic that turns waveforms into figures is in plain functions (pulse extraction, superposition, the
 tail's continuation, cursors) with pytest cases in tests/test_blocks_link.py.
 """
+import concurrent.futures
 import math
+import multiprocessing
 import os
+import re
 import sys
+import time
+from concurrent.futures.process import BrokenProcessPool
 
 import numpy as np
 
@@ -348,11 +354,89 @@ def noise_part():
     return {"rj_rms_s": 0.6e-12, "rj_paths": 2, "vn_rms_v": 1e-3}
 
 
-def measure_all_link(header, netlist, d, vdd, driver_codes, term_trim=None):
-    """Parts link, dac, slicer, clock and noise of one corner (transistors), each in a sub-folder of d."""
-    out = {"link": measure_link(header, netlist, os.path.join(d, "link"), vdd, driver_codes, term_trim),
-           "dac": bdac.measure_dac(header, netlist, os.path.join(d, "dac"), vdd),
-           "slicer": bslicer.measure_slicer(header, netlist, os.path.join(d, "slicer"), vdd),
-           "clock": bclock.measure_clock(header, netlist, os.path.join(d, "clock"), vdd),
-           "noise": noise_part()}
+PARTS = ("link", "dac", "slicer", "clock")     # the result's order, and which error is raised when several fail
+# the order in which they start: the longest first (at tt about 4+, 2.5, 0.5 and 0.3 minutes), so that with fewer
+# workers than parts the short ones fill in behind the long ones
+START_ORDER = ("clock", "link", "slicer", "dac")
+
+
+def jobs_from_env(environ=None):
+    """How many parts run at once: IPAM_JOBS, or min(4, the machine's CPU count) when it is unset or empty; any
+    other value than a whole number of 1 or more is an error."""
+    env = os.environ if environ is None else environ
+    v = env.get("IPAM_JOBS", "").strip()
+    if not v:
+        return min(4, os.cpu_count() or 1)
+    if not re.fullmatch(r"\d+", v) or int(v) < 1:
+        raise common.SimError(f"IPAM_JOBS = {v!r}: want a whole number of workers, 1 or more")
+    return int(v)
+
+
+def _timed(fn, args):
+    """(fn(*args), its wall seconds), in the process that runs it."""
+    t0 = time.monotonic()
+    out = fn(*args)
+    return out, time.monotonic() - t0
+
+
+def run_parts(calls, jobs, start_order=()):
+    """{name: (fn(*args), wall seconds)} for calls = {name: (fn, args)}, in the order of calls.
+
+    jobs = 1: here, one after the other in the order of calls, the first failure raised at once. jobs > 1: at
+    most jobs at once, each call in a worker process of its own (spawned, so that it shares nothing with the
+    caller but its arguments; its ngspice runs are that process's children, whose CPU time common.run_ngspice
+    counts), started in start_order (then the rest). When a call fails, the calls not yet started are cancelled
+    and the running ones finish; then the error of the first failed call in the order of calls is raised, as
+    that call raised it (a worker that dies raises SimError)."""
+    if int(jobs) < 1:
+        raise ValueError(f"run_parts: {jobs} workers")
+    names = list(calls)
+    if int(jobs) == 1:
+        return {n: _timed(*calls[n]) for n in names}
+    order = [n for n in start_order if n in calls] + [n for n in names if n not in start_order]
+    done, errors = {}, {}
+    ctx = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(int(jobs), len(names)), mp_context=ctx) as ex:
+        futures = {ex.submit(_timed, *calls[n]): n for n in order}
+        for f in concurrent.futures.as_completed(futures):
+            n = futures[f]
+            try:
+                done[n] = f.result()
+            except concurrent.futures.CancelledError:
+                continue
+            except BrokenProcessPool as e:
+                errors[n] = common.SimError(f"part {n}: its worker process died ({e})")
+            except Exception as e:      # noqa: BLE001 -- every error of a part is raised below, as it was raised
+                errors[n] = e
+            if errors:
+                for g in futures:
+                    g.cancel()
+    if errors:
+        raise errors[next(n for n in names if n in errors)]
+    return {n: done[n] for n in names}
+
+
+def measure_all_link(header, netlist, d, vdd, driver_codes, term_trim=None, jobs=None):
+    """Parts link, dac, slicer, clock and noise of one corner (transistors), each in a sub-folder of d.
+
+    The four benches run side by side (run_parts), jobs at once (default: IPAM_JOBS, jobs_from_env); a failure of
+    any fails the call with that part's error. Each part's check carries its CPU seconds (cpu_s: its ngspice runs)
+    and its wall seconds (wall_s); both are printed, a line a part, and the four parts' wall seconds together."""
+    jobs = jobs_from_env() if jobs is None else int(jobs)
+    calls = {"link": (measure_link, (header, netlist, os.path.join(d, "link"), vdd, driver_codes, term_trim)),
+             "dac": (bdac.measure_dac, (header, netlist, os.path.join(d, "dac"), vdd)),
+             "slicer": (bslicer.measure_slicer, (header, netlist, os.path.join(d, "slicer"), vdd)),
+             "clock": (bclock.measure_clock, (header, netlist, os.path.join(d, "clock"), vdd))}
+    t0 = time.monotonic()
+    res = run_parts(calls, jobs, START_ORDER)
+    wall = time.monotonic() - t0
+    out = {}
+    for n in PARTS:
+        r, w = res[n]
+        r["check"]["wall_s"] = w
+        out[n] = r
+        print(f"# part {n}: {r['check']['cpu_s']:.1f} CPU s, {w:.1f} s wall", flush=True)
+    cpu = sum(out[n]["check"]["cpu_s"] for n in PARTS)
+    print(f"# parts {', '.join(PARTS)}: {cpu:.1f} CPU s, {wall:.1f} s wall, {jobs} at once", flush=True)
+    out["noise"] = noise_part()
     return out
