@@ -11,6 +11,7 @@ from blocks import clock as C
 UI = C.UI
 T7 = C.T7
 T35 = C.T35
+PS = 1e12                   # seconds to ps: every time below is compared in ps with an explicit tolerance
 
 
 def synthetic_clock(t, first, period, vdd=0.7, tau=3e-12):
@@ -37,8 +38,8 @@ def test_line_delays_replay_and_missing_edge():
     lines = [(60e-12, 60e-12), (61.3e-12, 60.1e-12), (209.2e-12, 199.8e-12)]
     outs = [square([r[0] + d_rest] + list(r[1:] + d_run), 5e-12) for d_rest, d_run in lines]
     R, got = C.line_delays_replay(t, ck, outs, vdd)
-    assert R == pytest.approx(r[-1], abs=0.05e-12)
-    assert np.allclose(got, [d for _, d in lines], atol=0.05e-12)
+    assert R * PS == pytest.approx(r[-1] * PS, abs=0.05)
+    assert np.allclose(got * PS, [d * PS for _, d in lines], rtol=0, atol=0.05)
     with pytest.raises(C.MeasureError):
         C.line_delays_replay(t, ck, [np.zeros_like(t)], vdd)
     with pytest.raises(C.MeasureError):
@@ -55,7 +56,7 @@ def test_replay_segment_starts_before_a_rise():
     g, a, b = C.replay_segment(t, ck, ckb, vdd, t_from=1.15e-9, length=0.3e-9)
     assert a[0] < 0.01 and b[0] > vdd - 0.01
     r = C.crossings(g, a, vdd / 2, "rise")
-    assert r[0] == pytest.approx(20e-12, abs=0.1e-12)     # 20 ps before the first rise after t_from
+    assert r[0] * PS == pytest.approx(20, abs=0.1)        # 20 ps before the first rise after t_from
     with pytest.raises(C.MeasureError):
         C.replay_segment(t, ck, ckb, vdd, t_from=1.5e-9, length=0.3e-9)
 
@@ -82,7 +83,7 @@ def test_source_edges_count_from_start():
     far = src + 199e-12
     ck = far + 30e-12
     S, K = C.source_edges(ck[[3, 10, 17]], far, src)
-    assert np.allclose(S, src[[3, 10, 17]]) and list(K) == [3, 10, 17]
+    assert np.allclose(S * PS, src[[3, 10, 17]] * PS, rtol=0, atol=1e-6) and list(K) == [3, 10, 17]
     with pytest.raises(C.MeasureError):
         C.source_edges(ck[[3]], far + 0.6 * T7, src)                # no far-end crossing before the ck edge
 
@@ -92,13 +93,13 @@ def test_divider_delay_and_phase_errors():
     ck0 = dck[1::2] + 26e-12
     ck0[3] += 1e-12
     med, spread = C.divider_delay(dck, ck0, 0.0)
-    assert med == pytest.approx(26e-12) and spread == pytest.approx(1e-12)
+    assert med * PS == pytest.approx(26, abs=1e-6) and spread * PS == pytest.approx(1, abs=1e-6)
     E = ck0[4]
     ck90 = np.array([E + UI + 1e-12])
     ck180 = np.array([E + 2 * UI - 2e-12])
     ck270 = np.array([E + 3 * UI + 0.5e-12])
     e = C.phase_errors(ck0, [ck90, ck180, ck270], E + 1e-12)
-    assert np.allclose(e, [0, 1e-12, -2e-12, 0.5e-12])
+    assert np.allclose(np.array(e) * PS, [0, 1, -2, 0.5], rtol=0, atol=1e-6)
     swapped = C.phase_errors(ck0, [ck180, ck90, ck270], E + 1e-12)   # a swapped phase shows as a large error
     assert abs(swapped[1]) > 0.9 * UI
     with pytest.raises(C.MeasureError):
@@ -136,13 +137,13 @@ def synthetic_front(div, k_start, vdd=0.7, d_far=200e-12, d_rx=230e-12, d_line=6
 def test_front_figures_time_the_divider_on_two_edges(div, k_start, k1):
     w, t_s, dck_first = synthetic_front(div, k_start)
     fr = C.front_figures(w, 0.7, 0.0)
-    assert fr["divider_delay_s"] == pytest.approx(div, abs=0.02e-12)
-    assert fr["divider_delay_spread_s"] < 0.02e-12
-    assert fr["source_to_ck_s"] == pytest.approx(230e-12, abs=0.02e-12)
-    assert fr["line_delay_code0_s"] == pytest.approx(60e-12, abs=0.02e-12)
-    assert fr["first_dck_s"] == pytest.approx(dck_first, abs=0.02e-12) and fr["dck_before_first_s"] == 0.0
+    assert fr["divider_delay_s"] * PS == pytest.approx(div * PS, abs=0.02)
+    assert fr["divider_delay_spread_s"] * PS < 0.02
+    assert fr["source_to_ck_s"] * PS == pytest.approx(230, abs=0.02)
+    assert fr["line_delay_code0_s"] * PS == pytest.approx(60, abs=0.02)
+    assert fr["first_dck_s"] * PS == pytest.approx(dck_first * PS, abs=0.02) and fr["dck_before_first_s"] == 0.0
     assert fr["first_source_index"] == k1
-    assert np.allclose(fr["phase_error_s"], 0.0, atol=0.02e-12)
+    assert np.allclose(np.array(fr["phase_error_s"]) * PS, 0.0, rtol=0, atol=0.02)
 
 
 def test_edge_slopes_alternate_along_chain():
@@ -155,41 +156,69 @@ def test_edge_slopes_alternate_along_chain():
         s = 1 if k % 2 else -1                  # node 0 falls, node 1 rises, node 2 falls
         nodes.append(vdd / 2 * (1 + s * np.tanh((t - tc) / tau)))
     times, slopes = C.edge_slopes(t, nodes, vdd, 90e-12, first_rising=False)
-    assert np.allclose(times, [100e-12, 110e-12, 120e-12], atol=0.01e-12)
-    assert np.allclose(slopes, [vdd / (2 * tau) for tau in taus], rtol=0.03)
+    assert np.allclose(times * PS, [100, 110, 120], rtol=0, atol=0.01)
+    # in mV/ps (1 V/s = 1e-9 mV/ps): the finite difference over +-0.5 ps reads a tanh edge 0.5 to 1 % low
+    assert np.allclose(slopes * 1e-9, [vdd / (2 * tau) * 1e-9 for tau in taus], rtol=0.015, atol=0)
     with pytest.raises(C.MeasureError):
         C.edge_slopes(t, nodes, vdd, 90e-12, first_rising=True)   # the first node never rises there
 
 
 def test_jitter_from_flat_noise():
+    """Two nodes of flat noise (no pole in range): each node's noise is the PSD integrated up to 1 / (2 tau),
+    tau = vdd / SR, divided by its edge's slope; the nodes add in power. Compared in ps to 0.1 fs: a jitter
+    scaled by 1.5, a slope doubled (the jitter goes as 1 / sqrt(SR) here) or an amplitude sum (0.355 ps against
+    0.283 ps) all fail."""
     vdd = 0.7
     f = np.logspace(6, np.log10(4e11), 200)
-    s1, s2 = 1e-18, 4e-18                       # V^2/Hz
-    sr1, sr2 = 5e10, 2e10                       # V/s
+    s1, s2 = 5e-16, 2e-15                       # V^2/Hz
+    sr1, sr2 = 5e10, 2e10                       # V/s: 50 and 20 mV/ps
     tot, per = C.jitter_from_noise(f, [np.full_like(f, s1), np.full_like(f, s2)], [sr1, sr2], vdd)
     b1, b2 = sr1 / (2 * vdd), sr2 / (2 * vdd)          # no pole in range: the PSD up to 1 / (2 tau)
     want = [math.sqrt(s1 * (b1 - 1e6)) / sr1, math.sqrt(s2 * (b2 - 1e6)) / sr2]
-    assert np.allclose(per, want, rtol=1e-3)
-    assert tot == pytest.approx(math.hypot(*want), rel=1e-3)
+    assert want[0] * PS == pytest.approx(0.0845, abs=0.0005) and want[1] * PS == pytest.approx(0.267, abs=0.001)
+    assert np.allclose(np.array(per) * PS, np.array(want) * PS, rtol=0, atol=1e-4)
+    assert tot * PS == pytest.approx(math.hypot(*want) * PS, abs=1e-4)
     with pytest.raises(C.MeasureError):
         C.jitter_from_noise(f, [np.full_like(f, s1)], [1e13], vdd)  # bandwidth past the analysed range
 
 
 def test_jitter_single_pole_node():
+    """A slow node (pole 1 GHz) and a 35 ps edge: its noise is the current that charges its capacitance while the
+    edge passes, S0 (2 pi f_p)^2 tau / 2 (0.131 ps): tau in place of tau / 2 gives 0.186 ps, and fails."""
     vdd = 0.7
     f = np.logspace(6, np.log10(4e11), 400)
     s0, fp, sr = 1e-14, 1e9, 2e10                  # a slow node (pole 1 GHz) and a 35 ps edge
     psd = s0 / (1 + (f / fp) ** 2)
     got_s0, got_fp = C.node_pole(f, psd)
-    assert got_fp == pytest.approx(fp, rel=0.02) and got_s0 == pytest.approx(s0, rel=0.02)
+    assert got_fp == pytest.approx(fp, rel=0.02, abs=0) and got_s0 == pytest.approx(s0, rel=0.02, abs=0)
     tau = vdd / sr
     want = math.sqrt(s0 * (2 * math.pi * fp) ** 2 * tau / 2) / sr
+    assert want * PS == pytest.approx(0.1314, abs=0.0005)
     tot, per = C.jitter_from_noise(f, [psd], [sr], vdd)
-    assert tot == pytest.approx(want, rel=0.05)
+    assert tot * PS == pytest.approx(want * PS, abs=0.004)      # 3 %: the pole is read to 1 % from the PSD
     # a fast node (pole far above 1 / (2 tau)): the plateau up to 1 / (2 tau) is the smaller
     psd2 = s0 / (1 + (f / 2e11) ** 2)
     tot2, _ = C.jitter_from_noise(f, [psd2], [sr], vdd)
-    assert tot2 == pytest.approx(math.sqrt(s0 * (sr / (2 * vdd) - 1e6)) / sr, rel=0.02)
+    assert tot2 * PS == pytest.approx(math.sqrt(s0 * (sr / (2 * vdd) - 1e6)) / sr * PS, abs=0.01)   # 0.598 ps
+
+
+def test_jitter_of_a_chain_adds_in_power_and_scales_with_the_edge():
+    """The delay line's 18 nodes, all like the slow node above: sqrt(18) times one node's jitter (an amplitude sum
+    would give 18 times). The same node with an edge twice as steep (70 mV/ps, tau 10 ps): S0 (2 pi f_p)^2 tau / 2
+    over SR^2, 2^-1.5 of it (a slope taken twice would give the same as 4 times steeper)."""
+    vdd = 0.7
+    f = np.logspace(6, np.log10(4e11), 400)
+    s0, fp = 1e-14, 1e9
+    psd = s0 / (1 + (f / fp) ** 2)
+    one, _ = C.jitter_from_noise(f, [psd], [2e10], vdd)
+    tot, per = C.jitter_from_noise(f, [psd] * 18, [2e10] * 18, vdd)
+    assert np.allclose(np.array(per) * PS, one * PS, rtol=0, atol=1e-9)
+    assert tot * PS == pytest.approx(math.sqrt(18) * one * PS, abs=1e-6)
+    assert tot * PS == pytest.approx(0.560, abs=0.02)
+    steep, _ = C.jitter_from_noise(f, [psd], [4e10], vdd)
+    want = math.sqrt(s0 * (2 * math.pi * fp) ** 2 * (vdd / 4e10) / 2) / 4e10
+    assert steep * PS == pytest.approx(want * PS, abs=0.0015)   # 0.0465 ps, 3 %
+    assert steep * PS == pytest.approx(one * PS / 2 ** 1.5, abs=0.0005)
 
 
 def test_read_spectrum_garbled(tmp_path):

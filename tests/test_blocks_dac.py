@@ -15,7 +15,7 @@ def test_read_dac_log(tmp_path):
     p.write_text("Circuit: x\n" + "\n".join(lines) + "\n")
     thr = D.read_dac_log(str(p))
     assert thr.shape == (3, 64)
-    assert thr[0, 0] == pytest.approx(-0.126) and thr[2, 63] == pytest.approx(0.1323)
+    assert thr[0, 0] * 1e3 == pytest.approx(-126, abs=1e-6) and thr[2, 63] * 1e3 == pytest.approx(132.3, abs=1e-6)
     p.write_text("\n".join(lines[:40] + lines[41:]) + "\n")          # code 40 missing
     with pytest.raises(D.MeasureError):
         D.read_dac_log(str(p))

@@ -7,6 +7,8 @@ import pytest
 from blocks import slicer as S
 
 T35 = S.T35
+PS = 1e12                   # seconds to ps: every time below is compared in ps with an explicit tolerance
+MVPS = 1e-9                 # V/s to mV/ps
 
 
 def synthetic_clock(t, first, period, vdd=0.7, tau=3e-12):
@@ -38,13 +40,13 @@ def test_ramp_decisions_and_flip_instant():
     for rising, first in ((True, 1), (False, 0)):
         t, clk, q, x = synthetic_slicer(taus, 11e-12, rising)
         tau, dec, slope = S.ramp_decisions(t, clk, q, x, 0.7, len(taus), t_first=300e-12)
-        assert np.allclose(tau, taus, atol=0.05e-12)
-        assert np.allclose(slope, 2e8, rtol=1e-3)
+        assert np.allclose(tau * PS, taus * PS, rtol=0, atol=0.05)
+        assert np.allclose(slope * MVPS, 0.2, rtol=0, atol=0.0002)        # 0.2 mV/ps
         flip, d0, zone = S.flip_instant(tau, dec)
         assert d0 == first
-        assert flip == pytest.approx(11e-12, abs=1.01e-12) and zone == pytest.approx(2e-12, abs=0.1e-12)
+        assert flip * PS == pytest.approx(11, abs=1.01) and zone * PS == pytest.approx(2, abs=0.1)
         # the same in reverse order
-        assert S.flip_instant(tau[::-1], dec[::-1])[0] == pytest.approx(flip)
+        assert S.flip_instant(tau[::-1], dec[::-1])[0] * PS == pytest.approx(flip * PS, abs=1e-9)
 
 
 def test_ramp_decisions_leave_out_the_ramps_return():
@@ -55,7 +57,7 @@ def test_ramp_decisions_leave_out_the_ramps_return():
     for e in edges:
         x[(t > e + 100e-12) & (t < e + 140e-12)] = -0.012
     tau, dec, slope = S.ramp_decisions(t, clk, q, x, 0.7, len(taus), t_first=300e-12)
-    assert np.allclose(tau, taus, atol=0.05e-12)
+    assert np.allclose(tau * PS, taus * PS, rtol=0, atol=0.05)
 
 
 def test_slicer_deck_holds_a_late_flip():
@@ -81,13 +83,14 @@ def test_slicer_deck_holds_a_late_flip():
     for e in edges:
         q[t > e + 30e-12] = 0.7 * float(np.interp(e + t_s, t, x) > 0)
     tau, dec, slope = S.ramp_decisions(t, clk, q, x, 0.7, len(taus))
-    assert np.allclose(tau, taus - lag - clk_lag + rep_lag, atol=0.05e-12)
-    assert np.allclose(slope, S.SLICER_A / S.SLICER_TR, rtol=1e-3)
+    assert np.allclose(tau * PS, (taus - lag - clk_lag + rep_lag) * PS, rtol=0, atol=0.05)
+    assert np.allclose(slope * MVPS, S.SLICER_A / S.SLICER_TR * MVPS, rtol=0, atol=0.0002)    # 0.2 mV/ps
     flip, d0, zone = S.flip_instant(tau, dec)
-    assert d0 == 1 and flip == pytest.approx(t_s, abs=0.26e-12) and zone == pytest.approx(0.5e-12, abs=0.01e-12)
+    assert d0 == 1 and flip * PS == pytest.approx(t_s * PS, abs=0.26) and zone * PS == pytest.approx(0.5, abs=0.01)
     # each ramp holds its end until the return, which starts SLICER_RET after the source edge
     te = S.SLICER_T0 + T35 * np.arange(len(taus))
-    assert np.allclose(np.interp(te + S.SLICER_RET - 1e-12, tp, vp - np.interp(tp, tn, vn)), S.SLICER_A)
+    assert np.allclose(np.interp(te + S.SLICER_RET - 1e-12, tp, vp - np.interp(tp, tn, vn)) * 1e3, S.SLICER_A * 1e3,
+                       rtol=0, atol=1e-3)                          # 12 mV, to 1 uV
     with pytest.raises(ValueError):
         S.slicer_deck("h.sp", "n.sp", 0.16, 0.13, taus + 30e-12, taus, lag, "w.txt")   # past the return
 
@@ -95,7 +98,7 @@ def test_slicer_deck_holds_a_late_flip():
 def test_flip_instant_mixed_zone_and_no_flip():
     tau = np.arange(10) * 1e-12
     flip, d0, zone = S.flip_instant(tau, np.array([1, 1, 1, 0, 1, 0, 1, 0, 0, 0]))
-    assert d0 == 1 and flip == pytest.approx(4.5e-12) and zone == pytest.approx(5e-12)
+    assert d0 == 1 and flip * PS == pytest.approx(4.5, abs=1e-6) and zone * PS == pytest.approx(5, abs=1e-6)
     with pytest.raises(S.MeasureError):
         S.flip_instant(tau, np.ones(10, dtype=int))
     with pytest.raises(S.MeasureError):
