@@ -48,29 +48,48 @@ def subeye_heights(samples, levels):
     """Heights of the three sub-eyes from samples grouped by the level that was sent.
 
     Sub-eye k lies between level k and k+1: min(samples of level k+1) - max(samples of level k). A closed eye
-    gives a negative height. Every level must be present.
+    gives a negative height. Every level must be present, every sample finite and every level sent one of 0..3.
+    The four groups' means must rise strictly wherever any sub-eye is open: there the symbols are seen, so levels
+    out of order are a driver or a labelling that is wrong (a non-monotonic driver, swapped levels), not an eye,
+    and they are refused. Where all three sub-eyes are closed (a scan past the eye, where the sample no longer
+    carries the symbol sent) the heights are given, negative. (An open sub-eye's own two groups always rise.)
     """
     x = np.asarray(samples, dtype=float)
-    lv = np.asarray(levels)
+    lv = np.asarray(levels, dtype=float)
     if x.shape != lv.shape:
         raise ValueError("samples and levels differ in length")
+    if not np.all(np.isfinite(x)):
+        raise ValueError(f"{np.count_nonzero(~np.isfinite(x))} samples are not finite: no sub-eye can be measured")
+    if not np.all(np.isin(lv, (0, 1, 2, 3))):
+        bad = lv[~np.isin(lv, (0, 1, 2, 3))]
+        raise ValueError(f"levels sent must be 0, 1, 2 or 3: got {bad[:4].tolist()}")
     for k in range(4):
         if not np.any(lv == k):
             raise ValueError(f"level {k} was never sent: its sub-eyes cannot be measured")
-    return [float(x[lv == k + 1].min() - x[lv == k].max()) for k in range(3)]
+    h = [float(x[lv == k + 1].min() - x[lv == k].max()) for k in range(3)]
+    means = [float(x[lv == k].mean()) for k in range(4)]
+    if max(h) > 0 and not all(b > a for a, b in zip(means, means[1:])):
+        raise ValueError("the levels received do not rise with the level sent (means "
+                         + ", ".join(f"{1e3 * m:.2f}" for m in means) + " mV for levels 0..3) although sub-eye "
+                         f"{int(np.argmax(h))} is open: a non-monotonic driver or swapped levels")
+    return h
 
 
 def rlm(levels_v):
     """Level separation mismatch ratio of four levels: min(A, B, C) / mean(A, B, C).
 
-    (A Design of Multi-Level Single-Ended Transmitters for Memory Interfaces, Section 2.2.1.)
+    (A Design of Multi-Level Single-Ended Transmitters for Memory Interfaces, Section 2.2.1.) The levels are
+    taken in the order given, level 0 first: four finite levels that rise strictly, or an error (sorting them
+    would read a non-monotonic driver, 0 2 1 3, as a perfect one).
     """
-    lv = np.sort(np.asarray(levels_v, dtype=float))
-    if lv.size != 4:
-        raise ValueError("RLM needs four levels")
+    lv = np.asarray(levels_v, dtype=float)
+    if lv.shape != (4,):
+        raise ValueError(f"RLM needs four levels, got {lv.size}")
+    if not np.all(np.isfinite(lv)):
+        raise ValueError(f"RLM of levels that are not finite: {lv.tolist()}")
     gaps = np.diff(lv)
-    if gaps.mean() <= 0:
-        raise ValueError("levels do not spread")
+    if not np.all(gaps > 0):
+        raise ValueError(f"RLM of levels that do not rise strictly from level 0 to 3: {lv.tolist()}")
     return float(gaps.min() / gaps.mean())
 
 

@@ -150,7 +150,7 @@ def test_subeye_heights_known_and_worst_either_order():
     x = nominal[lv].copy()
     x[lv == 1] += np.array([0.0, 0.02, -0.02, 0.0, 0.0])   # level 1 spreads by 20 mV either way
     h = pam4.subeye_heights(x, lv)
-    assert h == pytest.approx([0.2 - 0.02, 0.2 - 0.02, 0.2])
+    assert np.allclose(np.array(h) * 1e3, [180, 180, 200], rtol=0, atol=1e-9)
     # unequal eyes in both orders: the worst is found wherever it is
     x2 = nominal[lv].copy()
     x2[lv == 3] -= 0.15
@@ -158,17 +158,77 @@ def test_subeye_heights_known_and_worst_either_order():
     x3 = nominal[lv].copy()
     x3[lv == 0] += 0.15
     assert np.argmin(pam4.subeye_heights(x3, lv)) == 0
-    # a closed eye is negative, not zero
+    # a closed eye is negative, not zero: level 2 reaches 50 mV below level 1, its mean still above level 1's
     x4 = nominal[lv].copy()
-    x4[lv == 2] = -0.15
-    assert pam4.subeye_heights(x4, lv)[1] < 0
+    x4[lv == 2] += np.array([-0.25, 0.0, 0.0, 0.0, 0.05])
+    h4 = pam4.subeye_heights(x4, lv)
+    assert h4[1] * 1e3 == pytest.approx(-50, abs=1e-9) and h4[0] * 1e3 == pytest.approx(200, abs=1e-9)
     with pytest.raises(ValueError):
         pam4.subeye_heights([0.1, 0.2], [0, 1])
 
 
+@pytest.mark.parametrize("where", [0, -1])
+def test_subeye_heights_refuse_what_is_not_finite(where):
+    # a NaN sample, first or last of its group, in the group whose min or max makes the worst eye: refused, not a
+    # NaN height (Python's min over heights with a NaN depends on where the NaN is)
+    lv = np.array([0, 1, 2, 3] * 5)
+    nominal = np.array([-0.3, -0.1, 0.1, 0.3])
+    for bad in (np.nan, np.inf):
+        x = nominal[lv].copy()
+        i = np.nonzero(lv == 2)[0][where]
+        x[i] = bad
+        with pytest.raises(ValueError, match="not finite"):
+            pam4.subeye_heights(x, lv)
+    x = nominal[lv].copy()
+    labels = lv.astype(float)
+    labels[np.nonzero(lv == 1)[0][where]] = np.nan              # a level sent that is not a level
+    with pytest.raises(ValueError, match="0, 1, 2 or 3"):
+        pam4.subeye_heights(x, labels)
+    with pytest.raises(ValueError, match="0, 1, 2 or 3"):
+        pam4.subeye_heights(np.append(x, 0.0), np.append(lv, 4))
+
+
+@pytest.mark.parametrize("swap", [(1, 2), (0, 1), (2, 3)])
+def test_subeye_heights_refuse_levels_out_of_order(swap):
+    # a non-monotonic driver (two levels swapped) with the other sub-eyes open: refused wherever the swap is
+    lv = np.array([0, 1, 2, 3] * 5)
+    order = np.array([-0.3, -0.1, 0.1, 0.3])
+    a, b = swap
+    order[[a, b]] = order[[b, a]]
+    with pytest.raises(ValueError, match="do not rise"):
+        pam4.subeye_heights(order[lv], lv)
+
+
+def test_subeye_heights_past_the_eye_are_closed_not_refused():
+    # sampled a UI off, where the sample carries the next symbol: every sub-eye closed, the means out of order;
+    # the heights are given (negative), as a margin scan past the eye needs them
+    lv = np.array([0, 1, 2, 3, 3, 2, 1, 0, 0, 2, 1, 3, 1, 3, 0, 2])
+    nxt = np.roll(lv, -1)
+    x = 0.2 * nxt - 0.3 + 0.01 * lv[::-1]
+    m = [x[lv == k].mean() for k in range(4)]
+    assert not all(b > a for a, b in zip(m, m[1:]))
+    h = pam4.subeye_heights(x, lv)
+    assert max(h) < 0
+
+
 def test_rlm():
-    assert pam4.rlm([0, 1, 2, 3]) == pytest.approx(1.0)
-    assert pam4.rlm([0, 0.5, 2, 3]) == pytest.approx(0.5 / 1.0)
-    assert pam4.rlm([3, 2, 0.5, 0]) == pytest.approx(0.5)      # order of the levels does not matter
+    assert pam4.rlm([0, 1, 2, 3]) == pytest.approx(1.0, abs=1e-12)
+    # unequal gaps, the smallest first or last: min / mean either way
+    assert pam4.rlm([0, 0.5, 2, 3]) == pytest.approx(0.5 / 1.0, abs=1e-12)
+    assert pam4.rlm([0, 1, 2.5, 3]) == pytest.approx(0.5 / 1.0, abs=1e-12)
+    assert pam4.rlm([-0.21, -0.07, 0.065, 0.2]) == pytest.approx(0.135 / (0.41 / 3), abs=1e-9)
     with pytest.raises(ValueError):
         pam4.rlm([0, 1, 2])
+
+
+@pytest.mark.parametrize("levels", [[0, 2, 1, 3], [3, 2, 0.5, 0], [0, 1, 1, 3], [0, 1, 3, 2], [1, 0, 2, 3]])
+def test_rlm_refuses_levels_that_do_not_rise(levels):
+    # sorted, [0, 2, 1, 3] would read 1.0: a non-monotonic driver as a perfect one
+    with pytest.raises(ValueError, match="rise"):
+        pam4.rlm(levels)
+
+
+@pytest.mark.parametrize("levels", [[0, np.nan, 2, 3], [0, 1, 2, np.nan], [np.nan, 1, 2, 3], [0, 1, 2, np.inf]])
+def test_rlm_refuses_levels_that_are_not_finite(levels):
+    with pytest.raises(ValueError, match="not finite"):
+        pam4.rlm(levels)
