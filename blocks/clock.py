@@ -31,6 +31,8 @@ REPLAY_FROM = 2.1e-9        # settled edges (ck, ckb, the phases) are taken afte
                             # settles with about 0.35 ns (skew of ckb at ss)
 SETTLED_TO = 2.6e-9         # the settled ck edge (source -> ck, ck -> dck) and ck0 edge (the phase errors) are
                             # the last ones that leave room after them before this (the front run's old end)
+
+WRITER = "blocks/clock.py"      # named in the first line of each deck that it writes
 # the front run's end: the divider is timed on the two ck0 edges within two 3.5 GHz periods after REPLAY_FROM,
 # whatever the path's delay (a stop at 2.6 ns held only one at tt_0p70V_25C with wload = 2: 2326.4 ps, the next
 # at 2612.1 ps), and 0.1 ns more for the last one's crossing
@@ -50,7 +52,7 @@ def clock_front_deck(header, netlist, wave_file, fwd, root=ROOT):
     50 ohm, channel_ck, the 50 ohm terminations, clk_rx with the seven other DQs' delay-line inputs, this DQ's
     clk_delay, clk_div2quad (reset as in the lane, rst falling at T_RST) with the slicers' and demultiplexer's
     clock inputs on each phase."""
-    L = _hdr(header, netlist, "clock front: forwarded-clock path at code 0", root, channel=True)
+    L = _hdr(header, netlist, "clock front: forwarded-clock path at code 0", root, channel=True, writer=WRITER)
     L += ["Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}",
           "* the forwarded 7 GHz clock: a complementary pair driven through 50 ohm (lane/deck.py)"]
     L += ldeck.clock_source("fp", "fp_near", T7, T0 + fwd, R_SRC_FWD)
@@ -103,7 +105,7 @@ def clock_lines_deck(header, netlist, g, ck, ckb, wave_prefix, vdd, probe_codes=
     this very line at code 0 and seven more line inputs loaded it), replayed from 20 ps before a rising edge of
     ck for REPLAY_LEN: the line starts at rest and runs REPLAY_EDGE - 1 periods before the edge that is timed
     (line_delays_replay). Each code's run writes wave_prefix_<code>.txt."""
-    L = _hdr(header, netlist, "clock lines: clk_delay at each code on the recorded clk_rx output", root)
+    L = _hdr(header, netlist, "clock lines: clk_delay at each code on the recorded clk_rx output", root, writer=WRITER)
     L += [".param " + " ".join(f"b{b}=0" for b in range(6)), "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}"]
     # a B source's pwl() of time (a PWL source would stop the time step at each of its points)
     for name, v in (("ck", ck), ("ckb", ckb)):
@@ -251,7 +253,7 @@ def jitter_from_noise(freq, psd_list, slopes, vdd):
 def threshold_deck(header, netlist, root=ROOT):
     """The switching threshold of the delay line's chain inverter (clk_delay_inv, nfin 8; the input stage's
     nfin 4/4 has the same ratio): input swept, 'switch_threshold = volts' where the output crosses vdd/2."""
-    L = _hdr(header, netlist, "clock noise: switching threshold of the chain inverter", root)
+    L = _hdr(header, netlist, "clock noise: switching threshold of the chain inverter", root, writer=WRITER)
     L += ["Vdd vdd 0 {vdd}", "Vi i 0 0.35", "Xi i o vdd 0 clk_delay_inv n=8", "Xj o o2 vdd 0 clk_delay_inv n=8",
           ".control", "option numdgt=12", "op", "let vh = v(vdd)/2", 'set vhs = "$&vh"',
           "dc vi 0 0.8 0.0005", "meas dc vm when v(o)=$vhs", 'echo "switch_threshold = $&vm"', ".endc", ".end"]
@@ -267,7 +269,8 @@ def noise_deck(header, netlist, forced_parity, codes, spec_prefix, vm, vdd, optr
     code, the keepers) makes its noise. vf = vm, the chain inverter's switching threshold (threshold_deck).
     out and outb carry the gates of the divider's clock devices (its latches, half on at mid-supply inputs, have
     no unique operating point, so they are written as their gate load). No KLU (it breaks .noise)."""
-    L = _hdr(header, netlist, f"clock noise: delay-line nodes of parity {1 - forced_parity} at threshold", root)
+    L = _hdr(header, netlist, f"clock noise: delay-line nodes of parity {1 - forced_parity} at threshold", root,
+             writer=WRITER)
     L += ["Vdd vdd 0 {vdd}", f"Vf f 0 dc {vm + 0.05:.6f} ac 1"]
     for b in range(6):
         L.append(f"Vc{b} c{b} 0 0")

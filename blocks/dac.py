@@ -18,13 +18,15 @@ if ROOT not in sys.path:
 from blocks import common                       # noqa: E402
 from blocks.decks import MeasureError, NUM, _hdr, _run   # noqa: E402
 
+WRITER = "blocks/dac.py"      # named in the first line of each deck that it writes
+
 
 def dac_deck(header, netlist, root=ROOT):
     """One rx_refdac, its three outputs on the reference inputs of three rx_slicer (clock low: reset, as
     between decisions; at DC the gates draw only leakage), the signal inputs at the CTLE's output CM (0.14 V).
     The three 6-bit codes share six bench sources through 1 kohm; a loop of operating points over k = 0..63
     prints 'dac k lo mid hi' (refp - refn of each threshold, volts)."""
-    L = _hdr(header, netlist, "dac: rx_refdac thresholds at codes 0..63", root)
+    L = _hdr(header, netlist, "dac: rx_refdac thresholds at codes 0..63", root, writer=WRITER)
     L += ["Vdd vdd 0 {vdd}", "Vcm cm 0 0.14", "Vck ck 0 0"]
     for b in range(6):
         L += [f"Vc{b} c{b}_s 0 0", f"Rc{b} c{b}_s c{b} 1k"]

@@ -42,8 +42,10 @@ NUM = common.NUM
 read_figures = common.read_figures
 
 
-def _hdr(header, netlist, title, root=ROOT, channel=False):
-    L = [f"* {title} (blocks/link.py)", f".include {header}", f".include {netlist}"]
+def _hdr(header, netlist, title, root=ROOT, channel=False, writer="blocks/link.py"):
+    """A deck's first lines: its title and the script that writes it (writer), the corner's header, the cells'
+    netlist, and channel/channel.sp when the deck holds a channel."""
+    L = [f"* {title} ({writer})", f".include {header}", f".include {netlist}"]
     if channel:
         L.append(f".include {os.path.join(root, 'channel', 'channel.sp')}")
     return L

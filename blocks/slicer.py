@@ -24,6 +24,8 @@ from lane import deck as ldeck                  # noqa: E402
 from measure.waveform import crossings          # noqa: E402
 from measure.wrdata import read_wrdata          # noqa: E402
 
+WRITER = "blocks/slicer.py"      # named in the first line of each deck that it writes
+
 
 SLICER_A = 12e-3          # the input ramp runs from -A to +A (differential) ...
 SLICER_TR = 60e-12        # ... over 2 TR: 0.2 mV/ps, linear across the slicer's whole sampling window
@@ -40,7 +42,8 @@ SLICER_RET = 140e-12
 def cm_deck(header, netlist, root=ROOT):
     """Operating point for the slicer's input and reference common modes: rx_ctle with its pad at vdd/4 (= vref),
     the vref ladder, 20 uA and the twelve slicers' gates; rx_refdac at codes 31 and 32 (the mid codes)."""
-    L = _hdr(header, netlist, "slicer common modes: rx_ctle at pad = vref, rx_refdac at mid code", root)
+    L = _hdr(header, netlist, "slicer common modes: rx_ctle at pad = vref, rx_refdac at mid code", root,
+             writer=WRITER)
     L += ["Vdd_rx vdd_rx 0 {vdd}", "Vpad pad_far 0 {vdd/4}", "Rvref_top vdd_rx vref {30k*rscale}",
           "Rvref_bot vref 0 {10k*rscale}", f"Iref ibias 0 {IBIAS:g}", "Rref ibias 0 10meg",
           "xctle pad_far vref ibias outp outn vdd_rx 0 rx_ctle", "Vrep vrep 0 {vdd}",
@@ -68,7 +71,7 @@ def slicer_deck(header, netlist, cm_in, cm_ref, taus_b, taus_c, lag, wave_file, 
     n = len(taus_b)
     if len(taus_c) != n:
         raise ValueError("slicer B and C need the same number of cycles")
-    L = _hdr(header, netlist, "slicer: sampling instant and offset from swept input ramps", root)
+    L = _hdr(header, netlist, "slicer: sampling instant and offset from swept input ramps", root, writer=WRITER)
     L += ["Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"]
     L += ldeck.clock_source("sck", "sck", T35, SLICER_T0 + T35 / 2, R_SRC_CLK)
     L += ["Xckdrv sck clk vddl 0 clk_div2quad_inv n=4", "Cwclk clk 0 {1f*wload}",
