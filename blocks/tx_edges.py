@@ -2,9 +2,15 @@
 
 What is simulated (one corner, the calibrated driver codes and termination trim): the bench's quadrature 3.5 GHz
 clocks through 100 ohm into tx_clkbuf, the five tx_ser4to1 fed by bench data, tx_driver, channel_dq with its pads,
-rx_term, rx_ctle with vref from the ladder and the twelve slicers' gates on its outputs (blocks/link.py's
-link_deck, as in the lane), integrated as the lane is (Gear, 2 ps: lane/deck.py's METHOD and TMAX), so that the
+rx_term, rx_ctle with vref from the ladder and the twelve slicers' gates on its outputs (edge_deck, as in
+the lane), integrated as the lane is (Gear, 2 ps: lane/deck.py's METHOD and TMAX), so that the
 model and the lane it is compared with share the integration.
+
+TX timing (cells/tx_ser4to1.sp): counting from a rising ck0 crossing after which the serialiser's d0..d3 change,
+d0 goes on the line in the window that ck270's rising edge opens 3 UI later, d1 at ck0's next rising edge (4 UI),
+d2 at ck90's (5 UI), d3 at ck180's (6 UI). Symbol s = 4 n + k of the bench's sequence (word n on d0..d3 after ck0
+edge n at T0 + n T3.5) is therefore launched at T0 + (s + 3) UI by the rising edge of ck270, ck0, ck90, ck180 for
+k = 0, 1, 2, 3: slot k.
 
 The sequence (EdgePlan): level 0 for LEAD symbols, then an Eulerian circuit of the twelve transitions between the
 four levels, 0 1 0 2 0 3 1 2 1 3 2 3 0, each new level held HOLD symbols, every transition in serialiser slot 0;
@@ -38,19 +44,36 @@ import os
 import numpy as np
 
 from blocks import common
-from blocks import link as blink
+from blocks.decks import (BRANCHES, PHASES, R_SRC_CLK, ROOT, T35, _driver_lines, _hdr, _run, _rx_lines,
+                          _tran_lines)
 from lane import deck as ldeck
 from measure.waveform import crossings
 from measure.wrdata import read_wrdata
 
 UI = ldeck.UI
 T0 = ldeck.T0
-DT = blink.DT
+DT = UI / 64                 # the edge responses' sample step: 64 samples a UI, so a UI shift is whole samples
+WORD_LAUNCH = 60e-12         # the bench changes the serialisers' d inputs 60 ps after ck0 (contract 20..100 ps)
+# which clock phase launches slot k of a word (see the module docstring)
+LAUNCH_PHASE = {0: "ck270", 1: "ck0", 2: "ck90", 3: "ck180"}
+LAUNCH_UI = 3                # symbol s launched at T0 + (s + LAUNCH_UI) UI
+
+
+# --------------------------------------------------------------------------------------------------------------
+# link: pulse responses of the TX path through pads, channel, rx_term and rx_ctle
+# --------------------------------------------------------------------------------------------------------------
+BRANCH_ON = {  # tx_therm_enc: mu0 = msb + lsb, mu1 = msb, mu2 = msb lsb, md0 = not msb, md1 = not lsb
+    "mu0": lambda a: int(a >= 1), "mu1": lambda a: int(a >= 2), "mu2": lambda a: int(a == 3),
+    "md0": lambda a: int(a <= 1), "md1": lambda a: int(a in (0, 2))}
+
+
+WRITER = "blocks/tx_edges.py"
 LEAD = 4
 HOLD = 12
 CIRCUIT = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0]       # each of the twelve transitions once
 FIT_UI = 4
-TAIL_UI = blink.TAIL_UI
+TAIL_UI = 128     # edges are handed on this long: the window of the transistor run, then the fitted tail
+TAIL_LAUNCH = 1e-9
 MAX_MISFIT_V = 1e-3
 SLOT_SECTION = [(3, 5), (0, 5), (3, 5), (0, 6), (3, 5), (0, 5), (3, 5), (0, 5)]    # (level, held symbols)
 LANDING = 24
@@ -89,7 +112,58 @@ class EdgePlan:
     @staticmethod
     def launch(s):
         """Nominal launch instant of symbol s: its TX clock's mid-swing crossing at the bench source."""
-        return T0 + (s + blink.LAUNCH_UI) * UI
+        return T0 + (s + LAUNCH_UI) * UI
+
+
+def edge_deck(header, netlist, codes, term_trim, plan, wave_file, root=ROOT):
+    """The pulse transient: bench clocks, tx_clkbuf, bench data, five tx_ser4to1, tx_driver, channel_dq, the
+    receiver. The launch instants are read at the bench clocks' nodes (the buffer's inputs), as in the lane."""
+    L = _hdr(header, netlist, "edges: edge responses, TX serialisers + driver + channel + rx_term + rx_ctle",
+             root, channel=True, writer=WRITER)
+    L += ["Vdd_ser vdd_ser 0 {vdd}", "Vdd_drv vdd_drv 0 {vdd}", "Vdd_rx vdd_rx 0 {vdd}", "Vchi chi 0 {vdd}",
+          "* bench TX clocks: quadrature 3.5 GHz through 100 ohm, 15 ps edges (lane/deck.py)"]
+    for p, ck in enumerate(PHASES):
+        L += ldeck.clock_source(f"t{ck}", f"t{ck}", T35, T0 + p * UI, R_SRC_CLK)
+    nwords = plan.nsym // 4
+    # word n is on d0..d3 from WORD_LAUNCH after ck0 edge n; word 0 from t = 0
+    t_change = [0.0] + [T0 + n * T35 + WORD_LAUNCH for n in range(1, nwords)]
+    L.append("* bench data: the five serialisers' d0..d3, one word (4 symbols) a T3.5, through 100 ohm")
+    for b in BRANCHES:
+        for k in range(4):
+            lv = [BRANCH_ON[b](plan.levels[4 * n + k]) for n in range(nwords)]
+            L += ldeck.step_source(f"d{b}_{k}", f"d{b}_{k}", lv, t_change, R_SRC_CLK)
+    # the TX clock buffer between the bench clocks and the serialisers, as in the lane's TX slice (there it also
+    # drives tx_ser2to1's ck0 and ck180, about a fifth more load on those two phases, which this deck leaves out)
+    L.append("xtck " + " ".join(f"t{ck}" for ck in PHASES) + " " + " ".join(f"b{ck}" for ck in PHASES)
+             + " vdd_ser 0 tx_clkbuf")
+    for b in BRANCHES:
+        L.append(f"xser4_{b} " + " ".join(f"d{b}_{k}" for k in range(4)) + " "
+                 + " ".join(f"b{ck}" for ck in PHASES) + f" {b} vdd_ser 0 tx_ser4to1")
+    L += _driver_lines(codes)
+    L += _rx_lines(netlist, term_trim)
+    vecs = ["v(outp)", "v(outn)", "v(tck270)"]
+    return "\n".join(L + _tran_lines(vecs, plan.t_stop, wave_file)) + "\n", vecs
+
+
+def levels_deck(header, netlist, codes, term_trim, root=ROOT):
+    """Operating points of the same driver, channel and receiver with each level held for good: the branch
+    inputs static at vdd or 0 (what a serialiser's output is during a run of one level; at DC the driver's gates
+    draw no current, so the serialiser's output stage does not enter). Prints 'level_a = volts' (outp - outn)."""
+    L = _hdr(header, netlist, "link levels: operating points at levels 0..3", root, channel=True, writer=WRITER)
+    L.append(".param " + " ".join(f"on_{b}=0" for b in BRANCHES))
+    L += ["Vdd_drv vdd_drv 0 {vdd}", "Vdd_rx vdd_rx 0 {vdd}", "Vchi chi 0 {vdd}"]
+    for b in BRANCHES:
+        L.append(f"V{b} {b} 0 {{vdd*on_{b}}}")
+    L += _driver_lines(codes)
+    L += _rx_lines(netlist, term_trim)
+    L += [".control", "option numdgt=12"]
+    for a in range(4):
+        for b in BRANCHES:
+            L.append(f"alterparam on_{b} = {BRANCH_ON[b](a)}")
+        L += ["reset", "op", "let lvx = v(outp) - v(outn)", "let cmx = (v(outp) + v(outn))/2",
+              f'echo "level_{a} = $&lvx"', f'echo "cm_{a} = $&cmx"', "destroy all"]
+    L += [".endc", ".options klu", ".end"]
+    return "\n".join(L) + "\n"
 
 
 def lane_integration(text):
@@ -110,15 +184,15 @@ def lane_integration(text):
     return "\n".join(lines) + "\n"
 
 
-def step_tail_deck(header, netlist, term_trim, t_launch, n_ui, wave_file, root=blink.ROOT):
+def step_tail_deck(header, netlist, term_trim, t_launch, n_ui, wave_file, root=ROOT):
     """The slow tail: the channel and receiver driven from a 50 ohm source (the driver's impedance) by one step of
     vdd/3 (open circuit, 15 ps ramp) at t_launch, held; and the operating point with the step's final value."""
-    L = blink._hdr(header, netlist, "edge tail: channel and receiver from a 50 ohm source, one step", root,
-                   channel=True)
+    L = _hdr(header, netlist, "edge tail: channel and receiver from a 50 ohm source, one step", root,
+             channel=True, writer=WRITER)
     L += [".param vfin=0", "Vdd_rx vdd_rx 0 {vdd}",
           f"Vs s 0 DC {{vfin}} PWL(0 0 {t_launch:.6e} 0 {t_launch + ldeck.RAMP:.6e} {{vdd/3}})",
           "Rs s pad_near 50", "xch pad_near pad_far channel_dq"]
-    L += blink._rx_lines(netlist, term_trim)
+    L += _rx_lines(netlist, term_trim)
     t_stop = t_launch + n_ui * UI
     L += [".save v(outp) v(outn)", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
           f"tran 1p {t_stop:.6e} 0 1p", f"wrdata {wave_file} v(outp) v(outn)", "destroy all",
@@ -266,23 +340,23 @@ def measure_edges(header, netlist, d, vdd, driver_codes, term_trim=None, plan=No
     for b, v in codes.items():
         if not 0 <= v < 32:
             raise common.SimError(f"driver code {b} = {v} is not 5-bit")
-    cpu = blink._run(d, "link_levels", blink.levels_deck(header, netlist, codes, term_trim))
+    cpu = _run(d, "link_levels", levels_deck(header, netlist, codes, term_trim))
     f = common.read_figures(os.path.join(d, "link_levels.log"), [f"level_{a}" for a in range(4)])
     lv = [f[f"level_{a}"] for a in range(4)]
     if not all(b > a for a, b in zip(lv, lv[1:])):
         raise common.MeasureError(f"the held levels at the CTLE output do not rise: {lv}")
     wave = os.path.join(d, "edges_wave.txt")
-    text, vecs = blink.link_deck(header, netlist, codes, term_trim, plan, wave)
-    cpu += blink._run(d, "edges", lane_integration(text))
+    text, vecs = edge_deck(header, netlist, codes, term_trim, plan, wave)
+    cpu += _run(d, "edges", lane_integration(text))
     w = read_wrdata(wave, expect=vecs, t_end=plan.t_stop)
     twave = os.path.join(d, "edges_tail_wave.txt")
-    ttext, t_stop = step_tail_deck(header, netlist, term_trim, blink.TAIL_LAUNCH, TAIL_UI + 8, twave)
-    cpu += blink._run(d, "edges_tail", ttext)
+    ttext, t_stop = step_tail_deck(header, netlist, term_trim, TAIL_LAUNCH, TAIL_UI + 8, twave)
+    cpu += _run(d, "edges_tail", ttext)
     tw = read_wrdata(twave, expect=["v(outp)", "v(outn)"], t_end=t_stop)
     fin = common.read_figures(os.path.join(d, "edges_tail.log"), ["tail_final"])["tail_final"]
     t, y = w["time"], w["v(outp)"] - w["v(outn)"]
     edges, check = extract_edges(t, y, lv, plan, tw["time"], tw["v(outp)"] - tw["v(outn)"], fin,
-                                 blink.TAIL_LAUNCH)
+                                 TAIL_LAUNCH)
     shift, sc = slot_shifts(t, y, lv, edges, plan)
     check.update(sc)
     # the launching clock at the serialisers' pin against the nominal source crossing (information)
