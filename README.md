@@ -114,6 +114,10 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 - One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`;
   `signoff sim signoff/ipamdqslice.toml blocks --corner ss_0p665V_100C` for the calibrated driver and the model
   (about 10 minutes), `... logic` for the logic's cocotb bench (about 3 minutes).
+- The block stage of `blocks` and `lane` (blocks/link.py measure_all_link) runs its four measurements (link, dac,
+  slicer, clock) side by side, IPAM_JOBS of them at once (default: min(4, the CPU count); IPAM_JOBS=1 runs them one
+  after the other). The clock path's is the longest: at tt on a shared machine, 533 s of wall for all four with
+  IPAM_JOBS=2 against 823 s one after the other, the same figures.
 
 ## Layout of the project
 
