@@ -5,10 +5,11 @@ runs its own training logic on the model, and judges the codes that the logic fo
     python3 blocks/run.py blocks      block simulations, the model, the training logic on the model; then the
                                       driver at the ZQ codes (Zout at the four levels, far-end RLM, the same codes
                                       frozen over supply and temperature) and the model's sub-eye width at 1e-12
-    python3 blocks/run.py lane        all of the above again (benches share no results), then the whole
-                                      transistor lane with every code that the logic found, and the model's
-                                      prediction for that corner, those codes and that sampling instant against
-                                      the transistors'
+    python3 blocks/run.py lane        the block simulations, the model and the training again (benches share
+                                      no results; not the driver's judgement nor the model's figures, which are
+                                      the bench blocks'), then the whole transistor lane with every code that the
+                                      logic found, and the model against the transistors at the lane's own
+                                      instants, codes and symbols, sub-eye by sub-eye
 
 signoff runs it from the project's root with SIGNOFF_HEADER (models, temperature, parameters of the corner),
 SIGNOFF_NETLIST (every block), SIGNOFF_DIR (its run folder) and SIGNOFF_VDD set; --header/--netlist/--dir stand in.
@@ -33,7 +34,8 @@ The order (docs/training.md):
   6. model/report.py: the model's sub-eye heights and widths at the trained codes: each of the twelve slicers'
      width at 1e-12 at its trained threshold around its trained instant (an estimate), the worst of them the
      row's figure;
-  7. (lane) lane/run_lane.py run() with those codes, and the model on the same symbols at the same instant.
+  7. (lane, after 1 to 4) lane/run_lane.py run() with those codes, and the model on the same symbols at the
+     lane's own sampling instants (model/report.py compare_lane).
 """
 import argparse
 import json
@@ -79,11 +81,44 @@ def print_figures(fig):
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
 
 
-def train_and_measure(header, netlist, d, vdd, corner):
-    """Steps 1 to 6: returns (params, training result, figures)."""
+def judge_codes(header, netlist, p, sub, vdd, codes, trim, dac, delay):
+    """Steps 5 and 6 (the bench `blocks`): the driver at the ZQ codes on transistors, again with the codes frozen
+    over supply and temperature, and the model at the trained codes. Returns their figures."""
+    from blocks import zq as bzq
+    from model import report as mreport
+    say("5. the driver at the ZQ codes (transistors)")
+    drv = bzq.measure_driver(header, netlist, sub("driver"), vdd, codes, trim)
+    frozen = {}
+    text = open(header).read()
+    temp = float(re.search(r"^\.temp (\S+)", text, flags=re.M).group(1))
+    for name, v, tc in (("vdd_m5pct", 0.95 * vdd, None), ("vdd_p5pct", 1.05 * vdd, None),
+                        ("temp_0c", None, 0.0), ("temp_100c", None, 100.0)):
+        h = header_at(header, sub("frozen"), name, vdd=v, temp=tc)
+        frozen[name] = bzq.measure_driver(h, netlist, sub(f"frozen_{name}"), v if v else vdd, codes, trim)
+    say("6. the model at the trained codes (estimates)")
+    mfig = mreport.figures(p, dac, delay)
+    fig = {"zout_min_ohm": drv["zout_min_ohm"], "zout_max_ohm": drv["zout_max_ohm"]}
+    for k, z in enumerate(drv["zout_ohm"]):
+        fig[f"zout_level{k}_ohm"] = z
+    fig["rlm"] = drv["rlm"]
+    for k, v in enumerate(drv["levels_far_v"]):
+        fig[f"far_level{k}_mv"] = 1e3 * v
+    for name, fr in frozen.items():
+        fig[f"zout_min_{name}_ohm"] = fr["zout_min_ohm"]
+        fig[f"zout_max_{name}_ohm"] = fr["zout_max_ohm"]
+        fig[f"rlm_{name}"] = fr["rlm"]
+    fig["subeye_width_ui"] = mfig["subeye_width_ui"]
+    for k, v in mfig.items():
+        if k != "subeye_width_ui" and isinstance(v, (int, float)):
+            fig[f"model_{k}"] = v
+    return fig
+
+
+def train_and_measure(header, netlist, d, vdd, corner, judge=True):
+    """Steps 1 to 6 (judge=False: 1 to 4, what the lane needs: the codes): returns (params, training result,
+    codes, figures)."""
     from blocks import zq as bzq, link as blink
     from verif import train as vtrain
-    from model import report as mreport
 
     t0 = time.time()
     sub = lambda name: os.makedirs(os.path.join(d, name), exist_ok=True) or os.path.join(d, name)  # noqa: E731
@@ -118,31 +153,7 @@ def train_and_measure(header, netlist, d, vdd, corner):
                               f"the same loop on the same ZQ model must find the same codes")
     dac = [[int(c) for c in row] for row in r2["dac"]]
     delay = int(r2["delay"])
-    say("5. the driver at the ZQ codes (transistors)")
-    drv = bzq.measure_driver(header, netlist, sub("driver"), vdd, codes, trim)
-    frozen = {}
-    text = open(header).read()
-    temp = float(re.search(r"^\.temp (\S+)", text, flags=re.M).group(1))
-    for name, v, tc in (("vdd_m5pct", 0.95 * vdd, None), ("vdd_p5pct", 1.05 * vdd, None),
-                        ("temp_0c", None, 0.0), ("temp_100c", None, 100.0)):
-        h = header_at(header, sub("frozen"), name, vdd=v, temp=tc)
-        frozen[name] = bzq.measure_driver(h, netlist, sub(f"frozen_{name}"), v if v else vdd, codes, trim)
-    say("6. the model at the trained codes (estimates)")
-    mfig = mreport.figures(p, dac, delay)
-    fig = {"zout_min_ohm": drv["zout_min_ohm"], "zout_max_ohm": drv["zout_max_ohm"]}
-    for k, z in enumerate(drv["zout_ohm"]):
-        fig[f"zout_level{k}_ohm"] = z
-    fig["rlm"] = drv["rlm"]
-    for k, v in enumerate(drv["levels_far_v"]):
-        fig[f"far_level{k}_mv"] = 1e3 * v
-    for name, fr in frozen.items():
-        fig[f"zout_min_{name}_ohm"] = fr["zout_min_ohm"]
-        fig[f"zout_max_{name}_ohm"] = fr["zout_max_ohm"]
-        fig[f"rlm_{name}"] = fr["rlm"]
-    fig["subeye_width_ui"] = mfig["subeye_width_ui"]
-    for k, v in mfig.items():
-        if k != "subeye_width_ui" and isinstance(v, (int, float)):
-            fig[f"model_{k}"] = v
+    fig = judge_codes(header, netlist, p, sub, vdd, codes, trim, dac, delay) if judge else {}
     ck = p["link"]["check"]
     fig["edge_tail_misfit_worst_mv"] = ck["tail_misfit_worst_mv"]
     fig["edge_settle_residual_worst_mv"] = ck["settle_residual_worst_mv"]
@@ -182,7 +193,7 @@ def main():
     try:
         header, netlist, d, corner, vdd = common.signoff_env(a.header, a.netlist, a.dir)
         common.write_spiceinit(d)
-        p, tr, codes, fig = train_and_measure(header, netlist, d, vdd, corner)
+        p, tr, codes, fig = train_and_measure(header, netlist, d, vdd, corner, judge=a.bench == "blocks")
     except (common.SimError, mparams.ParamsError, ValueError, KeyError, OSError) as exc:
         common.fail(a.bench, str(exc))
     print(f"{a.bench} at {corner}: every code below was found by the logic (rtl/) trained on the model built "

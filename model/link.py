@@ -95,17 +95,20 @@ class Link:
         """table[i, j] (the residuals r) of slot `slot` at times t (arrays of one shape; i, j, slot integer arrays
         or scalars): linear interpolation, the first sample before the table (the edge has not begun) and 0 after
         it (an edge beyond its table has settled)."""
-        i, j, slot = np.broadcast_arrays(np.asarray(i), np.asarray(j), np.asarray(slot))
         t = np.asarray(t, dtype=float)
-        i, j, slot = (np.broadcast_to(a, t.shape) for a in (i, j, slot))
-        fall = (j < i).astype(int)
-        x = (t - self.shift[slot % SLOTS, fall]) / self.dt
         k = self.t_edge.size
-        i0 = np.clip(np.floor(x).astype(int), 0, k - 2)
+        pair = np.broadcast_to(np.asarray(i) * 4 + np.asarray(j), t.shape)
+        fall = np.broadcast_to(np.asarray(j) < np.asarray(i), t.shape)
+        sl = np.broadcast_to(np.asarray(slot) % SLOTS, t.shape)
+        x = (t - self.shift.reshape(-1)[sl * 2 + fall]) / self.dt
+        i0 = np.clip(np.floor(x), 0, k - 2).astype(int)
         f = np.clip(x - i0, 0.0, 1.0)
-        v = table[i, j, i0] * (1 - f) + table[i, j, i0 + 1] * f
-        v = np.where(x < 0, table[i, j, 0], v)
-        return np.where(x > k - 1, 0.0, v)
+        flat = table.reshape(-1)
+        base = pair * k + i0
+        v = flat[base] * (1 - f) + flat[base + 1] * f
+        v[x < 0] = flat[pair[x < 0] * k]
+        v[x > k - 1] = 0.0
+        return v
 
     def edge(self, i, j, slot, t):
         """s_ij of a symbol in `slot` at t after its launch (its first sample, about 0, before the table begins;
