@@ -19,9 +19,10 @@ then a slot section of 0 <-> 3 transitions held 5 or 6 symbols, a rise and a fal
 The edges (slot 0): the window of edge m (HOLD UI from its nominal launch, the bench clock's mid-swing crossing
 at its source: symbol s goes out at T0 + (s + 3) UI, blocks/link.py's timing) is the CTLE output less level
 a_0 (from the operating points, link_levels) less the edges before it, each continued past its window; the window
-less its step is the edge's residual r, continued past the window by the residual of a cheap linear step run (the
-channel and receiver alone, driven from a 50 ohm source: the tail of the channel's skin-effect branches, about
-1.6 ns) scaled by least squares over the window's last FIT_UI, to TAIL_UI; the rms misfit of that fit is refused
+less its step is the edge's residual r, continued past the window by the residual of a cheap step run of the same
+level (tail_deck: the channel and receiver alone, driven from a 50 ohm source from a neighbouring level's pad
+voltage to this one's, so that the termination's and the CTLE's operating point at the level the edge settles on
+shapes the tail of the channel's skin-effect branches, about 1.6 ns) scaled by least squares over the window's last FIT_UI, to TAIL_UI; the rms misfit of that fit is refused
 beyond MAX_MISFIT_V (1 mV, a tenth of the model's agreement budget on a 45 mV sub-eye).
 
 The run ends with a run of level 3 of LANDING symbols. The check that long runs land on the held levels: the
@@ -75,6 +76,11 @@ FIT_UI = 4
 TAIL_UI = 128     # edges are handed on this long: the window of the transistor run, then the fitted tail
 TAIL_LAUNCH = 1e-9
 MAX_MISFIT_V = 1e-3
+PAIRS = [(i, j) for i in range(4) for j in range(4) if i != j]
+# the tail runs: one into each level j, from a neighbouring level (the tail's shape is set by the receiver's small-
+# signal behaviour at the level it settles on: its termination's and CTLE's operating point)
+TAIL_FROM = {0: 1, 1: 0, 2: 1, 3: 2}
+TAILS = [(TAIL_FROM[j], j) for j in range(4)]
 SLOT_SECTION = [(3, 5), (0, 5), (3, 5), (0, 6), (3, 5), (0, 5), (3, 5), (0, 5)]    # (level, held symbols)
 LANDING = 24
 
@@ -184,21 +190,32 @@ def lane_integration(text):
     return "\n".join(lines) + "\n"
 
 
-def step_tail_deck(header, netlist, term_trim, t_launch, n_ui, wave_file, root=ROOT):
-    """The slow tail: the channel and receiver driven from a 50 ohm source (the driver's impedance) by one step of
-    vdd/3 (open circuit, 15 ps ramp) at t_launch, held; and the operating point with the step's final value."""
-    L = _hdr(header, netlist, "edge tail: channel and receiver from a 50 ohm source, one step", root,
-             channel=True, writer=WRITER)
-    L += [".param vfin=0", "Vdd_rx vdd_rx 0 {vdd}",
-          f"Vs s 0 DC {{vfin}} PWL(0 0 {t_launch:.6e} 0 {t_launch + ldeck.RAMP:.6e} {{vdd/3}})",
+def tail_deck(header, netlist, term_trim, t_launch, n_ui, wave_file, root=ROOT):
+    """The slow tails: into each level j (from TAIL_FROM[j] = i), the channel and receiver driven from a 50 ohm
+    source (the driver's impedance) whose open-circuit voltage steps at t_launch (15 ps ramp) from level i's,
+    i vdd / 3 (the pad at i vdd / 6), to level j's, four copies side by side in one transient (ideal sources: no
+    copy loads another); then their operating points with every source at its final value. Returns (deck, t_stop,
+    vectors); the log holds 'tail_final_ij = volts' (outp - outn)."""
+    L = _hdr(header, netlist, "edge tails: channel and receiver from a 50 ohm source, one step a transition",
+             root, channel=True, writer=WRITER)
+    L += [".param fin=0", "Vdd_rx vdd_rx 0 {vdd}", ".subckt edge_rx s outp outn vdd_rx",
           "Rs s pad_near 50", "xch pad_near pad_far channel_dq"]
-    L += _rx_lines(netlist, term_trim)
+    L += [ln for ln in _rx_lines(netlist, term_trim) if not ln.startswith("*")]
+    L += [".ends edge_rx"]
+    vecs = []
+    for i, j in TAILS:
+        vi, vj = f"{i}*vdd/3", f"{j}*vdd/3"
+        L += [f"Vs{i}{j} s{i}{j} 0 DC {{{vi}+fin*({vj}-{vi})}} PWL(0 {{{vi}}} {t_launch:.6e} {{{vi}}} "
+              f"{t_launch + ldeck.RAMP:.6e} {{{vj}}})", f"Xr{i}{j} s{i}{j} op{i}{j} on{i}{j} vdd_rx edge_rx"]
+        vecs += [f"v(op{i}{j})", f"v(on{i}{j})"]
     t_stop = t_launch + n_ui * UI
-    L += [".save v(outp) v(outn)", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-          f"tran 1p {t_stop:.6e} 0 1p", f"wrdata {wave_file} v(outp) v(outn)", "destroy all",
-          "alterparam vfin = {vdd/3}", "reset", "op", "let yfin = v(outp) - v(outn)", 'echo "tail_final = $&yfin"',
-          ".endc", ".options klu", ".end"]
-    return "\n".join(L) + "\n", t_stop
+    L += [".save " + " ".join(vecs), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+          f"tran 1p {t_stop:.6e} 0 1p", f"wrdata {wave_file} " + " ".join(vecs), "destroy all",
+          "alterparam fin = 1", "reset", "op"]
+    for i, j in TAILS:
+        L += [f"let y{i}{j} = v(op{i}{j}) - v(on{i}{j})", f'echo "tail_final_{i}{j} = $&y{i}{j}"']
+    L += [".endc", ".options klu", ".end"]
+    return "\n".join(L) + "\n", t_stop, vecs
 
 
 def crossing_50(t, y, y0, y1):
@@ -225,21 +242,27 @@ def continue_residual(r_window, tail_resid, fit_samples, n_out):
     return np.concatenate((r_window, a * tail_resid[k:n_out])), a, misfit
 
 
-def extract_edges(t, y, levels_v, plan, tail_t, tail_y, tail_final, t_tail_launch, dt=DT, tail_ui=TAIL_UI):
+def tail_residual(tail_t, tail_y, tail_final, t_tail_launch, n, dt=DT):
+    """A tail run's residual on the grid t_tail_launch + k dt (k < n), normalised to its step: -1 before the step,
+    0 once settled at tail_final; and the index where it crosses -0.5 (the step's middle)."""
+    g = np.interp(t_tail_launch + dt * np.arange(n), tail_t, tail_y, right=np.nan)
+    if not np.all(np.isfinite(g)):
+        raise common.MeasureError("the tail run is shorter than the table")
+    g0 = float(np.interp(t_tail_launch, tail_t, tail_y))
+    if tail_final == g0:
+        raise common.MeasureError("a tail run has no step")
+    g_res = (g - tail_final) / (tail_final - g0)
+    return g_res, int(np.argmax(g_res > -0.5))
+
+
+def extract_edges(t, y, levels_v, plan, tails, t_tail_launch, dt=DT, tail_ui=TAIL_UI):
     """The slot-0 edges of the circuit: (edges [4][4][K], check). t, y: the edge run's time and CTLE output;
-    levels_v: the held levels (operating points); tail_*: the linear step run, its final value (operating point)
-    and its step's launch."""
+    levels_v: the held levels (operating points); tails: {j: (time, outp - outn, final value)}, the step runs into
+    each level j (tail_deck), whose steps start at t_tail_launch."""
     lv = np.asarray(levels_v, dtype=float)
     usamp = int(round(UI / dt))
     n_out = tail_ui * usamp
     k_win = plan.hold * usamp
-    # the tail run's residual, aligned so that its step's middle falls where the transistor edge's does
-    g = np.interp(t_tail_launch + dt * np.arange(n_out + 4 * usamp), tail_t, tail_y, right=np.nan)
-    if not np.all(np.isfinite(g)):
-        raise common.MeasureError("the tail run is shorter than the table")
-    g0 = float(np.interp(t_tail_launch, tail_t, tail_y))
-    g_res = (g - tail_final) / (tail_final - g0)            # -1 before the step, 0 when settled
-    g_mid = int(np.argmax(g_res > -0.5))
     edges = np.zeros((4, 4, n_out))
     lag = {}
     misfits, scales, done = {}, {}, []
@@ -258,6 +281,8 @@ def extract_edges(t, y, levels_v, plan, tail_t, tail_y, tail_final, t_tail_launc
         mid = int(np.argmax((w / step) > 0.5))
         if not 0 < mid < k_win - 1:
             raise common.MeasureError(f"edge {a} -> {b}: no crossing of its middle within its window")
+        # the tail run into the same level, aligned so that its step's middle falls where this edge's does
+        g_res, g_mid = tail_residual(*tails[b], t_tail_launch, n_out + 4 * usamp, dt)
         shift = g_mid - mid
         tr = g_res[shift:] if shift >= 0 else np.concatenate((np.full(-shift, -1.0), g_res))
         tr = tr * abs(step) * np.sign(step)
@@ -350,13 +375,13 @@ def measure_edges(header, netlist, d, vdd, driver_codes, term_trim=None, plan=No
     cpu += _run(d, "edges", lane_integration(text))
     w = read_wrdata(wave, expect=vecs, t_end=plan.t_stop)
     twave = os.path.join(d, "edges_tail_wave.txt")
-    ttext, t_stop = step_tail_deck(header, netlist, term_trim, TAIL_LAUNCH, TAIL_UI + 8, twave)
+    ttext, t_stop, tvecs = tail_deck(header, netlist, term_trim, TAIL_LAUNCH, TAIL_UI + 8, twave)
     cpu += _run(d, "edges_tail", ttext)
-    tw = read_wrdata(twave, expect=["v(outp)", "v(outn)"], t_end=t_stop)
-    fin = common.read_figures(os.path.join(d, "edges_tail.log"), ["tail_final"])["tail_final"]
+    tw = read_wrdata(twave, expect=tvecs, t_end=t_stop)
+    fins = common.read_figures(os.path.join(d, "edges_tail.log"), [f"tail_final_{i}{j}" for i, j in TAILS])
+    tails = {j: (tw["time"], tw[f"v(op{i}{j})"] - tw[f"v(on{i}{j})"], fins[f"tail_final_{i}{j}"]) for i, j in TAILS}
     t, y = w["time"], w["v(outp)"] - w["v(outn)"]
-    edges, check = extract_edges(t, y, lv, plan, tw["time"], tw["v(outp)"] - tw["v(outn)"], fin,
-                                 TAIL_LAUNCH)
+    edges, check = extract_edges(t, y, lv, plan, tails, TAIL_LAUNCH)
     shift, sc = slot_shifts(t, y, lv, edges, plan)
     check.update(sc)
     # the launching clock at the serialisers' pin against the nominal source crossing (information)

@@ -29,9 +29,11 @@ def run_of(p, plan, offset_after_s=None, offset_v=0.0):
     if offset_after_s is not None:
         y = y + np.where(t > offset_after_s, offset_v, 0.0)
     tt = np.arange(0.0, te.TAIL_LAUNCH + (te.TAIL_UI + 8) * UI, 1e-12)
-    g0, fin = -0.12, -0.04
-    ty = g0 + (fin - g0) * synthetic.unit_step(tt - te.TAIL_LAUNCH, 150e-12)
-    return t, y, tt, ty, fin
+    tails = {}
+    for i, j in te.TAILS:                     # a run into each level, as tail_deck's
+        g0, fin = LEVELS[i] * 0.9, LEVELS[j] * 0.9
+        tails[j] = (tt, g0 + (fin - g0) * synthetic.unit_step(tt - te.TAIL_LAUNCH, 150e-12), fin)
+    return t, y, tails
 
 
 def test_launch_phase_follows_the_serialiser_windows():
@@ -71,8 +73,8 @@ def test_continue_residual_known_scale_and_misfit():
 def test_edges_recovered_from_a_known_run(fall_delay):
     plan = te.EdgePlan()
     p = known_params(fall_delay_s=fall_delay)
-    t, y, tt, ty, fin = run_of(p, plan)
-    edges, check = te.extract_edges(t, y, LEVELS, plan, tt, ty, fin, te.TAIL_LAUNCH)
+    t, y, tails = run_of(p, plan)
+    edges, check = te.extract_edges(t, y, LEVELS, plan, tails, te.TAIL_LAUNCH)
     want = np.asarray(p["link"]["edges_v"])
     assert np.max(np.abs(edges - want)) * 1e3 < 0.3        # mV over the whole table (two resamplings of 1 ps)
     assert check["tail_misfit_worst_mv"] < 0.05
@@ -85,8 +87,8 @@ def test_slot_shifts_recovered_and_signed():
     plan = te.EdgePlan()
     shift = np.array([[0.0, 0.0], [2e-12, -1e-12], [-3e-12, 0.5e-12], [1e-12, 4e-12]])
     p = known_params(slot_shift_s=shift)
-    t, y, tt, ty, fin = run_of(p, plan)
-    edges, _ = te.extract_edges(t, y, LEVELS, plan, tt, ty, fin, te.TAIL_LAUNCH)
+    t, y, tails = run_of(p, plan)
+    edges, _ = te.extract_edges(t, y, LEVELS, plan, tails, te.TAIL_LAUNCH)
     got, check = te.slot_shifts(t, y, LEVELS, edges, plan)
     assert np.max(np.abs(got - shift)) * 1e12 < 0.1                          # ps: rise and fall not swapped
     assert abs(check["slot0_section_lag_rise_ps"]) < 0.1
@@ -95,8 +97,8 @@ def test_slot_shifts_recovered_and_signed():
 def test_a_run_that_does_not_land_on_the_held_levels_is_refused():
     plan = te.EdgePlan()
     p = known_params()
-    t, y, tt, ty, fin = run_of(p, plan)
-    edges, _ = te.extract_edges(t, y, LEVELS, plan, tt, ty, fin, te.TAIL_LAUNCH)
+    t, y, tails = run_of(p, plan)
+    edges, _ = te.extract_edges(t, y, LEVELS, plan, tails, te.TAIL_LAUNCH)
     _, check = te.slot_shifts(t, y, LEVELS, edges, plan)
     assert abs(check["landing_residual_mv"]) < 0.05 and check["section_prediction_worst_mv"] < 0.3
     # the last run of level 3 settles 1.5 mV high (a slow node that the edges do not hold), either sign
