@@ -18,3 +18,13 @@ the termination and the CTLE compress.
 Each level is held 12 UI and the continuation is fitted over the last 4 (8 to 12 UI after the launch, 4 to 8 UI
 after the edge arrives, on the channel's slow tail): the misfits fell to 0.01 to 0.16 mV on the same corner and
 codes. The run is 196 symbols (10.3 ns) against 52 for the pulses before; it runs at the lane's 2 ps Gear step.
+
+## Then: one tail for every edge missed the landing check at ss
+The first blocks run at ss_0p665V_100C with 12 UI windows (codes of that corner, trim 13) stopped on the landing
+check: at the end of the closing run of level 3 (26 symbols) the transistor run sat 1.17 mV above what the edges
+predicted (limit 1 mV; 0.38 mV at tt). Every edge had been continued by the tail of one step from 0 V to vdd/3
+at the source, whose shape the termination's and the CTLE's operating point at the low levels set; the edges
+into level 3 settle where the transistor termination conducts more and the CTLE compresses, and their tails
+are slower. Fix: tail_deck runs a step into each level from a neighbouring one (four copies side by side in one
+transient, 38 CPU s at ss); the same waveforms then gave a landing residual of 0.34 mV and fit misfits of 0.01 to
+0.35 mV (twelve tails, one a transition, gave 0.26 mV at 134 CPU s: not kept).
