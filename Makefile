@@ -4,7 +4,7 @@ CONFIG  := signoff/ipamdqslice.toml
 CORNER  ?= tt_0p70V_25C
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all check lane signoff wireloads datasheet parents decks channel standins plots venv clean
+.PHONY: all check lane signoff wireloads datasheet parents decks channel standins plots venv clean junctions
 
 all: check
 
@@ -60,6 +60,13 @@ channel: $(PY)
 	$(PY) channel/make_channel.py
 standins: $(PY)
 	$(PY) benches/behavioural/make_standins.py
+
+# Junction areas and perimeters (docs/interfaces.md, Junction areas) on every transistor line of cells/*.sp and of the
+# hand-written bench decks; the generated decks and the lane's parents get them from their generators (make decks,
+# make parents).
+junctions: $(PY)
+	$(PY) tools/junctions.py cells/*.sp $$(for d in benches/*.sp; do \
+	  [ -f benches/make_$$(basename $$d .sp).py ] || echo $$d; done)
 
 # Plots in docs/, each from a named run: the lane's eye and the training trace at CORNER, the model's bathtub at the
 # slow corner (from `make lane` or `signoff sim ... lane` and `signoff sim ... blocks --corner ss_0p665V_100C`).

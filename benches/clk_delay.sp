@@ -23,10 +23,10 @@ vc4 c4 0 {b4*vdd}
 vc5 c5 0 {b5*vdd}
 xdut in inb c0 c1 c2 c3 c4 c5 out outb vdd 0 clk_delay
 * clk_div2quad clock-input replica on each output
-Nlp1 lo1 out vddl vddl pmos_lvt l=20n nfin=4
-Nln1 lo1 out 0 0 nmos_lvt l=20n nfin=4
-Nlp2 lo2 outb vddl vddl pmos_lvt l=20n nfin=4
-Nln2 lo2 outb 0 0 nmos_lvt l=20n nfin=4
+Nlp1 lo1 out vddl vddl pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nln1 lo1 out 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nlp2 lo2 outb vddl vddl pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nln2 lo2 outb 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 .control
 compose codes values 0 1 15 16 31 32 47 48 63
 let dly = codes*0

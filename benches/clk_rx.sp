@@ -16,8 +16,8 @@ rtp ckp 0 50
 rtn ckn 0 50
 xdut ckp ckn ck ckb vdd 0 clk_rx
 .subckt tb_rx_ldinv i o vdd vss
-Np o i vdd vdd pmos_lvt l=20n nfin=4
-Nn o i vss vss nmos_lvt l=20n nfin=4
+Np o i vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn o i vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 .ends
 .subckt tb_rx_load8 i vdd vss
 x1 i o1 vdd vss tb_rx_ldinv

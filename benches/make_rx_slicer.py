@@ -29,6 +29,8 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+from tools.junctions import annotate_text  # noqa: E402
 NAME = "rx_slicer"
 SCRIPT = f"benches/make_{NAME}.py"
 
@@ -203,7 +205,8 @@ def deck():
     out.append(pwl("vin2", "ing2", [-v / 2 for v in d2]))
     out.append(TAIL)
     out.append(control())
-    return "".join(out)
+    # junction areas and perimeters on every transistor line (tools/junctions.py, the rule of docs/interfaces.md)
+    return annotate_text("".join(out), title=True)
 
 
 def main():

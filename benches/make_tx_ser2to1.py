@@ -18,6 +18,8 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+from tools.junctions import annotate_text  # noqa: E402
 NAME = "tx_ser2to1"
 SCRIPT = f"benches/make_{NAME}.py"
 
@@ -194,7 +196,8 @@ def deck():
     out.append(f"let pck_uw = cks*1e-15*vddv*vddv*{F_CK:e}*1e6\n"
                'echo "clock_power_cv2f_uw = $&pck_uw"\n')
     out.append(".endc\n.end\n")
-    return "".join(out)
+    # junction areas and perimeters on every transistor line (tools/junctions.py, the rule of docs/interfaces.md)
+    return annotate_text("".join(out), title=True)
 
 
 def main():

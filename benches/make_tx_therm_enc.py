@@ -16,6 +16,8 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+from tools.junctions import annotate_text  # noqa: E402
 NAME = "tx_therm_enc"
 SCRIPT = f"benches/make_{NAME}.py"
 
@@ -137,7 +139,8 @@ def deck():
     out.append(f"meas tran iavg avg i(vdd) from=100.0p to={T_END_PS - 10:.1f}p >> meas_detail.txt\n")
     out.append('let p_uw = -iavg*vddv*1e6\necho "power_uw = $&p_uw"\n')
     out.append(".endc\n.end\n")
-    return "".join(out)
+    # junction areas and perimeters on every transistor line (tools/junctions.py, the rule of docs/interfaces.md)
+    return annotate_text("".join(out), title=True)
 
 
 def main():

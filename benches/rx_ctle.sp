@@ -43,33 +43,33 @@ vsrc src 0 dc 0.35 ac 1
 Rsrc src in 50
 Cpad in 0 {200f*cscale}
 Rterm in tmid {39.6*rscale}
-Nterm tmid vdd 0 0 nmos_slvt l=20n nfin=500
+Nterm tmid vdd 0 0 nmos_slvt l=20n nfin=500 asej=4.59e-13 adej=4.59e-13 psej=1.3568e-05 pdej=1.3568e-05
 vprobe in inc 0
 xdut inc vref ibias outp outn vdd 0 rx_ctle
-Nlp1 0 outp vrep vrep pmos_slvt l=20n nfin=8
-Nlp2 0 outp vrep vrep pmos_slvt l=20n nfin=8
-Nlp3 0 outp vrep vrep pmos_slvt l=20n nfin=8
-Nlp4 0 outp vrep vrep pmos_slvt l=20n nfin=8
-Nlp5 0 outp vrep vrep pmos_slvt l=20n nfin=8
-Nlp6 0 outp vrep vrep pmos_slvt l=20n nfin=8
-Nlp7 0 outp vrep vrep pmos_slvt l=20n nfin=8
-Nlp8 0 outp vrep vrep pmos_slvt l=20n nfin=8
-Nlp9 0 outp vrep vrep pmos_slvt l=20n nfin=8
-Nlp10 0 outp vrep vrep pmos_slvt l=20n nfin=8
-Nlp11 0 outp vrep vrep pmos_slvt l=20n nfin=8
-Nlp12 0 outp vrep vrep pmos_slvt l=20n nfin=8
-Nln1 0 outn vrep vrep pmos_slvt l=20n nfin=8
-Nln2 0 outn vrep vrep pmos_slvt l=20n nfin=8
-Nln3 0 outn vrep vrep pmos_slvt l=20n nfin=8
-Nln4 0 outn vrep vrep pmos_slvt l=20n nfin=8
-Nln5 0 outn vrep vrep pmos_slvt l=20n nfin=8
-Nln6 0 outn vrep vrep pmos_slvt l=20n nfin=8
-Nln7 0 outn vrep vrep pmos_slvt l=20n nfin=8
-Nln8 0 outn vrep vrep pmos_slvt l=20n nfin=8
-Nln9 0 outn vrep vrep pmos_slvt l=20n nfin=8
-Nln10 0 outn vrep vrep pmos_slvt l=20n nfin=8
-Nln11 0 outn vrep vrep pmos_slvt l=20n nfin=8
-Nln12 0 outn vrep vrep pmos_slvt l=20n nfin=8
+Nlp1 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlp2 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlp3 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlp4 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlp5 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlp6 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlp7 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlp8 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlp9 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlp10 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlp11 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlp12 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln1 0 outn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln2 0 outn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln3 0 outn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln4 0 outn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln5 0 outn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln6 0 outn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln7 0 outn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln8 0 outn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln9 0 outn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln10 0 outn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln11 0 outn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln12 0 outn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 .control
 set noaskquit
 * DC sweep of the pad; levels at pad = 0, vdd/6, vdd/3, vdd/2; CM and current at pad = vref

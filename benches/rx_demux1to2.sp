@@ -72,8 +72,8 @@ xdut d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 ck0 ck90 ck180 ck270 q0 q1 q2 q3 q4 q
 + q15 q16 q17 q18 q19 q20 q21 q22 q23 ck1g75 rst vdd 0 rx_demux1to2
 * the logic's input replicas, nfin 8 each
 .subckt rx_demux1to2_bench_load a vl vs
-Nlp y a vl vl pmos_lvt l=20n nfin=8
-Nln y a vs vs nmos_lvt l=20n nfin=8
+Nlp y a vl vl pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln y a vs vs nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 * the wire from q to the logic's input
 Cw a vs {0.15f*wload}
 .ends rx_demux1to2_bench_load
@@ -101,8 +101,8 @@ Xl20 q20 vld 0 rx_demux1to2_bench_load
 Xl21 q21 vld 0 rx_demux1to2_bench_load
 Xl22 q22 vld 0 rx_demux1to2_bench_load
 Xl23 q23 vld 0 rx_demux1to2_bench_load
-Nlpc lck ck1g75 vld vld pmos_lvt l=20n nfin=26
-Nlnc lck ck1g75 0 0 nmos_lvt l=20n nfin=26
+Nlpc lck ck1g75 vld vld pmos_lvt l=20n nfin=26 asej=2.3868e-14 adej=2.3868e-14 psej=7.7e-07 pdej=7.7e-07
+Nlnc lck ck1g75 0 0 nmos_lvt l=20n nfin=26 asej=2.3868e-14 adej=2.3868e-14 psej=7.7e-07 pdej=7.7e-07
 .control
 set tp = 285.7142857e-12
 * the three input timings; the first run's figures keep the names without suffix

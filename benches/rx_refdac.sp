@@ -54,18 +54,18 @@ R2cm3 sg s2cm3 1k
 R2cm4 sg s2cm4 1k
 R2cm5 sg s2cm5 1k
 xdut2 0 0 0 0 0 0 s2cm0 s2cm1 s2cm2 s2cm3 s2cm4 s2cm5 0 0 0 0 0 0 s2lp s2ln s2mp s2mn s2hp s2hn vdd2 0 rx_refdac
-Nld0 0 rlp vrep vrep pmos_slvt l=20n nfin=8
-Nld1 0 rln vrep vrep pmos_slvt l=20n nfin=8
-Nld2 0 rmp vrep vrep pmos_slvt l=20n nfin=8
-Nld3 0 rmn vrep vrep pmos_slvt l=20n nfin=8
-Nld4 0 rhp vrep vrep pmos_slvt l=20n nfin=8
-Nld5 0 rhn vrep vrep pmos_slvt l=20n nfin=8
-Nld6 0 s2lp vrep vrep pmos_slvt l=20n nfin=8
-Nld7 0 s2ln vrep vrep pmos_slvt l=20n nfin=8
-Nld8 0 s2mp vrep vrep pmos_slvt l=20n nfin=8
-Nld9 0 s2mn vrep vrep pmos_slvt l=20n nfin=8
-Nld10 0 s2hp vrep vrep pmos_slvt l=20n nfin=8
-Nld11 0 s2hn vrep vrep pmos_slvt l=20n nfin=8
+Nld0 0 rlp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nld1 0 rln vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nld2 0 rmp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nld3 0 rmn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nld4 0 rhp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nld5 0 rhn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nld6 0 s2lp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nld7 0 s2ln vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nld8 0 s2mp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nld9 0 s2mn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nld10 0 s2hp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nld11 0 s2hn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 .tran 1p 5n 0 1p
 .control
 set noaskquit

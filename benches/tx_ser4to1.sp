@@ -30,12 +30,12 @@ xdut d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vdd 0 tx_ser4to1
 * a replica of the first three stages of tx_driver's md0 chain (inverters nfin 2, 8, 24, lvt, equal P and N) with the
 * chain's {0.15f*wload} on md0_a1, md0_a2, md0_a3, on its own supply
 Vddl vddl 0 {vdd}
-Nl1p la1 q vddl vddl pmos_lvt l=20n nfin=2
-Nl1n la1 q 0 0 nmos_lvt l=20n nfin=2
-Nl2p la2 la1 vddl vddl pmos_lvt l=20n nfin=8
-Nl2n la2 la1 0 0 nmos_lvt l=20n nfin=8
-Nl3p la3 la2 vddl vddl pmos_lvt l=20n nfin=24
-Nl3n la3 la2 0 0 nmos_lvt l=20n nfin=24
+Nl1p la1 q vddl vddl pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nl1n la1 q 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nl2p la2 la1 vddl vddl pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nl2n la2 la1 0 0 nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nl3p la3 la2 vddl vddl pmos_lvt l=20n nfin=24 asej=2.2032e-14 adej=2.2032e-14 psej=7.16e-07 pdej=7.16e-07
+Nl3n la3 la2 0 0 nmos_lvt l=20n nfin=24 asej=2.2032e-14 adej=2.2032e-14 psej=7.16e-07 pdej=7.16e-07
 Cla1 la1 0 {0.15f*wload}
 Cla2 la2 0 {0.15f*wload}
 Cla3 la3 0 {0.15f*wload}

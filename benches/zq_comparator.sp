@@ -26,8 +26,8 @@ vz zg 0 pwl(0 {vr-10m} {t0+0.5*ts} {vr-10m} {t0+0.6*ts} {vr+10m} {t0+1.5*ts} {vr
 Rz zg zq 25
 Cpad zq 0 {200f*cscale}
 xdut zq rsel0 rsel1 clk out vdd 0 zq_comparator
-Nlp lo out vdd vdd pmos_lvt l=20n nfin=2
-Nln lo out 0 0 nmos_lvt l=20n nfin=2
+Nlp lo out vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nln lo out 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * the SR latch has a metastable DC solution: the transient's operating point holds out at 0
 .ic v(out)=0
 * gear at a 2 ps step; a transient that ngspice stops ("timestep too small", seen about once in a few hundred

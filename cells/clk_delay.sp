@@ -1,4 +1,5 @@
 * clk_delay: 6-bit switched-load delay of the complementary 7 GHz forwarded clock.
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * Ports: in inb (complementary clock from clk_rx), c0..c5 (code, c0 the least significant, 1 = more delay;
 * it may change while the clock runs), out outb (delayed complementary clock to clk_div2quad), vdd vss.
 *
@@ -65,14 +66,14 @@
 *   over nine codes 48.1 / 46.5 / 48.6 % at tt / ss / ff.
 * - delay of code 0, in to out: 59.6 ps at tt, 76.4 ps at ss, 49.6 ps at ff (benches/clk_delay.sp).
 .subckt clk_delay_inv i o vdd vss n=1
-Np o i vdd vdd pmos_lvt l=20n nfin={n}
-Nn o i vss vss nmos_lvt l=20n nfin={n}
+Np o i vdd vdd pmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
+Nn o i vss vss nmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
 .ends clk_delay_inv
 .subckt clk_delay_cell x en enb vdd vss w=1 t=0
-Nt x en m vss nmos_lvt l=20n nfin={w*2}
-Ntp x enb m vdd pmos_lvt l=20n nfin={w*2}
-Ncn vss m vss vss nmos_lvt l=20n nfin={w*7+t}
-Ncp vdd m vdd vdd pmos_lvt l=20n nfin={w*7+t}
+Nt x en m vss nmos_lvt l=20n nfin={w*2} asej={9.18e-16*(w*2)} adej={9.18e-16*(w*2)} psej={2.7e-08*(w*2)+6.8e-08} pdej={2.7e-08*(w*2)+6.8e-08}
+Ntp x enb m vdd pmos_lvt l=20n nfin={w*2} asej={9.18e-16*(w*2)} adej={9.18e-16*(w*2)} psej={2.7e-08*(w*2)+6.8e-08} pdej={2.7e-08*(w*2)+6.8e-08}
+Ncn vss m vss vss nmos_lvt l=20n nfin={w*7+t} asej={9.18e-16*(w*7+t)} adej={9.18e-16*(w*7+t)} psej={2.7e-08*(w*7+t)+6.8e-08} pdej={2.7e-08*(w*7+t)+6.8e-08}
+Ncp vdd m vdd vdd pmos_lvt l=20n nfin={w*7+t} asej={9.18e-16*(w*7+t)} adej={9.18e-16*(w*7+t)} psej={2.7e-08*(w*7+t)+6.8e-08} pdej={2.7e-08*(w*7+t)+6.8e-08}
 Cw m vss {w*0.15f*wload}
 .ends clk_delay_cell
 .subckt clk_delay_drv c ct cb vdd vss ron=1 roff=1
@@ -80,12 +81,12 @@ Cw m vss {w*0.15f*wload}
 * split inverter whose on-going side goes through ron and whose off-going side through roff
 Xa c d vdd vss clk_delay_inv n=1
 Xb d e vdd vss clk_delay_inv n=1
-Ntu tu d vdd vdd pmos_lvt l=20n nfin=1
-Ntd td d vss vss nmos_lvt l=20n nfin=1
+Ntu tu d vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntd td d vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Rtu tu ct {ron*rscale}
 Rtd td ct {roff*rscale}
-Nbu bu e vdd vdd pmos_lvt l=20n nfin=1
-Nbd bd e vss vss nmos_lvt l=20n nfin=1
+Nbu bu e vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nbd bd e vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Rbu bu cb {roff*rscale}
 Rbd bd cb {ron*rscale}
 Cwd d vss {0.15f*wload}

@@ -1,4 +1,5 @@
 * clk_div2quad: divide-by-two quadrature generator, 7 GHz complementary clock in, four 3.5 GHz phases out.
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * Ports: ck ckb (from clk_delay out outb), ck0 ck90 ck180 ck270, rst (active high, asynchronous), vdd vss.
 *
 * Topology: a divide-by-two flop made of two static differential C2MOS latches in a loop with one inversion.
@@ -35,28 +36,28 @@
 * does not correct duty: clk_rx's self-biased inverters and clk_delay's paired loads keep it near 50 %
 * (clk_delay's out 46.5..48.6 % worst over codes and corners, i.e. up to 5 ps of quadrature error at ss).
 .subckt clk_div2quad_inv i o vdd vss n=1
-Np o i vdd vdd pmos_lvt l=20n nfin={n}
-Nn o i vss vss nmos_lvt l=20n nfin={n}
+Np o i vdd vdd pmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
+Nn o i vss vss nmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
 .ends clk_div2quad_inv
 .subckt clk_div2quad_latch d db clk clkb q qb rs rsb vdd vss
 * tristate inverter d -> qb
-Np1a pa d vdd vdd pmos_lvt l=20n nfin=2
-Np1b qb clkb pa vdd pmos_lvt l=20n nfin=2
-Nn1b qb clk na vss nmos_lvt l=20n nfin=2
-Nn1a na d vss vss nmos_lvt l=20n nfin=2
+Np1a pa d vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08
+Np1b qb clkb pa vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=3.4e-08 pdej=1.22e-07
+Nn1b qb clk na vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=3.4e-08 pdej=1.22e-07
+Nn1a na d vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08
 * tristate inverter db -> q
-Np2a pb db vdd vdd pmos_lvt l=20n nfin=2
-Np2b q clkb pb vdd pmos_lvt l=20n nfin=2
-Nn2b q clk nb vss nmos_lvt l=20n nfin=2
-Nn2a nb db vss vss nmos_lvt l=20n nfin=2
+Np2a pb db vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08
+Np2b q clkb pb vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=3.4e-08 pdej=1.22e-07
+Nn2b q clk nb vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=3.4e-08 pdej=1.22e-07
+Nn2a nb db vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08
 * keeper
-Np3 q qb vdd vdd pmos_lvt l=20n nfin=1
-Nn3 q qb vss vss nmos_lvt l=20n nfin=1
-Np4 qb q vdd vdd pmos_lvt l=20n nfin=1
-Nn4 qb q vss vss nmos_lvt l=20n nfin=1
+Np3 q qb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn3 q qb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Np4 qb q vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn4 qb q vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * asynchronous reset: q low, qb high
-Nn5 q rs vss vss nmos_lvt l=20n nfin=4
-Np5 qb rsb vdd vdd pmos_lvt l=20n nfin=4
+Nn5 q rs vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Np5 qb rsb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Cw1 pa vss {0.15f*wload}
 Cw2 na vss {0.15f*wload}
 Cw3 pb vss {0.15f*wload}

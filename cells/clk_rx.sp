@@ -1,4 +1,5 @@
 * clk_rx: receiver of the 7 GHz forwarded clock, terminated complementary pair in, complementary CMOS out.
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * Ports: ckp ckn (pair after the channel, each leg about 0.05..0.30 V, common mode near vdd/4), ck ckb
 * (rail-to-rail, ck in phase with ckp), vdd vss. One clk_rx serves eight DQs: ck and ckb each drive eight
 * clk_delay inputs (nfin 4/4 inverters).
@@ -35,14 +36,14 @@
 * supply including the charging of the sixteen load gates): tt 29.4 ps, 49.8 %, -0.01 ps, 281 uA;
 * ss 40.7 ps, 49.8 %, -0.06 ps, 217 uA; ff 22.6 ps, 49.7 %, -0.01 ps, 383 uA.
 .subckt clk_rx_inv i o vdd vss n=1
-Np o i vdd vdd pmos_lvt l=20n nfin={n}
-Nn o i vss vss nmos_lvt l=20n nfin={n}
+Np o i vdd vdd pmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
+Nn o i vss vss nmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
 .ends clk_rx_inv
 .subckt clk_rx ckp ckn ck ckb vdd vss
 * stage 1: PMOS pair, tail with its gate at vss, resistor loads
-Nt tail vss vdd vdd pmos_lvt l=20n nfin=12
-Np1 on ckp tail vdd pmos_lvt l=20n nfin=8
-Np2 op ckn tail vdd pmos_lvt l=20n nfin=8
+Nt tail vss vdd vdd pmos_lvt l=20n nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
+Np1 on ckp tail vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Np2 op ckn tail vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 R1 on vss {2k*rscale}
 R2 op vss {2k*rscale}
 * stage 2: AC coupling into self-biased inverters (on -> a1 -> b1 is inverted ckp)

@@ -1,4 +1,5 @@
 * rx_ctle: one-stage pseudo-differential CTLE, the receiver pad (in, 0 to about vdd/2) against vref (vdd/4).
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * outp - outn is positive for in above vref. Source degeneration (Rs || Cs between the two sources, each half with
 * its own tail) gives the peaking; the tails mirror the bench's 20 uA reference current.
 * Topology and reasons for the sizes:
@@ -58,12 +59,12 @@ Rb2 gr vss {4.375meg*rscale}
 Rb3 gr vdd {5.85meg*rscale}
 Cb2 gr vss {824f*cscale}
 Cb3 gr vdd {171f*cscale}
-Nb ibias ibias vdd vdd pmos_slvt l=20n nfin=8
+Nb ibias ibias vdd vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Cb ibias vdd {100f*cscale}
-Nt1 sa ibias vdd vdd pmos_slvt l=20n nfin=60
-Nt2 sb ibias vdd vdd pmos_slvt l=20n nfin=60
-Nm1 outn gi sa vdd pmos_rvt l=20n nfin=192
-Nm2 outp gr sb vdd pmos_rvt l=20n nfin=192
+Nt1 sa ibias vdd vdd pmos_slvt l=20n nfin=60 asej=5.508e-14 adej=5.508e-14 psej=1.688e-06 pdej=1.688e-06
+Nt2 sb ibias vdd vdd pmos_slvt l=20n nfin=60 asej=5.508e-14 adej=5.508e-14 psej=1.688e-06 pdej=1.688e-06
+Nm1 outn gi sa vdd pmos_rvt l=20n nfin=192 asej=1.76256e-13 adej=1.76256e-13 psej=5.252e-06 pdej=5.252e-06
+Nm2 outp gr sb vdd pmos_rvt l=20n nfin=192 asej=1.76256e-13 adej=1.76256e-13 psej=5.252e-06 pdej=5.252e-06
 Rs sa sb {1.1k*rscale}
 Cs sa sb {110f*cscale}
 Rl1 outn vss {1k*rscale}

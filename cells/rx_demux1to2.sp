@@ -1,4 +1,5 @@
 * rx_demux1to2: 1:2 retiming demultiplexer of the twelve slicer decisions.
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * Ports: d0..d11 (d(3p+t): slicer of phase p, threshold t), ck0 ck90 ck180 ck270 (the four 3.5 GHz phases from
 * clk_div2quad), q0..q23 (q0..q11 the earlier T3.5 of decisions, q12..q23 the later), ck1g75 (their 1.75 GHz
 * clock: sample q on its rising edge), rst (active high: holds the divider, ck1g75 low), vdd vss.
@@ -89,19 +90,19 @@
 *   flop clock edge 34.0 ps; supply 173.5 uA.
 .subckt rx_demux1to2_ffi d ck ckb rsti qn vdd vss
 * master (on while ck low)
-Nmp1 mp d vdd vdd pmos_lvt l=20n nfin=1
-Nmp2 m ck mp vdd pmos_lvt l=20n nfin=1
-Nmn2 m ckb mn vss nmos_lvt l=20n nfin=1
-Nmn1 mn d vss vss nmos_lvt l=20n nfin=1
+Nmp1 mp d vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nmp2 m ck mp vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmn2 m ckb mn vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmn1 mn d vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
 * slave (on while ck high), its node s pulled low during reset, when the slave is off
-Nsp1 sp m vdd vdd pmos_lvt l=20n nfin=1
-Nsp2 s ckb sp vdd pmos_lvt l=20n nfin=1
-Nsn2 s ck sn vss nmos_lvt l=20n nfin=1
-Nsn1 sn m vss vss nmos_lvt l=20n nfin=1
-Nsr s rsti vss vss nmos_lvt l=20n nfin=1
+Nsp1 sp m vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nsp2 s ckb sp vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nsn2 s ck sn vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nsn1 sn m vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nsr s rsti vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * output inverter
-Nop qn s vdd vdd pmos_lvt l=20n nfin=1
-Non qn s vss vss nmos_lvt l=20n nfin=1
+Nop qn s vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Non qn s vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * wire loads on the local nets (the stack nodes included); qn's wire is the parent's
 Cmp mp vss {0.15f*wload}
 Cmn mn vss {0.15f*wload}
@@ -113,15 +114,15 @@ Cs s vss {0.15f*wload}
 
 * The same flop without the output inverter (q = d, the slave node): stage B.
 .subckt rx_demux1to2_ff d ck ckb rsti q vdd vss
-Nmp1 mp d vdd vdd pmos_lvt l=20n nfin=1
-Nmp2 m ck mp vdd pmos_lvt l=20n nfin=1
-Nmn2 m ckb mn vss nmos_lvt l=20n nfin=1
-Nmn1 mn d vss vss nmos_lvt l=20n nfin=1
-Nsp1 sp m vdd vdd pmos_lvt l=20n nfin=1
-Nsp2 q ckb sp vdd pmos_lvt l=20n nfin=1
-Nsn2 q ck sn vss nmos_lvt l=20n nfin=1
-Nsn1 sn m vss vss nmos_lvt l=20n nfin=1
-Nsr q rsti vss vss nmos_lvt l=20n nfin=1
+Nmp1 mp d vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nmp2 m ck mp vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmn2 m ckb mn vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmn1 mn d vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nsp1 sp m vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nsp2 q ckb sp vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nsn2 q ck sn vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nsn1 sn m vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nsr q rsti vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cmp mp vss {0.15f*wload}
 Cmn mn vss {0.15f*wload}
 Cm m vss {0.15f*wload}
@@ -132,15 +133,15 @@ Csn sn vss {0.15f*wload}
 * The E bank's flop (clocked with ck and ckb swapped, so its master rests off during reset): no output
 * inverter (q = d), the master node m pulled low during reset.
 .subckt rx_demux1to2_ffe d ck ckb rsti q vdd vss
-Nmp1 mp d vdd vdd pmos_lvt l=20n nfin=1
-Nmp2 m ck mp vdd pmos_lvt l=20n nfin=1
-Nmn2 m ckb mn vss nmos_lvt l=20n nfin=1
-Nmn1 mn d vss vss nmos_lvt l=20n nfin=1
-Nmr m rsti vss vss nmos_lvt l=20n nfin=1
-Nsp1 sp m vdd vdd pmos_lvt l=20n nfin=1
-Nsp2 q ckb sp vdd pmos_lvt l=20n nfin=1
-Nsn2 q ck sn vss nmos_lvt l=20n nfin=1
-Nsn1 sn m vss vss nmos_lvt l=20n nfin=1
+Nmp1 mp d vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nmp2 m ck mp vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmn2 m ckb mn vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmn1 mn d vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nmr m rsti vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsp1 sp m vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nsp2 q ckb sp vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nsn2 q ck sn vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nsn1 sn m vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
 Cmp mp vss {0.15f*wload}
 Cmn mn vss {0.15f*wload}
 Cm m vss {0.15f*wload}
@@ -152,36 +153,36 @@ Csn sn vss {0.15f*wload}
 * both latches) with a NOR in the master loop and a NAND in the slave loop: rst high forces the stored bit to 0
 * (q = 0, qb = 1) in either clock phase. d is tied to qb.
 .subckt rx_demux1to2_div d ck ckb rst rstb q qb vdd vss
-Nmmia mip d vdd vdd pmos_lvt l=20n nfin=1
-Nmmib m ck mip vdd pmos_lvt l=20n nfin=1
-Nmmic m ckb min vss nmos_lvt l=20n nfin=1
-Nmmid min d vss vss nmos_lvt l=20n nfin=1
+Nmmia mip d vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nmmib m ck mip vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmmic m ckb min vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmmid min d vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
 * mb = nor(m, rst)
-Nmnp1 mnp m vdd vdd pmos_lvt l=20n nfin=1
-Nmnp2 mb rst mnp vdd pmos_lvt l=20n nfin=1
-Nmnn1 mb m vss vss nmos_lvt l=20n nfin=1
-Nmnn2 mb rst vss vss nmos_lvt l=20n nfin=1
-Nmmka mkp mb vdd vdd pmos_lvt l=20n nfin=1
-Nmmkb m ckb mkp vdd pmos_lvt l=20n nfin=1
-Nmmkc m ck mkn vss nmos_lvt l=20n nfin=1
-Nmmkd mkn mb vss vss nmos_lvt l=20n nfin=1
-Nmsia sip m vdd vdd pmos_lvt l=20n nfin=1
-Nmsib s ckb sip vdd pmos_lvt l=20n nfin=1
-Nmsic s ck sin vss nmos_lvt l=20n nfin=1
-Nmsid sin m vss vss nmos_lvt l=20n nfin=1
+Nmnp1 mnp m vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nmnp2 mb rst mnp vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmnn1 mb m vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmnn2 mb rst vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmmka mkp mb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nmmkb m ckb mkp vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmmkc m ck mkn vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmmkd mkn mb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nmsia sip m vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nmsib s ckb sip vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmsic s ck sin vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmsid sin m vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
 * sb = nand(s, rstb)
-Nmsp1 sb s vdd vdd pmos_lvt l=20n nfin=1
-Nmsp2 sb rstb vdd vdd pmos_lvt l=20n nfin=1
-Nmsn1 sb s snn vss nmos_lvt l=20n nfin=1
-Nmsn2 snn rstb vss vss nmos_lvt l=20n nfin=1
-Nmska skp sb vdd vdd pmos_lvt l=20n nfin=1
-Nmskb s ck skp vdd pmos_lvt l=20n nfin=1
-Nmskc s ckb skn vss nmos_lvt l=20n nfin=1
-Nmskd skn sb vss vss nmos_lvt l=20n nfin=1
-Nmqop q sb vdd vdd pmos_lvt l=20n nfin=1
-Nmqon q sb vss vss nmos_lvt l=20n nfin=1
-Nmqbop qb s vdd vdd pmos_lvt l=20n nfin=1
-Nmqbon qb s vss vss nmos_lvt l=20n nfin=1
+Nmsp1 sb s vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmsp2 sb rstb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmsn1 sb s snn vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmsn2 snn rstb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nmska skp sb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nmskb s ck skp vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmskc s ckb skn vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nmskd skn sb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nmqop q sb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmqon q sb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmqbop qb s vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmqbon qb s vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cmip mip vss {0.15f*wload}
 Cmin min vss {0.15f*wload}
 Cmnp mnp vss {0.15f*wload}
@@ -201,47 +202,47 @@ Csb sb vss {0.15f*wload}
 .subckt rx_demux1to2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 ck0 ck90 ck180 ck270 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 ck1g75 rst vdd vss
 * phase clock buffers: cXb = not ckX (the one gate pair that the phase net sees); the flops of phase X take
 * cXg = nor(cXb, rsti) = ckX and not rst, and cXgb = not cXg; the divider takes c180b and c180i = not c180b
-Nmb0ap c0b ck0 vdd vdd pmos_lvt l=20n nfin=3
-Nmb0an c0b ck0 vss vss nmos_lvt l=20n nfin=3
-Nmg0p1 g0p rsti vdd vdd pmos_lvt l=20n nfin=6
-Nmg0p2 c0g c0b g0p vdd pmos_lvt l=20n nfin=6
-Nmg0n1 c0g c0b vss vss nmos_lvt l=20n nfin=3
-Nmg0n2 c0g rsti vss vss nmos_lvt l=20n nfin=3
-Nmg0ip c0gb c0g vdd vdd pmos_lvt l=20n nfin=3
-Nmg0in c0gb c0g vss vss nmos_lvt l=20n nfin=3
-Nmb90ap c90b ck90 vdd vdd pmos_lvt l=20n nfin=3
-Nmb90an c90b ck90 vss vss nmos_lvt l=20n nfin=3
-Nmg90p1 g90p rsti vdd vdd pmos_lvt l=20n nfin=6
-Nmg90p2 c90g c90b g90p vdd pmos_lvt l=20n nfin=6
-Nmg90n1 c90g c90b vss vss nmos_lvt l=20n nfin=3
-Nmg90n2 c90g rsti vss vss nmos_lvt l=20n nfin=3
-Nmg90ip c90gb c90g vdd vdd pmos_lvt l=20n nfin=3
-Nmg90in c90gb c90g vss vss nmos_lvt l=20n nfin=3
-Nmb180ap c180b ck180 vdd vdd pmos_lvt l=20n nfin=3
-Nmb180an c180b ck180 vss vss nmos_lvt l=20n nfin=3
-Nmb180bp c180i c180b vdd vdd pmos_lvt l=20n nfin=3
-Nmb180bn c180i c180b vss vss nmos_lvt l=20n nfin=3
-Nmg180p1 g180p rsti vdd vdd pmos_lvt l=20n nfin=6
-Nmg180p2 c180g c180b g180p vdd pmos_lvt l=20n nfin=6
-Nmg180n1 c180g c180b vss vss nmos_lvt l=20n nfin=3
-Nmg180n2 c180g rsti vss vss nmos_lvt l=20n nfin=3
-Nmg180ip c180gb c180g vdd vdd pmos_lvt l=20n nfin=3
-Nmg180in c180gb c180g vss vss nmos_lvt l=20n nfin=3
-Nmb270ap c270b ck270 vdd vdd pmos_lvt l=20n nfin=3
-Nmb270an c270b ck270 vss vss nmos_lvt l=20n nfin=3
-Nmg270p1 g270p rsti vdd vdd pmos_lvt l=20n nfin=6
-Nmg270p2 c270g c270b g270p vdd pmos_lvt l=20n nfin=6
-Nmg270n1 c270g c270b vss vss nmos_lvt l=20n nfin=3
-Nmg270n2 c270g rsti vss vss nmos_lvt l=20n nfin=3
-Nmg270ip c270gb c270g vdd vdd pmos_lvt l=20n nfin=3
-Nmg270in c270gb c270g vss vss nmos_lvt l=20n nfin=3
+Nmb0ap c0b ck0 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmb0an c0b ck0 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg0p1 g0p rsti vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=2.754e-15 psej=2.3e-07 pdej=3.4e-08
+Nmg0p2 c0g c0b g0p vdd pmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=3.4e-08 pdej=2.3e-07
+Nmg0n1 c0g c0b vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg0n2 c0g rsti vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg0ip c0gb c0g vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg0in c0gb c0g vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmb90ap c90b ck90 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmb90an c90b ck90 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg90p1 g90p rsti vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=2.754e-15 psej=2.3e-07 pdej=3.4e-08
+Nmg90p2 c90g c90b g90p vdd pmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=3.4e-08 pdej=2.3e-07
+Nmg90n1 c90g c90b vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg90n2 c90g rsti vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg90ip c90gb c90g vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg90in c90gb c90g vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmb180ap c180b ck180 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmb180an c180b ck180 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmb180bp c180i c180b vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmb180bn c180i c180b vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg180p1 g180p rsti vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=2.754e-15 psej=2.3e-07 pdej=3.4e-08
+Nmg180p2 c180g c180b g180p vdd pmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=3.4e-08 pdej=2.3e-07
+Nmg180n1 c180g c180b vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg180n2 c180g rsti vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg180ip c180gb c180g vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg180in c180gb c180g vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmb270ap c270b ck270 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmb270an c270b ck270 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg270p1 g270p rsti vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=2.754e-15 psej=2.3e-07 pdej=3.4e-08
+Nmg270p2 c270g c270b g270p vdd pmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=3.4e-08 pdej=2.3e-07
+Nmg270n1 c270g c270b vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg270n2 c270g rsti vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg270ip c270gb c270g vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg270in c270gb c270g vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 * reset inverters: rstb for the divider; rstbi = not rst, rsti = rst for the flops' clock gates and reset devices
-Nmrstip rstb rst vdd vdd pmos_lvt l=20n nfin=1
-Nmrstin rstb rst vss vss nmos_lvt l=20n nfin=1
-Nmrsbp rstbi rst vdd vdd pmos_lvt l=20n nfin=2
-Nmrsbn rstbi rst vss vss nmos_lvt l=20n nfin=2
-Nmrsip rsti rstbi vdd vdd pmos_lvt l=20n nfin=2
-Nmrsin rsti rstbi vss vss nmos_lvt l=20n nfin=2
+Nmrstip rstb rst vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmrstin rstb rst vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmrsbp rstbi rst vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nmrsbn rstbi rst vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nmrsip rsti rstbi vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nmrsin rsti rstbi vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * stage A: phase p sampled by the phase two quarters later (0->180, 90->270, 180->0, 270->90); an = not d
 Xa0 d0 c180g c180gb rsti an0 vdd vss rx_demux1to2_ffi
 Xa1 d1 c180g c180gb rsti an1 vdd vss rx_demux1to2_ffi
@@ -266,16 +267,16 @@ Xb5 an5 c90g c90gb rsti bn5 vdd vss rx_demux1to2_ff
 Xdiv dq c180i c180b rst rstb dp dq vdd vss rx_demux1to2_div
 * ck1g75 driver from the divider output dp (two inverters); the banks' clocks come after the port:
 * c175x = not ck1g75, c175 = ck1g75 delayed by two inverters, c175b = not c175
-Nmg1ap g1m dp vdd vdd pmos_lvt l=20n nfin=3
-Nmg1an g1m dp vss vss nmos_lvt l=20n nfin=3
-Nmg1bp ck1g75 g1m vdd vdd pmos_lvt l=20n nfin=12
-Nmg1bn ck1g75 g1m vss vss nmos_lvt l=20n nfin=12
-Nmk1p c175x ck1g75 vdd vdd pmos_lvt l=20n nfin=3
-Nmk1n c175x ck1g75 vss vss nmos_lvt l=20n nfin=3
-Nmk2p c175 c175x vdd vdd pmos_lvt l=20n nfin=8
-Nmk2n c175 c175x vss vss nmos_lvt l=20n nfin=8
-Nmk3p c175b c175 vdd vdd pmos_lvt l=20n nfin=8
-Nmk3n c175b c175 vss vss nmos_lvt l=20n nfin=8
+Nmg1ap g1m dp vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg1an g1m dp vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmg1bp ck1g75 g1m vdd vdd pmos_lvt l=20n nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
+Nmg1bn ck1g75 g1m vss vss nmos_lvt l=20n nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
+Nmk1p c175x ck1g75 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmk1n c175x ck1g75 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmk2p c175 c175x vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nmk2n c175 c175x vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nmk3p c175b c175 vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nmk3n c175b c175 vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 * E bank: the earlier word, taken on ck1g75 falling (ck and ckb swapped); en = not d
 Xe0 bn0 c175b c175 rsti en0 vdd vss rx_demux1to2_ffe
 Xe1 bn1 c175b c175 rsti en1 vdd vss rx_demux1to2_ffe

@@ -1,5 +1,6 @@
 * rx_refdac: three 6-bit threshold DACs for the three slicers of one phase (low cl0..cl5, mid cm0..cm5, high
 * ch0..ch5; bit 0 the least significant). Each threshold is the differential pair rXp - rXn at about 0.2 vdd.
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * Topology (rx_refdac_thr, one a threshold): each code bit c(i) drives two CMOS inverters in series,
 * c(i) -> c(i)n -> c(i)b (pmos_slvt / nmos_slvt nfin=4). c(i)b drives the 2R leg of bit i of a voltage-mode R-2R
 * ladder for the p output, c(i)n the same leg of a second ladder for the n output, so that n carries the
@@ -29,30 +30,30 @@
 * +210.1 mV, CM 139.9 mV; ss_0p665V_100C step 6.33 mV (largest 6.37, smallest 5.75), range -199.5 to +199.5 mV,
 * CM 132.8 mV, settling 3.87 ns to 1 mV, 13.7 uA; ff_0p735V_0C step 7.01 mV, range -220.7 to +220.7 mV.
 .subckt rx_refdac_thr c0 c1 c2 c3 c4 c5 p n vdd vss
-Nia0 c0n c0 vdd vdd pmos_slvt l=20n nfin=4
-Nib0 c0n c0 vss vss nmos_slvt l=20n nfin=4
-Nic0 c0b c0n vdd vdd pmos_slvt l=20n nfin=4
-Nid0 c0b c0n vss vss nmos_slvt l=20n nfin=4
-Nia1 c1n c1 vdd vdd pmos_slvt l=20n nfin=4
-Nib1 c1n c1 vss vss nmos_slvt l=20n nfin=4
-Nic1 c1b c1n vdd vdd pmos_slvt l=20n nfin=4
-Nid1 c1b c1n vss vss nmos_slvt l=20n nfin=4
-Nia2 c2n c2 vdd vdd pmos_slvt l=20n nfin=4
-Nib2 c2n c2 vss vss nmos_slvt l=20n nfin=4
-Nic2 c2b c2n vdd vdd pmos_slvt l=20n nfin=4
-Nid2 c2b c2n vss vss nmos_slvt l=20n nfin=4
-Nia3 c3n c3 vdd vdd pmos_slvt l=20n nfin=4
-Nib3 c3n c3 vss vss nmos_slvt l=20n nfin=4
-Nic3 c3b c3n vdd vdd pmos_slvt l=20n nfin=4
-Nid3 c3b c3n vss vss nmos_slvt l=20n nfin=4
-Nia4 c4n c4 vdd vdd pmos_slvt l=20n nfin=4
-Nib4 c4n c4 vss vss nmos_slvt l=20n nfin=4
-Nic4 c4b c4n vdd vdd pmos_slvt l=20n nfin=4
-Nid4 c4b c4n vss vss nmos_slvt l=20n nfin=4
-Nia5 c5n c5 vdd vdd pmos_slvt l=20n nfin=4
-Nib5 c5n c5 vss vss nmos_slvt l=20n nfin=4
-Nic5 c5b c5n vdd vdd pmos_slvt l=20n nfin=4
-Nid5 c5b c5n vss vss nmos_slvt l=20n nfin=4
+Nia0 c0n c0 vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nib0 c0n c0 vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nic0 c0b c0n vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nid0 c0b c0n vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nia1 c1n c1 vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nib1 c1n c1 vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nic1 c1b c1n vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nid1 c1b c1n vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nia2 c2n c2 vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nib2 c2n c2 vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nic2 c2b c2n vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nid2 c2b c2n vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nia3 c3n c3 vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nib3 c3n c3 vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nic3 c3b c3n vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nid3 c3b c3n vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nia4 c4n c4 vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nib4 c4n c4 vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nic4 c4b c4n vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nid4 c4b c4n vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nia5 c5n c5 vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nib5 c5n c5 vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nic5 c5b c5n vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nid5 c5b c5n vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 * p ladder, legs driven by c(i)b
 Rtp p0 vss {400k*rscale}
 Rlp0 c0b p0 {400k*rscale}

@@ -1,5 +1,6 @@
 * rx_slicer: PMOS-input StrongARM comparator with a NAND SR latch. Decides (inp - inn) > (refp - refn) on the
 * rising edge of clk; q = 1 for that case, qb its complement; q and qb hold until the next decision.
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * Topology:
 *  - clock inverter Nck1/Nck2 (pmos nfin=6 / nmos nfin=4): ckb = not clk drives the two tails and the six reset
 *    devices (about 20 fins of gate), so that the tails switch on with a sharp edge a few ps after clk rises.
@@ -20,35 +21,35 @@
 * Run: benches/rx_slicer.sp at tt_0p70V_25C: clock-to-q 33 ps at 20 mV overdrive, 0.1 mV (smallest step tried)
 * decided right within half a period, offset 0, threshold 80 mV for an 80 mV reference, 3.8 fJ a decision.
 .subckt rx_slicer inp inn refp refn clk q qb vdd vss
-Nck1 ckb clk vdd vdd pmos_slvt l=20n nfin=6
-Nck2 ckb clk vss vss nmos_slvt l=20n nfin=4
-Ntl tl ckb vdd vdd pmos_slvt l=20n nfin=6
-Ntr tr ckb vdd vdd pmos_slvt l=20n nfin=6
-Ni1 xa inp tl vdd pmos_slvt l=20n nfin=8
-Ni3 xb inn tl vdd pmos_slvt l=20n nfin=8
-Ni2 xa refn tr vdd pmos_slvt l=20n nfin=8
-Ni4 xb refp tr vdd pmos_slvt l=20n nfin=8
-Nlp1 oa ob xa vdd pmos_slvt l=20n nfin=4
-Nlp2 ob oa xb vdd pmos_slvt l=20n nfin=4
-Nln1 oa ob vss vss nmos_slvt l=20n nfin=2
-Nln2 ob oa vss vss nmos_slvt l=20n nfin=2
-Nr1 oa ckb vss vss nmos_slvt l=20n nfin=2
-Nr2 ob ckb vss vss nmos_slvt l=20n nfin=2
-Nr3 xa ckb vss vss nmos_slvt l=20n nfin=2
-Nr4 xb ckb vss vss nmos_slvt l=20n nfin=2
-Nia1 san oa vdd vdd pmos_slvt l=20n nfin=2
-Nia2 san oa vss vss nmos_slvt l=20n nfin=2
-Nib1 sbn ob vdd vdd pmos_slvt l=20n nfin=2
-Nib2 sbn ob vss vss nmos_slvt l=20n nfin=2
+Nck1 ckb clk vdd vdd pmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Nck2 ckb clk vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ntl tl ckb vdd vdd pmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Ntr tr ckb vdd vdd pmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Ni1 xa inp tl vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Ni3 xb inn tl vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Ni2 xa refn tr vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Ni4 xb refp tr vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlp1 oa ob xa vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nlp2 ob oa xb vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nln1 oa ob vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nln2 ob oa vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nr1 oa ckb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nr2 ob ckb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nr3 xa ckb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nr4 xb ckb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nia1 san oa vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nia2 san oa vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nib1 sbn ob vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nib2 sbn ob vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * NAND SR latch: q = nand(sbn, qb), qb = nand(san, q)
-Nq1 q sbn vdd vdd pmos_slvt l=20n nfin=2
-Nq2 q qb vdd vdd pmos_slvt l=20n nfin=2
-Nq3 q sbn nq vss nmos_slvt l=20n nfin=2
-Nq4 nq qb vss vss nmos_slvt l=20n nfin=2
-Nqb1 qb san vdd vdd pmos_slvt l=20n nfin=2
-Nqb2 qb q vdd vdd pmos_slvt l=20n nfin=2
-Nqb3 qb san nqb vss nmos_slvt l=20n nfin=2
-Nqb4 nqb q vss vss nmos_slvt l=20n nfin=2
+Nq1 q sbn vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nq2 q qb vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nq3 q sbn nq vss nmos_slvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=3.4e-08 pdej=1.22e-07
+Nq4 nq qb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08
+Nqb1 qb san vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nqb2 qb q vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nqb3 qb san nqb vss nmos_slvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=3.4e-08 pdej=1.22e-07
+Nqb4 nqb q vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08
 Cw1 clk vss {1f*wload}
 Cw2 ckb vss {1f*wload}
 Cw3 tl vss {0.15f*wload}

@@ -1,5 +1,6 @@
 * rx_term: receiver termination, 50 ohm from pad to vss when en is high, with a 4-bit binary trim
 * (t0 least significant; a larger code gives more conductance, i.e. lower resistance).
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * Topology: five legs in parallel from pad to vss, each an ideal series resistor (rscale) on the pad side and an
 * nmos_slvt switch behind it (the switch's drain capacitance sits behind the resistor, not on the pad). Every
 * leg is a scaled copy of one unit, 1108.8 ohm * rscale + 18 fins: the base leg is 20 units (55.44 ohm + 360 fins,
@@ -22,41 +23,41 @@
 .subckt rx_term pad en t0 t1 t2 t3 vdd vss
 * base leg, 20 units
 Rt pad mid {55.44*rscale}
-Nsw mid en vss vss nmos_slvt l=20n nfin=360
+Nsw mid en vss vss nmos_slvt l=20n nfin=360 asej=3.3048e-13 adej=3.3048e-13 psej=9.788e-06 pdej=9.788e-06
 * trim legs: 1, 2, 4, 8 units
 Rt0 pad m0 {1108.8*rscale}
-Nsw0 m0 g0 vss vss nmos_slvt l=20n nfin=18
+Nsw0 m0 g0 vss vss nmos_slvt l=20n nfin=18 asej=1.6524e-14 adej=1.6524e-14 psej=5.54e-07 pdej=5.54e-07
 Rt1 pad m1 {554.4*rscale}
-Nsw1 m1 g1 vss vss nmos_slvt l=20n nfin=36
+Nsw1 m1 g1 vss vss nmos_slvt l=20n nfin=36 asej=3.3048e-14 adej=3.3048e-14 psej=1.04e-06 pdej=1.04e-06
 Rt2 pad m2 {277.2*rscale}
-Nsw2 m2 g2 vss vss nmos_slvt l=20n nfin=72
+Nsw2 m2 g2 vss vss nmos_slvt l=20n nfin=72 asej=6.6096e-14 adej=6.6096e-14 psej=2.012e-06 pdej=2.012e-06
 Rt3 pad m3 {138.6*rscale}
-Nsw3 m3 g3 vss vss nmos_slvt l=20n nfin=144
+Nsw3 m3 g3 vss vss nmos_slvt l=20n nfin=144 asej=1.32192e-13 adej=1.32192e-13 psej=3.956e-06 pdej=3.956e-06
 * gate logic: nk = NAND(en, t_k), g_k = NOT(nk)
-Nn0a n0 en vdd vdd pmos_lvt l=20n nfin=1
-Nn0b n0 t0 vdd vdd pmos_lvt l=20n nfin=1
-Nn0c n0 en x0 vss nmos_lvt l=20n nfin=1
-Nn0d x0 t0 vss vss nmos_lvt l=20n nfin=1
-Ng0p g0 n0 vdd vdd pmos_lvt l=20n nfin=2
-Ng0n g0 n0 vss vss nmos_lvt l=20n nfin=2
-Nn1a n1 en vdd vdd pmos_lvt l=20n nfin=1
-Nn1b n1 t1 vdd vdd pmos_lvt l=20n nfin=1
-Nn1c n1 en x1 vss nmos_lvt l=20n nfin=1
-Nn1d x1 t1 vss vss nmos_lvt l=20n nfin=1
-Ng1p g1 n1 vdd vdd pmos_lvt l=20n nfin=2
-Ng1n g1 n1 vss vss nmos_lvt l=20n nfin=2
-Nn2a n2 en vdd vdd pmos_lvt l=20n nfin=1
-Nn2b n2 t2 vdd vdd pmos_lvt l=20n nfin=1
-Nn2c n2 en x2 vss nmos_lvt l=20n nfin=1
-Nn2d x2 t2 vss vss nmos_lvt l=20n nfin=1
-Ng2p g2 n2 vdd vdd pmos_lvt l=20n nfin=2
-Ng2n g2 n2 vss vss nmos_lvt l=20n nfin=2
-Nn3a n3 en vdd vdd pmos_lvt l=20n nfin=1
-Nn3b n3 t3 vdd vdd pmos_lvt l=20n nfin=1
-Nn3c n3 en x3 vss nmos_lvt l=20n nfin=1
-Nn3d x3 t3 vss vss nmos_lvt l=20n nfin=1
-Ng3p g3 n3 vdd vdd pmos_lvt l=20n nfin=2
-Ng3n g3 n3 vss vss nmos_lvt l=20n nfin=2
+Nn0a n0 en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn0b n0 t0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn0c n0 en x0 vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nn0d x0 t0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Ng0p g0 n0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ng0n g0 n0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn1a n1 en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn1b n1 t1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn1c n1 en x1 vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nn1d x1 t1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Ng1p g1 n1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ng1n g1 n1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn2a n2 en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn2b n2 t2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn2c n2 en x2 vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nn2d x2 t2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Ng2p g2 n2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ng2n g2 n2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn3a n3 en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn3b n3 t3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn3c n3 en x3 vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nn3d x3 t3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Ng3p g3 n3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ng3n g3 n3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Cw1 mid vss {0.15f*wload}
 Cw2 m0 vss {0.15f*wload}
 Cw3 m1 vss {0.15f*wload}

@@ -1,5 +1,6 @@
 * tx_clkbuf: buffers of the transmitter's quadrature 3.5 GHz clocks, from the clock inputs of the TX slice to the
 * serialisers, so that the clock tree's energy is the slice's own supply (vdd) and not a bench source's.
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * Ports: ck0i ck90i ck180i ck270i ck0 ck90 ck180 ck270 vdd vss (ckXi in, ckX out, same phase: ck90 rises 1 UI =
 * 71.43 ps after ck0, ck180 2 UI, ck270 3 UI; each high for 2 UI).
 *
@@ -39,10 +40,10 @@
 *     duty within 0.2 % of 50 %, 140.1 uW.
 * one phase: two inverters, n1 then n2 fins of each type
 .subckt tx_clkbuf_chain a y vdd vss n1=8 n2=28
-Np1 b a vdd vdd pmos_lvt l=20n nfin={n1}
-Nn1 b a vss vss nmos_lvt l=20n nfin={n1}
-Np2 y b vdd vdd pmos_lvt l=20n nfin={n2}
-Nn2 y b vss vss nmos_lvt l=20n nfin={n2}
+Np1 b a vdd vdd pmos_lvt l=20n nfin={n1} asej={9.18e-16*(n1)} adej={9.18e-16*(n1)} psej={2.7e-08*(n1)+6.8e-08} pdej={2.7e-08*(n1)+6.8e-08}
+Nn1 b a vss vss nmos_lvt l=20n nfin={n1} asej={9.18e-16*(n1)} adej={9.18e-16*(n1)} psej={2.7e-08*(n1)+6.8e-08} pdej={2.7e-08*(n1)+6.8e-08}
+Np2 y b vdd vdd pmos_lvt l=20n nfin={n2} asej={9.18e-16*(n2)} adej={9.18e-16*(n2)} psej={2.7e-08*(n2)+6.8e-08} pdej={2.7e-08*(n2)+6.8e-08}
+Nn2 y b vss vss nmos_lvt l=20n nfin={n2} asej={9.18e-16*(n2)} adej={9.18e-16*(n2)} psej={2.7e-08*(n2)+6.8e-08} pdej={2.7e-08*(n2)+6.8e-08}
 Cb b vss {1f*wload}
 .ends tx_clkbuf_chain
 .subckt tx_clkbuf ck0i ck90i ck180i ck270i ck0 ck90 ck180 ck270 vdd vss

@@ -1,5 +1,6 @@
 * tx_driver: impedance-matched single-ended PAM4 voltage-mode driver (A Design of Multi-Level Single-Ended
 * Transmitters for Memory Interfaces, Section 3.2, Figures 3.2.6 to 3.2.8), carried to ASAP7 at 0.7 V.
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 *
 * Topology. Three pull-up branches mu0, mu1, mu2 (150 ohm each when calibrated) and pull-downs md0 (75 ohm) and
 * md1 (150 ohm), each of five binary segments (weights 1, 2, 4, 8, 16; code bit cXX_k = 1 enables segment k).
@@ -50,23 +51,23 @@
 
 * inverter, nf fins of each type (pre-driver chain and static code inverters)
 .subckt tx_driver_inv a y vdd vss nf=1
-Nmp y a vdd vdd pmos_lvt l=20n nfin={nf}
-Nmn y a vss vss nmos_lvt l=20n nfin={nf}
+Nmp y a vdd vdd pmos_lvt l=20n nfin={nf} asej={9.18e-16*(nf)} adej={9.18e-16*(nf)} psej={2.7e-08*(nf)+6.8e-08} pdej={2.7e-08*(nf)+6.8e-08}
+Nmn y a vss vss nmos_lvt l=20n nfin={nf} asej={9.18e-16*(nf)} adej={9.18e-16*(nf)} psej={2.7e-08*(nf)+6.8e-08} pdej={2.7e-08*(nf)+6.8e-08}
 .ends tx_driver_inv
 
 * pull-up segment of weight w: gp = NAND(a4, c) drives the pmos, gn = NOR(a3, cb) the nmos; a3 = not a4
 .subckt tx_driver_puseg a3 a4 c pad vdd vss w=1
 Xcb c cb vdd vss tx_driver_inv nf=1
-Nmp1 gp a4 vdd vdd pmos_lvt l=20n nfin={2*w}
-Nmp2 gp c vdd vdd pmos_lvt l=20n nfin={2*w}
-Nmn1 gp a4 sn vss nmos_lvt l=20n nfin={3*w}
-Nmn2 sn c vss vss nmos_lvt l=20n nfin={3*w}
-Nmp3 sp cb vdd vdd pmos_lvt l=20n nfin={2*w}
-Nmp4 gn a3 sp vdd pmos_lvt l=20n nfin={2*w}
-Nmn3 gn a3 vss vss nmos_lvt l=20n nfin={1*w}
-Nmn4 gn cb vss vss nmos_lvt l=20n nfin={1*w}
-Nmpu x gp vdd vdd pmos_lvt l=20n nfin={4*w}
-Nmnu vdd gn x vss nmos_slvt l=20n nfin={3*w}
+Nmp1 gp a4 vdd vdd pmos_lvt l=20n nfin={2*w} asej={9.18e-16*(2*w)} adej={9.18e-16*(2*w)} psej={2.7e-08*(2*w)+6.8e-08} pdej={2.7e-08*(2*w)+6.8e-08}
+Nmp2 gp c vdd vdd pmos_lvt l=20n nfin={2*w} asej={9.18e-16*(2*w)} adej={9.18e-16*(2*w)} psej={2.7e-08*(2*w)+6.8e-08} pdej={2.7e-08*(2*w)+6.8e-08}
+Nmn1 gp a4 sn vss nmos_lvt l=20n nfin={3*w} asej={4.59e-16*(3*w)} adej={9.18e-16*(3*w)} psej=3.4e-08 pdej={2.7e-08*(3*w)+6.8e-08}
+Nmn2 sn c vss vss nmos_lvt l=20n nfin={3*w} asej={9.18e-16*(3*w)} adej={4.59e-16*(3*w)} psej={2.7e-08*(3*w)+6.8e-08} pdej=3.4e-08
+Nmp3 sp cb vdd vdd pmos_lvt l=20n nfin={2*w} asej={9.18e-16*(2*w)} adej={4.59e-16*(2*w)} psej={2.7e-08*(2*w)+6.8e-08} pdej=3.4e-08
+Nmp4 gn a3 sp vdd pmos_lvt l=20n nfin={2*w} asej={4.59e-16*(2*w)} adej={9.18e-16*(2*w)} psej=3.4e-08 pdej={2.7e-08*(2*w)+6.8e-08}
+Nmn3 gn a3 vss vss nmos_lvt l=20n nfin={1*w} asej={9.18e-16*(1*w)} adej={9.18e-16*(1*w)} psej={2.7e-08*(1*w)+6.8e-08} pdej={2.7e-08*(1*w)+6.8e-08}
+Nmn4 gn cb vss vss nmos_lvt l=20n nfin={1*w} asej={9.18e-16*(1*w)} adej={9.18e-16*(1*w)} psej={2.7e-08*(1*w)+6.8e-08} pdej={2.7e-08*(1*w)+6.8e-08}
+Nmpu x gp vdd vdd pmos_lvt l=20n nfin={4*w} asej={9.18e-16*(4*w)} adej={9.18e-16*(4*w)} psej={2.7e-08*(4*w)+6.8e-08} pdej={2.7e-08*(4*w)+6.8e-08}
+Nmnu vdd gn x vss nmos_slvt l=20n nfin={3*w} asej={9.18e-16*(3*w)} adej={9.18e-16*(3*w)} psej={2.7e-08*(3*w)+6.8e-08} pdej={2.7e-08*(3*w)+6.8e-08}
 Rs x pad {450/w*rscale}
 Ccb cb vss {0.15f*wload}
 Cgp gp vss {0.15f*wload}
@@ -79,11 +80,11 @@ Cx x vss {0.15f*wload}
 * pull-down segment of weight w, unit of nf fins and r ohm: gd = NOR(a3, cb) drives the nmos; k sizes the NOR
 .subckt tx_driver_pdseg a3 c pad vdd vss w=1 nf=5 r=2000 k=1
 Xcb c cb vdd vss tx_driver_inv nf=1
-Nmp3 sp cb vdd vdd pmos_lvt l=20n nfin={2*k*w}
-Nmp4 gd a3 sp vdd pmos_lvt l=20n nfin={2*k*w}
-Nmn3 gd a3 vss vss nmos_lvt l=20n nfin={k*w}
-Nmn4 gd cb vss vss nmos_lvt l=20n nfin={k*w}
-Nmpd y gd vss vss nmos_slvt l=20n nfin={nf*w}
+Nmp3 sp cb vdd vdd pmos_lvt l=20n nfin={2*k*w} asej={9.18e-16*(2*k*w)} adej={4.59e-16*(2*k*w)} psej={2.7e-08*(2*k*w)+6.8e-08} pdej=3.4e-08
+Nmp4 gd a3 sp vdd pmos_lvt l=20n nfin={2*k*w} asej={4.59e-16*(2*k*w)} adej={9.18e-16*(2*k*w)} psej=3.4e-08 pdej={2.7e-08*(2*k*w)+6.8e-08}
+Nmn3 gd a3 vss vss nmos_lvt l=20n nfin={k*w} asej={9.18e-16*(k*w)} adej={9.18e-16*(k*w)} psej={2.7e-08*(k*w)+6.8e-08} pdej={2.7e-08*(k*w)+6.8e-08}
+Nmn4 gd cb vss vss nmos_lvt l=20n nfin={k*w} asej={9.18e-16*(k*w)} adej={9.18e-16*(k*w)} psej={2.7e-08*(k*w)+6.8e-08} pdej={2.7e-08*(k*w)+6.8e-08}
+Nmpd y gd vss vss nmos_slvt l=20n nfin={nf*w} asej={9.18e-16*(nf*w)} adej={9.18e-16*(nf*w)} psej={2.7e-08*(nf*w)+6.8e-08} pdej={2.7e-08*(nf*w)+6.8e-08}
 Rs pad y {r/w*rscale}
 Ccb cb vss {0.15f*wload}
 Cgd gd vss {0.15f*wload}

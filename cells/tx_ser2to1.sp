@@ -1,5 +1,6 @@
 * tx_ser2to1: 2:1 stage of the transmitter. 8 PAM4 symbols (16 bits) a 1.75 GHz cycle in, 4 symbols (8 bits) a
 * 3.5 GHz cycle out, retimed by flops on ck0; divides ck0 by two into ck1g75, the half-word clock of the logic.
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * Ports: d0..d15 ck0 ck180 q0..q7 ck1g75 rst vdd vss (symbol k: msb d(2k), lsb d(2k+1); output symbol m: msb q(2m),
 * lsb q(2m+1); output symbol 0 goes on the line first).
 *
@@ -50,26 +51,26 @@
 *     19.8 ps, ck1g75 +27.1 ps, 0 errors.
 * flop: master transparent while ck low, slave while ck high; q = d sampled at ck rising; ckb = ck180
 .subckt tx_ser2to1_ff d ck ckb q vdd vss
-Nm1 d ckb x1 vss nmos_lvt l=20n nfin=1
-Nm2 d ck x1 vdd pmos_lvt l=20n nfin=1
-Nm3 y1 x1 vss vss nmos_lvt l=20n nfin=2
-Nm4 y1 x1 vdd vdd pmos_lvt l=20n nfin=2
-Nm5 k1 y1 vss vss nmos_lvt l=20n nfin=1
-Nm6 x1 ck k1 vss nmos_lvt l=20n nfin=1
-Nm7 k2 y1 vdd vdd pmos_lvt l=20n nfin=1
-Nm8 x1 ckb k2 vdd pmos_lvt l=20n nfin=1
-Ns1 y1 ck x2 vss nmos_lvt l=20n nfin=1
-Ns2 y1 ckb x2 vdd pmos_lvt l=20n nfin=1
-Ns3 y2 x2 vss vss nmos_lvt l=20n nfin=2
-Ns4 y2 x2 vdd vdd pmos_lvt l=20n nfin=2
-Ns5 k3 y2 vss vss nmos_lvt l=20n nfin=1
-Ns6 x2 ckb k3 vss nmos_lvt l=20n nfin=1
-Ns7 k4 y2 vdd vdd pmos_lvt l=20n nfin=1
-Ns8 x2 ck k4 vdd pmos_lvt l=20n nfin=1
-No1 y3 y2 vss vss nmos_lvt l=20n nfin=1
-No2 y3 y2 vdd vdd pmos_lvt l=20n nfin=1
-No3 q y3 vss vss nmos_lvt l=20n nfin=3
-No4 q y3 vdd vdd pmos_lvt l=20n nfin=3
+Nm1 d ckb x1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nm2 d ck x1 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nm3 y1 x1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nm4 y1 x1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nm5 k1 y1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nm6 x1 ck k1 vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nm7 k2 y1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nm8 x1 ckb k2 vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Ns1 y1 ck x2 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns2 y1 ckb x2 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns3 y2 x2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ns4 y2 x2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ns5 k3 y2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Ns6 x2 ckb k3 vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Ns7 k4 y2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Ns8 x2 ck k4 vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+No1 y3 y2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+No2 y3 y2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+No3 q y3 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+No4 q y3 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Cw1 x1 vss {0.15f*wload}
 Cw2 y1 vss {0.15f*wload}
 Cw3 x2 vss {0.15f*wload}
@@ -83,16 +84,16 @@ Cw10 k4 vss {0.15f*wload}
 .ends
 * latch for the upper half: transparent while sel low (selb high), true output l
 .subckt tx_ser2to1_lat d sel selb l vdd vss
-Nt1 d selb x vss nmos_lvt l=20n nfin=1
-Nt2 d sel x vdd pmos_lvt l=20n nfin=1
-Ni1 y x vss vss nmos_lvt l=20n nfin=1
-Ni2 y x vdd vdd pmos_lvt l=20n nfin=1
-Nk1 k1 y vss vss nmos_lvt l=20n nfin=1
-Nk2 x sel k1 vss nmos_lvt l=20n nfin=1
-Nk3 k2 y vdd vdd pmos_lvt l=20n nfin=1
-Nk4 x selb k2 vdd pmos_lvt l=20n nfin=1
-Ni3 l y vss vss nmos_lvt l=20n nfin=1
-Ni4 l y vdd vdd pmos_lvt l=20n nfin=1
+Nt1 d selb x vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nt2 d sel x vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ni1 y x vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ni2 y x vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nk1 k1 y vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nk2 x sel k1 vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nk3 k2 y vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nk4 x selb k2 vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Ni3 l y vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ni4 l y vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cw1 x vss {0.15f*wload}
 Cw2 y vss {0.15f*wload}
 Cw3 l vss {0.15f*wload}
@@ -101,39 +102,39 @@ Cw5 k2 vss {0.15f*wload}
 .ends
 * 2:1 transmission-gate mux: m = a while sel low, b while sel high
 .subckt tx_ser2to1_mux a b sel selb m vdd vss
-Na1 a selb m vss nmos_lvt l=20n nfin=1
-Na2 a sel m vdd pmos_lvt l=20n nfin=1
-Nb1 b sel m vss nmos_lvt l=20n nfin=1
-Nb2 b selb m vdd pmos_lvt l=20n nfin=1
+Na1 a selb m vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Na2 a sel m vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nb1 b sel m vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nb2 b selb m vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cw1 m vss {0.15f*wload}
 .ends
 * divide-by-two flop with asynchronous reset (e = 0 while rst high)
 .subckt tx_ser2to1_div ck ckb rst rstb e vdd vss
 * dn = next state = not e
-Nd1 dn e vss vss nmos_lvt l=20n nfin=1
-Nd2 dn e vdd vdd pmos_lvt l=20n nfin=1
+Nd1 dn e vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nd2 dn e vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * master: a = dn while ck low; m = nand(a, rstb)
-Nm1 dn ckb a vss nmos_lvt l=20n nfin=1
-Nm2 dn ck a vdd pmos_lvt l=20n nfin=1
-Nm3 m a n1 vss nmos_lvt l=20n nfin=2
-Nm4 n1 rstb vss vss nmos_lvt l=20n nfin=2
-Nm5 m a vdd vdd pmos_lvt l=20n nfin=1
-Nm6 m rstb vdd vdd pmos_lvt l=20n nfin=1
-Nm7 k1 m vss vss nmos_lvt l=20n nfin=1
-Nm8 a ck k1 vss nmos_lvt l=20n nfin=1
-Nm9 k2 m vdd vdd pmos_lvt l=20n nfin=1
-Nm10 a ckb k2 vdd pmos_lvt l=20n nfin=1
+Nm1 dn ckb a vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nm2 dn ck a vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nm3 m a n1 vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=3.4e-08 pdej=1.22e-07
+Nm4 n1 rstb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08
+Nm5 m a vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nm6 m rstb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nm7 k1 m vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nm8 a ck k1 vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nm9 k2 m vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nm10 a ckb k2 vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
 * slave: c = m while ck high; e = nor(c, rst)
-Ns1 m ck c vss nmos_lvt l=20n nfin=1
-Ns2 m ckb c vdd pmos_lvt l=20n nfin=1
-Ns3 e c vss vss nmos_lvt l=20n nfin=2
-Ns4 e rst vss vss nmos_lvt l=20n nfin=2
-Ns5 e c n2 vdd pmos_lvt l=20n nfin=4
-Ns6 n2 rst vdd vdd pmos_lvt l=20n nfin=4
-Ns7 k3 e vss vss nmos_lvt l=20n nfin=1
-Ns8 c ckb k3 vss nmos_lvt l=20n nfin=1
-Ns9 k4 e vdd vdd pmos_lvt l=20n nfin=1
-Ns10 c ck k4 vdd pmos_lvt l=20n nfin=1
+Ns1 m ck c vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns2 m ckb c vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns3 e c vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ns4 e rst vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ns5 e c n2 vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=3.4e-08 pdej=1.76e-07
+Ns6 n2 rst vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=1.76e-07 pdej=3.4e-08
+Ns7 k3 e vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Ns8 c ckb k3 vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Ns9 k4 e vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Ns10 c ck k4 vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
 Cw1 dn vss {0.15f*wload}
 Cw2 a vss {0.15f*wload}
 Cw3 m vss {0.15f*wload}
@@ -148,19 +149,19 @@ Cw11 k4 vss {0.15f*wload}
 .ends
 .subckt tx_ser2to1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck0 ck180
 + q0 q1 q2 q3 q4 q5 q6 q7 ck1g75 rst vdd vss
-Nr1 rstb rst vss vss nmos_lvt l=20n nfin=1
-Nr2 rstb rst vdd vdd pmos_lvt l=20n nfin=1
+Nr1 rstb rst vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nr2 rstb rst vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Xdiv ck0 ck180 rst rstb e vdd vss tx_ser2to1_div
 * select buffers: selb = not e, sel = e
-Nsb1 selb e vss vss nmos_lvt l=20n nfin=3
-Nsb2 selb e vdd vdd pmos_lvt l=20n nfin=3
-Nsl1 sel selb vss vss nmos_lvt l=20n nfin=3
-Nsl2 sel selb vdd vdd pmos_lvt l=20n nfin=3
+Nsb1 selb e vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nsb2 selb e vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nsl1 sel selb vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nsl2 sel selb vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 * half-word clock out: two inverters
-Nh1 hb e vss vss nmos_lvt l=20n nfin=2
-Nh2 hb e vdd vdd pmos_lvt l=20n nfin=2
-Nh3 ck1g75 hb vss vss nmos_lvt l=20n nfin=4
-Nh4 ck1g75 hb vdd vdd pmos_lvt l=20n nfin=4
+Nh1 hb e vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nh2 hb e vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nh3 ck1g75 hb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nh4 ck1g75 hb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Xl0 d8 sel selb l0 vdd vss tx_ser2to1_lat
 Xm0 d0 l0 sel selb m0 vdd vss tx_ser2to1_mux
 Xf0 m0 ck0 ck180 q0 vdd vss tx_ser2to1_ff

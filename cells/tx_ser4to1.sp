@@ -1,5 +1,6 @@
 * tx_ser4to1: quarter-rate 4:1 serialiser of one driver branch: four bits a T3.5 (285.7 ps) in, 14 GS/s out on
 * quadrature 3.5 GHz clocks (ck90 rises 1 UI = 71.43 ps after ck0, ck180 2 UI, ck270 3 UI; each high for 2 UI).
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * Ports: d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vdd vss. q sends d0, d1, d2, d3 in that order, true polarity.
 *
 * Times below count from the ck0 rising edge after which d0..d3 change (t = 0); inputs change 20..100 ps (up to
@@ -65,33 +66,33 @@
 *     0 errors.
 * latch: transparent while ck high (ckb = complementary phase), inverting output qb
 .subckt tx_ser4to1_lat d ck ckb qb vdd vss
-Nt1 d ck x vss nmos_lvt l=20n nfin=1
-Nt2 d ckb x vdd pmos_lvt l=20n nfin=1
-Ni1 qb x vss vss nmos_lvt l=20n nfin=2
-Ni2 qb x vdd vdd pmos_lvt l=20n nfin=2
-Nk1 k1 qb vss vss nmos_lvt l=20n nfin=1
-Nk2 x ckb k1 vss nmos_lvt l=20n nfin=1
-Nk3 k2 qb vdd vdd pmos_lvt l=20n nfin=1
-Nk4 x ck k2 vdd pmos_lvt l=20n nfin=1
+Nt1 d ck x vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nt2 d ckb x vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ni1 qb x vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ni2 qb x vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nk1 k1 qb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nk2 x ckb k1 vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nk3 k2 qb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nk4 x ck k2 vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
 Cx x vss {0.15f*wload}
 Cq qb vss {0.15f*wload}
 Ck1 k1 vss {0.15f*wload}
 Ck2 k2 vss {0.15f*wload}
 .ends
 .subckt tx_ser4to1_inv a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=2
-Np y a vdd vdd pmos_lvt l=20n nfin=2
+Nn y a vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Cy y vss {0.15f*wload}
 .ends
 * tri-state inverter: drives m with not(a) while (ca and cb) high, i.e. pa and pb low
 * ca: closing clock (middle), cb: opening clock (next to the output)
 .subckt tx_ser4to1_tri a ca cb pa pb m vdd vss
-Nn1 n1 a vss vss nmos_lvt l=20n nfin=3
-Nn2 n2 ca n1 vss nmos_lvt l=20n nfin=3
-Nn3 m cb n2 vss nmos_lvt l=20n nfin=3
-Np1 p1 a vdd vdd pmos_lvt l=20n nfin=3
-Np2 p2 pa p1 vdd pmos_lvt l=20n nfin=3
-Np3 m pb p2 vdd pmos_lvt l=20n nfin=3
+Nn1 n1 a vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=1.377e-15 psej=1.49e-07 pdej=3.4e-08
+Nn2 n2 ca n1 vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=3.4e-08 pdej=3.4e-08
+Nn3 m cb n2 vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=3.4e-08 pdej=1.49e-07
+Np1 p1 a vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=1.377e-15 psej=1.49e-07 pdej=3.4e-08
+Np2 p2 pa p1 vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=3.4e-08 pdej=3.4e-08
+Np3 m pb p2 vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=3.4e-08 pdej=1.49e-07
 Cn1 n1 vss {0.15f*wload}
 Cn2 n2 vss {0.15f*wload}
 Cp1 p1 vss {0.15f*wload}
@@ -118,10 +119,10 @@ Xm1 b1n ck270 ck0   ck90  ck180 m vdd vss tx_ser4to1_tri
 Xm2 c2  ck0   ck90  ck180 ck270 m vdd vss tx_ser4to1_tri
 Xm3 e3n ck90  ck180 ck270 ck0   m vdd vss tx_ser4to1_tri
 * the mux inputs carry the inverted bits, so m carries the true bit; mb, then q (true polarity)
-Nb1 mb m vss vss nmos_lvt l=20n nfin=5
-Nb2 mb m vdd vdd pmos_lvt l=20n nfin=3
-Nb3 q mb vss vss nmos_lvt l=20n nfin=2
-Nb4 q mb vdd vdd pmos_lvt l=20n nfin=2
+Nb1 mb m vss vss nmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
+Nb2 mb m vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nb3 q mb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nb4 q mb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Cm m vss {0.15f*wload}
 Cmb mb vss {0.15f*wload}
 Cq q vss {0.15f*wload}

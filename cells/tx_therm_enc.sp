@@ -2,6 +2,7 @@
 * (A Design of Multi-Level Single-Ended Transmitters for Memory Interfaces, Section 3.2, Figure 3.2.9; placed
 * ahead of the 4:1 serialiser so that the 4:1 retimes it, Section 3.1).
 *   mu0 = msb + lsb, mu1 = msb, mu2 = msb lsb, md0 = not msb, md1 = not lsb.
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * Ports: msb lsb mu0 mu1 mu2 md0 md1 vdd vss. Static CMOS, no clock.
 *
 * Topology: every output goes through two stages so that the five branch inputs of the driver switch together.
@@ -35,33 +36,33 @@
 *   (All 72 arcs found at each corner: arcs_bad = 0.)
 .subckt tx_therm_enc msb lsb mu0 mu1 mu2 md0 md1 vdd vss
 * stage 1
-Na1 mb msb vss vss nmos_lvt l=20n nfin=4
-Na2 mb msb vdd vdd pmos_lvt l=20n nfin=4
-Na3 lb lsb vss vss nmos_lvt l=20n nfin=4
-Na4 lb lsb vdd vdd pmos_lvt l=20n nfin=4
-Nt1 msb vdd md vss nmos_lvt l=20n nfin=1
-Nt2 msb vss md vdd pmos_lvt l=20n nfin=1
-Nt3 lsb vdd ld vss nmos_lvt l=20n nfin=1
-Nt4 lsb vss ld vdd pmos_lvt l=20n nfin=1
+Na1 mb msb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Na2 mb msb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Na3 lb lsb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Na4 lb lsb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nt1 msb vdd md vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nt2 msb vss md vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nt3 lsb vdd ld vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nt4 lsb vss ld vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * stage 2
 * mu0 = nand(mb, lb)
-Nb1 mu0 mb n1 vss nmos_lvt l=20n nfin=4
-Nb2 n1 lb vss vss nmos_lvt l=20n nfin=4
-Nb3 mu0 mb vdd vdd pmos_lvt l=20n nfin=2
-Nb4 mu0 lb vdd vdd pmos_lvt l=20n nfin=2
+Nb1 mu0 mb n1 vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=3.4e-08 pdej=1.76e-07
+Nb2 n1 lb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=1.76e-07 pdej=3.4e-08
+Nb3 mu0 mb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nb4 mu0 lb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * mu1 = not mb
-Nc1 mu1 mb vss vss nmos_lvt l=20n nfin=2
-Nc2 mu1 mb vdd vdd pmos_lvt l=20n nfin=2
+Nc1 mu1 mb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nc2 mu1 mb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * mu2 = nor(mb, lb)
-Nd1 mu2 mb vss vss nmos_lvt l=20n nfin=2
-Nd2 mu2 lb vss vss nmos_lvt l=20n nfin=2
-Nd3 mu2 mb p1 vdd pmos_lvt l=20n nfin=4
-Nd4 p1 lb vdd vdd pmos_lvt l=20n nfin=4
+Nd1 mu2 mb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nd2 mu2 lb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nd3 mu2 mb p1 vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=3.4e-08 pdej=1.76e-07
+Nd4 p1 lb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=1.76e-07 pdej=3.4e-08
 * md0 = not md, md1 = not ld
-Ne1 md0 md vss vss nmos_lvt l=20n nfin=2
-Ne2 md0 md vdd vdd pmos_lvt l=20n nfin=2
-Ne3 md1 ld vss vss nmos_lvt l=20n nfin=2
-Ne4 md1 ld vdd vdd pmos_lvt l=20n nfin=2
+Ne1 md0 md vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ne2 md0 md vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ne3 md1 ld vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ne4 md1 ld vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Cw1 mb vss {0.15f*wload}
 Cw2 lb vss {0.15f*wload}
 Cw3 md vss {0.15f*wload}

@@ -1,4 +1,5 @@
 * zq_comparator: clocked comparator of the ZQ pad against VDDQ/6, VDDQ/3 or VDDQ/2 from its own ratio ladder.
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * out = 1 when v(zq) > the selected reference, decided on the rising edge of clk, held by an SR latch until the
 * next rising edge. rsel1 rsel0 = 00: VDDQ/6, 01: VDDQ/3, 10 (and 11): VDDQ/2.
 *
@@ -56,64 +57,64 @@ Ct3 t3 vss {200f*cscale}
 Ct2 t2 vss {200f*cscale}
 Ct1 t1 vss {200f*cscale}
 * rsel decode: r0b = !rsel0, r1b = !rsel1, s0 = nor(rsel1, rsel0), s1 = nor(rsel1, r0b), s2 = rsel1 (= !r1b)
-Ni0p r0b rsel0 vdd vdd pmos_lvt l=20n nfin=1
-Ni0n r0b rsel0 vss vss nmos_lvt l=20n nfin=1
-Ni1p r1b rsel1 vdd vdd pmos_lvt l=20n nfin=1
-Ni1n r1b rsel1 vss vss nmos_lvt l=20n nfin=1
-Ns0p1 s0x rsel1 vdd vdd pmos_lvt l=20n nfin=2
-Ns0p2 s0 rsel0 s0x vdd pmos_lvt l=20n nfin=2
-Ns0n1 s0 rsel1 vss vss nmos_lvt l=20n nfin=1
-Ns0n2 s0 rsel0 vss vss nmos_lvt l=20n nfin=1
-Ns1p1 s1x rsel1 vdd vdd pmos_lvt l=20n nfin=2
-Ns1p2 s1 r0b s1x vdd pmos_lvt l=20n nfin=2
-Ns1n1 s1 rsel1 vss vss nmos_lvt l=20n nfin=1
-Ns1n2 s1 r0b vss vss nmos_lvt l=20n nfin=1
-Ns2p s2 r1b vdd vdd pmos_lvt l=20n nfin=1
-Ns2n s2 r1b vss vss nmos_lvt l=20n nfin=1
-Nb0p s0b s0 vdd vdd pmos_lvt l=20n nfin=1
-Nb0n s0b s0 vss vss nmos_lvt l=20n nfin=1
-Nb1p s1b s1 vdd vdd pmos_lvt l=20n nfin=1
-Nb1n s1b s1 vss vss nmos_lvt l=20n nfin=1
+Ni0p r0b rsel0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ni0n r0b rsel0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ni1p r1b rsel1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ni1n r1b rsel1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns0p1 s0x rsel1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08
+Ns0p2 s0 rsel0 s0x vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=3.4e-08 pdej=1.22e-07
+Ns0n1 s0 rsel1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns0n2 s0 rsel0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns1p1 s1x rsel1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08
+Ns1p2 s1 r0b s1x vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=3.4e-08 pdej=1.22e-07
+Ns1n1 s1 rsel1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns1n2 s1 r0b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns2p s2 r1b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns2n s2 r1b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nb0p s0b s0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nb0n s0b s0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nb1p s1b s1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nb1n s1b s1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * s2b = r1b
 * transmission gates tap -> ref
-Ng0n t1 s0 ref vss nmos_lvt l=20n nfin=4
-Ng0p t1 s0b ref vdd pmos_lvt l=20n nfin=4
-Ng1n t2 s1 ref vss nmos_lvt l=20n nfin=4
-Ng1p t2 s1b ref vdd pmos_lvt l=20n nfin=4
-Ng2n t3 s2 ref vss nmos_lvt l=20n nfin=4
-Ng2p t3 r1b ref vdd pmos_lvt l=20n nfin=4
+Ng0n t1 s0 ref vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ng0p t1 s0b ref vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ng1n t2 s1 ref vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ng1p t2 s1b ref vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ng2n t3 s2 ref vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ng2p t3 r1b ref vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Cref ref vss {200f*cscale}
 * zq input: series resistor into the same 200 fF as ref
 Rzq zq zqi {3k*rscale}
 Czq zqi vss {200f*cscale}
 * clock inverter
-Nck1 ckb clk vdd vdd pmos_slvt l=20n nfin=8
-Nck2 ckb clk vss vss nmos_slvt l=20n nfin=6
+Nck1 ckb clk vdd vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nck2 ckb clk vss vss nmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
 * StrongARM: tail, pair (zq on side A, ref on side B), regeneration, reset
-Ntl tl ckb vdd vdd pmos_slvt l=20n nfin=24
-Nia xa zqi tl vdd pmos_slvt l=20n nfin=160
-Nib xb ref tl vdd pmos_slvt l=20n nfin=160
-Nlp1 oa ob xa vdd pmos_slvt l=20n nfin=8
-Nlp2 ob oa xb vdd pmos_slvt l=20n nfin=8
-Nln1 oa ob vss vss nmos_slvt l=20n nfin=4
-Nln2 ob oa vss vss nmos_slvt l=20n nfin=4
-Nr1 oa ckb vss vss nmos_slvt l=20n nfin=2
-Nr2 ob ckb vss vss nmos_slvt l=20n nfin=2
-Nr3 xa ckb vss vss nmos_slvt l=20n nfin=8
-Nr4 xb ckb vss vss nmos_slvt l=20n nfin=8
+Ntl tl ckb vdd vdd pmos_slvt l=20n nfin=24 asej=2.2032e-14 adej=2.2032e-14 psej=7.16e-07 pdej=7.16e-07
+Nia xa zqi tl vdd pmos_slvt l=20n nfin=160 asej=1.4688e-13 adej=1.4688e-13 psej=4.388e-06 pdej=4.388e-06
+Nib xb ref tl vdd pmos_slvt l=20n nfin=160 asej=1.4688e-13 adej=1.4688e-13 psej=4.388e-06 pdej=4.388e-06
+Nlp1 oa ob xa vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlp2 ob oa xb vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nln1 oa ob vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nln2 ob oa vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nr1 oa ckb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nr2 ob ckb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nr3 xa ckb vss vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nr4 xb ckb vss vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 * buffers and NAND SR latch: out = nand(sbn, outb), outb = nand(san, out)
-Nia1 san oa vdd vdd pmos_slvt l=20n nfin=2
-Nia2 san oa vss vss nmos_slvt l=20n nfin=2
-Nib1 sbn ob vdd vdd pmos_slvt l=20n nfin=2
-Nib2 sbn ob vss vss nmos_slvt l=20n nfin=2
-Nq1 out sbn vdd vdd pmos_slvt l=20n nfin=2
-Nq2 out outb vdd vdd pmos_slvt l=20n nfin=2
-Nq3 out sbn nq vss nmos_slvt l=20n nfin=2
-Nq4 nq outb vss vss nmos_slvt l=20n nfin=2
-Nqb1 outb san vdd vdd pmos_slvt l=20n nfin=2
-Nqb2 outb out vdd vdd pmos_slvt l=20n nfin=2
-Nqb3 outb san nqb vss nmos_slvt l=20n nfin=2
-Nqb4 nqb out vss vss nmos_slvt l=20n nfin=2
+Nia1 san oa vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nia2 san oa vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nib1 sbn ob vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nib2 sbn ob vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nq1 out sbn vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nq2 out outb vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nq3 out sbn nq vss nmos_slvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=3.4e-08 pdej=1.22e-07
+Nq4 nq outb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08
+Nqb1 outb san vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nqb2 outb out vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nqb3 outb san nqb vss nmos_slvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=3.4e-08 pdej=1.22e-07
+Nqb4 nqb out vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08
 * wire loads
 Cw1 clk vss {1f*wload}
 Cw2 ckb vss {1f*wload}

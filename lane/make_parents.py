@@ -10,6 +10,8 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+from tools.junctions import terms  # noqa: E402
 CELLS = os.path.join(os.path.dirname(HERE), "cells")
 
 BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
@@ -113,8 +115,8 @@ def rx_slice(term_cell=None):
            "* by the wire to the logic ({0.15f*wload} on each q, {1f*wload} more on the clock ck1g75). The replicas",
            "* are fed from vdd_lg, so that their energy is the logic's, not this slice's.",
            ".subckt rx_slice_logic_input a vdd vss",
-           "Np y a vdd vdd pmos_lvt l=20n nfin=2",
-           "Nn y a vss vss nmos_lvt l=20n nfin=2",
+           "Np y a vdd vdd pmos_lvt l=20n nfin=2 " + terms(2),
+           "Nn y a vss vss nmos_lvt l=20n nfin=2 " + terms(2),
            "Cw y vss {0.15f*wload}",
            ".ends rx_slice_logic_input",
            wrap([".subckt rx_slice"] + ports),

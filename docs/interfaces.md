@@ -24,6 +24,32 @@ Added ports (all blocks keep the blocks.md names in front of them):
   held high by the bench from t = 0 and released once; it sets a known phase so that runs repeat. In rx_demux1to2
   it also holds every flop's clock low (its flops are dynamic).
 
+## Junction areas
+
+Every transistor line carries the areas and perimeters of its source and drain junctions after nfin: `asej`,
+`adej` (m2) and `psej`, `pdej` (m), which the kit's BSIM-CMG takes per instance (its model cards set none of the
+junction parameters, so the model's defaults act on them: 5e-4 F/m2 of area and 5e-10 F/m of sidewall at zero
+bias, the gate-edge sidewall zero). One rule, from the kit's design rules (ASAP7 DRM: FIN.S.1 fin pitch 27 nm,
+which is also the model cards' fpitch; ACTIVE.W.2 active width a whole number of 27 nm fin pitches; GATE.S.1 gate
+pitch 54 nm; GATE.W.1 gate length 20 nm, the cells' l=20n):
+- one finger a device line: a line of nfin fins is one gate across one active strip nfin x 27 nm wide;
+- a diffusion between two gates is 54 - 20 = 34 nm long;
+- an unshared drain or source of nfin fins is one rectangle nfin x 27 nm wide and 34 nm long: area
+  nfin x 9.18e-16 m2, perimeter nfin x 27 nm + 2 x 34 nm (the edge along the gate is excluded);
+- a diffusion shared by two devices in series is counted once: each of the two gets half of it, area
+  nfin x 4.59e-16 m2 and perimeter 34 nm (half of its two 34 nm sides; both of its wide edges are gate edges).
+  A node is such a diffusion when it is an internal node of the subcircuit (not a port, not ground), joined to
+  exactly two source/drain terminals of two devices of the same polarity, and to nothing else but gates and
+  capacitors: the inner node of a stack. A node that joins an nmos and a pmos (a transmission gate's side), three
+  or more sources and drains, a resistor, a bulk or a subcircuit instance is not shared.
+
+Where nfin is a number the terms are numbers (nfin 1 unshared: 9.18e-16 m2 and 9.5e-08 m); where it is an
+expression they are expressions of it (nfin={2*w}: asej={9.18e-16*(2*w)}, psej={2.7e-08*(2*w)+6.8e-08}). At zero
+bias an unshared drain of 1 fin adds about 48 aF (almost all sidewall), one of 8 fins about 146 aF.
+tools/junctions.py applies the rule: `make junctions` writes the terms on cells/*.sp and on the hand-written bench
+decks, replacing the ones it wrote before; the bench generators (benches/make_*.py) and lane/make_parents.py write
+their transistor lines through the same module (its terms() gives the four terms of one device).
+
 ## TX
 
 Bit order: symbol k has msb d(2k), lsb d(2k+1). PAM4 level = 2 msb + lsb (0..3); level 0 is the lowest pad
