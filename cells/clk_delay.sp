@@ -65,6 +65,15 @@
 *   the MOS load costs 8 % more at tt code 63 and 25 % at ff code 63, nothing at code 0; worst duty of out
 *   over nine codes 48.1 / 46.5 / 48.6 % at tt / ss / ff.
 * - delay of code 0, in to out: 59.6 ps at tt, 76.4 ps at ss, 49.6 ps at ff (benches/clk_delay.sp).
+* The figures above are from before the junction terms. With them (signoff sim of fd383da):
+* - benches/delay.sp at ss / ff: range 124.6 / 83.9 ps (at ff one UI plus 12.4 ps, 7.8 times its largest
+*   step), steps 1.05..2.46 / 0.49..1.59 ps, monotonic; live schedule: divider phase shift -2.16 / -0.71 ps,
+*   narrowest pulse 51.8 / 57.3 ps, ck0 period change at 31 <-> 32 at most 15.2 / 10.5 ps, delay within 2.2 /
+*   0.6 ps of the static sweep at the end of each interval (the logic's 4.6 ns wait is unchanged).
+* - benches/clk_delay.sp at tt: delay of code 0 76.9 ps, range 98.3 ps, step 31 -> 32 0.40 ps (0.64 ps without
+*   the junction terms: c5 weighs a little less against the lower bits), supply 383 / 1021 uA at code 0 / 63,
+*   worst duty of out 47.8 %, every loaded node swings at least 99.4 % of vdd.
+* - not rerun with them: benches/delay.sp at tt, benches/clk_delay.sp at ss and ff.
 .subckt clk_delay_inv i o vdd vss n=1
 Np o i vdd vdd pmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
 Nn o i vss vss nmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}

@@ -29,7 +29,9 @@
 *   at tt and 17.8 ps at ss in the circuit of benches/clk_div2quad.sp (nfin 6/6 gave 10.2 and 14.2 ps for
 *   10 % more supply current).
 * benches/clk_div2quad.sp: phase error 0.001 / 0.013 / 0.002 ps, worst duty 50.39 / 50.66 / 50.27 %, supply
-* 46 / 41 / 54 uA at tt / ss / ff.
+* 46 / 41 / 54 uA at tt / ss / ff, before the junction terms. With them at tt (signoff sim of fd383da): phase
+* error 0.056 ps, worst duty 50.61 %, supply 52 uA, rising ck to rising ck0 30.0 ps (25.7 ps without), quadrature
+* error at 45 / 55 % input duty 7.20 / 7.15 ps; ss and ff not rerun.
 * Input duty: ck90 and ck270 follow rising ckb, so an input duty off 50 % moves them by (duty - 50 %) x
 * 142.9 ps: at 45 % and 55 % input duty the worst quadrature error is 7.15 ps at tt, ss and ff (ck90 and
 * ck270 -7.14 ps at 45 %, +7.14 ps at 55 %, ck180 within 0.02 ps; benches/clk_div2quad.sp). The divider

@@ -33,8 +33,9 @@
 * - inverters nfin 2 (self-biased), 6, 16 (the output drives 8 x 8 fins of clk_delay inputs and 1 fF of
 *   clock wire); cross-coupled pairs nfin 2 after the second inverter and nfin 4 at the outputs.
 * benches/clk_rx.sp (delay from the input crossing, duty of ck, skew of rising ckb from half a period,
-* supply including the charging of the sixteen load gates): tt 29.4 ps, 49.8 %, -0.01 ps, 281 uA;
-* ss 40.7 ps, 49.8 %, -0.06 ps, 217 uA; ff 22.6 ps, 49.7 %, -0.01 ps, 383 uA.
+* supply including the charging of the sixteen load gates): tt 32.7 ps, 49.8 %, -0.04 ps, 293 uA (signoff
+* sim of fd383da, with the junction terms; without them 29.4 ps, 49.8 %, -0.01 ps, 281 uA); before the junction
+* terms, not rerun: ss 40.7 ps, 49.8 %, -0.06 ps, 217 uA; ff 22.6 ps, 49.7 %, -0.01 ps, 383 uA.
 .subckt clk_rx_inv i o vdd vss n=1
 Np o i vdd vdd pmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
 Nn o i vss vss nmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}

@@ -39,7 +39,7 @@
 *    1.8 fF of wire took 0.24 dB of the peaking and moved the peak to 6.7 GHz).
 * Run: benches/rx_ctle.sp (signoff sim ... rx_ctle --corner C, transistors):
 *   corner          DC gain   peaking at 7 GHz (peak)  levels, pad 0 / vdd/6 / vdd/3 / vdd/2  RLM    current  CM
-*   tt_0p70V_25C    -2.96 dB  6.10 dB (7.29 GHz)       -122.2 / -41.6 / +41.5 / +123.6 mV  0.984  323 uA   141 mV
+*   tt_0p70V_25C    -2.96 dB  5.80 dB (6.49 GHz)       -122.2 / -41.6 / +41.5 / +123.6 mV  0.984  323 uA   141 mV
 *   ss_0p665V_100C  -3.14 dB  5.78 dB (5.97 GHz)       -112.1 / -38.5 / +38.7 / +115.9 mV  0.968  319 uA   161 mV
 *   ff_0p735V_0C    -3.20 dB  5.53 dB (8.64 GHz)       -125.4 / -42.6 / +42.2 / +123.6 mV  0.981  336 uA   123 mV
 * input capacitance 32 / 37 / 28 fF at 7 GHz. Against the cell with gr on 1 pF to vss and Co = 3f (and no wire to
@@ -47,6 +47,11 @@
 * peaking at 7 GHz 6.10 / 5.74 / 5.56 dB then, the gain curve within 0.04 dB up to 7 GHz at every corner. Supply
 * rejection (10 mV on vdd, pad at the three centres between levels, worst): 30 / 28 / 22 dB at 100 MHz / 1 GHz /
 * 3.5 GHz at tt (14 / 13 / 8 dB before), 30 / 27 / 22 dB at ss, 40 / 33 / 26 dB at ff.
+* Junction terms: the tt row and the tt figures that follow are from a signoff sim of fd383da; the ss and ff
+* rows and figures are from before them and were not rerun. At tt they moved only the AC figures: peaking at
+* 7 GHz 6.10 -> 5.80 dB, peak 7.29 -> 6.49 GHz (the pair's 192-fin drains put about 2.4 fF of junction on each
+* output, twice Co; Co was not changed), supply rejection 30.2 / 27.4 / 20.7 dB at 100 MHz / 1 GHz / 3.5 GHz
+* (30.2 / 28.4 / 22.3 without); input capacitance 32.2 fF, DC gain, levels, RLM, current and CM unchanged.
 .subckt rx_ctle in vref ibias outp outn vdd vss
 Ra1 in gi {33.3k*rscale}
 Ra2 gi vss {87.5k*rscale}

@@ -74,7 +74,11 @@
 *   5 fF: rst is static while running, so only its release must be prompt).
 * Devices: 636 (A 12 x 11, B 6 x 9, E 12 x 9, O 24 x 11, divider 28, phase clocks 34, ck1g75 and bank clocks 10,
 *   reset inverters 6); the static design that this one replaced had 1242.
-* Figures (benches/rx_demux1to2.sp, schematic), at tt_0p70V_25C / ss_0p665V_100C / ff_0p735V_0C:
+* Figures (benches/rx_demux1to2.sp, schematic), at tt_0p70V_25C / ss_0p665V_100C / ff_0p735V_0C, before the
+* junction terms; with them at tt (signoff sim of fd383da): 0 bit errors in 264 bits at each input
+* timing, hold_margin_ps 32.2, setup_margin_ps 501.4, q settles 70.0 ps after the edge, o_setup_ps 95.2, o_hold_ps
+* 78.7, e_setup_ps 102.4, e_hold_ps 71.3, ck1g75 rises 70.2 and falls 68.8 ps after ck180, slowest flop clock edge
+* 17.7 ps, supply 143.0 uA; ss and ff not rerun:
 * - 0 bit errors in 264 bits (22 passes) at each input timing, dly = 20, 40 and 80 ps, at each corner.
 * - hold_margin_ps (first change of any q after ck1g75's 50 % crossing) 27.3 / 34.9 / 22.1; the static design,
 *   measured the same way on its waveforms in this bench's circuit (edges 2 to 4), gave 10.5 / 14.0 / 7.4.

@@ -18,8 +18,9 @@
 *    clears the previous decision (no memory in the integrating nodes).
 *  - oa/ob buffered by inverters (nfin=2/2) into a NAND SR latch (nfin=2/2): oa, ob both low in reset -> san, sbn both
 *    high -> the latch holds; ob rising (side B wins) sets q. The latch drives a flop input (about 1 fF).
-* Run: benches/rx_slicer.sp at tt_0p70V_25C: clock-to-q 33 ps at 20 mV overdrive, 0.1 mV (smallest step tried)
-* decided right within half a period, offset 0, threshold 80 mV for an 80 mV reference, 3.8 fJ a decision.
+* Run: benches/rx_slicer.sp at tt_0p70V_25C (signoff sim of fd383da): clock-to-q 39.8 ps at 20 mV overdrive,
+* 0.1 mV (smallest step tried) decided right within half a period, offset 0, threshold 81 mV for an 80 mV
+* reference, 4.9 fJ a decision (without the junction terms: 32.9 ps, 80 mV, 3.8 fJ).
 .subckt rx_slicer inp inn refp refn clk q qb vdd vss
 Nck1 ckb clk vdd vdd pmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
 Nck2 ckb clk vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07

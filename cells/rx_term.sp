@@ -17,7 +17,9 @@
 * 0.2 B + 9.6 (B = 20: 13.6, 1.4 codes to spare; B = 25: 14.6, almost none), and a smaller base has coarser steps
 * (B = 12: 5 % a step at tt, so the nearest code could miss 50 ohm by 2.5 % before any nonlinearity). benches/rx_term.sp (resistance at vdd/2): code 8 gives 49.9 ohm at tt_0p70V_25C (49.4 at 0 V,
 * 1.1 % over 0..vdd/2, as untrimmed), codes 0..15 span 69.9..39.9 ohm at tt, 83.2..47.6 at ss_0p665V_100C
-* (nearest 50: code 13, 50.5 ohm) and 58.7..33.6 at ff_0p735V_0C (code 4, 49.0 ohm).
+* (nearest 50: code 13, 50.5 ohm) and 58.7..33.6 at ff_0p735V_0C (code 4, 49.0 ohm). Pad capacitance of the
+* termination at code 8, tt: 4.75 fF (signoff sim of fd383da; 2.70 fF without them), from the switches'
+* junctions behind the resistors; the resistances are unchanged by them.
 * Gates: g_k = NOT(NAND(en, t_k)), NAND2 1 fin a device, inverter 2/2 fins (lvt): static; the switch gate sits at
 * vdd when on, as with en on the base leg. Wire loads: {0.15f*wload} on each local net.
 .subckt rx_term pad en t0 t1 t2 t3 vdd vss

@@ -31,9 +31,11 @@
 * Wire loads: {1f*wload} on every net of the chains (inputs, inner nets b, outputs): each carries a clock. The
 *   loads' own clock wire sits in the loads (tx_ser2to1 and tx_ser4to1 carry {1f*wload} on each clock pin).
 * Run: benches/tx_clkbuf.sp (loaded by a running tx_ser2to1 and five tx_ser4to1; delays from the input pin).
-*   tt_0p70V_25C: delay 14.4 to 14.5 ps rising, 15.1 to 15.3 ps falling; 20-80 % rise 6.8 to 7.1 ps, fall 6.0 to
-*     6.2 ps; phase skew 0.14 ps (rising edges), 0.23 ps (falling); duty 50.24 to 50.27 %; input load 1.84 to
-*     1.95 fF; 166.5 uA, 116.6 uW from vdd, 4.2 fJ a bit at 28 Gb/s.
+*   tt_0p70V_25C (signoff sim of fd383da): delay 15.2 to 15.4 ps rising, 15.9 to 16.2 ps falling; 20-80 %
+*     rise 7.3 to 7.6 ps, fall 6.5 to 6.6 ps; phase skew 0.13 ps (rising edges), 0.22 ps (falling); duty 50.25 to
+*     50.28 %; input load 1.83 to 1.94 fF; 179.0 uA, 125.3 uW from vdd, 4.5 fJ a bit at 28 Gb/s (the same bench
+*     without the junction terms: delay 14.5 to 14.6 / 15.2 to 15.4 ps, rise 6.9 to 7.1 ps, 168.3 uA).
+*   The ss and ff figures below are from before the junction terms and were not rerun.
 *   ss_0p665V_100C: delay 18.0 to 18.1 / 19.1 to 19.4 ps, rise 9.5 to 9.9 ps, fall 8.1 to 8.4 ps, skew 0.16 / 0.31 ps,
 *     duty within 0.45 % of 50 %, 100.0 uW.
 *   ff_0p735V_0C: delay 12.1 to 12.2 / 12.6 to 12.8 ps, rise 5.4 to 5.6 ps, fall 4.9 to 5.0 ps, skew 0.13 / 0.19 ps,

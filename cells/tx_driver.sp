@@ -43,10 +43,13 @@
 *   pull-down gate     gd = NOR2(a3, cb):  md1 as gn; md0 P 4w, N 2w           -- load 5w / 10w fins
 *   cb = INV(c), 1 fin each. The NAND path has one inverter more than the NOR paths (opposite gate polarity);
 *   NAND and i4 are sized so that the PMOS gates lag the NMOS gates by about 5 ps (tt).
-* Figures (benches/tx_driver.sp, tt 0.70 V 25 C, codes 18 18 18 20 20): levels 0 / 116.8 / 233.7 / 349.4 mV,
-* Zout 49.7 / 50.5 / 50.4 / 51.0 ohm, RLM 0.994, 20-80 % rise 8.8 ps / fall 11.2 ps (level 0 <-> 3 into
-* 50 ohm || 200 fF), input-to-pad delay 35.6 ps rise / 34.8 ps fall; the driver's own pad capacitance is about
-* 13 fF (1 GHz AC at levels 0 and 3); mean static supply energy over the four levels 0.107 pJ/bit.
+* Figures (benches/tx_driver.sp, signoff sim of fd383da, codes 18 18 18 20 20): levels 0 / 116.8 /
+* 233.7 / 349.4 mV, Zout 49.7 / 50.5 / 50.4 / 51.0 ohm, RLM 0.994, 20-80 % rise 9.6 ps / fall 12.0 ps (level
+* 0 <-> 3 into 50 ohm || 200 fF), input-to-pad delay 39.3 ps rise / 38.0 ps fall; the driver's own pad capacitance
+* is 25.4 / 27.4 fF (1 GHz AC at levels 0 / 3), of which about 12 to 14 fF are the output devices' junctions (one
+* finger a device line: a wide device's far diffusion edge counts in full); mean static supply energy over the
+* four levels 0.107 pJ/bit. Without the junction terms: rise 8.8 / fall 11.2 ps, delay 35.6 / 34.8 ps, pad
+* capacitance 13.3 / 13.6 fF; levels, Zout and codes unchanged.
 * Wire loads: {0.15f*wload} on every internal net.
 
 * inverter, nf fins of each type (pre-driver chain and static code inverters)

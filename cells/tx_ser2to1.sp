@@ -44,11 +44,12 @@
 * The figures of this run were taken before the series-stack nodes carried {0.15f*wload} (docs/failures/
 * lane-time-step.md) and were not rerun since.
 * Run: benches/tx_ser2to1.sp (rst release, 11 PRBS7 words, 168 output bits checked).
-*   tt_0p70V_25C: clock-to-q 23.2 to 23.9 ps; ck1g75 (with its 1 fF of wire) rises 33.9 ps after R1 (ck0 edge
-*     number 1) and falls 36.5 ps after its ck0 edge; 0 errors in 168 bits; 21.2 uW from vdd plus 2.1 fF a clock
-*     phase (7.2 uW as C vdd^2 f).
-*   ss_0p665V_100C: clock-to-q 29.1 to 30.8 ps, ck1g75 +45.2 ps, 0 errors. ff_0p735V_0C: clock-to-q 19.5 to
-*     19.8 ps, ck1g75 +27.1 ps, 0 errors.
+*   tt_0p70V_25C (signoff sim of fd383da): clock-to-q 28.9 to 29.6 ps; ck1g75 (with its 1 fF of wire)
+*     rises 39.3 ps after R1 (ck0 edge number 1) and falls 43.1 ps after its ck0 edge; 0 errors in 168 bits;
+*     30.3 uW from vdd plus 2.1 fF a clock phase (7.4 uW as C vdd^2 f). Without the junction terms, with the
+*     stack-node wire: clock-to-q 23.3 to 24.0 ps, ck1g75 +33.8 / +37.0 ps, 24.0 uW.
+*   ss_0p665V_100C (before the junction terms and the stack-node wire, not rerun): clock-to-q 29.1 to 30.8 ps,
+*     ck1g75 +45.2 ps, 0 errors. ff_0p735V_0C (likewise): clock-to-q 19.5 to 19.8 ps, ck1g75 +27.1 ps, 0 errors.
 * flop: master transparent while ck low, slave while ck high; q = d sampled at ck rising; ckb = ck180
 .subckt tx_ser2to1_ff d ck ckb q vdd vss
 Nm1 d ckb x1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

@@ -57,9 +57,13 @@
 * at ss and 70.2 to 74.0 ps at ff (docs/failures/tx_ser4to1-stack-node-load.md); the rest was not rerun.
 * Run: benches/tx_ser4to1.sp (1010 and 0101 sections, 48 UI of PRBS7, 88 bits checked; q loaded by a replica of
 *   tx_driver's md0 pre-driver chain, inverters nfin 2, 8, 24).
-*   tt_0p70V_25C: latency 233.7 ps (3 UI + 19.4 ps) from ck0 to the start of d0; UI widths 70.7 to 72.1 ps (high
-*     mean 71.2, low mean 71.7); 20-80 % rise 3.4 ps, fall 3.0 ps; 0 errors in 88 bits; 8.4 uW from vdd; clock load
-*     1.54 fF (ck0, ck180) and 1.89 fF (ck90, ck270), 11.8 uW as C vdd^2 f.
+*   tt_0p70V_25C (signoff sim of fd383da): latency 241.3 ps (3 UI + 27.0 ps) from ck0 to the start of d0;
+*     UI widths 66.9 to 75.8 ps (high mean 69.8, low mean 73.3); 20-80 % rise 4.5 ps, fall 4.0 ps; 0 errors in
+*     88 bits; 13.7 uW from vdd; clock load 1.62 fF (ck0, ck180) and 1.89 fF (ck90, ck270), 12.0 uW as C vdd^2 f.
+*     Without the junction terms, with the stack-node wire: latency 233.7 ps, UI widths 68.5 to 74.4 ps (high 70.9,
+*     low 72.1), rise 3.5 ps, fall 3.1 ps, 10.5 uW. The junctions widen the high/low imbalance that mb's 5/3 ratio
+*     trims (1.2 ps to 3.5 ps at tt); mb was not retrimmed.
+*   The ss and ff figures below are from before the junction terms and the stack-node wire, not rerun.
 *   ss_0p665V_100C: latency 239.3 ps, UI widths 69.4 to 73.4 ps (high 70.0, low 72.9), rise 4.8 ps, fall 4.0 ps,
 *     0 errors.
 *   ff_0p735V_0C: latency 230.5 ps, UI widths 70.9 to 72.3 ps (high 71.9, low 71.0), rise 2.7 ps, fall 2.5 ps,

@@ -30,9 +30,12 @@
 * lane-time-step.md) and were not rerun since.
 * Run: benches/tx_therm_enc.sp (every level-to-level step; each output into a replica of tx_ser4to1's first-rank
 *   latch with its wire loads; the output wire is the cell's own).
-*   tt_0p70V_25C: mean delays mu0 9.4, mu1 9.1, mu2 9.6, md0 8.6, md1 8.6 ps; all arcs 8.0 to 10.7 ps; worst skew
-*     2.6 ps; 3.2 uW at one level step a T3.5.
-*   ss_0p665V_100C: arcs 9.7 to 13.0 ps, worst skew 3.3 ps. ff_0p735V_0C: arcs 6.8 to 9.2 ps, worst skew 2.4 ps.
+*   tt_0p70V_25C (signoff sim of fd383da): mean delays mu0 11.9, mu1 11.2, mu2 12.3, md0 10.9, md1
+*     10.9 ps; all arcs 9.7 to 14.2 ps; worst skew 4.5 ps; 4.5 uW at one level step a T3.5. Without the
+*     junction terms, with the stack-node wire: means 9.6 / 9.1 / 9.9 / 8.6 / 8.6 ps, arcs 8.0 to 11.3 ps, worst
+*     skew 3.3 ps, 3.3 uW.
+*   ss_0p665V_100C (before the junction terms and the stack-node wire, not rerun): arcs 9.7 to 13.0 ps, worst skew
+*     3.3 ps. ff_0p735V_0C (likewise): arcs 6.8 to 9.2 ps, worst skew 2.4 ps.
 *   (All 72 arcs found at each corner: arcs_bad = 0.)
 .subckt tx_therm_enc msb lsb mu0 mu1 mu2 md0 md1 vdd vss
 * stage 1

@@ -4,8 +4,10 @@
 * next rising edge. rsel1 rsel0 = 00: VDDQ/6, 01: VDDQ/3, 10 (and 11): VDDQ/2.
 *
 * Designed for the ZQ loop's slow clock: zq_clk = 875 MHz / 4 = 218.75 MHz (one decision every four word-clock
-* cycles, 4.571 ns period); the decision takes 28 to 47 ps (clock to out, benches/zq_comparator.sp, ff to ss),
-* the rest of the period lets the references and the pad settle (below).
+* cycles, 4.571 ns period); the decision takes 28 to 47 ps (clock to out, benches/zq_comparator.sp, ff to ss,
+* before the junction terms; at tt 42.7 to 44.3 ps with them against 33.5 to 35.3 ps without, signoff sim of
+* fd383da), the rest of the period lets the references and the pad settle (below). Offsets at tt with them:
+* +0.125 / -0.375 / -0.5 mV (rsel 0 / 1 / 2, ramp of 0.25 mV a decision; without: +0.125 / -0.375 / -0.375 mV).
 *
 * Ladder (vdd = VDDQ to vss): 3R, R, R, R with R = 1 kohm (ideal, {1k*rscale}), taps t3 = VDDQ/2, t2 = VDDQ/3,
 * t1 = VDDQ/6; the ratio does not depend on rscale. Ladder current VDDQ/(6R) = 117 uA at 0.7 V (82 uW while the

@@ -44,8 +44,14 @@ pitch 54 nm; GATE.W.1 gate length 20 nm, the cells' l=20n):
   or more sources and drains, a resistor, a bulk or a subcircuit instance is not shared.
 
 Where nfin is a number the terms are numbers (nfin 1 unshared: 9.18e-16 m2 and 9.5e-08 m); where it is an
-expression they are expressions of it (nfin={2*w}: asej={9.18e-16*(2*w)}, psej={2.7e-08*(2*w)+6.8e-08}). At zero
-bias an unshared drain of 1 fin adds about 48 aF (almost all sidewall), one of 8 fins about 146 aF.
+expression they are expressions of it (nfin={2*w}: asej={9.18e-16*(2*w)}, psej={2.7e-08*(2*w)+6.8e-08}). From
+those defaults an unshared drain of 1 fin adds about 48 aF at zero bias (almost all of it sidewall), one of 8 fins
+146 aF; a run of the kit (nmos_lvt, 8 fins, tt, .ac at 1 GHz) gave 90.2 aF at the drain without the terms and 235.9 aF
+with them at 0 V, 90.2 and 222.0 aF at 0.35 V. One finger a line overstates the junctions of a wide device, which
+a layout draws as several fingers with shared drains: a 192-fin drain as one finger has 5.25 um of sidewall, as 16
+fingers of 12 fins (8 drain strips between gates) 0.54 um. The wide devices are the driver's output stages, the
+termination's switches, the CTLE's pair and tails and the ZQ comparator's pair; the rule keeps one finger a line so
+that each line is read alone.
 tools/junctions.py applies the rule: `make junctions` writes the terms on cells/*.sp and on the hand-written bench
 decks, replacing the ones it wrote before; the bench generators (benches/make_*.py) and lane/make_parents.py write
 their transistor lines through the same module (its terms() gives the four terms of one device).
