@@ -1,5 +1,6 @@
 * tx_clkbuf: buffers of the transmitter's quadrature 3.5 GHz clocks, from the clock inputs of the TX slice to the
 * serialisers, so that the clock tree's energy is the slice's own supply (vdd) and not a bench source's.
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * Ports: ck0i ck90i ck180i ck270i ck0 ck90 ck180 ck270 vdd vss (ckXi in, ckX out, same phase: ck90 rises 1 UI =
 * 71.43 ps after ck0, ck180 2 UI, ck270 3 UI; each high for 2 UI).
 *
@@ -30,19 +31,21 @@
 * Wire loads: {1f*wload} on every net of the chains (inputs, inner nets b, outputs): each carries a clock. The
 *   loads' own clock wire sits in the loads (tx_ser2to1 and tx_ser4to1 carry {1f*wload} on each clock pin).
 * Run: benches/tx_clkbuf.sp (loaded by a running tx_ser2to1 and five tx_ser4to1; delays from the input pin).
-*   tt_0p70V_25C: delay 14.4 to 14.5 ps rising, 15.1 to 15.3 ps falling; 20-80 % rise 6.8 to 7.1 ps, fall 6.0 to
-*     6.2 ps; phase skew 0.14 ps (rising edges), 0.23 ps (falling); duty 50.24 to 50.27 %; input load 1.84 to
-*     1.95 fF; 166.5 uA, 116.6 uW from vdd, 4.2 fJ a bit at 28 Gb/s.
+*   tt_0p70V_25C (signoff sim of fd383da): delay 15.2 to 15.4 ps rising, 15.9 to 16.2 ps falling; 20-80 %
+*     rise 7.3 to 7.6 ps, fall 6.5 to 6.6 ps; phase skew 0.13 ps (rising edges), 0.22 ps (falling); duty 50.25 to
+*     50.28 %; input load 1.83 to 1.94 fF; 179.0 uA, 125.3 uW from vdd, 4.5 fJ a bit at 28 Gb/s (the same bench
+*     without the junction terms: delay 14.5 to 14.6 / 15.2 to 15.4 ps, rise 6.9 to 7.1 ps, 168.3 uA).
+*   The ss and ff figures below are from before the junction terms and were not rerun.
 *   ss_0p665V_100C: delay 18.0 to 18.1 / 19.1 to 19.4 ps, rise 9.5 to 9.9 ps, fall 8.1 to 8.4 ps, skew 0.16 / 0.31 ps,
 *     duty within 0.45 % of 50 %, 100.0 uW.
 *   ff_0p735V_0C: delay 12.1 to 12.2 / 12.6 to 12.8 ps, rise 5.4 to 5.6 ps, fall 4.9 to 5.0 ps, skew 0.13 / 0.19 ps,
 *     duty within 0.2 % of 50 %, 140.1 uW.
 * one phase: two inverters, n1 then n2 fins of each type
 .subckt tx_clkbuf_chain a y vdd vss n1=8 n2=28
-Np1 b a vdd vdd pmos_lvt l=20n nfin={n1}
-Nn1 b a vss vss nmos_lvt l=20n nfin={n1}
-Np2 y b vdd vdd pmos_lvt l=20n nfin={n2}
-Nn2 y b vss vss nmos_lvt l=20n nfin={n2}
+Np1 b a vdd vdd pmos_lvt l=20n nfin={n1} asej={9.18e-16*(n1)} adej={9.18e-16*(n1)} psej={2.7e-08*(n1)+6.8e-08} pdej={2.7e-08*(n1)+6.8e-08}
+Nn1 b a vss vss nmos_lvt l=20n nfin={n1} asej={9.18e-16*(n1)} adej={9.18e-16*(n1)} psej={2.7e-08*(n1)+6.8e-08} pdej={2.7e-08*(n1)+6.8e-08}
+Np2 y b vdd vdd pmos_lvt l=20n nfin={n2} asej={9.18e-16*(n2)} adej={9.18e-16*(n2)} psej={2.7e-08*(n2)+6.8e-08} pdej={2.7e-08*(n2)+6.8e-08}
+Nn2 y b vss vss nmos_lvt l=20n nfin={n2} asej={9.18e-16*(n2)} adej={9.18e-16*(n2)} psej={2.7e-08*(n2)+6.8e-08} pdej={2.7e-08*(n2)+6.8e-08}
 Cb b vss {1f*wload}
 .ends tx_clkbuf_chain
 .subckt tx_clkbuf ck0i ck90i ck180i ck270i ck0 ck90 ck180 ck270 vdd vss

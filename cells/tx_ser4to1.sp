@@ -1,5 +1,6 @@
 * tx_ser4to1: quarter-rate 4:1 serialiser of one driver branch: four bits a T3.5 (285.7 ps) in, 14 GS/s out on
 * quadrature 3.5 GHz clocks (ck90 rises 1 UI = 71.43 ps after ck0, ck180 2 UI, ck270 3 UI; each high for 2 UI).
+* Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * Ports: d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vdd vss. q sends d0, d1, d2, d3 in that order, true polarity.
 *
 * Times below count from the ck0 rising edge after which d0..d3 change (t = 0); inputs change 20..100 ps (up to
@@ -56,42 +57,46 @@
 * at ss and 70.2 to 74.0 ps at ff (docs/failures/tx_ser4to1-stack-node-load.md); the rest was not rerun.
 * Run: benches/tx_ser4to1.sp (1010 and 0101 sections, 48 UI of PRBS7, 88 bits checked; q loaded by a replica of
 *   tx_driver's md0 pre-driver chain, inverters nfin 2, 8, 24).
-*   tt_0p70V_25C: latency 233.7 ps (3 UI + 19.4 ps) from ck0 to the start of d0; UI widths 70.7 to 72.1 ps (high
-*     mean 71.2, low mean 71.7); 20-80 % rise 3.4 ps, fall 3.0 ps; 0 errors in 88 bits; 8.4 uW from vdd; clock load
-*     1.54 fF (ck0, ck180) and 1.89 fF (ck90, ck270), 11.8 uW as C vdd^2 f.
+*   tt_0p70V_25C (signoff sim of fd383da): latency 241.3 ps (3 UI + 27.0 ps) from ck0 to the start of d0;
+*     UI widths 66.9 to 75.8 ps (high mean 69.8, low mean 73.3); 20-80 % rise 4.5 ps, fall 4.0 ps; 0 errors in
+*     88 bits; 13.7 uW from vdd; clock load 1.62 fF (ck0, ck180) and 1.89 fF (ck90, ck270), 12.0 uW as C vdd^2 f.
+*     Without the junction terms, with the stack-node wire: latency 233.7 ps, UI widths 68.5 to 74.4 ps (high 70.9,
+*     low 72.1), rise 3.5 ps, fall 3.1 ps, 10.5 uW. The junctions widen the high/low imbalance that mb's 5/3 ratio
+*     trims (1.2 ps to 3.5 ps at tt); mb was not retrimmed.
+*   The ss and ff figures below are from before the junction terms and the stack-node wire, not rerun.
 *   ss_0p665V_100C: latency 239.3 ps, UI widths 69.4 to 73.4 ps (high 70.0, low 72.9), rise 4.8 ps, fall 4.0 ps,
 *     0 errors.
 *   ff_0p735V_0C: latency 230.5 ps, UI widths 70.9 to 72.3 ps (high 71.9, low 71.0), rise 2.7 ps, fall 2.5 ps,
 *     0 errors.
 * latch: transparent while ck high (ckb = complementary phase), inverting output qb
 .subckt tx_ser4to1_lat d ck ckb qb vdd vss
-Nt1 d ck x vss nmos_lvt l=20n nfin=1
-Nt2 d ckb x vdd pmos_lvt l=20n nfin=1
-Ni1 qb x vss vss nmos_lvt l=20n nfin=2
-Ni2 qb x vdd vdd pmos_lvt l=20n nfin=2
-Nk1 k1 qb vss vss nmos_lvt l=20n nfin=1
-Nk2 x ckb k1 vss nmos_lvt l=20n nfin=1
-Nk3 k2 qb vdd vdd pmos_lvt l=20n nfin=1
-Nk4 x ck k2 vdd pmos_lvt l=20n nfin=1
+Nt1 d ck x vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nt2 d ckb x vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ni1 qb x vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ni2 qb x vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nk1 k1 qb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nk2 x ckb k1 vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
+Nk3 k2 qb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08
+Nk4 x ck k2 vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08
 Cx x vss {0.15f*wload}
 Cq qb vss {0.15f*wload}
 Ck1 k1 vss {0.15f*wload}
 Ck2 k2 vss {0.15f*wload}
 .ends
 .subckt tx_ser4to1_inv a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=2
-Np y a vdd vdd pmos_lvt l=20n nfin=2
+Nn y a vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Cy y vss {0.15f*wload}
 .ends
 * tri-state inverter: drives m with not(a) while (ca and cb) high, i.e. pa and pb low
 * ca: closing clock (middle), cb: opening clock (next to the output)
 .subckt tx_ser4to1_tri a ca cb pa pb m vdd vss
-Nn1 n1 a vss vss nmos_lvt l=20n nfin=3
-Nn2 n2 ca n1 vss nmos_lvt l=20n nfin=3
-Nn3 m cb n2 vss nmos_lvt l=20n nfin=3
-Np1 p1 a vdd vdd pmos_lvt l=20n nfin=3
-Np2 p2 pa p1 vdd pmos_lvt l=20n nfin=3
-Np3 m pb p2 vdd pmos_lvt l=20n nfin=3
+Nn1 n1 a vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=1.377e-15 psej=1.49e-07 pdej=3.4e-08
+Nn2 n2 ca n1 vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=3.4e-08 pdej=3.4e-08
+Nn3 m cb n2 vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=3.4e-08 pdej=1.49e-07
+Np1 p1 a vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=1.377e-15 psej=1.49e-07 pdej=3.4e-08
+Np2 p2 pa p1 vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=3.4e-08 pdej=3.4e-08
+Np3 m pb p2 vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=3.4e-08 pdej=1.49e-07
 Cn1 n1 vss {0.15f*wload}
 Cn2 n2 vss {0.15f*wload}
 Cp1 p1 vss {0.15f*wload}
@@ -118,10 +123,10 @@ Xm1 b1n ck270 ck0   ck90  ck180 m vdd vss tx_ser4to1_tri
 Xm2 c2  ck0   ck90  ck180 ck270 m vdd vss tx_ser4to1_tri
 Xm3 e3n ck90  ck180 ck270 ck0   m vdd vss tx_ser4to1_tri
 * the mux inputs carry the inverted bits, so m carries the true bit; mb, then q (true polarity)
-Nb1 mb m vss vss nmos_lvt l=20n nfin=5
-Nb2 mb m vdd vdd pmos_lvt l=20n nfin=3
-Nb3 q mb vss vss nmos_lvt l=20n nfin=2
-Nb4 q mb vdd vdd pmos_lvt l=20n nfin=2
+Nb1 mb m vss vss nmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
+Nb2 mb m vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nb3 q mb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nb4 q mb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Cm m vss {0.15f*wload}
 Cmb mb vss {0.15f*wload}
 Cq q vss {0.15f*wload}
