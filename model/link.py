@@ -195,7 +195,7 @@ class Link:
                          for p in range(4)])
 
     # ---- the contract ------------------------------------------------------------------------------------
-    def sample(self, levels, dac_codes, delay_code, seed=None):
+    def sample(self, levels, dac_codes, delay_code, seed=None, from_row=0):
         """Decisions of the twelve slicers on the symbols `levels`.
 
         Returns (decisions, info): decisions int (M, 3) of 0/1 (low, mid, high), row j taken by phase j % 4 in
@@ -203,7 +203,9 @@ class Link:
         sent (index <= len(levels) - 1; the first rows may be centred on a negative index, the level 0 held
         before symbol 0). info: "t_s" the instants (with jitter if seeded), "phase", "symbol" (centred symbol
         index of each row), "v" the sampled value (with noise if seeded), "thr_v" (M, 3) the thresholds with
-        offsets, "sigma_t_s" and "vn_v" (the noise assumed, 0 if seed is None).
+        offsets, "sigma_t_s" and "vn_v" (the noise assumed, 0 if seed is None). Rows before from_row are not
+        evaluated (their decisions 0, their "v" NaN), for a caller that keeps only the later rows; the noise is drawn
+        for every row all the same, so the rows kept are those of a call with from_row = 0.
         """
         lv = _levels(levels)
         codes = _dac_codes(dac_codes, self.thr_v.shape[2])
@@ -220,7 +222,9 @@ class Link:
             t = t + rng.normal(0.0, self.sigma_t, t.size)
             v_noise = rng.normal(0.0, self.vn, t.size)
             sig = self.sigma_t
-        v = self.waveform(lv, t) + v_noise
+        v = np.full(t.size, np.nan)
+        k = slice(max(int(from_row), 0), None)
+        v[k] = self.waveform(lv, t[k]) + (v_noise[k] if seed is not None else 0.0)
         thr = self.thr_v[p[:, None], np.arange(3)[None, :], codes[p]] + self.offset_v[p]
         dec = (v[:, None] > thr).astype(int)
         info = {"t_s": t, "phase": p, "symbol": n, "v": v, "thr_v": thr, "sigma_t_s": sig,

@@ -311,3 +311,12 @@ def test_shift_levels_moves_every_run_by_its_own_shift():
         link.shift_levels(p, [0.0, 0.5, 0.0, 0.0])                    # levels no longer rise
     with pytest.raises(ValueError):
         link.shift_levels(p, [0.0, 0.0, 0.0])
+
+
+def test_rows_before_from_row_are_skipped_and_the_rest_unchanged():
+    L = link.Link(synthetic.params())
+    lv = np.random.default_rng(2).integers(0, 4, 200)
+    a, ia = L.sample(lv, np.full((4, 3), 31), 20, seed=5)
+    b, ib = L.sample(lv, np.full((4, 3), 31), 20, seed=5, from_row=50)
+    assert np.array_equal(a[50:], b[50:]) and np.array_equal(ia["t_s"], ib["t_s"])
+    assert b[:50].sum() == 0 and np.all(np.isnan(ib["v"][:50])) and np.all(np.isfinite(ib["v"][50:]))

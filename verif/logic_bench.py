@@ -152,7 +152,7 @@ class Bench:
             if win.size < B + H:
                 win = np.concatenate([np.zeros(B + H - win.size, dtype=int), win])
             seed = None if self.seed is None else (self.seed * 1000003 + dq * 7919 + self.blocks) % (2 ** 32)
-            dec, _ = self.link.sample(win, dac[dq], dly[dq], seed=seed)
+            dec, _ = self.link.sample(win, dac[dq], dly[dq], seed=seed, from_row=H - 4)
             rows = dec[H - 4:H + B - 4]
             if rows.shape[0] < B:
                 rows = np.concatenate([rows, np.zeros((B - rows.shape[0], 3), dtype=int)])
