@@ -22,8 +22,8 @@ vrst r 0 pwl(0 {vdd} 100p {vdd} 115p 0)
 rrst r rst 100
 xdut ck ckb ck0 ck90 ck180 ck270 rst vdd 0 clk_div2quad
 .subckt tb_div_ldinv i o vdd vss n=1
-Np o i vdd vdd pmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
-Nn o i vss vss nmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
+Np o i vdd vdd pmos_lvt l=20n nfin={n} asej={9.18e-16*(floor(ceil((n)/12)/2)+1)*(n)/ceil((n)/12)} adej={9.18e-16*ceil(ceil((n)/12)/2)*(n)/ceil((n)/12)} psej={6.8e-08*(floor(ceil((n)/12)/2)+1)+2.7e-08*(2-(ceil((n)/12)-2*floor(ceil((n)/12)/2)))*(n)/ceil((n)/12)} pdej={6.8e-08*ceil(ceil((n)/12)/2)+2.7e-08*(ceil((n)/12)-2*floor(ceil((n)/12)/2))*(n)/ceil((n)/12)}
+Nn o i vss vss nmos_lvt l=20n nfin={n} asej={9.18e-16*(floor(ceil((n)/12)/2)+1)*(n)/ceil((n)/12)} adej={9.18e-16*ceil(ceil((n)/12)/2)*(n)/ceil((n)/12)} psej={6.8e-08*(floor(ceil((n)/12)/2)+1)+2.7e-08*(2-(ceil((n)/12)-2*floor(ceil((n)/12)/2)))*(n)/ceil((n)/12)} pdej={6.8e-08*ceil(ceil((n)/12)/2)+2.7e-08*(ceil((n)/12)-2*floor(ceil((n)/12)/2))*(n)/ceil((n)/12)}
 .ends
 .subckt tb_div_load i vdd vss
 xs1 i o1 vdd vss tb_div_ldinv n=4

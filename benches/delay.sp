@@ -41,10 +41,10 @@ rtp ckp 0 50
 rtn ckn 0 50
 xrx ckp ckn ck ckb vdd 0 clk_rx
 * seven more clk_delay input stages on ck and on ckb
-Nl7pp l7p ck vddl vddl pmos_lvt l=20n nfin=28 asej=2.5704e-14 adej=2.5704e-14 psej=8.24e-07 pdej=8.24e-07
-Nl7pn l7p ck 0 0 nmos_lvt l=20n nfin=28 asej=2.5704e-14 adej=2.5704e-14 psej=8.24e-07 pdej=8.24e-07
-Nl7np l7n ckb vddl vddl pmos_lvt l=20n nfin=28 asej=2.5704e-14 adej=2.5704e-14 psej=8.24e-07 pdej=8.24e-07
-Nl7nn l7n ckb 0 0 nmos_lvt l=20n nfin=28 asej=2.5704e-14 adej=2.5704e-14 psej=8.24e-07 pdej=8.24e-07
+Nl7pp l7p ck vddl vddl pmos_lvt l=20n nfin=28 asej=1.7136e-14 adej=1.7136e-14 psej=3.88e-07 pdej=3.88e-07
+Nl7pn l7p ck 0 0 nmos_lvt l=20n nfin=28 asej=1.7136e-14 adej=1.7136e-14 psej=3.88e-07 pdej=3.88e-07
+Nl7np l7n ckb vddl vddl pmos_lvt l=20n nfin=28 asej=1.7136e-14 adej=1.7136e-14 psej=3.88e-07 pdej=3.88e-07
+Nl7nn l7n ckb 0 0 nmos_lvt l=20n nfin=28 asej=1.7136e-14 adej=1.7136e-14 psej=3.88e-07 pdej=3.88e-07
 * their outputs' wire, seven times a stage's local net
 Cl7p l7p 0 {7*0.15f*wload}
 Cl7n l7n 0 {7*0.15f*wload}
@@ -68,14 +68,14 @@ vrst r 0 pwl(0 {vdd} 200p {vdd} 215p 0)
 rrst r rst 100
 xdiv out outb ck0 ck90 ck180 ck270 rst vdd 0 clk_div2quad
 * three slicers and one demultiplexer clock input on each phase
-Nd0p d0 ck0 vddl vddl pmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=1.2852e-14 psej=4.46e-07 pdej=4.46e-07
-Nd0n d0 ck0 0 0 nmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=1.2852e-14 psej=4.46e-07 pdej=4.46e-07
-Nd1p d1 ck90 vddl vddl pmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=1.2852e-14 psej=4.46e-07 pdej=4.46e-07
-Nd1n d1 ck90 0 0 nmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=1.2852e-14 psej=4.46e-07 pdej=4.46e-07
-Nd2p d2 ck180 vddl vddl pmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=1.2852e-14 psej=4.46e-07 pdej=4.46e-07
-Nd2n d2 ck180 0 0 nmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=1.2852e-14 psej=4.46e-07 pdej=4.46e-07
-Nd3p d3 ck270 vddl vddl pmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=1.2852e-14 psej=4.46e-07 pdej=4.46e-07
-Nd3n d3 ck270 0 0 nmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=1.2852e-14 psej=4.46e-07 pdej=4.46e-07
+Nd0p d0 ck0 vddl vddl pmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=6.426e-15 psej=5.14e-07 pdej=6.8e-08
+Nd0n d0 ck0 0 0 nmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=6.426e-15 psej=5.14e-07 pdej=6.8e-08
+Nd1p d1 ck90 vddl vddl pmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=6.426e-15 psej=5.14e-07 pdej=6.8e-08
+Nd1n d1 ck90 0 0 nmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=6.426e-15 psej=5.14e-07 pdej=6.8e-08
+Nd2p d2 ck180 vddl vddl pmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=6.426e-15 psej=5.14e-07 pdej=6.8e-08
+Nd2n d2 ck180 0 0 nmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=6.426e-15 psej=5.14e-07 pdej=6.8e-08
+Nd3p d3 ck270 vddl vddl pmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=6.426e-15 psej=5.14e-07 pdej=6.8e-08
+Nd3n d3 ck270 0 0 nmos_lvt l=20n nfin=14 asej=1.2852e-14 adej=6.426e-15 psej=5.14e-07 pdej=6.8e-08
 * their outputs' wire, four times a stage's local net
 Cd0 d0 0 {4*0.15f*wload}
 Cd1 d1 0 {4*0.15f*wload}

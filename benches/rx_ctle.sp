@@ -43,7 +43,7 @@ vsrc src 0 dc 0.35 ac 1
 Rsrc src in 50
 Cpad in 0 {200f*cscale}
 Rterm in tmid {39.6*rscale}
-Nterm tmid vdd 0 0 nmos_slvt l=20n nfin=500 asej=4.59e-13 adej=4.59e-13 psej=1.3568e-05 pdej=1.3568e-05
+Nterm tmid vdd 0 0 nmos_slvt l=20n nfin=500 asej=2.40428571e-13 adej=2.295e-13 psej=2.13885714e-06 pdej=1.428e-06
 vprobe in inc 0
 xdut inc vref ibias outp outn vdd 0 rx_ctle
 Nlp1 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07

@@ -101,8 +101,8 @@ Xl20 q20 vld 0 rx_demux1to2_bench_load
 Xl21 q21 vld 0 rx_demux1to2_bench_load
 Xl22 q22 vld 0 rx_demux1to2_bench_load
 Xl23 q23 vld 0 rx_demux1to2_bench_load
-Nlpc lck ck1g75 vld vld pmos_lvt l=20n nfin=26 asej=2.3868e-14 adej=2.3868e-14 psej=7.7e-07 pdej=7.7e-07
-Nlnc lck ck1g75 0 0 nmos_lvt l=20n nfin=26 asej=2.3868e-14 adej=2.3868e-14 psej=7.7e-07 pdej=7.7e-07
+Nlpc lck ck1g75 vld vld pmos_lvt l=20n nfin=26 asej=1.5912e-14 adej=1.5912e-14 psej=3.7e-07 pdej=3.7e-07
+Nlnc lck ck1g75 0 0 nmos_lvt l=20n nfin=26 asej=1.5912e-14 adej=1.5912e-14 psej=3.7e-07 pdej=3.7e-07
 .control
 set tp = 285.7142857e-12
 * the three input timings; the first run's figures keep the names without suffix

@@ -36,8 +36,8 @@ xs4md0 0 vddl 0 vddl ck0 ck90 ck180 ck270 qmd0 vddl 0 tx_ser4to1
 xs4md1 vddl 0 0 vddl ck0 ck90 ck180 ck270 qmd1 vddl 0 tx_ser4to1
 * each tx_ser4to1 q into its driver branch's first pre-driver inverter (nfin 1/1, md0 2/2) and that net's wire
 .subckt tb_inv a y vdd vss nf=1
-Np y a vdd vdd pmos_lvt l=20n nfin={nf} asej={9.18e-16*(nf)} adej={9.18e-16*(nf)} psej={2.7e-08*(nf)+6.8e-08} pdej={2.7e-08*(nf)+6.8e-08}
-Nn y a vss vss nmos_lvt l=20n nfin={nf} asej={9.18e-16*(nf)} adej={9.18e-16*(nf)} psej={2.7e-08*(nf)+6.8e-08} pdej={2.7e-08*(nf)+6.8e-08}
+Np y a vdd vdd pmos_lvt l=20n nfin={nf} asej={9.18e-16*(floor(ceil((nf)/12)/2)+1)*(nf)/ceil((nf)/12)} adej={9.18e-16*ceil(ceil((nf)/12)/2)*(nf)/ceil((nf)/12)} psej={6.8e-08*(floor(ceil((nf)/12)/2)+1)+2.7e-08*(2-(ceil((nf)/12)-2*floor(ceil((nf)/12)/2)))*(nf)/ceil((nf)/12)} pdej={6.8e-08*ceil(ceil((nf)/12)/2)+2.7e-08*(ceil((nf)/12)-2*floor(ceil((nf)/12)/2))*(nf)/ceil((nf)/12)}
+Nn y a vss vss nmos_lvt l=20n nfin={nf} asej={9.18e-16*(floor(ceil((nf)/12)/2)+1)*(nf)/ceil((nf)/12)} adej={9.18e-16*ceil(ceil((nf)/12)/2)*(nf)/ceil((nf)/12)} psej={6.8e-08*(floor(ceil((nf)/12)/2)+1)+2.7e-08*(2-(ceil((nf)/12)-2*floor(ceil((nf)/12)/2)))*(nf)/ceil((nf)/12)} pdej={6.8e-08*ceil(ceil((nf)/12)/2)+2.7e-08*(ceil((nf)/12)-2*floor(ceil((nf)/12)/2))*(nf)/ceil((nf)/12)}
 Cw y vss {0.15f*wload}
 .ends tb_inv
 xlmu0 qmu0 lmu0 vddl 0 tb_inv nf=1

@@ -34,8 +34,8 @@ Nl1p la1 q vddl vddl pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.
 Nl1n la1 q 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nl2p la2 la1 vddl vddl pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nl2n la2 la1 0 0 nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Nl3p la3 la2 vddl vddl pmos_lvt l=20n nfin=24 asej=2.2032e-14 adej=2.2032e-14 psej=7.16e-07 pdej=7.16e-07
-Nl3n la3 la2 0 0 nmos_lvt l=20n nfin=24 asej=2.2032e-14 adej=2.2032e-14 psej=7.16e-07 pdej=7.16e-07
+Nl3p la3 la2 vddl vddl pmos_lvt l=20n nfin=24 asej=2.2032e-14 adej=1.1016e-14 psej=7.84e-07 pdej=6.8e-08
+Nl3n la3 la2 0 0 nmos_lvt l=20n nfin=24 asej=2.2032e-14 adej=1.1016e-14 psej=7.84e-07 pdej=6.8e-08
 Cla1 la1 0 {0.15f*wload}
 Cla2 la2 0 {0.15f*wload}
 Cla3 la3 0 {0.15f*wload}

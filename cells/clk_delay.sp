@@ -75,14 +75,14 @@
 *   worst duty of out 47.8 %, every loaded node swings at least 99.4 % of vdd.
 * - not rerun with them: benches/delay.sp at tt, benches/clk_delay.sp at ss and ff.
 .subckt clk_delay_inv i o vdd vss n=1
-Np o i vdd vdd pmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
-Nn o i vss vss nmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
+Np o i vdd vdd pmos_lvt l=20n nfin={n} asej={9.18e-16*(floor(ceil((n)/12)/2)+1)*(n)/ceil((n)/12)} adej={9.18e-16*ceil(ceil((n)/12)/2)*(n)/ceil((n)/12)} psej={6.8e-08*(floor(ceil((n)/12)/2)+1)+2.7e-08*(2-(ceil((n)/12)-2*floor(ceil((n)/12)/2)))*(n)/ceil((n)/12)} pdej={6.8e-08*ceil(ceil((n)/12)/2)+2.7e-08*(ceil((n)/12)-2*floor(ceil((n)/12)/2))*(n)/ceil((n)/12)}
+Nn o i vss vss nmos_lvt l=20n nfin={n} asej={9.18e-16*(floor(ceil((n)/12)/2)+1)*(n)/ceil((n)/12)} adej={9.18e-16*ceil(ceil((n)/12)/2)*(n)/ceil((n)/12)} psej={6.8e-08*(floor(ceil((n)/12)/2)+1)+2.7e-08*(2-(ceil((n)/12)-2*floor(ceil((n)/12)/2)))*(n)/ceil((n)/12)} pdej={6.8e-08*ceil(ceil((n)/12)/2)+2.7e-08*(ceil((n)/12)-2*floor(ceil((n)/12)/2))*(n)/ceil((n)/12)}
 .ends clk_delay_inv
 .subckt clk_delay_cell x en enb vdd vss w=1 t=0
-Nt x en m vss nmos_lvt l=20n nfin={w*2} asej={9.18e-16*(w*2)} adej={9.18e-16*(w*2)} psej={2.7e-08*(w*2)+6.8e-08} pdej={2.7e-08*(w*2)+6.8e-08}
-Ntp x enb m vdd pmos_lvt l=20n nfin={w*2} asej={9.18e-16*(w*2)} adej={9.18e-16*(w*2)} psej={2.7e-08*(w*2)+6.8e-08} pdej={2.7e-08*(w*2)+6.8e-08}
-Ncn vss m vss vss nmos_lvt l=20n nfin={w*7+t} asej={9.18e-16*(w*7+t)} adej={9.18e-16*(w*7+t)} psej={2.7e-08*(w*7+t)+6.8e-08} pdej={2.7e-08*(w*7+t)+6.8e-08}
-Ncp vdd m vdd vdd pmos_lvt l=20n nfin={w*7+t} asej={9.18e-16*(w*7+t)} adej={9.18e-16*(w*7+t)} psej={2.7e-08*(w*7+t)+6.8e-08} pdej={2.7e-08*(w*7+t)+6.8e-08}
+Nt x en m vss nmos_lvt l=20n nfin={w*2} asej={9.18e-16*(floor(ceil((w*2)/12)/2)+1)*(w*2)/ceil((w*2)/12)} adej={9.18e-16*ceil(ceil((w*2)/12)/2)*(w*2)/ceil((w*2)/12)} psej={6.8e-08*(floor(ceil((w*2)/12)/2)+1)+2.7e-08*(2-(ceil((w*2)/12)-2*floor(ceil((w*2)/12)/2)))*(w*2)/ceil((w*2)/12)} pdej={6.8e-08*ceil(ceil((w*2)/12)/2)+2.7e-08*(ceil((w*2)/12)-2*floor(ceil((w*2)/12)/2))*(w*2)/ceil((w*2)/12)}
+Ntp x enb m vdd pmos_lvt l=20n nfin={w*2} asej={9.18e-16*(floor(ceil((w*2)/12)/2)+1)*(w*2)/ceil((w*2)/12)} adej={9.18e-16*ceil(ceil((w*2)/12)/2)*(w*2)/ceil((w*2)/12)} psej={6.8e-08*(floor(ceil((w*2)/12)/2)+1)+2.7e-08*(2-(ceil((w*2)/12)-2*floor(ceil((w*2)/12)/2)))*(w*2)/ceil((w*2)/12)} pdej={6.8e-08*ceil(ceil((w*2)/12)/2)+2.7e-08*(ceil((w*2)/12)-2*floor(ceil((w*2)/12)/2))*(w*2)/ceil((w*2)/12)}
+Ncn vss m vss vss nmos_lvt l=20n nfin={w*7+t} asej={9.18e-16*(floor(ceil((w*7+t)/12)/2)+1)*(w*7+t)/ceil((w*7+t)/12)} adej={9.18e-16*ceil(ceil((w*7+t)/12)/2)*(w*7+t)/ceil((w*7+t)/12)} psej={6.8e-08*(floor(ceil((w*7+t)/12)/2)+1)+2.7e-08*(2-(ceil((w*7+t)/12)-2*floor(ceil((w*7+t)/12)/2)))*(w*7+t)/ceil((w*7+t)/12)} pdej={6.8e-08*ceil(ceil((w*7+t)/12)/2)+2.7e-08*(ceil((w*7+t)/12)-2*floor(ceil((w*7+t)/12)/2))*(w*7+t)/ceil((w*7+t)/12)}
+Ncp vdd m vdd vdd pmos_lvt l=20n nfin={w*7+t} asej={9.18e-16*(floor(ceil((w*7+t)/12)/2)+1)*(w*7+t)/ceil((w*7+t)/12)} adej={9.18e-16*ceil(ceil((w*7+t)/12)/2)*(w*7+t)/ceil((w*7+t)/12)} psej={6.8e-08*(floor(ceil((w*7+t)/12)/2)+1)+2.7e-08*(2-(ceil((w*7+t)/12)-2*floor(ceil((w*7+t)/12)/2)))*(w*7+t)/ceil((w*7+t)/12)} pdej={6.8e-08*ceil(ceil((w*7+t)/12)/2)+2.7e-08*(ceil((w*7+t)/12)-2*floor(ceil((w*7+t)/12)/2))*(w*7+t)/ceil((w*7+t)/12)}
 Cw m vss {w*0.15f*wload}
 .ends clk_delay_cell
 .subckt clk_delay_drv c ct cb vdd vss ron=1 roff=1

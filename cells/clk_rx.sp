@@ -37,8 +37,8 @@
 * sim of fd383da, with the junction terms; without them 29.4 ps, 49.8 %, -0.01 ps, 281 uA); before the junction
 * terms, not rerun: ss 40.7 ps, 49.8 %, -0.06 ps, 217 uA; ff 22.6 ps, 49.7 %, -0.01 ps, 383 uA.
 .subckt clk_rx_inv i o vdd vss n=1
-Np o i vdd vdd pmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
-Nn o i vss vss nmos_lvt l=20n nfin={n} asej={9.18e-16*(n)} adej={9.18e-16*(n)} psej={2.7e-08*(n)+6.8e-08} pdej={2.7e-08*(n)+6.8e-08}
+Np o i vdd vdd pmos_lvt l=20n nfin={n} asej={9.18e-16*(floor(ceil((n)/12)/2)+1)*(n)/ceil((n)/12)} adej={9.18e-16*ceil(ceil((n)/12)/2)*(n)/ceil((n)/12)} psej={6.8e-08*(floor(ceil((n)/12)/2)+1)+2.7e-08*(2-(ceil((n)/12)-2*floor(ceil((n)/12)/2)))*(n)/ceil((n)/12)} pdej={6.8e-08*ceil(ceil((n)/12)/2)+2.7e-08*(ceil((n)/12)-2*floor(ceil((n)/12)/2))*(n)/ceil((n)/12)}
+Nn o i vss vss nmos_lvt l=20n nfin={n} asej={9.18e-16*(floor(ceil((n)/12)/2)+1)*(n)/ceil((n)/12)} adej={9.18e-16*ceil(ceil((n)/12)/2)*(n)/ceil((n)/12)} psej={6.8e-08*(floor(ceil((n)/12)/2)+1)+2.7e-08*(2-(ceil((n)/12)-2*floor(ceil((n)/12)/2)))*(n)/ceil((n)/12)} pdej={6.8e-08*ceil(ceil((n)/12)/2)+2.7e-08*(ceil((n)/12)-2*floor(ceil((n)/12)/2))*(n)/ceil((n)/12)}
 .ends clk_rx_inv
 .subckt clk_rx ckp ckn ck ckb vdd vss
 * stage 1: PMOS pair, tail with its gate at vss, resistor loads

@@ -66,10 +66,10 @@ Cb2 gr vss {824f*cscale}
 Cb3 gr vdd {171f*cscale}
 Nb ibias ibias vdd vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Cb ibias vdd {100f*cscale}
-Nt1 sa ibias vdd vdd pmos_slvt l=20n nfin=60 asej=5.508e-14 adej=5.508e-14 psej=1.688e-06 pdej=1.688e-06
-Nt2 sb ibias vdd vdd pmos_slvt l=20n nfin=60 asej=5.508e-14 adej=5.508e-14 psej=1.688e-06 pdej=1.688e-06
-Nm1 outn gi sa vdd pmos_rvt l=20n nfin=192 asej=1.76256e-13 adej=1.76256e-13 psej=5.252e-06 pdej=5.252e-06
-Nm2 outp gr sb vdd pmos_rvt l=20n nfin=192 asej=1.76256e-13 adej=1.76256e-13 psej=5.252e-06 pdej=5.252e-06
+Nt1 sa ibias vdd vdd pmos_slvt l=20n nfin=60 asej=3.3048e-14 adej=3.3048e-14 psej=5.28e-07 pdej=5.28e-07
+Nt2 sb ibias vdd vdd pmos_slvt l=20n nfin=60 asej=3.3048e-14 adej=3.3048e-14 psej=5.28e-07 pdej=5.28e-07
+Nm1 outn gi sa vdd pmos_rvt l=20n nfin=192 asej=9.9144e-14 adej=8.8128e-14 psej=1.26e-06 pdej=5.44e-07
+Nm2 outp gr sb vdd pmos_rvt l=20n nfin=192 asej=9.9144e-14 adej=8.8128e-14 psej=1.26e-06 pdej=5.44e-07
 Rs sa sb {1.1k*rscale}
 Cs sa sb {110f*cscale}
 Rl1 outn vss {1k*rscale}

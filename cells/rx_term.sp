@@ -25,16 +25,16 @@
 .subckt rx_term pad en t0 t1 t2 t3 vdd vss
 * base leg, 20 units
 Rt pad mid {55.44*rscale}
-Nsw mid en vss vss nmos_slvt l=20n nfin=360 asej=3.3048e-13 adej=3.3048e-13 psej=9.788e-06 pdej=9.788e-06
+Nsw mid en vss vss nmos_slvt l=20n nfin=360 asej=1.76256e-13 adej=1.6524e-13 psej=1.736e-06 pdej=1.02e-06
 * trim legs: 1, 2, 4, 8 units
 Rt0 pad m0 {1108.8*rscale}
-Nsw0 m0 g0 vss vss nmos_slvt l=20n nfin=18 asej=1.6524e-14 adej=1.6524e-14 psej=5.54e-07 pdej=5.54e-07
+Nsw0 m0 g0 vss vss nmos_slvt l=20n nfin=18 asej=1.6524e-14 adej=8.262e-15 psej=6.22e-07 pdej=6.8e-08
 Rt1 pad m1 {554.4*rscale}
-Nsw1 m1 g1 vss vss nmos_slvt l=20n nfin=36 asej=3.3048e-14 adej=3.3048e-14 psej=1.04e-06 pdej=1.04e-06
+Nsw1 m1 g1 vss vss nmos_slvt l=20n nfin=36 asej=2.2032e-14 adej=2.2032e-14 psej=4.6e-07 pdej=4.6e-07
 Rt2 pad m2 {277.2*rscale}
-Nsw2 m2 g2 vss vss nmos_slvt l=20n nfin=72 asej=6.6096e-14 adej=6.6096e-14 psej=2.012e-06 pdej=2.012e-06
+Nsw2 m2 g2 vss vss nmos_slvt l=20n nfin=72 asej=4.4064e-14 adej=3.3048e-14 psej=9.2e-07 pdej=2.04e-07
 Rt3 pad m3 {138.6*rscale}
-Nsw3 m3 g3 vss vss nmos_slvt l=20n nfin=144 asej=1.32192e-13 adej=1.32192e-13 psej=3.956e-06 pdej=3.956e-06
+Nsw3 m3 g3 vss vss nmos_slvt l=20n nfin=144 asej=7.7112e-14 adej=6.6096e-14 psej=1.124e-06 pdej=4.08e-07
 * gate logic: nk = NAND(en, t_k), g_k = NOT(nk)
 Nn0a n0 en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nn0b n0 t0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

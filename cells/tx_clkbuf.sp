@@ -42,10 +42,10 @@
 *     duty within 0.2 % of 50 %, 140.1 uW.
 * one phase: two inverters, n1 then n2 fins of each type
 .subckt tx_clkbuf_chain a y vdd vss n1=8 n2=28
-Np1 b a vdd vdd pmos_lvt l=20n nfin={n1} asej={9.18e-16*(n1)} adej={9.18e-16*(n1)} psej={2.7e-08*(n1)+6.8e-08} pdej={2.7e-08*(n1)+6.8e-08}
-Nn1 b a vss vss nmos_lvt l=20n nfin={n1} asej={9.18e-16*(n1)} adej={9.18e-16*(n1)} psej={2.7e-08*(n1)+6.8e-08} pdej={2.7e-08*(n1)+6.8e-08}
-Np2 y b vdd vdd pmos_lvt l=20n nfin={n2} asej={9.18e-16*(n2)} adej={9.18e-16*(n2)} psej={2.7e-08*(n2)+6.8e-08} pdej={2.7e-08*(n2)+6.8e-08}
-Nn2 y b vss vss nmos_lvt l=20n nfin={n2} asej={9.18e-16*(n2)} adej={9.18e-16*(n2)} psej={2.7e-08*(n2)+6.8e-08} pdej={2.7e-08*(n2)+6.8e-08}
+Np1 b a vdd vdd pmos_lvt l=20n nfin={n1} asej={9.18e-16*(floor(ceil((n1)/12)/2)+1)*(n1)/ceil((n1)/12)} adej={9.18e-16*ceil(ceil((n1)/12)/2)*(n1)/ceil((n1)/12)} psej={6.8e-08*(floor(ceil((n1)/12)/2)+1)+2.7e-08*(2-(ceil((n1)/12)-2*floor(ceil((n1)/12)/2)))*(n1)/ceil((n1)/12)} pdej={6.8e-08*ceil(ceil((n1)/12)/2)+2.7e-08*(ceil((n1)/12)-2*floor(ceil((n1)/12)/2))*(n1)/ceil((n1)/12)}
+Nn1 b a vss vss nmos_lvt l=20n nfin={n1} asej={9.18e-16*(floor(ceil((n1)/12)/2)+1)*(n1)/ceil((n1)/12)} adej={9.18e-16*ceil(ceil((n1)/12)/2)*(n1)/ceil((n1)/12)} psej={6.8e-08*(floor(ceil((n1)/12)/2)+1)+2.7e-08*(2-(ceil((n1)/12)-2*floor(ceil((n1)/12)/2)))*(n1)/ceil((n1)/12)} pdej={6.8e-08*ceil(ceil((n1)/12)/2)+2.7e-08*(ceil((n1)/12)-2*floor(ceil((n1)/12)/2))*(n1)/ceil((n1)/12)}
+Np2 y b vdd vdd pmos_lvt l=20n nfin={n2} asej={9.18e-16*(floor(ceil((n2)/12)/2)+1)*(n2)/ceil((n2)/12)} adej={9.18e-16*ceil(ceil((n2)/12)/2)*(n2)/ceil((n2)/12)} psej={6.8e-08*(floor(ceil((n2)/12)/2)+1)+2.7e-08*(2-(ceil((n2)/12)-2*floor(ceil((n2)/12)/2)))*(n2)/ceil((n2)/12)} pdej={6.8e-08*ceil(ceil((n2)/12)/2)+2.7e-08*(ceil((n2)/12)-2*floor(ceil((n2)/12)/2))*(n2)/ceil((n2)/12)}
+Nn2 y b vss vss nmos_lvt l=20n nfin={n2} asej={9.18e-16*(floor(ceil((n2)/12)/2)+1)*(n2)/ceil((n2)/12)} adej={9.18e-16*ceil(ceil((n2)/12)/2)*(n2)/ceil((n2)/12)} psej={6.8e-08*(floor(ceil((n2)/12)/2)+1)+2.7e-08*(2-(ceil((n2)/12)-2*floor(ceil((n2)/12)/2)))*(n2)/ceil((n2)/12)} pdej={6.8e-08*ceil(ceil((n2)/12)/2)+2.7e-08*(ceil((n2)/12)-2*floor(ceil((n2)/12)/2))*(n2)/ceil((n2)/12)}
 Cb b vss {1f*wload}
 .ends tx_clkbuf_chain
 .subckt tx_clkbuf ck0i ck90i ck180i ck270i ck0 ck90 ck180 ck270 vdd vss

@@ -54,23 +54,23 @@
 
 * inverter, nf fins of each type (pre-driver chain and static code inverters)
 .subckt tx_driver_inv a y vdd vss nf=1
-Nmp y a vdd vdd pmos_lvt l=20n nfin={nf} asej={9.18e-16*(nf)} adej={9.18e-16*(nf)} psej={2.7e-08*(nf)+6.8e-08} pdej={2.7e-08*(nf)+6.8e-08}
-Nmn y a vss vss nmos_lvt l=20n nfin={nf} asej={9.18e-16*(nf)} adej={9.18e-16*(nf)} psej={2.7e-08*(nf)+6.8e-08} pdej={2.7e-08*(nf)+6.8e-08}
+Nmp y a vdd vdd pmos_lvt l=20n nfin={nf} asej={9.18e-16*(floor(ceil((nf)/12)/2)+1)*(nf)/ceil((nf)/12)} adej={9.18e-16*ceil(ceil((nf)/12)/2)*(nf)/ceil((nf)/12)} psej={6.8e-08*(floor(ceil((nf)/12)/2)+1)+2.7e-08*(2-(ceil((nf)/12)-2*floor(ceil((nf)/12)/2)))*(nf)/ceil((nf)/12)} pdej={6.8e-08*ceil(ceil((nf)/12)/2)+2.7e-08*(ceil((nf)/12)-2*floor(ceil((nf)/12)/2))*(nf)/ceil((nf)/12)}
+Nmn y a vss vss nmos_lvt l=20n nfin={nf} asej={9.18e-16*(floor(ceil((nf)/12)/2)+1)*(nf)/ceil((nf)/12)} adej={9.18e-16*ceil(ceil((nf)/12)/2)*(nf)/ceil((nf)/12)} psej={6.8e-08*(floor(ceil((nf)/12)/2)+1)+2.7e-08*(2-(ceil((nf)/12)-2*floor(ceil((nf)/12)/2)))*(nf)/ceil((nf)/12)} pdej={6.8e-08*ceil(ceil((nf)/12)/2)+2.7e-08*(ceil((nf)/12)-2*floor(ceil((nf)/12)/2))*(nf)/ceil((nf)/12)}
 .ends tx_driver_inv
 
 * pull-up segment of weight w: gp = NAND(a4, c) drives the pmos, gn = NOR(a3, cb) the nmos; a3 = not a4
 .subckt tx_driver_puseg a3 a4 c pad vdd vss w=1
 Xcb c cb vdd vss tx_driver_inv nf=1
-Nmp1 gp a4 vdd vdd pmos_lvt l=20n nfin={2*w} asej={9.18e-16*(2*w)} adej={9.18e-16*(2*w)} psej={2.7e-08*(2*w)+6.8e-08} pdej={2.7e-08*(2*w)+6.8e-08}
-Nmp2 gp c vdd vdd pmos_lvt l=20n nfin={2*w} asej={9.18e-16*(2*w)} adej={9.18e-16*(2*w)} psej={2.7e-08*(2*w)+6.8e-08} pdej={2.7e-08*(2*w)+6.8e-08}
-Nmn1 gp a4 sn vss nmos_lvt l=20n nfin={3*w} asej={4.59e-16*(3*w)} adej={9.18e-16*(3*w)} psej=3.4e-08 pdej={2.7e-08*(3*w)+6.8e-08}
-Nmn2 sn c vss vss nmos_lvt l=20n nfin={3*w} asej={9.18e-16*(3*w)} adej={4.59e-16*(3*w)} psej={2.7e-08*(3*w)+6.8e-08} pdej=3.4e-08
-Nmp3 sp cb vdd vdd pmos_lvt l=20n nfin={2*w} asej={9.18e-16*(2*w)} adej={4.59e-16*(2*w)} psej={2.7e-08*(2*w)+6.8e-08} pdej=3.4e-08
-Nmp4 gn a3 sp vdd pmos_lvt l=20n nfin={2*w} asej={4.59e-16*(2*w)} adej={9.18e-16*(2*w)} psej=3.4e-08 pdej={2.7e-08*(2*w)+6.8e-08}
-Nmn3 gn a3 vss vss nmos_lvt l=20n nfin={1*w} asej={9.18e-16*(1*w)} adej={9.18e-16*(1*w)} psej={2.7e-08*(1*w)+6.8e-08} pdej={2.7e-08*(1*w)+6.8e-08}
-Nmn4 gn cb vss vss nmos_lvt l=20n nfin={1*w} asej={9.18e-16*(1*w)} adej={9.18e-16*(1*w)} psej={2.7e-08*(1*w)+6.8e-08} pdej={2.7e-08*(1*w)+6.8e-08}
-Nmpu x gp vdd vdd pmos_lvt l=20n nfin={4*w} asej={9.18e-16*(4*w)} adej={9.18e-16*(4*w)} psej={2.7e-08*(4*w)+6.8e-08} pdej={2.7e-08*(4*w)+6.8e-08}
-Nmnu vdd gn x vss nmos_slvt l=20n nfin={3*w} asej={9.18e-16*(3*w)} adej={9.18e-16*(3*w)} psej={2.7e-08*(3*w)+6.8e-08} pdej={2.7e-08*(3*w)+6.8e-08}
+Nmp1 gp a4 vdd vdd pmos_lvt l=20n nfin={2*w} asej={9.18e-16*(floor(ceil((2*w)/12)/2)+1)*(2*w)/ceil((2*w)/12)} adej={9.18e-16*ceil(ceil((2*w)/12)/2)*(2*w)/ceil((2*w)/12)} psej={6.8e-08*(floor(ceil((2*w)/12)/2)+1)+2.7e-08*(2-(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2)))*(2*w)/ceil((2*w)/12)} pdej={6.8e-08*ceil(ceil((2*w)/12)/2)+2.7e-08*(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2))*(2*w)/ceil((2*w)/12)}
+Nmp2 gp c vdd vdd pmos_lvt l=20n nfin={2*w} asej={9.18e-16*(floor(ceil((2*w)/12)/2)+1)*(2*w)/ceil((2*w)/12)} adej={9.18e-16*ceil(ceil((2*w)/12)/2)*(2*w)/ceil((2*w)/12)} psej={6.8e-08*(floor(ceil((2*w)/12)/2)+1)+2.7e-08*(2-(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2)))*(2*w)/ceil((2*w)/12)} pdej={6.8e-08*ceil(ceil((2*w)/12)/2)+2.7e-08*(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2))*(2*w)/ceil((2*w)/12)}
+Nmn1 gp a4 sn vss nmos_lvt l=20n nfin={3*w} asej={4.59e-16*(floor(ceil((3*w)/12)/2)+1)*(3*w)/ceil((3*w)/12)} adej={9.18e-16*ceil(ceil((3*w)/12)/2)*(3*w)/ceil((3*w)/12)} psej={3.4e-08*(floor(ceil((3*w)/12)/2)+1)} pdej={6.8e-08*ceil(ceil((3*w)/12)/2)+2.7e-08*(ceil((3*w)/12)-2*floor(ceil((3*w)/12)/2))*(3*w)/ceil((3*w)/12)}
+Nmn2 sn c vss vss nmos_lvt l=20n nfin={3*w} asej={9.18e-16*(floor(ceil((3*w)/12)/2)+1)*(3*w)/ceil((3*w)/12)} adej={4.59e-16*ceil(ceil((3*w)/12)/2)*(3*w)/ceil((3*w)/12)} psej={6.8e-08*(floor(ceil((3*w)/12)/2)+1)+2.7e-08*(2-(ceil((3*w)/12)-2*floor(ceil((3*w)/12)/2)))*(3*w)/ceil((3*w)/12)} pdej={3.4e-08*ceil(ceil((3*w)/12)/2)}
+Nmp3 sp cb vdd vdd pmos_lvt l=20n nfin={2*w} asej={9.18e-16*(floor(ceil((2*w)/12)/2)+1)*(2*w)/ceil((2*w)/12)} adej={4.59e-16*ceil(ceil((2*w)/12)/2)*(2*w)/ceil((2*w)/12)} psej={6.8e-08*(floor(ceil((2*w)/12)/2)+1)+2.7e-08*(2-(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2)))*(2*w)/ceil((2*w)/12)} pdej={3.4e-08*ceil(ceil((2*w)/12)/2)}
+Nmp4 gn a3 sp vdd pmos_lvt l=20n nfin={2*w} asej={4.59e-16*(floor(ceil((2*w)/12)/2)+1)*(2*w)/ceil((2*w)/12)} adej={9.18e-16*ceil(ceil((2*w)/12)/2)*(2*w)/ceil((2*w)/12)} psej={3.4e-08*(floor(ceil((2*w)/12)/2)+1)} pdej={6.8e-08*ceil(ceil((2*w)/12)/2)+2.7e-08*(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2))*(2*w)/ceil((2*w)/12)}
+Nmn3 gn a3 vss vss nmos_lvt l=20n nfin={1*w} asej={9.18e-16*(floor(ceil((1*w)/12)/2)+1)*(1*w)/ceil((1*w)/12)} adej={9.18e-16*ceil(ceil((1*w)/12)/2)*(1*w)/ceil((1*w)/12)} psej={6.8e-08*(floor(ceil((1*w)/12)/2)+1)+2.7e-08*(2-(ceil((1*w)/12)-2*floor(ceil((1*w)/12)/2)))*(1*w)/ceil((1*w)/12)} pdej={6.8e-08*ceil(ceil((1*w)/12)/2)+2.7e-08*(ceil((1*w)/12)-2*floor(ceil((1*w)/12)/2))*(1*w)/ceil((1*w)/12)}
+Nmn4 gn cb vss vss nmos_lvt l=20n nfin={1*w} asej={9.18e-16*(floor(ceil((1*w)/12)/2)+1)*(1*w)/ceil((1*w)/12)} adej={9.18e-16*ceil(ceil((1*w)/12)/2)*(1*w)/ceil((1*w)/12)} psej={6.8e-08*(floor(ceil((1*w)/12)/2)+1)+2.7e-08*(2-(ceil((1*w)/12)-2*floor(ceil((1*w)/12)/2)))*(1*w)/ceil((1*w)/12)} pdej={6.8e-08*ceil(ceil((1*w)/12)/2)+2.7e-08*(ceil((1*w)/12)-2*floor(ceil((1*w)/12)/2))*(1*w)/ceil((1*w)/12)}
+Nmpu x gp vdd vdd pmos_lvt l=20n nfin={4*w} asej={9.18e-16*(floor(ceil((4*w)/12)/2)+1)*(4*w)/ceil((4*w)/12)} adej={9.18e-16*ceil(ceil((4*w)/12)/2)*(4*w)/ceil((4*w)/12)} psej={6.8e-08*(floor(ceil((4*w)/12)/2)+1)+2.7e-08*(2-(ceil((4*w)/12)-2*floor(ceil((4*w)/12)/2)))*(4*w)/ceil((4*w)/12)} pdej={6.8e-08*ceil(ceil((4*w)/12)/2)+2.7e-08*(ceil((4*w)/12)-2*floor(ceil((4*w)/12)/2))*(4*w)/ceil((4*w)/12)}
+Nmnu vdd gn x vss nmos_slvt l=20n nfin={3*w} asej={9.18e-16*(floor(ceil((3*w)/12)/2)+1)*(3*w)/ceil((3*w)/12)} adej={9.18e-16*ceil(ceil((3*w)/12)/2)*(3*w)/ceil((3*w)/12)} psej={6.8e-08*(floor(ceil((3*w)/12)/2)+1)+2.7e-08*(2-(ceil((3*w)/12)-2*floor(ceil((3*w)/12)/2)))*(3*w)/ceil((3*w)/12)} pdej={6.8e-08*ceil(ceil((3*w)/12)/2)+2.7e-08*(ceil((3*w)/12)-2*floor(ceil((3*w)/12)/2))*(3*w)/ceil((3*w)/12)}
 Rs x pad {450/w*rscale}
 Ccb cb vss {0.15f*wload}
 Cgp gp vss {0.15f*wload}
@@ -83,11 +83,11 @@ Cx x vss {0.15f*wload}
 * pull-down segment of weight w, unit of nf fins and r ohm: gd = NOR(a3, cb) drives the nmos; k sizes the NOR
 .subckt tx_driver_pdseg a3 c pad vdd vss w=1 nf=5 r=2000 k=1
 Xcb c cb vdd vss tx_driver_inv nf=1
-Nmp3 sp cb vdd vdd pmos_lvt l=20n nfin={2*k*w} asej={9.18e-16*(2*k*w)} adej={4.59e-16*(2*k*w)} psej={2.7e-08*(2*k*w)+6.8e-08} pdej=3.4e-08
-Nmp4 gd a3 sp vdd pmos_lvt l=20n nfin={2*k*w} asej={4.59e-16*(2*k*w)} adej={9.18e-16*(2*k*w)} psej=3.4e-08 pdej={2.7e-08*(2*k*w)+6.8e-08}
-Nmn3 gd a3 vss vss nmos_lvt l=20n nfin={k*w} asej={9.18e-16*(k*w)} adej={9.18e-16*(k*w)} psej={2.7e-08*(k*w)+6.8e-08} pdej={2.7e-08*(k*w)+6.8e-08}
-Nmn4 gd cb vss vss nmos_lvt l=20n nfin={k*w} asej={9.18e-16*(k*w)} adej={9.18e-16*(k*w)} psej={2.7e-08*(k*w)+6.8e-08} pdej={2.7e-08*(k*w)+6.8e-08}
-Nmpd y gd vss vss nmos_slvt l=20n nfin={nf*w} asej={9.18e-16*(nf*w)} adej={9.18e-16*(nf*w)} psej={2.7e-08*(nf*w)+6.8e-08} pdej={2.7e-08*(nf*w)+6.8e-08}
+Nmp3 sp cb vdd vdd pmos_lvt l=20n nfin={2*k*w} asej={9.18e-16*(floor(ceil((2*k*w)/12)/2)+1)*(2*k*w)/ceil((2*k*w)/12)} adej={4.59e-16*ceil(ceil((2*k*w)/12)/2)*(2*k*w)/ceil((2*k*w)/12)} psej={6.8e-08*(floor(ceil((2*k*w)/12)/2)+1)+2.7e-08*(2-(ceil((2*k*w)/12)-2*floor(ceil((2*k*w)/12)/2)))*(2*k*w)/ceil((2*k*w)/12)} pdej={3.4e-08*ceil(ceil((2*k*w)/12)/2)}
+Nmp4 gd a3 sp vdd pmos_lvt l=20n nfin={2*k*w} asej={4.59e-16*(floor(ceil((2*k*w)/12)/2)+1)*(2*k*w)/ceil((2*k*w)/12)} adej={9.18e-16*ceil(ceil((2*k*w)/12)/2)*(2*k*w)/ceil((2*k*w)/12)} psej={3.4e-08*(floor(ceil((2*k*w)/12)/2)+1)} pdej={6.8e-08*ceil(ceil((2*k*w)/12)/2)+2.7e-08*(ceil((2*k*w)/12)-2*floor(ceil((2*k*w)/12)/2))*(2*k*w)/ceil((2*k*w)/12)}
+Nmn3 gd a3 vss vss nmos_lvt l=20n nfin={k*w} asej={9.18e-16*(floor(ceil((k*w)/12)/2)+1)*(k*w)/ceil((k*w)/12)} adej={9.18e-16*ceil(ceil((k*w)/12)/2)*(k*w)/ceil((k*w)/12)} psej={6.8e-08*(floor(ceil((k*w)/12)/2)+1)+2.7e-08*(2-(ceil((k*w)/12)-2*floor(ceil((k*w)/12)/2)))*(k*w)/ceil((k*w)/12)} pdej={6.8e-08*ceil(ceil((k*w)/12)/2)+2.7e-08*(ceil((k*w)/12)-2*floor(ceil((k*w)/12)/2))*(k*w)/ceil((k*w)/12)}
+Nmn4 gd cb vss vss nmos_lvt l=20n nfin={k*w} asej={9.18e-16*(floor(ceil((k*w)/12)/2)+1)*(k*w)/ceil((k*w)/12)} adej={9.18e-16*ceil(ceil((k*w)/12)/2)*(k*w)/ceil((k*w)/12)} psej={6.8e-08*(floor(ceil((k*w)/12)/2)+1)+2.7e-08*(2-(ceil((k*w)/12)-2*floor(ceil((k*w)/12)/2)))*(k*w)/ceil((k*w)/12)} pdej={6.8e-08*ceil(ceil((k*w)/12)/2)+2.7e-08*(ceil((k*w)/12)-2*floor(ceil((k*w)/12)/2))*(k*w)/ceil((k*w)/12)}
+Nmpd y gd vss vss nmos_slvt l=20n nfin={nf*w} asej={9.18e-16*(floor(ceil((nf*w)/12)/2)+1)*(nf*w)/ceil((nf*w)/12)} adej={9.18e-16*ceil(ceil((nf*w)/12)/2)*(nf*w)/ceil((nf*w)/12)} psej={6.8e-08*(floor(ceil((nf*w)/12)/2)+1)+2.7e-08*(2-(ceil((nf*w)/12)-2*floor(ceil((nf*w)/12)/2)))*(nf*w)/ceil((nf*w)/12)} pdej={6.8e-08*ceil(ceil((nf*w)/12)/2)+2.7e-08*(ceil((nf*w)/12)-2*floor(ceil((nf*w)/12)/2))*(nf*w)/ceil((nf*w)/12)}
 Rs pad y {r/w*rscale}
 Ccb cb vss {0.15f*wload}
 Cgd gd vss {0.15f*wload}

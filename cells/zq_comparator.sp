@@ -93,9 +93,9 @@ Czq zqi vss {200f*cscale}
 Nck1 ckb clk vdd vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nck2 ckb clk vss vss nmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
 * StrongARM: tail, pair (zq on side A, ref on side B), regeneration, reset
-Ntl tl ckb vdd vdd pmos_slvt l=20n nfin=24 asej=2.2032e-14 adej=2.2032e-14 psej=7.16e-07 pdej=7.16e-07
-Nia xa zqi tl vdd pmos_slvt l=20n nfin=160 asej=1.4688e-13 adej=1.4688e-13 psej=4.388e-06 pdej=4.388e-06
-Nib xb ref tl vdd pmos_slvt l=20n nfin=160 asej=1.4688e-13 adej=1.4688e-13 psej=4.388e-06 pdej=4.388e-06
+Ntl tl ckb vdd vdd pmos_slvt l=20n nfin=24 asej=2.2032e-14 adej=1.1016e-14 psej=7.84e-07 pdej=6.8e-08
+Nia xa zqi tl vdd pmos_slvt l=20n nfin=160 asej=8.39314286e-14 adej=7.344e-14 psej=1.16114286e-06 pdej=4.76e-07
+Nib xb ref tl vdd pmos_slvt l=20n nfin=160 asej=8.39314286e-14 adej=7.344e-14 psej=1.16114286e-06 pdej=4.76e-07
 Nlp1 oa ob xa vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nlp2 ob oa xb vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nln1 oa ob vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07

@@ -9,6 +9,7 @@
   with three source/drain terminals.
 - A garbled transistor line raises.
 """
+import math
 import re
 import sys
 from pathlib import Path
@@ -32,11 +33,15 @@ PERIM_TOL_NM = 0.01
 IDENT = re.compile(r"[A-Za-z_]\w*")
 
 
-def expected(nfin, shared):
-    """(area nm2, perimeter nm) of one drain or source."""
+def expected(nfin, shared, side="drain"):
+    """(area nm2, perimeter nm) of one drain or source: fingers of at most 12 fins, drain strips inside."""
+    nf = math.ceil(nfin / 12 - 1e-9)
+    w = nfin / nf                                   # fins a finger
+    strips = {"drain": math.ceil(nf / 2), "source": nf // 2 + 1}[side]
+    ends = {"drain": nf % 2, "source": 2 - nf % 2}[side]
     if shared:
-        return nfin * FIN_NM * DIFF_NM / 2, DIFF_NM
-    return nfin * FIN_NM * DIFF_NM, nfin * FIN_NM + 2 * DIFF_NM
+        return strips * w * FIN_NM * DIFF_NM / 2, strips * DIFF_NM
+    return strips * w * FIN_NM * DIFF_NM, strips * 2 * DIFF_NM + ends * w * FIN_NM
 
 
 def value(text, env):
@@ -45,7 +50,9 @@ def value(text, env):
     if s.startswith("{") and s.endswith("}"):
         s = s[1:-1]
     assert re.fullmatch(r"[\w.+\-*/() ]+", s), f"unexpected expression '{text}'"
-    names = {n: env.setdefault(n, 3 + 2 * len(env)) for n in IDENT.findall(s) if not re.fullmatch(r"e\d*", n)}
+    names = {n: env.setdefault(n, 3 + 2 * len(env)) for n in IDENT.findall(s)
+             if not re.fullmatch(r"e\d*", n) and n not in ("ceil", "floor")}
+    names.update(ceil=math.ceil, floor=math.floor)
     return float(eval(s, {"__builtins__": {}}, names))
 
 
@@ -118,7 +125,7 @@ def check_netlist(text, where):
             env = {}
             nfin = value(p["nfin"], env)
             for side, node, akey, pkey in (("source", tok[3], "asej", "psej"), ("drain", tok[1], "adej", "pdej")):
-                a, per = expected(nfin, node.lower() in shared)
+                a, per = expected(nfin, node.lower() in shared, side)
                 got_a = value(p[akey], env) * 1e18
                 got_p = value(p[pkey], env) * 1e9
                 assert abs(got_a - a) < AREA_TOL_NM2, (
@@ -164,10 +171,8 @@ EXPECTED = {
                "Nb m b vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=1.76e-07 pdej=3.4e-08"],
     "inv": ["Np y a vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07",
             "Nn y a vss vss nmos_lvt l=20n nfin=1 " + U1],
-    "pstack": ["Nu p a vdd vdd pmos_lvt l=20n nfin={2*w} asej={9.18e-16*(2*w)} adej={4.59e-16*(2*w)} "
-               "psej={2.7e-08*(2*w)+6.8e-08} pdej=3.4e-08",
-               "Nl y b p vdd pmos_lvt l=20n nfin={2*w} asej={4.59e-16*(2*w)} adej={9.18e-16*(2*w)} "
-               "psej=3.4e-08 pdej={2.7e-08*(2*w)+6.8e-08}",
+    "pstack": ["Nu p a vdd vdd pmos_lvt l=20n nfin={2*w} " + junctions.terms("{2*w}", shared_drain=True),
+               "Nl y b p vdd pmos_lvt l=20n nfin={2*w} " + junctions.terms("{2*w}", shared_source=True),
                "Ng y p vdd vdd pmos_lvt l=20n nfin=1 " + U1],
     "tgate": ["Ntn a en x vss nmos_lvt l=20n nfin=2 " + U2,
               "Ntp a enb x vdd pmos_lvt l=20n nfin=2 " + U2,
@@ -229,11 +234,24 @@ def test_terms_literal_and_expression():
     assert junctions.terms(8) == "asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07"
     assert junctions.terms("8", shared_drain=True) == "asej=7.344e-15 adej=3.672e-15 psej=2.84e-07 pdej=3.4e-08"
     assert junctions.terms(1, shared_source=True) == "asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08"
-    assert junctions.terms("{k*w}") == ("asej={9.18e-16*(k*w)} adej={9.18e-16*(k*w)} "
-                                        "psej={2.7e-08*(k*w)+6.8e-08} pdej={2.7e-08*(k*w)+6.8e-08}")
-    # 360 fins (rx_term's switch): 330.48 um-scale area and 9.788 um of perimeter
+    # a wide device is fingered: 192 fins are 16 fingers of 12, 8 drain strips inside, 9 source strips (2 at the ends)
+    assert junctions.terms(192) == "asej=9.9144e-14 adej=8.8128e-14 psej=1.26e-06 pdej=5.44e-07"
+    # 36 fins: 3 fingers of 12, 2 drain strips (one at an end), 2 source strips (one at an end)
+    assert junctions.terms(36) == "asej=2.2032e-14 adej=2.2032e-14 psej=4.6e-07 pdej=4.6e-07"
+    # an expression is the same rule in the deck's own arithmetic: evaluated at k w = 2, 12, 13, 24, 40 fins
+    t = dict(x.split("=", 1) for x in junctions.terms("{k*w}").split())
+    for kw, w in ((2, 1), (12, 4), (13, 13), (24, 6), (40, 8)):
+        k = kw / w
+        for key, side, scale in (("asej", "source", 1e18), ("adej", "drain", 1e18), ("psej", "source", 1e9),
+                                 ("pdej", "drain", 1e9)):
+            got = value(t[key], {"k": k, "w": w}) * scale
+            want = expected(kw, False, side)[0 if key in ("asej", "adej") else 1]
+            assert abs(got - want) < 0.01, (key, kw, got, want)
+    # 360 fins (rx_term's switch): 30 fingers of 12, 15 drain strips inside: 180 fins of area, 15 x 68 nm
     a, p = junctions.area_perimeter(360)
-    assert abs(a * 1e18 - 360 * 918.0) < AREA_TOL_NM2 and abs(p * 1e9 - 9788.0) < PERIM_TOL_NM
+    assert abs(a * 1e18 - 180 * 918.0) < AREA_TOL_NM2 and abs(p * 1e9 - 1020.0) < PERIM_TOL_NM
+    a, p = junctions.area_perimeter(360, side="source")      # 16 strips, the two ends with their 12 x 27 nm
+    assert abs(a * 1e18 - 192 * 918.0) < AREA_TOL_NM2 and abs(p * 1e9 - (16 * 68 + 2 * 324)) < PERIM_TOL_NM
 
 
 @pytest.mark.parametrize("nfin", [0, -2, "2.5", "", "two", "{}", "{2*w", True])

@@ -4,12 +4,19 @@
 The rule (docs/interfaces.md, section "Junction areas"), from the kit's design rules (ASAP7 DRM: FIN.S.1 fin pitch
 27 nm, ACTIVE.W.2 active width a whole number of 27 nm fin pitches, GATE.S.1 gate pitch 54 nm, GATE.W.1 gate
 length 20 nm; the model cards' fpitch = 27 nm):
-- a diffusion between two gates is 54 - 20 = 34 nm long; one finger a device line;
-- an unshared drain or source of nfin fins is one rectangle nfin x 27 nm wide and 34 nm long: area
-  nfin * 9.18e-16 m2, perimeter nfin * 27 nm + 2 * 34 nm (the gate edge excluded);
+- a diffusion between two gates is 54 - 20 = 34 nm long;
+- a device line of nfin fins is drawn as nf = ceil(nfin / 12) fingers of nfin / nf fins each (one finger up to 12
+  fins), its diffusion strips alternating source, drain, source ... between and beside the gates: ceil(nf / 2)
+  drain strips, floor(nf / 2) + 1 source strips; a strip between two gates is shared by two fingers, and only an
+  end strip has a wide edge that is not a gate edge (nf odd: one drain and one source strip at the ends; nf even:
+  the two end strips are sources);
+- an unshared drain (or source) is its strips: area strips * (nfin / nf) * 9.18e-16 m2 (27 nm x 34 nm a fin),
+  perimeter strips * 2 * 34 nm + end strips * (nfin / nf) * 27 nm (the gate edges excluded); for nfin <= 12 (one
+  finger): area nfin * 9.18e-16 m2, perimeter nfin * 27 nm + 2 * 34 nm;
 - a diffusion shared by two devices in series (an internal node of the subcircuit, not a port, joined to exactly
   two source/drain terminals of two devices of the same polarity, and to nothing else but gates and capacitors) is
-  counted once: each device gets half of it, area nfin * 4.59e-16 m2 and perimeter 34 nm.
+  counted once: each device gets half of its strips' area and half of their 34 nm sides (one finger: area
+  nfin * 4.59e-16 m2 and perimeter 34 nm).
 
 terms(nfin, shared_drain, shared_source) gives the four terms of one device, for deck writers' own transistor
 lines; annotate_text() rewrites every transistor line of a netlist, writing the four terms right after nfin and
@@ -32,6 +39,7 @@ AREA_PER_FIN_M2 = FIN_PITCH_M * DIFF_LEN_M        # 9.18e-16
 SHARED_AREA_PER_FIN_M2 = AREA_PER_FIN_M2 / 2      # 4.59e-16
 PERIM_FIXED_M = 2 * DIFF_LEN_M                    # the two 34 nm sides of an unshared diffusion
 SHARED_PERIM_M = DIFF_LEN_M                       # half of a shared diffusion's two 34 nm sides
+FINS_PER_FINGER = 12                              # one finger holds up to 12 fins (324 nm of active)
 
 JUNCTION_KEYS = ("asej", "adej", "psej", "pdej")
 GLOBAL_NODES = {"0", "gnd"}
@@ -47,7 +55,7 @@ class JunctionError(ValueError):
 
 
 def _num(x):
-    return f"{x:.6g}"
+    return f"{x:.9g}"
 
 
 def _nfin(nfin):
@@ -67,32 +75,50 @@ def _nfin(nfin):
     raise JunctionError(f"nfin '{nfin}' is neither a whole number nor an expression in braces")
 
 
-def area_perimeter(nfin, shared=False):
-    """(area m2, perimeter m) of one drain or source of a literal nfin."""
+def fingers(n):
+    """(nf, fins a finger, drain strips, drain end strips, source strips, source end strips) of n fins."""
+    nf = -(-int(n) // FINS_PER_FINGER)
+    odd = nf % 2
+    return nf, n / nf, -(-nf // 2), odd, nf // 2 + 1, 2 - odd
+
+
+def area_perimeter(nfin, shared=False, side="drain"):
+    """(area m2, perimeter m) of the drain (side="drain") or source of a device line of a literal nfin."""
     n, expr = _nfin(nfin)
     if expr is not None:
         raise JunctionError("area_perimeter() takes a literal nfin")
+    if side not in ("drain", "source"):
+        raise JunctionError(f"side {side!r}: drain or source")
+    nf, w, nd, ed, ns, es = fingers(n)
+    strips, ends = (nd, ed) if side == "drain" else (ns, es)
     if shared:
-        return n * SHARED_AREA_PER_FIN_M2, SHARED_PERIM_M
-    return n * AREA_PER_FIN_M2, n * FIN_PITCH_M + PERIM_FIXED_M
+        return strips * w * SHARED_AREA_PER_FIN_M2, strips * SHARED_PERIM_M
+    return strips * w * AREA_PER_FIN_M2, strips * PERIM_FIXED_M + ends * w * FIN_PITCH_M
 
 
-def _side(nfin, shared):
+def _side(nfin, shared, side):
     n, expr = _nfin(nfin)
     if expr is None:
-        a, p = area_perimeter(n, shared)
+        a, p = area_perimeter(n, shared, side)
         return _num(a), _num(p)
+    e = f"({expr})"
+    nf = f"ceil({e}/{FINS_PER_FINGER})"
+    w = f"{e}/{nf}"
+    odd = f"({nf}-2*floor({nf}/2))"
+    strips = f"ceil({nf}/2)" if side == "drain" else f"(floor({nf}/2)+1)"
+    ends = odd if side == "drain" else f"(2-{odd})"
     if shared:
-        return "{" + f"{_num(SHARED_AREA_PER_FIN_M2)}*({expr})" + "}", _num(SHARED_PERIM_M)
-    return ("{" + f"{_num(AREA_PER_FIN_M2)}*({expr})" + "}",
-            "{" + f"{_num(FIN_PITCH_M)}*({expr})+{_num(PERIM_FIXED_M)}" + "}")
+        return ("{" + f"{_num(SHARED_AREA_PER_FIN_M2)}*{strips}*{w}" + "}",
+                "{" + f"{_num(SHARED_PERIM_M)}*{strips}" + "}")
+    return ("{" + f"{_num(AREA_PER_FIN_M2)}*{strips}*{w}" + "}",
+            "{" + f"{_num(PERIM_FIXED_M)}*{strips}+{_num(FIN_PITCH_M)}*{ends}*{w}" + "}")
 
 
 def terms(nfin, shared_drain=False, shared_source=False):
-    """'asej=.. adej=.. psej=.. pdej=..' of one device line (one finger) of nfin fins (an int, a digit string or
+    """'asej=.. adej=.. psej=.. pdej=..' of one device line of nfin fins (fingered as the rule says) (an int, a digit string or
     '{expr}'); shared_drain / shared_source: that terminal is a diffusion shared with one other device in series."""
-    sa, sp = _side(nfin, shared_source)
-    da, dp = _side(nfin, shared_drain)
+    sa, sp = _side(nfin, shared_source, "source")
+    da, dp = _side(nfin, shared_drain, "drain")
     return f"asej={sa} adej={da} psej={sp} pdej={dp}"
 
 

@@ -31,27 +31,32 @@ Every transistor line carries the areas and perimeters of its source and drain j
 junction parameters, so the model's defaults act on them: 5e-4 F/m2 of area and 5e-10 F/m of sidewall at zero
 bias, the gate-edge sidewall zero). One rule, from the kit's design rules (ASAP7 DRM: FIN.S.1 fin pitch 27 nm,
 which is also the model cards' fpitch; ACTIVE.W.2 active width a whole number of 27 nm fin pitches; GATE.S.1 gate
-pitch 54 nm; GATE.W.1 gate length 20 nm, the cells' l=20n):
-- one finger a device line: a line of nfin fins is one gate across one active strip nfin x 27 nm wide;
+pitch 54 nm; GATE.W.1 gate length 20 nm, the cells' l=20n), 27 nm x 34 nm of diffusion a fin:
 - a diffusion between two gates is 54 - 20 = 34 nm long;
-- an unshared drain or source of nfin fins is one rectangle nfin x 27 nm wide and 34 nm long: area
-  nfin x 9.18e-16 m2, perimeter nfin x 27 nm + 2 x 34 nm (the edge along the gate is excluded);
-- a diffusion shared by two devices in series is counted once: each of the two gets half of it, area
-  nfin x 4.59e-16 m2 and perimeter 34 nm (half of its two 34 nm sides; both of its wide edges are gate edges).
-  A node is such a diffusion when it is an internal node of the subcircuit (not a port, not ground), joined to
-  exactly two source/drain terminals of two devices of the same polarity, and to nothing else but gates and
-  capacitors: the inner node of a stack. A node that joins an nmos and a pmos (a transmission gate's side), three
-  or more sources and drains, a resistor, a bulk or a subcircuit instance is not shared.
+- a device line of nfin fins is drawn as nf = ceil(nfin / 12) fingers of nfin / nf fins (a finger up to 12 fins,
+  324 nm of active), its diffusion strips alternating source, drain, source ...: ceil(nf / 2) drain strips and
+  floor(nf / 2) + 1 source strips, the drains inside; a strip between two gates is shared by two fingers, and only
+  an end strip has a wide edge that is not a gate edge (nf odd: one drain and one source strip at the ends; nf
+  even: both end strips are sources);
+- an unshared drain or source is its strips: area strips x (nfin / nf) x 9.18e-16 m2, perimeter strips x 2 x 34 nm
+  + end strips x (nfin / nf) x 27 nm (the gate edges excluded); up to 12 fins (one finger) that is area
+  nfin x 9.18e-16 m2 and perimeter nfin x 27 nm + 2 x 34 nm;
+- a diffusion shared by two devices in series is counted once: each of the two gets half of its strips' area and
+  half of their 34 nm sides (one finger: area nfin x 4.59e-16 m2 and perimeter 34 nm). A node is such a diffusion
+  when it is an internal node of the subcircuit (not a port, not ground), joined to exactly two source/drain
+  terminals of two devices of the same polarity, and to nothing else but gates and capacitors: the inner node of a
+  stack. A node that joins an nmos and a pmos (a transmission gate's side), three or more sources and drains, a
+  resistor, a bulk or a subcircuit instance is not shared.
 
-Where nfin is a number the terms are numbers (nfin 1 unshared: 9.18e-16 m2 and 9.5e-08 m); where it is an
-expression they are expressions of it (nfin={2*w}: asej={9.18e-16*(2*w)}, psej={2.7e-08*(2*w)+6.8e-08}). From
-those defaults an unshared drain of 1 fin adds about 48 aF at zero bias (almost all of it sidewall), one of 8 fins
-146 aF; a run of the kit (nmos_lvt, 8 fins, tt, .ac at 1 GHz) gave 90.2 aF at the drain without the terms and 235.9 aF
-with them at 0 V, 90.2 and 222.0 aF at 0.35 V. One finger a line overstates the junctions of a wide device, which
-a layout draws as several fingers with shared drains: a 192-fin drain as one finger has 5.25 um of sidewall, as 16
-fingers of 12 fins (8 drain strips between gates) 0.54 um. The wide devices are the driver's output stages, the
-termination's switches, the CTLE's pair and tails and the ZQ comparator's pair; the rule keeps one finger a line so
-that each line is read alone.
+Where nfin is a number the terms are numbers (nfin 1 unshared: 9.18e-16 m2 and 9.5e-08 m; nfin 192: drain
+8.81e-14 m2 and 0.544 um, source 9.91e-14 m2 and 1.26 um); where it is an expression they are the same rule in the
+deck's arithmetic (ceil and floor of the expression). From those defaults an unshared drain of 1 fin adds about
+48 aF at zero bias (almost all of it sidewall), one of 8 fins 146 aF; a run of the kit (nmos_lvt, 8 fins, tt, .ac
+at 1 GHz) gave 90.2 aF at the drain without the terms and 235.9 aF with them at 0 V, 90.2 and 222.0 aF at 0.35 V.
+The fingers are what a layout of the wide devices (the driver's output stages, the termination's switches, the
+CTLE's pair and tails, the ZQ comparator's pair) would draw; the first rule drew every line as one finger, which
+gave a 192-fin drain 5.25 um of sidewall and closed a sub-eye at the slow corner
+(docs/failures/junctions-one-finger.md).
 tools/junctions.py applies the rule: `make junctions` writes the terms on cells/*.sp and on the hand-written bench
 decks, replacing the ones it wrote before; the bench generators (benches/make_*.py) and lane/make_parents.py write
 their transistor lines through the same module (its terms() gives the four terms of one device).
