@@ -2,14 +2,15 @@
 line's 64 codes (path_delay_s), the divider's phase errors and the delay line's jitter (jitter_rms_s).
 
 The whole path at code 0 (source to ck0, the divider's start after its reset: clock_front_deck), then clk_delay
-at each code on the recorded clk_rx output, with its divider as the load (clock_lines_deck); jitter from .noise
-(threshold_deck, noise_deck, delay_line_jitter, jitter_from_noise). The decks are written, run and read as
+at each code on the recorded clk_rx output, with its divider as the load (line_delays, clock_line_deck); jitter
+from .noise (threshold_deck, noise_deck, delay_line_jitter, jitter_from_noise). The decks are written, run and read as
 blocks/decks.py says; the arithmetic (edges, the divider's delay, parity and phases, the jitter sum) has pytest
 cases in tests/test_blocks_clock.py.
 """
 import math
 import os
 import re
+import resource
 import sys
 
 import numpy as np
@@ -44,6 +45,13 @@ WRITER = "blocks/clock.py"      # named in the first line of each deck that it w
 # then the line's delay (at most about 240 ps at ss with wload = 2).
 REPLAY_EDGE = 4
 REPLAY_LEN = 20e-12 + (REPLAY_EDGE - 1) * T7 + 0.30e-9
+NOISE_OP_METHODS = ("source", "gmin", "optran")   # noise_deck's operating-point searches, in the order tried
+# line_delays: each code's run stops TRIM_AFTER after the timed out edge of the code before it (steps between
+# neighbouring codes are 0.7 to 2.2 ps at tt, ss and ff, benches/delay.sp, limit 4 ps), and is run again to the
+# replay's end if its own edge lies less than TRIM_TAIL before that stop (edge_slopes reads two points after a
+# crossing)
+TRIM_AFTER = 25e-12
+TRIM_TAIL = 5e-12
 FRONT_STOP = max(REPLAY_FROM + 2 * T35 + 0.1e-9, REPLAY_FROM + 1.01 * T7 + REPLAY_LEN)
 
 
@@ -98,31 +106,75 @@ def replay_segment(t, ck, ckb, vdd, t_from=REPLAY_FROM, length=REPLAY_LEN, dt=1e
     return g, np.interp(t_a + g, t, ck), np.interp(t_a + g, t, ckb)
 
 
-def clock_lines_deck(header, netlist, g, ck, ckb, wave_prefix, vdd, probe_codes=(0, 63), codes=range(N_CODES),
-                     root=ROOT):
-    """clk_delay at each code in turn (static code pins, alterparam), into clk_div2quad (reset held: its clock
-    inputs load the line as in the lane), driven by the clk_rx output ck, ckb recorded in the front run (where
-    this very line at code 0 and seven more line inputs loaded it), replayed from 20 ps before a rising edge of
-    ck for REPLAY_LEN: the line starts at rest and runs REPLAY_EDGE - 1 periods before the edge that is timed
-    (line_delays_replay). Each code's run writes wave_prefix_<code>.txt."""
-    L = _hdr(header, netlist, "clock lines: clk_delay at each code on the recorded clk_rx output", root, writer=WRITER)
-    L += [".param " + " ".join(f"b{b}=0" for b in range(6)), "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}"]
+def clock_line_deck(header, netlist, g, ck, ckb, wave_file, vdd, code, probe=False, t_stop=None, root=ROOT):
+    """clk_delay at one code (static code pins), into clk_div2quad (reset held: its clock inputs load the line as in
+    the lane), driven by the clk_rx output ck, ckb recorded in the front run (where this very line at code 0 and
+    seven more line inputs loaded it), replayed from 20 ps before a rising edge of ck (times g from the
+    segment's start): the line starts at rest and runs REPLAY_EDGE - 1 periods before the edge that is timed
+    (line_delays_replay). The transient runs to t_stop (the replay's end when None; line_delays sets it a little
+    after the timed out edge). Writes v(ck), v(o) and, if probe, the chain's nodes v(xl.n0a) .. v(xl.n16a) into
+    wave_file; returns (deck, vectors)."""
+    t_end = g[-1] if t_stop is None else min(float(t_stop), g[-1])
+    L = _hdr(header, netlist, f"clock lines: clk_delay at code {code} on the recorded clk_rx output", root,
+             writer=WRITER)
+    L += ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}"]
     # a B source's pwl() of time (a PWL source would stop the time step at each of its points)
     for name, v in (("ck", ck), ("ckb", ckb)):
         pts = ", ".join(f"{a:.4e}, {b:.6f}" for a, b in zip(g, v))
         L.append(f"B{name} {name} 0 V=pwl(time, {pts})")
-    L += [f"Vc{b} c{b} 0 {{vdd*b{b}}}" for b in range(6)]
+    L += [f"Vc{b} c{b} 0 {{vdd*{(code >> b) & 1}}}" for b in range(6)]
     L += ["xl ck ckb c0 c1 c2 c3 c4 c5 o ob vdd 0 clk_delay",
           "xd o ob q0 q90 q180 q270 hi vdd 0 clk_div2quad",
-          ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+          "* the operating point by source stepping: the direct attempt meets a singular matrix at the switched",
+          "* loads' MOS capacitors; source stepping took about 170 Newton iterations at tt_0p70V_25C code 0, where",
+          "* ngspice's default dynamic gmin stepping took 412 (the delays the same within 0.1 fs at tt and ss)",
+          ".options gminsteps=0"]
+    vecs = ["v(ck)", "v(o)"] + ([f"v(xl.n{k}a)" for k in range(17)] if probe else [])
+    L += [".save " + " ".join(vecs), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+          f"tran 1p {t_end:.6e} 0 1p", f"wrdata {wave_file} " + " ".join(vecs), "rusage totiter", ".endc", ".end"]
+    return "\n".join(L) + "\n", vecs
+
+
+def line_delays(header, netlist, d, g, ck, ckb, vdd, d_start, probe_codes=(0, 63), codes=range(N_CODES)):
+    """ck -> out of clk_delay at each code (line_delays_replay), one run a code (clock_line_deck), in code order;
+    and the chain's edge slopes (edge_slopes: n0a .. n16a, out) at probe_codes.
+
+    Each run stops TRIM_AFTER after where the code before put its timed out edge (d_start, the front run's
+    code 0, for the first): a transient's time points up to its stop do not depend on where it stops (1 ps
+    maximum step, the same replay), so the delay is the one a run to the replay's end gives, at a fraction of
+    its CPU (the line's first REPLAY_EDGE - 1 periods are run either way). A run whose timed edge does not lie at
+    least TRIM_TAIL before its stop, or whose edges can not be read, is run again to the replay's end (a code
+    step of more than TRIM_AFTER - TRIM_TAIL); those codes are returned. Returns (delays, {code: slopes},
+    CPU seconds, codes run again)."""
+    rises = crossings(g, ck, vdd / 2, "rise")
+    if rises.size < REPLAY_EDGE:
+        raise MeasureError(f"the replayed clock has {rises.size} rising edges, fewer than {REPLAY_EDGE}")
+    R = float(rises[REPLAY_EDGE - 1])
+    d_prev = float(d_start)
+    out, slopes, again, cpu = [], {}, [], 0.0
     for c in codes:
-        vecs = ["v(ck)", "v(o)"] + ([f"v(xl.n{k}a)" for k in range(17)] if c in probe_codes else [])
-        L += [f"alterparam b{b} = {(c >> b) & 1}" for b in range(6)]
-        L += ["reset", "save " + " ".join(vecs),
-              f"tran 1p {g[-1]:.6e} 0 1p", f"wrdata {wave_prefix}_{c}.txt " + " ".join(vecs),
-              "delete all", "destroy all"]
-    L += [".endc", ".end"]
-    return "\n".join(L) + "\n"
+        name = f"clock_line_{c}"
+        wave = os.path.join(d, name + ".txt")
+        for t_stop in (R + d_prev + TRIM_AFTER, None):
+            text, vecs = clock_line_deck(header, netlist, g, ck, ckb, wave, vdd, c, c in probe_codes, t_stop)
+            cpu += _run(d, name, text)
+            w = read_wrdata(wave, expect=vecs)
+            try:
+                Rw, dl = line_delays_replay(w["time"], w["v(ck)"], [w["v(o)"]], vdd)
+                if t_stop is not None and w["time"][-1] < Rw + dl[0] + TRIM_TAIL:
+                    raise MeasureError(f"code {c}: the timed out edge at {(Rw + dl[0]) * 1e12:.1f} ps lies less "
+                                       f"than {TRIM_TAIL * 1e12:.0f} ps before the run's end")
+                if c in probe_codes:
+                    nodes = [w[f"v(xl.n{k}a)"] for k in range(17)] + [w["v(o)"]]
+                    slopes[c] = edge_slopes(w["time"], nodes, vdd, Rw, first_rising=False)[1]
+                break
+            except MeasureError:
+                if t_stop is None:
+                    raise
+                again.append(c)
+        out.append(float(dl[0]))
+        d_prev = out[-1]
+    return np.array(out), slopes, cpu, again
 
 
 def last_in(xs, lo, hi, what):
@@ -260,20 +312,31 @@ def threshold_deck(header, netlist, root=ROOT):
     return "\n".join(L) + "\n"
 
 
-def noise_deck(header, netlist, forced_parity, codes, spec_prefix, vm, vdd, optran=False, root=ROOT):
-    """.noise of the delay line, each inverter of one half of the chain at its switching threshold.
+def noise_deck(header, netlist, forced_parity, code, spec_prefix, vm, vdd, op_method="source", nodeset=None,
+               node_file=None, root=ROOT):
+    """.noise of the delay line at one code, each inverter of one half of the chain at its switching threshold.
 
     The chain's nodes n0..n16 and out (k = 0..17) of both halves (a and b): the nodes of parity forced_parity
     are held by 0 V sources at one voltage vf, so each free node is the output of an inverter whose input is held
     still at vf: only that inverter (and what loads its node: the next inverter's gate, the switched loads at the
     code, the keepers) makes its noise. vf = vm, the chain inverter's switching threshold (threshold_deck).
     out and outb carry the gates of the divider's clock devices (its latches, half on at mid-supply inputs, have
-    no unique operating point, so they are written as their gate load). No KLU (it breaks .noise)."""
-    L = _hdr(header, netlist, f"clock noise: delay-line nodes of parity {1 - forced_parity} at threshold", root,
-             writer=WRITER)
-    L += ["Vdd vdd 0 {vdd}", f"Vf f 0 dc {vm + 0.05:.6f} ac 1"]
-    for b in range(6):
-        L.append(f"Vc{b} c{b} 0 0")
+    no unique operating point, so they are written as their gate load). No KLU (it breaks .noise).
+
+    Two runs (delay_line_jitter). node_file given: the operating point alone, found from vf a little off the
+    threshold (at code 0) and then moved onto it (vf = vm, then the code), every node voltage printed into
+    node_file (read_op_nodes). nodeset given ({node: volts}, that run's solution): the .noise of each free node,
+    with every node's .nodeset at that solution, so that the operating point that ngspice takes anew before each
+    .noise starts on its solution. Returns (deck, the free nodes' indices)."""
+    if (node_file is None) == (nodeset is None):
+        raise ValueError("noise_deck: give node_file (the operating point) or nodeset (the noise), not both")
+    L = _hdr(header, netlist, f"clock noise: delay-line nodes of parity {1 - forced_parity} at threshold, code "
+             f"{code}" + (", operating point" if node_file else ""), root, writer=WRITER)
+    code_v = [((code >> b) & 1) * vdd for b in range(6)]
+    if node_file:
+        L += ["Vdd vdd 0 {vdd}", f"Vf f 0 dc {vm + 0.05:.6f} ac 1"] + [f"Vc{b} c{b} 0 0" for b in range(6)]
+    else:
+        L += ["Vdd vdd 0 {vdd}", f"Vf f 0 dc {vm:.6f} ac 1"] + [f"Vc{b} c{b} 0 {code_v[b]:.6f}" for b in range(6)]
     L += ["xdly f f c0 c1 c2 c3 c4 c5 dout doutb vdd 0 clk_delay",
           "* the divider's clock inputs on out and outb: per input, 4 nmos and 4 pmos fins of clock gate",
           "Ndna 0 dout 0 0 nmos_lvt l=20n nfin=4", "Ndpa vdd dout vdd vdd pmos_lvt l=20n nfin=4",
@@ -285,11 +348,23 @@ def noise_deck(header, netlist, forced_parity, codes, spec_prefix, vm, vdd, optr
     for k in range(18):
         if k % 2 == forced_parity:
             L += [f"Vfa{k} {node[k]} f 0", f"Vfb{k} {node_b[k]} f 0"]
-    # the free nodes sit at about vdd/2: a nodeset there lets the operating point start next to its solution
-    L += [f".nodeset v({node[k]})={vdd / 2:.4f} v({node_b[k]})={vdd / 2:.4f}" for k in free]
-    if optran:
-        # every free node at its inverter's threshold (gain about 5 each): at some codes gmin and source stepping
-        # do not converge there; ngspice's transient operating point (taken at once without them) does
+    if nodeset is None:
+        # the free nodes sit at about vdd/2: a nodeset there lets the operating point start next to its solution
+        L += [f".nodeset v({node[k]})={vdd / 2:.4f} v({node_b[k]})={vdd / 2:.4f}" for k in free]
+    else:
+        L += [f".nodeset v({n})={v:.12e}" for n, v in sorted(nodeset.items())]
+    # how an operating point is found. Every free node sits at its inverter's threshold (gain about 5 each) and
+    # the switched loads' MOS capacitors make the first Newton step from scratch singular, so that the direct
+    # attempt fails and a stepping method runs. "source": source stepping (gminsteps=0), about 70 Newton
+    # iterations an operating point at tt_0p70V_25C; "gmin": ngspice's default dynamic gmin stepping, about 200;
+    # "optran": the transient operating point alone (gmin and source stepping off), kept for codes where both
+    # fail, and costly (forced at tt, parity 0, code 0: 32254 iterations, 70 CPU s, and it failed there). From the
+    # nodesets of a solution the direct attempt converges in a few iterations, and the method is not needed.
+    if op_method not in NOISE_OP_METHODS:
+        raise ValueError(f"noise_deck: op_method {op_method!r}, want one of {NOISE_OP_METHODS}")
+    if op_method == "source":
+        L.append(".options gminsteps=0")
+    elif op_method == "optran":
         L.append(".options gminsteps=0 srcsteps=0")
     # the switched loads' capacitor nodes float while their gates are off (code 0): 1 Gohm to vss each gives
     # them a DC path (its current noise, 4kT/1G, is nothing against the chain's), without which the operating
@@ -298,20 +373,42 @@ def noise_deck(header, netlist, forced_parity, codes, spec_prefix, vm, vdd, optr
     m = re.search(r"^\.subckt\s+clk_delay\s.*?^\.ends", net, flags=re.M | re.S | re.I)
     cells = re.findall(r"^(X\S+)\s[^\n]*\bclk_delay_cell\b", m.group(0), flags=re.M | re.I) if m else []
     L += [f"Rflt{i} xdly.{x.lower()}.m 0 1e9" for i, x in enumerate(cells)]
-    # the operating point is found a little off the threshold first, then moved onto it
-    L += [".control", "option numdgt=12", "op", f"alter vf dc = {vm:.6f}"]
-    for c in codes:
-        # each code's operating point starts from the one before (alter, no reset)
-        L += [f"alter vc{b} dc = {((c >> b) & 1) * vdd:.6f}" for b in range(6)]
-        L += ["op"]
-        for k in free:
-            L += [f"let vfree = v({node[k]})", f'echo "dc_{c}_{k} = $&vfree"']
-        for k in free:
-            # noise writes two plots, the spectra and then the integrated noise (current): the one before it
-            L += [f"noise v({node[k]}) vf dec 10 1e6 4e11", "setplot previous",
-                  f"wrdata {spec_prefix}_{c}_{k}.txt onoise_spectrum"]
-    L += [".endc", ".end"]
+    L += [".control", "option numdgt=12"]
+    if node_file:
+        # the operating point a little off the threshold first, then on it, then at the code (alter, no reset:
+        # each starts from the one before)
+        L += ["op", f"alter vf dc = {vm:.6f}"] + [f"alter vc{b} dc = {code_v[b]:.6f}" for b in range(6)]
+        L += ["op", f"print all > {node_file}", "rusage totiter", ".endc", ".end"]
+        return "\n".join(L) + "\n", free
+    L += ["op"]
+    for k in free:
+        L += [f"let vfree = v({node[k]})", f'echo "dc_{code}_{k} = $&vfree"']
+    for k in free:
+        # noise writes two plots, the spectra and then the integrated noise (current): the one before it
+        L += [f"noise v({node[k]}) vf dec 10 1e6 4e11", "setplot previous",
+              f"wrdata {spec_prefix}_{code}_{k}.txt onoise_spectrum"]
+    L += ["rusage totiter", ".endc", ".end"]
     return "\n".join(L) + "\n", free
+
+
+def read_op_nodes(path):
+    """{node: volts} of the node voltages in an ngspice 'print all' of an operating point (lines 'name = value';
+    branch currents and devices' internal nodes, whose names hold '#', are left out). A missing or empty file, a
+    line of another form or a value that is not finite fails."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no operating point {path}: the run did not write it")
+    out = {}
+    for line in open(path):
+        if not line.strip():
+            continue
+        m = re.fullmatch(r"\s*(\S+)\s*=\s*(" + common.NUM + r")\s*", line)
+        if not m or not math.isfinite(float(m.group(2))):
+            raise MeasureError(f"{path}: not a line 'name = value': {line.strip()!r}")
+        if "#" not in m.group(1):
+            out[m.group(1).lower()] = float(m.group(2))
+    if not out:
+        raise MeasureError(f"{path}: no node voltage")
+    return out
 
 
 def read_spectrum(path):
@@ -410,15 +507,16 @@ def divider_parity(d_line, t_rel, first_dck, dck_before, first_index, n_back=2):
 def measure_clock(header, netlist, d, vdd, fwd_clock_phase_s=None, jitter_codes=(0, 63)):
     """Part 'clock' (transistors): path_delay_s at every code, phase_error_s, fwd_clock_phase_s, jitter_rms_s.
 
-    Two transients. The front run (clock_front_deck): the whole path at code 0 to FRONT_STOP gives source -> ck
-    (traced edge by edge: the bench source, the far end of channel_ck, clk_rx's ck), the divider's dck -> ck0,
-    its phases, and where its reset lets it start. The lines run (clock_lines_deck): clk_delay at each of the 64
-    codes on the recorded ck, ckb, each with a divider as its load, gives ck -> out of each code. (The code is
-    static in each: the cell ramps a live code change over nanoseconds, so a code sweep in one transient would
-    cost far more.) path_delay_s[c] = source -> ck + ck -> out(c) + dck -> ck0 + T7 when, at that code, the
-    divider starts on a source edge that rises with the TX ck180 (odd index) rather than with ck0, so that every
-    path delay counts from a forwarded edge that rises with the TX ck0. jitter_rms_s: the delay line's from
-    .noise, the worse of codes 0 and 63 (delay_line_jitter)."""
+    The front run (clock_front_deck): the whole path at code 0 to FRONT_STOP gives source -> ck (traced edge by
+    edge: the bench source, the far end of channel_ck, clk_rx's ck), the divider's dck -> ck0, its phases, and
+    where its reset lets it start. The lines runs (line_delays, clock_line_deck): clk_delay at each of the 64
+    codes on the recorded ck, ckb, a run a code, each with a divider as its load, give ck -> out of each code.
+    (The code is static in each: the cell ramps a live code change over nanoseconds, so a code sweep in one
+    transient would cost far more; and the 64 lines side by side in one transient on the same replay cost as
+    much CPU as the 64 runs, docs/failures/clock-lines-cpu.md.) path_delay_s[c] = source -> ck + ck -> out(c) +
+    dck -> ck0 + T7 when, at that code, the divider starts on a source edge that rises with the TX ck180 (odd
+    index) rather than with ck0, so that every path delay counts from a forwarded edge that rises with the TX
+    ck0. jitter_rms_s: the delay line's from .noise, the worse of codes 0 and 63 (delay_line_jitter)."""
     os.makedirs(d, exist_ok=True)
     common.write_spiceinit(d)
     if fwd_clock_phase_s is None:
@@ -430,31 +528,20 @@ def measure_clock(header, netlist, d, vdd, fwd_clock_phase_s=None, jitter_codes=
     w = read_wrdata(wave, expect=vecs, t_end=FRONT_STOP)
     fr = front_figures(w, vdd, fwd_clock_phase_s)
     g, ckr, ckbr = replay_segment(w["time"], w["v(ck)"], w["v(ckb)"], vdd)
-    prefix = os.path.join(d, "clock_line")
-    cpu += _run(d, "clock_lines", clock_lines_deck(header, netlist, g, ckr, ckbr, prefix, vdd, jitter_codes))
-    d_line, waves = [], {}
-    for c in range(N_CODES):
-        wc = read_wrdata(f"{prefix}_{c}.txt", expect=["v(ck)", "v(o)"])
-        R, dl = line_delays_replay(wc["time"], wc["v(ck)"], [wc["v(o)"]], vdd)
-        d_line.append(dl[0])
-        if c in jitter_codes:
-            waves[c] = (wc, R)
-    d_line = np.array(d_line)
+    d_line, slopes, cpu_l, again = line_delays(header, netlist, d, g, ckr, ckbr, vdd, fr["line_delay_code0_s"],
+                                               jitter_codes)
+    cpu += cpu_l
     ks, marginal = divider_parity(d_line, fr["t_rst_release_s"], fr["first_dck_s"], fr["dck_before_first_s"],
                                   fr["first_source_index"])
     if ks[0] != fr["first_source_index"]:
         raise MeasureError("the parity rule does not reproduce the front run's divider start at code 0")
     parity = ks % 2
     path = fr["source_to_ck_s"] + d_line + fr["divider_delay_s"] + parity * T7
-    slopes = {}
-    for c in jitter_codes:
-        wc, R = waves[c]
-        nodes = [wc[f"v(xl.n{k}a)"] for k in range(17)] + [wc["v(o)"]]
-        slopes[c] = edge_slopes(wc["time"], nodes, vdd, R, first_rising=False)[1]
     jit, per_node, cpu_n, vm = delay_line_jitter(header, netlist, d, vdd, slopes, jitter_codes)
     steps = np.diff(path)
     check = {"line_delay_s": d_line.tolist(), "source_to_ck_s": fr["source_to_ck_s"],
              "line_delay_code0_front_minus_replay_s": fr["line_delay_code0_s"] - d_line[0],
+             "line_runs_to_replay_end_codes": again,
              "divider_delay_s": fr["divider_delay_s"], "divider_delay_spread_s": fr["divider_delay_spread_s"],
              "divider_start_source_index": ks.tolist(), "divider_start_marginal_codes": marginal,
              "range_s": float(path[-1] - path[0]), "max_step_s": float(np.max(steps)),
@@ -467,10 +554,27 @@ def measure_clock(header, netlist, d, vdd, fwd_clock_phase_s=None, jitter_codes=
             "phase_error_s": fr["phase_error_s"], "jitter_rms_s": max(jit.values()), "check": check}
 
 
+def _run_counted(d, name, text):
+    """_run, with the CPU of a run that fails counted too: it is added to the SimError as its cpu_s."""
+    t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        return _run(d, name, text)
+    except common.SimError as exc:
+        t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        exc.cpu_s = (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
+        raise
+
+
 def delay_line_jitter(header, netlist, d, vdd, slopes, jitter_codes=(0, 63)):
     """Jitter of the delay line at each code: .noise of each node with its driving inverter at its switching
     threshold (noise_deck, both halves of the chain), each node's noise integrated to its edge's bandwidth and
-    divided by its edge's slope (jitter_from_noise), summed in power over the 18 stages."""
+    divided by its edge's slope (jitter_from_noise), summed in power over the 18 stages.
+
+    Two runs for each half and code: the operating point (noise_deck with node_file), then the nine .noise runs
+    with every node's .nodeset at that solution (noise_deck with nodeset). ngspice takes the operating point anew
+    before each .noise; from scratch that took a stepping method each time (about 200 Newton iterations with its
+    default dynamic gmin stepping, and the transient operating point, about 30000, at codes where both stepping
+    methods fail), from the nodesets a few iterations."""
     half = vdd / 2
     psd = {c: [None] * 18 for c in jitter_codes}
     cpu = _run(d, "clock_vm", threshold_deck(header, netlist))
@@ -478,15 +582,23 @@ def delay_line_jitter(header, netlist, d, vdd, slopes, jitter_codes=(0, 63)):
     f = None
     for parity_forced, c in [(pf, c) for pf in (0, 1) for c in jitter_codes]:
         tag = f"clock_noise{parity_forced}_{c}"
-        # the default operating-point search first; where it fails, the transient operating point alone
-        for optran in (False, True):
-            ntext, free = noise_deck(header, netlist, parity_forced, (c,), os.path.join(d, tag), vm, vdd, optran)
+        # the operating point: source stepping first; where it fails, ngspice's default gmin stepping, then the
+        # transient operating point (a failed run's CPU is counted too)
+        for method in NOISE_OP_METHODS:
+            otext, free = noise_deck(header, netlist, parity_forced, c, None, vm, vdd, method,
+                                     node_file=os.path.join(d, tag + "_op.txt"))
             try:
-                cpu += _run(d, tag, ntext)
+                cpu += _run_counted(d, tag + "_op", otext)
                 break
-            except common.SimError:
-                if optran:
+            except common.SimError as exc:
+                cpu += exc.cpu_s
+                if method == NOISE_OP_METHODS[-1]:
                     raise
+        nodes = read_op_nodes(os.path.join(d, tag + "_op.txt"))
+        # the noise, each operating point starting on that solution (the same method behind it)
+        ntext, free = noise_deck(header, netlist, parity_forced, c, os.path.join(d, tag), vm, vdd, method,
+                                 nodeset=nodes)
+        cpu += _run_counted(d, tag, ntext)
         fig = read_figures(os.path.join(d, tag + ".log"), [f"dc_{c}_{k}" for k in free])
         for k in free:
             f, s = read_spectrum(os.path.join(d, f"{tag}_{c}_{k}.txt"))

@@ -2,6 +2,7 @@
 line's running edges, the replayed clock, the divider's start, delay and phases, the source edges, the front run's
 figures, the chain's edge slopes, the jitter from noise; and what must fail (missing edges, a garbled spectrum)."""
 import math
+import re
 
 import numpy as np
 import pytest
@@ -231,3 +232,140 @@ def test_read_spectrum_garbled(tmp_path):
         C.read_spectrum(str(p))
     with pytest.raises(C.MeasureError):
         C.read_spectrum(str(tmp_path / "none.txt"))
+
+
+# ---- the lines runs: one code a run, each stopped a little after the edge that the code before put ----------
+def _replay(vdd=0.7):
+    """A replayed ck, ckb on a 1 ps grid as replay_segment gives it: 20 ps of lead, then rising every T7."""
+    g = np.arange(0.0, C.REPLAY_LEN + 0.5e-12, 1e-12)
+    rises = 20e-12 + T7 * np.arange(12)
+    ck = np.zeros_like(g)
+    for e in rises:
+        ck += np.tanh((g - e) / 4e-12) - np.tanh((g - e - T7 / 2) / 4e-12)
+    ck = vdd / 2 * np.clip(ck, 0, 2)
+    return g, ck, vdd - ck, rises
+
+
+def _fake_line_runs(monkeypatch, tmp_path, delay_of, vdd=0.7):
+    """line_delays with ngspice replaced: each deck's run writes the replayed ck and an out that rises delay_of(code)
+    after each ck rise (the first one from rest 3 ps later still), cut at the deck's own stop; the chain's nodes
+    (at the probe codes) cross in turn between ck and out. Returns the stops of the runs, code by code."""
+    g, ck, ckb, rises = _replay(vdd)
+    stops = []
+
+    def run(d, name, text):
+        code = int(re.search(r"at code (\d+) ", text).group(1))
+        t_end = float(re.search(r"^tran 1p (\S+) 0 1p$", text, flags=re.M).group(1))
+        wave = re.search(r"^wrdata (\S+) (.*)$", text, flags=re.M)
+        vecs = wave.group(2).split()
+        stops.append((code, t_end))
+        t = g[g <= t_end * (1 + 1e-9)]
+        dl = delay_of(code)
+        cols = {"v(ck)": ck[:t.size], "v(o)": np.zeros_like(t)}
+        for j, e in enumerate(rises):
+            x = e + dl + (3e-12 if j == 0 else 0.0)
+            cols["v(o)"] += vdd / 2 * (np.tanh((t - x) / 5e-12) - np.tanh((t - x - T7 / 2) / 5e-12))
+        cols["v(o)"] = np.clip(cols["v(o)"], 0, vdd)
+        for k in range(17):           # node k (falling first for k even) crosses (k + 1) / 18 of the way to out
+            frac = (k + 1) / 18
+            v = np.zeros_like(t)
+            for j, e in enumerate(rises):
+                x = e + frac * dl
+                v += vdd / 2 * (np.tanh((t - x) / 5e-12) - np.tanh((t - x - T7 / 2) / 5e-12))
+            v = np.clip(v, 0, vdd)
+            cols[f"v(xl.n{k}a)"] = vdd - v if k % 2 == 0 else v
+        with open(wave.group(1), "w") as fh:
+            fh.write(" ".join(["time"] + vecs) + "\n")
+            for i in range(t.size):
+                fh.write(" ".join(f"{x:.12e}" for x in [t[i]] + [cols[v][i] for v in vecs]) + "\n")
+        return 1.0
+
+    monkeypatch.setattr(C, "_run", run)
+    return g, ck, ckb, rises, stops
+
+
+def test_line_delays_stop_after_the_edge_and_run_again_past_a_jump(monkeypatch, tmp_path):
+    """Delays 60 ps + 1.5 ps a code, with a jump of 40 ps at code 5 (more than TRIM_AFTER): every delay read to
+    0.05 ps, each run stopped TRIM_AFTER after the code before's edge, code 5 run again to the replay's end."""
+    table = {c: 60e-12 + 1.5e-12 * c + (40e-12 if c >= 5 else 0.0) for c in range(8)}
+    g, ck, ckb, rises, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__)
+    d, slopes, cpu, again = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(0, 7),
+                                          codes=range(8))
+    assert np.allclose(d * PS, [table[c] * PS for c in range(8)], rtol=0, atol=0.05)
+    assert again == [5]
+    R = rises[C.REPLAY_EDGE - 1]
+    want = [(0, R + 60e-12 + C.TRIM_AFTER)]
+    for c in range(1, 8):
+        want.append((c, R + table[c - 1] + C.TRIM_AFTER))
+        if c == 5:
+            want.append((5, g[-1]))
+    assert [c for c, _ in stops] == [c for c, _ in want]
+    assert np.allclose([t * PS for _, t in stops], [t * PS for _, t in want], rtol=0, atol=0.01)
+    assert sorted(slopes) == [0, 7] and slopes[0].size == 18 and cpu == len(stops)
+
+
+def test_line_delays_a_late_start_is_run_again(monkeypatch, tmp_path):
+    """A first guess far too short (d_start 20 ps for a 60 ps line): code 0 is run again to the replay's end; a
+    delay that shrinks by a little (the other order) needs no second run."""
+    table = {0: 60e-12, 1: 59e-12, 2: 61e-12}
+    g, ck, ckb, rises, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__)
+    d, _, _, again = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 20e-12, probe_codes=(),
+                                   codes=range(3))
+    assert again == [0]
+    assert np.allclose(d * PS, [60, 59, 61], rtol=0, atol=0.05)
+
+
+def test_clock_line_deck_code_pins_stop_and_probes():
+    g, ck, ckb, _ = _replay()
+    text, vecs = C.clock_line_deck("h.sp", "n.sp", g, ck, ckb, "w.txt", 0.7, 37, probe=True, t_stop=0.5e-9)
+    pins = [int(m) for m in re.findall(r"^Vc\d c\d 0 \{vdd\*(\d)\}$", text, flags=re.M)]
+    assert pins == [1, 0, 1, 0, 0, 1]            # 37 = 0b100101, c0 first
+    assert re.search(r"^tran 1p 5\.000000e-10 0 1p$", text, flags=re.M)
+    assert "v(xl.n16a)" in vecs and vecs[:2] == ["v(ck)", "v(o)"]
+    text2, vecs2 = C.clock_line_deck("h.sp", "n.sp", g, ck, ckb, "w.txt", 0.7, 0, t_stop=5e-9)
+    assert re.search(rf"^tran 1p {g[-1]:.6e} 0 1p$", text2, flags=re.M)     # never past the replay
+    assert vecs2 == ["v(ck)", "v(o)"]
+
+
+# ---- the noise runs: the operating point, then the noise from it -----------------------------------------------
+def test_read_op_nodes(tmp_path):
+    p = tmp_path / "op.txt"
+    p.write_text("c0 = 0.000000000000e+00\nxdly.n1a = 3.500080516566e-01\nn.xdly.xc1a0.ncn#di = 1.6e-16\n"
+                 "vdd#branch = -5.4e-08\nF = 1.385e-01\n")
+    got = C.read_op_nodes(str(p))
+    assert got == {"c0": 0.0, "xdly.n1a": 0.3500080516566, "f": 0.1385}
+    p.write_text("c0 = 0.0\nxdly.n1a 0.35\n")
+    with pytest.raises(C.MeasureError):
+        C.read_op_nodes(str(p))
+    p.write_text("xdly.n1a = nan\n")
+    with pytest.raises(C.MeasureError):
+        C.read_op_nodes(str(p))
+    p.write_text("vdd#branch = 1e-3\n")
+    with pytest.raises(C.MeasureError):
+        C.read_op_nodes(str(p))
+    with pytest.raises(C.MeasureError):
+        C.read_op_nodes(str(tmp_path / "none.txt"))
+
+
+def test_noise_deck_two_runs(tmp_path):
+    net = tmp_path / "cells.sp"
+    net.write_text(".subckt clk_delay in inb c0 c1 c2 c3 c4 c5 out outb vdd vss\n"
+                   "Xc1a0 n1a ct5 cb5 vdd vss clk_delay_cell w=8 t=1\n.ends clk_delay\n")
+    vm, vdd = 0.3385, 0.7
+    op, free = C.noise_deck("h.sp", str(net), 0, 35, None, vm, vdd, "source", node_file="n.txt")
+    assert free == list(range(1, 18, 2))
+    assert f"Vf f 0 dc {vm + 0.05:.6f} ac 1" in op and "print all > n.txt" in op
+    assert ".options gminsteps=0" in op and "noise " not in op
+    assert "alter vc0 dc = 0.700000" in op and "alter vc1 dc = 1.400000" not in op
+    assert "alter vc1 dc = 0.700000" in op and "alter vc4 dc = 0.000000" in op      # 35 = 0b100011
+    nz, free2 = C.noise_deck("h.sp", str(net), 1, 35, "spec", vm, vdd, "gmin",
+                             nodeset={"xdly.n0a": 0.339, "xdly.xc1a0.m": 0.35})
+    assert free2 == list(range(0, 18, 2))
+    assert f"Vf f 0 dc {vm:.6f} ac 1" in nz and "Vc5 c5 0 0.700000" in nz and "Vc2 c2 0 0.000000" in nz
+    assert ".nodeset v(xdly.n0a)=3.390000000000e-01" in nz and "gminsteps" not in nz
+    assert nz.count("noise v(") == 9 and "wrdata spec_35_16.txt onoise_spectrum" in nz
+    assert "Rflt0 xdly.xc1a0.m 0 1e9" in nz
+    with pytest.raises(ValueError):
+        C.noise_deck("h.sp", str(net), 0, 0, None, vm, vdd, "source")
+    with pytest.raises(ValueError):
+        C.noise_deck("h.sp", str(net), 0, 0, None, vm, vdd, "newton", node_file="n.txt")
