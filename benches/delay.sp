@@ -9,11 +9,13 @@
 * it). rst of the divider is high from t = 0 and released at 200..215 ps.
 * Code pins: each driven through 2 kohm (the logic's output) by a static source set by alterparam in series
 * with a source of the live schedule below (0 V during the sweep).
-* Each code: static code sources set by alterparam, then a 0.9 ns transient. The delay of a code is the rising
-* vdd/2 crossing of clk_delay's out less the rising vdd/2 crossing of clk_rx's ck that caused it, taken on
-* the first ck edge after 0.45 ns. The out edge is the first one later than (previous code's delay - 30 ps)
+* Each code: static code sources set by alterparam, then a transient of up to 0.9 ns. The delay of a code is the
+* rising vdd/2 crossing of clk_delay's out less the rising vdd/2 crossing of clk_rx's ck that caused it, taken
+* on the first ck edge after 0.45 ns. The out edge is the first one later than (previous code's delay - 30 ps)
 * (5 ps for code 0), which picks the right edge while neighbouring codes differ by far less than 30 ps and
-* a whole period is 142.9 ps.
+* a whole period is 142.9 ps. Code 0 runs to 0.9 ns; each next code stops 30 ps after where the code before
+* put its out edge (a transient's points up to its stop do not depend on where it stops: 1 ps step, the same
+* sources), and runs again to 0.9 ns if its out edge is not found at least 5 ps before that stop.
 * Figures: range_ps = delay(63) - delay(0); max_step_ps and min_step_ps = the largest and smallest
 * delay(k+1) - delay(k) over k = 0..62 (a negative min_step_ps would be a non-monotonic step).
 * Live code changes (the training sweeps the code while the clock runs): one 19.5 ns transient with the code
@@ -89,6 +91,7 @@ let maxs = -1000
 let mins = 1000
 let dly = vector(64)*0
 let code = 0
+let tnext = 0.9e-9
 while code < 64
   let p0 = code % 2
   let p1 = floor(code/2) % 2
@@ -102,18 +105,36 @@ while code < 64
   alterparam b3 = $&p3
   alterparam b4 = $&p4
   alterparam b5 = $&p5
-  reset
-  save ck out vdd
-  tran 1p 0.9n
-  let vh = v(vdd)[0]/2
-  meas tran tck when v(ck)=$&vh rise=1 td=0.45n
   let lead = dprev - 30
   if lead < 5
     let lead = 5
   end
-  let tmin = tck + lead*1e-12
-  meas tran tout when v(out)=$&vh rise=1 td=$&tmin
+  let tstop = tnext
+  if tstop > 0.9e-9
+    let tstop = 0.9e-9
+  end
+  let again = 1
+  while again > 0
+    reset
+    save ck out vdd
+    tran 1p $&tstop
+    let vh = v(vdd)[0]/2
+    meas tran tck when v(ck)=$&vh rise=1 td=0.45n
+    let tmin = tck + lead*1e-12
+    let tout = 0
+    meas tran tout when v(out)=$&vh rise=1 td=$&tmin
+    let again = 0
+    if tstop < 0.9e-9
+      if (tout < tmin) | (tout > tstop - 5e-12)
+        echo "code $&code: no out edge in the run to $&tstop s; again to 0.9 ns"
+        let tstop = 0.9e-9
+        let again = 1
+        destroy all
+      end
+    end
+  end
   let dnow = (tout - tck)*1e12
+  let tnext = tck + (dnow + 30)*1e-12
   if code = 0
     let d0 = dnow
   else
