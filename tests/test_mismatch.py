@@ -1,4 +1,5 @@
-"""Known-answer cases for the mismatch bench's own arithmetic (mismatch/run.py, mismatch/standin.py)."""
+"""Known-answer cases for the mismatch bench's own arithmetic (mismatch/draw.py, mismatch/search.py,
+mismatch/targets.py)."""
 import os
 import re
 
@@ -6,8 +7,11 @@ import numpy as np
 import pytest
 
 from blocks.common import SimError
-from mismatch import run as R
-from mismatch import standin
+from mismatch import draw as D
+from mismatch import search as R
+from mismatch import targets as T
+from model import synthetic
+from model.link import Link, shift_levels
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -16,7 +20,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 def test_draw_sigma_scales_with_one_over_root_nfin():
     n = 20000
     nfins = [1] * n + [4] * n + [16] * n
-    dv = R.draw_delvtrand(np.random.default_rng(7), nfins)
+    dv = D.draw_delvtrand(np.random.default_rng(7), nfins)
     for j, want in enumerate((15e-3, 7.5e-3, 3.75e-3)):         # 1/nfin would give 3.75 mV at nfin 4
         s = dv[j * n:(j + 1) * n].std()
         assert abs(s / want - 1) < 0.03, (j, s)
@@ -25,15 +29,15 @@ def test_draw_sigma_scales_with_one_over_root_nfin():
 
 def test_draw_bad_nfin():
     with pytest.raises(ValueError):
-        R.draw_delvtrand(np.random.default_rng(1), [4, 0])
+        D.draw_delvtrand(np.random.default_rng(1), [4, 0])
 
 
 def test_fixed_seeds_reproduce():
-    assert len(R.SEEDS) == 20 and R.SEEDS[0] == ("seed_01", 1001) and R.SEEDS[-1] == ("seed_20", 1020)
+    assert len(D.SEEDS) == 20 and D.SEEDS[0] == ("seed_01", 1001) and D.SEEDS[-1] == ("seed_20", 1020)
     nf_s, nf_d = [8, 8, 2], [4, 4]
-    a = R.seed_draws(np.random.default_rng(1001), nf_s, nf_d)
-    b = R.seed_draws(np.random.default_rng(1001), nf_s, nf_d)
-    c = R.seed_draws(np.random.default_rng(1002), nf_s, nf_d)
+    a = D.seed_draws(np.random.default_rng(1001), nf_s, nf_d)
+    b = D.seed_draws(np.random.default_rng(1001), nf_s, nf_d)
+    c = D.seed_draws(np.random.default_rng(1002), nf_s, nf_d)
     assert list(a)[:4] == [(0, "slicer", 0), (0, "slicer", 1), (0, "slicer", 2), (0, "dac")]
     assert len(a) == 16
     for k in a:
@@ -45,13 +49,13 @@ def test_fixed_seeds_reproduce():
 
 # ---- netlist copies --------------------------------------------------------------------------------------------
 def test_devices_and_mismatched_copy():
-    subs = R.read_subckts(open(os.path.join(CASES, "mismatch_cells.sp")).read())
-    devs = R.devices(subs, "top")
+    subs = D.read_subckts(open(os.path.join(CASES, "mismatch_cells.sp")).read())
+    devs = D.devices(subs, "top")
     assert [(d[0], d[2]) for d in devs] == [("Nt1", 8), ("Xa.Nl1", 4), ("Xa.Nl2", 2), ("Nt2", 1),
                                            ("Xb.Nl1", 4), ("Xb.Nl2", 2)]
     vals = [1e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3]
-    text = R.mismatched_copy(subs, "top", "s01", vals)
-    copies = R.read_subckts(text)
+    text = D.mismatched_copy(subs, "top", "s01", vals)
+    copies = D.read_subckts(text)
     assert set(copies) == {"top_s01", "leaf_s01_xa", "leaf_s01_xb"}
     got = {}
     for name, (_, body) in copies.items():
@@ -64,11 +68,11 @@ def test_devices_and_mismatched_copy():
     xa = [l for l in copies["top_s01"][1] if l.startswith("Xa")][0]
     assert xa.split()[-1] == "leaf_s01_xa"
     with pytest.raises(ValueError):
-        R.mismatched_copy(subs, "top", "s01", vals[:5])
+        D.mismatched_copy(subs, "top", "s01", vals[:5])
     with pytest.raises(ValueError):
-        R.mismatched_copy(subs, "top", "s01", vals + [7e-3])
+        D.mismatched_copy(subs, "top", "s01", vals + [7e-3])
     with pytest.raises(ValueError):
-        R.devices(subs, "nosuch")
+        D.devices(subs, "nosuch")
 
 
 # ---- the flip-point finder -------------------------------------------------------------------------------------
@@ -146,7 +150,7 @@ def test_find_flips_wrong_presets_fail(monkeypatch):
 
     monkeypatch.setattr(R, "decide", inverted)
     with pytest.raises(SimError):
-        R.find_flips(None, "t", "", "", "", 0.7, [{"name": "a"}], {"a": 0.0}, R.FINE)
+        R.find_flips(None, "t", "", "", "", 0.7, [{"name": "a"}], {"a": 0.0}, R.FINAL)
 
 
 def test_deck_holds_each_value_across_its_edge():
@@ -194,43 +198,77 @@ def test_parse_values_good_missing_garbled():
         R.parse_values("", ["q_a_0"])
 
 
-# ---- targets and the stand-in adaptation -----------------------------------------------------------------------
-def test_targets_no_isi_are_midpoints():
-    lv = [-0.10, -0.03, 0.04, 0.12]
-    p = standin.standin_link_params(lv, 0.665, "test")
-    t = R.targets_v(p, 32)[0]
-    assert t.shape == (4, 3)
+# ---- targets (model/synthetic.py's link, changed through model.link's public functions only) ---------------------
+def expected_targets(p, delay_code, levels_v):
+    """Targets by an independent superposition of the synthetic link's documented pulses (levels_v[a] - levels_v[0])
+    h(t), h = model/synthetic.py unit_pulse, sampled at Link.tau after each phase's centred symbol, over PRBS7."""
+    from measure.prbs import prbs7_symbols
+    lv = np.asarray(levels_v, dtype=float)
+    seq = prbs7_symbols(127)[2]
+    link = Link(p)
+    out = np.zeros((4, 3))
     for ph in range(4):
-        assert t[ph] == pytest.approx([-0.065, 0.005, 0.08], abs=1e-9)
-        assert R.targets_v(p, 32)[2][ph] == pytest.approx(lv, abs=1e-9)
-        m = R.level_means_v(p, ph, 32)                          # the own superposition agrees
-        assert (m[:-1] + m[1:]) / 2 == pytest.approx([-0.065, 0.005, 0.08], abs=1e-9)
+        tau = link.tau(delay_code, ph)
+        ks = np.arange(-3, 124)                               # symbols launched k UI before the centred one
+        h = synthetic.unit_pulse(tau + ks * link.ui)          # (k < 0: the pre-cursors)
+        x = np.array([lv[0] + sum((lv[seq[(m - k) % 127]] - lv[0]) * hk for k, hk in zip(ks, h)) for m in range(127)])
+        means = np.array([x[seq == a].mean() for a in range(4)])
+        out[ph] = (means[:-1] + means[1:]) / 2
+    return out
+
+
+def test_targets_no_isi_are_midpoints():
+    # a clean one-UI pulse (no slow tail, 2 ps edges) sampled in its middle: the targets are the levels' midpoints
+    p = synthetic.params(slow_fraction=0.0, edge_sigma_s=2e-12)
+    lv = np.asarray(p["link"]["levels_v"], dtype=float)
+    t, means = T.targets_v(p, 31)
+    assert t.shape == (4, 3) and means.shape == (4, 4)
+    for ph in range(4):
+        assert np.max(np.abs(t[ph] - (lv[:-1] + lv[1:]) / 2)) < 1e-6          # 1 uV
+        assert np.max(np.abs(means[ph] - lv)) < 1e-6
 
 
 def test_targets_follow_the_sampling_instant():
-    h = np.array([0.06, 0.12, 0.18])                            # main cursors; a post-cursor of half of each
-    p = standin.standin_link_params([-0.09, -0.03, 0.03, 0.09], 0.665, "test")
-    k = len(p["link"]["pulses_v"][0])
-    p["link"]["pulses_v"] = [list(np.r_[np.full(k, x), np.full(k, x / 2)]) for x in h]
-    p["link"]["levels_v"] = list(-0.09 + np.r_[0, 1.5 * h])    # long runs: 1.5 times the cursor
-    t_first = R.targets_v(p, 32)[0]
-    spacing = np.diff(t_first[0])
-    assert spacing == pytest.approx([0.06, 0.06], abs=2e-3)    # cursor spacing, not the DC spacing of 0.09
-    m = R.level_means_v(p, 0, 32)
-    assert (m[:-1] + m[1:]) / 2 == pytest.approx(t_first[0], abs=1e-9)
-    with pytest.raises(ValueError):                             # no rising levels: a broken pulse set
-        p["link"]["pulses_v"] = [list(np.zeros(2 * k))] * 3
-        R.level_means_v(p, 0, 32)
+    # the default synthetic link has a pre-cursor and a slow tail: the targets sit at the main cursor's spacing
+    p = synthetic.params()
+    lv = np.asarray(p["link"]["levels_v"], dtype=float)
+    for code in (31, 20):
+        t = T.targets_v(p, code)[0]
+        want = expected_targets(p, code, lv)
+        assert np.max(np.abs(t - want)) < 5e-5       # 0.05 mV (the link table ends at 16 UI, 1 ps samples)
+    t = T.targets_v(p, 31)[0]
+    h0 = synthetic.unit_pulse(np.array([Link(p).tau(31, 0)]))[0]             # the main cursor, 0.83 of a step
+    dc = np.diff((lv[:-1] + lv[1:]) / 2)
+    assert h0 < 0.9 and np.max(np.abs(np.diff(t[0]) - h0 * dc)) < 1.5e-3     # the cursor's spacing, not the DC one
+
+
+def test_targets_on_a_shifted_link():
+    p = synthetic.params()
+    lv = np.asarray(p["link"]["levels_v"], dtype=float)
+    base = T.targets_v(p, 31)[0]
+    q = shift_levels(p, [4e-3] * 4)                       # a DC offset of the front end moves every target by it
+    assert np.max(np.abs(T.targets_v(q, 31)[0] - base - 4e-3)) < 1e-6
+    dv = np.array([0.0, 0.0, 0.0, 10e-3])                 # level 3 only: the high target moves, the low one barely
+    got = T.targets_v(shift_levels(p, dv), 31)[0]
+    want = expected_targets(p, 31, lv + dv)
+    assert np.max(np.abs(got - want)) < 5e-5
+    assert np.all(got[:, 2] - base[:, 2] > 3e-3) and np.all(np.abs(got[:, 0] - base[:, 0]) < 1.5e-3)
+
+
+def test_targets_refuse_a_closed_link():
+    p = synthetic.params(slow_fraction=0.9, tau_slow_s=2e-9)             # the level means do not rise at the instant
+    with pytest.raises(ValueError):
+        T.targets_v(p, 31)
 
 
 def test_nearest_codes_follow_the_offset_sign():
     thr = np.tile(np.linspace(-0.12, 0.12, 64), (4, 3, 1))
     off = np.zeros((4, 3))
     tgt = np.array([[-0.075, 0.0, 0.077]] * 4)
-    c0 = standin.nearest_codes(thr, off, tgt)
+    c0 = T.nearest_codes(thr, off, tgt)
     off[0, 2] = +0.02            # the slicer flips 20 mV late: the DAC must go 20 mV lower
     off[1, 0] = -0.02
-    c1 = standin.nearest_codes(thr, off, tgt)
+    c1 = T.nearest_codes(thr, off, tgt)
     step = 0.24 / 63
     assert abs(c1[0, 2] - c0[0, 2] - (-0.02 / step)) <= 1
     assert abs(c1[1, 0] - c0[1, 0] - (0.02 / step)) <= 1
@@ -268,7 +306,7 @@ def test_find_flips_widens_when_its_moves_go_back(monkeypatch):
         return out
 
     monkeypatch.setattr(R, "decide", fake_decide)
-    u, d = R.find_flips(None, "fine", "", "", "", 0.7, [{"name": "a"}], {"a": 89.3e-3}, R.FINE)["a"]
+    u, d = R.find_flips(None, "fine", "", "", "", 0.7, [{"name": "a"}], {"a": 89.3e-3}, R.FINAL)["a"]
     assert u == pytest.approx(87.55e-3, abs=1e-9) and d == pytest.approx(88.55e-3, abs=1e-9)
 
 

@@ -1,0 +1,186 @@
+"""The mismatch bench's draws and the mismatched copies of the cells (mismatch/run.py).
+
+ASAP7 has no mismatch models, so the bench draws its own: every transistor of a block under mismatch gets an
+instance parameter delvtrand = N(0, 1) * 15 mV / sqrt(nfin) (the specification's 15 mV sigma per fin over the root
+of the fin count).
+
+Seeds (fixed):
+- the receiver (slicers, their DACs, the CTLE): seed_k, k = 1..20, from numpy.random.default_rng(1000 + k), drawn
+  in a fixed order: phase 0..3, in each the slicers low / mid / high then the DAC, each in netlist order (all four
+  phases drawn even when fewer are simulated), then rx_ctle in netlist order. So a phase's values do not depend on
+  how many phases are run, and the CTLE's draw, which came last, left the slicers' and DACs' values as they were.
+- the ZQ comparator: zq_seed_k, k = 1..20, from numpy.random.default_rng(2000 + k), its devices in netlist order
+  (a generator of its own: the ZQ block is not the receiver's).
+Sign, checked on this kit at ss_0p665V_100C (nfin 8, |Vgs| 0.15 V, |Vds| 0.3 V): delvtrand = +30 mV gave the drain
+current of a gate driven 30.0 mV harder, on nmos_slvt (2.04 times the current) and on pmos_slvt (1.72 times); so
+a positive delvtrand lowers |Vth| on both, by its own value.
+
+Each mismatched block is a per-instance copy of the cell's subcircuit taken from $SIGNOFF_NETLIST (renamed, nested
+subcircuits copied too, every transistor line given its literal delvtrand): the copies show every value in the
+deck, need no parameter passing through rx_refdac's nested thresholds, and follow any change of the cells.
+"""
+import re
+
+import numpy as np
+
+SIGMA_PER_FIN_V = 0.015
+N_SEEDS = 20
+SEEDS = [(f"seed_{k:02d}", 1000 + k) for k in range(1, N_SEEDS + 1)]
+ZQ_SEEDS = [(f"zq_seed_{k:02d}", 2000 + k) for k in range(1, N_SEEDS + 1)]
+
+
+def draw_delvtrand(rng, nfins, sigma_per_fin=SIGMA_PER_FIN_V):
+    """delvtrand of each device: a standard normal draw times sigma_per_fin / sqrt(nfin)."""
+    nfins = np.asarray(nfins, dtype=float)
+    if nfins.ndim != 1 or np.any(nfins < 1):
+        raise ValueError("nfin must be a list of counts >= 1")
+    return rng.standard_normal(nfins.size) * sigma_per_fin / np.sqrt(nfins)
+
+
+def seed_draws(rng, slicer_nfins, dac_nfins, ctle_nfins=None):
+    """{(p, 'slicer', t): dvt, (p, 'dac'): dvt, ('ctle',): dvt} for the four phases and the CTLE, in the fixed
+    order of the module docstring (the CTLE last, and only when its fin counts are given)."""
+    out = {}
+    for p in range(4):
+        for t in range(3):
+            out[(p, "slicer", t)] = draw_delvtrand(rng, slicer_nfins)
+        out[(p, "dac")] = draw_delvtrand(rng, dac_nfins)
+    if ctle_nfins is not None:
+        out[("ctle",)] = draw_delvtrand(rng, ctle_nfins)
+    return out
+
+
+# ---- netlist copies ---------------------------------------------------------------------------------------------
+def read_subckts(text):
+    """{name: (header line, [body lines])} of every .subckt of a netlist (names lower case, '+' lines joined)."""
+    lines = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:].strip()
+        else:
+            lines.append(s)
+    subs, cur = {}, None
+    for s in lines:
+        if not s or s.startswith("*"):
+            continue
+        low = s.lower()
+        if low.startswith(".subckt"):
+            if cur is not None:
+                raise ValueError(f"nested .subckt at '{s}'")
+            cur = (s.split()[1].lower(), s, [])
+        elif low.startswith(".ends"):
+            if cur is None:
+                raise ValueError(".ends without .subckt")
+            subs[cur[0]] = (cur[1], cur[2])
+            cur = None
+        elif cur is not None:
+            cur[2].append(s)
+    if cur is not None:
+        raise ValueError(f"subckt {cur[0]} has no .ends")
+    return subs
+
+
+def _x_target(tok):
+    names = [t for t in tok[1:] if "=" not in t]
+    return names[-1].lower()
+
+
+def devices(subs, name, path=""):
+    """[(path, model, nfin)] of every transistor under subckt name, in netlist order, nested subckts expanded."""
+    if name not in subs:
+        raise ValueError(f"no subckt {name} in the netlist")
+    out = []
+    for line in subs[name][1]:
+        tok = line.split()
+        kind = tok[0][0].upper()
+        if kind == "N":
+            m = re.search(r"\bnfin\s*=\s*(\d+)", line, re.I)
+            if not m:
+                raise ValueError(f"transistor without nfin: '{line}'")
+            out.append((path + tok[0], tok[5], int(m.group(1))))
+        elif kind == "X" and _x_target(tok) in subs:
+            out += devices(subs, _x_target(tok), path + tok[0] + ".")
+        elif kind == "M":
+            raise ValueError(f"MOSFET line the bench cannot give delvtrand to: '{line}'")
+    return out
+
+
+def mismatched_copy(subs, name, suffix, dvt):
+    """Text of a copy of subckt name, renamed name_suffix, whose i-th transistor (devices() order) carries
+    delvtrand = dvt[i] volts; the netlist subckts that it instantiates are copied the same way."""
+    values = list(dvt)
+    pos = [0]
+    texts = []
+
+    def copy(sub, new):
+        header, body = subs[sub]
+        htok = header.split()
+        htok[1] = new
+        out = [" ".join(htok)]
+        for line in body:
+            tok = line.split()
+            kind = tok[0][0].upper()
+            if kind == "N":
+                if re.search(r"[;$]", line):
+                    raise ValueError(f"inline comment on a transistor line: '{line}'")
+                if "delvtrand" in line.lower():
+                    raise ValueError(f"transistor already has delvtrand: '{line}'")
+                if pos[0] >= len(values):
+                    raise ValueError(f"{len(values)} values for more transistors in {name}")
+                out.append(f"{line} delvtrand={values[pos[0]]:.6e}")
+                pos[0] += 1
+            elif kind == "X" and _x_target(tok) in subs:
+                child = f"{_x_target(tok)}_{suffix}_{tok[0].lower()}"
+                copy(_x_target(tok), child)
+                idx = max(i for i, t in enumerate(tok) if "=" not in t)
+                tok[idx] = child
+                out.append(" ".join(tok))
+            else:
+                out.append(line)
+        out.append(f".ends {new}")
+        texts.append("\n".join(out))
+
+    copy(name, f"{name}_{suffix}")
+    if pos[0] != len(values):
+        raise ValueError(f"{len(values)} values for {pos[0]} transistors in {name}")
+    return "\n".join(texts) + "\n"
+
+
+# ---- the slicer's offset predicted from its draw -------------------------------------------------------------
+# Offset of rx_slicer per volt of one device's delvtrand, references equal: this bench's ramps on slicers with one
+# device at +20 mV and all others at 0, ss_0p665V_100C, 2 ps step, 0.25 mV resolution
+# (docs/failures/mismatch-dac-range.md).
+# The bench uses it only to centre its first ramp and to choose the reference at which it takes each offset; a
+# cell that no longer matches it costs window moves, not accuracy.
+SENSITIVITY = {"ni1": 1.0, "ni3": -1.0, "ni2": 0.9625, "ni4": -0.9625, "nlp1": 1.8875, "nlp2": -1.8875,
+               "nln1": -0.7375, "nln2": 0.7375, "nr1": -0.1125, "nr2": 0.1125, "nr3": -0.1375, "nr4": 0.1375,
+               "nia1": -0.0125, "nib1": 0.0125, "nia2": -0.15, "nib2": 0.15}
+
+
+def predicted_offset(slicer_devs, dvt):
+    """The offset that SENSITIVITY predicts from a slicer's delvtrand (devices() order): sum of s_i * dvt_i."""
+    return float(sum(SENSITIVITY.get(d[0].lower(), 0.0) * v for d, v in zip(slicer_devs, dvt)))
+
+
+def dac_parts(subs, name="rx_refdac"):
+    """[(instance, subckt)] of the three threshold parts of the DAC (low, mid, high) in its netlist: each X line of
+    subckt name must connect that threshold's six code ports and its two outputs (the cell's ports in the order
+    cl0..cl5 cm0..cm5 ch0..ch5 rlp rln rmp rmn rhp rhn vdd vss) in that order, and vdd vss, and nothing else. The
+    copy of part t of a mismatched DAC copy name_SUFFIX is subckt + '_SUFFIX_' + instance (mismatched_copy)."""
+    if name not in subs:
+        raise ValueError(f"no subckt {name} in the netlist")
+    ports = [t for t in subs[name][0].split()[2:] if "=" not in t]
+    if len(ports) != 26:
+        raise ValueError(f"{name} has {len(ports)} ports, want 18 code pins, 6 outputs, vdd, vss")
+    xs = [line.split() for line in subs[name][1] if line[:1].upper() == "X"]
+    if len(xs) != 3:
+        raise ValueError(f"{name} has {len(xs)} subcircuit instances, want one a threshold")
+    out = []
+    for t, tok in enumerate(xs):
+        nets = [x for x in tok[1:-1] if "=" not in x]
+        want = ports[6 * t:6 * t + 6] + ports[18 + 2 * t:20 + 2 * t] + ports[24:26]
+        if [x.lower() for x in nets] != [x.lower() for x in want]:
+            raise ValueError(f"{name}: instance {tok[0]} connects {nets}, not threshold {t}'s {want}")
+        out.append((tok[0].lower(), tok[-1].lower()))
+    return out
