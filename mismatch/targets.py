@@ -6,7 +6,7 @@ whatever the model keeps inside (pulse or edge responses).
 
 Target of threshold t (0 low, 1 mid, 2 high) of phase p: the midpoint between the means of the model's noise-free
 sample at phase p's sampling instant for the symbols of level t and of level t + 1, over the PRBS7 pattern (127
-symbols, 0x7F) repeated five times (the first pattern left out, so every sample has a whole pattern of history),
+symbols, 0x7F) repeated six times (four whole patterns kept, so that every sample has a whole pattern of history and of future),
 from the link parameters that the adaptation uses.
 """
 import inspect
@@ -19,12 +19,15 @@ from model.link import Link
 
 def targets_v(params, delay_code):
     """([4][3] targets, [4][4] level means) at delay code delay_code (module docstring)."""
-    levels = np.tile(prbs7_symbols(127)[2], 5)
+    levels = np.tile(prbs7_symbols(127)[2], 6)
     q = dict(params)
     q.setdefault("dac", {"thr_v": np.zeros((4, 3, 64)).tolist()})        # decisions are not used here
     q.setdefault("noise", {"rj_rms_s": 0.0, "rj_paths": 0, "vn_rms_v": 0.0})
     _, info = Link(q).sample(levels, np.full((4, 3), 32), delay_code, seed=None)
-    keep = info["symbol"] >= 127
+    # four whole periods (each phase then samples every symbol of the pattern once: 127 and 4 share no factor), with
+    # a period of history behind and a period ahead of every sample (the later symbols' pre-cursors; after the
+    # sequence the model holds its last level)
+    keep = (info["symbol"] >= 127) & (info["symbol"] < 5 * 127)
     out, means = np.zeros((4, 3)), np.zeros((4, 4))
     for p in range(4):
         sel = keep & (info["phase"] == p)
