@@ -35,47 +35,53 @@ every code in docs/training.md.
 ## Results
 
 Every figure names its source: **transistors** (a schematic simulation of the hand-written blocks on the ASAP7
-models; no layout exists yet), the **model** (model/: peak-distortion and statistical analysis of pulse responses
-that the same bench run simulated; its rates and widths at 1e-12 are estimates that assume 0.6 ps rms random
-jitter on each of two paths, the delay line's jitter from .noise and 1 mV rms input noise) or the **logic** (rtl/
-in Icarus). Every code was found by the logic trained on the model of that corner (docs/training.md); none is
-picked by hand. Unless a row says otherwise the run is the sign-off run of `.ci/run` on a clean clone of
-2026-12-19 of commit 1594bf3 (CI's run below), whose benches ran the three corners side by side.
+models, with junction areas and perimeters on every transistor and estimated wire loads; no layout exists yet),
+the **model** (model/: the multiple-edge-response method: the edge responses of the twelve transitions between
+the four levels and the serialiser slots' shifts, simulated on transistors in the same bench run, peak distortion
+by a search over the symbol sequence and a statistical eye by a four-state recursion; its rates and widths at
+1e-12 are estimates that assume 0.6 ps rms random jitter on each of two paths, the delay line's jitter from .noise
+and 1 mV rms input noise) or the **logic** (rtl/ in Icarus). Every code was found by the logic trained on the
+model of that corner (docs/training.md); none is picked by hand. Unless a row says otherwise the run is the
+sign-off run of `.ci/run` on a clean clone of 2026-12-20 of commit 8480838 (CI's run below), whose benches ran
+the three corners side by side. Where a figure moved by more than 5 % against the run of 1594bf3 (the figures
+before this README), the old one follows an arrow: most moved with the junction terms (every stage slower, the
+driver's pad capacitance 13.3 -> 19.5 fF at tt) or with the figure's new definition (the model's width slicer by
+slicer; the agreement sub-eye by sub-eye at the lane's own instants; the threshold error over all twelve slicers).
 
 Codes that the logic found (bench `blocks` of that run; the lane's training at the same corner finds the same):
 
-| corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high (every phase) | delay code |
+| corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high | delay code |
 |---|---|---|---|---|
-| tt_0p70V_25C | 18 19 18 20 23 | 9 | 18 / 31 / 44 (phase 2 low: 17) | 24 |
-| ss_0p665V_100C | 26 24 26 27 24 | 13 | 18 / 31 / 45 (phase 2 high: 46) | 5 |
-| ff_0p735V_0C | 13 13 15 16 16 | 3 | 19 / 31 / 43 | 41 |
+| tt_0p70V_25C | 18 19 18 20 23 | 9 | 17 / 31 / 43 (phases 1 to 3 low 18, phase 3 high 44) | 18 |
+| ss_0p665V_100C | 26 24 26 27 24 | 13 | 17 / 31 / 44 (phase 2 low 18) | 36 |
+| ff_0p735V_0C | 13 13 15 16 16 | 3 | 19 / 31 / 43 | 35 |
 
 | figure | value | limit | source | corner | run |
 |---|---|---|---|---|---|
-| Zout at levels 0 / 1 / 2 / 3 after ZQ calibration | 46.2 / 46.2 / 50.7 / 50.5 ohm | 44 to 56 | transistors | ss_0p665V_100C | CI, blocks |
-| Zout min / max | 47.2 / 50.5 ohm; 49.1 / 52.6 ohm | 44 to 56 (stretch at these corners) | transistors | tt; ff | CI, blocks |
+| Zout min / max after ZQ calibration | 46.2 / 50.7 ohm (tt 47.2 / 50.5, ff 49.1 / 52.6) | 44 to 56 (stretch at tt, ff) | transistors | ss_0p665V_100C | CI, blocks |
 | Zout min-max with the ss codes frozen: vdd -5 % / +5 % / 0 C | 46.6-52.8 / 45.7-49.7 / 43.4-49.2 ohm | (printed, no row) | transistors | ss codes | CI, blocks |
+| Zout min / max under the ZQ comparator's mismatch (20 seeds, the logic's ZQ loop, Zout on transistors) | 43.9 / 55.0 ohm (seed 16 the lowest, under 44; 18 distinct code sets; comparator offset 5.1 mV sigma, worst 18.5 mV) | (printed, no row yet) | transistors (offsets, Zout), logic on the model (codes) | ss_0p665V_100C | CI, mismatch |
 | far-end RLM (through the channel into rx_term) | 0.987 (tt 0.982, ff 0.980) | >= 0.92 (stretch 0.97) | transistors | ss_0p665V_100C | CI, blocks |
-| worst sub-eye width at 1e-12 | 0.303 UI (tt 0.409, ff 0.507) | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, blocks; docs/bathtub.png (this run, ss) |
-| threshold error after adaptation, DAC step included | 7.05 mV (seed_14, phase 0, low threshold) | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds |
+| worst sub-eye width at 1e-12, slicer by slicer (each at its trained threshold around its trained instant; the worst of twelve): **not met** | **0.143 UI** (phase 2 high, margins 3.7 / 6.5 ps) <- 0.303 (the contour's span, pulse model); tt 0.252 <- 0.409, ff 0.365 <- 0.507 | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, blocks; signoff/pending |
+| for reference: the widest span at one fixed threshold / the contour's span (best threshold at every instant) | 0.169 / 0.205 UI (tt 0.305 / 0.341, ff 0.416 / 0.435) | (printed) | model (estimate) | ss_0p665V_100C | CI, blocks |
+| serialiser slots' edge shifts (rise and fall, spread) | 1.66 ps (tt 1.37) | (printed; carried in the model) | transistors | ss_0p665V_100C | CI, blocks |
+| threshold error after adaptation, DAC step included, over all twelve slicers and four DACs, the CTLE's devices drawn too | 4.79 mV (seed 20, phase 2, low threshold) <- 7.05 mV (phase 0 only; 17.1 over twelve slicers on the pulse model, docs/failures/threshold-error-twelve-slicers.md) | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds, 240 slicers |
+| slicer offset sigma / worst; CTLE output offset sigma | 23.3 / 65.4 mV (29.0 / 77.4 without junction terms); 3.2 mV | (printed) | transistors | ss_0p665V_100C | CI, mismatch |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / >= 6 / 0 | logic (Icarus 13, cocotb 2.1) on the synthetic model | | CI, logic |
-| symbols compared / symbol errors / bubbles / latency (timing plan's) | 257 / 0 / 0 / 16 symbols (tt 257 / 0 / 0 / 16, ff 257 / 0 / 0 / 16) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F, 296 symbols = 592 bits simulated, symbols 31 to 287 compared (two PRBS7 periods and three symbols) |
-| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 47.8 mV (48.7 / 47.8 / 52.1), 19.2 / 21.0 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane, 257 symbols |
-| the same at tt and ff | 45.0 mV (47.1 / 45.0 / 48.5), 21.6 / 21.7 ps; 50.4 mV (52.8 / 50.4 / 55.1) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane, 257 symbols; docs/eye-typical.png (this run, tt) |
-| worst sub-eye width (lane) | 0.529 UI (tt 0.593, ff 0.654) | | transistors | ss_0p665V_100C | CI, lane |
-| model against the lane: worst sub-eye height / width | 2.0 % / 10.4 % (model 46.8 mV, 0.584 UI); tt 3.9 % / 7.9 %; ff 11.7 % / 6.7 % | <= 20 % | model vs transistors, same codes, symbols and instant | ss_0p665V_100C | CI, lane |
-| energy per bit (driver 0.119, delay line 0.013, CTLE 0.008, clock receiver / 8 0.001, slicers 0.005, TX clock buffer 0.004, demux 0.003, serialiser 0.003, divider 0.002, DAC 0.002) | 0.160 pJ/bit (ss 0.138, ff 0.183) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the 257 compared symbols |
-| slow nodes' drift over the compared window (worst) | 0.21 mV (ss 0.37, ff 0.11) | <= 0.5 mV (the run fails beyond) | transistors | tt_0p70V_25C | CI, lane |
-| CPU per simulated bit (start-up included) | 0.70 s (ss 0.64, ff 0.75) | aim <= 2 | transistors: 2 ps Gear, about 2900 devices; rusage CPU, which grows with what shares the machine (docs/failures/lane-time-step.md) | tt_0p70V_25C | CI, lane, 592 bits (296 symbols) a corner, the three corners and the other benches side by side |
-| delay line range / largest step / smallest step | 117.1 / 2.21 / 1.27 ps (tt 92.9 / 1.73 / 0.77, ff 79.4 / 1.46 / 0.74) | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay (tt and ff: the wire-load study's wload = 1 run of 1594bf3); a live code change loses no edge (ck0's period moves 14.3 ps at most) |
-| every row with the estimated wire loads doubled (0.3 fF a local net, 2 fF a clock net) | all met at every corner (docs/wire-loads.md); the largest moves: worst sub-eye at ss 47.8 -> 44.1 mV, the model's width agreement at ss 10.4 -> 19.5 %, the model's sub-eye width at ss 0.303 -> 0.255 UI, delay range at ss 117.1 -> 134.2 ps, energy at tt 0.160 -> 0.178 pJ/bit; the lane at ss compared 249 symbols | each row's | transistors (the sub-eye width: model) | every corner | `make wireloads` of 1594bf3 against CI's run of 1594bf3 |
+| symbols compared / symbol errors / bubbles / latency (timing plan's) | 257 / 0 / 0 / 15 symbols (tt 257 / 0 / 0 / 16, ff 257 / 0 / 0 / 16) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F, 296 symbols = 592 bits simulated a corner |
+| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 42.9 mV (45.2 / 42.9 / 50.5) <- 47.8, 26.2 / 14.6 ps <- 19.2 / 21.0 | >= 25 mV | transistors | ss_0p665V_100C | CI, lane |
+| the same at tt and ff | 42.3 mV (45.4 / 42.3 / 48.5) <- 45.0, 26.8 / 16.3 ps; 49.8 mV (51.7 / 49.8 / 53.9) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (the run of 1594bf3, tt: not redrawn) |
+| model against the lane, sub-eye by sub-eye at the lane's own instants and symbols: largest height / width error | 13.4 % / 14.5 % (both the mid sub-eye; model 48.6 mV) <- 2.0 % / 10.4 % (worst against worst); tt 8.5 % / 6.4 %, ff 11.2 % / 2.5 %; the model's instants against the lane's: -1.7 to -1.2 ps at tt, 0.0 to 0.6 ps at ss | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
+| energy per bit | 0.164 pJ/bit (driver 0.119, delay line 0.014, CTLE 0.008, slicers 0.007, TX clock buffer 0.004, serialiser 0.004, demux 0.003, divider 0.002, DAC 0.002, clock receiver / 8 0.001; ss 0.148, ff 0.187) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the compared symbols |
+| CPU per simulated bit (start-up included) | 2.95 s (ss 2.92, ff 3.38) <- 0.70 | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which grows with what shares the machine (docs/failures/lane-time-step.md) | tt_0p70V_25C | CI, lane, the three corners and the other benches side by side on 8 cores |
+| delay line range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps <- 117.1 / 2.21 / 1.27 | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay |
+| every row with the estimated wire loads doubled | the study of 1594bf3 (docs/wire-loads.md); not rerun with the junction terms and the edge model | each row's | | | `make wireloads` of 1594bf3 |
 | channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
-| CTLE DC gain, peaking at 7 GHz, supply rejection at 1 GHz | -3.0 dB, 6.1 dB, 28 dB | | transistors | tt_0p70V_25C | signoff sim rx_ctle |
+| CTLE DC gain, peaking at 7 GHz (peak) | -2.96 dB, 6.07 dB (7.18 GHz) | | transistors | tt_0p70V_25C | signoff sim rx_ctle of eb4dda1 |
 
 The energy counts the slice's own supplies, the TX clock buffer (tx_clkbuf) among them; the forwarded clock's line
-driver and terminations are printed apart (energy_fwd_clock_pj_per_bit) and are not the slice's. The model's
-clock path was 9.7 ps short of the lane's in the first runs of the day (its divider loads were lighter than the
-receiver's, docs/failures/model-clock-path-loads.md); the runs above have the receiver's real clock inputs.
+driver and terminations are printed apart (energy_fwd_clock_pj_per_bit) and are not the slice's. The plots in
+docs/ (eye, bathtub, training trace) are from the run of 1594bf3 and were not redrawn from this run.
 
 ![CTLE output eye at typical](docs/eye-typical.png)
 ![training trace](docs/training.png)
@@ -87,12 +93,12 @@ the project's benches at the typical, slow and fast corners and holds each figur
 limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, included by signoff/ipamdqslice.toml).
 Only a last line of `SIGNOFF PASS` is signed off. Today's verdict is **SIGNOFF OPEN**: every row that is not met
 and every block, bench and fault of the specification not built yet stands in signoff/pending, which CI prints.
-CI's run on a clean clone of commit 1594bf3 (2026-12-19, 8 cores) took 16 min 4 s (`== CI took 964 s on 8
-cores`) and ended SIGNOFF OPEN, exit 0: lock passed, 20 of 23 rows met (the three open are the flow's, in
-pending), and the four planted faults (the logic's thermometer decode, the ZQ comparator's selector, the CTLE's
-degeneration, the delay line's weights) were each caught by the row they aim at. The benches took 12.1 minutes (the
-lane's, the long pole: its block stage, then 592 bits at each corner) and the fault runs 3.8; nothing else ran on
-the machine.
+CI's run on a clean clone of commit 8480838 (2026-12-20, 8 cores, with other work on the machine for its first
+hour) gave the figures above; its spec check took 3877 s (the benches side by side, the mismatch bench's 121 CPU
+minutes the longest) and passed 19 of 24 items: the four open are the slicer-view sub-eye width at ss and the
+flow's three rows, all in pending; the fifth was signoff's own check of pending, which failed because pending still
+named the threshold error, which that run met (4.79 mV). Commit 0c8da1b takes that row out and changes nothing
+else that the run judged; @FAULTS@
 
 ## Use
 
@@ -103,7 +109,8 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 - `make lane`: the bench `lane` at typical (`signoff sim signoff/ipamdqslice.toml lane --corner tt_0p70V_25C`):
   the block simulations, the model, the training logic on the model, then the transistor lane with the codes it
   found; it succeeds when the lane's PRBS rows are met. `make lane CORNER=ss_0p665V_100C` runs another corner.
-  About 15 minutes alone (the block stage about 4, then 592 bits at about 1 CPU second a bit).
+  About 25 minutes alone (the block stage about 12 minutes of wall with its parts side by side, then 592 bits at
+  about 1 CPU second a bit).
 - `make signoff`: the whole sign-off run; `make plots`: the plots in docs/ from the named runs; `make datasheet
   RUN_DIR=<a sign-off run's output folder> RUN_NAME="<that run>"`: docs/datasheet.md (every row with its corner,
   limit, figure, source and status, the pins, the block diagram, the codes, the energy by block, the plots).
@@ -113,7 +120,9 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
   cores.
 - One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`;
   `signoff sim signoff/ipamdqslice.toml blocks --corner ss_0p665V_100C` for the calibrated driver and the model
-  (about 10 minutes), `... logic` for the logic's cocotb bench (about 3 minutes).
+  (about 15 minutes, 22 CPU minutes), `... logic` for the logic's cocotb bench (about 3 minutes), `... mismatch
+  --corner ss_0p665V_100C` for the threshold error over the twelve slicers and the ZQ comparator's mismatch (about
+  100 CPU minutes; MISMATCH_JOBS ngspice runs at once).
 - The block stage of `blocks` and `lane` (blocks/link.py measure_all_link) runs its four measurements (link, dac,
   slicer, clock) side by side, IPAM_JOBS of them at once (default: min(4, the CPU count); IPAM_JOBS=1 runs them one
   after the other). The clock path's is the longest: at tt on a shared machine, 533 s of wall for all four with
@@ -126,12 +135,13 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 | cells/ | the fourteen blocks, one hand-written SPICE subcircuit a file, topology and sizes argued in each header |
 | benches/ | one ngspice deck a block (registered in signoff/ipamdqslice.toml): short, with loops in .control, or written by its committed generator benches/make_<bench>.py (which its second line names); behavioural/ holds the stand-ins that closed the lane's deck first, used by no signoff bench |
 | wireloads/ | the wire-load study (`make wireloads`): its runs and the generator of docs/wire-loads.md |
-| blocks/ | the command benches `blocks` and `lane` (blocks/run.py) and the block simulations that feed the model: the ZQ path and the calibrated driver (zq.py), the TX pulse responses and all the model's block parts of a corner (link.py), rx_refdac's thresholds (dac.py), the slicer's sampling instant and offset (slicer.py), the forwarded-clock path (clock.py), what their decks share (decks.py) |
+| blocks/ | the command benches `blocks` and `lane` (blocks/run.py) and the block simulations that feed the model: the ZQ path and the calibrated driver (zq.py), the TX edge responses and the slots' shifts (tx_edges.py), rx_refdac's thresholds (dac.py), the slicer's sampling instant and offset (slicer.py), the forwarded-clock path (clock.py), what their decks share (decks.py), all the parts of a corner side by side (link.py) |
+| tools/ | junctions.py: the junction areas and perimeters of every transistor line (`make junctions`; the rule in docs/interfaces.md) |
 | channel/ | the channel's generator (an RLGC ladder fitted to 6 dB at 7 GHz for the trace alone, behind an ideal T line) and what it writes |
 | lane/ | the parents (generated by lane/make_parents.py), the lane's deck builder and its measurements |
 | measure/ | the measurement code of the transistor benches (PRBS7, waveform reading, decoding, alignment, eyes, energy) |
-| mismatch/ | the command bench `mismatch` (seeded threshold offsets, adaptation, effective thresholds) |
-| model/ | the peak-distortion model of the link (pulse responses, sub-eyes, jitter, bathtub, the ZQ path); docs/model.md |
+| mismatch/ | the command bench `mismatch` (run.py): the draws (draw.py), the slicers' flip searches (search.py), the targets (targets.py), the adaptation in rounds (adapt.py), the ZQ comparator under mismatch (zq_part.py) |
+| model/ | the model of the link from edge responses (sub-eyes slicer by slicer, peak distortion, the statistical eye, jitter, bathtub, the ZQ path); docs/model.md |
 | rtl/ | the logic, synthesisable SystemVerilog |
 | verif/ | the logic's cocotb bench around the model, the Icarus reset test, the command bench `logic` and the training runner (train.py) |
 | tests/ | pytest cases; tests/cases/ for inputs that the project writes; tests/faults/ the planted faults |

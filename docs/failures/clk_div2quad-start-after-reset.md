@@ -3,7 +3,7 @@
 ## What was seen
 blocks/clock.py measure_clock runs the forwarded-clock path as the lane does (rst falling at T_RST = 528.6 ps
 through 100 ohm with a 15 ps ramp, mid-swing at 536.1 ps at the divider's pin) and traces the first ck0 edge back
-to the bench source edge that caused it (transistors, code 0, run folders /tmp/w_link/run_* of that task):
+to the bench source edge that caused it (transistors, code 0, in run folders of their own):
 - tt_0p70V_25C: the first rising edge that clk_delay puts out at all (556.7 ps, from source edge 1, the one that
   rises with the TX ck180) starts the divider, 20.6 ps after rst's mid-swing crossing;
 - ss_0p665V_100C: the dck edge at 607.1 ps, 71 ps after rst's mid-swing crossing, does not start it; the next one

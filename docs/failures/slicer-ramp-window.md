@@ -23,7 +23,7 @@ What was seen: with the window mended, the benches blocks and lane at ss_0p665V_
 same measurement's second pass: "slicer ramps overlap: tau out of range" (blocks/slicer.py slicer_deck).
 
 Cause: the deck, not the slicer. The runs below are blocks/slicer.py measure_slicer on the schematic, called from a
-script on the sign-off headers and netlists (run folder /tmp/wl2 of that task). The deck sets each ramp's zero
+script on the sign-off headers and netlists (in a run folder of its own). The deck sets each ramp's zero
 crossing at tau - lag (lag = 20 ps) after the clock edge at the bench source, and each ramp reaches its end
 SLICER_TR = 60 ps after its crossing; the end must come before the return, which began 110 ps after the source
 edge, so tau had to stay under 70 ps. At ss_0p665V_100C with wload = 2 the clock reached the slicer 32.5 ps after
