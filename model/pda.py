@@ -67,9 +67,10 @@ def worst_case(link, tau, slot=0):
             "level_max_v": np.array(hi), "tau_s": float(tau), "slot": int(slot)}
 
 
-def span_width(u, h, at=None):
+def span_width(u, h, at=None, strict=False):
     """Width (in the units of u) of the region where h > 0 around index `at` (default: the largest h), its
-    crossings interpolated linearly; 0 if h is not positive there. Returns (width, left, right, index)."""
+    crossings interpolated linearly; 0 if h is not positive there. Returns (width, left, right, index). A region
+    that reaches an end of u ends there, or (strict) is an error: the scan was too short to see its edge."""
     u = np.asarray(u, dtype=float)
     h = np.asarray(h, dtype=float)
     i = int(np.argmax(h)) if at is None else int(at)
@@ -81,6 +82,8 @@ def span_width(u, h, at=None):
     hi = i
     while hi < h.size - 1 and h[hi + 1] > 0:
         hi += 1
+    if strict and (lo == 0 or hi == h.size - 1):
+        raise ValueError("the open span reaches the end of the scan: widen it")
     left = u[lo] if lo == 0 else u[lo - 1] + (u[lo] - u[lo - 1]) * (-h[lo - 1]) / (h[lo] - h[lo - 1])
     right = u[hi] if hi == h.size - 1 else u[hi] + (u[hi + 1] - u[hi]) * h[hi] / (h[hi] - h[hi + 1])
     return float(right - left), float(left), float(right), i

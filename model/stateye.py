@@ -41,6 +41,7 @@ equiprobable symbols; no rate is measured.
 import numpy as np
 from scipy.special import ndtr, ndtri
 
+from model import pda
 from model.link import Link, SLOTS
 
 FLOOR = 1e-300
@@ -55,21 +56,8 @@ def open_span(x, margin, at):
     """The span of x around index `at` over which margin > 0, its ends interpolated linearly in margin:
     (left, right) in the units of x, or None when margin[at] <= 0. An open span that reaches an end of x is an
     error (the scan was too short to see the edge)."""
-    x = np.asarray(x, dtype=float)
-    m = np.asarray(margin, dtype=float)
-    if not m[at] > 0:
-        return None
-    lo = at
-    while lo > 0 and m[lo - 1] > 0:
-        lo -= 1
-    hi = at
-    while hi < m.size - 1 and m[hi + 1] > 0:
-        hi += 1
-    if lo == 0 or hi == m.size - 1:
-        raise ValueError("the open span reaches the end of the scan: widen it")
-    left = x[lo - 1] + (x[lo] - x[lo - 1]) * (-m[lo - 1]) / (m[lo] - m[lo - 1])
-    right = x[hi] + (x[hi + 1] - x[hi]) * m[hi] / (m[hi] - m[hi + 1])
-    return float(left), float(right)
+    w, left, right, _ = pda.span_width(x, margin, at=at, strict=True)
+    return (left, right) if w > 0 else None
 
 
 class StatEye:
