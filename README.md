@@ -97,8 +97,14 @@ CI's run on a clean clone of commit 8480838 (2026-12-20, 8 cores, with other wor
 hour) gave the figures above; its spec check took 3877 s (the benches side by side, the mismatch bench's 121 CPU
 minutes the longest) and passed 19 of 24 items: the four open are the slicer-view sub-eye width at ss and the
 flow's three rows, all in pending; the fifth was signoff's own check of pending, which failed because pending still
-named the threshold error, which that run met (4.79 mV). Commit 0c8da1b takes that row out and changes nothing
-else that the run judged; @FAULTS@
+named the threshold error, which that run met (4.79 mV). Commit 0c8da1b takes that row out. Of the four planted faults that run caught two (the logic's thermometer
+decode, the delay line's weights); the CTLE's degeneration fault aims at subeye_width, which misses without it,
+and the faulted ZQ comparator's bench stopped in the link measurement before it printed zout (the crossed taps
+leave the CTLE's levels 2 and 3 equal, which blocks/tx_edges.py refuses), so zout_max had no value to fail; both
+stand in signoff/pending, so the run after these commits should end SIGNOFF OPEN; it has not been run whole on
+this machine. CI took 4656 s of wall (77.6 minutes: the spec check 3877 s, the faults 660 s) against an aim of
+30 minutes and at most 45; its CPU-minutes were not printed (the line printed 0.0: times ran in a subshell; mended
+in .ci/run). By the benches' own counts the mismatch bench took 121 CPU minutes and each block stage 15 to 22.
 
 ## Use
 
