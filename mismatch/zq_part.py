@@ -70,7 +70,9 @@ def decision_deck(title, header, netlist, mm_file, cases, vdd, tmax="2p"):
     L += [f".tran 1p {T_STOP * 1e12:.3f}p 0 {tmax}", ".control", "set noaskquit", "run"]
     for c, nm in zip(cases, names):
         L.append(f"meas tran {nm} find v(out_{c['name']}) at={T_READ * 1e12:.3f}p")
-    L += [".endc", bzq.DC_OPTIONS, bzq.TRAN_OPTIONS, ".end", ""]
+    # ngspice's own operating-point steps (gmin stepping first): blocks/zq.py's plain Newton (gminsteps=0), made for
+    # its driver decks, left one mismatched comparator's operating point at NaN in a run at ss
+    L += [".endc", ".options klu", bzq.TRAN_OPTIONS, ".end", ""]
     return "\n".join(L), names
 
 

@@ -179,6 +179,7 @@ def test_decision_deck_timing():
     assert re.search(r"^Vr0_zs01r1 r0g_zs01r1 0 \{vdd\*1\}$", deck, re.M)         # rsel = 01
     assert re.search(r"^Vr1_zs01r1 r1g_zs01r1 0 \{vdd\*0\}$", deck, re.M)
     assert re.search(r"^Xc_zs01r1 .* zq_comparator_z01$", deck, re.M)
+    assert "gminsteps=0" not in deck                      # plain Newton left one mismatched comparator at NaN
     with pytest.raises(ValueError):
         Z.decision_deck("t", "h", "n", "m", [{"name": "a", "sub": "x", "rsel": 3, "v_pad": 0.1}], 0.665)
 
