@@ -17,7 +17,7 @@ four levels, 0 1 0 2 0 3 1 2 1 3 2 3 0, each new level held HOLD symbols, every 
 then a slot section of 0 <-> 3 transitions held 5 or 6 symbols, a rise and a fall in each of the four slots.
 
 The edges (slot 0): the window of edge m (HOLD UI from its nominal launch, the bench clock's mid-swing crossing
-at its source: symbol s goes out at T0 + (s + 3) UI, blocks/link.py's timing) is the CTLE output less level
+at its source: symbol s goes out at T0 + (s + 3) UI, the TX timing above) is the CTLE output less level
 a_0 (from the operating points, link_levels) less the edges before it, each continued past its window; the window
 less its step is the edge's residual r, continued past the window by the residual of a cheap step run of the same
 level (tail_deck: the channel and receiver alone, driven from a 50 ohm source from a neighbouring level's pad
@@ -61,7 +61,7 @@ LAUNCH_UI = 3                # symbol s launched at T0 + (s + LAUNCH_UI) UI
 
 
 # --------------------------------------------------------------------------------------------------------------
-# link: pulse responses of the TX path through pads, channel, rx_term and rx_ctle
+# the TX path's decks: bench clocks and data, serialisers, driver, channel, rx_term, rx_ctle
 # --------------------------------------------------------------------------------------------------------------
 BRANCH_ON = {  # tx_therm_enc: mu0 = msb + lsb, mu1 = msb, mu2 = msb lsb, md0 = not msb, md1 = not lsb
     "mu0": lambda a: int(a >= 1), "mu1": lambda a: int(a >= 2), "mu2": lambda a: int(a == 3),
