@@ -123,3 +123,23 @@ def _tran_lines(vecs, t_stop, wave_file):
             f"tran 1p {t_stop:.6e} 0 1p",
             f"wrdata {wave_file} " + " ".join(vecs),
             ".endc", ".options klu", ".end"]
+
+
+def lane_integration(text):
+    """The deck with the lane's integration (lane/deck.py: Gear, TMAX) in place of _tran_lines' 1 ps trapezoid: for
+    the decks whose figures the model puts beside the lane's (the edge responses, the clock path), so that the two
+    share the integration."""
+    tmax = f"{ldeck.TMAX * 1e12:g}p"
+    lines = []
+    found = 0
+    for ln in text.splitlines():
+        if ln.startswith("tran 1p "):
+            parts = ln.split()
+            ln = f"tran {tmax} {parts[2]} 0 {tmax}"
+            found += 1
+        lines.append(ln)
+    if found != 1:
+        raise common.SimError("the deck has no single 'tran 1p' line to set the lane's integration on")
+    i = lines.index(".end")
+    lines.insert(i, f".options method={ldeck.METHOD}")
+    return "\n".join(lines) + "\n"

@@ -29,8 +29,9 @@ The order (docs/training.md):
      .noise and the divider's phase errors (transistors);
   4. train(all steps) on the whole model: ZQ again (it must find the same codes), threshold adaptation, the delay
      sweep; the codes of DQ 0 are the slice's;
-  5. blocks/zq.py measure_driver at those codes (transistors): Zout, levels, far-end RLM; and again with the codes
-     frozen at vdd -5 % / +5 % and at 0 and 100 C;
+  5. (blocks, run right after 2 and printed at once, so that Zout is judged even where the link at those codes
+     can not be measured) blocks/zq.py measure_driver at those codes (transistors): Zout, levels, far-end RLM;
+     and again with the codes frozen at vdd -5 % / +5 % and at 0 and 100 C;
   6. model/report.py: the model's sub-eye heights and widths at the trained codes: each of the twelve slicers'
      width at 1e-12 at its trained threshold around its trained instant (an estimate), the worst of them the
      row's figure;
@@ -81,12 +82,12 @@ def print_figures(fig):
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
 
 
-def judge_codes(header, netlist, p, sub, vdd, codes, trim, dac, delay):
-    """Steps 5 and 6 (the bench `blocks`): the driver at the ZQ codes on transistors, again with the codes frozen
-    over supply and temperature, and the model at the trained codes. Returns their figures."""
+def judge_driver(header, netlist, sub, vdd, codes, trim):
+    """Step 5 (the bench `blocks`): the driver at the ZQ codes on transistors, and again with the codes frozen over
+    supply and temperature. Returns its figures."""
     from blocks import zq as bzq
-    from model import report as mreport
-    say("5. the driver at the ZQ codes (transistors)")
+    say("5. the driver at the ZQ codes (transistors), before the link: the ZQ loop's codes are final here (step 4 "
+        "must find the same), and Zout is judged even where the link at those codes can not be measured")
     drv = bzq.measure_driver(header, netlist, sub("driver"), vdd, codes, trim)
     frozen = {}
     text = open(header).read()
@@ -95,8 +96,6 @@ def judge_codes(header, netlist, p, sub, vdd, codes, trim, dac, delay):
                         ("temp_0c", None, 0.0), ("temp_100c", None, 100.0)):
         h = header_at(header, sub("frozen"), name, vdd=v, temp=tc)
         frozen[name] = bzq.measure_driver(h, netlist, sub(f"frozen_{name}"), v if v else vdd, codes, trim)
-    say("6. the model at the trained codes (estimates)")
-    mfig = mreport.figures(p, dac, delay)
     fig = {"zout_min_ohm": drv["zout_min_ohm"], "zout_max_ohm": drv["zout_max_ohm"]}
     for k, z in enumerate(drv["zout_ohm"]):
         fig[f"zout_level{k}_ohm"] = z
@@ -107,7 +106,15 @@ def judge_codes(header, netlist, p, sub, vdd, codes, trim, dac, delay):
         fig[f"zout_min_{name}_ohm"] = fr["zout_min_ohm"]
         fig[f"zout_max_{name}_ohm"] = fr["zout_max_ohm"]
         fig[f"rlm_{name}"] = fr["rlm"]
-    fig["subeye_width_ui"] = mfig["subeye_width_ui"]
+    return fig
+
+
+def judge_model(p, dac, delay):
+    """Step 6 (the bench `blocks`): the model at the trained codes. Returns its figures."""
+    from model import report as mreport
+    say("6. the model at the trained codes (estimates)")
+    mfig = mreport.figures(p, dac, delay)
+    fig = {"subeye_width_ui": mfig["subeye_width_ui"]}
     for k, v in mfig.items():
         if k != "subeye_width_ui" and isinstance(v, (int, float)):
             fig[f"model_{k}"] = v
@@ -137,6 +144,8 @@ def train_and_measure(header, netlist, d, vdd, corner, judge=True):
     codes = {b: int(r1["zq"][b]) for b in BRANCHES}
     trim = r1["zq"].get("term_trim")
     say(f"   driver codes {codes}, termination trim {trim}")
+    if judge:
+        print_figures(judge_driver(header, netlist, sub, vdd, codes, trim))
     say("3. link: edge responses, DAC, slicer, clock path (transistors)")
     p.update(blink.measure_all_link(header, netlist, sub("link"), vdd, codes, term_trim=trim))
     mparams.validate(p)
@@ -153,7 +162,7 @@ def train_and_measure(header, netlist, d, vdd, corner, judge=True):
                               f"the same loop on the same ZQ model must find the same codes")
     dac = [[int(c) for c in row] for row in r2["dac"]]
     delay = int(r2["delay"])
-    fig = judge_codes(header, netlist, p, sub, vdd, codes, trim, dac, delay) if judge else {}
+    fig = judge_model(p, dac, delay) if judge else {}
     ck = p["link"]["check"]
     fig["edge_tail_misfit_worst_mv"] = ck["tail_misfit_worst_mv"]
     fig["edge_settle_residual_worst_mv"] = ck["settle_residual_worst_mv"]

@@ -46,7 +46,7 @@ import numpy as np
 
 from blocks import common
 from blocks.decks import (BRANCHES, PHASES, R_SRC_CLK, ROOT, T35, _driver_lines, _hdr, _run, _rx_lines,
-                          _tran_lines)
+                          _tran_lines, lane_integration)
 from lane import deck as ldeck
 from measure.waveform import crossings
 from measure.wrdata import read_wrdata
@@ -75,6 +75,11 @@ CIRCUIT = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0]       # each of the twelve tra
 FIT_UI = 4
 TAIL_UI = 128     # edges are handed on this long: the window of the transistor run, then the fitted tail
 TAIL_LAUNCH = 1e-9
+# the tail runs' largest step: only their part from the window's last FIT_UI on is used, where ngspice's own step
+# control holds them within 0.03 mV of a run at the kit's 1 ps (four tails at ss_0p665V_100C, from 8 UI after the
+# step on: 0.027 mV at worst; 0.52 mV in the first UI, which no edge uses) at about a quarter of its CPU (7.6
+# against 28.7 s)
+TAIL_TMAX = 5e-12
 MAX_MISFIT_V = 1e-3
 PAIRS = [(i, j) for i in range(4) for j in range(4) if i != j]
 # the tail runs: one into each level j, from a neighbouring level (the tail's shape is set by the receiver's small-
@@ -172,24 +177,6 @@ def levels_deck(header, netlist, codes, term_trim, root=ROOT):
     return "\n".join(L) + "\n"
 
 
-def lane_integration(text):
-    """The deck with the lane's integration (lane/deck.py: Gear, TMAX) in place of link_deck's 1 ps trapezoid."""
-    tmax = f"{ldeck.TMAX * 1e12:g}p"
-    lines = []
-    found = 0
-    for ln in text.splitlines():
-        if ln.startswith("tran 1p "):
-            parts = ln.split()
-            ln = f"tran {tmax} {parts[2]} 0 {tmax}"
-            found += 1
-        lines.append(ln)
-    if found != 1:
-        raise common.SimError("the edge deck has no single 'tran 1p' line to set the lane's integration on")
-    i = lines.index(".end")
-    lines.insert(i, f".options method={ldeck.METHOD}")
-    return "\n".join(lines) + "\n"
-
-
 def tail_deck(header, netlist, term_trim, t_launch, n_ui, wave_file, root=ROOT):
     """The slow tails: into each level j (from TAIL_FROM[j] = i), the channel and receiver driven from a 50 ohm
     source (the driver's impedance) whose open-circuit voltage steps at t_launch (15 ps ramp) from level i's,
@@ -210,7 +197,7 @@ def tail_deck(header, netlist, term_trim, t_launch, n_ui, wave_file, root=ROOT):
         vecs += [f"v(op{i}{j})", f"v(on{i}{j})"]
     t_stop = t_launch + n_ui * UI
     L += [".save " + " ".join(vecs), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-          f"tran 1p {t_stop:.6e} 0 1p", f"wrdata {wave_file} " + " ".join(vecs), "destroy all",
+          f"tran 1p {t_stop:.6e} 0 {TAIL_TMAX * 1e12:g}p", f"wrdata {wave_file} " + " ".join(vecs), "destroy all",
           "alterparam fin = 1", "reset", "op"]
     for i, j in TAILS:
         L += [f"let y{i}{j} = v(op{i}{j}) - v(on{i}{j})", f'echo "tail_final_{i}{j} = $&y{i}{j}"']

@@ -1,0 +1,42 @@
+# CI's CPU: about 300 CPU minutes against a budget of about 150
+
+## What was seen
+CI's run of 8480838 (a clean clone, 8 cores) took 4656 s; its CPU-minutes line printed 0.0 (bash's `times` ran in a
+subshell). Added up from the benches' own CPU figures, that run spent about 300 CPU minutes: the block stage (the
+ZQ path, the four parts of the link, the training on the model) about 15 CPU minutes each time and nine times
+(benches blocks and lane at three corners, the mismatch bench's nominal link, the faults' reruns); the lane's
+transient 1750 to 2000 CPU s a corner (592 bits at 2.9 to 3.4 CPU s a bit); the mismatch bench 105 CPU minutes
+beside its nominal link; the delay bench 9 CPU minutes, twice (its fault reruns it). A machine of 2 cores would take
+well over two hours.
+
+Runs of one bench alone on this machine (signoff sim, ss_0p665V_100C, the work tree of 367eb40): blocks 15.0 CPU
+minutes (9.5 minutes wall); its four link parts 689 CPU s: link 287 (the edge run 220 of them, the tails 29),
+clock 354 (64 lines runs of about 5 s each), slicer 33, dac 15; the model's figures 77 s of Python; delay 9.2 CPU
+minutes.
+
+## Cause
+Every bench simulates what it reports (benches share no results), so the block stage's cost is paid nine times, and
+the lane's transient is device evaluation of about 3000 BSIM-CMG transistors at the lane's 2 ps Gear step. The
+lane compared two whole PRBS7 periods; the clock path's lines and its front run, and the edge tails, ran at the
+kit's 1 ps trapezoid.
+
+## Tried, and kept or left
+| change | CPU | what it moved | kept |
+|---|---|---|---|
+| clock front run and lines at the lane's integration (Gear, 2 ps), as the edge run already was | clock part 354 -> 223 CPU s (with the two probe runs below) | path delays +1.25 to +2.69 ps (codes 63 and 0): the lane's own clock path runs that much later than at 1 ps trapezoid, so the model's clock now follows the lane's; steps 1.44 to 2.45 ps (1.49 to 2.44 before) | yes |
+| the same for the probe codes' edge slopes (jitter from .noise) | - | jitter estimate 0.483 ps against 0.415 ps: Gear's damping flattens the edges that divide the noise | no: codes 0 and 63 get one more run each at the kit's 1 ps trapezoid for their slopes |
+| edge tails with a 5 ps largest step (ngspice's own step control below it) | 28.7 -> 7.6 CPU s | 0.027 mV at worst from 8 UI after the step on (the part that the fit and the continuation use), 0.52 mV in the first UI (used by no edge) | yes |
+| edge run with HOLD = 8 UI (a third shorter) | - | refused by the run's own check: edge 0 -> 3's window's last 4 UI miss the tail's shape by 5.98 mV rms (limit 1 mV): the TX path still moves the response there | no |
+| clock lines timed on the third edge of the replay instead of the fourth | - | code 63 at ss: 224.5, 223.1, 222.4 ps on edges 2, 3, 4 (the switched loads' gate nets still settle): the third edge is 0.7 ps further from the running line than the fourth | no |
+| the lane over one PRBS7 period and 18 symbols (23 words, 184 symbols, 368 bits) instead of two periods (37 words) | about 0.62 of the lane's transient | 145 symbols compared (the row asks 127): every pattern of the period once | yes |
+
+After the kept changes, blocks alone at ss_0p665V_100C: 12.4 CPU minutes (8.0 minutes wall), parts 507.5 CPU s
+(link 245, clock 223, slicer 28, dac 12); subeye_width 0.1424 UI (0.1429 before), the trained delay code 35 (36),
+Zout and RLM unchanged.
+
+## Still open
+The whole CI stays above the budget of about 150 CPU minutes: the nine block stages (about 11 CPU minutes each)
+and the three lane transients (about 18 CPU minutes each at 368 bits) are the floor of this bench plan, with the
+mismatch bench's own runs and the faults on top. What would cut it further and is not done: fewer static devices in
+the lane (the DACs' code inverters, the driver's code buffers), and a cheaper model arithmetic (model/stateye.py's
+recursion, 65 of the figures' 77 s).
