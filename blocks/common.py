@@ -19,6 +19,12 @@ class MeasureError(RuntimeError):
     """A simulator output from which a figure can not be taken."""
 
 
+class LinkNotPam4(MeasureError):
+    """The link at the slice's own codes gives no four rising held levels at the CTLE output: the simulations ran,
+    and what they show is a slice that can carry no PAM4 (a verdict on the circuit and its codes, as a failed
+    training is the logic's), so no model can be built from its edges."""
+
+
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

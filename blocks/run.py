@@ -15,6 +15,10 @@ signoff runs it from the project's root with SIGNOFF_HEADER (models, temperature
 SIGNOFF_NETLIST (every block), SIGNOFF_DIR (its run folder) and SIGNOFF_VDD set; --header/--netlist/--dir stand in.
 Every figure comes from a simulation of this run at this corner; nothing is read from another run. It prints
 "name = number" lines and exits non-zero when a simulation or a measurement fails, or the training can not run.
+A link whose four held levels at the CTLE output do not rise at the ZQ codes (blocks/tx_edges.py, LinkNotPam4) is
+the slice's verdict, not a failed simulation: bench blocks has printed the driver's figures by then (step 5 runs
+right after step 2), prints link_levels_rise = 0 and no model figure, so that the model's rows have no figure and
+fail, and exits 0; bench lane, which needs the model's codes, fails.
 A training that runs and ends in a failing status is the logic's verdict, not a failed simulation: the bench goes
 on with the codes that the logic left (a failed ZQ calibration leaves saturated codes), prints training_pass and
 the step that failed, and the rows judge what those codes give.
@@ -203,7 +207,16 @@ def main():
         header, netlist, d, corner, vdd = common.signoff_env(a.header, a.netlist, a.dir)
         common.write_spiceinit(d)
         p, tr, codes, fig = train_and_measure(header, netlist, d, vdd, corner, judge=a.bench == "blocks")
-    except (common.SimError, mparams.ParamsError, ValueError, KeyError, OSError) as exc:
+    except common.LinkNotPam4 as exc:
+        if a.bench != "blocks":
+            common.fail(a.bench, str(exc))
+        # the slice's verdict, not a failed simulation: the driver's figures at the ZQ codes are printed (step 5
+        # ran before the link), the model's are not, so that every row of the model has no figure and fails
+        say(f"the link at the ZQ codes can carry no PAM4 ({exc}): no model is built, so the model's figures "
+            f"(subeye_width_ui and the model_* lines) are not printed and their rows have no figure")
+        print("link_levels_rise = 0", flush=True)
+        return 0
+    except (common.SimError, common.MeasureError, mparams.ParamsError, ValueError, KeyError, OSError) as exc:
         common.fail(a.bench, str(exc))
     print(f"{a.bench} at {corner}: every code below was found by the logic (rtl/) trained on the model built "
           f"from this run's block simulations", flush=True)

@@ -356,7 +356,7 @@ def measure_edges(header, netlist, d, vdd, driver_codes, term_trim=None, plan=No
     f = common.read_figures(os.path.join(d, "link_levels.log"), [f"level_{a}" for a in range(4)])
     lv = [f[f"level_{a}"] for a in range(4)]
     if not all(b > a for a, b in zip(lv, lv[1:])):
-        raise common.MeasureError(f"the held levels at the CTLE output do not rise: {lv}")
+        raise common.LinkNotPam4(f"the held levels at the CTLE output do not rise: {lv}")
     wave = os.path.join(d, "edges_wave.txt")
     text, vecs = edge_deck(header, netlist, codes, term_trim, plan, wave)
     cpu += _run(d, "edges", lane_integration(text))

@@ -1,0 +1,42 @@
+"""blocks/run.py main(): a link that can carry no PAM4 is the slice's verdict in bench blocks (the driver's figures
+stand, the model's rows get no figure, exit 0), a failed simulation is a failure (exit 1)."""
+import sys
+
+import pytest
+
+from blocks import common
+from blocks import run as brun
+
+
+def _main(monkeypatch, bench, exc):
+    monkeypatch.setattr(common, "signoff_env", lambda *a: ("h.sp", "n.sp", "/tmp", "ss_0p665V_100C", 0.665))
+    monkeypatch.setattr(common, "write_spiceinit", lambda d: None)
+
+    def train(*a, **k):
+        print("zout_max_ohm = 66.5", flush=True)       # what step 5 prints before the link
+        raise exc
+
+    monkeypatch.setattr(brun, "train_and_measure", train)
+    monkeypatch.setattr(sys, "argv", ["run.py", bench])
+    return brun.main()
+
+
+def test_link_not_pam4_in_blocks_prints_the_verdict_and_no_model_figure(monkeypatch, capsys):
+    rc = _main(monkeypatch, "blocks", common.LinkNotPam4("the held levels do not rise: [1, 2, 3, 3]"))
+    out = capsys.readouterr().out
+    assert rc == 0
+    assert "zout_max_ohm = 66.5" in out and "link_levels_rise = 0" in out
+    assert "subeye_width_ui =" not in out and "model_" not in out.replace("the model_* lines", "")
+
+
+def test_link_not_pam4_in_lane_fails(monkeypatch):
+    with pytest.raises(SystemExit) as e:
+        _main(monkeypatch, "lane", common.LinkNotPam4("the held levels do not rise"))
+    assert e.value.code == 1
+
+
+@pytest.mark.parametrize("exc", [common.MeasureError("no edge"), common.SimError("ngspice exited 1")])
+def test_a_failed_measurement_or_simulation_fails_blocks(monkeypatch, exc):
+    with pytest.raises(SystemExit) as e:
+        _main(monkeypatch, "blocks", exc)
+    assert e.value.code == 1
