@@ -1,10 +1,10 @@
-rx_refdac bench: three 6-bit R-2R threshold DACs of one phase, loaded by the slicers' reference inputs
+rx_refdac bench: three 7-bit R-2R threshold DACs of one phase, loaded by the slicers' reference inputs
 * signoff supplies models, .temp, .param vdd rscale cscale wload and the rx_refdac netlist.
 * Code pins are driven through 1 kohm (the logic's output); each output carries one slicer reference
-* input (pmos_slvt nfin=8, as in rx_slicer). Operating points: the mid threshold over all 64 codes (average,
-* smallest and largest step: monotonic if the smallest step is positive), then codes 0, 31, 32, 63 on all
-* three thresholds (range and mid-code values, common mode and supply current at code 32).
-* xdut2 steps its mid code 0 -> 63 at 1 ns (transient) for the settling time to 1 mV.
+* input (pmos_slvt nfin=8, as in rx_slicer). Operating points: the mid threshold over all 128 codes (average,
+* smallest and largest step: monotonic if the smallest step is positive), then codes 0, 63, 64, 127 on all
+* three thresholds (range and mid-code values, common mode and supply current at code 64).
+* xdut2 steps its mid code 0 -> 127 at 1 ns (transient) for the settling time to 1 mV.
 * First-cut codes: nearest codes to the targets -81.9, -0.0, 82.5 mV (the rx_ctle bench at tt_0p70V_25C: centres between its DC output levels).
 vdd vdd 0 {vdd}
 vdd2 vdd2 0 {vdd}
@@ -21,6 +21,8 @@ vcl4 cl4g 0 0
 Rcl4 cl4g cl4 1k
 vcl5 cl5g 0 0
 Rcl5 cl5g cl5 1k
+vcl6 cl6g 0 0
+Rcl6 cl6g cl6 1k
 vcm0 cm0g 0 0
 Rcm0 cm0g cm0 1k
 vcm1 cm1g 0 0
@@ -33,6 +35,8 @@ vcm4 cm4g 0 0
 Rcm4 cm4g cm4 1k
 vcm5 cm5g 0 0
 Rcm5 cm5g cm5 1k
+vcm6 cm6g 0 0
+Rcm6 cm6g cm6 1k
 vch0 ch0g 0 0
 Rch0 ch0g ch0 1k
 vch1 ch1g 0 0
@@ -45,7 +49,9 @@ vch4 ch4g 0 0
 Rch4 ch4g ch4 1k
 vch5 ch5g 0 0
 Rch5 ch5g ch5 1k
-xdut cl0 cl1 cl2 cl3 cl4 cl5 cm0 cm1 cm2 cm3 cm4 cm5 ch0 ch1 ch2 ch3 ch4 ch5 rlp rln rmp rmn rhp rhn vdd 0 rx_refdac
+vch6 ch6g 0 0
+Rch6 ch6g ch6 1k
+xdut cl0 cl1 cl2 cl3 cl4 cl5 cl6 cm0 cm1 cm2 cm3 cm4 cm5 cm6 ch0 ch1 ch2 ch3 ch4 ch5 ch6 rlp rln rmp rmn rhp rhn vdd 0 rx_refdac
 vstep sg 0 pwl(0 0 1n 0 1.02n {vdd})
 R2cm0 sg s2cm0 1k
 R2cm1 sg s2cm1 1k
@@ -53,7 +59,8 @@ R2cm2 sg s2cm2 1k
 R2cm3 sg s2cm3 1k
 R2cm4 sg s2cm4 1k
 R2cm5 sg s2cm5 1k
-xdut2 0 0 0 0 0 0 s2cm0 s2cm1 s2cm2 s2cm3 s2cm4 s2cm5 0 0 0 0 0 0 s2lp s2ln s2mp s2mn s2hp s2hn vdd2 0 rx_refdac
+R2cm6 sg s2cm6 1k
+xdut2 0 0 0 0 0 0 0 s2cm0 s2cm1 s2cm2 s2cm3 s2cm4 s2cm5 s2cm6 0 0 0 0 0 0 0 s2lp s2ln s2mp s2mn s2hp s2hn vdd2 0 rx_refdac
 Nld0 0 rlp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nld1 0 rln vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nld2 0 rmp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
@@ -70,15 +77,15 @@ Nld11 0 s2hn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej
 .control
 set noaskquit
 * Each op makes a plot of its own: a result is carried back to the first plot (p0) in a string variable and the
-* op's plot is destroyed, so that 69 operating points do not pile up.
+* op's plot is destroyed, so that 133 operating points do not pile up.
 op
 set p0 = $curplot
 let vdv = v(vdd)
-* --- mid threshold over all 64 codes (low and high DACs at code 0); code bit j = floor(k/2^j) mod 2
-let thr = vector(64)
+* --- mid threshold over all 128 codes (low and high DACs at code 0); code bit j = floor(k/2^j) mod 2
+let thr = vector(128)
 let k = 0
-while k lt 64
-  foreach j 0 1 2 3 4 5
+while k lt 128
+  foreach j 0 1 2 3 4 5 6
     let bb = floor(k/2^$j) - 2*floor(k/2^($j+1))
     let vb = bb*vdv
     alter vcm$j dc = $&vb
@@ -96,7 +103,7 @@ end
 let stepmin = 1
 let stepmax = -1
 let k = 1
-while k lt 64
+while k lt 128
   let st = thr[k] - thr[k-1]
   if st lt stepmin
     let stepmin = st
@@ -106,22 +113,22 @@ while k lt 64
   end
   let k = k + 1
 end
-let stepavg = (thr[63] - thr[0])/63*1e3
+let stepavg = (thr[127] - thr[0])/127*1e3
 let stepmin = stepmin*1e3
 let stepmax = stepmax*1e3
 echo "step_mv = $&stepavg"
 echo "step_min_mv = $&stepmin"
 echo "step_max_mv = $&stepmax"
-* --- codes 0, 31, 32, 63 (index n = 0..3) on all three DACs: thresholds in mV, common mode and supply current
+* --- codes 0, 63, 64, 127 (index n = 0..3) on all three DACs: thresholds in mV, common mode and supply current
 let lo = vector(4)
 let mi = vector(4)
 let hi = vector(4)
 let cm = vector(4)
 let id = vector(4)
 let n = 0
-foreach kk 0 31 32 63
+foreach kk 0 63 64 127
   foreach b l m h
-    foreach j 0 1 2 3 4 5
+    foreach j 0 1 2 3 4 5 6
       let bb = floor($kk/2^$j) - 2*floor($kk/2^($j+1))
       let vb = bb*vdv
       alter vc$b$j dc = $&vb
@@ -148,28 +155,28 @@ foreach kk 0 31 32 63
   let id[n] = $s_idd
   let n = n + 1
 end
-let lo32 = lo[2]
-let mi32 = mi[2]
-let hi32 = hi[2]
-let mi31 = mi[1]
+let lo64 = lo[2]
+let mi64 = mi[2]
+let hi64 = hi[2]
+let mi63 = mi[1]
 let lo0 = lo[0]
-let lo63 = lo[3]
+let lo127 = lo[3]
 let mi0 = mi[0]
-let mi63 = mi[3]
+let mi127 = mi[3]
 let hi0 = hi[0]
-let hi63 = hi[3]
+let hi127 = hi[3]
 let cmv = cm[2]
 let idd = id[2]
-echo "thr_lo_code32_mv = $&lo32"
-echo "thr_mid_code32_mv = $&mi32"
-echo "thr_hi_code32_mv = $&hi32"
-echo "thr_mid_code31_mv = $&mi31"
+echo "thr_lo_code64_mv = $&lo64"
+echo "thr_mid_code64_mv = $&mi64"
+echo "thr_hi_code64_mv = $&hi64"
+echo "thr_mid_code63_mv = $&mi63"
 echo "thr_lo_min_mv = $&lo0"
-echo "thr_lo_max_mv = $&lo63"
+echo "thr_lo_max_mv = $&lo127"
 echo "thr_mid_min_mv = $&mi0"
-echo "thr_mid_max_mv = $&mi63"
+echo "thr_mid_max_mv = $&mi127"
 echo "thr_hi_min_mv = $&hi0"
-echo "thr_hi_max_mv = $&hi63"
+echo "thr_hi_max_mv = $&hi127"
 echo "ref_cm_mv = $&cmv"
 echo "supply_current_ua = $&idd"
 * --- first-cut codes: for each DAC the code whose mid threshold (of the sweep) is nearest its target (V)
@@ -180,7 +187,7 @@ foreach b l m h
   let best = 0
   let err = 1
   let k = 0
-  while k lt 64
+  while k lt 128
     let e = abs(thr[k] - tgt_$b)
     if e lt err
       let err = e
@@ -191,7 +198,7 @@ foreach b l m h
   let code_$b = best
 end
 foreach b l m h
-  foreach j 0 1 2 3 4 5
+  foreach j 0 1 2 3 4 5 6
     let bb = floor(code_$b/2^$j) - 2*floor(code_$b/2^($j+1))
     let vb = bb*vdv
     alter vc$b$j dc = $&vb
@@ -219,7 +226,7 @@ echo "code_hi = $&code_hi"
 echo "thr_lo_first_mv = $&tlo"
 echo "thr_mid_first_mv = $&tmi"
 echo "thr_hi_first_mv = $&thi"
-* --- xdut2: mid code 0 -> 63 at 1 ns; settling to within 1 mV of the value at 4.9 ns
+* --- xdut2: mid code 0 -> 127 at 1 ns; settling to within 1 mV of the value at 4.9 ns
 run
 let d2 = v(s2mp) - v(s2mn)
 meas tran dfin find d2 at=4.9n

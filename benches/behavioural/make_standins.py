@@ -109,13 +109,13 @@ def ctle():
 
 
 def refdac():
-    c = " ".join(f"c{t}{k}" for t in "lmh" for k in range(6))
+    c = " ".join(f"c{t}{k}" for t in "lmh" for k in range(7))
     s = [f".subckt rx_refdac {c} rlp rln rmp rmn rhp rhn vdd vss",
-         "* threshold = (code - 32) * 8 mV differential about 0.35 V"]
+         "* threshold = (code - 64) * 4 mV differential about 0.35 V (7-bit codes)"]
     for t in "lmh":
-        code = "+".join(f"(({hi(f'c{t}{k}')}) ? {2**k} : 0)" for k in range(6))
-        s.append(f"B{t}p r{t}p vss V = 0.35+0.5*0.008*(({code})-32)")
-        s.append(f"B{t}n r{t}n vss V = 0.35-0.5*0.008*(({code})-32)")
+        code = "+".join(f"(({hi(f'c{t}{k}')}) ? {2**k} : 0)" for k in range(7))
+        s.append(f"B{t}p r{t}p vss V = 0.35+0.5*0.004*(({code})-64)")
+        s.append(f"B{t}n r{t}n vss V = 0.35-0.5*0.004*(({code})-64)")
     s.append(".ends")
     return "\n".join(s)
 
