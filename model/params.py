@@ -38,8 +38,10 @@ the logic's own cases. Times are seconds, voltages volts, currents amperes.
       driver_codes   {mu0 mu1 mu2 md0 md1: int}   the codes the edges were simulated with
 
     dac:
-      thr_v          [4][3][64]  differential threshold (refp - refn) of phase p, threshold t (low, mid, high) at
-                                 each 6-bit code
+      thr_v          [4][3][K]   differential threshold (refp - refn) of phase p, threshold t (low, mid, high) at
+                                 each code; K = DAC_CODES (128, 7 bits) wherever codes are trained or judged
+                                 (check_dac_codes; validate() takes any K, since a part whose decisions are not
+                                 used, such as the edge fit's own Link in blocks/tx_edges.py, carries a dummy)
     slicer:
       offset_v       [4][3]  input-referred offset of each slicer (decides 1 when x > thr + offset)
       aperture_s     float   the slicer's effective sampling instant after its clock's mid-swing crossing
@@ -60,6 +62,10 @@ import json
 
 import numpy as np
 
+# rx_refdac's code width: one binary code a threshold, bit 0 the least significant (codes 0..DAC_CODES - 1)
+DAC_BITS = 7
+DAC_CODES = 1 << DAC_BITS
+
 REQUIRED = {
     "zq": ["v_pad", "i_pu_full", "i_md0_full", "i_md1_full", "code_max", "r_zq_ohm", "refs_v",
            "comparator_offset_v"],
@@ -71,7 +77,7 @@ REQUIRED = {
 }
 SHAPES = {
     ("zq", "i_pu_full"): (3, None), ("zq", "refs_v"): (3,), ("link", "levels_v"): (4,),
-    ("link", "edges_v"): (4, 4, None), ("link", "slot_shift_s"): (4, 2), ("dac", "thr_v"): (4, 3, 64), ("slicer", "offset_v"): (4, 3),
+    ("link", "edges_v"): (4, 4, None), ("link", "slot_shift_s"): (4, 2), ("dac", "thr_v"): (4, 3, None), ("slicer", "offset_v"): (4, 3),
     ("clock", "path_delay_s"): (64,), ("clock", "phase_error_s"): (4,),
 }
 
@@ -115,6 +121,16 @@ def validate(p, parts=None):
                 raise ParamsError(f"params: zq.term_i has shape {ti.shape}, want [T][{tv.size}]")
             if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))) or np.any(np.diff(tv) <= 0):
                 raise ParamsError("params: zq.term_v_pad/term_i are not finite or term_v_pad does not rise")
+    return p
+
+
+def check_dac_codes(p):
+    """The DAC part has one threshold for each of rx_refdac's DAC_CODES codes (what the logic's 7-bit codes
+    index); a table of another length raises ParamsError. Returns p."""
+    shape = np.asarray(p["dac"]["thr_v"], dtype=float).shape
+    if shape != (4, 3, DAC_CODES):
+        raise ParamsError(f"params: dac.thr_v has shape {shape}, want (4, 3, {DAC_CODES}): rx_refdac's "
+                          f"{DAC_BITS}-bit codes")
     return p
 
 

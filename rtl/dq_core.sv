@@ -36,13 +36,13 @@ module dq_core #(
   input  logic [5:0]  dly_min_win,
   input  logic [7:0]  align_words,
   input  logic        dac_ovr_en,
-  input  logic [71:0] dac_ovr,
+  input  logic [83:0] dac_ovr,
   input  logic        dly_ovr_en,
   input  logic [5:0]  dly_ovr,
   input  logic        align_ovr_en,
   input  logic [3:0]  align_ovr,
   // codes and status
-  output logic [71:0] dac_code,      // slicer i = 3p + t at [6i+5:6i]
+  output logic [83:0] dac_code,      // slicer i = 3p + t at [7i+6:7i]
   output logic [5:0]  dly_code,
   output logic        locked,
   output logic        thr_busy, thr_done, thr_sat, thr_clip,
@@ -115,7 +115,7 @@ module dq_core #(
     end
 
   // ---- threshold adaptation ----
-  logic [71:0] thr_code;
+  logic [83:0] thr_code;
   dq_thr_adapt u_thr (.clk(clk), .rst(rst), .start(thr_start), .locked(locked), .valid(raw_valid), .raw(raw),
                       .exp_bits(exp_bits), .k(thr_k), .track_words(track_words), .init_code(dac_ovr),
                       .code(thr_code), .busy(thr_busy), .done(thr_done), .sat(thr_sat),

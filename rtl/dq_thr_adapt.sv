@@ -7,18 +7,18 @@
 // Method: threshold t sits between levels t and t+1. Each slicer first tracks the median of level t as it sees
 // it (for a symbol of that level: code up when the slicer says above, down when it says below), then the median
 // of level t+1, and its code becomes the mean of the two medians. The slicer's own offset and its DAC's errors
-// are inside the loop, so they cancel. The DAC's threshold rises with its code (6 bits).
+// are inside the loop, so they cancel. The DAC's threshold rises with its code (7 bits).
 // The votes of a word (up to four symbols of that phase) go into an integrator; the code moves one step when the
 // integrator reaches +-k, so it settles within a step of the median and dithers around it. Over the last 64
 // words of each of the two tracking phases the code is summed; the final code is (sum_lo + sum_hi) / 128,
 // rounded, which is the mean of the two medians to half a step.
 // Bounded: each tracking phase lasts track_words words (at least 64 are used); the wait for the reference's lock
 // is bounded by the sequencer's time-out of this step.
-// sat: a final code at 0 or 63 (the step fails). clip: a tracked median sat at an end of the DAC's range (an
+// sat: a final code at 0 or 127 (the step fails). clip: a tracked median sat at an end of the DAC's range (an
 // outer level beyond it: the mean is then pulled towards the middle by half of what lies beyond; status only).
 
 module dq_thr_adapt #(
-  parameter logic [5:0] RST_LO = 6'd19, RST_MID = 6'd31, RST_HI = 6'd44  // -83 / -3 / +83 mV: rx_refdac's codes nearest the CTLE's mid-levels at tt
+  parameter logic [6:0] RST_LO = 7'd39, RST_MID = 7'd63, RST_HI = 7'd88  // -81 / -1 / +81 mV: rx_refdac's codes nearest the CTLE's mid-levels at tt
 ) (
   input  logic        clk,
   input  logic        rst,
@@ -29,8 +29,8 @@ module dq_thr_adapt #(
   input  logic [31:0] exp_bits,     // the bits that were sent for this word (from the reference)
   input  logic [6:0]  k,            // integrator threshold (votes a step), 1..127
   input  logic [11:0] track_words,  // words a tracking phase (>= 64)
-  input  logic [71:0] init_code,    // codes to start from (slicer i = 3p + t at [6i+5:6i])
-  output logic [71:0] code,         // the codes the DACs get (slicer i at [6i+5:6i])
+  input  logic [83:0] init_code,    // codes to start from (slicer i = 3p + t at [7i+6:7i])
+  output logic [83:0] code,         // the codes the DACs get (slicer i at [7i+6:7i])
   output logic        busy,
   output logic        done,         // level, from the end of the adaptation until the next start
   output logic        sat,
@@ -39,9 +39,9 @@ module dq_thr_adapt #(
   typedef enum logic [2:0] {S_IDLE, S_LOCK, S_LO, S_HI, S_FIN} state_t;
   state_t state;
   logic [11:0] wcnt;
-  logic [5:0]  c   [12];
+  logic [6:0]  c   [12];
   logic signed [8:0] acc [12];         // |acc| < k + 4 <= 131
-  logic [13:0] sum [12];
+  logic [13:0] sum [12];              // up to 128 codes of at most 127: 16256 < 2^14
   logic        sat_seen, clip_seen;
   logic [1:0]  lvl [16];
   logic signed [3:0] vote [12], vote_blind [12];
@@ -92,7 +92,7 @@ module dq_thr_adapt #(
     end else begin
       if (start) begin
           state <= S_LOCK; done <= 1'b0; sat_seen <= 1'b0; clip_seen <= 1'b0; wcnt <= '0;
-          for (int i = 0; i < 12; i++) begin c[i] <= init_code[6*i +: 6]; acc[i] <= '0; sum[i] <= '0; end
+          for (int i = 0; i < 12; i++) begin c[i] <= init_code[7*i +: 7]; acc[i] <= '0; sum[i] <= '0; end
       end else case (state)
         S_IDLE: ;
         S_LOCK: if (locked) begin
@@ -102,10 +102,10 @@ module dq_thr_adapt #(
           for (int i = 0; i < 12; i++) begin
             if (acc[i] + 9'(vote_blind[i]) >= kk) begin
               acc[i] <= '0;
-              if (c[i] != 6'd63) c[i] <= c[i] + 6'd1;
+              if (c[i] != 7'd127) c[i] <= c[i] + 7'd1;
             end else if (acc[i] + 9'(vote_blind[i]) <= -kk) begin
               acc[i] <= '0;
-              if (c[i] != 6'd0) c[i] <= c[i] - 6'd1;
+              if (c[i] != 7'd0) c[i] <= c[i] - 7'd1;
             end else acc[i] <= acc[i] + 9'(vote_blind[i]);
           end
         end
@@ -113,10 +113,10 @@ module dq_thr_adapt #(
           for (int i = 0; i < 12; i++) begin
             if (acc[i] + 9'(vote[i]) >= kk) begin
               acc[i] <= '0;
-              if (c[i] != 6'd63) c[i] <= c[i] + 6'd1; else clip_seen <= 1'b1;
+              if (c[i] != 7'd127) c[i] <= c[i] + 7'd1; else clip_seen <= 1'b1;
             end else if (acc[i] + 9'(vote[i]) <= -kk) begin
               acc[i] <= '0;
-              if (c[i] != 6'd0) c[i] <= c[i] - 6'd1; else clip_seen <= 1'b1;
+              if (c[i] != 7'd0) c[i] <= c[i] - 7'd1; else clip_seen <= 1'b1;
             end else acc[i] <= acc[i] + 9'(vote[i]);
             if (last64) sum[i] <= sum[i] + 14'(c[i]);
           end
@@ -129,8 +129,8 @@ module dq_thr_adapt #(
         S_FIN: begin
           // mean of the two medians: (sum_lo + sum_hi) / 128, rounded
           for (int i = 0; i < 12; i++) begin
-            c[i] <= 6'((15'(sum[i]) + 15'd64) >> 7);
-            if (((15'(sum[i]) + 15'd64) >> 7) == 15'd0 || ((15'(sum[i]) + 15'd64) >> 7) >= 15'd63)
+            c[i] <= 7'((15'(sum[i]) + 15'd64) >> 7);
+            if (((15'(sum[i]) + 15'd64) >> 7) == 15'd0 || ((15'(sum[i]) + 15'd64) >> 7) >= 15'd127)
               sat_seen <= 1'b1;
           end
           state <= S_IDLE; done <= 1'b1;
@@ -142,5 +142,5 @@ module dq_thr_adapt #(
   assign sat  = sat_seen & done;
   assign clip = clip_seen;
   always_comb
-    for (int i = 0; i < 12; i++) code[6*i +: 6] = c[i];
+    for (int i = 0; i < 12; i++) code[7*i +: 7] = c[i];
 endmodule

@@ -8,7 +8,7 @@
 // Register map and status codes: docs/registers.md. Bit layouts of the outputs:
 //   zq_code, drv_code [4:0] cmu0 (bit 0 = cmu0_0), [9:5] cmu1, [14:10] cmu2, [19:15] cmd0, [24:20] cmd1
 //   zq_on [0] mu0 [1] mu1 [2] mu2 [3] md0 [4] md1 (1 = the branch conducts)
-//   dac_code [72d + 6(3p + t) +: 6]: DQ d, phase p (ck0, ck90, ck180, ck270), threshold t (low, mid, high)
+//   dac_code [84d + 7(3p + t) +: 7]: DQ d, phase p (ck0, ck90, ck180, ck270), threshold t (low, mid, high)
 //   dly_code [6d +: 6]; tx_d [16d +: 16] = tx_ser2to1 d0..d15; rx_q [24d +: 24] = rx_demux1to2 q0..q23
 //   train_status [3:0] state, [7:4] fail step, [11:8] fail code, [12] busy, [13] pass, [14] fail
 // Checked with: verilator --lint-only -Wall --top-module ipam_logic rtl/*.sv (clean; the signal named unused
@@ -46,7 +46,7 @@ module ipam_logic #(
   // calibration codes in use
   output logic [24:0]       drv_code,
   output logic [3:0]        term_trim,
-  output logic [72*NDQ-1:0] dac_code,
+  output logic [84*NDQ-1:0] dac_code,
   output logic [6*NDQ-1:0]  dly_code,
   output logic [15:0]       train_status
 );
@@ -65,12 +65,12 @@ module ipam_logic #(
   logic        r_ovr_drv_en, r_ovr_term_en;
   logic [3:0]  r_ovr_term;
   logic        p_start, p_clr, p_inject;
-  logic [71:0] r_dac_ovr [NDQ];
+  logic [83:0] r_dac_ovr [NDQ];
   logic [5:0]  r_dly_ovr [NDQ];
   logic [3:0]  r_al_ovr  [NDQ];
   logic [NDQ-1:0] r_dac_ovr_en, r_dly_ovr_en, r_al_ovr_en;
 
-  localparam logic [71:0] DAC_RST = {4{6'd44, 6'd31, 6'd19}};   // high, mid, low: +83 / -3 / -83 mV (rx_refdac at tt)
+  localparam logic [83:0] DAC_RST = {4{7'd88, 7'd63, 7'd39}};   // high, mid, low: +81 / -1 / -81 mV (rx_refdac at tt)
 
   always_ff @(posedge clk or posedge rst_w)
     if (rst_w) begin
@@ -113,7 +113,7 @@ module ipam_logic #(
         endcase
         for (int d = 0; d < NDQ; d++) begin
           if (addr[7:4] == 4'(d + 4) && addr[3:2] == 2'd1)
-            r_dac_ovr[d][18*addr[1:0] +: 18] <= {wdata[21:16], wdata[13:8], wdata[5:0]};
+            r_dac_ovr[d][21*addr[1:0] +: 21] <= {wdata[22:16], wdata[14:8], wdata[6:0]};
           if (addr[7:4] == 4'(d + 4) && addr[3:0] == 4'd9) begin
             r_dac_ovr_en[d] <= wdata[0]; r_dly_ovr_en[d] <= wdata[1]; r_al_ovr_en[d] <= wdata[2];
             r_dly_ovr[d] <= wdata[13:8]; r_al_ovr[d] <= wdata[19:16];
@@ -169,7 +169,7 @@ module ipam_logic #(
       .track_words(r_track), .dly_settle(r_dly_settle), .dly_count(r_dly_count), .dly_min_win(r_min_win),
       .align_words(r_align_words), .dac_ovr_en(r_dac_ovr_en[d]), .dac_ovr(r_dac_ovr[d]),
       .dly_ovr_en(r_dly_ovr_en[d]), .dly_ovr(r_dly_ovr[d]), .align_ovr_en(r_al_ovr_en[d]),
-      .align_ovr(r_al_ovr[d]), .dac_code(dac_code[72*d +: 72]), .dly_code(dly_code[6*d +: 6]),
+      .align_ovr(r_al_ovr[d]), .dac_code(dac_code[84*d +: 84]), .dly_code(dly_code[6*d +: 6]),
       .locked(locked[d]), .thr_busy(thr_busy[d]), .thr_done(thr_done[d]), .thr_sat(thr_sat[d]), .thr_clip(thr_clip[d]),
       .dly_busy(dly_busy[d]), .dly_done(dly_done[d]), .dly_nowin(dly_nowin[d]), .win_start(win_start[d]),
       .win_len(win_len[d]), .align_busy(al_busy[d]), .align_done(al_done[d]), .align_off(al_off[d]),
@@ -221,8 +221,8 @@ module ipam_logic #(
   assign dsel4   = addr[7:4] - 4'd4;
   assign dsel    = dsel4[DW-1:0];
   assign dsel_ok = (addr >= 8'h40) && (32'(dsel4) < NDQ);
-  function automatic logic [31:0] dac_word(input logic [17:0] c);     // {high, mid, low} -> register layout
-    return {10'd0, c[17:12], 2'd0, c[11:6], 2'd0, c[5:0]};
+  function automatic logic [31:0] dac_word(input logic [20:0] c);     // {high, mid, low} -> register layout
+    return {9'd0, c[20:14], 1'b0, c[13:7], 1'b0, c[6:0]};
   endfunction
 
   always_ff @(posedge clk or posedge rst_w)
@@ -252,8 +252,8 @@ module ipam_logic #(
       endcase
       if (dsel_ok)
         case (addr[3:0])
-          4'd0, 4'd1, 4'd2, 4'd3: rdata <= dac_word(dac_code[72*dsel + 18*addr[1:0] +: 18]);
-          4'd4, 4'd5, 4'd6, 4'd7: rdata <= dac_word(r_dac_ovr[dsel][18*addr[1:0] +: 18]);
+          4'd0, 4'd1, 4'd2, 4'd3: rdata <= dac_word(dac_code[84*dsel + 21*addr[1:0] +: 21]);
+          4'd4, 4'd5, 4'd6, 4'd7: rdata <= dac_word(r_dac_ovr[dsel][21*addr[1:0] +: 21]);
           4'd8:  rdata <= {6'd0, dly_nowin[dsel], dly_done[dsel], 1'b0, win_len[dsel], 2'd0, win_start[dsel], 2'd0,
                            dly_code[6*dsel +: 6]};
           4'd9:  rdata <= {12'd0, r_al_ovr[dsel], 2'd0, r_dly_ovr[dsel], 5'd0, r_al_ovr_en[dsel], r_dly_ovr_en[dsel],

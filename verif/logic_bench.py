@@ -24,6 +24,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
 
 from model.link import Link
+from model.params import DAC_BITS
 from model.zq import ZqPath
 from verif.wordio import (BRANCHES, codes_of, decode_status, pack_codes, pack_rows,  # noqa: F401
                           symbols_of_chunks, sweep_centre, thermometer)
@@ -131,8 +132,9 @@ class Bench:
         v = int(self.dut.dac_code.value)
         out = []
         for dq in range(self.ndq):
-            w = v >> (72 * dq)
-            out.append(np.array([[(w >> (6 * (3 * p + t))) & 63 for t in range(3)] for p in range(4)]))
+            w = v >> (12 * DAC_BITS * dq)          # twelve codes a DQ
+            m = (1 << DAC_BITS) - 1
+            out.append(np.array([[(w >> (DAC_BITS * (3 * p + t))) & m for t in range(3)] for p in range(4)]))
         return out
 
     def dly_codes(self):
@@ -237,7 +239,8 @@ class Bench:
             dac = []
             for p in range(4):
                 v = await self.read(dq_reg(dq, p))
-                dac.append([v & 63, (v >> 8) & 63, (v >> 16) & 63])
+                m = (1 << DAC_BITS) - 1          # each code in its own byte of the register (docs/registers.md)
+                dac.append([v & m, (v >> 8) & m, (v >> 16) & m])
             dl = await self.read(dq_reg(dq, 8))
             dqs.append({"dac": dac, "delay": dl & 63, "win_start": (dl >> 8) & 63, "win_len": (dl >> 16) & 127,
                         "errors": await self.read(dq_reg(dq, 10)), "bubbles": await self.read(dq_reg(dq, 11)),

@@ -31,7 +31,7 @@ module tb_logic #(parameter int NDQ = 8) (
   input  logic              zq_out,
   output logic [24:0]       drv_code,
   output logic [3:0]        term_trim,
-  output logic [72*NDQ-1:0] dac_code,
+  output logic [84*NDQ-1:0] dac_code,
   output logic [6*NDQ-1:0]  dly_code,
   output logic [15:0]       train_status,
   output logic              clk,

@@ -65,7 +65,7 @@ def sampled_levels(params, delay_code, nsym=1016):
     each sent level over PRBS7 at this delay code (shape (4, 4))."""
     link = Link(params)
     _, _, lv = prbs7_symbols(nsym)
-    dec, info = link.sample(lv, np.full((4, 3), 31), delay_code)
+    dec, info = link.sample(lv, np.full((4, 3), 63), delay_code)
     n, ph, v = info["symbol"], info["phase"], info["v"]
     ok = n >= 20
     return np.array([[np.median(v[ok & (ph == q) & (lv[np.clip(n, 0, None)] == a)]) for a in range(4)]

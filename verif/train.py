@@ -42,10 +42,12 @@ FAIL_REASONS = {0: "none", 1: "time-out", 2: "no open delay window", 3: "ZQ code
 
 
 def train(params, workdir, steps=("zq", "threshold", "delay"), seed=1, overrides=None, ndq=8):
-    from model.params import save, validate
+    from model.params import check_dac_codes, save, validate
     from verif import sim
     # the ZQ step alone needs only the ZQ part of the model (the link is measured at the codes it finds)
     validate(params, parts=["zq"] if set(steps) <= {"zq"} else None)
+    if not set(steps) <= {"zq"}:
+        check_dac_codes(params)                 # the logic's 7-bit codes index the DAC's table
     unknown = [s for s in steps if s not in ("zq", "threshold", "delay", "mission")]
     if unknown:
         raise ValueError(f"unknown steps {unknown}")
@@ -99,7 +101,7 @@ async def run_in_cocotb(dut, ndq):
     for k, v in ov.get("timeouts", {}).items():
         await b.write(regs_to[k], int(v))
     if "dac" in ov or "delay" in ov:
-        dac = np.asarray(ov.get("dac", [[19, 31, 44]] * 4), dtype=int)
+        dac = np.asarray(ov.get("dac", [[39, 63, 88]] * 4), dtype=int)   # DAC_RST (rtl/ipam_logic.sv)
         for dq in range(ndq):
             for p in range(4):
                 c = dac[p]

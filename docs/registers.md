@@ -35,14 +35,14 @@ DQ d (0..NDQ-1) at base 0x40 + 0x10 d (DQ 0 at 0x40, DQ 7 at 0xB0); offsets:
 
 | offset | name | access | bits |
 |---|---|---|---|
-| 0x0..0x3 | DAC_Pp | ro | phase p (ck0, ck90, ck180, ck270) codes in use: [5:0] low, [13:8] mid, [21:16] high threshold |
-| 0x4..0x7 | DAC_OVR_Pp | rw | the same layout: the codes that adaptation starts from, and that the DACs get while the DAC override is enabled (except while adaptation runs) [19, 31, 44: rx_refdac's codes nearest the thresholds -83 / -3 / +83 mV at tt] |
+| 0x0..0x3 | DAC_Pp | ro | phase p (ck0, ck90, ck180, ck270) codes in use (7 bits each): [6:0] low, [14:8] mid, [22:16] high threshold |
+| 0x4..0x7 | DAC_OVR_Pp | rw | the same layout: the codes that adaptation starts from, and that the DACs get while the DAC override is enabled (except while adaptation runs) [39, 63, 88: rx_refdac's codes nearest the CTLE's mid-levels at tt, -81 / -1 / +81 mV] |
 | 0x8 | DLY | ro | [5:0] delay code in use, [13:8] widest error-free window's first code, [22:16] its length (0: none), [24] sweep done, [25] no window |
 | 0x9 | OVR | rw | [0] DAC override enable, [1] delay override enable (holds outside the sweep), [2] word-alignment override enable [0]; [13:8] delay override code [32]; [19:16] alignment override offset [0] |
 | 0xA | ERR | ro | PRBS7 errors since the last clear: bits that break the self-synchronising checker's recurrence (one wrong bit counts three times) plus thermometer bubbles (saturating) |
 | 0xB | BUB | ro | thermometer bubbles (decision patterns other than 000, 001, 011, 111) since the last clear |
 | 0xC | WORDS | ro | received words since the last clear |
-| 0xD | DQ_STATUS | ro | [0] PRBS reference locked, [1] adaptation done, [2] adaptation ended with a code at an end of the DAC range (0 or 63), [3] sweep done, [4] no window, [5] aligned, [11:8] word offset (symbols), [12] TX FIFO under-run, [13] RX FIFO over-run, [14] a tracked level's median sat at an end of the DAC range (an outer level beyond it; the threshold is then pulled towards the middle by half of what lies beyond) |
+| 0xD | DQ_STATUS | ro | [0] PRBS reference locked, [1] adaptation done, [2] adaptation ended with a code at an end of the DAC range (0 or 127), [3] sweep done, [4] no window, [5] aligned, [11:8] word offset (symbols), [12] TX FIFO under-run, [13] RX FIFO over-run, [14] a tracked level's median sat at an end of the DAC range (an outer level beyond it; the threshold is then pulled towards the middle by half of what lies beyond) |
 | 0xE | SWEEP_PT | ro | the last delay code the sweep finished: [5:0] code, [31:16] its error count |
 
 ## Status codes
@@ -63,7 +63,7 @@ DQ d (0..NDQ-1) at base 0x40 + 0x10 d (DQ 0 at 0x40, DQ 7 at 0xB0); offsets:
 | 1 ZQ calibration | 1 time-out: the step did not finish within its TO_ register (a ZQ search held at the end of its range, a reference that never locked, a marker that never arrived) |
 | 2 threshold adaptation | 2 no open delay window: no run of at least DLY_CFG[21:16] error-free delay codes (the code returns to the one in use before the sweep) |
 | 3 delay sweep | 3 ZQ code out of range: a code derived by (3.3.11) to (3.3.15) was clamped to 0..31, or a search finished at its first code |
-| 4 mission entry (alignment) | 4 threshold code at an end of the DAC range: an adapted code ended at 0 or 63 |
+| 4 mission entry (alignment) | 4 threshold code at an end of the DAC range: an adapted code ended at 0 or 127 |
 
 The training status output `train_status[15:0]` is {0, fail, pass, busy, fail code, fail step, state}.
 
@@ -72,7 +72,7 @@ The training status output `train_status[15:0]` is {0, fail, pass, busy, fail co
 - `zq_code[24:0]` as DRV_CODE; `zq_on[4:0]`: [0] mu0, [1] mu1, [2] mu2, [3] md0, [4] md1 (1 = the branch
   conducts); `zq_rsel[1:0]` 0, 1, 2 for VDDQ/6, VDDQ/3, VDDQ/2; `zq_clk` rises once a comparison; `zq_out` is read
   through a two-flop synchroniser 3 cycles after `zq_clk` falls.
-- `dac_code[72 d + 6 (3 p + t) +: 6]`: DQ d, phase p, threshold t (0 low, 1 mid, 2 high); `dly_code[6 d +: 6]`.
+- `dac_code[84 d + 7 (3 p + t) +: 7]`: DQ d, phase p, threshold t (0 low, 1 mid, 2 high); `dly_code[6 d +: 6]`.
 - `tx_d[16 d +: 16]` = DQ d's tx_ser2to1 d0..d15 (changed after each falling edge of that DQ's `tx_ck1g75`);
   `rx_q[24 d +: 24]` = DQ d's rx_demux1to2 q0..q23 (sampled on the rising edge of its `rx_ck1g75`).
 - `tx_word[32 d +: 32]`, `rx_word[32 d +: 32]`, `rx_word_valid[d]`: mission words (symbol k = bits 2k msb,
