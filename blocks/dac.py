@@ -1,6 +1,6 @@
-"""Block measurement of one corner for the model's part dac: rx_refdac's three thresholds at each of its 64 codes.
+"""Block measurement of one corner for the model's part dac: rx_refdac's three thresholds at each of its 128 codes.
 
-Operating points of rx_refdac at the 64 codes (one deck, a loop of operating points), the three slicers'
+Operating points of rx_refdac at the 128 codes (7 bits, model.params.DAC_CODES) (one deck, a loop of operating points), the three slicers'
 reference inputs on its outputs, as in the lane's rx_slice (dac_deck); thr_v[p][t][k] = refp - refn of threshold
 t at code k, the same cell for the four phases (no mismatch in the nominal model). The decks are written, run and
 read as blocks/decks.py says; the log reading has pytest cases in tests/test_blocks_dac.py.
@@ -17,6 +17,7 @@ if ROOT not in sys.path:
 
 from blocks import common                       # noqa: E402
 from blocks.decks import MeasureError, NUM, _hdr, _run   # noqa: E402
+from model.params import DAC_BITS, DAC_CODES     # noqa: E402
 
 WRITER = "blocks/dac.py"      # named in the first line of each deck that it writes
 
@@ -24,19 +25,19 @@ WRITER = "blocks/dac.py"      # named in the first line of each deck that it wri
 def dac_deck(header, netlist, root=ROOT):
     """One rx_refdac, its three outputs on the reference inputs of three rx_slicer (clock low: reset, as
     between decisions; at DC the gates draw only leakage), the signal inputs at the CTLE's output CM (0.14 V).
-    The three 6-bit codes share six bench sources through 1 kohm; a loop of operating points over k = 0..63
+    The three 7-bit codes share seven bench sources through 1 kohm; a loop of operating points over k = 0..127
     prints 'dac k lo mid hi' (refp - refn of each threshold, volts)."""
-    L = _hdr(header, netlist, "dac: rx_refdac thresholds at codes 0..63", root, writer=WRITER)
+    L = _hdr(header, netlist, f"dac: rx_refdac thresholds at codes 0..{DAC_CODES - 1}", root, writer=WRITER)
     L += ["Vdd vdd 0 {vdd}", "Vcm cm 0 0.14", "Vck ck 0 0"]
-    for b in range(6):
+    for b in range(DAC_BITS):
         L += [f"Vc{b} c{b}_s 0 0", f"Rc{b} c{b}_s c{b} 1k"]
-    bits = " ".join(f"c{b}" for b in range(6))
+    bits = " ".join(f"c{b}" for b in range(DAC_BITS))
     L.append(f"xdac {bits} {bits} {bits} rlp rln rmp rmn rhp rhn vdd 0 rx_refdac")
     for t in "lmh":
         L.append(f"xs{t} cm cm r{t}p r{t}n ck q{t} qb{t} vdd 0 rx_slicer")
     L += [".control", "option numdgt=12", "op", "let vdv = v(vdd)", 'set p0 = $curplot', "let k = 0",
-          "while k < 64"]
-    for b in range(6):
+          f"while k < {DAC_CODES}"]
+    for b in range(DAC_BITS):
         L += [f"let bb = floor(k/{2 ** b}) - 2*floor(k/{2 ** (b + 1)})", "let vb = bb*vdv",
               f"alter vc{b} dc = $&vb"]
     L += ["op", "let tl = v(rlp) - v(rln)", "let tm = v(rmp) - v(rmn)", "let th = v(rhp) - v(rhn)",
@@ -46,7 +47,7 @@ def dac_deck(header, netlist, root=ROOT):
     return "\n".join(L) + "\n"
 
 
-def read_dac_log(path, n=64):
+def read_dac_log(path, n=DAC_CODES):
     """thr[t][k] from the 'dac k lo mid hi' lines; every code exactly once, or an error."""
     thr = np.full((3, n), np.nan)
     seen = set()
@@ -73,6 +74,6 @@ def measure_dac(header, netlist, d, vdd):
     thr = read_dac_log(os.path.join(d, "dac.log"))
     steps = np.diff(thr, axis=1)
     return {"thr_v": [thr.tolist()] * 4,
-            "check": {"step_mean_v": [float((thr[t, -1] - thr[t, 0]) / 63) for t in range(3)],
+            "check": {"step_mean_v": [float((thr[t, -1] - thr[t, 0]) / (DAC_CODES - 1)) for t in range(3)],
                       "step_min_v": steps.min(axis=1).tolist(), "step_max_v": steps.max(axis=1).tolist(),
                       "range_v": [[float(thr[t, 0]), float(thr[t, -1])] for t in range(3)], "cpu_s": cpu}}

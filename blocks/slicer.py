@@ -23,6 +23,7 @@ from blocks.decks import (T35, R_SRC_CLK, IBIAS, MeasureError, read_figures, _hd
 from lane import deck as ldeck                  # noqa: E402
 from measure.waveform import crossings          # noqa: E402
 from measure.wrdata import read_wrdata          # noqa: E402
+from model.params import DAC_BITS, DAC_CODES     # noqa: E402
 
 WRITER = "blocks/slicer.py"      # named in the first line of each deck that it writes
 
@@ -41,7 +42,7 @@ SLICER_RET = 140e-12
 
 def cm_deck(header, netlist, root=ROOT):
     """Operating point for the slicer's input and reference common modes: rx_ctle with its pad at vdd/4 (= vref),
-    the vref ladder, 20 uA and the twelve slicers' gates; rx_refdac at codes 31 and 32 (the mid codes)."""
+    the vref ladder, 20 uA and the twelve slicers' gates; rx_refdac at codes 63 and 64 (the mid codes)."""
     L = _hdr(header, netlist, "slicer common modes: rx_ctle at pad = vref, rx_refdac at mid code", root,
              writer=WRITER)
     L += ["Vdd_rx vdd_rx 0 {vdd}", "Vpad pad_far 0 {vdd/4}", "Rvref_top vdd_rx vref {30k*rscale}",
@@ -49,9 +50,10 @@ def cm_deck(header, netlist, root=ROOT):
           "xctle pad_far vref ibias outp outn vdd_rx 0 rx_ctle", "Vrep vrep 0 {vdd}",
           "Nldp 0 outp vrep vrep pmos_slvt l=20n nfin=96", "Nldn 0 outn vrep vrep pmos_slvt l=20n nfin=96",
           "Vhi hi 0 {vdd}"]
-    c31 = ["hi" if (31 >> b) & 1 else "0" for b in range(6)]
-    c32 = ["hi" if (32 >> b) & 1 else "0" for b in range(6)]
-    L.append("xdac " + " ".join(c31 + c32 + c31) + " a b rmp rmn c e vdd_rx 0 rx_refdac")
+    mid = DAC_CODES // 2
+    c_lo = ["hi" if ((mid - 1) >> b) & 1 else "0" for b in range(DAC_BITS)]
+    c_hi = ["hi" if (mid >> b) & 1 else "0" for b in range(DAC_BITS)]
+    L.append("xdac " + " ".join(c_lo + c_hi + c_lo) + " a b rmp rmn c e vdd_rx 0 rx_refdac")
     L += [".control", "op", "let cmi = (v(outp) + v(outn))/2", "let cmr = (v(rmp) + v(rmn))/2",
           'echo "ctle_cm = $&cmi"', 'echo "ref_cm = $&cmr"', ".endc", ".end"]
     return "\n".join(L) + "\n"

@@ -16,6 +16,7 @@ except ModuleNotFoundError:  # Python < 3.11
     import tomli as tomllib
 
 from measure import prbs
+from model.params import DAC_BITS
 
 UI = 1.0 / 14e9
 T7 = 2 * UI
@@ -78,7 +79,7 @@ def _code(v, nbits, what):
 
 def check_codes(codes, term_trim_legs):
     """The codes that training found, as run() takes them, checked and normalised:
-    {"driver": {mu0 mu1 mu2 md0 md1: 0..31}, "term_trim": 0..15 or None, "dac": 4 x 3 (phase, low/mid/high: 0..63),
+    {"driver": {mu0 mu1 mu2 md0 md1: 0..31}, "term_trim": 0..15 or None, "dac": 4 x 3 (phase, low/mid/high: 0..127),
      "delay": 0..63, "aperture_s": the slicer's effective sampling instant after its clock's mid-swing crossing}.
     term_trim_legs: whether rx_term has trim legs (then term_trim must be a code; without them it must be None)."""
     try:
@@ -87,7 +88,7 @@ def check_codes(codes, term_trim_legs):
         dac = codes["dac"]
         if len(dac) != 4 or any(len(row) != 3 for row in dac):
             raise ValueError(f"dac codes must be 4 phases x 3 thresholds, got {dac!r}")
-        out["dac"] = [[_code(dac[p][t], 6, f"dac code of phase {p}, threshold {THRESH[t][1]}") for t in range(3)]
+        out["dac"] = [[_code(dac[p][t], DAC_BITS, f"dac code of phase {p}, threshold {THRESH[t][1]}") for t in range(3)]
                       for p in range(4)]
         out["delay"] = _code(codes["delay"], 6, "delay code")
         ap = codes["aperture_s"]
@@ -232,7 +233,7 @@ def circuit(plan, codes, bench, root, header, netlist, with_tx=True, with_clk=Tr
     dac = []
     for p in range(4):                       # each phase's DAC its own three codes
         for t in range(3):
-            dac += ["chi" if x else "0" for x in bits(codes["dac"][p][t], 6)]
+            dac += ["chi" if x else "0" for x in bits(codes["dac"][p][t], DAC_BITS)]
     dly = ["chi" if x else "0" for x in bits(codes["delay"], 6)]
     trim = [] if codes["term_trim"] is None else ["chi" if x else "0" for x in bits(codes["term_trim"], 4)]
     L.append("* TX slice, channel, RX slice, forwarded-clock path")
@@ -314,7 +315,7 @@ def read_op(path):
 
 # The receiver's slow bias nodes, whose drift over the compared window the bench checks (analyse.drift): vref
 # (7.5 kohm, 200 fF), the CTLE's tail-mirror gate (ibias, 100 fF) and reference gate (gr, about 1 Mohm and 1 pF), the
-# twelve DAC outputs (36.6 kohm, 30 fF).
+# twelve DAC outputs (60.6 kohm, 12 fF and the slicer's reference gate: cells/rx_refdac.sp).
 BIAS_NODES = (["v(xrx.vref)", "v(ibias)", "v(xrx.xctle.gr)"]
               + [f"v(xrx.r{p}{t}{s})" for p in range(4) for t, _ in THRESH for s in "pn"])
 # The forwarded clock's bench line driver (Thevenin source and its 50 ohm) and the receiver's terminations.

@@ -2,7 +2,7 @@
 """Writes the lane's parent netlists lane/tx_slice.sp, lane/rx_slice.sp and lane/clk_path.sp.
 
 The parents only wire the blocks of cells/ together (plus the receiver's ideal ratio ladder for vref and the
-forwarded clock's 50 ohm terminations); their port lists are long (25 driver code bits, 72 DAC code bits), so they
+forwarded clock's 50 ohm terminations); their port lists are long (25 driver code bits, 84 DAC code bits), so they
 are written by this script rather than by hand. Run `python3 lane/make_parents.py` after changing it; a test holds
 the committed files equal to what it writes.
 """
@@ -12,6 +12,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 from tools.junctions import terms  # noqa: E402
+from model.params import DAC_BITS  # noqa: E402
 CELLS = os.path.join(os.path.dirname(HERE), "cells")
 
 BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
@@ -19,7 +20,6 @@ DRV_CODES = [f"c{b}_{k}" for b in BRANCHES for k in range(5)]       # cmu0_0 .. 
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 TX_CK = [f"{p}_buf" for p in PHASES]  # the TX slice's clocks after tx_clkbuf
 THRESH = ["l", "m", "h"]
-DAC_BITS = 6
 
 
 TRIM_PINS = ["t0", "t1", "t2", "t3"]       # rx_term's binary trim legs, t0 the least significant

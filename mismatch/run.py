@@ -43,7 +43,7 @@ samples of levels t and t + 1 at phase p's sampling instant, over PRBS7).
 threshold_error_mv = the worst |effective threshold - target| over the seeds, phases and thresholds simulated, at
 the codes the adaptation ended on.
 Also printed: the worst seed / phase / threshold, the offsets' spread and worst, the CTLE's offset, whether an
-adapted code reached a code end (0 or 63), the DAC's step and range, the reference range that the seeds needed (at
+adapted code reached a code end (0 or CODE_MAX), the DAC's step and range, the reference range that the seeds needed (at
 the targets, reference_needed_mv, and at the level means either side, which the logic's adaptation tracks with the
 slicer itself, reference_needed_levels_mv; beyond the DAC's range the logic pulls the threshold in), and the CPU of
 each stage.
@@ -242,11 +242,11 @@ def main(argv=None):
 
         # ---- the nominal DAC, the nominal training, the targets --------------------------------------------
         st.start("nominal_dac_training")
-        deck, names = search.dac_deck("mismatch bench: nominal DAC at 64 codes", header, netlist, mm_file,
+        deck, names = search.dac_deck(f"mismatch bench: nominal DAC at {CODE_MAX + 1} codes", header, netlist, mm_file,
                                       [{"inst": "dnom", "sub": "rx_refdac", "cm": True,
-                                        "ops": [(k, k, k) for k in range(64)]}], vdd)
+                                        "ops": [(k, k, k) for k in range(CODE_MAX + 1)]}], vdd)
         vals = runner.run([("dac_nominal", deck, names)])[0]
-        thr_nom = np.array([[vals[f"t_dnom_{t}_{k}"] for k in range(64)] for t in range(3)])
+        thr_nom = np.array([[vals[f"t_dnom_{t}_{k}"] for k in range(CODE_MAX + 1)] for t in range(3)])
         # the link's own DAC part (blocks/link.py: outputs on three slicers' reference inputs, clock low) against
         # this deck's (outputs on reference-input gates): the same cell at DC
         dac_link_vs_bench = float(np.max(np.abs(np.asarray(params["dac"]["thr_v"][0]) - thr_nom)))

@@ -15,7 +15,8 @@ import numpy as np
 
 from blocks.common import BAD_LOG, SimError, write_spiceinit
 
-CODE_MAX = 63
+CODE_BITS = 7                 # rx_refdac's code width (model.params.DAC_BITS)
+CODE_MAX = (1 << CODE_BITS) - 1
 
 
 T_CLK = 1 / 3.5e9
@@ -166,7 +167,7 @@ def slicer_deck(title, header, netlist, mm_file, cases, dacs, vdd, max_step=None
         pins = []
         thrs = range(3) if d.get("thr") is None else [d["thr"]]
         for t in thrs:
-            for b in range(6):
+            for b in range(CODE_BITS):
                 pin = f"c_{i}_{t}{b}"
                 L.append(f"Rc_{i}_{t}{b} {'vdd' if (d['codes'][t] >> b) & 1 else '0'} {pin} 1k")
                 pins.append(pin)
@@ -229,7 +230,7 @@ def dac_deck(title, header, netlist, mm_file, dacs, vdd):
         i = d["inst"]
         pins = []
         for t in range(3):
-            for b in range(6):
+            for b in range(CODE_BITS):
                 L += [f"vc_{i}_{t}{b} cg_{i}_{t}{b} 0 0", f"Rc_{i}_{t}{b} cg_{i}_{t}{b} c_{i}_{t}{b} 1k"]
                 pins.append(f"c_{i}_{t}{b}")
         outs = [f"{i}_r{x}{s}" for x in "lmh" for s in "pn"]
@@ -244,7 +245,7 @@ def dac_deck(title, header, netlist, mm_file, dacs, vdd):
                 k = d["ops"][j][t]
                 if not 0 <= k <= CODE_MAX:
                     raise ValueError(f"code {k} out of range")
-                for b in range(6):
+                for b in range(CODE_BITS):
                     L.append(f"alter vc_{d['inst']}_{t}{b} dc = {vdd:.6f}" if (k >> b) & 1 else
                              f"alter vc_{d['inst']}_{t}{b} dc = 0")
         L.append("op")

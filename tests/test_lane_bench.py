@@ -35,6 +35,7 @@ def test_parents_are_generated(tmp_path):
 def test_codes_checked():
     c = deck.check_codes(CODES, term_trim_legs=False)
     assert c["dac"][2] == [10, 33, 50] and c["term_trim"] is None and c["aperture_s"] == 15e-12
+    assert deck.check_codes(dict(CODES, dac=[[0, 64, 127]] * 4), term_trim_legs=False)["dac"][3] == [0, 64, 127]
     assert deck.check_codes(dict(CODES, term_trim=8), term_trim_legs=True)["term_trim"] == 8
 
 
@@ -43,7 +44,8 @@ def test_codes_checked():
     ({"driver": {"mu0": 1, "mu1": 1, "mu2": 1, "md0": 1}}, False),  # a branch missing
     ({"dac": [[11, 31, 52]] * 3}, False),                        # three phases
     ({"dac": [[11, 31]] * 4}, False),                            # two thresholds
-    ({"dac": [[11, 31, 64]] * 4}, False),                        # not 6-bit
+    ({"dac": [[11, 31, 128]] * 4}, False),                       # not 7-bit
+    ({"dac": [[-1, 31, 52]] * 4}, False),                        # negative
     ({"delay": -1}, False), ({"delay": 8.0}, False),
     ({"aperture_s": -1e-12}, False), ({"aperture_s": 80e-12}, False), ({"aperture_s": float("nan")}, False),
     ({"term_trim": 8}, False),                                   # a trim code for a cell without legs

@@ -276,19 +276,20 @@ def test_nearest_codes_follow_the_offset_sign():
 
 
 def test_dac_deck_sets_each_code_bit_lsb_first():
-    deck, names = R.dac_deck("t", "h", "n", "m", [{"inst": "d", "sub": "rx_refdac", "ops": [(0, 5, 63), (1, 32, 62)]}],
+    deck, names = R.dac_deck("t", "h", "n", "m", [{"inst": "d", "sub": "rx_refdac", "ops": [(0, 5, 127), (1, 64, 62)]}],
                              0.665)
     alters = re.findall(r"^alter vc_d_(\d)(\d) dc = (\S+)$", deck, re.M)
-    assert len(alters) == 2 * 18
-    first, second = alters[:18], alters[18:]
+    assert len(alters) == 2 * 21                                       # 7 bits a threshold
+    first, second = alters[:21], alters[21:]
     got = {(int(t), int(b)): float(v) > 0 for t, b, v in first}
-    for t, code in enumerate((0, 5, 63)):
-        assert [got[(t, b)] for b in range(6)] == [bool(code >> b & 1) for b in range(6)]
+    for t, code in enumerate((0, 5, 127)):
+        assert [got[(t, b)] for b in range(7)] == [bool(code >> b & 1) for b in range(7)]
     got = {(int(t), int(b)): float(v) > 0 for t, b, v in second}
-    assert [got[(1, b)] for b in range(6)] == [False] * 5 + [True]     # 32: only c5
-    assert names == ["t_d_0_0", "t_d_1_5", "t_d_2_63", "t_d_0_1", "t_d_1_32", "t_d_2_62"]
+    assert [got[(1, b)] for b in range(7)] == [False] * 6 + [True]     # 64: only c6
+    assert [got[(2, b)] for b in range(7)] == [False, True, True, True, True, True, False]   # 62
+    assert names == ["t_d_0_0", "t_d_1_5", "t_d_2_127", "t_d_0_1", "t_d_1_64", "t_d_2_62"]
     with pytest.raises(ValueError):
-        R.dac_deck("t", "h", "n", "m", [{"inst": "d", "sub": "x", "ops": [(0, 64, 0)]}], 0.665)
+        R.dac_deck("t", "h", "n", "m", [{"inst": "d", "sub": "x", "ops": [(0, 128, 0)]}], 0.665)
 
 
 def test_find_flips_widens_when_its_moves_go_back(monkeypatch):

@@ -72,10 +72,10 @@ def test_slicer_deck_with_one_threshold_part_of_the_dac():
     dac = {"inst": "ds01p0t2", "sub": "part_s01p0_xhi", "thr": 2, "codes": [0, 63, 37]}
     deck, _ = S.slicer_deck("t", "h", "n", "m", [case], [dac], 0.665)
     pins = re.findall(r"^Rc_ds01p0t2_(\d)(\d) (\S+) ", deck, re.M)
-    assert [(int(t), int(b)) for t, b, _ in pins] == [(2, b) for b in range(6)]     # threshold 2's pins only
-    assert [src for _, _, src in pins] == ["vdd" if (37 >> b) & 1 else "0" for b in range(6)]   # LSB first
+    assert [(int(t), int(b)) for t, b, _ in pins] == [(2, b) for b in range(7)]     # threshold 2's pins only
+    assert [src for _, _, src in pins] == ["vdd" if (37 >> b) & 1 else "0" for b in range(7)]   # LSB first
     x = [l for l in deck.splitlines() if l.startswith("xds01p0t2 ")][0].split()
-    assert x[-1] == "part_s01p0_xhi" and x[7:9] == ["ds01p0t2_rhp", "ds01p0t2_rhn"]
+    assert x[-1] == "part_s01p0_xhi" and x[8:10] == ["ds01p0t2_rhp", "ds01p0t2_rhn"]
     s = [l for l in deck.splitlines() if l.startswith("xes01p0t2 ")][0].split()
     assert s[3:5] == ["ds01p0t2_rhp", "ds01p0t2_rhn"]      # refp, refn of the slicer
 
@@ -212,7 +212,7 @@ def test_seed_zq_part_and_code_key():
 
 # ---- the adaptation's bookkeeping -----------------------------------------------------------------------------
 def make_adaptation(tmp_path, train):
-    thr = np.tile(np.linspace(-0.2, 0.2, 64), (3, 1))
+    thr = np.tile(np.linspace(-0.2, 0.2, 128), (3, 1))
     link = {"dac": {"thr_v": np.tile(thr, (4, 1, 1)).tolist()}, "slicer": {"offset_v": np.zeros((4, 3)).tolist()}}
     tgt = {"seed_01": np.array([[-0.09, 0.0, 0.09]] * 4)}
     return A.Adaptation(None, "h", "n", "m", 0.665, str(tmp_path), [("seed_01", 1001)], [0], {"seed_01": link}, tgt,
@@ -246,7 +246,7 @@ def test_adaptation_counts_a_code_end_and_refuses_other_failures(tmp_path):
     ad2 = make_adaptation(tmp_path, lambda ps, wd, steps, overrides: dict(res, fail_code=1))
     with pytest.raises(SimError):
         ad2.adapt("seed_01", off, "r0")
-    ad3 = make_adaptation(tmp_path, lambda ps, wd, steps, overrides: {"status": "pass", "dac": [[64, 31, 52]] * 4})
+    ad3 = make_adaptation(tmp_path, lambda ps, wd, steps, overrides: {"status": "pass", "dac": [[128, 31, 52]] * 4})
     with pytest.raises(SimError):
         ad3.adapt("seed_01", off, "r0")
 

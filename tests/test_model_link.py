@@ -167,7 +167,7 @@ def test_rows_phases_and_symbols_noise_free():
     p = edge_params(levels_v=(-0.125, -0.04, 0.045, 0.125), rise=0.0, vn=1e-3)
     L = link.Link(p)
     sent = np.random.default_rng(5).integers(0, 4, 200)
-    codes = np.array([[11, 32, 53]] * 4)                 # -82, +2, +86 mV
+    codes = np.array([[43, 64, 85]] * 4)                 # -82, +2, +86 mV
     best = mid_code(L)
     d, info = L.sample(sent, codes, best)
     assert d.shape == (info["symbol"].size, 3)
@@ -214,16 +214,18 @@ def test_slot_and_tau_of_each_phase_known():
 
 
 def test_thresholds_are_the_dac_at_its_codes_plus_each_offset():
-    p = edge_params()                                     # DAC of 4 mV a code: thr = 4 mV (code - 31.5)
+    p = edge_params()                                     # DAC of 4 mV a code: thr = 4 mV (code - 63.5)
     off = np.arange(12).reshape(4, 3) * 1e-3
     p["slicer"]["offset_v"] = off
     L = link.Link(p)
-    codes = np.array([[11, 32, 53], [10, 30, 50], [0, 31, 63], [20, 40, 60]])
-    assert np.allclose(L.thresholds(codes), 4e-3 * (codes - 31.5) + off, rtol=0, atol=1e-12)
+    codes = np.array([[11, 64, 100], [10, 30, 50], [0, 63, 127], [20, 40, 60]])
+    assert np.allclose(L.thresholds(codes), 4e-3 * (codes - 63.5) + off, rtol=0, atol=1e-12)
     with pytest.raises(ValueError):
         L.thresholds(codes[:3])
     with pytest.raises(ValueError):
-        L.thresholds(codes + 1)                            # 64 is not a code
+        L.thresholds(codes + 1)                            # 128 is not a code (7 bits)
+    with pytest.raises(ValueError):
+        L.thresholds(codes - 1)                            # nor is -1
 
 
 def test_phase_thresholds_and_offsets_are_per_phase():
@@ -232,8 +234,8 @@ def test_phase_thresholds_and_offsets_are_per_phase():
     p["slicer"]["offset_v"][2][1] = 0.2                   # phase 2's mid slicer never says 1
     L = link.Link(p)
     sent = np.full(64, 3)
-    codes = np.array([[11, 32, 53]] * 4)
-    codes[1][2] = 63                                     # phase 1's high threshold at +126 mV: above level 3
+    codes = np.array([[43, 64, 85]] * 4)
+    codes[1][2] = 95                                     # phase 1's high threshold at +126 mV: above level 3
     d, info = L.sample(sent, codes, mid_code(L))
     ok = info["symbol"] >= 0
     ph = info["phase"]
@@ -281,7 +283,7 @@ def test_jitter_sigma_is_the_stated_sum():
     assert a["sigma_t_s"] == pytest.approx(0.9e-12, abs=1e-18) and b["sigma_t_s"] == 0.0
 
 
-@pytest.mark.parametrize("levels,codes,delay", [([0, 4, 1], [[0, 0, 0]] * 4, 0), ([0, 1], [[0, 0, 64]] * 4, 0),
+@pytest.mark.parametrize("levels,codes,delay", [([0, 4, 1], [[0, 0, 0]] * 4, 0), ([0, 1], [[0, 0, 128]] * 4, 0),
                                                 ([0, 1], [[0, 0]] * 4, 0), ([0, 1], [[0, 0, 0]] * 4, 64),
                                                 ([], [[0, 0, 0]] * 4, 0), ([0, 1.5], [[0, 0, 0]] * 4, 0),
                                                 ([0, 1], [[0, 0, 0]] * 4, 2.5)])

@@ -87,7 +87,7 @@ def test_missing_key_fails(part, key):
         pm.validate(p)
 
 
-@pytest.mark.parametrize("part,key,bad", [("zq", "i_pu_full", np.zeros((2, 71))), ("dac", "thr_v", np.zeros((4, 3, 32))),
+@pytest.mark.parametrize("part,key,bad", [("zq", "i_pu_full", np.zeros((2, 71))), ("dac", "thr_v", np.zeros((4, 2, 128))),
                                           ("slicer", "offset_v", np.zeros((3, 4))),
                                           ("zq", "i_md0_full", np.zeros(70)),
                                           ("link", "levels_v", [0.0, 0.1, float("nan"), 0.3]),

@@ -100,7 +100,8 @@ the receiver by 50 ohm to ground on each leg.
   ratio ladder in the receiver parent (the mid-level of the pad), ibias = the bench's reference current (a current
   sink of 20 uA into the block's ibias pin: the bench pulls 20 uA out of ibias to vss through a current source with
   a large resistor in parallel). outp - outn is the equalised signal, positive for pad above vref.
-- **rx_refdac** (cl0..cl5, cm0..cm5, ch0..ch5, rlp, rln, rmp, rmn, rhp, rhn, vdd, vss): three 6-bit codes; each
+- **rx_refdac** (cl0..cl6, cm0..cm6, ch0..ch6, rlp, rln, rmp, rmn, rhp, rhn, vdd, vss): three 7-bit binary codes
+  (bit 0 the least significant; 128 codes, about 3.1 mV a code at ss over the same +-199.5 mV range); each
   threshold is a differential pair (rXp - rXn) at the common mode that the slicer wants. One for each phase.
 - **rx_slicer** (inp, inn, refp, refn, clk, q, qb, vdd, vss): decides (inp - inn) > (refp - refn) on the rising
   edge of clk; q holds the decision (latched) until the next decision, so it is valid from clk rising + clock-to-q

@@ -8,7 +8,7 @@ the same bench run (blocks/run.py). No code is picked by hand or from a run that
 |---|---|---|---|---|
 | 1 | blocks/zq.py measure_zq | replica tx_driver's branch I-V (each branch alone at code 31, and at 16 to check that conductance is proportional to the code), zq_comparator's references and offset at each rsel, rx_term's I-V at its 16 trim codes | | |
 | 2 | verif/train.py, step zq | | three-point ZQ loop against the ZQ resistor (rtl/zq_cal.sv) | drv_code (mu0 mu1 mu2 md0 md1), term_trim |
-| 3 | blocks/link.py measure_all_link (with blocks/dac.py, blocks/slicer.py, blocks/clock.py) | pulse responses of the TX path (tx_clkbuf, tx_ser4to1, tx_driver at the step-2 codes) through pads, channel, rx_term (step-2 trim) and rx_ctle; rx_refdac's 64 codes; the slicer's offset and effective sampling instant; the forwarded-clock path's delay at the 64 codes, its phase errors and the delay line's jitter from .noise | | |
+| 3 | blocks/link.py measure_all_link (with blocks/dac.py, blocks/slicer.py, blocks/clock.py) | pulse responses of the TX path (tx_clkbuf, tx_ser4to1, tx_driver at the step-2 codes) through pads, channel, rx_term (step-2 trim) and rx_ctle; rx_refdac's 128 codes (7 bits); the slicer's offset and effective sampling instant; the forwarded-clock path's delay at the 64 codes, its phase errors and the delay line's jitter from .noise | | |
 | 4 | verif/train.py, all steps | | ZQ again (the same codes), threshold adaptation of the twelve slicers (rtl/dq_thr_adapt.sv), the delay sweep over 64 codes (rtl/dq_dly_sweep.sv) | dac (4 phases x 3), dly_code |
 | 5 | blocks/zq.py measure_driver | the driver at the step-2 codes: Zout at the four levels, levels into 50 ohm, far-end levels through the channel into rx_term, RLM; again at vdd -5 % / +5 % and 0 / 100 C with the codes frozen | | |
 | 6 | model/report.py | | | the model's sub-eye heights and widths at those codes (estimates) |
