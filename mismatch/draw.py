@@ -27,6 +27,7 @@ SIGMA_PER_FIN_V = 0.015
 N_SEEDS = 20
 SEEDS = [(f"seed_{k:02d}", 1000 + k) for k in range(1, N_SEEDS + 1)]
 ZQ_SEEDS = [(f"zq_seed_{k:02d}", 2000 + k) for k in range(1, N_SEEDS + 1)]
+CODE_BITS = 7                 # rx_refdac's code width (mismatch/search.py CODE_BITS, model.params.DAC_BITS)
 
 
 def draw_delvtrand(rng, nfins, sigma_per_fin=SIGMA_PER_FIN_V):
@@ -165,21 +166,22 @@ def predicted_offset(slicer_devs, dvt):
 
 def dac_parts(subs, name="rx_refdac"):
     """[(instance, subckt)] of the three threshold parts of the DAC (low, mid, high) in its netlist: each X line of
-    subckt name must connect that threshold's six code ports and its two outputs (the cell's ports in the order
-    cl0..cl5 cm0..cm5 ch0..ch5 rlp rln rmp rmn rhp rhn vdd vss) in that order, and vdd vss, and nothing else. The
+    subckt name must connect that threshold's CODE_BITS code ports and its two outputs (the cell's ports in the order
+    cl0..cl6 cm0..cm6 ch0..ch6 rlp rln rmp rmn rhp rhn vdd vss) in that order, and vdd vss, and nothing else. The
     copy of part t of a mismatched DAC copy name_SUFFIX is subckt + '_SUFFIX_' + instance (mismatched_copy)."""
     if name not in subs:
         raise ValueError(f"no subckt {name} in the netlist")
     ports = [t for t in subs[name][0].split()[2:] if "=" not in t]
-    if len(ports) != 26:
-        raise ValueError(f"{name} has {len(ports)} ports, want 18 code pins, 6 outputs, vdd, vss")
+    nb = CODE_BITS
+    if len(ports) != 3 * nb + 8:
+        raise ValueError(f"{name} has {len(ports)} ports, want {3 * nb} code pins, 6 outputs, vdd, vss")
     xs = [line.split() for line in subs[name][1] if line[:1].upper() == "X"]
     if len(xs) != 3:
         raise ValueError(f"{name} has {len(xs)} subcircuit instances, want one a threshold")
     out = []
     for t, tok in enumerate(xs):
         nets = [x for x in tok[1:-1] if "=" not in x]
-        want = ports[6 * t:6 * t + 6] + ports[18 + 2 * t:20 + 2 * t] + ports[24:26]
+        want = ports[nb * t:nb * t + nb] + ports[3 * nb + 2 * t:3 * nb + 2 + 2 * t] + ports[3 * nb + 6:3 * nb + 8]
         if [x.lower() for x in nets] != [x.lower() for x in want]:
             raise ValueError(f"{name}: instance {tok[0]} connects {nets}, not threshold {t}'s {want}")
         out.append((tok[0].lower(), tok[-1].lower()))

@@ -38,14 +38,14 @@ def test_zq_seeds_have_their_own_rule():
 
 # ---- the DAC's threshold parts --------------------------------------------------------------------------------
 DAC_TEXT = """
-.subckt part c0 c1 c2 c3 c4 c5 p n vdd vss
+.subckt part c0 c1 c2 c3 c4 c5 c6 p n vdd vss
 Nx1 p c0 vss vss nmos_slvt l=20n nfin=4
-Nx2 n c5 vss vss nmos_slvt l=20n nfin=4
+Nx2 n c6 vss vss nmos_slvt l=20n nfin=4
 .ends
-.subckt rx_refdac cl0 cl1 cl2 cl3 cl4 cl5 cm0 cm1 cm2 cm3 cm4 cm5 ch0 ch1 ch2 ch3 ch4 ch5 rlp rln rmp rmn rhp rhn vdd vss
-Xlo cl0 cl1 cl2 cl3 cl4 cl5 rlp rln vdd vss part
-Xmid cm0 cm1 cm2 cm3 cm4 cm5 rmp rmn vdd vss part
-Xhi ch0 ch1 ch2 ch3 ch4 ch5 rhp rhn vdd vss part
+.subckt rx_refdac cl0 cl1 cl2 cl3 cl4 cl5 cl6 cm0 cm1 cm2 cm3 cm4 cm5 cm6 ch0 ch1 ch2 ch3 ch4 ch5 ch6 rlp rln rmp rmn rhp rhn vdd vss
+Xlo cl0 cl1 cl2 cl3 cl4 cl5 cl6 rlp rln vdd vss part
+Xmid cm0 cm1 cm2 cm3 cm4 cm5 cm6 rmp rmn vdd vss part
+Xhi ch0 ch1 ch2 ch3 ch4 ch5 ch6 rhp rhn vdd vss part
 .ends
 """
 
@@ -59,11 +59,20 @@ def test_dac_parts_map_each_threshold():
 
 
 def test_dac_parts_refuse_a_crossed_instance():
-    bad = DAC_TEXT.replace("Xmid cm0 cm1 cm2 cm3 cm4 cm5 rmp rmn", "Xmid cm0 cm1 cm2 cm3 cm4 cm5 rmn rmp")
+    bad = DAC_TEXT.replace("Xmid cm0 cm1 cm2 cm3 cm4 cm5 cm6 rmp rmn", "Xmid cm0 cm1 cm2 cm3 cm4 cm5 cm6 rmn rmp")
     with pytest.raises(ValueError):
         D.dac_parts(D.read_subckts(bad))
     with pytest.raises(ValueError):
         D.dac_parts(D.read_subckts(DAC_TEXT.replace("Xhi ch0", "Rhi ch0")))
+
+    with pytest.raises(ValueError):                            # a 6-bit DAC (one code pin a threshold short)
+        D.dac_parts(D.read_subckts(DAC_TEXT.replace(" cl6", "").replace(" cm6", "").replace(" ch6", "")))
+
+
+def test_dac_parts_of_the_cell():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    subs = D.read_subckts(open(os.path.join(root, "cells", "rx_refdac.sp")).read())
+    assert D.dac_parts(subs) == [("xlo", "rx_refdac_thr"), ("xmid", "rx_refdac_thr"), ("xhi", "rx_refdac_thr")]
 
 
 def test_slicer_deck_with_one_threshold_part_of_the_dac():
