@@ -32,3 +32,10 @@ the model's DAC table (128 codes) and the mismatch bench's code range.
 - The model at that run's parameters (phase 2's high slicer, its trained instant, codes either side of 88, not a
   bench): code 86 0.126 UI, 87 0.157 UI, 88 0.164 UI, 89 0.133 UI, 90 0.099 UI. One 6-bit step (two 7-bit codes)
   still moves the width by 0.03 to 0.06 UI.
+- The `blocks` bench at tt_0p70V_25C (signoff sim, 723 s wall, 1149 CPU s): subeye_width_ui 0.293 UI, the worst
+  phase 1's high slicer at code 87 (margins 9.1 / 11.8 ps), best fixed threshold 0.305 UI; codes 35 / 61-62 / 87,
+  delay code 36 at ss and 18 at tt; training passed. Not run at ff_0p735V_0C, nor the lane.
+- The mismatch bench, a small case only to see it run (mismatch/run.py --seeds 2 --zq-seeds 1 --phases 1 on the
+  ss_0p665V_100C header and netlist of the blocks run above, MISMATCH_JOBS=2; not the row's case of 20 seeds and
+  twelve slicers): threshold_error_mv 2.68 over six slicers, DAC step 3.142 mV, range +-199.49 mV, adapted codes
+  22 to 96 (no code end), 1481 CPU s.
