@@ -299,9 +299,10 @@ def slot_shifts(t, y, levels_v, edges, plan, dt=DT):
     slot-0 edges predict on the whole sequence; slot k's shift is its lag less slot 0's lag of the same direction
     in the section."""
     from model.link import Link
+    from model.params import DAC_CODES
     lv = np.asarray(levels_v, dtype=float)
     part = {"ui_s": UI, "dt_s": dt, "levels_v": lv.tolist(), "edges_v": edges, "slot_shift_s": np.zeros((4, 2))}
-    dummy = {"vdd": 0.7, "link": part, "dac": {"thr_v": np.zeros((4, 3, 64))},
+    dummy = {"vdd": 0.7, "link": part, "dac": {"thr_v": np.zeros((4, 3, DAC_CODES))},
              "slicer": {"offset_v": np.zeros((4, 3)), "aperture_s": 0.0},
              "clock": {"path_delay_s": np.zeros(64), "fwd_clock_phase_s": 0.0, "phase_error_s": np.zeros(4),
                        "jitter_rms_s": 0.0},

@@ -39,9 +39,7 @@ the logic's own cases. Times are seconds, voltages volts, currents amperes.
 
     dac:
       thr_v          [4][3][K]   differential threshold (refp - refn) of phase p, threshold t (low, mid, high) at
-                                 each code; K = DAC_CODES (128, 7 bits) wherever codes are trained or judged
-                                 (check_dac_codes; validate() takes any K, since a part whose decisions are not
-                                 used, such as the edge fit's own Link in blocks/tx_edges.py, carries a dummy)
+                                 each code; K = DAC_CODES (128, 7 bits: validate and check_dac_codes)
     slicer:
       offset_v       [4][3]  input-referred offset of each slicer (decides 1 when x > thr + offset)
       aperture_s     float   the slicer's effective sampling instant after its clock's mid-swing crossing
@@ -77,7 +75,8 @@ REQUIRED = {
 }
 SHAPES = {
     ("zq", "i_pu_full"): (3, None), ("zq", "refs_v"): (3,), ("link", "levels_v"): (4,),
-    ("link", "edges_v"): (4, 4, None), ("link", "slot_shift_s"): (4, 2), ("dac", "thr_v"): (4, 3, None), ("slicer", "offset_v"): (4, 3),
+    ("link", "edges_v"): (4, 4, None), ("link", "slot_shift_s"): (4, 2), ("dac", "thr_v"): (4, 3, DAC_CODES),
+    ("slicer", "offset_v"): (4, 3),
     ("clock", "path_delay_s"): (64,), ("clock", "phase_error_s"): (4,),
 }
 
