@@ -104,10 +104,15 @@ def run_parts(calls, jobs, start_order=()):
 def measure_all_link(header, netlist, d, vdd, driver_codes, term_trim=None, jobs=None):
     """Parts link, dac, slicer, clock and noise of one corner (transistors), each in a sub-folder of d.
 
-    The four benches run side by side (run_parts), jobs at once (default: IPAM_JOBS, jobs_from_env); a failure of
+    The held levels come first (tx_edges.held_levels, which raises LinkNotPam4 when they do not rise); then the
+    four benches run side by side (run_parts), jobs at once (default: IPAM_JOBS, jobs_from_env); a failure of
     any fails the call with that part's error. Each part's check carries its CPU seconds (cpu_s: its ngspice runs)
     and its wall seconds (wall_s); both are printed, a line a part, and the four parts' wall seconds together."""
     jobs = jobs_from_env() if jobs is None else int(jobs)
+    # the held levels first (operating points, a few CPU seconds): a link that can carry no PAM4 at these codes
+    # (LinkNotPam4) needs none of the four benches, which take minutes; part link runs them again in its folder
+    _, _, cpu_levels = tx_edges.held_levels(header, netlist, os.path.join(d, "levels"), driver_codes, term_trim)
+    print(f"# held levels at the CTLE output rise: {cpu_levels:.1f} CPU s", flush=True)
     calls = {"link": (tx_edges.measure_edges, (header, netlist, os.path.join(d, "link"), vdd, driver_codes,
                                                term_trim)),
              "dac": (bdac.measure_dac, (header, netlist, os.path.join(d, "dac"), vdd)),

@@ -344,11 +344,11 @@ def slot_shifts(t, y, levels_v, edges, plan, dt=DT):
     return shift, check
 
 
-def measure_edges(header, netlist, d, vdd, driver_codes, term_trim=None, plan=None):
-    """Part 'link' (transistors): the held levels (operating points), the slot-0 edges and the slot shifts."""
+def held_levels(header, netlist, d, driver_codes, term_trim=None):
+    """The held levels at the CTLE output (levels_deck's operating points, in folder d): (levels, codes, CPU
+    seconds). Raises LinkNotPam4 when they do not rise: a link that can carry no PAM4 at these codes."""
     os.makedirs(d, exist_ok=True)
     common.write_spiceinit(d)
-    plan = plan or EdgePlan()
     codes = {b: int(driver_codes[b]) for b in ldeck.BRANCHES}
     for b, v in codes.items():
         if not 0 <= v < 32:
@@ -358,6 +358,13 @@ def measure_edges(header, netlist, d, vdd, driver_codes, term_trim=None, plan=No
     lv = [f[f"level_{a}"] for a in range(4)]
     if not all(b > a for a, b in zip(lv, lv[1:])):
         raise common.LinkNotPam4(f"the held levels at the CTLE output do not rise: {lv}")
+    return lv, codes, cpu
+
+
+def measure_edges(header, netlist, d, vdd, driver_codes, term_trim=None, plan=None):
+    """Part 'link' (transistors): the held levels (operating points), the slot-0 edges and the slot shifts."""
+    plan = plan or EdgePlan()
+    lv, codes, cpu = held_levels(header, netlist, d, driver_codes, term_trim)
     wave = os.path.join(d, "edges_wave.txt")
     text, vecs = edge_deck(header, netlist, codes, term_trim, plan, wave)
     cpu += _run(d, "edges", lane_integration(text))
