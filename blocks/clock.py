@@ -3,11 +3,8 @@ line's 64 codes (path_delay_s), the divider's phase errors and the delay line's 
 
 The whole path at code 0 (source to ck0, the divider's start after its reset: clock_front_deck), then clk_delay
 at each code on the recorded clk_rx output, with its divider as the load (line_delays, clock_line_deck); jitter
-from .noise (threshold_deck, noise_deck, delay_line_jitter, jitter_from_noise). The front run and the lines are
-integrated as the lane is (Gear, 2 ps: blocks/decks.py lane_integration), as the edge responses are: the model's
-clock and data then share the lane's integration, whose clock path runs about 1 to 2.3 ps later than at the kit's 1 ps
-trapezoid (ss_0p665V_100C, codes 63 and 0; docs/failures/ci-cpu-budget.md), and each line costs about 0.6 of its CPU
-there. The decks are written, run and read as blocks/decks.py says; the arithmetic (edges, the divider's delay, parity and phases, the jitter sum) has pytest
+from .noise (threshold_deck, noise_deck, delay_line_jitter, jitter_from_noise). The decks are written, run and read as
+blocks/decks.py says; the arithmetic (edges, the divider's delay, parity and phases, the jitter sum) has pytest
 cases in tests/test_blocks_clock.py.
 """
 import math
@@ -24,7 +21,7 @@ if ROOT not in sys.path:
 
 from blocks import common                       # noqa: E402
 from blocks.decks import (UI, T7, T35, T0, T_RST, RAMP, R_SRC_CLK, R_SRC_FWD, PHASES,   # noqa: E402
-                          MeasureError, read_figures, _hdr, _run, _tran_lines, lane_integration)
+                          MeasureError, read_figures, _hdr, _run, _tran_lines)
 from lane import deck as ldeck                  # noqa: E402
 from measure.waveform import crossings          # noqa: E402
 from measure.wrdata import read_wrdata          # noqa: E402
@@ -94,7 +91,7 @@ def clock_front_deck(header, netlist, wave_file, fwd, root=ROOT):
               f"Cw{ck} {ck} 0 {{4f*wload}}"]
     vecs = (["v(fp_s)", "v(fp_far)", "v(fn_far)", "v(ck)", "v(ckb)", "v(dck)", "v(rst)"]
             + [f"v({ck})" for ck in PHASES])
-    return lane_integration("\n".join(L + _tran_lines(vecs, FRONT_STOP, wave_file)) + "\n"), vecs
+    return "\n".join(L + _tran_lines(vecs, FRONT_STOP, wave_file)) + "\n", vecs
 
 
 def replay_segment(t, ck, ckb, vdd, t_from=REPLAY_FROM, length=REPLAY_LEN, dt=1e-12, lead=20e-12):
@@ -109,8 +106,7 @@ def replay_segment(t, ck, ckb, vdd, t_from=REPLAY_FROM, length=REPLAY_LEN, dt=1e
     return g, np.interp(t_a + g, t, ck), np.interp(t_a + g, t, ckb)
 
 
-def clock_line_deck(header, netlist, g, ck, ckb, wave_file, vdd, code, probe=False, t_stop=None, root=ROOT,
-                    lane=True):
+def clock_line_deck(header, netlist, g, ck, ckb, wave_file, vdd, code, probe=False, t_stop=None, root=ROOT):
     """clk_delay at one code (static code pins), into clk_div2quad (reset held: its clock inputs load the line as in
     the lane), driven by the clk_rx output ck, ckb recorded in the front run (where this very line at code 0 and
     seven more line inputs loaded it), replayed from 20 ps before a rising edge of ck (times g from the
@@ -136,18 +132,16 @@ def clock_line_deck(header, netlist, g, ck, ckb, wave_file, vdd, code, probe=Fal
     vecs = ["v(ck)", "v(o)"] + ([f"v(xl.n{k}a)" for k in range(17)] if probe else [])
     L += [".save " + " ".join(vecs), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
           f"tran 1p {t_end:.6e} 0 1p", f"wrdata {wave_file} " + " ".join(vecs), "rusage totiter", ".endc", ".end"]
-    text = "\n".join(L) + "\n"
-    return (lane_integration(text) if lane else text), vecs
+    return "\n".join(L) + "\n", vecs
 
 
 def line_delays(header, netlist, d, g, ck, ckb, vdd, d_start, probe_codes=(0, 63), codes=range(N_CODES)):
-    """ck -> out of clk_delay at each code (line_delays_replay), one run a code (clock_line_deck, the lane's
-    integration), in code order; and the chain's edge slopes (edge_slopes: n0a .. n16a, out) at probe_codes, each
-    from one more run at the kit's 1 ps trapezoid (clock_probe_CODE).
+    """ck -> out of clk_delay at each code (line_delays_replay), one run a code (clock_line_deck), in code order;
+    and the chain's edge slopes (edge_slopes: n0a .. n16a, out) at probe_codes.
 
     Each run stops TRIM_AFTER after where the code before put its timed out edge (d_start, the front run's
-    code 0, for the first): a transient's time points up to its stop do not depend on where it stops (the
-    lane's maximum step, the same replay), so the delay is the one a run to the replay's end gives, at a fraction of
+    code 0, for the first): a transient's time points up to its stop do not depend on where it stops (1 ps
+    maximum step, the same replay), so the delay is the one a run to the replay's end gives, at a fraction of
     its CPU (the line's first REPLAY_EDGE - 1 periods are run either way). A run whose timed edge does not lie at
     least TRIM_TAIL before its stop, or whose edges can not be read, is run again to the replay's end (a code
     step of more than TRIM_AFTER - TRIM_TAIL); those codes are returned. Returns (delays, {code: slopes},
@@ -162,7 +156,7 @@ def line_delays(header, netlist, d, g, ck, ckb, vdd, d_start, probe_codes=(0, 63
         name = f"clock_line_{c}"
         wave = os.path.join(d, name + ".txt")
         for t_stop in (R + d_prev + TRIM_AFTER, None):
-            text, vecs = clock_line_deck(header, netlist, g, ck, ckb, wave, vdd, c, False, t_stop)
+            text, vecs = clock_line_deck(header, netlist, g, ck, ckb, wave, vdd, c, c in probe_codes, t_stop)
             cpu += _run(d, name, text)
             w = read_wrdata(wave, expect=vecs)
             try:
@@ -170,6 +164,9 @@ def line_delays(header, netlist, d, g, ck, ckb, vdd, d_start, probe_codes=(0, 63
                 if t_stop is not None and w["time"][-1] < Rw + dl[0] + TRIM_TAIL:
                     raise MeasureError(f"code {c}: the timed out edge at {(Rw + dl[0]) * 1e12:.1f} ps lies less "
                                        f"than {TRIM_TAIL * 1e12:.0f} ps before the run's end")
+                if c in probe_codes:
+                    nodes = [w[f"v(xl.n{k}a)"] for k in range(17)] + [w["v(o)"]]
+                    slopes[c] = edge_slopes(w["time"], nodes, vdd, Rw, first_rising=False)[1]
                 break
             except MeasureError:
                 if t_stop is None:
@@ -177,18 +174,6 @@ def line_delays(header, netlist, d, g, ck, ckb, vdd, d_start, probe_codes=(0, 63
                 again.append(c)
         out.append(float(dl[0]))
         d_prev = out[-1]
-        if c in probe_codes:
-            # the chain's edge slopes, which set the jitter estimate, from a run at the kit's 1 ps trapezoid to the
-            # replay's end: Gear's damping at the lane's 2 ps step flattens the edges (at ss_0p665V_100C the
-            # jitter estimate read 0.483 ps from the lane's integration against 0.415 ps from the kit's step)
-            name_p = f"clock_probe_{c}"
-            wave_p = os.path.join(d, name_p + ".txt")
-            text, vecs = clock_line_deck(header, netlist, g, ck, ckb, wave_p, vdd, c, True, None, lane=False)
-            cpu += _run(d, name_p, text)
-            w = read_wrdata(wave_p, expect=vecs)
-            Rw, _ = line_delays_replay(w["time"], w["v(ck)"], [w["v(o)"]], vdd)
-            nodes = [w[f"v(xl.n{k}a)"] for k in range(17)] + [w["v(o)"]]
-            slopes[c] = edge_slopes(w["time"], nodes, vdd, Rw, first_rising=False)[1]
     return np.array(out), slopes, cpu, again
 
 

@@ -255,15 +255,10 @@ def _fake_line_runs(monkeypatch, tmp_path, delay_of, vdd=0.7):
 
     def run(d, name, text):
         code = int(re.search(r"at code (\d+) ", text).group(1))
-        tran = re.search(r"^tran (\d)p (\S+) 0 (\d)p$", text, flags=re.M)
-        t_end = float(tran.group(2))
-        gear = re.search(r"^\.options method=gear$", text, flags=re.M) is not None
-        # the delay runs at the lane's integration (2 ps Gear), the probe runs at the kit's 1 ps trapezoid
-        kind = {("2", True): "lane", ("1", False): "kit"}[(tran.group(1), gear)]
+        t_end = float(re.search(r"^tran 1p (\S+) 0 1p$", text, flags=re.M).group(1))
         wave = re.search(r"^wrdata (\S+) (.*)$", text, flags=re.M)
         vecs = wave.group(2).split()
-        stops.append((code, t_end) if name.startswith("clock_line_") else (name, kind, t_end))
-        assert kind == ("lane" if name.startswith("clock_line_") else "kit")
+        stops.append((code, t_end))
         t = g[g <= t_end * (1 + 1e-9)]
         dl = delay_of(code)
         cols = {"v(ck)": ck[:t.size], "v(o)": np.zeros_like(t)}
@@ -304,13 +299,8 @@ def test_line_delays_stop_after_the_edge_and_run_again_past_a_jump(monkeypatch, 
         want.append((c, R + table[c - 1] + C.TRIM_AFTER))
         if c == 5:
             want.append((5, g[-1]))
-    lines = [x for x in stops if len(x) == 2]
-    probes = [x for x in stops if len(x) == 3]
-    assert [c for c, _ in lines] == [c for c, _ in want]
-    assert np.allclose([t * PS for _, t in lines], [t * PS for _, t in want], rtol=0, atol=0.01)
-    # the probe codes' slopes from one more run each, at the kit's step, to the replay's end
-    assert [(n, k) for n, k, _ in probes] == [("clock_probe_0", "kit"), ("clock_probe_7", "kit")]
-    assert all(abs(t - g[-1]) * PS < 0.01 for _, _, t in probes)
+    assert [c for c, _ in stops] == [c for c, _ in want]
+    assert np.allclose([t * PS for _, t in stops], [t * PS for _, t in want], rtol=0, atol=0.01)
     assert sorted(slopes) == [0, 7] and slopes[0].size == 18 and cpu == len(stops)
 
 
@@ -330,11 +320,10 @@ def test_clock_line_deck_code_pins_stop_and_probes():
     text, vecs = C.clock_line_deck("h.sp", "n.sp", g, ck, ckb, "w.txt", 0.7, 37, probe=True, t_stop=0.5e-9)
     pins = [int(m) for m in re.findall(r"^Vc\d c\d 0 \{vdd\*(\d)\}$", text, flags=re.M)]
     assert pins == [1, 0, 1, 0, 0, 1]            # 37 = 0b100101, c0 first
-    assert re.search(r"^tran 2p 5\.000000e-10 0 2p$", text, flags=re.M)
-    assert re.search(r"^\.options method=gear$", text, flags=re.M)      # the lane's integration
+    assert re.search(r"^tran 1p 5\.000000e-10 0 1p$", text, flags=re.M)
     assert "v(xl.n16a)" in vecs and vecs[:2] == ["v(ck)", "v(o)"]
     text2, vecs2 = C.clock_line_deck("h.sp", "n.sp", g, ck, ckb, "w.txt", 0.7, 0, t_stop=5e-9)
-    assert re.search(rf"^tran 2p {g[-1]:.6e} 0 2p$", text2, flags=re.M)     # never past the replay
+    assert re.search(rf"^tran 1p {g[-1]:.6e} 0 1p$", text2, flags=re.M)     # never past the replay
     assert vecs2 == ["v(ck)", "v(o)"]
 
 

@@ -23,16 +23,21 @@ kit's 1 ps trapezoid.
 ## Tried, and kept or left
 | change | CPU | what it moved | kept |
 |---|---|---|---|
-| clock front run and lines at the lane's integration (Gear, 2 ps), as the edge run already was | clock part 354 -> 223 CPU s (with the two probe runs below) | path delays +1.25 to +2.69 ps (codes 63 and 0): the lane's own clock path runs that much later than at 1 ps trapezoid, so the model's clock now follows the lane's; steps 1.44 to 2.45 ps (1.49 to 2.44 before) | yes |
-| the same for the probe codes' edge slopes (jitter from .noise) | - | jitter estimate 0.483 ps against 0.415 ps: Gear's damping flattens the edges that divide the noise | no: codes 0 and 63 get one more run each at the kit's 1 ps trapezoid for their slopes |
+| clock front run and lines at the lane's integration (Gear, 2 ps), as the edge run already is, with the probe codes' slopes from two more runs at 1 ps trapezoid (Gear's damping had raised the jitter estimate from 0.415 to 0.483 ps) | clock part 354 -> 223 CPU s | path delays +1.25 to +2.69 ps (codes 63 and 0); then the lane at ss_0p665V_100C (signoff sim lane, 368 bits) put the model's instants 1.9 to 2.5 ps after the lane's slicers' own, against 0.0 to 0.6 ps with the lines at 1 ps trapezoid (CI's run of 8480838): in the lane's deck the clock path shares its time steps with every other block's edges, so it runs finer than an isolated line at a flat 2 ps, and the isolated Gear line is late against it | no: reverted; the lines stay at the kit's 1 ps trapezoid |
 | edge tails with a 5 ps largest step (ngspice's own step control below it) | 28.7 -> 7.6 CPU s | 0.027 mV at worst from 8 UI after the step on (the part that the fit and the continuation use), 0.52 mV in the first UI (used by no edge) | yes |
 | edge run with HOLD = 8 UI (a third shorter) | - | refused by the run's own check: edge 0 -> 3's window's last 4 UI miss the tail's shape by 5.98 mV rms (limit 1 mV): the TX path still moves the response there | no |
 | clock lines timed on the third edge of the replay instead of the fourth | - | code 63 at ss: 224.5, 223.1, 222.4 ps on edges 2, 3, 4 (the switched loads' gate nets still settle): the third edge is 0.7 ps further from the running line than the fourth | no |
 | the lane over one PRBS7 period and 18 symbols (23 words, 184 symbols, 368 bits) instead of two periods (37 words) | about 0.62 of the lane's transient | 145 symbols compared (the row asks 127): every pattern of the period once | yes |
 
-After the kept changes, blocks alone at ss_0p665V_100C: 12.4 CPU minutes (8.0 minutes wall), parts 507.5 CPU s
-(link 245, clock 223, slicer 28, dac 12); subeye_width 0.1424 UI (0.1429 before), the trained delay code 35 (36),
-Zout and RLM unchanged.
+With all of these (the clock lines' change among them), blocks alone at ss_0p665V_100C took 12.4 CPU minutes (8.0
+minutes wall), parts 507.5 CPU s (link 245, clock 223, slicer 28, dac 12); subeye_width 0.1424 UI (0.1429 before),
+the trained delay code 35 (36), Zout and RLM unchanged. Without the clock lines' change the parts come to about 640
+CPU s. The lane at ss_0p665V_100C over 368 bits: 145 symbols compared, 0 errors, 3.5 CPU s a bit on a shared machine
+(1325 s of wall for the transient).
+
+A bench that finds its link unable to carry PAM4 at its codes (LinkNotPam4: the held levels do not rise) now stops
+before the four link benches start (the held levels are taken first, a few CPU seconds), which a fault of the ZQ
+path makes cheap.
 
 ## Still open
 The whole CI stays above the budget of about 150 CPU minutes: the nine block stages (about 11 CPU minutes each)
