@@ -127,7 +127,7 @@ def _tran_lines(vecs, t_stop, wave_file):
 
 def lane_integration(text):
     """The deck with the lane's integration (lane/deck.py: Gear, TMAX) in place of _tran_lines' 1 ps trapezoid: for
-    the decks whose figures the model puts beside the lane's (the edge responses, the clock path), so that the two
+    the edge responses, which the model superposes into the waveform that it puts beside the lane's, so that the two
     share the integration."""
     tmax = f"{ldeck.TMAX * 1e12:g}p"
     lines = []

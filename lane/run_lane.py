@@ -25,11 +25,8 @@ from lane import deck, analyse          # noqa: E402
 from blocks import common               # noqa: E402
 from measure.wrdata import read_wrdata, WaveformError   # noqa: E402
 
-NWORDS = 23            # 184 symbols sent (368 bits); received symbols after a 32-symbol run-in are compared up to
-                       # 8 before the end: 145, one whole PRBS7 period (127) and 18 more, so that every pattern of
-                       # the period is compared once at every corner with room for a latency a few symbols longer
-                       # (the wire-load study's ss run compared 8 fewer). Two periods (37 words, 592 bits) cost
-                       # 1.6 times the CPU, the lane's largest share of CI's (docs/failures/ci-cpu-budget.md)
+NWORDS = 37            # 296 symbols sent (592 bits); received symbols after a run-in are compared: 257 at tt
+                       # (symbols 31 to 287), over two PRBS7 periods (254)
 BENCH_FILE = os.path.join(ROOT, "lane", "codes.toml")
 
 

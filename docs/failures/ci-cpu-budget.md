@@ -16,9 +16,8 @@ minutes.
 
 ## Cause
 Every bench simulates what it reports (benches share no results), so the block stage's cost is paid nine times, and
-the lane's transient is device evaluation of about 3000 BSIM-CMG transistors at the lane's 2 ps Gear step. The
-lane compared two whole PRBS7 periods; the clock path's lines and its front run, and the edge tails, ran at the
-kit's 1 ps trapezoid.
+the lane's transient is device evaluation of about 3000 BSIM-CMG transistors at the lane's 2 ps Gear step over two
+whole PRBS7 periods; the edge tails ran at the kit's 1 ps everywhere, although only their slow part is used.
 
 ## Tried, and kept or left
 | change | CPU | what it moved | kept |
@@ -27,13 +26,13 @@ kit's 1 ps trapezoid.
 | edge tails with a 5 ps largest step (ngspice's own step control below it) | 28.7 -> 7.6 CPU s | 0.027 mV at worst from 8 UI after the step on (the part that the fit and the continuation use), 0.52 mV in the first UI (used by no edge) | yes |
 | edge run with HOLD = 8 UI (a third shorter) | - | refused by the run's own check: edge 0 -> 3's window's last 4 UI miss the tail's shape by 5.98 mV rms (limit 1 mV): the TX path still moves the response there | no |
 | clock lines timed on the third edge of the replay instead of the fourth | - | code 63 at ss: 224.5, 223.1, 222.4 ps on edges 2, 3, 4 (the switched loads' gate nets still settle): the third edge is 0.7 ps further from the running line than the fourth | no |
-| the lane over one PRBS7 period and 18 symbols (23 words, 184 symbols, 368 bits) instead of two periods (37 words) | about 0.62 of the lane's transient | 145 symbols compared (the row asks 127): every pattern of the period once | yes |
+| the lane over one PRBS7 period and 18 symbols (23 words, 184 symbols, 368 bits) instead of two periods (37 words) | about 0.62 of the lane's transient | 145 symbols compared (the row asks 127), 0 errors; but the worst sub-eye height at ss read 46.5 mV against 42.9 over 257 symbols: the period (127 symbols) is odd, so each period puts every pattern on another of the four phases' slicers, and one period shows each slicer about 36 symbols instead of 64, a kinder worst | no: reverted; the lane compares two periods |
 
 With all of these (the clock lines' change among them), blocks alone at ss_0p665V_100C took 12.4 CPU minutes (8.0
 minutes wall), parts 507.5 CPU s (link 245, clock 223, slicer 28, dac 12); subeye_width 0.1424 UI (0.1429 before),
 the trained delay code 35 (36), Zout and RLM unchanged. Without the clock lines' change the parts come to about 640
-CPU s. The lane at ss_0p665V_100C over 368 bits: 145 symbols compared, 0 errors, 3.5 CPU s a bit on a shared machine
-(1325 s of wall for the transient).
+CPU s. The lane at ss_0p665V_100C over 368 bits (the trial above): 145 symbols compared, 0 errors, 3.5 CPU s a bit on
+a shared machine (1325 s of wall for the transient).
 
 A bench that finds its link unable to carry PAM4 at its codes (LinkNotPam4: the held levels do not rise) now stops
 before the four link benches start (the held levels are taken first, a few CPU seconds), which a fault of the ZQ
