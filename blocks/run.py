@@ -203,6 +203,13 @@ def main():
     ap.add_argument("--netlist")
     ap.add_argument("--dir")
     a = ap.parse_args()
+    # IPAM_NICE_BLOCKS / IPAM_NICE_LANE: a niceness for this bench and its ngspice runs (.ci/run lowers bench
+    # blocks' priority, so that the lane benches, CI's longest path, get the cores first); unset: unchanged
+    nice = os.environ.get(f"IPAM_NICE_{a.bench.upper()}", "").strip()
+    if nice:
+        if not re.fullmatch(r"\d+", nice):
+            common.fail(a.bench, f"IPAM_NICE_{a.bench.upper()} = {nice!r}: want a whole number of 0 or more")
+        os.nice(int(nice))
     try:
         header, netlist, d, corner, vdd = common.signoff_env(a.header, a.netlist, a.dir)
         common.write_spiceinit(d)

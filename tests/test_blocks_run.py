@@ -8,7 +8,11 @@ from blocks import common
 from blocks import run as brun
 
 
-def _main(monkeypatch, bench, exc):
+def _main(monkeypatch, bench, exc, nice=None):
+    for b in ("BLOCKS", "LANE"):
+        monkeypatch.delenv(f"IPAM_NICE_{b}", raising=False)
+    if nice is not None:
+        monkeypatch.setenv(f"IPAM_NICE_{bench.upper()}", nice)
     monkeypatch.setattr(common, "signoff_env", lambda *a: ("h.sp", "n.sp", "/tmp", "ss_0p665V_100C", 0.665))
     monkeypatch.setattr(common, "write_spiceinit", lambda d: None)
 
@@ -40,3 +44,13 @@ def test_a_failed_measurement_or_simulation_fails_blocks(monkeypatch, exc):
     with pytest.raises(SystemExit) as e:
         _main(monkeypatch, "blocks", exc)
     assert e.value.code == 1
+
+
+def test_nice_from_the_environment_and_a_garbled_value_fails(monkeypatch):
+    seen = []
+    monkeypatch.setattr(brun.os, "nice", lambda n: seen.append(n))
+    _main(monkeypatch, "blocks", common.LinkNotPam4("levels do not rise"), nice="10")
+    assert seen == [10]
+    with pytest.raises(SystemExit) as e:
+        _main(monkeypatch, "blocks", common.LinkNotPam4("levels do not rise"), nice="ten")
+    assert e.value.code == 1 and seen == [10]
