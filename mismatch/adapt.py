@@ -3,7 +3,7 @@ the mismatched DACs measured at the codes it lands on, and the effective thresho
 
 Adaptation of a seed: verif/train.py train(steps=("threshold",)) on the seed's link (its CTLE's shift applied) with
 its slicers' offsets in slicer.offset_v and its DACs' transfer in dac.thr_v, the delay code held. A seed whose model
-is the same as in an earlier round is not trained again (the training is seeded, so it would land on the same
+is the same as in any earlier round is not trained again (the training is seeded, so it would land on the same
 codes).
 The DACs: each mismatched DAC is measured (operating points, its outputs loaded by slicer reference inputs) at the
 codes that the nearest-code rule gives and three either side before the first adaptation, then at any code the
@@ -40,7 +40,7 @@ class Adaptation:
         self.thr_mm = {(n, p): thr_nom.copy() for n in self.seeds for p in self.phases}
         self.measured = {(n, p): [set(), set(), set()] for n in self.seeds for p in self.phases}
         self.code_end_fail = set()
-        self.cache = {}            # seed -> (model text, codes): a model trained before is not trained again
+        self.cache = {}            # (seed, model text) -> codes: a model trained before is not trained again
         self.trains = 0
         self.dac_rounds = 0
         self.jobs = jobs
@@ -56,8 +56,8 @@ class Adaptation:
     def adapt(self, n, offset, label):
         ps = self.seed_params(n, offset)
         text = json.dumps(ps, sort_keys=True)
-        if n in self.cache and self.cache[n][0] == text:
-            return self.cache[n][1]
+        if (n, text) in self.cache:
+            return self.cache[(n, text)]
         wd = os.path.join(self.d, f"train_{label}_{n}")
         os.makedirs(wd, exist_ok=True)
         try:
@@ -75,7 +75,7 @@ class Adaptation:
                 self.code_end_fail.add(n)          # the logic stopped at a code end: counted, codes judged
             else:
                 raise SimError(f"{n}: threshold adaptation failed: {res.get('fail_step')} {res.get('fail_reason')}")
-        self.cache[n] = (text, c)
+        self.cache[(n, text)] = c
         return c
 
     def adapt_all(self, offset, label):

@@ -27,23 +27,26 @@ Per seed, on transistors (mismatch/search.py's decks: one slicer a deck, a 3.5 G
    offset is the slicer's first code.
 2. The effective threshold of each mismatched slicer with its own mismatched DAC at that code on its reference
    inputs (the threshold's part of rx_refdac, mismatch/draw.py dac_parts): the input at which the decision flips,
-   the mean of a fine ramp up and one down (0.5 mV steps); a window that misses moves (a bounded count), and one
-   whose moves go back widens to span both. offset = that threshold less the DAC at the code: the offset at the
+   the mean of a fine ramp up and one down (0.5 mV steps, +-1 mV); a window that misses moves (a bounded count),
+   and one whose moves go back widens to span both. The fine ramps are centred by a locating ramp (search.LOCATE):
+   the slicer alone on bench references at its DAC's value at that code decides an up ramp of 0.5 mV steps at 2 ps
+   (at a slicer's first code and at each new code of the rounds). offset = that threshold less the DAC at the code: the offset at the
    reference where the slicer is, as the logic's adaptation meets it on the real slicer's decisions.
 3. The mismatched DACs: operating points (outputs loaded by slicer reference inputs) at the codes around where the
    adaptation will land and at any code it lands on; the other codes of a mismatched DAC are the nominal DAC's (its
    mismatch moves its outputs by microvolts: dac_mismatch_worst_mv). mismatch/adapt.py.
 4. Threshold adaptation on the model: verif/train.py train(steps=("threshold",)) on the seed's shifted link with
    its offsets in slicer.offset_v and its DACs' transfer in dac.thr_v (phases under mismatch), the delay code held.
-   Each slicer whose code moved is measured again at its new code (2., the ramp centred where its offset puts it),
-   and the model is adapted again with the offsets at the new codes, until no code moves (--rounds, default 3: at
-   most four adaptations). The first adaptation's figures are printed too (first_adaptation_*).
+   Each slicer whose code moved is measured again at its new code (2., its locating ramp started where its offset at
+   the old code puts it; a code it was measured at before is not measured again), and the model is adapted again
+   with the offsets at the new codes, until no code moves (--rounds, default 3: at most four adaptations; a seed's
+   model that was trained before is not trained again). The first adaptation's figures are printed too (first_adaptation_*).
 Target of threshold t of phase p: mismatch/targets.py (the midpoint of the means of the shifted model's noise-free
 samples of levels t and t + 1 at phase p's sampling instant, over PRBS7).
 threshold_error_mv = the worst |effective threshold - target| over the seeds, phases and thresholds simulated, at
 the codes the adaptation ended on.
 Also printed: the worst seed / phase / threshold, the offsets' spread and worst, the CTLE's offset, whether an
-adapted code reached a code end (0 or 63), the DAC's step and range, the reference range that the seeds needed (at
+adapted code reached a code end (0 or CODE_MAX), the DAC's step and range, the reference range that the seeds needed (at
 the targets, reference_needed_mv, and at the level means either side, which the logic's adaptation tracks with the
 slicer itself, reference_needed_levels_mv; beyond the DAC's range the logic pulls the threshold in), and the CPU of
 each stage.
@@ -242,15 +245,15 @@ def main(argv=None):
 
         # ---- the nominal DAC, the nominal training, the targets --------------------------------------------
         st.start("nominal_dac_training")
-        deck, names = search.dac_deck("mismatch bench: nominal DAC at 64 codes", header, netlist, mm_file,
+        deck, names = search.dac_deck(f"mismatch bench: nominal DAC at {search.N_CODES} codes", header, netlist, mm_file,
                                       [{"inst": "dnom", "sub": "rx_refdac", "cm": True,
-                                        "ops": [(k, k, k) for k in range(64)]}], vdd)
+                                        "ops": [(k, k, k) for k in range(search.N_CODES)]}], vdd)
         vals = runner.run([("dac_nominal", deck, names)])[0]
-        thr_nom = np.array([[vals[f"t_dnom_{t}_{k}"] for k in range(64)] for t in range(3)])
+        thr_nom = np.array([[vals[f"t_dnom_{t}_{k}"] for k in range(search.N_CODES)] for t in range(3)])
         # the link's own DAC part (blocks/link.py: outputs on three slicers' reference inputs, clock low) against
         # this deck's (outputs on reference-input gates): the same cell at DC
         dac_link_vs_bench = float(np.max(np.abs(np.asarray(params["dac"]["thr_v"][0]) - thr_nom)))
-        dac_cm = float(np.mean([vals[f"cm_dnom_1_{k}"] for k in (31, 32)]))
+        dac_cm = float(np.mean([vals[f"cm_dnom_1_{k}"] for k in (search.N_CODES // 2 - 1, search.N_CODES // 2)]))
         if np.any(np.diff(thr_nom, axis=1) <= 0):
             raise SimError("nominal DAC: transfer not monotonic")
         params["dac"]["thr_v"] = np.repeat(thr_nom[None], 4, axis=0).tolist()
@@ -285,12 +288,27 @@ def main(argv=None):
                                                                         for p in range(4)], tgt[n]) for n, _ in seeds}
         adapt.measure_dacs({(n, p): [[min(max(int(codes0[n][p, t]) + j, 0), CODE_MAX) for j in range(-3, 4)]
                                      for t in range(3)] for n, _ in seeds for p in phases}, "c0")
+        # where the fine ramps at that code go: the slicer alone on bench references at its DAC's value at that code,
+        # an up ramp of the fine step at 2 ps (search.LOCATE)
+        st.start("locate")
+
+        def locate(ks, codes, guess, label):
+            ref = {k: adapt.dac_at(k, codes) for k in ks}
+            cs = [{"name": "l" + tag(*k), "sub": "rx_slicer_" + tag(*k), "cm_in": cm_thr[k[0]][k[2]],
+                   "ref": ("cm", dac_cm, ref[k])} for k in ks]
+            got = search.find_flips(runner, label, header, netlist, mm_file, vdd, cs,
+                                    {"l" + tag(*k): guess[k] for k in ks}, search.LOCATE)
+            return {k: got["l" + tag(*k)][0] for k in ks}
+
+        located = locate(keys, codes0, {k: adapt.dac_at(k, codes0) + est[k] for k in keys}, "locate")
         # the effective threshold with the slicer's own (mismatched) DAC at that code, on transistors: the offset
         # at that code's reference is what the model then carries
         st.start("threshold_first_code")
         eff, hyst = measure_effective(runner, header, netlist, mm_file, vdd, keys, codes0,
-                                      {k: adapt.dac_at(k, codes0) + est[k] for k in keys}, cm_thr, parts, "thr0_")
+                                      {k: located[k] + search.LOCATE_TO_FINE_V for k in keys}, cm_thr, parts, "thr0_")
         codes_ad = codes0
+        visited = {k: {int(codes0[k[0]][k[1], k[2]]): (eff[k], hyst[k])} for k in keys}
+        located_last = dict(located)
 
         # ---- 2, 3. the adaptation on the model; rounds at the codes it lands on -----------------------------
         # The logic adapts on the real slicer's decisions, so the offset that the model carries is the one at the
@@ -310,10 +328,22 @@ def main(argv=None):
                 eff_model[k] = adapt.dac_at(k, new) + off_code[k]
             if moved:
                 st.start("final" if rnd == 0 else "rounds")
-                centre = {k: eff[k] + adapt.dac_at(k, new) - adapt.dac_at(k, codes_ad) for k in moved}
-                e, h = measure_effective(runner, header, netlist, mm_file, vdd, moved, new, centre, cm_thr, parts,
-                                         f"thr{rnd + 1}_")
-                eff.update(e)
+                # a code that a slicer was measured at before (a slicer going back) is not measured again: the same
+                # deck would be run
+                todo = [k for k in moved if int(new[k[0]][k[1], k[2]]) not in visited[k]]
+                e, h = {}, {}
+                if todo:
+                    # the locating ramp at the new code, from where the offset at the old code puts the flip
+                    loc = locate(todo, new, {k: eff[k] + adapt.dac_at(k, new) - adapt.dac_at(k, codes_ad)
+                                             for k in todo}, f"locate_r{rnd + 1}_")
+                    located_last.update(loc)
+                    e, h = measure_effective(runner, header, netlist, mm_file, vdd, todo, new,
+                                             {k: loc[k] + search.LOCATE_TO_FINE_V for k in todo}, cm_thr, parts,
+                                             f"thr{rnd + 1}_")
+                for k in todo:
+                    visited[k][int(new[k[0]][k[1], k[2]])] = (e[k], h[k])
+                for k in moved:
+                    eff[k], hyst[k] = visited[k][int(new[k[0]][k[1], k[2]])]
             codes_ad = new
             if rnd == 0:
                 first = {"codes": {n: c.copy() for n, c in codes_ad.items()}, "eff": dict(eff),
@@ -366,6 +396,9 @@ def main(argv=None):
             "per_slicer": {f"{n}/p{p}/t{t}": {
                 "offset_v": offset[(n, p, t)], "reference_v": r_op[(n, p, t)], "hysteresis_v": hyst[(n, p, t)],
                 "coarse_offset_v": est[(n, p, t)], "code_first_measured": int(codes0[n][p, t]),
+                "located_up_flip_first_code_v": located[(n, p, t)],
+                "located_up_flip_last_measured_v": located_last[(n, p, t)],
+                "measured_codes": {str(c): list(v) for c, v in visited[(n, p, t)].items()},
                 "predicted_offset_v": pred[(n, p, t)], "code": int(codes_ad[n][p, t]),
                 "dac_at_code_v": float(adapt.thr_mm[(n, p)][t, codes_ad[n][p, t]]),
                 "model_threshold_v": float(eff_model[(n, p, t)]), "effective_threshold_v": eff[(n, p, t)],

@@ -15,7 +15,10 @@ import numpy as np
 
 from blocks.common import BAD_LOG, SimError, write_spiceinit
 
-CODE_MAX = 63
+# The reference DAC's codes: every code range of the bench (pins, code ends, the nominal DAC's codes) follows these
+CODE_BITS = 6
+CODE_MAX = 2 ** CODE_BITS - 1
+N_CODES = CODE_MAX + 1
 
 
 T_CLK = 1 / 3.5e9
@@ -36,10 +39,26 @@ LOAD_WIRE = "0.15f*wload"
 # 1 ps moved the flips by 0.7 to 1.0 mV from the trapezoidal rule at 0.5 ps, Gear at 1.5 or 2 ps and 2 to 5 ps with
 # reltol 1e-4 by more than 1 mV (three mismatched slicers at ss, 0.1 mV ramps).
 COARSE = dict(halfwidth=12e-3, step=2e-3, both=False, max_step="2p", reltol=1e-4)
-FINAL = dict(halfwidth=1.5e-3, step=0.5e-3, both=True)
+# The locating ramp: before the fine ramps at a slicer's first code, the slicer alone on bench references at that code's
+# value (its mismatched DAC's operating point) decides an up ramp of the fine step at the coarse ramp's 2 ps: 8
+# decisions, about a third of the CPU of one fine decision each. Its up flip plus LOCATE_TO_FINE_V is where the fine
+# ramps are centred. Measured on the 36 slicers of seeds 1..3 at ss_0p665V_100C (their effective thresholds at the
+# codes that run ended on, then this deck at 0.5 mV steps up and down): the effective threshold less this up flip
+# was +0.26 mV on average, 0.36 mV rms about that, within 1 mV for every slicer; the mean of this deck's up and down
+# flips was -0.04 mV off, 0.36 mV rms. The coarse ramp's 2 mV steps, at the target's reference rather than the
+# code's, had missed the fine window (+-1.5 mV) for 16 slicers of those 36.
+LOCATE = dict(halfwidth=1.5e-3, step=0.5e-3, both=False, max_step="2p", reltol=1e-4)
+LOCATE_TO_FINE_V = 0.25e-3
+# The fine ramps: +-1 mV, five values a direction (12 decisions with the presets); a flip outside moves the window by
+# 1.5 mV. Every fine measurement is centred by a locating ramp at its code (at a slicer's first code, and at a new code
+# after the adaptation moved it). The window was +-1.5 mV (16 decisions) before the locating ramp; at +-1 mV, centred
+# at the last effective threshold plus the DAC's step between the two codes, 5 of 11 slicers that moved missed it.
+FINAL = dict(halfwidth=1.0e-3, step=0.5e-3, both=True)
 MAX_STEP = "1p"
-MAX_SHIFTS = 12            # a flip outside its window moves the window this many times at most (30 mV finely)
-DACS_PER_DECK = 10
+MAX_SHIFTS = 16            # a flip outside its window moves the window this many times at most (24 mV finely)
+# One DAC a deck of operating points: 0.16 CPU s an operating point of one rx_refdac, 3.5 s of a deck of ten (a run
+# at ss: 80 DACs at 7 codes each took 278 CPU s in decks of ten)
+DACS_PER_DECK = 1
 # One slicer a deck. A deck of several slicers steps at the union of their regenerations: the same fine ramps
 # (16 decisions, 1 ps) cost 3.1 CPU s for one slicer, 3.5 s a slicer in decks of 3, 4.2 in decks of 6, 4.7 in
 # decks of 12 and 5.3 in decks of 24 (ss_0p665V_100C, one process at a time, the best of three), with the same
@@ -166,7 +185,7 @@ def slicer_deck(title, header, netlist, mm_file, cases, dacs, vdd, max_step=None
         pins = []
         thrs = range(3) if d.get("thr") is None else [d["thr"]]
         for t in thrs:
-            for b in range(6):
+            for b in range(CODE_BITS):
                 pin = f"c_{i}_{t}{b}"
                 L.append(f"Rc_{i}_{t}{b} {'vdd' if (d['codes'][t] >> b) & 1 else '0'} {pin} 1k")
                 pins.append(pin)
@@ -229,7 +248,7 @@ def dac_deck(title, header, netlist, mm_file, dacs, vdd):
         i = d["inst"]
         pins = []
         for t in range(3):
-            for b in range(6):
+            for b in range(CODE_BITS):
                 L += [f"vc_{i}_{t}{b} cg_{i}_{t}{b} 0 0", f"Rc_{i}_{t}{b} cg_{i}_{t}{b} c_{i}_{t}{b} 1k"]
                 pins.append(f"c_{i}_{t}{b}")
         outs = [f"{i}_r{x}{s}" for x in "lmh" for s in "pn"]
@@ -244,7 +263,7 @@ def dac_deck(title, header, netlist, mm_file, dacs, vdd):
                 k = d["ops"][j][t]
                 if not 0 <= k <= CODE_MAX:
                     raise ValueError(f"code {k} out of range")
-                for b in range(6):
+                for b in range(CODE_BITS):
                     L.append(f"alter vc_{d['inst']}_{t}{b} dc = {vdd:.6f}" if (k >> b) & 1 else
                              f"alter vc_{d['inst']}_{t}{b} dc = 0")
         L.append("op")

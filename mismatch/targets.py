@@ -15,15 +15,16 @@ import numpy as np
 
 from measure.prbs import prbs7_symbols
 from model.link import Link
+from mismatch.search import N_CODES
 
 
 def targets_v(params, delay_code):
     """([4][3] targets, [4][4] level means) at delay code delay_code (module docstring)."""
     levels = np.tile(prbs7_symbols(127)[2], 6)
     q = dict(params)
-    q.setdefault("dac", {"thr_v": np.zeros((4, 3, 64)).tolist()})        # decisions are not used here
+    q.setdefault("dac", {"thr_v": np.zeros((4, 3, N_CODES)).tolist()})        # decisions are not used here
     q.setdefault("noise", {"rj_rms_s": 0.0, "rj_paths": 0, "vn_rms_v": 0.0})
-    _, info = Link(q).sample(levels, np.full((4, 3), 32), delay_code, seed=None)
+    _, info = Link(q).sample(levels, np.full((4, 3), N_CODES // 2), delay_code, seed=None)
     # four whole periods (each phase then samples every symbol of the pattern once: 127 and 4 share no factor), with
     # a period of history behind and a period ahead of every sample (the later symbols' pre-cursors; after the
     # sequence the model holds its last level)

@@ -133,14 +133,14 @@ def test_find_flips_moves_its_window(monkeypatch):
 
     monkeypatch.setattr(R, "decide", fake_decide)
     cases = [{"name": k} for k in thr]
-    win = dict(halfwidth=2e-3, step=0.5e-3, both=True)          # moves of 3.5 mV, at most R.MAX_SHIFTS = 12
-    assert R.MAX_SHIFTS == 12
+    win = dict(halfwidth=2e-3, step=0.5e-3, both=True)          # moves of 3.5 mV, at most R.MAX_SHIFTS = 16
+    assert R.MAX_SHIFTS == 16
     out = R.find_flips(None, "t", "", "", "", 0.7, cases, {k: 0.0 for k in thr}, win)
     for k, t in thr.items():
         u, d = out[k]
         assert abs(u - t) <= 0.25e-3 + 1e-12 and abs(d - t) <= 0.25e-3 + 1e-12
     with pytest.raises(SimError):                               # too far for MAX_SHIFTS window moves
-        thr["a"] = 60e-3                                        # 12 moves of 3.5 mV reach 42 mV
+        thr["a"] = 60e-3                                        # 16 moves of 3.5 mV reach 56 mV
         R.find_flips(None, "t", "", "", "", 0.7, [{"name": "a"}], {"a": 0.0}, win)
 
 
