@@ -24,7 +24,9 @@ Per seed, on transistors (mismatch/search.py's decks: one slicer a deck, a 3.5 G
    reference R that the threshold's target needs; where |R| >= 40 mV (the outer thresholds, where the prediction
    misses by 7 to 8 mV rms) a coarse ramp (2 mV steps, the references from bench sources through 36 kohm / 30 fF
    at the DAC's common mode +- R/2) measures the offset there to 2 mV. The DAC code nearest to the target less that
-   offset is the slicer's first code.
+   offset is a first guess of the slicer's first code; the locating ramp at that code (2.) gives the offset there,
+   and the code nearest by the same rule with that offset is the slicer's first code (located again where it
+   moved, at most search.LOCATE_CODE_ROUNDS times).
 2. The effective threshold of each mismatched slicer with its own mismatched DAC at that code on its reference
    inputs (the threshold's part of rx_refdac, mismatch/draw.py dac_parts): the input at which the decision flips,
    the mean of a fine ramp up and one down (0.5 mV steps, +-1 mV); a window that misses moves (a bounded count),
@@ -119,6 +121,17 @@ def read_vdd(header, fallback):
 
 def tag(n, p, t=None):
     return n.replace("seed_", "s") + f"p{p}" + ("" if t is None else f"t{t}")
+
+
+def recoded(codes, offsets, thr_nom, tgt, phases):
+    """{(seed, phase, threshold): code} of the slicers whose nearest code (targets.nearest_codes on the nominal DAC's
+    transfer, offsets {key: V}) is not their code in codes {seed: [4][3]}; phases not under mismatch are left out."""
+    out = {}
+    for n, c in codes.items():
+        nc = targets.nearest_codes(np.repeat(np.asarray(thr_nom)[None], 4, axis=0),
+                                   [[offsets.get((n, p, t), 0.0) for t in range(3)] for p in range(4)], tgt[n])
+        out.update({(n, p, t): int(nc[p, t]) for p in phases for t in range(3) if nc[p, t] != c[p, t]})
+    return out
 
 
 def key_of(name, keys):
@@ -301,6 +314,23 @@ def main(argv=None):
             return {k: got["l" + tag(*k)][0] for k in ks}
 
         located = locate(keys, codes0, {k: adapt.dac_at(k, codes0) + est[k] for k in keys}, "locate")
+        # the first code once more by the same rule, with the offset that the locating ramp gives at that code; a
+        # slicer whose nearest code is then another is located again there (at most search.LOCATE_CODE_ROUNDS times)
+        codes_coarse = {n: c.copy() for n, c in codes0.items()}
+        for it in range(search.LOCATE_CODE_ROUNDS):
+            off_loc = {k: located[k] + search.LOCATE_TO_FINE_V - adapt.dac_at(k, codes0) for k in keys}
+            redo = recoded(codes0, off_loc, thr_nom, tgt, phases)
+            if not redo:
+                break
+            adapt.measure_dacs({(n, p): [[min(max(redo[(n, p, t)] + j, 0), CODE_MAX) for j in range(-3, 4)]
+                                         if (n, p, t) in redo else [] for t in range(3)]
+                                for n, p in {(k[0], k[1]) for k in redo}}, f"c{it + 1}")
+            guess = {}
+            for k, c in redo.items():
+                old = adapt.dac_at(k, codes0)
+                codes0[k[0]][k[1], k[2]] = c
+                guess[k] = located[k] + adapt.dac_at(k, codes0) - old
+            located.update(locate(sorted(redo), codes0, guess, f"locate_c{it + 1}_"))
         # the effective threshold with the slicer's own (mismatched) DAC at that code, on transistors: the offset
         # at that code's reference is what the model then carries
         st.start("threshold_first_code")
@@ -396,6 +426,7 @@ def main(argv=None):
             "per_slicer": {f"{n}/p{p}/t{t}": {
                 "offset_v": offset[(n, p, t)], "reference_v": r_op[(n, p, t)], "hysteresis_v": hyst[(n, p, t)],
                 "coarse_offset_v": est[(n, p, t)], "code_first_measured": int(codes0[n][p, t]),
+                "code_from_coarse": int(codes_coarse[n][p, t]),
                 "located_up_flip_first_code_v": located[(n, p, t)],
                 "located_up_flip_last_measured_v": located_last[(n, p, t)],
                 "measured_codes": {str(c): list(v) for c, v in visited[(n, p, t)].items()},

@@ -49,6 +49,10 @@ COARSE = dict(halfwidth=12e-3, step=2e-3, both=False, max_step="2p", reltol=1e-4
 # code's, had missed the fine window (+-1.5 mV) for 16 slicers of those 36.
 LOCATE = dict(halfwidth=1.5e-3, step=0.5e-3, both=False, max_step="2p", reltol=1e-4)
 LOCATE_TO_FINE_V = 0.25e-3
+# The first code is chosen once more with the located offset, and located again where it moved, this often at most:
+# of those 36 slicers, 11 had moved in the first adaptation from the code chosen with the coarse offset (each then
+# measured finely twice), 8 of them mid thresholds, whose offset came from the prediction alone.
+LOCATE_CODE_ROUNDS = 2
 # The fine ramps: +-1 mV, five values a direction (12 decisions with the presets); a flip outside moves the window by
 # 1.5 mV. Every fine measurement is centred by a locating ramp at its code (at a slicer's first code, and at a new code
 # after the adaptation moved it). The window was +-1.5 mV (16 decisions) before the locating ramp; at +-1 mV, centred

@@ -299,3 +299,42 @@ def test_run_ngspice_good_failed_and_bad_log(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 1\n") + os.pathsep + path)
     with pytest.raises(SimError):
         S.run_ngspice(str(tmp_path / "d"), "deck.sp", str(tmp_path / "d" / "log"))
+
+
+# ---- the locating ramp and the first code ----------------------------------------------------------------------
+def test_recoded_follows_the_offset_sign():
+    thr = np.array([(np.arange(S.N_CODES) - 31.5) * 6e-3] * 3)          # 6 mV a code, zero between 31 and 32
+    tgt = {"seed_01": np.zeros((4, 3)), "seed_02": np.zeros((4, 3))}
+    codes = {"seed_01": np.full((4, 3), 31), "seed_02": np.full((4, 3), 31)}
+    off = {("seed_01", 0, 1): 10e-3, ("seed_01", 0, 2): -10e-3, ("seed_01", 1, 0): 10e-3,
+           ("seed_02", 0, 0): 1e-3}
+    # seed_01 p0: +10 mV wants the DAC at -10 mV (code 30), -10 mV at +10 mV (code 33); p1 is not under mismatch;
+    # seed_02's +1 mV keeps code 31 (the DAC at -3 mV: -2 mV from the target, against +4 mV at code 32)
+    assert RUN.recoded(codes, off, thr, tgt, [0]) == {("seed_01", 0, 1): 30, ("seed_01", 0, 2): 33}
+    assert RUN.recoded(codes, off, thr, tgt, [0, 1]) == {("seed_01", 0, 1): 30, ("seed_01", 0, 2): 33,
+                                                        ("seed_01", 1, 0): 30}
+    codes["seed_01"][0] = [31, 30, 33]
+    assert RUN.recoded(codes, off, thr, tgt, [0]) == {}
+
+
+def test_locate_and_fine_windows_find_the_flip(monkeypatch):
+    thr = {"a": 3.1e-3, "b": -0.6e-3}
+    calls = []
+
+    def fake_decide(runner, tag, header, netlist, mm, vdd, cases, dacs, vth, max_step=None, reltol=None):
+        calls.append((tag, max_step, len(cases[0]["values"])))
+        return {c["name"]: [int(v > thr[c["name"]]) for v in c["values"]] for c in cases}
+
+    monkeypatch.setattr(S, "decide", fake_decide)
+    cases = [{"name": k} for k in thr]
+    got = S.find_flips(None, "loc", "", "", "", 0.7, cases, {"a": 0.0, "b": 0.0}, S.LOCATE)
+    assert abs(got["a"][0] - 3.1e-3) <= 0.25e-3 + 1e-9 and got["a"][1] is None
+    assert abs(got["b"][0] + 0.6e-3) <= 0.25e-3 + 1e-9
+    assert calls[0] == ("loc0", "2p", 8)                     # a preset and seven values, at 2 ps
+    assert len(calls) == 2                                   # a 3.1 mV above the +-1.5 mV window: one move of 2.5 mV
+    calls.clear()
+    got = S.find_flips(None, "fine", "", "", "", 0.7, cases, {"a": 3.1e-3 - 0.7e-3, "b": -0.6e-3 + 0.7e-3},
+                       S.FINAL)
+    for k in thr:
+        assert all(abs(x - thr[k]) <= 0.25e-3 + 1e-9 for x in got[k])
+    assert calls == [("fine0", None, 12)]                    # within 0.7 mV: one deck of 12 decisions at the 1 ps step
