@@ -32,8 +32,9 @@ Per seed, on transistors (mismatch/search.py's decks: one slicer a deck, a 3.5 G
    the mean of a fine ramp up and one down (0.5 mV steps, +-1 mV); a window that misses moves (a bounded count),
    and one whose moves go back widens to span both. The fine ramps are centred by a locating ramp (search.LOCATE):
    the slicer alone on bench references at its DAC's value at that code decides an up ramp of 0.5 mV steps at 2 ps
-   (at a slicer's first code and at each new code of the rounds). offset = that threshold less the DAC at the code: the offset at the
-   reference where the slicer is, as the logic's adaptation meets it on the real slicer's decisions.
+   (at a slicer's first code and at each new code of the rounds). offset = that threshold less the DAC at the code:
+   the offset at the reference where the slicer is, as the logic's adaptation meets it on the real slicer's
+   decisions.
 3. The mismatched DACs: operating points (outputs loaded by slicer reference inputs) at the codes around where the
    adaptation will land and at any code it lands on; the other codes of a mismatched DAC are the nominal DAC's (its
    mismatch moves its outputs by microvolts: dac_mismatch_worst_mv). mismatch/adapt.py.
@@ -42,16 +43,17 @@ Per seed, on transistors (mismatch/search.py's decks: one slicer a deck, a 3.5 G
    Each slicer whose code moved is measured again at its new code (2., its locating ramp started where its offset at
    the old code puts it; a code it was measured at before is not measured again), and the model is adapted again
    with the offsets at the new codes, until no code moves (--rounds, default 3: at most four adaptations; a seed's
-   model that was trained before is not trained again). The first adaptation's figures are printed too (first_adaptation_*).
+   model that was trained before is not trained again). The first adaptation's figures are printed too
+   (first_adaptation_*).
 Target of threshold t of phase p: mismatch/targets.py (the midpoint of the means of the shifted model's noise-free
 samples of levels t and t + 1 at phase p's sampling instant, over PRBS7).
 threshold_error_mv = the worst |effective threshold - target| over the seeds, phases and thresholds simulated, at
 the codes the adaptation ended on.
 Also printed: the worst seed / phase / threshold, the offsets' spread and worst, the CTLE's offset, whether an
-adapted code reached a code end (0 or CODE_MAX), the DAC's step and range, the reference range that the seeds needed (at
-the targets, reference_needed_mv, and at the level means either side, which the logic's adaptation tracks with the
-slicer itself, reference_needed_levels_mv; beyond the DAC's range the logic pulls the threshold in), and the CPU of
-each stage.
+adapted code reached a code end (0 or search.CODE_MAX), the DAC's step and range, the reference range that the seeds
+needed (at the targets, reference_needed_mv, and at the level means either side, which the logic's adaptation tracks
+with the slicer itself, reference_needed_levels_mv; beyond the DAC's range the logic pulls the threshold in), and the
+CPU of each stage.
 Figures are transistor figures except the targets and the codes, which are the model's.
 
 The ZQ part (mismatch/zq_part.py): each ZQ seed's comparator offsets on transistors, the logic's ZQ loop on the ZQ
@@ -258,9 +260,9 @@ def main(argv=None):
 
         # ---- the nominal DAC, the nominal training, the targets --------------------------------------------
         st.start("nominal_dac_training")
-        deck, names = search.dac_deck(f"mismatch bench: nominal DAC at {search.N_CODES} codes", header, netlist, mm_file,
-                                      [{"inst": "dnom", "sub": "rx_refdac", "cm": True,
-                                        "ops": [(k, k, k) for k in range(search.N_CODES)]}], vdd)
+        deck, names = search.dac_deck(f"mismatch bench: nominal DAC at {search.N_CODES} codes", header, netlist,
+                                      mm_file, [{"inst": "dnom", "sub": "rx_refdac", "cm": True,
+                                                 "ops": [(k, k, k) for k in range(search.N_CODES)]}], vdd)
         vals = runner.run([("dac_nominal", deck, names)])[0]
         thr_nom = np.array([[vals[f"t_dnom_{t}_{k}"] for k in range(search.N_CODES)] for t in range(3)])
         # the link's own DAC part (blocks/link.py: outputs on three slicers' reference inputs, clock low) against
@@ -359,7 +361,7 @@ def main(argv=None):
             if moved:
                 st.start("final" if rnd == 0 else "rounds")
                 # a code that a slicer was measured at before (a slicer going back) is not measured again: the same
-                # deck would be run
+                # slicer with the same DAC at the same code, its effective threshold is the one measured there
                 todo = [k for k in moved if int(new[k[0]][k[1], k[2]]) not in visited[k]]
                 e, h = {}, {}
                 if todo:

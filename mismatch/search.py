@@ -46,7 +46,9 @@ COARSE = dict(halfwidth=12e-3, step=2e-3, both=False, max_step="2p", reltol=1e-4
 # codes that run ended on, then this deck at 0.5 mV steps up and down): the effective threshold less this up flip
 # was +0.26 mV on average, 0.36 mV rms about that, within 1 mV for every slicer; the mean of this deck's up and down
 # flips was -0.04 mV off, 0.36 mV rms. The coarse ramp's 2 mV steps, at the target's reference rather than the
-# code's, had missed the fine window (+-1.5 mV) for 16 slicers of those 36.
+# code's, had missed the fine window (+-1.5 mV) for 16 slicers of those 36. In the whole run (20 seeds, 240 slicers,
+# ss_0p665V_100C), the fine ramps' effective threshold less this centre, over the 206 slicers measured finely at the
+# code they were located at: +0.02 mV on average, 0.30 mV rms, 0.75 mV at worst.
 LOCATE = dict(halfwidth=1.5e-3, step=0.5e-3, both=False, max_step="2p", reltol=1e-4)
 LOCATE_TO_FINE_V = 0.25e-3
 # The first code is chosen once more with the located offset, and located again where it moved, this often at most:
