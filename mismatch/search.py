@@ -15,8 +15,10 @@ import numpy as np
 
 from blocks.common import BAD_LOG, SimError, write_spiceinit
 
+# The reference DAC's codes: every code range of the bench (pins, code ends, the nominal DAC's codes) follows these
 CODE_BITS = 7                 # rx_refdac's code width (model.params.DAC_BITS)
-CODE_MAX = (1 << CODE_BITS) - 1
+CODE_MAX = 2 ** CODE_BITS - 1
+N_CODES = CODE_MAX + 1
 
 
 T_CLK = 1 / 3.5e9
@@ -37,10 +39,32 @@ LOAD_WIRE = "0.15f*wload"
 # 1 ps moved the flips by 0.7 to 1.0 mV from the trapezoidal rule at 0.5 ps, Gear at 1.5 or 2 ps and 2 to 5 ps with
 # reltol 1e-4 by more than 1 mV (three mismatched slicers at ss, 0.1 mV ramps).
 COARSE = dict(halfwidth=12e-3, step=2e-3, both=False, max_step="2p", reltol=1e-4)
-FINAL = dict(halfwidth=1.5e-3, step=0.5e-3, both=True)
+# The locating ramp: before the fine ramps at a slicer's first code, the slicer alone on bench references at that code's
+# value (its mismatched DAC's operating point) decides an up ramp of the fine step at the coarse ramp's 2 ps: 8
+# decisions, about a third of the CPU of one fine decision each. Its up flip plus LOCATE_TO_FINE_V is where the fine
+# ramps are centred. Measured on the 36 slicers of seeds 1..3 at ss_0p665V_100C (their effective thresholds at the
+# codes that run ended on, then this deck at 0.5 mV steps up and down): the effective threshold less this up flip
+# was +0.26 mV on average, 0.36 mV rms about that, within 1 mV for every slicer; the mean of this deck's up and down
+# flips was -0.04 mV off, 0.36 mV rms. The coarse ramp's 2 mV steps, at the target's reference rather than the
+# code's, had missed the fine window (+-1.5 mV) for 16 slicers of those 36. In the whole run (20 seeds, 240 slicers,
+# ss_0p665V_100C), the fine ramps' effective threshold less this centre, over the 206 slicers measured finely at the
+# code they were located at: +0.02 mV on average, 0.30 mV rms, 0.75 mV at worst.
+LOCATE = dict(halfwidth=1.5e-3, step=0.5e-3, both=False, max_step="2p", reltol=1e-4)
+LOCATE_TO_FINE_V = 0.25e-3
+# The first code is chosen once more with the located offset, and located again where it moved, this often at most:
+# of those 36 slicers, 11 had moved in the first adaptation from the code chosen with the coarse offset (each then
+# measured finely twice), 8 of them mid thresholds, whose offset came from the prediction alone.
+LOCATE_CODE_ROUNDS = 2
+# The fine ramps: +-1 mV, five values a direction (12 decisions with the presets); a flip outside moves the window by
+# 1.5 mV. Every fine measurement is centred by a locating ramp at its code (at a slicer's first code, and at a new code
+# after the adaptation moved it). The window was +-1.5 mV (16 decisions) before the locating ramp; at +-1 mV, centred
+# at the last effective threshold plus the DAC's step between the two codes, 5 of 11 slicers that moved missed it.
+FINAL = dict(halfwidth=1.0e-3, step=0.5e-3, both=True)
 MAX_STEP = "1p"
-MAX_SHIFTS = 12            # a flip outside its window moves the window this many times at most (30 mV finely)
-DACS_PER_DECK = 10
+MAX_SHIFTS = 16            # a flip outside its window moves the window this many times at most (24 mV finely)
+# One DAC a deck of operating points: 0.16 CPU s an operating point of one rx_refdac, 3.5 s of a deck of ten (a run
+# at ss: 80 DACs at 7 codes each took 278 CPU s in decks of ten)
+DACS_PER_DECK = 1
 # One slicer a deck. A deck of several slicers steps at the union of their regenerations: the same fine ramps
 # (16 decisions, 1 ps) cost 3.1 CPU s for one slicer, 3.5 s a slicer in decks of 3, 4.2 in decks of 6, 4.7 in
 # decks of 12 and 5.3 in decks of 24 (ss_0p665V_100C, one process at a time, the best of three), with the same
