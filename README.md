@@ -6,7 +6,7 @@ single-ended PAM4 voltage-mode driver (three 150 ohm pull-up branches, pull-down
 5-bit binary segments) after a quarter-rate serialiser with the thermometer encoder ahead of the 4:1, calibrated
 by a three-point ZQ loop against an external 50 ohm resistor, after the technique of *A Design of Multi-Level
 Single-Ended Transmitters for Memory Interfaces* (Sections 3.1 to 3.3). Its receiver is a plain PAM4 receiver: a
-transistor termination with trim legs, a one-stage pseudo-differential CTLE, a three-threshold reference DAC a
+transistor termination with trim legs, a one-stage pseudo-differential CTLE, a three-threshold 7-bit reference DAC a
 phase, twelve StrongARM slicers and a 1:2 retiming demultiplexer, clocked by a forwarded 7 GHz clock through a
 clock receiver, a 6-bit switched-load delay and a divide-by-two quadrature generator. The logic (rtl/,
 SystemVerilog, eight DQs) serialises and deserialises the words, generates and checks PRBS7, and trains the
@@ -42,46 +42,45 @@ by a search over the symbol sequence and a statistical eye by a four-state recur
 1e-12 are estimates that assume 0.6 ps rms random jitter on each of two paths, the delay line's jitter from .noise
 and 1 mV rms input noise) or the **logic** (rtl/ in Icarus). Every code was found by the logic trained on the
 model of that corner (docs/training.md); none is picked by hand. Unless a row says otherwise the run is the
-sign-off run of `.ci/run` on a clean clone of 2026-12-20 of commit 8480838 (CI's run below), whose benches ran
-the three corners side by side. Where a figure moved by more than 5 % against the run of 1594bf3 (the figures
-before this README), the old one follows an arrow: most moved with the junction terms (every stage slower, the
-driver's pad capacitance 13.3 -> 19.5 fF at tt) or with the figure's new definition (the model's width slicer by
-slicer; the agreement sub-eye by sub-eye at the lane's own instants; the threshold error over all twelve slicers).
+sign-off run of `.ci/run` on a clean clone of 2026-12-20 of commit ffa50dd (CI's run below), whose benches ran
+the three corners side by side. Where a figure moved by more than 5 % against CI's run of 8480838 (the figures
+before this README), the old one follows an arrow: they moved with the reference DAC's seventh bit (half the
+step, the same range: docs/failures/subeye-width-dac-step.md), which also renumbers every DAC code.
 
 Codes that the logic found (bench `blocks` of that run; the lane's training at the same corner finds the same):
 
-| corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high | delay code |
+| corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high (7 bits) | delay code |
 |---|---|---|---|---|
-| tt_0p70V_25C | 18 19 18 20 23 | 9 | 17 / 31 / 43 (phases 1 to 3 low 18, phase 3 high 44) | 18 |
-| ss_0p665V_100C | 26 24 26 27 24 | 13 | 17 / 31 / 44 (phase 2 low 18) | 36 |
-| ff_0p735V_0C | 13 13 15 16 16 | 3 | 19 / 31 / 43 | 35 |
+| tt_0p70V_25C | 18 19 18 20 23 | 9 | 35 / 61 / 87 (phases 1 to 3 mid 62) | 18 |
+| ss_0p665V_100C | 26 24 26 27 24 | 13 | 35 / 62 / 88 | 36 |
+| ff_0p735V_0C | 13 13 15 16 16 | 3 | 39 / 63 / 87 | 36 |
 
 | figure | value | limit | source | corner | run |
 |---|---|---|---|---|---|
 | Zout min / max after ZQ calibration | 46.2 / 50.7 ohm (tt 47.2 / 50.5, ff 49.1 / 52.6) | 44 to 56 (stretch at tt, ff) | transistors | ss_0p665V_100C | CI, blocks |
-| Zout min-max with the ss codes frozen: vdd -5 % / +5 % / 0 C | 46.6-52.8 / 45.7-49.7 / 43.4-49.2 ohm | (printed, no row) | transistors | ss codes | CI, blocks |
-| Zout min / max under the ZQ comparator's mismatch (20 seeds, the logic's ZQ loop, Zout on transistors) | 43.9 / 55.0 ohm (seed 16 the lowest, under 44; 18 distinct code sets; comparator offset 5.1 mV sigma, worst 18.5 mV) | (printed, no row yet) | transistors (offsets, Zout), logic on the model (codes) | ss_0p665V_100C | CI, mismatch |
+| Zout min-max with the ss codes frozen: vdd -5 % / +5 % / 0 C | 46.6-52.8 / 45.7-49.7 / 43.4-49.2 ohm (at ff frozen at 100 C: 52.6-56.04) | (printed, no row) | transistors | ss codes | CI, blocks |
+| Zout min / max under the ZQ comparator's mismatch (20 seeds, the logic's ZQ loop, Zout on transistors) | 43.9 / 55.0 ohm (seed 16 the lowest, under 44; 17 distinct code sets; comparator offset 5.1 mV sigma, worst 18.5 mV) | (printed, no row yet) | transistors (offsets, Zout), logic on the model (codes) | ss_0p665V_100C | CI, mismatch |
 | far-end RLM (through the channel into rx_term) | 0.987 (tt 0.982, ff 0.980) | >= 0.92 (stretch 0.97) | transistors | ss_0p665V_100C | CI, blocks |
-| worst sub-eye width at 1e-12, slicer by slicer (each at its trained threshold around its trained instant; the worst of twelve): **not met** | **0.143 UI** (phase 2 high, margins 3.7 / 6.5 ps) <- 0.303 (the contour's span, pulse model); tt 0.252 <- 0.409, ff 0.365 <- 0.507 | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, blocks; signoff/pending |
-| for reference: the widest span at one fixed threshold / the contour's span (best threshold at every instant) | 0.169 / 0.205 UI (tt 0.305 / 0.341, ff 0.416 / 0.435) | (printed) | model (estimate) | ss_0p665V_100C | CI, blocks |
-| serialiser slots' edge shifts (rise and fall, spread) | 1.66 ps (tt 1.37) | (printed; carried in the model) | transistors | ss_0p665V_100C | CI, blocks |
-| threshold error after adaptation, DAC step included, over all twelve slicers and four DACs, the CTLE's devices drawn too | 4.79 mV (seed 20, phase 2, low threshold) <- 7.05 mV (phase 0 only; 17.1 over twelve slicers on the pulse model, docs/failures/threshold-error-twelve-slicers.md) | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds, 240 slicers |
-| slicer offset sigma / worst; CTLE output offset sigma | 23.3 / 65.4 mV (29.0 / 77.4 without junction terms); 3.2 mV | (printed) | transistors | ss_0p665V_100C | CI, mismatch |
+| worst sub-eye width at 1e-12, slicer by slicer (each at its trained threshold around its trained instant; the worst of twelve) | **0.164 UI** (phase 2 high at code 88, margins 4.5 / 7.2 ps) <- 0.143 (6-bit DAC, code 44); tt 0.293 <- 0.252, ff 0.357 | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, blocks |
+| for reference: the widest span at one fixed threshold / the contour's span (best threshold at every instant) | 0.168 / 0.205 UI (tt 0.305 / 0.341, ff 0.417 / 0.435) | (printed) | model (estimate) | ss_0p665V_100C | CI, blocks; docs/bathtub.png |
+| serialiser slots' edge shifts (rise and fall, spread) | 1.65 ps (tt 1.37, ff 1.17) | (printed; carried in the model) | transistors | ss_0p665V_100C | CI, blocks |
+| threshold error after adaptation, DAC step included, over all twelve slicers and four DACs, the CTLE's devices drawn too | 2.73 mV (seed 2, phase 3, high threshold) <- 4.79 mV | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds, 240 slicers |
+| slicer offset sigma / worst; CTLE output offset sigma; DAC step | 21.7 / 62.1 mV <- 23.3 / 65.4; 2.9 mV <- 3.2; 3.14 mV <- 6.33 | (printed) | transistors | ss_0p665V_100C | CI, mismatch |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / >= 6 / 0 | logic (Icarus 13, cocotb 2.1) on the synthetic model | | CI, logic |
 | symbols compared / symbol errors / bubbles / latency (timing plan's) | 257 / 0 / 0 / 15 symbols (tt 257 / 0 / 0 / 16, ff 257 / 0 / 0 / 16) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F, 296 symbols = 592 bits simulated a corner |
-| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 42.9 mV (45.2 / 42.9 / 50.5) <- 47.8, 26.2 / 14.6 ps <- 19.2 / 21.0 | >= 25 mV | transistors | ss_0p665V_100C | CI, lane |
-| the same at tt and ff | 42.3 mV (45.4 / 42.3 / 48.5) <- 45.0, 26.8 / 16.3 ps; 49.8 mV (51.7 / 49.8 / 53.9) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (the run of 1594bf3, tt: not redrawn) |
-| model against the lane, sub-eye by sub-eye at the lane's own instants and symbols: largest height / width error | 13.4 % / 14.5 % (both the mid sub-eye; model 48.6 mV) <- 2.0 % / 10.4 % (worst against worst); tt 8.5 % / 6.4 %, ff 11.2 % / 2.5 %; the model's instants against the lane's: -1.7 to -1.2 ps at tt, 0.0 to 0.6 ps at ss | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
-| energy per bit | 0.164 pJ/bit (driver 0.119, delay line 0.014, CTLE 0.008, slicers 0.007, TX clock buffer 0.004, serialiser 0.004, demux 0.003, divider 0.002, DAC 0.002, clock receiver / 8 0.001; ss 0.148, ff 0.187) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the compared symbols |
-| CPU per simulated bit (start-up included) | 2.95 s (ss 2.92, ff 3.38) <- 0.70 | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which grows with what shares the machine (docs/failures/lane-time-step.md) | tt_0p70V_25C | CI, lane, the three corners and the other benches side by side on 8 cores |
-| delay line range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps <- 117.1 / 2.21 / 1.27 | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay |
-| every row with the estimated wire loads doubled | the study of 1594bf3 (docs/wire-loads.md); not rerun with the junction terms and the edge model | each row's | | | `make wireloads` of 1594bf3 |
+| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 42.9 mV (45.2 / 42.9 / 50.5), 26.2 / 14.6 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane |
+| the same at tt and ff | 42.3 mV (45.4 / 42.3 / 48.5), 26.8 / 16.3 ps; 49.5 mV (51.3 / 49.5 / 53.9) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (tt) |
+| model against the lane, sub-eye by sub-eye at the lane's own instants and symbols: largest height / width error | 13.4 % / 14.5 % (ss); tt 8.4 % / 6.4 %, ff 10.6 % / 2.5 %; the model's instants against the lane's: -1.7 to -1.2 ps at tt, 0.0 to 0.65 ps at ss, -0.9 to -0.7 ps at ff | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
+| energy per bit | 0.164 pJ/bit (driver 0.119, delay line 0.014, CTLE 0.008, clock receiver / 8 0.008, slicers 0.007, TX clock buffer 0.004, serialiser 0.004, demux 0.003, divider 0.002, DAC 0.002; ss 0.148, ff 0.188) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the compared symbols |
+| CPU per simulated bit (start-up included) | 2.92 s (ss 2.79, ff 3.08) | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which grows with what shares the machine (docs/failures/lane-time-step.md) | tt_0p70V_25C | CI, lane, the three corners and the other benches side by side on 8 cores |
+| delay line range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay |
+| every row with the estimated wire loads doubled | the study of 1594bf3 (docs/wire-loads.md); not rerun with the junction terms, the edge model and the 7-bit DAC | each row's | | | `make wireloads` of 1594bf3 |
 | channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
 | CTLE DC gain, peaking at 7 GHz (peak) | -2.96 dB, 6.07 dB (7.18 GHz) | | transistors | tt_0p70V_25C | signoff sim rx_ctle of eb4dda1 |
 
 The energy counts the slice's own supplies, the TX clock buffer (tx_clkbuf) among them; the forwarded clock's line
-driver and terminations are printed apart (energy_fwd_clock_pj_per_bit) and are not the slice's. The plots in
-docs/ (eye, bathtub, training trace) are from the run of 1594bf3 and were not redrawn from this run.
+driver and terminations are printed apart (energy_fwd_clock_pj_per_bit) and are not the slice's. The eye, the
+training trace and the bathtub in docs/ are drawn from CI's run of ffa50dd (each names it).
 
 ![CTLE output eye at typical](docs/eye-typical.png)
 ![training trace](docs/training.png)
@@ -93,18 +92,16 @@ the project's benches at the typical, slow and fast corners and holds each figur
 limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, included by signoff/ipamdqslice.toml).
 Only a last line of `SIGNOFF PASS` is signed off. Today's verdict is **SIGNOFF OPEN**: every row that is not met
 and every block, bench and fault of the specification not built yet stands in signoff/pending, which CI prints.
-CI's run on a clean clone of commit 8480838 (2026-12-20, 8 cores, with other work on the machine for its first
-hour) gave the figures above; its spec check took 3877 s (the benches side by side, the mismatch bench's 121 CPU
-minutes the longest) and passed 19 of 24 items: the four open are the slicer-view sub-eye width at ss and the
-flow's three rows, all in pending; the fifth was signoff's own check of pending, which failed because pending still
-named the threshold error, which that run met (4.79 mV). Commit 0c8da1b takes that row out. Of the four planted faults that run caught two (the logic's thermometer
-decode, the delay line's weights); the CTLE's degeneration fault aims at subeye_width, which misses without it,
-and the faulted ZQ comparator's bench stopped in the link measurement before it printed zout (the crossed taps
-leave the CTLE's levels 2 and 3 equal, which blocks/tx_edges.py refuses), so zout_max had no value to fail; both
-stand in signoff/pending, so the run after these commits should end SIGNOFF OPEN; it has not been run whole on
-this machine. CI took 4656 s of wall (77.6 minutes: the spec check 3877 s, the faults 660 s) against an aim of
-30 minutes and at most 45; its CPU-minutes were not printed (the line printed 0.0: times ran in a subshell; mended
-in .ci/run). By the benches' own counts the mismatch bench took 121 CPU minutes and each block stage 15 to 22.
+CI's run on a clean clone of commit ffa50dd (2026-12-20, 8 cores, nothing else on the machine) gave the figures
+above and ended SIGNOFF OPEN, exit 0: lock passed; the spec check passed 20 of 23 items in 2600 s, the three open
+being the flow's rows, which stand in pending; the faults check caught all four planted faults in 593 s (the logic's
+thermometer decode, the ZQ comparator's crossed taps: zout_max out of range, the CTLE's degeneration: the sub-eye
+width closed, the delay line's weights). CI took **3303 s (55 minutes) on 8 cores, 326.7 CPU minutes**, against an
+aim of 30 minutes and at most 45, and a budget of about 150 CPU minutes (a 2-core machine would take over two
+and a half hours): the nine block stages (benches blocks and lane at three corners, the mismatch bench's nominal
+link, the faults' reruns; about 15 CPU minutes each on the loaded machine), the three lane transients (about 29
+CPU minutes each, 592 bits) and the mismatch bench (85 CPU minutes, 32 minutes of wall) are most of it; what was
+cut and what was tried and left is in docs/failures/ci-cpu-budget.md.
 
 ## Use
 
@@ -115,8 +112,8 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 - `make lane`: the bench `lane` at typical (`signoff sim signoff/ipamdqslice.toml lane --corner tt_0p70V_25C`):
   the block simulations, the model, the training logic on the model, then the transistor lane with the codes it
   found; it succeeds when the lane's PRBS rows are met. `make lane CORNER=ss_0p665V_100C` runs another corner.
-  About 25 minutes alone (the block stage about 12 minutes of wall with its parts side by side, then 592 bits at
-  about 1 CPU second a bit).
+  About 40 minutes alone (the block stage about 8 minutes of wall with its parts side by side, then 592 bits at
+  about 3 CPU seconds a bit).
 - `make signoff`: the whole sign-off run; `make plots`: the plots in docs/ from the named runs; `make datasheet
   RUN_DIR=<a sign-off run's output folder> RUN_NAME="<that run>"`: docs/datasheet.md (every row with its corner,
   limit, figure, source and status, the pins, the block diagram, the codes, the energy by block, the plots).
@@ -126,13 +123,14 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
   cores.
 - One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`;
   `signoff sim signoff/ipamdqslice.toml blocks --corner ss_0p665V_100C` for the calibrated driver and the model
-  (about 15 minutes, 22 CPU minutes), `... logic` for the logic's cocotb bench (about 3 minutes), `... mismatch
-  --corner ss_0p665V_100C` for the threshold error over the twelve slicers and the ZQ comparator's mismatch (about
-  100 CPU minutes; MISMATCH_JOBS ngspice runs at once).
+  (about 8 minutes alone, 12 to 15 CPU minutes), `... logic` for the logic's cocotb bench (about 3 minutes),
+  `... mismatch --corner ss_0p665V_100C` for the threshold error over the twelve slicers and the ZQ comparator's
+  mismatch (85 CPU minutes in CI; MISMATCH_JOBS ngspice runs at once).
 - The block stage of `blocks` and `lane` (blocks/link.py measure_all_link) runs its four measurements (link, dac,
   slicer, clock) side by side, IPAM_JOBS of them at once (default: min(4, the CPU count); IPAM_JOBS=1 runs them one
-  after the other). The clock path's is the longest: at tt on a shared machine, 533 s of wall for all four with
-  IPAM_JOBS=2 against 823 s one after the other, the same figures.
+  after the other). The held levels at the CTLE output are taken first: a link that can carry no PAM4 at its codes
+  stops the stage there. IPAM_NICE_BLOCKS / IPAM_NICE_LANE give bench blocks or lane a niceness (.ci/run runs
+  blocks at 10, so that the lanes, CI's longest path, get the cores first).
 
 ## Layout of the project
 

@@ -39,8 +39,14 @@ before the four link benches start (the held levels are taken first, a few CPU s
 path makes cheap.
 
 ## Still open
-The whole CI stays above the budget of about 150 CPU minutes: the nine block stages (about 11 CPU minutes each)
-and the three lane transients (about 18 CPU minutes each at 368 bits) are the floor of this bench plan, with the
-mismatch bench's own runs and the faults on top. What would cut it further and is not done: fewer static devices in
-the lane (the DACs' code inverters, the driver's code buffers), and a cheaper model arithmetic (model/stateye.py's
-recursion, 65 of the figures' 77 s).
+CI's run of ffa50dd (a clean clone, 8 cores, nothing else on the machine; with the kept changes, the 7-bit DAC, the
+mismatch bench's locating ramps and bench blocks at niceness 10) took 3303 s and 326.7 CPU minutes: the spec check
+2600 s, the faults 593 s (the ZQ comparator's fault 91 s, since its link stops at the held levels). That is still
+about twice the budget of about 150 CPU minutes, and 55 minutes of wall against at most 45 on 8 cores. The block
+stages ran at about 15 CPU minutes each on the loaded machine (its parts 877 to 903 CPU s, against 640 alone), the
+lane transients 1650 to 1820 CPU s each, the mismatch bench 85 CPU minutes (32 minutes of wall). The lanes are the
+longest path: their transients start after the block stage and the training (about 16 minutes in) and run about
+28 to 31 minutes. What would cut it further and is not done: fewer static devices in the lane (the DACs' code
+inverters, the driver's code buffers), a cheaper model arithmetic (model/stateye.py's recursion, 65 of the figures'
+77 s), and a lane run in two halves side by side (each one PRBS7 period with its own start-up, the second a symbol
+later, so that each pattern meets the same two phases as now: about 13 % more CPU for about half the lane's wall).
