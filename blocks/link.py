@@ -110,11 +110,11 @@ def measure_all_link(header, netlist, d, vdd, driver_codes, term_trim=None, jobs
     and its wall seconds (wall_s); both are printed, a line a part, and the four parts' wall seconds together."""
     jobs = jobs_from_env() if jobs is None else int(jobs)
     # the held levels first (operating points, a few CPU seconds): a link that can carry no PAM4 at these codes
-    # (LinkNotPam4) needs none of the four benches, which take minutes; part link runs them again in its folder
-    _, _, cpu_levels = tx_edges.held_levels(header, netlist, os.path.join(d, "levels"), driver_codes, term_trim)
+    # (LinkNotPam4) needs none of the four benches, which take minutes; part link takes them from here
+    levels, cpu_levels = tx_edges.held_levels(header, netlist, os.path.join(d, "levels"), driver_codes, term_trim)
     print(f"# held levels at the CTLE output rise: {cpu_levels:.1f} CPU s", flush=True)
     calls = {"link": (tx_edges.measure_edges, (header, netlist, os.path.join(d, "link"), vdd, driver_codes,
-                                               term_trim)),
+                                               term_trim, None, levels)),
              "dac": (bdac.measure_dac, (header, netlist, os.path.join(d, "dac"), vdd)),
              "slicer": (bslicer.measure_slicer, (header, netlist, os.path.join(d, "slicer"), vdd)),
              "clock": (bclock.measure_clock, (header, netlist, os.path.join(d, "clock"), vdd))}

@@ -344,27 +344,42 @@ def slot_shifts(t, y, levels_v, edges, plan, dt=DT):
     return shift, check
 
 
-def held_levels(header, netlist, d, driver_codes, term_trim=None):
-    """The held levels at the CTLE output (levels_deck's operating points, in folder d): (levels, codes, CPU
-    seconds). Raises LinkNotPam4 when they do not rise: a link that can carry no PAM4 at these codes."""
-    os.makedirs(d, exist_ok=True)
-    common.write_spiceinit(d)
+def _driver_codes(driver_codes):
     codes = {b: int(driver_codes[b]) for b in ldeck.BRANCHES}
     for b, v in codes.items():
         if not 0 <= v < 32:
             raise common.SimError(f"driver code {b} = {v} is not 5-bit")
+    return codes
+
+
+def held_levels(header, netlist, d, driver_codes, term_trim=None):
+    """The held levels at the CTLE output (levels_deck's operating points, in folder d): (levels, CPU seconds).
+    Raises LinkNotPam4 when they do not rise: a link that can carry no PAM4 at these codes."""
+    os.makedirs(d, exist_ok=True)
+    common.write_spiceinit(d)
+    codes = _driver_codes(driver_codes)
     cpu = _run(d, "link_levels", levels_deck(header, netlist, codes, term_trim))
     f = common.read_figures(os.path.join(d, "link_levels.log"), [f"level_{a}" for a in range(4)])
-    lv = [f[f"level_{a}"] for a in range(4)]
-    if not all(b > a for a, b in zip(lv, lv[1:])):
+    return _rising([f[f"level_{a}"] for a in range(4)]), cpu
+
+
+def _rising(lv):
+    if len(lv) != 4 or not all(b > a for a, b in zip(lv, lv[1:])):
         raise common.LinkNotPam4(f"the held levels at the CTLE output do not rise: {lv}")
-    return lv, codes, cpu
+    return lv
 
 
-def measure_edges(header, netlist, d, vdd, driver_codes, term_trim=None, plan=None):
-    """Part 'link' (transistors): the held levels (operating points), the slot-0 edges and the slot shifts."""
+def measure_edges(header, netlist, d, vdd, driver_codes, term_trim=None, plan=None, levels=None):
+    """Part 'link' (transistors): the held levels (operating points; levels, when given, are held_levels' of the
+    same codes and trim, taken before), the slot-0 edges and the slot shifts."""
     plan = plan or EdgePlan()
-    lv, codes, cpu = held_levels(header, netlist, d, driver_codes, term_trim)
+    codes = _driver_codes(driver_codes)
+    if levels is None:
+        lv, cpu = held_levels(header, netlist, d, codes, term_trim)
+    else:
+        os.makedirs(d, exist_ok=True)
+        common.write_spiceinit(d)
+        lv, cpu = _rising([float(v) for v in levels]), 0.0
     wave = os.path.join(d, "edges_wave.txt")
     text, vecs = edge_deck(header, netlist, codes, term_trim, plan, wave)
     cpu += _run(d, "edges", lane_integration(text))

@@ -39,7 +39,7 @@ the logic's own cases. Times are seconds, voltages volts, currents amperes.
 
     dac:
       thr_v          [4][3][K]   differential threshold (refp - refn) of phase p, threshold t (low, mid, high) at
-                                 each code; K = DAC_CODES (128, 7 bits: validate and check_dac_codes)
+                                 each code; K = DAC_CODES (128, 7 bits; validate checks it)
     slicer:
       offset_v       [4][3]  input-referred offset of each slicer (decides 1 when x > thr + offset)
       aperture_s     float   the slicer's effective sampling instant after its clock's mid-swing crossing
@@ -120,16 +120,6 @@ def validate(p, parts=None):
                 raise ParamsError(f"params: zq.term_i has shape {ti.shape}, want [T][{tv.size}]")
             if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))) or np.any(np.diff(tv) <= 0):
                 raise ParamsError("params: zq.term_v_pad/term_i are not finite or term_v_pad does not rise")
-    return p
-
-
-def check_dac_codes(p):
-    """The DAC part has one threshold for each of rx_refdac's DAC_CODES codes (what the logic's 7-bit codes
-    index); a table of another length raises ParamsError. Returns p."""
-    shape = np.asarray(p["dac"]["thr_v"], dtype=float).shape
-    if shape != (4, 3, DAC_CODES):
-        raise ParamsError(f"params: dac.thr_v has shape {shape}, want (4, 3, {DAC_CODES}): rx_refdac's "
-                          f"{DAC_BITS}-bit codes")
     return p
 
 

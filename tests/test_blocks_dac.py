@@ -57,16 +57,16 @@ def test_deck_drives_seven_bits_a_threshold():
 
 
 def test_model_dac_table_must_have_128_codes():
-    """model.params.check_dac_codes: the trained 7-bit codes index a table of 128 thresholds; 64 fails."""
+    """model.params.validate: the trained 7-bit codes index a table of 128 thresholds; 64 fails."""
     import numpy as np
     from model import params as pm
     from model import synthetic
     p = synthetic.params()
     assert np.asarray(p["dac"]["thr_v"]).shape == (4, 3, 128)
-    pm.check_dac_codes(p)
+    pm.validate(p)
     p["dac"]["thr_v"] = np.zeros((4, 3, 64))
     with pytest.raises(pm.ParamsError, match="128"):
-        pm.check_dac_codes(p)
+        pm.validate(p)
 
 
 def test_cell_has_seven_bits_a_threshold():

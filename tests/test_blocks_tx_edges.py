@@ -114,3 +114,15 @@ def test_lane_integration_sets_gear_and_the_lane_step():
     assert "tran 2p 1.0e-08 0 2p" in out and ".options method=gear" in out
     with pytest.raises(common.SimError):
         te.lane_integration("* no transient\n.end\n")
+
+
+def test_levels_handed_in_are_held_to_the_same_rise(monkeypatch, tmp_path):
+    """measure_edges with the held levels taken before (measure_all_link's): levels that do not rise, in either
+    order of a pair, or a NaN, raise LinkNotPam4 before any deck runs."""
+    monkeypatch.setattr(common, "write_spiceinit", lambda d: None)
+    monkeypatch.setattr(te, "_run", lambda *a: pytest.fail("no deck may run"))
+    codes = {b: 10 for b in ("mu0", "mu1", "mu2", "md0", "md1")}
+    for lv in ([-0.11, -0.02, 0.14, 0.14], [-0.11, 0.14, -0.02, 0.2], [-0.1, float("nan"), 0.1, 0.2]):
+        with pytest.raises(common.LinkNotPam4):
+            te.measure_edges("h", "n", str(tmp_path), 0.7, codes, None, None, lv)
+    assert te._rising([-0.1, 0.0, 0.1, 0.2]) == [-0.1, 0.0, 0.1, 0.2]

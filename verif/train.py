@@ -42,12 +42,11 @@ FAIL_REASONS = {0: "none", 1: "time-out", 2: "no open delay window", 3: "ZQ code
 
 
 def train(params, workdir, steps=("zq", "threshold", "delay"), seed=1, overrides=None, ndq=8):
-    from model.params import check_dac_codes, save, validate
+    from model.params import save, validate
     from verif import sim
-    # the ZQ step alone needs only the ZQ part of the model (the link is measured at the codes it finds)
+    # the ZQ step alone needs only the ZQ part of the model (the link is measured at the codes it finds); the
+    # whole model's validation holds the DAC's table to the logic's 7-bit codes (DAC_CODES thresholds)
     validate(params, parts=["zq"] if set(steps) <= {"zq"} else None)
-    if not set(steps) <= {"zq"}:
-        check_dac_codes(params)                 # the logic's 7-bit codes index the DAC's table
     unknown = [s for s in steps if s not in ("zq", "threshold", "delay", "mission")]
     if unknown:
         raise ValueError(f"unknown steps {unknown}")
