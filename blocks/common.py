@@ -1,7 +1,6 @@
 """What every command bench's ngspice run shares: the .spiceinit, the run itself, and what voids a run."""
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -58,20 +57,27 @@ def write_spiceinit(d):
 
 
 def run_ngspice(d, deck_file, log_file):
-    """Run ngspice -b on deck_file in folder d; return the CPU seconds it took. Raises SimError on a failure."""
+    """Run ngspice -b on deck_file in folder d; return the CPU seconds it took. Raises SimError on a failure (its
+    attribute cpu: the CPU seconds of the failed run)."""
     if not os.path.exists(os.path.join(d, ".spiceinit")):
         write_spiceinit(d)
-    t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # the CPU of this child alone (os.wait4), so that runs started side by side from threads each count their own
     with open(log_file, "w") as log:
-        rc = subprocess.call(["ngspice", "-b", deck_file], cwd=d, stdout=log, stderr=subprocess.STDOUT)
-    t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
+        proc = subprocess.Popen(["ngspice", "-b", deck_file], cwd=d, stdout=log, stderr=subprocess.STDOUT)
+        _, status, ru = os.wait4(proc.pid, 0)
+        proc.returncode = rc = os.waitstatus_to_exitcode(status)
+    cpu = ru.ru_utime + ru.ru_stime
     text = open(log_file, errors="replace").read()
+    err = None
     if rc != 0:
-        raise SimError(f"ngspice exited {rc}; see {log_file}")
-    m = BAD_LOG.search(text)
-    if m:
-        raise SimError(f"ngspice log says '{m.group(0)}'; see {log_file}")
+        err = SimError(f"ngspice exited {rc}; see {log_file}")
+    else:
+        m = BAD_LOG.search(text)
+        if m:
+            err = SimError(f"ngspice log says '{m.group(0)}'; see {log_file}")
+    if err is not None:
+        err.cpu = cpu                   # a failed run's CPU counts too
+        raise err
     return cpu
 
 

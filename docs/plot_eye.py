@@ -4,8 +4,9 @@
     python3 docs/plot_eye.py RUN_DIR [OUT.png] [CORNER] [RUN_NAME]
 
 RUN_DIR is a lane run's folder (the `lane` bench leaves it under build/signoff/.../lane/CORNER/lane/): the plot reads
-the waveforms (lane_wave.txt), the run's codes (lane_run.json) and its figures (lane_figures.json, whose "eye" holds
-the slicers' effective sampling instants of the compared symbols), folds the differential CTLE output over two UI
+the waveforms (lane_wave.txt, in each segment's folder where the lane ran in segments), the run's codes
+(lane_run.json) and its figures (lane_figures.json, whose "eye" holds the slicers' effective sampling instants of
+the compared symbols), folds the differential CTLE output over two UI
 around every sampling instant, and draws each phase's three thresholds (mean of the four phases) and the instant.
 """
 import json
@@ -33,14 +34,23 @@ def main(argv):
     eye = fig_data["eye"]
     corner, vdd = (argv[3] if len(argv) > 3 else info["corner"]), info["vdd"]
     run_name = argv[4] if len(argv) > 4 else os.path.basename(os.path.normpath(run))
-    w = read_wrdata(os.path.join(run, "lane_wave.txt"))
-    t = w["time"]
-    x = 1e3 * (w["v(ctle_p)"] - w["v(ctle_n)"])
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     span = np.linspace(-deck.UI, deck.UI, 201)
-    for ti in eye["instants"]:
-        seg = np.interp(ti + span, t, x)
-        ax.plot(span * 1e12, seg, color="tab:blue", alpha=0.15, lw=0.8)
+    # a lane run in segments (lane/run_lane.py): each segment's waveforms in its own folder; the eye's instants
+    # are in the stream's time, a segment's local time plus its first stream symbol's UIs
+    dirs = eye.get("segment_dirs", ["."])
+    segs = eye.get("segments", [{"first_symbol": 0, "compared": len(eye["instants"])}])
+    if len(dirs) != len(segs) or sum(sg["compared"] for sg in segs) != len(eye["instants"]):
+        raise SystemExit(f"{run}: the eye's segments do not account for its {len(eye['instants'])} instants")
+    i = 0
+    for sub, sg in zip(dirs, segs):
+        w = read_wrdata(os.path.join(run, sub, "lane_wave.txt"))
+        t = w["time"]
+        x = 1e3 * (w["v(ctle_p)"] - w["v(ctle_n)"])
+        for ti in eye["instants"][i:i + sg["compared"]]:
+            seg = np.interp(ti - sg["first_symbol"] * deck.UI + span, t, x)
+            ax.plot(span * 1e12, seg, color="tab:blue", alpha=0.15, lw=0.8)
+        i += sg["compared"]
     thr = 1e3 * np.asarray(eye["thresholds"]).mean(axis=0)
     for k, th in enumerate(thr):
         ax.axhline(th, color="tab:red", lw=1, ls="--", label="thresholds (mean of 4 phases)" if k == 0 else None)

@@ -172,6 +172,36 @@ def drift(w, t0, t1, nodes=BIAS_NODES):
     return {n: waveform.mean(t, w[n], t1 - T175, t1) - waveform.mean(t, w[n], t0, t0 + T175) for n in nodes}
 
 
+def eye_samples(w, instants, offsets=EYE_OFFSETS):
+    """The CTLE's differential output at instants + each offset: (len(offsets), len(instants)) volts."""
+    t = w["time"]
+    x_all = w["v(ctle_p)"] - w["v(ctle_n)"]
+    instants = np.asarray(instants, dtype=float)
+    return np.array([waveform.sample(t, x_all, instants + off) for off in np.asarray(offsets, dtype=float)])
+
+
+def eye_from_samples(X, labels, offsets=EYE_OFFSETS):
+    """Sub-eye heights at each offset of X (len(offsets), symbols: eye_samples, of one run or several side by side)
+    with the symbols' sent levels: heights at offset 0, each sub-eye's left and right margins, widths, and the
+    scan's best offset (where the worst sub-eye is highest: information only)."""
+    offsets = np.asarray(offsets, dtype=float)
+    labels = np.asarray(labels)
+    X = np.asarray(X, dtype=float)
+    if X.ndim != 2 or X.shape != (offsets.size, labels.size):
+        raise ValueError(f"eye samples of shape {X.shape}: want ({offsets.size} offsets, {labels.size} symbols)")
+    zero = np.nonzero(offsets == 0)[0]
+    if zero.size != 1:
+        raise ValueError("the eye's offsets must hold 0 (the sampling instant) once")
+    i0 = int(zero[0])
+    scan = np.array([pam4.subeye_heights(X[i], labels) for i in range(offsets.size)])
+    left, right = eyemargin.margins(offsets, scan)
+    ib = int(np.argmax(scan.min(axis=1)))
+    return {"heights": [float(v) for v in scan[i0]], "left": left, "right": right,
+            "widths": [a + b for a, b in zip(left, right)], "best_offset": float(offsets[ib]),
+            "best_heights": [float(v) for v in scan[ib]], "samples": X[i0], "labels": labels,
+            "offsets": offsets, "scan": scan}
+
+
 def ctle_eye(w, vdd, instants, labels, phase, thr, offsets=EYE_OFFSETS):
     """The CTLE's differential output at the slicers' sampling instants, gated there (offset 0), and scanned
     over offsets around them with the same compared symbols (labels: the levels sent).
@@ -180,21 +210,12 @@ def ctle_eye(w, vdd, instants, labels, phase, thr, offsets=EYE_OFFSETS):
     the worst sub-eye is highest: information only), and the decisions at the instant against each phase's
     thresholds.
     """
-    t = w["time"]
-    x_all = w["v(ctle_p)"] - w["v(ctle_n)"]
-    instants = np.asarray(instants, dtype=float)
-    labels = np.asarray(labels)
-    scan = np.array([pam4.subeye_heights(waveform.sample(t, x_all, instants + off), labels) for off in offsets])
-    i0 = int(np.nonzero(offsets == 0)[0][0])
-    left, right = eyemargin.margins(offsets, scan)
-    x = waveform.sample(t, x_all, instants)
-    dec = (x[:, None] > thr[phase]).sum(axis=1)
-    ib = int(np.argmax(scan.min(axis=1)))
-    return {"heights": [float(v) for v in scan[i0]], "left": left, "right": right,
-            "widths": [a + b for a, b in zip(left, right)], "best_offset": float(offsets[ib]),
-            "best_heights": [float(v) for v in scan[ib]], "decision_errors": int(np.count_nonzero(dec != labels)),
-            "samples": x, "labels": labels, "instants": instants, "phase": phase, "thresholds": thr,
-            "offsets": np.asarray(offsets), "scan": scan}
+    X = eye_samples(w, instants, offsets)
+    eye = eye_from_samples(X, labels, offsets)
+    dec = (eye["samples"][:, None] > thr[phase]).sum(axis=1)
+    eye.update({"decision_errors": int(np.count_nonzero(dec != np.asarray(labels))),
+                "instants": np.asarray(instants, dtype=float), "phase": phase, "thresholds": thr})
+    return eye
 
 
 def energy(w, vdd, t0, t1, n_bits):
@@ -223,9 +244,10 @@ def _mode(a):
     return v[np.argmax(c)]
 
 
-def evaluate(w, vdd, sent, aperture):
-    """Every figure of one lane run from its waveforms w; sent: the PAM4 levels sent; aperture: the slicer's
-    effective sampling instant after its clock's crossing. Raises ValueError when a check fails."""
+def _segment(w, vdd, sent, aperture, first_symbol, after):
+    """One run's part of evaluate_segments: its decisions, latency, rails, data delay, drift, thresholds, energy and
+    eye samples over the received symbols it compares, those whose stream symbol (first_symbol + local index)
+    lies after stream symbol `after` (-1: all). Raises ValueError when a check fails."""
     sent = np.asarray(sent)
     reads, inst = demux_plan(w, vdd, aperture)
     rec, bub, qv = received_symbols(w, vdd, reads)
@@ -235,6 +257,10 @@ def evaluate(w, vdd, sent, aperture):
     fin = np.isfinite(instants)
     k_exp[fin] = expected_symbols(instants[fin], d)
     r = compared_positions(instants, k_exp, len(rec), len(sent))
+    r = r[k_exp[r] + first_symbol > after]
+    if r.size == 0:
+        raise ValueError(f"the run from stream symbol {first_symbol} compares no symbol after stream symbol "
+                         f"{after}: the segments leave a gap or overlap wholly")
     k = k_exp[r].astype(int)
     lat = r - k
     rail = rail_check(qv[:, np.unique(r // 8)], vdd)
@@ -251,52 +277,117 @@ def evaluate(w, vdd, sent, aperture):
         raise ValueError(f"{worst_node} drifts {dr[worst_node] * 1e3:+.3f} mV over the compared window (limit "
                          f"{DRIFT_LIMIT_V * 1e3:g} mV): the lane did not start from its operating point")
     phase = (r % 8) % 4
-    eye = ctle_eye(w, vdd, instants[r], sent[k], phase, thr)
-    eye["symbols"] = k                          # the sent symbol that each compared instant decides
-    eye["t_launch0_s"] = TX_LAUNCH0             # symbol 0's launch: the model's time origin
+    X = eye_samples(w, instants[r])
+    dec = (X[int(np.nonzero(EYE_OFFSETS == 0)[0][0])][:, None] > thr[phase]).sum(axis=1)
     en = energy(w, vdd, t0, t1, 2 * n)
+    return {"n": n, "k": k, "stream_k": k + first_symbol, "lat": lat, "errors": errors,
+            "bubbles": int(np.count_nonzero(bub[r])), "lat_best": int(lat_best), "err_best": int(err_best),
+            "d": d, "corr": corr, "rail": rail, "thr": thr, "drift": dr, "worst_node": worst_node, "phase": phase,
+            "X": X, "labels": sent[k], "instants": instants[r] + first_symbol * UI,
+            "decision_errors": int(np.count_nonzero(dec != sent[k])), "energy": en, "window": t1 - t0,
+            "first_symbol": first_symbol}
+
+
+def evaluate(w, vdd, sent, aperture):
+    """Every figure of one lane run from its waveforms w; sent: the PAM4 levels sent; aperture: the slicer's
+    effective sampling instant after its clock's crossing. Raises ValueError when a check fails."""
+    return evaluate_segments([(w, sent, 0)], vdd, aperture)
+
+
+def evaluate_segments(segments, vdd, aperture):
+    """Every figure of a lane run made of segments side by side, [(w, sent, first_symbol)] in stream order: each
+    segment a run of its own (its own start-up) that sends the PRBS7 stream from stream symbol first_symbol on
+    (lane/deck.py Plan). Each segment is checked as a run (timing plan, rails, data delay, drift) and compares its
+    received symbols after its run-in whose stream symbols lie after the last one that the segment before compared,
+    so that every stream symbol is compared once; the stream's compared symbols must be one run with no gap. The
+    eye is taken over all compared symbols together (the samples pooled, then the sub-eyes and margins), at the
+    instants of the stream's time (a segment's local time plus first_symbol UI), so that each symbol is
+    sampled at the phase and instant that it would meet in one run of the whole stream. Energy is the segments'
+    energy over their compared windows per bit compared. One segment from 0 is the plain run (evaluate)."""
+    if not segments:
+        raise ValueError("no segment to evaluate")
+    parts, after = [], -1
+    for w, sent, first in segments:
+        if isinstance(first, bool) or not isinstance(first, (int, np.integer)) or first < 0 or first % 8:
+            raise ValueError(f"a segment's first stream symbol must be a whole word, 0 or more: got {first!r}")
+        sg = _segment(w, vdd, sent, aperture, int(first), after)
+        if sg["stream_k"][0] != after + 1 and after >= 0:
+            raise ValueError(f"the segment from stream symbol {first} compares from stream symbol "
+                             f"{sg['stream_k'][0]}, not {after + 1}: the segments leave a gap")
+        parts.append(sg)
+        after = int(sg["stream_k"][-1])
+    cat = lambda key: np.concatenate([p[key] for p in parts])       # noqa: E731
+    k_stream = cat("stream_k")
+    if np.any(np.diff(k_stream) != 1):
+        raise ValueError("the compared stream symbols are not one run")
+    lat = cat("lat")
+    labels = cat("labels")
+    phase = cat("phase")
+    n = int(k_stream.size)
+    eye = eye_from_samples(np.concatenate([p["X"] for p in parts], axis=1), labels)
+    eye["instants"] = cat("instants")
+    eye["phase"] = phase
+    eye["thresholds"] = sum(p["n"] * p["thr"] for p in parts) / n
+    eye["decision_errors"] = sum(p["decision_errors"] for p in parts)
+    eye["symbols"] = k_stream                    # the stream symbol that each compared instant decides
+    eye["t_launch0_s"] = TX_LAUNCH0             # stream symbol 0's launch: the model's time origin
+    eye["segments"] = [{"first_symbol": p["first_symbol"], "compared": p["n"],
+                        "first_compared": int(p["stream_k"][0]), "last_compared": int(p["stream_k"][-1]),
+                        "thresholds": p["thr"]} for p in parts]
+    worst = max(parts, key=lambda p: abs(p["drift"][p["worst_node"]]))
+    dr, worst_node = worst["drift"], worst["worst_node"]
+    bits = 2 * n
+    en = {key: sum(p["energy"][key] * 2 * p["n"] for p in parts) / bits for key in parts[0]["energy"]}
+    d = [p["d"] for p in parts]
     fig = {
         "symbols_checked": n,
-        "first_symbol_compared": int(k[0]),
-        "last_symbol_compared": int(k[-1]),
-        "symbol_errors": errors,
-        "thermometer_bubbles": int(np.count_nonzero(bub[r])),
+        "first_symbol_compared": int(k_stream[0]),
+        "last_symbol_compared": int(k_stream[-1]),
+        "symbol_errors": int(sum(p["errors"] for p in parts)),
+        "thermometer_bubbles": int(sum(p["bubbles"] for p in parts)),
         "latency_symbols": int(_mode(lat)),
         "latency_spread_symbols": int(lat.max() - lat.min()),
-        "latency_best_alignment_symbols": int(lat_best),
-        "symbol_errors_at_best_alignment": int(err_best),
-        "data_delay_ps": 1e12 * d,
-        "data_delay_correlation": corr,
-        "q_worst_from_rail_mv": 1e3 * rail,
+        "latency_best_alignment_symbols": int(parts[0]["lat_best"]),
+        "symbol_errors_at_best_alignment": int(sum(p["err_best"] for p in parts)),
+        "data_delay_ps": 1e12 * d[0],
+        "data_delay_correlation": min(p["corr"] for p in parts),
+        "q_worst_from_rail_mv": 1e3 * max(p["rail"] for p in parts),
         "aperture_ps": 1e12 * aperture,
         "subeye_height_mv": 1e3 * min(eye["heights"]),
         "subeye_low_mv": 1e3 * eye["heights"][0],
         "subeye_mid_mv": 1e3 * eye["heights"][1],
         "subeye_high_mv": 1e3 * eye["heights"][2],
     }
+    if len(parts) > 1:
+        fig["segments"] = len(parts)
+        fig["data_delay_spread_ps"] = 1e12 * (max(d) - min(d))
+        for j, p in enumerate(parts):
+            fig[f"segment{j}_symbols_checked"] = p["n"]
+            fig[f"segment{j}_symbol_errors"] = int(p["errors"])
     for j, name in enumerate(("low", "mid", "high")):
         fig[f"subeye_{name}_left_ps"] = 1e12 * eye["left"][j]
         fig[f"subeye_{name}_right_ps"] = 1e12 * eye["right"][j]
     fig["subeye_width_ui"] = min(eye["widths"]) / UI
-    for p in range(4):                          # each phase's three slicers on their own symbols
-        sel = phase == p
-        hp = pam4.subeye_heights(eye["samples"][sel], sent[k][sel])
+    for ph in range(4):                          # each phase's three slicers on their own symbols
+        sel = phase == ph
+        hp = pam4.subeye_heights(eye["samples"][sel], labels[sel])
         for j, name in enumerate(("low", "mid", "high")):
-            fig[f"subeye_{name}_p{p}_mv"] = 1e3 * hp[j]
+            fig[f"subeye_{name}_p{ph}_mv"] = 1e3 * hp[j]
     fig["eye_best_offset_ps"] = 1e12 * eye["best_offset"]
     fig["subeye_height_at_best_offset_mv"] = 1e3 * min(eye["best_heights"])
     fig["ctle_decision_errors"] = eye["decision_errors"]
     fig["drift_worst_mv"] = 1e3 * abs(dr[worst_node])
     fig["drift_worst_node"] = worst_node
     for name, key in (("vref", "v(xrx.vref)"), ("ibias", "v(ibias)"), ("ctle_ref_gate", "v(xrx.xctle.gr)")):
-        fig[f"drift_{name}_mv"] = 1e3 * dr[key]
-    fig["drift_dac_worst_mv"] = 1e3 * max(abs(v) for k_, v in dr.items() if k_.startswith("v(xrx.r"))
+        fig[f"drift_{name}_mv"] = 1e3 * max((p["drift"][key] for p in parts), key=abs)
+    fig["drift_dac_worst_mv"] = 1e3 * max(abs(v) for p in parts for k_, v in p["drift"].items()
+                                          if k_.startswith("v(xrx.r"))
     fig["energy_pj_per_bit"] = 1e12 * en["total"]
     for s in SUPPLIES:
         fig[f"energy_{s}_pj_per_bit"] = 1e12 * en[s]
     fig["energy_fwd_clock_pj_per_bit"] = 1e12 * en["fwd_clock"]
     fig["energy_fwd_clock_term_pj_per_bit"] = 1e12 * en["fwd_clock_term"]
-    fig["energy_window_ps"] = 1e12 * (t1 - t0)
+    fig["energy_window_ps"] = 1e12 * sum(p["window"] for p in parts)
     fig["eye"] = eye
     return fig
 

@@ -174,12 +174,24 @@ def clock_source(name, node, period, first_mid, rsrc, gnd="0"):
 
 
 class Plan:
-    """How long the run is and which symbols it sends."""
+    """How long the run is and which symbols it sends: nwords words of the PRBS7 stream (seed) from its word
+    first_word on. A run from first_word > 0 sends stream symbols 8 first_word .. from t = 0 with the same timing as
+    a run from word 0 (its local symbol j is stream symbol first_symbol + j, and every bench clock's period divides
+    one word, 8 UI, so local time t is stream time t + first_symbol UI); lane/run_lane.py runs a long stream in
+    such segments side by side."""
 
-    def __init__(self, nwords, seed=0x7F):
+    def __init__(self, nwords, seed=0x7F, first_word=0):
+        if isinstance(first_word, bool) or not isinstance(first_word, int) or first_word < 0:
+            raise ValueError(f"first_word = {first_word!r}: want a whole number of words, 0 or more")
+        if isinstance(nwords, bool) or not isinstance(nwords, int) or nwords < 1:
+            raise ValueError(f"nwords = {nwords!r}: want a whole number of words, 1 or more")
         self.nwords = nwords
         self.seed = seed
-        self.msb, self.lsb, self.levels = prbs.prbs7_symbols(8 * nwords, seed)
+        self.first_word = first_word
+        self.first_symbol = 8 * first_word
+        msb, lsb, levels = prbs.prbs7_symbols(8 * (first_word + nwords), seed)
+        f = self.first_symbol
+        self.msb, self.lsb, self.levels = msb[f:], lsb[f:], levels[f:]
         # word w is on the d inputs from word_time[w]; word 0 from t = 0
         self.word_time = [0.0] + [T0 + (2 * w + 1) * T35 + WORD_LAUNCH for w in range(1, nwords)]
         self.t_stop = self.word_time[-1] + T175 + 4 * T35

@@ -4,7 +4,10 @@
 run(codes, header, netlist, d, vdd, corner) is what the block chain (blocks/run.py) calls with the codes that the
 training logic found on the model: it writes the decks, runs ngspice (the start-up operating points, then the
 transient), compares the recovered symbols with those sent at the latency of the timing plan, and returns the
-figures (and the eye's data for a plot). It raises LaneError when a simulation or a measurement fails.
+figures (and the eye's data for a plot). It raises LaneError when a simulation or a measurement fails. The PRBS7
+stream is sent as one or two segments (segments_for: two PRBS7 periods at the corner whose lane row binds a
+margin, one elsewhere), each a whole lane run with its own start-up in a folder of its own, run side by side;
+lane/analyse.py evaluate_segments compares every stream symbol once and pools the eye.
 
 main() is the same as a standalone run with the codes given as a JSON file (--codes-json, in the form run()
 takes); the header, netlist and run folder come from SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR or from
@@ -12,9 +15,9 @@ takes); the header, netlist and run folder come from SIGNOFF_HEADER, SIGNOFF_NET
 slice is kept in the project: lane/codes.toml holds only the bench's own forwarded-clock phase.
 """
 import argparse
+import concurrent.futures
 import json
 import os
-import resource
 import sys
 import time
 
@@ -25,8 +28,27 @@ from lane import deck, analyse          # noqa: E402
 from blocks import common               # noqa: E402
 from measure.wrdata import read_wrdata, WaveformError   # noqa: E402
 
-NWORDS = 37            # 296 symbols sent (592 bits); received symbols after a run-in are compared: 257 at tt
-                       # (symbols 31 to 287), over two PRBS7 periods (254)
+# The stream that the lane sends, as segments (first word, words), each a run of its own with its own start-up,
+# run side by side (analyse.evaluate_segments compares each stream symbol once, after each segment's run-in of 31
+# symbols, and pools the eye). Each segment of 22 words sends 176 symbols and compares about 137 (31 to 167 of the
+# first). PERIODS_TWO: two PRBS7 periods (stream symbols 31 to 287, 257 compared), so that each of the four phases'
+# slicers meets each pattern of the period about twice (about 64 symbols a slicer); the second segment starts at
+# word 16, the two together 43 words against 37 of one run over the same symbols (about 16 % more CPU, half the
+# wall). PERIODS_ONE: one PRBS7 period and ten symbols (137 compared, the rows ask 127).
+PERIODS_TWO = ((0, 22), (16, 21))
+PERIODS_ONE = ((0, 22),)
+# The corner whose lane rows bind a margin (subeye_height, at the slow corner: the worst over every slicer) runs
+# two periods; at the other corners the lane's rows are the errors over at least 127 symbols, the model's agreement
+# on the same symbols and stretch rows, and the lane runs one period (each slicer about 34 symbols: a worst sub-eye
+# over fewer symbols reads kinder, which no binding row takes there).
+TWO_PERIOD_CORNERS = ("ss_0p665V_100C",)
+
+
+def segments_for(corner):
+    """The stream's segments at a corner (PERIODS_TWO at TWO_PERIOD_CORNERS, else PERIODS_ONE)."""
+    return PERIODS_TWO if corner in TWO_PERIOD_CORNERS else PERIODS_ONE
+
+
 BENCH_FILE = os.path.join(ROOT, "lane", "codes.toml")
 
 
@@ -50,34 +72,24 @@ def _op(d, name, text):
     deck_file = os.path.join(d, f"{name}.sp")
     with open(deck_file, "w") as fh:
         fh.write(text.replace("__OP_FILE__", op_file))
-    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         cpu = common.run_ngspice(d, deck_file, os.path.join(d, f"{name}_ngspice.log"))
     except common.SimError as exc:
-        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)       # a failed attempt's CPU counts too
-        return None, (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime), str(exc)
+        return None, getattr(exc, "cpu", 0.0), str(exc)          # a failed attempt's CPU counts too
     try:
         return deck.read_op(op_file), cpu, ""
     except (OSError, ValueError) as exc:
         return None, cpu, str(exc)
 
 
-def run(codes, header, netlist, d, vdd, corner, words=NWORDS):
-    """The transistor lane with the given codes (see deck.check_codes) at the corner of `header`.
-    Returns a dict of figures ("name": number) and, under "eye", the CTLE-output eye's data for a plot."""
-    header, netlist, d = os.path.abspath(header), os.path.abspath(netlist), os.path.abspath(d)
+def _run_segment(c, bench, header, netlist, d, plan):
+    """One segment: its start-up operating points and its transient in folder d. Returns (waveforms, CPU s of the
+    start-up, CPU s in all, wall s of the transient, how it started)."""
     os.makedirs(d, exist_ok=True)
-    try:
-        has_trim = deck.check_netlist_term(ROOT, netlist)
-        c = deck.check_codes(codes, has_trim)
-        bench = deck.read_bench(BENCH_FILE)
-    except (OSError, ValueError) as exc:
-        raise LaneError(str(exc)) from None
     try:
         common.write_spiceinit(d)
     except common.SimError as exc:
         raise LaneError(str(exc)) from None
-    plan = deck.Plan(words)
     # 1. start-up: the receiver's and the clock path's operating points, merged; the TX slice starts from 0 V under
     # its reset. No operating point of the whole lane is sought: in the runs of docs/failures/lane-operating-point.md
     # ngspice found none at tt or ff (at ss it was still searching after 20 minutes), the failed search cost about
@@ -101,9 +113,6 @@ def run(codes, header, netlist, d, vdd, corner, words=NWORDS):
     deck_file = os.path.join(d, "lane.sp")
     with open(deck_file, "w") as fh:
         fh.write(text)
-    with open(os.path.join(d, "lane_run.json"), "w") as fh:
-        json.dump({"words": plan.nwords, "seed": plan.seed, "vdd": vdd, "corner": corner, "codes": c,
-                   "bench": bench, "start": start}, fh, indent=1)
     if os.path.exists(wave):
         os.remove(wave)
     wall = time.time()
@@ -113,17 +122,67 @@ def run(codes, header, netlist, d, vdd, corner, words=NWORDS):
         w = read_wrdata(wave, expect=[v.lower() for v in vecs if v.startswith("v(")], t_end=plan.t_stop * 0.999)
     except WaveformError as exc:
         raise LaneError(str(exc)) from None
+    return w, cpu_start, cpu, wall, start
+
+
+def segment_dir(d, j, n):
+    """The run folder of segment j of n: d itself for a single segment, d/segment_<j> otherwise."""
+    return d if n == 1 else os.path.join(d, f"segment_{j}")
+
+
+def run(codes, header, netlist, d, vdd, corner, segments=None):
+    """The transistor lane with the given codes (see deck.check_codes) at the corner of `header`, as the stream's
+    segments (default segments_for(corner)), side by side. Returns a dict of figures ("name": number) and, under
+    "eye", the CTLE-output eye's data for a plot."""
+    header, netlist, d = os.path.abspath(header), os.path.abspath(netlist), os.path.abspath(d)
+    os.makedirs(d, exist_ok=True)
+    segments = tuple(segments_for(corner) if segments is None else segments)
     try:
-        fig = analyse.evaluate(w, vdd, plan.levels, c["aperture_s"])
+        has_trim = deck.check_netlist_term(ROOT, netlist)
+        c = deck.check_codes(codes, has_trim)
+        bench = deck.read_bench(BENCH_FILE)
+        plans = [deck.Plan(n, first_word=f) for f, n in segments]
+    except (OSError, ValueError) as exc:
+        raise LaneError(str(exc)) from None
+    if not plans:
+        raise LaneError("no segment to run")
+    dirs = [segment_dir(d, j, len(plans)) for j in range(len(plans))]
+    with open(os.path.join(d, "lane_run.json"), "w") as fh:
+        json.dump({"segments": [{"first_word": p.first_word, "words": p.nwords, "dir": os.path.relpath(s, d)}
+                                for p, s in zip(plans, dirs)],
+                   "seed": plans[0].seed, "vdd": vdd, "corner": corner, "codes": c, "bench": bench}, fh, indent=1)
+    # each segment's ngspice runs in a thread of its own (common.run_ngspice counts each child's own CPU)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(plans)) as ex:
+        futures = [ex.submit(_run_segment, c, bench, header, netlist, s, p) for p, s in zip(plans, dirs)]
+        results, errors = [], []
+        for f in futures:
+            try:
+                results.append(f.result())
+            except LaneError as exc:
+                errors.append(str(exc))
+    if errors:
+        raise LaneError("; ".join(errors))
+    try:
+        fig = analyse.evaluate_segments([(w, p.levels, p.first_symbol) for (w, *_), p in zip(results, plans)],
+                                        vdd, c["aperture_s"])
     except (ValueError, KeyError) as exc:
         raise LaneError(str(exc)) from None
-    fig["start"] = start
-    bits_sim = 2 * 8 * plan.nwords
-    fig["symbols_sent"] = 8 * plan.nwords
+    fig["start"] = results[0][4]
+    words = sum(p.nwords for p in plans)
+    bits_sim = 2 * 8 * words
+    cpu = sum(r[2] for r in results)
+    fig["symbols_sent"] = 8 * words
+    fig["stream_symbols"] = max(p.first_symbol + 8 * p.nwords for p in plans)
     fig["bits_simulated"] = bits_sim
     fig["cpu_s_per_bit"] = cpu / bits_sim
-    fig["cpu_start_s"] = cpu_start
-    fig["wall_s"] = wall
+    fig["cpu_s"] = cpu
+    fig["cpu_start_s"] = sum(r[1] for r in results)
+    fig["wall_s"] = max(r[3] for r in results)
+    for j, r in enumerate(results):
+        if len(results) > 1:
+            fig[f"segment{j}_cpu_s"] = r[2]
+            fig[f"segment{j}_wall_s"] = r[3]
+    fig["eye"]["segment_dirs"] = [os.path.relpath(s, d) for s in dirs]
     with open(os.path.join(d, "lane_figures.json"), "w") as fh:      # the figures and the eye's data, for plots
         json.dump(_plain(fig), fh, indent=1)
     return fig
@@ -153,7 +212,8 @@ def main(argv=None):
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0.7")))
     ap.add_argument("--codes-json", help="the codes, in the form run() takes (the training's output)")
-    ap.add_argument("--words", type=int, default=NWORDS)
+    ap.add_argument("--periods", type=int, choices=(1, 2), default=None,
+                    help="PRBS7 periods compared (default: segments_for the corner)")
     a = ap.parse_args(argv)
     for k in ("header", "netlist", "dir"):
         if not getattr(a, k):
@@ -167,12 +227,13 @@ def main(argv=None):
     except (OSError, ValueError) as exc:
         common.fail("lane", f"codes {a.codes_json}: {exc}")
     corner = os.environ.get("SIGNOFF_CORNER", "the given header")
+    segments = None if a.periods is None else (PERIODS_ONE if a.periods == 1 else PERIODS_TWO)
     try:
-        fig = run(codes, a.header, a.netlist, a.dir, a.vdd, corner, a.words)
+        fig = run(codes, a.header, a.netlist, a.dir, a.vdd, corner, segments)
     except LaneError as exc:
         common.fail("lane", str(exc))
-    print(f"lane at {corner}: codes from {a.codes_json}, PRBS7 seed 0x7F, {8 * a.words} symbols sent; "
-          f"started from {fig['start']}")
+    print(f"lane at {corner}: codes from {a.codes_json}, PRBS7 seed 0x7F, {fig['symbols_sent']} symbols sent in "
+          f"{fig.get('segments', 1)} segment(s); started from {fig['start']}")
     for line in analyse.notes(fig):
         print(line)
     print_figures(fig)

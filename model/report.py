@@ -124,7 +124,8 @@ def compare_lane(params, dac_codes, delay_code, lane_figures, levels=None):
       model_instant_offset_p{p}_ps   the model's own sampling instant (its clock model at delay_code) less the
                                  lane's, phase by phase (median over the compared symbols)
 
-    levels default to the lane's PRBS7 (seed 0x7F) of its symbols_sent symbols. A missing figure, a missing eye
+    levels default to the lane's PRBS7 stream (seed 0x7F) of its stream_symbols (a lane run in segments) or
+    symbols_sent symbols. A missing figure, a missing eye
     or a sub-eye of zero height or width in the lane is an error, never a silent pass."""
     for k in ("symbols_sent", "eye"):
         if k not in lane_figures:
@@ -134,7 +135,8 @@ def compare_lane(params, dac_codes, delay_code, lane_figures, levels=None):
         if k not in eye:
             raise KeyError(f"the lane's eye has no {k!r}")
     if levels is None:
-        levels = prbs.prbs7_symbols(int(lane_figures["symbols_sent"]), seed=0x7F)[2]
+        n = lane_figures.get("stream_symbols", lane_figures["symbols_sent"])
+        levels = prbs.prbs7_symbols(int(n), seed=0x7F)[2]
     levels = np.asarray(levels, dtype=int)
     sym = np.asarray(eye["symbols"], dtype=int)
     if np.any(sym < 0) or np.any(sym >= levels.size) or not np.array_equal(levels[sym], np.asarray(eye["labels"])):

@@ -104,3 +104,49 @@ def test_measure_all_link_fails_with_the_parts_error(tmp_path):
     codes = {b: 16 for b in decks.BRANCHES}
     with pytest.raises(common.SimError, match=r"no \.subckt rx_term"):
         L.measure_all_link(str(hdr), str(net), str(tmp_path / "run"), 0.7, codes, jobs=4)
+
+
+# ---- blocks/common.py run_ngspice: each run's own CPU, also for runs side by side from threads ---------------------
+def _fake_ngspice(tmp_path, body):
+    b = tmp_path / "bin"
+    b.mkdir(exist_ok=True)
+    f = b / "ngspice"
+    f.write_text("#!/bin/sh\n" + body)
+    f.chmod(0o755)
+    return str(b)
+
+
+def test_run_ngspice_counts_each_runs_own_cpu(tmp_path, monkeypatch):
+    """A busy run (a shell loop, some tenths of a CPU second) and an idle one (sleep) side by side in threads: the
+    idle run reports almost none of the busy one's CPU, which RUSAGE_CHILDREN differences would have given it."""
+    import concurrent.futures
+    from blocks import common
+    monkeypatch.setenv("PATH", _fake_ngspice(tmp_path, 'case "$2" in busy*) i=0; while [ $i -lt 300000 ]; do '
+                                                       'i=$((i+1)); done ;; *) sleep 1.5 ;; esac\n')
+                       + os.pathsep + os.environ["PATH"])
+    d = tmp_path / "d"
+    d.mkdir()
+    (d / ".spiceinit").write_text("set num_threads=1\n")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+        idle = ex.submit(common.run_ngspice, str(d), "idle.sp", str(d / "idle.log"))
+        busy = ex.submit(common.run_ngspice, str(d), "busy.sp", str(d / "busy.log"))
+        c_idle, c_busy = idle.result(), busy.result()
+    assert c_busy > 0.2
+    assert c_idle < 0.1 * c_busy
+
+
+def test_run_ngspice_failure_carries_its_cpu(tmp_path, monkeypatch):
+    from blocks import common
+    monkeypatch.setenv("PATH", _fake_ngspice(tmp_path, 'i=0; while [ $i -lt 100000 ]; do i=$((i+1)); done; exit 3\n')
+                       + os.pathsep + os.environ["PATH"])
+    d = tmp_path / "d"
+    d.mkdir()
+    (d / ".spiceinit").write_text("set num_threads=1\n")
+    with pytest.raises(common.SimError, match="exited 3") as e:
+        common.run_ngspice(str(d), "x.sp", str(d / "x.log"))
+    assert e.value.cpu > 0.02
+    monkeypatch.setenv("PATH", _fake_ngspice(tmp_path, 'echo "doAnalyses: TRAN:  Timestep too small"\n')
+                       + os.pathsep + os.environ["PATH"])
+    with pytest.raises(common.SimError, match="Timestep too small") as e:
+        common.run_ngspice(str(d), "x.sp", str(d / "x.log"))
+    assert e.value.cpu >= 0.0

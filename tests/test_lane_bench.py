@@ -208,7 +208,7 @@ def test_bench_fails_on_a_broken_netlist(tmp_path):
     codes.write_text(json.dumps(CODES))
     env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/nonexistent"))
     r = subprocess.run([sys.executable, os.path.join(ROOT, "lane", "run_lane.py"), "--header", str(header),
-                        "--netlist", str(netlist), "--dir", str(tmp_path / "run"), "--words", "4",
+                        "--netlist", str(netlist), "--dir", str(tmp_path / "run"), "--periods", "1",
                         "--codes-json", str(codes)], capture_output=True, text=True, env=env, timeout=300)
     assert r.returncode != 0
     assert "FAILED" in r.stderr
@@ -395,3 +395,72 @@ def test_divider_first_pass_off_the_plan_is_not_read():
     later[1][2] = edges[0][2] + 33e-12
     with pytest.raises(ValueError):
         analyse._pass(edges[2][3] + 1e-12, later)
+
+
+# ---- a stream run in segments side by side (lane/run_lane.py, analyse.evaluate_segments) --------------------------
+def _segment_waves(first, nsym, levels=(-120, -40, 45, 130)):
+    t_end = deck.TX_LAUNCH0 + (nsym + 6) * UI
+    w, sent, _ = lane_waves(levels_mv=levels, c=3e-12, nsym=nsym, t_end=t_end, first_symbol=first)
+    return w, sent
+
+
+@pytest.mark.parametrize("levels", [(-120, -40, 45, 130), (-130, -45, 40, 120)])
+def test_segments_give_the_whole_streams_figures(levels):
+    """Two segments (symbols 0..167 and 112..295 of the stream) against one run of symbols 0..295: the same
+    stream symbols compared once each, at the same stream instants and phases, so the same eye. (The synthetic
+    record's latency puts a segment's first compared symbol 47 after its first; the lane's is 31.)"""
+    w_whole, sent_whole = _segment_waves(0, 296, levels)
+    whole = analyse.evaluate(w_whole, 0.7, sent_whole, 15e-12)
+    a, b = _segment_waves(0, 168, levels), _segment_waves(112, 184, levels)
+    fig = analyse.evaluate_segments([(a[0], a[1], 0), (b[0], b[1], 112)], 0.7, 15e-12)
+    for k in ("symbols_checked", "first_symbol_compared", "last_symbol_compared", "symbol_errors",
+              "latency_symbols", "latency_spread_symbols"):
+        assert fig[k] == whole[k], k
+    assert fig["segments"] == 2
+    assert fig["segment0_symbols_checked"] + fig["segment1_symbols_checked"] == whole["symbols_checked"]
+    assert fig["segment1_symbols_checked"] < 184 - analyse.RUN_IN      # the overlap is compared once
+    assert np.array_equal(fig["eye"]["symbols"], whole["eye"]["symbols"])
+    assert np.array_equal(fig["eye"]["phase"], whole["eye"]["phase"])
+    assert np.max(np.abs(fig["eye"]["instants"] - whole["eye"]["instants"])) < 1e-15
+    for n in ("low", "mid", "high"):
+        assert fig[f"subeye_{n}_mv"] == pytest.approx(whole[f"subeye_{n}_mv"], abs=1e-6)
+        assert fig[f"subeye_{n}_left_ps"] == pytest.approx(whole[f"subeye_{n}_left_ps"], abs=1e-6)
+        assert fig[f"subeye_{n}_right_ps"] == pytest.approx(whole[f"subeye_{n}_right_ps"], abs=1e-6)
+        for p in range(4):
+            assert fig[f"subeye_{n}_p{p}_mv"] == pytest.approx(whole[f"subeye_{n}_p{p}_mv"], abs=1e-6)
+    # energy per bit: the same constant supply currents give the same figure over any windows
+    assert fig["energy_pj_per_bit"] == pytest.approx(whole["energy_pj_per_bit"], rel=1e-3)
+    assert fig["energy_window_ps"] == pytest.approx(whole["energy_window_ps"], abs=1.0)
+
+
+def test_segment_errors_add_up():
+    a, b = _segment_waves(0, 168), _segment_waves(112, 184)
+    base = analyse.evaluate_segments([(a[0], a[1], 0), (b[0], b[1], 112)], 0.7, 15e-12)
+    w = dict(b[0])
+    w["v(q5)"] = w["v(q5)"].copy()
+    w["v(q5)"][w["time"] > 0.5 * w["time"][-1]] = 0.7 - w["v(q5)"][w["time"] > 0.5 * w["time"][-1]]
+    fig = analyse.evaluate_segments([(a[0], a[1], 0), (w, b[1], 112)], 0.7, 15e-12)
+    assert base["symbol_errors"] == 0 and fig["segment0_symbol_errors"] == 0
+    assert fig["symbol_errors"] == fig["segment1_symbol_errors"] > 0
+
+
+@pytest.mark.parametrize("first_b", [120, 116, 0])
+def test_segments_with_a_gap_or_out_of_order_fail(first_b):
+    """From symbol 120 the second segment's first compared symbol (167) leaves a gap after the first's last
+    (159); 116 is not a whole word; from 0 it compares nothing after the first's last."""
+    a = _segment_waves(0, 168)
+    b = _segment_waves(first_b, 168) if first_b % 8 == 0 else _segment_waves(112, 168)
+    with pytest.raises(ValueError):
+        analyse.evaluate_segments([(a[0], a[1], 0), (b[0], b[1], first_b)], 0.7, 15e-12)
+
+
+def test_plan_segment_sends_the_stream_from_its_word():
+    whole, seg = deck.Plan(37), deck.Plan(21, first_word=16)
+    assert seg.first_symbol == 128 and len(seg.levels) == 168
+    assert np.array_equal(seg.levels, whole.levels[128:296])
+    assert seg.d_levels(3) == whole.d_levels(3)[16:37]
+    assert seg.word_time == whole.word_time[:21]
+    with pytest.raises(ValueError):
+        deck.Plan(21, first_word=-1)
+    with pytest.raises(ValueError):
+        deck.Plan(0)
