@@ -2,16 +2,19 @@
 line's 64 codes (path_delay_s), the divider's phase errors and the delay line's jitter (jitter_rms_s).
 
 The whole path at code 0 (source to ck0, the divider's start after its reset: clock_front_deck), then clk_delay
-at each code on the recorded clk_rx output, with its divider as the load (line_delays, clock_line_deck); jitter
-from .noise (threshold_deck, noise_deck, delay_line_jitter, jitter_from_noise). The decks are written, run and read as
-blocks/decks.py says; the arithmetic (edges, the divider's delay, parity and phases, the jitter sum) has pytest
-cases in tests/test_blocks_clock.py.
+at each code on the recorded clk_rx output, with its divider as the load (line_delays, clock_line_deck), a run a
+code, in two chains of codes (0..31 and 32..63) that run side by side, each code after the other within its
+chain; jitter from .noise (threshold_deck, noise_deck, delay_line_jitter, jitter_from_noise). The decks are
+written, run and read as blocks/decks.py says; the arithmetic (edges, the divider's delay, parity and phases, the
+split into chains and their merge, the jitter sum) has pytest cases in tests/test_blocks_clock.py.
 """
+import concurrent.futures
 import math
 import os
 import re
 import resource
 import sys
+import threading
 
 import numpy as np
 
@@ -52,6 +55,18 @@ NOISE_OP_METHODS = ("source", "gmin", "optran")   # noise_deck's operating-point
 # crossing)
 TRIM_AFTER = 25e-12
 TRIM_TAIL = 5e-12
+# line_delays runs the codes in LINE_CHAINS chains of neighbouring codes side by side (chain_codes: 0..31 and
+# 32..63), two ngspice processes at once, each chain in code order as above; the second chain's first code has no
+# code before it and runs to the replay's end (758 time points against 605 stopped, at tt: one run of 64). Why:
+# the lines runs, one after the other, were the block stage's pole (a `blocks` run of 89d1d83 at tt_0p70V_25C:
+# part clock 379.0 s wall and 377.3 CPU s, the link, dac and slicer parts beside it 263.9, 38.1 and 29.0 s).
+# measure_clock at tt_0p70V_25C (transistors) with one chain and with two, twice each, this change's run: every
+# path delay, jitter_rms_s, the probe codes' slopes and the codes run again (none) the same to the last digit;
+# 380.9 and 394.2 s of wall with one chain, 258.5 and 271.0 s with two (the lines 339 and 347 s, 202 and 234 s),
+# at 378.7 and 392.4 CPU s against 441.3 and 473.3: on a machine shared with other work (load 5 to 7 of 8 cores)
+# two processes at once each ran slower (the front run, one process in either, took 32 to 52 s). A third chain
+# would add CPU and hardly shorten the stage, whose pole is then the link part.
+LINE_CHAINS = 2
 FRONT_STOP = max(REPLAY_FROM + 2 * T35 + 0.1e-9, REPLAY_FROM + 1.01 * T7 + REPLAY_LEN)
 
 
@@ -135,27 +150,37 @@ def clock_line_deck(header, netlist, g, ck, ckb, wave_file, vdd, code, probe=Fal
     return "\n".join(L) + "\n", vecs
 
 
-def line_delays(header, netlist, d, g, ck, ckb, vdd, d_start, probe_codes=(0, 63), codes=range(N_CODES)):
-    """ck -> out of clk_delay at each code (line_delays_replay), one run a code (clock_line_deck), in code order;
-    and the chain's edge slopes (edge_slopes: n0a .. n16a, out) at probe_codes.
+def chain_codes(codes, chains):
+    """codes split into chains runs of neighbouring codes, in their order, as even as can be (the longer ones
+    first), none empty: range(64) into 2 gives 0..31 and 32..63. Their concatenation is codes."""
+    codes = list(codes)
+    if int(chains) < 1:
+        raise ValueError(f"chain_codes: {chains} chains")
+    n = min(int(chains), len(codes))
+    if n == 0:
+        return []
+    q, r = divmod(len(codes), n)
+    out, i = [], 0
+    for k in range(n):
+        j = i + q + (1 if k < r else 0)
+        out.append(codes[i:j])
+        i = j
+    return out
 
-    Each run stops TRIM_AFTER after where the code before put its timed out edge (d_start, the front run's
-    code 0, for the first): a transient's time points up to its stop do not depend on where it stops (1 ps
-    maximum step, the same replay), so the delay is the one a run to the replay's end gives, at a fraction of
-    its CPU (the line's first REPLAY_EDGE - 1 periods are run either way). A run whose timed edge does not lie at
-    least TRIM_TAIL before its stop, or whose edges can not be read, is run again to the replay's end (a code
-    step of more than TRIM_AFTER - TRIM_TAIL); those codes are returned. Returns (delays, {code: slopes},
-    CPU seconds, codes run again)."""
-    rises = crossings(g, ck, vdd / 2, "rise")
-    if rises.size < REPLAY_EDGE:
-        raise MeasureError(f"the replayed clock has {rises.size} rising edges, fewer than {REPLAY_EDGE}")
-    R = float(rises[REPLAY_EDGE - 1])
-    d_prev = float(d_start)
+
+def _line_chain(header, netlist, d, g, ck, ckb, vdd, R, d_start, probe_codes, codes, stop):
+    """The runs of one chain of line_delays, in the order of codes: each stops TRIM_AFTER after R + the delay of
+    the code before it (d_start for the first; d_start None: the first is run to the replay's end). Returns
+    (delays, {code: slopes}, CPU seconds, codes run again), or None when stop (a threading.Event) is set before
+    a code (another chain has failed)."""
+    d_prev = None if d_start is None else float(d_start)
     out, slopes, again, cpu = [], {}, [], 0.0
     for c in codes:
+        if stop.is_set():
+            return None
         name = f"clock_line_{c}"
         wave = os.path.join(d, name + ".txt")
-        for t_stop in (R + d_prev + TRIM_AFTER, None):
+        for t_stop in ((None,) if d_prev is None else (R + d_prev + TRIM_AFTER, None)):
             text, vecs = clock_line_deck(header, netlist, g, ck, ckb, wave, vdd, c, c in probe_codes, t_stop)
             cpu += _run(d, name, text)
             w = read_wrdata(wave, expect=vecs)
@@ -174,6 +199,58 @@ def line_delays(header, netlist, d, g, ck, ckb, vdd, d_start, probe_codes=(0, 63
                 again.append(c)
         out.append(float(dl[0]))
         d_prev = out[-1]
+    return out, slopes, cpu, again
+
+
+def line_delays(header, netlist, d, g, ck, ckb, vdd, d_start, probe_codes=(0, 63), codes=range(N_CODES),
+                chains=LINE_CHAINS):
+    """ck -> out of clk_delay at each code (line_delays_replay), one run a code (clock_line_deck), in chains of
+    neighbouring codes (chain_codes) that run side by side, each code after the other within its chain; and the
+    chain's edge slopes (edge_slopes: n0a .. n16a, out) at probe_codes.
+
+    Each run stops TRIM_AFTER after where the code before it in its chain put its timed out edge (d_start, the
+    front run's code 0, for the first chain's first code; the other chains' first codes have none, and run to
+    the replay's end): a transient's time points up to its stop do not depend on where it stops (1 ps maximum
+    step, the same replay), so the delay is the one a run to the replay's end gives, at a fraction of its CPU
+    (the line's first REPLAY_EDGE - 1 periods are run either way), and the same in any split into chains. A run
+    whose timed edge does not lie at least TRIM_TAIL before its stop, or whose edges can not be read, is run
+    again to the replay's end (a code step of more than TRIM_AFTER - TRIM_TAIL); those codes are returned. The
+    chains run in threads, each waiting on its ngspice processes (common.run_ngspice counts each process's own
+    CPU); when one fails, the others stop before their next code, and the error of the first failed chain in
+    code order is raised. Returns (delays in the order of codes, {code: slopes}, CPU seconds of all the runs,
+    codes run again in the order of codes)."""
+    rises = crossings(g, ck, vdd / 2, "rise")
+    if rises.size < REPLAY_EDGE:
+        raise MeasureError(f"the replayed clock has {rises.size} rising edges, fewer than {REPLAY_EDGE}")
+    R = float(rises[REPLAY_EDGE - 1])
+    parts = chain_codes(codes, chains)
+    stop = threading.Event()
+
+    def one(k):
+        try:
+            return _line_chain(header, netlist, d, g, ck, ckb, vdd, R, d_start if k == 0 else None, probe_codes,
+                               parts[k], stop)
+        except BaseException:
+            stop.set()
+            raise
+    if len(parts) == 1:
+        results = [one(0)]
+    else:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as ex:
+            futures = [ex.submit(one, k) for k in range(len(parts))]
+            concurrent.futures.wait(futures)
+        for f in futures:
+            if f.exception() is not None:
+                raise f.exception()
+        results = [f.result() for f in futures]
+    out, slopes, again, cpu = [], {}, [], 0.0
+    for r in results:
+        if r is None:
+            raise MeasureError("a chain of the lines runs stopped with no chain failed")
+        out += r[0]
+        slopes.update(r[1])
+        cpu += r[2]
+        again += r[3]
     return np.array(out), slopes, cpu, again
 
 
@@ -504,16 +581,18 @@ def divider_parity(d_line, t_rel, first_dck, dck_before, first_index, n_back=2):
     return np.array(ks), marginal
 
 
-def measure_clock(header, netlist, d, vdd, fwd_clock_phase_s=None, jitter_codes=(0, 63)):
+def measure_clock(header, netlist, d, vdd, fwd_clock_phase_s=None, jitter_codes=(0, 63), chains=LINE_CHAINS):
     """Part 'clock' (transistors): path_delay_s at every code, phase_error_s, fwd_clock_phase_s, jitter_rms_s.
 
     The front run (clock_front_deck): the whole path at code 0 to FRONT_STOP gives source -> ck (traced edge by
     edge: the bench source, the far end of channel_ck, clk_rx's ck), the divider's dck -> ck0, its phases, and
     where its reset lets it start. The lines runs (line_delays, clock_line_deck): clk_delay at each of the 64
-    codes on the recorded ck, ckb, a run a code, each with a divider as its load, give ck -> out of each code.
-    (The code is static in each: the cell ramps a live code change over nanoseconds, so a code sweep in one
-    transient would cost far more; and the 64 lines side by side in one transient on the same replay cost as
-    much CPU as the 64 runs, docs/failures/clock-lines-cpu.md.) path_delay_s[c] = source -> ck + ck -> out(c) +
+    codes on the recorded ck, ckb, a run a code, each with a divider as its load, give ck -> out of each code;
+    the codes run in `chains` chains side by side (LINE_CHAINS, two: two ngspice processes at once; one for a
+    caller that runs one at a time), the same delays in any split. (The code is static in each: the cell ramps
+    a live code change over nanoseconds, so a code sweep in one transient would cost far more; and the 64 lines
+    side by side in one transient on the same replay cost as much CPU as the 64 runs,
+    docs/failures/clock-lines-cpu.md.) path_delay_s[c] = source -> ck + ck -> out(c) +
     dck -> ck0 + T7 when, at that code, the divider starts on a source edge that rises with the TX ck180 (odd
     index) rather than with ck0, so that every path delay counts from a forwarded edge that rises with the TX
     ck0. jitter_rms_s: the delay line's from .noise, the worse of codes 0 and 63 (delay_line_jitter)."""
@@ -529,7 +608,7 @@ def measure_clock(header, netlist, d, vdd, fwd_clock_phase_s=None, jitter_codes=
     fr = front_figures(w, vdd, fwd_clock_phase_s)
     g, ckr, ckbr = replay_segment(w["time"], w["v(ck)"], w["v(ckb)"], vdd)
     d_line, slopes, cpu_l, again = line_delays(header, netlist, d, g, ckr, ckbr, vdd, fr["line_delay_code0_s"],
-                                               jitter_codes)
+                                               jitter_codes, chains=chains)
     cpu += cpu_l
     ks, marginal = divider_parity(d_line, fr["t_rst_release_s"], fr["first_dck_s"], fr["dck_before_first_s"],
                                   fr["first_source_index"])
@@ -542,6 +621,7 @@ def measure_clock(header, netlist, d, vdd, fwd_clock_phase_s=None, jitter_codes=
     check = {"line_delay_s": d_line.tolist(), "source_to_ck_s": fr["source_to_ck_s"],
              "line_delay_code0_front_minus_replay_s": fr["line_delay_code0_s"] - d_line[0],
              "line_runs_to_replay_end_codes": again,
+             "line_chains_codes": [[p[0], p[-1]] for p in chain_codes(range(N_CODES), chains)],
              "divider_delay_s": fr["divider_delay_s"], "divider_delay_spread_s": fr["divider_delay_spread_s"],
              "divider_start_source_index": ks.tolist(), "divider_start_marginal_codes": marginal,
              "range_s": float(path[-1] - path[0]), "max_step_s": float(np.max(steps)),

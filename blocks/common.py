@@ -1,7 +1,6 @@
 """What every command bench's ngspice run shares: the .spiceinit, the run itself, and what voids a run."""
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -58,14 +57,22 @@ def write_spiceinit(d):
 
 
 def run_ngspice(d, deck_file, log_file):
-    """Run ngspice -b on deck_file in folder d; return the CPU seconds it took. Raises SimError on a failure."""
+    """Run ngspice -b on deck_file in folder d; return the CPU seconds that process took (os.wait4: its own, so
+    that runs side by side in threads of one process, as blocks/clock.py line_delays runs its chains, each count
+    theirs alone, where the children's total of resource.getrusage would count the others' too). Raises SimError
+    on a failure."""
     if not os.path.exists(os.path.join(d, ".spiceinit")):
         write_spiceinit(d)
-    t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_file, "w") as log:
-        rc = subprocess.call(["ngspice", "-b", deck_file], cwd=d, stdout=log, stderr=subprocess.STDOUT)
-    t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
+        proc = subprocess.Popen(["ngspice", "-b", deck_file], cwd=d, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            _, status, ru = os.wait4(proc.pid, 0)
+        except BaseException:       # an interrupt: no ngspice is left running (as subprocess.call does)
+            proc.kill()
+            proc.wait()
+            raise
+        proc.returncode = rc = os.waitstatus_to_exitcode(status)
+    cpu = ru.ru_utime + ru.ru_stime
     text = open(log_file, errors="replace").read()
     if rc != 0:
         raise SimError(f"ngspice exited {rc}; see {log_file}")

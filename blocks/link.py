@@ -1,13 +1,15 @@
 """Every part of the model's parameters at one corner (measure_all_link), from transistors: link (the TX path's
 edge responses, blocks/tx_edges.py), dac (blocks/dac.py), slicer (blocks/slicer.py), clock (blocks/clock.py) and
 noise (the specification's assumptions). measure_all_link runs the four benches side by side, each in a process
-and a sub-folder of its own, IPAM_JOBS of them at once (default: min(4, the machine's CPU count)).
+and a sub-folder of its own, IPAM_JOBS of them at once (default: min(4, the machine's CPU count)); the clock
+bench runs its 64 lines runs in two chains side by side (blocks/clock.py line_delays), one with IPAM_JOBS=1.
 
 How the benches write, run and read their decks, and how every block is driven and loaded as in the lane:
 blocks/decks.py, which holds what their decks share. The pool's arithmetic has pytest cases in
 tests/test_blocks_link.py.
 """
 import concurrent.futures
+import functools
 import math
 import multiprocessing
 import os
@@ -117,7 +119,10 @@ def measure_all_link(header, netlist, d, vdd, driver_codes, term_trim=None, jobs
                                                term_trim, None, levels)),
              "dac": (bdac.measure_dac, (header, netlist, os.path.join(d, "dac"), vdd)),
              "slicer": (bslicer.measure_slicer, (header, netlist, os.path.join(d, "slicer"), vdd)),
-             "clock": (bclock.measure_clock, (header, netlist, os.path.join(d, "clock"), vdd))}
+             # the clock part runs its lines in bclock.LINE_CHAINS chains side by side: one with jobs = 1, so
+             # that the stage then runs one ngspice at a time
+             "clock": (functools.partial(bclock.measure_clock, chains=min(bclock.LINE_CHAINS, jobs)),
+                       (header, netlist, os.path.join(d, "clock"), vdd))}
     t0 = time.monotonic()
     res = run_parts(calls, jobs, START_ORDER)
     wall = time.monotonic() - t0

@@ -1,13 +1,20 @@
 """The arithmetic of blocks/clock.py (the forwarded-clock path) on synthetic waveforms with known answers: the delay
 line's running edges, the replayed clock, the divider's start, delay and phases, the source edges, the front run's
-figures, the chain's edge slopes, the jitter from noise; and what must fail (missing edges, a garbled spectrum)."""
+figures, the chain's edge slopes, the lines runs (their stops, their split into chains side by side and the merge,
+and the CPU of runs side by side), the jitter from noise; and what must fail (missing edges, a failed run in
+either chain, a garbled spectrum)."""
 import math
+import os
 import re
+import resource
+import stat
+import threading
 
 import numpy as np
 import pytest
 
 from blocks import clock as C
+from blocks import common
 
 UI = C.UI
 T7 = C.T7
@@ -246,10 +253,12 @@ def _replay(vdd=0.7):
     return g, ck, vdd - ck, rises
 
 
-def _fake_line_runs(monkeypatch, tmp_path, delay_of, vdd=0.7):
+def _fake_line_runs(monkeypatch, tmp_path, delay_of, vdd=0.7, hook=None):
     """line_delays with ngspice replaced: each deck's run writes the replayed ck and an out that rises delay_of(code)
-    after each ck rise (the first one from rest 3 ps later still), cut at the deck's own stop; the chain's nodes
-    (at the probe codes) cross in turn between ck and out. Returns the stops of the runs, code by code."""
+    after each ck rise (the first one from rest 3 ps later still; delay_of None: out never rises), cut at the
+    deck's own stop; the chain's nodes (at the probe codes) cross in turn between ck and out. hook(code), if
+    given, is called as each run starts (it may wait or raise). Returns the stops of the runs in the order they
+    started, (code, stop) each."""
     g, ck, ckb, rises = _replay(vdd)
     stops = []
 
@@ -259,17 +268,19 @@ def _fake_line_runs(monkeypatch, tmp_path, delay_of, vdd=0.7):
         wave = re.search(r"^wrdata (\S+) (.*)$", text, flags=re.M)
         vecs = wave.group(2).split()
         stops.append((code, t_end))
+        if hook is not None:
+            hook(code)
         t = g[g <= t_end * (1 + 1e-9)]
         dl = delay_of(code)
         cols = {"v(ck)": ck[:t.size], "v(o)": np.zeros_like(t)}
-        for j, e in enumerate(rises):
+        for j, e in enumerate(rises if dl is not None else []):
             x = e + dl + (3e-12 if j == 0 else 0.0)
             cols["v(o)"] += vdd / 2 * (np.tanh((t - x) / 5e-12) - np.tanh((t - x - T7 / 2) / 5e-12))
         cols["v(o)"] = np.clip(cols["v(o)"], 0, vdd)
         for k in range(17):           # node k (falling first for k even) crosses (k + 1) / 18 of the way to out
             frac = (k + 1) / 18
             v = np.zeros_like(t)
-            for j, e in enumerate(rises):
+            for j, e in enumerate(rises if dl is not None else []):
                 x = e + frac * dl
                 v += vdd / 2 * (np.tanh((t - x) / 5e-12) - np.tanh((t - x - T7 / 2) / 5e-12))
             v = np.clip(v, 0, vdd)
@@ -286,11 +297,12 @@ def _fake_line_runs(monkeypatch, tmp_path, delay_of, vdd=0.7):
 
 def test_line_delays_stop_after_the_edge_and_run_again_past_a_jump(monkeypatch, tmp_path):
     """Delays 60 ps + 1.5 ps a code, with a jump of 40 ps at code 5 (more than TRIM_AFTER): every delay read to
-    0.05 ps, each run stopped TRIM_AFTER after the code before's edge, code 5 run again to the replay's end."""
+    0.05 ps, each run stopped TRIM_AFTER after the code before's edge, code 5 run again to the replay's end (one
+    chain: every code after the code before)."""
     table = {c: 60e-12 + 1.5e-12 * c + (40e-12 if c >= 5 else 0.0) for c in range(8)}
     g, ck, ckb, rises, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__)
     d, slopes, cpu, again = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(0, 7),
-                                          codes=range(8))
+                                          codes=range(8), chains=1)
     assert np.allclose(d * PS, [table[c] * PS for c in range(8)], rtol=0, atol=0.05)
     assert again == [5]
     R = rises[C.REPLAY_EDGE - 1]
@@ -310,9 +322,175 @@ def test_line_delays_a_late_start_is_run_again(monkeypatch, tmp_path):
     table = {0: 60e-12, 1: 59e-12, 2: 61e-12}
     g, ck, ckb, rises, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__)
     d, _, _, again = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 20e-12, probe_codes=(),
-                                   codes=range(3))
+                                   codes=range(3), chains=1)
     assert again == [0]
     assert np.allclose(d * PS, [60, 59, 61], rtol=0, atol=0.05)
+
+
+# ---- the lines runs in chains side by side ------------------------------------------------------------------
+def _by_code(stops):
+    """{code: [stops of its runs, in order]} from the (code, stop) pairs of runs of chains side by side."""
+    out = {}
+    for c, t in stops:
+        out.setdefault(c, []).append(t)
+    return out
+
+
+def test_chain_codes_split_in_order():
+    assert C.chain_codes(range(64), 2) == [list(range(32)), list(range(32, 64))]
+    assert C.chain_codes(range(7), 2) == [[0, 1, 2, 3], [4, 5, 6]]
+    assert C.chain_codes(range(8), 3) == [[0, 1, 2], [3, 4, 5], [6, 7]]
+    assert C.chain_codes([5, 3, 9], 1) == [[5, 3, 9]]              # the order given, not sorted
+    assert C.chain_codes(range(2), 4) == [[0], [1]]                # never an empty chain
+    assert C.chain_codes([], 2) == []
+    assert C.LINE_CHAINS == 2 and C.N_CODES == 64
+    with pytest.raises(ValueError):
+        C.chain_codes(range(8), 0)
+
+
+def test_line_delays_two_chains_side_by_side_as_one(monkeypatch, tmp_path):
+    """Delays 60 ps + 1.5 ps a code over 8 codes in two chains (0..3 and 4..7): the delays in code order, those of
+    one chain to 0.001 ps, and the probe codes' slopes (one from each chain) the same; code 4, the second chain's
+    first, run once, to the replay's end, every other code stopped TRIM_AFTER after the code before's edge; no
+    code run again; every run's CPU counted. The two chains' first runs wait on a barrier of two: run one after
+    the other, it would time out."""
+    table = {c: 60e-12 + 1.5e-12 * c for c in range(8)}
+    barrier = threading.Barrier(2, timeout=30)
+
+    def hook(code):
+        if code in (0, 4):
+            barrier.wait()
+    g, ck, ckb, rises, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__, hook=hook)
+    d2, slopes2, cpu2, again2 = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(0, 7),
+                                              codes=range(8), chains=2)
+    assert np.allclose(d2 * PS, [table[c] * PS for c in range(8)], rtol=0, atol=0.05)
+    assert again2 == [] and cpu2 == len(stops) == 8
+    R = rises[C.REPLAY_EDGE - 1]
+    got = _by_code(stops)
+    assert sorted(got) == list(range(8)) and all(len(v) == 1 for v in got.values())
+    assert got[4][0] * PS == pytest.approx(g[-1] * PS, abs=0.01)             # the second chain's first code
+    assert got[0][0] * PS == pytest.approx((R + 60e-12 + C.TRIM_AFTER) * PS, abs=0.01)
+    for c in (1, 2, 3, 5, 6, 7):
+        assert got[c][0] * PS == pytest.approx((R + table[c - 1] + C.TRIM_AFTER) * PS, abs=0.01)
+    g, ck, ckb, rises, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__)     # one chain
+    d1, slopes1, cpu1, again1 = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(0, 7),
+                                              codes=range(8), chains=1)
+    assert np.allclose(d2 * PS, d1 * PS, rtol=0, atol=1e-3) and again1 == [] and cpu1 == 8
+    assert sorted(slopes2) == sorted(slopes1) == [0, 7]
+    for c in (0, 7):
+        assert np.allclose(slopes2[c] * 1e-9, slopes1[c] * 1e-9, rtol=0, atol=1e-6)     # mV/ps
+
+
+@pytest.mark.parametrize("jump_at, chains, want_again", [
+    (4, 2, []),           # the second chain's first code: run to the replay's end anyway
+    (4, 1, [4]),          # the same jump in one chain: run again
+    (5, 2, [5]),          # the code after it: stopped after code 4's edge, run again
+    (3, 2, [3])])         # the first chain's last code
+def test_line_delays_a_jump_at_a_chain_boundary(monkeypatch, tmp_path, jump_at, chains, want_again):
+    """A jump of 40 ps (more than TRIM_AFTER) at code jump_at of 8: every delay read to 0.05 ps in code order; the
+    code of the jump run again unless it starts a chain (and so ran to the replay's end the first time)."""
+    table = {c: 60e-12 + 1.5e-12 * c + (40e-12 if c >= jump_at else 0.0) for c in range(8)}
+    g, ck, ckb, rises, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__)
+    d, _, cpu, again = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(),
+                                     codes=range(8), chains=chains)
+    assert np.allclose(d * PS, [table[c] * PS for c in range(8)], rtol=0, atol=0.05)
+    assert again == want_again and cpu == len(stops) == 8 + len(want_again)
+    got = _by_code(stops)
+    for c in range(8):
+        assert len(got[c]) == (2 if c in want_again else 1)
+        assert got[c][-1] * PS == pytest.approx(
+            (g[-1] if c in want_again or (chains == 2 and c == 4)
+             else rises[C.REPLAY_EDGE - 1] + (table[c - 1] if c else 60e-12) + C.TRIM_AFTER) * PS, abs=0.01)
+
+
+@pytest.mark.parametrize("bad", [2, 6])
+def test_line_delays_a_failure_in_either_chain_is_raised(monkeypatch, tmp_path, bad):
+    """A failed run at code bad (in the first chain or the second) fails line_delays with its error; a code
+    whose out never rises (its trimmed run, then its run to the end) fails it with a MeasureError."""
+    table = {c: 60e-12 + 1.5e-12 * c for c in range(8)}
+
+    def hook(code):
+        if code == bad:
+            raise common.SimError(f"ngspice exited 1 at code {code}")
+    g, ck, ckb, _, _ = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__, hook=hook)
+    with pytest.raises(common.SimError, match=f"at code {bad}$"):
+        C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(), codes=range(8), chains=2)
+    g, ck, ckb, _, stops = _fake_line_runs(monkeypatch, tmp_path, lambda c: None if c == bad else table[c])
+    with pytest.raises(C.MeasureError):
+        C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(), codes=range(8), chains=2)
+    assert [t for c, t in stops if c == bad][-1] * PS == pytest.approx(g[-1] * PS, abs=0.01)
+
+
+def test_line_delays_the_first_chains_error_and_the_others_stop(monkeypatch, tmp_path):
+    """Both chains fail (codes 1 and 5, each run once the other has reached it): the first chain's error is
+    raised. Then a failure at code 1 while code 4 runs: the second chain starts no code after it."""
+    table = {c: 60e-12 + 1.5e-12 * c for c in range(8)}
+    both = threading.Barrier(2, timeout=30)
+
+    def hook(code):
+        if code in (1, 5):
+            both.wait()
+            raise common.SimError(f"ngspice exited 1 at code {code}")
+    g, ck, ckb, _, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__, hook=hook)
+    with pytest.raises(common.SimError, match="at code 1$"):
+        C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(), codes=range(8), chains=2)
+    assert sorted(c for c, _ in stops) == [0, 1, 4, 5]
+    # the chains' stop flag: the first Event that line_delays makes (before its threads, which make their own)
+    events = []
+
+    class Event(threading.Event):
+        def __init__(self):
+            super().__init__()
+            events.append(self)
+    monkeypatch.setattr(C.threading, "Event", Event)
+    at_4 = threading.Barrier(2, timeout=30)
+    seen = []
+
+    def hook2(code):
+        if code == 1:
+            at_4.wait()                                 # code 4 is running
+            raise common.SimError("ngspice exited 1 at code 1")
+        if code == 4:
+            at_4.wait()
+            seen.append(events[0].wait(timeout=30))     # code 4 ends once the failure has set the stop flag
+    g, ck, ckb, _, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__, hook=hook2)
+    with pytest.raises(common.SimError, match="at code 1$"):
+        C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(), codes=range(8), chains=2)
+    assert seen == [True] and sorted(c for c, _ in stops) == [0, 1, 4]
+
+
+def test_run_ngspice_counts_each_process_alone(tmp_path, monkeypatch):
+    """Two runs side by side in threads (a stand-in ngspice that loops 50000 times): each returns its own
+    process's CPU, so their sum is the children's total over both, to 1 ms (the children's total around each
+    run, as before, would count the other run's too where one ends inside the other's); a failed exit fails."""
+    b = tmp_path / "bin"
+    b.mkdir()
+    f = b / "ngspice"
+    f.write_text("#!/bin/sh\ni=0; while [ $i -lt 50000 ]; do i=$((i+1)); done\n")
+    f.chmod(f.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", str(b) + os.pathsep + os.environ["PATH"])
+    for k in range(2):
+        (tmp_path / f"d{k}").mkdir()
+        (tmp_path / f"d{k}" / ".spiceinit").write_text("set num_threads=1\n")
+    start = threading.Barrier(2, timeout=30)
+    cpu = [None, None]
+
+    def one(k):
+        start.wait()
+        cpu[k] = common.run_ngspice(str(tmp_path / f"d{k}"), "deck.sp", str(tmp_path / f"d{k}" / "log"))
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ts = [threading.Thread(target=one, args=(k,)) for k in range(2)]
+    for t in ts:
+        t.start()
+    for t in ts:
+        t.join()
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    assert all(c is not None and c > 0.0 for c in cpu)
+    assert sum(cpu) == pytest.approx(total, abs=1e-3) and total > 0.0
+    f.write_text("#!/bin/sh\nexit 1\n")
+    with pytest.raises(common.SimError):
+        common.run_ngspice(str(tmp_path / "d0"), "deck.sp", str(tmp_path / "d0" / "log"))
 
 
 def test_clock_line_deck_code_pins_stop_and_probes():

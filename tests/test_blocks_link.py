@@ -104,3 +104,20 @@ def test_measure_all_link_fails_with_the_parts_error(tmp_path):
     codes = {b: 16 for b in decks.BRANCHES}
     with pytest.raises(common.SimError, match=r"no \.subckt rx_term"):
         L.measure_all_link(str(hdr), str(net), str(tmp_path / "run"), 0.7, codes, jobs=4)
+
+
+def test_measure_all_link_runs_the_clock_lines_in_chains_one_with_one_job(monkeypatch, tmp_path):
+    """Part clock gets blocks/clock.py's LINE_CHAINS chains (two) when the parts run side by side, one chain when
+    they run one after the other (jobs = 1: one ngspice at a time)."""
+    monkeypatch.setattr(L.tx_edges, "held_levels", lambda *a: ([], 0.0))
+    seen = {}
+
+    def run_parts(calls, jobs, start_order=()):
+        fn = calls["clock"][0]
+        assert fn.func is L.bclock.measure_clock and calls["clock"][1][2] == str(tmp_path / "clock")
+        seen[jobs] = fn.keywords["chains"]
+        return {n: ({"check": {"cpu_s": 0.0}}, 0.0) for n in calls}
+    monkeypatch.setattr(L, "run_parts", run_parts)
+    for jobs in (1, 2, 4):
+        L.measure_all_link("h", "n", str(tmp_path), 0.7, {}, jobs=jobs)
+    assert L.bclock.LINE_CHAINS == 2 and seen == {1: 1, 2: 2, 4: 2}

@@ -128,9 +128,10 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
   mismatch (85 CPU minutes in CI; MISMATCH_JOBS ngspice runs at once).
 - The block stage of `blocks` and `lane` (blocks/link.py measure_all_link) runs its four measurements (link, dac,
   slicer, clock) side by side, IPAM_JOBS of them at once (default: min(4, the CPU count); IPAM_JOBS=1 runs them one
-  after the other). The held levels at the CTLE output are taken first: a link that can carry no PAM4 at its codes
-  stops the stage there. IPAM_NICE_BLOCKS / IPAM_NICE_LANE give bench blocks or lane a niceness (.ci/run runs
-  blocks at 10, so that the lanes, CI's longest path, get the cores first).
+  after the other); the clock part runs its 64 lines runs in two chains side by side (one with IPAM_JOBS=1). The
+  held levels at the CTLE output are taken first: a link that can carry no PAM4 at its codes stops the stage
+  there. IPAM_NICE_BLOCKS / IPAM_NICE_LANE give bench blocks or lane a niceness (.ci/run runs blocks at 10, so
+  that the lanes, CI's longest path, get the cores first).
 
 ## Layout of the project
 

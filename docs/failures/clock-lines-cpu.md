@@ -66,3 +66,21 @@ one corner are comparable, the corners and the other benches' figures less so.
    whose output the line loads), so the deck stays one transient a code. With the planted fault of
    tests/faults/clk_delay_swapped_weights.patch (applied to a copy of the tree) it prints min_step_ps = -4.5793,
    max_step_ps = 5.0732, range_ps = 116.886: delay_monotonic and delay_max_step are missed.
+4. Then the wall time: the 64 lines runs, one after the other, were the block stage's pole (a `blocks` run of
+   89d1d83 at tt_0p70V_25C: part clock 379.0 s wall, 377.3 CPU s; link 263.9, dac 38.1, slicer 29.0 s beside it).
+   line_delays now runs them in two chains side by side (codes 0..31 and 32..63, each in code order with the stops
+   of item 1; code 32 has no code before it in its chain and runs to the replay's end). measure_clock at
+   tt_0p70V_25C (transistors) on that run's header and cells, one chain (89d1d83) and two (this change's run),
+   twice each, one measure_clock at a time:
+
+   | measure_clock, tt_0p70V_25C | wall s | CPU s | the lines, wall s |
+   |---|---|---|---|
+   | one chain (as before) | 380.9 / 394.2 | 378.7 / 392.4 | 339 / 347 |
+   | two chains side by side (now) | 258.5 / 271.0 | 441.3 / 473.3 | 202 / 234 |
+
+   All 64 path delays, jitter_rms_s (261.80 fs, codes 0 and 63: 145.55 / 261.80 fs), the probe codes' slopes and
+   the phase errors are the same to the last digit (difference 0), no code is run again either way. The CPU rose by
+   17 and 21 %: code 32's run to the end adds one part in about 250, the rest is two processes at once on a
+   machine shared with other work (load 5 to 7 of 8 cores; the front run, one process in either, took 32 to 52 s).
+   common.run_ngspice counts each process's own CPU (os.wait4), as runs side by side in threads need. A whole
+   `blocks` run with the two chains was not made.
