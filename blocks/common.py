@@ -57,14 +57,21 @@ def write_spiceinit(d):
 
 
 def run_ngspice(d, deck_file, log_file):
-    """Run ngspice -b on deck_file in folder d; return the CPU seconds it took. Raises SimError on a failure (its
-    attribute cpu: the CPU seconds of the failed run)."""
+    """Run ngspice -b on deck_file in folder d; return the CPU seconds that process took (os.wait4: its own, so
+    that runs side by side in threads of one process, as blocks/clock.py line_delays runs its chains and
+    lane/run_lane.py its segments, each count theirs alone, where the children's total of resource.getrusage
+    would count the others' too). Raises SimError on a failure (its attribute cpu: the CPU seconds of the failed
+    run)."""
     if not os.path.exists(os.path.join(d, ".spiceinit")):
         write_spiceinit(d)
-    # the CPU of this child alone (os.wait4), so that runs started side by side from threads each count their own
     with open(log_file, "w") as log:
         proc = subprocess.Popen(["ngspice", "-b", deck_file], cwd=d, stdout=log, stderr=subprocess.STDOUT)
-        _, status, ru = os.wait4(proc.pid, 0)
+        try:
+            _, status, ru = os.wait4(proc.pid, 0)
+        except BaseException:       # an interrupt: no ngspice is left running (as subprocess.call does)
+            proc.kill()
+            proc.wait()
+            raise
         proc.returncode = rc = os.waitstatus_to_exitcode(status)
     cpu = ru.ru_utime + ru.ru_stime
     text = open(log_file, errors="replace").read()
