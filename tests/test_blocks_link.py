@@ -123,7 +123,7 @@ def test_measure_all_link_runs_the_clock_lines_in_chains_one_with_one_job(monkey
     assert L.bclock.LINE_CHAINS == 2 and seen == {1: 1, 2: 2, 4: 2}
 
 
-# ---- blocks/common.py run_ngspice: each run's own CPU, also for runs side by side from threads ---------------------
+# ---- blocks/common.py run_ngspice: a failed run's CPU (runs side by side: tests/test_blocks_clock.py) -----------
 def _fake_ngspice(tmp_path, body):
     b = tmp_path / "bin"
     b.mkdir(exist_ok=True)
@@ -131,25 +131,6 @@ def _fake_ngspice(tmp_path, body):
     f.write_text("#!/bin/sh\n" + body)
     f.chmod(0o755)
     return str(b)
-
-
-def test_run_ngspice_counts_each_runs_own_cpu(tmp_path, monkeypatch):
-    """A busy run (a shell loop, some tenths of a CPU second) and an idle one (sleep) side by side in threads: the
-    idle run reports almost none of the busy one's CPU, which RUSAGE_CHILDREN differences would have given it."""
-    import concurrent.futures
-    from blocks import common
-    monkeypatch.setenv("PATH", _fake_ngspice(tmp_path, 'case "$2" in busy*) i=0; while [ $i -lt 300000 ]; do '
-                                                       'i=$((i+1)); done ;; *) sleep 1.5 ;; esac\n')
-                       + os.pathsep + os.environ["PATH"])
-    d = tmp_path / "d"
-    d.mkdir()
-    (d / ".spiceinit").write_text("set num_threads=1\n")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-        idle = ex.submit(common.run_ngspice, str(d), "idle.sp", str(d / "idle.log"))
-        busy = ex.submit(common.run_ngspice, str(d), "busy.sp", str(d / "busy.log"))
-        c_idle, c_busy = idle.result(), busy.result()
-    assert c_busy > 0.2
-    assert c_idle < 0.1 * c_busy
 
 
 def test_run_ngspice_failure_carries_its_cpu(tmp_path, monkeypatch):
