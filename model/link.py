@@ -147,15 +147,17 @@ class Link:
         value for levels i then j, ordered from the oldest edge to the newest; chain symbol main + 1 is the sampled
         one (its own edge is G[main]); y = levels_v[level of the sampled symbol] + sum_e G[e][a_e][a_(e+1)]."""
         ii, jj = np.meshgrid(np.arange(4), np.arange(4), indexing="ij")
-        terms = []
-        for k in range(self.span_ui, -1, -1):                 # past edges and the sampled symbol's own
-            terms.append(self._lookup(self.resid, ii, jj, slot - k, np.full((4, 4), tau + k * self.ui)))
+        # every edge in one lookup (elementwise, so each value is the one a lookup of that edge alone gives)
+        k = np.arange(self.span_ui, -1, -1)[:, None, None]      # past edges and the sampled symbol's own
+        past = self._lookup(self.resid, ii, jj, slot - k, np.broadcast_to(tau + k * self.ui, (k.size, 4, 4)))
         q = 1
         while tau - q * self.ui > -self.ui:                    # later symbols' edges (their steps, about 0 at launch)
-            t = np.full((4, 4), tau - q * self.ui)
-            terms.append(self._lookup(self.resid, ii, jj, slot + q, t) + self.steps)
             q += 1
-        return np.array(terms), self.span_ui
+        q = np.arange(1, q)[:, None, None]
+        if q.size == 0:
+            return past, self.span_ui
+        later = self._lookup(self.resid, ii, jj, slot + q, np.broadcast_to(tau - q * self.ui, (q.size, 4, 4)))
+        return np.concatenate([past, later + self.steps]), self.span_ui
 
     # ---- clock -------------------------------------------------------------------------------------------
     def _code(self, delay_code):

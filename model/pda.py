@@ -52,12 +52,31 @@ def chain_extremes(G, main, level, best=np.max):
     return float(best(v))
 
 
+def all_chain_extremes(G, main):
+    """chain_extremes for the four levels of the sampled symbol at once: (smallest[4], largest[4]), each the
+    value that chain_extremes(G, main, level, np.min or np.max) gives (the same sums and comparisons, the four
+    levels' passes side by side; up to the sampled symbol they are one pass)."""
+    v_lo = np.zeros(4)
+    v_hi = np.zeros(4)
+    for e in range(main + 1):
+        v_lo = (v_lo[:, None] + G[e]).min(axis=0)
+        v_hi = (v_hi[:, None] + G[e]).max(axis=0)
+    own = np.eye(4, dtype=bool)                       # [level][state]: the sampled symbol's own level kept
+    v_lo = np.where(own, v_lo[None, :], np.inf)
+    v_hi = np.where(own, v_hi[None, :], -np.inf)
+    for e in range(main + 1, G.shape[0]):
+        v_lo = (v_lo[:, :, None] + G[e][None]).min(axis=1)
+        v_hi = (v_hi[:, :, None] + G[e][None]).max(axis=1)
+    return v_lo.min(axis=1), v_hi.max(axis=1)
+
+
 def worst_case(link, tau, slot=0):
     """Peak-distortion levels and heights of the three sub-eyes at one instant tau of a symbol in `slot`."""
     lk = _link(link)
     G, main = lk.chain(slot, tau)
-    lo = [lk.levels_v[a] + chain_extremes(G, main, a, np.min) for a in range(4)]
-    hi = [lk.levels_v[a] + chain_extremes(G, main, a, np.max) for a in range(4)]
+    v_lo, v_hi = all_chain_extremes(G, main)
+    lo = [lk.levels_v[a] + float(v_lo[a]) for a in range(4)]
+    hi = [lk.levels_v[a] + float(v_hi[a]) for a in range(4)]
     inner_top = np.array([lo[i + 1] for i in range(3)])
     inner_bot = np.array([hi[i] for i in range(3)])
     outer_top = np.array([hi[i + 1] for i in range(3)])

@@ -11,7 +11,11 @@ four-state recursion along the chain: P_e[a] is the distribution (on a voltage g
 linearly between its two neighbouring bins, so that the mean is kept) of the partial sum over edges before e,
 with chain symbol e at level a; P_(e+1)[j] = sum_i w_j shift(P_e[i], G_e(i, j)), w_j = 1/4 for a free symbol; at
 the sampled symbol the recursion forks into one chain for each level b (w = 1), and each fork runs on over the
-later symbols' edges. With the noise:
+later symbols' edges. The recursion is computed only where probability can be: each level's distribution is held
+as the run of bins outside which it is exactly zero, the short runs of several instants taking their steps side by
+side in one accumulation, the long ones term by term on slices, the four forks together; every bin gets the terms
+of the recursion written on the whole grid, in its order, so that the distributions are those of the whole grid to
+the last bit (tests/test_model_stateye_fast.py compares them with it and with a bin-by-bin form). With the noise:
 
     F_b(x) = P(y + n < x | b),   S_b(x) = P(y + n > x | b)
 
@@ -86,6 +90,7 @@ class StatEye:
             self.k_f = np.where(mm > 0, 1.0, np.where(mm == 0, 0.5, 0.0))
         self.k_s = self.k_f[::-1].copy()
         self._maps = {}
+        self._raw = {}
 
     # ---- the statement that goes with every rate ----------------------------------------------------------
     def assumptions(self):
@@ -97,6 +102,12 @@ class StatEye:
     def level_pmfs(self, slot, tau):
         """(x0, pmfs): pmfs[b] the distribution of y - levels_v[b] (no noise) for a sampled symbol of level b, on
         the grid x0 + k bin_v (the same grid for the four levels)."""
+        return self._level_pmfs_batch(slot, [tau])[0]
+
+    def _chain_steps(self, slot, tau):
+        """The recursion's steps along the chain at instant tau: the grid (origin o bins, n bins) and, edge by
+        edge, each term's whole bins qi[e][i][j] and the weights of its lower and upper bin c[e][i][j] (an edge
+        that adds a constant instead takes the identity step: qi 0, weights 1 to the same level and 0 else)."""
         G, main = self.link.chain(slot, tau)
         h = self.h
         # an edge whose sixteen values lie within bin_v / 20 of each other (the far past of a settled tail) adds
@@ -112,48 +123,52 @@ class StatEye:
         hi = float(np.sum(np.maximum(G.max(axis=(1, 2)), 0.0)))
         o = int(np.floor(lo / h)) - 1
         n = int(np.ceil(hi / h)) - o + 3
-        P = np.zeros((4, n))
-        P[:, -o] = 0.25
+        # a value moved by q = g / bin_v bins goes to bin floor(q) with (1 - f) of its weight and to the next
+        # with f, f = q - floor(q); a free symbol weighs 1/4, the sampled one (its own edge, main) 1
+        q = G / h
+        qi = np.floor(q).astype(np.intp)
+        fr = q - qi
+        weight = np.where(e_idx == main, 1.0, 0.25)[:, None, None]
+        c = np.stack([weight * (1 - fr), weight * fr], axis=3)
+        qi[flat] = 0
+        c[flat] = _IDENTITY
+        return {"main": main, "o": o, "n": n, "x0": o * h + const, "qi": qi, "c": c}
 
-        def step(P, g, weight):
-            new = np.zeros_like(P)
-            q = g / h
-            qi = np.floor(q).astype(int)
-            fr = q - qi
-            for i in range(P.shape[0]):
-                src = P[i]
-                for j in range(4):
-                    k = qi[i, j]
-                    if k >= 0:
-                        new[j, k:] += weight * (1 - fr[i, j]) * src[:n - k]
-                        new[j, k + 1:] += weight * fr[i, j] * src[:n - k - 1]
-                    else:
-                        new[j, :n + k] += weight * (1 - fr[i, j]) * src[-k:]
-                        new[j, :n + k + 1] += weight * fr[i, j] * src[-k - 1:]
-            return new
+    def _level_pmfs_batch(self, slot, taus):
+        """level_pmfs at each instant of taus: [(x0, pmfs)], the recursions of several instants run side by side.
 
-        for e in range(main + 1):
-            if flat[e]:
-                continue                      # a constant: added to the grid's origin below
-            P = step(P, G[e], 1.0 if e == main else 0.25)
+        P_e[a] (chain symbol e at level a) starts at 1/4 in the bin of 0 and takes one step an edge up to the
+        sampled symbol's own (_split_step); the recursion then forks, for each level b of the sampled symbol, into
+        the distribution P[b] alone run on over the later symbols' edges (the first of them from level b only),
+        summed over the last symbol's level at the end."""
         out = []
-        for b in range(4):
-            Q = np.zeros_like(P)
-            Q[b] = P[b]
-            for e in range(main + 1, G.shape[0]):
-                if not flat[e]:
-                    Q = step(Q, G[e], 0.25)
-            out.append(Q.sum(axis=0))
-        return o * h + const, np.array(out)
+        for k in range(0, len(taus), _BATCH):
+            steps = [self._chain_steps(slot, t) for t in taus[k:k + _BATCH]]
+            main = steps[0]["main"]
+            n = np.array([s["n"] for s in steps])
+            v = np.full((len(steps), 4, 1), 0.25)
+            first = np.repeat(-np.array([s["o"] for s in steps])[:, None], 4, axis=1)
+            qi = np.array([s["qi"][:main + 1] for s in steps])
+            c = np.array([s["c"][:main + 1] for s in steps])
+            e = 0
+            while e <= main and v.shape[2] < _LONG:             # the short distributions: side by side
+                v, first = _split_step(v, first, n, qi[:, e], c[:, e])
+                e += 1
+            for r, s in enumerate(steps):
+                vr, fr = v[r], first[r]
+                for e2 in range(e, main + 1):                   # the long ones: each on its own
+                    vr, fr = _chain_step(vr, fr, s["n"], qi[r, e2], c[r, e2])
+                pmfs = _forks(vr, fr, s["n"], s["qi"][main + 1:], s["c"][main + 1:])
+                out.append((s["x0"], np.array(pmfs)))
+        return out
 
-    def tails(self, slot, tau):
-        """(x, F, S): for each level b, F[b](x) = P(y + n < levels_v[b] + x | b), S[b](x) = P(... > ...)."""
-        x0, pmfs = self.level_pmfs(slot, tau)
+    def _tails_of(self, x0, pmfs):
+        """(x, F, S) of tails() from the distributions of level_pmfs."""
         m = self.noise_m
         F, S = [], []
         for pmf in pmfs:
-            f = np.convolve(pmf, self.k_f)
-            s = np.convolve(pmf, self.k_s)
+            f = _convolve(pmf, self.k_f)
+            s = _convolve(pmf, self.k_s)
             cum = np.concatenate([np.zeros(1), np.cumsum(pmf)])
             idx = np.arange(f.size)
             f += cum[np.clip(idx - 2 * m, 0, pmf.size)]
@@ -163,10 +178,12 @@ class StatEye:
         x = x0 + (np.arange(F[0].size) - m) * self.h
         return x, np.array(F), np.array(S)
 
-    def level_errors(self, slot, tau, thr):
-        """P_hi and P_lo ([3] lists, sub-eye i evaluated at the thresholds thr[i], volts) at instant tau, with
-        noise, without jitter."""
-        x, F, S = self.tails(slot, tau)
+    def tails(self, slot, tau):
+        """(x, F, S): for each level b, F[b](x) = P(y + n < levels_v[b] + x | b), S[b](x) = P(... > ...)."""
+        return self._tails_of(*self.level_pmfs(slot, tau))
+
+    def _errors_of(self, x, F, S, thr):
+        """level_errors() from the tails."""
         lv = self.link.levels_v
         lf, ls = np.log(np.maximum(F, FLOOR)), np.log(np.maximum(S, FLOOR))
         p_hi, p_lo = [], []
@@ -176,15 +193,49 @@ class StatEye:
             p_lo.append(np.exp(np.interp(t - lv[i], x, ls[i], left=0.0, right=np.log(FLOOR))))
         return p_hi, p_lo
 
+    def level_errors(self, slot, tau, thr):
+        """P_hi and P_lo ([3] lists, sub-eye i evaluated at the thresholds thr[i], volts) at instant tau, with
+        noise, without jitter."""
+        return self._errors_of(*self.tails(slot, tau), thr)
+
     def _raw_log_errors(self, slot, taus, thr):
-        """log P_hi, log P_lo (3, len(taus), thresholds) without jitter at the instants taus."""
+        """log P_hi, log P_lo (3, len(taus), thresholds) without jitter at the instants taus.
+
+        The rates of each instant are kept (in this object only) with the thresholds they were taken at: an
+        instant asked again at some of those thresholds (the slicers' instants, whose rates and heights are
+        taken on the grid of instants of the map) is not computed again; the values are those of a new
+        computation, threshold by threshold."""
+        thr = [np.asarray(t, dtype=float) for t in thr]
         lh = np.zeros((3, len(taus), len(thr[0])))
         ll = np.zeros_like(lh)
+        todo = []
         for j, t in enumerate(taus):
-            ph, pl = self.level_errors(slot, t, thr)
-            lh[:, j] = np.log(np.maximum(ph, FLOOR))
-            ll[:, j] = np.log(np.maximum(pl, FLOOR))
+            got = self._raw_cached(slot, t, thr)
+            if got is None:
+                todo.append(j)
+            else:
+                lh[:, j], ll[:, j] = got
+        cols = _thr_columns(thr)
+        for k in range(0, len(todo), _BATCH):
+            js = todo[k:k + _BATCH]
+            for j, (x0, pmfs) in zip(js, self._level_pmfs_batch(slot, [taus[j] for j in js])):
+                ph, pl = self._errors_of(*self._tails_of(x0, pmfs), thr)
+                lh[:, j] = np.log(np.maximum(ph, FLOOR))
+                ll[:, j] = np.log(np.maximum(pl, FLOOR))
+                self._raw[(int(slot) % SLOTS, float(taus[j]))] = (cols, lh[:, j].copy(), ll[:, j].copy())
         return lh, ll
+
+    def _raw_cached(self, slot, tau, thr):
+        """The kept log rates of (slot, tau) at the thresholds thr, or None if any of them was not taken."""
+        have = self._raw.get((int(slot) % SLOTS, float(tau)))
+        if have is None:
+            return None
+        cols, lh, ll = have
+        try:
+            k = [[cols[i][float(t)] for t in thr[i]] for i in range(3)]
+        except KeyError:
+            return None
+        return np.array([lh[i, k[i]] for i in range(3)]), np.array([ll[i, k[i]] for i in range(3)])
 
     def _jittered(self, slot, centres, thr):
         """P_hi, P_lo (3, len(centres), thresholds) averaged over the jitter around each instant of `centres` (a
@@ -359,3 +410,172 @@ class StatEye:
             q_lo = t[-1] if ll[-1] > lt else (t[0] if ll[0] < lt else float(np.interp(-lt, -ll, t)))
             out.append(q_hi - q_lo)
         return out
+
+
+# ---- the recursion's steps ------------------------------------------------------------------------------------
+_BATCH = 16                 # instants whose short distributions take their steps side by side
+_LONG = 400                 # bins from which a distribution takes its steps on its own, term by term on slices:
+                            # that way costs some 0.1 ms a step whatever the length and a tenth of the other's
+                            # work a bin, so the two meet at a few hundred bins (250 to 700 took the same time
+                            # within the machine's noise, this change's run on the tt_0p70V_25C parameters)
+_IDENTITY = np.stack([np.eye(4), np.zeros((4, 4))], axis=2)      # the step of an edge that adds a constant
+
+
+def _convolve(pmf, kernel):
+    """numpy.convolve(pmf, kernel) (full), the products taken where pmf holds probability only: each output
+    whose window holds a non-zero bin of pmf is the dot product of that same window (the kernel's length of
+    bins, or the array's end), the others are 0."""
+    nz = np.flatnonzero(pmf)
+    out = np.zeros(pmf.size + kernel.size - 1)
+    if nz.size == 0:
+        return out
+    a = max(int(nz[0]) - (kernel.size - 1), 0)
+    b = min(int(nz[-1]) + kernel.size, pmf.size)
+    out[a:b + kernel.size - 1] = np.convolve(pmf[a:b], kernel)
+    return out
+
+
+def _thr_columns(thr):
+    """For each sub-eye, threshold (V) -> its column."""
+    return [{float(t): k for k, t in enumerate(ti)} for ti in thr]
+
+
+def _on_grid(v, first, n):
+    """Runs v[a] starting at bins first[a] as four rows of n bins (zero elsewhere)."""
+    out = np.zeros((4, n))
+    for a in range(4):
+        k = min(v.shape[1], n - first[a])
+        if k > 0:
+            out[a, first[a]:first[a] + k] = v[a, :k]
+    return out
+
+
+def _forks(v, first, n, qi, c):
+    """The four forks of the recursion at the sampled symbol: for each level b, P[b] (the run v[b] from bin
+    first[b]) alone through the later symbols' edges qi[s], c[s] (s = 0 the first later edge, taken from level b
+    only), summed over the last symbol's level. Returns the four distributions on the grid (4 x n).
+
+    The forks take the same steps, so the four run side by side, each level's run of fork b held in a frame
+    that starts at first[b] + S[a], S common to the forks: a term then moves every fork's run by the same bins,
+    one slice operation for the four (the terms and their order those of _split_step). A frame that would reach
+    beyond the grid (where a step drops what lands) hands the forks on to _chain_step, one by one."""
+    m = v.shape[1]
+    if qi.shape[0] == 0:                              # no later edge: each fork is P[b] alone
+        return np.array([_on_grid(v * (np.arange(4) == b)[:, None], first, n).sum(axis=0) for b in range(4)])
+    delta = np.asarray(first).tolist()
+    q1 = qi[0].tolist()
+    lo1, hi1 = c[0, :, :, 0].tolist(), c[0, :, :, 1].tolist()
+    S = [min(q1[b][j] for b in range(4)) for j in range(4)]
+    size = max(max(q1[b][j] for b in range(4)) - S[j] for j in range(4)) + m + 1
+    if not _inside(delta, S, size, n):
+        return _forks_one_by_one(v, first, n, qi, c)
+    Q = np.zeros((4, 4, size))                         # (fork b, level, frame bin)
+    for b in range(4):                                 # the first later edge: from level b only
+        for j in range(4):
+            for d, w in ((q1[b][j] - S[j], lo1[b][j]), (q1[b][j] + 1 - S[j], hi1[b][j])):
+                if w != 0.0:
+                    Q[b, j, d:d + m] += v[b] * w
+    for e in range(1, qi.shape[0]):
+        q = qi[e].tolist()
+        c_lo, c_hi = c[e, :, :, 0].tolist(), c[e, :, :, 1].tolist()
+        S2 = [min(S[i] + q[i][j] for i in range(4)) for j in range(4)]
+        size2 = max(max(S[i] + q[i][j] for i in range(4)) - S2[j] for j in range(4)) + size + 1
+        if not _inside(delta, S2, size2, n):
+            runs = [(Q[b], [delta[b] + S[j] for j in range(4)]) for b in range(4)]
+            return _forks_one_by_one(None, None, n, qi[e:], c[e:], runs)
+        new = np.zeros((4, 4, size2))
+        t = np.empty((4, size))
+        for i in range(4):
+            src = Q[:, i]
+            for j in range(4):
+                dst = new[:, j]
+                for d, w in ((S[i] + q[i][j] - S2[j], c_lo[i][j]), (S[i] + q[i][j] + 1 - S2[j], c_hi[i][j])):
+                    if w != 0.0:
+                        np.multiply(src, w, out=t)
+                        dst[:, d:d + size] += t
+        Q, S, size = new, S2, size2
+    return np.array([_on_grid(Q[b], [delta[b] + S[j] for j in range(4)], n).sum(axis=0) for b in range(4)])
+
+
+def _inside(delta, S, size, n):
+    """Every fork's frame within the grid of n bins."""
+    return min(delta) + min(S) >= 0 and max(delta) + max(S) + size <= n
+
+
+def _forks_one_by_one(v, first, n, qi, c, runs=None):
+    """_forks, each fork on its own through _chain_step (runs: the forks' (v, first) after their first later
+    edge, to go on from the edges qi, c; or None to start from P)."""
+    out = []
+    for b in range(4):
+        if runs is None:
+            q1 = np.repeat(qi[0][b][None], 4, 0)
+            c1 = np.zeros((4, 4, 2))
+            c1[b] = c[0][b]
+            vb, fb = _chain_step(np.repeat(v[b][None], 4, 0), np.repeat(first[b], 4), n, q1, c1)
+            rest = range(1, qi.shape[0])
+        else:
+            vb, fb = runs[b][0], np.asarray(runs[b][1])
+            rest = range(qi.shape[0])
+        for e in rest:
+            vb, fb = _chain_step(vb, fb, n, qi[e], c[e])
+        out.append(_on_grid(vb, fb, n).sum(axis=0))
+    return np.array(out)
+
+
+def _chain_step(v, first, n, qi, c):
+    """_split_step for one chain (v[a] the run of level a from bin first[a], grid of n bins): the same terms in
+    the same order, term by term on slices for a long run. Returns (v, first)."""
+    m = v.shape[1]
+    if m < _LONG:
+        v, first = _split_step(v[None], np.asarray(first)[None], np.array([n]), qi[None], c[None])
+        return v[0], first[0]
+    f = np.asarray(first).tolist()
+    q = qi.tolist()
+    c_lo, c_hi = c[:, :, 0].tolist(), c[:, :, 1].tolist()
+    land = [[f[i] + q[i][j] for i in range(4)] for j in range(4)]       # [j][i]: where bin 0 of run i lands
+    start = [max(min(land[j]), 0) for j in range(4)]
+    end = [min(max(land[j]) + m + 1, n) for j in range(4)]
+    new = np.zeros((4, max(max(b - a for a, b in zip(start, end)), 1)))
+    buf = np.empty(m)
+    for i in range(4):
+        src = v[i]
+        for j in range(4):
+            dst = new[j]
+            for g0, w in ((land[j][i], c_lo[i][j]), (land[j][i] + 1, c_hi[i][j])):
+                a, b = max(g0, 0), min(g0 + m, n)               # the landing bins within the grid
+                if w == 0.0 or a >= b:
+                    continue                                    # a term of zeros, or all beyond the grid
+                t = buf[:b - a]
+                np.multiply(src[a - g0:b - g0], w, out=t)
+                dst[a - start[j]:b - start[j]] += t
+    return new, np.array(start)
+
+
+def _split_step(v, first, n, qi, c):
+    """One step of the recursion for a batch of B chains, each on a grid of its own of n[k] bins:
+    new[j] = sum_i (c[i][j][0] D^qi[i][j] + c[i][j][1] D^(qi[i][j] + 1)) P[i], D the move by one bin, what lands
+    beyond the grid's ends dropped (as the recursion written on the whole grid drops it).
+
+    Level a's distribution P[a] of chain k is the run v[k, a] of bins first[k, a] .. (zero outside it: only the
+    bins that can hold probability are visited). Every term in one accumulation (numpy.bincount, which adds
+    its weights to their bins in the order given, each bin starting from 0), the terms listed in the order of the
+    recursion on the whole grid: level i after level i, for each the lower bin before the upper one, each as
+    c P[i] (c = weight (1 - f) or weight f, f the fraction of a bin). A bin of a run that holds 0 adds a zero. So
+    each bin gets the value, to the last bit, that the step on the whole grid gives. Returns the new (v, first)."""
+    b, _, m = v.shape
+    land = first[:, :, None] + qi                                # (k, i, j): where bin 0 of run i lands in j
+    lo = land.min(axis=1)
+    hi = land.max(axis=1) + (m + 1)
+    start = np.maximum(lo, 0)
+    end = np.minimum(hi, n[:, None])
+    size = max(int((end - start).max()), 1)
+    run = np.arange(2)[:, None] + np.arange(m)                   # (lower / upper bin, bin of the run)
+    base = (np.arange(b)[:, None] * 4 + np.arange(4)) * size - start
+    idx = (land + base[:, None, :])[:, :, :, None, None] + run    # (k, i, j, lower / upper, bin)
+    total = b * 4 * size
+    if (lo < 0).any() or (hi > n[:, None]).any():
+        pos = land[:, :, :, None, None] + run                     # grid bins
+        idx = np.where((pos >= 0) & (pos < n[:, None, None, None, None]), idx, total)   # dropped
+    w = c[..., None] * v[:, :, None, None, :]
+    new = np.bincount(idx.reshape(-1), w.reshape(-1), minlength=total + 1)[:total].reshape(b, 4, size)
+    return new, start
