@@ -20,7 +20,8 @@ measure_zq(header, netlist, d, vdd, r_zq=50.0) -> dict (model/params.py, part zq
       ideal reference; the flip point is half-way between the two decisions around it (+-0.25 mV), the offset is
       the flip less refs_v. comparator_offsets_v [3] (optional key) holds the three; a flip outside the ramp is a
       MeasureError. The ramp goes up only, to keep the CPU small: benches/zq_comparator.sp ramps both ways and
-      finds no hysteresis at its 0.25 mV resolution.
+      finds no hysteresis at its 0.25 mV resolution. Gear at a 2 ps step in windows around the clock's edges, up
+      to 20 ps between them (comparator_deck).
   term_v_pad [M], term_i [16][M]: the current into rx_term (en high) at each trim code, pad swept 0..vdd.
   code_max 31, r_zq_ohm.
 measure_driver(header, netlist, d, vdd, codes, term_trim) -> dict:
@@ -274,8 +275,10 @@ TMAX = (2e-12, 1.5e-12, 1e-12)
 
 
 def _run_tran(d, name, make):
-    """Run the deck make(tmax) at a 2 ps maximum step, and again at 1.5 and 1 ps if ngspice stops with "timestep
-    too small" (the step sequence then differs; seen about once in a few hundred decisions); the CPU of all."""
+    """Run the deck make(tmax) at tmax = 2 ps, and again at 1.5 and 1 ps if ngspice stops with "timestep too small"
+    (the step sequence then differs; seen about once in a few hundred decisions); the CPU of all. tmax is the
+    deck's largest step where the comparator moves: throughout in verify_deck, in the windows around the clock's
+    edges in comparator_deck."""
     cpu = 0.0
     for k, tmax in enumerate(TMAX):
         t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -292,15 +295,127 @@ def _run_tran(d, name, make):
                   f"{TMAX[k + 1] * 1e12:.1f} ps", file=sys.stderr)
 
 
+# The ramp's transient: the 2 ps step only where the comparator moves, ngspice's own step control between
+# (docs/failures/zq_comparator-ramp-cpu.md). At a 2 ps maximum step throughout (the deck before this, transistors)
+# ngspice's LTE control never asked for less than 2 ps away from the sources' corners and the first steps: 22890
+# points in 46 ns, so all of each 4.57 ns period went at 2 ps although the comparator moves in a tenth of it. In
+# that deck's runs at ss_0p665V_100C (ff_0p735V_0C) the comparator's nodes (tl, xa, xb, oa, ob, san, sbn, outb,
+# out) move faster than 1 mV/ps from the clock's ramp (7.5 ps before the mid-swing edge) to 62 ps (42 ps) after a
+# rising edge, faster than 0.1 mV/ps to 83 ps (58 ps); after a falling edge (reset, kickback into zqi and ref,
+# the pad's next input 10 ps either side of the edge) faster than 1 mV/ps to 62 ps (42 ps), the last of them the
+# tail node tl, which then decays slowly (0.1 mV/ps at 230 ps at ss).
+# So a window around each edge (STEP_WINDOW_RISE, STEP_WINDOW_FALL) keeps the step at tmax (2 ps; 1.5 and 1 ps
+# when _run_tran runs the deck again) by a bench PWL source on a node of its own (Vbk into 1 kohm, coupled to
+# nothing) whose corners lie at most tmax apart across each window: ngspice ends a step on every source corner (a
+# breakpoint), so no step there spans more than tmax. After a corner ngspice starts again from a tenth of the
+# corner interval at order 1 and at most doubles the step, so each 2 ps interval takes about four steps (at most
+# 1.06 ps, 0.42 ps on the mean): finer than the 2 ps steps before; the windows take two thirds of the points.
+# Between the windows Gear with its LTE control integrates the pad's and the references' RC settling (0.6 ns time
+# constants) at steps up to TMAX_IDLE. Against the 2 ps deck (this change's runs at tt_0p70V_25C, ss_0p665V_100C,
+# ff_0p735V_0C, transistors): every decision, offset and ZQ loop code the same, zqi - ref 10 ps before each
+# rising edge within 0.44 uV, 27.5 / 28.5 / 26.6 CPU s against 87.6 / 69.3 / 82.7 on the shared machine.
+STEP_WINDOW_RISE = (-10e-12, 100e-12)  # around each rising edge (mid-swing): from before the clock's 15 ps ramp
+                                       # to 17 ps past the 83 ps at ss above (the regeneration and the SR latch)
+STEP_WINDOW_FALL = (-20e-12, 70e-12)   # around each falling edge: the pad's corners at +-10 ps, reset, kickback
+TMAX_IDLE = 20e-12                     # zqi - ref at the edges within 0.44 uV of the 2 ps deck; 50 ps: 2.9 uV
+                                       # for 12 % less CPU (tt_0p70V_25C, this change's runs)
+T_CLK_EDGE = 15e-12                    # the ramp clock's 0-100 % edges
+
+
+def pulse_edges(td, tr, tf, pw, per, t_stop):
+    """Mid-swing times (rising, falling) of a periodic SPICE pulse(v1 v2 td tr tf pw per) before t_stop."""
+    if not (per > 0 and tr > 0 and tf > 0 and pw >= 0 and tr + pw + tf <= per):
+        raise MeasureError(f"pulse: td {td} tr {tr} tf {tf} pw {pw} per {per} is not a periodic pulse")
+    rise, fall = [], []
+    k = 0
+    while td + k * per < t_stop:
+        if td + k * per + tr / 2 < t_stop:
+            rise.append(td + k * per + tr / 2)
+        if td + k * per + tr + pw + tf / 2 < t_stop:
+            fall.append(td + k * per + tr + pw + tf / 2)
+        k += 1
+    return rise, fall
+
+
+def window_corners(rise, fall, step, t_stop, win_rise=None, win_fall=None):
+    """Corner times of the breakpoint source: each window (edge + win[0] .. edge + win[1], within 0 .. t_stop)
+    divided evenly into intervals of at most step, its ends included. Overlapping windows are an error."""
+    win_rise, win_fall = win_rise or STEP_WINDOW_RISE, win_fall or STEP_WINDOW_FALL
+    if not step > 0:
+        raise MeasureError(f"window_corners: step {step}")
+    spans = sorted((max(te + a, 0.0), min(te + b, t_stop)) for edges, (a, b) in ((rise, win_rise),
+                                                                               (fall, win_fall)) for te in edges)
+    out = []
+    for lo, hi in spans:
+        if hi <= lo:
+            continue
+        if out and lo <= out[-1]:
+            raise MeasureError(f"window_corners: the window from {lo:.6e} s overlaps the one before it")
+        k = max(1, int(np.ceil((hi - lo) / step - 1e-6)))
+        out += [lo + (hi - lo) * i / k for i in range(k + 1)]
+    return out
+
+
+def _spice_numbers(text, what):
+    """The numbers of a source's argument list, each written out in full (a SPICE scale suffix is an error)."""
+    out = []
+    for tok in text.split():
+        if not re.fullmatch(NUM, tok):
+            raise MeasureError(f"check_step_windows: '{tok}' in the {what} is not a plain number")
+        out.append(float(tok))
+    return out
+
+
+def check_step_windows(deck, step, win_rise=None, win_fall=None):
+    """The deck's breakpoint source (Vbk, pwl) against its clock (Vclk, pulse) and its tran line: every window
+    around every edge of the clock before the transient's end must lie within corners no more than step apart
+    (a corner at or before the window's start, one at or after its end or the end of the transient). Raises
+    MeasureError otherwise, or when a line is missing or can not be read."""
+    win_rise, win_fall = win_rise or STEP_WINDOW_RISE, win_fall or STEP_WINDOW_FALL
+    text = re.sub(r"\n\+", " ", deck)
+    clk = re.search(r"^Vclk\s+\S+\s+\S+\s+pulse\(\s*\S+\s+\S+\s+([^)]*)\)", text, flags=re.M | re.I)
+    bk = re.search(r"^Vbk\s+\S+\s+\S+\s+pwl\(([^)]*)\)", text, flags=re.M | re.I)
+    tran = re.search(r"^tran\s+\S+\s+(\S+)", text, flags=re.M | re.I)
+    if not (clk and bk and tran):
+        raise MeasureError("check_step_windows: the deck has no "
+                           + ", ".join(n for n, m in (("Vclk pulse", clk), ("Vbk pwl", bk), ("tran", tran)) if not m))
+    p = _spice_numbers(clk.group(1), "clock's pulse")
+    v = _spice_numbers(bk.group(1), "breakpoint source's pwl")
+    if len(p) != 5 or len(v) < 4 or len(v) % 2:
+        raise MeasureError(f"check_step_windows: pulse timing {p}, {len(v)} pwl numbers")
+    t_stop = float(tran.group(1))
+    c = np.array(v[0::2])
+    if np.any(np.diff(c) <= 0):
+        raise MeasureError("check_step_windows: the pwl corners do not rise")
+    rise, fall = pulse_edges(*p, t_stop)
+    if not rise:
+        raise MeasureError("check_step_windows: no clock edge before the end of the transient")
+    tol = 1e-16          # the corners are written to 12 digits (1e-20 s at 46 ns)
+    for edges, (a, b), what in ((rise, win_rise, "rising"), (fall, win_fall, "falling")):
+        for te in edges:
+            lo, hi = max(te + a, 0.0), min(te + b, t_stop)
+            i0 = np.nonzero(c <= lo + tol)[0]
+            i1 = np.nonzero(c >= hi - tol)[0]
+            if not i0.size or not i1.size:
+                raise MeasureError(f"check_step_windows: no corners around the {what} edge at {te:.6e} s")
+            gaps = np.diff(c[i0[-1]:i1[0] + 1])
+            if gaps.size == 0 or np.max(gaps) > step * (1 + 1e-6):
+                raise MeasureError(f"check_step_windows: the {what} edge at {te:.6e} s has corners up to "
+                                   f"{np.max(gaps, initial=0) * 1e12:.3g} ps apart (at most {step * 1e12:.3g} ps)")
+    return len(rise), len(fall)
+
+
 def comparator_deck(header, netlist, vdd, out_file, tmax=TMAX[0], centres=None, op_only=False):
     """Three zq_comparators (rsel 0, 1, 2), each pad through 25 ohm || 200 fF ramped around centres[k] (volts: the
     references as an operating point of the same deck found them; vdd/6, vdd/3, vdd/2 when not given). op_only:
-    the operating point alone (the references and taps), no transient."""
+    the operating point alone (the references and taps), no transient. tmax: the largest step in the windows
+    around the clock's edges (above); TMAX_IDLE between them."""
     L = _hdr(header, netlist, "ZQ comparator: references and offset, 218.75 MHz clock")
     n = len(RAMP_MV)
     t_stop = T0_ZQ + (n - 0.5) * T_ZQ
-    L += ["Vdd vdd 0 {vdd}",
-          f"Vclk ckg 0 pulse(0 {{vdd}} {T0_ZQ - 7.5e-12:.6e} 15p 15p {T_ZQ / 2 - 15e-12:.6e} {T_ZQ:.6e})"]
+    # the clock's timing as written (6 digits), from which the windows are placed
+    td, tr, pw, per = (float(f"{x:.6e}") for x in (T0_ZQ - T_CLK_EDGE / 2, T_CLK_EDGE, T_ZQ / 2 - T_CLK_EDGE, T_ZQ))
+    L += ["Vdd vdd 0 {vdd}", f"Vclk ckg 0 pulse(0 {{vdd}} {td:.6e} {tr:.6e} {tr:.6e} {pw:.6e} {per:.6e})"]
     for k in range(3):
         frac = (6, 3, 2)[k]
         r0, r1 = (k == 1), (k == 2)
@@ -314,8 +429,8 @@ def comparator_deck(header, netlist, vdd, out_file, tmax=TMAX[0], centres=None, 
             tb = T0_ZQ + (j + 0.5) * T_ZQ - 10e-12
             pts += [(ta, mv), (tb, mv)]
         centre = f"vdd/{frac}" if centres is None else f"{centres[k]:.9g}"
-        pw = " ".join(f"{t:.6e} {{{centre}+{mv * 1e-3:.6e}}}" for t, mv in pts)
-        L += [f"Vz{k} zg{k} 0 pwl({pw})", f"Rz{k} zg{k} zq{k} 25", f"Cz{k} zq{k} 0 {{200f*cscale}}",
+        pw_ = " ".join(f"{t:.6e} {{{centre}+{mv * 1e-3:.6e}}}" for t, mv in pts)
+        L += [f"Vz{k} zg{k} 0 pwl({pw_})", f"Rz{k} zg{k} zq{k} 25", f"Cz{k} zq{k} 0 {{200f*cscale}}",
               f"Xc{k} zq{k} rs0_{k} rs1_{k} clk{k} out{k} vdd 0 zq_comparator",
               f"Nlp{k} lo{k} out{k} vdd vdd pmos_lvt l=20n nfin=2",
               f"Nln{k} lo{k} out{k} 0 0 nmos_lvt l=20n nfin=2",
@@ -327,9 +442,18 @@ def comparator_deck(header, netlist, vdd, out_file, tmax=TMAX[0], centres=None, 
     if op_only:
         L += [".endc", TRAN_OPTIONS, ".end"]
         return "\n".join(L) + "\n", t_stop
-    L += [f"tran 1p {t_stop:.6e} 0 {tmax:.3g}", f"wrdata {out_file} v(out0) v(out1) v(out2) v(clk0)", ".endc",
-          TRAN_OPTIONS, ".end"]
-    return "\n".join(L) + "\n", t_stop
+    # the breakpoint source (above), before .control
+    corners = window_corners(*pulse_edges(td, tr, tr, pw, per, t_stop), tmax, t_stop)
+    pairs = [f"{t:.12e} 0" for t in corners]
+    i_ctl = L.index(".control")
+    L[i_ctl:i_ctl] = (["Vbk bk 0 pwl(" + " ".join(pairs[:8])]
+                      + ["+ " + " ".join(pairs[i:i + 8]) for i in range(8, len(pairs), 8)]
+                      + ["+ )", "Rbk bk 0 1k"])
+    L += [f"tran 1p {t_stop:.6e} 0 {TMAX_IDLE:.3g}", f"wrdata {out_file} v(out0) v(out1) v(out2) v(clk0)",
+          ".endc", TRAN_OPTIONS, ".end"]
+    text = "\n".join(L) + "\n"
+    check_step_windows(text, tmax)
+    return text, t_stop
 
 
 def decisions(t, out, vdd, n, t0=T0_ZQ, period=T_ZQ):

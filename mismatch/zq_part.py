@@ -16,9 +16,10 @@ centre in 5 or 6 rounds, further by whole spans, up to +-57 mV, when a span's en
 ladder's taps after the transmission gates: resistors, so the reference does not move with the draw).
 Why not blocks/zq.py's ramp deck itself: one ramp (ten decisions at the comparator's 4.57 ns period) cost about
 70 CPU s for three comparators at ss_0p665V_100C, and covers +-2 mV; 20 seeds with offsets of about 3 mV sigma would
-need two to four ramps each, 45 to 90 CPU minutes. The nominal comparator is measured both ways in every run (its
-three references in this bench's rounds as well), and the bench stops when the two disagree by more than
-NOMINAL_AGREE_V.
+need two to four ramps each, 45 to 90 CPU minutes (about 28 CPU s a ramp, 19 to 37 minutes, since its 2 ps step
+holds only around the clock's edges: docs/failures/zq_comparator-ramp-cpu.md). The nominal comparator is measured
+both ways in every run (its three references in this bench's rounds as well), and the bench stops when the two
+disagree by more than NOMINAL_AGREE_V.
 
 The loop and Zout: each seed's ZQ part is the nominal one (blocks/zq.py measure_zq) with comparator_offsets_v set
 to that seed's three offsets (comparator_offset_v to their mean); verif/train.py train(steps=("zq",)) runs the

@@ -1,6 +1,7 @@
 """Measurement arithmetic of blocks/zq.py: Zout from operating points, comparator flip points, the code
 proportionality check, and the readers of what ngspice wrote (known answers, factor 2, sign, garbled input)."""
 import os
+import re
 import sys
 
 import numpy as np
@@ -185,3 +186,120 @@ def test_run_tran_retries_only_on_timestep_too_small(tmp_path, monkeypatch):
     with pytest.raises(zq.common.SimError):
         zq._run_tran(str(tmp_path), "c", lambda tmax: f"tmax {tmax:g}")
     assert len(calls) == 3
+
+
+# ---- the ramp deck's step windows ------------------------------------------------------------------------------
+def test_pulse_edges_known():
+    # pulse(0 1 1n 10p 20p 100p 1n): rising mid-swing 5 ps after each start, falling mid-swing 10 + 100 + 10 ps
+    rise, fall = zq.pulse_edges(1e-9, 10e-12, 20e-12, 100e-12, 1e-9, 3.05e-9)
+    assert rise == pytest.approx([1.005e-9, 2.005e-9, 3.005e-9], abs=1e-16)
+    assert fall == pytest.approx([1.12e-9, 2.12e-9], abs=1e-16)      # the third fall lies past the end
+    for bad in [(0, 10e-12, 20e-12, 100e-12, 0.1e-9), (0, 0.0, 20e-12, 100e-12, 1e-9), (0, 10e-12, 20e-12, -1, 1e-9)]:
+        with pytest.raises(zq.MeasureError):
+            zq.pulse_edges(*bad, 3e-9)
+
+
+def test_window_corners_cover_each_edge():
+    step = 2e-12
+    c = np.array(zq.window_corners([1e-9, 2e-9], [1.5e-9], step, 3e-9, win_rise=(-10e-12, 100e-12),
+                                   win_fall=(-20e-12, 70e-12)))
+    # 110 ps in 55 intervals of 2 ps (56 corners) for each rising edge, 90 ps in 45 for the falling one
+    assert c.size == 56 + 46 + 56
+    assert np.all(np.diff(c) > 0)
+    for te, a, b, k in [(1e-9, -10e-12, 100e-12, 0), (1.5e-9, -20e-12, 70e-12, 56), (2e-9, -10e-12, 100e-12, 102)]:
+        w = c[k:k + (56 if a == -10e-12 else 46)]
+        assert w[0] == pytest.approx(te + a, abs=1e-18) and w[-1] == pytest.approx(te + b, abs=1e-18)
+        assert np.max(np.diff(w)) <= step * (1 + 1e-9)
+    # a step that does not divide the window: the intervals are even and under the step
+    c = np.array(zq.window_corners([1e-9], [], 3e-12, 3e-9, win_rise=(-10e-12, 100e-12)))
+    assert c.size == 38 and np.max(np.diff(c)) == pytest.approx(110e-12 / 37, abs=1e-18)
+    # clipped at 0 and at the end of the transient
+    c = zq.window_corners([5e-12], [2.99e-9], 2e-12, 3e-9)
+    assert c[0] == 0.0 and c[-1] == pytest.approx(3e-9, abs=1e-18)
+    with pytest.raises(zq.MeasureError):
+        zq.window_corners([1e-9], [1.05e-9], 2e-12, 3e-9)            # windows that overlap
+    with pytest.raises(zq.MeasureError):
+        zq.window_corners([1e-9], [], 0.0, 3e-9)
+
+
+def ramp_deck(tmax=2e-12):
+    return zq.comparator_deck("h.spice", "n.spice", 0.7, "c.txt", tmax, centres=[0.1167, 0.2333, 0.35])
+
+
+def breakpoint_corners(deck):
+    text = deck.replace("\n+", " ")
+    line = next(ln for ln in text.splitlines() if ln.startswith("Vbk "))
+    v = [float(x) for x in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    assert all(x == 0 for x in v[1::2])
+    return np.array(v[0::2])
+
+
+@pytest.mark.parametrize("tmax", [2e-12, 1.5e-12, 1e-12])
+def test_comparator_deck_windows_at_the_clock_edges(tmax):
+    deck, t_stop = ramp_deck(tmax)
+    assert zq.check_step_windows(deck, tmax) == (10, 9)
+    assert re.search(rf"^tran 1p \S+ 0 {zq.TMAX_IDLE:.3g}$", deck, flags=re.M)
+    assert re.search(r"^Rbk bk 0 1k$", deck, flags=re.M)
+    c = breakpoint_corners(deck)
+    # independently of the deck's clock line: rising edges at 2 ns + k 4.5714 ns, falling half a period later
+    T = 1 / 218.75e6
+    for k in range(10):
+        for te, (a, b) in [(2e-9 + k * T, (-10e-12, 100e-12)), (2e-9 + (k + 0.5) * T, (-20e-12, 70e-12))]:
+            if te >= t_stop - 1e-15:
+                continue
+            inside = c[(c >= te + a - 1e-13) & (c <= te + b + 1e-13)]
+            assert inside[0] == pytest.approx(te + a, abs=1e-13) and inside[-1] == pytest.approx(te + b, abs=1e-13)
+            assert np.max(np.diff(inside)) <= tmax * (1 + 1e-6)
+    # no corner far from an edge: every corner within its window of an edge
+    ph = (c - 2e-9) % T
+    near = (ph <= 100e-12 + 1e-13) | (ph >= T - 10e-12 - 1e-13) | (np.abs(ph - T / 2 - 25e-12) <= 45e-12 + 1e-13)
+    assert np.all(near)
+    # the operating-point deck has no breakpoint source and no transient
+    op = zq.comparator_deck("h.spice", "n.spice", 0.7, "c.txt", op_only=True)[0]
+    assert "Vbk" not in op and "\ntran" not in op
+
+
+def drop_corners(deck, lo, hi):
+    """The deck with the breakpoint corners between lo and hi (s) taken out."""
+    c = breakpoint_corners(deck)
+    keep = [t for t in c if not lo <= t <= hi]
+    start = deck.index("Vbk ")
+    end = deck.index("Rbk ")
+    return deck[:start] + "Vbk bk 0 pwl(" + " ".join(f"{t:.12e} 0" for t in keep) + ")\n" + deck[end:]
+
+
+def test_check_step_windows_missing_window_fails():
+    deck, _ = ramp_deck()
+    T = zq.T_ZQ
+    # the rising edge of decision 4 without its window, a falling edge's window cut short, one corner missing
+    for lo, hi in [(2e-9 + 4 * T - 20e-12, 2e-9 + 4 * T + 110e-12),
+                   (2e-9 + 2.5 * T + 40e-12, 2e-9 + 2.5 * T + 80e-12),
+                   (2e-9 + 7 * T + 49e-12, 2e-9 + 7 * T + 51e-12)]:
+        with pytest.raises(zq.MeasureError):
+            zq.check_step_windows(drop_corners(deck, lo, hi), 2e-12)
+    # the windows of a 2 ps deck do not hold a 1 ps step
+    with pytest.raises(zq.MeasureError):
+        zq.check_step_windows(deck, 1e-12)
+
+
+def test_check_step_windows_wrong_edges_or_garbled_fails():
+    deck, _ = ramp_deck()
+    # the clock moved by half a period (the windows now sit at the wrong edges), or by 30 ps
+    m = re.search(r"(Vclk ckg 0 pulse\(0 \{vdd\} )(\S+)", deck)
+    for shift in (zq.T_ZQ / 2, 30e-12):
+        moved = deck[:m.start(2)] + f"{float(m.group(2)) + shift:.6e}" + deck[m.end(2):]
+        with pytest.raises(zq.MeasureError):
+            zq.check_step_windows(moved, 2e-12)
+    # a scale suffix, a missing breakpoint source, a missing tran line, corners out of order
+    with pytest.raises(zq.MeasureError):
+        zq.check_step_windows(deck.replace("1.500000e-11 1.500000e-11", "15p 15p"), 2e-12)
+    with pytest.raises(zq.MeasureError):
+        zq.check_step_windows(deck.replace("Vbk bk 0 pwl(", "* Vbk bk 0 pwl("), 2e-12)
+    with pytest.raises(zq.MeasureError):
+        zq.check_step_windows(re.sub(r"^tran .*$", "", deck, flags=re.M), 2e-12)
+    c = breakpoint_corners(deck)
+    order = [c[1], c[0]] + list(c[2:])
+    swapped = deck[:deck.index("Vbk ")] + "Vbk bk 0 pwl(" + " ".join(f"{t:.12e} 0" for t in order) + ")\n" \
+        + deck[deck.index("Rbk "):]
+    with pytest.raises(zq.MeasureError):
+        zq.check_step_windows(swapped, 2e-12)

@@ -22,3 +22,5 @@ step (it says so in its output), and blocks/zq.py runs a deck that stops again a
 transient's operating point holds out at 0 (`.ic v(out)=0`), which makes outb = 1 a real operating point. The
 cost is about 0.5 CPU s a ns for three comparators, so the model's short transient takes ten decisions at each
 reference (40 to 55 CPU s a corner), and the bench 3 to 5 CPU minutes a corner.
+Since then blocks/zq.py's transient keeps the 2 ps step (1.5 and 1 ps in its reruns) only in windows around the
+clock's edges, at about a third of that CPU (docs/failures/zq_comparator-ramp-cpu.md).
