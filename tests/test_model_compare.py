@@ -133,3 +133,64 @@ def test_garbled_or_closed_lane_figures_fail(case):
         bad["subeye_mid_right_ps"] = 0.0 if key == "subeye_mid_left_ps" else bad["subeye_mid_right_ps"]
         with pytest.raises(ValueError, match="closed"):
             report.compare_lane(p, CODES, DELAY, bad)
+
+
+# ---- a lane run in segments (lane/run_lane.py): each symbol against the model of its own segment ----------------
+def lane_from_model_segments(p, first_b=64, n_a=111, n=N):
+    """The lane's figures of two segments measured on the model's own waveforms: segment A sends stream symbols
+    0 .. n_a - 1, segment B stream symbols first_b .. n - 1 from its own start (before its first symbol the line
+    holds level 0, as the model's and the lane's runs both start); A compares 47 .. n_a - 1, B the stream symbols
+    after those (lane/analyse.py evaluate_segments)."""
+    L = link.Link(p)
+    stream = prbs.prbs7_symbols(n, seed=0x7F)[2]
+    t0 = analyse.TX_LAUNCH0
+    X, inst, sym, ph, segs, after = [], [], [], [], [], -1
+    for first, count in ((0, n_a), (first_b, n - first_b)):
+        lv = stream[first:first + count]
+        t, phase = L.instants(DELAY, count + 8)
+        k = L.centred_symbol(t)
+        keep = (k >= analyse.RUN_IN) & (k < count) & (k + first > after)
+        t, phase, k = t[keep], phase[keep], k[keep]
+        grid = np.arange(0.0, (count + 6) * UI, 0.1e-12)
+        y = L.waveform(lv, grid)
+        w = {"time": grid + t0, "v(ctle_p)": y / 2, "v(ctle_n)": -y / 2}
+        X.append(analyse.eye_samples(w, t + t0))
+        inst.append(t + t0 + first * UI)
+        sym.append(k + first)
+        ph.append(phase)
+        segs.append({"first_symbol": first, "compared": int(k.size)})
+        after = int(sym[-1][-1])
+    sym = np.concatenate(sym)
+    eye = analyse.eye_from_samples(np.concatenate(X, axis=1), stream[sym])
+    eye.update({"instants": np.concatenate(inst), "symbols": sym, "phase": np.concatenate(ph),
+                "t_launch0_s": t0, "segments": segs})
+    fig = {"symbols_sent": n_a + n - first_b, "stream_symbols": n, "eye": eye}
+    for j, name in enumerate(NAMES):
+        fig[f"subeye_{name}_mv"] = 1e3 * eye["heights"][j]
+        fig[f"subeye_{name}_left_ps"] = 1e12 * eye["left"][j]
+        fig[f"subeye_{name}_right_ps"] = 1e12 * eye["right"][j]
+    return fig
+
+
+def test_segments_are_compared_with_their_own_history():
+    """A slow tail (tau 1.2 ns, 16.8 UI; edges 192 UI long) still felt 47 UI after a segment's start: against the
+    model of each segment's own pattern the errors are 0; the stream's history (the eye without its segments) is
+    not the run's, and reads another height."""
+    p = synthetic.params(fall_delay_s=10e-12, slot_shift_s=SHIFTS, slow_fraction=0.3, tau_slow_s=1.2e-9, n_ui=192)
+    lane = lane_from_model_segments(p)
+    assert [sg["compared"] for sg in lane["eye"]["segments"]] == [64, 73]
+    c = report.compare_lane(p, CODES, DELAY, lane)
+    assert c["height_model_error_pct"] == pytest.approx(0.0, abs=0.01)
+    assert c["width_model_error_pct"] == pytest.approx(0.0, abs=0.01)
+    whole = copy.deepcopy(lane)
+    del whole["eye"]["segments"]
+    c_whole = report.compare_lane(p, CODES, DELAY, whole)
+    assert c_whole["height_model_error_pct"] > 0.1
+
+
+def test_segment_counts_that_do_not_add_up_fail():
+    p = synthetic.params(fall_delay_s=10e-12, slot_shift_s=SHIFTS)
+    lane = lane_from_model_segments(p)
+    lane["eye"]["segments"][1]["compared"] -= 1
+    with pytest.raises(ValueError):
+        report.compare_lane(p, CODES, DELAY, lane)
