@@ -30,14 +30,35 @@ from measure.wrdata import read_wrdata, WaveformError   # noqa: E402
 
 # The stream that the lane sends, as segments (first word, words), each a run of its own with its own start-up,
 # run side by side (analyse.evaluate_segments compares each stream symbol once, after each segment's run-in of 31
-# symbols, and pools the eye). Each segment of 22 words sends 176 symbols and compares about 137 (31 to 167 of the
-# first). PERIODS_TWO: two PRBS7 periods (stream symbols 31 to 287, 257 compared), so that each of the four phases'
-# slicers meets each pattern of the period about twice (about 64 symbols a slicer); the second segment starts at
-# word 16, the two together 43 words against 37 of one run over the same symbols (about 16 % more CPU, half the
-# wall). PERIODS_ONE: one PRBS7 period and ten symbols (137 compared, the rows ask 127).
-PERIODS_TWO = ((0, 22), (16, 21))
+# symbols, and pools the eye). A segment's first symbols carry its own start (the receiver's slow tail: symbols
+# within about 100 of a run's start differ from a long run's by up to 1.7 mV, docs/failures/lane-segments-
+# history.md), so a later segment starts early enough that its first compared symbol has at least 104 symbols of
+# the stream before it in its own run: then its samples are within 0.13 mV rms of one run's over the same symbols
+# (tt_0p70V_25C, 104 symbols of history), and the pooled worst sub-eye within 0.21 mV.
+# PERIODS_TWO: two PRBS7 periods (stream symbols 31 to 287, 257 compared, as one run of 37 words), so that each of
+# the four phases' slicers meets each pattern of the period about twice (about 64 symbols a slicer), as two
+# segments of 26 words: words 0..25 (compares 31 to 199) and 11..36 (compares 200 to 287, 112 symbols after its
+# first); 52 words against 37 (about 40 % more CPU) for 26 words of wall (0.70 of one run's).
+# PERIODS_ONE: one PRBS7 period and ten symbols in one run of 22 words (137 compared, the rows ask 127).
+PERIODS_TWO = ((0, 26), (11, 26))
 PERIODS_ONE = ((0, 22),)
-# The corner whose lane rows bind a margin (subeye_height, at the slow corner: the worst over every slicer) runs
+# What a run of n words compares, as the lane's runs show it (analyse.RUN_IN received symbols less the latency of
+# 15 or 16 symbols; the last symbols' cursors near the run's end): local symbols 31 to 8 n - 9. HISTORY_MIN: the
+# stream symbols that a later segment's first compared symbol must have before it in its own run.
+FIRST_COMPARED, LAST_BEFORE_END, HISTORY_MIN = 31, 9, 104
+
+
+def segment_plan(segments):
+    """[(first stream symbol compared, last, history)] of each segment of `segments` in order, each comparing
+    after the one before (FIRST_COMPARED, LAST_BEFORE_END): history is how many of its own run's symbols lie
+    before its first compared one."""
+    out, after = [], -1
+    for f, n in segments:
+        lo, hi = max(8 * f + FIRST_COMPARED, after + 1), 8 * (f + n) - LAST_BEFORE_END
+        out.append((lo, hi, lo - 8 * f))
+        after = hi
+    return out
+# The corner whose lane row binds a margin (subeye_height, at the slow corner: the worst over every slicer) runs
 # two periods; at the other corners the lane's rows are the errors over at least 127 symbols, the model's agreement
 # on the same symbols and stretch rows, and the lane runs one period (each slicer about 34 symbols: a worst sub-eye
 # over fewer symbols reads kinder, which no binding row takes there).

@@ -464,3 +464,18 @@ def test_plan_segment_sends_the_stream_from_its_word():
         deck.Plan(21, first_word=-1)
     with pytest.raises(ValueError):
         deck.Plan(0)
+
+
+def test_segment_plans_cover_the_stream_with_history():
+    """Two periods in two segments compare what one run of 37 words compares (31 to 287), the second from at least
+    HISTORY_MIN symbols after its own start; one period compares at least 127."""
+    from lane import run_lane as R
+    two = R.segment_plan(R.PERIODS_TWO)
+    assert two[0][0] == 31 and two[-1][1] == R.segment_plan(((0, 37),))[0][1] == 287
+    assert all(b[0] == a[1] + 1 for a, b in zip(two, two[1:]))
+    assert all(h >= R.HISTORY_MIN for _, _, h in two[1:])
+    (lo, hi, _), = R.segment_plan(R.PERIODS_ONE)
+    assert hi - lo + 1 >= 127
+    assert R.segments_for("ss_0p665V_100C") == R.PERIODS_TWO and R.segments_for("tt_0p70V_25C") == R.PERIODS_ONE
+    # the first cut (words 16..36 after 0..21) left the second segment 40 symbols of its own history
+    assert R.segment_plan(((0, 22), (16, 21)))[1][2] == 40
