@@ -27,6 +27,13 @@ whole PRBS7 periods; the edge tails ran at the kit's 1 ps everywhere, although o
 | edge run with HOLD = 8 UI (a third shorter) | - | refused by the run's own check: edge 0 -> 3's window's last 4 UI miss the tail's shape by 5.98 mV rms (limit 1 mV): the TX path still moves the response there | no |
 | clock lines timed on the third edge of the replay instead of the fourth | - | code 63 at ss: 224.5, 223.1, 222.4 ps on edges 2, 3, 4 (the switched loads' gate nets still settle): the third edge is 0.7 ps further from the running line than the fourth | no |
 | the lane over one PRBS7 period and 18 symbols (23 words, 184 symbols, 368 bits) instead of two periods (37 words) | about 0.62 of the lane's transient | 145 symbols compared (the row asks 127), 0 errors; but the worst sub-eye height at ss read 46.5 mV against 42.9 over 257 symbols: the period (127 symbols) is odd, so each period puts every pattern on another of the four phases' slicers, and one period shows each slicer about 36 symbols instead of 64, a kinder worst | no: reverted; the lane compares two periods |
+| the lane's two periods as two segments side by side, words 0..21 and 16..36, each a run of its own (lane/run_lane.py, analyse.evaluate_segments: each stream symbol compared once, the eye pooled) | 43 words against 37 (about 16 % more CPU), about 0.6 of one run's wall | 257 symbols, 0 errors; but the worst sub-eye read 43.44 mV against one run's 42.32 at tt, 44.8 against 42.9 at ss: the second segment's compared symbols lay 40 symbols after its own start and carried it (docs/failures/lane-segments-history.md) | no: replaced by the next row |
+| the same with the second segment from word 11 (words 0..25 and 11..36: its first compared symbol 112 after its start), at the slow corner only, where the sub-eye row binds; one period in one run of 22 words at tt and ff, whose lane rows are errors over 127 symbols, the model's agreement on the same symbols and stretch rows | at ss 52 words against 37 (about 40 % more) for 26 words of wall; at tt and ff 22 words against 37 | at tt a second segment from word 8 (104 symbols of history) put the pooled worst sub-eye within 0.21 mV of one run's; the model is compared with each segment's own pattern and start | yes |
+| the clock part's 64 lines runs in two chains side by side (codes 0..31 and 32..63; docs/failures/clock-lines-cpu.md, 4.) | part clock 381 to 394 -> 259 to 271 s of wall at tt; its CPU 17 to 21 % higher on a loaded machine (two processes at once) | every delay the same to the bit | yes |
+| the ZQ comparator's ramp with the 2 ps step only in windows around the clock edges, ngspice's own step control (at most 20 ps) between (docs/failures/zq_comparator-ramp-cpu.md) | the comparator transient 87.6 / 69.3 / 82.7 -> 27.5 / 28.5 / 26.6 CPU s at tt / ss / ff | every decision, offset and ZQ code the same | yes |
+| the statistical eye's recursion over the bins that hold probability, short distributions stepped together (model/stateye.py), the chain's edges looked up at once (model/link.py) | the model's figures at tt 117 -> 17 CPU s | every figure the same to the bit (tests/test_model_stateye_fast.py) | yes |
+| the mismatch bench's slicer decks with the 1 ps step only in windows around the clock edges and input steps, a 5 ps bound between, set by a bench device compiled by OpenVAF ($bound_step) | 11 to 13 % fewer iterations a fine decision (about 8 of the slicer stages' 66 CPU minutes, by the counts; the full bench not run) | 792 of 792 decisions the same at ss (24 slicers of seeds 1 and 2) | not merged: a compiled bench device at run time for a few per cent; the slicer and its bench are to be reworked (offset trim) |
+| the training on the model with one DQ in the RTL (verif/train.py ndq=1) instead of eight | 59 -> 18 s at tt | the same codes and delay window at tt, but another threshold trace (the sequencer's steps end when all eight DQs are done) | no: the block stage trains the logic as it is built, eight DQs |
 
 With all of these (the clock lines' change among them), blocks alone at ss_0p665V_100C took 12.4 CPU minutes (8.0
 minutes wall), parts 507.5 CPU s (link 245, clock 223, slicer 28, dac 12); subeye_width 0.1424 UI (0.1429 before),
