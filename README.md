@@ -42,10 +42,12 @@ by a search over the symbol sequence and a statistical eye by a four-state recur
 1e-12 are estimates that assume 0.6 ps rms random jitter on each of two paths, the delay line's jitter from .noise
 and 1 mV rms input noise) or the **logic** (rtl/ in Icarus). Every code was found by the logic trained on the
 model of that corner (docs/training.md); none is picked by hand. Unless a row says otherwise the run is the
-sign-off run of `.ci/run` on a clean clone of 2026-12-20 of commit ffa50dd (CI's run below), whose benches ran
-the three corners side by side. Where a figure moved by more than 5 % against CI's run of 8480838 (the figures
-before this README), the old one follows an arrow: they moved with the reference DAC's seventh bit (half the
-step, the same range: docs/failures/subeye-width-dac-step.md), which also renumbers every DAC code.
+sign-off run of `.ci/run` on a clean clone of 2026-12-20 of commit 36c6afa (CI's run below), whose benches ran
+the three corners side by side. Where a figure moved by more than 5 % against CI's run of 8480838 (two README
+versions back), the old one follows an arrow: they moved with the reference DAC's seventh bit (half the step, the
+same range: docs/failures/subeye-width-dac-step.md), which also renumbers every DAC code; against CI's run of
+ffa50dd (the last README) the codes and the transistor figures of the blocks are the same, and the lane's moved
+where it now runs one PRBS7 period at tt and ff (marked `<-` with ffa50dd's figure).
 
 Codes that the logic found (bench `blocks` of that run; the lane's training at the same corner finds the same):
 
@@ -67,12 +69,12 @@ Codes that the logic found (bench `blocks` of that run; the lane's training at t
 | threshold error after adaptation, DAC step included, over all twelve slicers and four DACs, the CTLE's devices drawn too | 2.73 mV (seed 2, phase 3, high threshold) <- 4.79 mV | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds, 240 slicers |
 | slicer offset sigma / worst; CTLE output offset sigma; DAC step | 21.7 / 62.1 mV <- 23.3 / 65.4; 2.9 mV <- 3.2; 3.14 mV <- 6.33 | (printed) | transistors | ss_0p665V_100C | CI, mismatch |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / >= 6 / 0 | logic (Icarus 13, cocotb 2.1) on the synthetic model | | CI, logic |
-| symbols compared / symbol errors / bubbles / latency (timing plan's) | 257 / 0 / 0 / 15 symbols (tt 257 / 0 / 0 / 16, ff 257 / 0 / 0 / 16) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F, 296 symbols = 592 bits simulated a corner |
+| symbols compared / symbol errors / bubbles / latency (timing plan's) | 257 / 0 / 0 / 15 symbols (tt 137 / 0 / 0 / 16 <- 257, ff 137 / 0 / 0 / 16 <- 257) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F; at ss two periods as two segments of 26 words side by side (832 bits simulated), at tt and ff one period in one run of 22 words (352 bits) (lane/run_lane.py, docs/failures/lane-segments-history.md) |
 | worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 42.9 mV (45.2 / 42.9 / 50.5), 26.2 / 14.6 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane |
-| the same at tt and ff | 42.3 mV (45.4 / 42.3 / 48.5), 26.8 / 16.3 ps; 49.5 mV (51.3 / 49.5 / 53.9) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (tt) |
-| model against the lane, sub-eye by sub-eye at the lane's own instants and symbols: largest height / width error | 13.4 % / 14.5 % (ss); tt 8.4 % / 6.4 %, ff 10.6 % / 2.5 %; the model's instants against the lane's: -1.7 to -1.2 ps at tt, 0.0 to 0.65 ps at ss, -0.9 to -0.7 ps at ff | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
-| energy per bit | 0.164 pJ/bit (driver 0.119, delay line 0.014, CTLE 0.008, clock receiver / 8 0.008, slicers 0.007, TX clock buffer 0.004, serialiser 0.004, demux 0.003, divider 0.002, DAC 0.002; ss 0.148, ff 0.188) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the compared symbols |
-| CPU per simulated bit (start-up included) | 2.92 s (ss 2.79, ff 3.08) | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which grows with what shares the machine (docs/failures/lane-time-step.md) | tt_0p70V_25C | CI, lane, the three corners and the other benches side by side on 8 cores |
+| the same at tt and ff, over one PRBS7 period (each slicer about 34 symbols, against about 64 over two: a kinder worst; no binding row reads it) | 43.4 mV (45.7 / 43.4 / 48.7), 26.8 / 16.4 ps (over two periods in CI's run of ffa50dd 42.3); 49.6 mV (51.3 / 49.6 / 54.0) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (tt) |
+| model against the lane, sub-eye by sub-eye at the lane's own instants and symbols (each segment's own pattern and start) | 13.4 % / 14.5 % (ss); tt 6.7 % <- 8.4 / 6.1 %, ff 13.2 % <- 10.6 / 2.5 % | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
+| energy per bit | 0.166 pJ/bit (ss 0.148, ff 0.189; by block in docs/datasheet.md) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the compared symbols |
+| CPU per simulated bit (start-up included) | 3.49 s (ss 3.22, ff 3.71) | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which grows with what shares the machine (docs/failures/lane-time-step.md) | tt_0p70V_25C | CI, lane, the three corners and the other benches side by side on 8 cores |
 | delay line range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay |
 | every row with the estimated wire loads doubled | the study of 1594bf3 (docs/wire-loads.md); not rerun with the junction terms, the edge model and the 7-bit DAC | each row's | | | `make wireloads` of 1594bf3 |
 | channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
@@ -80,7 +82,7 @@ Codes that the logic found (bench `blocks` of that run; the lane's training at t
 
 The energy counts the slice's own supplies, the TX clock buffer (tx_clkbuf) among them; the forwarded clock's line
 driver and terminations are printed apart (energy_fwd_clock_pj_per_bit) and are not the slice's. The eye, the
-training trace and the bathtub in docs/ are drawn from CI's run of ffa50dd (each names it).
+training trace and the bathtub in docs/ are drawn from CI's run of 36c6afa (each names it).
 
 ![CTLE output eye at typical](docs/eye-typical.png)
 ![training trace](docs/training.png)
@@ -92,16 +94,19 @@ the project's benches at the typical, slow and fast corners and holds each figur
 limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, included by signoff/ipamdqslice.toml).
 Only a last line of `SIGNOFF PASS` is signed off. Today's verdict is **SIGNOFF OPEN**: every row that is not met
 and every block, bench and fault of the specification not built yet stands in signoff/pending, which CI prints.
-CI's run on a clean clone of commit ffa50dd (2026-12-20, 8 cores, nothing else on the machine) gave the figures
-above and ended SIGNOFF OPEN, exit 0: lock passed; the spec check passed 20 of 23 items in 2600 s, the three open
-being the flow's rows, which stand in pending; the faults check caught all four planted faults in 593 s (the logic's
-thermometer decode, the ZQ comparator's crossed taps: zout_max out of range, the CTLE's degeneration: the sub-eye
-width closed, the delay line's weights). CI took **3303 s (55 minutes) on 8 cores, 326.7 CPU minutes**, against an
-aim of 30 minutes and at most 45, and a budget of about 150 CPU minutes (a 2-core machine would take over two
-and a half hours): the nine block stages (benches blocks and lane at three corners, the mismatch bench's nominal
-link, the faults' reruns; about 15 CPU minutes each on the loaded machine), the three lane transients (about 29
-CPU minutes each, 592 bits) and the mismatch bench (85 CPU minutes, 32 minutes of wall) are most of it; what was
-cut and what was tried and left is in docs/failures/ci-cpu-budget.md.
+CI's run on a clean clone of commit 36c6afa (2026-12-20, 8 cores; for part of it one Icarus or pytest process of
+other work shared the machine) gave the figures above and ended SIGNOFF OPEN, exit 0: lock passed; the spec check
+passed 20 of 23 items in 2736 s, the three open being the flow's rows, which stand in pending, and every row at every
+corner had its value (CI now fails on a row that a run left without one); the faults check caught all four planted
+faults in 656 s (the logic's thermometer decode, the ZQ comparator's crossed taps: zout_max out of range, the
+CTLE's degeneration: the sub-eye width closed, the delay line's weights). CI took **3538 s (59 minutes) on 8 cores,
+343.4 CPU minutes** (CI's run of ffa50dd: 3303 s, 326.7), against an aim of 30 minutes and at most 45, and a budget
+of about 150 CPU minutes: a 2-core machine would take about three hours. The spec check is bound by CPU (about 7
+of the 8 cores busy throughout): the eight block stages (benches blocks and lane at three corners, the mismatch
+bench's nominal link, the CTLE fault's rerun; 15 to 20 CPU minutes each on the loaded machine), the three lane
+transients (20 to 45 CPU minutes) and the mismatch bench (98 CPU minutes) are most of it, and the measured CPU of
+the same work grows with the load (the mismatch bench: 85 CPU minutes in the run of ffa50dd, 98 in this one, with
+the same code). What was cut, what was tried and left, and what is still open is in docs/failures/ci-cpu-budget.md.
 
 ## Use
 
@@ -112,8 +117,8 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 - `make lane`: the bench `lane` at typical (`signoff sim signoff/ipamdqslice.toml lane --corner tt_0p70V_25C`):
   the block simulations, the model, the training logic on the model, then the transistor lane with the codes it
   found; it succeeds when the lane's PRBS rows are met. `make lane CORNER=ss_0p665V_100C` runs another corner.
-  About 40 minutes alone (the block stage about 8 minutes of wall with its parts side by side, then 592 bits at
-  about 3 CPU seconds a bit).
+  About 25 minutes alone at ss (the block stage about 7 minutes of wall with its parts side by side, then two
+  segments of 416 bits side by side at about 3 CPU seconds a bit); one period (352 bits) at the other corners.
 - `make signoff`: the whole sign-off run; `make plots`: the plots in docs/ from the named runs; `make datasheet
   RUN_DIR=<a sign-off run's output folder> RUN_NAME="<that run>"`: docs/datasheet.md (every row with its corner,
   limit, figure, source and status, the pins, the block diagram, the codes, the energy by block, the plots).
@@ -130,8 +135,8 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
   slicer, clock) side by side, IPAM_JOBS of them at once (default: min(4, the CPU count); IPAM_JOBS=1 runs them one
   after the other); the clock part runs its 64 lines runs in two chains side by side (one with IPAM_JOBS=1). The
   held levels at the CTLE output are taken first: a link that can carry no PAM4 at its codes stops the stage
-  there. IPAM_NICE_BLOCKS / IPAM_NICE_LANE give bench blocks or lane a niceness (.ci/run runs blocks at 10, so
-  that the lanes, CI's longest path, get the cores first).
+  there. IPAM_NICE_BLOCKS / IPAM_NICE_LANE give bench blocks or lane a niceness (unset in CI: at 10, bench blocks
+  passed its time-out at ff behind the lanes in CI's run of 6575838).
 
 ## Layout of the project
 

@@ -46,14 +46,32 @@ before the four link benches start (the held levels are taken first, a few CPU s
 path makes cheap.
 
 ## Still open
-CI's run of ffa50dd (a clean clone, 8 cores, nothing else on the machine; with the kept changes, the 7-bit DAC, the
-mismatch bench's locating ramps and bench blocks at niceness 10) took 3303 s and 326.7 CPU minutes: the spec check
-2600 s, the faults 593 s (the ZQ comparator's fault 91 s, since its link stops at the held levels). That is still
-about twice the budget of about 150 CPU minutes, and 55 minutes of wall against at most 45 on 8 cores. The block
-stages ran at about 15 CPU minutes each on the loaded machine (its parts 877 to 903 CPU s, against 640 alone), the
-lane transients 1650 to 1820 CPU s each, the mismatch bench 85 CPU minutes (32 minutes of wall). The lanes are the
-longest path: their transients start after the block stage and the training (about 16 minutes in) and run about
-28 to 31 minutes. What would cut it further and is not done: fewer static devices in the lane (the DACs' code
-inverters, the driver's code buffers), a cheaper model arithmetic (model/stateye.py's recursion, 65 of the figures'
-77 s), and a lane run in two halves side by side (each one PRBS7 period with its own start-up, the second a symbol
-later, so that each pattern meets the same two phases as now: about 13 % more CPU for about half the lane's wall).
+CI's run of 36c6afa (a clean clone, 8 cores, with every change of the table kept; one Icarus or pytest process of
+other work shared the machine for part of it) took 3538 s and 343.4 CPU minutes: the spec check 2736 s, the
+faults 656 s. CI's run of 6575838, the same but bench blocks at niceness 10, took 3237 s and 335.6 CPU minutes,
+spec 2400 s, and bench blocks at ff_0p735V_0C passed its 40-minute time-out (a stretch row's value missing, which
+CI did not catch then; now it fails). So the wall did not come down: the spec check is bound by CPU, not by one
+bench's path (the load stayed at 7 to 8 of 8 cores until the lanes and the mismatch bench ended together), and
+what niceness does is choose which bench waits.
+
+Where the CPU of CI's run of 36c6afa went (the benches' own figures):
+| bench | CPU minutes |
+|---|---|
+| blocks, three corners (block stage, driver, model) | about 3 x 16 |
+| lane, three corners: block stage / transient | about 3 x 16 / 20.5 (tt), 44.6 (ss, two segments), 21.7 (ff) |
+| mismatch (nominal link 15, ZQ 17, slicers 64) | 98 |
+| delay, logic, make check | about 10, 3, 2 |
+| faults: the CTLE's blocks at ss, the delay bench, the ZQ comparator's (stops at the held levels), the logic's | about 17, 10, 1, 3 |
+
+The measured CPU of the same work grows with the load: the mismatch bench took 85 CPU minutes in CI's run of
+ffa50dd and 98 in this one with the same code; the clock part 354 CPU s alone at ss and about 490 in CI. What would
+cut it and is not done:
+- the block stage is paid eight times because benches share no results: its two largest parts are the edge run (a
+  single transient of about 330 CPU s in CI) and the clock lines (64 runs, about 490 CPU s in CI);
+- the mismatch bench's slicer decks (the windowed step of the table: about 8 CPU minutes by the counts), and its
+  slicer stages as a whole, which the slicer's offset trim will change;
+- the faults check is set by the delay bench's single deck (about 10 minutes of wall at ss, one ngspice process):
+  its 64 codes and its live schedule in decks side by side would cut it to that of the CTLE fault's block stage
+  (about 7 minutes);
+- the lane's transient is device evaluation (about 3000 BSIM-CMG devices): the DACs' 336 static code devices and
+  the driver's code buffers are a tenth of them.
