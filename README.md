@@ -128,9 +128,9 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
   cores.
 - One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`;
   `signoff sim signoff/ipamdqslice.toml blocks --corner ss_0p665V_100C` for the calibrated driver and the model
-  (about 8 minutes alone, 12 to 15 CPU minutes), `... logic` for the logic's cocotb bench (about 3 minutes),
+  (about 7 minutes alone, about 15 CPU minutes), `... logic` for the logic's cocotb bench (about 3 minutes),
   `... mismatch --corner ss_0p665V_100C` for the threshold error over the twelve slicers and the ZQ comparator's
-  mismatch (85 CPU minutes in CI; MISMATCH_JOBS ngspice runs at once).
+  mismatch (98 CPU minutes in CI's run of 36c6afa; MISMATCH_JOBS ngspice runs at once).
 - The block stage of `blocks` and `lane` (blocks/link.py measure_all_link) runs its four measurements (link, dac,
   slicer, clock) side by side, IPAM_JOBS of them at once (default: min(4, the CPU count); IPAM_JOBS=1 runs them one
   after the other); the clock part runs its 64 lines runs in two chains side by side (one with IPAM_JOBS=1). The
