@@ -202,6 +202,13 @@ def eye_from_samples(X, labels, offsets=EYE_OFFSETS):
             "offsets": offsets, "scan": scan}
 
 
+def decision_errors(x, labels, phase, thr):
+    """Symbols whose sample x (at the instant) decided against its phase's thresholds thr[phase] (4 x 3, volts) is
+    not the level sent."""
+    dec = (np.asarray(x)[:, None] > np.asarray(thr)[np.asarray(phase)]).sum(axis=1)
+    return int(np.count_nonzero(dec != np.asarray(labels)))
+
+
 def ctle_eye(w, vdd, instants, labels, phase, thr, offsets=EYE_OFFSETS):
     """The CTLE's differential output at the slicers' sampling instants, gated there (offset 0), and scanned
     over offsets around them with the same compared symbols (labels: the levels sent).
@@ -212,8 +219,7 @@ def ctle_eye(w, vdd, instants, labels, phase, thr, offsets=EYE_OFFSETS):
     """
     X = eye_samples(w, instants, offsets)
     eye = eye_from_samples(X, labels, offsets)
-    dec = (eye["samples"][:, None] > thr[phase]).sum(axis=1)
-    eye.update({"decision_errors": int(np.count_nonzero(dec != np.asarray(labels))),
+    eye.update({"decision_errors": decision_errors(eye["samples"], labels, phase, thr),
                 "instants": np.asarray(instants, dtype=float), "phase": phase, "thresholds": thr})
     return eye
 
@@ -278,13 +284,13 @@ def _segment(w, vdd, sent, aperture, first_symbol, after):
                          f"{DRIFT_LIMIT_V * 1e3:g} mV): the lane did not start from its operating point")
     phase = (r % 8) % 4
     X = eye_samples(w, instants[r])
-    dec = (X[int(np.nonzero(EYE_OFFSETS == 0)[0][0])][:, None] > thr[phase]).sum(axis=1)
     en = energy(w, vdd, t0, t1, 2 * n)
     return {"n": n, "k": k, "stream_k": k + first_symbol, "lat": lat, "errors": errors,
             "bubbles": int(np.count_nonzero(bub[r])), "lat_best": int(lat_best), "err_best": int(err_best),
             "d": d, "corr": corr, "rail": rail, "thr": thr, "drift": dr, "worst_node": worst_node, "phase": phase,
             "X": X, "labels": sent[k], "instants": instants[r] + first_symbol * UI,
-            "decision_errors": int(np.count_nonzero(dec != sent[k])), "energy": en, "window": t1 - t0,
+            "decision_errors": decision_errors(X[int(np.nonzero(EYE_OFFSETS == 0)[0][0])], sent[k], phase, thr),
+            "energy": en, "window": t1 - t0,
             "first_symbol": first_symbol}
 
 

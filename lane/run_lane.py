@@ -58,6 +58,8 @@ def segment_plan(segments):
         out.append((lo, hi, lo - 8 * f))
         after = hi
     return out
+
+
 # The corner whose lane row binds a margin (subeye_height, at the slow corner: the worst over every slicer) runs
 # two periods; at the other corners the lane's rows are the errors over at least 127 symbols, the model's agreement
 # on the same symbols and stretch rows, and the lane runs one period (each slicer about 34 symbols: a worst sub-eye

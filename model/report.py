@@ -95,36 +95,25 @@ def figures(params, dac_codes, delay_code, target=TARGET, stat=None):
     return out
 
 
-def pattern_at_instants(params, levels, t_s, symbols, offsets_s=None):
+def pattern_at_instants(params, levels, t_s, symbols, offsets_s=None, firsts=None):
     """The model's noise-free samples of `levels` at the instants t_s (model time: symbol 0 launched at 0), the
     sample at t_s[k] being of symbol symbols[k], shifted by each offset: heights (n_offsets, 3) of the sub-eyes
-    over those samples (measure.pam4.subeye_heights), and the samples at offset 0."""
+    over those samples (measure.pam4.subeye_heights), and the samples at offset 0.
+
+    firsts (a lane run in segments, lane/run_lane.py; default all 0): the sample of symbols[k] comes from the run of
+    its segment, which sent the stream from symbol firsts[k] on from its own start, so its model waveform is that
+    of levels[firsts[k]:] at the segment's own time t_s[k] - firsts[k] UI (its history before the segment's first
+    symbol is the run's own start, not the stream's earlier symbols). The samples of all segments are pooled for
+    the heights."""
     lk = params if isinstance(params, Link) else Link(params)
     lv = np.asarray(levels, dtype=int)
     t = np.asarray(t_s, dtype=float)
     k = np.asarray(symbols, dtype=int)
-    if t.shape != k.shape or t.ndim != 1 or t.size == 0 or np.any(k < 0) or np.any(k >= lv.size):
-        raise ValueError("instants and symbols must be two 1-D arrays of one length, the symbols among those sent")
-    offs = np.zeros(1) if offsets_s is None else np.asarray(offsets_s, dtype=float)
-    hs = [pam4.subeye_heights(lk.waveform(lv, t + o), lv[k]) for o in offs]
-    return {"heights_v": np.array(hs), "offsets_s": offs, "samples_v": lk.waveform(lv, t)}
-
-
-def pattern_at_instants_segments(params, levels, t_s, symbols, firsts, offsets_s=None):
-    """pattern_at_instants for a lane run in segments (lane/run_lane.py): the sample at stream instant t_s[k] of
-    stream symbol symbols[k] comes from the run of its segment, which sent the stream from stream symbol
-    firsts[k] on from its own start, so the model's waveform of that sample is the one of levels[firsts[k]:] at
-    the segment's own time t_s[k] - firsts[k] UI (its history before the segment's first symbol is the run's own
-    start, not the stream's earlier symbols). The samples of all segments are pooled for the heights."""
-    lk = params if isinstance(params, Link) else Link(params)
-    lv = np.asarray(levels, dtype=int)
-    t = np.asarray(t_s, dtype=float)
-    k = np.asarray(symbols, dtype=int)
-    f = np.asarray(firsts, dtype=int)
-    if t.shape != k.shape or f.shape != k.shape or t.ndim != 1 or t.size == 0 or np.any(k < f) \
-            or np.any(k >= lv.size) or np.any(f < 0):
-        raise ValueError("instants, symbols and segment starts must be three 1-D arrays of one length, each symbol "
-                         "among those its segment sent")
+    f = np.zeros(k.shape, dtype=int) if firsts is None else np.asarray(firsts, dtype=int)
+    if t.shape != k.shape or f.shape != k.shape or t.ndim != 1 or t.size == 0 or np.any(f < 0) \
+            or np.any(k < f) or np.any(k >= lv.size):
+        raise ValueError("instants, symbols and segment starts must be 1-D arrays of one length, each symbol among "
+                         "those its segment sent")
     offs = np.zeros(1) if offsets_s is None else np.asarray(offsets_s, dtype=float)
     groups = [(np.nonzero(f == g)[0], int(g)) for g in np.unique(f)]
 
@@ -154,7 +143,7 @@ def compare_lane(params, dac_codes, delay_code, lane_figures, levels=None):
     """The model against the transistor lane, like for like: the model's waveform at the lane's own sampling
     instants (each compared symbol's phase clock crossing plus the aperture, from lane_figures["eye"], moved to
     the model's time by the lane's TX_LAUNCH0, t_launch0_s), on the same symbols (for a lane in segments, each
-    symbol in its own segment's pattern and time: pattern_at_instants_segments), scanned over the lane's own
+    symbol in its own segment's pattern and time: pattern_at_instants' firsts), scanned over the lane's own
     offsets; each sub-eye's height at the instants and width (left + right margin, measure/eye.py) against the
     lane's same sub-eye.
 
@@ -186,7 +175,7 @@ def compare_lane(params, dac_codes, delay_code, lane_figures, levels=None):
     t_model = np.asarray(eye["instants"], dtype=float) - float(eye["t_launch0_s"])
     offsets = np.asarray(eye["offsets"], dtype=float)
     # a lane in segments: each symbol's model sample from its own segment's pattern and time (like for like)
-    r = pattern_at_instants_segments(lk, levels, t_model, sym, segment_firsts(eye), offsets)
+    r = pattern_at_instants(lk, levels, t_model, sym, offsets, firsts=segment_firsts(eye))
     i0 = int(np.nonzero(offsets == 0)[0][0])
     left, right = eyemargin.margins(offsets, r["heights_v"])
     out = {}

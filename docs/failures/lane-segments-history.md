@@ -48,7 +48,7 @@ lane/run_lane.py PERIODS_TWO is now words 0..25 and 11..36: the second segment c
 its first 112 symbols after its own start (HISTORY_MIN = 104, tested by segment_plan). The pooled worst sub-eye is
 then within about 0.2 mV of one run's (0.21 mV kinder at 104 symbols of history, at tt). It costs 52 words
 against 37 (about 40 % more CPU at the slow corner) for 26 words of wall. The model is compared with each
-segment's own pattern and start (model/report.py pattern_at_instants_segments), so the agreement rows compare
+segment's own pattern and start (model/report.py pattern_at_instants, firsts), so the agreement rows compare
 like with like. Two segments run at the slow corner only, where the sub-eye height row binds; the other corners
 run one period in one run of 22 words.
 
