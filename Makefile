@@ -41,7 +41,7 @@ signoff: $(PY)
 # docs/wire-loads.md (wireloads/report.py) against the sign-off run in BASE (its output folder), named BASE_NAME.
 BASE      ?= build/signoff/ipamdqslice
 BASE_NAME ?= signoff run of the work tree
-JOBS      ?= 8
+JOBS      ?= $(shell nproc)
 wireloads: $(PY)
 	$(PY) wireloads/run.py --base $(BASE) --base-name "$(BASE_NAME)" -j $(JOBS)
 

@@ -24,6 +24,12 @@ class LinkNotPam4(MeasureError):
     training is the logic's), so no model can be built from its edges."""
 
 
+def cores():
+    """The cores that this process may run on (its CPU affinity: 2 under `taskset -c 0,1`), which every job count
+    follows; os.cpu_count() would say the machine's count whatever the affinity."""
+    return len(os.sched_getaffinity(0))
+
+
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

@@ -1,7 +1,7 @@
 """Every part of the model's parameters at one corner (measure_all_link), from transistors: link (the TX path's
 edge responses, blocks/tx_edges.py), dac (blocks/dac.py), slicer (blocks/slicer.py), clock (blocks/clock.py) and
 noise (the specification's assumptions). measure_all_link runs the four benches side by side, each in a process
-and a sub-folder of its own, IPAM_JOBS of them at once (default: min(4, the machine's CPU count)); the clock
+and a sub-folder of its own, IPAM_JOBS of them at once (default: min(4, the cores this process may use, common.cores)); the clock
 bench runs its 64 lines runs in two chains side by side (blocks/clock.py line_delays), one with IPAM_JOBS=1.
 
 How the benches write, run and read their decks, and how every block is driven and loaded as in the lane:
@@ -48,12 +48,12 @@ START_ORDER = ("clock", "link", "slicer", "dac")
 
 
 def jobs_from_env(environ=None):
-    """How many parts run at once: IPAM_JOBS, or min(4, the machine's CPU count) when it is unset or empty; any
-    other value than a whole number of 1 or more is an error."""
+    """How many parts run at once: IPAM_JOBS, or min(4, the cores this process may use: common.cores, its CPU
+    affinity) when it is unset or empty; any other value than a whole number of 1 or more is an error."""
     env = os.environ if environ is None else environ
     v = env.get("IPAM_JOBS", "").strip()
     if not v:
-        return min(4, os.cpu_count() or 1)
+        return min(4, common.cores())
     if not re.fullmatch(r"\d+", v) or int(v) < 1:
         raise common.SimError(f"IPAM_JOBS = {v!r}: want a whole number of workers, 1 or more")
     return int(v)

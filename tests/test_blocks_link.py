@@ -57,8 +57,8 @@ def _stamp(seconds):
 
 
 def test_jobs_from_env():
-    assert L.jobs_from_env({}) == min(4, os.cpu_count())
-    assert L.jobs_from_env({"IPAM_JOBS": ""}) == min(4, os.cpu_count())
+    assert L.jobs_from_env({}) == min(4, len(os.sched_getaffinity(0)))
+    assert L.jobs_from_env({"IPAM_JOBS": ""}) == min(4, len(os.sched_getaffinity(0)))
     assert L.jobs_from_env({"IPAM_JOBS": " 2 "}) == 2
     assert L.jobs_from_env({"IPAM_JOBS": "7"}) == 7
     for bad in ("0", "-1", "1.5", "two"):
@@ -148,3 +148,13 @@ def test_run_ngspice_failure_carries_its_cpu(tmp_path, monkeypatch):
     with pytest.raises(common.SimError, match="Timestep too small") as e:
         common.run_ngspice(str(d), "x.sp", str(d / "x.log"))
     assert e.value.cpu >= 0.0
+
+
+def test_jobs_follow_affinity_not_cpu_count(monkeypatch):
+    # a process held to 2 of 8 cores (taskset -c 0,1) runs 2 parts at once, not min(4, 8)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    assert common.cores() == 2
+    assert L.jobs_from_env({}) == 2
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(6)))
+    assert L.jobs_from_env({}) == 4

@@ -75,7 +75,8 @@ def main(argv=None):
     ap.add_argument("--base", required=True)
     ap.add_argument("--base-name", required=True)
     ap.add_argument("--study-name", default="make wireloads (signoff sim --at wload=2) of the work tree")
-    ap.add_argument("-j", "--jobs", type=int, default=8)
+    ap.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                    help="signoff sim's cores (default: the cores this process may use)")
     ap.add_argument("--out", default="build/wireloads")
     a = ap.parse_args(argv)
     rows, corners = report.read_limits()
