@@ -132,8 +132,11 @@ let g = v(outp,outn)/v(in)
 let gdb = db(g)
 meas ac g0 find gdb at=10meg
 meas ac gpk max gdb
-let dg = deriv(gdb)
-meas ac fpk when dg=0 fall=1
+* the peak's frequency: the sweep point at the largest gain (100 points a decade, so within 1.2 % of the peak); a
+* response without a peak (gain falling from DC, a CTLE that lost its zero) puts it at the sweep's first point,
+* where a search for the slope's zero crossing would find nothing
+let atpk = real(gdb) ge (gpk - 1e-6)
+let fpk = vecmax(atpk * real(frequency))
 meas ac g7 find gdb at=7g
 let pk = gpk - g0
 let pk7 = g7 - g0
