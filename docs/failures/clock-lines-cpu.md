@@ -66,6 +66,8 @@ one corner are comparable, the corners and the other benches' figures less so.
    whose output the line loads), so the deck stays one transient a code. With the planted fault of
    tests/faults/clk_delay_swapped_weights.patch (applied to a copy of the tree) it prints min_step_ps = -4.5793,
    max_step_ps = 5.0732, range_ps = 116.886: delay_monotonic and delay_max_step are missed.
+   (Later the bench's parts run side by side, each code's edge followed down the chain from its own ck edge:
+   docs/failures/delay-bench-cpu.md.)
 4. Then the wall time: the 64 lines runs, one after the other, were the block stage's pole (a `blocks` run of
    89d1d83 at tt_0p70V_25C: part clock 379.0 s wall, 377.3 CPU s; link 263.9, dac 38.1, slicer 29.0 s beside it).
    line_delays now runs them in two chains side by side (codes 0..31 and 32..63, each in code order with the stops
