@@ -67,16 +67,22 @@ was the same:
 | before, alone | 1 deck | 460.0 | 459.3 | 63199 |
 | before / after, side by side, one CPU each | 1 / 1 | 452.2 / 463.3 | 453.1 / 463.8 | 63199 / 62065 |
 | after, two CPUs (taskset -c 6,7) | 2 (0..16 and live; 17..63) | 542.0 (261.1 + 279.0 ngspice) | 282.1 | 62348 |
+| after, two CPUs, again (the tree of d9317f0) | 2 | 562.8 (273.1 + 287.9 ngspice) | 290.4 | 62348 |
 | planted fault: before / after, side by side, one CPU each | 1 / 1 | 440.5 / 429.9 | 440.9 / 430.3 | 63188 / 62054 |
 | planted fault: after, two CPUs | 2 | 591.7 | 313.2 | 62337 |
 
 The time points fall by 1.8 % in one part (12 ps stops instead of 30) and 1.3 % in two (part two's first code runs
 to 0.9 ns); the CPU is the same within what two runs side by side differ by on this machine (+2.5 % and -2.4 % for
-the same change). Two parts at once cost 17 % more CPU than one (the same time points): two processes at once on
-the loaded machine each ran slower (as with the clock lines' two chains, docs/failures/clock-lines-cpu.md, 4.);
-where every CPU already runs a bench, as in CI, one process or two changes nothing of that. The wall alone on two
+the same change). Two parts at once under signoff cost 17 to 34 % more CPU than one part (the same time points),
+but the four parts below, two at a time, took 378 CPU s for the same work at another hour: this CPU is the
+machine's load (other work shares it), not the split (as with the clock lines' two chains,
+docs/failures/clock-lines-cpu.md, 4.). Where every CPU already runs a bench, as in CI, the bench's process count
+changes nothing of that. The wall alone on two
 CPUs fell from 459 to 282 s; from four CPUs on (CI) the bench runs four parts and its wall is the live part's,
-19544 of the 62348 time points (not run here on four CPUs).
+19544 of their 62571 time points. Those four parts (plan_parts(8): the live schedule; codes 0..21, 22..42, 43..63,
+whose first code 43 has a delay of 183.1 ps, over a period) were run two at a time on two CPUs (run_part on the
+header and cells of the two-CPU run above): 109.5, 83.6, 77.3 and 107.4 CPU s (the machine less loaded then), the
+live part 109.9 s of wall, every figure, the 64 delays and the ck0 periods the same as before.
 
 Every figure the same before and after, and all 64 delays the same to the 0.0001 ps that the .meas prints (the
 two lists of tout - tck compared: no difference), in one part and in two:
