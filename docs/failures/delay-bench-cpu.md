@@ -73,7 +73,7 @@ was the same:
 
 The time points fall by 1.8 % in one part (12 ps stops instead of 30) and 1.3 % in two (part two's first code runs
 to 0.9 ns); the CPU is the same within what two runs side by side differ by on this machine (+2.5 % and -2.4 % for
-the same change). Two parts at once under signoff cost 17 to 34 % more CPU than one part (the same time points),
+the same change). Two parts at once under signoff cost 17 to 38 % more CPU than one part (the same time points),
 but the four parts below, two at a time, took 378 CPU s for the same work at another hour: this CPU is the
 machine's load (other work shares it), not the split (as with the clock lines' two chains,
 docs/failures/clock-lines-cpu.md, 4.). Where every CPU already runs a bench, as in CI, the bench's process count
