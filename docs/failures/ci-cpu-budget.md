@@ -34,6 +34,10 @@ whole PRBS7 periods; the edge tails ran at the kit's 1 ps everywhere, although o
 | the statistical eye's recursion over the bins that hold probability, short distributions stepped together (model/stateye.py), the chain's edges looked up at once (model/link.py) | the model's figures at tt 117 -> 17 CPU s | every figure the same to the bit (tests/test_model_stateye_fast.py) | yes |
 | the mismatch bench's slicer decks with the 1 ps step only in windows around the clock edges and input steps, a 5 ps bound between, set by a bench device compiled by OpenVAF ($bound_step) | 11 to 13 % fewer iterations a fine decision (about 8 of the slicer stages' 66 CPU minutes, by the counts; the full bench not run) | 792 of 792 decisions the same at ss (24 slicers of seeds 1 and 2) | not merged: a compiled bench device at run time for a few per cent; the slicer and its bench are to be reworked (offset trim) |
 | the training on the model with one DQ in the RTL (verif/train.py ndq=1) instead of eight | 59 -> 18 s at tt | the same codes and delay window at tt, but another threshold trace (the sequencer's steps end when all eight DQs are done) | no: the block stage trains the logic as it is built, eight DQs |
+| the CTLE fault (tests/faults/rx_ctle_degeneration_decimal.patch) caught at the CTLE's own bench by the project's row ctle_boost_7ghz (rx_ctle's gain at 7 GHz less its DC gain, at least 5 dB, every corner) instead of by subeye_width, which reran bench blocks' whole block stage at ss | the fault's rerun: bench blocks at ss (18.8 CPU minutes in CI's run of 0acd8df) -> rx_ctle at three corners (about 45 CPU s); the spec check gains the row's three rx_ctle runs (about 45 CPU s) | no figure of a row moves; the bench's peak frequency is now the sweep point at the largest gain (so that a response without a peak gives a figure, not a failed measure): 7.106 / 5.910 / 8.544 GHz at tt / ss / ff (signoff sim rx_ctle of 968f112) against the slope's zero crossing 7.18 / 5.87 GHz before; with the patch the row reads 0.06 / -0.18 / -0.45 dB at tt / ss / ff on a patched copy (`signoff run --only =spec --items=ctle_boost_7ghz`: missed at all three), against 6.07 / 5.74 / 5.51 dB without | yes |
+| the delay bench as a command bench (benches/run_delay.py): benches/delay.sp in parts side by side, at most one ngspice process a CPU (two parts on two CPUs, four from four on); each code's out edge followed down the chain from its own ck edge; stops 12 ps (was 30) after the code before's edge (docs/failures/delay-bench-cpu.md) | time points 63199 -> 62065 / 62348 / 62571 (one / two / four parts); CPU the same within the machine's noise (452 against 463 CPU s side by side at ss; the fault's 440 against 430); wall alone at ss 459 -> 282 s on two CPUs, about 110 s (the live part) with four parts | nothing: every printed figure, all 64 delays and the live ck0 periods the same at ss, with the planted fault and with wload = 2 | yes |
+| the delay bench's codes as a chain of live code changes (each code from the code before's running state; or stop, alter and resume) | more, not less: through the code drivers' ramps the delay is still 2.04 ps off 3.15 ns after a change, against 0.7 ns a code from rest | each code's figure is the 4th ck edge from rest, and the line still settles there: code 31 reads 159.33 ps on it and 158.58 ps once running, so every delay would move by more than 0.05 ps | no |
+| job counts from the cores that the process may use (blocks/common.py cores(): os.sched_getaffinity; IPAM_JOBS's default, the mismatch bench's jobs, the delay bench's parts, make wireloads), never os.cpu_count() | under `taskset -c 0,1` the block stage ran min(4, 8) = 4 parts at once on 2 cores | nothing (the same simulations) | yes |
 
 With all of these (the clock lines' change among them), blocks alone at ss_0p665V_100C took 12.4 CPU minutes (8.0
 minutes wall), parts 507.5 CPU s (link 245, clock 223, slicer 28, dac 12); subeye_width 0.1424 UI (0.1429 before),
