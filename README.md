@@ -130,10 +130,14 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
   `signoff sim signoff/ipamdqslice.toml blocks --corner ss_0p665V_100C` for the calibrated driver and the model
   (about 7 minutes alone, about 15 CPU minutes), `... logic` for the logic's cocotb bench (about 3 minutes),
   `... mismatch --corner ss_0p665V_100C` for the threshold error over the twelve slicers and the ZQ comparator's
-  mismatch (98 CPU minutes in CI's run of 36c6afa; MISMATCH_JOBS ngspice runs at once).
+  mismatch (98 CPU minutes in CI's run of 36c6afa; MISMATCH_JOBS ngspice runs at once), `... delay --corner
+  ss_0p665V_100C` for the forwarded-clock path's 64 codes and its live code changes (benches/run_delay.py: the
+  deck's codes in parts side by side, one ngspice a core, at most four; docs/failures/delay-bench-cpu.md).
 - The block stage of `blocks` and `lane` (blocks/link.py measure_all_link) runs its four measurements (link, dac,
-  slicer, clock) side by side, IPAM_JOBS of them at once (default: min(4, the CPU count); IPAM_JOBS=1 runs them one
-  after the other); the clock part runs its 64 lines runs in two chains side by side (one with IPAM_JOBS=1). The
+  slicer, clock) side by side, IPAM_JOBS of them at once (default: min(4, the cores that the process may use, its
+  CPU affinity: 2 under `taskset -c 0,1`); IPAM_JOBS=1 runs them one after the other); the clock part runs its 64
+  lines runs in two chains side by side (one with IPAM_JOBS=1). Every job count of the project (IPAM_JOBS,
+  MISMATCH_JOBS, the delay bench's parts) follows that affinity, never the machine's CPU count. The
   held levels at the CTLE output are taken first: a link that can carry no PAM4 at its codes stops the stage
   there. IPAM_NICE_BLOCKS / IPAM_NICE_LANE give bench blocks or lane a niceness (unset in CI: at 10, bench blocks
   passed its time-out at ff behind the lanes in CI's run of 6575838).
@@ -143,7 +147,7 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 | folder | what |
 |---|---|
 | cells/ | the fourteen blocks, one hand-written SPICE subcircuit a file, topology and sizes argued in each header |
-| benches/ | one ngspice deck a block (registered in signoff/ipamdqslice.toml): short, with loops in .control, or written by its committed generator benches/make_<bench>.py (which its second line names); behavioural/ holds the stand-ins that closed the lane's deck first, used by no signoff bench |
+| benches/ | one ngspice deck a block (registered in signoff/ipamdqslice.toml): short, with loops in .control, or written by its committed generator benches/make_<bench>.py (which its second line names); run_delay.py, the command of bench delay, runs benches/delay.sp in parts side by side; behavioural/ holds the stand-ins that closed the lane's deck first, used by no signoff bench |
 | wireloads/ | the wire-load study (`make wireloads`): its runs and the generator of docs/wire-loads.md |
 | blocks/ | the command benches `blocks` and `lane` (blocks/run.py) and the block simulations that feed the model: the ZQ path and the calibrated driver (zq.py), the TX edge responses and the slots' shifts (tx_edges.py), rx_refdac's thresholds (dac.py), the slicer's sampling instant and offset (slicer.py), the forwarded-clock path (clock.py), what their decks share (decks.py), all the parts of a corner side by side (link.py) |
 | tools/ | junctions.py: the junction areas and perimeters of every transistor line (`make junctions`; the rule in docs/interfaces.md) |
