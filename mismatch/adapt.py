@@ -30,10 +30,9 @@ def tag(n, p, t=None):
 
 
 class Adaptation:
-    def __init__(self, runner, header, netlist, mm_file, vdd, d, seeds, phases, seed_link, tgt, thr_nom, train,
-                 delay_code, jobs=1):
-        self.runner, self.header, self.netlist, self.mm_file, self.vdd, self.d = (runner, header, netlist, mm_file,
-                                                                                vdd, d)
+    def __init__(self, runner, header, cells, vdd, d, seeds, phases, seed_link, tgt, thr_nom, train, delay_code,
+                 jobs=1):
+        self.runner, self.header, self.cells, self.vdd, self.d = runner, header, cells, vdd, d
         self.seeds, self.phases = [n for n, _ in seeds], list(phases)
         self.seed_link, self.tgt, self.thr_nom = seed_link, tgt, thr_nom
         self.train, self.delay_code = train, delay_code
@@ -107,8 +106,8 @@ class Adaptation:
         items, members = [], []
         for m, ws in sorted(groups.items()):
             for g in range(0, len(ws), search.DACS_PER_DECK):
-                deck, names = search.dac_deck(f"mismatch bench: mismatched DACs, {label}", self.header, self.netlist,
-                                              self.mm_file, ws[g:g + search.DACS_PER_DECK], self.vdd)
+                deck, names = search.dac_deck(f"mismatch bench: mismatched DACs, {label}", self.header, self.cells,
+                                              ws[g:g + search.DACS_PER_DECK], self.vdd)
                 items.append((f"dac_{label}_{m}_{g // search.DACS_PER_DECK}", deck, names))
                 members.append(ws[g:g + search.DACS_PER_DECK])
         vals = {}
@@ -150,7 +149,7 @@ class Adaptation:
                    for (n, p), ms in self.measured.items() for t in range(3) for k in ms[t])
 
 
-def measure_effective(runner, header, netlist, mm_file, vdd, keys, codes, centre, cm_thr, parts, label):
+def measure_effective(runner, header, cells, vdd, keys, codes, centre, cm_thr, parts, label):
     """({key: effective threshold}, {key: hysteresis}) of the slicers keys, each with its mismatched DAC at codes (the
     threshold's part of the DAC, parts = mismatch/draw.py dac_parts) on its reference inputs, on transistors: the mean
     of the up and down flips of a fine ramp (search.FINAL) around centre[key], and the up flip less the down flip."""
@@ -164,6 +163,6 @@ def measure_effective(runner, header, netlist, mm_file, vdd, keys, codes, centre
                       "ref": ("dac", dac["inst"], t)})
         cen[cn] = centre[(n, p, t)]
         dac_of[cn] = dac
-    got = search.find_flips(runner, label, header, netlist, mm_file, vdd, cases, cen, search.FINAL, dac_of)
+    got = search.find_flips(runner, label, header, cells, vdd, cases, cen, search.FINAL, dac_of)
     return ({k: (got["e" + tag(*k)][0] + got["e" + tag(*k)][1]) / 2 for k in keys},
             {k: got["e" + tag(*k)][0] - got["e" + tag(*k)][1] for k in keys})

@@ -13,6 +13,9 @@ at those codes (Zout and the far-end pad levels), blocks/link.py measure_all_lin
 slicer, clock, noise); the logic's training (threshold adaptation and the delay sweep) on that nominal model gives
 the delay code, which every seed's adaptation then holds, and at which the targets are taken.
 
+Every deck of the bench's own includes the corner's header and only the subcircuits it instantiates (mismatch/cells.py:
+one file a subcircuit in the run folder's cells/, the nominal cells cut out of $SIGNOFF_NETLIST, the mismatched
+copies as in mismatched_cells.sp).
 Per seed, on transistors (mismatch/search.py's decks: one slicer a deck, a 3.5 GHz clock of 15 ps ramps through
 100 ohm, the slicer loaded by a flop input on q and qb, inputs from a 1 kohm / 6 fF source, the kit's 1 ps step):
 0. The CTLE: a mismatched copy of rx_ctle and the nominal cell at DC, the pad held at the four far-end pad levels
@@ -86,6 +89,7 @@ if ROOT not in sys.path:
 from blocks.common import MeasureError, SimError, signoff_env  # noqa: E402
 from mismatch import draw, search, targets, zq_part  # noqa: E402
 from mismatch.adapt import Adaptation, measure_effective  # noqa: E402
+from mismatch.cells import CellFiles  # noqa: E402
 from model import params as mparams  # noqa: E402
 from model.link import shift_levels  # noqa: E402
 
@@ -212,6 +216,9 @@ def main(argv=None):
         mm_file = os.path.join(d, "mismatched_cells.sp")
         with open(mm_file, "w") as fh:
             fh.write("\n".join(mm))
+        # each deck includes the subcircuits it instantiates only: one file a subcircuit in cells/, the nominal
+        # ones cut out of signoff's netlist, the mismatched copies from mismatched_cells.sp (mismatch/cells.py)
+        cells = CellFiles(os.path.join(d, "cells"), [(netlist, open(netlist).read()), (mm_file, "\n".join(mm))])
         with open(os.path.join(d, "delvtrand.json"), "w") as fh:
             json.dump({"devices": {"rx_slicer": [x[0] for x in sl_devs], "rx_refdac": [x[0] for x in dac_devs],
                                    "rx_ctle": [x[0] for x in ctle_devs], "zq_comparator": [x[0] for x in zq_devs]},
@@ -247,7 +254,7 @@ def main(argv=None):
         pads = [float(x) for x in drv_nom["levels_far_v"]]
         ctle_subs = ["rx_ctle"] + ["rx_ctle_" + n.replace("seed_", "s") for n, _ in seeds]
         deck, names = search.ctle_deck("mismatch bench: rx_ctle, nominal and mismatched, at the far-end pad levels",
-                                       header, netlist, mm_file, ctle_subs, pads, vdd)
+                                       header, cells, ctle_subs, pads, vdd)
         vals = runner.run([("ctle_op", deck, names)])[0]
         lv = {i: np.array([vals[f"l_{i}_{j}"] for j in range(4)]) for i in range(len(ctle_subs))}
         cm = {i: np.array([vals[f"cm_{i}_{j}"] for j in range(4)]) for i in range(len(ctle_subs))}
@@ -260,9 +267,9 @@ def main(argv=None):
 
         # ---- the nominal DAC, the nominal training, the targets --------------------------------------------
         st.start("nominal_dac_training")
-        deck, names = search.dac_deck(f"mismatch bench: nominal DAC at {search.N_CODES} codes", header, netlist,
-                                      mm_file, [{"inst": "dnom", "sub": "rx_refdac", "cm": True,
-                                                 "ops": [(k, k, k) for k in range(search.N_CODES)]}], vdd)
+        deck, names = search.dac_deck(f"mismatch bench: nominal DAC at {search.N_CODES} codes", header, cells,
+                                      [{"inst": "dnom", "sub": "rx_refdac", "cm": True,
+                                        "ops": [(k, k, k) for k in range(search.N_CODES)]}], vdd)
         vals = runner.run([("dac_nominal", deck, names)])[0]
         thr_nom = np.array([[vals[f"t_dnom_{t}_{k}"] for k in range(search.N_CODES)] for t in range(3)])
         # the link's own DAC part (blocks/link.py: outputs on three slicers' reference inputs, clock low) against
@@ -291,14 +298,14 @@ def main(argv=None):
                   "ref": ("cm", dac_cm, r_op[k])} for k in keys if abs(r_op[k]) >= search.COARSE_SKIP_V]
         est = dict(pred)
         if cases:
-            got = search.find_flips(runner, "coarse", header, netlist, mm_file, vdd, cases,
+            got = search.find_flips(runner, "coarse", header, cells, vdd, cases,
                                     {c["name"]: c["ref"][2] + pred[key_of(c["name"], keys)] for c in cases},
                                     search.COARSE)
             for c in cases:
                 k = key_of(c["name"], keys)
                 est[k] = got[c["name"]][0] - r_op[k]
-        adapt = Adaptation(runner, header, netlist, mm_file, vdd, d, seeds, phases, seed_link, tgt, thr_nom, train,
-                           delay_code, jobs=a.jobs)
+        adapt = Adaptation(runner, header, cells, vdd, d, seeds, phases, seed_link, tgt, thr_nom, train, delay_code,
+                           jobs=a.jobs)
         codes0 = {n: targets.nearest_codes(thr_nom[None].repeat(4, 0), [[est.get((n, p, t), 0.0) for t in range(3)]
                                                                         for p in range(4)], tgt[n]) for n, _ in seeds}
         adapt.measure_dacs({(n, p): [[min(max(int(codes0[n][p, t]) + j, 0), CODE_MAX) for j in range(-3, 4)]
@@ -311,7 +318,7 @@ def main(argv=None):
             ref = {k: adapt.dac_at(k, codes) for k in ks}
             cs = [{"name": "l" + tag(*k), "sub": "rx_slicer_" + tag(*k), "cm_in": cm_thr[k[0]][k[2]],
                    "ref": ("cm", dac_cm, ref[k])} for k in ks]
-            got = search.find_flips(runner, label, header, netlist, mm_file, vdd, cs,
+            got = search.find_flips(runner, label, header, cells, vdd, cs,
                                     {"l" + tag(*k): guess[k] for k in ks}, search.LOCATE)
             return {k: got["l" + tag(*k)][0] for k in ks}
 
@@ -336,7 +343,7 @@ def main(argv=None):
         # the effective threshold with the slicer's own (mismatched) DAC at that code, on transistors: the offset
         # at that code's reference is what the model then carries
         st.start("threshold_first_code")
-        eff, hyst = measure_effective(runner, header, netlist, mm_file, vdd, keys, codes0,
+        eff, hyst = measure_effective(runner, header, cells, vdd, keys, codes0,
                                       {k: located[k] + search.LOCATE_TO_FINE_V for k in keys}, cm_thr, parts, "thr0_")
         codes_ad = codes0
         visited = {k: {int(codes0[k[0]][k[1], k[2]]): (eff[k], hyst[k])} for k in keys}
@@ -369,7 +376,7 @@ def main(argv=None):
                     loc = locate(todo, new, {k: eff[k] + adapt.dac_at(k, new) - adapt.dac_at(k, codes_ad)
                                              for k in todo}, f"locate_r{rnd + 1}_")
                     located_last.update(loc)
-                    e, h = measure_effective(runner, header, netlist, mm_file, vdd, todo, new,
+                    e, h = measure_effective(runner, header, cells, vdd, todo, new,
                                              {k: loc[k] + search.LOCATE_TO_FINE_V for k in todo}, cm_thr, parts,
                                              f"thr{rnd + 1}_")
                 for k in todo:
@@ -389,7 +396,7 @@ def main(argv=None):
         # ---- the ZQ part ------------------------------------------------------------------------------------
         st.start("zq")
         comps = {n: "zq_comparator_" + n.replace("zq_seed_", "z") for n, _ in zq_seeds}
-        zqr = zq_part.run_zq_part(runner, header, netlist, d, vdd, mm_file, zq_nom, comps, train,
+        zqr = zq_part.run_zq_part(runner, header, netlist, cells, d, vdd, zq_nom, comps, train,
                                   (zq_part.code_key(r_zq["zq"]), drv_nom), say)
         st.stop()
 

@@ -164,18 +164,18 @@ def _pwl(values):
     return " ".join(f"{t * 1e12:.3f}p {v * 1e3:.5f}m" for t, v in pts)
 
 
-def slicer_deck(title, header, netlist, mm_file, cases, dacs, vdd, max_step=None, reltol=None):
+def slicer_deck(title, header, cells, cases, dacs, vdd, max_step=None, reltol=None):
     """Deck text of slicers deciding ramps: cases [{name, sub, values, cm_in, ref}] with ref ('cm', v, diff) or
     ('dac', instance, t); dacs [{inst, sub, codes (3 ints), thr}]: thr None, sub a whole rx_refdac; thr t, sub
-    that DAC's threshold-t part (an rx_refdac_thr, mismatch/draw.py dac_parts) with codes[t] on its pins.
-    Returns (deck, [meas names per case])."""
+    that DAC's threshold-t part (an rx_refdac_thr, mismatch/draw.py dac_parts) with codes[t] on its pins. cells:
+    the subcircuits' files (mismatch/cells.py). Returns (deck, [meas names per case])."""
     n = len(cases[0]["values"])
     if any(len(c["values"]) != n for c in cases):
         raise ValueError("every case of a deck decides the same number of times")
     cms = sorted({round(c["cm_in"], 6) for c in cases})
     L = [f"* {title}",
          "* Written by mismatch/run.py (the mismatch bench's generator); run folder copy, not committed.",
-         f".include {header}", f".include {netlist}", f".include {mm_file}"]
+         f".include {header}"] + cells.include_lines([c["sub"] for c in cases] + [d["sub"] for d in dacs])
     if reltol:
         L.append(f".options reltol={reltol:g}")
     L += ["vdd vdd 0 {vdd}",
@@ -238,7 +238,7 @@ def slicer_deck(title, header, netlist, mm_file, cases, dacs, vdd, max_step=None
     return "\n".join(L), names
 
 
-def dac_deck(title, header, netlist, mm_file, dacs, vdd):
+def dac_deck(title, header, cells, dacs, vdd):
     """Deck text of operating points of DACs [{inst, sub, ops}], ops a list of (code lo, code mid, code hi), the
     same count for every DAC; code pins through 1 kohm from their own sources, each output loaded by a slicer
     reference input (pmos_slvt nfin=8). Returns (deck, names): t_INST_T_CODE = refp - refn, and for a DAC with
@@ -248,7 +248,7 @@ def dac_deck(title, header, netlist, mm_file, dacs, vdd):
         raise ValueError("every DAC of a deck takes the same number of operating points")
     L = [f"* {title}",
          "* Written by mismatch/run.py (the mismatch bench's generator); run folder copy, not committed.",
-         f".include {header}", f".include {netlist}", f".include {mm_file}",
+         f".include {header}"] + cells.include_lines([d["sub"] for d in dacs]) + [
          "vdd vdd 0 {vdd}", "vrep vrep 0 {vdd}"]
     for d in dacs:
         i = d["inst"]
@@ -289,13 +289,13 @@ def dac_deck(title, header, netlist, mm_file, dacs, vdd):
     return "\n".join(L), names
 
 
-def ctle_deck(title, header, netlist, mm_file, subs, pads_v, vdd):
+def ctle_deck(title, header, cells, subs, pads_v, vdd):
     """Operating point of rx_ctle copies: each subckt of subs (the cell itself or a mismatched copy) with its pad
     held at each of pads_v, every instance with its own vdd/4 ladder (30k / 10k) and 20 uA bias sink. Returns
     (deck, names): l_I_J = outp - outn and cm_I_J = their mean, of subs[I] at pads_v[J]."""
     L = [f"* {title}",
          "* Written by mismatch/run.py (the mismatch bench's generator); run folder copy, not committed.",
-         f".include {header}", f".include {netlist}", f".include {mm_file}", "vdd vdd 0 {vdd}"]
+         f".include {header}"] + cells.include_lines(subs) + ["vdd vdd 0 {vdd}"]
     names = []
     for i, sub in enumerate(subs):
         for j, v in enumerate(pads_v):
@@ -379,7 +379,7 @@ class Runner:
         return [v for _, v in out]
 
 
-def decide(runner, tag, header, netlist, mm_file, vdd, cases, dacs_of_case, vth, max_step=None, reltol=None):
+def decide(runner, tag, header, cells, vdd, cases, dacs_of_case, vth, max_step=None, reltol=None):
     """Run cases (each with its ramps) in decks of CASES_PER_DECK; return {case name: [0/1 decisions]}."""
     items, groups = [], []
     for g in range(0, len(cases), CASES_PER_DECK):
@@ -389,8 +389,8 @@ def decide(runner, tag, header, netlist, mm_file, vdd, cases, dacs_of_case, vth,
             if c["name"] in dacs_of_case:
                 d = dacs_of_case[c["name"]]
                 dacs[d["inst"]] = d
-        deck, names = slicer_deck(f"mismatch bench: {tag}, group {g // CASES_PER_DECK}", header, netlist,
-                                  mm_file, grp, list(dacs.values()), vdd, max_step, reltol)
+        deck, names = slicer_deck(f"mismatch bench: {tag}, group {g // CASES_PER_DECK}", header, cells, grp,
+                                  list(dacs.values()), vdd, max_step, reltol)
         items.append((f"{tag}_{g // CASES_PER_DECK}", deck, sum(names, [])))
         groups.append((grp, names))
     results = runner.run(items)
@@ -401,7 +401,7 @@ def decide(runner, tag, header, netlist, mm_file, vdd, cases, dacs_of_case, vth,
     return out
 
 
-def find_flips(runner, tag, header, netlist, mm_file, vdd, cases, centre, window, dacs_of_case=None):
+def find_flips(runner, tag, header, cells, vdd, cases, centre, window, dacs_of_case=None):
     """Flip point(s) of each case {name, sub, cm_in, ref} around centre[name] with window (halfwidth, step, both):
     returns {name: (up flip, down flip or None)}; a window that misses the flip moves, at most MAX_SHIFTS times."""
     hw0, st, both = window["halfwidth"], window["step"], window["both"]
@@ -425,7 +425,7 @@ def find_flips(runner, tag, header, netlist, mm_file, vdd, cases, centre, window
         for hw in sorted(set(half[c["name"]] for c in todo)):      # a deck's cases decide equally often
             grp = [r for r in runs if half[r["name"]] == hw]
             dec.update(decide(runner, f"{tag}{attempt}" + ("" if hw == hw0 else f"w{len(grp[0]['values'])}"),
-                              header, netlist, mm_file, vdd, grp, dacs_of_case or {}, vdd / 2,
+                              header, cells, vdd, grp, dacs_of_case or {}, vdd / 2,
                               window.get("max_step"), window.get("reltol")))
         again = []
         for c in todo:

@@ -14,6 +14,11 @@ decision a comparator a round, finds the two grid points between which the decis
 centre in 5 or 6 rounds, further by whole spans, up to +-57 mV, when a span's end decides like its inside). The flip is their midpoint
 (+-0.25 mV, blocks/zq.py's resolution); the offset is the flip less the reference (blocks/zq.py's refs_v, the
 ladder's taps after the transmission gates: resistors, so the reference does not move with the draw).
+The step: 2 ps throughout (Gear). The ramp deck's windows (blocks/zq.py: 2 ps only around the clock's edges,
+ngspice's own step control up to 20 ps between) were tried here and left: in those windows ngspice steps finer
+than 2 ps (it starts again from a tenth of the interval after each of the breakpoint source's corners), and the
+bisection's decisions lie within a grid step of the flip, where that moves them: 4 of 71 decisions of a run at
+ss_0p665V_100C came out otherwise (docs/failures/mismatch-bench-cpu.md).
 Why not blocks/zq.py's ramp deck itself: one ramp (ten decisions at the comparator's 4.57 ns period) cost about
 70 CPU s for three comparators at ss_0p665V_100C, and covers +-2 mV; 20 seeds with offsets of about 3 mV sigma would
 need two to four ramps each, 45 to 90 CPU minutes (about 28 CPU s a ramp, 19 to 37 minutes, since its 2 ps step
@@ -45,12 +50,12 @@ T_READ = T_EDGE + 0.2e-9                    # out is read here (blocks/zq.py dec
 T_STOP = T_EDGE + 0.25e-9
 
 
-def decision_deck(title, header, netlist, mm_file, cases, vdd, tmax="2p"):
-    """Deck text of one decision a comparator: cases [{name, sub, rsel, v_pad}] (module docstring). Returns
-    (deck, [the log names, one a case])."""
+def decision_deck(title, header, cells, cases, vdd, tmax="2p"):
+    """Deck text of one decision a comparator: cases [{name, sub, rsel, v_pad}] (module docstring); cells: the
+    subcircuits' files (mismatch/cells.py). Returns (deck, [the log names, one a case])."""
     L = [f"* {title}",
          "* Written by mismatch/zq_part.py (the mismatch bench's generator); run folder copy, not committed.",
-         f".include {header}", f".include {netlist}", f".include {mm_file}",
+         f".include {header}"] + cells.include_lines([c["sub"] for c in cases]) + [
          "Vdd vdd 0 {vdd}",
          f"Vclk ckg 0 pulse({{vdd}} 0 {(bzq.T0_VERIFY - 7.5e-12) * 1e12:.3f}p 15p 15p "
          f"{(bzq.T_ZQ / 2 - 15e-12) * 1e12:.3f}p {bzq.T_ZQ * 1e12:.3f}p)"]
@@ -136,7 +141,7 @@ class Bisection:
         return self.centre + (self.lo + self.hi) / 2 * self.grid
 
 
-def comparator_offsets(runner, header, netlist, mm_file, vdd, comps, refs_v, centre_offset_v, max_rounds=40):
+def comparator_offsets(runner, header, cells, vdd, comps, refs_v, centre_offset_v, max_rounds=40):
     """{comparator name: [3 offsets, V]} for comps {name: subckt} at the references refs_v (rsel 0, 1, 2), by
     bisection from reference + centre_offset_v[rsel] (module docstring); and the rounds taken."""
     searches = {(n, k): Bisection(refs_v[k] + centre_offset_v[k]) for n in comps for k in range(3)}
@@ -153,7 +158,7 @@ def comparator_offsets(runner, header, netlist, mm_file, vdd, comps, refs_v, cen
         items = []
         for g in range(0, len(cases), CASES_PER_ZQ_DECK):
             deck, names = decision_deck(f"mismatch bench: ZQ comparators, one decision each, round {rounds}", header,
-                                        netlist, mm_file, cases[g:g + CASES_PER_ZQ_DECK], vdd)
+                                        cells, cases[g:g + CASES_PER_ZQ_DECK], vdd)
             items.append((f"zq{rounds}_{g // CASES_PER_ZQ_DECK}", deck, names))
         vals = {}
         for v in runner.run(items):
@@ -205,16 +210,18 @@ def worst_zout_seed(per_seed, centre=50.0):
     return best
 
 
-def run_zq_part(runner, header, netlist, d, vdd, mm_file, zq_nominal, comps, train, driver_nominal, say):
-    """The ZQ part (module docstring). comps {zq seed: subckt of its mismatched comparator}; zq_nominal the nominal
-    part (blocks/zq.py measure_zq); train the adaptation runner (mismatch/targets.py adaptation());
-    driver_nominal (code key, measure_driver result) of the nominal codes. Returns a dict of figures and records."""
+def run_zq_part(runner, header, netlist, cells, d, vdd, zq_nominal, comps, train, driver_nominal, say):
+    """The ZQ part (module docstring). netlist: the cells' netlist (the driver's decks, blocks/zq.py); cells: the
+    comparators' subcircuit files (mismatch/cells.py); comps {zq seed: subckt of its mismatched comparator};
+    zq_nominal the nominal part (blocks/zq.py measure_zq); train the adaptation runner (mismatch/targets.py
+    adaptation()); driver_nominal (code key, measure_driver result) of the nominal codes. Returns a dict of
+    figures and records."""
     refs = [float(x) for x in zq_nominal["refs_v"]]
     ramp_nom = [float(x) for x in zq_nominal.get("comparator_offsets_v", [zq_nominal["comparator_offset_v"]] * 3)]
     all_comps = dict(comps)
     all_comps["nominal"] = "zq_comparator"
     cpu0 = runner.cpu
-    offs, rounds = comparator_offsets(runner, header, netlist, mm_file, vdd, all_comps, refs, ramp_nom)
+    offs, rounds = comparator_offsets(runner, header, cells, vdd, all_comps, refs, ramp_nom)
     cpu_decks = runner.cpu - cpu0
     single_nom = offs.pop("nominal")
     agree = max(abs(a - b) for a, b in zip(single_nom, ramp_nom))

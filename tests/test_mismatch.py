@@ -8,12 +8,14 @@ import pytest
 
 from blocks.common import SimError
 from mismatch import draw as D
+from mismatch.cells import WholeFiles
 from mismatch import search as R
 from mismatch import targets as T
 from model import synthetic
 from model.link import Link, shift_levels
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+WHOLE = WholeFiles("n", "m")          # the netlist and the mismatched copies, included whole
 
 
 # ---- the delvtrand draw ----------------------------------------------------------------------------------------
@@ -128,35 +130,35 @@ def test_flip_point_out_of_window_and_bad_input():
 def test_find_flips_moves_its_window(monkeypatch):
     thr = {"a": 0.7e-3, "b": 12.2e-3, "c": -9.6e-3}
 
-    def fake_decide(runner, tag, header, netlist, mm, vdd, cases, dacs, vth, max_step=None, reltol=None):
+    def fake_decide(runner, tag, header, cells, vdd, cases, dacs, vth, max_step=None, reltol=None):
         return {c["name"]: [int(v > thr[c["name"]]) for v in c["values"]] for c in cases}
 
     monkeypatch.setattr(R, "decide", fake_decide)
     cases = [{"name": k} for k in thr]
     win = dict(halfwidth=2e-3, step=0.5e-3, both=True)          # moves of 3.5 mV, at most R.MAX_SHIFTS = 16
     assert R.MAX_SHIFTS == 16
-    out = R.find_flips(None, "t", "", "", "", 0.7, cases, {k: 0.0 for k in thr}, win)
+    out = R.find_flips(None, "t", "", WHOLE, 0.7, cases, {k: 0.0 for k in thr}, win)
     for k, t in thr.items():
         u, d = out[k]
         assert abs(u - t) <= 0.25e-3 + 1e-12 and abs(d - t) <= 0.25e-3 + 1e-12
     with pytest.raises(SimError):                               # too far for MAX_SHIFTS window moves
         thr["a"] = 60e-3                                        # 16 moves of 3.5 mV reach 56 mV
-        R.find_flips(None, "t", "", "", "", 0.7, [{"name": "a"}], {"a": 0.0}, win)
+        R.find_flips(None, "t", "", WHOLE, 0.7, [{"name": "a"}], {"a": 0.0}, win)
 
 
 def test_find_flips_wrong_presets_fail(monkeypatch):
-    def inverted(runner, tag, header, netlist, mm, vdd, cases, dacs, vth, max_step=None, reltol=None):
+    def inverted(runner, tag, header, cells, vdd, cases, dacs, vth, max_step=None, reltol=None):
         return {c["name"]: [int(v < 0) for v in c["values"]] for c in cases}
 
     monkeypatch.setattr(R, "decide", inverted)
     with pytest.raises(SimError):
-        R.find_flips(None, "t", "", "", "", 0.7, [{"name": "a"}], {"a": 0.0}, R.FINAL)
+        R.find_flips(None, "t", "", WHOLE, 0.7, [{"name": "a"}], {"a": 0.0}, R.FINAL)
 
 
 def test_deck_holds_each_value_across_its_edge():
     vals = [-0.02, 0.001, 0.002, -0.003]
     case = {"name": "k", "sub": "rx_slicer", "values": vals, "cm_in": 0.16, "ref": ("cm", 0.13, 0.0)}
-    deck, names = R.slicer_deck("t", "h", "n", "m", [case], [], 0.665)
+    deck, names = R.slicer_deck("t", "h", WHOLE, [case], [], 0.665)
     line = [l for l in deck.splitlines() if l.startswith("vip_k ")][0]
     nums = [float(x[:-1]) * (1e-12 if x.endswith("p") else 1e-3)
             for x in re.search(r"pwl\((.*)\)", line).group(1).split()]
@@ -276,7 +278,7 @@ def test_nearest_codes_follow_the_offset_sign():
 
 
 def test_dac_deck_sets_each_code_bit_lsb_first():
-    deck, names = R.dac_deck("t", "h", "n", "m", [{"inst": "d", "sub": "rx_refdac", "ops": [(0, 5, 127), (1, 64, 62)]}],
+    deck, names = R.dac_deck("t", "h", WHOLE, [{"inst": "d", "sub": "rx_refdac", "ops": [(0, 5, 127), (1, 64, 62)]}],
                              0.665)
     alters = re.findall(r"^alter vc_d_(\d)(\d) dc = (\S+)$", deck, re.M)
     assert len(alters) == 2 * 21                                       # 7 bits a threshold
@@ -289,7 +291,7 @@ def test_dac_deck_sets_each_code_bit_lsb_first():
     assert [got[(2, b)] for b in range(7)] == [False, True, True, True, True, True, False]   # 62
     assert names == ["t_d_0_0", "t_d_1_5", "t_d_2_127", "t_d_0_1", "t_d_1_64", "t_d_2_62"]
     with pytest.raises(ValueError):
-        R.dac_deck("t", "h", "n", "m", [{"inst": "d", "sub": "x", "ops": [(0, 128, 0)]}], 0.665)
+        R.dac_deck("t", "h", WHOLE, [{"inst": "d", "sub": "x", "ops": [(0, 128, 0)]}], 0.665)
 
 
 def test_find_flips_widens_when_its_moves_go_back(monkeypatch):
@@ -299,7 +301,7 @@ def test_find_flips_widens_when_its_moves_go_back(monkeypatch):
     # moves ran out. One window over both finds each flip within half a step.
     thr_up, thr_dn = 87.6e-3, 88.6e-3
 
-    def fake_decide(runner, tag, header, netlist, mm, vdd, cases, dacs, vth, max_step=None, reltol=None):
+    def fake_decide(runner, tag, header, cells, vdd, cases, dacs, vth, max_step=None, reltol=None):
         out = {}
         for c in cases:
             n = (len(c["values"]) - 2) // 2
@@ -307,7 +309,7 @@ def test_find_flips_widens_when_its_moves_go_back(monkeypatch):
         return out
 
     monkeypatch.setattr(R, "decide", fake_decide)
-    u, d = R.find_flips(None, "fine", "", "", "", 0.7, [{"name": "a"}], {"a": 89.3e-3}, R.FINAL)["a"]
+    u, d = R.find_flips(None, "fine", "", WHOLE, 0.7, [{"name": "a"}], {"a": 89.3e-3}, R.FINAL)["a"]
     assert u == pytest.approx(87.55e-3, abs=1e-9) and d == pytest.approx(88.55e-3, abs=1e-9)
 
 
@@ -345,7 +347,7 @@ def test_slicer_deck_load_outputs_have_a_wire():
     # (no junction or fringe capacitance) a drain-only net has just its gate overlap to q, and at ff_0p735V_0C the
     # coarse ramps stopped with 'timestep too small' as the latch flipped. Every such net now has a local wire.
     case = {"name": "k", "sub": "rx_slicer", "values": [0.0, 0.001, 0.002], "cm_in": 0.16, "ref": ("cm", 0.13, 0.0)}
-    deck, _ = R.slicer_deck("t", "h", "n", "m", [case], [], 0.665)
+    deck, _ = R.slicer_deck("t", "h", WHOLE, [case], [], 0.665)
     lines = [l.split() for l in deck.splitlines() if l[:1] in "NC" and len(l.split()) >= 4]
     drains = {t[1] for t in lines if t[0].startswith("N")}
     caps = {t[1]: t[3] for t in lines if t[0].startswith("C") and t[2] == "0"}

@@ -10,11 +10,13 @@ import pytest
 from blocks.common import SimError
 from mismatch import adapt as A
 from mismatch import draw as D
+from mismatch.cells import WholeFiles
 from mismatch import run as RUN
 from mismatch import search as S
 from mismatch import zq_part as Z
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+WHOLE = WholeFiles("n", "m")          # the netlist and the mismatched copies, included whole
 
 
 # ---- draws ----------------------------------------------------------------------------------------------------
@@ -79,7 +81,7 @@ def test_slicer_deck_with_one_threshold_part_of_the_dac():
     case = {"name": "es01p0t2", "sub": "rx_slicer_s01p0t2", "values": [0.0, 0.001, 0.002], "cm_in": 0.15,
             "ref": ("dac", "ds01p0t2", 2)}
     dac = {"inst": "ds01p0t2", "sub": "part_s01p0_xhi", "thr": 2, "codes": [0, 63, 37]}
-    deck, _ = S.slicer_deck("t", "h", "n", "m", [case], [dac], 0.665)
+    deck, _ = S.slicer_deck("t", "h", WHOLE, [case], [dac], 0.665)
     pins = re.findall(r"^Rc_ds01p0t2_(\d)(\d) (\S+) ", deck, re.M)
     assert [(int(t), int(b)) for t, b, _ in pins] == [(2, b) for b in range(7)]     # threshold 2's pins only
     assert [src for _, _, src in pins] == ["vdd" if (37 >> b) & 1 else "0" for b in range(7)]   # LSB first
@@ -91,7 +93,7 @@ def test_slicer_deck_with_one_threshold_part_of_the_dac():
 
 # ---- the CTLE ------------------------------------------------------------------------------------------------
 def test_ctle_deck_and_shifts():
-    deck, names = S.ctle_deck("t", "h", "n", "m", ["rx_ctle", "rx_ctle_s01"], [0.01, 0.12, 0.23, 0.34], 0.665)
+    deck, names = S.ctle_deck("t", "h", WHOLE, ["rx_ctle", "rx_ctle_s01"], [0.01, 0.12, 0.23, 0.34], 0.665)
     assert names[:2] == ["l_0_0", "cm_0_0"] and len(names) == 16
     assert re.search(r"^vpad1_3 pad1_3 0 0\.340000$", deck, re.M)
     assert re.search(r"^xctle1_2 pad1_2 vref1_2 ib1_2 op1_2 on1_2 vdd 0 rx_ctle_s01$", deck, re.M)
@@ -166,7 +168,7 @@ def test_comparator_offsets_with_known_comparators():
             return out
 
     comps = {"zq_seed_01": "zq_comparator_z01", "zq_seed_02": "zq_comparator_z02", "nominal": "zq_comparator"}
-    offs, rounds = Z.comparator_offsets(FakeRunner(), "h", "n", "m", 0.665, comps, refs, [0.0, 0.0, 0.0])
+    offs, rounds = Z.comparator_offsets(FakeRunner(), "h", WHOLE, 0.665, comps, refs, [0.0, 0.0, 0.0])
     for n in comps:
         for k in range(3):
             assert abs(offs[n][k] - true[n][k]) <= 0.25e-3 + 1e-12, (n, k)
@@ -174,8 +176,8 @@ def test_comparator_offsets_with_known_comparators():
 
 
 def test_decision_deck_timing():
-    deck, names = Z.decision_deck("t", "h", "n", "m", [{"name": "zs01r1", "sub": "zq_comparator_z01", "rsel": 1,
-                                                          "v_pad": 0.2215}], 0.665)
+    deck, names = Z.decision_deck("t", "h", WHOLE, [{"name": "zs01r1", "sub": "zq_comparator_z01", "rsel": 1,
+                                                     "v_pad": 0.2215}], 0.665)
     assert names == ["z_zs01r1"]
     clk = re.search(r"^Vclk ckg 0 pulse\(\{vdd\} 0 (\S+)p 15p 15p (\S+)p (\S+)p\)$", deck, re.M)
     fall = float(clk.group(1)) * 1e-12 + 7.5e-12                 # mid-swing of the falling edge
@@ -190,7 +192,7 @@ def test_decision_deck_timing():
     assert re.search(r"^Xc_zs01r1 .* zq_comparator_z01$", deck, re.M)
     assert "gminsteps=0" not in deck                      # plain Newton left one mismatched comparator at NaN
     with pytest.raises(ValueError):
-        Z.decision_deck("t", "h", "n", "m", [{"name": "a", "sub": "x", "rsel": 3, "v_pad": 0.1}], 0.665)
+        Z.decision_deck("t", "h", WHOLE, [{"name": "a", "sub": "x", "rsel": 3, "v_pad": 0.1}], 0.665)
 
 
 # ---- the ZQ figures -------------------------------------------------------------------------------------------
@@ -224,7 +226,7 @@ def make_adaptation(tmp_path, train):
     thr = np.tile(np.linspace(-0.2, 0.2, 128), (3, 1))
     link = {"dac": {"thr_v": np.tile(thr, (4, 1, 1)).tolist()}, "slicer": {"offset_v": np.zeros((4, 3)).tolist()}}
     tgt = {"seed_01": np.array([[-0.09, 0.0, 0.09]] * 4)}
-    return A.Adaptation(None, "h", "n", "m", 0.665, str(tmp_path), [("seed_01", 1001)], [0], {"seed_01": link}, tgt,
+    return A.Adaptation(None, "h", WHOLE, 0.665, str(tmp_path), [("seed_01", 1001)], [0], {"seed_01": link}, tgt,
                         thr, train, 43)
 
 
@@ -330,19 +332,19 @@ def test_locate_and_fine_windows_find_the_flip(monkeypatch):
     thr = {"a": 3.1e-3, "b": -0.6e-3}
     calls = []
 
-    def fake_decide(runner, tag, header, netlist, mm, vdd, cases, dacs, vth, max_step=None, reltol=None):
+    def fake_decide(runner, tag, header, cells, vdd, cases, dacs, vth, max_step=None, reltol=None):
         calls.append((tag, max_step, len(cases[0]["values"])))
         return {c["name"]: [int(v > thr[c["name"]]) for v in c["values"]] for c in cases}
 
     monkeypatch.setattr(S, "decide", fake_decide)
     cases = [{"name": k} for k in thr]
-    got = S.find_flips(None, "loc", "", "", "", 0.7, cases, {"a": 0.0, "b": 0.0}, S.LOCATE)
+    got = S.find_flips(None, "loc", "", WHOLE, 0.7, cases, {"a": 0.0, "b": 0.0}, S.LOCATE)
     assert abs(got["a"][0] - 3.1e-3) <= 0.25e-3 + 1e-9 and got["a"][1] is None
     assert abs(got["b"][0] + 0.6e-3) <= 0.25e-3 + 1e-9
     assert calls[0] == ("loc0", "2p", 8)                     # a preset and seven values, at 2 ps
     assert len(calls) == 2                                   # a 3.1 mV above the +-1.5 mV window: one move of 2.5 mV
     calls.clear()
-    got = S.find_flips(None, "fine", "", "", "", 0.7, cases, {"a": 3.1e-3 - 0.7e-3, "b": -0.6e-3 + 0.7e-3},
+    got = S.find_flips(None, "fine", "", WHOLE, 0.7, cases, {"a": 3.1e-3 - 0.7e-3, "b": -0.6e-3 + 0.7e-3},
                        S.FINAL)
     for k in thr:
         assert all(abs(x - thr[k]) <= 0.25e-3 + 1e-9 for x in got[k])
