@@ -68,7 +68,8 @@ tracks, lie beyond it).
 
 --phases N puts phases 0..N-1 under mismatch (the others keep the nominal link's values); --seeds N and
 --zq-seeds N take the first N of the fixed seeds; --rounds N bounds the adaptations after the first; --jobs N (or
-MISMATCH_JOBS) runs N decks or trainings at once. cpu_stage_*_s gives each stage's CPU (this process and its
+MISMATCH_JOBS; default half the cores that the process may use, at least 2: default_jobs) runs N decks or
+trainings at once. cpu_stage_*_s gives each stage's CPU (this process and its
 children), cpu_s the whole.
 """
 import argparse
@@ -86,7 +87,7 @@ ROOT = os.path.dirname(HERE)
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from blocks.common import MeasureError, SimError, signoff_env  # noqa: E402
+from blocks.common import MeasureError, SimError, cores, signoff_env  # noqa: E402
 from mismatch import draw, search, targets, zq_part  # noqa: E402
 from mismatch.adapt import Adaptation, measure_effective  # noqa: E402
 from mismatch.cells import CellFiles  # noqa: E402
@@ -96,6 +97,20 @@ from model.link import shift_levels  # noqa: E402
 CODE_MAX = search.CODE_MAX
 BRANCHES = ("mu0", "mu1", "mu2", "md0", "md1")
 ROUNDS = 3
+
+
+def default_jobs(environ=None):
+    """The bench's ngspice runs at once: MISMATCH_JOBS, or half the cores that the process may use (its CPU
+    affinity, blocks/common.py cores; signoff runs the other benches beside it), at least 2, so that on a machine
+    of 2 cores the bench, which runs last, keeps both busy. Any other value than a whole number of 1 or more is an
+    error."""
+    env = os.environ if environ is None else environ
+    v = env.get("MISMATCH_JOBS", "").strip()
+    if not v:
+        return max(2, cores() // 2)
+    if not re.fullmatch(r"\d+", v) or int(v) < 1:
+        raise SystemExit(f"mismatch: MISMATCH_JOBS = {v!r}: want a whole number of runs, 1 or more")
+    return int(v)
 
 
 def cpu_now():
@@ -169,8 +184,8 @@ def main(argv=None):
                     help="phases under mismatch (0..phases-1); 4, all twelve slicers, is the row's case")
     ap.add_argument("--seeds", type=int, default=draw.N_SEEDS, help="first N of the fixed seeds (20 for the row)")
     ap.add_argument("--zq-seeds", type=int, default=draw.N_SEEDS, help="first N of the fixed ZQ seeds")
-    ap.add_argument("--jobs", type=int, default=int(os.environ.get("MISMATCH_JOBS", "1")),
-                    help="ngspice runs (and trainings) at once")
+    ap.add_argument("--jobs", type=int, default=default_jobs(),
+                    help="ngspice runs (and trainings) at once (default: MISMATCH_JOBS, else default_jobs)")
     ap.add_argument("--rounds", type=int, default=ROUNDS,
                     help="rounds of adapting again on the offsets at the adapted codes (0: the first adaptation)")
     a = ap.parse_args(argv)

@@ -354,3 +354,17 @@ def test_slicer_deck_load_outputs_have_a_wire():
     for net in ("lq_k", "lb_k"):
         assert net in drains
         assert caps.get(net) == "{0.15f*wload}", net
+
+
+def test_default_jobs_follow_affinity(monkeypatch):
+    from mismatch import run as M
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    assert M.default_jobs({}) == 2                  # two cores: both, not 8 // 2 and not 1
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert M.default_jobs({}) == 4
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(12)))
+    assert M.default_jobs({"MISMATCH_JOBS": " 3 "}) == 3
+    for bad in ("0", "-2", "1.5", "x"):
+        with pytest.raises(SystemExit):
+            M.default_jobs({"MISMATCH_JOBS": bad})
