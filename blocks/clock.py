@@ -3,10 +3,12 @@ line's 64 codes (path_delay_s), the divider's phase errors and the delay line's 
 
 The whole path at code 0 (source to ck0, the divider's start after its reset: clock_front_deck), then clk_delay
 at each code on the recorded clk_rx output, with its divider as the load (line_delays, clock_line_deck), a run a
-code, in two chains of codes (0..31 and 32..63) that run side by side, each code after the other within its
-chain; jitter from .noise (threshold_deck, noise_deck, delay_line_jitter, jitter_from_noise). The decks are
-written, run and read as blocks/decks.py says; the arithmetic (edges, the divider's delay, parity and phases, the
-split into chains and their merge, the jitter sum) has pytest cases in tests/test_blocks_clock.py.
+code from rest in two parts (a run-in at a 3 ps largest step, then the timed edge at the kit's 1 ps from every
+node at the run-in's end), in two chains of codes (0..31 and 32..63) that run side by side, each code after the
+other within its chain; jitter from .noise (threshold_deck, noise_deck, delay_line_jitter, jitter_from_noise).
+The decks are written, run and read as blocks/decks.py says; the arithmetic (edges, the divider's delay, parity
+and phases, the run-in's handover and the timed edge, the split into chains and their merge, the jitter sum) has
+pytest cases in tests/test_blocks_clock.py.
 """
 import concurrent.futures
 import math
@@ -55,9 +57,21 @@ NOISE_OP_METHODS = ("source", "gmin", "optran")   # noise_deck's operating-point
 # crossing)
 TRIM_AFTER = 25e-12
 TRIM_TAIL = 5e-12
+# line_delays: each code's run in two parts. Its run-in from rest at a largest step of RUNIN_STEP to HANDOVER
+# before the timed ck edge, then its timed part at the kit's 1 ps trapezoid from there, every node set by .ic to the
+# run-in's end. The run-in holds the line's settling from rest, which the 4th edge still carries (at code 63,
+# edges 4 and 14 from rest 172.76 / 172.00 ps at tt_0p70V_25C, 222.35 / 221.21 ps at ss_0p665V_100C), so no other
+# code's state can stand for it (a neighbour's state at the handover put the delay 0.01 to 0.77 ps off); a coarser
+# step there moves the state little, and the 1 ps timed part from half a period before the edge takes up the rest.
+# Against one run at 1 ps from rest (measure_clock alone on the work tree of 0acd8df), all 64 codes: at most
+# 0.0083 ps apart at tt_0p70V_25C, 0.036 ps at ss_0p665V_100C, with 69 / 70 % of the Newton iterations; a 4 ps
+# run-in was 0.068 ps off at ss code 63, a 2 ps one cost 80 % (docs/failures/clock-lines-warm-start-cpu.md).
+RUNIN_STEP = 3e-12
+HANDOVER = 71e-12
+HELD_NODES = ("vdd", "hi", "ck", "ckb") + tuple(f"c{b}" for b in range(6))     # driven by the deck's sources
 # line_delays runs the codes in LINE_CHAINS chains of neighbouring codes side by side (chain_codes: 0..31 and
 # 32..63), two ngspice processes at once, each chain in code order as above; the second chain's first code has no
-# code before it and runs to the replay's end (758 time points against 605 stopped, at tt: one run of 64). Why:
+# code before it and its timed part runs to the replay's end (in one run from rest: 758 time points against 605). Why:
 # the lines runs, one after the other, were the block stage's pole (a `blocks` run of 89d1d83 at tt_0p70V_25C:
 # part clock 379.0 s wall and 377.3 CPU s, the link, dac and slicer parts beside it 263.9, 38.1 and 29.0 s).
 # measure_clock at tt_0p70V_25C (transistors) with one chain and with two, twice each, this change's run: every
@@ -121,21 +135,31 @@ def replay_segment(t, ck, ckb, vdd, t_from=REPLAY_FROM, length=REPLAY_LEN, dt=1e
     return g, np.interp(t_a + g, t, ck), np.interp(t_a + g, t, ckb)
 
 
-def clock_line_deck(header, netlist, g, ck, ckb, wave_file, vdd, code, probe=False, t_stop=None, root=ROOT):
+def clock_line_deck(header, netlist, g, ck, ckb, wave_file, vdd, code, probe=False, t_stop=None, t_from=0.0,
+                    ic=None, max_step=1e-12, state_file=None, root=ROOT):
     """clk_delay at one code (static code pins), into clk_div2quad (reset held: its clock inputs load the line as in
     the lane), driven by the clk_rx output ck, ckb recorded in the front run (where this very line at code 0 and
     seven more line inputs loaded it), replayed from 20 ps before a rising edge of ck (times g from the
     segment's start): the line starts at rest and runs REPLAY_EDGE - 1 periods before the edge that is timed
-    (line_delays_replay). The transient runs to t_stop (the replay's end when None; line_delays sets it a little
-    after the timed out edge). Writes v(ck), v(o) and, if probe, the chain's nodes v(xl.n0a) .. v(xl.n16a) into
-    wave_file; returns (deck, vectors)."""
+    (line_delays_replay). The transient runs to t_stop (replay time; the replay's end when None) at a largest step
+    of max_step. Two parts of one code's run (line_delays): its run-in from rest (max_step RUNIN_STEP, to HANDOVER
+    before the timed edge, state_file given: every node's voltage written there as well, wrdata all), and its
+    timed part from t_from of the replay (the replay's times shifted by t_from), every node but the sources' set
+    by .ic to ic (the run-in's end, read_line_state). Writes v(ck), v(o) and, if probe, the chain's nodes
+    v(xl.n0a) .. v(xl.n16a) into wave_file; returns (deck, vectors)."""
     t_end = g[-1] if t_stop is None else min(float(t_stop), g[-1])
-    L = _hdr(header, netlist, f"clock lines: clk_delay at code {code} on the recorded clk_rx output", root,
+    if t_end <= t_from:
+        raise MeasureError(f"code {code}: a line run from {t_from * 1e12:.1f} ps to {t_end * 1e12:.1f} ps")
+    what = (f"; from {t_from:.6e} s of the replay, every node at its run-in's end" if ic is not None
+            else "; run-in from rest" if state_file else "")
+    L = _hdr(header, netlist, f"clock lines: clk_delay at code {code} on the recorded clk_rx output{what}", root,
              writer=WRITER)
     L += ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}"]
-    # a B source's pwl() of time (a PWL source would stop the time step at each of its points)
+    # a B source's pwl() of time (a PWL source would stop the time step at each of its points); from t_from on,
+    # with the point before it, its times counted from t_from
+    sel = g >= g[max(int(np.searchsorted(g, t_from, side="right")) - 1, 0)]
     for name, v in (("ck", ck), ("ckb", ckb)):
-        pts = ", ".join(f"{a:.4e}, {b:.6f}" for a, b in zip(g, v))
+        pts = ", ".join(f"{a:.4e}, {b:.6f}" for a, b in zip(g[sel] - t_from, v[sel]))
         L.append(f"B{name} {name} 0 V=pwl(time, {pts})")
     L += [f"Vc{b} c{b} 0 {{vdd*{(code >> b) & 1}}}" for b in range(6)]
     L += ["xl ck ckb c0 c1 c2 c3 c4 c5 o ob vdd 0 clk_delay",
@@ -144,10 +168,36 @@ def clock_line_deck(header, netlist, g, ck, ckb, wave_file, vdd, code, probe=Fal
           "* loads' MOS capacitors; source stepping took about 170 Newton iterations at tt_0p70V_25C code 0, where",
           "* ngspice's default dynamic gmin stepping took 412 (the delays the same within 0.1 fs at tt and ss)",
           ".options gminsteps=0"]
+    if ic is not None:
+        if not ic:
+            raise MeasureError(f"code {code}: no node voltages to start the timed part from")
+        items = [f"v({n})={v:.12e}" for n, v in sorted(ic.items())]
+        L += [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
     vecs = ["v(ck)", "v(o)"] + ([f"v(xl.n{k}a)" for k in range(17)] if probe else [])
-    L += [".save " + " ".join(vecs), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-          f"tran 1p {t_end:.6e} 0 1p", f"wrdata {wave_file} " + " ".join(vecs), "rusage totiter", ".endc", ".end"]
+    L += ([] if state_file else [".save " + " ".join(vecs)])
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+          f"tran 1p {t_end - t_from:.6e} 0 {max_step * 1e12:g}p", f"wrdata {wave_file} " + " ".join(vecs)]
+    L += [f"wrdata {state_file} all"] if state_file else []
+    L += ["rusage totiter", ".endc", ".end"]
     return "\n".join(L) + "\n", vecs
+
+
+def read_line_state(path, t_end):
+    """{node: volts} at the last time point of a run-in's wrdata of every vector (clock_line_deck, state_file):
+    the node voltages, without the nodes that the deck's sources drive (HELD_NODES), branch currents and devices'
+    internal nodes (names holding '#'). A missing or garbled file, a run that did not reach t_end, or a value that
+    is not finite fails."""
+    w = read_wrdata(path, t_end=t_end)
+    out = {}
+    for k, v in w.items():
+        if k == "time" or "#" in k or k in HELD_NODES:
+            continue
+        if not math.isfinite(float(v[-1])):
+            raise MeasureError(f"{path}: node {k} is not finite at the run-in's end")
+        out[k] = float(v[-1])
+    if not out:
+        raise MeasureError(f"{path}: no node voltage")
+    return out
 
 
 def chain_codes(codes, chains):
@@ -169,27 +219,53 @@ def chain_codes(codes, chains):
 
 
 def _line_chain(header, netlist, d, g, ck, ckb, vdd, R, d_start, probe_codes, codes, stop):
-    """The runs of one chain of line_delays, in the order of codes: each stops TRIM_AFTER after R + the delay of
-    the code before it (d_start for the first; d_start None: the first is run to the replay's end). Returns
-    (delays, {code: slopes}, CPU seconds, codes run again), or None when stop (a threading.Event) is set before
-    a code (another chain has failed)."""
+    """The runs of one chain of line_delays, in the order of codes: each code's run-in from rest to R - HANDOVER
+    (largest step RUNIN_STEP), then its timed part from there, every node at the run-in's end (a probe code: one
+    run from rest at 1 ps, whose chain's nodes give its edge slopes), which stops TRIM_AFTER after R + the delay
+    of the code before it (d_start for the first; d_start None: the first is run to the replay's end). Returns
+    (delays, {code: slopes}, CPU seconds, codes run again), or None when stop (a threading.Event) is set before a
+    code (another chain has failed)."""
     d_prev = None if d_start is None else float(d_start)
+    t_h = R - HANDOVER
     out, slopes, again, cpu = [], {}, [], 0.0
     for c in codes:
         if stop.is_set():
             return None
         name = f"clock_line_{c}"
         wave = os.path.join(d, name + ".txt")
+        whole = c in probe_codes
+        if not whole:
+            # the run-in: from rest to t_h; its out's first edge (from rest) picks the timed edge, its end starts
+            # the timed part (its every-node file, about 0.8 MB, is read and removed: the timed deck's .ic holds it)
+            wave_r, state_r = (os.path.join(d, name + "_runin" + x + ".txt") for x in ("", "_state"))
+            text, vecs = clock_line_deck(header, netlist, g, ck, ckb, wave_r, vdd, c, t_stop=t_h,
+                                         max_step=RUNIN_STEP, state_file=state_r)
+            cpu += _run(d, name + "_runin", text)
+            w = read_wrdata(wave_r, expect=vecs, t_end=t_h)
+            d_rest = first_edge_delay(w["time"], w["v(ck)"], w["v(o)"], vdd)
+            state = read_line_state(state_r, t_h)
+            os.remove(state_r)
         for t_stop in ((None,) if d_prev is None else (R + d_prev + TRIM_AFTER, None)):
-            text, vecs = clock_line_deck(header, netlist, g, ck, ckb, wave, vdd, c, c in probe_codes, t_stop)
+            if whole:
+                # a probe code: one run from rest at 1 ps, as the slopes of its chain's nodes were always read
+                # (a difference quotient over two points each side of a crossing, which moves with the points'
+                # places: from a timed part's points the slopes at tt_0p70V_25C came up to 12 % off)
+                text, vecs = clock_line_deck(header, netlist, g, ck, ckb, wave, vdd, c, True, t_stop)
+            else:
+                text, vecs = clock_line_deck(header, netlist, g, ck, ckb, wave, vdd, c, False, t_stop,
+                                             t_from=t_h, ic=state)
             cpu += _run(d, name, text)
             w = read_wrdata(wave, expect=vecs)
             try:
-                Rw, dl = line_delays_replay(w["time"], w["v(ck)"], [w["v(o)"]], vdd)
-                if t_stop is not None and w["time"][-1] < Rw + dl[0] + TRIM_TAIL:
-                    raise MeasureError(f"code {c}: the timed out edge at {(Rw + dl[0]) * 1e12:.1f} ps lies less "
-                                       f"than {TRIM_TAIL * 1e12:.0f} ps before the run's end")
-                if c in probe_codes:
+                if whole:
+                    Rw, dls = line_delays_replay(w["time"], w["v(ck)"], [w["v(o)"]], vdd)
+                    dl, t0 = float(dls[0]), 0.0
+                else:
+                    (Rw, dl), t0 = timed_line_delay(w["time"], w["v(ck)"], w["v(o)"], vdd, R - t_h, d_rest), t_h
+                if t_stop is not None and w["time"][-1] < Rw + dl + TRIM_TAIL:
+                    raise MeasureError(f"code {c}: the timed out edge at {(t0 + Rw + dl) * 1e12:.1f} ps lies "
+                                       f"less than {TRIM_TAIL * 1e12:.0f} ps before the run's end")
+                if whole:
                     nodes = [w[f"v(xl.n{k}a)"] for k in range(17)] + [w["v(o)"]]
                     slopes[c] = edge_slopes(w["time"], nodes, vdd, Rw, first_rising=False)[1]
                 break
@@ -197,24 +273,28 @@ def _line_chain(header, netlist, d, g, ck, ckb, vdd, R, d_start, probe_codes, co
                 if t_stop is None:
                     raise
                 again.append(c)
-        out.append(float(dl[0]))
+        out.append(float(dl))
         d_prev = out[-1]
     return out, slopes, cpu, again
 
 
 def line_delays(header, netlist, d, g, ck, ckb, vdd, d_start, probe_codes=(0, 63), codes=range(N_CODES),
                 chains=LINE_CHAINS):
-    """ck -> out of clk_delay at each code (line_delays_replay), one run a code (clock_line_deck), in chains of
+    """ck -> out of clk_delay at each code on the REPLAY_EDGE-th rising ck edge R from rest, one run a code
+    (clock_line_deck) in two parts: a run-in from rest to R - HANDOVER at a largest step of RUNIN_STEP (its out's
+    first edge from rest picks the timed edge: first_edge_delay), then the timed part at the kit's 1 ps from there,
+    every node set to the run-in's end (read_line_state, .ic), timed on R (timed_line_delay); in chains of
     neighbouring codes (chain_codes) that run side by side, each code after the other within its chain; and the
-    chain's edge slopes (edge_slopes: n0a .. n16a, out) at probe_codes.
+    chain's edge slopes (edge_slopes: n0a .. n16a, out) at probe_codes, each of which is one run from rest at
+    1 ps (the method of before, so that its delay and slopes are those of before to the digit).
 
-    Each run stops TRIM_AFTER after where the code before it in its chain put its timed out edge (d_start, the
-    front run's code 0, for the first chain's first code; the other chains' first codes have none, and run to
+    Each timed part stops TRIM_AFTER after where the code before it in its chain put its timed out edge (d_start,
+    the front run's code 0, for the first chain's first code; the other chains' first codes have none, and run to
     the replay's end): a transient's time points up to its stop do not depend on where it stops (1 ps maximum
-    step, the same replay), so the delay is the one a run to the replay's end gives, at a fraction of its CPU
-    (the line's first REPLAY_EDGE - 1 periods are run either way), and the same in any split into chains. A run
-    whose timed edge does not lie at least TRIM_TAIL before its stop, or whose edges can not be read, is run
-    again to the replay's end (a code step of more than TRIM_AFTER - TRIM_TAIL); those codes are returned. The
+    step, the same start and replay), so the delay is the one a run to the replay's end gives, and the same in
+    any split into chains. A timed part whose timed edge does not lie at least TRIM_TAIL before its stop, or whose
+    edges can not be read, is run again to the replay's end (a code step of more than TRIM_AFTER - TRIM_TAIL), its
+    run-in not; those codes are returned. The
     chains run in threads, each waiting on its ngspice processes (common.run_ngspice counts each process's own
     CPU); when one fails, the others stop before their next code, and the error of the first failed chain in
     code order is raised. Returns (delays in the order of codes, {code: slopes}, CPU seconds of all the runs,
@@ -531,25 +611,48 @@ def front_figures(w, vdd, fwd):
             "first_source_index": int(K1[0]), "src_rise_s": src, "phase_error_s": perr}
 
 
+def first_edge_delay(t, ck, o, vdd):
+    """ck -> out of a line's first edge from rest: out's first rising crossing more than 20 ps after ck's first
+    rising crossing, less that."""
+    rises = crossings(t, ck, vdd / 2, "rise")
+    if rises.size == 0:
+        raise MeasureError("the replayed clock has no rising edge")
+    xs = crossings(t, o, vdd / 2, "rise")
+    return first_after(xs, rises[0] + 20e-12, "rising edge of a line's out", t[-1]) - rises[0]
+
+
+def running_edge(t, o, vdd, R, d_rest):
+    """ck -> out of the edge that ck's rising crossing R sends into a running line: out's rising crossing nearest
+    R + d_rest (the line's first edge from rest, first_edge_delay), within a quarter period (more than one edge is
+    in flight in a long line, so the first rising crossing after R may be the previous edge's)."""
+    xs = crossings(t, o, vdd / 2, "rise")
+    near = xs[np.abs(xs - (R + d_rest)) < T7 / 4]
+    if near.size != 1:
+        raise MeasureError(f"{near.size} rising edges of a line's out within {T7 / 4 * 1e12:.0f} ps of "
+                           f"{(R + d_rest) * 1e12:.1f} ps (its running edge; want 1)")
+    return float(near[0] - R)
+
+
 def line_delays_replay(t, ck, outs, vdd, edge=REPLAY_EDGE):
-    """ck -> out of each line on ck's edge-th rising crossing (R), the line running: out's rising crossing
-    nearest R + the first edge's delay from rest (out's first rising crossing more than 20 ps after ck's first),
-    within a quarter period (more than one edge is in flight in a long line, so the first rising crossing after
-    R may be the previous edge's). Returns (R, delays)."""
+    """ck -> out of each line on ck's edge-th rising crossing (R), the line running from rest (running_edge, with
+    each out's own first edge from rest). Returns (R, delays)."""
     rises = crossings(t, ck, vdd / 2, "rise")
     if rises.size < edge:
         raise MeasureError(f"the replayed clock has {rises.size} rising edges, fewer than {edge}")
-    R1, R = rises[0], rises[edge - 1]
-    out = []
-    for o in outs:
-        xs = crossings(t, o, vdd / 2, "rise")
-        d_rest = first_after(xs, R1 + 20e-12, "rising edge of a line's out", t[-1]) - R1
-        near = xs[np.abs(xs - (R + d_rest)) < T7 / 4]
-        if near.size != 1:
-            raise MeasureError(f"{near.size} rising edges of a line's out within {T7 / 4 * 1e12:.0f} ps of "
-                               f"{(R + d_rest) * 1e12:.1f} ps (its running edge; want 1)")
-        out.append(near[0] - R)
-    return R, np.array(out)
+    R = rises[edge - 1]
+    return R, np.array([running_edge(t, o, vdd, R, first_edge_delay(t, ck, o, vdd)) for o in outs])
+
+
+def timed_line_delay(t, ck, o, vdd, R_at, d_rest):
+    """ck -> out of a timed part (its time from the handover): ck's rising crossing within 2 ps of R_at (the
+    timed edge, REPLAY_EDGE-th of the replay, in the part's time), and the running_edge it sends, d_rest from the
+    run-in. Returns (the crossing, the delay)."""
+    rises = crossings(t, ck, vdd / 2, "rise")
+    near = rises[np.abs(rises - R_at) < 2e-12]
+    if near.size != 1:
+        raise MeasureError(f"{near.size} rising ck crossings within 2 ps of {R_at * 1e12:.1f} ps of the timed part "
+                           f"(want 1: the timed edge)")
+    return float(near[0]), running_edge(t, o, vdd, float(near[0]), d_rest)
 
 
 def divider_parity(d_line, t_rel, first_dck, dck_before, first_index, n_back=2):
@@ -587,12 +690,14 @@ def measure_clock(header, netlist, d, vdd, fwd_clock_phase_s=None, jitter_codes=
     The front run (clock_front_deck): the whole path at code 0 to FRONT_STOP gives source -> ck (traced edge by
     edge: the bench source, the far end of channel_ck, clk_rx's ck), the divider's dck -> ck0, its phases, and
     where its reset lets it start. The lines runs (line_delays, clock_line_deck): clk_delay at each of the 64
-    codes on the recorded ck, ckb, a run a code, each with a divider as its load, give ck -> out of each code;
+    codes on the recorded ck, ckb, a run a code from rest (a run-in at RUNIN_STEP, then the timed edge at 1 ps
+    from the run-in's end), each with a divider as its load, give ck -> out of each code;
     the codes run in `chains` chains side by side (LINE_CHAINS, two: two ngspice processes at once; one for a
     caller that runs one at a time), the same delays in any split. (The code is static in each: the cell ramps
     a live code change over nanoseconds, so a code sweep in one transient would cost far more; and the 64 lines
     side by side in one transient on the same replay cost as much CPU as the 64 runs,
-    docs/failures/clock-lines-cpu.md.) path_delay_s[c] = source -> ck + ck -> out(c) +
+    docs/failures/clock-lines-cpu.md; a start from another code's running state does not give the REPLAY_EDGE-th
+    edge from rest, docs/failures/clock-lines-warm-start-cpu.md.) path_delay_s[c] = source -> ck + ck -> out(c) +
     dck -> ck0 + T7 when, at that code, the divider starts on a source edge that rises with the TX ck180 (odd
     index) rather than with ck0, so that every path delay counts from a forwarded edge that rises with the TX
     ck0. jitter_rms_s: the delay line's from .noise, the worse of codes 0 and 63 (delay_line_jitter)."""

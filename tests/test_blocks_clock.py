@@ -15,6 +15,7 @@ import pytest
 
 from blocks import clock as C
 from blocks import common
+from measure.wrdata import WaveformError
 
 UI = C.UI
 T7 = C.T7
@@ -253,26 +254,35 @@ def _replay(vdd=0.7):
     return g, ck, vdd - ck, rises
 
 
-def _fake_line_runs(monkeypatch, tmp_path, delay_of, vdd=0.7, hook=None):
+def _fake_line_runs(monkeypatch, tmp_path, delay_of, vdd=0.7, hook=None, runins=None):
     """line_delays with ngspice replaced: each deck's run writes the replayed ck and an out that rises delay_of(code)
-    after each ck rise (the first one from rest 3 ps later still; delay_of None: out never rises), cut at the
-    deck's own stop; the chain's nodes (at the probe codes) cross in turn between ck and out. hook(code), if
-    given, is called as each run starts (it may wait or raise). Returns the stops of the runs in the order they
-    started, (code, stop) each."""
+    after each ck rise (the first one from rest 3 ps later still; delay_of None: out never rises), from the deck's
+    own start in the replay (its title's 'from ... s of the replay', else 0) to its stop, in the deck's own time;
+    the chain's nodes (at the probe codes) cross in turn between ck and out; a run-in (a deck with 'wrdata ...
+    all') writes every node too. hook(code), if given, is called as each run from rest starts (a run-in, or a
+    probe code's whole run; it may wait or raise).
+    Returns the timed parts' (code, start, stop) in the order they started, stops in replay time; the run-ins'
+    (code, stop) go into runins, a list, if given."""
     g, ck, ckb, rises = _replay(vdd)
     stops = []
 
     def run(d, name, text):
         code = int(re.search(r"at code (\d+) ", text).group(1))
-        t_end = float(re.search(r"^tran 1p (\S+) 0 1p$", text, flags=re.M).group(1))
-        wave = re.search(r"^wrdata (\S+) (.*)$", text, flags=re.M)
-        vecs = wave.group(2).split()
-        stops.append((code, t_end))
-        if hook is not None:
+        t_end = float(re.search(r"^tran 1p (\S+) 0 \S+p$", text, flags=re.M).group(1))
+        m = re.search(r"from (\S+) s of the replay", text)
+        t0 = float(m.group(1)) if m else 0.0
+        waves = re.findall(r"^wrdata (\S+) (.*)$", text, flags=re.M)
+        if waves[-1][1] == "all":
+            if runins is not None:
+                runins.append((code, t0 + t_end))
+        else:
+            stops.append((code, t0, t0 + t_end))
+        if hook is not None and not m:
             hook(code)
-        t = g[g <= t_end * (1 + 1e-9)]
+        t = g[(g > t0 + 1e-16) & (g < t0 + t_end - 1e-16)]
+        t = np.concatenate(([t0], t, [t0 + t_end]))          # from the deck's start to its stop, as ngspice
         dl = delay_of(code)
-        cols = {"v(ck)": ck[:t.size], "v(o)": np.zeros_like(t)}
+        cols = {"v(ck)": np.interp(t, g, ck), "v(o)": np.zeros_like(t)}
         for j, e in enumerate(rises if dl is not None else []):
             x = e + dl + (3e-12 if j == 0 else 0.0)
             cols["v(o)"] += vdd / 2 * (np.tanh((t - x) / 5e-12) - np.tanh((t - x - T7 / 2) / 5e-12))
@@ -285,10 +295,14 @@ def _fake_line_runs(monkeypatch, tmp_path, delay_of, vdd=0.7, hook=None):
                 v += vdd / 2 * (np.tanh((t - x) / 5e-12) - np.tanh((t - x - T7 / 2) / 5e-12))
             v = np.clip(v, 0, vdd)
             cols[f"v(xl.n{k}a)"] = vdd - v if k % 2 == 0 else v
-        with open(wave.group(1), "w") as fh:
-            fh.write(" ".join(["time"] + vecs) + "\n")
-            for i in range(t.size):
-                fh.write(" ".join(f"{x:.12e}" for x in [t[i]] + [cols[v][i] for v in vecs]) + "\n")
+        for path, vecs in waves:
+            names = ["ck", "o", "vdd", "xl.ct5", "vdd#branch"] + [f"xl.n{k}a" for k in range(17)] \
+                if vecs == "all" else vecs.split()
+            col = {n: cols.get(f"v({n})", cols.get(n, np.full_like(t, 0.25))) for n in names}
+            with open(path, "w") as fh:
+                fh.write(" ".join(["time"] + names) + "\n")
+                for i in range(t.size):
+                    fh.write(" ".join(f"{x:.12e}" for x in [t[i] - t0] + [col[n][i] for n in names]) + "\n")
         return 1.0
 
     monkeypatch.setattr(C, "_run", run)
@@ -300,7 +314,8 @@ def test_line_delays_stop_after_the_edge_and_run_again_past_a_jump(monkeypatch, 
     0.05 ps, each run stopped TRIM_AFTER after the code before's edge, code 5 run again to the replay's end (one
     chain: every code after the code before)."""
     table = {c: 60e-12 + 1.5e-12 * c + (40e-12 if c >= 5 else 0.0) for c in range(8)}
-    g, ck, ckb, rises, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__)
+    runins = []
+    g, ck, ckb, rises, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__, runins=runins)
     d, slopes, cpu, again = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(0, 7),
                                           codes=range(8), chains=1)
     assert np.allclose(d * PS, [table[c] * PS for c in range(8)], rtol=0, atol=0.05)
@@ -311,9 +326,15 @@ def test_line_delays_stop_after_the_edge_and_run_again_past_a_jump(monkeypatch, 
         want.append((c, R + table[c - 1] + C.TRIM_AFTER))
         if c == 5:
             want.append((5, g[-1]))
-    assert [c for c, _ in stops] == [c for c, _ in want]
-    assert np.allclose([t * PS for _, t in stops], [t * PS for _, t in want], rtol=0, atol=0.01)
-    assert sorted(slopes) == [0, 7] and slopes[0].size == 18 and cpu == len(stops)
+    assert [c for c, _, _ in stops] == [c for c, _ in want]
+    assert np.allclose([t * PS for _, _, t in stops], [t * PS for _, t in want], rtol=0, atol=0.01)
+    # each code's run-in once, from rest to HANDOVER before the timed edge, where its timed part starts; the
+    # probe codes 0 and 7 one run each from rest (no run-in)
+    assert [c for c, _ in runins] == list(range(1, 7))
+    assert np.allclose([t * PS for _, t in runins], (R - C.HANDOVER) * PS, rtol=0, atol=0.01)
+    assert np.allclose([t0 * PS for c, t0, _ in stops if c not in (0, 7)], (R - C.HANDOVER) * PS, rtol=0, atol=0.01)
+    assert [t0 for c, t0, _ in stops if c in (0, 7)] == [0.0, 0.0]
+    assert sorted(slopes) == [0, 7] and slopes[0].size == 18 and cpu == len(stops) + len(runins) == 15
 
 
 def test_line_delays_a_late_start_is_run_again(monkeypatch, tmp_path):
@@ -329,9 +350,9 @@ def test_line_delays_a_late_start_is_run_again(monkeypatch, tmp_path):
 
 # ---- the lines runs in chains side by side ------------------------------------------------------------------
 def _by_code(stops):
-    """{code: [stops of its runs, in order]} from the (code, stop) pairs of runs of chains side by side."""
+    """{code: [stops of its timed parts, in order]} from the (code, start, stop) of runs of chains side by side."""
     out = {}
-    for c, t in stops:
+    for c, _, t in stops:
         out.setdefault(c, []).append(t)
     return out
 
@@ -364,7 +385,7 @@ def test_line_delays_two_chains_side_by_side_as_one(monkeypatch, tmp_path):
     d2, slopes2, cpu2, again2 = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(0, 7),
                                               codes=range(8), chains=2)
     assert np.allclose(d2 * PS, [table[c] * PS for c in range(8)], rtol=0, atol=0.05)
-    assert again2 == [] and cpu2 == len(stops) == 8
+    assert again2 == [] and cpu2 == len(stops) + 6 == 14          # codes 0 and 7: no run-in
     R = rises[C.REPLAY_EDGE - 1]
     got = _by_code(stops)
     assert sorted(got) == list(range(8)) and all(len(v) == 1 for v in got.values())
@@ -375,7 +396,7 @@ def test_line_delays_two_chains_side_by_side_as_one(monkeypatch, tmp_path):
     g, ck, ckb, rises, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__)     # one chain
     d1, slopes1, cpu1, again1 = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(0, 7),
                                               codes=range(8), chains=1)
-    assert np.allclose(d2 * PS, d1 * PS, rtol=0, atol=1e-3) and again1 == [] and cpu1 == 8
+    assert np.allclose(d2 * PS, d1 * PS, rtol=0, atol=1e-3) and again1 == [] and cpu1 == 14
     assert sorted(slopes2) == sorted(slopes1) == [0, 7]
     for c in (0, 7):
         assert np.allclose(slopes2[c] * 1e-9, slopes1[c] * 1e-9, rtol=0, atol=1e-6)     # mV/ps
@@ -394,7 +415,7 @@ def test_line_delays_a_jump_at_a_chain_boundary(monkeypatch, tmp_path, jump_at, 
     d, _, cpu, again = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(),
                                      codes=range(8), chains=chains)
     assert np.allclose(d * PS, [table[c] * PS for c in range(8)], rtol=0, atol=0.05)
-    assert again == want_again and cpu == len(stops) == 8 + len(want_again)
+    assert again == want_again and len(stops) == 8 + len(want_again) and cpu == len(stops) + 8
     got = _by_code(stops)
     for c in range(8):
         assert len(got[c]) == (2 if c in want_again else 1)
@@ -406,7 +427,8 @@ def test_line_delays_a_jump_at_a_chain_boundary(monkeypatch, tmp_path, jump_at, 
 @pytest.mark.parametrize("bad", [2, 6])
 def test_line_delays_a_failure_in_either_chain_is_raised(monkeypatch, tmp_path, bad):
     """A failed run at code bad (in the first chain or the second) fails line_delays with its error; a code
-    whose out never rises (its trimmed run, then its run to the end) fails it with a MeasureError."""
+    whose out never rises fails it with a MeasureError at its run-in (no first edge from rest), before its timed
+    part."""
     table = {c: 60e-12 + 1.5e-12 * c for c in range(8)}
 
     def hook(code):
@@ -415,10 +437,12 @@ def test_line_delays_a_failure_in_either_chain_is_raised(monkeypatch, tmp_path, 
     g, ck, ckb, _, _ = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__, hook=hook)
     with pytest.raises(common.SimError, match=f"at code {bad}$"):
         C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(), codes=range(8), chains=2)
-    g, ck, ckb, _, stops = _fake_line_runs(monkeypatch, tmp_path, lambda c: None if c == bad else table[c])
-    with pytest.raises(C.MeasureError):
+    runins = []
+    g, ck, ckb, _, stops = _fake_line_runs(monkeypatch, tmp_path, lambda c: None if c == bad else table[c],
+                                           runins=runins)
+    with pytest.raises(C.MeasureError, match="rising edge of a line's out"):
         C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(), codes=range(8), chains=2)
-    assert [t for c, t in stops if c == bad][-1] * PS == pytest.approx(g[-1] * PS, abs=0.01)
+    assert bad in [c for c, _ in runins] and bad not in [c for c, _, _ in stops]
 
 
 def test_line_delays_the_first_chains_error_and_the_others_stop(monkeypatch, tmp_path):
@@ -431,10 +455,11 @@ def test_line_delays_the_first_chains_error_and_the_others_stop(monkeypatch, tmp
         if code in (1, 5):
             both.wait()
             raise common.SimError(f"ngspice exited 1 at code {code}")
-    g, ck, ckb, _, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__, hook=hook)
+    runins = []
+    g, ck, ckb, _, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__, hook=hook, runins=runins)
     with pytest.raises(common.SimError, match="at code 1$"):
         C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(), codes=range(8), chains=2)
-    assert sorted(c for c, _ in stops) == [0, 1, 4, 5]
+    assert sorted(c for c, _ in runins) == [0, 1, 4, 5] and sorted(c for c, _, _ in stops) == [0, 4]
     # the chains' stop flag: the first Event that line_delays makes (before its threads, which make their own)
     events = []
 
@@ -453,10 +478,11 @@ def test_line_delays_the_first_chains_error_and_the_others_stop(monkeypatch, tmp
         if code == 4:
             at_4.wait()
             seen.append(events[0].wait(timeout=30))     # code 4 ends once the failure has set the stop flag
-    g, ck, ckb, _, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__, hook=hook2)
+    runins = []
+    g, ck, ckb, _, stops = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__, hook=hook2, runins=runins)
     with pytest.raises(common.SimError, match="at code 1$"):
         C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(), codes=range(8), chains=2)
-    assert seen == [True] and sorted(c for c, _ in stops) == [0, 1, 4]
+    assert seen == [True] and sorted(c for c, _ in runins) == [0, 1, 4] and sorted(c for c, _, _ in stops) == [0, 4]
 
 
 def test_run_ngspice_counts_each_process_alone(tmp_path, monkeypatch):
@@ -504,6 +530,86 @@ def test_clock_line_deck_code_pins_stop_and_probes():
     assert re.search(rf"^tran 1p {g[-1]:.6e} 0 1p$", text2, flags=re.M)     # never past the replay
     assert vecs2 == ["v(ck)", "v(o)"]
 
+
+
+def test_clock_line_deck_run_in_and_timed_part():
+    """The run-in: from rest at RUNIN_STEP to its stop, every vector written too, no .save (so every node is kept);
+    the timed part: the replay's times shifted by t_from (its first point at or before 0, none earlier than the one
+    before t_from), every given node set by .ic, the transient to t_stop - t_from at 1 ps."""
+    g, ck, ckb, _ = _replay()
+    text, vecs = C.clock_line_deck("h.sp", "n.sp", g, ck, ckb, "w.txt", 0.7, 5, t_stop=0.377e-9,
+                                   max_step=C.RUNIN_STEP, state_file="s.txt")
+    assert C.RUNIN_STEP == 3e-12 and C.HANDOVER == 71e-12
+    assert re.search(r"^tran 1p 3\.770000e-10 0 3p$", text, flags=re.M)
+    assert re.search(r"^wrdata s\.txt all$", text, flags=re.M) and not re.search(r"^\.save", text, flags=re.M)
+    assert "run-in from rest" in text and ".ic" not in text
+    ic = {"xl.n3a": 0.123456, "xl.ct5": 0.7, "o": 0.0}
+    t_from = 0.3775e-9
+    text, vecs = C.clock_line_deck("h.sp", "n.sp", g, ck, ckb, "w.txt", 0.7, 5, t_stop=0.6e-9, t_from=t_from, ic=ic)
+    assert re.search(r"^tran 1p 2\.225000e-10 0 1p$", text, flags=re.M)
+    assert f"from {t_from:.6e} s of the replay" in text and "wrdata w.txt v(ck) v(o)" in text
+    ics = dict(re.findall(r"v\(([^)]+)\)=(\S+)", " ".join(re.findall(r"^\.ic (.*)$", text, flags=re.M))))
+    assert {k: float(v) for k, v in ics.items()} == ic
+    pts = [float(x) for x in re.search(r"^Bck ck 0 V=pwl\(time, (.*)\)$", text, flags=re.M).group(1).split(", ")]
+    times, vals = np.array(pts[0::2]), np.array(pts[1::2])
+    assert -1.0 < times[0] * PS <= 0.0 and np.all(np.diff(times) > 0)
+    i = int(np.searchsorted(g, t_from)) + 3       # the same waveform at the same replay time
+    assert vals[np.argmin(np.abs(times - (g[i] - t_from)))] == pytest.approx(ck[i], abs=1e-6)
+    with pytest.raises(C.MeasureError):           # a timed part that would end before it starts
+        C.clock_line_deck("h.sp", "n.sp", g, ck, ckb, "w.txt", 0.7, 5, t_stop=0.3e-9, t_from=t_from, ic=ic)
+    with pytest.raises(C.MeasureError):           # no state to start from
+        C.clock_line_deck("h.sp", "n.sp", g, ck, ckb, "w.txt", 0.7, 5, t_stop=0.6e-9, t_from=t_from, ic={})
+
+
+def test_read_line_state(tmp_path):
+    """The last row's node voltages; the sources' nodes, branch currents and '#' nodes left out; a file short of
+    its stop, missing, with a row cut short or a value not finite fails."""
+    p = tmp_path / "s.txt"
+    head = "time ck o vdd c3 xl.n1a xl.ct5 xl.xi1a.nn#dp time vdd#branch\n"
+    row0 = "0 0.1 0.2 0.7 0.7 0.3 0.4 0.5 0 1e-6\n"
+    p.write_text(head + row0 + "3.77e-10 0.6 0.05 0.7 0.7 0.65 0.69 0.5 3.77e-10 2e-6\n")
+    assert C.read_line_state(str(p), 3.77e-10) == {"o": 0.05, "xl.n1a": 0.65, "xl.ct5": 0.69}
+    with pytest.raises((C.MeasureError, WaveformError)):
+        C.read_line_state(str(p), 4e-10)                      # the run stopped short of the handover
+    with pytest.raises((C.MeasureError, WaveformError)):
+        C.read_line_state(str(tmp_path / "none.txt"), 3.77e-10)
+    p.write_text(head + row0 + "3.77e-10 0.6 0.05 0.7\n")
+    with pytest.raises((C.MeasureError, WaveformError)):
+        C.read_line_state(str(p), 3.77e-10)
+    p.write_text(head + row0 + "3.77e-10 0.6 nan 0.7 0.7 0.65 0.69 0.5 3.77e-10 2e-6\n")
+    with pytest.raises((C.MeasureError, WaveformError)):
+        C.read_line_state(str(p), 3.77e-10)
+
+
+def test_timed_line_delay_finds_the_timed_edge():
+    """A timed part starting HANDOVER before the timed edge: the ck crossing there and the out edge near it plus
+    the first edge's delay from rest; a long line (two edges in flight) picks the timed one; a part whose time
+    origin is 3 ps off finds no timed ck edge."""
+    vdd, T = 0.7, C.T7
+    t = np.arange(0, 0.6e-9, 0.5e-12)
+    R_at = C.HANDOVER
+    edges = R_at + T * np.arange(-3, 3)
+
+    def square(es, w):
+        v = np.zeros_like(t)
+        for e in es:
+            v += np.tanh((t - e) / w) - np.tanh((t - e - T / 2) / w)
+        return vdd / 2 * np.clip(v, 0, 2)
+    ck = square(edges, 4e-12)
+    for d_run, d_rest in ((60.2e-12, 61.5e-12), (199.8e-12, 209.2e-12)):
+        o = square(edges + d_run, 5e-12)
+        R, dl = C.timed_line_delay(t, ck, o, vdd, R_at, d_rest)
+        assert R * PS == pytest.approx(R_at * PS, abs=0.05) and dl * PS == pytest.approx(d_run * PS, abs=0.05)
+    with pytest.raises(C.MeasureError):
+        C.timed_line_delay(t, ck, o, vdd, R_at + 3e-12, 209.2e-12)
+    with pytest.raises(C.MeasureError):                      # no out edge near the guess
+        C.timed_line_delay(t, ck, np.zeros_like(t), vdd, R_at, 60e-12)
+    # the first edge from rest: out's first rise more than 20 ps after ck's first
+    e = edges[edges > 0]
+    o = square([e[0] + 65e-12] + list(e[1:] + 60e-12), 5e-12)
+    assert C.first_edge_delay(t, ck, o, vdd) * PS == pytest.approx(65.0, abs=0.05)
+    with pytest.raises(C.MeasureError):
+        C.first_edge_delay(t, np.zeros_like(t), o, vdd)
 
 # ---- the noise runs: the operating point, then the noise from it -----------------------------------------------
 def test_read_op_nodes(tmp_path):
