@@ -57,15 +57,17 @@ NOISE_OP_METHODS = ("source", "gmin", "optran")   # noise_deck's operating-point
 # crossing)
 TRIM_AFTER = 25e-12
 TRIM_TAIL = 5e-12
-# line_delays: each code's run in two parts. Its run-in from rest at a largest step of RUNIN_STEP to HANDOVER
-# before the timed ck edge, then its timed part at the kit's 1 ps trapezoid from there, every node set by .ic to the
-# run-in's end. The run-in holds the line's settling from rest, which the 4th edge still carries (at code 63,
-# edges 4 and 14 from rest 172.76 / 172.00 ps at tt_0p70V_25C, 222.35 / 221.21 ps at ss_0p665V_100C), so no other
-# code's state can stand for it (a neighbour's state at the handover put the delay 0.01 to 0.77 ps off); a coarser
-# step there moves the state little, and the 1 ps timed part from half a period before the edge takes up the rest.
-# Against one run at 1 ps from rest (measure_clock alone on the work tree of 0acd8df), all 64 codes: at most
-# 0.0083 ps apart at tt_0p70V_25C, 0.036 ps at ss_0p665V_100C, with 69 / 70 % of the Newton iterations; a 4 ps
-# run-in was 0.068 ps off at ss code 63, a 2 ps one cost 80 % (docs/failures/clock-lines-warm-start-cpu.md).
+# line_delays: each code's run from rest in two parts: a run-in at a largest step of RUNIN_STEP to HANDOVER (about
+# half a period) before the timed ck edge, then the timed part at the kit's 1 ps trapezoid from there, every node
+# set by .ic to the run-in's end; the probe codes (0, 63) one run at 1 ps as before, for their nodes' slopes. The
+# run-in keeps the line's settling from rest, which the 4th edge still carries (code 63, edges 4 and 14 from rest:
+# 172.76 / 172.00 ps at tt_0p70V_25C, 222.35 / 221.21 ps at ss_0p665V_100C), so no start from another code's
+# state holds the delays (a neighbour's state half a period before the edge put them 0.01 to 0.77 ps off at ss);
+# a coarser step in the run-in moves its end state little, and the timed part takes up the rest. measure_clock
+# alone, all 64 codes against one run at 1 ps (the work tree of 0acd8df): path delays at most 0.0204 / 0.0365 ps
+# apart at tt / ss, jitter_rms_s, slopes, phase errors and parity the same; the lines 66 / 70 % of the CPU. A 4 ps
+# run-in was 0.051 ps off at ss code 63 (0.068 with the handover 30 ps before the edge), a 2 ps one took 75 to
+# 80 % of the Newton iterations (docs/failures/clock-lines-warm-start-cpu.md).
 RUNIN_STEP = 3e-12
 HANDOVER = 71e-12
 HELD_NODES = ("vdd", "hi", "ck", "ckb") + tuple(f"c{b}" for b in range(6))     # driven by the deck's sources
