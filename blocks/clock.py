@@ -3,7 +3,7 @@ line's 64 codes (path_delay_s), the divider's phase errors and the delay line's 
 
 The whole path at code 0 (source to ck0, the divider's start after its reset: clock_front_deck), then clk_delay
 at each code on the recorded clk_rx output, with its divider as the load (line_delays, clock_line_deck), a run a
-code from rest in two parts (a run-in at a 3 ps largest step, then the timed edge at the kit's 1 ps from every
+code from rest in two parts (a run-in at a 4 ps largest step, then the timed edge at the kit's 1 ps from every
 node at the run-in's end), in two chains of codes (0..31 and 32..63) that run side by side, each code after the
 other within its chain; jitter from .noise (threshold_deck, noise_deck, delay_line_jitter, jitter_from_noise).
 The decks are written, run and read as blocks/decks.py says; the arithmetic (edges, the divider's delay, parity
@@ -57,19 +57,21 @@ NOISE_OP_METHODS = ("source", "gmin", "optran")   # noise_deck's operating-point
 # crossing)
 TRIM_AFTER = 25e-12
 TRIM_TAIL = 5e-12
-# line_delays: each code's run from rest in two parts: a run-in at a largest step of RUNIN_STEP to HANDOVER (about
-# half a period) before the timed ck edge, then the timed part at the kit's 1 ps trapezoid from there, every node
-# set by .ic to the run-in's end; the probe codes (0, 63) one run at 1 ps as before, for their nodes' slopes. The
-# run-in keeps the line's settling from rest, which the 4th edge still carries (code 63, edges 4 and 14 from rest:
-# 172.76 / 172.00 ps at tt_0p70V_25C, 222.35 / 221.21 ps at ss_0p665V_100C), so no start from another code's
-# state holds the delays (a neighbour's state half a period before the edge put them 0.01 to 0.77 ps off at ss);
-# a coarser step in the run-in moves its end state little, and the timed part takes up the rest. measure_clock
-# alone, all 64 codes against one run at 1 ps (the work tree of 0acd8df): path delays at most 0.0204 / 0.0365 ps
-# apart at tt / ss, jitter_rms_s, slopes, phase errors and parity the same; the lines 66 / 70 % of the CPU. A 4 ps
-# run-in was 0.051 ps off at ss code 63 (0.068 with the handover 30 ps before the edge), a 2 ps one took 75 to
-# 80 % of the Newton iterations (docs/failures/clock-lines-warm-start-cpu.md).
-RUNIN_STEP = 3e-12
-HANDOVER = 71e-12
+# line_delays: each code's run from rest in two parts: a run-in at a largest step of RUNIN_STEP to the handover
+# (handover_time: the last whole ps at least HANDOVER, three quarters of a period, before the timed ck edge), then
+# the timed part at the kit's 1 ps trapezoid from there, every node set by .ic to the run-in's end; the probe codes
+# (0, 63) one run at 1 ps as before, for their nodes' slopes. The run-in keeps the line's settling from rest, which
+# the 4th edge still carries (code 63, edges 4 and 14 from rest: 172.76 / 172.00 ps at tt_0p70V_25C, 222.35 /
+# 221.21 ps at ss_0p665V_100C), so no start from another code's state holds the delays (a neighbour's state half a
+# period before the edge put them 0.01 to 0.77 ps off at ss); a coarser step in the run-in moves its end state
+# little, and the timed part takes up the rest. A run from rest steps at 0.28 ps + whole ps after its first
+# points, and so does a timed part from a whole ps: its points fall on the same times. From another instant, even
+# after a run-in at 1 ps, the delays moved by up to 0.05 ps with the instant's fraction of a ps (ff_0p735V_0C code
+# 1: 0.050 / 0.037 / 0.006 / 0.018 ps at 71.00 / 71.25 / 71.50 / 71.75 ps before the edge; 0.0000 on the whole
+# ps). At ss codes 31 / 63 on the whole ps: 3 ps and 71 ps 0.030 / 0.024 ps off, 4 ps and 107 ps 0.013 / 0.003
+# with fewer iterations, 5 ps and 107 ps 0.031 / 0.008 (docs/failures/clock-lines-warm-start-cpu.md).
+RUNIN_STEP = 4e-12
+HANDOVER = 107e-12
 HELD_NODES = ("vdd", "hi", "ck", "ckb") + tuple(f"c{b}" for b in range(6))     # driven by the deck's sources
 # line_delays runs the codes in LINE_CHAINS chains of neighbouring codes side by side (chain_codes: 0..31 and
 # 32..63), two ngspice processes at once, each chain in code order as above; the second chain's first code has no
@@ -144,8 +146,9 @@ def clock_line_deck(header, netlist, g, ck, ckb, wave_file, vdd, code, probe=Fal
     seven more line inputs loaded it), replayed from 20 ps before a rising edge of ck (times g from the
     segment's start): the line starts at rest and runs REPLAY_EDGE - 1 periods before the edge that is timed
     (line_delays_replay). The transient runs to t_stop (replay time; the replay's end when None) at a largest step
-    of max_step. Two parts of one code's run (line_delays): its run-in from rest (max_step RUNIN_STEP, to HANDOVER
-    before the timed edge, state_file given: every node's voltage written there as well, wrdata all), and its
+    of max_step. Two parts of one code's run (line_delays): its run-in from rest (max_step RUNIN_STEP, to the
+    handover before the timed edge, handover_time; state_file given: every node's voltage written there as well,
+    wrdata all), and its
     timed part from t_from of the replay (the replay's times shifted by t_from), every node but the sources' set
     by .ic to ic (the run-in's end, read_line_state). Writes v(ck), v(o) and, if probe, the chain's nodes
     v(xl.n0a) .. v(xl.n16a) into wave_file; returns (deck, vectors)."""
@@ -202,6 +205,12 @@ def read_line_state(path, t_end):
     return out
 
 
+def handover_time(R):
+    """Where a code's run-in ends and its timed part starts: the last whole ps at least HANDOVER before the timed ck
+    edge R (replay time), so that the timed part's points fall on those of a run from rest (0.28 ps + whole ps)."""
+    return math.floor((float(R) - HANDOVER) * 1e12 + 1e-6) * 1e-12
+
+
 def chain_codes(codes, chains):
     """codes split into chains runs of neighbouring codes, in their order, as even as can be (the longer ones
     first), none empty: range(64) into 2 gives 0..31 and 32..63. Their concatenation is codes."""
@@ -221,14 +230,14 @@ def chain_codes(codes, chains):
 
 
 def _line_chain(header, netlist, d, g, ck, ckb, vdd, R, d_start, probe_codes, codes, stop):
-    """The runs of one chain of line_delays, in the order of codes: each code's run-in from rest to R - HANDOVER
+    """The runs of one chain of line_delays, in the order of codes: each code's run-in from rest to handover_time(R)
     (largest step RUNIN_STEP), then its timed part from there, every node at the run-in's end (a probe code: one
     run from rest at 1 ps, whose chain's nodes give its edge slopes), which stops TRIM_AFTER after R + the delay
     of the code before it (d_start for the first; d_start None: the first is run to the replay's end). Returns
     (delays, {code: slopes}, CPU seconds, codes run again), or None when stop (a threading.Event) is set before a
     code (another chain has failed)."""
     d_prev = None if d_start is None else float(d_start)
-    t_h = R - HANDOVER
+    t_h = handover_time(R)
     out, slopes, again, cpu = [], {}, [], 0.0
     for c in codes:
         if stop.is_set():
@@ -283,7 +292,7 @@ def _line_chain(header, netlist, d, g, ck, ckb, vdd, R, d_start, probe_codes, co
 def line_delays(header, netlist, d, g, ck, ckb, vdd, d_start, probe_codes=(0, 63), codes=range(N_CODES),
                 chains=LINE_CHAINS):
     """ck -> out of clk_delay at each code on the REPLAY_EDGE-th rising ck edge R from rest, one run a code
-    (clock_line_deck) in two parts: a run-in from rest to R - HANDOVER at a largest step of RUNIN_STEP (its out's
+    (clock_line_deck) in two parts: a run-in from rest to handover_time(R) at a largest step of RUNIN_STEP (its out's
     first edge from rest picks the timed edge: first_edge_delay), then the timed part at the kit's 1 ps from there,
     every node set to the run-in's end (read_line_state, .ic), timed on R (timed_line_delay); in chains of
     neighbouring codes (chain_codes) that run side by side, each code after the other within its chain; and the

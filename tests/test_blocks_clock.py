@@ -328,11 +328,12 @@ def test_line_delays_stop_after_the_edge_and_run_again_past_a_jump(monkeypatch, 
             want.append((5, g[-1]))
     assert [c for c, _, _ in stops] == [c for c, _ in want]
     assert np.allclose([t * PS for _, _, t in stops], [t * PS for _, t in want], rtol=0, atol=0.01)
-    # each code's run-in once, from rest to HANDOVER before the timed edge, where its timed part starts; the
+    # each code's run-in once, from rest to the handover before the timed edge, where its timed part starts; the
     # probe codes 0 and 7 one run each from rest (no run-in)
     assert [c for c, _ in runins] == list(range(1, 7))
-    assert np.allclose([t * PS for _, t in runins], (R - C.HANDOVER) * PS, rtol=0, atol=0.01)
-    assert np.allclose([t0 * PS for c, t0, _ in stops if c not in (0, 7)], (R - C.HANDOVER) * PS, rtol=0, atol=0.01)
+    t_h = C.handover_time(R)
+    assert np.allclose([t * PS for _, t in runins], t_h * PS, rtol=0, atol=0.01)
+    assert np.allclose([t0 * PS for c, t0, _ in stops if c not in (0, 7)], t_h * PS, rtol=0, atol=0.01)
     assert [t0 for c, t0, _ in stops if c in (0, 7)] == [0.0, 0.0]
     assert sorted(slopes) == [0, 7] and slopes[0].size == 18 and cpu == len(stops) + len(runins) == 15
 
@@ -539,8 +540,8 @@ def test_clock_line_deck_run_in_and_timed_part():
     g, ck, ckb, _ = _replay()
     text, vecs = C.clock_line_deck("h.sp", "n.sp", g, ck, ckb, "w.txt", 0.7, 5, t_stop=0.377e-9,
                                    max_step=C.RUNIN_STEP, state_file="s.txt")
-    assert C.RUNIN_STEP == 3e-12 and C.HANDOVER == 71e-12
-    assert re.search(r"^tran 1p 3\.770000e-10 0 3p$", text, flags=re.M)
+    assert C.RUNIN_STEP == 4e-12 and C.HANDOVER == 107e-12
+    assert re.search(r"^tran 1p 3\.770000e-10 0 4p$", text, flags=re.M)
     assert re.search(r"^wrdata s\.txt all$", text, flags=re.M) and not re.search(r"^\.save", text, flags=re.M)
     assert "run-in from rest" in text and ".ic" not in text
     ic = {"xl.n3a": 0.123456, "xl.ct5": 0.7, "o": 0.0}
@@ -559,6 +560,15 @@ def test_clock_line_deck_run_in_and_timed_part():
         C.clock_line_deck("h.sp", "n.sp", g, ck, ckb, "w.txt", 0.7, 5, t_stop=0.3e-9, t_from=t_from, ic=ic)
     with pytest.raises(C.MeasureError):           # no state to start from
         C.clock_line_deck("h.sp", "n.sp", g, ck, ckb, "w.txt", 0.7, 5, t_stop=0.6e-9, t_from=t_from, ic={})
+
+
+def test_handover_time_on_a_whole_ps():
+    """The last whole ps at least HANDOVER (107 ps) before the timed edge: 448.509 ps -> 341 ps, 448.000 -> 341,
+    447.999 -> 340; never less than HANDOVER before it, nor a ps more."""
+    for R, want in ((448.509e-12, 341), (448.0e-12, 341), (447.999e-12, 340), (500.2e-12, 393)):
+        t_h = C.handover_time(R)
+        assert t_h * PS == pytest.approx(want, abs=1e-9)
+        assert C.HANDOVER * PS <= (R - t_h) * PS + 1e-6 < (C.HANDOVER + 1e-12) * PS + 1e-6
 
 
 def test_read_line_state(tmp_path):
