@@ -69,7 +69,10 @@ TRIM_TAIL = 5e-12
 # after a run-in at 1 ps, the delays moved by up to 0.05 ps with the instant's fraction of a ps (ff_0p735V_0C code
 # 1: 0.050 / 0.037 / 0.006 / 0.018 ps at 71.00 / 71.25 / 71.50 / 71.75 ps before the edge; 0.0000 on the whole
 # ps). At ss codes 31 / 63 on the whole ps: 3 ps and 71 ps 0.030 / 0.024 ps off, 4 ps and 107 ps 0.013 / 0.003
-# with fewer iterations, 5 ps and 107 ps 0.031 / 0.008 (docs/failures/clock-lines-warm-start-cpu.md).
+# with fewer iterations, 5 ps and 107 ps 0.031 / 0.008. measure_clock alone, all 64 codes against one run at 1 ps
+# (the work tree of 0acd8df): path delays at most 0.0104 / 0.0127 / 0.0149 ps apart at tt / ss / ff, jitter_rms_s,
+# the probe slopes, phase errors and parity the same; the lines' Newton iterations 68 to 70 % of before
+# (docs/failures/clock-lines-warm-start-cpu.md).
 RUNIN_STEP = 4e-12
 HANDOVER = 107e-12
 HELD_NODES = ("vdd", "hi", "ck", "ckb") + tuple(f"c{b}" for b in range(6))     # driven by the deck's sources

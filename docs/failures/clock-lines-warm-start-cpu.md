@@ -57,10 +57,20 @@ iterations (the machine was shared: seconds moved by up to 1.7 times between equ
 5. A coarser run-in from rest, then the rest at 1 ps from every node at its end (codes 63, 32, 48; handover 71 or
    30 ps before the timed edge): trapezoid at a largest step of 2 ps 0.004 to 0.026 ps off (75 to 80 % of the
    iterations of a run of now), 3 ps (71 ps before, codes 63 and 32) 0.011 to 0.029, 4 ps 0.017 to 0.068, 8 ps
-   0.09 to 0.37; Gear was worse than trapezoid at the
-   same step (code 63: 0.034 against 0.013 at 2 ps, 0.050 against 0.029 at 3 ps). 3 ps with the handover 71 ps
-   before the edge, all 64 codes: at most 0.036 ps off at ss (code 31), 0.0083 at tt, with 70 / 69 % of the lines'
-   iterations. Kept (the fix).
+   0.09 to 0.37; Gear was worse than trapezoid at the same step (code 63: 0.034 against 0.013 at 2 ps, 0.050
+   against 0.029 at 3 ps). 3 ps with the handover 71 ps before the edge, all 64 codes: at most 0.036 ps off at ss
+   (code 31), 0.0083 at tt, with 70 / 69 % of the lines' iterations; in line_delays (the handover exactly 71 ps
+   before the edge) 0.0204 at tt, 0.0365 at ss, but 0.0496 at ff_0p735V_0C (code 1; 14 codes over 0.03).
+   At ff the difference was not the run-in's: with a run-in at 1 ps, the same integration as a run from rest, code
+   1 came 0.050 / 0.037 / 0.006 / 0.018 ps off with the handover 71.00 / 71.25 / 71.50 / 71.75 ps before the edge
+   (code 34: -0.040 / -0.013 / 0.002 / -0.019). A run from rest steps at 0.28 ps + whole ps after its first
+   points; a timed part from elsewhere samples the edges at other instants, and the crossings between its 1 ps
+   points move by that much. With the handover on a whole ps the timed part's points fall on the run's: a 1 ps
+   run-in then gave 0.0000 to 0.0001 ps (ff codes 1, 2, 34, 42), 3 ps 0.0005 to 0.0051. On the whole ps, at ss
+   codes 31 / 63 (where the run-in's own error shows): 3 ps and 71 ps 0.030 / 0.024, 3 ps and 107 ps 0.012 /
+   0.003, 4 ps and 107 ps 0.013 / 0.003 (1457 / 1616 iterations, against 1468 / 1641 for 3 ps and 71 ps), 5 ps
+   and 107 ps 0.031 / 0.008, 4 ps and 143 ps 0.012 / 0.014, 2 ps (107 to 178 ps) 0.001 to 0.004 at more
+   iterations. Kept: 4 ps, the last whole ps at least 107 ps before the edge (the fix).
 6. Ways that leave every time point alone: the operating point from the code before's solution (.nodeset of
    every node) still ran source stepping, with as many iterations; reltol 3e-3 or 1e-2 and vntol 1e-5 gave 2247 to
    2260 iterations against 2266 (a run is about three Newton iterations a 1 ps point, which tolerances do not
@@ -71,39 +81,51 @@ iterations (the machine was shared: seconds moved by up to 1.7 times between equ
 The 4th edge's delay carries the line's settling from rest (the switched loads and their drives under the running
 clock), which differs between codes in every node after the first load that the codes change, so only the code's
 own run from rest gives its state three periods on. What the run-in can change is how finely that part is
-integrated: its end state at a 3 ps step is close enough to the 1 ps one that the timed part, half a period long
-before the edge, takes up the difference.
+integrated: its end state at a 4 ps step is close enough to the 1 ps one that the timed part, from three
+quarters of a period before the edge, takes up the difference, if its points fall where the run from rest puts
+its own (the delays are read by interpolating crossings between 1 ps points, which other points move by up to
+0.05 ps at ff).
 
 ## Fix
-line_delays runs each code from rest in two parts: a run-in to HANDOVER = 71 ps before the timed ck edge at a
-largest step of RUNIN_STEP = 3 ps, which writes every vector (wrdata all; the file is read for its last point,
-read_line_state, and removed), then the timed part at the kit's 1 ps trapezoid from there, every node but the
-sources' set by .ic to the run-in's end, stopped TRIM_AFTER after the code before's edge as before and timed on the
-same edge (timed_line_delay; the out edge picked by the run-in's first edge from rest). The probe codes 0 and 63 stay
-one run at 1 ps from rest: their nodes' slopes are difference quotients over two points each side of a crossing,
-which move with the points' places (from a timed part's points they came up to 12 % off at tt and moved
-jitter_rms_s from 261.80 to 259.57 fs). tests/test_blocks_clock.py has the two decks, the handover state, the timed
-edge and the chains with their run-ins.
+line_delays runs each code from rest in two parts: a run-in at a largest step of RUNIN_STEP = 4 ps to the
+handover (handover_time: the last whole ps at least HANDOVER = 107 ps before the timed ck edge), which writes
+every vector (wrdata all; the file is read for its last point, read_line_state, and removed: the timed deck's .ic
+lines hold it), then the timed part at the kit's 1 ps trapezoid from there, every node but the sources' set by .ic
+to the run-in's end, stopped TRIM_AFTER after the code before's edge as before and timed on the same edge
+(timed_line_delay; the out edge picked by the run-in's first edge from rest). The probe codes 0 and 63 stay one run
+at 1 ps from rest: their nodes' slopes are difference quotients over two points each side of a crossing, which
+move with the points' places (from a timed part's points they came up to 12 % off at tt and moved jitter_rms_s
+from 261.80 to 259.57 fs). tests/test_blocks_clock.py has the two decks, the handover on a whole ps, the handover
+state, the timed edge and the chains with their run-ins.
 
 measure_clock alone, two chains side by side, on the corner's header as signoff writes it and the cells clk_rx,
-clk_delay and clk_div2quad, before (the work tree of 0acd8df) and after (of 5f6dd17), run one after the other on
-the shared machine (load 4 to 7 of 8 cores):
+clk_delay and clk_div2quad, before (the work tree of 0acd8df) and after (of d4b247b), on the shared machine (load
+3 to 7 of 8 cores; before and after of a corner run about 20 to 30 minutes apart, so their seconds compare less
+well than their iterations):
 
-| measure_clock | tt_0p70V_25C before / after | ss_0p665V_100C before / after |
-|---|---|---|
-| CPU s, all | 325.3 / 230.5 | 254.8 / 183.2 |
-| the lines, CPU s (of which the run-ins) | 295.2 / 193.6 (89.4) | 228.2 / 159.8 (72.4) |
-| the lines, Newton iterations | 134364 / 93532 | 134832 / 95609 |
-| wall s | 182 / 140 | 141 / 106 |
-| largest path-delay difference (64 codes) | 0.0204 ps (code 28) | 0.0365 ps (code 31) |
-| range, largest / smallest step | 99.5952 / 1.8984 / 0.7511 -> 99.5952 / 1.8940 / 0.7357 ps | 125.0600 / 2.4391 / 1.4910 -> 125.0600 / 2.4371 / 1.4939 ps |
-| jitter_rms_s (codes 0 / 63), probe slopes, phase errors, divider parity, codes run again | the same (145.5511 / 261.7964 fs; none) | the same (221.6828 / 415.2922 fs; none) |
+| measure_clock | tt_0p70V_25C before / after | ss_0p665V_100C before / after | ff_0p735V_0C before / after |
+|---|---|---|---|
+| the lines, Newton iterations | 134364 / 92065 (68.5 %) | 134832 / 94223 (69.9 %) | 136523 / 92372 (67.7 %) |
+| the lines, CPU s | 295.2 / 186.9 | 228.2 / 196.6 | 318.8 / 210.0 |
+| measure_clock, CPU s / wall s | 325.3 / 215.7, 182 / 128 | 254.8 / 221.2, 141 / 128 | 359.0 / 236.1, 210 / 136 |
+| largest path-delay difference (64 codes) | 0.0104 ps (code 62) | 0.0127 ps (code 31) | 0.0149 ps (code 43) |
+| range; largest, smallest step (ps) | 99.5952; 1.8984, 0.7511 -> 1.8980, 0.7554 | 125.0600; 2.4391, 1.4910 -> 2.4393, 1.4907 | 84.4246; 1.5937, 0.6681 -> 1.5943, 0.6753 |
+| jitter_rms_s (codes 0 / 63) | 145.5511 / 261.7964 fs, the same | 221.6828 / 415.2922 fs, the same | 124.9175 / 210.0612 fs, the same |
+| the probe codes' slopes, phase errors, divider parity, codes run again | the same (none run again) | the same | the same |
 
-An earlier run of the same before at tt took 289.6 CPU s: the machine's load moves the seconds, the iterations
-not. The lines are 66 to 70 % of their CPU before, not under half: of the run's time points from rest only those
-of the run-in get coarser, and the 1 ps part from the handover through the timed edge (about 0.3 to 0.45 of a run)
-is left as it was. Over CI (the lines about 70 CPU minutes in eight block stages) that is about 20 to 24 CPU minutes,
-an estimate from these runs (no whole CI run made).
+The seconds move with the machine's load more than with the change: ss again, before and after one right after
+the other (the same work trees) took 207.3 / 199.9 CPU s for the lines (230.8 / 230.0 for measure_clock, 133 /
+133 s of wall) at the same iterations as above, the after run at 2.0 to 2.3 ms a Newton iteration against the
+before run's 1.5. One code alone, one process at a time, before and after in turn three times (ss, the decks of
+those runs): code 5 5.45 / 5.30 / 4.99 s from rest against 3.98 / 3.22 / 3.51 s for run-in and timed part, code 40
+6.21 / 4.69 / 3.94 against 3.75 / 3.46 / 3.16 s. The count that does not move with the load is the iterations'
+(68 to 70 %); each code now starts two ngspice processes instead of one, each reading the kit and the deck, so
+the CPU should come to a little over 0.7 of before.
+
+The lines take about 0.68 to 0.70 of their iterations of before, not under half: only the run-in's points get
+coarser, and the 1 ps part from the handover through the timed edge (107 ps + the delay + 25 ps, 0.35 to 0.55 of
+a run) is left as it was. Over CI (the lines about 70 CPU minutes in eight block stages) that is about 17 to 21
+CPU minutes, an estimate from these runs (no whole CI run made).
 
 ## Still open
 - The delays are those of a line four edges from rest, 0.3 to 1.1 ps slower at ss (0.25 to 0.76 at tt) than a
@@ -111,3 +133,9 @@ an estimate from these runs (no whole CI run made).
   the lane in docs/failures/model-clock-line-from-rest.md (0.5 ps at ss code 41, 2.3 ps at ss code 53 with
   wload = 2) has that sign; a settled line (item 4, about a third of a run of now a code where one bit changes,
   but longer after a bit's first change) would move the figures, and was not compared with a lane.
+- The handover on a whole ps relies on the runs from rest stepping at exactly 1 ps after their first points (seen
+  in every run of the 64 codes at tt, ss and ff: one shorter step, the last); a run whose step control cut a step
+  before the handover would lose it, and its delay would move by up to the 0.05 ps of the crossings' sampling. The
+  same sampling is a resolution of the delays themselves: a change that moves a run's points (another replay start,
+  another stop rule before the edge) can move them by that much.
+- Not run with wload = 2 (the wire-load study) nor in a whole block stage or CI run.
