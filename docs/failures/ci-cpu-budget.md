@@ -37,6 +37,10 @@ whole PRBS7 periods; the edge tails ran at the kit's 1 ps everywhere, although o
 | the CTLE fault (tests/faults/rx_ctle_degeneration_decimal.patch) caught at the CTLE's own bench by the project's row ctle_boost_7ghz (rx_ctle's gain at 7 GHz less its DC gain, at least 5 dB, every corner) instead of by subeye_width, which reran bench blocks' whole block stage at ss | the fault's rerun: bench blocks at ss (18.8 CPU minutes in CI's run of 0acd8df) -> rx_ctle at three corners (about 45 CPU s); the spec check gains the row's three rx_ctle runs (about 45 CPU s) | no figure of a row moves; the bench's peak frequency is now the sweep point at the largest gain (so that a response without a peak gives a figure, not a failed measure): 7.106 / 5.910 / 8.544 GHz at tt / ss / ff (signoff sim rx_ctle of 968f112) against the slope's zero crossing 7.18 / 5.87 GHz before; with the patch the row reads 0.06 / -0.18 / -0.45 dB at tt / ss / ff on a patched copy (`signoff run --only =spec --items=ctle_boost_7ghz`: missed at all three), against 6.07 / 5.74 / 5.51 dB without | yes |
 | the delay bench as a command bench (benches/run_delay.py): benches/delay.sp in parts side by side, at most one ngspice process a CPU (two parts on two CPUs, four from four on); each code's out edge followed down the chain from its own ck edge; stops 12 ps (was 30) after the code before's edge (docs/failures/delay-bench-cpu.md) | time points 63199 -> 62065 / 62348 / 62571 (one / two / four parts); CPU the same within the machine's noise (452 against 463 CPU s side by side at ss; the fault's 440 against 430); wall alone at ss 459 -> 282 s on two CPUs, about 110 s (the live part) with four parts | nothing: every printed figure, all 64 delays and the live ck0 periods the same at ss, with the planted fault and with wload = 2 | yes |
 | the delay bench's codes as a chain of live code changes (each code from the code before's running state; or stop, alter and resume) | more, not less: through the code drivers' ramps the delay is still 2.04 ps off 3.15 ns after a change, against 0.7 ns a code from rest | each code's figure is the 4th ck edge from rest, and the line still settles there: code 31 reads 159.33 ps on it and 158.58 ps once running, so every delay would move by more than 0.05 ps | no |
+| the clock lines from rest in two parts: a run-in at a 4 ps largest step to the last whole ps at least 107 ps before the timed edge, then the edge at the kit's 1 ps from every node there (.ic); the probe codes 0 and 63 one run as before (docs/failures/clock-lines-warm-start-cpu.md) | the lines' Newton iterations 68 to 70 % of before at tt / ss / ff; their CPU 295 / 228 / 319 -> 187 / 197 / 210 s (measure_clock alone, on a shared machine); about 17 to 21 of CI's 70 CPU minutes (an estimate) | path delays at most 0.0104 / 0.0127 / 0.0149 ps from before (codes 62, 31, 43); jitter_rms_s, the probe codes' slopes, the phase errors, the divider's parity and the range the same | yes |
+| the clock lines from a warm start (the code before's running state, or live code changes in one transient) | about 0.3 of a run a code (a prototype at ss, codes 24 to 35) | the 4th edge from rest is not a settled line: delays 0.3 to 1.1 ps lower at ss, and 3.6 ps higher where a bit first turns on | no: it changes what is measured |
+| the clock lines restarted from a neighbouring code's state, or split into two sections of the line | 0.35 to 0.55 of a run | 0.01 to 0.90 ps; the sections' delays do not add (1.11 ps) | no |
+| the clock lines' operating point from the code before's solution (.nodeset), a looser reltol or vntol, KLU | nothing measurable | - | no |
 | job counts from the cores that the process may use (blocks/common.py cores(): os.sched_getaffinity; IPAM_JOBS's default, the mismatch bench's jobs, the delay bench's parts, make wireloads), never os.cpu_count() | under `taskset -c 0,1` the block stage ran min(4, 8) = 4 parts at once on 2 cores | nothing (the same simulations) | yes |
 
 With all of these (the clock lines' change among them), blocks alone at ss_0p665V_100C took 12.4 CPU minutes (8.0
