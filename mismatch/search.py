@@ -4,7 +4,8 @@ CTLE operating points, the runner that runs them and adds up their CPU, and the 
 Slicer decks (ngspice, the corner's header): a 3.5 GHz clock of 15 ps ramps through 100 ohm, each slicer loaded by
 a flop input on q and qb (an inverter each, its output with a local net's wire), the kit's 1 ps maximum step (see
 MAX_STEP); inputs from a 1 kohm / 6 fF source (the CTLE's output), references either through 36 kohm / 30 fF (the
-DAC's output) from bench sources or straight from a mismatched DAC at its codes.
+DAC's output) from bench sources or straight from a mismatched DAC at its codes. Every deck includes the corner's
+header and the files of the subcircuits it instantiates only (mismatch/cells.py).
 """
 import concurrent.futures
 import os
@@ -68,7 +69,8 @@ DACS_PER_DECK = 1
 # One slicer a deck. A deck of several slicers steps at the union of their regenerations: the same fine ramps
 # (16 decisions, 1 ps) cost 3.1 CPU s for one slicer, 3.5 s a slicer in decks of 3, 4.2 in decks of 6, 4.7 in
 # decks of 12 and 5.3 in decks of 24 (ss_0p665V_100C, one process at a time, the best of three), with the same
-# decisions.
+# decisions. A deck's fixed cost, once it includes its own subcircuits only, is about 0.01 CPU s: nothing for a
+# group to share (docs/failures/mismatch-bench-cpu.md).
 CASES_PER_DECK = 1
 # The coarse ramp is left out where the prediction is close: at a reference within COARSE_SKIP_V of zero (the
 # reference pair near balance, where SENSITIVITY was measured), the offset missed the prediction by 1.4 mV rms
