@@ -41,6 +41,9 @@ whole PRBS7 periods; the edge tails ran at the kit's 1 ps everywhere, although o
 | the clock lines from a warm start (the code before's running state, or live code changes in one transient) | about 0.3 of a run a code (a prototype at ss, codes 24 to 35) | the 4th edge from rest is not a settled line: delays 0.3 to 1.1 ps lower at ss, and 3.6 ps higher where a bit first turns on | no: it changes what is measured |
 | the clock lines restarted from a neighbouring code's state, or split into two sections of the line | 0.35 to 0.55 of a run | 0.01 to 0.90 ps; the sections' delays do not add (1.11 ps) | no |
 | the clock lines' operating point from the code before's solution (.nodeset), a looser reltol or vntol, KLU | nothing measurable | - | no |
+| the mismatch bench's decks include only the subcircuits that each instantiates (mismatch/cells.py: one file a subcircuit, cut out of signoff's netlist and the mismatched copies), not the whole netlist and the 2.37 MB of copies (docs/failures/mismatch-bench-cpu.md) | about 0.13 CPU s a deck over 1524 decks, about 3.3 CPU minutes (paired runs of 80 decks); the whole bench alone at ss 62.9 -> 58.0 CPU minutes on the shared machine (its untouched nominal link moved by 61 s between the two runs) | nothing: 91 of 91 printed figures, every value of mismatch.json and all 13130 deck values the same | yes |
+| the mismatch bench's ZQ decision decks with blocks/zq.py's windowed step (2 ps around the two clock edges, up to 20 ps between) | 71 decks 99.1 -> 61 to 64 CPU s | 4 of 71 decisions (each within a grid step of its flip): offsets by 0.5 mV | no |
+| more slicers a mismatch deck | none: once a deck parses only its own subcircuits its fixed cost is about 0.01 CPU s, and a deck of several slicers steps at the union of their regenerations (3.1 CPU s a slicer alone, 3.5 in decks of 3, 4.2 in decks of 6) | - | no |
 | job counts from the cores that the process may use (blocks/common.py cores(): os.sched_getaffinity; IPAM_JOBS's default, the mismatch bench's jobs, the delay bench's parts, make wireloads), never os.cpu_count() | under `taskset -c 0,1` the block stage ran min(4, 8) = 4 parts at once on 2 cores | nothing (the same simulations) | yes |
 
 With all of these (the clock lines' change among them), blocks alone at ss_0p665V_100C took 12.4 CPU minutes (8.0
