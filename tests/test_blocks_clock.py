@@ -27,6 +27,14 @@ def synthetic_clock(t, first, period, vdd=0.7, tau=3e-12):
     return vdd / 2 * (1 + np.tanh(np.sin(2 * np.pi * (t - first) / period) / 0.3))
 
 
+def _square(t, edges, w, vdd, T):
+    """A clock on t that rises at each of edges and falls half a period T later (edges of width w, 0 to vdd)."""
+    v = np.zeros_like(t)
+    for e in edges:
+        v += np.tanh((t - e) / w) - np.tanh((t - e - T / 2) / w)
+    return vdd / 2 * np.clip(v, 0, 2)
+
+
 def test_line_delays_replay_and_missing_edge():
     vdd = 0.7
     T = C.T7
@@ -34,11 +42,7 @@ def test_line_delays_replay_and_missing_edge():
     r = 20e-12 + T * np.arange(C.REPLAY_EDGE)            # ck's rising edges, the timed one last
 
     def square(edges, w):
-        """A clock that rises at each of edges and falls half a period later."""
-        v = np.zeros_like(t)
-        for e in edges:
-            v += np.tanh((t - e) / w) - np.tanh((t - e - T / 2) / w)
-        return vdd / 2 * np.clip(v, 0, 2)
+        return _square(t, edges, w, vdd, T)
 
     ck = square(r, 4e-12)
     # lines whose first edge from rest is slower than their running edges (as a loaded node that starts a running
@@ -601,10 +605,7 @@ def test_timed_line_delay_finds_the_timed_edge():
     edges = R_at + T * np.arange(-3, 3)
 
     def square(es, w):
-        v = np.zeros_like(t)
-        for e in es:
-            v += np.tanh((t - e) / w) - np.tanh((t - e - T / 2) / w)
-        return vdd / 2 * np.clip(v, 0, 2)
+        return _square(t, es, w, vdd, T)
     ck = square(edges, 4e-12)
     for d_run, d_rest in ((60.2e-12, 61.5e-12), (199.8e-12, 209.2e-12)):
         o = square(edges + d_run, 5e-12)
