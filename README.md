@@ -42,12 +42,15 @@ by a search over the symbol sequence and a statistical eye by a four-state recur
 1e-12 are estimates that assume 0.6 ps rms random jitter on each of two paths, the delay line's jitter from .noise
 and 1 mV rms input noise) or the **logic** (rtl/ in Icarus). Every code was found by the logic trained on the
 model of that corner (docs/training.md); none is picked by hand. Unless a row says otherwise the run is the
-sign-off run of `.ci/run` on a clean clone of 2026-12-20 of commit 36c6afa (CI's run below), whose benches ran
-the three corners side by side. Where a figure moved by more than 5 % against CI's run of 8480838 (two README
-versions back), the old one follows an arrow: they moved with the reference DAC's seventh bit (half the step, the
-same range: docs/failures/subeye-width-dac-step.md), which also renumbers every DAC code; against CI's run of
-ffa50dd (the last README) the codes and the transistor figures of the blocks are the same, and the lane's moved
-where it now runs one PRBS7 period at tt and ff (marked `<-` with ffa50dd's figure).
+sign-off run of `.ci/run` on a clean clone of 2026-12-20 of commit a0d68a5 under `taskset -c 0,1` (CI's run on 2
+cores below; signoff then runs two benches at a time). Every code and every row's figure of that run is the same,
+to the digits printed, as in CI's run of 36c6afa on 8 cores, which this table carried before: the cuts of CPU since
+then (docs/failures/ci-cpu-budget.md) moved the clock path's 64 delays by at most 0.015 ps and nothing that a row
+reads. Where a figure moved by more than 5 % against CI's run of 8480838 (three README versions back), the old one
+follows an arrow: they moved with the reference DAC's seventh bit (half the step, the same range:
+docs/failures/subeye-width-dac-step.md), which also renumbers every DAC code; against CI's run of ffa50dd the
+codes and the transistor figures of the blocks are the same, and the lane's moved where it now runs one PRBS7
+period at tt and ff (marked `<-` with ffa50dd's figure).
 
 Codes that the logic found (bench `blocks` of that run; the lane's training at the same corner finds the same):
 
@@ -74,11 +77,11 @@ Codes that the logic found (bench `blocks` of that run; the lane's training at t
 | the same at tt and ff, over one PRBS7 period (each slicer about 34 symbols, against about 64 over two: a kinder worst; no binding row reads it) | 43.4 mV (45.7 / 43.4 / 48.7), 26.8 / 16.4 ps (over two periods in CI's run of ffa50dd 42.3); 49.6 mV (51.3 / 49.6 / 54.0) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (tt) |
 | model against the lane, sub-eye by sub-eye at the lane's own instants and symbols (each segment's own pattern and start) | 13.4 % / 14.5 % (ss); tt 6.7 % <- 8.4 / 6.1 %, ff 13.2 % <- 10.6 / 2.5 % | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
 | energy per bit | 0.166 pJ/bit (ss 0.148, ff 0.189; by block in docs/datasheet.md) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the compared symbols |
-| CPU per simulated bit (start-up included) | 3.49 s (ss 3.22, ff 3.71) | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which grows with what shares the machine (docs/failures/lane-time-step.md) | tt_0p70V_25C | CI, lane, the three corners and the other benches side by side on 8 cores |
+| CPU per simulated bit (start-up included) | 2.28 s (ss 2.20, ff 2.42) <- 3.49 (ss 3.22, ff 3.71) in CI's run of 36c6afa on 8 cores, the same decks | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which grows with what shares the machine (docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 2 cores, lane, two benches at a time |
 | delay line range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay |
 | every row with the estimated wire loads doubled | the study of 1594bf3 (docs/wire-loads.md); not rerun with the junction terms, the edge model and the 7-bit DAC | each row's | | | `make wireloads` of 1594bf3 |
 | channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
-| CTLE DC gain, peaking at 7 GHz (peak) | -2.96 dB, 6.07 dB (7.18 GHz) | | transistors | tt_0p70V_25C | signoff sim rx_ctle of eb4dda1 |
+| CTLE boost at 7 GHz (gain at 7 GHz less DC gain; the project's own row ctle_boost_7ghz, not the specification's) | 5.74 dB (tt 6.07, ff 5.51); DC gain -3.14 dB, the gain's peak at 5.91 GHz (tt -2.96 dB, 7.11 GHz) | >= 5 dB (the project's) | transistors | ss_0p665V_100C | CI, rx_ctle |
 
 The energy counts the slice's own supplies, the TX clock buffer (tx_clkbuf) among them; the forwarded clock's line
 driver and terminations are printed apart (energy_fwd_clock_pj_per_bit) and are not the slice's. The eye, the
@@ -94,19 +97,22 @@ the project's benches at the typical, slow and fast corners and holds each figur
 limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, included by signoff/ipamdqslice.toml).
 Only a last line of `SIGNOFF PASS` is signed off. Today's verdict is **SIGNOFF OPEN**: every row that is not met
 and every block, bench and fault of the specification not built yet stands in signoff/pending, which CI prints.
-CI's run on a clean clone of commit 36c6afa (2026-12-20, 8 cores; for part of it one Icarus or pytest process of
-other work shared the machine) gave the figures above and ended SIGNOFF OPEN, exit 0: lock passed; the spec check
-passed 20 of 23 items in 2736 s, the three open being the flow's rows, which stand in pending, and every row at every
-corner had its value (CI now fails on a row that a run left without one); the faults check caught all four planted
-faults in 656 s (the logic's thermometer decode, the ZQ comparator's crossed taps: zout_max out of range, the
-CTLE's degeneration: the sub-eye width closed, the delay line's weights). CI took **3538 s (59 minutes) on 8 cores,
-343.4 CPU minutes** (CI's run of ffa50dd: 3303 s, 326.7), against an aim of 30 minutes and at most 45, and a budget
-of about 150 CPU minutes: a 2-core machine would take about three hours. The spec check is bound by CPU (about 7
-of the 8 cores busy throughout): the eight block stages (benches blocks and lane at three corners, the mismatch
-bench's nominal link, the CTLE fault's rerun; 15 to 20 CPU minutes each on the loaded machine), the three lane
-transients (20 to 45 CPU minutes) and the mismatch bench (98 CPU minutes) are most of it, and the measured CPU of
-the same work grows with the load (the mismatch bench: 85 CPU minutes in the run of ffa50dd, 98 in this one, with
-the same code). What was cut, what was tried and left, and what is still open is in docs/failures/ci-cpu-budget.md.
+CI's run on a clean clone of commit a0d68a5 under `taskset -c 0,1` (2026-12-20, as a machine of 2 cores: nproc
+and every job count said 2, signoff ran two benches at a time; ../shared beside it, an empty HOME, CI=true, nothing
+else running on those two cores) gave the figures above and ended SIGNOFF OPEN, exit 0: lock passed; the spec check
+passed 21 of 24 items in 5378 s, the three open being the flow's rows, which stand in pending, and every row at every
+corner had its value; the faults check caught all four planted faults in 230 s (the logic's thermometer decode, the
+ZQ comparator's crossed taps: zout_max out of range, the CTLE's degeneration: its boost at 7 GHz under the
+project's row ctle_boost_7ghz, the delay line's weights). **CI took 5685 s (95 minutes) on 2 cores, 186.5
+CPU-minutes**, against at most 100 minutes and 180 CPU-minutes there. Each bench on the 2 cores (wall from its run
+folder, beside one other bench; CPU as the bench prints it): lane tt / ss / ff 31.7 / 32.9 / 29.7 minutes (block
+stage parts 534 / 537 / 544 CPU s, the transient 804 / 1831 / 850 CPU s, 2.2 to 2.4 CPU s a bit), blocks tt / ss /
+ff 7.3 / 10.4 / 6.9 minutes (parts 481 / 536 / 485 CPU s), mismatch 28.3 minutes (2972 CPU s: nominal link 457, ZQ
+part 520, the slicers' stages about 1960), delay 7.4 minutes (432 CPU s, two parts), logic 2.6, rx_ctle 0.2 to 0.4
+at each corner. The work before the cuts took 343.4 CPU minutes in CI's run of 36c6afa on 8 cores; with every
+core busy the measured CPU of the same decks is about 1.5 times that on two (the lane's transient, unchanged, 3.2 to
+3.7 CPU s a bit there against 2.2 to 2.4 here).
+What was cut, what was tried and left, and what is still open is in docs/failures/ci-cpu-budget.md.
 
 ## Use
 

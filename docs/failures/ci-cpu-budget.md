@@ -56,33 +56,44 @@ A bench that finds its link unable to carry PAM4 at its codes (LinkNotPam4: the 
 before the four link benches start (the held levels are taken first, a few CPU seconds), which a fault of the ZQ
 path makes cheap.
 
+## Two cores: what CI costs now
+CI's run of a0d68a5 under `taskset -c 0,1` (a clean clone, ../shared beside it, an empty HOME, CI=true; nproc, every
+job count and signoff's own core count said 2, so signoff ran two benches at a time; nothing else ran on those two
+cores) ended SIGNOFF OPEN, exit 0, in **5685 s (94.8 minutes), 186.5 CPU-minutes**: make check and the set-up about
+77 s, the spec check 5378 s (21 of 24 items, the flow's three open), the faults 230 s (4 of 4 caught). Every row's
+figure and every code the same as in CI's run of 36c6afa (8 cores) to the digits printed. Against the limits of a
+2-core machine: the wall is met (at most 100 minutes), the CPU is not (at most 180: 6.5 over).
+
+Where it went (the benches' own printed CPU; wall from each run folder, each bench beside one other):
+
+| bench | wall on 2 cores (minutes) | CPU |
+|---|---|---|
+| lane tt / ss / ff | 31.7 / 32.9 / 29.7 | block stage parts 534 / 537 / 544 CPU s; transient (start-up included) 804 / 1831 / 850 CPU s, 2.28 / 2.20 / 2.42 CPU s a bit |
+| blocks tt / ss / ff | 7.3 / 10.4 / 6.9 | parts 481 / 536 / 485 CPU s |
+| mismatch ss | 28.3 | 2972 CPU s: nominal link 457, ZQ part 520, coarse 281, locating 384, first codes 918, adaptations 87, rounds 84, final 202, the rest about 40 |
+| delay ss | 7.4 | 432 CPU s (two parts side by side) |
+| logic; rx_ctle at three corners | 2.6; 0.2 to 0.4 each | - |
+| faults (four, two at a time) | 3.8 | the delay bench's rerun 346 CPU s (two parts, 187 s of wall) of it; the logic's 41 s, the ZQ comparator's 31 s (it stops at the held levels), the CTLE's 9 to 47 s a corner of wall |
+
+About 88 CPU minutes are the three lanes (58 their transients), 59 the six block stages of benches blocks and lane
+and 8 the mismatch bench's, 41 the mismatch bench's own decks, 13 the delay bench twice. The same decks cost about 1.5
+times as much CPU with all 8 cores busy (the lane's transient 3.2 to 3.7 CPU s a bit in CI's run of 36c6afa against
+2.2 to 2.4 here): the 343 CPU minutes of that run, with the cuts above, would have been about 230 on two cores.
+
 ## Still open
-CI's run of 36c6afa (a clean clone, 8 cores, with every change of the table kept; one Icarus or pytest process of
-other work shared the machine for part of it) took 3538 s and 343.4 CPU minutes: the spec check 2736 s, the
-faults 656 s. CI's run of 6575838, the same but bench blocks at niceness 10, took 3237 s and 335.6 CPU minutes,
-spec 2400 s, and bench blocks at ff_0p735V_0C passed its 40-minute time-out (a stretch row's value missing, which
-CI did not catch then; now it fails). So the wall did not come down: the spec check is bound by CPU, not by one
-bench's path (the load stayed at 7 to 8 of 8 cores until the lanes and the mismatch bench ended together), and
-what niceness does is choose which bench waits.
-
-Where the CPU of CI's run of 36c6afa went (the benches' own figures):
-| bench | CPU minutes |
-|---|---|
-| blocks, three corners (block stage, driver, model) | about 3 x 16 |
-| lane, three corners: block stage / transient | about 3 x 16 / 20.5 (tt), 44.6 (ss, two segments), 21.7 (ff) |
-| mismatch (nominal link 15, ZQ 17, slicers 64) | 98 |
-| delay, logic, make check | about 10, 3, 2 |
-| faults: the CTLE's blocks at ss, the delay bench, the ZQ comparator's (stops at the held levels), the logic's | about 17, 10, 1, 3 |
-
-The measured CPU of the same work grows with the load: the mismatch bench took 85 CPU minutes in CI's run of
-ffa50dd and 98 in this one with the same code; the clock part 354 CPU s alone at ss and about 490 in CI. What would
-cut it and is not done:
-- the block stage is paid eight times because benches share no results: its two largest parts are the edge run (a
-  single transient of about 330 CPU s in CI) and the clock lines (64 runs, about 490 CPU s in CI);
-- the mismatch bench's slicer decks (the windowed step of the table: about 8 CPU minutes by the counts), and its
-  slicer stages as a whole, which the slicer's offset trim will change;
-- the faults check is set by the delay bench's single deck (about 10 minutes of wall at ss, one ngspice process):
-  its 64 codes and its live schedule in decks side by side would cut it to that of the CTLE fault's block stage
-  (about 7 minutes);
-- the lane's transient is device evaluation (about 3000 BSIM-CMG devices): the DACs' 336 static code devices and
-  the driver's code buffers are a tenth of them.
+- 6.5 CPU minutes over 180 on two cores. Not done, each with what it would cut: the delay bench's codes with the
+  clock lines' run-in (the sweep's 64 codes from rest are about 70 % of its 432 CPU s; the lines' run-in took 30 % of
+  their iterations at 0.015 ps, about 2 CPU minutes a run, twice in CI); the faults in the order of their length (the
+  delay bench's rerun first, so that the short ones fill in beside it: wall only); the mismatch bench's fine ramps
+  (first codes and final, about 19 CPU minutes), which the slicer's offset trim will change; the lane at ss as one
+  run of 37 words instead of two segments of 26 (about 8.8 CPU minutes on two cores, but about 10 minutes more on
+  the 8-core machine's longest path).
+- The block stage is still paid seven times (benches blocks and lane at three corners, the mismatch bench's nominal
+  link), about 10 CPU minutes each on two cores, because benches share no results: its two largest parts are the
+  edge run (a single transient of about 230 CPU s) and the clock part (about 260 CPU s).
+- The lane's transient is device evaluation (about 3000 BSIM-CMG devices at the 2 ps Gear cap; 3 ps stopped,
+  docs/failures/lane-time-step.md).
+- The clock lines and the delay bench time a line on its 4th edge from rest, which is not a settled line (0.3 to
+  1.1 ps slower at ss than after ten periods, docs/failures/clock-lines-warm-start-cpu.md): a warm start would be
+  cheaper and nearer the lane's running clock, but it changes what is measured, so it waits for a check against the
+  lane.
