@@ -134,9 +134,10 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
   cores.
 - One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`;
   `signoff sim signoff/ipamdqslice.toml blocks --corner ss_0p665V_100C` for the calibrated driver and the model
-  (about 7 minutes alone, about 15 CPU minutes), `... logic` for the logic's cocotb bench (about 3 minutes),
+  (about 10 minutes of wall and CPU on 2 cores beside another bench in CI's run of a0d68a5), `... logic` for the logic's cocotb bench (about 3 minutes),
   `... mismatch --corner ss_0p665V_100C` for the threshold error over the twelve slicers and the ZQ comparator's
-  mismatch (98 CPU minutes in CI's run of 36c6afa; MISMATCH_JOBS ngspice runs at once), `... delay --corner
+  mismatch (49.5 CPU minutes and 28 minutes of wall in CI's run of a0d68a5 on 2 cores, 98 CPU minutes in CI's run
+  of 36c6afa on 8; MISMATCH_JOBS ngspice runs at once, by default half the cores, at least 2), `... delay --corner
   ss_0p665V_100C` for the forwarded-clock path's 64 codes and its live code changes (benches/run_delay.py: the
   deck's codes in parts side by side, one ngspice a core, at most four; docs/failures/delay-bench-cpu.md).
 - The block stage of `blocks` and `lane` (blocks/link.py measure_all_link) runs its four measurements (link, dac,
