@@ -77,7 +77,7 @@ Codes that the logic found (bench `blocks` of that run; the lane's training at t
 | the same at tt and ff, over one PRBS7 period (each slicer about 34 symbols, against about 64 over two: a kinder worst; no binding row reads it) | 43.4 mV (45.7 / 43.4 / 48.7), 26.8 / 16.4 ps (over two periods in CI's run of ffa50dd 42.3); 49.6 mV (51.3 / 49.6 / 54.0) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (tt) |
 | model against the lane, sub-eye by sub-eye at the lane's own instants and symbols (each segment's own pattern and start) | 13.4 % / 14.5 % (ss); tt 6.7 % <- 8.4 / 6.1 %, ff 13.2 % <- 10.6 / 2.5 % | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
 | energy per bit | 0.166 pJ/bit (ss 0.148, ff 0.189; by block in docs/datasheet.md) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the compared symbols |
-| CPU per simulated bit (start-up included) | 2.28 s (ss 2.20, ff 2.42) <- 3.49 (ss 3.22, ff 3.71) in CI's run of 36c6afa on 8 cores, the same decks | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which grows with what shares the machine (docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 2 cores, lane, two benches at a time |
+| CPU per simulated bit (start-up included) | 2.28 s (ss 2.20, ff 2.42) on 2 cores; 1.86 s (ss 1.70, ff 1.99) in CI's run of a0d68a5 on 8 cores; 3.49 (ss 3.22, ff 3.71) in CI's run of 36c6afa on 8 cores, the same decks with more processes than cores | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which grows with the processes that share a core (docs/failures/ci-cpu-budget.md, docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 2 cores and on 8, lane |
 | delay line range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay |
 | every row with the estimated wire loads doubled | the study of 1594bf3 (docs/wire-loads.md); not rerun with the junction terms, the edge model and the 7-bit DAC | each row's | | | `make wireloads` of 1594bf3 |
 | channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
@@ -109,9 +109,15 @@ folder, beside one other bench; CPU as the bench prints it): lane tt / ss / ff 3
 stage parts 534 / 537 / 544 CPU s, the transient 804 / 1831 / 850 CPU s, 2.2 to 2.4 CPU s a bit), blocks tt / ss /
 ff 7.3 / 10.4 / 6.9 minutes (parts 481 / 536 / 485 CPU s), mismatch 28.3 minutes (2972 CPU s: nominal link 457, ZQ
 part 520, the slicers' stages about 1960), delay 7.4 minutes (432 CPU s, two parts), logic 2.6, rx_ctle 0.2 to 0.4
-at each corner. The work before the cuts took 343.4 CPU minutes in CI's run of 36c6afa on 8 cores; with every
-core busy the measured CPU of the same decks is about 1.5 times that on two (the lane's transient, unchanged, 3.2 to
-3.7 CPU s a bit there against 2.2 to 2.4 here).
+at each corner. CI's run on a clean clone of the same commit on all 8 cores ended the same way, with every row's
+figure and every code the same: **1389 s (23 minutes) on 8 cores, 159.4 CPU-minutes** (the spec check 1225 s, the
+faults 104 s), against an aim of 30 minutes and at most 45; each bench there: lane tt / ss / ff 19.5 / 20.4 / 20.2
+minutes (the transient 1.86 / 1.70 / 1.99 CPU s a bit), blocks 8.6 to 8.9, mismatch 19.0 (2764 CPU s), delay 5.7
+(four parts), logic 1.6. The work before the cuts took 343.4 CPU minutes and 59 minutes in CI's run of 36c6afa on
+8 cores. The same decks cost more CPU where more processes run than there are cores: on 2 cores (two benches at
+once, each running two or three ngspice processes) the block stage's parts took 481 to 544 CPU s against 428 to
+446 on 8, the lane's transient 2.2 to 2.4 CPU s a bit against 1.7 to 2.0, and in CI's run of 36c6afa (the 8 cores
+oversubscribed about 1.5 times) 3.2 to 3.7.
 What was cut, what was tried and left, and what is still open is in docs/failures/ci-cpu-budget.md.
 
 ## Use

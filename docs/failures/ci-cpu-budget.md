@@ -56,7 +56,7 @@ A bench that finds its link unable to carry PAM4 at its codes (LinkNotPam4: the 
 before the four link benches start (the held levels are taken first, a few CPU seconds), which a fault of the ZQ
 path makes cheap.
 
-## Two cores: what CI costs now
+## What CI costs now, on 2 cores and on 8
 CI's run of a0d68a5 under `taskset -c 0,1` (a clean clone, ../shared beside it, an empty HOME, CI=true; nproc, every
 job count and signoff's own core count said 2, so signoff ran two benches at a time; nothing else ran on those two
 cores) ended SIGNOFF OPEN, exit 0, in **5685 s (94.8 minutes), 186.5 CPU-minutes**: make check and the set-up about
@@ -78,10 +78,26 @@ Where it went (the benches' own printed CPU; wall from each run folder, each ben
 About 88 CPU minutes are the three lanes (58 their transients), 59 the six block stages of benches blocks and lane
 and 8 the mismatch bench's, 41 the mismatch bench's own decks, 13 the delay bench twice. The same decks cost about 1.5
 times as much CPU with all 8 cores busy (the lane's transient 3.2 to 3.7 CPU s a bit in CI's run of 36c6afa against
-2.2 to 2.4 here): the 343 CPU minutes of that run, with the cuts above, would have been about 230 on two cores.
+2.2 to 2.4 here).
+
+CI's run of the same commit on all 8 cores (a clean clone, the same set-up) ended the same way, every figure and code
+the same: **1389 s (23.2 minutes), 159.4 CPU-minutes** (spec 1225 s, faults 104 s; the aim 30 minutes, at most 45).
+Each bench there: lane tt / ss / ff 19.5 / 20.4 / 20.2 minutes (block stage parts 430 / 432 / 429 CPU s; transient
+654 / 1416 / 702 CPU s, 1.86 / 1.70 / 1.99 CPU s a bit), blocks tt / ss / ff 8.9 / 8.6 / 8.7 (parts 446 / 431 /
+428 CPU s), mismatch 19.0 (2764 CPU s: nominal link 433, ZQ part 377), delay 5.7 (four parts, 415 CPU s), logic
+1.6. So the 2-core run's CPU is the larger one: the same decks cost 7 to 24 % more there (block parts 481 to 544
+against 428 to 446 CPU s, the lane's transient 2.2 to 2.4 against 1.7 to 2.0 CPU s a bit, the mismatch bench 2972
+against 2764 CPU s), where signoff's two benches at a time each run two or three ngspice processes, four to six on
+two cores; and CI's run of 36c6afa, whose 343 CPU minutes ran about 12 processes on 8 cores, read the lane at 3.2
+to 3.7 CPU s a bit. The CPU of a deck grows with the processes that take turns on a core (their working sets evict
+each other from the caches), not with the machine's size.
 
 ## Still open
-- 6.5 CPU minutes over 180 on two cores. Not done, each with what it would cut: the delay bench's codes with the
+- 6.5 CPU minutes over 180 on two cores. The largest lever the runs above show: job counts that put one process
+  on a core on two cores (the block stage's parts and the lane's segments one at a time, the mismatch bench's
+  jobs at 1 beside another bench) would bring the decks' CPU there toward the 8-core run's 159 CPU minutes, at
+  some cost in wall (a bench then leaves its core idle when it runs alone; the 2-core wall is 95 of 100 minutes):
+  not run. Not done either, each with what it would cut: the delay bench's codes with the
   clock lines' run-in (the sweep's 64 codes from rest are about 70 % of its 432 CPU s; the lines' run-in took 30 % of
   their iterations at 0.015 ps, about 2 CPU minutes a run, twice in CI); the faults in the order of their length (the
   delay bench's rerun first, so that the short ones fill in beside it: wall only); the mismatch bench's fine ramps
