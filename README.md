@@ -114,10 +114,10 @@ figure and every code the same: **1389 s (23 minutes) on 8 cores, 159.4 CPU-minu
 faults 104 s), against an aim of 30 minutes and at most 45; each bench there: lane tt / ss / ff 19.5 / 20.4 / 20.2
 minutes (the transient 1.86 / 1.70 / 1.99 CPU s a bit), blocks 8.6 to 8.9, mismatch 19.0 (2764 CPU s), delay 5.7
 (four parts), logic 1.6. The work before the cuts took 343.4 CPU minutes and 59 minutes in CI's run of 36c6afa on
-8 cores. The same decks cost more CPU where more processes run than there are cores: on 2 cores (two benches at
-once, each running two or three ngspice processes) the block stage's parts took 481 to 544 CPU s against 428 to
-446 on 8, the lane's transient 2.2 to 2.4 CPU s a bit against 1.7 to 2.0, and in CI's run of 36c6afa (the 8 cores
-oversubscribed about 1.5 times) 3.2 to 3.7.
+8 cores. The same decks cost more CPU where more processes take turns on a core (one deck alone on a core 6.83
+CPU s, three copies at once on it 10.02 s each; docs/failures/ci-cpu-budget.md): on 2 cores (two benches at once,
+each running two or three ngspice processes) the block stage's parts took 481 to 544 CPU s against 428 to 446 on
+8, the lane's transient 2.2 to 2.4 CPU s a bit against 1.7 to 2.0, and in CI's run of 36c6afa 3.2 to 3.7.
 What was cut, what was tried and left, and what is still open is in docs/failures/ci-cpu-budget.md.
 
 ## Use

@@ -89,12 +89,15 @@ Each bench there: lane tt / ss / ff 19.5 / 20.4 / 20.2 minutes (block stage part
 against 428 to 446 CPU s, the lane's transient 2.2 to 2.4 against 1.7 to 2.0 CPU s a bit, the mismatch bench 2972
 against 2764 CPU s), where signoff's two benches at a time each run two or three ngspice processes, four to six on
 two cores; and CI's run of 36c6afa, whose 343 CPU minutes ran about 12 processes on 8 cores, read the lane at 3.2
-to 3.7 CPU s a bit. The CPU of a deck grows with the processes that take turns on a core (their working sets evict
-each other from the caches), not with the machine's size.
+to 3.7 CPU s a bit. The CPU of a deck grows with the processes that take turns on a core, not with the machine's
+size. Measured on one deck alone (the edge tails' deck of the 8-core run's blocks at tt_0p70V_25C, ngspice on core
+3 by taskset, nothing else on that core): 6.83 CPU s alone, 10.02 CPU s each for three copies at once on the same
+core (+47 %, the same results): processes that take turns on a core evict each other's working sets from its
+caches.
 
 ## Still open
-- 6.5 CPU minutes over 180 on two cores. The largest lever the runs above show: job counts that put one process
-  on a core on two cores (the block stage's parts and the lane's segments one at a time, the mismatch bench's
+- 6.5 CPU minutes over 180 on two cores. The largest lever the runs above show (the deck above: +47 % at three
+  processes a core): job counts that put one process on a core on two cores (the block stage's parts and the lane's segments one at a time, the mismatch bench's
   jobs at 1 beside another bench) would bring the decks' CPU there toward the 8-core run's 159 CPU minutes, at
   some cost in wall (a bench then leaves its core idle when it runs alone; the 2-core wall is 95 of 100 minutes):
   not run. Not done either, each with what it would cut: the delay bench's codes with the
