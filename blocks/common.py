@@ -26,7 +26,7 @@ class LinkNotPam4(MeasureError):
 
 def cores():
     """The cores that this process may run on (its CPU affinity: 2 under `taskset -c 0,1`), which every job count
-    follows; os.cpu_count() would say the machine's count whatever the affinity."""
+    follows, rather than the machine's count of CPUs, which ignores the affinity."""
     return len(os.sched_getaffinity(0))
 
 
