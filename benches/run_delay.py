@@ -45,17 +45,11 @@ NUM = common.NUM
 
 
 def jobs_from_env(environ=None, cpus=None):
-    """How many ngspice processes at once: the CPUs this process may use (cpus: len(os.sched_getaffinity(0))), or
+    """How many ngspice processes at once: the CPUs this process may use (cpus: common.cores, its CPU affinity), or
     DELAY_JOBS when it is set and not empty and fewer; any other value than a whole number of 1 or more is an
     error."""
-    env = os.environ if environ is None else environ
-    n = len(os.sched_getaffinity(0)) if cpus is None else int(cpus)
-    v = env.get("DELAY_JOBS", "").strip()
-    if not v:
-        return n
-    if not re.fullmatch(r"\d+", v) or int(v) < 1:
-        raise common.SimError(f"DELAY_JOBS = {v!r}: want a whole number of processes, 1 or more")
-    return min(n, int(v))
+    n = common.cores() if cpus is None else int(cpus)
+    return min(n, common.env_jobs("DELAY_JOBS", n, environ))
 
 
 def plan_parts(jobs, n_codes=N_CODES, live_codes=LIVE_CODES):

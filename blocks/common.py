@@ -30,6 +30,18 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
+def env_jobs(var, default, environ=None):
+    """A job count from the environment variable var (a whole number of 1 or more, spaces around it allowed), or
+    default when it is unset or empty; any other value raises SimError."""
+    env = os.environ if environ is None else environ
+    v = env.get(var, "").strip()
+    if not v:
+        return int(default)
+    if not re.fullmatch(r"\d+", v) or int(v) < 1:
+        raise SimError(f"{var} = {v!r}: want a whole number, 1 or more")
+    return int(v)
+
+
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

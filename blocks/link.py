@@ -13,7 +13,6 @@ import functools
 import math
 import multiprocessing
 import os
-import re
 import sys
 import time
 from concurrent.futures.process import BrokenProcessPool
@@ -50,13 +49,7 @@ START_ORDER = ("clock", "link", "slicer", "dac")
 def jobs_from_env(environ=None):
     """How many parts run at once: IPAM_JOBS, or min(4, the cores this process may use: common.cores, its CPU
     affinity) when it is unset or empty; any other value than a whole number of 1 or more is an error."""
-    env = os.environ if environ is None else environ
-    v = env.get("IPAM_JOBS", "").strip()
-    if not v:
-        return min(4, common.cores())
-    if not re.fullmatch(r"\d+", v) or int(v) < 1:
-        raise common.SimError(f"IPAM_JOBS = {v!r}: want a whole number of workers, 1 or more")
-    return int(v)
+    return common.env_jobs("IPAM_JOBS", min(4, common.cores()), environ)
 
 
 def _timed(fn, args):

@@ -6,7 +6,7 @@ that signoff gave ($SIGNOFF_NETLIST: every .subckt block from its .subckt line t
 continuation lines as they are there), the mismatched copies as mismatch/draw.py writes them (the bench's
 mismatched_cells.sp). Before, each of the bench's decks (about 2000 in the row's case) included the whole netlist
 and the whole file of mismatched copies (2.4 MB with 20 seeds), whose parse cost about 0.2 CPU s a deck
-(docs/failures/mismatch-bench-cpu.md). WholeFiles includes the two files whole, as before.
+(docs/failures/mismatch-bench-cpu.md).
 """
 import os
 import re
@@ -117,12 +117,3 @@ class CellFiles:
             raise ValueError("a deck that instantiates no subcircuit")
         return [f".include {self.path(n)}" for n in self.closure(names)]
 
-
-class WholeFiles:
-    """The netlist and the mismatched copies included whole in every deck (the bench before CellFiles)."""
-
-    def __init__(self, netlist, mm_file):
-        self.netlist, self.mm_file = netlist, mm_file
-
-    def include_lines(self, names):
-        return [f".include {self.netlist}", f".include {self.mm_file}"]

@@ -87,7 +87,7 @@ ROOT = os.path.dirname(HERE)
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from blocks.common import MeasureError, SimError, cores, signoff_env  # noqa: E402
+from blocks.common import MeasureError, SimError, cores, env_jobs, signoff_env  # noqa: E402
 from mismatch import draw, search, targets, zq_part  # noqa: E402
 from mismatch.adapt import Adaptation, measure_effective  # noqa: E402
 from mismatch.cells import CellFiles  # noqa: E402
@@ -102,15 +102,12 @@ ROUNDS = 3
 def default_jobs(environ=None):
     """The bench's ngspice runs at once: MISMATCH_JOBS, or half the cores that the process may use (its CPU
     affinity, blocks/common.py cores; signoff runs the other benches beside it), at least 2, so that on a machine
-    of 2 cores the bench, which runs last, keeps both busy. Any other value than a whole number of 1 or more is an
-    error."""
-    env = os.environ if environ is None else environ
-    v = env.get("MISMATCH_JOBS", "").strip()
-    if not v:
-        return max(2, cores() // 2)
-    if not re.fullmatch(r"\d+", v) or int(v) < 1:
-        raise SystemExit(f"mismatch: MISMATCH_JOBS = {v!r}: want a whole number of runs, 1 or more")
-    return int(v)
+    of 2 cores the bench, which runs last, keeps both busy. Any other value than a whole number of 1 or more stops
+    the bench with the reason."""
+    try:
+        return env_jobs("MISMATCH_JOBS", max(2, cores() // 2), environ)
+    except SimError as exc:
+        raise SystemExit(f"mismatch: {exc}") from None
 
 
 def cpu_now():

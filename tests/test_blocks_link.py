@@ -158,3 +158,12 @@ def test_jobs_follow_affinity_not_cpu_count(monkeypatch):
     assert L.jobs_from_env({}) == 2
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(6)))
     assert L.jobs_from_env({}) == 4
+
+
+def test_env_jobs_one_parser():
+    assert common.env_jobs("X_JOBS", 3, {}) == 3
+    assert common.env_jobs("X_JOBS", 3, {"X_JOBS": "  "}) == 3
+    assert common.env_jobs("X_JOBS", 3, {"X_JOBS": " 5 "}) == 5
+    for bad in ("0", "-1", "1.5", "two", "3 4"):
+        with pytest.raises(common.SimError):
+            common.env_jobs("X_JOBS", 3, {"X_JOBS": bad})

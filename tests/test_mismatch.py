@@ -8,7 +8,7 @@ import pytest
 
 from blocks.common import SimError
 from mismatch import draw as D
-from mismatch.cells import WholeFiles
+from mismatch_stub import WholeFiles
 from mismatch import search as R
 from mismatch import targets as T
 from model import synthetic

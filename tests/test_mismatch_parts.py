@@ -10,7 +10,7 @@ import pytest
 from blocks.common import SimError
 from mismatch import adapt as A
 from mismatch import draw as D
-from mismatch.cells import WholeFiles
+from mismatch_stub import WholeFiles
 from mismatch import run as RUN
 from mismatch import search as S
 from mismatch import zq_part as Z
