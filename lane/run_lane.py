@@ -5,9 +5,9 @@ run(codes, header, netlist, d, vdd, corner) is what the block chain (blocks/run.
 training logic found on the model: it writes the decks, runs ngspice (the start-up operating points, then the
 transient), compares the recovered symbols with those sent at the latency of the timing plan, and returns the
 figures (and the eye's data for a plot). It raises LaneError when a simulation or a measurement fails. The PRBS7
-stream is sent as one or two segments (segments_for: two PRBS7 periods at the corner whose lane row binds a
-margin, one elsewhere), each a whole lane run with its own start-up in a folder of its own, run side by side;
-lane/analyse.py evaluate_segments compares every stream symbol once and pools the eye.
+stream is sent as segments (segments_for: two PRBS7 periods at the corner whose lane row binds a margin, one
+elsewhere, each now in one run), each a whole lane run with its own start-up in a folder of its own, run side by
+side; lane/analyse.py evaluate_segments compares every stream symbol once and pools the eye.
 
 main() is the same as a standalone run with the codes given as a JSON file (--codes-json, in the form run()
 takes); the header, netlist and run folder come from SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR or from
@@ -32,15 +32,16 @@ from measure.wrdata import read_wrdata, WaveformError   # noqa: E402
 # run side by side (analyse.evaluate_segments compares each stream symbol once, after each segment's run-in of 31
 # symbols, and pools the eye). A segment's first symbols carry its own start (the receiver's slow tail: symbols
 # within about 100 of a run's start differ from a long run's by up to 1.7 mV, docs/failures/lane-segments-
-# history.md), so a later segment starts early enough that its first compared symbol has at least 104 symbols of
-# the stream before it in its own run: then its samples are within 0.13 mV rms of one run's over the same symbols
-# (tt_0p70V_25C, 104 symbols of history), and the pooled worst sub-eye within 0.21 mV.
-# PERIODS_TWO: two PRBS7 periods (stream symbols 31 to 287, 257 compared, as one run of 37 words), so that each of
-# the four phases' slicers meets each pattern of the period about twice (about 64 symbols a slicer), as two
-# segments of 26 words: words 0..25 (compares 31 to 199) and 11..36 (compares 200 to 287, 112 symbols after its
-# first); 52 words against 37 (about 40 % more CPU) for 26 words of wall (0.70 of one run's).
+# history.md), so a later segment would have to start early enough that its first compared symbol has at least
+# HISTORY_MIN symbols of the stream before it in its own run (then its samples are within 0.13 mV rms of one run's
+# over the same symbols at tt_0p70V_25C, and the pooled worst sub-eye within 0.21 mV).
+# PERIODS_TWO: two PRBS7 periods (stream symbols 31 to 287, 257 compared), so that each of the four phases' slicers
+# meets each pattern of the period about twice (about 64 symbols a slicer), in one run of 37 words. Two segments
+# side by side (words 0..25 and 11..36) took 52 words against 37 for 26 words of wall: about 40 % more CPU for the
+# same symbols (docs/failures/ci-cpu-budget.md), where CI is bound by its CPU on a machine of two cores, not by the
+# lane's wall.
 # PERIODS_ONE: one PRBS7 period and ten symbols in one run of 22 words (137 compared, the rows ask 127).
-PERIODS_TWO = ((0, 26), (11, 26))
+PERIODS_TWO = ((0, 37),)
 PERIODS_ONE = ((0, 22),)
 # What a run of n words compares, as the lane's runs show it (analyse.RUN_IN received symbols less the latency of
 # 15 or 16 symbols; the last symbols' cursors near the run's end): local symbols 31 to 8 n - 9. HISTORY_MIN: the

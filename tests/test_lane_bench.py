@@ -467,11 +467,14 @@ def test_plan_segment_sends_the_stream_from_its_word():
 
 
 def test_segment_plans_cover_the_stream_with_history():
-    """Two periods in two segments compare what one run of 37 words compares (31 to 287), the second from at least
-    HISTORY_MIN symbols after its own start; one period compares at least 127."""
+    """Two periods compare stream symbols 31 to 287 (257) in one run of 37 words, as the two segments of 26 words
+    that they were, whose second began HISTORY_MIN or more symbols before its first compared one; one period
+    compares at least 127."""
     from lane import run_lane as R
-    two = R.segment_plan(R.PERIODS_TWO)
-    assert two[0][0] == 31 and two[-1][1] == R.segment_plan(((0, 37),))[0][1] == 287
+    (lo2, hi2, _), = R.segment_plan(R.PERIODS_TWO)
+    assert (lo2, hi2) == (31, 287) and hi2 - lo2 + 1 == 257
+    two = R.segment_plan(((0, 26), (11, 26)))
+    assert two[0][0] == 31 and two[-1][1] == 287
     assert all(b[0] == a[1] + 1 for a, b in zip(two, two[1:]))
     assert all(h >= R.HISTORY_MIN for _, _, h in two[1:])
     (lo, hi, _), = R.segment_plan(R.PERIODS_ONE)
