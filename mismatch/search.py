@@ -10,11 +10,10 @@ header and the files of the subcircuits it instantiates only (mismatch/cells.py)
 import concurrent.futures
 import os
 import re
-import subprocess
 
 import numpy as np
 
-from blocks.common import BAD_LOG, SimError, write_spiceinit
+from blocks.common import SimError, run_ngspice, write_spiceinit
 
 # The reference DAC's codes: every code range of the bench (pins, code ends, the nominal DAC's codes) follows these
 CODE_BITS = 7                 # rx_refdac's code width (model.params.DAC_BITS)
@@ -318,27 +317,6 @@ def ctle_deck(title, header, cells, subs, pads_v, vdd):
 
 
 # ---- running ---------------------------------------------------------------------------------------------------
-def run_ngspice(d, deck_file, log_file):
-    """ngspice -b deck_file in folder d; the CPU seconds of that process alone (os.wait4: decks run side by side,
-    so the children's total of resource.getrusage would count the others' too). Raises SimError on a failure
-    (its exit code, or a failure named in its log: blocks/common.py BAD_LOG)."""
-    with open(log_file, "w") as log:
-        proc = subprocess.Popen(["ngspice", "-b", deck_file], cwd=d, stdout=log, stderr=subprocess.STDOUT)
-        _, status, ru = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
-    cpu = ru.ru_utime + ru.ru_stime
-    text = open(log_file, errors="replace").read()
-    err = None
-    if proc.returncode != 0:
-        err = SimError(f"ngspice exited {proc.returncode}; see {log_file}")
-    elif BAD_LOG.search(text):
-        err = SimError(f"ngspice log says '{BAD_LOG.search(text).group(0)}'; see {log_file}")
-    if err is not None:
-        err.cpu = cpu
-        raise err
-    return cpu
-
-
 class Runner:
     """Runs decks in numbered folders under d, at most jobs at once, and adds up their CPU seconds."""
 
