@@ -1,9 +1,14 @@
-* clk_delay bench: codes 0, 1, 15, 16, 31, 32, 47, 48, 63 at 7 GHz
+* clk_delay bench: codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63 at 7 GHz
 * Source: complementary rail-to-rail 7 GHz clock, 15 ps ramps, each leg through 100 ohm (stands for clk_rx).
 * Load: the clock inputs of clk_div2quad on out and on outb, as a transistor replica: its two latches put
 * 2 + 2 NMOS clock fins and 2 + 2 PMOS clock fins on each clock net, an inverter of nfin 4/4.
 * Delay: input crossing of vdd/2 to output crossing of vdd/2, sixth rising edge (the line starts from a
 * defined low state, so output edge k belongs to input edge k at any code).
+* Carries: a binary-weighted line is least sure to be monotonic where a carry turns the low bits off and the next
+* bit on (code 2^k - 1 to 2^k: each bit's weight against the sum of the bits below it), so the bench takes each
+* such step of the six bits, 0 -> 1, 1 -> 2, 3 -> 4, 7 -> 8, 15 -> 16, 31 -> 32, and 47 -> 48 with the top
+* bit on; carry_step_min_ps is the smallest of them (the project's row clk_delay_carry_step: no carry lowers the
+* delay). The delay bench (benches/delay.sp) takes every step of the whole forwarded-clock path at its corner.
 * Swing: at code 63, min and max of each of the sixteen loaded nodes over the last 0.4 ns; swing_min_pct is
 * the smallest (max - min) / vdd of them (100 % = rail to rail; an edge too slow for the half period shows
 * as a node that no longer reaches a rail).
@@ -28,7 +33,7 @@ Nln1 lo1 out 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-
 Nlp2 lo2 outb vddl vddl pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Nln2 lo2 outb 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 .control
-compose codes values 0 1 15 16 31 32 47 48 63
+compose codes values 0 1 2 3 4 7 8 15 16 31 32 47 48 63
 let dly = codes*0
 let n = length(codes)
 let dworst = 50
@@ -85,11 +90,40 @@ while i < n
   let i = i + 1
 end
 let d0 = dly[0]
-let d31 = dly[4]
-let d32 = dly[5]
-let d63 = dly[8]
+let d31 = dly[9]
+let d32 = dly[10]
+let d63 = dly[13]
 let rng = d63 - d0
 let s3132 = d32 - d31
+* the carry steps: (1 - 0), (2 - 1), (4 - 3), (8 - 7), (16 - 15), (32 - 31), (48 - 47), as pairs of indices
+* (ngspice reads an index beyond a vector as its last element without a word: a pair beyond the delays measured
+* prints no figure, so that the row has none and fails)
+compose clo values 0 1 3 5 7 9 11
+let cmin = 1000
+let cok = 1
+let j = 0
+while j < length(clo)
+  let ia = clo[j]
+  if ia + 1 >= length(dly)
+    let cok = 0
+  end
+  if ia + 1 >= length(codes)
+    let cok = 0
+  end
+  let sc = dly[ia+1] - dly[ia]
+  let ca = codes[ia]
+  let cb = codes[ia+1]
+  echo "carry $&ca -> $&cb step $&sc ps"
+  if sc < cmin
+    let cmin = sc
+  end
+  let j = j + 1
+end
+if cok = 1
+  echo "carry_step_min_ps = $&cmin"
+else
+  echo "carry measurement: a carry pair lies beyond the delays measured; no carry_step_min_ps"
+end
 echo "delay_c0_ps = $&d0"
 echo "delay_c31_ps = $&d31"
 echo "delay_c32_ps = $&d32"
