@@ -42,10 +42,12 @@ by a search over the symbol sequence and a statistical eye by a four-state recur
 1e-12 are estimates that assume 0.6 ps rms random jitter on each of two paths, the delay line's jitter from .noise
 and 1 mV rms input noise) or the **logic** (rtl/ in Icarus). Every code was found by the logic trained on the
 model of that corner (docs/training.md); none is picked by hand. Unless a row says otherwise the run is the
-sign-off run of `.ci/run` on a clean clone of 2026-12-20 of commit a0d68a5 under `taskset -c 0,1` (CI's run on 2
-cores below; signoff then runs two benches at a time). Every code and every row's figure of that run is the same,
-to the digits printed, as in CI's run of 36c6afa on 8 cores, which this table carried before: the cuts of CPU since
-then (docs/failures/ci-cpu-budget.md) moved the clock path's 64 delays by at most 0.015 ps and nothing that a row
+sign-off run of `.ci/run` on a clean clone of 2026-12-20 of commit 9648620 under `taskset -c 0,1` (CI's run on 2
+cores below; signoff then runs two benches at a time; its run on 8 cores gave every figure and code the same). Every
+code and every row's figure of that run is the same as in CI's run of a0d68a5, which this table carried before, but
+for the model's width agreement at ss (14.48 -> 14.45 %: the lane at ss now runs its two periods in one run), and
+a0d68a5's were those of CI's run of 36c6afa to the digits printed: the cuts of CPU since then
+(docs/failures/ci-cpu-budget.md) moved the clock path's 64 delays by at most 0.015 ps and no other figure that a row
 reads. Where a figure moved by more than 5 % against CI's run of 8480838 (three README versions back), the old one
 follows an arrow: they moved with the reference DAC's seventh bit (half the step, the same range:
 docs/failures/subeye-width-dac-step.md), which also renumbers every DAC code; against CI's run of ffa50dd the
@@ -72,16 +74,17 @@ Codes that the logic found (bench `blocks` of that run; the lane's training at t
 | threshold error after adaptation, DAC step included, over all twelve slicers and four DACs, the CTLE's devices drawn too | 2.73 mV (seed 2, phase 3, high threshold) <- 4.79 mV | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds, 240 slicers |
 | slicer offset sigma / worst; CTLE output offset sigma; DAC step | 21.7 / 62.1 mV <- 23.3 / 65.4; 2.9 mV <- 3.2; 3.14 mV <- 6.33 | (printed) | transistors | ss_0p665V_100C | CI, mismatch |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / >= 6 / 0 | logic (Icarus 13, cocotb 2.1) on the synthetic model | | CI, logic |
-| symbols compared / symbol errors / bubbles / latency (timing plan's) | 257 / 0 / 0 / 15 symbols (tt 137 / 0 / 0 / 16 <- 257, ff 137 / 0 / 0 / 16 <- 257) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F; at ss two periods as two segments of 26 words side by side (832 bits simulated), at tt and ff one period in one run of 22 words (352 bits) (lane/run_lane.py, docs/failures/lane-segments-history.md) |
+| symbols compared / symbol errors / bubbles / latency (timing plan's) | 257 / 0 / 0 / 15 symbols (tt 137 / 0 / 0 / 16 <- 257, ff 137 / 0 / 0 / 16 <- 257) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F; at ss two periods in one run of 37 words (592 bits simulated), at tt and ff one period in one run of 22 words (352 bits) (lane/run_lane.py, docs/failures/lane-segments-history.md) |
 | worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 42.9 mV (45.2 / 42.9 / 50.5), 26.2 / 14.6 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane |
 | the same at tt and ff, over one PRBS7 period (each slicer about 34 symbols, against about 64 over two: a kinder worst; no binding row reads it) | 43.4 mV (45.7 / 43.4 / 48.7), 26.8 / 16.4 ps (over two periods in CI's run of ffa50dd 42.3); 49.6 mV (51.3 / 49.6 / 54.0) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (tt) |
-| model against the lane, sub-eye by sub-eye at the lane's own instants and symbols (each segment's own pattern and start) | 13.4 % / 14.5 % (ss); tt 6.7 % <- 8.4 / 6.1 %, ff 13.2 % <- 10.6 / 2.5 % | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
+| model against the lane, sub-eye by sub-eye at the lane's own instants and symbols (the run's own pattern and start) | 13.4 % / 14.5 % (ss); tt 6.7 / 6.1 %, ff 13.2 / 2.5 % | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
 | energy per bit | 0.166 pJ/bit (ss 0.148, ff 0.189; by block in docs/datasheet.md) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the compared symbols |
-| CPU per simulated bit (start-up included) | 2.28 s (ss 2.20, ff 2.42) on 2 cores; 1.86 s (ss 1.70, ff 1.99) in CI's run of a0d68a5 on 8 cores; 3.49 (ss 3.22, ff 3.71) in CI's run of 36c6afa on 8 cores, the same decks with more processes than cores | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which grows with the processes that share a core (docs/failures/ci-cpu-budget.md, docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 2 cores and on 8, lane |
+| CPU per simulated bit (start-up included) | 2.40 s (ss 2.25, ff 2.59) on 2 cores; 2.13 s (ss 1.85, ff 2.26) in CI's run of 9648620 on 8 cores; 3.49 (ss 3.22, ff 3.71) in CI's run of 36c6afa on 8 cores | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which moves by 15 to 30 % with the machine's load (docs/failures/ci-cpu-budget.md, docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 2 cores and on 8, lane |
 | delay line range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay |
 | every row with the estimated wire loads doubled | the study of 1594bf3 (docs/wire-loads.md); not rerun with the junction terms, the edge model and the 7-bit DAC | each row's | | | `make wireloads` of 1594bf3 |
 | channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
 | CTLE boost at 7 GHz (gain at 7 GHz less DC gain; the project's own row ctle_boost_7ghz, not the specification's) | 5.74 dB (tt 6.07, ff 5.51); DC gain -3.14 dB, the gain's peak at 5.91 GHz (tt -2.96 dB, 7.11 GHz) | >= 5 dB (the project's) | transistors | ss_0p665V_100C | CI, rx_ctle |
+| delay line's smallest step across a carry of its binary weights (0 -> 1, 1 -> 2, 3 -> 4, 7 -> 8, 15 -> 16, 31 -> 32, 47 -> 48; the project's own row clk_delay_carry_step, not the specification's) | 1.48 ps (1 -> 2; 7 -> 8 1.59 ps, 31 -> 32 1.52 ps) | >= 0 ps (the project's) | transistors | ss_0p665V_100C | CI, clk_delay |
 
 The energy counts the slice's own supplies, the TX clock buffer (tx_clkbuf) among them; the forwarded clock's line
 driver and terminations are printed apart (energy_fwd_clock_pj_per_bit) and are not the slice's. The eye, the
@@ -97,27 +100,30 @@ the project's benches at the typical, slow and fast corners and holds each figur
 limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, included by signoff/ipamdqslice.toml).
 Only a last line of `SIGNOFF PASS` is signed off. Today's verdict is **SIGNOFF OPEN**: every row that is not met
 and every block, bench and fault of the specification not built yet stands in signoff/pending, which CI prints.
-CI's run on a clean clone of commit a0d68a5 under `taskset -c 0,1` (2026-12-20, as a machine of 2 cores: nproc
+CI's run on a clean clone of commit 9648620 under `taskset -c 0,1` (2026-12-20, as a machine of 2 cores: nproc
 and every job count said 2, signoff ran two benches at a time; ../shared beside it, an empty HOME, CI=true, nothing
-else running on those two cores) gave the figures above and ended SIGNOFF OPEN, exit 0: lock passed; the spec check
-passed 21 of 24 items in 5378 s, the three open being the flow's rows, which stand in pending, and every row at every
-corner had its value; the faults check caught all four planted faults in 230 s (the logic's thermometer decode, the
+else running on the machine) gave the figures above and ended SIGNOFF OPEN, exit 0: lock passed; the spec check
+passed 22 of 25 items in 5324 s, the three open being the flow's rows, which stand in pending, and every row at every
+corner had its value; the faults check caught all four planted faults in 145 s (the logic's thermometer decode, the
 ZQ comparator's crossed taps: zout_max out of range, the CTLE's degeneration: its boost at 7 GHz under the
-project's row ctle_boost_7ghz, the delay line's weights). **CI took 5685 s (95 minutes) on 2 cores, 186.5
-CPU-minutes**, against at most 100 minutes and 180 CPU-minutes there. Each bench on the 2 cores (wall from its run
-folder, beside one other bench; CPU as the bench prints it): lane tt / ss / ff 31.7 / 32.9 / 29.7 minutes (block
-stage parts 534 / 537 / 544 CPU s, the transient 804 / 1831 / 850 CPU s, 2.2 to 2.4 CPU s a bit), blocks tt / ss /
-ff 7.3 / 10.4 / 6.9 minutes (parts 481 / 536 / 485 CPU s), mismatch 28.3 minutes (2972 CPU s: nominal link 457, ZQ
-part 520, the slicers' stages about 1960), delay 7.4 minutes (432 CPU s, two parts), logic 2.6, rx_ctle 0.2 to 0.4
-at each corner. CI's run on a clean clone of the same commit on all 8 cores ended the same way, with every row's
-figure and every code the same: **1389 s (23 minutes) on 8 cores, 159.4 CPU-minutes** (the spec check 1225 s, the
-faults 104 s), against an aim of 30 minutes and at most 45; each bench there: lane tt / ss / ff 19.5 / 20.4 / 20.2
-minutes (the transient 1.86 / 1.70 / 1.99 CPU s a bit), blocks 8.6 to 8.9, mismatch 19.0 (2764 CPU s), delay 5.7
-(four parts), logic 1.6. The work before the cuts took 343.4 CPU minutes and 59 minutes in CI's run of 36c6afa on
-8 cores. The same decks cost more CPU where more processes take turns on a core (one deck alone on a core 6.83
-CPU s, three copies at once on it 10.02 s each; docs/failures/ci-cpu-budget.md): on 2 cores (two benches at once,
-each running two or three ngspice processes) the block stage's parts took 481 to 544 CPU s against 428 to 446 on
-8, the lane's transient 2.2 to 2.4 CPU s a bit against 1.7 to 2.0, and in CI's run of 36c6afa 3.2 to 3.7.
+project's row ctle_boost_7ghz, the delay line's swapped weights: its carry step 7 -> 8 under the project's row
+clk_delay_carry_step). **CI took 5535 s (92 minutes) on 2 cores, 180.6 CPU-minutes**, against at most 100 minutes
+and 180 CPU-minutes there: the CPU is 0.6 over. Each bench on the 2 cores (wall from its run folder, beside one other
+bench; CPU as the bench prints it): lane tt / ss / ff 22.3 / 32.5 / 27.2 minutes (block stage parts 424 / 416 / 520
+CPU s, the transient 846 / 1332 / 912 CPU s, 2.25 to 2.59 CPU s a bit), blocks tt / ss / ff 8.9 / 7.7 / 9.1 minutes
+(parts 562 / 535 / 449 CPU s), mismatch 31.3 minutes (3354 CPU s: nominal link 570, ZQ part 449, the slicers'
+stages about 2200), delay 8.0 minutes (465 CPU s, two parts), logic 3.9, rx_ctle 0.3 at each corner, clk_delay 2.4.
+CI's run on a clean clone of the same commit on all 8 cores ended the same way, with every row's figure and every
+code the same: **1802 s (30 minutes) on 8 cores, 165.6 CPU-minutes** (the spec check 1620 s, the faults 101 s),
+against an aim of 30 minutes and at most 45; each bench there: lane tt / ss / ff 21.5 / 27.0 / 22.1 minutes (the
+transient 750 / 1096 / 796 CPU s, 2.13 / 1.85 / 2.26 CPU s a bit), blocks 9.0 to 9.2, mismatch 21.2 (3223 CPU s),
+delay 5.7 (four parts), logic 2.0. Against CI's run of a0d68a5 (186.5 CPU-minutes and 95 minutes on 2 cores, 159.4
+and 23 minutes on 8), the lane at ss runs its two periods as one run of 37 words instead of two segments of 26 (1831
+-> 1332 CPU s of transient on 2 cores; its rows' figures the same but the width agreement's) and the delay line's planted fault is caught at
+its own short bench instead of by rerunning the delay bench, about 10 CPU-minutes of work less; the same decks cost
+15 to 30 % more or less with when they run (the block stage's parts 416 to 563 CPU s within the one 2-core run, the
+mismatch bench's own decks 2497 CPU s against 2219 in a0d68a5's), which took the rest. The work before the cuts took
+343.4 CPU minutes and 59 minutes in CI's run of 36c6afa on 8 cores.
 What was cut, what was tried and left, and what is still open is in docs/failures/ci-cpu-budget.md.
 
 ## Use
@@ -129,8 +135,8 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 - `make lane`: the bench `lane` at typical (`signoff sim signoff/ipamdqslice.toml lane --corner tt_0p70V_25C`):
   the block simulations, the model, the training logic on the model, then the transistor lane with the codes it
   found; it succeeds when the lane's PRBS rows are met. `make lane CORNER=ss_0p665V_100C` runs another corner.
-  About 25 minutes alone at ss (the block stage about 7 minutes of wall with its parts side by side, then two
-  segments of 416 bits side by side at about 3 CPU seconds a bit); one period (352 bits) at the other corners.
+  About 25 to 30 minutes alone at ss (the block stage about 7 minutes of wall with its parts side by side, then one
+  run of 592 bits at about 2 to 2.6 CPU seconds a bit); one period (352 bits) at the other corners.
 - `make signoff`: the whole sign-off run; `make plots`: the plots in docs/ from the named runs; `make datasheet
   RUN_DIR=<a sign-off run's output folder> RUN_NAME="<that run>"`: docs/datasheet.md (every row with its corner,
   limit, figure, source and status, the pins, the block diagram, the codes, the energy by block, the plots).
@@ -140,9 +146,9 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
   cores.
 - One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`;
   `signoff sim signoff/ipamdqslice.toml blocks --corner ss_0p665V_100C` for the calibrated driver and the model
-  (about 10 minutes of wall and CPU on 2 cores beside another bench in CI's run of a0d68a5), `... logic` for the logic's cocotb bench (about 3 minutes),
+  (about 8 to 9 minutes of wall and CPU on 2 cores beside another bench in CI's run of 9648620), `... logic` for the logic's cocotb bench (about 3 minutes),
   `... mismatch --corner ss_0p665V_100C` for the threshold error over the twelve slicers and the ZQ comparator's
-  mismatch (49.5 CPU minutes and 28 minutes of wall in CI's run of a0d68a5 on 2 cores, 98 CPU minutes in CI's run
+  mismatch (55.9 CPU minutes and 31 minutes of wall in CI's run of 9648620 on 2 cores, 98 CPU minutes in CI's run
   of 36c6afa on 8; MISMATCH_JOBS ngspice runs at once, by default half the cores, at least 2), `... delay --corner
   ss_0p665V_100C` for the forwarded-clock path's 64 codes and its live code changes (benches/run_delay.py: the
   deck's codes in parts side by side, one ngspice a core, at most four; docs/failures/delay-bench-cpu.md).

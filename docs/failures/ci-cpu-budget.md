@@ -45,6 +45,10 @@ whole PRBS7 periods; the edge tails ran at the kit's 1 ps everywhere, although o
 | the mismatch bench's ZQ decision decks with blocks/zq.py's windowed step (2 ps around the two clock edges, up to 20 ps between) | 71 decks 99.1 -> 61 to 64 CPU s | 4 of 71 decisions (each within a grid step of its flip): offsets by 0.5 mV | no |
 | more slicers a mismatch deck | none: once a deck parses only its own subcircuits its fixed cost is about 0.01 CPU s, and a deck of several slicers steps at the union of their regenerations (3.1 CPU s a slicer alone, 3.5 in decks of 3, 4.2 in decks of 6) | - | no |
 | job counts from the cores that the process may use (blocks/common.py cores(): os.sched_getaffinity; IPAM_JOBS's default, the mismatch bench's jobs, the delay bench's parts, make wireloads), never os.cpu_count() | under `taskset -c 0,1` the block stage ran min(4, 8) = 4 parts at once on 2 cores | nothing (the same simulations) | yes |
+| one ngspice process a core across the machine: every run_ngspice holding one of as many lock-file slots (flock) as the process has cores, shared by every bench on the same cores, so that two benches of two or three processes each put two processes, not four to six, on two cores | bench blocks at tt_0p70V_25C and at ff_0p735V_0C side by side on two CPUs (signoff sim, taskset -c 2,3, the work tree on 8395d0d): parts 489.1 / 477.4 CPU s, against 480.9 / 485.2 in CI's run of a0d68a5 on 2 cores (four to six processes on them) | nothing (the same simulations) | no: no CPU saved; reverted |
+| the lane at ss_0p665V_100C as one run of 37 words (two PRBS7 periods, 592 bits) instead of two segments of 26 words side by side (words 0..25 and 11..36, 832 bits; lane/run_lane.py PERIODS_TWO) | the lane's transient at ss (start-up included) 1831.3 CPU s in CI's run of a0d68a5 on 2 cores (2.20 CPU s a bit) -> 1117.7 CPU s (1.89 a bit) in `signoff sim lane --corner ss_0p665V_100C` of 47718b9's work tree (taskset -c 4,5, beside other runs on the machine); at CI's 2.2 CPU s a bit about 1320 s, about 8.5 CPU minutes less; the transient's wall 1324 -> 1101 s in those two runs | every row's figure the same to the digits printed: 257 symbols, 0 errors, subeye_height 42.894 mV, height agreement 13.3762 %; the width agreement 14.4773 -> 14.4531 % (the limit 20), the lane's own sub-eye width 0.534566 -> 0.534016 UI, the low sub-eye 45.3123 -> 45.1831 mV, energy 0.148172 -> 0.148175 pJ a bit, the model's instants against the lane's 0.016 to 0.646 -> 0.017 to 0.649 ps: the symbols of the second segment now follow the stream's own history instead of a start of their own, and the worst sub-eye lies where the first segment and the one run are the same run (docs/failures/lane-segments-history.md) | yes |
+| the planted fault tests/faults/clk_delay_swapped_weights.patch caught at clk_delay's own bench by the project's row clk_delay_carry_step (benches/clk_delay.sp at 14 codes, each carry of the binary weights 0 -> 1, 1 -> 2, 3 -> 4, 7 -> 8, 15 -> 16, 31 -> 32 and 47 -> 48; the smallest at least 0 ps at ss_0p665V_100C) instead of by delay_monotonic, which reran the delay bench | the fault's rerun: the delay bench at ss (346 CPU s in CI's run of a0d68a5 on 2 cores) -> clk_delay at ss (about 120 s of wall on one CPU beside other runs; 49 CPU s for the nine codes it had, alone); the spec check gains the row's run of clk_delay at ss (the same) | no figure of any row moves; the bench's own figures (delay_c0_ps 94.747, delay_c63_ps 218.64, range_ps 123.9, step_c31_c32_ps 1.5213, duty_pct, supplies, swing_min_pct 93.294) the same; carry_step_min_ps 1.4845 ps (1 -> 2) without the patch, -5.0733 ps (7 -> 8) with it on a patched copy (`signoff run --only =spec --items=clk_delay_carry_step`: missed) | yes |
+| the lane's transient keeping only the vectors it writes (a `save` of the wrdata list) instead of every node | 75.55 -> 74.94 CPU s over the deck's first 1.5 ns at ss (two copies side by side on CPUs 6 and 7); memory 105 -> 52 MB | nothing (the written file the same to the byte) | no: no CPU saved |
 
 With all of these (the clock lines' change among them), blocks alone at ss_0p665V_100C took 12.4 CPU minutes (8.0
 minutes wall), parts 507.5 CPU s (link 245, clock 223, slicer 28, dac 12); subeye_width 0.1424 UI (0.1429 before),
@@ -57,61 +61,76 @@ before the four link benches start (the held levels are taken first, a few CPU s
 path makes cheap.
 
 ## What CI costs now, on 2 cores and on 8
-CI's run of a0d68a5 under `taskset -c 0,1` (a clean clone, ../shared beside it, an empty HOME, CI=true; nproc, every
-job count and signoff's own core count said 2, so signoff ran two benches at a time; nothing else ran on those two
-cores) ended SIGNOFF OPEN, exit 0, in **5685 s (94.8 minutes), 186.5 CPU-minutes**: make check and the set-up about
-77 s, the spec check 5378 s (21 of 24 items, the flow's three open), the faults 230 s (4 of 4 caught). Every row's
-figure and every code the same as in CI's run of 36c6afa (8 cores) to the digits printed. Against the limits of a
-2-core machine: the wall is met (at most 100 minutes), the CPU is not (at most 180: 6.5 over).
+CI's run of 9648620 under `taskset -c 0,1` (a clean clone, ../shared beside it, an empty HOME, CI=true; nproc, every
+job count and signoff's own core count said 2; nothing else ran on the machine) ended SIGNOFF OPEN, exit 0, in
+**5535 s (92.3 minutes), 180.6 CPU-minutes**: make check and the set-up about 80 s, the spec check 5324 s (22 of 25
+items, the flow's three open), the faults 145 s (4 of 4 caught). Every row's figure is the same as in CI's run of
+a0d68a5 as far as that run's figures are on record here (the README's, and to the digits printed subeye_height
+42.894 mV, subeye_width 0.16388 UI, Zout 46.159 / 50.689 ohm, delay range 125.89 ps, threshold_error 2.729 mV), but
+for the model's width agreement at ss, 14.453 % (14.477 %: the lane at ss in one run), and the new row
+clk_delay_carry_step, 1.4845 ps. Against the limits of a 2-core machine: the wall is met (at most 100 minutes), the
+CPU is not (at most 180: 0.6 over).
 
-Where it went (the benches' own printed CPU; wall from each run folder, each bench beside one other):
+Where it went (the benches' own printed CPU; wall from each run folder, each bench beside one other), against CI's
+run of a0d68a5 on 2 cores:
 
-| bench | wall on 2 cores (minutes) | CPU |
-|---|---|---|
-| lane tt / ss / ff | 31.7 / 32.9 / 29.7 | block stage parts 534 / 537 / 544 CPU s; transient (start-up included) 804 / 1831 / 850 CPU s, 2.28 / 2.20 / 2.42 CPU s a bit |
-| blocks tt / ss / ff | 7.3 / 10.4 / 6.9 | parts 481 / 536 / 485 CPU s |
-| mismatch ss | 28.3 | 2972 CPU s: nominal link 457, ZQ part 520, coarse 281, locating 384, first codes 918, adaptations 87, rounds 84, final 202, the rest about 40 |
-| delay ss | 7.4 | 432 CPU s (two parts side by side) |
-| logic; rx_ctle at three corners | 2.6; 0.2 to 0.4 each | - |
-| faults (four, two at a time) | 3.8 | the delay bench's rerun 346 CPU s (two parts, 187 s of wall) of it; the logic's 41 s, the ZQ comparator's 31 s (it stops at the held levels), the CTLE's 9 to 47 s a corner of wall |
+| bench | wall on 2 cores (minutes) | CPU | in CI's run of a0d68a5 |
+|---|---|---|---|
+| lane tt / ss / ff | 22.3 / 32.5 / 27.2 | block stage parts 424 / 416 / 520 CPU s; transient (start-up included) 846 / 1332 / 912 CPU s, 2.40 / 2.25 / 2.59 CPU s a bit (352 / 592 / 352 bits) | parts 534 / 537 / 544; transient 804 / 1831 / 850 (832 bits at ss) |
+| blocks tt / ss / ff | 8.9 / 7.7 / 9.1 | parts 562 / 535 / 449 CPU s | 481 / 536 / 485 |
+| mismatch ss | 31.3 | 3354 CPU s: nominal link 570, ZQ part 449, coarse 304, locating 498, first codes 1134, final 184 | 2972: 457, 520, 281, 384, 918, 202 |
+| delay ss | 8.0 | 465 CPU s (two parts) | 432 |
+| logic; rx_ctle at three corners; clk_delay at ss | 3.9; 0.3 each; 2.4 | - | 2.6; 0.2 to 0.4; - |
+| faults (four, two at a time) | 2.4 | the delay line's now at clk_delay (95 s of wall), the logic's 47 s, the CTLE's 42 s, the ZQ comparator's 32 s | 3.8 (the delay bench's rerun 346 CPU s, 187 s of wall) |
 
-About 88 CPU minutes are the three lanes (58 their transients), 59 the six block stages of benches blocks and lane
-and 8 the mismatch bench's, 41 the mismatch bench's own decks, 13 the delay bench twice. The same decks cost about 1.5
-times as much CPU with all 8 cores busy (the lane's transient 3.2 to 3.7 CPU s a bit in CI's run of 36c6afa against
-2.2 to 2.4 here).
+The two cuts of this run took out about 10 CPU minutes of work (the lane at ss: 1831 -> 1332 CPU s for its
+transient, 8.3 minutes; the delay fault: the delay bench's rerun of 346 CPU s -> a clk_delay run at ss of 95 s of
+wall, less the spec check's own clk_delay run of 2.4 minutes of wall beside the mismatch bench, about 2 minutes net),
+and the same decks cost more elsewhere in it: the block stage's four parts, the same simulations at each corner, took 416
+to 424 CPU s in the two lanes that ran first (22:08 to 22:16, the four part processes of two benches on two cores),
+520 to 563 in the benches after (lane ff, blocks tt and ss, the mismatch bench's nominal link), 449 in blocks ff, and
+the mismatch bench's own decks 2497 CPU s against 2219. So the CPU of a deck on this machine moves by 15 to 30 %
+with when it runs, and the 0.6 CPU minutes over 180 lie well inside that.
 
-CI's run of the same commit on all 8 cores (a clean clone, the same set-up) ended the same way, every figure and code
-the same: **1389 s (23.2 minutes), 159.4 CPU-minutes** (spec 1225 s, faults 104 s; the aim 30 minutes, at most 45).
-Each bench there: lane tt / ss / ff 19.5 / 20.4 / 20.2 minutes (block stage parts 430 / 432 / 429 CPU s; transient
-654 / 1416 / 702 CPU s, 1.86 / 1.70 / 1.99 CPU s a bit), blocks tt / ss / ff 8.9 / 8.6 / 8.7 (parts 446 / 431 /
-428 CPU s), mismatch 19.0 (2764 CPU s: nominal link 433, ZQ part 377), delay 5.7 (four parts, 415 CPU s), logic
-1.6. So the 2-core run's CPU is the larger one: the same decks cost 7 to 24 % more there (block parts 481 to 544
-against 428 to 446 CPU s, the lane's transient 2.2 to 2.4 against 1.7 to 2.0 CPU s a bit, the mismatch bench 2972
-against 2764 CPU s), where signoff's two benches at a time each run two or three ngspice processes, four to six on
-two cores; and CI's run of 36c6afa, whose 343 CPU minutes ran about 12 processes on 8 cores, read the lane at 3.2
-to 3.7 CPU s a bit. The CPU of a deck grows with the processes that take turns on a core, not with the machine's
-size. Measured on one deck alone (the edge tails' deck of the 8-core run's blocks at tt_0p70V_25C, ngspice on core
-3 by taskset, nothing else on that core): 6.83 CPU s alone, 10.02 CPU s each for three copies at once on the same
-core (+47 %, the same results): processes that take turns on a core evict each other's working sets from its
-caches.
+What it does not move with: how many processes take turns on a core. Bench blocks at tt_0p70V_25C and at
+ff_0p735V_0C side by side on two CPUs, with at most one ngspice process a core (the lock-file slots of the table above, taskset -c 2,3),
+took 489.1 / 477.4 CPU s for their parts; in this CI run the two lanes' block stages, four ngspice processes on two
+cores, took 424 / 416, and in CI's run of a0d68a5 the parts took 481 to 544. The one deck measured before (the edge
+tails' deck: 6.83 CPU s alone on a core, 10.02 s each for three copies on it) had three processes on one core; what a
+deck costs here follows what runs on the other cores and the machine's own load as much. benches/clk_delay.sp's nine
+codes at ss_0p665V_100C (ngspice alone in each case but for the runs named; a lane bench ran on CPUs 4 and 5
+throughout): 48.0 CPU s alone on CPU 6, 61.0 beside a copy on CPU 2, 81.9 beside the carry deck on CPU 7, 62.1
+alone on CPU 0, 67.9 beside a copy on CPU 1, 49 once under signoff sim on CPU 6.
+
+CI's run of the same commit, 9648620, on all 8 cores (a clean clone, the same set-up, nothing else running) ended
+the same way, every row's figure and code the same as on 2 cores (the spec check's table and values the same to the
+byte): **1802 s (30.0 minutes), 165.6 CPU-minutes** (spec 1620 s, faults 101 s; the aim 30 minutes, at most 45).
+Each bench there: lane tt / ss / ff 21.5 / 27.0 / 22.1 minutes (block stage parts 437 / 432 / 429 CPU s; transient
+750 / 1096 / 796 CPU s, 2.13 / 1.85 / 2.26 CPU s a bit), blocks tt / ss / ff 9.2 / 9.0 / 9.2 (parts 445 / 426 / 432),
+mismatch 21.2 (3223 CPU s: nominal link 453, ZQ part 555, its own decks 2460), delay 5.7 (four parts, 435 CPU s),
+logic 2.0, clk_delay 2.1; the faults: the delay line's 98 s of wall, the logic's 50, the ZQ comparator's 34, the
+CTLE's 23. The lane at ss in one run is now the longest path (27.0 minutes against 20.4 as two segments in CI's run
+of a0d68a5 on 8 cores, 23.2 minutes in all then).
+
+CI's run of a0d68a5 on 2 cores, for the record: SIGNOFF OPEN, exit 0, 5685 s (94.8 minutes), 186.5 CPU-minutes (spec
+5378 s, faults 230 s); on 8 cores 1389 s (23.2 minutes), 159.4 CPU-minutes, every figure and code the same as on 2.
 
 ## Still open
-- 6.5 CPU minutes over 180 on two cores. The largest lever the runs above show (the deck above: +47 % at three
-  processes a core): job counts that put one process on a core on two cores (the block stage's parts and the lane's segments one at a time, the mismatch bench's
-  jobs at 1 beside another bench) would bring the decks' CPU there toward the 8-core run's 159 CPU minutes, at
-  some cost in wall (a bench then leaves its core idle when it runs alone; the 2-core wall is 95 of 100 minutes):
-  not run. Not done either, each with what it would cut: the delay bench's codes with the
-  clock lines' run-in (the sweep's 64 codes from rest are about 70 % of its 432 CPU s; the lines' run-in took 30 % of
-  their iterations at 0.015 ps, about 2 CPU minutes a run, twice in CI); the faults in the order of their length (the
-  delay bench's rerun first, so that the short ones fill in beside it: wall only); the mismatch bench's fine ramps
-  (first codes and final, about 19 CPU minutes), which the slicer's offset trim will change; the lane at ss as one
-  run of 37 words instead of two segments of 26 (about 8.8 CPU minutes on two cores, but about 10 minutes more on
-  the 8-core machine's longest path).
+- 0.6 CPU minutes over 180 on two cores in CI's run of 9648620, inside the 15 to 30 % by which the same decks' CPU
+  moved within that run. Not done, each with what it would cut on two cores: the mismatch bench's ZQ decision decks
+  with blocks/zq.py's windowed step (about 2.5 CPU minutes; 4 of 71 decisions moved by a grid step in the trial
+  above, so the ZQ offsets under mismatch move by 0.5 mV: a change of what is measured, to be said so); the
+  mismatch bench's fine ramps with the 1 ps step in windows only (about 2 CPU minutes of the first codes and final
+  stages, by the iteration counts; 792 of 792 decisions the same at ss in the trial above), which the slicer's
+  offset trim will change; the delay bench's codes with the clock lines' run-in (about 1.5 CPU minutes; delays move
+  by up to 0.015 ps); the fine ramps' slicer with its DAC's threshold part as a measured source instead of its 24
+  static transistors (about half of the first codes and final stages, about 11 CPU minutes, but the slicer's
+  kickback then sees another source: a change of the bench).
 - The block stage is still paid seven times (benches blocks and lane at three corners, the mismatch bench's nominal
-  link), about 10 CPU minutes each on two cores, because benches share no results: its two largest parts are the
-  edge run (a single transient of about 230 CPU s) and the clock part (about 260 CPU s).
+  link), 7 to 9.5 CPU minutes each on two cores, because benches share no results: its two largest parts are the
+  edge run (a single transient of about 180 to 250 CPU s) and the clock part (about 190 to 270 CPU s).
 - The lane's transient is device evaluation (about 3000 BSIM-CMG devices at the 2 ps Gear cap; 3 ps stopped,
-  docs/failures/lane-time-step.md).
+  docs/failures/lane-time-step.md). Keeping only the written vectors saves no CPU (the row above).
 - The clock lines and the delay bench time a line on its 4th edge from rest, which is not a settled line (0.3 to
   1.1 ps slower at ss than after ten periods, docs/failures/clock-lines-warm-start-cpu.md): a warm start would be
   cheaper and nearer the lane's running clock, but it changes what is measured, so it waits for a check against the

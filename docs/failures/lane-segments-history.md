@@ -56,3 +56,13 @@ run one period in one run of 22 words.
 Neither way is the lane's steady state: its first 100 or so compared symbols carry the run's start in one run as in
 segments. A run-in that covers the receiver's slow tail before the first compared symbol would measure it, at
 about 13 more words a run; not done.
+
+## Since
+The slow corner's two periods run as one run of 37 words again (lane/run_lane.py PERIODS_TWO, commit 47718b9): CI is
+bound by its CPU on a machine of two cores, where the segments' 52 words cost about 8.5 CPU minutes more than the one
+run's 37, not by the lane's wall. `signoff sim lane --corner ss_0p665V_100C` of 47718b9's work tree (its training
+found the codes of CI's run of a0d68a5: driver 26 24 26 27 24, trim 13, delay 36) against that CI run's two
+segments: 257 symbols, 0 errors and the worst sub-eye 42.894 mV both ways (it lies in the first segment's symbols,
+where the segment and the one run are the same run), the low sub-eye 45.3123 -> 45.1831 mV, the model's width
+agreement 14.4773 -> 14.4531 %, its height agreement 13.3762 % both ways (transistors, schematic;
+docs/failures/ci-cpu-budget.md).
