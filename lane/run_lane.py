@@ -6,8 +6,8 @@ training logic found on the model: it writes the decks, runs ngspice (the start-
 transient), compares the recovered symbols with those sent at the latency of the timing plan, and returns the
 figures (and the eye's data for a plot). It raises LaneError when a simulation or a measurement fails. The PRBS7
 stream is sent as segments (segments_for: two PRBS7 periods at the corner whose lane row binds a margin, one
-elsewhere, each now in one run), each a whole lane run with its own start-up in a folder of its own, run side by
-side; lane/analyse.py evaluate_segments compares every stream symbol once and pools the eye.
+elsewhere, either of them one segment), each a whole lane run with its own start-up in a folder of its own, run
+side by side; lane/analyse.py evaluate_segments compares every stream symbol once and pools the eye.
 
 main() is the same as a standalone run with the codes given as a JSON file (--codes-json, in the form run()
 takes); the header, netlist and run folder come from SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR or from
