@@ -74,7 +74,7 @@ def test_the_deeper_dip_wins_in_either_order(tmp_path):
     assert run_carries(tmp_path, line({(7, 8): -3.0})) == pytest.approx(-3.0, abs=1e-6)
     assert run_carries(tmp_path, line({(1, 2): -1.0, (47, 48): -2.0})) == pytest.approx(-2.0, abs=1e-6)
     assert run_carries(tmp_path, line({(1, 2): -2.0, (47, 48): -1.0})) == pytest.approx(-2.0, abs=1e-6)
-    # a rise and a fall swapped: the step from 31 to 32 negative, the one into 31 larger
+    # the sign kept: a step from 31 to 32 of -0.5 ps reads -0.5 (a minimum of the steps' sizes would read 0.5)
     assert run_carries(tmp_path, line({(31, 32): -0.5})) == pytest.approx(-0.5, abs=1e-6)
 
 
