@@ -31,8 +31,13 @@ def tag(n, p, t=None):
 
 class Adaptation:
     def __init__(self, runner, header, cells, vdd, d, seeds, phases, seed_link, tgt, thr_nom, train, delay_code,
-                 jobs=1):
+                 jobs=1, parts=None):
         self.runner, self.header, self.cells, self.vdd, self.d = runner, header, cells, vdd, d
+        # parts (mismatch/draw.py dac_parts): each operating point also gives the code inverters' outputs of the
+        # three threshold parts, held[(seed, phase)][t][code] = {node: V}, from which the fine decks hold the part
+        # at that code (search.driven_part)
+        self.parts = parts
+        self.held = {(n, p): [{}, {}, {}] for n, _ in seeds for p in phases}
         self.seeds, self.phases = [n for n, _ in seeds], list(phases)
         self.seed_link, self.tgt, self.thr_nom = seed_link, tgt, thr_nom
         self.train, self.delay_code = train, delay_code
@@ -96,7 +101,11 @@ class Adaptation:
             # which is the same operating point of that output: the outputs do not interact at DC
             ops = [tuple(need[t][min(j, len(need[t]) - 1)] if need[t] else int(min(self.measured[(n, p)][t] or {0}))
                          for t in range(3)) for j in range(m)]
-            want.append({"inst": "d" + tag(n, p), "sub": "rx_refdac_" + tag(n, p), "ops": ops, "key": (n, p)})
+            w = {"inst": "d" + tag(n, p), "sub": "rx_refdac_" + tag(n, p), "ops": ops, "key": (n, p)}
+            if self.parts:
+                w["parts"] = [(inst, search.code_drivers(self.cells.blocks[f"{sub}_{tag(n, p)}_{inst}"]))
+                              for inst, sub in self.parts]
+            want.append(w)
         if not want:
             return
         self.dac_rounds += 1
@@ -119,6 +128,9 @@ class Adaptation:
                     for t in range(3):
                         self.thr_mm[w["key"]][t, op[t]] = vals[f"t_{w['inst']}_{t}_{op[t]}"]
                         self.measured[w["key"]][t].add(op[t])
+                        if "parts" in w:
+                            self.held[w["key"]][t][op[t]] = {nd: vals[f"h_{w['inst']}_{t}_{op[t]}_{nd}"]
+                                                             for nd in w["parts"][t][1]}
 
     def run(self, offset, label):
         """{seed: [4][3] codes} of the adaptation with these offsets; the DACs measured where it lands."""
@@ -149,15 +161,24 @@ class Adaptation:
                    for (n, p), ms in self.measured.items() for t in range(3) for k in ms[t])
 
 
-def measure_effective(runner, header, cells, vdd, keys, codes, centre, cm_thr, parts, label):
+def measure_effective(runner, header, cells, vdd, keys, codes, centre, cm_thr, parts, label, held):
     """({key: effective threshold}, {key: hysteresis}) of the slicers keys, each with its mismatched DAC at codes (the
     threshold's part of the DAC, parts = mismatch/draw.py dac_parts) on its reference inputs, on transistors: the mean
-    of the up and down flips of a fine ramp (search.FINAL) around centre[key], and the up flip less the down flip."""
+    of the up and down flips of a fine ramp (search.FINAL) around centre[key], and the up flip less the down flip.
+    The part is held at its code (search.driven_part): its code inverters' outputs from held (Adaptation.held, the
+    DAC's operating point at that code); a code without an operating point is an error."""
     cases, cen, dac_of = [], {}, {}
     for n, p, t in keys:
         inst, sub = parts[t]
-        dac = {"inst": "d" + tag(n, p, t), "sub": f"{sub}_{tag(n, p)}_{inst}", "thr": t,
-               "codes": [int(x) for x in codes[n][p]]}
+        part = f"{sub}_{tag(n, p)}_{inst}"
+        code = int(codes[n][p][t])
+        volts = held.get((n, p), [{}, {}, {}])[t].get(code)
+        if volts is None:
+            raise SimError(f"{part}: no operating point at code {code} to hold the part at")
+        if f"{part}_held" not in cells.blocks:
+            cells.add(f"{part}_held", search.driven_part(cells.blocks[part], f"{part}_held"))
+        dac = {"inst": "d" + tag(n, p, t), "sub": f"{part}_held", "thr": t,
+               "codes": [int(x) for x in codes[n][p]], "held": volts}
         cn = "e" + tag(n, p, t)
         cases.append({"name": cn, "sub": "rx_slicer_" + tag(n, p, t), "cm_in": cm_thr[n][t],
                       "ref": ("dac", dac["inst"], t)})

@@ -88,6 +88,24 @@ class CellFiles:
             with open(self.path(n), "w") as fh:
                 fh.write(b)
 
+    def add(self, name, block):
+        """A subcircuit that the bench derives (mismatch/search.py driven_part): written to its own file like the
+        others; a name that is there already, or a block that is not that one subcircuit, is an error."""
+        got = split_subckts(block, f"derived {name}")
+        if len(got) != 1 or got[0][0] != name.lower():
+            raise ValueError(f"derived block is not the one subckt {name}")
+        if name.lower() in self.blocks:
+            raise ValueError(f"subckt {name} is there already")
+        kids = instantiated(got[0][1])
+        for k in kids:
+            if k not in self.blocks:
+                raise ValueError(f"subckt {name} instantiates {k}, which no file defines")
+        if not re.fullmatch(r"[a-z0-9_]+", name.lower()):
+            raise ValueError(f"subckt name {name!r} is not a file name")
+        self.blocks[name.lower()], self.children[name.lower()] = got[0][1], kids
+        with open(self.path(name.lower()), "w") as fh:
+            fh.write(got[0][1])
+
     def path(self, name):
         return os.path.join(self.d, name + ".sp")
 

@@ -31,16 +31,18 @@ Per seed, on transistors (mismatch/search.py's decks: one slicer a deck, a 3.5 G
    and the code nearest by the same rule with that offset is the slicer's first code (located again where it
    moved, at most search.LOCATE_CODE_ROUNDS times).
 2. The effective threshold of each mismatched slicer with its own mismatched DAC at that code on its reference
-   inputs (the threshold's part of rx_refdac, mismatch/draw.py dac_parts): the input at which the decision flips,
-   the mean of a fine ramp up and one down (0.5 mV steps, +-1 mV); a window that misses moves (a bounded count),
-   and one whose moves go back widens to span both. The fine ramps are centred by a locating ramp (search.LOCATE):
+   inputs (the threshold's part of rx_refdac, mismatch/draw.py dac_parts, held at that code: its ladder with each
+   code inverter's output as a source at the voltage that the DAC's operating point at that code gives, 3.,
+   search.driven_part): the input at which the decision flips, the mean of a fine ramp up and one down (0.5 mV
+   steps, +-1 mV); a window that misses moves (a bounded count), and one whose moves go back widens to span both. The fine ramps are centred by a locating ramp (search.LOCATE):
    the slicer alone on bench references at its DAC's value at that code decides an up ramp of 0.5 mV steps at 2 ps
    (at a slicer's first code and at each new code of the rounds). offset = that threshold less the DAC at the code:
    the offset at the reference where the slicer is, as the logic's adaptation meets it on the real slicer's
    decisions.
-3. The mismatched DACs: operating points (outputs loaded by slicer reference inputs) at the codes around where the
-   adaptation will land and at any code it lands on; the other codes of a mismatched DAC are the nominal DAC's (its
-   mismatch moves its outputs by microvolts: dac_mismatch_worst_mv). mismatch/adapt.py.
+3. The mismatched DACs: operating points (outputs loaded by slicer reference inputs; each also gives its code
+   inverters' outputs, which hold the part in 2.) at the codes around where the adaptation will land and at any
+   code it lands on; the other codes of a mismatched DAC are the nominal DAC's (its mismatch moves its outputs by
+   microvolts: dac_mismatch_worst_mv). mismatch/adapt.py.
 4. Threshold adaptation on the model: verif/train.py train(steps=("threshold",)) on the seed's shifted link with
    its offsets in slicer.offset_v and its DACs' transfer in dac.thr_v (phases under mismatch), the delay code held.
    Each slicer whose code moved is measured again at its new code (2., its locating ramp started where its offset at
@@ -317,7 +319,7 @@ def main(argv=None):
                 k = key_of(c["name"], keys)
                 est[k] = got[c["name"]][0] - r_op[k]
         adapt = Adaptation(runner, header, cells, vdd, d, seeds, phases, seed_link, tgt, thr_nom, train, delay_code,
-                           jobs=a.jobs)
+                           jobs=a.jobs, parts=parts)
         codes0 = {n: targets.nearest_codes(thr_nom[None].repeat(4, 0), [[est.get((n, p, t), 0.0) for t in range(3)]
                                                                         for p in range(4)], tgt[n]) for n, _ in seeds}
         adapt.measure_dacs({(n, p): [[min(max(int(codes0[n][p, t]) + j, 0), CODE_MAX) for j in range(-3, 4)]
@@ -345,7 +347,7 @@ def main(argv=None):
                 break
             adapt.measure_dacs({(n, p): [[min(max(redo[(n, p, t)] + j, 0), CODE_MAX) for j in range(-3, 4)]
                                          if (n, p, t) in redo else [] for t in range(3)]
-                                for n, p in {(k[0], k[1]) for k in redo}}, f"c{it + 1}")
+                                for n, p in sorted({(k[0], k[1]) for k in redo})}, f"c{it + 1}")
             guess = {}
             for k, c in redo.items():
                 old = adapt.dac_at(k, codes0)
@@ -356,7 +358,8 @@ def main(argv=None):
         # at that code's reference is what the model then carries
         st.start("threshold_first_code")
         eff, hyst = measure_effective(runner, header, cells, vdd, keys, codes0,
-                                      {k: located[k] + search.LOCATE_TO_FINE_V for k in keys}, cm_thr, parts, "thr0_")
+                                      {k: located[k] + search.LOCATE_TO_FINE_V for k in keys}, cm_thr, parts, "thr0_",
+                                      adapt.held)
         codes_ad = codes0
         visited = {k: {int(codes0[k[0]][k[1], k[2]]): (eff[k], hyst[k])} for k in keys}
         located_last = dict(located)
@@ -390,7 +393,7 @@ def main(argv=None):
                     located_last.update(loc)
                     e, h = measure_effective(runner, header, cells, vdd, todo, new,
                                              {k: loc[k] + search.LOCATE_TO_FINE_V for k in todo}, cm_thr, parts,
-                                             f"thr{rnd + 1}_")
+                                             f"thr{rnd + 1}_", adapt.held)
                 for k in todo:
                     visited[k][int(new[k[0]][k[1], k[2]])] = (e[k], h[k])
                 for k in moved:

@@ -4,8 +4,9 @@ CTLE operating points, the runner that runs them and adds up their CPU, and the 
 Slicer decks (ngspice, the corner's header): a 3.5 GHz clock of 15 ps ramps through 100 ohm, each slicer loaded by
 a flop input on q and qb (an inverter each, its output with a local net's wire), the kit's 1 ps maximum step (see
 MAX_STEP); inputs from a 1 kohm / 6 fF source (the CTLE's output), references either through 36 kohm / 30 fF (the
-DAC's output) from bench sources or straight from a mismatched DAC at its codes. Every deck includes the corner's
-header and the files of the subcircuits it instantiates only (mismatch/cells.py).
+DAC's output) from bench sources or straight from a mismatched DAC's threshold part held at its code (driven_part:
+its R-2R ladder with its code inverters' outputs as sources at their operating point). Every deck includes the
+corner's header and the files of the subcircuits it instantiates only (mismatch/cells.py).
 """
 import concurrent.futures
 import os
@@ -155,6 +156,85 @@ def parse_values(text, names):
     return out
 
 
+# ---- the DAC's threshold part at a held code ---------------------------------------------------------------------
+def _joined(block):
+    """A .subckt block's lines with '+' continuation lines joined, comments and blanks left out."""
+    lines = []
+    for raw in block.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:].strip()
+        else:
+            lines.append(s)
+    return lines
+
+
+def code_drivers(block):
+    """The code inverters' output nodes of a threshold part of rx_refdac (the cell's rx_refdac_thr or a mismatched
+    copy): [node] in the order of the block's lines. Each must be the drain of exactly one pmos from vdd and one nmos
+    to vss, and the block must hold nothing else than those transistors, resistors and capacitors; anything else is
+    another circuit than the one that driven_part stands in for, and raises ValueError."""
+    lines = _joined(block)
+    if not lines or not lines[0].lower().startswith(".subckt") or not lines[-1].lower().startswith(".ends"):
+        raise ValueError("not a .subckt block")
+    ports = [t.lower() for t in lines[0].split()[2:] if "=" not in t]
+    if len(ports) != CODE_BITS + 4 or ports[-2:] != ["vdd", "vss"]:
+        raise ValueError(f"threshold part ports {ports}: want {CODE_BITS} code pins, p, n, vdd, vss")
+    pull = {}
+    for s in lines[1:-1]:
+        tok = s.split()
+        kind = tok[0][0].upper()
+        if kind in "RC":
+            continue
+        if kind != "N" or len(tok) < 6:
+            raise ValueError(f"threshold part holds '{s[:60]}': not a code inverter's transistor, resistor or capacitor")
+        d, g, src, b, model = (x.lower() for x in tok[1:6])
+        side = "p" if model.startswith("pmos") else "n" if model.startswith("nmos") else None
+        if side is None or src != b or src != {"p": "vdd", "n": "vss"}[side]:
+            raise ValueError(f"transistor {tok[0]} ({model}, source {src}, bulk {b}) is not a code inverter's")
+        if d in ports:
+            raise ValueError(f"transistor {tok[0]} drives port {d}")
+        got = pull.setdefault(d, {})
+        if side in got or (got and got[next(iter(got))] != g):
+            raise ValueError(f"node {d}: not one pmos and one nmos on one gate")
+        got[side] = g
+    nodes = list(pull)
+    for d in nodes:
+        if set(pull[d]) != {"p", "n"}:
+            raise ValueError(f"node {d} is driven by one transistor only")
+    if not nodes:
+        raise ValueError("no code inverter in the threshold part")
+    return nodes
+
+
+def driven_part(block, name):
+    """Text of subckt name (ports p n vdd vss): the threshold part block with each code inverter (code_drivers) left
+    out and its output node held by an ideal source at the parameter v_NODE (volts), the ladder, its loads and every
+    wire as they are. At a held code the inverters are static: each leg's far end sits at its inverter's output
+    voltage, which the DAC's own operating point at that code gives (search.dac_deck with the DAC's parts). What is
+    left out is their output resistance (about 1 kohm at nfin=4, against a 400 kohm leg) in the path of the slicer's
+    kickback into the ladder, and their own capacitances, which only load those stiff nodes."""
+    nodes = code_drivers(block)
+    lines = _joined(block)
+    ports = [t for t in lines[0].split()[2:] if "=" not in t]
+    pins = {x.lower() for x in ports[:CODE_BITS]}
+    out = [f".subckt {name} {' '.join(ports[CODE_BITS:])} " + " ".join(f"v_{n}=0" for n in nodes),
+           f"* {lines[0].split()[1]} with its code inverters as held sources (mismatch/search.py driven_part); "
+           "written by mismatch/run.py"]
+    out += [f"Vdrv_{n} {n} {ports[-1]} {{v_{n}}}" for n in nodes]
+    for s in lines[1:-1]:
+        tok = s.split()
+        if tok[0][0].upper() == "N":
+            continue
+        if {x.lower() for x in tok[1:3]} & pins:
+            raise ValueError(f"{tok[0]} connects a code pin, which the held part has not")
+        out.append(s)
+    out.append(".ends")
+    return "\n".join(out) + "\n"
+
+
 # ---- decks -----------------------------------------------------------------------------------------------------
 def _pwl(values):
     """PWL text of a decision sequence: value k held across the clock edge k (steps half a period before it)."""
@@ -167,9 +247,11 @@ def _pwl(values):
 
 def slicer_deck(title, header, cells, cases, dacs, vdd, max_step=None, reltol=None):
     """Deck text of slicers deciding ramps: cases [{name, sub, values, cm_in, ref}] with ref ('cm', v, diff) or
-    ('dac', instance, t); dacs [{inst, sub, codes (3 ints), thr}]: thr None, sub a whole rx_refdac; thr t, sub
-    that DAC's threshold-t part (an rx_refdac_thr, mismatch/draw.py dac_parts) with codes[t] on its pins. cells:
-    the subcircuits' files (mismatch/cells.py). Returns (deck, [meas names per case])."""
+    ('dac', instance, t); dacs [{inst, sub, codes (3 ints), thr, held}]: thr None, sub a whole rx_refdac; thr t,
+    sub that DAC's threshold-t part (an rx_refdac_thr, mismatch/draw.py dac_parts) with codes[t] on its pins; with
+    held {node: volts} as well, sub is that part held at its code (driven_part, its code inverters' outputs at
+    those volts) and has no code pins. cells: the subcircuits' files (mismatch/cells.py). Returns (deck, [meas
+    names per case])."""
     n = len(cases[0]["values"])
     if any(len(c["values"]) != n for c in cases):
         raise ValueError("every case of a deck decides the same number of times")
@@ -189,6 +271,18 @@ def slicer_deck(title, header, cells, cases, dacs, vdd, max_step=None, reltol=No
         L += [f"vcmrp{j} cmrp{j} 0 {cm + diff / 2:.6f}", f"vcmrn{j} cmrn{j} 0 {cm - diff / 2:.6f}"]
     for d in dacs:
         i = d["inst"]
+        if d.get("held") is not None:
+            # one threshold's part at its code with its code inverters as held sources (driven_part): the ladder
+            # that the slicer's reference inputs see, its legs' far ends at the inverters' operating point at
+            # that code. With the inverters as transistors the part's 28 static transistors cost as much as the
+            # slicer's 32: a fine deck at ss_0p665V_100C 3.1 to 3.9 CPU s with them, 1.5 to 2.1 s held, the same
+            # decisions (docs/failures/mismatch-bench-cpu.md)
+            if d.get("thr") is None:
+                raise ValueError(f"DAC {i}: held sources stand in for one threshold's part only")
+            x = "lmh"[d["thr"]]
+            vals = " ".join(f"v_{nd}={v:.12g}" for nd, v in d["held"].items())
+            L.append(f"x{i} {i}_r{x}p {i}_r{x}n vdd 0 {d['sub']} {vals}")
+            continue
         pins = []
         thrs = range(3) if d.get("thr") is None else [d["thr"]]
         for t in thrs:
@@ -202,7 +296,7 @@ def slicer_deck(title, header, cells, cases, dacs, vdd, max_step=None, reltol=No
             # one threshold's part of rx_refdac (its rx_refdac_thr instance): the cell's three parts share only
             # vdd and vss, so its output is the whole DAC's, for a third of its transistors (a slicer's fine ramps
             # with the whole mismatched DAC: 14.4 CPU s, with its threshold's part 6 to 8 s, the same decisions;
-            # the slicer alone 3.1 s: the part's 24 static transistors cost as much as the slicer's 32)
+            # the slicer alone 3.1 s)
             x = "lmh"[d["thr"]]
             L.append(f"x{i} {' '.join(pins)} {i}_r{x}p {i}_r{x}n vdd 0 {d['sub']}")
     names = []
@@ -243,7 +337,10 @@ def dac_deck(title, header, cells, dacs, vdd):
     """Deck text of operating points of DACs [{inst, sub, ops}], ops a list of (code lo, code mid, code hi), the
     same count for every DAC; code pins through 1 kohm from their own sources, each output loaded by a slicer
     reference input (pmos_slvt nfin=8). Returns (deck, names): t_INST_T_CODE = refp - refn, and for a DAC with
-    cm set, cm_INST_T_CODE = the outputs' common mode."""
+    cm set, cm_INST_T_CODE = the outputs' common mode; for a DAC with parts [(instance, [node])] (its three
+    threshold parts' instances and their code_drivers), h_INST_T_CODE_NODE = the voltage of that code inverter's
+    output, printed to 13 digits into the deck's VALUES_FILE (the held sources of driven_part; in the log, where
+    ngspice's notes on stderr land inside stdout's buffered lines, a long list of them came out cut)."""
     n_ops = len(dacs[0]["ops"])
     if any(len(d["ops"]) != n_ops for d in dacs):
         raise ValueError("every DAC of a deck takes the same number of operating points")
@@ -262,7 +359,7 @@ def dac_deck(title, header, cells, dacs, vdd):
         L.append(f"x{i} {' '.join(pins)} {' '.join(outs)} vdd 0 {d['sub']}")
         for o in outs:
             L.append(f"Nld_{o} 0 {o} vrep vrep pmos_slvt l=20n nfin=8")
-    L += [".control", "set noaskquit"]
+    L += [".control", "set noaskquit", "set numdgt=12"]      # numdgt: print's digits (echo's stay six)
     names = []
     for j in range(n_ops):
         for d in dacs:
@@ -285,6 +382,12 @@ def dac_deck(title, header, cells, dacs, vdd):
                     nc = f"cm_{i}_{t}_{k}"
                     L += [f"let {nc} = (v({i}_r{x}p) + v({i}_r{x}n))/2", f"echo \"{nc} = $&{nc}\""]
                     names.append(nc)
+                if d.get("parts"):
+                    inst, nodes = d["parts"][t]
+                    for nd in nodes:
+                        nh = f"h_{i}_{t}_{k}_{nd}"
+                        L += [f"let {nh} = v(x{i}.{inst}.{nd})", f"print {nh} >> {VALUES_FILE}"]
+                        names.append(nh)
         L.append("destroy all")
     L += [".endc", ".end", ""]
     return "\n".join(L), names
@@ -317,6 +420,9 @@ def ctle_deck(title, header, cells, subs, pads_v, vdd):
 
 
 # ---- running ---------------------------------------------------------------------------------------------------
+VALUES_FILE = "values.txt"      # a deck's own file of 'name = value' lines, beside its log (dac_deck's h_ values)
+
+
 class Runner:
     """Runs decks in numbered folders under d, at most jobs at once, and adds up their CPU seconds."""
 
@@ -330,6 +436,9 @@ class Runner:
         with open(os.path.join(sub, "deck.sp"), "w") as fh:
             fh.write(text)
         log = os.path.join(sub, "deck.log")
+        values = os.path.join(sub, VALUES_FILE)
+        if os.path.exists(values):
+            os.remove(values)
         try:
             cpu = run_ngspice(sub, "deck.sp", log)
         except SimError as e:
@@ -344,7 +453,10 @@ class Runner:
             with open(os.path.join(sub, "deck.sp"), "w") as fh:
                 fh.write(text)
             cpu += run_ngspice(sub, "deck.sp", log)
-        return cpu, parse_values(open(log, errors="replace").read(), names)
+        text = open(log, errors="replace").read()
+        if os.path.exists(values):
+            text += "\n" + open(values, errors="replace").read()
+        return cpu, parse_values(text, names)
 
     def run(self, items):
         """items: [(name, deck text, [names])] -> [values dict] in the same order."""

@@ -102,7 +102,59 @@ about 0.13 CPU s a deck over 1524 decks: about 3.3 CPU minutes of the bench (5 %
    it (dac_nominal_link_vs_bench_mv), and at 18 to 29 CPU s it is the smallest part. Cutting any part would change
    blocks/link.py's part list or a printed figure.
 4. What is left, by the stage figures: the fine ramps (each slicer with its DAC part at 1 ps, 12 decisions, 4.1 to
-   4.9 CPU s a deck) are about half of the slicer stages (1236 of 2288 CPU s in run C); the DAC part's 24 static transistors
-   cost about as much as the slicer's 32 (search.py's measurement), but the threshold is defined with the DAC's
-   own output on the slicer's reference inputs (its kickback and settling included). The windowed slicer step
-   (docs/failures/ci-cpu-budget.md: a compiled $bound_step device, 11 to 13 % fewer iterations) stays unmerged.
+   4.9 CPU s a deck) are about half of the slicer stages (1236 of 2288 CPU s in run C); the DAC part's 28 static
+   transistors cost about as much as the slicer's 28 and its loads' 4 (search.py's measurement), but the
+   threshold is defined with the DAC's own output on the slicer's reference inputs (its kickback and settling
+   included). The windowed slicer step (docs/failures/ci-cpu-budget.md: a compiled $bound_step device, 11 to 13 %
+   fewer iterations) stays unmerged. The DAC part's transistors: the next section.
+
+## Then: the fine decks' DAC part held at its code
+
+### What was seen
+In CI's run of 9648620 on 2 cores the fine ramps (the `thr` decks: each mismatched slicer with its mismatched DAC's
+threshold part on its reference inputs, 12 decisions at the kit's 1 ps) took 1280.9 CPU s in 293 decks (4.37 CPU s
+a deck), 38 % of the bench's 3354 CPU s; threshold_first_code 1133.5 and final 183.7 of the stage figures.
+
+### Cause
+In a fine deck the DAC part sits at one code: its 28 transistors are 14 CMOS inverters (rx_refdac_thr: each code
+bit's two in series) whose inputs never move, and they are evaluated at every Newton iteration like the slicer's
+own. What the slicer sees of the part is its R-2R ladder (200 / 400 kohm, the output's 93.7 k / 1220 k and 12 fF,
+the wires' 0.15 fF a node): the kickback into the reference goes into the ladder, whose legs end at the inverters'
+outputs, each about 1 kohm to its rail at nfin = 4 against a 400 kohm leg.
+
+### Fix
+mismatch/search.py driven_part: the part with its code inverters left out and each inverter's output node held by
+an ideal source at its voltage at that code (the ladder, its loads and wires as they are); code_drivers refuses a
+part that is not 14 inverters (one pmos from vdd and one nmos to vss on one gate a node), resistors and
+capacitors. The voltages come from the mismatched DAC's own operating point at that code, the DAC decks that the
+bench runs anyway (mismatch/adapt.py measure_dacs, the codes around each first guess and every code the adaptation
+lands on): dac_deck prints each inverter output to 13 digits into the deck's own values.txt (printed into the log,
+a long list came out cut where ngspice's notes on stderr landed inside stdout's buffered lines: 'h_... =
+6.634009503287e-0Note: Starting dynamic gmin stepping', which the bench refused). A fine deck at a code without an
+operating point is an error. The mismatch of the inverters enters as before through the volts at their outputs;
+what is left out is their output resistance in the path of the kickback (about 1 kohm in a 400 kohm leg, 0.25 %)
+and their own capacitances, which load only those stiff nodes. The DAC decks' order of DACs in the first code's
+rounds came from a set of (seed, phase) pairs, whose order followed Python's string hashing (another deck name for
+the same DAC from one run to the next, the same values): now sorted.
+
+### Before and after
+Run E: `signoff sim signoff/ipamdqslice.toml mismatch --corner ss_0p665V_100C` on the work tree of this change
+(988775c and the change), MISMATCH_JOBS=6 and IPAM_JOBS=6 under taskset -c 2-7, against CI's run of 9648620 on 2
+cores (the same bench otherwise):
+- every printed figure the same (threshold_error_mv 2.729, seed 2, phase 3, high threshold; offset sigma, the
+  CTLE's offsets, the DAC step 3.142 mV, every ZQ figure; cpu and wall aside), every leaf of mismatch.json the
+  same but the CPU ones;
+- the same 1524 decks with the same names, and all 10084 slicer decisions the same (every `q_` value on the same
+  side of vdd/2; the values themselves move in their last digits); every one of the 2613 DAC and CTLE values the
+  same to the digit (matched by name: the set order above had put other DACs under 4 deck names);
+- the `thr` decks 1280.9 -> 613.6 CPU s (293 decks; run E ran six at once on six CPUs), the bench 3354.0 -> 2697.1
+  CPU s, threshold_first_code 1133.5 -> 521.3, final 183.7 -> 128.9; the other stages moved with the machine
+  (coarse 303.5 -> 353.5, ZQ 448.9 -> 605.8: six decks at once).
+- 20 of those decks (thr0_0_0, every 12th to thr0_0_228), the transistor deck of CI's run and the held one of run E
+  side by side on CPUs 2 and 3, alternating which CPU: 3.82 against 2.19 CPU s on the mean (0.57), 3720 time points
+  each, the same 12 decisions in every pair.
+tests/test_mismatch_held_dac.py: the inverter nodes of the cell and of a mismatched copy, the refusals (a source
+or bulk off its rail, the pair on two gates, a model that is neither, another element, a transistor on the output,
+a node with one transistor), the held part's text, the derived cell file, the deck's instance line and its held
+volts, the DAC deck's values file, the runner that reads it (and removes a stale one), the volts kept by
+measure_dacs and used by measure_effective, and a code without an operating point.
