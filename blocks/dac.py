@@ -26,7 +26,11 @@ def dac_deck(header, netlist, root=ROOT):
     """One rx_refdac, its three outputs on the reference inputs of three rx_slicer (clock low: reset, as
     between decisions; at DC the gates draw only leakage), the signal inputs at the CTLE's output CM (0.14 V).
     The three 7-bit codes share seven bench sources through 1 kohm; a loop of operating points over k = 0..127
-    prints 'dac k lo mid hi' (refp - refn of each threshold, volts)."""
+    prints 'dac k lo mid hi' (refp - refn of each threshold, volts). Each operating point starts at ngspice's
+    gmin stepping (option noopiter): its first plain Newton solve from zero never converged here (every one of the
+    129 went on to gmin stepping), so it was 100 iterations spent for nothing each; at tt / ss / ff the deck took
+    19.1 / 18.6 / 23.2 CPU s with them and 9.5 / 6.9 / 7.6 without, every printed value the same
+    (docs/failures/ci-cpu-budget.md)."""
     L = _hdr(header, netlist, f"dac: rx_refdac thresholds at codes 0..{DAC_CODES - 1}", root, writer=WRITER)
     L += ["Vdd vdd 0 {vdd}", "Vcm cm 0 0.14", "Vck ck 0 0"]
     for b in range(DAC_BITS):
@@ -35,7 +39,7 @@ def dac_deck(header, netlist, root=ROOT):
     L.append(f"xdac {bits} {bits} {bits} rlp rln rmp rmn rhp rhn vdd 0 rx_refdac")
     for t in "lmh":
         L.append(f"xs{t} cm cm r{t}p r{t}n ck q{t} qb{t} vdd 0 rx_slicer")
-    L += [".control", "option numdgt=12", "op", "let vdv = v(vdd)", 'set p0 = $curplot', "let k = 0",
+    L += [".control", "option noopiter", "option numdgt=12", "op", "let vdv = v(vdd)", 'set p0 = $curplot', "let k = 0",
           f"while k < {DAC_CODES}"]
     for b in range(DAC_BITS):
         L += [f"let bb = floor(k/{2 ** b}) - 2*floor(k/{2 ** (b + 1)})", "let vb = bb*vdv",

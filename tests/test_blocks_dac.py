@@ -54,6 +54,8 @@ def test_deck_drives_seven_bits_a_threshold():
     assert w[-1] == "rx_refdac" and len(w) == 1 + 21 + 6 + 2 + 1
     assert w[1:8] == [f"c{b}" for b in range(7)] and w[8:15] == w[1:8]
     assert "while k < 128" in deck and "floor(k/64)" in deck and "floor(k/128)" in deck
+    lines = deck.splitlines()
+    assert lines.index("option noopiter") < lines.index("op")      # every operating point from gmin stepping on
 
 
 def test_model_dac_table_must_have_128_codes():
