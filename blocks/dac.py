@@ -28,9 +28,9 @@ def dac_deck(header, netlist, root=ROOT):
     The three 7-bit codes share seven bench sources through 1 kohm; a loop of operating points over k = 0..127
     prints 'dac k lo mid hi' (refp - refn of each threshold, volts). Each operating point starts at ngspice's
     gmin stepping (option noopiter): its first plain Newton solve from zero almost never converged here (129 of
-    the 129 went on to gmin stepping at tt and ff, 128 at ss), so it was 100 iterations spent for nothing each; at tt / ss / ff the deck took
-    19.1 / 18.6 / 23.2 CPU s with them and 9.5 / 6.9 / 7.6 without, every printed value the same
-    (docs/failures/ci-cpu-budget.md)."""
+    the 129 went on to gmin stepping at tt and ff, 128 at ss), so it was 100 iterations spent for nothing each;
+    at tt / ss / ff the deck took 19.1 / 18.6 / 23.2 CPU s with them and 9.5 / 6.9 / 7.6 without, every printed
+    value the same (docs/failures/ci-cpu-budget.md)."""
     L = _hdr(header, netlist, f"dac: rx_refdac thresholds at codes 0..{DAC_CODES - 1}", root, writer=WRITER)
     L += ["Vdd vdd 0 {vdd}", "Vcm cm 0 0.14", "Vck ck 0 0"]
     for b in range(DAC_BITS):
