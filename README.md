@@ -42,11 +42,12 @@ by a search over the symbol sequence and a statistical eye by a four-state recur
 1e-12 are estimates that assume 0.6 ps rms random jitter on each of two paths, the delay line's jitter from .noise
 and 1 mV rms input noise) or the **logic** (rtl/ in Icarus). Every code was found by the logic trained on the
 model of that corner (docs/training.md); none is picked by hand. Unless a row says otherwise the run is the
-sign-off run of `.ci/run` on a clean clone of 2026-12-20 of commit 9648620 under `taskset -c 0,1` (CI's run on 2
-cores below; signoff then runs two benches at a time; its run on 8 cores gave every figure and code the same). Every
-code and every row's figure of that run is the same as in CI's run of a0d68a5, which this table carried before, but
-for the model's width agreement at ss (14.48 -> 14.45 %: the lane at ss now runs its two periods in one run), and
-a0d68a5's were those of CI's run of 36c6afa to the digits printed: the cuts of CPU since then
+sign-off run of `.ci/run` on a clean clone of 2026-12-21 of commit 94bb7d9 under `taskset -c 0,1` (CI's run on 2
+cores below; signoff then runs two benches at a time; its run on 8 cores gave every figure and code the same). Its
+spec check's table and values are the same, byte for byte, as those of CI's run of 9648620, which this table carried
+before; every code and every row's figure of 9648620's run is the same as in CI's run of a0d68a5 but for the
+model's width agreement at ss (14.48 -> 14.45 %: the lane at ss runs its two periods in one run), and a0d68a5's
+were those of CI's run of 36c6afa to the digits printed: the cuts of CPU since then
 (docs/failures/ci-cpu-budget.md) moved the clock path's 64 delays by at most 0.015 ps and no other figure that a row
 reads. Where a figure moved by more than 5 % against CI's run of 8480838 (three README versions back), the old one
 follows an arrow: they moved with the reference DAC's seventh bit (half the step, the same range:
@@ -79,7 +80,7 @@ Codes that the logic found (bench `blocks` of that run; the lane's training at t
 | the same at tt and ff, over one PRBS7 period (each slicer about 34 symbols, against about 64 over two: a kinder worst; no binding row reads it) | 43.4 mV (45.7 / 43.4 / 48.7), 26.8 / 16.4 ps (over two periods in CI's run of ffa50dd 42.3); 49.6 mV (51.3 / 49.6 / 54.0) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (tt) |
 | model against the lane, sub-eye by sub-eye at the lane's own instants and symbols (the run's own pattern and start) | 13.4 % / 14.5 % (ss); tt 6.7 / 6.1 %, ff 13.2 / 2.5 % | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
 | energy per bit | 0.166 pJ/bit (ss 0.148, ff 0.189; by block in docs/datasheet.md) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the compared symbols |
-| CPU per simulated bit (start-up included) | 2.40 s (ss 2.25, ff 2.59) on 2 cores; 2.13 s (ss 1.85, ff 2.26) in CI's run of 9648620 on 8 cores; 3.49 (ss 3.22, ff 3.71) in CI's run of 36c6afa on 8 cores | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which moves by 15 to 30 % with the machine's load (docs/failures/ci-cpu-budget.md, docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 2 cores and on 8, lane |
+| CPU per simulated bit (start-up included) | 2.39 s (ss 2.12, ff 2.26) on 2 cores; 2.11 s (ss 2.00, ff 2.27) in CI's run of 94bb7d9 on 8 cores; 3.49 (ss 3.22, ff 3.71) in CI's run of 36c6afa on 8 cores | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which moves by 15 to 30 % with the machine's load (docs/failures/ci-cpu-budget.md, docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 2 cores and on 8, lane |
 | delay line range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay |
 | every row with the estimated wire loads doubled | the study of 1594bf3 (docs/wire-loads.md); not rerun with the junction terms, the edge model and the 7-bit DAC | each row's | | | `make wireloads` of 1594bf3 |
 | channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
@@ -100,30 +101,31 @@ the project's benches at the typical, slow and fast corners and holds each figur
 limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, included by signoff/ipamdqslice.toml).
 Only a last line of `SIGNOFF PASS` is signed off. Today's verdict is **SIGNOFF OPEN**: every row that is not met
 and every block, bench and fault of the specification not built yet stands in signoff/pending, which CI prints.
-CI's run on a clean clone of commit 9648620 under `taskset -c 0,1` (2026-12-20, as a machine of 2 cores: nproc
+CI's run on a clean clone of commit 94bb7d9 under `taskset -c 0,1` (2026-12-21, as a machine of 2 cores: nproc
 and every job count said 2, signoff ran two benches at a time; ../shared beside it, an empty HOME, CI=true, nothing
 else running on the machine) gave the figures above and ended SIGNOFF OPEN, exit 0: lock passed; the spec check
-passed 22 of 25 items in 5324 s, the three open being the flow's rows, which stand in pending, and every row at every
-corner had its value; the faults check caught all four planted faults in 145 s (the logic's thermometer decode, the
+passed 22 of 25 items in 4906 s, the three open being the flow's rows, which stand in pending, and every row at every
+corner had its value; the faults check caught all four planted faults in 109 s (the logic's thermometer decode, the
 ZQ comparator's crossed taps: zout_max out of range, the CTLE's degeneration: its boost at 7 GHz under the
 project's row ctle_boost_7ghz, the delay line's swapped weights: its carry step 7 -> 8 under the project's row
-clk_delay_carry_step). **CI took 5535 s (92 minutes) on 2 cores, 180.6 CPU-minutes**, against at most 100 minutes
-and 180 CPU-minutes there: the CPU is 0.6 over. Each bench on the 2 cores (wall from its run folder, beside one other
-bench; CPU as the bench prints it): lane tt / ss / ff 22.3 / 32.5 / 27.2 minutes (block stage parts 424 / 416 / 520
-CPU s, the transient 846 / 1332 / 912 CPU s, 2.25 to 2.59 CPU s a bit), blocks tt / ss / ff 8.9 / 7.7 / 9.1 minutes
-(parts 562 / 535 / 449 CPU s), mismatch 31.3 minutes (3354 CPU s: nominal link 570, ZQ part 449, the slicers'
-stages about 2200), delay 8.0 minutes (465 CPU s, two parts), logic 3.9, rx_ctle 0.3 at each corner, clk_delay 2.4.
-CI's run on a clean clone of the same commit on all 8 cores ended the same way, with every row's figure and every
-code the same: **1802 s (30 minutes) on 8 cores, 165.6 CPU-minutes** (the spec check 1620 s, the faults 101 s),
-against an aim of 30 minutes and at most 45; each bench there: lane tt / ss / ff 21.5 / 27.0 / 22.1 minutes (the
-transient 750 / 1096 / 796 CPU s, 2.13 / 1.85 / 2.26 CPU s a bit), blocks 9.0 to 9.2, mismatch 21.2 (3223 CPU s),
-delay 5.7 (four parts), logic 2.0. Against CI's run of a0d68a5 (186.5 CPU-minutes and 95 minutes on 2 cores, 159.4
-and 23 minutes on 8), the lane at ss runs its two periods as one run of 37 words instead of two segments of 26 (1831
--> 1332 CPU s of transient on 2 cores; its rows' figures the same but the width agreement's) and the delay line's planted fault is caught at
-its own short bench instead of by rerunning the delay bench, about 10 CPU-minutes of work less; the same decks cost
-15 to 30 % more or less with when they run (the block stage's parts 416 to 563 CPU s within the one 2-core run, the
-mismatch bench's own decks 2497 CPU s against 2219 in a0d68a5's), which took the rest. The work before the cuts took
-343.4 CPU minutes and 59 minutes in CI's run of 36c6afa on 8 cores.
+clk_delay_carry_step). **CI took 5101 s (85 minutes) on 2 cores, 166.2 CPU-minutes**, against at most 100 minutes
+and 180 CPU-minutes there. Each bench on the 2 cores (wall from its log's times read during the run, beside one
+other bench; CPU as the bench prints it): lane tt / ss / ff 24.1 / 33.6 / 26.9 minutes (block stage parts 535 / 523
+/ 563 CPU s, the transient 842 / 1252 / 797 CPU s, 2.12 to 2.39 CPU s a bit), blocks tt / ss / ff 6.5 / 7.2 / 8.4
+minutes (parts 442 / 478 / 430 CPU s), mismatch 25.8 minutes (2650 CPU s: nominal link 493, ZQ part 515, the
+slicers' stages about 1590), delay 8.2 minutes (490 CPU s, two parts), logic 2.5 (rx_ctle at three corners and
+clk_delay at ss not timed in this run; 0.3 a corner and 2.4 minutes in 9648620's). CI's run on a clean clone of the same commit on all 8 cores ended the same way,
+with the spec check's table and values the same: **1884 s (31 minutes) on 8 cores, 158.5 CPU-minutes** (the spec
+check 1706 s, the faults 106 s), against an aim of 30 minutes and at most 45; each bench there: lane tt / ss / ff
+21.3 / 28.4 / 22.4 minutes (the transient 742 / 1184 / 800 CPU s, 2.11 / 2.00 / 2.27 CPU s a bit), blocks 9.2 to
+9.4, mismatch 19.2 (2727 CPU s), delay 5.5 (four parts, 405 CPU s), logic 2.2, clk_delay 1.8. Against CI's run of
+9648620 (180.6 CPU-minutes and 92 minutes on 2 cores, 165.6 and 30 minutes on 8), the mismatch bench's fine decks
+hold the slicer's DAC part at its code (its R-2R ladder as it is, its code inverters' outputs at the volts of the
+DAC's own operating point there: the bench's every figure, decision and DAC value the same; about 9.5 CPU-minutes
+less on 2 cores) and the block stage's DAC deck starts each operating point at gmin stepping (the same thr_v to the
+bit; about 1.4 CPU-minutes); the machine gave the rest (the same decks cost 15 to 30 % more or less with when they
+run: the block stage's parts 430 to 563 CPU s within the one 2-core run). The work before the cuts took 343.4 CPU
+minutes and 59 minutes in CI's run of 36c6afa on 8 cores.
 What was cut, what was tried and left, and what is still open is in docs/failures/ci-cpu-budget.md.
 
 ## Use
@@ -146,9 +148,9 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
   cores.
 - One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`;
   `signoff sim signoff/ipamdqslice.toml blocks --corner ss_0p665V_100C` for the calibrated driver and the model
-  (about 8 to 9 minutes of wall and CPU on 2 cores beside another bench in CI's run of 9648620), `... logic` for the logic's cocotb bench (about 3 minutes),
+  (about 6.5 to 8.5 minutes of wall and 7 to 9 CPU minutes on 2 cores beside another bench in CI's run of 94bb7d9), `... logic` for the logic's cocotb bench (about 3 minutes),
   `... mismatch --corner ss_0p665V_100C` for the threshold error over the twelve slicers and the ZQ comparator's
-  mismatch (55.9 CPU minutes and 31 minutes of wall in CI's run of 9648620 on 2 cores, 98 CPU minutes in CI's run
+  mismatch (44.2 CPU minutes and 26 minutes of wall in CI's run of 94bb7d9 on 2 cores, 98 CPU minutes in CI's run
   of 36c6afa on 8; MISMATCH_JOBS ngspice runs at once, by default half the cores, at least 2), `... delay --corner
   ss_0p665V_100C` for the forwarded-clock path's 64 codes and its live code changes (benches/run_delay.py: the
   deck's codes in parts side by side, one ngspice a core, at most four; docs/failures/delay-bench-cpu.md).

@@ -63,6 +63,40 @@ before the four link benches start (the held levels are taken first, a few CPU s
 path makes cheap.
 
 ## What CI costs now, on 2 cores and on 8
+CI's run of 94bb7d9 under `taskset -c 0,1` (2026-12-21; a clean clone, ../shared beside it, an empty HOME,
+CI=true; nproc, every job count and signoff's own core count said 2; nothing else ran on the machine) ended SIGNOFF
+OPEN, exit 0, in **5101 s (85.0 minutes), 166.2 CPU-minutes** (the limits there: 100 minutes, 180 CPU-minutes): make
+check and the set-up about 90 s, the spec check 4906 s (22 of 25 items, the flow's three open), the faults 109 s (4 of
+4 caught). The spec check's table and values files are the same, byte for byte, as those of CI's run of 9648620 on 2
+cores: every row's figure and every code the same.
+
+Where it went (the benches' own printed CPU; wall from each bench's log times, read during the run: its last write,
+and the end of the bench before it in its slot of two; each bench beside one other), against CI's run of 9648620 on
+2 cores:
+
+| bench | wall on 2 cores (minutes) | CPU | in CI's run of 9648620 |
+|---|---|---|---|
+| lane tt / ss / ff | 24.1 / 33.6 / 26.9 | block stage parts 535 / 523 / 563 CPU s; transient (start-up included) 842 / 1252 / 797 CPU s, 2.39 / 2.12 / 2.26 CPU s a bit (352 / 592 / 352 bits) | parts 424 / 416 / 520; transient 846 / 1332 / 912 |
+| blocks tt / ss / ff | 6.5 / 7.2 / 8.4 | parts 442 / 478 / 430 CPU s | 562 / 535 / 449 |
+| mismatch ss | 25.8 | 2650 CPU s: nominal link 493, ZQ part 515, coarse 326, locating 377, first codes 600, final 106, rounds 91, adaptation 91; its own decks 1851 | 3354: 570, 449, 304, 498, 1134, 184, 74, 98; decks 2497 |
+| delay ss | 8.2 | 490 CPU s (two parts) | 465 |
+| logic; clk_delay at ss; rx_ctle at three corners | 2.5; not timed (their run folders were copied without their times) | - | 3.9; 2.4; 0.3 each |
+| faults (four, two at a time) | 1.8 | - | 2.4 |
+
+The two cuts of this run (the table above: the mismatch bench's fine decks with their DAC part held at its code,
+about 9.5 CPU minutes by the pairs of decks; the block stage's DAC part with noopiter, about 1.4) account for 11 of the
+14.4 CPU minutes less; the machine gave the rest (the same decks' CPU moved as before: the block stage's parts 430
+to 563 CPU s within this run, against 416 to 563 in 9648620's).
+
+CI's run of the same commit, 94bb7d9, on all 8 cores (a clean clone, the same set-up, nothing else running) ended
+the same way, the spec check's table and values the same to the byte as on 2 cores: **1884 s (31.4 minutes), 158.5
+CPU-minutes** (spec 1706 s, faults 106 s; the aim 30 minutes, at most 45). Each bench there (wall from its run
+folder's times): lane tt / ss / ff 21.3 / 28.4 / 22.4 minutes (block stage parts 438 / 432 / 451 CPU s; transient
+742 / 1184 / 800 CPU s, 2.11 / 2.00 / 2.27 CPU s a bit), blocks tt / ss / ff 9.4 / 9.2 / 9.2 (parts 462 / 450 / 446),
+mismatch 19.2 (2727 CPU s), delay 5.5 (four parts, 405 CPU s), logic 2.2, clk_delay 1.8, rx_ctle 0.2 a corner. The
+lane at ss is the longest path, as in 9648620's run (27.0 minutes there).
+
+## Before: CI's runs of 9648620, on 2 cores and on 8
 CI's run of 9648620 under `taskset -c 0,1` (a clean clone, ../shared beside it, an empty HOME, CI=true; nproc, every
 job count and signoff's own core count said 2; nothing else ran on the machine) ended SIGNOFF OPEN, exit 0, in
 **5535 s (92.3 minutes), 180.6 CPU-minutes**: make check and the set-up about 80 s, the spec check 5324 s (22 of 25
@@ -118,16 +152,17 @@ CI's run of a0d68a5 on 2 cores, for the record: SIGNOFF OPEN, exit 0, 5685 s (94
 5378 s, faults 230 s); on 8 cores 1389 s (23.2 minutes), 159.4 CPU-minutes, every figure and code the same as on 2.
 
 ## Still open
-- 0.6 CPU minutes over 180 on two cores in CI's run of 9648620, inside the 15 to 30 % by which the same decks' CPU
-  moved within that run. Not done, each with what it would cut on two cores: the mismatch bench's ZQ decision decks
-  with blocks/zq.py's windowed step (about 2.5 CPU minutes; 4 of 71 decisions moved by a grid step in the trial
-  above, so the ZQ offsets under mismatch move by 0.5 mV: a change of what is measured, to be said so); the
-  mismatch bench's fine ramps with the 1 ps step in windows only (about 2 CPU minutes of the first codes and final
-  stages, by the iteration counts; 792 of 792 decisions the same at ss in the trial above), which the slicer's
-  offset trim will change; the delay bench's codes with the clock lines' run-in (about 1.5 CPU minutes; delays move
-  by up to 0.015 ps); the fine ramps' slicer with its DAC's threshold part as a measured source instead of its 24
-  static transistors (about half of the first codes and final stages, about 11 CPU minutes, but the slicer's
-  kickback then sees another source: a change of the bench).
+- The margin on 2 cores: 166.2 CPU minutes in CI's run of 94bb7d9 against 180, about 8 %; the same decks' CPU moved by
+  15 to 30 % with when they ran within one run, and whole runs by about 3 % (186.5 for a0d68a5, 180.6 for 9648620
+  after about 10 CPU minutes of cuts). Not done, each with what it would cut on two cores: the mismatch bench's ZQ
+  decision decks with blocks/zq.py's windowed step (about 2.5 CPU minutes; 4 of 71 decisions moved by a grid step in
+  the trial above, so the ZQ offsets under mismatch move by 0.5 mV: a change of what is measured, to be said so); the
+  delay bench's codes with the clock lines' run-in (about 1.5 to 2 CPU minutes; delays move by up to 0.015 ps, and the
+  bench's one deck a part would become two decks a code); the mismatch bench's other decks from gmin stepping on
+  (option noopiter: 18 decks of four kinds side by side with and without, 33.4 against 31.3 CPU s, within the
+  machine's noise, the same decisions; its 169 DAC decks of run E 72.1 CPU s, again with noopiter 43.2 CPU s four at a
+  time, but their inverter outputs then move by about 3e-10 V); the fine ramps
+  with the 1 ps step in windows only (about 1 CPU minute now that the DAC part is held).
 - The block stage is still paid seven times (benches blocks and lane at three corners, the mismatch bench's nominal
   link), 7 to 9.5 CPU minutes each on two cores, because benches share no results: its two largest parts are the
   edge run (a single transient of about 180 to 250 CPU s) and the clock part (about 190 to 270 CPU s).

@@ -153,6 +153,9 @@ cores (the same bench otherwise):
 - 20 of those decks (thr0_0_0, every 12th to thr0_0_228), the transistor deck of CI's run and the held one of run E
   side by side on CPUs 2 and 3, alternating which CPU: 3.82 against 2.19 CPU s on the mean (0.57), 3720 time points
   each, the same 12 decisions in every pair.
+- CI's run of 94bb7d9 on 2 cores: threshold_first_code 600.1 and final 105.7 CPU s (1133.5 and 183.7 in CI's run
+  of 9648620), the bench 2650.3 CPU s (3354.0) and 25.8 minutes of wall (31.3), its own decks 1850.6 CPU s (2496.8);
+  the spec check's values the same.
 tests/test_mismatch_held_dac.py: the inverter nodes of the cell and of a mismatched copy, the refusals (a source
 or bulk off its rail, the pair on two gates, a model that is neither, another element, a transistor on the output,
 a node with one transistor), the held part's text, the derived cell file, the deck's instance line and its held
