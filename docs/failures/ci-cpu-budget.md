@@ -50,6 +50,8 @@ whole PRBS7 periods; the edge tails ran at the kit's 1 ps everywhere, although o
 | the planted fault tests/faults/clk_delay_swapped_weights.patch caught at clk_delay's own bench by the project's row clk_delay_carry_step (benches/clk_delay.sp at 14 codes, each carry of the binary weights 0 -> 1, 1 -> 2, 3 -> 4, 7 -> 8, 15 -> 16, 31 -> 32 and 47 -> 48; the smallest at least 0 ps at ss_0p665V_100C) instead of by delay_monotonic, which reran the delay bench | the fault's rerun: the delay bench at ss (346 CPU s in CI's run of a0d68a5 on 2 cores) -> clk_delay at ss (about 120 s of wall on one CPU beside other runs; 49 CPU s for the nine codes it had, alone); the spec check gains the row's run of clk_delay at ss (the same) | no figure of any row moves; the bench's own figures (delay_c0_ps 94.747, delay_c63_ps 218.64, range_ps 123.9, step_c31_c32_ps 1.5213, duty_pct, supplies, swing_min_pct 93.294) the same; carry_step_min_ps 1.4845 ps (1 -> 2) without the patch, -5.0733 ps (7 -> 8) with it on a patched copy (`signoff run --only =spec --items=clk_delay_carry_step`: missed) | yes |
 | the mismatch bench's fine decks with the slicer's DAC part held at its code: the part's R-2R ladder as it is, its 14 code inverters (28 transistors that never switch in the deck) left out and their outputs held at the volts that the DAC's own operating point at that code gives (mismatch/search.py driven_part; docs/failures/mismatch-bench-cpu.md, the fine decks' DAC part) | the `thr` decks 1280.9 CPU s (293 decks, CI's run of 9648620 on 2 cores) -> 613.6 (run E: signoff sim mismatch at ss_0p665V_100C, six at once on six CPUs); 20 of them side by side with their transistor decks 3.82 -> 2.19 CPU s on the mean (0.57, the same 3720 time points); about 9.5 CPU minutes of CI on 2 cores (0.43 of the fine stages' 1318 CPU s) | nothing: every printed figure (threshold_error_mv 2.729, seed 2, phase 3, high) and every leaf of mismatch.json the same but the CPU ones, the same 1524 decks, all 10084 slicer decisions the same, all 2613 DAC and CTLE values the same to the digit | yes |
 | the block stage's DAC part (blocks/dac.py: 128 operating points of rx_refdac with three slicers on its outputs) with option noopiter: each operating point starts at ngspice's gmin stepping, as 129 of its 129 did at tt and ff (128 at ss) after their first plain Newton solve (100 iterations from zero) had failed | the deck alone, with and without, side by side on two CPUs (CI's decks of 9648620): 19.1 / 18.6 / 23.2 -> 9.5 / 6.9 / 7.6 CPU s at tt / ss / ff; about 12 CPU s a block stage, seven in CI: about 1.4 CPU minutes | nothing: every printed value of the deck the same at the three corners, and measure_dac's thr_v the same to the bit as CI's params.json of 9648620 at each corner; not done in the mismatch bench's DAC decks, whose inverter outputs (13 digits) then moved by about 3e-10 V, for about 30 CPU s | yes |
+| the mismatch bench's other decks (coarse, locating, fine, ZQ decision) and its DAC decks with option noopiter (each deck's operating point from gmin stepping on, as the DAC deck of the block stage above) | 18 decks of the four kinds of run E, each with and without side by side on CPUs 2 and 3: 33.4 against 31.3 CPU s, within the machine's noise (single decks moved both ways by up to 30 %); run E's 169 DAC decks 72.1 CPU s, again with noopiter 43.2 CPU s (four at a time) | the same decisions in the 18 pairs; in the DAC decks every inverter output (13 digits, the fine decks' held volts) moved by up to about 3e-10 V | no: nothing measurable in the transient decks, and the DAC decks' 30 CPU s would move the held volts, so the whole bench would have to be run again against them |
+| the logic's eight DQs sampled by the model in one call a block (model/link.py: one waveform evaluation over the eight sequences instead of eight, verif/logic_bench.py's _block) | 4.0 -> 3.3 ms a block of eight calls (one process alone, the params of CI's run of 9648620 at tt), about 8.4 CPU s of a 26 CPU s training at tt | nothing: decisions and every field of each call's info the same to the bit over 300 random blocks at each corner, against the module as it was | no: about 1.5 CPU s a training for a second code path of the model's sampling |
 | the lane's transient keeping only the vectors it writes (a `save` of the wrdata list) instead of every node | 75.55 -> 74.94 CPU s over the deck's first 1.5 ns at ss (two copies side by side on CPUs 6 and 7); memory 105 -> 52 MB | nothing (the written file the same to the byte) | no: no CPU saved |
 
 With all of these (the clock lines' change among them), blocks alone at ss_0p665V_100C took 12.4 CPU minutes (8.0
