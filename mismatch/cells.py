@@ -82,11 +82,14 @@ class CellFiles:
             for k in kids:
                 if k not in self.blocks:
                     raise ValueError(f"subckt {n} instantiates {k}, which no file defines")
-        for n, b in self.blocks.items():
-            if not re.fullmatch(r"[a-z0-9_]+", n):
-                raise ValueError(f"subckt name {n!r} is not a file name")
-            with open(self.path(n), "w") as fh:
-                fh.write(b)
+        for n in self.blocks:
+            self._write(n)
+
+    def _write(self, name):
+        if not re.fullmatch(r"[a-z0-9_]+", name):
+            raise ValueError(f"subckt name {name!r} is not a file name")
+        with open(self.path(name), "w") as fh:
+            fh.write(self.blocks[name])
 
     def add(self, name, block):
         """A subcircuit that the bench derives (mismatch/search.py driven_part): written to its own file like the
@@ -103,8 +106,7 @@ class CellFiles:
         if not re.fullmatch(r"[a-z0-9_]+", name.lower()):
             raise ValueError(f"subckt name {name!r} is not a file name")
         self.blocks[name.lower()], self.children[name.lower()] = got[0][1], kids
-        with open(self.path(name.lower()), "w") as fh:
-            fh.write(got[0][1])
+        self._write(name.lower())
 
     def path(self, name):
         return os.path.join(self.d, name + ".sp")

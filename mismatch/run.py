@@ -34,9 +34,10 @@ Per seed, on transistors (mismatch/search.py's decks: one slicer a deck, a 3.5 G
    inputs (the threshold's part of rx_refdac, mismatch/draw.py dac_parts, held at that code: its ladder with each
    code inverter's output as a source at the voltage that the DAC's operating point at that code gives, 3.,
    search.driven_part): the input at which the decision flips, the mean of a fine ramp up and one down (0.5 mV
-   steps, +-1 mV); a window that misses moves (a bounded count), and one whose moves go back widens to span both. The fine ramps are centred by a locating ramp (search.LOCATE):
-   the slicer alone on bench references at its DAC's value at that code decides an up ramp of 0.5 mV steps at 2 ps
-   (at a slicer's first code and at each new code of the rounds). offset = that threshold less the DAC at the code:
+   steps, +-1 mV); a window that misses moves (a bounded count), and one whose moves go back widens to span both.
+   The fine ramps are centred by a locating ramp (search.LOCATE): the slicer alone on bench references at its DAC's
+   value at that code decides an up ramp of 0.5 mV steps at 2 ps (at a slicer's first code and at each new code of
+   the rounds). offset = that threshold less the DAC at the code:
    the offset at the reference where the slicer is, as the logic's adaptation meets it on the real slicer's
    decisions.
 3. The mismatched DACs: operating points (outputs loaded by slicer reference inputs; each also gives its code
