@@ -155,8 +155,10 @@ CI's run of a0d68a5 on 2 cores, for the record: SIGNOFF OPEN, exit 0, 5685 s (94
 
 ## Still open
 - The margin on 2 cores: 166.2 CPU minutes in CI's run of 94bb7d9 against 180, about 8 %; the same decks' CPU moved by
-  15 to 30 % with when they ran within one run, and whole runs by about 3 % (186.5 for a0d68a5, 180.6 for 9648620
-  after about 10 CPU minutes of cuts). Not done, each with what it would cut on two cores: the mismatch bench's ZQ
+  15 to 30 % with when they ran within one run, and whole runs of the same work by about 9 %: CI's run of be1bc09
+  under `taskset -c 0,1` (94bb7d9 with these notes and a change of mismatch/cells.py that runs the same decks; a clean
+  clone, nothing else running) took 4697 s and 152.1 CPU minutes (spec 4444 s, faults 182 s), its table and values
+  the same to the byte as 94bb7d9's. Not done, each with what it would cut on two cores: the mismatch bench's ZQ
   decision decks with blocks/zq.py's windowed step (about 2.5 CPU minutes; 4 of 71 decisions moved by a grid step in
   the trial above, so the ZQ offsets under mismatch move by 0.5 mV: a change of what is measured, to be said so); the
   delay bench's codes with the clock lines' run-in (about 1.5 to 2 CPU minutes; delays move by up to 0.015 ps, and the
