@@ -39,8 +39,8 @@ def dac_deck(header, netlist, root=ROOT):
     L.append(f"xdac {bits} {bits} {bits} rlp rln rmp rmn rhp rhn vdd 0 rx_refdac")
     for t in "lmh":
         L.append(f"xs{t} cm cm r{t}p r{t}n ck q{t} qb{t} vdd 0 rx_slicer")
-    L += [".control", "option noopiter", "option numdgt=12", "op", "let vdv = v(vdd)", 'set p0 = $curplot', "let k = 0",
-          f"while k < {DAC_CODES}"]
+    L += [".control", "option noopiter", "option numdgt=12", "op", "let vdv = v(vdd)", 'set p0 = $curplot',
+          "let k = 0", f"while k < {DAC_CODES}"]
     for b in range(DAC_BITS):
         L += [f"let bb = floor(k/{2 ** b}) - 2*floor(k/{2 ** (b + 1)})", "let vb = bb*vdv",
               f"alter vc{b} dc = $&vb"]

@@ -46,18 +46,25 @@ def split_subckts(text, what="netlist"):
     return out
 
 
+def joined_lines(block):
+    """A .subckt block's lines with '+' continuation lines joined, comments and blanks left out."""
+    lines = []
+    for raw in block.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:].strip()
+        else:
+            lines.append(s)
+    return lines
+
+
 def instantiated(block):
     """Names (lower case) of the subcircuits that a .subckt block's X lines instantiate: each X line's last token
     that is not a parameter assignment ('+' lines joined)."""
-    lines = []
-    for raw in block.splitlines()[1:]:
-        s = raw.strip()
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        else:
-            lines.append(s)
     out = []
-    for s in lines:
+    for s in joined_lines(block)[1:]:
         if s[:1].upper() == "X":
             names = [t for t in s.split()[1:] if "=" not in t]
             if names:

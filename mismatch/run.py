@@ -37,9 +37,8 @@ Per seed, on transistors (mismatch/search.py's decks: one slicer a deck, a 3.5 G
    steps, +-1 mV); a window that misses moves (a bounded count), and one whose moves go back widens to span both.
    The fine ramps are centred by a locating ramp (search.LOCATE): the slicer alone on bench references at its DAC's
    value at that code decides an up ramp of 0.5 mV steps at 2 ps (at a slicer's first code and at each new code of
-   the rounds). offset = that threshold less the DAC at the code:
-   the offset at the reference where the slicer is, as the logic's adaptation meets it on the real slicer's
-   decisions.
+   the rounds). offset = that threshold less the DAC at the code: the offset at the reference where the slicer is,
+   as the logic's adaptation meets it on the real slicer's decisions.
 3. The mismatched DACs: operating points (outputs loaded by slicer reference inputs; each also gives its code
    inverters' outputs, which hold the part in 2.) at the codes around where the adaptation will land and at any
    code it lands on; the other codes of a mismatched DAC are the nominal DAC's (its mismatch moves its outputs by

@@ -15,6 +15,7 @@ import re
 import numpy as np
 
 from blocks.common import SimError, run_ngspice, write_spiceinit
+from mismatch.cells import joined_lines
 
 # The reference DAC's codes: every code range of the bench (pins, code ends, the nominal DAC's codes) follows these
 CODE_BITS = 7                 # rx_refdac's code width (model.params.DAC_BITS)
@@ -157,26 +158,12 @@ def parse_values(text, names):
 
 
 # ---- the DAC's threshold part at a held code ---------------------------------------------------------------------
-def _joined(block):
-    """A .subckt block's lines with '+' continuation lines joined, comments and blanks left out."""
-    lines = []
-    for raw in block.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:].strip()
-        else:
-            lines.append(s)
-    return lines
-
-
 def code_drivers(block):
     """The code inverters' output nodes of a threshold part of rx_refdac (the cell's rx_refdac_thr or a mismatched
     copy): [node] in the order of the block's lines. Each must be the drain of exactly one pmos from vdd and one nmos
     to vss, and the block must hold nothing else than those transistors, resistors and capacitors; anything else is
     another circuit than the one that driven_part stands in for, and raises ValueError."""
-    lines = _joined(block)
+    lines = joined_lines(block)
     if not lines or not lines[0].lower().startswith(".subckt") or not lines[-1].lower().startswith(".ends"):
         raise ValueError("not a .subckt block")
     ports = [t.lower() for t in lines[0].split()[2:] if "=" not in t]
@@ -217,7 +204,7 @@ def driven_part(block, name):
     left out is their output resistance (about 1 kohm at nfin=4, against a 400 kohm leg) in the path of the slicer's
     kickback into the ladder, and their own capacitances, which only load those stiff nodes."""
     nodes = code_drivers(block)
-    lines = _joined(block)
+    lines = joined_lines(block)
     ports = [t for t in lines[0].split()[2:] if "=" not in t]
     pins = {x.lower() for x in ports[:CODE_BITS]}
     out = [f".subckt {name} {' '.join(ports[CODE_BITS:])} " + " ".join(f"v_{n}=0" for n in nodes),
