@@ -4,7 +4,7 @@ CONFIG  := signoff/ipamdqslice.toml
 CORNER  ?= tt_0p70V_25C
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all check lane signoff wireloads datasheet parents decks channel standins plots venv clean junctions
+.PHONY: all check lane signoff wireloads datasheet parents decks channel standins plots venv clean junctions synth
 
 all: check
 
@@ -44,6 +44,13 @@ BASE_NAME ?= signoff run of the work tree
 JOBS      ?= $(shell nproc)
 wireloads: $(PY)
 	$(PY) wireloads/run.py --base $(BASE) --base-name "$(BASE_NAME)" -j $(JOBS)
+
+# The logic's synthesis for asap7 and its timing without wires (synth/run.py): yosys (read_slang) on the kit's slow
+# Liberty, OpenSTA at the slow and fast Liberty with synth/ipam_logic.sdc (5 % derate); the cells by module, each
+# clock's worst setup and hold slack and the three slowest paths. NDQ DQs (8, the slice's). About 6 minutes.
+NDQ ?= 8
+synth: $(PY)
+	$(PY) synth/run.py --ndq $(NDQ)
 
 # docs/datasheet.md (docs/make_datasheet.py) from a sign-off run's output folder RUN_DIR, named RUN_NAME.
 RUN_DIR  ?= build/signoff/ipamdqslice

@@ -24,6 +24,7 @@ if ROOT not in sys.path:
 
 from blocks import common                       # noqa: E402
 from lane import deck as ldeck                  # noqa: E402
+from model.params import TERM_CODES, TERM_TRIM_BITS   # noqa: E402
 
 UI = ldeck.UI
 T7 = ldeck.T7
@@ -63,7 +64,7 @@ def _run(d, name, text):
 
 
 def rx_term_ports(netlist):
-    """The port list of rx_term in the netlist (after pad): ['en'] or ['en', 't0', 't1', 't2', 't3']."""
+    """The port list of rx_term in the netlist (after pad): ['en'] or ['en', 't0', .., 't4']."""
     text = open(netlist).read()
     m = re.search(r"^\.subckt\s+rx_term\s+([^\n]*(?:\n\+[^\n]*)*)", text, flags=re.M | re.I)
     if not m:
@@ -73,22 +74,23 @@ def rx_term_ports(netlist):
     if ports[0] != "pad" or ports[-2:] != ["vdd", "vss"]:
         raise common.SimError(f"rx_term ports {ports}: expected pad ... vdd vss")
     mid = ports[1:-2]
-    if mid not in (["en"], ["en", "t0", "t1", "t2", "t3"]):
-        raise common.SimError(f"rx_term ports {ports}: expected 'pad en vdd vss' or 'pad en t0 t1 t2 t3 vdd vss'")
+    trim = [f"t{k}" for k in range(TERM_TRIM_BITS)]
+    if mid not in (["en"], ["en"] + trim):
+        raise common.SimError(f"rx_term ports {ports}: expected 'pad en vdd vss' or 'pad en {' '.join(trim)} vdd vss'")
     return mid
 
 
 def rx_term_instance(netlist, name, pad, en, vdd_node, term_trim, hi="chi"):
-    """The instance line of rx_term for either port list; term_trim (0..15) is needed exactly when it has trim."""
+    """The instance line of rx_term for either port list; term_trim (0..31) is needed exactly when it has trim."""
     mid = rx_term_ports(netlist)
     if len(mid) == 1:
         if term_trim is not None:
             raise common.SimError("rx_term has no trim ports, but a term_trim was given")
         return f"{name} {pad} {en} {vdd_node} 0 rx_term"
-    if term_trim is None or not 0 <= int(term_trim) < 16:
-        raise common.SimError(f"rx_term has four trim bits (pad en t0 t1 t2 t3 vdd vss): give term_trim 0..15 "
-                              f"(the ZQ loop's), got {term_trim!r}")
-    trim = " ".join(hi if b else "0" for b in _bits(int(term_trim), 4))
+    if term_trim is None or not 0 <= int(term_trim) < TERM_CODES:
+        raise common.SimError(f"rx_term has {TERM_TRIM_BITS} trim bits (pad en t0 .. t4 vdd vss): give term_trim "
+                              f"0..{TERM_CODES - 1} (the ZQ loop's), got {term_trim!r}")
+    trim = " ".join(hi if b else "0" for b in _bits(int(term_trim), TERM_TRIM_BITS))
     return f"{name} {pad} {en} {trim} {vdd_node} 0 rx_term"
 
 

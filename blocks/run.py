@@ -113,6 +113,25 @@ def judge_driver(header, netlist, sub, vdd, codes, trim):
     return fig
 
 
+def trim_coverage(p):
+    """The ZQ resistors at the edges of the window that the calibration must cover (45 and 55 ohm), each through the
+    logic's loop on this corner's ZQ model (model/zq.py logic_loop): the trim it lands on, the codes left below
+    (the 55 ohm trim less 0: a search that turned at its first code would have none) and above (31 less the 45 ohm
+    trim), whether any search saturated, and rx_term's resistance at trims 0 and 31 at VDDQ/3."""
+    from model import zq as mzq
+    fig = {}
+    for r in (45.0, 55.0):
+        lp = mzq.logic_loop(mzq.ZqPath(p, r_zq=r))
+        fig[f"zq_trim_r{r:.0f}ohm"] = lp["term_trim"]
+        fig[f"zq_saturated_r{r:.0f}ohm"] = int(lp["sat_search"] is not None)
+    z = mzq.ZqPath(p)
+    fig["term_trim_spare_below"] = fig["zq_trim_r55ohm"]
+    fig["term_trim_spare_above"] = z.term_codes - 1 - fig["zq_trim_r45ohm"]
+    fig["term_r_trim0_ohm"] = z.term_resistance(0, z.vdd / 3)
+    fig[f"term_r_trim{z.term_codes - 1}_ohm"] = z.term_resistance(z.term_codes - 1, z.vdd / 3)
+    return fig
+
+
 def judge_model(p, dac, delay):
     """Step 6 (the bench `blocks`): the model at the trained codes. Returns its figures."""
     from model import report as mreport
@@ -150,6 +169,7 @@ def train_and_measure(header, netlist, d, vdd, corner, judge=True):
     say(f"   driver codes {codes}, termination trim {trim}")
     if judge:
         print_figures(judge_driver(header, netlist, sub, vdd, codes, trim))
+        print_figures(trim_coverage(p))
     say("3. link: edge responses, DAC, slicer, clock path (transistors)")
     p.update(blink.measure_all_link(header, netlist, sub("link"), vdd, codes, term_trim=trim))
     mparams.validate(p)

@@ -22,7 +22,7 @@ measure_zq(header, netlist, d, vdd, r_zq=50.0) -> dict (model/params.py, part zq
       MeasureError. The ramp goes up only, to keep the CPU small: benches/zq_comparator.sp ramps both ways and
       finds no hysteresis at its 0.25 mV resolution. Gear at a 2 ps step in windows around the clock's edges, up
       to 20 ps between them (comparator_deck).
-  term_v_pad [M], term_i [16][M]: the current into rx_term (en high) at each trim code, pad swept 0..vdd.
+  term_v_pad [M], term_i [32][M]: the current into rx_term (en high) at each trim code, pad swept 0..vdd.
   code_max 31, r_zq_ohm.
 measure_driver(header, netlist, d, vdd, codes, term_trim) -> dict:
   zout_ohm [4], zout_min_ohm, zout_max_ohm: the transistor tx_driver at the codes (mu0 mu1 mu2 md0 md1), its inputs
@@ -52,6 +52,7 @@ if ROOT not in sys.path:
 
 from blocks import common                  # noqa: E402
 from measure import pam4                   # noqa: E402
+from model.params import TERM_CODES, TERM_TRIM_BITS   # noqa: E402
 from measure.wrdata import read_table, WaveformError   # noqa: E402
 
 BRANCHES = ("mu0", "mu1", "mu2", "md0", "md1")
@@ -204,21 +205,22 @@ def driver_instance(name, pad, codes, on, vdd_node, hi="chi"):
 
 
 def rx_term_ports(netlist):
-    """The ports of rx_term in the netlist; it must be 'pad en t0 t1 t2 t3 vdd vss' (the trimmed termination)."""
+    """The ports of rx_term in the netlist; it must be 'pad en t0 .. t4 vdd vss' (the trimmed termination)."""
     text = open(netlist).read()
     m = re.search(r"^\.subckt\s+rx_term\s+([^\n]*(?:\n\+[^\n]*)*)", text, flags=re.M | re.I)
     if not m:
         raise common.SimError(f"{netlist}: no .subckt rx_term")
     ports = [p for p in m.group(1).replace("\n+", " ").split() if "=" not in p]
-    if ports != ["pad", "en", "t0", "t1", "t2", "t3", "vdd", "vss"]:
-        raise common.SimError(f"rx_term ports {ports}: the ZQ measurements need 'pad en t0 t1 t2 t3 vdd vss'")
+    want = ["pad", "en"] + [f"t{k}" for k in range(TERM_TRIM_BITS)] + ["vdd", "vss"]
+    if ports != want:
+        raise common.SimError(f"rx_term ports {ports}: the ZQ measurements need '{' '.join(want)}'")
     return ports
 
 
 def term_instance(name, pad, trim, vdd_node, hi="chi"):
-    if trim is None or int(trim) != trim or not 0 <= int(trim) < 16:
-        raise MeasureError(f"term_trim must be an integer 0..15, got {trim!r}")
-    t = " ".join(hi if b else "0" for b in _bits(trim, 4))
+    if trim is None or int(trim) != trim or not 0 <= int(trim) < TERM_CODES:
+        raise MeasureError(f"term_trim must be an integer 0..{TERM_CODES - 1}, got {trim!r}")
+    t = " ".join(hi if b else "0" for b in _bits(trim, TERM_TRIM_BITS))
     return f"X{name} {pad} {hi} {t} {vdd_node} 0 rx_term"
 
 
@@ -257,7 +259,7 @@ def term_iv_deck(header, netlist, vdd, out_file):
     L = _hdr(header, netlist, "ZQ replica termination: I-V at each trim code, en high")
     L += ["Vdd vdd 0 {vdd}", "Vchi chi 0 {vdd}", "Vpad psw 0 0"]
     vec = []
-    for t in range(16):
+    for t in range(TERM_CODES):
         L.append(f"Vm_t{t} psw p_t{t} 0")
         L.append(term_instance(f"t{t}", f"p_t{t}", t, "vdd"))
         vec.append(f"i(vm_t{t})")
@@ -502,8 +504,8 @@ def measure_zq(header, netlist, d, vdd, r_zq=50.0):
             "md0": check_proportional(cur["md0"], cur["md0_16"], 16, what="md0")}
     # termination
     cpu += _run(d, "term_iv", term_iv_deck(header, netlist, vdd, "term_iv.txt"))
-    tt = read_dc_table(os.path.join(d, "term_iv.txt"), [f"i(vm_t{t})" for t in range(16)])
-    term_i = np.array([tt[f"i(vm_t{t})"] for t in range(16)])
+    tt = read_dc_table(os.path.join(d, "term_iv.txt"), [f"i(vm_t{t})" for t in range(TERM_CODES)])
+    term_i = np.array([tt[f"i(vm_t{t})"] for t in range(TERM_CODES)])
     if not np.all(term_i[:, -1] > 0):
         raise MeasureError("rx_term: no current into the termination at vdd")
     # comparator: the references that the ladder and the selector give (an operating point), then a ramp of

@@ -16,7 +16,7 @@ except ModuleNotFoundError:  # Python < 3.11
     import tomli as tomllib
 
 from measure import prbs
-from model.params import DAC_BITS
+from model.params import DAC_BITS, TERM_TRIM_BITS
 
 UI = 1.0 / 14e9
 T7 = 2 * UI
@@ -79,7 +79,7 @@ def _code(v, nbits, what):
 
 def check_codes(codes, term_trim_legs):
     """The codes that training found, as run() takes them, checked and normalised:
-    {"driver": {mu0 mu1 mu2 md0 md1: 0..31}, "term_trim": 0..15 or None, "dac": 4 x 3 (phase, low/mid/high: 0..127),
+    {"driver": {mu0 mu1 mu2 md0 md1: 0..31}, "term_trim": 0..31 or None, "dac": 4 x 3 (phase, low/mid/high: 0..127),
      "delay": 0..63, "aperture_s": the slicer's effective sampling instant after its clock's mid-swing crossing}.
     term_trim_legs: whether rx_term has trim legs (then term_trim must be a code; without them it must be None)."""
     try:
@@ -103,7 +103,7 @@ def check_codes(codes, term_trim_legs):
     if term_trim_legs:
         if tt is None:
             raise ValueError("rx_term has trim legs: term_trim must be the code that training found, not None")
-        out["term_trim"] = _code(tt, 4, "term_trim")
+        out["term_trim"] = _code(tt, TERM_TRIM_BITS, "term_trim")
     else:
         if tt is not None:
             raise ValueError(f"term_trim = {tt!r}, but this rx_term has no trim legs")
@@ -112,7 +112,7 @@ def check_codes(codes, term_trim_legs):
 
 
 def parent_term_trim(root):
-    """Whether the committed rx_slice parent wires rx_term's trim legs (ports tt0..tt3), and the rx_term port list
+    """Whether the committed rx_slice parent wires rx_term's trim legs (ports tt0..tt4), and the rx_term port list
     that it was written for."""
     from lane import make_parents
     with open(os.path.join(root, "lane", "rx_slice.sp")) as fh:
@@ -247,7 +247,7 @@ def circuit(plan, codes, bench, root, header, netlist, with_tx=True, with_clk=Tr
         for t in range(3):
             dac += ["chi" if x else "0" for x in bits(codes["dac"][p][t], DAC_BITS)]
     dly = ["chi" if x else "0" for x in bits(codes["delay"], 6)]
-    trim = [] if codes["term_trim"] is None else ["chi" if x else "0" for x in bits(codes["term_trim"], 4)]
+    trim = [] if codes["term_trim"] is None else ["chi" if x else "0" for x in bits(codes["term_trim"], TERM_TRIM_BITS)]
     L.append("* TX slice, channel, RX slice, forwarded-clock path")
     if with_tx:
         L.append("xtx " + " ".join(f"d{k}" for k in range(16)) + " " + " ".join(f"t{ck}" for ck in PHASES)

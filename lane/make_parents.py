@@ -12,7 +12,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 from tools.junctions import terms  # noqa: E402
-from model.params import DAC_BITS  # noqa: E402
+from model.params import DAC_BITS, TERM_TRIM_BITS  # noqa: E402
 CELLS = os.path.join(os.path.dirname(HERE), "cells")
 
 BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
@@ -22,8 +22,8 @@ TX_CK = [f"{p}_buf" for p in PHASES]  # the TX slice's clocks after tx_clkbuf
 THRESH = ["l", "m", "h"]
 
 
-TRIM_PINS = ["t0", "t1", "t2", "t3"]       # rx_term's binary trim legs, t0 the least significant
-TERM_TRIM = [f"tt{k}" for k in range(4)]  # rx_slice's ports that carry them
+TRIM_PINS = [f"t{k}" for k in range(TERM_TRIM_BITS)]    # rx_term's binary trim legs, t0 the least significant
+TERM_TRIM = [f"tt{k}" for k in range(TERM_TRIM_BITS)]   # rx_slice's ports that carry them
 
 
 def subckt_ports(text, name):
@@ -46,11 +46,12 @@ def subckt_ports(text, name):
 
 
 def rx_term_ports(path=None):
-    """rx_term's ports as the cell file declares them: `pad en vdd vss` or, with trim legs, `pad en t0..t3 vdd vss`."""
+    """rx_term's ports as the cell file declares them: `pad en vdd vss` or, with trim legs, `pad en t0..t4 vdd vss`."""
     with open(path or os.path.join(CELLS, "rx_term.sp")) as fh:
         ports = subckt_ports(fh.read(), "rx_term")
     if ports not in (["pad", "en", "vdd", "vss"], ["pad", "en"] + TRIM_PINS + ["vdd", "vss"]):
-        raise ValueError(f"rx_term ports {' '.join(ports)}: neither 'pad en vdd vss' nor 'pad en t0 t1 t2 t3 vdd vss'")
+        raise ValueError(f"rx_term ports {' '.join(ports)}: neither 'pad en vdd vss' nor "
+                         f"'pad en {' '.join(TRIM_PINS)} vdd vss'")
     return ports
 
 
@@ -103,7 +104,8 @@ def rx_slice(term_cell=None):
              "vdd_ctle", "vdd_dac", "vdd_slc", "vdd_dmx", "vdd_lg", "vss"]
     out = [HEADER.format(name="rx_slice"),
            f"* written for rx_term ports: {' '.join(term)}",
-           "* RX slice: rx_term on the pad (enabled" + (", its trim legs t0..t3 on ports tt0..tt3" if trim else "")
+           "* RX slice: rx_term on the pad (enabled"
+           + (f", its trim legs t0..t{TERM_TRIM_BITS - 1} on ports tt0..tt{TERM_TRIM_BITS - 1}" if trim else "")
            + "), rx_ctle (pad against vref),",
            "* four rx_refdac (one a phase, each with its own codes), twelve rx_slicer (phase p,",
            "* threshold t: instance xslc_p_t) and rx_demux1to2. vref = vdd/4, the mid-level of the pad, comes from an",

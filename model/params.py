@@ -63,6 +63,9 @@ import numpy as np
 # rx_refdac's code width: one binary code a threshold, bit 0 the least significant (codes 0..DAC_CODES - 1)
 DAC_BITS = 7
 DAC_CODES = 1 << DAC_BITS
+# rx_term's trim width: t0..t4, bit 0 the least significant (codes 0..TERM_CODES - 1)
+TERM_TRIM_BITS = 5
+TERM_CODES = 1 << TERM_TRIM_BITS
 
 REQUIRED = {
     "zq": ["v_pad", "i_pu_full", "i_md0_full", "i_md1_full", "code_max", "r_zq_ohm", "refs_v",

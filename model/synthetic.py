@@ -8,7 +8,7 @@ Blocks:
   scaled so that a pull-up branch at code 18 is 150 ohm large-signal at VDDQ/3 (the middle of its range), md1 at
   code 20 is 150 ohm at VDDQ/3 and md0 (twice md1's unit) 75 ohm there, as cells/tx_driver.sp's header gives for
   the cell at typical. The resistor takes about two thirds of the branch, as in the cell.
-- rx_term: 16 trim codes of conductance G(t) = G0 + t Gu, 50 ohm at trim 8 at VDDQ/2, rising slightly with the pad
+- rx_term: 32 trim codes of conductance G(t) = G0 + t Gu, 50 ohm at trim 8 at VDDQ/2, rising slightly with the pad
   voltage as a triode switch does: i = G(t) (v - theta v^2) / (1 - theta VDDQ/2).
 - ZQ comparator: references exactly VDDQ/6, VDDQ/3, VDDQ/2, offset 0 unless given.
 - Link: edges s_ij(t) = (levels_v[j] - levels_v[i]) s(t - t_lat - d_ij) of a step response
@@ -29,7 +29,7 @@ Blocks:
 import numpy as np
 from scipy.special import ndtr
 
-from model.params import DAC_CODES, validate
+from model.params import DAC_CODES, TERM_CODES, validate
 
 UI = 1.0 / 14e9
 
@@ -67,8 +67,8 @@ def zq_part(vdd=0.7, r_zq=50.0, comparator_offset_v=0.0, n=71, vth=0.25, k=0.044
     i_md1 = scaled(pd, vdd / 3, 150.0, 20)
     i_md0 = 2 * i_md1                                 # md0's unit is twice md1's (75 ohm at code 20)
 
-    g0, gu, theta = 0.012, 0.001, 0.1                 # 83 ohm at trim 0, 50 ohm at trim 8, 37 ohm at 15
-    g = g0 + gu * np.arange(16)
+    g0, gu, theta = 0.012, 0.001, 0.1                 # 83 ohm at trim 0, 50 ohm at trim 8, 23 ohm at 31
+    g = g0 + gu * np.arange(TERM_CODES)
     term_i = g[:, None] * (v - theta * v ** 2)[None, :] / (1 - theta * vdd / 2)
     return {
         "v_pad": v, "i_pu_full": np.array([i_pu, i_pu, i_pu]), "i_md0_full": i_md0, "i_md1_full": i_md1,

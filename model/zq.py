@@ -26,14 +26,18 @@ Single-Ended Transmitters for Memory Interfaces, Section 3.3, finds on this mode
   the md1 code (3.3.15);
 - (3.3.11) C_MU0 = 5/6 (C0 + C1), (3.3.12) C_MU1 = 2/3 (C3 + C4) - C_MU0, (3.3.13) C_MU2 = C6 - 2/3 (C3 + C4)
   hold as they are.
-The termination trim is the one that puts rx_term nearest the ZQ resistor (50 ohm) at VDDQ/2 (the reference's
-premise: the termination matched at the highest level; the resistor is the only reference).
+The termination trim is the logic's (logic_loop): with the pull-up at composite C3 + C4 (r_zq-equivalent at
+VDDQ/3) and rx_term enabled, the first trim from 0 with the pad below VDDQ/3, i.e. the first at or below r_zq
+there; the model's saturation includes it.
+
+logic_loop(zq) runs the logic's loop (rtl/zq_cal.sv) comparison by comparison on the model's comparator: the
+codes, counts and failure that the logic puts out for this ZQ path, including its fail-safe rule.
 """
 import numpy as np
 from scipy.optimize import brentq
 
 from measure import pam4
-from model.params import ParamsError, validate
+from model.params import TERM_CODES, ParamsError, validate
 
 BRANCHES = ("mu0", "mu1", "mu2", "md0", "md1")
 PULL_UPS = ("mu0", "mu1", "mu2")
@@ -180,9 +184,8 @@ def solve_three_point(params, r_zq=None):
     Returns a dict:
       mu0 mu1 mu2 md0 md1   int   the codes, each equation evaluated with the real-valued crossings and rounded
                                   to the nearest integer, the earlier ones applied as integers (as a loop does)
-      term_trim             int   the trim whose rx_term is nearest the ZQ resistor (50 ohm) at VDDQ/2 (None: no
-                                  trim table)
-                                  (loop["term_trim"]: what a comparator loop at VDDQ/3 finds, see the code)
+      term_trim             int   the logic's trim (logic_loop: the first trim at or below the ZQ resistor at VDDQ/3;
+                                  None: no trim table)
       exact                 dict  the real-valued crossings C0..C6 and the unrounded equation values
       loop                  dict  what a comparator loop gets: C0 searched from below (first code with the pad
                                   above the reference), C1 from above (last code below), likewise C3/C4; C6 the
@@ -190,7 +193,8 @@ def solve_three_point(params, r_zq=None):
                                   the codes from (3.3.11) to (3.3.15) on those (rounded half up)
       levels_v              [4]   pad levels into the ZQ resistor at the returned codes (and term disabled)
       rlm                   float min(A, B, C) / mean(A, B, C) of those levels (measure.pam4.rlm)
-      saturated             bool  a crossing lies outside the code range (e.g. a ZQ resistor far from 50 ohm)
+      saturated             bool  a crossing lies outside the code range (e.g. a ZQ resistor far from 50 ohm), the
+                                  termination trim's included
     """
     zq = ZqPath(params, r_zq)
     cm = zq.code_max
@@ -278,18 +282,117 @@ def solve_three_point(params, r_zq=None):
 
     term_trim = None
     if zq.term_i is not None:
-        r = [zq.term_resistance(t, zq.vdd / 2) for t in range(zq.term_codes)]
-        term_trim = int(np.argmin(np.abs(np.asarray(r) - zq.r_zq)))
-        exact["term_r_ohm"] = r
-        # a comparator loop for the trim against the same resistor: the pull-up at composite C3 + C4 is 50 ohm
-        # at VDDQ/3 (twice the 100 ohm of C3, by code proportionality), so with rx_term enabled the pad sits at
-        # VDDQ/3 when rx_term is 50 ohm there; the first trim from 0 with the pad below VDDQ/3 is the loop's
-        if "C3" in loop and loop["C3"] + loop["C4"] <= 3 * cm:
-            pu_codes, pu_on = zq.composite(loop["C3"] + loop["C4"])
-            loop["term_trim"] = _search(lambda t: zq.compare(1, pu_codes, pu_on, term_trim=t), 0,
-                                        zq.term_codes - 1)
+        exact["term_r_ohm"] = [zq.term_resistance(t, zq.vdd / 2) for t in range(zq.term_codes)]
+        # the trim as the logic takes it (logic_loop): with the pull-up at composite C3 + C4, r_zq-equivalent at
+        # VDDQ/3, the first trim from 0 with the pad below VDDQ/3; one beyond the trim's range saturates
+        lp = logic_loop(zq)
+        loop["term_trim"] = lp["term_trim"] if lp["ran"]["term"] else None
+        term_trim = lp["term_trim"]
+        if lp["sat_search"] is not None:
+            sat = True
+        exact["logic_loop"] = lp
 
     codes = dict(mu0=mu0, mu1=mu1, mu2=mu2, md0=md0, md1=md1)
     levels = zq.level_voltages(codes)
     return dict(codes, term_trim=term_trim, exact=exact, loop=loop, levels_v=levels, rlm=pam4.rlm(levels),
                 saturated=bool(sat))
+
+
+# the logic's reset codes (rtl/zq_cal.sv CODE_RST, TRIM_RST): what a failed calibration leaves where a code's
+# searches did not all run
+LOGIC_RESET_CODES = dict(mu0=18, mu1=18, mu2=18, md0=20, md1=20)
+LOGIC_RESET_TRIM = 8
+
+
+def logic_loop(zq, prev_codes=None, prev_trim=None):
+    """The logic's three-point loop (rtl/zq_cal.sv) on this ZQ path, comparison by comparison.
+
+    Searches in order C0 (composite pull-up up from 0, VDDQ/6, until above), C1 (down from 3 code_max until
+    below), C2 (md0 up from 0 with mu0, until below), C3, C4 (as C0, C1 at VDDQ/3), C5 (md1 up with mu0, mu1,
+    VDDQ/3), C6 (pull-up up, VDDQ/2), then the trim (up from 0 with the pull-up at C3 + C4 and rx_term on, VDDQ/3,
+    until below). A search that turns at its first code or reaches its end without turning saturates, and the
+    loop stops there (a saturated C0 or C3 counts for C1 or C4 too). The codes: mu0 = round(5/6 (C0 + C1)),
+    mu1 = round(2/3 (C3 + C4)) - mu0, mu2 = C6 - round(2/3 (C3 + C4)), md0 = C2, md1 = C5 (rounded half up,
+    clamped to 0..code_max); each code whose searches all ran is put out, the others keep prev_codes / prev_trim
+    (default the logic's reset values).
+    Returns {"codes", "term_trim", "counts" {C0..C6, term}, "ran" {C0..C6, term: bool}, "sat_search" (name or
+    None), "clamped", "range" (the logic's range flag), "comparisons"}.
+    """
+    cm = zq.code_max
+    pu_max = 3 * cm
+    t_max = min(zq.term_codes, TERM_CODES) - 1 if zq.term_i is not None else None
+    names = ["C0", "C1", "C2", "C3", "C4", "C5", "C6", "term"]
+    counts = {n: 0 for n in names}
+    ran = {n: False for n in names}
+    ncmp = 0
+    sat_search = None
+
+    def search(cmp_at, start, end, want):
+        nonlocal ncmp
+        v, step, first = start, (1 if end >= start else -1), True
+        while True:
+            ncmp += 1
+            hit = cmp_at(v) == want
+            if hit:
+                return v, first
+            if v == end:
+                return v, True
+            v += step
+            first = False
+
+    def derived():
+        s01, s34 = counts["C0"] + counts["C1"], counts["C3"] + counts["C4"]
+        mu0_e = 32 if s01 >= 38 else (5 * s01 + 3) // 6
+        p34 = (2 * s34 + 1) // 3
+        mu1_e, mu2_e = p34 - mu0_e, counts["C6"] - p34
+        clip = lambda x: min(max(x, 0), 31)                       # noqa: E731
+        d = dict(mu0=min(mu0_e, 31), mu1=clip(mu1_e), mu2=clip(mu2_e), md0=min(counts["C2"], 31),
+                 md1=min(counts["C5"], 31))
+        clamped = mu0_e > 31 or not 0 <= mu1_e <= 31 or not 0 <= mu2_e <= 31
+        return d, clamped, min(s34, pu_max)
+
+    def pull_up(rsel):
+        return lambda v: zq.compare(rsel, *zq.composite(v))
+
+    def pull_down(rsel, base, b):
+        def f(v):
+            codes, on = zq.composite(0, base)
+            codes[b], on[b] = v, True
+            return zq.compare(rsel, codes, on)
+        return f
+
+    plan = [("C0", lambda: (pull_up(0), 0, pu_max, 1)),
+            ("C1", lambda: (pull_up(0), pu_max, 0, 0)),
+            ("C2", lambda: (pull_down(0, {"mu0": derived()[0]["mu0"]}, "md0"), 0, cm, 0)),
+            ("C3", lambda: (pull_up(1), 0, pu_max, 1)),
+            ("C4", lambda: (pull_up(1), pu_max, 0, 0)),
+            ("C5", lambda: (pull_down(1, {"mu0": derived()[0]["mu0"], "mu1": derived()[0]["mu1"]}, "md1"), 0, cm,
+                            0)),
+            ("C6", lambda: (pull_up(2), 0, pu_max, 1))]
+    if t_max is not None:
+        def trim_cmp(t):
+            codes, on = zq.composite(derived()[2])
+            return zq.compare(1, codes, on, term_trim=t)
+        plan.append(("term", lambda: (trim_cmp, 0, t_max, 0)))
+    for name, make in plan:
+        f, start, end, want = make()
+        v, saturated = search(f, start, end, want)
+        counts[name], ran[name] = v, True
+        if saturated:
+            sat_search = name
+            if name in ("C0", "C3"):
+                pair = "C1" if name == "C0" else "C4"
+                counts[pair], ran[pair] = v, True
+            break
+    d, clamped, _ = derived()
+    codes = dict(LOGIC_RESET_CODES if prev_codes is None else prev_codes)
+    need = {"mu0": ("C0", "C1"), "mu1": ("C0", "C1", "C3", "C4"), "mu2": ("C3", "C4", "C6"),
+            "md0": ("C0", "C1", "C2"), "md1": ("C0", "C1", "C3", "C4", "C5")}
+    for b, srcs in need.items():
+        if all(ran[n] for n in srcs):
+            codes[b] = d[b]
+    trim = LOGIC_RESET_TRIM if prev_trim is None else prev_trim
+    if ran["C3"] and ran["C4"] and ran["term"]:
+        trim = counts["term"]
+    return {"codes": codes, "term_trim": trim, "counts": counts, "ran": ran, "sat_search": sat_search,
+            "clamped": bool(clamped), "range": sat_search is not None or bool(clamped), "comparisons": ncmp}

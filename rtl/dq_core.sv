@@ -1,6 +1,12 @@
 // Word-clock logic of one DQ: what it transmits (PRBS7, the alignment marker, or the mission word), the
 // thermometer decode of the received decisions, the PRBS7 checkers and the reference, threshold adaptation,
 // the delay sweep, word alignment and the counters.
+// Errors of a word: the full checker's 32 bits and the 16 bubble flags are registered (stage 1: the decode and
+// the checker's XORs from the deserialiser's flops take a cycle of their own; with the counts after them in one
+// cycle the path missed the slow corner by 150 ps); the any-error flag (an OR of those 48, for the delay sweep) and
+// the two counts (adder trees: 32 -> 6 bits, 16 -> 5 bits) are registered in stage 2; the counters add them in
+// stage 3. Each counter saturates on its carry-out: errors and words
+// 24 bits (16.7 million: 19 ms of words at 875 MHz, read and cleared by the controller), bubbles 16 bits.
 //
 // Thermometer decode of symbol m of a received word: t = raw[3m+2:3m] = (high, mid, low). The valid patterns are
 // 000 (level 0), 001 (1), 011 (2), 111 (3); msb = mid, lsb = low ^ mid ^ high. Any other pattern is a bubble:
@@ -30,34 +36,68 @@ module dq_core #(
   input  logic        clr,           // clear the counters
   input  logic        thr_start, dly_start, align_start,
   input  logic [7:0]  lock_words,
-  input  logic [6:0]  thr_k,
-  input  logic [11:0] track_words,
   input  logic [7:0]  dly_settle, dly_count,
   input  logic [5:0]  dly_min_win,
   input  logic [7:0]  align_words,
-  input  logic        dac_ovr_en,
-  input  logic [83:0] dac_ovr,
-  input  logic        dly_ovr_en,
-  input  logic [5:0]  dly_ovr,
-  input  logic        align_ovr_en,
-  input  logic [3:0]  align_ovr,
+  // this DQ's registers (docs/registers.md, per-DQ registers): write on reg_we at offset reg_addr; reg_rdata is
+  // the register at reg_addr (combinational: the top registers the read)
+  input  logic        reg_we,
+  input  logic [3:0]  reg_addr,
+  input  logic [31:0] reg_wdata,
+  output logic [31:0] reg_rdata,
+  input  logic        urun, orun,    // the hand-over FIFOs' sticky flags (for DQ_STATUS)
+  // the shared threshold-adaptation engine (thr_adapt): it owns the DAC registers while it runs (bus writes to
+  // them are ignored then) and writes the served ones
+  input  logic        thr_busy,
+  input  logic        thr_we,        // this DQ is served and written this cycle
+  input  logic [1:0]  thr_t,         // the threshold written
+  input  logic [3:0]  thr_p,         // the phases written
+  input  logic [27:0] thr_code,      // phase q's code at [7q+6:7q]
+  input  logic        thr_done, thr_sat, thr_clip,
+  output logic        locked,
+  output logic [31:0] exp_bits,      // the bits that were sent for this word (the reference)
   // codes and status
   output logic [83:0] dac_code,      // slicer i = 3p + t at [7i+6:7i]
   output logic [5:0]  dly_code,
-  output logic        locked,
-  output logic        thr_busy, thr_done, thr_sat, thr_clip,
-  output logic        dly_busy, dly_done, dly_nowin,
-  output logic [5:0]  win_start,
-  output logic [6:0]  win_len,
-  output logic        align_busy, align_done,
-  output logic [3:0]  align_off,
-  output logic [31:0] err_cnt, bub_cnt, word_cnt,
+  output logic        dly_done, dly_nowin, align_done,
   output logic [31:0] rx_word,
   output logic        rx_word_valid,
   output logic        pt_strobe,
   output logic [5:0]  pt_code,
-  output logic [15:0] pt_err
+  output logic [7:0]  pt_err
 );
+  logic        dly_busy, dly_at_end, align_busy;
+  logic [5:0]  win_start;
+  logic [6:0]  win_len;
+  logic [3:0]  align_off;
+  logic [23:0] err_cnt, word_cnt;
+  logic [15:0] bub_cnt;
+
+  // ---- this DQ's registers ----
+  logic [3:0]  dac_we;
+  logic        dly_we, al_ovr_en;
+  logic [3:0]  al_ovr;
+  assign dac_we = {4{reg_we}} & (4'b0001 << reg_addr[1:0]) & {4{reg_addr[3:2] == 2'd0}};
+  assign dly_we = reg_we && reg_addr == 4'h8;
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin al_ovr_en <= 1'b0; al_ovr <= '0; end
+    else if (reg_we && reg_addr == 4'h9) begin al_ovr_en <= reg_wdata[2]; al_ovr <= reg_wdata[19:16]; end
+  logic [20:0] dac_p;                // phase reg_addr[1:0]'s codes {high, mid, low}
+  assign dac_p = dac_code[21*reg_addr[1:0] +: 21];
+  always_comb
+    case (reg_addr)
+      4'h0, 4'h1, 4'h2, 4'h3: reg_rdata = {9'd0, dac_p[20:14], 1'b0, dac_p[13:7], 1'b0, dac_p[6:0]};
+      4'h8: reg_rdata = {5'd0, dly_at_end, dly_nowin, dly_done, 1'b0, win_len, 2'd0, win_start, 2'd0, dly_code};
+      4'h9: reg_rdata = {12'd0, al_ovr, 13'd0, al_ovr_en, 2'd0};
+      4'hA: reg_rdata = {8'd0, err_cnt};
+      4'hB: reg_rdata = {16'd0, bub_cnt};
+      4'hC: reg_rdata = {8'd0, word_cnt};
+      4'hD: reg_rdata = {16'd0, dly_at_end, thr_clip, orun, urun, align_off, 2'd0, align_done, dly_nowin, dly_done,
+                         thr_sat, thr_done, locked};
+      4'hE: reg_rdata = {8'd0, pt_err, 10'd0, pt_code};   // the sweep's last finished code (held in it)
+      default: reg_rdata = '0;
+    endcase
+
   // ---- transmit ----
   logic [31:0] prbs_word;
   prbs7_gen u_gen (.clk(clk), .rst(rst), .en(1'b1), .inject(inject), .word(prbs_word));
@@ -86,10 +126,31 @@ module dq_core #(
                                    .hist_next(unused_hist));
   prbs7_selfsync #(.N(16)) u_chkm (.clk(clk), .rst(rst), .valid(raw_valid), .bits(msbs), .err(err_msb),
                                    .hist_next(hist_msb_n));
-  logic [6:0] nerr;      // errors of this word: checker bits plus bubbles
-  logic [5:0] nbub;
-  assign nbub = 6'($countones(bub));
-  assign nerr = 7'($countones(err_full)) + 7'(nbub);
+
+  // ---- errors of a word: registered in three stages ----
+  logic [31:0] e1_chk;
+  logic [15:0] e1_bub;
+  logic        e1_valid, e2_valid, e2_any;
+  logic [5:0]  e2_nerr;
+  logic [4:0]  e2_nbub;
+  logic [5:0]  nerr_chk;
+  logic [4:0]  nbub;
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin e1_chk <= '0; e1_bub <= '0; e1_valid <= 1'b0; end
+    else begin
+      e1_valid <= raw_valid;
+      if (raw_valid) begin e1_chk <= err_full; e1_bub <= bub; end
+    end
+  assign nerr_chk = 6'($countones(e1_chk));
+  assign nbub     = 5'($countones(e1_bub));
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin e2_valid <= 1'b0; e2_any <= 1'b0; e2_nerr <= '0; e2_nbub <= '0; end
+    else begin
+      e2_valid <= e1_valid;
+      e2_any   <= e1_valid && ((|e1_chk) || (|e1_bub));
+      e2_nerr  <= e1_valid ? nerr_chk : 6'd0;
+      e2_nbub  <= e1_valid ? nbub : 5'd0;
+    end
 
   // ---- reference: lock on the msbs, then run free ----
   // REF_MAP: full-stream history bit j (the 7 bits before symbol k, [0] the newest) = parity(REF_MAP[j] & msb
@@ -97,7 +158,6 @@ module dq_core #(
   localparam logic [48:0] REF_MAP = {7'b1100100, 7'b0000100, 7'b0110010, 7'b0000010, 7'b0011001,
                                       7'b0000001, 7'b1101100};   // row j at [7j+6:7j]
   logic [6:0]  ref_s, ref_load;
-  logic [31:0] exp_bits;
   logic [6:0]  ref_next;
   logic [7:0]  lock_cnt;
   for (genvar j = 0; j < 7; j++) begin : g_ref
@@ -114,37 +174,48 @@ module dq_core #(
       else lock_cnt <= lock_cnt + 8'd1;
     end
 
-  // ---- threshold adaptation ----
-  logic [83:0] thr_code;
-  dq_thr_adapt u_thr (.clk(clk), .rst(rst), .start(thr_start), .locked(locked), .valid(raw_valid), .raw(raw),
-                      .exp_bits(exp_bits), .k(thr_k), .track_words(track_words), .init_code(dac_ovr),
-                      .code(thr_code), .busy(thr_busy), .done(thr_done), .sat(thr_sat),
-                      .clip(thr_clip));
-  // the override register's codes: what adaptation starts from, and what the DACs get while the override is
-  // enabled (except during adaptation, which owns the DACs while it runs)
-  assign dac_code = (dac_ovr_en && !thr_busy) ? dac_ovr : thr_code;
+  // ---- the DAC codes' registers (threshold adaptation: thr_adapt, shared by the DQs) ----
+  // -81 / -1 / +81 mV: rx_refdac's codes nearest the CTLE's mid-levels at tt
+  localparam logic [6:0] RST_LO = 7'd39, RST_MID = 7'd63, RST_HI = 7'd88;
+  logic [6:0] c [12];
+  always_ff @(posedge clk or posedge rst)
+    if (rst) for (int n = 0; n < 12; n++) c[n] <= (n % 3 == 0) ? RST_LO : (n % 3 == 1) ? RST_MID : RST_HI;
+    else if (thr_we) begin
+      for (int q = 0; q < 4; q++)
+        if (thr_p[q]) c[3*q + 32'(thr_t)] <= thr_code[7*q +: 7];
+    end else if (!thr_busy)
+      for (int n = 0; n < 12; n++)
+        if (dac_we[n / 3]) c[n] <= reg_wdata[8 * (n % 3) +: 7];
+  always_comb
+    for (int n = 0; n < 12; n++) dac_code[7*n +: 7] = c[n];
 
-  // ---- delay sweep ----
-  logic [5:0] sweep_code;
-  dq_dly_sweep #(.RST_CODE(DLY_RST)) u_dly (.clk(clk), .rst(rst), .start(dly_start), .valid(raw_valid), .nerr(nerr),
-                      .settle_words(dly_settle), .count_words(dly_count), .min_win(dly_min_win),
-                      .code_before(dly_code), .code(sweep_code), .busy(dly_busy), .done(dly_done),
-                      .nowin(dly_nowin), .win_start(win_start), .win_len(win_len),
+  // ---- delay sweep: the delay code's register ----
+  dq_dly_sweep #(.RST_CODE(DLY_RST)) u_dly (.clk(clk), .rst(rst), .start(dly_start), .valid(e2_valid),
+                      .err(e2_any), .settle_words(dly_settle), .count_words(dly_count), .min_win(dly_min_win),
+                      .wr_en(dly_we), .wr_code(reg_wdata[5:0]), .code(dly_code), .busy(dly_busy), .done(dly_done),
+                      .nowin(dly_nowin), .at_end(dly_at_end), .win_start(win_start), .win_len(win_len),
                       .pt_strobe(pt_strobe), .pt_code(pt_code), .pt_err(pt_err));
-  assign dly_code = (dly_ovr_en && !dly_busy) ? dly_ovr : sweep_code;
 
   // ---- word alignment ----
   dq_word_align u_al (.clk(clk), .rst(rst), .start(align_start), .valid(raw_valid), .bits(bits),
-                      .align_words(align_words), .ovr_en(align_ovr_en), .ovr_off(align_ovr), .busy(align_busy),
+                      .align_words(align_words), .ovr_en(al_ovr_en), .ovr_off(al_ovr), .busy(align_busy),
                       .done(align_done), .off(align_off), .word(rx_word), .word_valid(rx_word_valid));
 
-  // ---- counters (saturating) ----
+  // ---- counters (saturating on carry-out) ----
+  logic        c_err, c_bub, c_word;
+  logic [23:0] s_err, s_word;
+  logic [15:0] s_bub;
+  assign {c_err, s_err}   = 25'(err_cnt) + 25'(e2_nerr) + 25'(e2_nbub);
+  assign {c_bub, s_bub}   = 17'(bub_cnt) + 17'(e2_nbub);
+  assign {c_word, s_word} = 25'(word_cnt) + 25'(e2_valid);
   always_ff @(posedge clk or posedge rst)
     if (rst) begin err_cnt <= '0; bub_cnt <= '0; word_cnt <= '0; end
     else if (clr) begin err_cnt <= '0; bub_cnt <= '0; word_cnt <= '0; end
-    else if (raw_valid) begin
-      err_cnt  <= (err_cnt  > 32'hFFFF_FFFF - 32'(nerr)) ? 32'hFFFF_FFFF : err_cnt + 32'(nerr);
-      bub_cnt  <= (bub_cnt  > 32'hFFFF_FFEF) ? 32'hFFFF_FFFF : bub_cnt + 32'(nbub);
-      word_cnt <= (word_cnt == 32'hFFFF_FFFF) ? word_cnt : word_cnt + 32'd1;
+    else begin
+      err_cnt  <= c_err  ? '1 : s_err;
+      bub_cnt  <= c_bub  ? '1 : s_bub;
+      word_cnt <= c_word ? '1 : s_word;
     end
+  logic unused;
+  assign unused = ^{dly_busy, align_busy, reg_wdata[31:23], reg_wdata[15], reg_wdata[7]};
 endmodule

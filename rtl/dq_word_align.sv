@@ -1,10 +1,13 @@
 // Word aligner of one DQ: the received stream's words start wherever the hand-overs put them; this finds the
 // symbol offset s (0..15) at which the transmitted words start. During alignment the transmitter sends a marker
-// word over and over (MARKER below: 16 symbols whose 16 rotations differ, so one offset matches); the window of
-// the last two received words {this, previous} is compared with the marker at every offset, and the offset that
-// matched in align_words consecutive words is kept. The recovered word is then window symbols s .. s+15, which
-// is the previous word's symbols s..15 and this word's 0..s-1 (one word of latency at most).
-// Bounded by the sequencer's time-out of the mission step.
+// word over and over (MARKER below: 16 symbols whose 16 rotations differ, so one offset matches). The recovered
+// word is window symbols s .. s+15 of the last two received words {this, previous}: the previous word's symbols
+// s..15 and this word's 0..s-1 (one word of latency at most), taken by one shifter and registered.
+// The search slips: it tries one offset at a time through that same shifter, and compares the registered word
+// with the marker (one comparator). An offset whose word matches in align_words consecutive words is kept; a
+// mismatch moves to the next offset (the word in flight, taken at the old offset, is not compared).
+// Bounded: at most 16 x (align_words + 1) words for a marker that arrives, within the sequencer's time-out of the
+// mission step (256 words at reset, align_words 4: at most 80).
 
 module dq_word_align (
   input  logic        clk,
@@ -25,47 +28,37 @@ module dq_word_align (
   localparam logic [31:0] MARKER = 32'h24BE0D63;
   logic [31:0] prev;
   logic [63:0] win;
-  logic [3:0]  cand, found;
-  logic        one;
+  logic [3:0]  cand, off_found, sel;
   logic [7:0]  cnt;
-  logic        searching;
-  logic [3:0]  off_found;
+  logic        searching, skip;
 
   assign win = {bits, prev};
-  // the first offset at which the window holds the marker, and whether there is one
-  logic [15:0] hit;
-  for (genvar s = 0; s < 16; s++) begin : g_hit
-    assign hit[s] = (win[2*s +: 32] == MARKER);
-  end
-  function automatic logic [4:0] first_hit(input logic [15:0] h);
-    for (int s = 0; s < 16; s++)
-      if (h[s]) return {1'b1, 4'(s)};
-    return 5'd0;
-  endfunction
-  assign {one, cand} = first_hit(hit);
+  assign sel = ovr_en ? ovr_off : (searching ? cand : off_found);
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
-      prev <= '0; searching <= 1'b0; done <= 1'b0; cnt <= '0; found <= '0; off_found <= '0;
+      prev <= '0; searching <= 1'b0; done <= 1'b0; cnt <= '0; cand <= '0; off_found <= '0; skip <= 1'b0;
       word <= '0; word_valid <= 1'b0;
     end else begin
       word_valid <= 1'b0;
       if (valid) begin
         prev       <= bits;
-        word       <= win[32'(off) * 2 +: 32];
+        word       <= win[32'(sel) * 2 +: 32];
         word_valid <= 1'b1;
       end
-      if (start) begin searching <= 1'b1; done <= 1'b0; cnt <= '0; end
-      else if (searching && valid) begin
-        if (one && (cnt == 8'd0 || cand == found)) begin
-          found <= cand;
+      if (start) begin searching <= 1'b1; done <= 1'b0; cnt <= '0; cand <= '0; skip <= 1'b1; end
+      else if (searching && word_valid) begin
+        if (skip) skip <= 1'b0;
+        else if (word == MARKER) begin
           if (cnt + 8'd1 >= align_words) begin
             searching <= 1'b0; done <= 1'b1; off_found <= cand; cnt <= '0;
           end else cnt <= cnt + 8'd1;
-        end else cnt <= '0;
+        end else begin
+          cnt <= '0; cand <= cand + 4'd1; skip <= 1'b1;
+        end
       end
     end
 
   assign busy = searching;
-  assign off  = ovr_en ? ovr_off : off_found;
+  assign off  = sel;
 endmodule

@@ -39,13 +39,13 @@ module ipam_logic #(
   output logic [24:0]       zq_code,
   output logic [4:0]        zq_on,
   output logic              zq_term_en,
-  output logic [3:0]        zq_term_trim,
+  output logic [4:0]        zq_term_trim,
   output logic [1:0]        zq_rsel,
   output logic              zq_clk,
   input  logic              zq_out,
   // calibration codes in use
   output logic [24:0]       drv_code,
-  output logic [3:0]        term_trim,
+  output logic [4:0]        term_trim,
   output logic [84*NDQ-1:0] dac_code,
   output logic [6*NDQ-1:0]  dly_code,
   output logic [15:0]       train_status
@@ -63,28 +63,18 @@ module ipam_logic #(
   logic [5:0]  r_min_win;
   logic [24:0] r_ovr_drv;
   logic        r_ovr_drv_en, r_ovr_term_en;
-  logic [3:0]  r_ovr_term;
+  logic [4:0]  r_ovr_term;
   logic        p_start, p_clr, p_inject;
-  logic [83:0] r_dac_ovr [NDQ];
-  logic [5:0]  r_dly_ovr [NDQ];
-  logic [3:0]  r_al_ovr  [NDQ];
-  logic [NDQ-1:0] r_dac_ovr_en, r_dly_ovr_en, r_al_ovr_en;
-
-  localparam logic [83:0] DAC_RST = {4{7'd88, 7'd63, 7'd39}};   // high, mid, low: +81 / -1 / -81 mV (rx_refdac at tt)
 
   always_ff @(posedge clk or posedge rst_w)
     if (rst_w) begin
       r_mis_prbs <= 1'b0; r_step_en <= 4'hF;
-      r_to_zq <= 24'd16384; r_to_thr <= 24'd4096; r_to_dly <= 24'd4096; r_to_mis <= 24'd256;
+      r_to_zq <= 24'd16384; r_to_thr <= 24'd32768; r_to_dly <= 24'd4096; r_to_mis <= 24'd256;
       r_zq_settle <= 8'd8; r_lock_words <= 8'd16; r_thr_k <= 7'd4; r_track <= 12'd512;
-      r_dly_settle <= 8'd8; r_dly_count <= 8'd32; r_min_win <= 6'd1; r_align_words <= 8'd4;
+      r_dly_settle <= 8'd8; r_dly_count <= 8'd32; r_min_win <= 6'd4; r_align_words <= 8'd4;
       r_ovr_drv <= {5'd20, 5'd20, 5'd18, 5'd18, 5'd18}; r_ovr_drv_en <= 1'b0;
-      r_ovr_term <= 4'd8; r_ovr_term_en <= 1'b0;
+      r_ovr_term <= 5'd8; r_ovr_term_en <= 1'b0;
       p_start <= 1'b0; p_clr <= 1'b0; p_inject <= 1'b0;
-      for (int d = 0; d < NDQ; d++) begin
-        r_dac_ovr[d] <= DAC_RST; r_dly_ovr[d] <= 6'd32; r_al_ovr[d] <= '0;
-      end
-      r_dac_ovr_en <= '0; r_dly_ovr_en <= '0; r_al_ovr_en <= '0;
     end else begin
       p_start <= 1'b0; p_clr <= 1'b0; p_inject <= 1'b0;
       if (we) begin
@@ -95,11 +85,11 @@ module ipam_logic #(
           8'h05: r_to_thr <= wdata[23:0];
           8'h06: r_to_dly <= wdata[23:0];
           8'h07: r_to_mis <= wdata[23:0];
-          8'h08: r_zq_settle <= (wdata[7:0] == 8'd0) ? 8'd1 : wdata[7:0];
+          8'h08: r_zq_settle <= (wdata[7:0] < 8'd6) ? 8'd6 : wdata[7:0];
           8'h09: begin
             r_lock_words <= (wdata[7:0] == 8'd0) ? 8'd1 : wdata[7:0];
             r_thr_k      <= (wdata[14:8] == 7'd0) ? 7'd1 : wdata[14:8];
-            r_track      <= (wdata[27:16] < 12'd64) ? 12'd64 : wdata[27:16];
+            r_track      <= (wdata[27:16] < 12'd128) ? 12'd128 : wdata[27:16];
           end
           8'h0A: begin
             r_dly_settle <= wdata[7:0];
@@ -108,24 +98,17 @@ module ipam_logic #(
           end
           8'h0B: r_align_words <= (wdata[7:0] == 8'd0) ? 8'd1 : wdata[7:0];
           8'h14: begin r_ovr_drv <= wdata[24:0]; r_ovr_drv_en <= wdata[31]; end
-          8'h15: begin r_ovr_term <= wdata[3:0]; r_ovr_term_en <= wdata[31]; end
+          8'h15: begin r_ovr_term <= wdata[4:0]; r_ovr_term_en <= wdata[31]; end
           default: ;
         endcase
-        for (int d = 0; d < NDQ; d++) begin
-          if (addr[7:4] == 4'(d + 4) && addr[3:2] == 2'd1)
-            r_dac_ovr[d][21*addr[1:0] +: 21] <= {wdata[22:16], wdata[14:8], wdata[6:0]};
-          if (addr[7:4] == 4'(d + 4) && addr[3:0] == 4'd9) begin
-            r_dac_ovr_en[d] <= wdata[0]; r_dly_ovr_en[d] <= wdata[1]; r_al_ovr_en[d] <= wdata[2];
-            r_dly_ovr[d] <= wdata[13:8]; r_al_ovr[d] <= wdata[19:16];
-          end
-        end
       end
     end
 
   // ---------------- ZQ ----------------
   logic        zq_start, zq_abort, zq_busy, zq_done, zq_range;
   logic [7:0]  zq_sat;
-  logic [3:0]  zq_sub, zq_cterm, cal_trim;
+  logic [3:0]  zq_sub;
+  logic [4:0]  zq_cterm, cal_trim;
   logic [24:0] cal_code;
   logic [6:0]  zc0, zc1, zc2, zc3, zc4, zc5, zc6;
   zq_cal u_zq (.clk(clk), .rst(rst_w), .start(zq_start), .abort(zq_abort), .settle(r_zq_settle),
@@ -140,16 +123,18 @@ module ipam_logic #(
   logic thr_start, dly_start, align_start;
   logic [1:0] tx_src;
   logic [3:0] st, fail_step, fail_code;
-  logic [NDQ-1:0] locked, thr_busy, thr_done, thr_sat, thr_clip, dly_busy, dly_done, dly_nowin, al_busy, al_done;
+  logic       dly_pre;
+  logic [NDQ-1:0] thr_done, thr_sat, thr_clip, dly_done, dly_nowin, al_done, locked, rvalid, thr_wdq;
+  logic [48*NDQ-1:0] raw_all;
+  logic [32*NDQ-1:0] exp_all;
+  logic        thr_busy, thr_all_done;
+  logic [1:0]  thr_t;
+  logic [3:0]  thr_p;
+  logic [27:0] thr_code;
   logic [NDQ-1:0] urun, orun, pt_strobe;
-  logic [5:0]  win_start [NDQ];
-  logic [6:0]  win_len   [NDQ];
-  logic [3:0]  al_off    [NDQ];
-  logic [31:0] err_cnt [NDQ], bub_cnt [NDQ], word_cnt [NDQ];
   logic [5:0]  pt_code [NDQ];
-  logic [15:0] pt_err  [NDQ];
-  logic [5:0]  last_pt_code [NDQ];
-  logic [15:0] last_pt_err  [NDQ];
+  logic [7:0]  pt_err  [NDQ];
+  logic [31:0] dq_rdata [NDQ];
 
   always_comb
     case (st)
@@ -158,38 +143,45 @@ module ipam_logic #(
       default: tx_src = 2'd0;                          // training and idle: PRBS7
     endcase
 
+  thr_adapt #(.NDQ(NDQ)) u_thr (.clk(clk), .rst(rst_w), .start(thr_start), .locked(locked), .valid(rvalid),
+                               .raw(raw_all), .exp_bits(exp_all), .codes(dac_code), .k(r_thr_k),
+                               .track_words(r_track), .busy(thr_busy), .wr_dq(thr_wdq), .wr_t(thr_t), .wr_p(thr_p),
+                               .wr_code(thr_code), .all_done(thr_all_done), .done(thr_done), .sat(thr_sat),
+                               .clip(thr_clip));
+
   for (genvar d = 0; d < NDQ; d++) begin : g_dq
     logic [31:0] txw;
     logic [47:0] raw;
     logic        raw_valid;
+    assign raw_all[48*d +: 48] = raw;
+    assign rvalid[d] = raw_valid;
     dq_core u_core (
       .clk(clk), .rst(rst_w), .tx_src(tx_src), .inject(p_inject), .tx_word_in(tx_word[32*d +: 32]),
       .tx_word(txw), .raw(raw), .raw_valid(raw_valid), .clr(p_clr), .thr_start(thr_start),
-      .dly_start(dly_start), .align_start(align_start), .lock_words(r_lock_words), .thr_k(r_thr_k),
-      .track_words(r_track), .dly_settle(r_dly_settle), .dly_count(r_dly_count), .dly_min_win(r_min_win),
-      .align_words(r_align_words), .dac_ovr_en(r_dac_ovr_en[d]), .dac_ovr(r_dac_ovr[d]),
-      .dly_ovr_en(r_dly_ovr_en[d]), .dly_ovr(r_dly_ovr[d]), .align_ovr_en(r_al_ovr_en[d]),
-      .align_ovr(r_al_ovr[d]), .dac_code(dac_code[84*d +: 84]), .dly_code(dly_code[6*d +: 6]),
-      .locked(locked[d]), .thr_busy(thr_busy[d]), .thr_done(thr_done[d]), .thr_sat(thr_sat[d]), .thr_clip(thr_clip[d]),
-      .dly_busy(dly_busy[d]), .dly_done(dly_done[d]), .dly_nowin(dly_nowin[d]), .win_start(win_start[d]),
-      .win_len(win_len[d]), .align_busy(al_busy[d]), .align_done(al_done[d]), .align_off(al_off[d]),
-      .err_cnt(err_cnt[d]), .bub_cnt(bub_cnt[d]), .word_cnt(word_cnt[d]), .rx_word(rx_word[32*d +: 32]),
-      .rx_word_valid(rx_word_valid[d]), .pt_strobe(pt_strobe[d]), .pt_code(pt_code[d]), .pt_err(pt_err[d]));
+      .dly_start(dly_start), .align_start(align_start), .lock_words(r_lock_words),
+      .dly_settle(r_dly_settle), .dly_count(r_dly_count), .dly_min_win(dly_pre ? 6'd1 : r_min_win),
+      .align_words(r_align_words), .reg_we(we && addr[7:4] == 4'(d + 4)), .reg_addr(addr[3:0]),
+      .reg_wdata(wdata), .reg_rdata(dq_rdata[d]), .urun(urun[d]), .orun(orun[d]),
+      .thr_busy(thr_busy), .thr_we(thr_wdq[d]), .thr_t(thr_t), .thr_p(thr_p), .thr_code(thr_code),
+      .thr_done(thr_done[d]), .thr_sat(thr_sat[d]), .thr_clip(thr_clip[d]), .locked(locked[d]),
+      .exp_bits(exp_all[32*d +: 32]),
+      .dac_code(dac_code[84*d +: 84]), .dly_code(dly_code[6*d +: 6]),
+      .dly_done(dly_done[d]), .dly_nowin(dly_nowin[d]),
+      .align_done(al_done[d]), .rx_word(rx_word[32*d +: 32]), .rx_word_valid(rx_word_valid[d]),
+      .pt_strobe(pt_strobe[d]), .pt_code(pt_code[d]), .pt_err(pt_err[d]));
     dq_tx_ser16to8 u_tx (.clk(clk), .rst_w(rst_w), .word(txw), .ck1g75(tx_ck1g75[d]), .rst_a(rst),
                          .d(tx_d[16*d +: 16]), .underrun(urun[d]));
     dq_rx_des8to16 u_rx (.ck1g75(rx_ck1g75[d]), .rst_a(rst), .q(rx_q[24*d +: 24]), .clk(clk), .rst_w(rst_w),
                          .raw(raw), .raw_valid(raw_valid), .overrun(orun[d]));
-    always_ff @(posedge clk or posedge rst_w)
-      if (rst_w) begin last_pt_code[d] <= '0; last_pt_err[d] <= '0; end
-      else if (pt_strobe[d]) begin last_pt_code[d] <= pt_code[d]; last_pt_err[d] <= pt_err[d]; end
   end
 
   // ---------------- sequencer ----------------
   ipam_seq u_seq (.clk(clk), .rst(rst_w), .start(p_start), .step_en(r_step_en), .to_zq(r_to_zq),
                   .to_thr(r_to_thr), .to_dly(r_to_dly), .to_mis(r_to_mis), .zq_done(zq_done), .zq_range(zq_range),
-                  .thr_done(&thr_done), .thr_sat(|thr_sat), .dly_done(&dly_done), .dly_nowin(|dly_nowin),
+                  .thr_done(thr_all_done), .thr_sat(|thr_sat), .dly_done(&dly_done), .dly_nowin(|dly_nowin),
                   .mis_done(&al_done), .zq_start(zq_start), .zq_abort(zq_abort), .thr_start(thr_start),
-                  .dly_start(dly_start), .align_start(align_start), .state(st), .fail_step(fail_step),
+                  .dly_start(dly_start), .align_start(align_start), .state(st), .dly_pre(dly_pre),
+                  .fail_step(fail_step),
                   .fail_code(fail_code));
 
   // DQs that failed the step (or had not finished at its time-out); the first eight
@@ -213,7 +205,7 @@ module ipam_logic #(
   assign train_status = {1'b0, fail, pass, busy, fail_code, fail_step, st};
 
   // ---------------- read side ----------------
-  // per-DQ registers: offset addr[3:0] of DQ dsel = addr[7:4] - 4 (read on the clock edge only)
+  // per-DQ registers: offset addr[3:0] of DQ dsel = addr[7:4] - 4, from the DQ's own read mux (dq_core)
   localparam int DW = (NDQ > 1) ? $clog2(NDQ) : 1;
   logic [3:0]    dsel4;
   logic [DW-1:0] dsel;
@@ -221,9 +213,6 @@ module ipam_logic #(
   assign dsel4   = addr[7:4] - 4'd4;
   assign dsel    = dsel4[DW-1:0];
   assign dsel_ok = (addr >= 8'h40) && (32'(dsel4) < NDQ);
-  function automatic logic [31:0] dac_word(input logic [20:0] c);     // {high, mid, low} -> register layout
-    return {9'd0, c[20:14], 1'b0, c[13:7], 1'b0, c[6:0]};
-  endfunction
 
   always_ff @(posedge clk or posedge rst_w)
     if (rst_w) rdata <= '0;
@@ -243,31 +232,18 @@ module ipam_logic #(
         8'h0A: rdata <= {10'd0, r_min_win, r_dly_count, r_dly_settle};
         8'h0B: rdata <= {24'd0, r_align_words};
         8'h10: rdata <= {7'd0, drv_code};
-        8'h11: rdata <= {28'd0, term_trim};
+        8'h11: rdata <= {27'd0, term_trim};
         8'h12: rdata <= {1'b0, zc3, 1'b0, zc2, 1'b0, zc1, 1'b0, zc0};
-        8'h13: rdata <= {4'd0, zq_cterm, 1'b0, zc6, 1'b0, zc5, 1'b0, zc4};
+        8'h13: rdata <= {3'd0, zq_cterm, 1'b0, zc6, 1'b0, zc5, 1'b0, zc4};
         8'h14: rdata <= {r_ovr_drv_en, 6'd0, r_ovr_drv};
-        8'h15: rdata <= {r_ovr_term_en, 27'd0, r_ovr_term};
+        8'h15: rdata <= {r_ovr_term_en, 26'd0, r_ovr_term};
         default: ;
       endcase
-      if (dsel_ok)
-        case (addr[3:0])
-          4'd0, 4'd1, 4'd2, 4'd3: rdata <= dac_word(dac_code[84*dsel + 21*addr[1:0] +: 21]);
-          4'd4, 4'd5, 4'd6, 4'd7: rdata <= dac_word(r_dac_ovr[dsel][21*addr[1:0] +: 21]);
-          4'd8:  rdata <= {6'd0, dly_nowin[dsel], dly_done[dsel], 1'b0, win_len[dsel], 2'd0, win_start[dsel], 2'd0,
-                           dly_code[6*dsel +: 6]};
-          4'd9:  rdata <= {12'd0, r_al_ovr[dsel], 2'd0, r_dly_ovr[dsel], 5'd0, r_al_ovr_en[dsel], r_dly_ovr_en[dsel],
-                           r_dac_ovr_en[dsel]};
-          4'd10: rdata <= err_cnt[dsel];
-          4'd11: rdata <= bub_cnt[dsel];
-          4'd12: rdata <= word_cnt[dsel];
-          4'd13: rdata <= {17'd0, thr_clip[dsel], orun[dsel], urun[dsel], al_off[dsel], 2'd0, al_done[dsel], dly_nowin[dsel],
-                           dly_done[dsel], thr_sat[dsel], thr_done[dsel], locked[dsel]};
-          4'd14: rdata <= {last_pt_err[dsel], 10'd0, last_pt_code[dsel]};
-          default: ;
-        endcase
+      if (dsel_ok) rdata <= dq_rdata[dsel];
     end
-  // bits that no register holds, and engine flags that the status does not need (lint: named unused)
+
+  // bits that no register holds, engine flags that the status does not need, and the delay sweep's per-code
+  // points (each DQ's as it finishes a code: the bench's trace reads them, verif/tb_logic.sv) (lint: named unused)
   logic unused;
-  assign unused = ^{wdata[30:28], zq_busy, thr_busy, dly_busy, al_busy, dsel4};
+  assign unused = ^{wdata[30:28], zq_busy, dsel4, pt_strobe, pt_code[0], pt_err[0]};
 endmodule

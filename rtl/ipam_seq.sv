@@ -4,7 +4,9 @@
 // first delay sweep runs before the adaptation, on the DACs' start codes (the nominal thresholds): adaptation
 // tracks the levels with the slicers themselves and needs an open eye, and at the delay register's reset code the
 // clock can sit in the data's crossing (it did at ss_0p665V_100C, docs/failures/logic-threshold-closed-eye.md);
-// the second sweep then centres the clock on the adapted thresholds. Both sweeps report as step 3.
+// the second sweep then centres the clock on the adapted thresholds. Both sweeps report as step 3. The first
+// sweep only needs an open code for the adaptation (it accepts a window of one code); the second, whose code is
+// the one kept, needs the narrowest window of the register DLY_CFG[21:16].
 // The status says which step failed and why (docs/registers.md):
 //   state      0 idle, 1 ZQ, 2 threshold adaptation, 3 delay sweep, 4 word alignment, 5 mission mode, 6 failed
 //   fail_step  0 none, 1 ZQ, 2 threshold, 3 delay, 4 mission entry (alignment)
@@ -25,6 +27,7 @@ module ipam_seq (
   input  logic        mis_done,              // all DQs aligned
   output logic        zq_start, zq_abort, thr_start, dly_start, align_start,
   output logic [3:0]  state,
+  output logic        dly_pre,        // the delay sweep under way is the first one (ahead of threshold adaptation)
   output logic [3:0]  fail_step,
   output logic [3:0]  fail_code
 );
@@ -33,6 +36,7 @@ module ipam_seq (
   logic [23:0] tcnt;
   logic        entered;   // the step's start pulse has gone out (its done flags are the new ones from then)
   logic        pre;       // the delay sweep under way is the first one, ahead of threshold adaptation
+  assign dly_pre = pre;
 
   // the first enabled step at or after s
   function automatic logic [3:0] next_step(input logic [3:0] s, input logic [3:0] en);
@@ -69,7 +73,7 @@ module ipam_seq (
         if (step_en[0]) begin
           state <= ST_ZQ; tcnt <= tout(ST_ZQ); pre <= 1'b0;
         end else begin
-          state <= after_zq(step_en); tcnt <= tout(after_zq(step_en)); pre <= (after_zq(step_en) == ST_DLY);
+          state <= after_zq(step_en); tcnt <= tout(after_zq(step_en)); pre <= step_en[1] && step_en[2];
         end
         fail_step <= '0; fail_code <= '0; entered <= 1'b0;
       end else if (state >= ST_ZQ && state <= ST_MIS) begin

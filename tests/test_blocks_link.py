@@ -35,11 +35,11 @@ def test_rx_term_ports(tmp_path):
     old = tmp_path / "old.sp"
     old.write_text(".subckt rx_term pad en vdd vss\nR1 pad 0 50\n.ends\n")
     new = tmp_path / "new.sp"
-    new.write_text(".subckt rx_term pad en t0 t1\n+ t2 t3 vdd vss\nR1 pad 0 50\n.ends\n")
+    new.write_text(".subckt rx_term pad en t0 t1\n+ t2 t3 t4 vdd vss\nR1 pad 0 50\n.ends\n")
     bad = tmp_path / "bad.sp"
     bad.write_text(".subckt rx_term pad en trim vdd vss\n.ends\n")
     assert decks.rx_term_instance(str(old), "x", "p", "e", "vd", None) == "x p e vd 0 rx_term"
-    assert decks.rx_term_instance(str(new), "x", "p", "e", "vd", 5, hi="h") == "x p e h 0 h 0 vd 0 rx_term"
+    assert decks.rx_term_instance(str(new), "x", "p", "e", "vd", 5, hi="h") == "x p e h 0 h 0 0 vd 0 rx_term"
     with pytest.raises(common.SimError):
         decks.rx_term_instance(str(new), "x", "p", "e", "vd", None)
     with pytest.raises(common.SimError):

@@ -54,3 +54,24 @@ def test_nice_from_the_environment_and_a_garbled_value_fails(monkeypatch):
     with pytest.raises(SystemExit) as e:
         _main(monkeypatch, "blocks", common.LinkNotPam4("levels do not rise"), nice="ten")
     assert e.value.code == 1 and seen == [10]
+
+
+def test_trim_coverage_known_answer_on_the_synthetic_termination():
+    # synthetic rx_term: G(t) = 0.012 + 0.001 t S at vdd/2, a little more conductance at vdd/3: 45 ohm needs
+    # G = 22.2 mS, first trim at or below it 11; 55 ohm (18.2 mS) 6; the loop saturates neither
+    from model import synthetic
+    f = brun.trim_coverage(synthetic.params())
+    assert (f["zq_trim_r45ohm"], f["zq_trim_r55ohm"]) == (11, 6)
+    assert f["zq_trim_r45ohm"] > f["zq_trim_r55ohm"]          # a smaller resistor needs more trim, not less
+    assert (f["zq_saturated_r45ohm"], f["zq_saturated_r55ohm"]) == (0, 0)
+    assert (f["term_trim_spare_below"], f["term_trim_spare_above"]) == (6, 31 - 11)
+    assert 80 < f["term_r_trim0_ohm"] < 85 and 22 < f["term_r_trim31_ohm"] < 24
+
+
+def test_trim_coverage_saturates_where_the_trim_cannot_reach():
+    # a termination that is stronger at trim 0 than the resistor: the trim search turns at its first code
+    from model import synthetic
+    p = synthetic.params()
+    p["zq"]["term_i"] = [[3 * i for i in row] for row in p["zq"]["term_i"]]
+    f = brun.trim_coverage(p)
+    assert f["zq_trim_r55ohm"] == 0 and f["zq_saturated_r55ohm"] == 1 and f["term_trim_spare_below"] == 0

@@ -143,8 +143,9 @@ def test_read_figures():
 
 
 def test_term_instance_and_codes():
-    assert zq.term_instance("t", "p", 5, "vdd") == "Xt p chi chi 0 chi 0 vdd 0 rx_term"
-    for bad in (None, 16, -1, 2.5):
+    assert zq.term_instance("t", "p", 5, "vdd") == "Xt p chi chi 0 chi 0 0 vdd 0 rx_term"
+    assert zq.term_instance("t", "p", 16, "vdd") == "Xt p chi 0 0 0 0 chi vdd 0 rx_term"   # the fifth bit, 16 units
+    for bad in (None, 32, -1, 2.5):
         with pytest.raises(zq.MeasureError):
             zq.term_instance("t", "p", bad, "vdd")
     lines = zq.driver_instance("d", "pad", {"mu0": 18, "md1": 1}, {"mu0": 1}, "vdd")

@@ -19,7 +19,7 @@ from lane_synth import lane_waves, UI          # noqa: E402
 CODES = {"driver": {"mu0": 18, "mu1": 18, "mu2": 18, "md0": 20, "md1": 20}, "term_trim": None,
          "dac": [[11, 31, 52], [12, 30, 53], [10, 33, 50], [9, 29, 55]], "delay": 8, "aperture_s": 15e-12}
 PLAIN_CELL = "* rx_term without trim legs (test input)\n.subckt rx_term pad en vdd vss\n.ends\n"
-TRIM_CELL = ("* rx_term with trim legs (test input)\n.subckt rx_term pad en t0 t1 t2 t3 vdd vss\n"
+TRIM_CELL = ("* rx_term with trim legs (test input)\n.subckt rx_term pad en t0 t1 t2 t3 t4 vdd vss\n"
              "Rt pad mid {39.6*rscale}\nNsw mid en vss vss nmos_slvt l=20n nfin=500\n.ends\n")
 
 
@@ -50,7 +50,7 @@ def test_codes_checked():
     ({"aperture_s": -1e-12}, False), ({"aperture_s": 80e-12}, False), ({"aperture_s": float("nan")}, False),
     ({"term_trim": 8}, False),                                   # a trim code for a cell without legs
     ({"term_trim": None}, True),                                 # no trim code for a cell with legs
-    ({"term_trim": 16}, True),
+    ({"term_trim": 32}, True),
 ])
 def test_codes_rejected(change, legs):
     with pytest.raises(ValueError):
@@ -92,7 +92,7 @@ def test_deck_wires_each_phase_dac_and_the_trim(tmp_path, trim):
     if trim is None:
         assert "\nxterm pad vdd_ctle vdd_ctle vss rx_term" in text and "tt0" not in text
     else:
-        assert "\nxterm pad vdd_ctle tt0 tt1 tt2 tt3 vdd_ctle vss rx_term" in text
+        assert "\nxterm pad vdd_ctle tt0 tt1 tt2 tt3 tt4 vdd_ctle vss rx_term" in text
     ports = make_parents.subckt_ports(text, "rx_slice")
     c = deck.check_codes(dict(CODES, term_trim=trim), term_trim_legs=trim is not None)
     lines = deck.circuit(deck.Plan(4), c, {"fwd_clock_phase_ps": 0.0}, ROOT, "h.sp", "n.sp")
@@ -104,7 +104,7 @@ def test_deck_wires_each_phase_dac_and_the_trim(tmp_path, trim):
             code = sum((at[f"p{p}c{tc}{k}"] == "chi") << k for k in range(6))
             assert code == CODES["dac"][p][t]          # each phase its own codes, bit 0 the least significant
     if trim is not None:
-        assert sum((at[f"tt{k}"] == "chi") << k for k in range(4)) == trim
+        assert sum((at[f"tt{k}"] == "chi") << k for k in range(5)) == trim
     assert at["q0"] == "q0" and at["ck1g75"] == "rx_ck1g75"
 
 

@@ -127,10 +127,39 @@ def test_three_point_known_answer_55_ohm():
     assert r["mu0"] == 16 and r["md0"] == 17
     # the loop's integers: C0 from below is 10 (first code above), C1 from above 9: (10 + 9) x 5/6 = 15.8 -> 16
     assert r["loop"]["C0"] == 10 and r["loop"]["C1"] == 9 and r["loop"]["mu0"] == 16
-    # termination: nearest 55 ohm is G = 1/55 = 0.012 + 6.18 x 0.001 -> trim 6; the loop's pull-up at
-    # C3 + C4 = 25 + 24 units (55.1 ohm) holds the pad at vdd/3 for rx_term = 55.2 ohm (trim 6.11): first trim
-    # below it is 7
-    assert r["term_trim"] == 6 and r["loop"]["term_trim"] == 7
+    # termination, as the logic takes it: the loop's pull-up at C3 + C4 = 25 + 24 units (55.1 ohm) holds the pad
+    # at vdd/3 for rx_term = 55.2 ohm (trim 6.11): the first trim below it is 7 (the nearest to 55 ohm would be 6)
+    assert r["term_trim"] == 7 and r["loop"]["term_trim"] == 7
+
+
+def test_logic_loop_small_resistor_stops_at_the_saturated_search():
+    # 15 ohm: C0 and C1 find a crossing (37, 36: mu0 = 5/6 x 73 = 61 -> clamped to 31), then md0 against that too
+    # weak mu0 turns at its first code (the pad is already below vdd/6): the loop stops there; mu0 from C0 + C1,
+    # md0 from C2 (0), every other code at the logic's reset value, the trim too
+    lp = zq.logic_loop(zq.ZqPath(linear_params(r_zq=15.0)))
+    assert lp["sat_search"] == "C2" and lp["range"]
+    assert (lp["counts"]["C0"], lp["counts"]["C1"], lp["counts"]["C2"]) == (37, 36, 0)
+    assert lp["codes"] == dict(zq.LOGIC_RESET_CODES, mu0=31, md0=0)
+    assert lp["term_trim"] == zq.LOGIC_RESET_TRIM
+    assert [n for n, r in lp["ran"].items() if r] == ["C0", "C1", "C2"]
+    # codes kept from before a failed calibration are the ones given (not the reset values)
+    prev = dict(mu0=1, mu1=2, mu2=3, md0=4, md1=5)
+    lp2 = zq.logic_loop(zq.ZqPath(linear_params(r_zq=15.0)), prev_codes=prev, prev_trim=11)
+    assert lp2["codes"] == dict(prev, mu0=31, md0=0) and lp2["term_trim"] == 11
+
+
+def test_logic_loop_large_resistor_saturates_the_trim_and_the_model_says_so():
+    # 300 ohm: every driver search finds its crossing at low codes; the termination at trim 0 is already below
+    # 300 ohm, so the trim search turns at its first code: saturated, and solve_three_point counts it
+    lp = zq.logic_loop(zq.ZqPath(linear_params(r_zq=300.0)))
+    assert lp["sat_search"] == "term" and lp["range"] and lp["term_trim"] == 0
+    assert all(lp["ran"].values())
+    r = zq.solve_three_point(linear_params(r_zq=300.0))
+    assert r["saturated"] and r["term_trim"] == 0
+    # in range: nothing saturates, and the loop's codes are those of solve_three_point's loop at 50 ohm
+    lp50 = zq.logic_loop(zq.ZqPath(linear_params()))
+    assert lp50["sat_search"] is None and not lp50["range"] and lp50["term_trim"] == 8
+    assert lp50["comparisons"] > 0
 
 
 def test_three_point_saturates_on_a_small_resistor():
@@ -147,7 +176,10 @@ def test_synthetic_codes_near_the_cell():
         assert abs(r[k] - 20) <= 2
     lv = np.array(r["levels_v"])
     assert np.allclose(lv, [0, VDD / 6, VDD / 3, VDD / 2], atol=3e-3)
-    assert r["term_trim"] == 8
+    # the logic's trim point: the first trim at or below the resistor at vdd/3 against the pull-up at C3 + C4
+    # (27 + 26 of 93, a little stronger than 50 ohm there), one above the trim nearest 50 ohm at vdd/2 (8)
+    assert r["term_trim"] == 9
+    assert np.argmin(np.abs(np.asarray(r["exact"]["term_r_ohm"]) - 50.0)) == 8
     gaps = np.diff(lv)
     assert r["rlm"] == pytest.approx(gaps.min() / gaps.mean()) and r["rlm"] > 0.95
     # a larger resistor needs less conductance: every pull-up code falls

@@ -59,7 +59,8 @@ class Bench:
         self.blocks = 0
         self.block_log = []            # (word, dac codes DQ0 (4, 3), delay code DQ0) a block
         self.zq_log = []               # (sub, rsel, codes dict, on, trim, out) a comparison
-        self.sweep = [dict() for _ in range(ndq)]   # code -> error count, as the logic finished them
+        self.sweep = [dict() for _ in range(ndq)]   # code -> errored words, as the logic finished them
+        self.steps = []                # (word, state) at every change of the sequencer's state (train_status[3:0])
         self.flip = None               # a DQ: one bubble is made in its next loopback word
         self.H = 4 * int(np.ceil((self.link.span_ui + 4) / 4)) if self.link else 32
 
@@ -80,12 +81,14 @@ class Bench:
         await FallingEdge(self.dut.clk)
         return int(self.dut.rdata.value)
 
-    async def quick_config(self, track_words=256, dly_settle=10, dly_count=16):
+    async def quick_config(self, track_words=128, k=4, dly_settle=10, dly_count=16, min_win=4):
         """Shorter training than the registers' reset values (docs/registers.md), for the model's runs: threshold
-        tracking of track_words words a level, the delay sweep settling dly_settle words (more than this bench's
-        pipeline of model blocks) and counting over dly_count words a code."""
-        await self.write(R_THR_CFG, 16 | 4 << 8 | track_words << 16)
-        await self.write(R_DLY_CFG, dly_settle | dly_count << 8 | 1 << 16)
+        tracking of track_words words a level (each DQ's four phases at once, threshold by threshold) with k
+        votes a step, the delay sweep settling dly_settle
+        words (more than this bench's pipeline of model blocks) and counting over dly_count words a code, with
+        the narrowest window at the register's reset value."""
+        await self.write(R_THR_CFG, 16 | k << 8 | track_words << 16)
+        await self.write(R_DLY_CFG, dly_settle | dly_count << 8 | min_win << 16)
 
     async def status(self):
         return decode_status(await self.read(R_STATUS))
@@ -173,12 +176,15 @@ class Bench:
             for dq in range(self.ndq):
                 self.tx_hist[dq].append(lv[dq])
             self.words += 1
+            state = int(d.train_status.value) & 0xF
+            if not self.steps or self.steps[-1][1] != state:
+                self.steps.append((self.words, state))
             strobe = int(d.dbg_pt_strobe.value)
             if strobe:
                 codes, errs = int(d.dbg_pt_code.value), int(d.dbg_pt_err.value)
                 for dq in range(self.ndq):
                     if (strobe >> dq) & 1:
-                        self.sweep[dq][(codes >> (6 * dq)) & 63] = (errs >> (16 * dq)) & 0xFFFF
+                        self.sweep[dq][(codes >> (6 * dq)) & 63] = (errs >> (8 * dq)) & 0xFF
             if self.source == "model":
                 if self.words % BLOCK_WORDS == 0:
                     self._block()
@@ -230,10 +236,10 @@ class Bench:
     async def results(self):
         """The codes and counts that the logic holds now."""
         drv = codes_of(await self.read(R_DRV))
-        trim = (await self.read(R_TERM)) & 0xF
+        trim = (await self.read(R_TERM)) & 0x1F
         z0, z1 = await self.read(R_ZQC0), await self.read(R_ZQC1)
         counts = {"C0": z0 & 0x7F, "C1": (z0 >> 8) & 0x7F, "C2": (z0 >> 16) & 0x7F, "C3": (z0 >> 24) & 0x7F,
-                  "C4": z1 & 0x7F, "C5": (z1 >> 8) & 0x7F, "C6": (z1 >> 16) & 0x7F, "term": (z1 >> 24) & 0xF}
+                  "C4": z1 & 0x7F, "C5": (z1 >> 8) & 0x7F, "C6": (z1 >> 16) & 0x7F, "term": (z1 >> 24) & 0x1F}
         dqs = []
         for dq in range(self.ndq):
             dac = []
@@ -243,6 +249,7 @@ class Bench:
                 dac.append([v & m, (v >> 8) & m, (v >> 16) & m])
             dl = await self.read(dq_reg(dq, 8))
             dqs.append({"dac": dac, "delay": dl & 63, "win_start": (dl >> 8) & 63, "win_len": (dl >> 16) & 127,
+                        "win_at_end": bool((dl >> 26) & 1),
                         "errors": await self.read(dq_reg(dq, 10)), "bubbles": await self.read(dq_reg(dq, 11)),
                         "words": await self.read(dq_reg(dq, 12)), "dq_status": await self.read(dq_reg(dq, 13))})
         return {"zq": dict(drv, term_trim=trim), "zq_counts": counts, "zq_sat": await self.read(R_ZQ_SAT),

@@ -18,7 +18,7 @@ module reset_tb;
   logic [24:0]       zq_code, drv_code;
   logic [4:0]        zq_on;
   logic              zq_term_en, zq_clk;
-  logic [3:0]        zq_term_trim, term_trim;
+  logic [4:0]        zq_term_trim, term_trim;
   logic [1:0]        zq_rsel;
   logic [84*NDQ-1:0] dac_code;
   logic [6*NDQ-1:0]  dly_code;

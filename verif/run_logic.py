@@ -24,7 +24,7 @@ sys.path.insert(0, ROOT)
 from verif import sim  # noqa: E402
 
 CASES = ["sequencer_timeouts", "prbs7", "zq_calibration", "zq_beyond_range", "threshold_adaptation",
-         "delay_sweep", "delay_no_window", "mission_mode"]
+         "delay_sweep", "delay_no_window", "delay_min_window", "delay_window_end", "mission_mode"]
 
 
 def fail(msg):

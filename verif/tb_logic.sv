@@ -25,12 +25,12 @@ module tb_logic #(parameter int NDQ = 8) (
   output logic [24:0]       zq_code,
   output logic [4:0]        zq_on,
   output logic              zq_term_en,
-  output logic [3:0]        zq_term_trim,
+  output logic [4:0]        zq_term_trim,
   output logic [1:0]        zq_rsel,
   output logic              zq_clk,
   input  logic              zq_out,
   output logic [24:0]       drv_code,
-  output logic [3:0]        term_trim,
+  output logic [4:0]        term_trim,
   output logic [84*NDQ-1:0] dac_code,
   output logic [6*NDQ-1:0]  dly_code,
   output logic [15:0]       train_status,
@@ -38,7 +38,7 @@ module tb_logic #(parameter int NDQ = 8) (
   // the delay sweep's per-code error counts of every DQ, for the bench's checks and trace
   output logic [NDQ-1:0]    dbg_pt_strobe,
   output logic [6*NDQ-1:0]  dbg_pt_code,
-  output logic [16*NDQ-1:0] dbg_pt_err
+  output logic [8*NDQ-1:0]  dbg_pt_err
 );
   logic txck = 1'b0, rxck = 1'b1;
   initial clk = 1'b0;
@@ -59,7 +59,7 @@ module tb_logic #(parameter int NDQ = 8) (
   for (genvar d = 0; d < NDQ; d++) begin : g_dbg
     assign dbg_pt_strobe[d]          = u_dut.pt_strobe[d];
     assign dbg_pt_code[6*d +: 6]     = u_dut.pt_code[d];
-    assign dbg_pt_err[16*d +: 16]    = u_dut.pt_err[d];
+    assign dbg_pt_err[8*d +: 8]      = u_dut.pt_err[d];
   end
 
   logic [32*NDQ-1:0] tx_acc;

@@ -3,9 +3,11 @@
 Each test writes its figures to $IPAM_OUT/<test>.json (run_logic.py prints them); a failed check raises, so that
 cocotb marks the test failed. The model's parameters come from model/synthetic.py (ideal-ish blocks).
 Cases: the sequencer's time-outs, PRBS7 (generator into checker, an injected error and a bubble counted), ZQ
-calibration (r_zq 50, 43 and 58 ohm), a ZQ resistor beyond the code range (15 ohm), threshold adaptation with
-slicer offsets that differ, the delay sweep, a delay sweep with no open window, mission mode carrying words, and
-train (not a case: verif/train.py's run, configured by $IPAM_TRAIN).
+calibration (r_zq 50, 43 and 58 ohm), a ZQ resistor beyond each end of the code range (15 and 200 ohm), threshold
+adaptation with slicer offsets that differ, the delay sweep, a delay sweep with no open window, one whose widest
+window is narrower than the register's minimum, one whose window reaches the end of the code range, mission mode
+carrying words (with the training's length step by step), and train (not a case: verif/train.py's run, configured
+by $IPAM_TRAIN).
 """
 import json
 import os
@@ -17,7 +19,7 @@ import cocotb
 from measure.prbs import prbs7_symbols
 from model import synthetic
 from model.link import Link
-from model.zq import solve_three_point
+from model.zq import logic_loop, solve_three_point
 from verif import logic_bench as lb
 from verif import wordio
 
@@ -53,11 +55,22 @@ def midpoint_codes(params):
     return np.array([[int(np.argmin(np.abs(thr[p, t] + off[p, t] - mid[t]))) for t in range(3)] for p in range(4)])
 
 
+def sampled_midpoint_codes(params, delay_code):
+    """DAC codes nearest the midpoints of the model's sampled levels at this delay code (sampled_levels), for
+    each phase and threshold (offsets in): the thresholds that adaptation would find there."""
+    thr = np.asarray(params["dac"]["thr_v"])
+    off = np.asarray(params["slicer"]["offset_v"])
+    med = sampled_levels(params, delay_code)
+    mid = (med[:, :3] + med[:, 1:]) / 2
+    return np.array([[int(np.argmin(np.abs(thr[p, t] + off[p, t] - mid[p, t]))) for t in range(3)]
+                     for p in range(4)])
+
+
 async def override_dac(b, codes):
     for dq in range(b.ndq):
         for p in range(4):
             c = codes[p]
-            await b.write(lb.dq_reg(dq, 4 + p), int(c[0]) | int(c[1]) << 8 | int(c[2]) << 16)
+            await b.write(lb.dq_reg(dq, p), int(c[0]) | int(c[1]) << 8 | int(c[2]) << 16)
 
 
 def sampled_levels(params, delay_code, nsym=1016):
@@ -94,12 +107,12 @@ async def sequencer_timeouts(dut):
     p = synthetic.params()
     b = await bench(dut, p, source="zeros")
     fig = {}
-    # ZQ with a comparator stuck low: the first search holds at the top of its range
+    # ZQ with a comparator stuck low and a time-out shorter than its first search (94 comparisons of 14 cycles)
     b.zq_stuck = 0
-    await b.write(lb.R_TO_ZQ, 3000)
+    await b.write(lb.R_TO_ZQ, 600)
     st = await b.train(["zq"], max_words=20000, poll=16)
     fig["zq_fail"] = [st["fail_step"], st["fail_code"], st["words"]]
-    ok_zq = st["fail"] and st["fail_step"] == 1 and st["fail_code"] == 1 and 3000 <= st["words"] <= 3100
+    ok_zq = st["fail"] and st["fail_step"] == 1 and st["fail_code"] == 1 and 600 <= st["words"] <= 700
     # threshold adaptation with nothing received: the reference never locks
     b.zq_stuck = None
     await b.write(lb.R_TO_THR, 400)
@@ -116,7 +129,7 @@ async def sequencer_timeouts(dut):
     st = await b.train([], max_words=1000, poll=16)
     ok_none = bool(st["pass"])
     check("sequencer_timeouts", ok_zq and ok_thr and ok_mis and ok_none,
-          f"ZQ {fig['zq_fail']} (want 1, 1, 3000..3100 words), threshold {fig['thr_fail']} (want 2, 1, 400..500, "
+          f"ZQ {fig['zq_fail']} (want 1, 1, 600..700 words), threshold {fig['thr_fail']} (want 2, 1, 400..500, "
           f"all DQs), mission {fig['mis_fail']} (want 4, 1, 300..400), no steps -> pass {ok_none}", **fig)
 
 
@@ -178,7 +191,8 @@ def md_crossing(zq, rsel, base, b):
 
 @cocotb.test()
 async def zq_calibration(dut):
-    """ZQ codes within one or two of the model's KCL solution (and equal to its comparator loop's)."""
+    """ZQ codes and trim equal to the logic's loop run on the model (model/zq.py logic_loop), and the codes within
+    one or two of the model's KCL solution."""
     fig, ok = {}, True
     for r in (50.0, 43.0, 58.0):
         p = synthetic.params(r_zq=r)
@@ -195,6 +209,7 @@ async def zq_calibration(dut):
         st = await bb.train(["zq"], max_words=40000, poll=64)
         res = await bb.results()
         ref = solve_three_point(p)
+        lp = logic_loop(bb.zq)
         got = res["zq"]
         ex = ref["exact"]
         # the pull-ups against the real-valued equations; the pull-downs against the KCL crossing with the
@@ -203,32 +218,54 @@ async def zq_calibration(dut):
               "md1": md_crossing(bb.zq, 1, {"mu0": got["mu0"], "mu1": got["mu1"]}, "md1")}
         want = {"mu0": ex["C_MU0"], "mu1": ex["C_MU1"], "mu2": ex["C_MU2"], **md}
         d_kcl = {k: round(got[k] - want[k], 2) for k in lb.BRANCHES}
-        d_loop = {k: got[k] - ref["loop"][k] for k in lb.BRANCHES} if ref["loop"] else None
-        d_term = None if ref["term_trim"] is None else got["term_trim"] - ref["term_trim"]
-        this = (st["pass"] and max(abs(v) for v in d_kcl.values()) <= 2 and d_term is not None
-                and abs(d_term) <= 2)
+        same_loop = ({k: got[k] for k in lb.BRANCHES} == lp["codes"] and got["term_trim"] == lp["term_trim"]
+                     and got["term_trim"] == ref["term_trim"])
+        this = (st["pass"] and max(abs(v) for v in d_kcl.values()) <= 2 and same_loop
+                and len(bb.zq_log) == lp["comparisons"])
         fig[f"r{r:g}"] = {"codes": got, "kcl": {k: round(v, 2) for k, v in want.items()},
-                          "term_model": ref["term_trim"], "diff_kcl": d_kcl, "diff_loop": d_loop,
-                          "diff_term": d_term, "counts": res["zq_counts"], "comparisons": len(bb.zq_log),
-                          "words": st["words"], "levels_mv": [round(1e3 * v, 2) for v in bb.zq.level_voltages(got)]}
+                          "loop": dict(lp["codes"], term_trim=lp["term_trim"]), "diff_kcl": d_kcl,
+                          "same_as_loop": same_loop, "counts": res["zq_counts"], "comparisons": len(bb.zq_log),
+                          "loop_comparisons": lp["comparisons"], "words": st["words"],
+                          "levels_mv": [round(1e3 * v, 2) for v in bb.zq.level_voltages(got)]}
         ok = ok and this
-    check("zq_calibration", ok, "; ".join(f"{k}: codes {v['codes']} KCL {v['kcl']} term {v['term_model']}"
+    check("zq_calibration", ok, "; ".join(f"{k}: codes {v['codes']} loop {v['loop']} KCL {v['kcl']}"
                                           for k, v in fig.items()), **fig)
 
 
 @cocotb.test()
 async def zq_beyond_range(dut):
-    """A 15 ohm ZQ resistor: the calibration ends in its time-out with a failing status and saturated codes."""
-    p, b, st, res = await run_zq(dut, 15.0)
-    codes = res["zq"]
-    sat_codes = [k for k in lb.BRANCHES if codes[k] in (0, 31)]
+    """A ZQ resistor beyond each end of the range (15 ohm and 200 ohm): the calibration stops at once at the
+    search that saturates (fail code 3, far inside its time-out), and the codes and trim that it leaves are the
+    ones that the logic's loop on the model gives (codes of searches that ran, clamped; the others at reset)."""
+    fig, ok = {}, True
     to = 16384
-    ok = (st["fail"] and st["fail_step"] == 1 and st["fail_code"] == 1 and not st.get("hung")
-          and st["words"] <= to + 200 and res["zq_sat"] != 0 and len(sat_codes) >= 2)
-    check("zq_beyond_range", ok, f"status step {st['fail_step']} code {st['fail_code']} after {st['words']} words "
-          f"(time-out {to}), codes {codes}, saturated {sat_codes}, search flags {res['zq_sat']:#x}",
-          status=[st["fail_step"], st["fail_code"], st["words"]], codes=codes, zq_sat=res["zq_sat"],
-          counts=res["zq_counts"], sub=st["zq_sub"])
+    b = None
+    for r in (15.0, 200.0):
+        p = synthetic.params(r_zq=r)
+        if b is None:
+            b = await bench(dut, p, source="off")
+        else:
+            b.zq = lb.ZqPath(p)
+            await b.reset()
+        b.zq_log.clear()
+        st = await b.train(["zq"], max_words=40000, poll=16)
+        res = await b.results()
+        lp = logic_loop(b.zq)
+        got = res["zq"]
+        same = ({k: got[k] for k in lb.BRANCHES} == lp["codes"] and got["term_trim"] == lp["term_trim"])
+        # at once: the comparisons that the loop makes, 14 cycles each, and the sequencer's polling
+        at_once = st["words"] <= 14 * lp["comparisons"] + 100
+        this = (st["fail"] and st["fail_step"] == 1 and st["fail_code"] == 3 and not st.get("hung") and at_once
+                and same and res["zq_sat"] != 0 and lp["sat_search"] is not None)
+        fig[f"r{r:g}"] = {"status": [st["fail_step"], st["fail_code"], st["words"]], "codes": got,
+                          "loop": dict(lp["codes"], term_trim=lp["term_trim"]), "same_as_loop": same,
+                          "saturated_search": lp["sat_search"], "zq_sat": res["zq_sat"],
+                          "counts": res["zq_counts"], "comparisons": len(b.zq_log), "sub": st["zq_sub"]}
+        ok = ok and this
+    check("zq_beyond_range", ok, "; ".join(
+        f"{k}: status step {v['status'][0]} code {v['status'][1]} after {v['status'][2]} words (time-out {to}), "
+        f"saturated {v['saturated_search']}, codes {v['codes']}, the loop's {v['loop']}" for k, v in fig.items()),
+        **fig)
 
 
 @cocotb.test()
@@ -300,7 +337,7 @@ async def delay_no_window(dut):
     await b.quick_config()
     await override_dac(b, dac)
     for dq in range(NDQ):
-        await b.write(lb.dq_reg(dq, 9), 1 | 32 << 8)        # DAC override on, delay override code 32 (off)
+        await b.write(lb.dq_reg(dq, 8), 32)                 # the delay code in use before the sweep
     st = await b.train(["delay"], max_words=20000, poll=64)
     res = await b.results()
     ok = (m_len == 0 and st["fail"] and st["fail_step"] == 3 and st["fail_code"] == 2
@@ -312,6 +349,73 @@ async def delay_no_window(dut):
 
 
 @cocotb.test()
+async def delay_min_window(dut):
+    """A widest open window narrower than the minimum register (DLY_CFG[21:16], set to 63 here): the sweep fails
+    plainly (fail code 2) and the code returns to the one in use before it."""
+    p = synthetic.params()
+    dac = sampled_midpoint_codes(p, 31)
+    errs, m_start, m_len = model_window(p, dac)
+    b = await bench(dut, p, seed=5, source="model")
+    await b.quick_config(min_win=63)
+    await override_dac(b, dac)
+    for dq in range(NDQ):
+        await b.write(lb.dq_reg(dq, 8), 32)
+    st = await b.train(["delay"], max_words=20000, poll=64)
+    res = await b.results()
+    lens = [d["win_len"] for d in res["dq"]]
+    ok = (0 < m_len < 63 and st["fail"] and st["fail_step"] == 3 and st["fail_code"] == 2
+          and all(0 < n < 63 for n in lens) and all(d["delay"] == 32 for d in res["dq"]))
+    check("delay_min_window", ok, f"model's widest open window {m_len} codes, the logic's {lens} (minimum 63); "
+          f"status step {st['fail_step']} code {st['fail_code']}; delay codes {[d['delay'] for d in res['dq']]} "
+          f"(want 32, the code before the sweep)", model_window=[m_start, m_len], logic_windows=lens,
+          status=[st["fail_step"], st["fail_code"]])
+
+
+@cocotb.test()
+async def delay_window_end(dut):
+    """An open window that runs into the end of the code range (a delay step of 0.5 ps, the eye centred at code
+    50): the sweep measures it as far as the range goes, centres the code on what it saw, and says so (at_end)."""
+    p = synthetic.params(delay_step_s=0.5e-12, center_code=50.0)
+    dac = sampled_midpoint_codes(p, 50)
+    errs, m_start, m_len = model_window(p, dac)
+    b = await bench(dut, p, seed=5, source="model")
+    await b.quick_config()
+    await override_dac(b, dac)
+    st = await b.train(["delay"], max_words=20000, poll=64)
+    res = await b.results()
+    fig, ok = {"status": [st["fail_step"], st["fail_code"]], "model_window": [m_start, m_len]}, bool(st["pass"])
+    ok = ok and m_start is not None and m_start + m_len == 64
+    for dq, d in enumerate(res["dq"]):
+        ws, wl, centre = lb.sweep_centre(b.sweep[dq])
+        fig[f"dq{dq}"] = {"delay": d["delay"], "window": [d["win_start"], d["win_len"]], "at_end": d["win_at_end"]}
+        ok = (ok and centre is not None and d["delay"] == centre and [d["win_start"], d["win_len"]] == [ws, wl]
+              and d["win_start"] + d["win_len"] == 64 and d["win_at_end"])
+    check("delay_window_end", ok, f"model's window {fig['model_window']} (to code 63); DQ0 window "
+          f"{fig['dq0']['window']} at_end {fig['dq0']['at_end']}, delay {fig['dq0']['delay']} (the centre of what it "
+          f"saw)", **fig)
+
+
+# the training at the registers' reset values, step by step (docs/registers.md; rtl/thr_adapt.sv,
+# rtl/dq_dly_sweep.sv): words, against each step's time-out
+RESET_LENGTHS = {"threshold": (NDQ * 3 * 2 * 512, 32768, f"{NDQ} DQs x 3 thresholds x 2 levels x 512 words, and each "
+                               f"DQ's lock"),
+                 "delay": (64 * (8 + 32), 4096, "64 codes x (8 settling + 32 counted words), each sweep"),
+                 "zq": (None, 16384, "comparisons x (8 settle + 6) cycles"),
+                 "mission entry": (16 * (4 + 1), 256, "at most 16 offsets x (4 + 1) words")}
+WORD_NS = 1e3 / 875.0
+
+
+def step_lengths(steps, end_word):
+    """[(state name, words)] from the bench's record of the sequencer's state changes [(word, state)]."""
+    names = {1: "zq", 2: "threshold", 3: "delay", 4: "mission entry"}
+    out = []
+    for (w, st), nxt in zip(steps, steps[1:] + [(end_word, None)]):
+        if st in names:
+            out.append((names[st], nxt[0] - w))
+    return out
+
+
+@cocotb.test()
 async def mission_mode(dut):
     """Full training (ZQ, thresholds, delay, alignment) then mission words carried with no error."""
     p = synthetic.params()
@@ -320,6 +424,7 @@ async def mission_mode(dut):
     st = await b.train(["zq"], max_words=40000, poll=64)
     b.source = "model"
     st = await b.train(["threshold", "delay", "mission"], max_words=40000, poll=64)
+    t_end = b.words
     rng = np.random.default_rng(11)
     sent, got = [], []
     for _ in range(160):
@@ -335,10 +440,25 @@ async def mission_mode(dut):
         if errors is None or e < errors:
             lat, errors = L, e
     ok = st["pass"] and errors == 0
+    lengths = step_lengths(b.steps, t_end)
+    zq_cmp = len(b.zq_log)
+    reset = []
+    for name, n in lengths:
+        rl, to, how = RESET_LENGTHS[name]
+        rl = zq_cmp * 14 if name == "zq" else rl
+        reset.append((name, rl, to, how))
+        ok = ok and rl < to
+    text = ", ".join(f"{name} {n} words ({n * WORD_NS / 1e3:.2f} us)" for name, n in lengths)
+    text_r = ", ".join(f"{name} {rl} of {to} ({how})" for name, rl, to, how in reset)
     check("mission_mode", ok, f"status pass {st['pass']} (step {st['fail_step']} code {st['fail_code']}); "
-          f"{errors} word errors in {100 * NDQ} words at a latency of {lat} words",
+          f"{errors} word errors in {100 * NDQ} words at a latency of {lat} words; the training at this bench's "
+          f"quick registers: {text}, {sum(n for _, n in lengths)} words in all "
+          f"({sum(n for _, n in lengths) * WORD_NS / 1e3:.2f} us at 875 MHz); at the reset values, words against "
+          f"each step's time-out: {text_r}",
           word_errors=errors, words_compared=100 * NDQ, latency_words=lat,
-          status=[st["fail_step"], st["fail_code"], st["words"]])
+          status=[st["fail_step"], st["fail_code"], st["words"]],
+          training_words=[[name, n] for name, n in lengths],
+          reset_words_vs_timeout=[[name, rl, to] for name, rl, to, _ in reset])
 
 
 @cocotb.test(skip=os.environ.get("IPAM_TRAIN") is None)

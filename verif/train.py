@@ -6,16 +6,17 @@ All eight DQs (ndq) run in the RTL, each on the same params with its own noise s
 codes returned are DQ 0's. The ZQ comparator is the model's ZqPath.compare with the resistor of
 params["zq"]["r_zq_ohm"]; the slicer decisions come from model.link.Link.sample (verif/logic_bench.py).
 ZQ runs first on its own (nothing else needs the link meanwhile), then the other steps in one sequencer run.
-The training is the quick one of logic_bench.Bench.quick_config (threshold tracking 256 words a level, the
-delay sweep 10 settling and 16 counted words a code); the registers' reset values are longer
-(docs/registers.md).
+The training is the quick one of logic_bench.Bench.quick_config (threshold tracking 128 words a level a
+threshold with k = 4, the delay sweep 10 settling and 16 counted words a code, a window of at least 4 codes); the
+registers' reset values are longer (docs/registers.md).
 
 overrides (all optional):
     "zq": {mu0 mu1 mu2 md0 md1}   driver codes to use instead of calibrated ones (register OVR_DRV)
     "term_trim": int              termination trim instead of the calibrated one (OVR_TERM)
-    "dac": [[low, mid, high]] x 4 DAC codes that adaptation starts from (held, when "threshold" is not run)
-    "delay": int                  delay code to hold when "delay" is not run (otherwise adaptation runs at the
-                                  delay register's reset code, 32, and the sweep sets it)
+    "dac": [[low, mid, high]] x 4 DAC codes written before the run: adaptation starts from them (held, when
+                                  "threshold" is not run)
+    "delay": int                  delay code written before the run (held when "delay" is not run; the sweep
+                                  overwrites it)
     "timeouts": {step: cycles}    time-out registers (step zq, threshold, delay, mission)
     "registers": {addr: value}    any register writes, last
 Returns {"status": "pass" | "fail", "fail_step": None | step, "fail_code": int, "fail_reason": str,
@@ -37,6 +38,7 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 STEP_NAMES = {1: "zq", 2: "threshold", 3: "delay", 4: "mission"}
+STATE_NAMES = {0: "idle", 1: "zq", 2: "threshold", 3: "delay", 4: "mission entry", 5: "pass", 6: "fail"}
 FAIL_REASONS = {0: "none", 1: "time-out", 2: "no open delay window", 3: "ZQ code out of range",
                 4: "threshold code at an end of the DAC range"}
 
@@ -99,17 +101,16 @@ async def run_in_cocotb(dut, ndq):
     regs_to = {"zq": lb.R_TO_ZQ, "threshold": lb.R_TO_THR, "delay": lb.R_TO_DLY, "mission": lb.R_TO_MIS}
     for k, v in ov.get("timeouts", {}).items():
         await b.write(regs_to[k], int(v))
-    if "dac" in ov or "delay" in ov:
-        dac = np.asarray(ov.get("dac", [[39, 63, 88]] * 4), dtype=int)   # DAC_RST (rtl/ipam_logic.sv)
-        for dq in range(ndq):
+    # the DAC and delay registers drive the DACs and the delay line: adaptation starts from the DAC codes written
+    # and the sweep overwrites the delay code; a step that does not run leaves them as written
+    for dq in range(ndq):
+        if "dac" in ov:
+            dac = np.asarray(ov["dac"], dtype=int)
             for p in range(4):
                 c = dac[p]
-                await b.write(lb.dq_reg(dq, 4 + p), int(c[0]) | int(c[1]) << 8 | int(c[2]) << 16)
-            # the override registers are where adaptation starts; enabled, they hold the codes (so only when
-            # the step that would set them does not run)
-            en = (1 if "dac" in ov and "threshold" not in steps else 0) | (2 if "delay" in ov and "delay" not in steps
-                                                                           else 0)
-            await b.write(lb.dq_reg(dq, 9), en | int(ov.get("delay", 32)) << 8)
+                await b.write(lb.dq_reg(dq, p), int(c[0]) | int(c[1]) << 8 | int(c[2]) << 16)
+        if "delay" in ov:
+            await b.write(lb.dq_reg(dq, 8), int(ov["delay"]))
     for addr, v in ov.get("registers", {}).items():
         await b.write(int(addr, 0) if isinstance(addr, str) else int(addr), int(v))
 
@@ -137,6 +138,7 @@ async def run_in_cocotb(dut, ndq):
             "delay_errors": [b.sweep[0].get(c) for c in range(64)],
         },
         "ndq": ndq, "words": b.words - w0,
+        "steps": [[w - w0, STATE_NAMES.get(s, str(s))] for w, s in b.steps if w >= w0],
     }
     with open(cfg["result"], "w") as fh:
         json.dump(out, fh, indent=1, default=int)

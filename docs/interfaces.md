@@ -94,7 +94,7 @@ the receiver by 50 ohm to ground on each leg.
 ## RX
 
 - **rx_term** (pad, en, t0, t1, t2, t3, vdd, vss): 50 ohm to vss at the highest level when en is high, at the
-  trim code t3..t0 (binary, t0 least significant; a larger code is more conductance) that the logic's ZQ loop
+  trim code t4..t0 (binary, t0 least significant; a larger code is more conductance) that the logic's ZQ loop
   finds against the ZQ resistor; code 8 is the untrimmed design.
 - **rx_ctle** (in, vref, ibias, outp, outn, vdd, vss): in = the receiver pad (0 to about vdd/2), vref = vdd/4 from a
   ratio ladder in the receiver parent (the mid-level of the pad), ibias = the bench's reference current (a current
@@ -120,12 +120,12 @@ the receiver by 50 ohm to ground on each leg.
 
 - The ZQ pad carries a replica **tx_driver** (the same cell; its branch inputs mu0..md1 held static by the logic's
   zq_on[4:0], its codes zq_code[24:0] in the cell's port order), the external ZQ resistor (50 ohm to vss, a bench
-  part) and a replica **rx_term** (en = zq_term_en, trim = zq_term_trim[3:0]).
+  part) and a replica **rx_term** (en = zq_term_en, trim = zq_term_trim[4:0]).
 - **zq_comparator** (zq, rsel0, rsel1, clk, out, vdd, vss): compares the ZQ pad with VDDQ/6, VDDQ/3 or VDDQ/2 (rsel
   = 0, 1, 2) from its own ratio ladder; out = 1 when the pad is above, decided on the rising edge of clk (the logic's
   zq_clk, 218.75 MHz = 875 MHz / 4) and held until the next decision.
 - The three-point loop (rtl/zq_cal.sv; A Design of Multi-Level Single-Ended Transmitters for Memory Interfaces,
-  Section 3.3) sets drv_code[24:0] and term_trim[3:0] for the slice's eight DQs; docs/registers.md has its
+  Section 3.3) sets drv_code[24:0] and term_trim[4:0] for the slice's eight DQs; docs/registers.md has its
   registers and status codes.
 
 ## Codes and timing in the lane

@@ -15,19 +15,19 @@ Reset values are given in brackets. Time-outs and counts are in word-clock cycle
 | 0x02 | STATUS | ro | [3:0] state, [7:4] fail step, [11:8] fail code (tables below), [12] busy, [13] pass (mission mode), [14] fail, [15] ZQ range flag, [23:16] DQs that failed the step (or had not finished at its time-out; DQ 0..7), [27:24] ZQ search at the end (0..6 = C0..C6, 7 = termination, 8 = finished), [28] a TX hand-over FIFO under-ran, [29] an RX hand-over FIFO over-ran |
 | 0x03 | ZQ_SAT | ro | [7:0] one flag a ZQ search (C0..C6, termination): it reached an end of its code range |
 | 0x04 | TO_ZQ | rw | [23:0] time-out of the ZQ step [16384] |
-| 0x05 | TO_THR | rw | [23:0] time-out of threshold adaptation [4096] |
+| 0x05 | TO_THR | rw | [23:0] time-out of threshold adaptation [32768: the reset values' 24576 words for eight DQs (8 x 3 x 2 x 512) and the DQs' locks] |
 | 0x06 | TO_DLY | rw | [23:0] time-out of the delay sweep [4096] |
 | 0x07 | TO_MIS | rw | [23:0] time-out of mission entry (word alignment) [256] |
-| 0x08 | ZQ_CFG | rw | [7:0] cycles a code is applied before each comparison (>= 1) [8]; a comparison takes this + 6 cycles |
-| 0x09 | THR_CFG | rw | [7:0] lock words: error-free msb words before the PRBS reference locks (>= 1) [16]; [14:8] k: votes an integrator step (1..127) [4]; [27:16] words a tracking phase (>= 64) [512] |
-| 0x0A | DLY_CFG | rw | [7:0] words to settle after each code change [8]; [15:8] words counted a code (>= 1) [32]; [21:16] narrowest window accepted (>= 1) [1] |
+| 0x08 | ZQ_CFG | rw | [7:0] cycles a code is applied before each comparison (>= 6: the derived codes come through three registered stages and the replica's inputs are registered) [8]; a comparison takes this + 6 cycles |
+| 0x09 | THR_CFG | rw | [7:0] lock words: error-free msb words before the PRBS reference locks (>= 1) [16]; [14:8] k: votes an integrator step (1..127) [4]; [27:16] words a tracking phase (>= 128) [512]: the engine serves one DQ's three thresholds in turn, each on its four phases at once, a tracking phase for the lower level and one for the upper, so the step takes NDQ x 3 x 2 x this many words after the locks |
+| 0x0A | DLY_CFG | rw | [7:0] words to settle after each code change [8]; [15:8] words counted a code (>= 1) [32]; [21:16] narrowest window accepted by the sweep whose code is kept (>= 1) [4 codes, about 8 ps at ss]; the first sweep, ahead of threshold adaptation, only needs an open code and accepts one |
 | 0x0B | MIS_CFG | rw | [7:0] consecutive words in which the marker must sit at the same offset (>= 1) [4] |
-| 0x10 | DRV_CODE | ro | [24:0] driver codes in use (`drv_code`): [4:0] cmu0, [9:5] cmu1, [14:10] cmu2, [19:15] cmd0, [24:20] cmd1 [18 18 18 20 20, the driver's typical codes (cells/tx_driver.sp), until calibrated] |
-| 0x11 | TERM_TRIM | ro | [3:0] termination trim in use (`term_trim`) [8] |
+| 0x10 | DRV_CODE | ro | [24:0] driver codes in use (`drv_code`): [4:0] cmu0, [9:5] cmu1, [14:10] cmu2, [19:15] cmd0, [24:20] cmd1 [18 18 18 20 20, the driver's typical codes (cells/tx_driver.sp), until calibrated]; after a failed calibration see ZQ failure below |
+| 0x11 | TERM_TRIM | ro | [4:0] termination trim in use (`term_trim`) [8] |
 | 0x12 | ZQ_COUNT0 | ro | [6:0] C0, [14:8] C1, [22:16] C2, [30:24] C3: the counts of the last calibration |
-| 0x13 | ZQ_COUNT1 | ro | [6:0] C4, [14:8] C5, [22:16] C6, [27:24] termination count |
+| 0x13 | ZQ_COUNT1 | ro | [6:0] C4, [14:8] C5, [22:16] C6, [28:24] termination count |
 | 0x14 | OVR_DRV | rw | [24:0] driver codes (layout of DRV_CODE) [18 18 18 20 20], [31] use them instead of the calibrated ones [0] |
-| 0x15 | OVR_TERM | rw | [3:0] termination trim [8], [31] use it instead of the calibrated one [0] |
+| 0x15 | OVR_TERM | rw | [4:0] termination trim [8], [31] use it instead of the calibrated one [0] |
 
 ## Per-DQ registers
 
@@ -35,15 +35,15 @@ DQ d (0..NDQ-1) at base 0x40 + 0x10 d (DQ 0 at 0x40, DQ 7 at 0xB0); offsets:
 
 | offset | name | access | bits |
 |---|---|---|---|
-| 0x0..0x3 | DAC_Pp | ro | phase p (ck0, ck90, ck180, ck270) codes in use (7 bits each): [6:0] low, [14:8] mid, [22:16] high threshold |
-| 0x4..0x7 | DAC_OVR_Pp | rw | the same layout: the codes that adaptation starts from, and that the DACs get while the DAC override is enabled (except while adaptation runs) [39, 63, 88: rx_refdac's codes nearest the CTLE's mid-levels at tt, -81 / -1 / +81 mV] |
-| 0x8 | DLY | ro | [5:0] delay code in use, [13:8] widest error-free window's first code, [22:16] its length (0: none), [24] sweep done, [25] no window |
-| 0x9 | OVR | rw | [0] DAC override enable, [1] delay override enable (holds outside the sweep), [2] word-alignment override enable [0]; [13:8] delay override code [32]; [19:16] alignment override offset [0] |
-| 0xA | ERR | ro | PRBS7 errors since the last clear: bits that break the self-synchronising checker's recurrence (one wrong bit counts three times) plus thermometer bubbles (saturating) |
-| 0xB | BUB | ro | thermometer bubbles (decision patterns other than 000, 001, 011, 111) since the last clear |
-| 0xC | WORDS | ro | received words since the last clear |
-| 0xD | DQ_STATUS | ro | [0] PRBS reference locked, [1] adaptation done, [2] adaptation ended with a code at an end of the DAC range (0 or 127), [3] sweep done, [4] no window, [5] aligned, [11:8] word offset (symbols), [12] TX FIFO under-run, [13] RX FIFO over-run, [14] a tracked level's median sat at an end of the DAC range (an outer level beyond it; the threshold is then pulled towards the middle by half of what lies beyond) |
-| 0xE | SWEEP_PT | ro | the last delay code the sweep finished: [5:0] code, [31:16] its error count |
+| 0x0..0x3 | DAC_Pp | rw | phase p (ck0, ck90, ck180, ck270): the registers that drive the DACs (7 bits each): [6:0] low, [14:8] mid, [22:16] high threshold [39, 63, 88: rx_refdac's codes nearest the CTLE's mid-levels at tt, -81 / -1 / +81 mV]; a write sets the three codes at once; adaptation starts from them and leaves its result in them, and writes are ignored while it runs |
+| 0x4..0x7 | (none) | | read 0 |
+| 0x8 | DLY | rw / ro | [5:0] the register that drives the delay line (rw) [32]: the sweep starts from code 0 and leaves its result in it (or the code before it, when it finds no window), and writes are ignored while it runs; ro: [13:8] widest error-free window's first code, [22:16] its length (0: none), [24] sweep done, [25] no window, [26] the window chosen includes code 0 or 63 (measured as far as the range goes: its centre is the centre of what was seen) |
+| 0x9 | ALIGN_OVR | rw | [2] word-alignment override enable [0]; [19:16] alignment override offset [0] |
+| 0xA | ERR | ro | [23:0] PRBS7 errors since the last clear: bits that break the self-synchronising checker's recurrence (one wrong bit counts three times) plus thermometer bubbles (saturating) |
+| 0xB | BUB | ro | [15:0] thermometer bubbles (decision patterns other than 000, 001, 011, 111) since the last clear (saturating) |
+| 0xC | WORDS | ro | [23:0] received words since the last clear (saturating) |
+| 0xD | DQ_STATUS | ro | [0] PRBS reference locked, [1] adaptation done, [2] adaptation ended with a code at an end of the DAC range (0 or 127), [3] sweep done, [4] no window, [5] aligned, [11:8] word offset (symbols), [12] TX FIFO under-run, [13] RX FIFO over-run, [14] a tracked level's median sat at an end of the DAC range (an outer level beyond it; the threshold is then pulled towards the middle by half of what lies beyond), [15] the delay window chosen includes code 0 or 63 |
+| 0xE | SWEEP_PT | ro | the last delay code the sweep finished: [5:0] code, [23:16] its errored words (words with an error among those counted) |
 
 ## Status codes
 
@@ -61,8 +61,8 @@ DQ d (0..NDQ-1) at base 0x40 + 0x10 d (DQ 0 at 0x40, DQ 7 at 0xB0); offsets:
 |---|---|
 | 0 none | 0 none |
 | 1 ZQ calibration | 1 time-out: the step did not finish within its TO_ register (a ZQ search held at the end of its range, a reference that never locked, a marker that never arrived) |
-| 2 threshold adaptation | 2 no open delay window: no run of at least DLY_CFG[21:16] error-free delay codes (the code returns to the one in use before the sweep) |
-| 3 delay sweep | 3 ZQ code out of range: a code derived by (3.3.11) to (3.3.15) was clamped to 0..31, or a search finished at its first code |
+| 2 threshold adaptation | 2 no open delay window: no run of at least DLY_CFG[21:16] error-free delay codes in the sweep whose code is kept, or none at all in the first (the code returns to the one in use before the sweep) |
+| 3 delay sweep | 3 ZQ code out of range: a search turned at its first code or reached the end of its range without turning (the calibration stops there at once), or a code derived by (3.3.11) to (3.3.15) was clamped to 0..31 |
 | 4 mission entry (alignment) | 4 threshold code at an end of the DAC range: an adapted code ended at 0 or 127 |
 
 The training status output `train_status[15:0]` is {0, fail, pass, busy, fail code, fail step, state}.
@@ -77,3 +77,24 @@ The training status output `train_status[15:0]` is {0, fail, pass, busy, fail co
   `rx_q[24 d +: 24]` = DQ d's rx_demux1to2 q0..q23 (sampled on the rising edge of its `rx_ck1g75`).
 - `tx_word[32 d +: 32]`, `rx_word[32 d +: 32]`, `rx_word_valid[d]`: mission words (symbol k = bits 2k msb,
   2k+1 lsb, symbol 0 first on the line).
+
+## ZQ failure: which codes a failed calibration leaves
+
+The searches run in order C0, C1, C2, C3, C4, C5, C6, termination. A search whose crossing lies beyond its range
+(it turns at its first code, or reaches its end without turning) stops the calibration at once; so does the step's
+time-out. The codes then put out (DRV_CODE, TERM_TRIM; rtl/zq_cal.sv, and model/zq.py logic_loop, which the logic
+bench compares code by code):
+
+| code | from the searches | when one of them did not run |
+|---|---|---|
+| mu0 | C0, C1: round(5/6 (C0 + C1)), clamped to 0..31 | keeps its value |
+| mu1 | C0, C1, C3, C4: round(2/3 (C3 + C4)) - mu0, clamped | keeps its value |
+| mu2 | C3, C4, C6: C6 - round(2/3 (C3 + C4)), clamped | keeps its value |
+| md0 | C0, C1, C2: C2, clamped | keeps its value |
+| md1 | C0, C1, C3, C4, C5: C5, clamped | keeps its value |
+| trim | C3, C4, termination: the termination count | keeps its value |
+
+A saturated search counts at the code it reached (its physical end: the resistor asks for more or less than the
+range gives), and a saturated C0 or C3 stands for C1 or C4 too. "Keeps its value" is the value before this
+calibration: after reset the driver's typical codes 18 18 18 20 20 and trim 8. A calibration that ran every search
+but clamped a derived code puts out every code, clamped, and fails the same way (fail code 3).

@@ -6,10 +6,10 @@ the same bench run (blocks/run.py). No code is picked by hand or from a run that
 
 | step | blocks | what is simulated (transistors) | what the logic does on the model | codes |
 |---|---|---|---|---|
-| 1 | blocks/zq.py measure_zq | replica tx_driver's branch I-V (each branch alone at code 31, and at 16 to check that conductance is proportional to the code), zq_comparator's references and offset at each rsel, rx_term's I-V at its 16 trim codes | | |
+| 1 | blocks/zq.py measure_zq | replica tx_driver's branch I-V (each branch alone at code 31, and at 16 to check that conductance is proportional to the code), zq_comparator's references and offset at each rsel, rx_term's I-V at its 32 trim codes | | |
 | 2 | verif/train.py, step zq | | three-point ZQ loop against the ZQ resistor (rtl/zq_cal.sv) | drv_code (mu0 mu1 mu2 md0 md1), term_trim |
 | 3 | blocks/link.py measure_all_link (with blocks/dac.py, blocks/slicer.py, blocks/clock.py) | the step responses of the twelve transitions between the four levels and the serialiser slots' shifts, on the TX path (tx_clkbuf, tx_ser4to1, tx_driver at the step-2 codes) through pads, channel, rx_term (step-2 trim) and rx_ctle (blocks/tx_edges.py); rx_refdac's 128 codes (7 bits); the slicer's offset and effective sampling instant; the forwarded-clock path's delay at the 64 codes, its phase errors and the delay line's jitter from .noise | | |
-| 4 | verif/train.py, all steps | | ZQ again (the same codes), threshold adaptation of the twelve slicers (rtl/dq_thr_adapt.sv), the delay sweep over 64 codes (rtl/dq_dly_sweep.sv) | dac (4 phases x 3), dly_code |
+| 4 | verif/train.py, all steps | | ZQ again (the same codes), threshold adaptation of the twelve slicers of each DQ (rtl/thr_adapt.sv, one engine for the DQs), the delay sweep over 64 codes (rtl/dq_dly_sweep.sv) | dac (4 phases x 3), dly_code |
 | 5 | blocks/zq.py measure_driver (bench blocks; run right after step 2 and printed at once, so that Zout is judged even where the link at those codes can not be measured) | the driver at the step-2 codes: Zout at the four levels, levels into 50 ohm, far-end levels through the channel into rx_term, RLM; again at vdd -5 % / +5 % and 0 / 100 C with the codes frozen | | |
 | 6 | model/report.py | | | the model's sub-eye heights and widths at those codes (estimates) |
 | 7 (lane) | lane/run_lane.py run | the whole transistor lane with every code above, PRBS7 through pads and channel | | |
@@ -27,15 +27,34 @@ In this driver md1 is off at level 1, so level 1 is mu0 + md0:
 - C5: md1 with mu0 and mu1 at their codes, against VDDQ/3: md1 = C5, (3.3.15);
 - C6 from above, the composite over mu0..mu2 against VDDQ/2: mu2 = C6 - round(2/3 (C3 + C4)), (3.3.13);
 - the termination: the pull-ups at C3 + C4 (50 ohm at VDDQ/3) with the replica rx_term on the ZQ pad beside the
-  resistor, against VDDQ/3: the first trim code from 0 whose decision is low.
+  resistor, against VDDQ/3: the first trim code from 0 whose decision is low (the first trim at or below the
+  resistor there; model/zq.py takes the same point and the same rounding).
 
-A ZQ resistor beyond the code range saturates a search; the step then ends in its time-out with a failing status
-(docs/registers.md), and the benches go on with the codes that the loop left, so that the rows judge them.
+A ZQ resistor beyond the code range saturates a search: the calibration stops there at once with fail code 3, and
+each code whose searches all ran is put out, clamped, while the others keep their values (docs/registers.md, ZQ
+failure); the logic bench compares those codes with the model's run of the same loop (model/zq.py logic_loop) for a
+resistor beyond each end (15 and 200 ohm). The benches go on with the codes that the loop left, so that the rows
+judge them. rx_term's five trim bits cover a ZQ resistor of 45 to 55 ohm at every corner with codes to spare; bench
+`blocks` prints the trims that the loop finds for 45 and 55 ohm on each corner's ZQ model and the codes left at each
+end (zq_trim_r45ohm, zq_trim_r55ohm, term_trim_spare_below, term_trim_spare_above).
 
 ## Threshold adaptation and the delay sweep
 
 With the PRBS7 reference locked on the mid slicers, each slicer tracks the median of each of the two levels either
 side of its threshold (code up when it says above for a symbol of that level, down otherwise), and its code is set
-to the mean of the two medians: each slicer's own offset is inside what it tracks. The delay sweep then counts PRBS
-errors at each of the 64 codes over a fixed count of words and centres the sampling clock in the widest error-free
-window, or fails plainly when there is none. docs/plot_training.py draws the trace (docs/training.png).
+to the mean of the two medians: each slicer's own offset is inside what it tracks. One engine does it for every
+DQ (rtl/thr_adapt.sv): four lanes, one a phase, serve one DQ's low, mid and high thresholds in turn, each on its
+four phases at once, then the next DQ; before a DQ's reference locks, the lanes move its mid slicers on blind votes.
+The delay sweep then watches each of the 64 codes over a fixed count of words for an errored word (the registered
+any-error flag) and centres the sampling clock in the widest run of open codes; it fails plainly when that run is
+narrower than DLY_CFG[21:16] (4 codes at reset; the first sweep, ahead of the adaptation, only needs an open
+code), and a window that runs into code 0 or 63 is measured as far as the range goes and flagged.
+docs/plot_training.py draws the trace (docs/training.png).
+
+The training's length (the logic bench's mission_mode case, which prints it step by step; eight DQs): at the
+registers' reset values the adaptation is 8 x 3 x 2 x 512 = 24576 words after the locks (28.1 us at 875 MHz)
+against a time-out of 32768, each delay sweep 64 x (8 + 32) = 2560 against 4096, the ZQ step its comparisons x 14
+cycles against 16384 (about 4230 at 50 ohm on the bench's model), mission entry at most 80 against 256. The
+benches' training on the model uses shorter registers (verif/logic_bench.py quick_config: 128 words a tracking
+phase with k = 4, 10 settling and 16 counted words a delay code): on eight DQs about 6200 words of adaptation and
+1668 a sweep.
