@@ -37,7 +37,7 @@ PIN_TEXT = {
     "ibias": "reference current of the CTLE (20 uA drawn by the bench)",
     "pcl": "DAC code of phase p's low threshold, 7 bits", "pcm": "DAC code of phase p's mid threshold, 7 bits",
     "pch": "DAC code of phase p's high threshold, 7 bits",
-    "tt": "termination trim, 4 bits", "q": "RX decisions to the logic's 8:16 stage, 24 bits at 1.75 GHz",
+    "tt": "termination trim, 5 bits", "q": "RX decisions to the logic's 8:16 stage, 24 bits at 1.75 GHz",
     "outp": "CTLE output, positive (observation)", "outn": "CTLE output, negative (observation)",
     "ckp": "forwarded 7 GHz clock, positive", "ckn": "forwarded 7 GHz clock, negative",
     "dc": "delay-line code, 6 bits", "vtp": "forwarded clock's termination return, positive",

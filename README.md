@@ -42,45 +42,40 @@ by a search over the symbol sequence and a statistical eye by a four-state recur
 1e-12 are estimates that assume 0.6 ps rms random jitter on each of two paths, the delay line's jitter from .noise
 and 1 mV rms input noise) or the **logic** (rtl/ in Icarus). Every code was found by the logic trained on the
 model of that corner (docs/training.md); none is picked by hand. Unless a row says otherwise the run is the
-sign-off run of `.ci/run` on a clean clone of 2026-12-21 of commit 94bb7d9 under `taskset -c 0,1` (CI's run on 2
-cores below; signoff then runs two benches at a time; its run on 8 cores gave every figure and code the same). Its
-spec check's table and values are the same, byte for byte, as those of CI's run of 9648620, which this table carried
-before; every code and every row's figure of 9648620's run is the same as in CI's run of a0d68a5 but for the
-model's width agreement at ss (14.48 -> 14.45 %: the lane at ss runs its two periods in one run), and a0d68a5's
-were those of CI's run of 36c6afa to the digits printed: the cuts of CPU since then
-(docs/failures/ci-cpu-budget.md) moved the clock path's 64 delays by at most 0.015 ps and no other figure that a row
-reads. Where a figure moved by more than 5 % against CI's run of 8480838 (three README versions back), the old one
-follows an arrow: they moved with the reference DAC's seventh bit (half the step, the same range:
-docs/failures/subeye-width-dac-step.md), which also renumbers every DAC code; against CI's run of ffa50dd the
-codes and the transistor figures of the blocks are the same, and the lane's moved where it now runs one PRBS7
-period at tt and ff (marked `<-` with ffa50dd's figure).
+sign-off run of `.ci/run` on a clean clone of 2026-12-21 of commit 0c21c77 on this machine's 8 cores (CI's run on 8
+cores below), with the lean logic (one threshold-adaptation engine for the DQs, docs/failures/logic-cells-and-timing.md)
+and rx_term's fifth trim leg (docs/failures/zq-fail-safe.md). Where a figure moved by more than 5 % against CI's run
+of 94bb7d9 (the README before this one), the old one follows an arrow (`<-`); the codes and the transistor figures of
+the driver are the same at every corner (the trim too: the fifth leg is off at the codes the loop finds), the DAC codes
+moved by a code here and there with the new engine, and the delay code at ff from 36 to 35.
 
 Codes that the logic found (bench `blocks` of that run; the lane's training at the same corner finds the same):
 
 | corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high (7 bits) | delay code |
 |---|---|---|---|---|
-| tt_0p70V_25C | 18 19 18 20 23 | 9 | 35 / 61 / 87 (phases 1 to 3 mid 62) | 18 |
-| ss_0p665V_100C | 26 24 26 27 24 | 13 | 35 / 62 / 88 | 36 |
-| ff_0p735V_0C | 13 13 15 16 16 | 3 | 39 / 63 / 87 | 36 |
+| tt_0p70V_25C | 18 19 18 20 23 | 9 | 35 / 61 / 87 at every phase | 18 |
+| ss_0p665V_100C | 26 24 26 27 24 | 13 | 35 / 61 / 88 (phases 1, 2 mid 62) | 36 |
+| ff_0p735V_0C | 13 13 15 16 16 | 3 | 38 / 62 / 87 (phase 1 high 86; phases 2, 3 low 39; phase 2 mid 63) | 35 |
 
 | figure | value | limit | source | corner | run |
 |---|---|---|---|---|---|
 | Zout min / max after ZQ calibration | 46.2 / 50.7 ohm (tt 47.2 / 50.5, ff 49.1 / 52.6) | 44 to 56 (stretch at tt, ff) | transistors | ss_0p665V_100C | CI, blocks |
+| the ZQ resistor that the termination's trim covers: the trim that the logic's loop finds on the corner's ZQ model for 45 / 55 ohm, and the codes left beyond them (of 0..31) | 18 / 11, 13 above and 11 below (tt 12 / 6, 19 and 6; ff 7 / 3, 24 and 3); rx_term 82.5 to 32.4 ohm over the trim at VDDQ/3 (tt 69.5 to 27.3, ff 58.5 to 22.9) | 45 to 55 ohm with a code to spare | model of the ZQ path from transistors, the logic's loop (model/zq.py logic_loop) | ss_0p665V_100C | CI, blocks |
 | Zout min-max with the ss codes frozen: vdd -5 % / +5 % / 0 C | 46.6-52.8 / 45.7-49.7 / 43.4-49.2 ohm (at ff frozen at 100 C: 52.6-56.04) | (printed, no row) | transistors | ss codes | CI, blocks |
 | Zout min / max under the ZQ comparator's mismatch (20 seeds, the logic's ZQ loop, Zout on transistors) | 43.9 / 55.0 ohm (seed 16 the lowest, under 44; 17 distinct code sets; comparator offset 5.1 mV sigma, worst 18.5 mV) | (printed, no row yet) | transistors (offsets, Zout), logic on the model (codes) | ss_0p665V_100C | CI, mismatch |
 | far-end RLM (through the channel into rx_term) | 0.987 (tt 0.982, ff 0.980) | >= 0.92 (stretch 0.97) | transistors | ss_0p665V_100C | CI, blocks |
-| worst sub-eye width at 1e-12, slicer by slicer (each at its trained threshold around its trained instant; the worst of twelve) | **0.164 UI** (phase 2 high at code 88, margins 4.5 / 7.2 ps) <- 0.143 (6-bit DAC, code 44); tt 0.293 <- 0.252, ff 0.357 | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, blocks |
-| for reference: the widest span at one fixed threshold / the contour's span (best threshold at every instant) | 0.168 / 0.205 UI (tt 0.305 / 0.341, ff 0.417 / 0.435) | (printed) | model (estimate) | ss_0p665V_100C | CI, blocks; docs/bathtub.png |
+| worst sub-eye width at 1e-12, slicer by slicer (each at its trained threshold around its trained instant; the worst of twelve) | **0.161 UI** (phase 2 high at code 88, margins 4.3 / 7.2 ps); tt 0.282, ff 0.359 | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, blocks |
+| for reference: the widest span at one fixed threshold / the contour's span (best threshold at every instant) | contour 0.203 UI (tt 0.337, ff 0.434) | (printed) | model (estimate) | ss_0p665V_100C | CI, blocks; docs/bathtub.png |
 | serialiser slots' edge shifts (rise and fall, spread) | 1.65 ps (tt 1.37, ff 1.17) | (printed; carried in the model) | transistors | ss_0p665V_100C | CI, blocks |
-| threshold error after adaptation, DAC step included, over all twelve slicers and four DACs, the CTLE's devices drawn too | 2.73 mV (seed 2, phase 3, high threshold) <- 4.79 mV | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds, 240 slicers |
-| slicer offset sigma / worst; CTLE output offset sigma; DAC step | 21.7 / 62.1 mV <- 23.3 / 65.4; 2.9 mV <- 3.2; 3.14 mV <- 6.33 | (printed) | transistors | ss_0p665V_100C | CI, mismatch |
-| logic bench: failures / cases / unknown outputs after reset | 0 / 8 / 0 | 0 / >= 6 / 0 | logic (Icarus 13, cocotb 2.1) on the synthetic model | | CI, logic |
-| symbols compared / symbol errors / bubbles / latency (timing plan's) | 257 / 0 / 0 / 15 symbols (tt 137 / 0 / 0 / 16 <- 257, ff 137 / 0 / 0 / 16 <- 257) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F; at ss two periods in one run of 37 words (592 bits simulated), at tt and ff one period in one run of 22 words (352 bits) (lane/run_lane.py, docs/failures/lane-segments-history.md) |
-| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 42.9 mV (45.2 / 42.9 / 50.5), 26.2 / 14.6 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane |
-| the same at tt and ff, over one PRBS7 period (each slicer about 34 symbols, against about 64 over two: a kinder worst; no binding row reads it) | 43.4 mV (45.7 / 43.4 / 48.7), 26.8 / 16.4 ps (over two periods in CI's run of ffa50dd 42.3); 49.6 mV (51.3 / 49.6 / 54.0) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (tt) |
-| model against the lane, sub-eye by sub-eye at the lane's own instants and symbols (the run's own pattern and start) | 13.4 % / 14.5 % (ss); tt 6.7 / 6.1 %, ff 13.2 / 2.5 % | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
+| threshold error after adaptation, DAC step included, over all twelve slicers and four DACs, the CTLE's devices drawn too | 4.01 mV (seed 5, phase 0, low threshold) <- 2.73 mV (seed 2, phase 3, high: the engine before this one, twelve integrators a DQ on 256 words a level) | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds, 240 slicers |
+| slicer offset sigma / worst; CTLE output offset sigma; DAC step | 21.7 / 62.1 mV; 2.9 mV; 3.14 mV | (printed) | transistors | ss_0p665V_100C | CI, mismatch |
+| logic bench: failures / cases / unknown outputs after reset | 0 / 10 / 0 | 0 / >= 6 / 0 | logic (Icarus 13, cocotb 2.1) on the synthetic model | | CI, logic |
+| symbols compared / symbol errors / bubbles / latency (timing plan's) | 257 / 0 / 0 / 15 symbols (tt 137 / 0 / 0 / 16, ff 137 / 0 / 0 / 16) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F; at ss two periods in one run of 37 words (592 bits simulated), at tt and ff one period in one run of 22 words (352 bits) (lane/run_lane.py, docs/failures/lane-segments-history.md) |
+| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 43.1 mV (45.3 / 43.1 / 50.7), 26.1 / 14.7 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane |
+| the same at tt and ff, over one PRBS7 period (each slicer about 34 symbols, against about 64 over two: a kinder worst; no binding row reads it) | 43.6 mV (45.7 / 43.6 / 48.8), 26.7 / 16.4 ps (over two periods in CI's run of ffa50dd 42.3); 50.0 mV (51.9 / 50.0 / 54.3) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (tt) |
+| model against the lane, sub-eye by sub-eye at the lane's own instants and symbols (the run's own pattern and start) | 13.4 % / 14.5 % (ss); tt 8.0 <- 6.7 / 5.4 <- 6.1 %, ff 14.0 / 2.5 % | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
 | energy per bit | 0.166 pJ/bit (ss 0.148, ff 0.189; by block in docs/datasheet.md) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the compared symbols |
-| CPU per simulated bit (start-up included) | 2.39 s (ss 2.12, ff 2.26) on 2 cores; 2.11 s (ss 2.00, ff 2.27) in CI's run of 94bb7d9 on 8 cores; 3.49 (ss 3.22, ff 3.71) in CI's run of 36c6afa on 8 cores | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which moves by 15 to 30 % with the machine's load (docs/failures/ci-cpu-budget.md, docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 2 cores and on 8, lane |
+| CPU per simulated bit (start-up included) | 3.35 s (ss 2.87, ff 3.58) on 8 cores <- 2.11 s (ss 2.00, ff 2.27) in CI's run of 94bb7d9 on 8 cores (2.39, ss 2.12, ff 2.26 on 2): the same deck (30268 Newton iterations at tt, 35 ms each), on a machine that ran the CTLE's bench at ss in 23.4 CPU s alone against about 15 before; the fifth trim leg changes no iteration (4525 against 4524 over the deck's first 2 ns, without it) | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which moves with the machine (docs/failures/ci-cpu-budget.md, docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 8 cores, lane |
 | delay line range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay |
 | every row with the estimated wire loads doubled | the study of 1594bf3 (docs/wire-loads.md); not rerun with the junction terms, the edge model and the 7-bit DAC | each row's | | | `make wireloads` of 1594bf3 |
 | channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
@@ -94,6 +89,52 @@ training trace and the bathtub in docs/ are drawn from CI's run of 36c6afa (each
 ![CTLE output eye at typical](docs/eye-typical.png)
 ![training trace](docs/training.png)
 
+## The logic: cells and timing
+
+`make synth` (synth/run.py) synthesises rtl/ for eight DQs with Yosys (read_slang, the stock flow's ABC script for
+speed) onto the kit's RVT cells from the slow Liberty (the flow's WC_NLDM_LIB_FILES, its DONT_USE_CELLS left out)
+and times the mapped netlist with OpenSTA at the slow (SS) and the fast (FF) Liberty, with synth/ipam_logic.sdc
+(the 875 MHz word clock, the two 1.75 GHz clocks of each DQ's 16:8 and 8:16 stages, the ports' budgets, a 5 %
+derate early and late) and no wires. The tables are from `make synth` of commit 0c21c77 (yosys 213 s, OpenSTA 15 s
+a corner, on one core):
+
+| module (cells per instance, its hierarchy included) | cells | instances | all |
+|---|---|---|---|
+| dq_core (a DQ's word-clock logic: PRBS, checkers, reference, DAC and delay registers, counters, and below) | 3,748 | 8 | 29,984 |
+| of it: dq_word_align | 800 | 8 | 6,400 |
+| of it: dq_dly_sweep | 720 | 8 | 5,760 |
+| of it: prbs7_selfsync (two a DQ), prbs7_run (two), prbs7_gen | 89, 41, 80 | 16, 16, 8 | 2,720 |
+| dq_rx_des8to16 (the 8:16 stage and its hand-over FIFO) | 1,451 | 8 | 11,608 |
+| dq_tx_ser16to8 (the 16:8 stage and its hand-over FIFO) | 881 | 8 | 7,048 |
+| thr_adapt (threshold adaptation, shared) | 4,726 | 1 | 4,726 |
+| zq_cal (the three-point ZQ loop) | 1,722 | 1 | 1,722 |
+| ipam_seq (the sequencer) | 679 | 1 | 679 |
+| sync2, rst_sync | 14, 7 | 33, 1 | 469 |
+| the whole logic | | | 57,630 |
+
+| Liberty | word clock clk: setup / hold | tx_ck1g75 (8 clocks) | rx_ck1g75 (8 clocks) | resets: recovery / removal |
+|---|---|---|---|---|
+| slow (SS) | +113.3 / +69.7 ps | +170.8 / +63.1 ps | +100.8 / +62.9 ps | -925.5 / +175.7 ps (unbuffered) |
+| fast (FF) | +485.3 / +32.1 ps | +383.2 / +28.8 ps | +346.1 / +26.4 ps | +186.4 / +83.0 ps |
+
+The slowest setup paths at the slow corner are the 1.75 GHz side of the 8:16 stage (its FIFO's full flag into the
+48 write enables, 100.8 ps of slack), then the word clock's (113.3 ps). The synchronised word-clock reset
+reaches every flop of the word domain through one net that synthesis does not buffer: its recovery check is
+printed apart (the flow builds it as a buffered tree, as it does the clocks). Against the logic before this one
+(the same target on the logic of commit 5f09f1a: 118,546 cells, 52,216 of them in twelve adaptation engines a DQ,
+and the word clock 800.4 ps short at the slow corner, into the delay sweep's registers), the threshold adaptation is one engine for all DQs, the counters, the delay sweep and
+the word aligner are leaner and the long paths are registered (docs/failures/logic-cells-and-timing.md). The
+aim of about 1,500 cells a DQ and 15,000 in all is not reached: a DQ's word-clock logic is about 3,750 cells and
+its two hand-over stages 2,330, most of it flops (the FIFOs' 4 x 48 and 4 x 32 bits, the 84 DAC code bits, the
+aligner's words, the counters), each with its asynchronous reset.
+
+The training's length (the logic bench's case mission_mode, eight DQs): at the registers' reset values the
+threshold adaptation takes 8 x 3 x 2 x 512 = 24,576 words after the locks (28.1 us at 875 MHz; time-out 32,768),
+each delay sweep 2,560 (2.9 us; time-out 4,096), ZQ about 4,230 cycles at 50 ohm (time-out 16,384), mission entry
+at most 80 (time-out 256); the benches' shorter training on the model (quick registers) takes 13,816 words for ZQ,
+a sweep, the adaptation, a sweep and mission entry (4,235 / 1,668 / 6,199 / 1,668 / 46; 15.8 us at 875 MHz) in
+CI's run of 0c21c77.
+
 ## Sign-off
 
 `signoff` is a tool that this project needs (it is installed on the machine, not part of the project): it runs
@@ -101,31 +142,24 @@ the project's benches at the typical, slow and fast corners and holds each figur
 limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, included by signoff/ipamdqslice.toml).
 Only a last line of `SIGNOFF PASS` is signed off. Today's verdict is **SIGNOFF OPEN**: every row that is not met
 and every block, bench and fault of the specification not built yet stands in signoff/pending, which CI prints.
-CI's run on a clean clone of commit 94bb7d9 under `taskset -c 0,1` (2026-12-21, as a machine of 2 cores: nproc
-and every job count said 2, signoff ran two benches at a time; ../shared beside it, an empty HOME, CI=true, nothing
-else running on the machine) gave the figures above and ended SIGNOFF OPEN, exit 0: lock passed; the spec check
-passed 22 of 25 items in 4906 s, the three open being the flow's rows, which stand in pending, and every row at every
-corner had its value; the faults check caught all four planted faults in 109 s (the logic's thermometer decode, the
-ZQ comparator's crossed taps: zout_max out of range, the CTLE's degeneration: its boost at 7 GHz under the
-project's row ctle_boost_7ghz, the delay line's swapped weights: its carry step 7 -> 8 under the project's row
-clk_delay_carry_step). **CI took 5101 s (85 minutes) on 2 cores, 166.2 CPU-minutes**, against at most 100 minutes
-and 180 CPU-minutes there. Each bench on the 2 cores (wall from its log's times read during the run, beside one
-other bench; CPU as the bench prints it): lane tt / ss / ff 24.1 / 33.6 / 26.9 minutes (block stage parts 535 / 523
-/ 563 CPU s, the transient 842 / 1252 / 797 CPU s, 2.12 to 2.39 CPU s a bit), blocks tt / ss / ff 6.5 / 7.2 / 8.4
-minutes (parts 442 / 478 / 430 CPU s), mismatch 25.8 minutes (2650 CPU s: nominal link 493, ZQ part 515, the
-slicers' stages about 1590), delay 8.2 minutes (490 CPU s, two parts), logic 2.5 (rx_ctle at three corners and
-clk_delay at ss not timed in this run; 0.3 a corner and 2.4 minutes in 9648620's). CI's run on a clean clone of the same commit on all 8 cores ended the same way,
-with the spec check's table and values the same: **1884 s (31 minutes) on 8 cores, 158.5 CPU-minutes** (the spec
-check 1706 s, the faults 106 s), against an aim of 30 minutes and at most 45; each bench there: lane tt / ss / ff
-21.3 / 28.4 / 22.4 minutes (the transient 742 / 1184 / 800 CPU s, 2.11 / 2.00 / 2.27 CPU s a bit), blocks 9.2 to
-9.4, mismatch 19.2 (2727 CPU s), delay 5.5 (four parts, 405 CPU s), logic 2.2, clk_delay 1.8. Against CI's run of
-9648620 (180.6 CPU-minutes and 92 minutes on 2 cores, 165.6 and 30 minutes on 8), the mismatch bench's fine decks
-hold the slicer's DAC part at its code (its R-2R ladder as it is, its code inverters' outputs at the volts of the
-DAC's own operating point there: the bench's every figure, decision and DAC value the same; about 9.5 CPU-minutes
-less on 2 cores) and the block stage's DAC deck starts each operating point at gmin stepping (the same thr_v to the
-bit; about 1.4 CPU-minutes); the machine gave the rest (the same decks cost 15 to 30 % more or less with when they
-run: the block stage's parts 430 to 563 CPU s within the one 2-core run). The work before the cuts took 343.4 CPU
-minutes and 59 minutes in CI's run of 36c6afa on 8 cores.
+CI's run on a clean clone of commit 0c21c77 on this machine's 8 cores (2026-12-21; ../shared beside it, an empty
+HOME, CI=true, nothing else running) gave the figures above and ended SIGNOFF OPEN, exit 0: lock passed; the spec
+check passed 22 of 25 items in 2823 s, the three open being the flow's rows, which stand in pending, and every row
+at every corner had its value; the faults check caught all four planted faults in 460 s (the logic's thermometer
+decode, the ZQ comparator's crossed taps: zout_max out of range, the CTLE's degeneration: its boost at 7 GHz under
+the project's row ctle_boost_7ghz, the delay line's swapped weights: its carry step 7 -> 8 under the project's row
+clk_delay_carry_step). **CI took 3433 s (57 minutes) on 8 cores, 302.0 CPU-minutes** <- 1884 s and 158.5
+CPU-minutes in CI's run of 94bb7d9 on the same machine, against an aim of 30 minutes and at most 45. Each bench (wall
+from its files' times; CPU as it prints it): lane tt / ss / ff 38 / 47 / 39 minutes (the transient 1181 / 1698 /
+1259 CPU s, 3.35 / 2.87 / 3.58 CPU s a bit <- 742 / 1184 / 800), blocks 19 minutes at each corner <- 9.2 to 9.4,
+mismatch 36 <- 19.2 (4938 CPU s <- 2727), delay 11 <- 5.5, logic 7.5 <- 2.2 (its longer training: 8 DQs adapted one
+after the other). Most of it is the machine: the same ngspice decks cost 1.5 to 1.9 times their CPU of that run
+(the mismatch bench's ZQ part 955 CPU s against 515, its slicers' stages 2859 against about 1590; bench rx_ctle at
+ss alone 23.4 CPU s against about 15; the lane's deck the same 30268 Newton iterations at tt), and the training on
+the model is longer (the logic's adaptation is one engine for the eight DQs: about 14,000 words a training of eight
+DQs on the model, 153 s at ss, against 4,000 and about 60 s). The run of the same commit under `taskset -c 0,1`
+is in docs/failures/ci-cpu-budget.md; on a machine as slow as this one today CI's 300 CPU-minutes do not fit two
+cores' 120 minutes.
 What was cut, what was tried and left, and what is still open is in docs/failures/ci-cpu-budget.md.
 
 ## Use
@@ -134,6 +168,7 @@ On a fresh machine with ngspice, Icarus, the ASAP7 kit under $PDK_ROOT and signo
 up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest and cocotb):
 
 - `make check`: the tests (pytest), which `.ci/run` calls.
+- `make synth`: the logic's synthesis and its timing without wires (above; about 5 minutes on one core).
 - `make lane`: the bench `lane` at typical (`signoff sim signoff/ipamdqslice.toml lane --corner tt_0p70V_25C`):
   the block simulations, the model, the training logic on the model, then the transistor lane with the codes it
   found; it succeeds when the lane's PRBS rows are met. `make lane CORNER=ss_0p665V_100C` runs another corner.
@@ -178,6 +213,7 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 | mismatch/ | the command bench `mismatch` (run.py): the draws (draw.py), the slicers' flip searches (search.py), the targets (targets.py), the adaptation in rounds (adapt.py), the ZQ comparator under mismatch (zq_part.py) |
 | model/ | the model of the link from edge responses (sub-eyes slicer by slicer, peak distortion, the statistical eye, jitter, bathtub, the ZQ path); docs/model.md |
 | rtl/ | the logic, synthesisable SystemVerilog |
+| synth/ | the logic's synthesis for asap7 and its timing without wires (`make synth`: run.py, the constraints ipam_logic.sdc) |
 | verif/ | the logic's cocotb bench around the model, the Icarus reset test, the command bench `logic` and the training runner (train.py) |
 | tests/ | pytest cases; tests/cases/ for inputs that the project writes; tests/faults/ the planted faults |
 | signoff/ | the configuration, the copy of the locked limits, and pending |

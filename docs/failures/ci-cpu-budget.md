@@ -153,6 +153,22 @@ of a0d68a5 on 8 cores, 23.2 minutes in all then).
 CI's run of a0d68a5 on 2 cores, for the record: SIGNOFF OPEN, exit 0, 5685 s (94.8 minutes), 186.5 CPU-minutes (spec
 5378 s, faults 230 s); on 8 cores 1389 s (23.2 minutes), 159.4 CPU-minutes, every figure and code the same as on 2.
 
+CI's run of 0c21c77 (the lean logic: one threshold-adaptation engine for the eight DQs; rx_term's fifth trim leg)
+on 8 cores, a clean clone, nothing else running: SIGNOFF OPEN, exit 0, **3433 s (57 minutes) and 302.0 CPU-minutes**
+(spec 2823 s, faults 460 s) against 1884 s and 158.5 in CI's run of 94bb7d9 on the same 8 cores. Where it went:
+- The machine: the same ngspice decks cost 1.5 to 1.9 times their CPU of 94bb7d9's runs. The lane's deck at tt does
+  the same 30268 Newton iterations at about 35 ms each, 1181 CPU s against 742 (3.35 CPU s a bit against 2.11); the
+  mismatch bench's ZQ part 955 CPU s against 515, its slicers' stages 2859 against about 1590; bench rx_ctle at ss
+  alone on the idle machine 23.4 CPU s against about 15 (the toml's figure). The fifth trim leg costs no iteration:
+  the tt lane's deck over its first 2 ns with and without the leg (the leg's resistor and switch taken out of a copy
+  of the run's cells.spice), 4525 and 4524 iterations, 1141 time points each.
+- The logic's training on the model is longer: the shared engine adapts the eight DQs one after the other, so a
+  training of eight DQs on the model takes about 14,000 words (153 s at ss in the lane) against about 4,000 (about
+  60 s); the logic bench takes 7.5 minutes against 2.2, and its fault (the thermometer decode) reruns it. Together
+  about 20 of the 143 CPU-minutes more.
+On a machine of 2 cores as slow as this one was, 300 CPU-minutes cannot fit CI's 120 minutes: CI's run of the same
+commit under `taskset -c 0,1` follows. What the flow adds comes on top of it.
+
 ## Still open
 - The margin on 2 cores: 166.2 CPU minutes in CI's run of 94bb7d9 against 180, about 8 %; the same decks' CPU moved by
   15 to 30 % with when they ran within one run, and whole runs of the same work by about 9 %: CI's run of be1bc09
