@@ -1,6 +1,7 @@
 // ipam_logic: the logic of the DQ slice (NDQ DQs, one forwarded clock): register block, training sequencer, the
-// three-point ZQ loop with the termination trim, and per DQ the 16:8 serialiser, the 8:16 deserialiser, PRBS7
-// generator and checkers, threshold adaptation, the delay sweep and word alignment.
+// three-point ZQ loop with the termination trim, one threshold-adaptation engine for all DQs (thr_adapt), and per
+// DQ the 16:8 serialiser, the 8:16 deserialiser, PRBS7 generator and checkers, the DAC and delay registers, the
+// delay sweep and word alignment.
 // Clocks: clk is the 875 MHz word clock (the register bus, the sequencer, ZQ and all per-DQ training logic);
 // tx_ck1g75[d] and rx_ck1g75[d] are the 1.75 GHz clocks that DQ d's tx_ser2to1 and rx_demux1to2 hand over (only
 // the 16:8 and 8:16 stages run on them; each crossing is a 4-entry Gray-pointer FIFO). rst is asynchronous and
@@ -12,10 +13,11 @@
 //   dly_code [6d +: 6]; tx_d [16d +: 16] = tx_ser2to1 d0..d15; rx_q [24d +: 24] = rx_demux1to2 q0..q23
 //   train_status [3:0] state, [7:4] fail step, [11:8] fail code, [12] busy, [13] pass, [14] fail
 // Checked with: verilator --lint-only -Wall --top-module ipam_logic rtl/*.sv (clean; the signal named unused
-// below collects register bits and engine flags that nothing reads), yosys -p "read_slang rtl/*.sv --top
-// ipam_logic; synth -top ipam_logic; check -assert" (no latch), iverilog -g2012 (verif/: the cocotb bench and the
-// reset test). Timing constraints: clk and each DQ's tx_ck1g75 / rx_ck1g75 are asynchronous to each other; the
-// only paths between them are the hand-over FIFOs' entries and Gray pointers, and sync2's first flops.
+// below collects register bits and engine flags that nothing reads), make synth (synth/run.py: yosys's check
+// -assert on the mapped netlist, whose cell statistics hold no latch), iverilog -g2012 (verif/: the cocotb bench
+// and the reset test). Timing constraints (synth/ipam_logic.sdc): clk and each DQ's tx_ck1g75 / rx_ck1g75 are
+// asynchronous to each other; the only paths between them are the hand-over FIFOs' entries and Gray pointers, and
+// sync2's first flops.
 
 module ipam_logic #(
   parameter int NDQ = 8

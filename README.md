@@ -157,9 +157,11 @@ after the other). Most of it is the machine: the same ngspice decks cost 1.5 to 
 (the mismatch bench's ZQ part 955 CPU s against 515, its slicers' stages 2859 against about 1590; bench rx_ctle at
 ss alone 23.4 CPU s against about 15; the lane's deck the same 30268 Newton iterations at tt), and the training on
 the model is longer (the logic's adaptation is one engine for the eight DQs: about 14,000 words a training of eight
-DQs on the model, 153 s at ss, against 4,000 and about 60 s). The run of the same commit under `taskset -c 0,1`
-is in docs/failures/ci-cpu-budget.md; on a machine as slow as this one today CI's 300 CPU-minutes do not fit two
-cores' 120 minutes.
+DQs on the model, 153 s at ss, against 4,000 and about 60 s). **CI's run of the same commit under `taskset -c 0,1`
+did not end**: stopped after 135 minutes with the mismatch bench, rx_ctle, clk_delay and the faults check still to
+run (the eight runs it had finished printed every figure, CPU and times aside, as on 8 cores;
+docs/failures/ci-cpu-budget.md); on a machine as
+slow as this one today CI's 300 CPU-minutes do not fit two cores' 120 minutes.
 What was cut, what was tried and left, and what is still open is in docs/failures/ci-cpu-budget.md.
 
 ## Use
@@ -183,7 +185,7 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
   cores.
 - One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`;
   `signoff sim signoff/ipamdqslice.toml blocks --corner ss_0p665V_100C` for the calibrated driver and the model
-  (about 6.5 to 8.5 minutes of wall and 7 to 9 CPU minutes on 2 cores beside another bench in CI's run of 94bb7d9), `... logic` for the logic's cocotb bench (about 3 minutes),
+  (about 6.5 to 8.5 minutes of wall and 7 to 9 CPU minutes on 2 cores beside another bench in CI's run of 94bb7d9), `... logic` for the logic's cocotb bench (7.5 minutes in CI's run of 0c21c77 on 8 cores),
   `... mismatch --corner ss_0p665V_100C` for the threshold error over the twelve slicers and the ZQ comparator's
   mismatch (44.2 CPU minutes and 26 minutes of wall in CI's run of 94bb7d9 on 2 cores, 98 CPU minutes in CI's run
   of 36c6afa on 8; MISMATCH_JOBS ngspice runs at once, by default half the cores, at least 2), `... delay --corner
