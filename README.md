@@ -158,7 +158,7 @@ after the other). Most of it is the machine: the same ngspice decks cost 1.5 to 
 ss alone 23.4 CPU s against about 15; the lane's deck the same 30268 Newton iterations at tt), and the training on
 the model is longer (the logic's adaptation is one engine for the eight DQs: about 14,000 words a training of eight
 DQs on the model, 153 s at ss, against 4,000 and about 60 s). **CI's run of the same commit under `taskset -c 0,1`
-did not end**: stopped after 135 minutes with the mismatch bench, rx_ctle, clk_delay and the faults check still to
+did not end**: stopped after 132 minutes with the mismatch bench, rx_ctle, clk_delay and the faults check still to
 run (the eight runs it had finished printed every figure, CPU and times aside, as on 8 cores;
 docs/failures/ci-cpu-budget.md); on a machine as
 slow as this one today CI's 300 CPU-minutes do not fit two cores' 120 minutes.

@@ -167,9 +167,9 @@ on 8 cores, a clean clone, nothing else running: SIGNOFF OPEN, exit 0, **3433 s 
   60 s); the logic bench takes 7.5 minutes against 2.2, and its fault (the thermometer decode) reruns it. Together
   about 20 of the 143 CPU-minutes more.
 On a machine of 2 cores as slow as this one was, 300 CPU-minutes cannot fit CI's 120 minutes. CI's run of the same
-commit under `taskset -c 0,1` (a clean clone, nothing else running, started at 12:45) had not ended when the work of
-the day had to stop at 15:00, 135 minutes in: the spec check had finished the lane at tt / ss / ff (37 / 54 / 57
-minutes of wall from the run's start, beside one other bench; the transient 1331 / 1995 / 1371 CPU s, 3.78 / 3.37 /
+commit under `taskset -c 0,1` (a clean clone, nothing else running, started at 12:45) had not ended when it was stopped at
+14:57, 132 minutes in, for the end of the day's work: the spec check had finished the lane at tt / ss / ff (ended 40 / 57 / 85
+minutes after the run's start, two benches at a time; the transient 1331 / 1995 / 1371 CPU s, 3.78 / 3.37 /
 3.89 CPU s a bit; the block stage's parts 757 / 768 / 904 CPU s), bench blocks at the three corners (14.4 / 14.2 /
 20.8 minutes), the delay bench (930 CPU s, 16 minutes) and the logic bench (8.6 minutes); every figure that these
 eight runs print, CPU and times aside (126 a lane, 142 a blocks run, 7 and 3), is the same as on 8 cores; the mismatch bench was 28 minutes in (its nominal link done), rx_ctle and clk_delay
