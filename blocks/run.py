@@ -19,9 +19,13 @@ A link whose four held levels at the CTLE output do not rise at the ZQ codes (bl
 the slice's verdict, not a failed simulation: bench blocks has printed the driver's figures by then (step 5 runs
 right after step 2), prints link_levels_rise = 0 and no model figure, so that the model's rows have no figure and
 fail, and exits 0; bench lane, which needs the model's codes, fails.
-A training that runs and ends in a failing status is the logic's verdict, not a failed simulation: the bench goes
-on with the codes that the logic left (a failed ZQ calibration leaves saturated codes), prints training_pass and
-the step that failed, and the rows judge what those codes give.
+A training that runs and ends in a failing status is the logic's verdict, not a failed simulation. A ZQ
+calibration that fails (step 2) ends the training in the logic too: its sequencer stops at the failed step, so no
+threshold and no delay code is ever trained. Bench blocks then prints the driver's figures at the codes that the
+loop left (step 5, which has run), training_zq_pass = 0, training_pass = 0 and the fail step and code, measures no
+link and prints no model figure (so that every row of the model has no figure and fails), and exits 0; bench
+lane, which needs trained codes, fails. A later step that fails: the bench goes on with the codes that the logic
+left, prints training_pass and the step that failed, and the rows judge what those codes give.
 
 The order (docs/training.md):
   1. blocks/zq.py measure_zq: the replica driver's branch I-V, the ZQ comparator's references and offset, the
@@ -77,6 +81,10 @@ def header_at(header, d, name, vdd=None, temp=None):
     with open(path, "w") as fh:
         fh.write(text)
     return path
+
+
+class ZqCalibrationFailed(Exception):
+    """The logic's ZQ calibration on the model ended in a failing status (module docstring): args[0] is its result."""
 
 
 def print_figures(fig):
@@ -159,17 +167,16 @@ def train_and_measure(header, netlist, d, vdd, corner, judge=True):
     mparams.validate(p, parts=["zq"])
     say("2. the logic's ZQ loop on the ZQ model")
     r1 = vtrain.train(p, sub("train_zq"), steps=("zq",), seed=1)
-    if r1.get("status") != "pass":
-        # the logic's verdict, not a failed simulation: the slice goes on with the codes its loop left (a failed
-        # calibration leaves saturated codes), and the rows judge what they give; the status is printed
-        say(f"   ZQ calibration on the model ended '{r1.get('status')}' (step {r1.get('fail_step')}, "
-            f"{r1.get('fail_reason')}): going on with the codes that the loop left")
     codes = {b: int(r1["zq"][b]) for b in BRANCHES}
     trim = r1["zq"].get("term_trim")
     say(f"   driver codes {codes}, termination trim {trim}")
     if judge:
         print_figures(judge_driver(header, netlist, sub, vdd, codes, trim))
         print_figures(trim_coverage(p))
+    if r1.get("status") != "pass":
+        # the logic's verdict, not a failed simulation: its sequencer stops at the failed step, so nothing after
+        # ZQ is trained (module docstring)
+        raise ZqCalibrationFailed(r1)
     say("3. link: edge responses, DAC, slicer, clock path (transistors)")
     p.update(blink.measure_all_link(header, netlist, sub("link"), vdd, codes, term_trim=trim))
     mparams.validate(p)
@@ -242,6 +249,17 @@ def main():
         say(f"the link at the ZQ codes can carry no PAM4 ({exc}): no model is built, so the model's figures "
             f"(subeye_width_ui and the model_* lines) are not printed and their rows have no figure")
         print("link_levels_rise = 0", flush=True)
+        return 0
+    except ZqCalibrationFailed as exc:
+        r1 = exc.args[0]
+        why = f"step {r1.get('fail_step')}, fail code {r1.get('fail_code')}, {r1.get('fail_reason')}"
+        if a.bench != "blocks":
+            common.fail(a.bench, f"the ZQ calibration on the model failed ({why}): no trained codes for the lane")
+        say(f"the ZQ calibration on the model failed ({why}); the logic's sequencer stops there, so no threshold or "
+            f"delay code is trained: no link is measured and the model's figures (subeye_width_ui and the model_* "
+            f"lines) are not printed, so their rows have no figure")
+        print_figures({"training_zq_pass": 0, "training_pass": 0, "training_fail_step": 1,
+                       "training_fail_code": int(r1.get("fail_code") or 0)})
         return 0
     except (common.SimError, common.MeasureError, mparams.ParamsError, ValueError, KeyError, OSError) as exc:
         common.fail(a.bench, str(exc))

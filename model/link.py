@@ -94,19 +94,27 @@ class Link:
     def _lookup(self, table, i, j, slot, t):
         """table[i, j] (the residuals r) of slot `slot` at times t (arrays of one shape; i, j, slot integer arrays
         or scalars): linear interpolation, the first sample before the table (the edge has not begun) and 0 after
-        it (an edge beyond its table has settled)."""
+        it (an edge beyond its table has settled). (np.maximum / np.minimum stand for np.clip, and an index array
+        of t's shape is used as it is: the same values, with less of numpy's overhead for the small arrays of
+        the logic's model calls.)"""
         t = np.asarray(t, dtype=float)
         k = self.t_edge.size
-        pair = np.broadcast_to(np.asarray(i) * 4 + np.asarray(j), t.shape)
-        fall = np.broadcast_to(np.asarray(j) < np.asarray(i), t.shape)
-        sl = np.broadcast_to(np.asarray(slot) % SLOTS, t.shape)
+        pair, fall, sl = np.asarray(i) * 4 + np.asarray(j), np.asarray(j) < np.asarray(i), np.asarray(slot) % SLOTS
+        if pair.shape != t.shape:
+            pair = np.broadcast_to(pair, t.shape)
+        if fall.shape != t.shape:
+            fall = np.broadcast_to(fall, t.shape)
+        if sl.shape != t.shape:
+            sl = np.broadcast_to(sl, t.shape)
         x = (t - self.shift.reshape(-1)[sl * 2 + fall]) / self.dt
-        i0 = np.clip(np.floor(x), 0, k - 2).astype(int)
-        f = np.clip(x - i0, 0.0, 1.0)
+        i0 = np.minimum(np.maximum(np.floor(x), 0), k - 2).astype(int)
+        f = np.minimum(np.maximum(x - i0, 0.0), 1.0)
         flat = table.reshape(-1)
         base = pair * k + i0
         v = flat[base] * (1 - f) + flat[base + 1] * f
-        v[x < 0] = flat[pair[x < 0] * k]
+        before = x < 0
+        if before.any():
+            v[before] = flat[pair[before] * k]
         v[x > k - 1] = 0.0
         return v
 
@@ -123,7 +131,10 @@ class Link:
     def waveform(self, levels, t):
         """y(t) for the symbol sequence `levels` (0..3), symbol n launched at n UI in slot n mod 4; before symbol 0
         the line holds level 0, after the last symbol its level."""
-        lv = _levels(levels)
+        return self._waveform(_levels(levels), t)
+
+    def _waveform(self, lv, t):
+        """waveform() on levels already checked (_levels)."""
         t = np.asarray(t, dtype=float)
         shape = t.shape
         t = t.reshape(-1)
@@ -132,7 +143,7 @@ class Link:
         n = m[:, None] - k[None, :]
 
         def level(idx):
-            return np.where(idx < 0, 0, lv[np.clip(idx, 0, lv.size - 1)])
+            return np.where(idx < 0, 0, lv[np.minimum(np.maximum(idx, 0), lv.size - 1)])
 
         cur, prev = level(n), level(n - 1)
         tau = t[:, None] - n * self.ui
@@ -226,7 +237,7 @@ class Link:
             sig = self.sigma_t
         v = np.full(t.size, np.nan)
         k = slice(max(int(from_row), 0), None)
-        v[k] = self.waveform(lv, t[k]) + (v_noise[k] if seed is not None else 0.0)
+        v[k] = self._waveform(lv, t[k]) + (v_noise[k] if seed is not None else 0.0)
         thr = self.thr_v[p[:, None], np.arange(3)[None, :], codes[p]] + self.offset_v[p]
         dec = (v[:, None] > thr).astype(int)
         info = {"t_s": t, "phase": p, "symbol": n, "v": v, "thr_v": thr, "sigma_t_s": sig,
@@ -236,7 +247,11 @@ class Link:
 
 def _levels(levels):
     lv = np.asarray(levels)
-    if lv.ndim != 1 or lv.size == 0 or not np.all(np.isin(lv, (0, 1, 2, 3))):
+    if lv.ndim != 1 or lv.size == 0:
+        raise ValueError("levels must be a non-empty 1-D sequence of PAM4 levels 0..3")
+    # integers: their range is the whole check (np.isin's sorting, for the other kinds, costs more than the call)
+    ok = (lv.min() >= 0 and lv.max() <= 3) if lv.dtype.kind in "iub" else np.all(np.isin(lv, (0, 1, 2, 3)))
+    if not ok:
         raise ValueError("levels must be a non-empty 1-D sequence of PAM4 levels 0..3")
     return lv.astype(int)
 

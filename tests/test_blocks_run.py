@@ -75,3 +75,23 @@ def test_trim_coverage_saturates_where_the_trim_cannot_reach():
     p["zq"]["term_i"] = [[3 * i for i in row] for row in p["zq"]["term_i"]]
     f = brun.trim_coverage(p)
     assert f["zq_trim_r55ohm"] == 0 and f["zq_saturated_r55ohm"] == 1 and f["term_trim_spare_below"] == 0
+
+
+ZQ_FAIL = {"status": "fail", "fail_step": "zq", "fail_code": 3, "fail_reason": "ZQ code out of range",
+           "zq": {"mu0": 26, "mu1": 31, "mu2": 18, "md0": 27, "md1": 0, "term_trim": 8}}
+
+
+def test_a_failed_zq_calibration_in_blocks_prints_the_driver_and_no_model_figure(monkeypatch, capsys):
+    rc = _main(monkeypatch, "blocks", brun.ZqCalibrationFailed(ZQ_FAIL))
+    out = capsys.readouterr().out
+    assert rc == 0
+    assert "zout_max_ohm = 66.5" in out
+    for line in ("training_zq_pass = 0", "training_pass = 0", "training_fail_step = 1", "training_fail_code = 3"):
+        assert line in out.splitlines()
+    assert "subeye_width_ui =" not in out and "model_" not in out.replace("the model_* lines", "")
+
+
+def test_a_failed_zq_calibration_in_lane_fails(monkeypatch):
+    with pytest.raises(SystemExit) as e:
+        _main(monkeypatch, "lane", brun.ZqCalibrationFailed(ZQ_FAIL))
+    assert e.value.code == 1
