@@ -42,8 +42,9 @@ by a search over the symbol sequence and a statistical eye by a four-state recur
 1e-12 are estimates that assume 0.6 ps rms random jitter on each of two paths, the delay line's jitter from .noise
 and 1 mV rms input noise) or the **logic** (rtl/ in Icarus). Every code was found by the logic trained on the
 model of that corner (docs/training.md); none is picked by hand. Unless a row says otherwise the run is the
-sign-off run of `.ci/run` on a clean clone of 2026-12-21 of commit 0c21c77 on this machine's 8 cores (CI's run on 8
-cores below), with the lean logic (one threshold-adaptation engine for the DQs, docs/failures/logic-cells-and-timing.md)
+sign-off run of `.ci/run` on a clean clone of 2026-12-21 of commit 2097815 on this machine's 8 cores (CI's run on 8
+cores below; its run under `taskset -c 0,1` and CI's run of 0c21c77 on 8 cores gave the same spec table and values
+to the byte), with the lean logic (one threshold-adaptation engine for the DQs, docs/failures/logic-cells-and-timing.md)
 and rx_term's fifth trim leg (docs/failures/zq-fail-safe.md). Where a figure moved by more than 5 % against CI's run
 of 94bb7d9 (the README before this one), the old one follows an arrow (`<-`); the codes and the transistor figures of
 the driver are the same at every corner (the trim too: the fifth leg is off at the codes the loop finds), the DAC codes
@@ -75,7 +76,7 @@ Codes that the logic found (bench `blocks` of that run; the lane's training at t
 | the same at tt and ff, over one PRBS7 period (each slicer about 34 symbols, against about 64 over two: a kinder worst; no binding row reads it) | 43.6 mV (45.7 / 43.6 / 48.8), 26.7 / 16.4 ps (over two periods in CI's run of ffa50dd 42.3); 50.0 mV (51.9 / 50.0 / 54.3) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (tt) |
 | model against the lane, sub-eye by sub-eye at the lane's own instants and symbols (the run's own pattern and start) | 13.4 % / 14.5 % (ss); tt 8.0 <- 6.7 / 5.4 <- 6.1 %, ff 14.0 / 2.5 % | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
 | energy per bit | 0.166 pJ/bit (ss 0.148, ff 0.189; by block in docs/datasheet.md) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the compared symbols |
-| CPU per simulated bit (start-up included) | 3.35 s (ss 2.87, ff 3.58) on 8 cores <- 2.11 s (ss 2.00, ff 2.27) in CI's run of 94bb7d9 on 8 cores (2.39, ss 2.12, ff 2.26 on 2): the same deck (30268 Newton iterations at tt, 35 ms each), on a machine that ran the CTLE's bench at ss in 23.4 CPU s alone against about 15 before; the fifth trim leg changes no iteration (4525 against 4524 over the deck's first 2 ns, without it) | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which moves with the machine (docs/failures/ci-cpu-budget.md, docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 8 cores, lane |
+| CPU per simulated bit (start-up included) | 3.40 s (ss 3.10, ff 3.81) on 8 cores (3.53, ss 3.22, ff 4.05 on 2) <- 2.11 s (ss 2.00, ff 2.27) in CI's run of 94bb7d9 on 8 cores (2.39, ss 2.12, ff 2.26 on 2): the same deck (30268 Newton iterations at tt, about 35 ms each in CI's run of 0c21c77), on a machine that ran the CTLE's bench at ss in 17.9 to 23.4 CPU s alone today against about 15 before; the fifth trim leg changes no iteration (4525 against 4524 over the deck's first 2 ns, without it) | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which moves with the machine (docs/failures/ci-cpu-budget.md, docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 8 cores, lane |
 | delay line range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay |
 | every row with the estimated wire loads doubled | the study of 1594bf3 (docs/wire-loads.md); not rerun with the junction terms, the edge model and the 7-bit DAC | each row's | | | `make wireloads` of 1594bf3 |
 | channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
@@ -133,7 +134,7 @@ threshold adaptation takes 8 x 3 x 2 x 512 = 24,576 words after the locks (28.1 
 each delay sweep 2,560 (2.9 us; time-out 4,096), ZQ about 4,230 cycles at 50 ohm (time-out 16,384), mission entry
 at most 80 (time-out 256); the benches' shorter training on the model (quick registers) takes 13,816 words for ZQ,
 a sweep, the adaptation, a sweep and mission entry (4,235 / 1,668 / 6,199 / 1,668 / 46; 15.8 us at 875 MHz) in
-CI's run of 0c21c77.
+CI's runs of 0c21c77 and 2097815.
 
 ## Sign-off
 
@@ -142,27 +143,31 @@ the project's benches at the typical, slow and fast corners and holds each figur
 limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, included by signoff/ipamdqslice.toml).
 Only a last line of `SIGNOFF PASS` is signed off. Today's verdict is **SIGNOFF OPEN**: every row that is not met
 and every block, bench and fault of the specification not built yet stands in signoff/pending, which CI prints.
-CI's run on a clean clone of commit 0c21c77 on this machine's 8 cores (2026-12-21; ../shared beside it, an empty
+CI's run on a clean clone of commit 2097815 on this machine's 8 cores (2026-12-21; ../shared beside it, an empty
 HOME, CI=true, nothing else running) gave the figures above and ended SIGNOFF OPEN, exit 0: lock passed; the spec
-check passed 22 of 25 items in 2823 s, the three open being the flow's rows, which stand in pending, and every row
-at every corner had its value; the faults check caught all four planted faults in 460 s (the logic's thermometer
+check passed 22 of 25 items in 2916 s, the three open being the flow's rows, which stand in pending, and every row
+at every corner had its value; the faults check caught all four planted faults in 194 s (the logic's thermometer
 decode, the ZQ comparator's crossed taps: zout_max out of range, the CTLE's degeneration: its boost at 7 GHz under
 the project's row ctle_boost_7ghz, the delay line's swapped weights: its carry step 7 -> 8 under the project's row
-clk_delay_carry_step). **CI took 3433 s (57 minutes) on 8 cores, 302.0 CPU-minutes** <- 1884 s and 158.5
-CPU-minutes in CI's run of 94bb7d9 on the same machine, against an aim of 30 minutes and at most 45. Each bench (wall
-from its files' times; CPU as it prints it): lane tt / ss / ff 38 / 47 / 39 minutes (the transient 1181 / 1698 /
-1259 CPU s, 3.35 / 2.87 / 3.58 CPU s a bit <- 742 / 1184 / 800), blocks 19 minutes at each corner <- 9.2 to 9.4,
-mismatch 36 <- 19.2 (4938 CPU s <- 2727), delay 11 <- 5.5, logic 7.5 <- 2.2 (its longer training: 8 DQs adapted one
-after the other). Most of it is the machine: the same ngspice decks cost 1.5 to 1.9 times their CPU of that run
-(the mismatch bench's ZQ part 955 CPU s against 515, its slicers' stages 2859 against about 1590; bench rx_ctle at
-ss alone 23.4 CPU s against about 15; the lane's deck the same 30268 Newton iterations at tt), and the training on
-the model is longer (the logic's adaptation is one engine for the eight DQs: about 14,000 words a training of eight
-DQs on the model, 153 s at ss, against 4,000 and about 60 s). **CI's run of the same commit under `taskset -c 0,1`
-did not end**: stopped after 132 minutes with the mismatch bench, rx_ctle, clk_delay and the faults check still to
-run (the eight runs it had finished printed every figure, CPU and times aside, as on 8 cores;
-docs/failures/ci-cpu-budget.md); on a machine as
-slow as this one today CI's 300 CPU-minutes do not fit two cores' 120 minutes.
-What was cut, what was tried and left, and what is still open is in docs/failures/ci-cpu-budget.md.
+clk_delay_carry_step).
+
+| CI's run of 2097815 (a clean clone, nothing else running) | wall | CPU | limit |
+|---|---|---|---|
+| on 8 cores | **3247 s (54.1 minutes)** <- 3433 s in CI's run of 0c21c77, 1884 s in 94bb7d9's | 288.9 CPU-minutes <- 302.0, 158.5 | aim 30 minutes, at most 45: **missed** |
+| under `taskset -c 0,1` (2 cores) | **8990 s (149.8 minutes)** <- not ended after 132 minutes in 0c21c77's run, 5101 s in 94bb7d9's | 291.1 CPU-minutes <- 166.2 in 94bb7d9's | at most 120 minutes (100 with the flow): **missed** |
+
+Both runs ended SIGNOFF OPEN, exit 0, with the same spec table and values, byte for byte. On 8 cores the lane at ss
+is the longest path (48 minutes after the spec check began; the transient 1836 CPU s, 3.10 CPU s a bit); on 2 cores
+the lanes took 88 minutes of the 150 (two at a time), bench blocks 44, the mismatch bench 45 (4689 CPU s), the
+faults 5. Against 0c21c77's run, bench blocks now stops after the driver's figures when the logic's ZQ calibration
+fails (the ZQ fault: 71 s of wall on 2 cores, against 456 s on 8 before), and the model's sampling, which the
+training calls about 39,000 times, costs about 29 % less with the same values to the bit; most of the rest against
+94bb7d9's runs is the machine (the same ngspice decks at 1.5 to 1.9 times their CPU; the CTLE's bench at ss alone
+17.9 and 23.4 CPU s on two tries today against about 15) and the training's length under the shared engine (about
+14,000 words a training of eight DQs on the model, 108 to 222 s of wall, against about 4,000 before). On this
+machine today CI's 290 CPU-minutes do not fit two cores' 120 minutes: what was cut, what was tried and left (among
+it the block stage shared between benches, which the project's rules leave out: each bench simulates what it
+reports), and what is still open is in docs/failures/ci-cpu-budget.md.
 
 ## Use
 
@@ -185,7 +190,7 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
   cores.
 - One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`;
   `signoff sim signoff/ipamdqslice.toml blocks --corner ss_0p665V_100C` for the calibrated driver and the model
-  (about 6.5 to 8.5 minutes of wall and 7 to 9 CPU minutes on 2 cores beside another bench in CI's run of 94bb7d9), `... logic` for the logic's cocotb bench (7.5 minutes in CI's run of 0c21c77 on 8 cores),
+  (about 6.5 to 8.5 minutes of wall and 7 to 9 CPU minutes on 2 cores beside another bench in CI's run of 94bb7d9), `... logic` for the logic's cocotb bench (7.2 minutes in CI's run of 2097815 on 8 cores),
   `... mismatch --corner ss_0p665V_100C` for the threshold error over the twelve slicers and the ZQ comparator's
   mismatch (44.2 CPU minutes and 26 minutes of wall in CI's run of 94bb7d9 on 2 cores, 98 CPU minutes in CI's run
   of 36c6afa on 8; MISMATCH_JOBS ngspice runs at once, by default half the cores, at least 2), `... delay --corner

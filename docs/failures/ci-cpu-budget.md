@@ -53,6 +53,7 @@ whole PRBS7 periods; the edge tails ran at the kit's 1 ps everywhere, although o
 | the mismatch bench's other decks (coarse, locating, fine, ZQ decision) and its DAC decks with option noopiter (each deck's operating point from gmin stepping on, as the DAC deck of the block stage above) | 18 decks of the four kinds of run E, each with and without side by side on CPUs 2 and 3: 33.4 against 31.3 CPU s, within the machine's noise (single decks moved both ways by up to 30 %); run E's 169 DAC decks 72.1 CPU s, again with noopiter 43.2 CPU s (four at a time) | the same decisions in the 18 pairs; in the DAC decks every inverter output (13 digits, the fine decks' held volts) moved by up to about 3e-10 V | no: nothing measurable in the transient decks, and the DAC decks' 30 CPU s would move the held volts, so the whole bench would have to be run again against them |
 | the logic's eight DQs sampled by the model in one call a block (model/link.py: one waveform evaluation over the eight sequences instead of eight, verif/logic_bench.py's _block) | 4.0 -> 3.3 ms a block of eight calls (one process alone, the params of CI's run of 9648620 at tt), about 8.4 CPU s of a 26 CPU s training at tt | nothing: decisions and every field of each call's info the same to the bit over 300 random blocks at each corner, against the module as it was | no: about 1.5 CPU s a training for a second code path of the model's sampling |
 | the lane's transient keeping only the vectors it writes (a `save` of the wrdata list) instead of every node | 75.55 -> 74.94 CPU s over the deck's first 1.5 ns at ss (two copies side by side on CPUs 6 and 7); memory 105 -> 52 MB | nothing (the written file the same to the byte) | no: no CPU saved |
+| the block stage and the training of a corner run once in a sign-off run and read by the other benches of that corner (blocks, lane, the mismatch bench's nominal ZQ path, driver and link), keyed on every input to the byte, a lock file a result | bench blocks at tt run twice in a row with the results kept: 557 s of wall, then 31 s (32 CPU s); about 55 CPU minutes of CI's run on 2 cores (bench blocks' three block stages and trainings, the mismatch bench's nominal link) | nothing (every figure of the second run the same as the first's, its wall aside) | no: every figure comes from a simulation made in that run at that corner, nothing cached or copied from another run (What a design review of this slice reads), and benches share no results (Known here: signoff with this project); taken out before a CI run finished with it |
 
 With all of these (the clock lines' change among them), blocks alone at ss_0p665V_100C took 12.4 CPU minutes (8.0
 minutes wall), parts 507.5 CPU s (link 245, clock 223, slicer 28, dac 12); subeye_width 0.1424 UI (0.1429 before),
@@ -176,8 +177,69 @@ eight runs print, CPU and times aside (126 a lane, 142 a blocks run, 7 and 3), i
 and the faults check not begun. It was stopped with the work, so it gives no verdict and no total. What the flow
 adds comes on top of it.
 
+## CI's runs of 2097815, under `taskset -c 0,1` and on 8 cores
+Two cuts against 0c21c77, neither of which moves a figure:
+- Bench blocks stops after the driver's figures when the logic's ZQ calibration on the model fails (blocks/run.py:
+  the logic's sequencer stops at a failed step, so no threshold or delay code would be trained; no link is measured
+  and no model figure printed, so the model's rows have no figure and fail; bench lane fails). The ZQ fault
+  (tests/faults/zq_comparator_crossed_taps.patch, caught by zout_max) used to run the whole block stage at ss after
+  the calibration had failed (720 CPU s of parts in CI's run of 0c21c77, its blocks run 456 s of wall on 8 cores):
+  it now ends after the ZQ path, the loop and the driver, 71 s of wall in the 2-core run below.
+- model/link.py's sampling, the training's model (verif/logic_bench.py calls it 38,856 times in a training of eight
+  DQs at tt, about 57 % of the training's Python time under cocotb's profiler): the levels' check by their range
+  where they are integers (np.isin before), np.maximum / np.minimum for np.clip, index arrays of the time array's
+  shape used as they are (np.broadcast_to before), the levels checked once a call. The same values to the bit:
+  3000 random calls a corner (tt, ss, ff, the params of CI's run of 0c21c77; levels of 1 to 119 symbols, integer and
+  float, seeded and not, every from_row) gave equal decisions and every info array equal, NaNs in place; the
+  waveform and the chain equal; the same levels refused. 4.24 -> 3.02 s for those 3000 calls at tt (3.96 -> 2.82 at
+  ss), alone on one core; a whole training of eight DQs at tt on CI's params of 0c21c77, alone on CPU 7: 114.4 s
+  wall, its result file the same, key by key, as that of a run with the old module (which ran under the profiler,
+  so its time is not a comparison).
+
+CI's run of 2097815 under `taskset -c 0,1` (2026-12-21, started 16:24; a clean clone, ../shared beside it, an empty
+HOME, CI=true; nothing else ran on the machine) ended SIGNOFF OPEN, exit 0, in **8990 s (149.8 minutes), 291.1
+CPU-minutes**: the set-up and make check about 160 s, the spec check 8516 s (22 of 25 items, the flow's three
+open), the faults 316 s (4 of 4 caught). Its spec table and values file are the same, byte for byte, as those of
+CI's run of 0c21c77 on 8 cores, and every figure that each bench prints (CPU and times aside) is the same. Against
+a machine of 2 cores, the limits (120 minutes, about 180 CPU-minutes) are missed by 30 minutes and by about 110
+CPU-minutes. Where it went (the bench's end from its command.log's time, two benches at a time):
+
+| bench | from - to (minutes after the start) | CPU as the bench prints it |
+|---|---|---|
+| lane tt / ss | 2 - 41 / 2 - 55 | block stage parts 827 / 820 CPU s; transient 1242 / 1909 CPU s (3.53 / 3.22 CPU s a bit); training 108 / 115 s of wall (14,007 / 14,462 words) |
+| lane ff | 41 - 88 | parts 864; transient 1427 (4.05 a bit); training 106 s |
+| blocks ss / tt / ff | 55 - 69 / 69 - 82 / 82 - 99 | parts 830 / 827 / 813; training 123 / 115 / 222 s; the bench 828 / 801 / 1028 s of wall |
+| delay ss | 88 - 100 | 839 CPU s (two parts side by side, 715 s of wall) |
+| logic | 100 - 108 | 470 s of wall (ten cases) |
+| mismatch ss | 99 - 144 | 4689 CPU s: nominal link 709, ZQ part 900, coarse 502, locating 760, first codes 936, final 373, rounds 235, adaptation 194 |
+| rx_ctle three corners, clk_delay ss | 108 - | about 1 and 2 minutes |
+| faults (four, two at a time) | 144 - 150 | the ZQ fault 71 s of wall, the logic's 165 s |
+
+So at today's speed of this machine the 2-core CI is the lanes (about 131 CPU-minutes with their block stages),
+bench blocks (about 55), the mismatch bench (78), the delay bench (14) and the rest (about 13). The block stage,
+paid six times at 13.5 to 14.5 CPU minutes (and once more as the mismatch bench's nominal link), is the largest
+part that is not a lane's transient; the clock part is half of it.
+
+CI's run of the same commit on all 8 cores (started 19:00, after the 2-core run had ended; a clean clone, the same
+set-up, nothing else running) ended the same way, its spec table and values the same to the byte: **3247 s (54.1
+minutes), 288.9 CPU-minutes** (spec 2916 s, faults 194 s <- 460 in 0c21c77's run; the aim 30 minutes, at most 45:
+missed by 9 minutes) against 3433 s and 302.0 CPU-minutes for 0c21c77. Each bench ended (its command.log's time, in
+minutes after the spec check's start at about 19:03): delay 10 (797.5 CPU s, four parts), logic 17 (434 s of
+wall), blocks 18 at each corner (parts 795 to 804 CPU s; the whole training 161 to 177 s of wall), mismatch 34 (4809 CPU
+s), lane tt / ff / ss 37 / 40 / 48 (parts 794 / 805 / 792; transient 1197 / 1342 / 1836 CPU s, 3.40 / 3.81 / 3.10
+CPU s a bit; training 161 / 167 / 170 s). The lane at ss is the longest path, as before.
+
+
 ## Still open
-- The margin on 2 cores: 166.2 CPU minutes in CI's run of 94bb7d9 against 180, about 8 %; the same decks' CPU moved by
+- CI on 2 cores: 149.8 minutes and 291.1 CPU-minutes in CI's run of 2097815 under `taskset -c 0,1` (above), against
+  120 minutes and about 180 CPU-minutes, before the flow adds its own; the machine's speed moves it by a factor of up
+  to about 1.9 (the same decks' CPU in 94bb7d9's runs against 0c21c77's). The cuts below are each a few CPU-minutes;
+  what would close the gap is in the block stage's clock part (half of the stage, paid seven times: the lines' warm
+  start, last item) and the training's length under the shared engine (the whole training of eight DQs about 110 s
+  of wall at tt on 2 cores, 14,007 words; each of benches blocks and lane runs the ZQ step alone first and then the
+  whole training, which runs ZQ again: the ZQ step alone 4,448 words at tt (4,903 ss, 3,993 ff), so 18,455 words a
+  bench at tt).
+- Before 0c21c77: the margin on 2 cores: 166.2 CPU minutes in CI's run of 94bb7d9 against 180, about 8 %; the same decks' CPU moved by
   15 to 30 % with when they ran within one run, and whole runs of the same work by about 9 %: CI's run of be1bc09
   under `taskset -c 0,1` (94bb7d9 with these notes and a change of mismatch/cells.py that runs the same decks; a clean
   clone, nothing else running) took 4697 s and 152.1 CPU minutes (spec 4444 s, faults 182 s), its table and values
@@ -191,8 +253,9 @@ adds comes on top of it.
   time, but their inverter outputs then move by about 3e-10 V); the fine ramps
   with the 1 ps step in windows only (about 1 CPU minute now that the DAC part is held).
 - The block stage is still paid seven times (benches blocks and lane at three corners, the mismatch bench's nominal
-  link), 7 to 9.5 CPU minutes each on two cores, because benches share no results: its two largest parts are the
-  edge run (a single transient of about 180 to 250 CPU s) and the clock part (about 190 to 270 CPU s).
+  link), 7 to 9.5 CPU minutes each on two cores in 94bb7d9's runs and 13.5 to 14.5 in 2097815's, because benches
+  share no results: its two largest parts are the edge run (a single transient of about 180 to 250 CPU s then, 360
+  to 375 now) and the clock part (about 190 to 270 CPU s then, 395 to 415 now).
 - The lane's transient is device evaluation (about 3000 BSIM-CMG devices at the 2 ps Gear cap; 3 ps stopped,
   docs/failures/lane-time-step.md). Keeping only the written vectors saves no CPU (the row above).
 - The clock lines and the delay bench time a line on its 4th edge from rest, which is not a settled line (0.3 to
