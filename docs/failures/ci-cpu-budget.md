@@ -215,8 +215,10 @@ CPU-minutes. Where it went (the bench's end from its command.log's time, two ben
 | rx_ctle three corners, clk_delay ss | 108 - | about 1 and 2 minutes |
 | faults (four, two at a time) | 144 - 150 | the ZQ fault 71 s of wall, the logic's 165 s |
 
-So at today's speed of this machine the 2-core CI is the lanes (about 131 CPU-minutes with their block stages),
-bench blocks (about 55), the mismatch bench (78), the delay bench (14) and the rest (about 13). The block stage,
+So at today's speed of this machine the 2-core CI is the lanes (about 128 CPU-minutes with their block stages and
+trainings, added up from the printed parts, transients and trainings' walls), bench blocks (about 56, the same
+way), the mismatch bench (78), the delay bench (14) and the rest (about 15: the logic bench, the faults, rx_ctle,
+clk_delay, make check). The block stage,
 paid six times at 13.5 to 14.5 CPU minutes (and once more as the mismatch bench's nominal link), is the largest
 part that is not a lane's transient; the clock part is half of it.
 
