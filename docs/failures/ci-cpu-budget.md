@@ -186,7 +186,7 @@ Two cuts against 0c21c77, neither of which moves a figure:
   the calibration had failed (720 CPU s of parts in CI's run of 0c21c77, its blocks run 456 s of wall on 8 cores):
   it now ends after the ZQ path, the loop and the driver, 71 s of wall in the 2-core run below.
 - model/link.py's sampling, the training's model (verif/logic_bench.py calls it 38,856 times in a training of eight
-  DQs at tt, about 57 % of the training's Python time under cocotb's profiler): the levels' check by their range
+  DQs at tt: 83 of the 101 s that cocotb's profiler counted in Python, of a training of 147 s of wall under it): the levels' check by their range
   where they are integers (np.isin before), np.maximum / np.minimum for np.clip, index arrays of the time array's
   shape used as they are (np.broadcast_to before), the levels checked once a call. The same values to the bit:
   3000 random calls a corner (tt, ss, ff, the params of CI's run of 0c21c77; levels of 1 to 119 symbols, integer and
@@ -230,7 +230,6 @@ minutes after the spec check's start at about 19:03): delay 10 (797.5 CPU s, fou
 wall), blocks 18 at each corner (parts 795 to 804 CPU s; the whole training 161 to 177 s of wall), mismatch 34 (4809 CPU
 s), lane tt / ff / ss 37 / 40 / 48 (parts 794 / 805 / 792; transient 1197 / 1342 / 1836 CPU s, 3.40 / 3.81 / 3.10
 CPU s a bit; training 161 / 167 / 170 s). The lane at ss is the longest path, as before.
-
 
 ## Still open
 - CI on 2 cores: 149.8 minutes and 291.1 CPU-minutes in CI's run of 2097815 under `taskset -c 0,1` (above), against
