@@ -4,7 +4,8 @@ CONFIG  := signoff/ipamdqslice.toml
 CORNER  ?= tt_0p70V_25C
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all check lane signoff wireloads datasheet parents decks channel standins plots venv clean junctions synth
+.PHONY: all check lane signoff wireloads datasheet parents decks channel standins plots venv clean junctions synth \
+        flow layout-plot
 
 all: check
 
@@ -57,6 +58,20 @@ RUN_DIR  ?= build/signoff/ipamdqslice
 RUN_NAME ?= signoff run of the work tree
 datasheet: $(PY)
 	$(PY) docs/make_datasheet.py --run $(RUN_DIR) --run-name "$(RUN_NAME)"
+
+# The logic through the kit's stock OpenROAD flow (flow/run.py, the bench flow's script): one DQ hardened, placed
+# NDQ times under the top, both at the slow and fast corners with a 5 % derate; the worst slack of both levels, the
+# router's violations and the cells by module. Works in build/flow.
+flow: $(PY)
+	$(PY) flow/run.py --dir build/flow
+
+# docs/layout-logic.png (docs/plot_layout.py, KLayout's Python module in $$PYTHON_EXE) from a flow's work folder
+# FLOW_DIR, named FLOW_RUN.
+FLOW_DIR ?= build/flow
+FLOW_RUN ?= make flow of the work tree
+layout-plot:
+	$${PYTHON_EXE:?PYTHON_EXE (with the klayout module) is not set} docs/plot_layout.py --flow $(FLOW_DIR) \
+	  --run "$(FLOW_RUN)" --out docs/layout-logic.png
 
 # Generated sources, each from its committed generator.
 parents: $(PY)

@@ -273,7 +273,7 @@ def build(run, run_name, root=ROOT):
     L += ["## Plots", ""]
     for f, what in PLOTS:
         if os.path.isfile(os.path.join(root, "docs", f)):
-            L.append(f"- {what}: ![{what}]({f}) (the plot says what made it)")
+            L.append(f"- {what}: ![{what}]({f}) (the plot names the run that made it)")
         else:
             L.append(f"- {what}: not made yet (docs/{f} does not exist)")
     return "\n".join(L) + "\n"

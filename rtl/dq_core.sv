@@ -40,7 +40,8 @@ module dq_core #(
   input  logic [5:0]  dly_min_win,
   input  logic [7:0]  align_words,
   // this DQ's registers (docs/registers.md, per-DQ registers): write on reg_we at offset reg_addr; reg_rdata is
-  // the register at reg_addr (combinational: the top registers the read)
+  // the register at the reg_addr of the previous cycle (registered here, so that the read leaves the DQ from a
+  // flop; the top registers it again)
   input  logic        reg_we,
   input  logic [3:0]  reg_addr,
   input  logic [31:0] reg_wdata,
@@ -84,19 +85,23 @@ module dq_core #(
     else if (reg_we && reg_addr == 4'h9) begin al_ovr_en <= reg_wdata[2]; al_ovr <= reg_wdata[19:16]; end
   logic [20:0] dac_p;                // phase reg_addr[1:0]'s codes {high, mid, low}
   assign dac_p = dac_code[21*reg_addr[1:0] +: 21];
+  logic [31:0] rd_mux;
   always_comb
     case (reg_addr)
-      4'h0, 4'h1, 4'h2, 4'h3: reg_rdata = {9'd0, dac_p[20:14], 1'b0, dac_p[13:7], 1'b0, dac_p[6:0]};
-      4'h8: reg_rdata = {5'd0, dly_at_end, dly_nowin, dly_done, 1'b0, win_len, 2'd0, win_start, 2'd0, dly_code};
-      4'h9: reg_rdata = {12'd0, al_ovr, 13'd0, al_ovr_en, 2'd0};
-      4'hA: reg_rdata = {8'd0, err_cnt};
-      4'hB: reg_rdata = {16'd0, bub_cnt};
-      4'hC: reg_rdata = {8'd0, word_cnt};
-      4'hD: reg_rdata = {16'd0, dly_at_end, thr_clip, orun, urun, align_off, 2'd0, align_done, dly_nowin, dly_done,
-                         thr_sat, thr_done, locked};
-      4'hE: reg_rdata = {8'd0, pt_err, 10'd0, pt_code};   // the sweep's last finished code (held in it)
-      default: reg_rdata = '0;
+      4'h0, 4'h1, 4'h2, 4'h3: rd_mux = {9'd0, dac_p[20:14], 1'b0, dac_p[13:7], 1'b0, dac_p[6:0]};
+      4'h8: rd_mux = {5'd0, dly_at_end, dly_nowin, dly_done, 1'b0, win_len, 2'd0, win_start, 2'd0, dly_code};
+      4'h9: rd_mux = {12'd0, al_ovr, 13'd0, al_ovr_en, 2'd0};
+      4'hA: rd_mux = {8'd0, err_cnt};
+      4'hB: rd_mux = {16'd0, bub_cnt};
+      4'hC: rd_mux = {8'd0, word_cnt};
+      4'hD: rd_mux = {16'd0, dly_at_end, thr_clip, orun, urun, align_off, 2'd0, align_done, dly_nowin, dly_done,
+                      thr_sat, thr_done, locked};
+      4'hE: rd_mux = {8'd0, pt_err, 10'd0, pt_code};   // the sweep's last finished code (held in it)
+      default: rd_mux = '0;
     endcase
+  always_ff @(posedge clk or posedge rst)
+    if (rst) reg_rdata <= '0;
+    else     reg_rdata <= rd_mux;
 
   // ---- transmit ----
   logic [31:0] prbs_word;
@@ -157,21 +162,40 @@ module dq_core #(
   // history), msb history [0] the newest msb; computed from the sequence itself (verif/prbs_ref.py checks it).
   localparam logic [48:0] REF_MAP = {7'b1100100, 7'b0000100, 7'b0110010, 7'b0000010, 7'b0011001,
                                       7'b0000001, 7'b1101100};   // row j at [7j+6:7j]
-  logic [6:0]  ref_s, ref_load;
-  logic [6:0]  ref_next;
+  // exp_bits leaves the DQ from flops (it feeds the shared thr_adapt across the die): it is registered from the
+  // bits of the state that ref_s takes at the edge (the running state's next, or the state loaded at the lock;
+  // else it keeps its bits), so that from the reference's first lock on it holds the bits of ref_s, the
+  // reference's state (before it, exp_bits is 0, and nothing reads it: thr_adapt takes a DQ's reference only once it
+  // is locked). A combinational expansion of ref_s at the output missed the slow corner by 15 ps in the
+  // stock flow (docs/failures/flow-paths-across-the-die.md); each expansion here starts from flops or the
+  // history, and the lock's decision only selects among them.
+  logic [6:0]  ref_s, ref_s_n, ref_load;
+  logic [6:0]  ref_next, unused_next_a, unused_next_b;
+  logic [31:0] exp_run, exp_load, exp_n, unused_ref_bits;
   logic [7:0]  lock_cnt;
+  logic        lock_now, upd_run, upd_load;
   for (genvar j = 0; j < 7; j++) begin : g_ref
     assign ref_load[j] = ^(REF_MAP[7*j +: 7] & hist_msb_n);
   end
-  prbs7_run #(.N(32)) u_ref (.s(ref_s), .bits(exp_bits), .s_next(ref_next));
+  prbs7_run #(.N(32)) u_ref  (.s(ref_s), .bits(unused_ref_bits), .s_next(ref_next));
+  prbs7_run #(.N(32)) u_expr (.s(ref_next), .bits(exp_run), .s_next(unused_next_a));
+  prbs7_run #(.N(32)) u_expl (.s(ref_load), .bits(exp_load), .s_next(unused_next_b));
+  assign lock_now = !locked && err_msb == 16'd0 && hist_msb_n != 7'd0 && lock_cnt + 8'd1 >= lock_words;
+  assign upd_run  = !thr_start && raw_valid && locked;
+  assign upd_load = !thr_start && raw_valid && lock_now;
+  assign ref_s_n  = upd_run ? ref_next : upd_load ? ref_load : ref_s;
+  assign exp_n    = upd_run ? exp_run  : upd_load ? exp_load : exp_bits;
   always_ff @(posedge clk or posedge rst)
-    if (rst) begin ref_s <= 7'h7F; lock_cnt <= '0; locked <= 1'b0; end
-    else if (thr_start) begin lock_cnt <= '0; locked <= 1'b0; end
-    else if (raw_valid) begin
-      if (locked) ref_s <= ref_next;
-      else if (err_msb != 16'd0 || hist_msb_n == 7'd0) lock_cnt <= '0;
-      else if (lock_cnt + 8'd1 >= lock_words) begin locked <= 1'b1; ref_s <= ref_load; end
-      else lock_cnt <= lock_cnt + 8'd1;
+    if (rst) begin ref_s <= 7'h7F; exp_bits <= '0; lock_cnt <= '0; locked <= 1'b0; end
+    else begin
+      ref_s    <= ref_s_n;
+      exp_bits <= exp_n;
+      if (thr_start) begin lock_cnt <= '0; locked <= 1'b0; end
+      else if (raw_valid && !locked) begin
+        if (err_msb != 16'd0 || hist_msb_n == 7'd0) lock_cnt <= '0;
+        else if (lock_now) locked <= 1'b1;
+        else lock_cnt <= lock_cnt + 8'd1;
+      end
     end
 
   // ---- the DAC codes' registers (threshold adaptation: thr_adapt, shared by the DQs) ----
@@ -217,5 +241,6 @@ module dq_core #(
       word_cnt <= c_word ? '1 : s_word;
     end
   logic unused;
-  assign unused = ^{dly_busy, align_busy, reg_wdata[31:23], reg_wdata[15], reg_wdata[7]};
+  assign unused = ^{dly_busy, align_busy, reg_wdata[31:23], reg_wdata[15], reg_wdata[7], unused_ref_bits,
+                    unused_next_a, unused_next_b};
 endmodule

@@ -4,8 +4,8 @@
 // raw[23:0] the first half, raw[47:24] the second (symbol m of the word: raw[3m+2:3m]). Which pair of halves
 // makes a word is the phase of the half toggle after reset; the word aligner (dq_word_align) finds the symbol
 // offset of the transmitted words later, and the PRBS checkers do not depend on it.
-// The 1.75 GHz side holds the capture register, the half toggle, the first-half register, the FIFO's four
-// entries and its write pointer; the thermometer decode is on the word side (dq_core).
+// The 1.75 GHz side holds the capture register, the half toggle, the first-half register, the write's staging
+// register, the FIFO's four entries and its write pointer; the thermometer decode is on the word side (dq_core).
 // The crossing to the word clock is a 4-entry FIFO with Gray pointers; the word side reads an entry whenever
 // there is one (raw_valid), so it keeps up with the 1.75 GHz side at the same average rate.
 
@@ -43,8 +43,22 @@ module dq_rx_des8to16 (
       else orun_r <= 1'b1;
       half <= ~half;
     end
+  // the write, registered: the word of the two halves, the entry and the enable are taken at the edge where the
+  // pointer moves, and the entry is written at the next edge. The full flag then drives five flops (the pointer,
+  // the enable, the overrun flag) rather than the 48 x 4 entry enables, a path that missed the slow corner after
+  // global routing in the stock flow (docs/failures/flow-rx-fifo-write-path.md). The entry is written half a word
+  // after its pointer moves; the word side reads it no sooner than two word periods after the move (the
+  // pointer's two-flop synchroniser).
+  logic [47:0] wdata_r;
+  logic [1:0]  widx_r;
+  logic        wen_r;
+  always_ff @(posedge ck1g75 or posedge rst_r)
+    if (rst_r) begin wen_r <= 1'b0; widx_r <= '0; end
+    else begin wen_r <= half && !full; widx_r <= wbin[1:0]; end
   always_ff @(posedge ck1g75)
-    if (half && !full) mem[wbin[1:0]] <= {q_r, first};
+    if (half) wdata_r <= {q_r, first};
+  always_ff @(posedge ck1g75)
+    if (wen_r) mem[widx_r] <= wdata_r;
 
   // ---- word side ----
   logic       empty;

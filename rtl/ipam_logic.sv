@@ -1,7 +1,7 @@
 // ipam_logic: the logic of the DQ slice (NDQ DQs, one forwarded clock): register block, training sequencer, the
 // three-point ZQ loop with the termination trim, one threshold-adaptation engine for all DQs (thr_adapt), and per
-// DQ the 16:8 serialiser, the 8:16 deserialiser, PRBS7 generator and checkers, the DAC and delay registers, the
-// delay sweep and word alignment.
+// DQ one dq_lane (rtl/dq_lane.sv: the 16:8 serialiser, the 8:16 deserialiser, PRBS7 generator and checkers, the DAC
+// and delay registers, the delay sweep and word alignment), the unit that the flow hardens once (flow/).
 // Clocks: clk is the 875 MHz word clock (the register bus, the sequencer, ZQ and all per-DQ training logic);
 // tx_ck1g75[d] and rx_ck1g75[d] are the 1.75 GHz clocks that DQ d's tx_ser2to1 and rx_demux1to2 hand over (only
 // the 16:8 and 8:16 stages run on them; each crossing is a 4-entry Gray-pointer FIFO). rst is asynchronous and
@@ -24,7 +24,8 @@ module ipam_logic #(
 ) (
   input  logic              clk,
   input  logic              rst,
-  // register bus (word clock): write when we; rdata is the register at addr of the previous cycle
+  // register bus (word clock): write when we; rdata is the register at the addr of two cycles before (a read in
+  // two registered stages: a DQ's own read register or the top's, then the top's select)
   input  logic [7:0]        addr,
   input  logic [31:0]       wdata,
   input  logic              we,
@@ -151,30 +152,25 @@ module ipam_logic #(
                                .wr_code(thr_code), .all_done(thr_all_done), .done(thr_done), .sat(thr_sat),
                                .clip(thr_clip));
 
+  // one dq_lane a DQ (the flow hardens it once and places it NDQ times)
   for (genvar d = 0; d < NDQ; d++) begin : g_dq
-    logic [31:0] txw;
     logic [47:0] raw;
     logic        raw_valid;
     assign raw_all[48*d +: 48] = raw;
     assign rvalid[d] = raw_valid;
-    dq_core u_core (
-      .clk(clk), .rst(rst_w), .tx_src(tx_src), .inject(p_inject), .tx_word_in(tx_word[32*d +: 32]),
-      .tx_word(txw), .raw(raw), .raw_valid(raw_valid), .clr(p_clr), .thr_start(thr_start),
+    dq_lane u_dq (
+      .clk(clk), .rst_w(rst_w), .rst_a(rst), .tx_ck1g75(tx_ck1g75[d]), .rx_ck1g75(rx_ck1g75[d]),
+      .tx_d(tx_d[16*d +: 16]), .rx_q(rx_q[24*d +: 24]), .tx_src(tx_src), .inject(p_inject),
+      .tx_word_in(tx_word[32*d +: 32]), .raw(raw), .raw_valid(raw_valid), .clr(p_clr), .thr_start(thr_start),
       .dly_start(dly_start), .align_start(align_start), .lock_words(r_lock_words),
       .dly_settle(r_dly_settle), .dly_count(r_dly_count), .dly_min_win(dly_pre ? 6'd1 : r_min_win),
       .align_words(r_align_words), .reg_we(we && addr[7:4] == 4'(d + 4)), .reg_addr(addr[3:0]),
-      .reg_wdata(wdata), .reg_rdata(dq_rdata[d]), .urun(urun[d]), .orun(orun[d]),
-      .thr_busy(thr_busy), .thr_we(thr_wdq[d]), .thr_t(thr_t), .thr_p(thr_p), .thr_code(thr_code),
-      .thr_done(thr_done[d]), .thr_sat(thr_sat[d]), .thr_clip(thr_clip[d]), .locked(locked[d]),
-      .exp_bits(exp_all[32*d +: 32]),
-      .dac_code(dac_code[84*d +: 84]), .dly_code(dly_code[6*d +: 6]),
-      .dly_done(dly_done[d]), .dly_nowin(dly_nowin[d]),
-      .align_done(al_done[d]), .rx_word(rx_word[32*d +: 32]), .rx_word_valid(rx_word_valid[d]),
+      .reg_wdata(wdata), .reg_rdata(dq_rdata[d]), .thr_busy(thr_busy), .thr_we(thr_wdq[d]), .thr_t(thr_t),
+      .thr_p(thr_p), .thr_code(thr_code), .thr_done(thr_done[d]), .thr_sat(thr_sat[d]), .thr_clip(thr_clip[d]),
+      .locked(locked[d]), .exp_bits(exp_all[32*d +: 32]), .dac_code(dac_code[84*d +: 84]),
+      .dly_code(dly_code[6*d +: 6]), .dly_done(dly_done[d]), .dly_nowin(dly_nowin[d]), .align_done(al_done[d]),
+      .rx_word(rx_word[32*d +: 32]), .rx_word_valid(rx_word_valid[d]), .urun(urun[d]), .orun(orun[d]),
       .pt_strobe(pt_strobe[d]), .pt_code(pt_code[d]), .pt_err(pt_err[d]));
-    dq_tx_ser16to8 u_tx (.clk(clk), .rst_w(rst_w), .word(txw), .ck1g75(tx_ck1g75[d]), .rst_a(rst),
-                         .d(tx_d[16*d +: 16]), .underrun(urun[d]));
-    dq_rx_des8to16 u_rx (.ck1g75(rx_ck1g75[d]), .rst_a(rst), .q(rx_q[24*d +: 24]), .clk(clk), .rst_w(rst_w),
-                         .raw(raw), .raw_valid(raw_valid), .overrun(orun[d]));
   end
 
   // ---------------- sequencer ----------------
@@ -207,7 +203,12 @@ module ipam_logic #(
   assign train_status = {1'b0, fail, pass, busy, fail_code, fail_step, st};
 
   // ---------------- read side ----------------
-  // per-DQ registers: offset addr[3:0] of DQ dsel = addr[7:4] - 4, from the DQ's own read mux (dq_core)
+  // Two registered stages: at the first edge each DQ registers its register at offset addr[3:0] (dq_core), and
+  // the top registers its own register at addr (rd_loc) and which DQ addr selects (dsel_r); at the second, rdata
+  // takes the selected DQ's read register or rd_loc. The DQs' read registers sit in the hardened DQs spread over
+  // the die (flow/): a single cycle from addr through a DQ's read mux and back across the die missed the slow
+  // corner by 340 ps after placement (docs/failures/flow-paths-across-the-die.md).
+  // per-DQ registers: offset addr[3:0] of DQ dsel = addr[7:4] - 4
   localparam int DW = (NDQ > 1) ? $clog2(NDQ) : 1;
   logic [3:0]    dsel4;
   logic [DW-1:0] dsel;
@@ -216,32 +217,37 @@ module ipam_logic #(
   assign dsel    = dsel4[DW-1:0];
   assign dsel_ok = (addr >= 8'h40) && (32'(dsel4) < NDQ);
 
+  logic [31:0]   rd_loc;
+  logic [DW-1:0] dsel_r;
+  logic          dsel_ok_r;
   always_ff @(posedge clk or posedge rst_w)
-    if (rst_w) rdata <= '0;
+    if (rst_w) begin rd_loc <= '0; dsel_r <= '0; dsel_ok_r <= 1'b0; rdata <= '0; end
     else begin
-      rdata <= '0;
+      rd_loc <= '0;
       case (addr)
-        8'h01: rdata <= {28'd0, r_step_en};
-        8'h00: rdata <= {28'd0, r_mis_prbs, 3'd0};
-        8'h02: rdata <= {2'd0, |orun, |urun, zq_sub, fail_dq, zq_range, fail, pass, busy, fail_code, fail_step, st};
-        8'h03: rdata <= {24'd0, zq_sat};
-        8'h04: rdata <= {8'd0, r_to_zq};
-        8'h05: rdata <= {8'd0, r_to_thr};
-        8'h06: rdata <= {8'd0, r_to_dly};
-        8'h07: rdata <= {8'd0, r_to_mis};
-        8'h08: rdata <= {24'd0, r_zq_settle};
-        8'h09: rdata <= {4'd0, r_track, 1'b0, r_thr_k, r_lock_words};
-        8'h0A: rdata <= {10'd0, r_min_win, r_dly_count, r_dly_settle};
-        8'h0B: rdata <= {24'd0, r_align_words};
-        8'h10: rdata <= {7'd0, drv_code};
-        8'h11: rdata <= {27'd0, term_trim};
-        8'h12: rdata <= {1'b0, zc3, 1'b0, zc2, 1'b0, zc1, 1'b0, zc0};
-        8'h13: rdata <= {3'd0, zq_cterm, 1'b0, zc6, 1'b0, zc5, 1'b0, zc4};
-        8'h14: rdata <= {r_ovr_drv_en, 6'd0, r_ovr_drv};
-        8'h15: rdata <= {r_ovr_term_en, 26'd0, r_ovr_term};
+        8'h01: rd_loc <= {28'd0, r_step_en};
+        8'h00: rd_loc <= {28'd0, r_mis_prbs, 3'd0};
+        8'h02: rd_loc <= {2'd0, |orun, |urun, zq_sub, fail_dq, zq_range, fail, pass, busy, fail_code, fail_step, st};
+        8'h03: rd_loc <= {24'd0, zq_sat};
+        8'h04: rd_loc <= {8'd0, r_to_zq};
+        8'h05: rd_loc <= {8'd0, r_to_thr};
+        8'h06: rd_loc <= {8'd0, r_to_dly};
+        8'h07: rd_loc <= {8'd0, r_to_mis};
+        8'h08: rd_loc <= {24'd0, r_zq_settle};
+        8'h09: rd_loc <= {4'd0, r_track, 1'b0, r_thr_k, r_lock_words};
+        8'h0A: rd_loc <= {10'd0, r_min_win, r_dly_count, r_dly_settle};
+        8'h0B: rd_loc <= {24'd0, r_align_words};
+        8'h10: rd_loc <= {7'd0, drv_code};
+        8'h11: rd_loc <= {27'd0, term_trim};
+        8'h12: rd_loc <= {1'b0, zc3, 1'b0, zc2, 1'b0, zc1, 1'b0, zc0};
+        8'h13: rd_loc <= {3'd0, zq_cterm, 1'b0, zc6, 1'b0, zc5, 1'b0, zc4};
+        8'h14: rd_loc <= {r_ovr_drv_en, 6'd0, r_ovr_drv};
+        8'h15: rd_loc <= {r_ovr_term_en, 26'd0, r_ovr_term};
         default: ;
       endcase
-      if (dsel_ok) rdata <= dq_rdata[dsel];
+      dsel_r    <= dsel;
+      dsel_ok_r <= dsel_ok;
+      rdata     <= dsel_ok_r ? dq_rdata[dsel_r] : rd_loc;
     end
 
   // bits that no register holds, engine flags that the status does not need, and the delay sweep's per-code

@@ -63,11 +63,10 @@ module thr_adapt #(
   // the served DQ's word, reference and codes
   logic [47:0] raw_d;
   logic [31:0] exp_d;
-  logic [83:0] codes_d;
+  logic [83:0] codes_m, codes_q;
   logic        valid_d, locked_d;
   assign raw_d    = raw[48*d +: 48];
   assign exp_d    = exp_bits[32*d +: 32];
-  assign codes_d  = codes[84*d +: 84];
   assign valid_d  = valid[d];
   assign locked_d = locked[d];
 
@@ -88,6 +87,21 @@ module thr_adapt #(
     end
   // the engine moves on (the vote in flight belongs to what it served before)
   assign serve_change = (state == S_BLIND && locked_d) || last_word || (state == S_FIN);
+
+  // the served DQ's codes, registered here (codes_q): what its DAC registers hold after each edge, that is their
+  // value through the NDQ:1 choice with the engine's own write of the cycle merged in (the DQ's register takes it
+  // at the same edge). The lanes read codes_q instead of the registers across the die (the choice of the DQ, then
+  // a lane's adder and sums in one cycle missed the slow corner after global routing in the stock flow:
+  // docs/failures/flow-paths-across-the-die.md). codes_q lags the choice by a cycle when d changes (at the start
+  // and on to the next DQ): no lane reads a code in that cycle (no vote is valid in it).
+  always_comb begin
+    codes_m = codes[84*d +: 84];
+    for (int q = 0; q < 4; q++)
+      if (wr_p[q] && wr_dq[d]) codes_m[7*(3*q + 32'(wr_t)) +: 7] = wr_code[7*q +: 7];
+  end
+  always_ff @(posedge clk or posedge rst)
+    if (rst) codes_q <= '0;
+    else     codes_q <= codes_m;
 
   logic [3:0]  l_up, l_dn, l_clip, l_end;   // lane q moves its code up or down; it holds at an end; a mean at an end
   logic [6:0]  l_new [4];
@@ -128,8 +142,9 @@ module thr_adapt #(
     logic [7:0]  c_up, c_dn;
     logic [12:0] sum, sum_lo;        // 64 codes of at most 127: 8128 < 2^13
     logic [13:0] mean;               // (sum_lo + sum_hi + 64) / 128 at [13:7]
-    // the served code: the DQ's register, or the write to it that is under way (the writes are registered)
-    assign c_reg = codes_d[7*(3*q + t) +: 7];
+    // the served code: the DQ's register (its copy codes_q), or the write to it that is under way (the writes are
+    // registered)
+    assign c_reg = codes_q[7*(3*q + t) +: 7];
     assign c_cur = (wr_p[q] && wr_d == d && wr_t == t) ? wr_code[7*q +: 7] : c_reg;
     assign acc_n = 9'(acc) + 9'(vote);
     assign l_up[q] = vote_ok && (acc_n >= $signed({2'b0, k}));

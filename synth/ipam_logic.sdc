@@ -3,7 +3,8 @@
 # 16:8 stage changes d0..d15 after its falling edge) and rx_ck1g75[d] (rx_demux1to2's clock, q0..q23 sampled on its
 # rising edge), both 1.75 GHz. The three kinds of clock are asynchronous to each other: every crossing is a 4-entry
 # Gray-pointer FIFO or a two-flop synchroniser (rtl/sync2.sv), whose paths are bounded below by one period of the
-# faster clock (the FIFO's entry is written a cycle before its pointer moves).
+# faster clock (an entry is written at most half a word after its pointer moves, and read no sooner than two
+# periods of the reading clock after the move: the pointer's two-flop synchroniser).
 # Derate: 5 % on every path, early and late (set here, so that synthesis's timing and the flow's read the same).
 # Port budgets: the register bus and the mission words come from and go to the controller's own flops on clk, with
 # 30 % of the period each side for its logic and wires; rx_q arrives from rx_demux1to2 25 % of the 1.75 GHz period

@@ -74,9 +74,12 @@ class Bench:
         self.dut.we.value = 0
 
     async def read(self, addr):
+        """The register at addr: rdata holds it after the second rising edge (docs/registers.md: a read in two
+        registered stages)."""
         await FallingEdge(self.dut.clk)
         self.dut.addr.value = addr
         self.dut.we.value = 0
+        await RisingEdge(self.dut.clk)
         await RisingEdge(self.dut.clk)
         await FallingEdge(self.dut.clk)
         return int(self.dut.rdata.value)

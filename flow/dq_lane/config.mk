@@ -1,0 +1,44 @@
+# The stock OpenROAD flow ($FLOW_HOME, platform asap7) on one DQ's logic (rtl/dq_lane.sv), the block that the top
+# (flow/config.mk) places NDQ times through the flow's BLOCKS. Driven by flow/run.py, which sets IPAM_ROOT (the
+# project), WORK_HOME (the run's folder) and NUM_CORES (the cores that the process may use). Each setting that
+# trades run time or differs from the platform's default gives its reason.
+export DESIGN_NAME        = dq_lane
+# the top's BLOCKS look for the block's views under results/asap7/<top's nickname>_<block>/
+export DESIGN_NICKNAME    = ipam_logic_dq_lane
+export PLATFORM           = asap7
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(addprefix $(IPAM_ROOT)/rtl/,dq_lane.sv dq_core.sv dq_dly_sweep.sv dq_word_align.sv \
+                              prbs7_gen.sv prbs7_run.sv prbs7_selfsync.sv dq_tx_ser16to8.sv dq_rx_des8to16.sv sync2.sv)
+export SDC_FILE           = $(IPAM_ROOT)/flow/dq_lane.sdc
+
+# synthesis at the slow corner (the platform's default is the fast one); timing and repair at both corners
+export CORNER             = WC
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
+# the flow repairs setup to 20 ps and hold to 10 ps beyond zero: its repairs stop at the margin, and the wires that
+# it estimates before detailed routing differ from the extracted ones (the worst setup slack of the block's first
+# runs moved by tens of ps between the clock tree, global routing and the end)
+export SETUP_SLACK_MARGIN = 20
+export HOLD_SLACK_MARGIN  = 10
+
+# the kit's adder map (platforms/asap7/yoSys/cells_adders_R.v) turns each increment into a ripple chain of half
+# adders: the 24-bit saturating counters of dq_core then took 1.34 ns at SS against the word clock's 1.14 ns;
+# without it ABC maps the adders with the rest of the logic (make synth: +100 ps at SS with no wire)
+export ADDER_MAP_FILE     =
+
+# the modules of the DQ kept apart, so that the routed cells can be counted by module
+export SYNTH_HIERARCHICAL      = 1
+export SYNTH_MINIMUM_KEEP_SIZE = 0
+
+# a block under the top: its own grid up to M5 that the top's grid reaches (the platform's block strategy), and its
+# wires on M2 to M5 only, so that M6 and M7 over it stay free for the top's grid and wires (routed up to M7, the
+# block's abstract obstructs M6 and M7 and the top's grid cannot reach the block's M5 pins: PDN-0006)
+export PDN_TCL            = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
+export MAX_ROUTING_LAYER  = M5
+export CORE_UTILIZATION   = 45
+export PLACE_DENSITY      = 0.60
+
+# run time: the last-gasp repair (a final pass of every remaining setup repair move over the whole block) is left
+# out; a block that needs it misses its slack, which the bench prints and the rows judge
+export SKIP_LAST_GASP     = 1

@@ -96,38 +96,57 @@ training trace and the bathtub in docs/ are drawn from CI's run of 36c6afa (each
 speed) onto the kit's RVT cells from the slow Liberty (the flow's WC_NLDM_LIB_FILES, its DONT_USE_CELLS left out)
 and times the mapped netlist with OpenSTA at the slow (SS) and the fast (FF) Liberty, with synth/ipam_logic.sdc
 (the 875 MHz word clock, the two 1.75 GHz clocks of each DQ's 16:8 and 8:16 stages, the ports' budgets, a 5 %
-derate early and late) and no wires. The tables are from `make synth` of commit 0c21c77 (yosys 213 s, OpenSTA 15 s
-a corner, on one core):
+derate early and late) and no wires. The tables are from `make synth` of the logic as committed with the flow below (run on the work tree on
+2026-12-21: yosys 201 s, OpenSTA 15 to 17 s a corner, on one core):
 
 | module (cells per instance, its hierarchy included) | cells | instances | all |
 |---|---|---|---|
-| dq_core (a DQ's word-clock logic: PRBS, checkers, reference, DAC and delay registers, counters, and below) | 3,748 | 8 | 29,984 |
-| of it: dq_word_align | 800 | 8 | 6,400 |
-| of it: dq_dly_sweep | 720 | 8 | 5,760 |
-| of it: prbs7_selfsync (two a DQ), prbs7_run (two), prbs7_gen | 89, 41, 80 | 16, 16, 8 | 2,720 |
-| dq_rx_des8to16 (the 8:16 stage and its hand-over FIFO) | 1,451 | 8 | 11,608 |
-| dq_tx_ser16to8 (the 16:8 stage and its hand-over FIFO) | 881 | 8 | 7,048 |
-| thr_adapt (threshold adaptation, shared) | 4,726 | 1 | 4,726 |
-| zq_cal (the three-point ZQ loop) | 1,722 | 1 | 1,722 |
-| ipam_seq (the sequencer) | 679 | 1 | 679 |
+| dq_lane (one DQ's logic, the unit that the flow hardens: dq_core and the two hand-over stages) | 6,500 | 8 | 52,000 |
+| of it: dq_core (a DQ's word-clock logic: PRBS, checkers, reference, DAC and delay registers, counters, the read register, and below) | 4,055 | 8 | 32,440 |
+| of dq_core: dq_word_align, dq_dly_sweep | 800, 720 | 8, 8 | 12,160 |
+| of dq_core: prbs7_selfsync (two a DQ), prbs7_run (four), prbs7_gen | 89, 41, 80 | 16, 32, 8 | 3,376 |
+| of it: dq_rx_des8to16 (the 8:16 stage, its hand-over FIFO and the write's staging register) | 1,564 | 8 | 12,512 |
+| of it: dq_tx_ser16to8 (the 16:8 stage and its hand-over FIFO) | 881 | 8 | 7,048 |
+| thr_adapt (threshold adaptation, shared) | 4,890 | 1 | 4,890 |
+| zq_cal (the three-point ZQ loop) | 1,739 | 1 | 1,739 |
+| ipam_seq (the sequencer) | 565 | 1 | 565 |
 | sync2, rst_sync | 14, 7 | 33, 1 | 469 |
-| the whole logic | | | 57,630 |
+| the whole logic | | | 60,858 |
 
 | Liberty | word clock clk: setup / hold | tx_ck1g75 (8 clocks) | rx_ck1g75 (8 clocks) | resets: recovery / removal |
 |---|---|---|---|---|
-| slow (SS) | +113.3 / +69.7 ps | +170.8 / +63.1 ps | +100.8 / +62.9 ps | -925.5 / +175.7 ps (unbuffered) |
-| fast (FF) | +485.3 / +32.1 ps | +383.2 / +28.8 ps | +346.1 / +26.4 ps | +186.4 / +83.0 ps |
+| slow (SS) | +80.9 / +68.3 ps | +170.8 / +63.1 ps | +194.6 / +62.9 ps | -1212.1 / +175.7 ps (unbuffered) |
+| fast (FF) | +540.1 / +31.5 ps | +383.2 / +28.8 ps | +394.9 / +26.4 ps | +60.0 / +83.0 ps |
 
-The slowest setup paths at the slow corner are the 1.75 GHz side of the 8:16 stage (its FIFO's full flag into the
-48 write enables, 100.8 ps of slack), then the word clock's (113.3 ps). The synchronised word-clock reset
-reaches every flop of the word domain through one net that synthesis does not buffer: its recovery check is
-printed apart (the flow builds it as a buffered tree, as it does the clocks). Against the logic before this one
-(the same target on the logic of commit 5f09f1a: 118,546 cells, 52,216 of them in twelve adaptation engines a DQ,
-and the word clock 800.4 ps short at the slow corner, into the delay sweep's registers), the threshold adaptation is one engine for all DQs, the counters, the delay sweep and
-the word aligner are leaner and the long paths are registered (docs/failures/logic-cells-and-timing.md). The
-aim of about 1,500 cells a DQ and 15,000 in all is not reached: a DQ's word-clock logic is about 3,750 cells and
-its two hand-over stages 2,330, most of it flops (the FIFOs' 4 x 48 and 4 x 32 bits, the 84 DAC code bits, the
-aligner's words, the counters), each with its asynchronous reset.
+The slowest setup paths at the slow corner are within a DQ's word-clock logic (80.9 ps of slack). The synchronised
+word-clock reset reaches every flop of the word domain through one net that synthesis does not buffer: its
+recovery check is printed apart (the flow builds it as a buffered tree, as it does the clocks, and times it with
+the rest below). The aim of about 1,500 cells a DQ and 15,000 in all is not reached: a DQ is about 6,500 cells,
+most of it flops (the FIFOs' 4 x 48 and 4 x 32 bits and the 8:16 stage's staging register, the 84 DAC code bits,
+the aligner's words, the counters, the read register), each with its asynchronous reset. Against the logic of
+0c21c77 (57,630 cells, dq_core 3,748, dq_rx_des8to16 1,451), three changes came from the flow below, each a path
+that a wire across the die or the block broke (docs/failures/flow-rx-fifo-write-path.md,
+docs/failures/flow-paths-across-the-die.md): the 8:16 stage's FIFO write is registered, the register read is two
+registered stages (rdata is the register at the addr of two cycles before, docs/registers.md), and each DQ's
+reference bits leave it from flops. The logic's earlier history: docs/failures/logic-cells-and-timing.md.
+
+### The logic through the stock flow
+
+`make flow`, or the bench `flow` (flow/run.py), takes rtl/ through the kit's stock OpenROAD flow for asap7
+($FLOW_HOME): synthesis at CORNER = WC, timing and repair at CORNERS = slow fast (WC_NLDM_LIB_FILES and
+BC_NLDM_LIB_FILES), the 5 % derate of the constraints, floorplan, placement, clock tree, global and detailed
+routing. One DQ's logic (rtl/dq_lane.sv; flow/dq_lane/config.mk, flow/dq_lane.sdc) is hardened once and placed
+eight times as a macro under the top (flow/config.mk, synth/ipam_logic.sdc, the flow's BLOCKS): the router sees
+the DQ's cells once. The die comes from the block's size and the top's synthesised area (two rows of four DQs, the
+top's cells in the band between them). After each stage the flow's own figures are judged (setup after the
+floorplan's repair and from the clock tree on, hold from the clock tree on, the router's violations): the first
+stage that fails stops the flow there. The routed logic is then timed one corner loaded at a time (flow/sta.tcl:
+the final database, the flow's extracted parasitics, the corner's Liberty and the block's view at that corner), at
+the slow and the fast corner, for the block and for the top; the rows take the worst. Each setting that trades run
+time or differs from the platform's default gives its reason in the configs.
+
+The flow's figures and its run time stand in CI's run below and in docs/datasheet.md, once a run of CI has made
+them.
 
 The training's length (the logic bench's case mission_mode, eight DQs): at the registers' reset values the
 threshold adaptation takes 8 x 3 x 2 x 512 = 24,576 words after the locks (28.1 us at 875 MHz; time-out 32,768),
@@ -171,11 +190,15 @@ reports), and what is still open is in docs/failures/ci-cpu-budget.md.
 
 ## Use
 
-On a fresh machine with ngspice, Icarus, the ASAP7 kit under $PDK_ROOT and signoff on PATH, each target sets itself
+On a fresh machine with ngspice, Icarus, the ASAP7 kit under $PDK_ROOT, the stock OpenROAD flow under $FLOW_HOME
+(with Yosys and OpenROAD) and signoff on PATH, each target sets itself
 up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest and cocotb):
 
 - `make check`: the tests (pytest), which `.ci/run` calls.
 - `make synth`: the logic's synthesis and its timing without wires (above; about 5 minutes on one core).
+- `make flow`: the logic through the kit's stock OpenROAD flow (flow/run.py, the bench `flow`; above), in
+  build/flow; `make layout-plot FLOW_DIR=<a flow's work folder> FLOW_RUN="<that run>"` draws docs/layout-logic.png
+  with KLayout ($PYTHON_EXE).
 - `make lane`: the bench `lane` at typical (`signoff sim signoff/ipamdqslice.toml lane --corner tt_0p70V_25C`):
   the block simulations, the model, the training logic on the model, then the transistor lane with the codes it
   found; it succeeds when the lane's PRBS rows are met. `make lane CORNER=ss_0p665V_100C` runs another corner.
@@ -221,6 +244,7 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 | model/ | the model of the link from edge responses (sub-eyes slicer by slicer, peak distortion, the statistical eye, jitter, bathtub, the ZQ path); docs/model.md |
 | rtl/ | the logic, synthesisable SystemVerilog |
 | synth/ | the logic's synthesis for asap7 and its timing without wires (`make synth`: run.py, the constraints ipam_logic.sdc) |
+| flow/ | the logic through the kit's stock OpenROAD flow (`make flow`, bench `flow`): run.py, the block's and the top's configs (dq_lane/config.mk, config.mk), the block's constraints (dq_lane.sdc; the top's are synth/ipam_logic.sdc), the routed logic's timing (sta.tcl) |
 | verif/ | the logic's cocotb bench around the model, the Icarus reset test, the command bench `logic` and the training runner (train.py) |
 | tests/ | pytest cases; tests/cases/ for inputs that the project writes; tests/faults/ the planted faults |
 | signoff/ | the configuration, the copy of the locked limits, and pending |

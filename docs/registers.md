@@ -2,7 +2,8 @@
 
 The logic (rtl/, top `ipam_logic`, parameter NDQ = 8) has one simple synchronous bus on the 875 MHz word clock:
 `addr[7:0]`, `wdata[31:0]`, `we` (write on the rising edge of clk while `we` is high) and `rdata[31:0]` (the
-register at the `addr` of the previous cycle: registered read). Registers are 32 bits; bits not listed read 0 and
+register at the `addr` of two cycles before: a read in two registered stages, a DQ's own read register or the
+top's, then the top's select). Registers are 32 bits; bits not listed read 0 and
 ignore writes. "rw" registers keep what was written; "pulse" bits act once and read 0; "ro" registers read state.
 Reset values are given in brackets. Time-outs and counts are in word-clock cycles (= words, 1.143 ns each).
 
