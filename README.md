@@ -145,8 +145,19 @@ the final database, the flow's extracted parasitics, the corner's Liberty and th
 the slow and the fast corner, for the block and for the top; the rows take the worst. Each setting that trades run
 time or differs from the platform's default gives its reason in the configs.
 
-The flow's figures and its run time stand in CI's run below and in docs/datasheet.md, once a run of CI has made
-them.
+In CI's run of e07786b on 8 cores (a clean clone, 2026-12-22, the flow beside the other benches; it had not ended
+when this was written, so the rows' final figures are not here yet), the flow's own figures, stage by stage:
+
+| level | floorplan (clocks, no wires) | placement | clock tree | global routing | detailed routing | end |
+|---|---|---|---|---|---|---|
+| block (dq_lane, 46.6 x 46.6 um) | setup +114.3 ps | +68.3 / hold +29.0 | +48.2 / +20.3 | +22.1 / +19.8 | 0 violations | +48.8 / +26.4 |
+| top (ipam_logic, 234.4 x 153.7 um, eight macros) | +186.9 | +43.1 / +32.7 | +3.8 / +10.0 | +14.1 / +27.1 | 5,517 violations after the first pass (its passes still running) | |
+
+(worst over the slow and the fast corner, 5 % derate; each stage's slack is the flow's own metric, as judged by
+flow/run.py.) The block took 22 minutes of wall in that run, the top 27 minutes to its
+detailed routing. Alone on 2 cores the block took about 40 minutes and 70 CPU minutes, 29 of them in the
+detailed router (docs/failures/ci-cpu-budget.md): the flow's aim of 15 minutes on 2 cores is far off, and would
+need about a fifth of today's routed cells.
 
 The training's length (the logic bench's case mission_mode, eight DQs): at the registers' reset values the
 threshold adaptation takes 8 x 3 x 2 x 512 = 24,576 words after the locks (28.1 us at 875 MHz; time-out 32,768),
@@ -174,6 +185,12 @@ clk_delay_carry_step).
 |---|---|---|---|
 | on 8 cores | **3247 s (54.1 minutes)** <- 3433 s in CI's run of 0c21c77, 1884 s in 94bb7d9's | 288.9 CPU-minutes <- 302.0, 158.5 | aim 30 minutes, at most 45: **missed** |
 | under `taskset -c 0,1` (2 cores) | **8990 s (149.8 minutes)** <- not ended after 132 minutes in 0c21c77's run, 5101 s in 94bb7d9's | 291.1 CPU-minutes <- 166.2 in 94bb7d9's | at most 120 minutes (100 with the flow): **missed** |
+
+CI's run of e07786b, which adds the bench flow and its fault (the layout's: the block's SDC periods in ns, caught by
+flow_setup_slack after the block's floorplan, 142 s of wall on 2 cores outside CI), started on 8 cores at 00:40 on
+2026-12-22 (a clean clone, nothing else running) and had not ended when this was written: the flow's figures so
+far are in the section above. With the flow, CI takes well over an hour on 8 cores and would take about 3.7
+hours on 2 (docs/failures/ci-cpu-budget.md): both limits are missed.
 
 Both runs ended SIGNOFF OPEN, exit 0, with the same spec table and values, byte for byte. On 8 cores the lane at ss
 is the longest path (48 minutes after the spec check began; the transient 1836 CPU s, 3.10 CPU s a bit); on 2 cores

@@ -231,9 +231,35 @@ wall), blocks 18 at each corner (parts 795 to 804 CPU s; the whole training 161 
 s), lane tt / ff / ss 37 / 40 / 48 (parts 794 / 805 / 792; transient 1197 / 1342 / 1836 CPU s, 3.40 / 3.81 / 3.10
 CPU s a bit; training 161 / 167 / 170 s). The lane at ss is the longest path, as before.
 
+## The flow, and CI's run of e07786b on 8 cores
+The bench flow (flow/run.py) takes the logic through the stock OpenROAD flow: one DQ hardened, placed eight times
+under the top. Its cost, from the runs that closed it (outside CI, beside other work on the machine, 2026-12-21):
+- the block alone (about 7,200 placed cells) on 2 cores (`taskset`, NUM_CORES = 2): about 40 minutes of wall and 70
+  CPU minutes, the detailed router 29 minutes (3,290 CPU s: two passes over every tile of about 8.5 minutes each,
+  then a few short ones), global routing 3.6; on 8 cores (nothing else running) 16 minutes of wall and about 66
+  CPU minutes (the detailed router 10);
+- the top (about 10,000 placed cells and the eight macros) on 8 cores, to the end of global routing: 18 minutes
+  (global placement 5.6, global routing 3.9); its detailed routing was not run to the end outside CI;
+- a stop at the first failing stage (the layout's fault, tests/faults/flow_sdc_period_in_ns.patch): 142 s of wall
+  and 167 CPU s on 2 cores, after the block's floorplan.
+So on 2 cores the flow alone is over an hour and about 150 CPU minutes, which CI's 2-core budget cannot hold beside
+the 291 CPU minutes of the rest (CI's run of 2097815 above); the flow's aim of 15 minutes on 2 cores would need
+about a fifth of today's routed cells (the cell aim of about 1,500 a DQ).
+
+CI's run of e07786b on all 8 cores (a clean clone, ../shared beside it, an empty HOME, CI=true, nothing else
+running; started 00:40 on 2026-12-22) had not ended when this note was written (01:56): the bench flow started
+16 minutes after the spec check (the benches run a few at a time), its block took 22 minutes of wall beside the
+lanes and the mismatch bench (the same figures, stage by stage, as the runs above on 4 and 8 cores), the top 27
+minutes from its synthesis to the start of its detailed routing (global placement, the clock tree and global
+routing), and its detailed router's first pass left 5,517 violations after about 4 minutes (the block's: about
+1,600). So with the flow CI on 8 cores takes well over an hour, against 54 minutes without it in 2097815's run
+and the limit of 45; under `taskset -c 0,1` CI was not run with the flow (at about 440 CPU minutes it would take
+about 3.7 hours).
+
 ## Still open
 - CI on 2 cores: 149.8 minutes and 291.1 CPU-minutes in CI's run of 2097815 under `taskset -c 0,1` (above), against
-  120 minutes and about 180 CPU-minutes, before the flow adds its own; the machine's speed moves it by a factor of up
+  120 minutes and about 180 CPU-minutes, before the flow adds its own (about 150 CPU minutes on 2 cores, an estimate: the block's 70
+  measured, above, and the top's about as much); the machine's speed moves it by a factor of up
   to about 1.9 (the same decks' CPU in 94bb7d9's runs against 0c21c77's). The cuts below are each a few CPU-minutes;
   what would close the gap is in the block stage's clock part (half of the stage, paid seven times: the lines' warm
   start, last item) and the training's length under the shared engine (the whole training of eight DQs about 110 s
