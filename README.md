@@ -191,6 +191,12 @@ flow_setup_slack after the block's floorplan, 142 s of wall on 2 cores outside C
 2026-12-22 (a clean clone, nothing else running) and had not ended when this was written: the flow's figures so
 far are in the section above. With the flow, CI takes well over an hour on 8 cores and would take about 3.7
 hours on 2 (docs/failures/ci-cpu-budget.md): both limits are missed.
+Its benches other than the flow had ended by then; read from their command.log files against 2097815's: at tt
+every figure is the same (blocks, lane), and so are the mismatch, delay and logic benches' (timing lines aside);
+at ss and ff the training found codes one step apart (ss: delay 35 against 36, three DAC codes by one; the cause
+was not traced: the 8:16 stage's write, one 1.75 GHz cycle later now, is a likely one), and the figures that
+follow from them moved: the worst sub-eye width at ss the same 0.161 UI, the lane's worst sub-eye height at ss 44.8 mV
+against 43.1, energy at ss 0.148 pJ/bit. The table of Results above is still 2097815's.
 
 Both runs ended SIGNOFF OPEN, exit 0, with the same spec table and values, byte for byte. On 8 cores the lane at ss
 is the longest path (48 minutes after the spec check began; the transient 1836 CPU s, 3.10 CPU s a bit); on 2 cores
