@@ -145,13 +145,19 @@ the final database, the flow's extracted parasitics, the corner's Liberty and th
 the slow and the fast corner, for the block and for the top; the rows take the worst. Each setting that trades run
 time or differs from the platform's default gives its reason in the configs.
 
-In CI's run of e07786b on 8 cores (a clean clone, 2026-12-22, the flow beside the other benches; it had not ended
-when this was written, so the rows' final figures are not here yet), the flow's own figures, stage by stage:
+In CI's run of e07786b on 8 cores (a clean clone, 2026-12-22, the flow beside the other benches), the bench flow
+printed **setup slack +2.2 ps, hold slack +26.4 ps, 0 violations** (rows flow_setup_slack, flow_hold_slack,
+flow_violations: met): block slow / fast setup +48.8 / (fast not binding), hold +26.4 / +27.4 ps; top setup
++2.2 / +148.2 ps, hold +54.8 / +26.7 ps (flow/sta.tcl on the extracted parasitics, one corner at a time). Routed
+cells (fillers, taps and decaps left out): the block 7,144 (u_core 4,072, u_rx 1,565, u_tx 933, the block's own
+level 574: the flow's buffers and clock tree), the top 12,738 (u_thr 5,452, u_zq 1,936, u_seq 640, u_rs 8, its own
+level 4,702 with the eight macros), the whole logic 69,882. The flow took 4675 s (77.9 minutes) of wall and 369
+CPU minutes there. Its own figures, stage by stage:
 
 | level | floorplan (clocks, no wires) | placement | clock tree | global routing | detailed routing | end |
 |---|---|---|---|---|---|---|
 | block (dq_lane, 46.6 x 46.6 um) | setup +114.3 ps | +68.3 / hold +29.0 | +48.2 / +20.3 | +22.1 / +19.8 | 0 violations | +48.8 / +26.4 |
-| top (ipam_logic, 234.4 x 153.7 um, eight macros) | +186.9 | +43.1 / +32.7 | +3.8 / +10.0 | +14.1 / +27.1 | 5,517 violations after the first pass (its passes still running) | |
+| top (ipam_logic, 234.4 x 153.7 um, eight macros) | +186.9 | +43.1 / +32.7 | +3.8 / +10.0 | +14.1 / +27.1 | 0 violations (5,517, 1,096, 815, 47 after its first passes) | +2.2 / +25.8 |
 
 (worst over the slow and the fast corner, 5 % derate; each stage's slack is the flow's own metric, as judged by
 flow/run.py.) The block took 22 minutes of wall in that run, the top 27 minutes to its
@@ -188,8 +194,8 @@ clk_delay_carry_step).
 
 CI's run of e07786b, which adds the bench flow and its fault (the layout's: the block's SDC periods in ns, caught by
 flow_setup_slack after the block's floorplan, 142 s of wall on 2 cores outside CI), started on 8 cores at 00:40 on
-2026-12-22 (a clean clone, nothing else running) and had not ended when this was written: the flow's figures so
-far are in the section above. With the flow, CI takes well over an hour on 8 cores and would take about 3.7
+2026-12-22 (a clean clone, nothing else running); its spec benches had all ended by 02:14 (the flow last, its
+rows met, above), its faults check was still running when this was written. With the flow, CI takes well over an hour on 8 cores and would take about 3.7
 hours on 2 (docs/failures/ci-cpu-budget.md): both limits are missed.
 Its benches other than the flow had ended by then; read from their command.log files against 2097815's: at tt
 every figure is the same (blocks, lane), and so are the mismatch, delay and logic benches' (timing lines aside);
