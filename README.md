@@ -147,7 +147,7 @@ time or differs from the platform's default gives its reason in the configs.
 
 In CI's run of e07786b on 8 cores (a clean clone, 2026-12-22, the flow beside the other benches), the bench flow
 printed **setup slack +2.2 ps, hold slack +26.4 ps, 0 violations** (rows flow_setup_slack, flow_hold_slack,
-flow_violations: met): block slow / fast setup +48.8 / (fast not binding), hold +26.4 / +27.4 ps; top setup
+flow_violations: met; the spec check passed 25 of 25 items in 5492 s): block slow / fast setup +48.8 / +313.2, hold +26.4 / +27.4 ps; top setup
 +2.2 / +148.2 ps, hold +54.8 / +26.7 ps (flow/sta.tcl on the extracted parasitics, one corner at a time). Routed
 cells (fillers, taps and decaps left out): the block 7,144 (u_core 4,072, u_rx 1,565, u_tx 933, the block's own
 level 574: the flow's buffers and clock tree), the top 12,738 (u_thr 5,452, u_zq 1,936, u_seq 640, u_rs 8, its own
