@@ -194,8 +194,9 @@ clk_delay_carry_step).
 
 CI's run of e07786b, which adds the bench flow and its fault (the layout's: the block's SDC periods in ns, caught by
 flow_setup_slack after the block's floorplan, 142 s of wall on 2 cores outside CI), started on 8 cores at 00:40 on
-2026-12-22 (a clean clone, nothing else running); its spec benches had all ended by 02:14 (the flow last, its
-rows met, above), its faults check was still running when this was written. With the flow, CI takes well over an hour on 8 cores and would take about 3.7
+2026-12-22 (a clean clone, nothing else running), ended **SIGNOFF PASS**, exit 0, in **5764 s (96.1 minutes),
+596.6 CPU-minutes**: the spec check 25 of 25 items in 5492 s (the flow last, its rows met, above), the faults
+check 5 of 5 caught in 155 s (the flow's among them). The limit of 45 minutes on 8 cores is missed. With the flow, CI takes well over an hour on 8 cores and would take about 3.7
 hours on 2 (docs/failures/ci-cpu-budget.md): both limits are missed.
 Its benches other than the flow had ended by then; read from their command.log files against 2097815's: at tt
 every figure is the same (blocks, lane), and so are the mismatch, delay and logic benches' (timing lines aside);
