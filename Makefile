@@ -21,8 +21,8 @@ check: $(PY)
 	$(PY) -m pytest -q tests
 
 # The bench lane at one corner (typical unless CORNER is given): block simulations, the model, training on the
-# model, then the transistor lane with the codes it found: symbols, errors, eye height, energy, the model's
-# agreement. signoff sim exits non-zero while any row of the lane bench is unmet (signoff/pending lists those), so
+# model, the driver at the ZQ codes (Zout, RLM) and the model's sub-eye width, then the transistor lane with the
+# codes it found: symbols, errors, eye height, energy, the model's agreement. signoff sim exits non-zero while any row of the lane bench is unmet (signoff/pending lists those), so
 # the target keeps what it printed and succeeds only when the lane's own PRBS rows (errors and symbols compared,
 # at every corner) are met at this corner.
 lane: $(PY)

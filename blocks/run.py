@@ -1,31 +1,34 @@
 #!/usr/bin/env python3
-"""Command benches `blocks` and `lane`: the slice measures its blocks at one corner, builds the model from them,
+"""Command benches `lane` and `blocks`: the slice measures its blocks at one corner, builds the model from them,
 runs its own training logic on the model, and judges the codes that the logic found on transistors.
 
-    python3 blocks/run.py blocks      block simulations, the model, the training logic on the model; then the
-                                      driver at the ZQ codes (Zout at the four levels, far-end RLM, the same codes
-                                      frozen over supply and temperature) and the model's sub-eye width at 1e-12
-    python3 blocks/run.py lane        the block simulations, the model and the training again (benches share
-                                      no results; not the driver's judgement nor the model's figures, which are
-                                      the bench blocks'), then the whole transistor lane with every code that the
-                                      logic found, and the model against the transistors at the lane's own
-                                      instants, codes and symbols, sub-eye by sub-eye
+    python3 blocks/run.py lane        the sign-off's run of a corner: block simulations, the model, the training
+                                      logic on the model; the driver at the ZQ codes (Zout at the four levels,
+                                      far-end RLM, the same codes frozen over supply and temperature) and the
+                                      model's sub-eye width at 1e-12; then the whole transistor lane with every
+                                      code that the logic found, and the model against the transistors at the
+                                      lane's own instants, codes and symbols, sub-eye by sub-eye. The model's
+                                      figures (step 6) are worked out beside the lane's transient.
+    python3 blocks/run.py blocks      the same, stopping after the model's figures (design work; no row names it)
+
+The block stage is paid once a corner: the lane's run prints every figure that the rows take from the driver and
+the model, so signoff runs no other bench of the slice's blocks for them.
 
 signoff runs it from the project's root with SIGNOFF_HEADER (models, temperature, parameters of the corner),
 SIGNOFF_NETLIST (every block), SIGNOFF_DIR (its run folder) and SIGNOFF_VDD set; --header/--netlist/--dir stand in.
 Every figure comes from a simulation of this run at this corner; nothing is read from another run. It prints
 "name = number" lines and exits non-zero when a simulation or a measurement fails, or the training can not run.
 A link whose four held levels at the CTLE output do not rise at the ZQ codes (blocks/tx_edges.py, LinkNotPam4) is
-the slice's verdict, not a failed simulation: bench blocks has printed the driver's figures by then (step 5 runs
-right after step 2), prints link_levels_rise = 0 and no model figure, so that the model's rows have no figure and
-fail, and exits 0; bench lane, which needs the model's codes, fails.
+the slice's verdict, not a failed simulation: the bench has printed the driver's figures by then (step 5 runs
+right after step 2), prints link_levels_rise = 0 and no model or lane figure, so that those rows have no figure and
+fail, and exits 0.
 A training that runs and ends in a failing status is the logic's verdict, not a failed simulation. A ZQ
 calibration that fails (step 2) ends the training in the logic too: its sequencer stops at the failed step, so no
-threshold and no delay code is ever trained. Bench blocks then prints the driver's figures at the codes that the
+threshold and no delay code is ever trained. The bench then prints the driver's figures at the codes that the
 loop left (step 5, which has run), training_zq_pass = 0, training_pass = 0 and the fail step and code, measures no
-link and prints no model figure (so that every row of the model has no figure and fails), and exits 0; bench
-lane, which needs trained codes, fails. A later step that fails: the bench goes on with the codes that the logic
-left, prints training_pass and the step that failed, and the rows judge what those codes give.
+link, prints no model or lane figure (so that every row of the model and of the lane has no figure and fails), and
+exits 0: the lane stops there, before its transient. A later step that fails: the bench goes on with the codes
+that the logic left, prints training_pass and the step that failed, and the rows judge what those codes give.
 
 The order (docs/training.md):
   1. blocks/zq.py measure_zq: the replica driver's branch I-V, the ZQ comparator's references and offset, the
@@ -37,16 +40,17 @@ The order (docs/training.md):
      .noise and the divider's phase errors (transistors);
   4. train(all steps) on the whole model: ZQ again (it must find the same codes), threshold adaptation, the delay
      sweep; the codes of DQ 0 are the slice's;
-  5. (blocks, run right after 2 and printed at once, so that Zout is judged even where the link at those codes
-     can not be measured) blocks/zq.py measure_driver at those codes (transistors): Zout, levels, far-end RLM;
-     and again with the codes frozen at vdd -5 % / +5 % and at 0 and 100 C;
+  5. (run right after 2 and printed at once, so that Zout is judged even where the link at those codes can not be
+     measured) blocks/zq.py measure_driver at those codes (transistors): Zout, levels, far-end RLM; and again with
+     the codes frozen at vdd -5 % / +5 % and at 0 and 100 C;
   6. model/report.py: the model's sub-eye heights and widths at the trained codes: each of the twelve slicers'
      width at 1e-12 at its trained threshold around its trained instant (an estimate), the worst of them the
      row's figure;
-  7. (lane, after 1 to 4) lane/run_lane.py run() with those codes, and the model on the same symbols at the
-     lane's own sampling instants (model/report.py compare_lane).
+  7. (lane only) lane/run_lane.py run() with those codes, and the model on the same symbols at the lane's own
+     sampling instants (model/report.py compare_lane); step 6 runs in a thread beside it.
 """
 import argparse
+import concurrent.futures
 import json
 import os
 import re
@@ -87,7 +91,16 @@ class ZqCalibrationFailed(Exception):
     """The logic's ZQ calibration on the model ended in a failing status (module docstring): args[0] is its result."""
 
 
+PRINTED = set()   # the names printed by this run so far (main() empties it)
+
+
 def print_figures(fig):
+    """Prints "name = number" lines; a name that this run has printed before is an error (a row would read
+    whichever came last)."""
+    twice = sorted(set(fig) & PRINTED)
+    if twice:
+        raise ValueError(f"figures printed twice in one run: {', '.join(twice)}")
+    PRINTED.update(fig)
     for k, v in fig.items():
         if isinstance(v, bool):
             v = int(v)
@@ -95,7 +108,7 @@ def print_figures(fig):
 
 
 def judge_driver(header, netlist, sub, vdd, codes, trim):
-    """Step 5 (the bench `blocks`): the driver at the ZQ codes on transistors, and again with the codes frozen over
+    """Step 5: the driver at the ZQ codes on transistors, and again with the codes frozen over
     supply and temperature. Returns its figures."""
     from blocks import zq as bzq
     say("5. the driver at the ZQ codes (transistors), before the link: the ZQ loop's codes are final here (step 4 "
@@ -141,7 +154,7 @@ def trim_coverage(p):
 
 
 def judge_model(p, dac, delay):
-    """Step 6 (the bench `blocks`): the model at the trained codes. Returns its figures."""
+    """Step 6: the model at the trained codes. Returns its figures."""
     from model import report as mreport
     say("6. the model at the trained codes (estimates)")
     mfig = mreport.figures(p, dac, delay)
@@ -152,9 +165,9 @@ def judge_model(p, dac, delay):
     return fig
 
 
-def train_and_measure(header, netlist, d, vdd, corner, judge=True):
-    """Steps 1 to 6 (judge=False: 1 to 4, what the lane needs: the codes): returns (params, training result,
-    codes, figures)."""
+def train_and_measure(header, netlist, d, vdd, corner, model_figures=True):
+    """Steps 1 to 6 (model_figures=False: 1 to 5, step 6 left to the caller, which the lane runs beside its
+    transient): returns (params, training result, codes, figures)."""
     from blocks import zq as bzq, link as blink
     from verif import train as vtrain
 
@@ -170,9 +183,8 @@ def train_and_measure(header, netlist, d, vdd, corner, judge=True):
     codes = {b: int(r1["zq"][b]) for b in BRANCHES}
     trim = r1["zq"].get("term_trim")
     say(f"   driver codes {codes}, termination trim {trim}")
-    if judge:
-        print_figures(judge_driver(header, netlist, sub, vdd, codes, trim))
-        print_figures(trim_coverage(p))
+    print_figures(judge_driver(header, netlist, sub, vdd, codes, trim))
+    print_figures(trim_coverage(p))
     if r1.get("status") != "pass":
         # the logic's verdict, not a failed simulation: its sequencer stops at the failed step, so nothing after
         # ZQ is trained (module docstring)
@@ -193,7 +205,7 @@ def train_and_measure(header, netlist, d, vdd, corner, judge=True):
                               f"the same loop on the same ZQ model must find the same codes")
     dac = [[int(c) for c in row] for row in r2["dac"]]
     delay = int(r2["delay"])
-    fig = judge_model(p, dac, delay) if judge else {}
+    fig = judge_model(p, dac, delay) if model_figures else {}
     ck = p["link"]["check"]
     fig["edge_tail_misfit_worst_mv"] = ck["tail_misfit_worst_mv"]
     fig["edge_settle_residual_worst_mv"] = ck["settle_residual_worst_mv"]
@@ -230,6 +242,7 @@ def main():
     ap.add_argument("--netlist")
     ap.add_argument("--dir")
     a = ap.parse_args()
+    PRINTED.clear()
     # IPAM_NICE_BLOCKS / IPAM_NICE_LANE: a niceness for this bench and its ngspice runs (.ci/run lowers bench
     # blocks' priority, so that the lane benches, CI's longest path, get the cores first); unset: unchanged
     nice = os.environ.get(f"IPAM_NICE_{a.bench.upper()}", "").strip()
@@ -240,24 +253,21 @@ def main():
     try:
         header, netlist, d, corner, vdd = common.signoff_env(a.header, a.netlist, a.dir)
         common.write_spiceinit(d)
-        p, tr, codes, fig = train_and_measure(header, netlist, d, vdd, corner, judge=a.bench == "blocks")
+        p, tr, codes, fig = train_and_measure(header, netlist, d, vdd, corner, model_figures=a.bench == "blocks")
     except common.LinkNotPam4 as exc:
-        if a.bench != "blocks":
-            common.fail(a.bench, str(exc))
         # the slice's verdict, not a failed simulation: the driver's figures at the ZQ codes are printed (step 5
-        # ran before the link), the model's are not, so that every row of the model has no figure and fails
-        say(f"the link at the ZQ codes can carry no PAM4 ({exc}): no model is built, so the model's figures "
-            f"(subeye_width_ui and the model_* lines) are not printed and their rows have no figure")
+        # ran before the link), the model's and the lane's are not, so that their rows have no figure and fail
+        say(f"the link at the ZQ codes can carry no PAM4 ({exc}): no model is built and no lane is run, so the "
+            f"model's figures (subeye_width_ui and the model_* lines) and the lane's are not printed and their rows "
+            f"have no figure")
         print("link_levels_rise = 0", flush=True)
         return 0
     except ZqCalibrationFailed as exc:
         r1 = exc.args[0]
         why = f"step {r1.get('fail_step')}, fail code {r1.get('fail_code')}, {r1.get('fail_reason')}"
-        if a.bench != "blocks":
-            common.fail(a.bench, f"the ZQ calibration on the model failed ({why}): no trained codes for the lane")
         say(f"the ZQ calibration on the model failed ({why}); the logic's sequencer stops there, so no threshold or "
-            f"delay code is trained: no link is measured and the model's figures (subeye_width_ui and the model_* "
-            f"lines) are not printed, so their rows have no figure")
+            f"delay code is trained: no link is measured, no lane is run, and the model's figures (subeye_width_ui "
+            f"and the model_* lines) and the lane's are not printed, so their rows have no figure")
         print_figures({"training_zq_pass": 0, "training_pass": 0, "training_fail_step": 1,
                        "training_fail_code": int(r1.get("fail_code") or 0)})
         return 0
@@ -272,18 +282,33 @@ def main():
     from model import report as mreport
     lane_codes = {"driver": codes["codes"], "term_trim": codes["term_trim"], "dac": codes["dac"],
                   "delay": codes["delay"], "aperture_s": p["slicer"]["aperture_s"]}
+    # step 6 (the model's figures, Python) in a thread beside step 7 (the lane's transient, ngspice processes):
+    # the model's figures then cost the run no wall
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        model_job = pool.submit(judge_model, p, codes["dac"], codes["delay"])
+        try:
+            lf = run_lane.run(lane_codes, header, netlist, os.path.join(d, "lane"), vdd, corner)
+            cmp = mreport.compare_lane(p, codes["dac"], codes["delay"], lf)
+            mfig = model_job.result()
+        except (common.SimError, common.MeasureError, ValueError, KeyError, OSError) as exc:
+            common.fail("lane", str(exc))
     try:
-        lf = run_lane.run(lane_codes, header, netlist, os.path.join(d, "lane"), vdd, corner)
-        cmp = mreport.compare_lane(p, codes["dac"], codes["delay"], lf)
-    except (common.SimError, ValueError, KeyError, OSError) as exc:
+        print_figures(merge_figures(fig, mfig, {k: v for k, v in lf.items() if isinstance(v, (int, float))}, cmp))
+    except ValueError as exc:
         common.fail("lane", str(exc))
-    out = {k: v for k, v in lf.items() if isinstance(v, (int, float))}
-    out.update(cmp)
-    for k in ("code_mu0", "code_mu1", "code_mu2", "code_md0", "code_md1", "code_term_trim", "code_delay"):
-        if k in fig:
-            out[k] = fig[k]
-    print_figures(out)
     return 0
+
+
+def merge_figures(*parts):
+    """The figures of several steps as one dict, in order; a name that two steps print is an error (the rows would
+    read whichever came last)."""
+    out = {}
+    for part in parts:
+        for k, v in part.items():
+            if k in out:
+                raise ValueError(f"figure {k} printed by two steps ({out[k]!r} and {v!r})")
+            out[k] = v
+    return out
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 
 RUN is the output folder of `signoff run` (or of .ci/run): spec/table.md (each row's status), spec/values.csv (each
 row's figure at each corner where it is judged), and the command benches' logs under spec/BENCH/CORNER/command.log
-(the trained codes from `blocks`, the energy by block from `lane`). The rows, their limits and corners come from the
+(the trained codes and the energy by block, both from `lane`). The rows, their limits and corners come from the
 specification's limits (signoff/ipamdqslice.limits.toml); the pins from the lane's parents (lane/tx_slice.sp,
 lane/rx_slice.sp, lane/clk_path.sp), the block diagram from the README. A row missing from the table, a figure that
 is not a number, a log without a code or an energy that does not add up is an error: the sheet is not written.
@@ -53,7 +53,7 @@ BLOCK_OF = {"ser": "serialisers and encoders", "drv": "driver", "tck": "TX clock
             "ctle": "termination and CTLE", "dac": "reference DACs", "slc": "slicers", "dmx": "demultiplexer",
             "ckrx": "clock receiver", "dly": "delay line", "div": "divider",
             "ld": "the other DQs' delay-line inputs", "lg": "the logic's input replicas"}
-MODEL_FIGURES = {"blocks.subeye_width_ui": "model (estimate), from this run's transistor block simulations"}
+MODEL_FIGURES = {"lane.subeye_width_ui": "model (estimate), from this run's transistor block simulations"}
 COMPARED = {"lane.height_model_error_pct", "lane.width_model_error_pct"}
 BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
 PLOTS = [("channel-loss.png", "channel loss"), ("eye-typical.png", "CTLE output eye (transistor lane)"),
@@ -241,22 +241,13 @@ def build(run, run_name, root=ROOT):
                 text = text.replace("phase p", f"phase {phase.group(1)}")
             L.append(f"| {part} | {first if n == 1 else first + '..' + last} | {n} | {text} |")
     L += ["", "## Codes that the training found", "",
-          "Found by the logic (rtl/) trained on the model of each corner (bench `blocks` of the run); the bench "
-          "`lane`, which trains again at the same corner, found the same driver, trim and delay codes (this "
-          "generator checks it).", "",
+          "Found by the logic (rtl/) trained on the model of each corner (bench `lane` of the run, the same run "
+          "whose transistor lane and driver the rows judge at those codes).", "",
           "| corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high, phases 0 1 2 3 | delay |",
           "|---|---|---|---|---|"]
     for c in corners:
-        path = os.path.join(spec, "blocks", c, "command.log")
+        path = os.path.join(spec, "lane", c, "command.log")
         k = codes_of(read_log(path), path)
-        lpath = os.path.join(spec, "lane", c, "command.log")
-        lane = read_log(lpath)
-        for name in [f"code_{b}" for b in BRANCHES] + ["code_term_trim", "code_delay"]:
-            if name not in lane:
-                raise SheetError(f"{lpath}: no {name}")
-            if int(lane[name]) != k[name]:
-                raise SheetError(f"{c}: the lane's training found {name} = {int(lane[name])}, the blocks "
-                                 f"bench's {k[name]}")
         dac = ", ".join(" / ".join(str(k[f"code_dac_p{p}_{t}"]) for t in ("low", "mid", "high")) for p in range(4))
         L.append(f"| {c} | {' '.join(str(k['code_' + b]) for b in BRANCHES)} | {k['code_term_trim']} | {dac} | "
                  f"{k['code_delay']} |")

@@ -373,7 +373,9 @@ def evaluate_segments(segments, vdd, aperture):
     for j, name in enumerate(("low", "mid", "high")):
         fig[f"subeye_{name}_left_ps"] = 1e12 * eye["left"][j]
         fig[f"subeye_{name}_right_ps"] = 1e12 * eye["right"][j]
-    fig["subeye_width_ui"] = min(eye["widths"]) / UI
+    # the transistor lane's own worst sub-eye width at its instants (the model's estimate at 1e-12, which the
+    # subeye_width rows read, is subeye_width_ui, printed by the same bench run)
+    fig["lane_subeye_width_ui"] = min(eye["widths"]) / UI
     for ph in range(4):                          # each phase's three slicers on their own symbols
         sel = phase == ph
         hp = pam4.subeye_heights(eye["samples"][sel], labels[sel])

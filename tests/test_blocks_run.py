@@ -1,5 +1,7 @@
-"""blocks/run.py main(): a link that can carry no PAM4 is the slice's verdict in bench blocks (the driver's figures
-stand, the model's rows get no figure, exit 0), a failed simulation is a failure (exit 1)."""
+"""blocks/run.py main(): a link that can carry no PAM4, or a failed ZQ calibration, is the slice's verdict in bench
+lane as in bench blocks (the driver's figures stand, the model's and the lane's rows get no figure, no lane is run,
+exit 0), a failed simulation is a failure (exit 1); bench lane prints the driver's, the model's and the lane's
+figures of one run, and a figure that two steps print is an error."""
 import sys
 
 import pytest
@@ -33,10 +35,21 @@ def test_link_not_pam4_in_blocks_prints_the_verdict_and_no_model_figure(monkeypa
     assert "subeye_width_ui =" not in out and "model_" not in out.replace("the model_* lines", "")
 
 
-def test_link_not_pam4_in_lane_fails(monkeypatch):
-    with pytest.raises(SystemExit) as e:
-        _main(monkeypatch, "lane", common.LinkNotPam4("the held levels do not rise"))
-    assert e.value.code == 1
+def _no_lane(monkeypatch):
+    from lane import run_lane
+
+    def run(*a, **k):
+        raise AssertionError("the lane's transient was started")
+    monkeypatch.setattr(run_lane, "run", run)
+
+
+def test_link_not_pam4_in_lane_prints_the_driver_and_runs_no_lane(monkeypatch, capsys):
+    _no_lane(monkeypatch)
+    rc = _main(monkeypatch, "lane", common.LinkNotPam4("the held levels do not rise"))
+    out = capsys.readouterr().out
+    assert rc == 0
+    assert "zout_max_ohm = 66.5" in out and "link_levels_rise = 0" in out
+    assert "subeye_width_ui =" not in out and "symbol_errors =" not in out
 
 
 @pytest.mark.parametrize("exc", [common.MeasureError("no edge"), common.SimError("ngspice exited 1")])
@@ -91,7 +104,74 @@ def test_a_failed_zq_calibration_in_blocks_prints_the_driver_and_no_model_figure
     assert "subeye_width_ui =" not in out and "model_" not in out.replace("the model_* lines", "")
 
 
-def test_a_failed_zq_calibration_in_lane_fails(monkeypatch):
+def test_a_failed_zq_calibration_in_lane_stops_before_the_transient(monkeypatch, capsys):
+    _no_lane(monkeypatch)
+    rc = _main(monkeypatch, "lane", brun.ZqCalibrationFailed(ZQ_FAIL))
+    out = capsys.readouterr().out
+    assert rc == 0
+    assert "zout_max_ohm = 66.5" in out
+    for line in ("training_zq_pass = 0", "training_pass = 0", "training_fail_step = 1", "training_fail_code = 3"):
+        assert line in out.splitlines()
+    assert "subeye_width_ui =" not in out and "symbol_errors =" not in out
+
+
+CODES = {"codes": {"mu0": 20, "mu1": 21, "mu2": 22, "md0": 23, "md1": 24}, "term_trim": 9,
+         "dac": [[40, 64, 88]] * 4, "delay": 35}
+
+
+def _lane(monkeypatch, lane_figs, seen):
+    from lane import run_lane
+    from model import report as mreport
+    for b in ("BLOCKS", "LANE"):
+        monkeypatch.delenv(f"IPAM_NICE_{b}", raising=False)
+    monkeypatch.setattr(common, "signoff_env", lambda *a: ("h.sp", "n.sp", "/tmp", "ss_0p665V_100C", 0.665))
+    monkeypatch.setattr(common, "write_spiceinit", lambda d: None)
+
+    def train(*a, **k):
+        seen["model_figures"] = k.get("model_figures")
+        brun.print_figures({"zout_min_ohm": 47.5, "zout_max_ohm": 52.5, "rlm": 0.95})   # step 5, before the link
+        return {"slicer": {"aperture_s": 5e-12}}, {}, CODES, {"code_delay": 35}
+
+    def run(codes, *a, **k):
+        seen["lane_codes"] = codes
+        return dict(lane_figs)
+    monkeypatch.setattr(brun, "train_and_measure", train)
+    monkeypatch.setattr(brun, "judge_model", lambda p, dac, delay: {"subeye_width_ui": 0.17, "model_ber_estimate": 1e-15})
+    monkeypatch.setattr(run_lane, "run", run)
+    monkeypatch.setattr(mreport, "compare_lane", lambda *a: {"width_model_error_pct": 4.0})
+    monkeypatch.setattr(sys, "argv", ["run.py", "lane"])
+    return brun.main()
+
+
+def test_lane_prints_the_driver_the_model_and_the_lane_of_one_run(monkeypatch, capsys):
+    seen = {}
+    rc = _lane(monkeypatch, {"symbol_errors": 0, "symbols_checked": 257, "lane_subeye_width_ui": 0.53,
+                             "eye": {"x": 1}}, seen)
+    lines = capsys.readouterr().out.splitlines()
+    assert rc == 0 and seen["model_figures"] is False             # step 6 is the lane's own, beside the transient
+    assert seen["lane_codes"]["delay"] == 35 and seen["lane_codes"]["aperture_s"] == 5e-12
+    for line in ("zout_min_ohm = 47.5", "zout_max_ohm = 52.5", "rlm = 0.95", "subeye_width_ui = 0.17",
+                 "symbol_errors = 0", "symbols_checked = 257", "lane_subeye_width_ui = 0.53",
+                 "width_model_error_pct = 4", "code_delay = 35"):
+        assert line in lines, line
+    assert not any(x.startswith("eye =") for x in lines)
+
+
+def test_lane_with_a_figure_printed_twice_fails(monkeypatch):
+    # the lane's transient printing the model's row figure would let the row read whichever came last
     with pytest.raises(SystemExit) as e:
-        _main(monkeypatch, "lane", brun.ZqCalibrationFailed(ZQ_FAIL))
+        _lane(monkeypatch, {"symbol_errors": 0, "subeye_width_ui": 0.53}, {})
     assert e.value.code == 1
+
+
+def test_lane_repeating_a_figure_of_the_driver_fails(monkeypatch):
+    with pytest.raises(SystemExit) as e:
+        _lane(monkeypatch, {"symbol_errors": 0, "rlm": 0.9}, {})
+    assert e.value.code == 1
+
+
+def test_merge_figures_keeps_the_order_and_refuses_a_name_twice_in_either_order():
+    assert list(brun.merge_figures({"a": 1}, {"b": 2}, {"c": 3})) == ["a", "b", "c"]
+    for first, second in (({"x": 1.0}, {"x": 2.0}), ({"x": 2.0}, {"x": 1.0})):
+        with pytest.raises(ValueError, match="figure x printed by two steps"):
+            brun.merge_figures({"y": 0}, first, second)

@@ -21,7 +21,7 @@ def _spec():
     return d["spec"], [c["name"] for c in d["corner"]]
 
 
-def make_run(tmp_path, energy_off=0.0, lane_delay_off=0, drop_code=None, table_garble=False):
+def make_run(tmp_path, energy_off=0.0, drop_code=None, table_garble=False):
     rows, corners = _spec()
     spec = tmp_path / "spec"
     spec.mkdir()
@@ -40,23 +40,21 @@ def make_run(tmp_path, energy_off=0.0, lane_delay_off=0, drop_code=None, table_g
     (spec / "values.csv").write_text("\n".join(vals) + "\n")
     (spec / "table.md").write_text("\n".join(table) + "\n")
     for i, c in enumerate(corners):
-        b = spec / "blocks" / c
-        b.mkdir(parents=True)
+        # one log a corner: bench lane prints the trained codes and the energy by block of one run
         codes = {f"code_{x}": 10 + i for x in ds.BRANCHES}
         codes.update({"code_term_trim": 7, "code_delay": 20 + i})
         codes.update({f"code_dac_p{p}_{t}": 18 + 13 * j + p for p in range(4)
                       for j, t in enumerate(("low", "mid", "high"))})
         if drop_code:
             codes.pop(drop_code)
-        (b / "command.log").write_text("# a comment\n" + "".join(f"{n} = {v}\n" for n, v in codes.items()))
         ln = spec / "lane" / c
         ln.mkdir(parents=True)
         e = {s: 0.01 * (j + 1) for j, s in enumerate(SUPPLIES)}
         total = sum(e[s] * ENERGY_WEIGHT[s] for s in SUPPLIES) + energy_off
         lane = {f"energy_{s}_pj_per_bit": v for s, v in e.items()}
-        lane.update({"energy_pj_per_bit": total, "code_delay": 20 + i + lane_delay_off, "code_term_trim": 7})
-        lane.update({f"code_{x}": 10 + i for x in ds.BRANCHES})
-        (ln / "command.log").write_text("".join(f"{n} = {v}\n" for n, v in lane.items()))
+        lane.update({"energy_pj_per_bit": total})
+        lane.update(codes)
+        (ln / "command.log").write_text("# a comment\n" + "".join(f"{n} = {v}\n" for n, v in lane.items()))
     return tmp_path
 
 
@@ -92,7 +90,7 @@ def test_pin_groups_known_answer():
                  ("vss", "vss", "vss", 1)]
 
 
-@pytest.mark.parametrize("kw", [dict(energy_off=0.01), dict(lane_delay_off=1), dict(drop_code="code_dac_p2_mid"),
+@pytest.mark.parametrize("kw", [dict(energy_off=0.01), dict(drop_code="code_dac_p2_mid"), dict(drop_code="code_delay"),
                                 dict(table_garble=True)])
 def test_broken_runs_fail(tmp_path, kw):
     with pytest.raises(ds.SheetError):

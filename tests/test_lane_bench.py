@@ -257,7 +257,7 @@ def test_lane_figures_known_answer(c, levels, worst):
         half = _f(gaps[j], span) * UI * 1e12
         assert fig[f"subeye_{n}_left_ps"] == pytest.approx(half + c * 1e12, abs=0.2)    # the instant is c late
         assert fig[f"subeye_{n}_right_ps"] == pytest.approx(half - c * 1e12, abs=0.2)
-    assert fig["subeye_width_ui"] == pytest.approx(2 * _f(min(gaps), span), abs=0.005)
+    assert fig["lane_subeye_width_ui"] == pytest.approx(2 * _f(min(gaps), span), abs=0.005)
     assert fig["eye_best_offset_ps"] == pytest.approx(-c * 1e12, abs=0.6)   # information: back to the cursor
     assert fig["ctle_decision_errors"] == 0
 
@@ -376,7 +376,7 @@ def test_missing_waveform_fails():
 def test_closed_eye_has_no_margin():
     w, sent, _ = lane_waves(levels_mv=(-120, -40, 45, 130), c=30e-12)   # sampling 30 ps off the cursor
     fig = analyse.evaluate(w, 0.7, sent, 15e-12)
-    assert fig["subeye_height_mv"] < 0 and fig["subeye_width_ui"] == 0
+    assert fig["subeye_height_mv"] < 0 and fig["lane_subeye_width_ui"] == 0
 
 
 def test_divider_first_pass_off_the_plan_is_not_read():

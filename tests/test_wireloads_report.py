@@ -5,7 +5,7 @@ import pytest
 
 from wireloads import report
 
-ROW_MIN = {"name": "zout_min", "bench": "blocks", "figure": "zout_min_ohm", "min": 44, "max": None,
+ROW_MIN = {"name": "zout_min", "bench": "lane", "figure": "zout_min_ohm", "min": 44, "max": None,
            "corners": ["ss"], "stretch": False, "unit": "ohm"}
 ROW_MAX = {"name": "energy", "bench": "lane", "figure": "energy_pj_per_bit", "min": None, "max": 0.7,
            "corners": ["tt", "ss"], "stretch": False, "unit": "pJ/bit"}
@@ -58,21 +58,21 @@ def test_log_figure_worst_of_printed_and_missing(tmp_path):
 def test_table_change_verdict_and_missing(tmp_path):
     base = {("zout_min", "ss"): 46.0}
     study = {("zout_min", "ss"): 43.0, ("zout_min", "tt"): 47.0}
-    write(str(tmp_path / "spec" / "blocks" / "tt" / "command.log"), "zout_min_ohm = 48\n")
+    write(str(tmp_path / "spec" / "lane" / "tt" / "command.log"), "zout_min_ohm = 48\n")
     lines, missing = report.table([ROW_MIN], ["tt", "ss", "ff"], base, str(tmp_path), None, study)
     tt, ss, ff = lines[2:]
     assert "| 48 [sign-off run's log] | 47 | -1 (-2.1 %) | meets (not judged at this corner) |" in tt
     assert "| 46 | 43 | -3 (-6.5 %) | MISSES |" in ss
     assert "no figure" in ff
     assert ("zout_min", "ff", "wload = 1") in missing and ("zout_min", "ff", "wload = 2") in missing
-    lines, missing = report.table([ROW_MIN], ["ss"], base, str(tmp_path), None, study, {"blocks": "not built"})
+    lines, missing = report.table([ROW_MIN], ["ss"], base, str(tmp_path), None, study, {"lane": "not built"})
     assert missing == [] and "not run: not built" in lines[2]
 
 
 def test_main_writes_page_and_fails_on_a_missing_figure(tmp_path, monkeypatch):
     lim = tmp_path / "limits.toml"
     write(str(lim), '[[corner]]\nname = "tt"\n[[corner]]\nname = "ss"\n'
-                    '[[spec]]\nname = "zout_min"\nfigure = "blocks.zout_min_ohm"\nmin = 44\n')
+                    '[[spec]]\nname = "zout_min"\nfigure = "lane.zout_min_ohm"\nmin = 44\n')
     monkeypatch.setattr(report, "LIMITS", str(lim))
     monkeypatch.setattr(report.read_limits, "__defaults__", (str(lim),))
     write(str(tmp_path / "b" / "spec" / "values.csv"),

@@ -236,7 +236,7 @@ def main(argv=None):
             f"- wload = 2: {a.study_name}: every bench that a row names, at every corner, with the wire loads "
             "doubled (0.3 fF a local net, 2 fF a clock net).",
             "- Every figure is from the schematic (transistor simulation), except the rows whose figure the "
-            "model computes (blocks.subeye_width_ui: the model's estimate, built from this run's transistor "
+            "model computes (lane.subeye_width_ui: the model's estimate, built from this run's transistor "
             "block simulations) and the logic's rows (RTL in Icarus, which no wire load enters).",
             "- 'not judged at this corner': the row binds at fewer corners; its figure there is shown for the "
             "trend. A figure in [brackets] says where it was read when the sign-off run's table does not hold it.",

@@ -25,7 +25,9 @@ sys.path.insert(0, ROOT)
 from wireloads import report   # noqa: E402
 
 CONFIG = "signoff/ipamdqslice.toml"
-NOT_BUILT = {"flow": "the flow (flow/) is not built yet"}
+# benches that the study does not run, each with its reason (the report lists them)
+NOT_RUN = {"flow": "the flow times the logic at the kit's Liberty corners with its own extracted wires; the "
+                   "schematic's wire loads (wload) do not enter it"}
 NO_CORNERS = {"logic"}          # command benches that no transistor corner bears on: run once
 
 
@@ -34,7 +36,7 @@ def plan(rows, corners):
     benches, rest = [], {}
     for r in rows:
         b = r["bench"]
-        if b in NOT_BUILT:
+        if b in NOT_RUN:
             continue
         if b not in benches:
             benches.append(b)
@@ -99,7 +101,7 @@ def main(argv=None):
     for r in runs:
         finish(r)
     args = ["--base", a.base, "--base-name", a.base_name, "--study", os.path.join(a.out, "wload2"),
-            "--study-name", a.study_name] + [f"--not-run={b}={why}" for b, why in NOT_BUILT.items()] + [f"--once={b}" for b in sorted(NO_CORNERS)]
+            "--study-name", a.study_name] + [f"--not-run={b}={why}" for b, why in NOT_RUN.items()] + [f"--once={b}" for b in sorted(NO_CORNERS)]
     if extra:
         args += ["--base-extra", extra]
     return report.main(args)

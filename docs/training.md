@@ -10,8 +10,8 @@ the same bench run (blocks/run.py). No code is picked by hand or from a run that
 | 2 | verif/train.py, step zq | | three-point ZQ loop against the ZQ resistor (rtl/zq_cal.sv) | drv_code (mu0 mu1 mu2 md0 md1), term_trim |
 | 3 | blocks/link.py measure_all_link (with blocks/dac.py, blocks/slicer.py, blocks/clock.py) | the step responses of the twelve transitions between the four levels and the serialiser slots' shifts, on the TX path (tx_clkbuf, tx_ser4to1, tx_driver at the step-2 codes) through pads, channel, rx_term (step-2 trim) and rx_ctle (blocks/tx_edges.py); rx_refdac's 128 codes (7 bits); the slicer's offset and effective sampling instant; the forwarded-clock path's delay at the 64 codes, its phase errors and the delay line's jitter from .noise | | |
 | 4 | verif/train.py, all steps | | ZQ again (the same codes), threshold adaptation of the twelve slicers of each DQ (rtl/thr_adapt.sv, one engine for the DQs), the delay sweep over 64 codes (rtl/dq_dly_sweep.sv) | dac (4 phases x 3), dly_code |
-| 5 | blocks/zq.py measure_driver (bench blocks; run right after step 2 and printed at once, so that Zout is judged even where the link at those codes can not be measured) | the driver at the step-2 codes: Zout at the four levels, levels into 50 ohm, far-end levels through the channel into rx_term, RLM; again at vdd -5 % / +5 % and 0 / 100 C with the codes frozen | | |
-| 6 | model/report.py | | | the model's sub-eye heights and widths at those codes (estimates) |
+| 5 | blocks/zq.py measure_driver (bench lane, and bench blocks for design work; run right after step 2 and printed at once, so that Zout is judged even where the link at those codes can not be measured) | the driver at the step-2 codes: Zout at the four levels, levels into 50 ohm, far-end levels through the channel into rx_term, RLM; again at vdd -5 % / +5 % and 0 / 100 C with the codes frozen | | |
+| 6 | model/report.py (bench lane: beside step 7's transient) | | | the model's sub-eye heights and widths at those codes (estimates) |
 | 7 (lane) | lane/run_lane.py run | the whole transistor lane with every code above, PRBS7 through pads and channel | | |
 
 ## The three-point ZQ loop as ported (A Design of Multi-Level Single-Ended Transmitters for Memory Interfaces, Section 3.3)
