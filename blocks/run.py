@@ -111,6 +111,7 @@ def judge_driver(header, netlist, sub, vdd, codes, trim):
     """Step 5: the driver at the ZQ codes on transistors, and again with the codes frozen over
     supply and temperature. Returns its figures."""
     from blocks import zq as bzq
+    t0 = time.time()
     say("5. the driver at the ZQ codes (transistors), before the link: the ZQ loop's codes are final here (step 4 "
         "must find the same), and Zout is judged even where the link at those codes can not be measured")
     drv = bzq.measure_driver(header, netlist, sub("driver"), vdd, codes, trim)
@@ -131,6 +132,7 @@ def judge_driver(header, netlist, sub, vdd, codes, trim):
         fig[f"zout_min_{name}_ohm"] = fr["zout_min_ohm"]
         fig[f"zout_max_{name}_ohm"] = fr["zout_max_ohm"]
         fig[f"rlm_{name}"] = fr["rlm"]
+    fig["driver_wall_s"] = time.time() - t0
     return fig
 
 
@@ -156,12 +158,14 @@ def trim_coverage(p):
 def judge_model(p, dac, delay):
     """Step 6: the model at the trained codes. Returns its figures."""
     from model import report as mreport
+    t0 = time.time()
     say("6. the model at the trained codes (estimates)")
     mfig = mreport.figures(p, dac, delay)
     fig = {"subeye_width_ui": mfig["subeye_width_ui"]}
     for k, v in mfig.items():
         if k != "subeye_width_ui" and isinstance(v, (int, float)):
             fig[f"model_{k}"] = v
+    fig["model_figures_wall_s"] = time.time() - t0
     return fig
 
 
