@@ -36,6 +36,11 @@ export SYNTH_MINIMUM_KEEP_SIZE = 0
 export DIE_AREA           = $(IPAM_DIE_AREA)
 export CORE_AREA          = $(IPAM_CORE_AREA)
 export MACRO_PLACEMENT_TCL = $(IPAM_MACRO_TCL)
+# the pins (flow/run.py, pins_tcl): each DQ's ports to its analog slice and its mission words on the die's edge beside
+# its macro, whose own ports to the slice face that edge (flow/dq_lane/pins.tcl; the upper row mirrored), the rest on
+# the left and right edges beside the band; spread by the pin placer over all four edges, the 48 decision bits and the
+# codes of a DQ crossed the die and the router's first pass left 5,517 violations
+export PRE_IO_PLACEMENT_TCL = $(IPAM_PINS_TCL)
 # the keep-out of standard cells around each macro (um), room for the top's wires to reach the macro's pins
 export MACRO_PLACE_HALO   = 3 3
 export PLACE_DENSITY      = 0.60

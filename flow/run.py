@@ -7,7 +7,9 @@
    its Liberty at the slow and the fast corner).
 2. The top: ipam_logic (flow/config.mk, synth/ipam_logic.sdc) with the block placed NDQ times as a macro (the
    flow's BLOCKS), through the same stages. Its die comes from the block's size and the top's synthesised area:
-   two rows of NDQ/2 macros, the top's cells in the band between them (macro_places below).
+   two rows of NDQ/2 macros, the top's cells in the band between them (macro_places below), the upper row mirrored
+   so that every DQ's ports to its analog slice face the die's edge; the top's own ports of each DQ on that edge
+   beside its macro, the rest on the left and right edges (pins_tcl).
 3. After each stage the flow's own figures for that stage (its metrics, over both corners with the 5 % derate):
    the clocks' worst setup slack after the floorplan's repair (flow/clocks_sta.tcl, with no wires, the resets
    left out until their tree is built), the worst setup slack after routing and at the end, the worst hold slack
@@ -248,9 +250,15 @@ def macro_places(w, h, top_area, ndq=NDQ):
     return die, core, places
 
 
+def orientation(d, ndq=NDQ):
+    """DQ d's macro orientation: the lower row as hardened (R0), the upper row mirrored about its x axis (MX), so that
+    every DQ's edge to its analog slice (the block's lower edge, flow/dq_lane/pins.tcl) faces the die's edge."""
+    return "R0" if d < ndq // 2 else "MX"
+
+
 def macro_tcl(places, path):
     """The macros' places for the flow's MACRO_PLACEMENT_TCL (DQ d's instance is g_dq[d].u_dq, its brackets escaped
-    in the database's name)."""
+    in the database's name), each in its orientation."""
     lines = ["# written by flow/run.py (macro_places): DQ d's dq_lane at its place",
              "set placed 0",
              "foreach inst [find_macros] {",
@@ -258,13 +266,75 @@ def macro_tcl(places, path):
              "    error \"macro [$inst getName]: no DQ index\"",
              "  }",
              "  set xy [lindex {" + " ".join(f"{{{x} {y}}}" for x, y in places) + "} $d]",
+             "  set orient [lindex {" + " ".join(orientation(d, len(places)) for d in range(len(places))) + "} $d]",
              "  if {$xy eq {}} { error \"no place for DQ $d\" }",
-             "  place_macro -macro_name [$inst getName] -location $xy -orientation R0",
+             "  place_macro -macro_name [$inst getName] -location $xy -orientation $orient",
              "  incr placed",
              "}",
              f"if {{$placed != {len(places)}}} {{ error \"placed $placed macros, not {len(places)}\" }}"]
     with open(path, "w") as fo:
         fo.write("\n".join(lines) + "\n")
+
+
+# the top's ports of DQ d (bus, width a DQ), on the die's edge beside its macro: its analog slice's (the serialiser's
+# and deserialiser's bits and clocks, the DAC and delay codes) and its mission words
+DQ_PORTS = (("tx_d", 16), ("rx_q", 24), ("tx_ck1g75", 1), ("rx_ck1g75", 1), ("dac_code", 84), ("dly_code", 6),
+            ("tx_word", 32), ("rx_word", 32), ("rx_word_valid", 1))
+# the top's other ports, on the die's left edge (the register bus, the status) and right edge (the ZQ block's and the
+# codes that every DQ's driver and termination share), both beside the band of the top's own cells
+LEFT_PORTS = ("clk", "rst", "addr", "wdata", "we", "rdata", "train_status")
+RIGHT_PORTS = ("zq_code", "zq_on", "zq_term_en", "zq_term_trim", "zq_rsel", "zq_clk", "zq_out", "drv_code",
+               "term_trim")
+
+
+def pins_tcl(places, w, path, ndq=NDQ):
+    """The top's pin constraints for the flow's PRE_IO_PLACEMENT_TCL: DQ d's ports (DQ_PORTS) on the die's lower
+    edge (the lower row) or upper edge (the upper row) within its macro's span, the rest on the left and right
+    edges; the pin placer then orders them within those spans."""
+    lines = ["# written by flow/run.py (pins_tcl): each DQ's ports on the die's edge beside its macro",
+             "set ::ipam_n 0",
+             "proc ipam_pins {bases {lo 0} {hi 1000000}} {",
+             "  # the top's ports of these names (bit lo .. hi-1 of a bus), from the database",
+             "  set out {}",
+             "  foreach bt [[ord::get_db_block] getBTerms] {",
+             "    set n [$bt getName]",
+             "    if {![regexp {^([^\\[]+)(?:\\[(\\d+)\\])?$} $n -> base bit]} { continue }",
+             "    if {$bit eq {}} { set bit 0 }",
+             "    if {[lsearch -exact $bases $base] >= 0 && $bit >= $lo && $bit < $hi} { lappend out $n }",
+             "  }",
+             "  return $out",
+             "}",
+             "proc ipam_constrain {region names want} {",
+             "  if {[llength $names] != $want} { error \"pins of $region: [llength $names], not $want\" }",
+             "  set_io_pin_constraint -region $region -pin_names $names",
+             "  incr ::ipam_n [llength $names]",
+             "}"]
+    for d, (x, _) in enumerate(places):
+        edge = "bottom" if orientation(d, ndq) == "R0" else "top"
+        names = " ".join(f"{{*}}[ipam_pins {n} {k * d} {k * (d + 1)}]" for n, k in DQ_PORTS)
+        lines.append(f"ipam_constrain {edge}:{x:.3f}-{x + w:.3f} [list {names}] {sum(k for _, k in DQ_PORTS)}")
+    for edge, ports in (("left", LEFT_PORTS), ("right", RIGHT_PORTS)):
+        lines.append(f"set names [ipam_pins {{{' '.join(ports)}}}]")
+        lines.append(f"ipam_constrain {edge}:* $names [llength $names]")
+    lines.append("set all 0")
+    lines.append("foreach bt [[ord::get_db_block] getBTerms] {")
+    lines.append("  if {[lsearch -exact {POWER GROUND} [$bt getSigType]] < 0} { incr all }")
+    lines.append("}")
+    lines.append("if {$::ipam_n != $all} { error \"pin constraints for $::ipam_n of $all ports\" }")
+    with open(path, "w") as fo:
+        fo.write("\n".join(lines) + "\n")
+
+
+def top_floorplan(work, w, h):
+    """The top's floorplan for its config (flow/config.mk): the die, the core, the macros' places and its pins'
+    constraints, from the block's size (w, h um) and the top's synthesised area."""
+    die, core, places = macro_places(w, h, top_area(work))
+    mtcl, ptcl = os.path.join(work, "macro_places.tcl"), os.path.join(work, "pins.tcl")
+    macro_tcl(places, mtcl)
+    pins_tcl(places, w, ptcl)
+    print(f"flow: block {w} x {h} um; die {die[2]} x {die[3]} um", flush=True)
+    return {"IPAM_DIE_AREA": " ".join(map(str, die)), "IPAM_CORE_AREA": " ".join(map(str, core)),
+            "IPAM_MACRO_TCL": mtcl, "IPAM_PINS_TCL": ptcl}
 
 
 def top_area(work):
@@ -445,12 +515,7 @@ def main(argv=None):
             w, h = block_views(work)
             tenv = flow_env(work)
             make("top", "synth", work, tenv, times)
-            die, core, places = macro_places(w, h, top_area(work))
-            mtcl = os.path.join(work, "macro_places.tcl")
-            macro_tcl(places, mtcl)
-            print(f"flow: block {w} x {h} um; die {die[2]} x {die[3]} um", flush=True)
-            tenv = flow_env(work, {"IPAM_DIE_AREA": " ".join(map(str, die)),
-                                   "IPAM_CORE_AREA": " ".join(map(str, core)), "IPAM_MACRO_TCL": mtcl})
+            tenv = flow_env(work, top_floorplan(work, w, h))
             stopped = run_level("top", work, tenv, times, figs)
             if stopped is not None:
                 stopped = "top " + stopped

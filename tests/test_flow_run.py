@@ -200,3 +200,33 @@ def test_parse_clocks_sta_known_and_garbled():
                 "ipam_sta clocks_setup_ps 1e30\n"):
         with pytest.raises(flow.FlowError):
             flow.parse_clocks_sta(bad)
+
+
+def test_orientation_turns_the_upper_row_to_the_die_edge():
+    assert [flow.orientation(d) for d in range(8)] == ["R0"] * 4 + ["MX"] * 4
+
+
+def test_macro_tcl_places_each_dq_in_its_orientation(tmp_path):
+    _, _, places = flow.macro_places(40.0, 30.0, 2000.0)
+    p = tmp_path / "m.tcl"
+    flow.macro_tcl(places, str(p))
+    text = p.read_text()
+    assert "{R0 R0 R0 R0 MX MX MX MX}" in text and "-orientation $orient" in text
+
+
+def test_pins_tcl_puts_each_dq_beside_its_macro(tmp_path):
+    _, _, places = flow.macro_places(40.0, 30.0, 2000.0)
+    p = tmp_path / "pins.tcl"
+    flow.pins_tcl(places, 40.0, str(p))
+    lines = [ln for ln in p.read_text().splitlines() if ln.startswith("ipam_constrain ")]
+    per_dq = sum(k for _, k in flow.DQ_PORTS)
+    assert per_dq == 197
+    for d, (x, _) in enumerate(places):
+        edge = "bottom" if d < 4 else "top"
+        ln = lines[d]
+        assert ln.startswith(f"ipam_constrain {edge}:{x:.3f}-{x + 40.0:.3f} ") and ln.endswith(f" {per_dq}")
+        for n, k in flow.DQ_PORTS:
+            assert f"[ipam_pins {n} {k * d} {k * (d + 1)}]" in ln
+    assert lines[8].startswith("ipam_constrain left:*") and lines[9].startswith("ipam_constrain right:*")
+    # every port but the supplies is constrained, or the script stops
+    assert "pin constraints for $::ipam_n of $all ports" in p.read_text()

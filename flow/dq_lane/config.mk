@@ -36,6 +36,9 @@ export SYNTH_MINIMUM_KEEP_SIZE = 0
 # block's abstract obstructs M6 and M7 and the top's grid cannot reach the block's M5 pins: PDN-0006)
 export PDN_TCL            = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
 export MAX_ROUTING_LAYER  = M5
+# the pins: the ports to the DQ's analog slice on the lower edge, the rest on the upper (flow/dq_lane/pins.tcl), so
+# that the top's die edge beside the macro and its band each see one edge of the block
+export PRE_IO_PLACEMENT_TCL = $(IPAM_ROOT)/flow/dq_lane/pins.tcl
 export CORE_UTILIZATION   = 45
 export PLACE_DENSITY      = 0.60
 
