@@ -39,8 +39,16 @@ export MAX_ROUTING_LAYER  = M5
 # the pins: the ports to the DQ's analog slice on the lower edge, the rest on the upper (flow/dq_lane/pins.tcl), so
 # that the top's die edge beside the macro and its band each see one edge of the block
 export PRE_IO_PLACEMENT_TCL = $(IPAM_ROOT)/flow/dq_lane/pins.tcl
-export CORE_UTILIZATION   = 45
+# 40 % of the core (45 before): the block's router then needed two full passes and a few short ones on 2 cores
+# (7.8 minutes at 30, 35 and 40 %; its first pass leaves 1,470 to 1,590 violations at any of them, on M2 at the
+# cells' pins, so a sparser block buys little more)
+export CORE_UTILIZATION   = 40
 export PLACE_DENSITY      = 0.60
+# a site of padding on each side of every cell: the router's pin access, run twice (global and detailed routing),
+# then finds a few patterns of neighbours instead of every abutment (48 s -> 7 s each time on 2 cores); the first
+# pass's violations stay as they are (1,520 against 1,473 without)
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # run time: the last-gasp repair (a final pass of every remaining setup repair move over the whole block) is left
 # out; a block that needs it misses its slack, which the bench prints and the rows judge
