@@ -44,6 +44,14 @@ export PRE_IO_PLACEMENT_TCL = $(IPAM_PINS_TCL)
 # the keep-out of standard cells around each macro (um), room for the top's wires to reach the macro's pins
 export MACRO_PLACE_HALO   = 3 3
 export PLACE_DENSITY      = 0.60
+# a site of padding on each side of every cell, as in the block: the router's pin access finds a few patterns of
+# neighbours instead of every abutment (the band holds the top's cells at about a tenth of its area, so it costs no
+# room)
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# the ports unbuffered: each DQ's ports lie beside its macro's pins (pins_tcl), so a port's buffer only adds a cell
+# (1,716 of them) to the placement and the router
+export DONT_BUFFER_PORTS  = 1
 
 # run time: no last-gasp repair (as in the block)
 export SKIP_LAST_GASP     = 1
