@@ -128,7 +128,7 @@ module ipam_logic #(
   logic [3:0] st, fail_step, fail_code;
   logic       dly_pre;
   logic [NDQ-1:0] thr_done, thr_sat, thr_clip, dly_done, dly_nowin, al_done, locked, rvalid, thr_wdq;
-  logic [48*NDQ-1:0] raw_all;
+  logic [16*NDQ-1:0] raw_all;          // each DQ's decisions at the served threshold (dq_lane's raw_t)
   logic [28*NDQ-1:0] codes_t;          // each DQ's codes at the served threshold (dq_lane's dac_t)
   logic [1:0]  thr_sel;                // the threshold thr_adapt serves, to every DQ
   logic [32*NDQ-1:0] exp_all;
@@ -156,14 +156,14 @@ module ipam_logic #(
 
   // one dq_lane a DQ (the flow hardens it once and places it NDQ times)
   for (genvar d = 0; d < NDQ; d++) begin : g_dq
-    logic [47:0] raw;
+    logic [15:0] raw;
     logic        raw_valid;
-    assign raw_all[48*d +: 48] = raw;
+    assign raw_all[16*d +: 16] = raw;
     assign rvalid[d] = raw_valid;
     dq_lane u_dq (
       .clk(clk), .rst_w(rst_w), .rst_a(rst), .tx_ck1g75(tx_ck1g75[d]), .rx_ck1g75(rx_ck1g75[d]),
       .tx_d(tx_d[16*d +: 16]), .rx_q(rx_q[24*d +: 24]), .tx_src(tx_src), .inject(p_inject),
-      .tx_word_in(tx_word[32*d +: 32]), .thr_sel(thr_sel), .raw(raw), .raw_valid(raw_valid), .clr(p_clr),
+      .tx_word_in(tx_word[32*d +: 32]), .thr_sel(thr_sel), .raw_t(raw), .raw_valid(raw_valid), .clr(p_clr),
       .thr_start(thr_start),
       .dly_start(dly_start), .align_start(align_start), .lock_words(r_lock_words),
       .dly_settle(r_dly_settle), .dly_count(r_dly_count), .dly_min_win(dly_pre ? 6'd1 : r_min_win),

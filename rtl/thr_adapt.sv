@@ -4,9 +4,9 @@
 // (dq_core, locked) supplies the level that was sent for each received symbol.
 // The codes live in each DQ's DAC registers (dq_core), which drive its DACs; this engine reads them and writes
 // the served ones. Adaptation starts from what they hold and leaves its result in them.
-// Each DQ gives the engine the codes of only the served threshold (sel_t, the engine's t): its four codes at that
-// threshold (codes: phase p's at [7p+6:7p]), chosen inside the DQ (rtl/dq_lane.sv), so that a third of the code
-// wires cross the die.
+// Each DQ gives the engine only the served threshold (sel_t, the engine's t): its decisions at that threshold
+// (raw: symbol m's at [m]) and its four codes at that threshold (codes: phase p's at [7p+6:7p]), chosen inside the
+// DQ (rtl/dq_lane.sv), so that a third of the decision and code wires cross the die.
 // The engine has four lanes, lane q for phase q (each lane sees only its phase's four symbols of a word); it
 // serves one DQ at a time (d = 0 .. NDQ-1) and, within it, threshold t = 0, 1, 2 in turn on all four phases at
 // once. Threshold t sits between levels t and t+1: for slicer (q, t) lane q first tracks the median of level t
@@ -39,10 +39,10 @@ module thr_adapt #(
   input  logic              start,        // pulse: begin (from the codes in the registers)
   input  logic [NDQ-1:0]    locked,       // each DQ's PRBS reference is locked
   input  logic [NDQ-1:0]    valid,        // each DQ's received word this cycle
-  input  logic [48*NDQ-1:0] raw,          // each DQ's decisions (symbol m: raw[3m+2:3m])
+  input  logic [16*NDQ-1:0] raw,          // each DQ's decisions at threshold sel_t (symbol m: raw[m])
   input  logic [32*NDQ-1:0] exp_bits,     // the bits that were sent for each DQ's word (its reference)
   input  logic [28*NDQ-1:0] codes,        // every DQ's DAC codes at threshold sel_t (slicer (p, sel_t) at [7p+6:7p])
-  output logic [1:0]        sel_t,        // the threshold served (t), whose codes each DQ gives
+  output logic [1:0]        sel_t,        // the threshold served (t), whose decisions and codes each DQ gives
   input  logic [6:0]        k,            // integrator threshold (votes a step), 1..127
   input  logic [11:0]       track_words,  // words a tracking phase (>= 128)
   output logic              busy,         // the engine owns the DAC registers (its last write lands a cycle after)
@@ -65,11 +65,11 @@ module thr_adapt #(
   assign busy = (state != S_IDLE);
 
   // the served DQ's word, reference and codes
-  logic [47:0] raw_d;
+  logic [15:0] raw_d;
   logic [31:0] exp_d;
   logic [27:0] codes_m, codes_q;
   logic        valid_d, locked_d;
-  assign raw_d    = raw[48*d +: 48];
+  assign raw_d    = raw[16*d +: 16];
   assign sel_t    = t;
   assign exp_d    = exp_bits[32*d +: 32];
   assign valid_d  = valid[d];
@@ -117,11 +117,9 @@ module thr_adapt #(
     // ---- stage 1: the served slicer's decisions and the levels sent, and the votes ----
     logic [3:0] dec, sel, v_up, v_dn;
     for (genvar j = 0; j < 4; j++) begin : g_sym
-      logic [2:0] d3;
       logic [1:0] lv;
-      assign d3     = raw_d[3*(4*j + q) +: 3];
       assign lv     = {exp_d[2*(4*j + q)], exp_d[2*(4*j + q) + 1]};   // level = 2 msb + lsb
-      assign dec[j] = d3[t];
+      assign dec[j] = raw_d[4*j + q];                                 // the decision at threshold t
       assign sel[j] = (lv == target);
     end
     logic [2:0] n_up, n_dn, n_all;
