@@ -54,9 +54,11 @@ module dq_lane (
 );
   logic [31:0] txw;
   logic [47:0] raw;
-  always_comb begin
-    for (int m = 0; m < 16; m++) raw_t[m] = raw[3*m + 32'(thr_sel)];
-    for (int p = 0; p < 4; p++) dac_t[7*p +: 7] = dac_code[7*(3*p + 32'(thr_sel)) +: 7];
+  for (genvar m = 0; m < 16; m++) begin : g_sym
+    assign raw_t[m] = raw[3*m + 32'(thr_sel)];
+  end
+  for (genvar p = 0; p < 4; p++) begin : g_ph
+    assign dac_t[7*p +: 7] = dac_code[7*(3*p + 32'(thr_sel)) +: 7];
   end
   dq_core u_core (
     .clk(clk), .rst(rst_w), .tx_src(tx_src), .inject(inject), .tx_word_in(tx_word_in), .tx_word(txw),
