@@ -5,9 +5,6 @@
 // Clocks: clk (875 MHz word clock), tx_ck1g75 and rx_ck1g75 (1.75 GHz, this DQ's), asynchronous to each other.
 // Resets: rst_w is the word domain's synchronised reset; rst_a the asynchronous one, which each 1.75 GHz stage
 // releases through its own synchroniser.
-// To thr_adapt only the threshold that it serves (thr_sel): that threshold's decisions of the word (raw_t, 16 of
-// raw's 48 bits) and its four codes (dac_t, 28 of dac_code's 84), chosen here, so that a third of the decision and
-// code wires cross the top's die (docs/failures/flow-paths-across-the-die.md).
 
 module dq_lane (
   input  logic        clk,
@@ -20,8 +17,7 @@ module dq_lane (
   input  logic [1:0]  tx_src,
   input  logic        inject,
   input  logic [31:0] tx_word_in,
-  input  logic [1:0]  thr_sel,       // the threshold that thr_adapt serves (0 low, 1 mid, 2 high)
-  output logic [15:0] raw_t,         // symbol m's decision at threshold thr_sel: raw[3m + thr_sel]
+  output logic [47:0] raw,
   output logic        raw_valid,
   input  logic        clr,
   input  logic        thr_start, dly_start, align_start,
@@ -42,7 +38,6 @@ module dq_lane (
   output logic        locked,
   output logic [31:0] exp_bits,
   output logic [83:0] dac_code,
-  output logic [27:0] dac_t,         // phase p's code at threshold thr_sel at [7p+6:7p]: slicer 3p + thr_sel
   output logic [5:0]  dly_code,
   output logic        dly_done, dly_nowin, align_done,
   output logic [31:0] rx_word,
@@ -53,13 +48,6 @@ module dq_lane (
   output logic [7:0]  pt_err
 );
   logic [31:0] txw;
-  logic [47:0] raw;
-  for (genvar m = 0; m < 16; m++) begin : g_sym
-    assign raw_t[m] = raw[3*m + 32'(thr_sel)];
-  end
-  for (genvar p = 0; p < 4; p++) begin : g_ph
-    assign dac_t[7*p +: 7] = dac_code[7*(3*p + 32'(thr_sel)) +: 7];
-  end
   dq_core u_core (
     .clk(clk), .rst(rst_w), .tx_src(tx_src), .inject(inject), .tx_word_in(tx_word_in), .tx_word(txw),
     .raw(raw), .raw_valid(raw_valid), .clr(clr), .thr_start(thr_start), .dly_start(dly_start),

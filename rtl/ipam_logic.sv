@@ -128,9 +128,7 @@ module ipam_logic #(
   logic [3:0] st, fail_step, fail_code;
   logic       dly_pre;
   logic [NDQ-1:0] thr_done, thr_sat, thr_clip, dly_done, dly_nowin, al_done, locked, rvalid, thr_wdq;
-  logic [16*NDQ-1:0] raw_all;          // each DQ's decisions at the served threshold (dq_lane's raw_t)
-  logic [28*NDQ-1:0] codes_t;          // each DQ's codes at the served threshold (dq_lane's dac_t)
-  logic [1:0]  thr_sel;                // the threshold thr_adapt serves, to every DQ
+  logic [48*NDQ-1:0] raw_all;
   logic [32*NDQ-1:0] exp_all;
   logic        thr_busy, thr_all_done;
   logic [1:0]  thr_t;
@@ -149,28 +147,27 @@ module ipam_logic #(
     endcase
 
   thr_adapt #(.NDQ(NDQ)) u_thr (.clk(clk), .rst(rst_w), .start(thr_start), .locked(locked), .valid(rvalid),
-                               .raw(raw_all), .exp_bits(exp_all), .codes(codes_t), .sel_t(thr_sel), .k(r_thr_k),
+                               .raw(raw_all), .exp_bits(exp_all), .codes(dac_code), .k(r_thr_k),
                                .track_words(r_track), .busy(thr_busy), .wr_dq(thr_wdq), .wr_t(thr_t), .wr_p(thr_p),
                                .wr_code(thr_code), .all_done(thr_all_done), .done(thr_done), .sat(thr_sat),
                                .clip(thr_clip));
 
   // one dq_lane a DQ (the flow hardens it once and places it NDQ times)
   for (genvar d = 0; d < NDQ; d++) begin : g_dq
-    logic [15:0] raw;
+    logic [47:0] raw;
     logic        raw_valid;
-    assign raw_all[16*d +: 16] = raw;
+    assign raw_all[48*d +: 48] = raw;
     assign rvalid[d] = raw_valid;
     dq_lane u_dq (
       .clk(clk), .rst_w(rst_w), .rst_a(rst), .tx_ck1g75(tx_ck1g75[d]), .rx_ck1g75(rx_ck1g75[d]),
       .tx_d(tx_d[16*d +: 16]), .rx_q(rx_q[24*d +: 24]), .tx_src(tx_src), .inject(p_inject),
-      .tx_word_in(tx_word[32*d +: 32]), .thr_sel(thr_sel), .raw_t(raw), .raw_valid(raw_valid), .clr(p_clr),
-      .thr_start(thr_start),
+      .tx_word_in(tx_word[32*d +: 32]), .raw(raw), .raw_valid(raw_valid), .clr(p_clr), .thr_start(thr_start),
       .dly_start(dly_start), .align_start(align_start), .lock_words(r_lock_words),
       .dly_settle(r_dly_settle), .dly_count(r_dly_count), .dly_min_win(dly_pre ? 6'd1 : r_min_win),
       .align_words(r_align_words), .reg_we(we && addr[7:4] == 4'(d + 4)), .reg_addr(addr[3:0]),
       .reg_wdata(wdata), .reg_rdata(dq_rdata[d]), .thr_busy(thr_busy), .thr_we(thr_wdq[d]), .thr_t(thr_t),
       .thr_p(thr_p), .thr_code(thr_code), .thr_done(thr_done[d]), .thr_sat(thr_sat[d]), .thr_clip(thr_clip[d]),
-      .locked(locked[d]), .exp_bits(exp_all[32*d +: 32]), .dac_code(dac_code[84*d +: 84]), .dac_t(codes_t[28*d +: 28]),
+      .locked(locked[d]), .exp_bits(exp_all[32*d +: 32]), .dac_code(dac_code[84*d +: 84]),
       .dly_code(dly_code[6*d +: 6]), .dly_done(dly_done[d]), .dly_nowin(dly_nowin[d]), .align_done(al_done[d]),
       .rx_word(rx_word[32*d +: 32]), .rx_word_valid(rx_word_valid[d]), .urun(urun[d]), .orun(orun[d]),
       .pt_strobe(pt_strobe[d]), .pt_code(pt_code[d]), .pt_err(pt_err[d]));

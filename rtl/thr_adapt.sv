@@ -1,12 +1,9 @@
 // Threshold adaptation of the slicers of every DQ: one engine, shared by the DQs. DQ d's twelve slicers are
 // (phase p = 0..3, threshold t = 0 low, 1 mid, 2 high); symbol m of a received word was taken by phase m % 4
-// (rx_demux1to2 order), and slicer (p, t)'s decision on it is the DQ's raw[3m + t]. Each DQ's PRBS reference
-// (dq_core, locked) supplies the level that was sent for each received symbol.
+// (rx_demux1to2 order), and slicer (p, t)'s decision on it is raw[3m + t]. Each DQ's PRBS reference (dq_core,
+// locked) supplies the level that was sent for each received symbol.
 // The codes live in each DQ's DAC registers (dq_core), which drive its DACs; this engine reads them and writes
 // the served ones. Adaptation starts from what they hold and leaves its result in them.
-// Each DQ gives the engine only the served threshold (sel_t, the engine's t): its decisions at that threshold
-// (raw: symbol m's at [m]) and its four codes at that threshold (codes: phase p's at [7p+6:7p]), chosen inside the
-// DQ (rtl/dq_lane.sv), so that a third of the decision and code wires cross the die.
 // The engine has four lanes, lane q for phase q (each lane sees only its phase's four symbols of a word); it
 // serves one DQ at a time (d = 0 .. NDQ-1) and, within it, threshold t = 0, 1, 2 in turn on all four phases at
 // once. Threshold t sits between levels t and t+1: for slicer (q, t) lane q first tracks the median of level t
@@ -39,10 +36,9 @@ module thr_adapt #(
   input  logic              start,        // pulse: begin (from the codes in the registers)
   input  logic [NDQ-1:0]    locked,       // each DQ's PRBS reference is locked
   input  logic [NDQ-1:0]    valid,        // each DQ's received word this cycle
-  input  logic [16*NDQ-1:0] raw,          // each DQ's decisions at threshold sel_t (symbol m: raw[m])
+  input  logic [48*NDQ-1:0] raw,          // each DQ's decisions (symbol m: raw[3m+2:3m])
   input  logic [32*NDQ-1:0] exp_bits,     // the bits that were sent for each DQ's word (its reference)
-  input  logic [28*NDQ-1:0] codes,        // every DQ's DAC codes at threshold sel_t (slicer (p, sel_t) at [7p+6:7p])
-  output logic [1:0]        sel_t,        // the threshold served (t), whose decisions and codes each DQ gives
+  input  logic [84*NDQ-1:0] codes,        // every DQ's DAC codes (slicer i = 3p + t at [7i+6:7i])
   input  logic [6:0]        k,            // integrator threshold (votes a step), 1..127
   input  logic [11:0]       track_words,  // words a tracking phase (>= 128)
   output logic              busy,         // the engine owns the DAC registers (its last write lands a cycle after)
@@ -65,12 +61,11 @@ module thr_adapt #(
   assign busy = (state != S_IDLE);
 
   // the served DQ's word, reference and codes
-  logic [15:0] raw_d;
+  logic [47:0] raw_d;
   logic [31:0] exp_d;
-  logic [27:0] codes_m, codes_q;
+  logic [83:0] codes_m, codes_q;
   logic        valid_d, locked_d;
-  assign raw_d    = raw[16*d +: 16];
-  assign sel_t    = t;
+  assign raw_d    = raw[48*d +: 48];
   assign exp_d    = exp_bits[32*d +: 32];
   assign valid_d  = valid[d];
   assign locked_d = locked[d];
@@ -93,17 +88,16 @@ module thr_adapt #(
   // the engine moves on (the vote in flight belongs to what it served before)
   assign serve_change = (state == S_BLIND && locked_d) || last_word || (state == S_FIN);
 
-  // the served DQ's codes at the served threshold, registered here (codes_q): what its DAC registers hold after
-  // each edge, that is their value through the NDQ:1 choice with the engine's own write of the cycle merged in
-  // (the DQ's register takes it at the same edge). The lanes read codes_q instead of the registers across the die
-  // (the choice of the DQ, then a lane's adder and sums in one cycle missed the slow corner after global routing in
-  // the stock flow: docs/failures/flow-paths-across-the-die.md). codes_q lags the choice by a cycle when d or t
-  // changes (at the start, at the lock, after each threshold's mean and on to the next DQ): no lane reads a code in
-  // that cycle (no vote is valid in it, and no tracking phase sums in its first word).
+  // the served DQ's codes, registered here (codes_q): what its DAC registers hold after each edge, that is their
+  // value through the NDQ:1 choice with the engine's own write of the cycle merged in (the DQ's register takes it
+  // at the same edge). The lanes read codes_q instead of the registers across the die (the choice of the DQ, then
+  // a lane's adder and sums in one cycle missed the slow corner after global routing in the stock flow:
+  // docs/failures/flow-paths-across-the-die.md). codes_q lags the choice by a cycle when d changes (at the start
+  // and on to the next DQ): no lane reads a code in that cycle (no vote is valid in it).
   always_comb begin
-    codes_m = codes[28*d +: 28];
+    codes_m = codes[84*d +: 84];
     for (int q = 0; q < 4; q++)
-      if (wr_p[q] && wr_dq[d] && wr_t == t) codes_m[7*q +: 7] = wr_code[7*q +: 7];
+      if (wr_p[q] && wr_dq[d]) codes_m[7*(3*q + 32'(wr_t)) +: 7] = wr_code[7*q +: 7];
   end
   always_ff @(posedge clk or posedge rst)
     if (rst) codes_q <= '0;
@@ -117,9 +111,11 @@ module thr_adapt #(
     // ---- stage 1: the served slicer's decisions and the levels sent, and the votes ----
     logic [3:0] dec, sel, v_up, v_dn;
     for (genvar j = 0; j < 4; j++) begin : g_sym
+      logic [2:0] d3;
       logic [1:0] lv;
+      assign d3     = raw_d[3*(4*j + q) +: 3];
       assign lv     = {exp_d[2*(4*j + q)], exp_d[2*(4*j + q) + 1]};   // level = 2 msb + lsb
-      assign dec[j] = raw_d[4*j + q];                                 // the decision at threshold t
+      assign dec[j] = d3[t];
       assign sel[j] = (lv == target);
     end
     logic [2:0] n_up, n_dn, n_all;
@@ -148,7 +144,7 @@ module thr_adapt #(
     logic [13:0] mean;               // (sum_lo + sum_hi + 64) / 128 at [13:7]
     // the served code: the DQ's register (its copy codes_q), or the write to it that is under way (the writes are
     // registered)
-    assign c_reg = codes_q[7*q +: 7];
+    assign c_reg = codes_q[7*(3*q + t) +: 7];
     assign c_cur = (wr_p[q] && wr_d == d && wr_t == t) ? wr_code[7*q +: 7] : c_reg;
     assign acc_n = 9'(acc) + 9'(vote);
     assign l_up[q] = vote_ok && (acc_n >= $signed({2'b0, k}));
