@@ -41,11 +41,11 @@ foreach p [all_outputs] {
 }
 set_input_delay  [expr {0.3 * $word_ps}] -clock clk $word_in
 set_output_delay [expr {0.3 * $word_ps}] -clock clk $word_out
-# the ports to thr_adapt (the served threshold's decisions and codes, the word's valid, the reference and its lock)
-# leave half of the word period outside: thr_adapt's first stage (the NDQ:1 choice of the DQ and the votes) and the
-# wire across the band take more than 30 % (the top's setup slack after global routing -8.2 ps, the decisions
-# 552 ps after the macro's clock pin)
-set_output_delay [expr {0.5 * $word_ps}] -clock clk [get_ports {raw_t* raw_valid exp_bits* locked dac_t*}]
+# the ports to thr_adapt (the word's decisions and valid, the reference and its lock) leave half of the word period
+# outside: thr_adapt's first stage (the NDQ:1 choice of the DQ and the votes) and the wire across the band take more
+# than 30 % (the top's setup slack after global routing -8.2 ps, the decisions 552 ps after the macro's clock pin;
+# +33.4 ps with this budget)
+set_output_delay [expr {0.5 * $word_ps}] -clock clk [get_ports {raw* exp_bits* locked}]
 set_input_delay  [expr {0.25 * $half_ps}] -clock rx_ck1g75 [get_ports rx_q*]
 set_output_delay [expr {0.25 * $half_ps}] -clock tx_ck1g75 -clock_fall [get_ports tx_d*]
 set_false_path -from [get_ports rst_a]
