@@ -39,9 +39,9 @@ export MAX_ROUTING_LAYER  = M5
 # the pins: the ports to the DQ's analog slice on the lower edge, the rest on the upper (flow/dq_lane/pins.tcl), so
 # that the top's die edge beside the macro and its band each see one edge of the block
 export PRE_IO_PLACEMENT_TCL = $(IPAM_ROOT)/flow/dq_lane/pins.tcl
-# 40 % of the core (45 before): the block's router then needed two full passes and a few short ones on 2 cores
-# (7.8 minutes at 30, 35 and 40 %; its first pass leaves 1,470 to 1,590 violations at any of them, on M2 at the
-# cells' pins, so a sparser block buys little more)
+# 40 % of the core (45 before): the block's router makes two full passes and a few short ones on 2 cores (8 to 9
+# minutes at 30 and 40 %); its first pass leaves 1,470 to 1,680 violations at 30, 35 or 40 %, on M2 at the cells'
+# pins, so a sparser block buys little more
 export CORE_UTILIZATION   = 40
 export PLACE_DENSITY      = 0.60
 # a site of padding on each side of every cell: the router's pin access, run twice (global and detailed routing),
