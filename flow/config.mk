@@ -36,9 +36,22 @@ export SYNTH_MINIMUM_KEEP_SIZE = 0
 export DIE_AREA           = $(IPAM_DIE_AREA)
 export CORE_AREA          = $(IPAM_CORE_AREA)
 export MACRO_PLACEMENT_TCL = $(IPAM_MACRO_TCL)
+# the pins (flow/run.py, pins_tcl): each DQ's ports to its analog slice and its mission words on the die's edge beside
+# its macro, whose own ports to the slice face that edge (flow/dq_lane/pins.tcl; the upper row mirrored), the rest on
+# the left and right edges beside the band; spread by the pin placer over all four edges, the 48 decision bits and the
+# codes of a DQ crossed the die and the router's first pass left 5,517 violations
+export PRE_IO_PLACEMENT_TCL = $(IPAM_PINS_TCL)
 # the keep-out of standard cells around each macro (um), room for the top's wires to reach the macro's pins
 export MACRO_PLACE_HALO   = 3 3
 export PLACE_DENSITY      = 0.60
+# a site of padding on each side of every cell, as in the block: the router's pin access finds a few patterns of
+# neighbours instead of every abutment (the band holds the top's cells at about a tenth of its area, so it costs no
+# room)
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# the ports unbuffered: each DQ's ports lie beside its macro's pins (pins_tcl), so a port's buffer only adds a cell
+# (1,716 of them) to the placement and the router
+export DONT_BUFFER_PORTS  = 1
 
 # run time: no last-gasp repair (as in the block)
 export SKIP_LAST_GASP     = 1
