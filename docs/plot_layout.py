@@ -152,21 +152,24 @@ def main(argv=None):
             view.insert_layer(view.end_layers(), node)
         view.max_hier()
         full = kdb.DBox(box.left, box.bottom, x0 + mag * win.width(), box.top)
-        note = klay.Annotation()
-        y = box.bottom - 0.05 * box.height()
-        note.p1, note.p2 = kdb.DPoint(full.left, y), kdb.DPoint(full.right, y)
-        note.fmt = (f"the routed logic ({want}, {box.width():.0f} x {box.height():.0f} um; right: {win.width():.0f} x "
-                    f"{win.height():.0f} um, {what}; M2 blue, M3 green, M4 orange, M5 red, M6 purple, M7 teal, "
-                    f"pins dotted black): {a.run}")
-        note.style = klay.Annotation.StyleLine
-        note.outline = klay.Annotation.OutlineDiag
-        view.insert_annotation(note)
+        texts = [f"the routed logic ({want}, {box.width():.0f} x {box.height():.0f} um); right: {win.width():.0f} x "
+                 f"{win.height():.0f} um magnified, {what}",
+                 "M2 blue, M3 green, M4 orange, M5 red, M6 purple, M7 teal, pins dotted black",
+                 f"run: {a.run}"]
+        for k, text in enumerate(texts):
+            note = klay.Annotation()
+            y = box.bottom - (0.05 + 0.045 * k) * box.height()
+            note.p1, note.p2 = kdb.DPoint(full.left, y), kdb.DPoint(full.right, y)
+            note.fmt = text
+            note.style = klay.Annotation.StyleLine
+            note.outline = klay.Annotation.OutlineDiag
+            view.insert_annotation(note)
         view.set_config("background-color", "#ffffff")
         view.set_config("grid-visible", "false")
         view.set_config("text-visible", "false")
-        view.zoom_box(kdb.DBox(full.left - gap / 2, y - 0.06 * box.height(), full.right + gap / 2,
+        view.zoom_box(kdb.DBox(full.left - gap / 2, y - 0.04 * box.height(), full.right + gap / 2,
                                full.top + gap / 2))
-        h = max(1, int(round(a.px * (full.height() + 0.11 * box.height() + gap / 2) / (full.width() + gap))))
+        h = max(1, int(round(a.px * (full.height() + 0.18 * box.height() + gap / 2) / (full.width() + gap))))
         view.save_image(a.out, a.px, h)
         os.remove(tmp)
     except (PlotError, RuntimeError, OSError) as exc:

@@ -42,41 +42,44 @@ by a search over the symbol sequence and a statistical eye by a four-state recur
 1e-12 are estimates that assume 0.6 ps rms random jitter on each of two paths, the delay line's jitter from .noise
 and 1 mV rms input noise) or the **logic** (rtl/ in Icarus). Every code was found by the logic trained on the
 model of that corner (docs/training.md); none is picked by hand. Unless a row says otherwise the run is the
-sign-off run of `.ci/run` on a clean clone of 2026-12-21 of commit 2097815 on this machine's 8 cores (CI's run on 8
-cores below; its run under `taskset -c 0,1` and CI's run of 0c21c77 on 8 cores gave the same spec table and values
-to the byte), with the lean logic (one threshold-adaptation engine for the DQs, docs/failures/logic-cells-and-timing.md)
-and rx_term's fifth trim leg (docs/failures/zq-fail-safe.md). Where a figure moved by more than 5 % against CI's run
-of 94bb7d9 (the README before this one), the old one follows an arrow (`<-`); the codes and the transistor figures of
-the driver are the same at every corner (the trim too: the fifth leg is off at the codes the loop finds), the DAC codes
-moved by a code here and there with the new engine, and the delay code at ff from 36 to 35.
+sign-off run of `.ci/run` on a clean clone of 2026-12-22 of commit 05e2c5b on this machine's 8 cores (CI's run on 8
+cores below), in which bench lane prints, once a corner, the driver's figures at the ZQ codes, the model's and the
+transistor lane's. Where a figure moved by more than 5 % against CI's run of 2097815 (the README's table before this
+one), the old one follows an arrow (`<-`). Against that run the logic changed (e07786b: the 8:16 stage's write
+registered, the register read in two registered stages, a DQ's reference bits and thr_adapt's codes from flops), and
+the training at ss and ff found codes one step apart: the second register stage makes the bench's register read a
+word clock longer, which moves the start of the training's steps on the model by 7 words, and with it the PRBS
+symbols and the noise that each step counts; the same logic with the old read gives the old codes, and a cycle
+inside the logic moves no code (docs/failures/training-codes-moved-bench-start.md). The driver's codes and figures
+are the same at every corner.
 
-Codes that the logic found (bench `blocks` of that run; the lane's training at the same corner finds the same):
+Codes that the logic found (bench `lane` of that run, the same run whose driver and transistor lane the rows judge):
 
 | corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high (7 bits) | delay code |
 |---|---|---|---|---|
 | tt_0p70V_25C | 18 19 18 20 23 | 9 | 35 / 61 / 87 at every phase | 18 |
-| ss_0p665V_100C | 26 24 26 27 24 | 13 | 35 / 61 / 88 (phases 1, 2 mid 62) | 36 |
-| ff_0p735V_0C | 13 13 15 16 16 | 3 | 38 / 62 / 87 (phase 1 high 86; phases 2, 3 low 39; phase 2 mid 63) | 35 |
+| ss_0p665V_100C | 26 24 26 27 24 | 13 | 35 / 62 / 88 (phase 2 mid 61; phase 3 mid 61, high 87) | 35 |
+| ff_0p735V_0C | 13 13 15 16 16 | 3 | 39 / 63 / 87 (phase 1 low 38; phases 2, 3 high 86; phase 3 low 40) | 35 |
 
 | figure | value | limit | source | corner | run |
 |---|---|---|---|---|---|
-| Zout min / max after ZQ calibration | 46.2 / 50.7 ohm (tt 47.2 / 50.5, ff 49.1 / 52.6) | 44 to 56 (stretch at tt, ff) | transistors | ss_0p665V_100C | CI, blocks |
-| the ZQ resistor that the termination's trim covers: the trim that the logic's loop finds on the corner's ZQ model for 45 / 55 ohm, and the codes left beyond them (of 0..31) | 18 / 11, 13 above and 11 below (tt 12 / 6, 19 and 6; ff 7 / 3, 24 and 3); rx_term 82.5 to 32.4 ohm over the trim at VDDQ/3 (tt 69.5 to 27.3, ff 58.5 to 22.9) | 45 to 55 ohm with a code to spare | model of the ZQ path from transistors, the logic's loop (model/zq.py logic_loop) | ss_0p665V_100C | CI, blocks |
-| Zout min-max with the ss codes frozen: vdd -5 % / +5 % / 0 C | 46.6-52.8 / 45.7-49.7 / 43.4-49.2 ohm (at ff frozen at 100 C: 52.6-56.04) | (printed, no row) | transistors | ss codes | CI, blocks |
+| Zout min / max after ZQ calibration | 46.2 / 50.7 ohm (tt 47.2 / 50.5, ff 49.1 / 52.6) | 44 to 56 (stretch at tt, ff) | transistors | ss_0p665V_100C | CI, lane |
+| the ZQ resistor that the termination's trim covers: the trim that the logic's loop finds on the corner's ZQ model for 45 / 55 ohm, and the codes left beyond them (of 0..31) | 18 / 11, 13 above and 11 below (tt 12 / 6, 19 and 6; ff 7 / 3, 24 and 3); rx_term 82.5 to 32.4 ohm over the trim at VDDQ/3 (tt 69.5 to 27.3, ff 58.5 to 22.9) | 45 to 55 ohm with a code to spare | model of the ZQ path from transistors, the logic's loop (model/zq.py logic_loop) | ss_0p665V_100C | CI, lane |
+| Zout min-max with the ss codes frozen: vdd -5 % / +5 % / 0 C | 46.6-52.8 / 45.7-49.7 / 43.4-49.2 ohm (at ff frozen at 100 C: 52.6-56.04) | (printed, no row) | transistors | ss codes | CI, lane |
 | Zout min / max under the ZQ comparator's mismatch (20 seeds, the logic's ZQ loop, Zout on transistors) | 43.9 / 55.0 ohm (seed 16 the lowest, under 44; 17 distinct code sets; comparator offset 5.1 mV sigma, worst 18.5 mV) | (printed, no row yet) | transistors (offsets, Zout), logic on the model (codes) | ss_0p665V_100C | CI, mismatch |
-| far-end RLM (through the channel into rx_term) | 0.987 (tt 0.982, ff 0.980) | >= 0.92 (stretch 0.97) | transistors | ss_0p665V_100C | CI, blocks |
-| worst sub-eye width at 1e-12, slicer by slicer (each at its trained threshold around its trained instant; the worst of twelve) | **0.161 UI** (phase 2 high at code 88, margins 4.3 / 7.2 ps); tt 0.282, ff 0.359 | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, blocks |
-| for reference: the widest span at one fixed threshold / the contour's span (best threshold at every instant) | contour 0.203 UI (tt 0.337, ff 0.434) | (printed) | model (estimate) | ss_0p665V_100C | CI, blocks; docs/bathtub.png |
-| serialiser slots' edge shifts (rise and fall, spread) | 1.65 ps (tt 1.37, ff 1.17) | (printed; carried in the model) | transistors | ss_0p665V_100C | CI, blocks |
+| far-end RLM (through the channel into rx_term) | 0.987 (tt 0.982, ff 0.980) | >= 0.92 (stretch 0.97) | transistors | ss_0p665V_100C | CI, lane |
+| worst sub-eye width at 1e-12, slicer by slicer (each at its trained threshold around its trained instant; the worst of twelve) | **0.161 UI** (phase 2 high at code 88, margins 2.6 / 8.9 ps); tt 0.282, ff 0.356 | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, lane |
+| for reference: the widest span at one fixed threshold / the contour's span (best threshold at every instant) | contour 0.203 UI (tt 0.337, ff 0.434) | (printed) | model (estimate) | ss_0p665V_100C | CI, lane; docs/bathtub.png |
+| serialiser slots' edge shifts (rise and fall, spread) | 1.65 ps (tt 1.37, ff 1.17) | (printed; carried in the model) | transistors | ss_0p665V_100C | CI, lane |
 | threshold error after adaptation, DAC step included, over all twelve slicers and four DACs, the CTLE's devices drawn too | 4.01 mV (seed 5, phase 0, low threshold) <- 2.73 mV (seed 2, phase 3, high: the engine before this one, twelve integrators a DQ on 256 words a level) | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds, 240 slicers |
 | slicer offset sigma / worst; CTLE output offset sigma; DAC step | 21.7 / 62.1 mV; 2.9 mV; 3.14 mV | (printed) | transistors | ss_0p665V_100C | CI, mismatch |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 10 / 0 | 0 / >= 6 / 0 | logic (Icarus 13, cocotb 2.1) on the synthetic model | | CI, logic |
 | symbols compared / symbol errors / bubbles / latency (timing plan's) | 257 / 0 / 0 / 15 symbols (tt 137 / 0 / 0 / 16, ff 137 / 0 / 0 / 16) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F; at ss two periods in one run of 37 words (592 bits simulated), at tt and ff one period in one run of 22 words (352 bits) (lane/run_lane.py, docs/failures/lane-segments-history.md) |
-| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 43.1 mV (45.3 / 43.1 / 50.7), 26.1 / 14.7 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane |
+| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 44.8 mV (46.8 / 44.8 / 53.1), 24.4 / 16.4 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane |
 | the same at tt and ff, over one PRBS7 period (each slicer about 34 symbols, against about 64 over two: a kinder worst; no binding row reads it) | 43.6 mV (45.7 / 43.6 / 48.8), 26.7 / 16.4 ps (over two periods in CI's run of ffa50dd 42.3); 50.0 mV (51.9 / 50.0 / 54.3) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (tt) |
-| model against the lane, sub-eye by sub-eye at the lane's own instants and symbols (the run's own pattern and start) | 13.4 % / 14.5 % (ss); tt 8.0 <- 6.7 / 5.4 <- 6.1 %, ff 14.0 / 2.5 % | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
+| model against the lane, sub-eye by sub-eye at the lane's own instants and symbols (the run's own pattern and start) | 16.2 % <- 13.4 / 14.4 % (ss); tt 8.0 / 5.4 %, ff 14.0 / 2.5 % | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
 | energy per bit | 0.166 pJ/bit (ss 0.148, ff 0.189; by block in docs/datasheet.md) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the compared symbols |
-| CPU per simulated bit (start-up included) | 3.40 s (ss 3.10, ff 3.81) on 8 cores (3.53, ss 3.22, ff 4.05 on 2) <- 2.11 s (ss 2.00, ff 2.27) in CI's run of 94bb7d9 on 8 cores (2.39, ss 2.12, ff 2.26 on 2): the same deck (30268 Newton iterations at tt, about 35 ms each in CI's run of 0c21c77), on a machine that ran the CTLE's bench at ss in 17.9 to 23.4 CPU s alone today against about 15 before; the fifth trim leg changes no iteration (4525 against 4524 over the deck's first 2 ns, without it) | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which moves with the machine (docs/failures/ci-cpu-budget.md, docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 8 cores, lane |
+| CPU per simulated bit (start-up included) | 1.35 s (ss 1.24, ff 1.44) on 8 cores <- 3.40 s (ss 3.10, ff 3.81) in CI's run of 2097815 on 8 cores: the same deck, on a machine that ran the block stage's four parts in 272 to 273 CPU s a corner in this run against 430 to 563 in earlier runs (docs/failures/ci-cpu-budget.md) | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which moves with the machine (docs/failures/ci-cpu-budget.md, docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 8 cores, lane |
 | delay line range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay |
 | every row with the estimated wire loads doubled | the study of 1594bf3 (docs/wire-loads.md); not rerun with the junction terms, the edge model and the 7-bit DAC | each row's | | | `make wireloads` of 1594bf3 |
 | channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
