@@ -167,6 +167,8 @@ def source_of(row, netlist):
         return "transistors (offsets, effective thresholds), the logic on the model (the codes)"
     if row["bench"] == "logic":
         return "logic (RTL in Icarus)"
+    if row["bench"] == "flow":
+        return "the routed logic (the kit's stock OpenROAD flow, its extracted parasitics, slow and fast Liberty)"
     return "transistors (schematic)" if netlist == "schematic" else (netlist or "-")
 
 

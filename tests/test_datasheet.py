@@ -107,3 +107,10 @@ def test_missing_and_garbled_values_fail(tmp_path):
         ds.build(str(run), "missing")
     assert ds.main(["--run", str(run), "--run-name", "x", "--out", str(tmp_path / "o.md")]) == 1
     assert not (tmp_path / "o.md").exists()
+
+
+def test_source_of_names_the_flow_the_model_and_the_transistors():
+    flow = ds.source_of({"bench": "flow", "figure": "setup_slack_ns"}, "configured")
+    assert "stock OpenROAD flow" in flow and "transistors" not in flow
+    assert ds.source_of({"bench": "lane", "figure": "subeye_width_ui"}, "schematic").startswith("model (estimate)")
+    assert ds.source_of({"bench": "lane", "figure": "zout_max_ohm"}, "schematic") == "transistors (schematic)"
