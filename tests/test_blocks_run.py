@@ -94,25 +94,17 @@ ZQ_FAIL = {"status": "fail", "fail_step": "zq", "fail_code": 3, "fail_reason": "
            "zq": {"mu0": 26, "mu1": 31, "mu2": 18, "md0": 27, "md1": 0, "term_trim": 8}}
 
 
-def test_a_failed_zq_calibration_in_blocks_prints_the_driver_and_no_model_figure(monkeypatch, capsys):
-    rc = _main(monkeypatch, "blocks", brun.ZqCalibrationFailed(ZQ_FAIL))
-    out = capsys.readouterr().out
-    assert rc == 0
-    assert "zout_max_ohm = 66.5" in out
-    for line in ("training_zq_pass = 0", "training_pass = 0", "training_fail_step = 1", "training_fail_code = 3"):
-        assert line in out.splitlines()
-    assert "subeye_width_ui =" not in out and "model_" not in out.replace("the model_* lines", "")
-
-
-def test_a_failed_zq_calibration_in_lane_stops_before_the_transient(monkeypatch, capsys):
+@pytest.mark.parametrize("bench", ["blocks", "lane"])
+def test_a_failed_zq_calibration_prints_the_driver_and_stops_before_the_link(monkeypatch, capsys, bench):
     _no_lane(monkeypatch)
-    rc = _main(monkeypatch, "lane", brun.ZqCalibrationFailed(ZQ_FAIL))
+    rc = _main(monkeypatch, bench, brun.ZqCalibrationFailed(ZQ_FAIL))
     out = capsys.readouterr().out
     assert rc == 0
     assert "zout_max_ohm = 66.5" in out
     for line in ("training_zq_pass = 0", "training_pass = 0", "training_fail_step = 1", "training_fail_code = 3"):
         assert line in out.splitlines()
     assert "subeye_width_ui =" not in out and "symbol_errors =" not in out
+    assert "model_" not in out.replace("the model_* lines", "")
 
 
 CODES = {"codes": {"mu0": 20, "mu1": 21, "mu2": 22, "md0": 23, "md1": 24}, "term_trim": 9,
