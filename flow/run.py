@@ -108,7 +108,10 @@ def make(level, target, work, env, times):
         rc = subprocess.run(["make", "-f", os.path.join(os.environ["FLOW_HOME"], "Makefile"),
                              f"DESIGN_CONFIG={config(level)}", target], cwd=work, env=env, stdout=fo,
                             stderr=subprocess.STDOUT).returncode
-    times[f"{level}_{target}_wall_s"] = time.time() - t0
+    # a target made twice (the top's synthesis: once for its area, then again, up to date, as the first stage)
+    # adds its times up, so that the figure is the target's whole wall
+    key = f"{level}_{target}_wall_s"
+    times[key] = times.get(key, 0.0) + (time.time() - t0)
     if rc != 0:
         with open(log, errors="replace") as fi:
             tail = fi.read()[-3000:]

@@ -230,3 +230,17 @@ def test_pins_tcl_puts_each_dq_beside_its_macro(tmp_path):
     assert lines[8].startswith("ipam_constrain left:*") and lines[9].startswith("ipam_constrain right:*")
     # every port but the supplies is constrained, or the script stops
     assert "pin constraints for $::ipam_n of $all ports" in p.read_text()
+
+
+def test_make_adds_up_the_wall_of_a_target_made_twice(tmp_path, monkeypatch):
+    clock = iter([0.0, 100.0, 200.0, 201.5])
+    monkeypatch.setattr(flow.time, "time", lambda: next(clock))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+
+    class Done:
+        returncode = 0
+    monkeypatch.setattr(flow.subprocess, "run", lambda *a, **k: Done())
+    times = {}
+    flow.make("top", "synth", str(tmp_path), {}, times)
+    flow.make("top", "synth", str(tmp_path), {}, times)
+    assert times == {"top_synth_wall_s": 101.5}          # 100 s, then 1.5 s up to date: not the last alone
