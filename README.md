@@ -173,8 +173,8 @@ minutes** there <- 4675 s and 369 CPU minutes in CI's run of e07786b. Its own fi
 | top (ipam_logic, 245.2 x 159.1 um, eight macros) | +89.9 | -1.3 (not judged) / +32.5 | +25.7 / +12.7 | +33.4 / +29.6 | 0 violations (4,827, 1,156, 848, 25 after its first passes) | +33.2 / +29.4 |
 
 (worst over the slow and the fast corner, 5 % derate; each stage's slack is the flow's own metric, as judged by
-flow/run.py.) The block took 11.8 minutes of wall in that run (its detailed router 4.6), the top 20.3 (placement 4.6,
-its detailed router 12.1 minutes and 86 CPU minutes, 13.6 GB at its peak). FLOW_2C_PLACEHOLDER
+flow/run.py.) The block took 10.6 minutes of wall in that run (its detailed router 4.6), the top 20.5 (placement 4.6,
+its detailed router 12.1 minutes and 86 CPU minutes, 13.6 GB at its peak). The same flow alone under `taskset -c 0,1` (the same clean clone, nothing else running) gave the same figure at every stage and level and the same router passes, and took **59.1 minutes of wall and 109.2 CPU-minutes** (the block 11.4, the top 47.3: its detailed router 40.5) <- about 34 + 120 before: the aim of 20 minutes on 2 cores is missed; what still costs, the top's detailed router first, is in docs/failures/ci-cpu-budget.md.
 
 ![the routed logic](docs/layout-logic.png)
 

@@ -289,3 +289,174 @@ about 3.7 hours).
   1.1 ps slower at ss than after ten periods, docs/failures/clock-lines-warm-start-cpu.md): a warm start would be
   cheaper and nearer the lane's running clock, but it changes what is measured, so it waits for a check against the
   lane.
+
+## One run a corner: the driver's and the model's figures in bench lane
+The rows of the driver (zout_min, zout_max and their stretch rows, rlm, rlm_stretch) and of the model's sub-eye width
+(subeye_width, subeye_width_stretch) now read bench lane's figures (lane.zout_min_ohm, lane.zout_max_ohm, lane.rlm,
+lane.subeye_width_ui; the locked limits name them so). Bench lane prints blocks/run.py's step 5 (the driver at the ZQ
+codes, and frozen over supply and temperature) right after the ZQ loop, as bench blocks did, and works out step 6 (the
+model's figures, Python) in a thread beside its transient (ngspice processes); no row names bench blocks, so
+`signoff run` no longer runs it, and the block stage is paid once a corner (four times in all with the mismatch bench's
+nominal link, seven before). The lane's own worst sub-eye width on transistors is printed as lane_subeye_width_ui (the
+name subeye_width_ui is the model's). A name that two steps of one run print is an error (blocks/run.py
+print_figures, merge_figures). A ZQ calibration that fails stops bench lane after the driver's figures, before the
+link and the transient, as it stopped bench blocks: the ZQ fault (tests/faults/zq_comparator_crossed_taps.patch)
+now reruns bench lane at ss_0p665V_100C, which printed zout_max_ohm = 66.4886 (row zout_max missed, the fault caught)
+and stopped 25 s after its start (`signoff run signoff/ipamdqslice.toml --only faults
+--items=zq_comparator_crossed_taps` of the work tree with the change, before 65fc7f2 committed it, under `taskset -c 0,1`; that run's clean
+rerun of the other faults' rows was stopped, unfinished, once the ZQ fault's lane had ended).
+
+Bench lane at tt_0p70V_25C on 2 cores with the change (`signoff sim signoff/ipamdqslice.toml lane --corner
+tt_0p70V_25C` of the same work tree under `taskset -c 0,1`, 2026-12-22, other runs on other CPUs): the block stage and
+training 214 s of wall (blocks_wall_s), the transient 429 s of wall and 440 CPU s (1.25 CPU s a bit over 352 bits:
+the machine, not the deck, moved since CI's run of 2097815, whose tt transient took 3.40 CPU s a bit), the model's
+figures beside it; every row's figure the same as in CI's run of 2097815 at tt to the digits that the README gives
+(Zout 47.2 / 50.5 ohm, RLM 0.982, the model's sub-eye width 0.282 UI, the lane's sub-eye height 43.6 mV, the model's
+agreement 8.0 / 5.4 %, 0.166 pJ/bit, 137 symbols, 0 errors; delay code 18, the DAC codes 35 / 61 / 87).
+
+## The flow on 2 cores (flow/run.py with the pins beside the macros, the cells padded, the block at 40 %)
+CI's run of d5501ca on 8 cores took the bench flow 80 minutes and 373 CPU-minutes; on 2 cores the block alone took
+34 minutes (its detailed router 26.4) and the top's router would have taken about two hours more. The aim was the
+block and the top within 20 minutes of wall on 2 cores with the rows met (the worst setup and hold slack >= 0 over
+the slow and fast corners at both levels, 0 violations left by the detailed router). It is not reached: the top's
+detailed router alone takes longer than that (below).
+
+### How it was measured
+The run that names the result: flow/run.py at 617cc2f (the configs as committed; the RTL as in d5501ca) under
+`taskset -c 6,7` (NUM_CORES 2, started 10:16 on 2026-12-22, CPUs 4 and 5 idle; other work on CPUs 0 to 3):
+- block (7,590 cells placed, 49.3 um square): synthesis 15 s, floorplan 23 s (its clocks' setup +114.3 ps, hold
+  +28.7), placement 64 s (setup +36.1 ps), clock tree 20 s (setup +49.0, hold +22.2), routing 9.3 minutes (global
+  routing 29 s with pin access 7 s; detailed routing 8.7 minutes, 17.0 CPU-minutes: pin access 7 s, passes 1,567
+  (2.97 minutes), 117 (3.33), 122 (1.35), 2 (0.70), 0), setup +20.2 ps and hold +20.0 after routing, 0 violations;
+  finish 36 s (setup +43.6 ps, hold +26.9); the abstract 14 s: the block in 12.3 minutes.
+- top (15,961 cells placed with the eight macros, 245.2 x 159.1 um): synthesis 28 s, floorplan 41 s (the clocks'
+  setup +89.9 ps), placement 2.6 minutes (global placement 87 s; setup -1.3 ps, not judged there), clock tree 42 s
+  (setup +25.7 ps, hold +12.7), global routing 62 s (pin access 8 s; 281,060 um; setup +33.4 ps, hold +29.6 after
+  its repair), then the detailed router: pin access 8 s, its first pass 14.8 minutes (29.4 CPU-minutes, 10.0 GB
+  peak) with 4,827 violations left (CI's run on 8 cores: 5,517; 1,686 of them eolKeepOut on M2, 542 Recheck and 431
+  shorts on M2), its second pass 16.3 minutes (32.4 CPU-minutes, 11.0 GB
+  peak) with 1,156 left (CI's: 1,096); its third pass began 50.5 minutes after the run's start. The run ended at
+  11:07, 30 % into that pass (1,033 violations by then), when the shell that had started it ended (not the flow,
+  nor a check of its own): it gives no final slack and no total. The run of the committed flow alone on 2 cores
+  (next section) does.
+
+The trials before it ran flow/run.py's stages (the stock flow, NUM_CORES 2) under `taskset` to two cores of this
+machine, two trials at a time on CPUs 4,5 and 6,7 while other work ran on CPUs 0 to 3, each from a copy of the tree;
+a trial of the top alone took the block's views from an earlier trial. A time is the flow's own "Elapsed" figure of
+a step (wall; CPU is user + system); a trial that could no longer meet its rows, or whose answer was already known,
+was stopped, so several tops have no router figures past their first pass.
+
+### Where the time goes
+- The block's detailed router makes two full passes over the die and a few short ones, whatever its density: the
+  first pass leaves 1,460 to 1,680 violations (eolKeepOut and Recheck on M2 at the cells' pins, shorts and spacing on
+  M2 and M3), the second (every tile again, at another offset) 120 to 165, then 76 to 107, 0 to 2, 0. Each full pass
+  takes 2.7 to 3.2 minutes on 2 cores (5.5 to 6.2 CPU-minutes) for about 7,150 cells. Without padding the router's
+  pin access, which runs twice (global routing, then detailed routing), takes 48 to 54 s each time.
+- The top's detailed router is the largest cost. Its die (about 245 x 159 um) is 16 times the block's and its
+  global routes 5 to 7 times as long (281,060 um over 15,961 nets in f1 below, against 39,927 um in the block), most
+  of them the DQs' decisions, references and codes into thr_adapt in the band (48 + 32 + 84 wires a DQ) and the
+  register bus and thr_adapt's writes out to all eight macros. Its first pass alone takes about 12 minutes on 2
+  cores (f1: 60 % of the tiles in 7.1 minutes, 2,092 violations by then); the tiles over the middle of the macro rows
+  are the slow ones.
+- The stages before routing are short on 2 cores: synthesis 15 to 25 s a level, the floorplan 20 to 30 s, the
+  block's placement 50 s and clock tree 17 to 21 s; the top's global placement 0.9 to 2.4 minutes, its clock tree 35
+  to 64 s, its global routing about 1 minute (4.1 minutes when its repair chased -23 ps).
+
+### Tried, and kept or left
+Block (each a whole block on 2 cores; "passes" are the detailed router's violations after each pass):
+
+| change | time | what it moved | kept |
+|---|---|---|---|
+| CORE_UTILIZATION 30, PLACE_DENSITY 0.45 (45 and 0.60 before), pins by the placer (trial b30) | block 748 s of steps, 1,328 CPU s (CI's 2-core run of the committed config: 34 minutes); global routing 68 s, detailed routing 476 s (pin access 48 s; passes 1,592 / 127 / 76 / 2 / 1 / 1 / 0, the first two 2.8 and 3.1 minutes) | setup after global routing +27.5 ps, at the end +56.3 (slow), hold +20.9 (fast); 7,152 cells; block 56.6 um square | as a measure: density moves the first pass little |
+| CORE_UTILIZATION 35, PLACE_DENSITY 0.50 (b35) | first pass 2.8 minutes | 1,473 violations after it (stopped there) | - |
+| CORE_UTILIZATION 40, PLACE_DENSITY 0.60, a site of padding each side of every cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT / _DETAIL_PLACEMENT 1), the slice's ports on the lower edge and the rest on the upper (flow/dq_lane/pins.tcl) (p40) | 649 s, 1,140 CPU s; global routing 27 s, detailed routing 485 s (pin access 7 s each time; passes 1,520 / 163 / 86 / 2 / 2 / 0) | setup +22.6 ps after global routing, +52.4 at the end, hold +26.6; 49.3 um square | yes |
+| the same without padding (c1) | 791 s, 1,415 CPU s; global routing 75 s, detailed routing 580 s (pin access 54 s each time; passes 1,682 / 160 / 97 / 1 / 1 / 0) | setup +36.5 / +58.8, hold +24.9 | no: padding saves about 95 s of pin access |
+| the ports to thr_adapt (raw, raw_valid, exp_bits, locked) with half of the word period outside instead of 30 % (flow/dq_lane.sdc; a tighter budget for the block) (f1) | 684 s, 1,205 CPU s | block setup +43.6 ps at the end, hold +26.9; the top's +33.4 ps after global routing against -8.2 without (c1) | yes |
+
+Top (on one of the blocks above):
+
+| change | time | what it moved | kept |
+|---|---|---|---|
+| each DQ's ports to its slice and its mission words on the die's edge beside its macro, the upper row mirrored (MX), the rest on the left and right edges (flow/run.py pins_tcl, PRE_IO_PLACEMENT_TCL), on b30's block whose pins the placer spread (tA) | global placement 143 s (7.7 minutes on 8 cores in CI), clock tree 64 s, global routing 243 s | setup -43.9 ps after the clock tree, -22.9 after global routing (raw_valid of g_dq[7], 462 ps after the macro's clock pin, into thr_adapt's sums): fails; 19,193 cells | the pins yes; the block's must face the same way |
+| the same with the block's pins on its two edges (p40's block) (tB) | global placement 112 s, clock tree 41 s, global routing 116 s (pin access 57 s); first pass 40 % of the tiles in 5.1 minutes, 1,033 violations by then (stopped) | setup +4.6 ps after the clock tree, +22.1 after global routing, hold +25.1; 17,570 cells; 283,468 um of global routes | yes |
+| the top's ports unbuffered (DONT_BUFFER_PORTS 1) (c1, on an unpadded block) | global placement 97 s, global routing 117 s | 15,955 cells (-1,615); setup -0.2 ps after the clock tree, -8.2 after global routing (raw[4] of g_dq[0], 552 ps after the macro's clock pin, into a vote): fails | yes, with the block's tighter budget above |
+| the top's cells padded as the block's (f1) | global routing 57 s (pin access 7 s, 55 to 57 s before), detailed routing's pin access 8 s | setup +25.7 ps after the clock tree, +33.4 after global routing, hold +29.6; 15,961 cells; 281,060 um; first pass 60 % in 7.1 minutes (stopped for the final run) | yes |
+| RTL: each DQ gives thr_adapt its decisions and codes of the served threshold only (thr_sel; 16 + 28 wires a DQ instead of 48 + 84) (r1t) | - | setup -168.2 ps after the clock tree: thr_adapt's t, the DQ's choice of the decisions and the votes in one cycle | no |
+| RTL: only the codes chosen in the DQ (28 wires a DQ instead of 84), the decisions whole (s2; the ten logic cases of verif/run_logic.py gave the same result files, byte for byte, as d5501ca's RTL) | global placement 52 s, global routing 55 s; first pass 60 % in 6.2 minutes against 7.1 (f1, side by side), 80 % in 9.7 | 213,335 um of global routes (-24 %), 15,121 cells; setup +29.3 ps after the clock tree but +4.2 after global routing (thr_adapt's d register through the NDQ:1 choice's fan-out into a vote) | no: reverted; its margin was too thin to close on. A one-hot copy of d for the choices (the same ten results) was not run through the flow |
+
+Not tried for want of time: the band's height (the band is 48 um, its floor 4 x MACRO_GAP, though the top's cells fill
+about a tenth of it), the top's PLACE_DENSITY (its global placement spreads 57,000 fillers over the band),
+GPL_TIMING_DRIVEN / GPL_ROUTABILITY_DRIVEN, the detailed router's own settings.
+
+### What still costs
+- The top's detailed router: two full passes of about 14 to 15 minutes each on 2 cores over a die 16 times the
+  block's, for wires 7 times as long; the block's router (8.7 minutes) and the rest of both levels (about 8 minutes)
+  come on top. The aim of 20 minutes would need the top's router under 5 minutes: a smaller die and far fewer
+  wires across it. What was measured points at the wires into thr_adapt (24 % less wire and about 12 % off the
+  first pass with the codes chosen in the DQ, above) and at the die's empty area (the band at a tenth of its
+  area, the macro rows' middles the slow tiles); and at the cells, as this note's earlier figure says (about a fifth
+  of today's routed cells, the aim of about 1,500 cells a DQ).
+- The block's router: two full passes of about 3 minutes each, set by its cells (about 7,600 placed) and their pin
+  access on M2, not by its density.
+- What is left before routing is about 4 minutes a level on 2 cores.
+
+## The flow on 8 cores and on 2, level by level and stage by stage
+The flow of 05e2c5b (the configs of the section above, the RTL as in d5501ca), twice: in CI's run on 8 cores (bench
+flow beside the other benches, NUM_CORES 8) and alone under `taskset -c 0,1` (`python3 flow/run.py` of the same
+clean clone, NUM_CORES 2, started 12:04 on 2026-12-22, nothing else running but the editing of these notes). Each
+stage's worst setup / hold slack (ps, over the slow and fast corners with the 5 % derate, the flow's own metric as
+flow/run.py judges it) and its wall (the flow's stage times: synthesis, floorplan, placement, clock tree, routing
+with global and detailed routing, finish):
+
+| level, stage | 8 cores (CI): slack | 8 cores: wall | 2 cores: slack | 2 cores: wall |
+|---|---|---|---|---|
+| block, synth | - | 20 s | - | 16 s |
+| block, floorplan | setup +114.3 | 45 s | setup +114.3 | 21 s |
+| block, place | +36.1 / +29.3 | 3.1 min | +36.1 / +29.3 | 53 s |
+| block, cts | +49.0 / +22.2 | 16 s | +49.0 / +22.2 | 17 s |
+| block, route | +20.2 / +20.0 | 5.0 min | +20.2 / +20.0 | 8.7 min |
+| block, finish | +43.6 / +26.9 | 32 s | +43.6 / +26.9 | 31 s |
+| top, synth | - | 23 s (its logs; printed as 0 s, its second, up-to-date make) | - | 0 s printed (the same) |
+| top, floorplan | setup +89.9 | 32 s | setup +89.9 | 30 s |
+| top, place | -1.3 / +32.5 | 4.6 min | -1.3 / +32.5 | 2.5 min |
+| top, cts | +25.7 / +12.7 | 31 s | +25.7 / +12.7 | 42 s |
+| top, route | +33.4 / +29.6 | 13.0 min | +33.4 / +29.6 | 41.7 min |
+| top, finish | +33.2 / +29.4 | 90 s | +33.2 / +29.4 | 95 s |
+| the flow: wall / CPU | | 31.6 min / 133.8 CPU-min | | 59.1 min / 109.2 CPU-min |
+
+The detailed router's violations after each pass: the block 1,567, 117, 122, 2, 0 and the top 4,827, 1,156, 848,
+25, 0 on 8 cores; the same counts after every pass on 2 cores (the block's detailed router 8.2 minutes and 15.9 CPU-minutes, the top's 40.5 minutes and 80.2 CPU-minutes, 11.5 GB at its peak). The routed logic's timing (flow/sta.tcl, one corner loaded at a time):
+on 8 cores block slow / fast setup +43.6 / +306.4, hold +30.0 / +25.9 ps, top setup +33.2 / +170.4, hold +35.9 /
++28.1 ps; the same to the digits printed on 2 cores: setup_slack_ns 0.0331714, hold_slack_ns 0.0259349, route_violations 0, stopped 0, 68,093 routed cells in both. So the verdict is the same on 2 cores as on 8 (the rows met), with every stage's figure the same. On 2 cores the flow took **59.1 minutes of wall and 109.2 CPU-minutes** (the block 11.4 minutes, the top 47.3, of which its detailed router 40.5) <- the block 34 minutes and the top about two hours more before: the aim of 20 minutes is missed by about three times, and the top's detailed router alone is twice the aim (the section above: what still costs).
+
+## CI's run of 05e2c5b on 8 cores
+A clean clone of 05e2c5b (../shared beside it, an empty HOME, CI=true, nothing else running; started 11:29 on
+2026-12-22) ended **SIGNOFF PASS**, exit 0, in **2020 s (33.7 minutes), 221.3 CPU-minutes** <- 5764 s and 596.6 in
+CI's run of e07786b: make check and the set-up about 65 s, the spec check 1894 s (25 of 25 items), the faults 70 s (5
+of 5 caught). The aim on 8 cores, 45 minutes, is met. Each bench (wall from its run folder's times, each beside the
+others; CPU as printed):
+
+| bench | wall on 8 cores (minutes) | CPU |
+|---|---|---|
+| flow | 31.6 (the block 10.6, the top 20.5: its detailed router 12.1) | 133.8 CPU-minutes (60 % of the run's) |
+| lane tt / ss / ff | 16.0 / 20.4 / 16.5 | the block stage's parts 272 / 273 / 272 CPU s; the transient 474 / 732 / 508 CPU s (1.35 / 1.24 / 1.44 CPU s a bit over 352 / 592 / 352 bits); the driver's figures 11 / 9 / 13 s and the model's 13 / 12 / 13 s of wall, the model's beside the transient |
+| mismatch ss | 14.0 | 1729 CPU s (28.8 CPU-minutes): its nominal link 277, ZQ part 340, the slicers' stages 1030 |
+| logic; delay ss; clk_delay ss; rx_ctle a corner | 3.6; 3.1; 2.8; 0.2 | - |
+| faults (five) | 1.2 | the ZQ comparator's: bench lane at ss, stopped after the driver |
+
+The flow starts first (the locked rows begin with its) and is the longest path: the spec check ended with it, 11
+minutes after the lane at ss. The same decks cost this machine about half of their CPU today against earlier runs
+(the block stage's four parts 272 CPU s a corner against 430 to 563 in CI's runs of 9648620 to 2097815; the lane's
+transient 1.24 to 1.44 CPU s a bit against 2.0 to 3.8): the CPU of a run here moves with the day by up to about 1.9
+times (above).
+
+Under `taskset -c 0,1` the run was not made: its estimate is the CPU-minutes over two, about 111 minutes, within the
+120 by 8 % on a day as fast as this one, and 165 to 210 minutes on a day 1.5 to 1.9 times slower. What would still
+have to go for a margin that covers the machine's days, with figures:
+- the top's detailed router: 12.1 minutes and about 86 CPU-minutes of the flow's 133.8 on 8 cores (two full passes
+  over a die 16 times the block's, most of its 281,060 um of wire the DQs' decisions, references and codes into
+  thr_adapt); the codes chosen inside each DQ took 24 % of the wire and about 12 % of the first pass off, with too
+  thin a setup margin to keep (the section above);
+- the lane's transients, 28.6 CPU-minutes today (and 2 to 3 times that on a slow day), and the block stage, four
+  times at about 4.5 CPU-minutes today;
+- the mismatch bench, 28.8 CPU-minutes.
