@@ -204,7 +204,7 @@ SDC periods in ns: flow_setup_slack after the block's floorplan).
 | CI's run (a clean clone, nothing else running) | wall | CPU | limit |
 |---|---|---|---|
 | 05e2c5b on 8 cores | **2020 s (33.7 minutes)** <- 5764 s in CI's run of e07786b | 221.3 CPU-minutes <- 596.6 | aim 45 minutes: met |
-| under `taskset -c 0,1` (2 cores) | not run: about 111 minutes estimated (the CPU-minutes over two) | 221.3 on 8 cores | at most 120 minutes: within by the estimate, on a fast day of this machine (below) |
+| under `taskset -c 0,1` (2 cores) | not run yet: about 111 minutes estimated (the CPU-minutes over two; the flow alone there, its longest path, 59.1 minutes) | 221.3 on 8 cores | at most 120 minutes: within by the estimate, on a fast day of this machine (below) |
 
 Where it went on 8 cores (each bench's wall from its run folder's times, beside the others; the CPU that each
 prints): the flow 31.6 minutes and 133.8 CPU-minutes (60 % of the run's CPU; it starts first and is the longest path:
@@ -212,7 +212,7 @@ the spec check ended with it); the lane at tt / ss / ff 16.0 / 20.4 / 16.5 minut
 272 to 273 CPU s a corner, the transient 474 / 732 / 508 CPU s); the mismatch bench 14.0 minutes and 28.8 CPU-minutes;
 the logic bench 3.6 minutes, the delay bench 3.1, clk_delay 2.8, rx_ctle 0.2 a corner; the faults 70 s. Against
 CI's run of e07786b: bench blocks no longer runs (its three block stages, about 36 CPU-minutes there: bench lane
-prints the driver's and the model's figures once a corner), and the flow took 133.8 CPU-minutes against 373. The
+prints the driver's and the model's figures once a corner), and the flow took 133.8 CPU-minutes against 369. The
 same decks cost this machine about half the CPU today that they cost in earlier runs (the block stage's four parts
 272 CPU s a corner against 430 to 563): a 2-core run on a slow day (1.5 to 1.9 times, docs/failures/
 ci-cpu-budget.md) would take 165 to 210 minutes. What would still have to go is in docs/failures/ci-cpu-budget.md:
