@@ -37,7 +37,7 @@ export DIE_AREA           = $(IPAM_DIE_AREA)
 export CORE_AREA          = $(IPAM_CORE_AREA)
 export MACRO_PLACEMENT_TCL = $(IPAM_MACRO_TCL)
 # the pins (flow/run.py, pins_tcl): each DQ's ports to its analog slice and its mission words on the die's edge beside
-# its macro, whose own ports to the slice face that edge (flow/dq_lane/pins.tcl; the upper row mirrored), the rest on
+# its macro, whose own ports to the slice face that edge (flow/run.py block_pins_tcl; the upper row mirrored), the rest on
 # the left and right edges beside the band; spread by the pin placer over all four edges, the 48 decision bits and the
 # codes of a DQ crossed the die and the router's first pass left 5,517 violations
 export PRE_IO_PLACEMENT_TCL = $(IPAM_PINS_TCL)

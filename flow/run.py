@@ -255,7 +255,7 @@ def macro_places(w, h, top_area, ndq=NDQ):
 
 def orientation(d, ndq=NDQ):
     """DQ d's macro orientation: the lower row as hardened (R0), the upper row mirrored about its x axis (MX), so that
-    every DQ's edge to its analog slice (the block's lower edge, flow/dq_lane/pins.tcl) faces the die's edge."""
+    every DQ's edge to its analog slice (the block's lower edge, block_pins_tcl) faces the die's edge."""
     return "R0" if d < ndq // 2 else "MX"
 
 
@@ -279,15 +279,43 @@ def macro_tcl(places, path):
         fo.write("\n".join(lines) + "\n")
 
 
-# the top's ports of DQ d (bus, width a DQ), on the die's edge beside its macro: its analog slice's (the serialiser's
-# and deserialiser's bits and clocks, the DAC and delay codes) and its mission words
-DQ_PORTS = (("tx_d", 16), ("rx_q", 24), ("tx_ck1g75", 1), ("rx_ck1g75", 1), ("dac_code", 84), ("dly_code", 6),
-            ("tx_word", 32), ("rx_word", 32), ("rx_word_valid", 1))
+# each DQ's ports to its analog slice (the serialiser's and deserialiser's bits and clocks, the DAC and delay codes)
+# and its mission words: (the top's bus, the block's port, the width a DQ). The block puts them on its lower edge
+# (block_pins_tcl) and the top on the die's edge beside its macro (pins_tcl), so that the two face each other.
+DQ_PORTS = (("tx_d", "tx_d", 16), ("rx_q", "rx_q", 24), ("tx_ck1g75", "tx_ck1g75", 1), ("rx_ck1g75", "rx_ck1g75", 1),
+            ("dac_code", "dac_code", 84), ("dly_code", "dly_code", 6), ("tx_word", "tx_word_in", 32),
+            ("rx_word", "rx_word", 32), ("rx_word_valid", "rx_word_valid", 1))
 # the top's other ports, on the die's left edge (the register bus, the status) and right edge (the ZQ block's and the
 # codes that every DQ's driver and termination share), both beside the band of the top's own cells
 LEFT_PORTS = ("clk", "rst", "addr", "wdata", "we", "rdata", "train_status")
 RIGHT_PORTS = ("zq_code", "zq_on", "zq_term_en", "zq_term_trim", "zq_rsel", "zq_clk", "zq_out", "drv_code",
                "term_trim")
+
+
+def block_pins_tcl(path):
+    """The block's pin constraints for its PRE_IO_PLACEMENT_TCL (flow/dq_lane/config.mk): the ports of DQ_PORTS on its
+    lower edge, which the top turns to the die's edge beside the macro (orientation), every other port (the word
+    clock and resets, the register bus, the training's controls and results, thr_adapt's decisions, reference and
+    writes) on its upper edge, towards the band of the top's own cells. The pin placer orders them within each
+    edge; the script stops when the block's ports to its slice are not DQ_PORTS' count."""
+    names = " ".join(b for _, b, _ in DQ_PORTS)
+    want = sum(k for _, _, k in DQ_PORTS)
+    lines = ["# written by flow/run.py (block_pins_tcl): the block's ports to its analog slice on its lower edge, the",
+             "# rest on its upper edge",
+             f"set slice {{{names}}}",
+             "set lower {}",
+             "set upper {}",
+             "foreach bt [[ord::get_db_block] getBTerms] {",
+             "  set n [$bt getName]",
+             "  if {[lsearch -exact {POWER GROUND} [$bt getSigType]] >= 0} { continue }",
+             "  regexp {^([^\\[]+)} $n -> base",
+             "  if {[lsearch -exact $slice $base] >= 0} { lappend lower $n } else { lappend upper $n }",
+             "}",
+             f"if {{[llength $lower] != {want}}} {{ error \"the block has [llength $lower] ports to its slice, not {want}\" }}",
+             "set_io_pin_constraint -region bottom:* -pin_names $lower",
+             "set_io_pin_constraint -region top:* -pin_names $upper"]
+    with open(path, "w") as fo:
+        fo.write("\n".join(lines) + "\n")
 
 
 def pins_tcl(places, w, path, ndq=NDQ):
@@ -314,8 +342,8 @@ def pins_tcl(places, w, path, ndq=NDQ):
              "}"]
     for d, (x, _) in enumerate(places):
         edge = "bottom" if orientation(d, ndq) == "R0" else "top"
-        names = " ".join(f"{{*}}[ipam_pins {n} {k * d} {k * (d + 1)}]" for n, k in DQ_PORTS)
-        lines.append(f"ipam_constrain {edge}:{x:.3f}-{x + w:.3f} [list {names}] {sum(k for _, k in DQ_PORTS)}")
+        names = " ".join(f"{{*}}[ipam_pins {n} {k * d} {k * (d + 1)}]" for n, _, k in DQ_PORTS)
+        lines.append(f"ipam_constrain {edge}:{x:.3f}-{x + w:.3f} [list {names}] {sum(k for _, _, k in DQ_PORTS)}")
     for edge, ports in (("left", LEFT_PORTS), ("right", RIGHT_PORTS)):
         lines.append(f"set names [ipam_pins {{{' '.join(ports)}}}]")
         lines.append(f"ipam_constrain {edge}:* $names [llength $names]")
@@ -510,7 +538,9 @@ def main(argv=None):
     t0, c0 = time.time(), cpu_children()
     times, figs, out = {}, {}, {}
     try:
-        env = flow_env(work)
+        bpins = os.path.join(work, "block_pins.tcl")
+        block_pins_tcl(bpins)
+        env = flow_env(work, {"IPAM_BLOCK_PINS_TCL": bpins})
         print(f"flow: {cores()} cores (NUM_CORES), work in {work}", flush=True)
         stopped = run_level("block", work, env, times, figs)
         if stopped is None:

@@ -219,17 +219,28 @@ def test_pins_tcl_puts_each_dq_beside_its_macro(tmp_path):
     p = tmp_path / "pins.tcl"
     flow.pins_tcl(places, 40.0, str(p))
     lines = [ln for ln in p.read_text().splitlines() if ln.startswith("ipam_constrain ")]
-    per_dq = sum(k for _, k in flow.DQ_PORTS)
+    per_dq = sum(k for _, _, k in flow.DQ_PORTS)
     assert per_dq == 197
     for d, (x, _) in enumerate(places):
         edge = "bottom" if d < 4 else "top"
         ln = lines[d]
         assert ln.startswith(f"ipam_constrain {edge}:{x:.3f}-{x + 40.0:.3f} ") and ln.endswith(f" {per_dq}")
-        for n, k in flow.DQ_PORTS:
+        for n, _, k in flow.DQ_PORTS:
             assert f"[ipam_pins {n} {k * d} {k * (d + 1)}]" in ln
     assert lines[8].startswith("ipam_constrain left:*") and lines[9].startswith("ipam_constrain right:*")
     # every port but the supplies is constrained, or the script stops
     assert "pin constraints for $::ipam_n of $all ports" in p.read_text()
+
+
+def test_block_pins_tcl_puts_the_slice_ports_on_the_lower_edge(tmp_path):
+    p = tmp_path / "bp.tcl"
+    flow.block_pins_tcl(str(p))
+    text = p.read_text()
+    # the block's own names (its mission word in is tx_word_in), the same ports as the top's DQ_PORTS
+    assert "set slice {tx_d rx_q tx_ck1g75 rx_ck1g75 dac_code dly_code tx_word_in rx_word rx_word_valid}" in text
+    assert "[llength $lower] != 197" in text
+    assert "-region bottom:* -pin_names $lower" in text and "-region top:* -pin_names $upper" in text
+    assert "regexp {^([^\\[]+)} $n -> base" in text
 
 
 def test_make_adds_up_the_wall_of_a_target_made_twice(tmp_path, monkeypatch):

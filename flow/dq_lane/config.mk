@@ -36,9 +36,10 @@ export SYNTH_MINIMUM_KEEP_SIZE = 0
 # block's abstract obstructs M6 and M7 and the top's grid cannot reach the block's M5 pins: PDN-0006)
 export PDN_TCL            = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
 export MAX_ROUTING_LAYER  = M5
-# the pins: the ports to the DQ's analog slice on the lower edge, the rest on the upper (flow/dq_lane/pins.tcl), so
+# the pins: the ports to the DQ's analog slice on the lower edge, the rest on the upper (flow/run.py block_pins_tcl,
+# written into the run's folder from the one list of those ports that the top's pins use too), so
 # that the top's die edge beside the macro and its band each see one edge of the block
-export PRE_IO_PLACEMENT_TCL = $(IPAM_ROOT)/flow/dq_lane/pins.tcl
+export PRE_IO_PLACEMENT_TCL = $(IPAM_BLOCK_PINS_TCL)
 # 40 % of the core (45 before): the block's router makes two full passes and a few short ones on 2 cores (8 to 9
 # minutes at 30 and 40 %); its first pass leaves 1,470 to 1,680 violations at 30, 35 or 40 %, on M2 at the cells'
 # pins, so a sparser block buys little more

@@ -148,7 +148,8 @@ the final database, the flow's extracted parasitics, the corner's Liberty and th
 the slow and the fast corner, for the block and for the top; the rows take the worst. Each setting that trades run
 time or differs from the platform's default gives its reason in the configs.
 
-The block's ports to its analog slice lie on its lower edge and the rest on its upper (flow/dq_lane/pins.tcl); the
+The block's ports to its analog slice lie on its lower edge and the rest on its upper (flow/run.py block_pins_tcl,
+from the one list of those ports, DQ_PORTS, that the top's pins use too); the
 top mirrors its upper row of macros so that every DQ's slice ports face the die's edge, and puts the top's ports of
 each DQ on that edge beside its macro (flow/run.py pins_tcl), the register bus and the status on the left edge, the
 ZQ block's ports and the shared driver and trim codes on the right. Every cell has a site of padding on each side
