@@ -244,6 +244,9 @@ def macro_places(w, h, top_area, ndq=NDQ):
     x0 = snap(DIE_RING + MACRO_HALO, SITE_X)
     y0 = snap(DIE_RING + MACRO_HALO, ROW_Y)
     core_w = snap(x0 - DIE_RING + (ncol - 1) * pitch_x + w + MACRO_HALO, SITE_X)
+    # the band's floor, 4 x MACRO_GAP (48 um), holds the DQs' wires to thr_adapt as well as the top's cells: with an
+    # 18 um band the top's router's first pass took 22 % more CPU and left 8,634 violations against 4,827
+    # (docs/failures/ci-cpu-budget.md, the top's detailed router)
     band = snap(max(4 * MACRO_GAP, top_area / (BAND_UTIL * core_w) + 2 * MACRO_HALO), ROW_Y)
     y1 = snap(y0 + h + band, ROW_Y)
     core_h = snap(y1 + h + MACRO_HALO - DIE_RING, ROW_Y)

@@ -175,7 +175,7 @@ minutes** there <- 4675 s and 369 CPU minutes in CI's run of e07786b. Its own fi
 
 (worst over the slow and the fast corner, 5 % derate; each stage's slack is the flow's own metric, as judged by
 flow/run.py.) The block took 10.6 minutes of wall in that run (its detailed router 4.6), the top 20.5 (placement 4.6,
-its detailed router 12.1 minutes and 86 CPU minutes, 13.6 GB at its peak). The same flow alone under `taskset -c 0,1` (the same clean clone, nothing else running) gave the same figure at every stage and level and the same router passes, and took **59.1 minutes of wall and 109.2 CPU-minutes** (the block 11.4, the top 47.3: its detailed router 40.5) <- about 34 + 120 before: the aim of 20 minutes on 2 cores is missed; what still costs, the top's detailed router first, is in docs/failures/ci-cpu-budget.md.
+its detailed router 12.1 minutes and 86 CPU minutes, 13.6 GB at its peak). The same flow alone under `taskset -c 0,1` (the same clean clone, nothing else running) gave the same figure at every stage and level and the same router passes, and took **59.1 minutes of wall and 109.2 CPU-minutes** (the block 11.4, the top 47.3: its detailed router 40.5) <- about 34 + 120 before: the aim of 20 minutes on 2 cores is missed; what still costs, the top's detailed router first, is in docs/failures/ci-cpu-budget.md. The levers tried on that router since (the global router's capacities by layer, the top's layers, the band's height, a sparser supply grid in the band, the codes chosen in each DQ), each on the top alone, moved its CPU by -3 % and -7 % over all its passes (capacities by layer; the same on M2 to M6 only, for half the setup margin), -16 % (a sparser grid) and +22 % (an 18 um band) on its first pass, and none was kept: most of a full pass goes into setting up each of the die's workers (a profile of the router, in the same note), not into its search.
 
 ![the routed logic](docs/layout-logic.png)
 
@@ -205,7 +205,7 @@ SDC periods in ns: flow_setup_slack after the block's floorplan).
 | CI's run (a clean clone, nothing else running) | wall | CPU | limit |
 |---|---|---|---|
 | 05e2c5b on 8 cores | **2020 s (33.7 minutes)** <- 5764 s in CI's run of e07786b | 221.3 CPU-minutes <- 596.6 | aim 45 minutes: met |
-| under `taskset -c 0,1` (2 cores) | not run yet: about 111 minutes estimated (the CPU-minutes over two; the flow alone there, its longest path, 59.1 minutes) | 221.3 on 8 cores | at most 120 minutes: within by the estimate, on a fast day of this machine (below) |
+| d052227 under `taskset -c 0,1` (2 cores) | **7325 s (122.1 minutes)** (the estimate was about 111) | 240.1 CPU-minutes | at most 120 minutes: **missed by 2.1 minutes** |
 
 Where it went on 8 cores (each bench's wall from its run folder's times, beside the others; the CPU that each
 prints): the flow 31.6 minutes and 133.8 CPU-minutes (60 % of the run's CPU; it starts first and is the longest path:
@@ -218,6 +218,19 @@ same decks cost this machine about half the CPU today that they cost in earlier 
 272 CPU s a corner against 430 to 563): a 2-core run on a slow day (1.5 to 1.9 times, docs/failures/
 ci-cpu-budget.md) would take 165 to 210 minutes. What would still have to go is in docs/failures/ci-cpu-budget.md:
 first the top's detailed router (86 of the flow's CPU-minutes on 8 cores).
+
+CI's run on a clean clone of commit d052227 under `taskset -c 0,1` (2026-12-22, started 15:31; ../shared beside it,
+an empty HOME, CI=true, nothing else running; nproc, every job count and signoff's own core count 2) ended **SIGNOFF
+PASS**, exit 0, in **7325 s (122.1 minutes) and 240.1 CPU-minutes**: make check 42 s, the spec check 25 of 25 items in
+7113 s, the faults 5 of 5 in 151 s. Every figure and code that the benches printed, but their times, is the same as in
+CI's run of 979f848 on 8 cores (which gave the figures of 05e2c5b's run above). It misses CI's 120 minutes on 2 cores by
+2.1 minutes, and the flow is the whole of it: the spec check ran the flow from its start to its end (7113 s, 135.5
+CPU-minutes) with one other bench beside it at a time (the lane at ss / tt / ff 20.1 / 16.2 / 20.4 minutes, the
+mismatch bench 35.7, the delay bench 5.4, the logic bench 3.2, rx_ctle 0.9 for its three corners, clk_delay 1.9), all of which had ended
+15 minutes before the flow did. Beside them the flow took twice its 59.1 minutes alone: the block 25.8 minutes (its
+detailed router 19.2), the top 92.3 (placement 5.9, its detailed router 79.8 minutes and 98.0 CPU-minutes against
+40.0 and 79.3 alone, with the same violations after every pass). So CI fits 2 cores only with a shorter flow: the
+top's detailed router first (docs/failures/ci-cpu-budget.md).
 
 ## Use
 

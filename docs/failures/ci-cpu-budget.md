@@ -384,9 +384,12 @@ Top (on one of the blocks above):
 | RTL: each DQ gives thr_adapt its decisions and codes of the served threshold only (thr_sel; 16 + 28 wires a DQ instead of 48 + 84) (r1t) | - | setup -168.2 ps after the clock tree: thr_adapt's t, the DQ's choice of the decisions and the votes in one cycle | no |
 | RTL: only the codes chosen in the DQ (28 wires a DQ instead of 84), the decisions whole (s2; the ten logic cases of verif/run_logic.py gave the same result files, byte for byte, as d5501ca's RTL) | global placement 52 s, global routing 55 s; first pass 60 % in 6.2 minutes against 7.1 (f1, side by side), 80 % in 9.7 | 213,335 um of global routes (-24 %), 15,121 cells; setup +29.3 ps after the clock tree but +4.2 after global routing (thr_adapt's d register through the NDQ:1 choice's fan-out into a vote) | no: reverted; its margin was too thin to close on. A one-hot copy of d for the choices (the same ten results) was not run through the flow |
 
-Not tried for want of time: the band's height (the band is 48 um, its floor 4 x MACRO_GAP, though the top's cells fill
-about a tenth of it), the top's PLACE_DENSITY (its global placement spreads 57,000 fillers over the band),
-GPL_TIMING_DRIVEN / GPL_ROUTABILITY_DRIVEN, the detailed router's own settings.
+Not tried for want of time here: the band's height (the band is 48 um, its floor 4 x MACRO_GAP, though the top's cells
+fill about a tenth of it), the top's PLACE_DENSITY (its global placement spreads 57,000
+fillers over the band), GPL_TIMING_DRIVEN / GPL_ROUTABILITY_DRIVEN, the detailed router's own settings. The band's
+height, the global router's capacities by layer, the top's layers and its supply grid were tried later (the section
+"The top's detailed router: where its time goes" below); the top's PLACE_DENSITY and the placer's settings are still
+not tried.
 
 ### What still costs
 - The top's detailed router: two full passes of about 14 to 15 minutes each on 2 cores over a die 16 times the
@@ -450,8 +453,8 @@ minutes after the lane at ss. The same decks cost this machine about half of the
 transient 1.24 to 1.44 CPU s a bit against 2.0 to 3.8): the CPU of a run here moves with the day by up to about 1.9
 times (above).
 
-Under `taskset -c 0,1` the run was not made: its estimate is the CPU-minutes over two, about 111 minutes, within the
-120 by 8 % on a day as fast as this one, and 165 to 210 minutes on a day 1.5 to 1.9 times slower. What would still
+Under `taskset -c 0,1` the run was not made then (it was later, on d052227: the last section, 122.1 minutes): its
+estimate was the CPU-minutes over two, about 111 minutes, within the 120 by 8 % on a day as fast as this one, and 165 to 210 minutes on a day 1.5 to 1.9 times slower. What would still
 have to go for a margin that covers the machine's days, with figures:
 - the top's detailed router: 12.1 minutes and about 86 CPU-minutes of the flow's 133.8 on 8 cores (two full passes
   over a die 16 times the block's, most of its 281,060 um of wire the DQs' decisions, references and codes into
@@ -460,3 +463,70 @@ have to go for a margin that covers the machine's days, with figures:
 - the lane's transients, 28.6 CPU-minutes today (and 2 to 3 times that on a slow day), and the block stage, four
   times at about 4.5 CPU-minutes today;
 - the mismatch bench, 28.8 CPU-minutes.
+
+## The top's detailed router: where its time goes, and the levers tried on it
+Each trial below ran the top alone (flow/run.py's top level from a copy of the project's flow/, rtl/ and synth/ with
+the one change named; the block's views copied from the 2-core run of 05e2c5b above), on 3 CPUs under `taskset`, two
+or three trials side by side, on 2026-12-22. The router's CPU by pass comes from its own log (DRT-0267, after each
+pass); the top's router in the 2-core run of 05e2c5b is the reference. Its two full passes (every worker of the die
+routed from nothing, then again at an offset) are 60 of its 79 CPU-minutes, and no setting moved them by more than
+about a sixth:
+
+| the top's change | global routes | violations after each pass | router CPU by pass (minutes) | slack (flow's metric) | kept |
+|---|---|---|---|---|---|
+| none (the 2-core run of 05e2c5b) | 281,060 um | 4,827, 1,156, 848, 25, 0 | 28.1, 31.8, 13.0, 6.2, 0.3: **79.3** (peak 11.3 GB) | route +33.4 / +29.6, finish +33.2 / +29.4 | - |
+| the global router's capacity cut by layer (M2 0.60, M3 0.50, M4-M5 0.30, M6-M7 0.10, against 0.25 on every layer), so that long wires leave M2 and M3 | 283,042 um | 3,619, 737, 485, 1, 0 | 29.0, 34.1, 10.1, 3.9, 0.0: **77.1** | route +28.7 / +20.3, finish +36.0 / +23.0 | no: 3 % of the router's CPU |
+| the band's floor 18 um instead of 48 (die 245.2 x 129.4 um, 19 % less area) | 279,853 um | 8,634 after the first | 34.3 for the first | - | no: the first pass 22 % more CPU (stopped) |
+| the top's wires on M2 to M5 only (MAX_ROUTING_LAYER M5) | 287,060 um | 5,132 after the first | 27.0 for the first | - | no (stopped) |
+| M2 to M6 only, with the capacities of the second row | 288,832 um | 3,589, 650, 422, 8, 0 | 25.4, 32.1, 11.4, 4.5, 0.1: **73.6** | route +24.5 / +25.4, finish **+17.2** / +25.6 | no: 7 % of the router's CPU for half the setup margin at the end |
+| the same, and the top's M5 stripes every 10.8 um instead of 2.16 (a fifth of the M2-to-M5 via stacks in the band) | 286,545 um | 3,013 after the first | 23.7 for the first (16 % under the reference's) | - | no: stopped for CI's run; a sparser grid for a router's CPU is a supply decision that no row reads |
+| RTL: the codes chosen in each DQ (28 wires a DQ instead of 84) and thr_adapt's NDQ:1 choices as and-or trees on a one-hot copy of d | 327,761 um (a block of 49.7 um, the placement's setup -79.2 ps) | - | the first pass's 80 % in 8.5 minutes against 7.2 for the second row's | clock tree +21.0 / +10.9 | no (stopped) |
+
+The RTL of the last row behaves as today's, cycle for cycle: verif/run_logic.py's ten cases wrote the same result
+files, byte for byte, as the work tree of 979f848, and verif/train.py's training on the parameters of CI's run of
+979f848 at ss_0p665V_100C (zq, threshold, delay; seed 1) gave the same result file (every DQ's codes, the trace,
+14,561 words).
+
+Where a full pass goes: `perf record` of the top's router in its first pass (the last row's run, 60 s at 100 Hz,
+17,876 samples; the binary's own symbols) puts most of the time into setting up each worker, not into its search:
+frLayer::getMinSpacingValue 12.8 % of the samples (the spacing costs that each fixed and routed shape puts on the
+grid points around it), the grid graph's set-up (FlexGridGraph::initEdges 3.6 %, initGrids 2.8 % and the page faults
+of its allocation about 12 %, outOfDieVia 2.7 %), the DRC engine's set-up of the pins (initNet_pins_polygonCorners
+3.9 %), against about 3 % for the maze search itself (FlexGridGraph::search, expand, isExpandable). The profile
+does not say which workers cost most. The trials say that a full pass follows the shapes that its workers must
+cost more than the length of the wires: a fifth of the band's supply vias took 16 % off the first pass, one layer
+less (M2 to M6, the fifth row) 9 %, the wires moved by layer left the two full passes within 5 % of the reference's
+(+5 % in the second row, -4 % in the fifth), and the thinner band, the same wires packed into fewer workers, cost
+22 % more.
+A router's setting moves the short passes after the two full ones more (19.5 -> 14.0 CPU-minutes in the second row,
+16.0 in the fifth). What would take the top's router to the aim's few minutes is a top with far fewer workers and
+shapes to set up: a die not much larger than its macros, and the DQs' wires to the one shared threshold-adaptation
+engine (164 a DQ) gone from the top, for example with an engine in each DQ's block, which the block's router pays once
+for all eight (not tried: the training would then change, and its codes with it).
+
+## CI's run of d052227 under `taskset -c 0,1`
+A clean clone of d052227 (05e2c5b's design; since then docs, tests, the timing sum of flow/run.py and the block's pin
+constraints written by flow/run.py from the one list that the top's use too, the same constraints), ../shared beside
+it, an empty HOME, CI=true; nproc, every job count and signoff's own core count 2; nothing else ran on the machine
+(started 15:31 on 2026-12-22). It ended **SIGNOFF PASS**, exit 0, in **7325 s (122.1 minutes), 240.1 CPU-minutes**:
+make check 42 s, the spec check 7113 s (25 of 25 items), the faults 151 s (5 of 5 caught). Every figure and code
+that the benches printed, their times aside, is the same as in CI's run of 979f848 on 8 cores. **CI's 120 minutes on 2
+cores are missed by 2.1 minutes**, and by the flow alone: the spec check began with the flow and ended with it,
+and ran one other bench beside it at a time. Each bench (wall from its run folder's times; CPU as printed):
+
+| bench | from - to | wall (minutes) | CPU |
+|---|---|---|---|
+| flow | 15:32:00 - 17:30:33 | 118.5 (the block 25.8: its detailed router 19.2; the top 92.3: placement 5.9, its detailed router 79.8) | 135.5 CPU-minutes (its detailed routers: the block's 18.6, the top's 98.0) |
+| lane ss / tt / ff | 15:32:00 - 15:52:03 / - 16:08:15 / - 16:28:37 | 20.1 / 16.2 / 20.4 | the transient 873 / 599 / 643 CPU s (1.47 / 1.70 / 1.83 CPU s a bit); the block stage 321 / 360 / 482 s of wall |
+| mismatch ss | 16:28:37 - 17:04:21 | 35.7 | 2015 CPU s (33.6 CPU-minutes): its nominal link 331, ZQ part 374, the slicers' stages 1275 |
+| delay ss; logic; rx_ctle (three corners); clk_delay ss | 17:04:21 - 17:15:38 | 5.4; 3.2; 0.9; 1.9 | - |
+| the flow alone | 17:15:38 - 17:30:33 | 14.9 | - |
+
+Beside the other benches the flow took twice its 59.1 minutes alone (the section "The flow on 8 cores and on 2"):
+the top's detailed router 79.8 minutes and 98.0 CPU-minutes against 40.0 and 79.3, with the same violations after
+every pass (4,827, 1,156, 848, 25, 0), and the same figures at every stage. Two processes on two cores cost it about
+a quarter more CPU as well. The rest of the run, 104.6 CPU-minutes (240.1 less the flow's 135.5), all fitted beside it.
+So what decides CI's wall on 2 cores is the flow's own length: to land within 120 minutes with room (a slow day
+costs 1.5 to 1.9 times as much), the flow must come down to about half, the top's detailed router first
+(the section "The top's detailed router" above: no setting took more than 7 % off it, and what would is a top with
+far fewer workers and shapes to set up).
