@@ -528,5 +528,6 @@ every pass (4,827, 1,156, 848, 25, 0), and the same figures at every stage. Two 
 a quarter more CPU as well. The rest of the run, 104.6 CPU-minutes (240.1 less the flow's 135.5), all fitted beside it.
 So what decides CI's wall on 2 cores is the flow's own length: to land within 120 minutes with room (a slow day
 costs 1.5 to 1.9 times as much), the flow must come down to about half, the top's detailed router first
-(the section "The top's detailed router" above: no setting took more than 7 % off it, and what would is a top with
-far fewer workers and shapes to set up).
+(the section "The top's detailed router" above: of the settings run through all the router's passes none took more
+than 7 % off it, a sparser supply grid 16 % off its first pass, and what would take more is a top with far fewer
+workers and shapes to set up).
