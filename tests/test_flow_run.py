@@ -255,3 +255,17 @@ def test_make_adds_up_the_wall_of_a_target_made_twice(tmp_path, monkeypatch):
     flow.make("top", "synth", str(tmp_path), {}, times)
     flow.make("top", "synth", str(tmp_path), {}, times)
     assert times == {"top_synth_wall_s": 101.5}          # 100 s, then 1.5 s up to date: not the last alone
+
+
+def test_cores_leaves_one_cpu_to_the_benches_beside_the_flow_in_a_bench_run(monkeypatch):
+    # NUM_CORES: the CPUs of the affinity mask (never os.cpu_count), in a bench run one less, at least one
+    monkeypatch.setattr(flow.os, "cpu_count", lambda: 64)
+    for bench, cases in ((True, (({0}, 1), ({0, 1}, 1), ({0, 1, 2}, 2), (set(range(8)), 7))),
+                         (False, (({0}, 1), ({0, 1}, 2), ({0, 1, 2}, 3), (set(range(8)), 8)))):
+        if bench:
+            monkeypatch.setenv("SIGNOFF_DIR", "/tmp/nowhere")
+        else:
+            monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+        for cpus, want in cases:
+            monkeypatch.setattr(flow.os, "sched_getaffinity", lambda pid, c=cpus: c)
+            assert flow.cores() == want

@@ -531,3 +531,58 @@ costs 1.5 to 1.9 times as much), the flow must come down to about half, the top'
 (the section "The top's detailed router" above: of the settings run through all the router's passes none took more
 than 7 % off it, a sparser supply grid 16 % off its first pass, and what would take more is a top with far fewer
 workers and shapes to set up).
+
+## A threshold-adaptation engine in each DQ's block, and a denser block: the top's die against its wires
+The section "The top's detailed router" ends on a top with fewer wires and shapes to set up. Two levers were run
+through the flow on 2 cores to see which of the two its detailed router's first pass follows: the wires (each DQ
+with an engine of its own, so that none of the DQs' decisions, references or codes crosses the die) and the die's
+area (a denser block). Neither took time off the top's router, and neither was kept.
+
+**An engine in each DQ (not kept).** rtl/thr_adapt.sv as one DQ's engine inside dq_lane, the DQs taking their
+turns in DQ order as the shared engine serves them (DQ d+1's turn begins in the cycle after DQ d's last, from a
+flop of DQ d), and the top's busy flag set at the start and cleared at DQ 7's last cycle. It behaves as today's
+logic, cycle for cycle: verif/run_logic.py's ten cases wrote the same result files, byte for byte, as the work tree
+of 979f848 (whose RTL is today's), and verif/train.py's training on the parameters of CI's run of 51b182b at each
+corner (zq, threshold, delay; seed 1) returned the same result at every key (every DQ's codes, the traces, 14,561 /
+14,099 / 13,637 words at ss / tt / ff). `make synth`: 3,433 cells a DQ for the engine (4,890 for the shared one), a
+DQ 9,875 cells against about 6,500, the whole logic 82,845 against 60,858. Through the flow under `taskset` to 2
+cores (started 19:32 and 19:57 on 2026-12-22; the top beside one other top on another two cores):
+
+| | the block (2 cores) | the top's die | global routes | the top's router, first pass | kept |
+|---|---|---|---|---|---|
+| today (the 2-core run of 05e2c5b) | 11.4 minutes; 49.3 um square; its router's first pass 1,567 violations | 245.2 x 159.1 um | 281,060 um | 14.8 minutes, 29.4 CPU-minutes, 4,827 violations left | - |
+| an engine in each DQ, the band 48 um (e3t) | 15.9 minutes, 27.4 CPU-minutes; 59.6 um square; 2,060 violations after its first pass | 286.5 x 179.6 um (+32 %) | 208,813 um (-26 %) | 17.0 minutes, 33.8 CPU-minutes, 2,067 left | no |
+| the same, the band 24 um (e4t) | (the same block) | 286.5 x 155.6 um (+14 %) | 202,296 um (-28 %) | 15.3 minutes, 30.3 CPU-minutes, 2,170 left | no |
+
+Both tops met their setup after global routing (+16.0 and +21.7 ps, hold +27.2 and +23.4) and were stopped in
+their second pass. A first version of the change failed there: the top's busy flag as an OR of the eight DQs'
+states, DQ d's state through the die to DQ e's DAC registers in one cycle, missed the slow corner by 234.4 ps after
+the clock tree (thr_run 492.7 ps after the macro's clock pin, 641 ps of OR tree and buffers across a die of 288 x
+181 um); the flag as a flop of the top's, set and cleared at the same edges, took it to -0.1 ps there and +16.0 after
+global routing. So the router's first pass follows the die's area, not its wire: a quarter less wire left half the
+violations, but at 14 % more area the pass took as long, and at 32 % more it took 15 % longer. The engine costs
+21,987 cells more and 4.5 minutes more of the block on 2 cores for no gain in the top's router, and was reverted
+(the change is recorded here, not kept in the tree).
+
+**A denser block (not kept).** Today's RTL, the block at CORE_UTILIZATION 55 and PLACE_DENSITY 0.70 (u55) or 65 and
+0.78 (u65) instead of 40 and 0.60, each under `taskset` to 2 cores beside the other (started 20:11 on 2026-12-22):
+
+| | the block (2 cores) | the top's die | global routes | the top's router, first pass | kept |
+|---|---|---|---|---|---|
+| 55 %, 0.70 (u55) | 12.5 minutes, 21.5 CPU-minutes; 42.3 um square; its router 8.6 minutes, 0 violations; setup +56.9 / hold +17.2 ps at the end | 217.4 x 145.1 um (-19 %) | 356,101 um (+27 %) | 17.6 minutes, 35.0 CPU-minutes, 6,007 left | no |
+| 65 %, 0.78 (u65) | 13.4 minutes, 23.0 CPU-minutes; 39.1 um square; 1,513 violations after its first pass, 0 at the end; setup +60.2 / hold +22.3 ps | 204.4 x 138.6 um (-27 %) | 344,767 um (+23 %) | 15.5 minutes, 30.8 CPU-minutes, 4,926 left | no |
+
+The tops met their setup after global routing (+16.1 and +20.4 ps, hold +20.1 and +23.2) and were stopped after the
+first pass. A smaller die packs the same pins (each DQ's 197 ports to its slice and its words along a shorter edge)
+and the same wires into less room: the routes grew by a quarter, and the first pass took as long as today's or
+longer. Over the four trials the first pass stayed within 15.3 to 17.6 minutes on 2 cores (today's 14.8) while the
+die moved by -27 to +32 % and the wire by -28 to +27 %: the top's router costs about the same whatever of the two
+is moved, and what the aim of 20 minutes needs (its two full passes under about 5 minutes) is out of reach of the
+floorplan, the block's density and the threshold-adaptation engine's place.
+
+**One CPU left to the benches beside the flow (kept).** In CI's run under `taskset -c 0,1` the flow's two threads
+and the bench that signoff ran beside it made three processes on two CPUs, and the flow took 135.5 CPU-minutes
+against 109.2 alone. In a bench run ($SIGNOFF_DIR set) the flow now sets NUM_CORES to the CPUs that it may use less
+one, at least one (flow/run.py cores): one thread on 2 CPUs, seven on 8. `make flow` outside a bench run uses them
+all. CI's run under `taskset -c 0,1` with it is the next section.
+
