@@ -79,13 +79,7 @@ def config(level):
 
 
 def cores():
-    """The flow's NUM_CORES: the CPUs that this process may use (os.sched_getaffinity); in a bench run
-    ($SIGNOFF_DIR set) one less, at least one, for the benches that signoff runs beside the flow. On 2 CPUs the
-    flow's two threads and the bench beside it made three processes on two CPUs: in CI's run of d052227 the flow
-    took 118.5 minutes and 135.5 CPU-minutes against 59.1 and 109.2 alone, and the run 240.1 CPU-minutes in all
-    (docs/failures/ci-cpu-budget.md)."""
-    n = len(os.sched_getaffinity(0))
-    return max(1, n - 1) if os.environ.get("SIGNOFF_DIR") else n
+    return len(os.sched_getaffinity(0))
 
 
 def flow_env(work, extra=None):

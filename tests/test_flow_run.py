@@ -257,15 +257,8 @@ def test_make_adds_up_the_wall_of_a_target_made_twice(tmp_path, monkeypatch):
     assert times == {"top_synth_wall_s": 101.5}          # 100 s, then 1.5 s up to date: not the last alone
 
 
-def test_cores_leaves_one_cpu_to_the_benches_beside_the_flow_in_a_bench_run(monkeypatch):
-    # NUM_CORES: the CPUs of the affinity mask (never os.cpu_count), in a bench run one less, at least one
+def test_cores_are_the_affinity_masks_cpus_not_the_machines(monkeypatch):
     monkeypatch.setattr(flow.os, "cpu_count", lambda: 64)
-    for bench, cases in ((True, (({0}, 1), ({0, 1}, 1), ({0, 1, 2}, 2), (set(range(8)), 7))),
-                         (False, (({0}, 1), ({0, 1}, 2), ({0, 1, 2}, 3), (set(range(8)), 8)))):
-        if bench:
-            monkeypatch.setenv("SIGNOFF_DIR", "/tmp/nowhere")
-        else:
-            monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-        for cpus, want in cases:
-            monkeypatch.setattr(flow.os, "sched_getaffinity", lambda pid, c=cpus: c)
-            assert flow.cores() == want
+    for cpus in ({0}, {0, 1}, set(range(8))):
+        monkeypatch.setattr(flow.os, "sched_getaffinity", lambda pid, c=cpus: c)
+        assert flow.cores() == len(cpus)

@@ -1,8 +1,7 @@
 # The stock OpenROAD flow ($FLOW_HOME, platform asap7) on one DQ's logic (rtl/dq_lane.sv), the block that the top
 # (flow/config.mk) places NDQ times through the flow's BLOCKS. Driven by flow/run.py, which sets IPAM_ROOT (the
-# project), WORK_HOME (the run's folder) and NUM_CORES (the cores that the process may use; one less in a bench
-# run: flow/run.py cores). Each setting that trades run time or differs from the platform's default gives its
-# reason.
+# project), WORK_HOME (the run's folder) and NUM_CORES (the cores that the process may use). Each setting that
+# trades run time or differs from the platform's default gives its reason.
 export DESIGN_NAME        = dq_lane
 # the top's BLOCKS look for the block's views under results/asap7/<top's nickname>_<block>/
 export DESIGN_NICKNAME    = ipam_logic_dq_lane

@@ -175,7 +175,7 @@ minutes** there <- 4675 s and 369 CPU minutes in CI's run of e07786b. Its own fi
 
 (worst over the slow and the fast corner, 5 % derate; each stage's slack is the flow's own metric, as judged by
 flow/run.py.) The block took 10.6 minutes of wall in that run (its detailed router 4.6), the top 20.5 (placement 4.6,
-its detailed router 12.1 minutes and 86 CPU minutes, 13.6 GB at its peak). The same flow alone under `taskset -c 0,1` (the same clean clone, nothing else running) gave the same figure at every stage and level and the same router passes, and took **59.1 minutes of wall and 109.2 CPU-minutes** (the block 11.4, the top 47.3: its detailed router 40.5) <- about 34 + 120 before: the aim of 20 minutes on 2 cores is missed; what still costs, the top's detailed router first, is in docs/failures/ci-cpu-budget.md. The levers tried on that router since (the global router's capacities by layer, the top's layers, the band's height, a sparser supply grid in the band, the codes chosen in each DQ), each on the top alone, moved its CPU by -3 % and -7 % over all its passes (capacities by layer; the same on M2 to M6 only, for half the setup margin), -16 % (a sparser grid) and +22 % (an 18 um band) on its first pass, and none was kept: most of a full pass goes into setting up each of the die's workers (a profile of the router, in the same note), not into its search.
+its detailed router 12.1 minutes and 86 CPU minutes, 13.6 GB at its peak). The same flow alone under `taskset -c 0,1` (the same clean clone, nothing else running) gave the same figure at every stage and level and the same router passes, and took **59.1 minutes of wall and 109.2 CPU-minutes** (the block 11.4, the top 47.3: its detailed router 40.5) <- about 34 + 120 before: the aim of 20 minutes on 2 cores is missed; what still costs, the top's detailed router first, is in docs/failures/ci-cpu-budget.md. The levers tried on that router since (the global router's capacities by layer, the top's layers, the band's height, a sparser supply grid in the band, the codes chosen in each DQ), each on the top alone, moved its CPU by -3 % and -7 % over all its passes (capacities by layer; the same on M2 to M6 only, for half the setup margin), -16 % (a sparser grid) and +22 % (an 18 um band) on its first pass, and none was kept: most of a full pass goes into setting up each of the die's workers (a profile of the router, in the same note), not into its search. Later, a threshold-adaptation engine in each DQ's block (the same training, cycle for cycle, and none of the DQs' decisions, references or codes across the die: a quarter less wire on a die 14 to 32 % larger) and a denser block (55 and 65 % of its core: a die 19 to 27 % smaller and a quarter more wire) left the top's first pass at 15.3 to 17.6 minutes on 2 cores against 14.8, and neither was kept (the same note).
 
 ![the routed logic](docs/layout-logic.png)
 

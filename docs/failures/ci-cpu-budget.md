@@ -580,9 +580,17 @@ die moved by -27 to +32 % and the wire by -28 to +27 %: the top's router costs a
 is moved, and what the aim of 20 minutes needs (its two full passes under about 5 minutes) is out of reach of the
 floorplan, the block's density and the threshold-adaptation engine's place.
 
-**One CPU left to the benches beside the flow (kept).** In CI's run under `taskset -c 0,1` the flow's two threads
-and the bench that signoff ran beside it made three processes on two CPUs, and the flow took 135.5 CPU-minutes
-against 109.2 alone. In a bench run ($SIGNOFF_DIR set) the flow now sets NUM_CORES to the CPUs that it may use less
-one, at least one (flow/run.py cores): one thread on 2 CPUs, seven on 8. `make flow` outside a bench run uses them
-all. CI's run under `taskset -c 0,1` with it is the next section.
-
+**One CPU left to the benches beside the flow (not kept).** In CI's run under `taskset -c 0,1` the flow's two
+threads and the bench that signoff ran beside it made three processes on two CPUs, and the flow took 135.5
+CPU-minutes against 109.2 alone. For one run the flow set NUM_CORES in a bench run ($SIGNOFF_DIR set) to the CPUs
+that it may use less one, at least one (a78557e's flow/run.py cores: one thread on 2 CPUs). CI's run of a78557e under
+`taskset -c 0,1` (a clean clone, ../shared beside it, an empty HOME, CI=true, nothing else running; started 20:50 on
+2026-12-22) gave the same figures as before wherever it got to (the block's and the top's stages up to the clock
+tree, the lanes' codes and rows), but on one thread the flow was about twice as long: the block's detailed router
+20.7 minutes and 19.6 CPU-minutes (19.2 and 18.6 in CI's run of d052227 on two threads), the block about 28 minutes,
+and the top's router's first pass 35.7 minutes and 32.1 CPU-minutes with the same 4,827 violations left (14.8 and
+28.1 on two threads alone), so one thread spent more CPU on it, not less. The lanes at ss / tt / ff took 19.7 /
+14.8 / 14.7 minutes (20.1 / 16.2 / 20.4 before). By then the run had taken 71 minutes with the top's router's
+second full pass and three short ones still ahead (about 50 more minutes on one thread): its end would have been
+well past the 122.1 minutes of d052227's. It was stopped there, at 71 minutes, and the setting reverted: the flow
+takes every CPU of its mask again (flow/run.py cores, as in d052227).
