@@ -206,6 +206,7 @@ SDC periods in ns: flow_setup_slack after the block's floorplan).
 |---|---|---|---|
 | 05e2c5b on 8 cores | **2020 s (33.7 minutes)** <- 5764 s in CI's run of e07786b | 221.3 CPU-minutes <- 596.6 | aim 45 minutes: met |
 | d052227 under `taskset -c 0,1` (2 cores) | **7325 s (122.1 minutes)** (the estimate was about 111) | 240.1 CPU-minutes | at most 120 minutes: **missed by 2.1 minutes** |
+| 026e444 on 8 cores | **2258 s (37.6 minutes)** | 247.2 CPU-minutes | aim 45 minutes: met |
 
 Where it went on 8 cores (each bench's wall from its run folder's times, beside the others; the CPU that each
 prints): the flow 31.6 minutes and 133.8 CPU-minutes (60 % of the run's CPU; it starts first and is the longest path:
@@ -230,7 +231,14 @@ mismatch bench 35.7, the delay bench 5.4, the logic bench 3.2, rx_ctle 0.9 for i
 15 minutes before the flow did. Beside them the flow took twice its 59.1 minutes alone: the block 25.8 minutes (its
 detailed router 19.2), the top 92.3 (placement 5.9, its detailed router 79.8 minutes and 98.0 CPU-minutes against
 40.0 and 79.3 alone, with the same violations after every pass). So CI fits 2 cores only with a shorter flow: the
-top's detailed router first (docs/failures/ci-cpu-budget.md).
+top's detailed router first (docs/failures/ci-cpu-budget.md). CI's run of 026e444 on 8 cores (a clean clone, nothing else running, started
+22:02 on 2026-12-22) ended **SIGNOFF PASS**, exit 0, in 2258 s and 247.2 CPU-minutes (the spec check 25 of 25 items in
+2094 s, the faults 5 of 5 in 95 s), with every figure and code that the benches printed, their times aside, the same
+as in CI's run of 51b182b (and so of 05e2c5b's above): the flow 34.9 minutes and 144.2 CPU-minutes, the lane at ss /
+tt / ff 22.9 / 18.4 / 19.2 minutes, the mismatch bench 16.7. A run of a78557e under `taskset -c 0,1`, whose flow
+took one thread in a bench run, leaving the other CPU to the bench beside it, was stopped at 71 minutes: every figure that it reached was the same, but
+on one thread the top's router's first pass took 35.7 minutes and 32.1 CPU-minutes (14.8 and 28.1 on two threads
+alone), and the setting was reverted (026e444; the same note).
 
 ## Use
 

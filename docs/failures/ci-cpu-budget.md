@@ -594,3 +594,15 @@ and the top's router's first pass 35.7 minutes and 32.1 CPU-minutes with the sam
 second full pass and three short ones still ahead (about 50 more minutes on one thread): its end would have been
 well past the 122.1 minutes of d052227's. It was stopped there, at 71 minutes, and the setting reverted: the flow
 takes every CPU of its mask again (flow/run.py cores, as in d052227).
+
+## CI's run of 026e444 on 8 cores
+A clean clone of 026e444 (d052227's design and flow; since then docs and tests), ../shared beside it, an empty HOME,
+CI=true, nothing else running (started 22:02 on 2026-12-22): **SIGNOFF PASS**, exit 0, in **2258 s (37.6 minutes)
+and 247.2 CPU-minutes**: the spec check 25 of 25 items in 2094 s, the faults 5 of 5 in 95 s. Every figure and code
+that the benches printed, their times aside, is the same as in CI's run of 51b182b on 8 cores (2308 s, 254.2
+CPU-minutes). Each bench's wall (its run folder's times) and CPU as printed: the flow 34.9 minutes and 144.2
+CPU-minutes (the block's placement 3.7 minutes and routing 5.9, the top's placement 5.1, routing 13.7, finish 1.8);
+the lane at ss / tt / ff 22.9 / 18.4 / 19.2 minutes (the transient 773 / 525 / 567 CPU s); the mismatch bench 16.7
+minutes and 2,063 CPU s; the logic bench 4.6, the delay bench 3.7. The aim on 8 cores, 45 minutes, is met; on 2 cores
+CI's run of d052227 (122.1 minutes) stands, and nothing tried since shortens it.
+
