@@ -554,13 +554,14 @@ cores (started 19:32 and 19:57 on 2026-12-22; the top beside one other top on an
 | an engine in each DQ, the band 48 um (e3t) | 15.9 minutes, 27.4 CPU-minutes; 59.6 um square; 2,060 violations after its first pass | 286.5 x 179.6 um (+32 %) | 208,813 um (-26 %) | 17.0 minutes, 33.8 CPU-minutes, 2,067 left | no |
 | the same, the band 24 um (e4t) | (the same block) | 286.5 x 155.6 um (+14 %) | 202,296 um (-28 %) | 15.3 minutes, 30.3 CPU-minutes, 2,170 left | no |
 
-Both tops met their setup after global routing (+16.0 and +21.7 ps, hold +27.2 and +23.4) and were stopped in
-their second pass. A first version of the change failed there: the top's busy flag as an OR of the eight DQs'
+Both tops met their setup after global routing (+16.0 and +21.7 ps, hold +27.2 and +23.4); e3t was stopped after
+its first pass and e4t in its second. A first version of the change failed there: the top's busy flag as an OR of the eight DQs'
 states, DQ d's state through the die to DQ e's DAC registers in one cycle, missed the slow corner by 234.4 ps after
 the clock tree (thr_run 492.7 ps after the macro's clock pin, 641 ps of OR tree and buffers across a die of 288 x
 181 um); the flag as a flop of the top's, set and cleared at the same edges, took it to -0.1 ps there and +16.0 after
-global routing. So the router's first pass follows the die's area, not its wire: a quarter less wire left half the
-violations, but at 14 % more area the pass took as long, and at 32 % more it took 15 % longer. The engine costs
+global routing. So a quarter less wire did not shorten the router's first pass: it left half the violations, but at
+14 % more area the pass took as long, and at 32 % more it took 15 % longer (the denser block below shows that less
+area does not shorten it either). The engine costs
 21,987 cells more and 4.5 minutes more of the block on 2 cores for no gain in the top's router, and was reverted
 (the change is recorded here, not kept in the tree).
 
