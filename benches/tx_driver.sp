@@ -8,6 +8,14 @@ tx_driver bench: PAM4 levels, output impedance, RLM, edges and delay into 50 ohm
 * rise and fall are 20-80 % of the first level 0 -> 3 and 3 -> 0 steps, delays from the mu2 input at vdd/2 to
 * the pad at 50 %. epat is the supply energy over the 10 symbols 1 2 3 2 1 0 2 0 3 1 per bit; estat is the mean
 * supply current of the four levels times vdd per 28 Gb/s.
+* Supply: supply_static_l3_ma and supply_static_l0_ma are the vdd current of the operating points at levels 3 and 0
+* (no test current). The transient's level-0 plateau after the 3 -> 0 step is not that value: at tt about 40 uA
+* flows into vdd there against 0.6 uA drawn at the operating point, while the series-stack nodes of the disabled
+* pre-driver segments sit far from their DC values. supply_peak_3to0_ma is the magnitude of the vdd current's
+* extreme (the larger of its most drawn and its most returned value) in input symbols 7 to 9 of the transient (607.5
+* to 821.8 ps: the last level-3 symbol before the first 3 -> 0 step and the first two level-0 symbols);
+* rise_minus_fall_ps is the 20-80 % rise less the fall above. Waveform for review: drv_wave.txt (time, v(pad), time,
+* i(vvdd), time, v(mu2); i(vvdd) is negative while the supply delivers current) in the run folder.
 * Codes: the first-cut codes from a search over integer codes around the continuous calibration (the cell's
 * branch I-V curves at each corner, least max|Zout - 50|/50 + (1 - RLM) + max level error in level steps).
 
@@ -250,5 +258,21 @@ echo "cdrv_l0_ff = $&cdrv_l0_ff"
 echo "cdrv_l3_ff = $&cdrv_l3_ff"
 echo "estat_pj_per_bit = $&estat_pj_per_bit"
 echo "epat_pj_per_bit = $&epat_pj_per_bit"
+* supply current: static at levels 3 and 0 (operating points), peak around the first 3 -> 0 step
+meas tran ivmax max i(vvdd) from=607.51p to=821.80p >> meas_detail.txt
+meas tran ivmin min i(vvdd) from=607.51p to=821.80p >> meas_detail.txt
+let ipk = abs(ivmin)
+if abs(ivmax) gt ipk
+  let ipk = abs(ivmax)
+end
+let supply_peak_3to0_ma = ipk*1e3
+let supply_static_l3_ma = $idd3*1e3
+let supply_static_l0_ma = $idd0*1e3
+let rise_minus_fall_ps = trise_ps - tfall_ps
+echo "supply_peak_3to0_ma = $&supply_peak_3to0_ma"
+echo "supply_static_l3_ma = $&supply_static_l3_ma"
+echo "supply_static_l0_ma = $&supply_static_l0_ma"
+echo "rise_minus_fall_ps = $&rise_minus_fall_ps"
+wrdata drv_wave.txt v(pad) i(vvdd) v(mu2)
 .endc
 .end

@@ -8,6 +8,17 @@
 * 1010 and 0101 sections, and the mean of the high and of the low ones. Bits: q sampled at mid-UI, using the
 * measured latency.
 * Power: mean vdd current of the cell; clock load: charge each phase takes in one rising ramp.
+* PRBS7 section (expb bits 36..83; bit k nominally starts at 100 ps + latency + k UI): its edges are the mid-rail
+* crossings of q at the boundaries k = 36..83 where the sent bits k-1 and k differ (k = 36 is the edge from the 0101
+* section into the first PRBS bit): 23 edges, 11 rising, 12 falling. The n-th crossing after boundary 35.5 belongs
+* to the n-th such boundary; a crossing whose direction is not the sent one, or that lies more than 1/2 UI from its
+* nominal time, counts as misplaced, and so does a crossing count other than 23 (edges_prbs_misplaced, 0 when the
+* assignment holds). Widths: every interval between two successive edges (runs of 1 to 6 UI, written with their
+* boundaries to prbs_widths.txt); ui_width_prbs_min/max_ps are over the 11 single UIs (edges one boundary apart).
+* Edge spread: each edge's time less k UI (UI = 71.4286 ps) less the grid's offset, the mean of that over all edges;
+* edge_spread_prbs_ps is its peak to peak over all edges, _rise_ and _fall_ over the rising and the falling ones,
+* edge_rise_minus_fall_prbs_ps the mean over the rising edges less the mean over the falling ones (each edge's
+* residual in prbs_edges.txt). Waveform for review: q_wave.txt (time, v(q)) in the run folder.
 Vdd vdd 0 {vdd}
 Vsck0 sck0 0 pulse(0 {vdd} 92.500p 15.0p 15.0p 127.857p 285.714p)
 Rsck0 sck0 ck0 {100*rscale}
@@ -141,5 +152,122 @@ echo "clock_load_ck270_ff = $&c3_ff"
 let cksum = cksum + c3_ff
 let pck_uw = cksum*1e-15*vddv*vddv*3.500000e+09*1e6
 echo "clock_power_cv2f_uw = $&pck_uw"
+* PRBS7 section: edges at the boundaries where the sent bits change, in order
+let uis = 71.428571e-12
+let tnom0 = 100.0000e-12 + tlat0
+let tpa = tnom0 + 35.5*uis
+let tpb = tnom0 + 83.5*uis
+let kx = vector(48)*0
+let nexp = 0
+let k = 36
+while k < 84
+  if expb[k] ne expb[k-1]
+    let kx[nexp] = k
+    let nexp = nexp + 1
+  end
+  let k = k + 1
+end
+let tx = vector(48)*0
+let nedg = 0
+let nbad = 0
+let n = 1
+while n <= nexp + 1
+  let tc = 1
+  meas tran tc when v(q)=$&vhalf cross=$&n td=$&tpa >> meas_detail.txt
+  if tc lt tpb
+    if nedg lt nexp
+      let kk = kx[nedg]
+      let tq = tc + 0.25*uis
+      meas tran vaft find v(q) at=$&tq >> meas_detail.txt
+      let up = vaft gt vhalf
+      if up ne expb[kk]
+        let nbad = nbad + 1
+      end
+      if abs(tc - tnom0 - kk*uis) gt 0.5*uis
+        let nbad = nbad + 1
+      end
+      let tx[nedg] = tc
+    else
+      let nbad = nbad + 1
+    end
+    let nedg = nedg + 1
+  end
+  let n = n + 1
+end
+if nedg ne nexp
+  let nbad = nbad + 1
+end
+let nedg = min(nedg, nexp)
+let so = 0
+let j = 0
+while j < nedg
+  let so = so + tx[j] - kx[j]*uis
+  let j = j + 1
+end
+let toff = so/nedg
+let emin = 1
+let emax = -1
+let ermin = 1
+let ermax = -1
+let efmin = 1
+let efmax = -1
+let nr = 0
+let sr = 0
+let nf = 0
+let sf = 0
+let swmin = 1
+let swmax = 0
+echo "k_from k_to ui width_ps" > prbs_widths.txt
+echo "k rising t_ps residual_ps" > prbs_edges.txt
+let j = 0
+while j < nedg
+  let kk = kx[j]
+  let tj = tx[j]
+  let ej = tj - kk*uis - toff
+  let emin = min(emin, ej)
+  let emax = max(emax, ej)
+  let up = expb[kk]
+  if up gt 0.5
+    let ermin = min(ermin, ej)
+    let ermax = max(ermax, ej)
+    let nr = nr + 1
+    let sr = sr + ej
+  else
+    let efmin = min(efmin, ej)
+    let efmax = max(efmax, ej)
+    let nf = nf + 1
+    let sf = sf + ej
+  end
+  let tj_ps = tj*1e12
+  let ej_ps = ej*1e12
+  echo "$&kk $&up $&tj_ps $&ej_ps" >> prbs_edges.txt
+  if j gt 0
+    let kp = kx[j-1]
+    let nui = kk - kp
+    let w = tj - tx[j-1]
+    let w_ps = w*1e12
+    echo "$&kp $&kk $&nui $&w_ps" >> prbs_widths.txt
+    if nui eq 1
+      let swmin = min(swmin, w)
+      let swmax = max(swmax, w)
+    end
+  end
+  let j = j + 1
+end
+let swmin_ps = swmin*1e12
+let swmax_ps = swmax*1e12
+echo "ui_width_prbs_min_ps = $&swmin_ps"
+echo "ui_width_prbs_max_ps = $&swmax_ps"
+let esp_ps = (emax - emin)*1e12
+let espr_ps = (ermax - ermin)*1e12
+let espf_ps = (efmax - efmin)*1e12
+let erf_ps = (sr/nr - sf/nf)*1e12
+echo "edge_spread_prbs_ps = $&esp_ps"
+echo "edge_spread_prbs_rise_ps = $&espr_ps"
+echo "edge_spread_prbs_fall_ps = $&espf_ps"
+echo "edge_rise_minus_fall_prbs_ps = $&erf_ps"
+echo "edges_prbs_measured = $&nedg"
+echo "edges_prbs_misplaced = $&nbad"
+wrdata q_wave.txt v(q)
 .endc
 .end

@@ -50,6 +50,10 @@
 * finger a device line: a wide device's far diffusion edge counts in full); mean static supply energy over the
 * four levels 0.107 pJ/bit. Without the junction terms: rise 8.8 / fall 11.2 ps, delay 35.6 / 34.8 ps, pad
 * capacitance 13.3 / 13.6 fF; levels, Zout and codes unchanged.
+* Rerun (signoff sim of the bench on 1305b4e, cell unchanged, junction terms as fingers of at most 12): tt rise
+* 9.2 / fall 11.7 ps, delay 38.1 / 37.1 ps, pad capacitance 19.5 / 19.4 fF; levels, Zout, RLM, codes and static
+* energy as above; ss rise 11.7 / fall 15.7 ps, delay 48.3 / 48.0 ps, 18.3 / 18.7 fF; ff 7.3 / 9.2 ps, 32.0 / 30.7
+* ps, 20.7 / 18.9 fF (the junctions' share of the pad capacitance was not measured again).
 * Wire loads: {0.15f*wload} on every internal net.
 
 * inverter, nf fins of each type (pre-driver chain and static code inverters)

@@ -68,6 +68,10 @@
 *     0 errors.
 *   ff_0p735V_0C: latency 230.5 ps, UI widths 70.9 to 72.3 ps (high 71.9, low 71.0), rise 2.7 ps, fall 2.5 ps,
 *     0 errors.
+*   Rerun of ss and ff (signoff sim of the bench on 1305b4e, cell unchanged, junction terms and stack-node wire in):
+*     ss latency 250.6 ps (tmux 36.3 ps), UI widths 60.2 to 81.9 ps (high 64.7, low 78.4), rise 6.5 ps, fall 5.4 ps;
+*     ff latency 235.7 ps (tmux 21.4 ps), UI widths 69.6 to 74.0 ps (high 71.7, low 71.4), rise 3.5, fall 3.2 ps;
+*     0 errors at both; tt as above (tmux 27.0 ps, not 19.4). The bench's PRBS7 edge figures: see its header.
 * latch: transparent while ck high (ckb = complementary phase), inverting output qb
 .subckt tx_ser4to1_lat d ck ckb qb vdd vss
 Nt1 d ck x vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

@@ -1,14 +1,24 @@
 #!/usr/bin/env python3
 """docs/datasheet.md from a sign-off run (`make datasheet RUN_DIR=... RUN_NAME=...`).
 
-    python3 docs/make_datasheet.py --run build/signoff/ipamdqslice --run-name "NAME OF THAT RUN" [--out FILE]
+    python3 docs/make_datasheet.py --run build/signoff/ipamdqslice --run-name "NAME OF THAT RUN"
+        [--release-log FILE --release-name "NAME"] [--bench-run DIR --bench-run-name "NAME"]
+        [--wireloads docs/wire-loads.md] [--out FILE]
 
 RUN is the output folder of `signoff run` (or of .ci/run): spec/table.md (each row's status), spec/values.csv (each
 row's figure at each corner where it is judged), and the command benches' logs under spec/BENCH/CORNER/command.log
-(the trained codes and the energy by block, both from `lane`). The rows, their limits and corners come from the
-specification's limits (signoff/ipamdqslice.limits.toml); the pins from the lane's parents (lane/tx_slice.sp,
-lane/rx_slice.sp, lane/clk_path.sp), the block diagram from the README. A row missing from the table, a figure that
-is not a number, a log without a code or an energy that does not add up is an error: the sheet is not written.
+(the trained codes, the energy by block and the known limitations' figures, from `lane` and `mismatch`). Each row's
+figure at the corners where it is not judged is read from the same run's bench log there, where the bench ran
+there (min / typical / max over the corners). The rows, their limits and corners come from the specification's
+limits (signoff/ipamdqslice.limits.toml); the pins from the lane's parents (lane/tx_slice.sp, lane/rx_slice.sp,
+lane/clk_path.sp), the block diagram and CI's times from the README.
+RELEASE_LOG is the output of `signoff run ... --release` (its check lines and its last line, the verdict).
+BENCH_RUN is a `signoff sim` output folder of the block benches tx_ser4to1 and tx_driver at every corner (`make
+datasheet-benches`): the serialiser's UI widths and edge spread over PRBS7 and the driver's supply peak.
+WIRELOADS is the wire-load study's page (wireloads/report.py): its summary goes into the sheet.
+A row missing from the table, a figure that is not a number, a log without a code or an energy that does not add up,
+a missing figure of a known limitation or a garbled input is an error: the sheet is not written. An input that is
+not given is said plainly in its section.
 """
 import argparse
 import os
@@ -116,7 +126,7 @@ def read_table_status(path):
 
 
 def read_log(path):
-    """'name = number' lines of a command bench's log: {name: value}."""
+    """'name = number' lines of a bench's log (a command bench's command.log, a deck's run.log): {name: value}."""
     if not os.path.isfile(path):
         raise SheetError(f"{path}: no such file")
     out = {}
@@ -192,7 +202,193 @@ def block_diagram(readme):
     return m.group(1)
 
 
-def build(run, run_name, root=ROOT):
+FEATURES = [
+    "One DQ pin of a memory controller's write direction: 14 GBd PAM4, 28 Gb/s, on the ASAP7 predictive kit at "
+    "0.7 V +-5 %, 0 to 100 C.",
+    "Transmitter: quarter-rate serialiser (a 2:1 stage, the thermometer encoder ahead of five 4:1 serialisers) and "
+    "an impedance-matched single-ended PAM4 voltage-mode driver: three 150 ohm pull-up branches and pull-downs of "
+    "75 and 150 ohm, each of 5-bit binary segments; levels 0, VDDQ/6, VDDQ/3, VDDQ/2 into 50 ohm.",
+    "Three-point ZQ calibration against one external 50 ohm resistor (A Design of Multi-Level Single-Ended "
+    "Transmitters for Memory Interfaces, Section 3.3), and a trim of the receiver's termination from the same loop.",
+    "Receiver: a transistor termination with a 5-bit trim, a one-stage pseudo-differential CTLE, four 7-bit "
+    "three-threshold reference DACs, twelve StrongARM slicers (three a phase) and a 1:2 retiming demultiplexer.",
+    "Forwarded 7 GHz clock: a clock receiver shared by eight DQs, a 6-bit switched-load delay, a divide-by-two "
+    "quadrature generator.",
+    "Logic for eight DQs (SystemVerilog): 16:8 and 8:16 stages at 1.75 GHz, PRBS7 generator and checker, register "
+    "block, a sequencer with time-outs, the ZQ loop, threshold adaptation and a delay sweep; through the kit's "
+    "stock OpenROAD flow.",
+    "A pre-layout design: every analog block is a hand-written SPICE subcircuit with junction areas and estimated "
+    "wire loads; no layout of the analog blocks exists.",
+]
+PIN_TIMING = [
+    ("TX data d0..d15", "8 symbols a 1.75 GHz cycle, launched by the logic's 16:8 stage on tx_ser2to1's ck1g75 "
+     "(docs/interfaces.md, TX)"),
+    ("ck0 ck90 ck180 ck270 (TX)", "quadrature 3.5 GHz from the bench, through tx_clkbuf"),
+    ("pad", "14 GS/s PAM4; RX: the termination and the CTLE's input"),
+    ("RX decisions q0..q23", "24 bits at 1.75 GHz, read mid-cycle of rx_demux1to2's ck1g75; symbol m of an edge is "
+     "phase m mod 4 of its pass (docs/interfaces.md, RX)"),
+    ("codes (cmu*, cmd*, tt, pc*, dc)", "static during mission mode, from the logic's registers (docs/registers.md); "
+     "the delay code may change live (docs/interfaces.md, Forwarded clock)"),
+    ("ckp ckn", "the forwarded 7 GHz clock, a complementary pair of the data's trace"),
+]
+TRAINING = [
+    "The sequencer (docs/training.md, docs/registers.md): ZQ calibration (three-point loop, then the termination "
+    "trim), threshold adaptation of the twelve slicers' references, the delay sweep that centres the sampling "
+    "clock, then mission mode; each step has a time-out register and a fail code; a failed ZQ calibration leaves "
+    "safe codes (docs/registers.md, ZQ failure).",
+    "Length at the registers' reset values, eight DQs (docs/training.md): the adaptation 8 x 3 x 2 x 512 = 24576 "
+    "words after the locks (28.1 us at 875 MHz) against a time-out of 32768; each delay sweep 64 x (8 + 32) = 2560 "
+    "words against 4096; the ZQ step its comparisons x 14 cycles against 16384; mission entry at most 80 against "
+    "256.",
+]
+# the known limitations: (title, what it costs, [(label, bench, figure, unit)]) from the run's bench logs
+LIMITATION_FIGURES = [
+    ("The trained sampling instant against the lane's best instant",
+     "the scan of the sampling offset on the lane's own waveform: where the worst sub-eye is highest, against the "
+     "trained instant (offset 0), and the height that the trained instant leaves",
+     [("best offset from the trained instant", "lane", "eye_best_offset_ps", "ps"),
+      ("worst sub-eye height at the trained instant", "lane", "subeye_height_mv", "mV"),
+      ("worst sub-eye height at the best offset", "lane", "subeye_height_at_best_offset_mv", "mV")]),
+    ("The model's timing against the lane",
+     "the logic trains on the model, so a model whose data arrive late puts the trained instant late in the lane",
+     [("model's data delay less the lane's (the lane's correlation on both)", "lane",
+       "model_data_delay_minus_lane_ps", "ps"),
+      ("model's sampling instant less the lane's, phase 0", "lane", "model_instant_offset_p0_ps", "ps"),
+      ("lane's worst-height left / right margin: mid sub-eye left", "lane", "subeye_mid_left_ps", "ps"),
+      ("mid sub-eye right", "lane", "subeye_mid_right_ps", "ps"),
+      ("the model's mid sub-eye left at the lane's instants", "lane", "model_subeye_mid_left_ps", "ps"),
+      ("the model's mid sub-eye right", "lane", "model_subeye_mid_right_ps", "ps")]),
+    ("The slicers' offsets against the reference DAC's range",
+     "offsets of tens of mV are taken by the references (no offset trim in the slicer), so the DAC's range and the "
+     "reference pair's linear range are spent on offsets",
+     [("slicer offset sigma (240 slicers, 20 seeds)", "mismatch", "offset_sigma_mv", "mV"),
+      ("worst slicer offset", "mismatch", "worst_offset_mv", "mV"),
+      ("DAC range, low end", "mismatch", "dac_range_lo_mv", "mV"),
+      ("DAC range, high end", "mismatch", "dac_range_hi_mv", "mV"),
+      ("reference needed at the worst", "mismatch", "reference_needed_mv", "mV"),
+      ("slicers beyond the DAC's range", "mismatch", "slicers_beyond_dac_range", ""),
+      ("threshold error after adaptation (row threshold_error)", "mismatch", "threshold_error_mv", "mV")]),
+    ("Zout under the ZQ comparator's mismatch",
+     "no row binds it yet; a seed whose comparator offset moves a code reaches below the specification's 44 ohm",
+     [("Zout min over the seeds", "mismatch", "zq_mismatch_zout_min_ohm", "ohm"),
+      ("Zout max over the seeds", "mismatch", "zq_mismatch_zout_max_ohm", "ohm"),
+      ("the lowest seed", "mismatch", "zq_mismatch_worst_seed", ""),
+      ("comparator offset sigma", "mismatch", "zq_comparator_offset_sigma_mv", "mV"),
+      ("worst comparator offset", "mismatch", "zq_comparator_offset_worst_mv", "mV")]),
+]
+BENCH_LIMITATIONS = [
+    ("The 4:1 serialiser's UI widths and edge spread over PRBS7",
+     "pattern-dependent edges of the transmitter close the sub-eyes' width before the channel does; the model "
+     "carries one shift a slot, not the pattern's",
+     [("narrowest single UI over PRBS7", "tx_ser4to1", "ui_width_prbs_min_ps", "ps"),
+      ("widest single UI over PRBS7", "tx_ser4to1", "ui_width_prbs_max_ps", "ps"),
+      ("edge spread, peak to peak", "tx_ser4to1", "edge_spread_prbs_ps", "ps"),
+      ("mean rise less fall", "tx_ser4to1", "edge_rise_minus_fall_prbs_ps", "ps")]),
+    ("The driver's supply current on 3 -> 0",
+     "the PMOS gate path has one stage more than the NMOS paths, so the pull-downs turn on before the pull-up "
+     "turns off: a current peak on the driver's supply and unequal rise and fall",
+     [("supply peak on 3 -> 0", "tx_driver", "supply_peak_3to0_ma", "mA"),
+      ("static supply at level 3", "tx_driver", "supply_static_l3_ma", "mA"),
+      ("20-80 % rise less fall", "tx_driver", "rise_minus_fall_ps", "ps")]),
+]
+
+
+def corner_log(spec, bench, corner):
+    """{name: value} of a bench's log at a corner of a run's spec folder (command.log of a command bench, run.log
+    of a deck); None where the bench did not run there."""
+    for name in ("command.log", "run.log"):
+        path = os.path.join(spec, bench, corner, name)
+        if os.path.isfile(path):
+            return read_log(path)
+    return None
+
+
+def spread(values, unit=""):
+    """min / typical / max cells of [(corner, value, judged)] (a value None where there is none): min and max name
+    their corner's process; the typical is the tt corner's."""
+    got = [(c, v) for c, v, _ in values if v is not None]
+    if not got:
+        return "-", "-", "-"
+    u = f" {unit}" if unit else ""
+    lo = min(got, key=lambda cv: cv[1])
+    hi = max(got, key=lambda cv: cv[1])
+    typ = next((v for c, v in got if c.startswith("tt")), None)
+    cell = lambda cv: f"{fmt(cv[1])}{u} ({cv[0].split('_')[0]})"     # noqa: E731
+    return cell(lo), (f"{fmt(typ)}{u}" if typ is not None else "-"), cell(hi)
+
+
+def release_section(path, name):
+    """The release run's verdict and every check line it printed."""
+    if path is None:
+        return ["## Release", "", "No release run was given to this sheet (`--release-log`): no release verdict.",
+                ""]
+    if not os.path.isfile(path):
+        raise SheetError(f"{path}: no such file (the release run's output)")
+    with open(path, errors="replace") as fh:
+        lines = [l.rstrip("\n") for l in fh if l.strip()]
+    if not lines or not re.match(r"SIGNOFF (PASS|OPEN|FAIL|PARTIAL|ERROR)\b", lines[-1]):
+        raise SheetError(f"{path}: its last line is not signoff's verdict ({lines[-1] if lines else ''!r})")
+    if "--release" not in (name or "") and "release" not in (name or "").lower():
+        raise SheetError(f"the release run's name {name!r} does not say that it is a release run")
+    checks = [l for l in lines if re.match(r"(PASS|FAIL|N/A|OPEN|NOTE|SKIP)\s+\w+\s", l)]
+    if not checks:
+        raise SheetError(f"{path}: no check line (PASS/FAIL/N/A ... CHECK ...)")
+    L = ["## Release", "", f"`signoff run signoff/ipamdqslice.toml --release`: {name}. Its verdict, its last line:", "",
+         f"**{lines[-1]}**", "", "Its checks, as it printed them:", "", "```"]
+    L += checks
+    L += ["```", ""]
+    return L
+
+
+def wireload_summary(path):
+    """The wire-load study's summary: the page's lines from its start to its table."""
+    if path is None:
+        return ["## Wire loads doubled", "", "No wire-load study was given to this sheet (`--wireloads`).", ""]
+    if not os.path.isfile(path):
+        raise SheetError(f"{path}: no such file (the wire-load study's page)")
+    with open(path) as fh:
+        text = fh.read()
+    if not text.startswith("# Wire loads doubled") or "Generated by wireloads/report.py" not in text:
+        raise SheetError(f"{path}: not the page that wireloads/report.py writes")
+    head = text.split("\n| row |")[0].splitlines()[1:]
+    body = [l for l in head if l.strip() and not l.startswith("Generated by")]
+    return ["## Wire loads doubled", "",
+            f"The wire-load study (`make wireloads`, {os.path.relpath(path, ROOT) if os.path.isabs(path) else path}: "
+            "every row at wload = 1 and 2 at every corner), its summary as the page gives it:", ""] + body + [""]
+
+
+def limitation_lines(title, cost, figures, spec, corners, run_name):
+    L = [f"### {title}", "", f"What it costs: {cost}. Figures: {run_name}.", "",
+         "| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for label, bench, name, unit in figures:
+        cells, any_ = [], False
+        for c in corners:
+            log = corner_log(spec, bench, c)
+            if log is None:
+                cells.append("not run here")
+                continue
+            if name not in log:
+                raise SheetError(f"{spec}/{bench}/{c}: no {name} (known limitation: {title})")
+            any_ = True
+            cells.append(f"{fmt(log[name])}{' ' + unit if unit else ''}")
+        if not any_:
+            raise SheetError(f"known limitation {title!r}: bench {bench} ran at no corner of {spec}")
+        L.append(f"| {label} | " + " | ".join(cells) + " |")
+    return L + [""]
+
+
+def ci_time_lines(readme):
+    """The README's table of CI's runs (its 'CI's time' table under Sign-off)."""
+    with open(readme) as fh:
+        text = fh.read()
+    m = re.search(r"\n(\| commit \| cores \|[^\n]*\n\|[-| ]+\|\n(?:\|[^\n]*\|\n)+)", text)
+    if not m:
+        raise SheetError(f"{readme}: no table of CI's runs (a table whose header starts '| commit | cores |')")
+    return m.group(1).rstrip("\n").splitlines()
+
+
+def build(run, run_name, root=ROOT, release_log=None, release_name=None, bench_run=None, bench_run_name=None,
+          wireloads=None):
     spec = os.path.join(run, "spec")
     rows, corners = read_limits(os.path.join(root, "signoff", "ipamdqslice.limits.toml"))
     try:
@@ -207,29 +403,52 @@ def build(run, run_name, root=ROOT):
     status = read_table_status(os.path.join(spec, "table.md"))
     import tomllib
     with open(os.path.join(root, "signoff", "ipamdqslice.limits.toml"), "rb") as fh:
-        about = {r["name"]: r.get("about", "") for r in tomllib.load(fh)["spec"]}
+        locked = {r["name"]: r for r in tomllib.load(fh)["spec"]}
+    about = {n: r.get("about", "") for n, r in locked.items()}
     L = ["# ipamdqslice datasheet", "",
          "Generated by docs/make_datasheet.py (`make datasheet`) from a sign-off run; do not edit by hand.", "",
          f"- Run: {run_name}.",
-         "- Every figure is from that run: **transistors** (schematic simulation of the hand-written cells on the "
-         "ASAP7 models; no layout exists), the **model** (its estimates, built from the same run's transistor block "
-         "simulations), or the **logic** (RTL in Icarus). The rows and limits are the specification's.", "",
-         "## Block diagram", "", "```", block_diagram(os.path.join(root, "README.md")).rstrip("\n"), "```", "",
-         "## Rows", "", "| row | what | corner | limit | figure | source | status |", "|---|---|---|---|---|---|---|"]
+         "- Every figure is from that run unless its section names another: **transistors** (schematic simulation "
+         "of the hand-written cells on the ASAP7 models, with junction areas and estimated wire loads; no layout of "
+         "the analog blocks exists), the **model** (its estimates, built from the same run's transistor block "
+         "simulations; its rates assume 0.6 ps rms random jitter on each of two paths, the delay line's jitter from "
+         ".noise and 1 mV rms input noise), or the **logic** (RTL in Icarus). The rows and limits are the "
+         "specification's.", ""]
+    L += release_section(release_log, release_name)
+    L += ["## Features", ""] + [f"- {f}" for f in FEATURES] + [""]
+    L += ["## Block diagram", "", "```", block_diagram(os.path.join(root, "README.md")).rstrip("\n"), "```", "",
+          "## Rows", "",
+          "Each row's figure at the corners where it binds (judged), and where the row binds at fewer corners, the "
+          "figure that the same run's bench printed at the others (min and max name their corner; typical is "
+          "tt_0p70V_25C's). A stretch row is printed and gates nothing.", "",
+          "| row | what | limit | min | typical | max | judged at | source | status |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    stretch_missed = []
     for r in rows:
         st = status.get(about[r["name"]])
         if st is None:
             raise SheetError(f"the run's table has no line for row {r['name']} ({about[r['name']]!r})")
-        figs = [(c, values.get((r["name"], c))) for c in r["corners"]]
-        got = [(c, v) for c, v in figs if v is not None]
+        cells = []
+        for c in corners:
+            v = values.get((r["name"], c))
+            judged = c in r["corners"] and v is not None
+            if v is None and c not in r["corners"]:
+                log = corner_log(spec, r["bench"], c)
+                v = log.get(r["figure"]) if log else None
+            cells.append((c, v, judged))
+        got = [(c, v) for c, v, j in cells if j]
         if not got and not st.startswith("not measured"):
             raise SheetError(f"row {r['name']}: no figure in values.csv, but the table says {st!r}")
+        lo, typ, hi = spread(cells, r["unit"]) if got else ("no figure", "-", "-")
         where = "; ".join(c for c, _ in got) or "-"
-        fig = "; ".join(f"{fmt(v)}" for _, v in got) or "no figure"
-        if got and r["unit"]:
-            fig += f" {r['unit']}"
-        L.append(f"| {r['name']} | {about[r['name']].replace('|', chr(92) + '|')} | {where} | {limit_text(r)} | {fig} | "
-                 f"{source_of(r, netlist.get(r['name'], '')) if got else '-'} | {st} |")
+        name = r["name"] + (" (stretch)" if locked[r["name"]].get("stretch") else "")
+        L.append(f"| {name} | {about[r['name']].replace('|', chr(92) + '|')} | {limit_text(r)} | {lo} | {typ} | "
+                 f"{hi} | {where} | {source_of(r, netlist.get(r['name'], '')) if got else '-'} | {st} |")
+        if locked[r["name"]].get("stretch") and got:
+            bad = [(c, v) for c, v in got if (r["min"] is not None and v < r["min"])
+                   or (r["max"] is not None and v > r["max"])]
+            if bad:
+                stretch_missed.append((r, bad))
     L += ["", "## Pins", "", "The slice's pins are the ports of the lane's three parents (generated by "
           "lane/make_parents.py); the logic's ports are in rtl/ipam_logic.sv.", "",
           "| part | pins | count | what |", "|---|---|---|---|"]
@@ -242,6 +461,11 @@ def build(run, run_name, root=ROOT):
             if phase:
                 text = text.replace("phase p", f"phase {phase.group(1)}")
             L.append(f"| {part} | {first if n == 1 else first + '..' + last} | {n} | {text} |")
+    L += ["", "Timing of the pins (the whole plan, hand-over by hand-over, is docs/interfaces.md):", "",
+          "| pins | timing |", "|---|---|"] + [f"| {a} | {b} |" for a, b in PIN_TIMING]
+    L += ["", "## Registers and training", "",
+          "The registers, their reset values and the status and fail codes are in docs/registers.md; how training "
+          "finds every code in docs/training.md.", ""] + [f"- {t}" for t in TRAINING]
     L += ["", "## Codes that the training found", "",
           "Found by the logic (rtl/) trained on the model of each corner (bench `lane` of the run, the same run "
           "whose transistor lane and driver the rows judge at those codes).", "",
@@ -263,7 +487,29 @@ def build(run, run_name, root=ROOT):
             L.append(f"| {b} | {e:.4f} | {'all' if wgt == 1 else ('none' if wgt == 0 else f'{wgt:.3g}')} | "
                      f"{cnt:.4f} |")
         L += [f"| **the slice** | | | **{total:.4f}** |", ""]
-    L += ["## Plots", ""]
+    L += wireload_summary(wireloads)
+    L += ["## Known limitations", "",
+          "What today's design still lacks, each with its figure and what it costs in margin. None of them fails a "
+          "binding row of the specification in the run above.", ""]
+    for title, cost, figs in LIMITATION_FIGURES:
+        L += limitation_lines(title, cost, figs, spec, corners, run_name)
+    for title, cost, figs in BENCH_LIMITATIONS:
+        if bench_run is None:
+            L += [f"### {title}", "", f"What it costs: {cost}. No block-bench run was given to this sheet "
+                  "(`--bench-run`): no figure.", ""]
+        else:
+            L += limitation_lines(title, cost, figs, os.path.join(bench_run, "spec"), corners,
+                                  f"{bench_run_name} (transistors)")
+    L += ["### Stretch rows missed", ""]
+    if stretch_missed:
+        L += [f"- {r['name']}: {'; '.join(f'{fmt(v)} at {c}' for c, v in bad)} against {limit_text(r)} "
+              f"({about[r['name']]})" for r, bad in stretch_missed]
+    else:
+        L += ["- none: every stretch row is met at every corner where it is printed."]
+    L += ["", "### CI's time", "",
+          "CI must end within 120 minutes on a machine of 2 cores; its CPU is at the ceiling that 2 cores give in "
+          "that time (from the README's table of CI's runs):", ""] + ci_time_lines(os.path.join(root, "README.md"))
+    L += ["", "## Plots", ""]
     for f, what in PLOTS:
         if os.path.isfile(os.path.join(root, "docs", f)):
             L.append(f"- {what}: ![{what}]({f}) (the plot names the run that made it)")
@@ -276,10 +522,20 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--run", required=True)
     ap.add_argument("--run-name", required=True)
+    ap.add_argument("--release-log")
+    ap.add_argument("--release-name")
+    ap.add_argument("--bench-run")
+    ap.add_argument("--bench-run-name")
+    ap.add_argument("--wireloads")
     ap.add_argument("--out", default=OUT)
     a = ap.parse_args(argv)
+    if (a.release_log is None) != (a.release_name is None) or (a.bench_run is None) != (a.bench_run_name is None):
+        print("make_datasheet: --release-log goes with --release-name, --bench-run with --bench-run-name",
+              file=sys.stderr)
+        return 2
     try:
-        text = build(a.run, a.run_name)
+        text = build(a.run, a.run_name, release_log=a.release_log, release_name=a.release_name,
+                     bench_run=a.bench_run, bench_run_name=a.bench_run_name, wireloads=a.wireloads)
     except (SheetError, ReportError, OSError, KeyError) as exc:
         print(f"make_datasheet: {exc}", file=sys.stderr)
         return 1

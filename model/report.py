@@ -139,6 +139,25 @@ def segment_firsts(eye):
     return np.repeat([int(sg["first_symbol"]) for sg in segs], counts)
 
 
+DATA_DELAY_FIRST, DATA_DELAY_LAST_BACK = 16, 12    # lane/analyse.py data_delay's window of sent symbols
+DATA_DELAY_STEP = 1e-12                            # and its search step
+
+
+def model_data_delay(lk, levels):
+    """The delay from a symbol's launch to its main cursor in the model's waveform, found as the lane finds its
+    own (measure.pam4.data_delay over symbols 16 .. n - 12 of `levels`, taus 0 .. 8 UI in 1 ps steps), with the
+    model's time origin at symbol 0's launch. Returns seconds."""
+    levels = np.asarray(levels, dtype=int)
+    k0, k1 = DATA_DELAY_FIRST, levels.size - DATA_DELAY_LAST_BACK
+    if k1 - k0 < 8:
+        raise ValueError(f"{levels.size} symbols are too few to find the model's data delay")
+    taus = np.arange(0.0, 8 * lk.ui, DATA_DELAY_STEP)
+    grid = np.arange(0.0, (k1 + 9) * lk.ui, 0.25e-12)
+    y = lk.waveform(levels, grid)
+    d, _ = pam4.data_delay(grid, y, k0 * lk.ui, levels[k0:k1], taus)
+    return d
+
+
 def compare_lane(params, dac_codes, delay_code, lane_figures, levels=None):
     """The model against the transistor lane, like for like: the model's waveform at the lane's own sampling
     instants (each compared symbol's phase clock crossing plus the aperture, from lane_figures["eye"], moved to
@@ -153,6 +172,8 @@ def compare_lane(params, dac_codes, delay_code, lane_figures, levels=None):
       model_subeye_{name}_p{p}_mv and lane_subeye_{name}_p{p}_mv   the same heights phase by phase (printed)
       model_instant_offset_p{p}_ps   the model's own sampling instant (its clock model at delay_code) less the
                                  lane's, phase by phase (median over the compared symbols)
+      model_data_delay_ps, model_data_delay_minus_lane_ps   where the lane gives data_delay_ps: the model's data
+                                 delay found by the lane's own method (model_data_delay), and it less the lane's
 
     levels default to the lane's PRBS7 stream (seed 0x7F) of its stream_symbols (a lane run in segments) or
     symbols_sent symbols. A missing figure, a missing eye
@@ -216,6 +237,13 @@ def compare_lane(params, dac_codes, delay_code, lane_figures, levels=None):
             hl = pam4.subeye_heights(x_lane[sel], levels[sym[sel]])
             for i, name in enumerate(NAMES):
                 out[f"lane_subeye_{name}_p{p}_mv"] = 1e3 * float(hl[i])
+    # the model's data timing against the lane's: the lane's own method (lane/analyse.py data_delay, the sent
+    # symbols' correlation with the CTLE output over the same stream symbols) on the model's waveform, whose time
+    # origin is stream symbol 0's launch
+    if "data_delay_ps" in lane_figures:
+        d_model = model_data_delay(lk, levels)
+        out["model_data_delay_ps"] = 1e12 * d_model
+        out["model_data_delay_minus_lane_ps"] = 1e12 * d_model - float(lane_figures["data_delay_ps"])
     # the model's own instants against the lane's
     rows = int(np.ceil((t_model.max() + 8 * lk.ui) / lk.ui)) + 8
     tm, pm_ = lk.instants(delay_code, rows)

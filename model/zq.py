@@ -396,3 +396,89 @@ def logic_loop(zq, prev_codes=None, prev_trim=None):
         trim = counts["term"]
     return {"codes": codes, "term_trim": trim, "counts": counts, "ran": ran, "sat_search": sat_search,
             "clamped": bool(clamped), "range": sat_search is not None or bool(clamped), "comparisons": ncmp}
+
+
+# the pull-down's leg of the one-point calibration carries no external resistor (the NRZ ZQ calibration's second
+# block, A Design of Multi-Level Single-Ended Transmitters for Memory Interfaces, Section 3.3, Figure 3.3.1 (b)):
+# 1 Mohm stands for the open, so that the pad's operating point is defined where no pull-down conducts (code 0)
+ONE_POINT_R_OPEN = 1e6
+
+
+def one_point(zq):
+    """One-point calibration on this ZQ path, comparison by comparison, as a loop that searches from the bottom.
+
+    The one-point calibration of the earlier PAM-4 drivers (A Design of Multi-Level Single-Ended Transmitters for
+    Memory Interfaces, Section 3.3, Figure 3.3.1 and the paragraph on earlier PAM-4 drivers) calibrates every
+    branch at the single point VDDQ/2, here:
+    - the pull-up: the composite pull-up code (mu0 fills first, then mu1, then mu2: ZqPath.composite) searched up
+      from 0 against the external resistor (zq.r_zq) until the comparator at reference 2 (VDDQ/2, with the model's
+      offset) says the pad is above it: the first such code, C_1P (the search is the three-point loop's C6, so
+      C_1P = C6). The three pull-ups share it equally (their units are equal): each gets the integer nearest to
+      C_1P / 3, computed as the logic rounds, (2 C_1P + 3) // 6 (C_1P / 3 is never half-way), clamped to
+      0..code_max, so 3 x the code is within 1 of C_1P;
+    - the pull-down: the three pull-ups on at that code and md0 and md1 on at one code n, on the pad with the
+      external resistor taken off (ONE_POINT_R_OPEN; the NRZ calibration's second block, in which the calibrated
+      pull-up is the reference), n searched up from 0 until the comparator at reference 2 says the pad is below
+      VDDQ/2: the first such n. md0 and md1 both get n (their nominal ratio: md0's unit is twice md1's, so equal
+      codes give 75 and 150 ohm, 50 ohm together against the 50 ohm pull-up).
+    A search that turns at its first code, or reaches its end without turning, saturates: the calibration stops
+    there and the codes of the searches that did not run are None.
+    Returns {"codes" {mu0 mu1 mu2 md0 md1}, "counts" {"C_1P", "n_pd"}, "sat_search" (None, "C_1P" or "n_pd"),
+    "comparisons"}.
+    """
+    cm = zq.code_max
+    ncmp = 0
+
+    def search(cmp_at, end, want):
+        nonlocal ncmp
+        for c in range(0, end + 1):
+            ncmp += 1
+            if cmp_at(c) == want:
+                return c, c == 0
+        return end, True
+
+    c1p, sat = search(lambda c: zq.compare(2, *zq.composite(c)), 3 * cm, 1)
+    codes = dict.fromkeys(BRANCHES)
+    counts = {"C_1P": c1p, "n_pd": None}
+    if sat:
+        return {"codes": codes, "counts": counts, "sat_search": "C_1P", "comparisons": ncmp}
+    p = min(max((2 * c1p + 3) // 6, 0), cm)
+    codes.update(mu0=p, mu1=p, mu2=p)
+    import copy
+    leg = copy.copy(zq)                      # the same tables and comparator, the resistor taken off
+    leg.r_zq = ONE_POINT_R_OPEN
+
+    def pd_cmp(n):
+        c = dict(mu0=p, mu1=p, mu2=p, md0=n, md1=n)
+        return leg.compare(2, c, dict.fromkeys(BRANCHES, True))
+
+    n, sat = search(pd_cmp, cm, 0)
+    counts["n_pd"] = n
+    if sat:
+        return {"codes": codes, "counts": counts, "sat_search": "n_pd", "comparisons": ncmp}
+    codes.update(md0=n, md1=n)
+    return {"codes": codes, "counts": counts, "sat_search": None, "comparisons": ncmp}
+
+
+def one_point_exact(zq, pull_up_code):
+    """The real-valued crossings of the one-point calibration (one_point) on this ZQ path, to show what its loop's
+    integers add: c1p, the composite pull-up code at which the pad crosses reference 2 (VDDQ/2 with the model's
+    offset) against the ZQ resistor (the loop's C_1P is the first integer above it); n_at_code, the md0 = md1 code
+    (real-valued) at which the pull-down pulls the pad across reference 2 against the three pull-ups at
+    pull_up_code each, the resistor off (ONE_POINT_R_OPEN); n_at_exact, the same against pull-ups at c1p / 3 each.
+    Returns {"c1p", "n_at_code", "n_at_exact"}, None where the crossing lies outside the code range."""
+    import copy
+    cm = zq.code_max
+    ref = zq.refs_v[2] + zq.offsets_v[2]
+    c1p = _crossing(lambda c: zq.pad_voltage(*zq.composite(c)) - ref, 0.0, 3.0 * cm)
+    leg = copy.copy(zq)
+    leg.r_zq = ONE_POINT_R_OPEN
+
+    def n_star(pu):
+        if pu is None or not 0 < pu <= cm:
+            return None
+        on = dict.fromkeys(BRANCHES, True)
+        f = lambda n: leg.pad_voltage(dict(mu0=pu, mu1=pu, mu2=pu, md0=n, md1=n), on) - ref   # noqa: E731
+        return _crossing(f, 1e-3, float(cm))
+
+    return {"c1p": c1p, "n_at_code": n_star(pull_up_code), "n_at_exact": n_star(None if c1p is None else c1p / 3)}

@@ -54,8 +54,38 @@ def make_run(tmp_path, energy_off=0.0, drop_code=None, table_garble=False):
         lane = {f"energy_{s}_pj_per_bit": v for s, v in e.items()}
         lane.update({"energy_pj_per_bit": total})
         lane.update(codes)
+        # the known limitations' figures: lane's at every corner, a value a figure and a corner
+        lane.update({n: 100 + 10 * i + j for j, n in enumerate(limitation_names("lane"))})
         (ln / "command.log").write_text("# a comment\n" + "".join(f"{n} = {v}\n" for n, v in lane.items()))
+    mm = spec / "mismatch" / "ss_0p665V_100C"
+    mm.mkdir(parents=True)
+    (mm / "command.log").write_text("".join(f"{n} = {200 + j}\n" for j, n in enumerate(limitation_names("mismatch"))))
     return tmp_path
+
+
+def limitation_names(bench, table=None):
+    table = ds.LIMITATION_FIGURES if table is None else table
+    return [n for _, _, figs in table for _, b, n, _ in figs if b == bench]
+
+
+def make_bench_run(tmp_path, drop=None):
+    _, corners = _spec()
+    for i, c in enumerate(corners):
+        for bench in ("tx_ser4to1", "tx_driver"):
+            d = tmp_path / "benches" / "spec" / bench / c
+            d.mkdir(parents=True)
+            names = [n for n in limitation_names(bench, ds.BENCH_LIMITATIONS) if n != drop]
+            (d / "run.log").write_text("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+                                       + "".join(f"{n} = {300 + 10 * i + j}\n" for j, n in enumerate(names)))
+    return tmp_path / "benches"
+
+
+RELEASE_LOG = """signoff 1.4: ipamdqslice (models, asap7); logs in build/signoff/ipamdqslice
+PASS  lock         2 of 2 items passed, 0 s
+PASS  spec         25 of 25 items passed, 2000 s
+PASS  faults       5 of 5 items passed, 90 s
+SIGNOFF PASS ipamdqslice (signed off): 3 passed
+"""
 
 
 def test_known_sheet(tmp_path):
@@ -64,8 +94,10 @@ def test_known_sheet(tmp_path):
     assert "- Run: a synthetic run." in text
     k = [r["name"] for r in rows].index("zout_max")
     line = next(l for l in text.splitlines() if l.startswith("| zout_max |"))
-    assert f"| {10 + k + 0.25:.4g} ohm |" in line and "| <= 56 ohm |" in line and "transistors" in line
-    assert "| ss_0p665V_100C |" in line
+    # zout_max binds at ss alone and the synthetic lane logs of tt and ff do not print it: min = max = the ss
+    # figure, no typical
+    assert f"| <= 56 ohm | {10 + k + 0.25:.4g} ohm (ss) | - | {10 + k + 0.25:.4g} ohm (ss) |" in line
+    assert "transistors" in line and "| ss_0p665V_100C |" in line
     sw = next(l for l in text.splitlines() if l.startswith("| subeye_width |"))
     assert "model (estimate)" in sw
     fl = next(l for l in text.splitlines() if l.startswith("| flow_setup_slack |"))
@@ -114,3 +146,98 @@ def test_source_of_names_the_flow_the_model_and_the_transistors():
     assert "stock OpenROAD flow" in flow and "transistors" not in flow
     assert ds.source_of({"bench": "lane", "figure": "subeye_width_ui"}, "schematic").startswith("model (estimate)")
     assert ds.source_of({"bench": "lane", "figure": "zout_max_ohm"}, "schematic") == "transistors (schematic)"
+
+
+def test_min_typical_max_over_corners_in_both_orders():
+    """spread(): the least and greatest name their corner whichever order the corners come in; typical is tt's."""
+    a = [("tt_0p70V_25C", 2.0, True), ("ss_0p665V_100C", 1.0, True), ("ff_0p735V_0C", 3.0, False)]
+    assert ds.spread(a, "mV") == ("1 mV (ss)", "2 mV", "3 mV (ff)")
+    b = [("tt_0p70V_25C", 2.0, True), ("ss_0p665V_100C", 3.0, True), ("ff_0p735V_0C", 1.0, False)]
+    assert ds.spread(b) == ("1 (ff)", "2", "3 (ss)")
+    assert ds.spread([("ss_0p665V_100C", 5.0, True), ("tt_0p70V_25C", None, False)]) == ("5 (ss)", "-", "5 (ss)")
+
+
+def test_a_row_not_judged_at_a_corner_reads_that_corners_log(tmp_path):
+    """subeye_height binds at ss; its figure at tt and ff comes from the lane's log there."""
+    run = make_run(tmp_path)
+    rows, corners = _spec()
+    k = [r["name"] for r in rows].index("subeye_height")
+    for c, v in (("tt_0p70V_25C", 40.0), ("ff_0p735V_0C", 90.0)):
+        with open(run / "spec" / "lane" / c / "command.log", "a") as fh:
+            fh.write(f"subeye_height_mv = {v}\n")
+    line = next(l for l in ds.build(str(run), "x").splitlines() if l.startswith("| subeye_height |"))
+    assert f"| {10 + k + 0.25:.4g} mV (ss) | 40 mV | 90 mV (ff) |" in line
+
+
+def test_known_limitations_and_release(tmp_path):
+    run = make_run(tmp_path)
+    rel = tmp_path / "release.txt"
+    rel.write_text(RELEASE_LOG)
+    text = ds.build(str(run), "a synthetic run", release_log=str(rel), release_name="a synthetic --release run",
+                    bench_run=str(make_bench_run(tmp_path)), bench_run_name="a synthetic bench run")
+    assert "**SIGNOFF PASS ipamdqslice (signed off): 3 passed**" in text
+    assert "PASS  spec         25 of 25 items passed, 2000 s" in text
+    lim = text.split("## Known limitations")[1]
+    # the lane's first limitation figure at tt (100), ss (110), ff (120); the mismatch bench at ss only
+    first = limitation_names("lane")[0]
+    label = next(lb for _, _, figs in ds.LIMITATION_FIGURES for lb, b, n, _ in figs if n == first)
+    assert f"| {label} | 100 ps | 110 ps | 120 ps |" in lim
+    assert "| slicer offset sigma (240 slicers, 20 seeds) | not run here | 200 mV | not run here |" in lim
+    assert "| narrowest single UI over PRBS7 | 300 ps | 310 ps | 320 ps |" in lim
+    assert "| supply peak on 3 -> 0 | 300 mA | 310 mA | 320 mA |" in lim
+    assert "### CI's time" in lim and "| commit | cores |" in lim
+
+
+def test_stretch_rows_missed_are_listed(tmp_path):
+    run = make_run(tmp_path)
+    rows, corners = _spec()
+    lines = (run / "spec" / "values.csv").read_text().splitlines()
+    lines = [l for l in lines if not l.startswith("rlm_stretch,")]
+    lines += [f"rlm_stretch,{corners[0]},0.99,,schematic", f"rlm_stretch,{corners[1]},0.95,,schematic"]
+    (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    lim = ds.build(str(run), "x").split("### Stretch rows missed")[1].split("###")[0]
+    assert "rlm_stretch: 0.95 at ss_0p665V_100C" in lim and "0.99" not in lim
+
+
+@pytest.mark.parametrize("garble", ["no verdict", "no checks", "not a release"])
+def test_a_garbled_release_log_fails(tmp_path, garble):
+    run = make_run(tmp_path)
+    rel = tmp_path / "release.txt"
+    name = "a --release run"
+    if garble == "no verdict":
+        rel.write_text(RELEASE_LOG.rsplit("SIGNOFF", 1)[0])
+    elif garble == "no checks":
+        rel.write_text("SIGNOFF PASS x\n")
+    else:
+        rel.write_text(RELEASE_LOG)
+        name = "CI's run"
+    with pytest.raises(ds.SheetError):
+        ds.build(str(run), "x", release_log=str(rel), release_name=name)
+    with pytest.raises(ds.SheetError):
+        ds.build(str(run), "x", release_log=str(tmp_path / "none.txt"), release_name=name)
+
+
+def test_a_missing_limitation_figure_fails(tmp_path):
+    run = make_run(tmp_path)
+    with pytest.raises(ds.SheetError):
+        ds.build(str(run), "x", bench_run=str(make_bench_run(tmp_path, drop="edge_spread_prbs_ps")),
+                 bench_run_name="y")
+    log = run / "spec" / "mismatch" / "ss_0p665V_100C" / "command.log"
+    log.write_text(log.read_text().replace("zq_mismatch_zout_min_ohm", "zq_mismatch_zout_low"))
+    with pytest.raises(ds.SheetError):
+        ds.build(str(run), "x")
+    log.write_text("zq_mismatch_zout_min_ohm = forty\n")
+    with pytest.raises(ds.SheetError):
+        ds.build(str(run), "x")
+
+
+def test_the_wire_load_page_must_be_the_studys(tmp_path):
+    run = make_run(tmp_path)
+    page = tmp_path / "wl.md"
+    page.write_text("# Something else\n")
+    with pytest.raises(ds.SheetError):
+        ds.build(str(run), "x", wireloads=str(page))
+    page.write_text("# Wire loads doubled: how every row moves\n\nGenerated by wireloads/report.py (`make "
+                    "wireloads`); do not edit by hand.\n\n- a summary line\n\n| row | corner |\n|---|---|\n")
+    text = ds.build(str(run), "x", wireloads=str(page))
+    assert "- a summary line" in text.split("## Wire loads doubled")[1]

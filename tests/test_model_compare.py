@@ -194,3 +194,33 @@ def test_segment_counts_that_do_not_add_up_fail():
     lane["eye"]["segments"][1]["compared"] -= 1
     with pytest.raises(ValueError):
         report.compare_lane(p, CODES, DELAY, lane)
+
+
+def test_model_data_delay_is_the_lanes_own_method_on_the_model():
+    """The model's data delay (model/report.py model_data_delay) on synthetic links: with a symmetric pulse (no ISI
+    tail, equal edges) the lane's correlation finds the pulse's peak; a link 10 ps later is found 10 ps later (not
+    5 or 20); a lane whose data arrive 4 ps later than the model's gives -4 ps, one 4 ps earlier +4 ps (the sign),
+    and twice the shift twice the figure."""
+    levels = prbs.prbs7_symbols(N, seed=0x7F)[2]
+    sym = synthetic.params(slow_fraction=0.0)
+    t = np.arange(int(round(16 * UI / 1e-12))) * 1e-12
+    t_pk = t[np.argmax(synthetic.unit_pulse(t, 150e-12, 20e-12, 60e-12, 0.0))]
+    assert report.model_data_delay(link.Link(sym), levels) == pytest.approx(t_pk, abs=1.01e-12)
+    late = synthetic.params(slow_fraction=0.0, t_lat_s=160e-12)
+    assert (report.model_data_delay(link.Link(late), levels) - report.model_data_delay(link.Link(sym), levels)
+            == pytest.approx(10e-12, abs=1.01e-12))
+    p = synthetic.params(fall_delay_s=10e-12, slot_shift_s=SHIFTS)
+    lk = link.Link(p)
+    d = report.model_data_delay(lk, levels)
+    lane = lane_from_model(p)
+    for shift, want in ((4.0, -4.0), (-4.0, 4.0), (8.0, -8.0)):
+        fig = dict(lane, data_delay_ps=1e12 * d + shift)
+        c = report.compare_lane(p, CODES, DELAY, fig)
+        assert c["model_data_delay_ps"] == pytest.approx(1e12 * d, abs=1e-6)
+        assert c["model_data_delay_minus_lane_ps"] == pytest.approx(want, abs=1e-6)
+
+
+def test_model_data_delay_needs_enough_symbols():
+    lk = link.Link(synthetic.params(fall_delay_s=10e-12, slot_shift_s=SHIFTS))
+    with pytest.raises(ValueError):
+        report.model_data_delay(lk, prbs.prbs7_symbols(30, seed=0x7F)[2])
