@@ -227,7 +227,10 @@ def values_csv(d, wload=None):
 
 
 @pytest.fixture
-def runs(tmp_path):
+def runs(tmp_path, monkeypatch):
+    # the report's judging, with the project's row run at both wire loads (today's study leaves its bench out:
+    # test_todays_plan): the flow alone is not run here
+    monkeypatch.setattr(report, "NOT_RUN", {"flow": report.NOT_RUN["flow"]})
     write(tmp_path / "limits.toml", LIMITS)
     write(tmp_path / "cfg.toml", CONFIG.format(limits=str(tmp_path / "limits.toml")))
     write(tmp_path / "b" / "spec" / "values.csv", values_csv(BASE))
@@ -396,7 +399,11 @@ def test_todays_plan():
     named = {r["bench"] for r in rows}
     assert set(study) | set(report.NOT_RUN) == named             # every bench that a row names, flow apart
     assert "flow" not in study and "blocks" not in study          # no row names bench blocks
-    assert {r["bench"] for r in rows if r["own"]} <= set(study)   # the project's rows: rx_ctle, clk_delay
+    # the project's rows' benches, rx_ctle and clk_delay: signoff sim --at wload=2 refuses their decks (no {wload}
+    # in their own text), so the study names them as not run, with that reason
+    own = {r["bench"] for r in rows if r["own"]}
+    assert own == {"rx_ctle", "clk_delay"} and not own & set(study)
+    assert all("{wload}" in report.NOT_RUN[b] for b in own)
     assert study[0] == "lane"                                     # the long pole first
     assert once == {b for b in study if benches[b].get("no_corners")}
     for b, cs in rest.items():
@@ -428,7 +435,8 @@ def test_dry_run_names_the_commit_and_runs_nothing(tmp_path, capsys, monkeypatch
                           text=True).stdout.strip()
     assert f"commit {head}" in text and "dry run: nothing was run" in text
     cmd = next(l for l in text.splitlines() if l.startswith("# signoff sim") and "wload=2" in l)
-    assert " rx_ctle " in cmd and " clk_delay " in cmd and " flow " not in cmd and " blocks " not in cmd
+    assert " rx_ctle " not in cmd and " clk_delay " not in cmd and " flow " not in cmd and " blocks " not in cmd
+    assert " lane " in cmd and " delay " in cmd and " mismatch " in cmd
     assert not os.path.exists(out)
     # a base that lacks a row of today's configuration is refused before any run
     write(tmp_path / "b" / "spec" / "values.csv", "\n".join(l for l in lines if not l.startswith("ctle_boost"))

@@ -53,7 +53,17 @@ MOVED_TOOK = 0.2     # and only those that the doubled load took at least this s
 NOT_RUN = {"flow": "the flow is built (bench flow, flow/run.py: the logic through the kit's stock OpenROAD flow), "
                    "but the schematic's wire loads (wload) do not enter it: it times the logic at the kit's Liberty "
                    "corners with the wires of its own placement and routing, so the study runs it at neither wire "
-                   "load"}
+                   "load",
+           # the project's own rows' short benches: signoff sim --at wload=2 refuses a deck whose own text never
+           # uses {wload} (the cells' uses are not seen), and these two decks carry no wire of their own (their
+           # blocks' wires are in the cells); the lane's and the delay bench's rows read the same blocks at both
+           # wire loads
+           "rx_ctle": "signoff sim --at wload=2 refuses benches/rx_ctle.sp, whose own text uses no {wload} (its "
+                      "wires are in the cell, which signoff does not read for it); rx_ctle's wires are doubled in "
+                      "bench lane, whose rows (sub-eye height and width, the model's agreement) read it",
+           "clk_delay": "signoff sim --at wload=2 refuses benches/clk_delay.sp, whose own text uses no {wload} (its "
+                        "wires are in the cell); clk_delay's wires are doubled in bench delay, whose rows (range, "
+                        "steps, monotonic) read the same line with the whole forwarded-clock path"}
 
 # The block (cells/*.sp) whose wire loads each figure follows, with the reason a designer gives, from the cells'
 # headers. block None: the study alone cannot tell which block moves the figure (every bench here runs all its

@@ -64,10 +64,14 @@ def groups_of(rest):
 def base_gaps(rows, corners, base, base_dir, study, once, rest):
     """The figures that the report will want from the sign-off run and cannot find there: [(row, corner, why)],
     for the benches of the study. At a row's own corners the run's values.csv; at the others its bench's log there
-    (the benches that the sign-off run does not run at a corner get a wload = 1 run of their own, not checked here)."""
+    (the benches that the sign-off run does not run at a corner get a wload = 1 run of their own, not checked here).
+    A row whose bench the study does not run (report.NOT_RUN) stands on the page with the sign-off run's figure:
+    its own corners' figures must be in values.csv."""
     gaps = []
     for r in rows:
         if r["bench"] not in study:
+            gaps += [(r["name"], c, "not in its values.csv (its bench is not run by the study: the page shows the "
+                                    "sign-off run's figure)") for c in r["corners"] if (r["name"], c) not in base]
             continue
         for c in r["corners"] if r["bench"] in once else corners:
             if (r["name"], c) in base:
