@@ -256,7 +256,7 @@ def _line_chain(header, netlist, d, g, ck, ckb, vdd, R, d_start, probe_codes, co
                                          max_step=RUNIN_STEP, state_file=state_r)
             cpu += _run(d, name + "_runin", text)
             w = read_wrdata(wave_r, expect=vecs, t_end=t_h)
-            d_rest = first_edge_delay(w["time"], w["v(ck)"], w["v(o)"], vdd)
+            d_rest = edge_guess(w["time"], w["v(ck)"], w["v(o)"], vdd, d_prev)
             state = read_line_state(state_r, t_h)
             os.remove(state_r)
         for t_stop in ((None,) if d_prev is None else (R + d_prev + TRIM_AFTER, None)):
@@ -272,7 +272,7 @@ def _line_chain(header, netlist, d, g, ck, ckb, vdd, R, d_start, probe_codes, co
             w = read_wrdata(wave, expect=vecs)
             try:
                 if whole:
-                    Rw, dls = line_delays_replay(w["time"], w["v(ck)"], [w["v(o)"]], vdd)
+                    Rw, dls = line_delays_replay(w["time"], w["v(ck)"], [w["v(o)"]], vdd, guess=d_prev)
                     dl, t0 = float(dls[0]), 0.0
                 else:
                     (Rw, dl), t0 = timed_line_delay(w["time"], w["v(ck)"], w["v(o)"], vdd, R - t_h, d_rest), t_h
@@ -311,8 +311,10 @@ def line_delays(header, netlist, d, g, ck, ckb, vdd, d_start, probe_codes=(0, 63
     run-in not; those codes are returned. The
     chains run in threads, each waiting on its ngspice processes (common.run_ngspice counts each process's own
     CPU); when one fails, the others stop before their next code, and the error of the first failed chain in
-    code order is raised. Returns (delays in the order of codes, {code: slopes}, CPU seconds of all the runs,
-    codes run again in the order of codes)."""
+    code order is raised. Where a code's run-in (or a probe code's run) holds no first edge of the line's out from
+    rest (a runt), or one more than half a period from the code before's delay, that delay picks its timed edge
+    (edge_guess). Returns (delays in the
+    order of codes, {code: slopes}, CPU seconds of all the runs, codes run again in the order of codes)."""
     rises = crossings(g, ck, vdd / 2, "rise")
     if rises.size < REPLAY_EDGE:
         raise MeasureError(f"the replayed clock has {rises.size} rising edges, fewer than {REPLAY_EDGE}")
@@ -362,11 +364,14 @@ def first_after(xs, t, what, within):
     return float(sel[0])
 
 
-def source_edges(c_edges, far_rise, src_rise, max_rx=0.5 * T7):
+def source_edges(c_edges, far_rise, src_rise, max_rx=T7):
     """For each rising ck edge: the far-end rising crossing of the pair before it (clk_rx's delay is below
-    max_rx) and the source's rising crossing that caused it, counted from the start: the k-th rising far-end
-    crossing comes from the k-th rising source crossing (the channel is linear and starts at rest, so it makes
-    no crossing of its own). Returns (source crossings, source index k of each)."""
+    max_rx, one 7 GHz period, which holds one far-end rising crossing: the first ck edge from rest came 74.2 ps
+    after its far-end edge at ss_0p665V_100C with wload = 2, past the half period that bounded the search before;
+    where a crossing lies within the half period it is the same one) and the source's rising crossing that caused
+    it, counted from the start: the k-th rising far-end crossing comes from the k-th rising source crossing (the
+    channel is linear and starts at rest, so it makes no crossing of its own). Returns (source crossings, source
+    index k of each)."""
     if far_rise.size == 0 or src_rise.size == 0:
         raise MeasureError("no rising crossing of the forwarded clock at the source or at the far end")
     S, K = [], []
@@ -647,14 +652,32 @@ def running_edge(t, o, vdd, R, d_rest):
     return float(near[0] - R)
 
 
-def line_delays_replay(t, ck, outs, vdd, edge=REPLAY_EDGE):
+def edge_guess(t, ck, o, vdd, d_prev=None):
+    """The delay near which running_edge looks for the timed edge: the line's first edge from rest
+    (first_edge_delay), or, given the code before's running delay d_prev (a step away), d_prev where the first edge
+    from rest is a runt that never reaches mid-swing (ss_0p665V_100C with wload = 2, code 61: 0.29 V, the first
+    pulse narrowed by a slow rise and a fast fall) or its first crossing lies more than half a period from d_prev
+    (a later edge's). Where the first edge from rest is there and within half a period of d_prev, as in every run
+    at wload = 1, it stands, so nothing changes there. With no d_prev a missing first edge is a MeasureError."""
+    try:
+        d_rest = first_edge_delay(t, ck, o, vdd)
+    except MeasureError:
+        if d_prev is None:
+            raise
+        return float(d_prev)
+    if d_prev is not None and abs(d_rest - d_prev) > T7 / 2:
+        return float(d_prev)
+    return d_rest
+
+
+def line_delays_replay(t, ck, outs, vdd, edge=REPLAY_EDGE, guess=None):
     """ck -> out of each line on ck's edge-th rising crossing (R), the line running from rest (running_edge, with
-    each out's own first edge from rest). Returns (R, delays)."""
+    each out's own first edge from rest, or guess where that is a runt: edge_guess). Returns (R, delays)."""
     rises = crossings(t, ck, vdd / 2, "rise")
     if rises.size < edge:
         raise MeasureError(f"the replayed clock has {rises.size} rising edges, fewer than {edge}")
     R = rises[edge - 1]
-    return R, np.array([running_edge(t, o, vdd, R, first_edge_delay(t, ck, o, vdd)) for o in outs])
+    return R, np.array([running_edge(t, o, vdd, R, edge_guess(t, ck, o, vdd, guess)) for o in outs])
 
 
 def timed_line_delay(t, ck, o, vdd, R_at, d_rest):

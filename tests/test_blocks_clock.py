@@ -97,8 +97,18 @@ def test_source_edges_count_from_start():
     ck = far + 30e-12
     S, K = C.source_edges(ck[[3, 10, 17]], far, src)
     assert np.allclose(S * PS, src[[3, 10, 17]] * PS, rtol=0, atol=1e-6) and list(K) == [3, 10, 17]
+    # a clk_rx delay past half a period (0.52 T7, 74.3 ps: the first edge at ss with wload = 2) is paired with its
+    # own far-end edge, not the one before it
+    S, K = C.source_edges((far + 0.52 * T7)[[3, 10, 17]], far, src)
+    assert list(K) == [3, 10, 17]
+    # 5 ps after the far-end edges: the last crossing before each ck edge (as within the half period), in either
+    # order of the ck edges
+    S, K = C.source_edges((far + 5e-12)[[17, 3]], far, src)
+    assert list(K) == [17, 3]
     with pytest.raises(C.MeasureError):
-        C.source_edges(ck[[3]], far + 0.6 * T7, src)                # no far-end crossing before the ck edge
+        C.source_edges(np.array([far[0] - 1e-12]), far, src)        # no far-end crossing before the ck edge
+    with pytest.raises(C.MeasureError):
+        C.source_edges(np.array([far[0] + 1.1 * T7]), far[:1], src)  # none within a period before it
 
 
 def test_divider_delay_and_phase_errors():
@@ -258,13 +268,14 @@ def _replay(vdd=0.7):
     return g, ck, vdd - ck, rises
 
 
-def _fake_line_runs(monkeypatch, tmp_path, delay_of, vdd=0.7, hook=None, runins=None):
+def _fake_line_runs(monkeypatch, tmp_path, delay_of, vdd=0.7, hook=None, runins=None, runt=()):
     """line_delays with ngspice replaced: each deck's run writes the replayed ck and an out that rises delay_of(code)
     after each ck rise (the first one from rest 3 ps later still; delay_of None: out never rises), from the deck's
     own start in the replay (its title's 'from ... s of the replay', else 0) to its stop, in the deck's own time;
     the chain's nodes (at the probe codes) cross in turn between ck and out; a run-in (a deck with 'wrdata ...
     all') writes every node too. hook(code), if given, is called as each run from rest starts (a run-in, or a
-    probe code's whole run; it may wait or raise).
+    probe code's whole run; it may wait or raise). runt: codes whose first out pulse from rest never reaches
+    mid-swing (0.3 of vdd).
     Returns the timed parts' (code, start, stop) in the order they started, stops in replay time; the run-ins'
     (code, stop) go into runins, a list, if given."""
     g, ck, ckb, rises = _replay(vdd)
@@ -289,7 +300,8 @@ def _fake_line_runs(monkeypatch, tmp_path, delay_of, vdd=0.7, hook=None, runins=
         cols = {"v(ck)": np.interp(t, g, ck), "v(o)": np.zeros_like(t)}
         for j, e in enumerate(rises if dl is not None else []):
             x = e + dl + (3e-12 if j == 0 else 0.0)
-            cols["v(o)"] += vdd / 2 * (np.tanh((t - x) / 5e-12) - np.tanh((t - x - T7 / 2) / 5e-12))
+            cols["v(o)"] += (0.3 if j == 0 and code in runt else 1.0) * vdd / 2 * (
+                np.tanh((t - x) / 5e-12) - np.tanh((t - x - T7 / 2) / 5e-12))
         cols["v(o)"] = np.clip(cols["v(o)"], 0, vdd)
         for k in range(17):           # node k (falling first for k even) crosses (k + 1) / 18 of the way to out
             frac = (k + 1) / 18
@@ -432,8 +444,8 @@ def test_line_delays_a_jump_at_a_chain_boundary(monkeypatch, tmp_path, jump_at, 
 @pytest.mark.parametrize("bad", [2, 6])
 def test_line_delays_a_failure_in_either_chain_is_raised(monkeypatch, tmp_path, bad):
     """A failed run at code bad (in the first chain or the second) fails line_delays with its error; a code
-    whose out never rises fails it with a MeasureError at its run-in (no first edge from rest), before its timed
-    part."""
+    whose out never rises fails it with a MeasureError: its run-in holds no first edge from rest, the code before's
+    delay picks the edge to time, and its timed part has none."""
     table = {c: 60e-12 + 1.5e-12 * c for c in range(8)}
 
     def hook(code):
@@ -445,9 +457,61 @@ def test_line_delays_a_failure_in_either_chain_is_raised(monkeypatch, tmp_path, 
     runins = []
     g, ck, ckb, _, stops = _fake_line_runs(monkeypatch, tmp_path, lambda c: None if c == bad else table[c],
                                            runins=runins)
+    with pytest.raises(C.MeasureError, match="rising edges of a line's out"):
+        C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(), codes=range(8), chains=2)
+    assert bad in [c for c, _ in runins] and bad in [c for c, _, _ in stops]
+    # the second chain's first code has no code before it (the first chain's has the front run's code 0): no first
+    # edge from rest there fails at its run-in
+    first = 4
+    runins, g, ck, ckb, _, stops = [], *_fake_line_runs(monkeypatch, tmp_path, lambda c: None if c == first
+                                                         else table[c], runins=[])
     with pytest.raises(C.MeasureError, match="rising edge of a line's out"):
         C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(), codes=range(8), chains=2)
-    assert bad in [c for c, _ in runins] and bad not in [c for c, _, _ in stops]
+    assert first not in [c for c, _, _ in stops]
+
+
+def test_line_delays_a_runt_first_edge_is_timed_from_the_code_before(monkeypatch, tmp_path):
+    """Codes 3 and 6's first out pulse from rest is a runt (as at ss_0p665V_100C with wload = 2, code 61): the code
+    before's delay picks their timed edge, and every delay, theirs too, is read to 0.05 ps; the same delays come
+    with no runt."""
+    table = {c: 60e-12 + 1.5e-12 * c for c in range(8)}
+    g, ck, ckb, _, _ = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__, runt=(3, 6))
+    d, _, _, again = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(),
+                                   codes=range(8), chains=1)
+    assert np.allclose(d * PS, [table[c] * PS for c in range(8)], rtol=0, atol=0.05) and again == []
+    g, ck, ckb, _, _ = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__)
+    d0, _, _, _ = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(),
+                                codes=range(8), chains=1)
+    assert np.allclose(d0 * PS, d * PS, rtol=0, atol=1e-6)
+    # a probe code's run from rest (code 7, as code 63 at ss with wload = 2) with a runt first pulse: the same
+    g, ck, ckb, _, _ = _fake_line_runs(monkeypatch, tmp_path, table.__getitem__, runt=(7,))
+    d7, slopes, _, _ = C.line_delays("h", "n", str(tmp_path), g, ck, ckb, 0.7, 60e-12, probe_codes=(0, 7),
+                                     codes=range(8), chains=1)
+    assert np.allclose(d7 * PS, d * PS, rtol=0, atol=0.05) and set(slopes) == {0, 7}
+
+
+def test_edge_guess_known_answers():
+    """The first edge from rest stands where it is within half a period of the code before's delay; a runt, or a
+    first crossing more than half a period away (a later edge's), gives the code before's delay; with no code
+    before, a runt fails."""
+    t = np.arange(0.0, 600e-12, 0.5e-12)
+    ck = 0.35 * (1 + np.sign(np.sin(2 * np.pi * (t - 20e-12) / T7)))
+    first = 20e-12 + 80e-12                                  # ck's first rise at 20 ps, out 80 ps later
+
+    def out(amp_first, x0=first):
+        o = np.zeros_like(t)
+        for j in range(4):
+            x = x0 + j * T7
+            o += (amp_first if j == 0 else 1.0) * 0.35 * (np.tanh((t - x) / 3e-12) - np.tanh((t - x - T7 / 2) / 3e-12))
+        return o
+    assert C.edge_guess(t, ck, out(1.0), 0.7) == pytest.approx(80e-12, abs=0.6e-12)
+    assert C.edge_guess(t, ck, out(1.0), 0.7, d_prev=75e-12) == pytest.approx(80e-12, abs=0.6e-12)
+    assert C.edge_guess(t, ck, out(0.3), 0.7, d_prev=78e-12) == 78e-12
+    # the runt's next edge is the first crossing, a period late: the code before's delay is taken
+    assert C.edge_guess(t, ck, out(0.3), 0.7, d_prev=2.5e-12 + 78e-12) == pytest.approx(80.5e-12)
+    assert C.edge_guess(t, ck, out(1.0), 0.7, d_prev=80e-12 + 0.6 * T7) == pytest.approx(80e-12 + 0.6 * T7)
+    with pytest.raises(C.MeasureError):
+        C.edge_guess(t, ck, np.zeros_like(t), 0.7)
 
 
 def test_line_delays_the_first_chains_error_and_the_others_stop(monkeypatch, tmp_path):
