@@ -241,54 +241,80 @@ TRAINING = [
     "words against 4096; the ZQ step its comparisons x 14 cycles against 16384; mission entry at most 80 against "
     "256.",
 ]
-# the known limitations: (title, what it costs, [(label, bench, figure, unit)]) from the run's bench logs
+UI_PS = 1e12 / 14e9
+
+
+def derived(text, fn, *names):
+    """A figure of a known limitation worked out from printed figures (fn of their values, in the order named)."""
+    return (text, fn, names)
+
+
+# the known limitations: (title, what it costs, [(label, bench, figure or derived(...), unit)]) from the run's bench
+# logs; a derived figure is worked out from figures that the same bench printed at the same corner
 LIMITATION_FIGURES = [
     ("The trained sampling instant against the lane's best instant",
-     "the scan of the sampling offset on the lane's own waveform: where the worst sub-eye is highest, against the "
-     "trained instant (offset 0), and the height that the trained instant leaves",
+     "the worst sub-eye's height that the trained instant gives away against the best instant of a scan of the "
+     "sampling offset on the lane's own waveform (information only: no row reads the best instant)",
      [("best offset from the trained instant", "lane", "eye_best_offset_ps", "ps"),
       ("worst sub-eye height at the trained instant", "lane", "subeye_height_mv", "mV"),
-      ("worst sub-eye height at the best offset", "lane", "subeye_height_at_best_offset_mv", "mV")]),
+      ("worst sub-eye height at the best offset", "lane", "subeye_height_at_best_offset_mv", "mV"),
+      ("height given away", "lane", derived("best less trained", lambda b, t: b - t,
+                                             "subeye_height_at_best_offset_mv", "subeye_height_mv"), "mV")]),
     ("The model's timing against the lane",
-     "the logic trains on the model, so a model whose data arrive late puts the trained instant late in the lane",
-     [("model's data delay less the lane's (the lane's correlation on both)", "lane",
+     "the logic trains on the model, whose data arrive later than the lane's, so the trained instant sits late in "
+     "the lane's mid sub-eye: the right margin that the centre would have",
+     [("model's data delay less the lane's (the lane's correlation on both waveforms)", "lane",
        "model_data_delay_minus_lane_ps", "ps"),
       ("model's sampling instant less the lane's, phase 0", "lane", "model_instant_offset_p0_ps", "ps"),
-      ("lane's worst-height left / right margin: mid sub-eye left", "lane", "subeye_mid_left_ps", "ps"),
-      ("mid sub-eye right", "lane", "subeye_mid_right_ps", "ps"),
-      ("the model's mid sub-eye left at the lane's instants", "lane", "model_subeye_mid_left_ps", "ps"),
-      ("the model's mid sub-eye right", "lane", "model_subeye_mid_right_ps", "ps")]),
+      ("lane: mid sub-eye's left margin at the trained instant", "lane", "subeye_mid_left_ps", "ps"),
+      ("lane: mid sub-eye's right margin", "lane", "subeye_mid_right_ps", "ps"),
+      ("lane: the trained instant after the mid sub-eye's centre", "lane",
+       derived("(left - right) / 2", lambda l, r: (l - r) / 2, "subeye_mid_left_ps", "subeye_mid_right_ps"), "ps"),
+      ("model: mid sub-eye's left / right margin at the lane's instants, left", "lane", "model_subeye_mid_left_ps",
+       "ps"),
+      ("model: right", "lane", "model_subeye_mid_right_ps", "ps")]),
     ("The slicers' offsets against the reference DAC's range",
-     "offsets of tens of mV are taken by the references (no offset trim in the slicer), so the DAC's range and the "
-     "reference pair's linear range are spent on offsets",
+     "the slicer has no offset trim: the references take the offsets, so the worst slicer spends most of the DAC's "
+     "half-range, beyond where the reference pair is linear (rx_slicer's header)",
      [("slicer offset sigma (240 slicers, 20 seeds)", "mismatch", "offset_sigma_mv", "mV"),
       ("worst slicer offset", "mismatch", "worst_offset_mv", "mV"),
       ("DAC range, low end", "mismatch", "dac_range_lo_mv", "mV"),
       ("DAC range, high end", "mismatch", "dac_range_hi_mv", "mV"),
       ("reference needed at the worst", "mismatch", "reference_needed_mv", "mV"),
+      ("share of the DAC's half-range that it needs", "mismatch",
+       derived("needed / high end", lambda n, h: 100.0 * abs(n) / abs(h), "reference_needed_mv", "dac_range_hi_mv"),
+       "%"),
       ("slicers beyond the DAC's range", "mismatch", "slicers_beyond_dac_range", ""),
       ("threshold error after adaptation (row threshold_error)", "mismatch", "threshold_error_mv", "mV")]),
     ("Zout under the ZQ comparator's mismatch",
-     "no row binds it yet; a seed whose comparator offset moves a code reaches below the specification's 44 ohm",
+     "no row binds it yet; the seed whose comparator offset moves a code takes Zout below the specification's 44 "
+     "ohm",
      [("Zout min over the seeds", "mismatch", "zq_mismatch_zout_min_ohm", "ohm"),
+      ("margin to 44 ohm", "mismatch", derived("min - 44", lambda z: z - 44.0, "zq_mismatch_zout_min_ohm"), "ohm"),
       ("Zout max over the seeds", "mismatch", "zq_mismatch_zout_max_ohm", "ohm"),
+      ("margin to 56 ohm", "mismatch", derived("56 - max", lambda z: 56.0 - z, "zq_mismatch_zout_max_ohm"), "ohm"),
       ("the lowest seed", "mismatch", "zq_mismatch_worst_seed", ""),
       ("comparator offset sigma", "mismatch", "zq_comparator_offset_sigma_mv", "mV"),
       ("worst comparator offset", "mismatch", "zq_comparator_offset_worst_mv", "mV")]),
 ]
 BENCH_LIMITATIONS = [
     ("The 4:1 serialiser's UI widths and edge spread over PRBS7",
-     "pattern-dependent edges of the transmitter close the sub-eyes' width before the channel does; the model "
-     "carries one shift a slot, not the pattern's",
+     "pattern-dependent edges of the transmitter take the spread out of every sub-eye's width before the channel "
+     "does; the model carries one shift a serialiser slot, not the pattern's",
      [("narrowest single UI over PRBS7", "tx_ser4to1", "ui_width_prbs_min_ps", "ps"),
       ("widest single UI over PRBS7", "tx_ser4to1", "ui_width_prbs_max_ps", "ps"),
       ("edge spread, peak to peak", "tx_ser4to1", "edge_spread_prbs_ps", "ps"),
+      ("the spread as a share of the UI", "tx_ser4to1",
+       derived("spread / 71.43 ps", lambda e: 100.0 * e / UI_PS, "edge_spread_prbs_ps"), "%"),
       ("mean rise less fall", "tx_ser4to1", "edge_rise_minus_fall_prbs_ps", "ps")]),
     ("The driver's supply current on 3 -> 0",
-     "the PMOS gate path has one stage more than the NMOS paths, so the pull-downs turn on before the pull-up "
-     "turns off: a current peak on the driver's supply and unequal rise and fall",
+     "the PMOS gate path has one stage more than the NMOS paths, so the pull-downs turn on before the pull-up turns "
+     "off: a current peak on the driver's supply (its decoupling and supply noise) and unequal rise and fall (the "
+     "lower and upper sub-eyes apart in time)",
      [("supply peak on 3 -> 0", "tx_driver", "supply_peak_3to0_ma", "mA"),
       ("static supply at level 3", "tx_driver", "supply_static_l3_ma", "mA"),
+      ("peak over static", "tx_driver", derived("peak / static", lambda p, q: p / q, "supply_peak_3to0_ma",
+                                                 "supply_static_l3_ma"), ""),
       ("20-80 % rise less fall", "tx_driver", "rise_minus_fall_ps", "ps")]),
 ]
 
@@ -305,11 +331,15 @@ def corner_log(spec, bench, corner):
 
 def spread(values, unit=""):
     """min / typical / max cells of [(corner, value, judged)] (a value None where there is none): min and max name
-    their corner's process; the typical is the tt corner's."""
+    their corner's process; the typical is the tt corner's. A single figure stands as the typical alone."""
     got = [(c, v) for c, v, _ in values if v is not None]
     if not got:
         return "-", "-", "-"
     u = f" {unit}" if unit else ""
+    if len(got) == 1:
+        # one corner's figure is no spread: it stands as the typical, naming its corner where that is not tt
+        c, v = got[0]
+        return "-", f"{fmt(v)}{u}" + ("" if c.startswith("tt") else f" ({c.split('_')[0]} only)"), "-"
     lo = min(got, key=lambda cv: cv[1])
     hi = max(got, key=lambda cv: cv[1])
     typ = next((v for c, v in got if c.startswith("tt")), None)
@@ -367,10 +397,18 @@ def limitation_lines(title, cost, figures, spec, corners, run_name):
             if log is None:
                 cells.append("not run here")
                 continue
-            if name not in log:
+            if isinstance(name, tuple):
+                _, fn, names = name
+                miss = [n for n in names if n not in log]
+                if miss:
+                    raise SheetError(f"{spec}/{bench}/{c}: no {', '.join(miss)} (known limitation: {title})")
+                value = fn(*(log[n] for n in names))
+            elif name not in log:
                 raise SheetError(f"{spec}/{bench}/{c}: no {name} (known limitation: {title})")
+            else:
+                value = log[name]
             any_ = True
-            cells.append(f"{fmt(log[name])}{' ' + unit if unit else ''}")
+            cells.append(f"{fmt(value)}{' ' + unit if unit else ''}")
         if not any_:
             raise SheetError(f"known limitation {title!r}: bench {bench} ran at no corner of {spec}")
         L.append(f"| {label} | " + " | ".join(cells) + " |")

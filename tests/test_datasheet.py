@@ -65,7 +65,7 @@ def make_run(tmp_path, energy_off=0.0, drop_code=None, table_garble=False):
 
 def limitation_names(bench, table=None):
     table = ds.LIMITATION_FIGURES if table is None else table
-    return [n for _, _, figs in table for _, b, n, _ in figs if b == bench]
+    return [n for _, _, figs in table for _, b, n, _ in figs if b == bench and isinstance(n, str)]
 
 
 def make_bench_run(tmp_path, drop=None):
@@ -94,9 +94,8 @@ def test_known_sheet(tmp_path):
     assert "- Run: a synthetic run." in text
     k = [r["name"] for r in rows].index("zout_max")
     line = next(l for l in text.splitlines() if l.startswith("| zout_max |"))
-    # zout_max binds at ss alone and the synthetic lane logs of tt and ff do not print it: min = max = the ss
-    # figure, no typical
-    assert f"| <= 56 ohm | {10 + k + 0.25:.4g} ohm (ss) | - | {10 + k + 0.25:.4g} ohm (ss) |" in line
+    # zout_max binds at ss alone and the synthetic lane logs of tt and ff do not print it: the ss figure alone
+    assert f"| <= 56 ohm | - | {10 + k + 0.25:.4g} ohm (ss only) | - |" in line
     assert "transistors" in line and "| ss_0p665V_100C |" in line
     sw = next(l for l in text.splitlines() if l.startswith("| subeye_width |"))
     assert "model (estimate)" in sw
@@ -154,7 +153,8 @@ def test_min_typical_max_over_corners_in_both_orders():
     assert ds.spread(a, "mV") == ("1 mV (ss)", "2 mV", "3 mV (ff)")
     b = [("tt_0p70V_25C", 2.0, True), ("ss_0p665V_100C", 3.0, True), ("ff_0p735V_0C", 1.0, False)]
     assert ds.spread(b) == ("1 (ff)", "2", "3 (ss)")
-    assert ds.spread([("ss_0p665V_100C", 5.0, True), ("tt_0p70V_25C", None, False)]) == ("5 (ss)", "-", "5 (ss)")
+    assert ds.spread([("ss_0p665V_100C", 5.0, True), ("tt_0p70V_25C", None, False)]) == ("-", "5 (ss only)", "-")
+    assert ds.spread([("tt_0p70V_25C", 0.0, True)], "ns") == ("-", "0 ns", "-")
 
 
 def test_a_row_not_judged_at_a_corner_reads_that_corners_log(tmp_path):
@@ -241,3 +241,25 @@ def test_the_wire_load_page_must_be_the_studys(tmp_path):
                     "wireloads`); do not edit by hand.\n\n- a summary line\n\n| row | corner |\n|---|---|\n")
     text = ds.build(str(run), "x", wireloads=str(page))
     assert "- a summary line" in text.split("## Wire loads doubled")[1]
+
+
+def test_derived_limitation_figures_known_answers(tmp_path):
+    """The height that the trained instant gives away is best less trained (12 mV, and -12 with the two swapped:
+    the sign); the mid sub-eye's offset from its centre is (left - right) / 2; the Zout margin to 44 ohm is
+    negative below it."""
+    run = make_run(tmp_path)
+    _, corners = _spec()
+    for c, (trained, best) in zip(corners, ((40.0, 52.0), (52.0, 40.0), (30.0, 30.5))):
+        with open(run / "spec" / "lane" / c / "command.log") as fh:
+            text = "".join(l for l in fh if not l.startswith(("subeye_height_mv ", "subeye_height_at_best_offset_mv ",
+                                                               "subeye_mid_left_ps ", "subeye_mid_right_ps ")))
+        text += (f"subeye_height_mv = {trained}\nsubeye_height_at_best_offset_mv = {best}\n"
+                 "subeye_mid_left_ps = 26.0\nsubeye_mid_right_ps = 16.0\n")
+        (run / "spec" / "lane" / c / "command.log").write_text(text)
+    mm = run / "spec" / "mismatch" / "ss_0p665V_100C" / "command.log"
+    mm.write_text("\n".join(l if not l.startswith("zq_mismatch_zout_min_ohm ") else "zq_mismatch_zout_min_ohm = 43.9"
+                             for l in mm.read_text().splitlines()) + "\n")
+    lim = ds.build(str(run), "x").split("## Known limitations")[1]
+    assert "| height given away | 12 mV | -12 mV | 0.5 mV |" in lim
+    assert "| lane: the trained instant after the mid sub-eye's centre | 5 ps | 5 ps | 5 ps |" in lim
+    assert "| margin to 44 ohm | not run here | -0.1 ohm | not run here |" in lim

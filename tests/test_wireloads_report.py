@@ -451,3 +451,22 @@ def test_dry_run_names_the_commit_and_runs_nothing(tmp_path, capsys, monkeypatch
     with pytest.raises(SystemExit) as e:
         run.main(["--base", str(tmp_path / "b"), "--base-name", "x", "--out", out, "--dry-run"])
     assert f"no log of bench lane at {c}" in str(e.value)
+
+
+def test_a_study_figure_missing_from_values_csv_is_read_from_its_log(runs):
+    """signoff writes no value of a row whose bench failed at one corner: the study's log at a corner where the bench
+    ran gives the figure (the worst of its lines, marked as read there); where the bench stopped before printing it,
+    the figure is missing with the bench's own reason, and the script exits 1."""
+    tmp, args = runs
+    study = dict(STUDY)
+    v_tt, v_ss = study.pop(("subeye_height", "tt")), study.pop(("subeye_height", "ss"))
+    write(tmp / "s" / "spec" / "values.csv", values_csv(study, "2.0"))
+    write(tmp / "s" / "spec" / "lane" / "tt_wload_2.0" / "command.log",
+          f"subeye_height_mv = {v_tt + 5}\nsubeye_height_mv = {v_tt}\n")
+    write(tmp / "s" / "spec" / "lane" / "ss_wload_2.0" / "command.log",
+          "zout_min_ohm = 47\nlane: FAILED: the ck1g75 edge follows no ck180 rising edge within 2 UI\n")
+    assert report.main(args) == 1
+    page = (tmp / "page.md").read_text()
+    assert f"| {report.fmt(v_tt)} [the study's log] |" in page
+    assert ("no figure: subeye_height at ss, wload = 2 (bench lane at ss printed no subeye_height_mv: lane: FAILED: "
+            "the ck1g75 edge follows no ck180 rising edge within 2 UI)") in page

@@ -291,6 +291,16 @@ def log_numbers(run_dir, bench, corner, wload=None):
     return out
 
 
+def failed_line(run_dir, bench, corner, wload=None):
+    """The line in which a command bench said why it stopped ('BENCH: FAILED: ...'), or None."""
+    path = os.path.join(run_dir, "spec", bench, point_folder(corner, wload), "command.log")
+    if not os.path.isfile(path):
+        return None
+    with open(path, errors="replace") as fh:
+        lines = [l.strip() for l in fh if ": FAILED: " in l]
+    return lines[-1] if lines else None
+
+
 def read_log_figure(run_dir, row, corner):
     """The row's figure as its bench printed it at this corner in a run folder: the worst of every 'NAME = number'
     line; None when the bench did not run there. A log that exists but prints no such line is an error."""
@@ -374,10 +384,13 @@ def magnitude(row, rows, corner, side_values):
     return None, "a limit of 0 with no scale in wireloads/report.py"
 
 
-def collect(rows, corners, base, base_dir, extras, study, not_run=None, once=()):
+def collect(rows, corners, base, base_dir, extras, study, not_run=None, once=(), study_dir=None):
     """One record a row and corner, and the list of (row, corner, what is missing). not_run: {bench: reason} for
     benches that a row names and the study does not run at either wire load (the sign-off run's figure is shown).
-    once: benches that no corner bears on (no_corners): their rows stand at their own corners only."""
+    once: benches that no corner bears on (no_corners): their rows stand at their own corners only. study_dir: the
+    study's run folder, whose bench logs give a wload = 2 figure that its values.csv lacks (signoff writes no
+    value of a row whose bench failed at one of its corners, though it ran at the others); a bench that stopped
+    before it printed the figure leaves it missing."""
     not_run = not_run or {}
     extras = extras or []
     recs, missing = [], []
@@ -400,17 +413,27 @@ def collect(rows, corners, base, base_dir, extras, study, not_run=None, once=())
                     v1 = read_log_figure(base_dir, row, c)
                 except ReportError as exc:
                     why1 = str(exc)
-            v2 = study.get(key)
+            v2, src2, why2 = study.get(key), "", ""
+            if v2 is None and study_dir is not None:
+                try:
+                    found = log_numbers(study_dir, row["bench"], c, wload=2.0)
+                except OSError as exc:
+                    found, why2 = None, str(exc)
+                if found is not None and found.get(row["figure"]):
+                    v2, src2 = worst(found[row["figure"]], row), "the study's log"
+                elif found is not None:
+                    why2 = (f"bench {row['bench']} at {c} printed no {row['figure']}: "
+                            f"{failed_line(study_dir, row['bench'], c, 2.0) or 'it stopped before'}")
             if v1 is None:
                 missing.append((row["name"], c, "wload = 1" + (f" ({why1})" if why1 else "")))
             else:
                 side1[key] = v1
             if v2 is None:
-                missing.append((row["name"], c, "wload = 2"))
+                missing.append((row["name"], c, "wload = 2" + (f" ({why2})" if why2 else "")))
             else:
                 side2[key] = v2
             recs.append({"row": row, "corner": c, "judged": c in row["corners"], "v1": v1, "src": src, "v2": v2,
-                         "not_run": None})
+                         "src2": src2, "not_run": None})
     for rec in recs:
         row, c = rec["row"], rec["corner"]
         rec["how"] = ""
@@ -468,7 +491,8 @@ def table_lines(recs):
                 verdict += " (stretch: gates nothing)"
             elif not rec["judged"]:
                 verdict += " (not judged at this corner)"
-        out.append(f"| {name} | {rec['corner']} | {limit_text(row)} | {fmt(rec['v1'])}{note} | {fmt(rec['v2'])} | "
+        out.append(f"| {name} | {rec['corner']} | {limit_text(row)} | {fmt(rec['v1'])}{note} | {fmt(rec['v2'])}"
+                   f"{' [' + rec['src2'] + ']' if rec.get('src2') else ''} | "
                    f"{change_text(rec['v1'], rec['v2'])} | {mtext} | {verdict} |")
     return out
 
@@ -644,7 +668,7 @@ def main(argv=None):
             b, why = x.split("=", 1)
             not_run[b] = why
         once = {b for b, s in benches.items() if s.get("no_corners")}
-        recs, missing = collect(rows, corners, base, a.base, extras, study, not_run, once)
+        recs, missing = collect(rows, corners, base, a.base, extras, study, not_run, once, study_dir=a.study)
     except (ReportError, OSError, tomllib.TOMLDecodeError) as exc:
         print(f"wireloads/report.py: {exc}", file=sys.stderr)
         return 1

@@ -13,6 +13,15 @@ SystemVerilog, eight DQs) serialises and deserialises the words, generates and c
 slice: ZQ calibration, threshold adaptation and a delay sweep, with a sequencer, time-outs and a register block.
 It is a pre-layout design on predictive models: every analog block is a hand-written SPICE subcircuit in cells/.
 
+**The release** is commit 4f7640b. CI's run of it on a clean clone (8 cores, 2026-12-23) ended SIGNOFF PASS, and
+`signoff run signoff/ipamdqslice.toml --release` on another clean clone of it ended SIGNOFF PASS as well (the
+Sign-off section). Its datasheet is docs/datasheet.md, with the known limitations of this design. The port note,
+on how the reference's driver and calibration carry to ASAP7 at 0.7 V, is docs/port-note.md (`make port-note` of
+4f7640b). The wire-load study, every row with the estimated wire loads doubled, is docs/wire-loads.md (`make
+wireloads` of f995eef, whose cells, benches, model and logic are the release's; it differs from 4f7640b in the
+study's runner and in two windows of the clock part's measurement, which stopped at ss with the wire loads doubled
+and give the release's figures to the digit at wload = 1: docs/failures/clock-measure-wload2-ss.md).
+
 ## Block diagram
 
 ```
@@ -34,26 +43,38 @@ every code in docs/training.md.
 
 ## Results
 
-Every figure names its source: **transistors** (a schematic simulation of the hand-written blocks on the ASAP7
-models, with junction areas and perimeters on every transistor and estimated wire loads; no layout exists yet),
-the **model** (model/: the multiple-edge-response method: the edge responses of the twelve transitions between
-the four levels and the serialiser slots' shifts, simulated on transistors in the same bench run, peak distortion
-by a search over the symbol sequence and a statistical eye by a four-state recursion; its rates and widths at
-1e-12 are estimates that assume 0.6 ps rms random jitter on each of two paths, the delay line's jitter from .noise
-and 1 mV rms input noise) or the **logic** (rtl/ in Icarus). Every code was found by the logic trained on the
-model of that corner (docs/training.md); none is picked by hand. Unless a row says otherwise the run is the
-sign-off run of `.ci/run` on a clean clone of 2026-12-22 of commit 05e2c5b on this machine's 8 cores (CI's run on 8
-cores below), in which bench lane prints, once a corner, the driver's figures at the ZQ codes, the model's and the
-transistor lane's. Where a figure moved by more than 5 % against CI's run of 2097815 (the README's table before this
-one), the old one follows an arrow (`<-`). Against that run the logic changed (e07786b: the 8:16 stage's write
-registered, the register read in two registered stages, a DQ's reference bits and thr_adapt's codes from flops), and
-the training at ss and ff found codes one step apart: the second register stage makes the bench's register read a
-word clock longer, which moves the start of the training's steps on the model by 7 words, and with it the PRBS
-symbols and the noise that each step counts; the same logic with the old read gives the old codes, and a cycle
-inside the logic moves no code (docs/failures/training-codes-moved-bench-start.md). The driver's codes and figures
-are the same at every corner.
+From CI's run of the release, 4f7640b, on a clean clone on 8 cores (2026-12-23): one bench run a corner, every
+figure from that run. Sources: **transistors** (schematic simulation of the hand-written cells on the ASAP7 models,
+with junction areas and estimated wire loads; no layout of the analog blocks exists), the **model** (built from the
+same run's transistor block simulations; its widths at 1e-12 are estimates that assume 0.6 ps rms random jitter on
+each of two paths, the delay line's jitter from .noise and 1 mV rms input noise), the **logic** (rtl/ in Icarus) and
+the **flow** (the routed logic). The limits are the specification's; where a row binds at one corner, that corner is
+named and the others are printed for the trend. Every row, with its status, is in docs/datasheet.md.
 
-Codes that the logic found (bench `lane` of that run, the same run whose driver and transistor lane the rows judge):
+| figure | min / typical / max (corner) | limit | source | bench of that run |
+|---|---|---|---|---|
+| PRBS7 symbol errors / symbols compared (1) | 0 / 137 at tt and ff, 0 / 257 at ss | 0 / >= 127, every corner | transistors | lane |
+| worst sub-eye height at the CTLE output (2) | 43.6 (tt) / 43.6 / 50.0 (ff) mV; 44.8 at ss | >= 25 mV at ss | transistors | lane |
+| driver Zout after three-point ZQ, lowest and highest level | 46.2 (ss) to 52.6 (ff) ohm; ss 46.2 / 50.7 | 44 to 56 ohm at ss | transistors | lane |
+| far-end RLM, through the channel into rx_term | 0.980 (ff) / 0.982 / 0.987 (ss) | >= 0.92 at ss (stretch 0.97) | transistors | lane |
+| worst sub-eye width at 1e-12, slicer by slicer (3) | 0.161 (ss) / 0.282 / 0.356 (ff) UI | >= 0.15 UI at ss (stretch 0.25: missed at ss) | model (estimate) | lane |
+| threshold error after adaptation, DAC step included (4) | 4.01 mV at ss | <= 10 mV at ss | transistors and the logic on the model | mismatch |
+| delay range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps at ss | >= 72 / <= 4 / >= 0 ps | transistors | delay |
+| energy per bit | 0.148 (ss) / 0.166 / 0.189 (ff) pJ/bit | <= 0.7 pJ/bit at tt | transistors | lane |
+| model against the lane: height / width error (5) | 8.0 / 5.4 % (tt), 16.2 / 14.4 % (ss), 14.0 / 2.5 % (ff) | <= 20 % | model against transistors | lane |
+| logic bench: failures / cases / unknown outputs after reset | 0 / 10 / 0 | 0 / >= 6 / 0 | logic | logic |
+| routed logic: setup / hold slack, violations | +33.2 / +25.9 ps, 0 | >= 0, 0 | flow (slow and fast Liberty, 5 % derate) | flow |
+| the project's own rows: CTLE boost at 7 GHz; the delay line's smallest carry step | 5.51 (ff) / 6.07 / 5.74 (ss) dB; 1.48 ps at ss | >= 5 dB; >= 0 ps | transistors | rx_ctle; clk_delay |
+
+(1) PRBS7, seed 0x7F, through the pads and the channel: at ss two periods in one run of 37 words (592 bits
+simulated), at tt and ff one period in one run of 22 words (352 bits); the latency is the timing plan's (15 symbols
+at ss, 16 at tt and ff), no thermometer bubble. (2) At each slicer's sampling instant (its clock's crossing plus its
+effective aperture), sub-eye by sub-eye (ss low / mid / high 46.8 / 44.8 / 53.1 mV). (3) Each of the twelve slicers
+at its trained threshold around its trained instant; the worst is phase 2's high slicer at ss. (4) Over all twelve
+slicers and four DACs at 20 seeds (240 slicers), the CTLE's devices drawn too. (5) The model on the lane's own
+instants, codes and symbols, sub-eye by sub-eye.
+
+Codes that the logic found, each trained on the model of its corner in the same run (none is picked by hand):
 
 | corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high (7 bits) | delay code |
 |---|---|---|---|---|
@@ -61,34 +82,15 @@ Codes that the logic found (bench `lane` of that run, the same run whose driver 
 | ss_0p665V_100C | 26 24 26 27 24 | 13 | 35 / 62 / 88 (phase 2 mid 61; phase 3 mid 61, high 87) | 35 |
 | ff_0p735V_0C | 13 13 15 16 16 | 3 | 39 / 63 / 87 (phase 1 low 38; phases 2, 3 high 86; phase 3 low 40) | 35 |
 
-| figure | value | limit | source | corner | run |
-|---|---|---|---|---|---|
-| Zout min / max after ZQ calibration | 46.2 / 50.7 ohm (tt 47.2 / 50.5, ff 49.1 / 52.6) | 44 to 56 (stretch at tt, ff) | transistors | ss_0p665V_100C | CI, lane |
-| the ZQ resistor that the termination's trim covers: the trim that the logic's loop finds on the corner's ZQ model for 45 / 55 ohm, and the codes left beyond them (of 0..31) | 18 / 11, 13 above and 11 below (tt 12 / 6, 19 and 6; ff 7 / 3, 24 and 3); rx_term 82.5 to 32.4 ohm over the trim at VDDQ/3 (tt 69.5 to 27.3, ff 58.5 to 22.9) | 45 to 55 ohm with a code to spare | model of the ZQ path from transistors, the logic's loop (model/zq.py logic_loop) | ss_0p665V_100C | CI, lane |
-| Zout min-max with the ss codes frozen: vdd -5 % / +5 % / 0 C | 46.6-52.8 / 45.7-49.7 / 43.4-49.2 ohm (at ff frozen at 100 C: 52.6-56.04) | (printed, no row) | transistors | ss codes | CI, lane |
-| Zout min / max under the ZQ comparator's mismatch (20 seeds, the logic's ZQ loop, Zout on transistors) | 43.9 / 55.0 ohm (seed 16 the lowest, under 44; 17 distinct code sets; comparator offset 5.1 mV sigma, worst 18.5 mV) | (printed, no row yet) | transistors (offsets, Zout), logic on the model (codes) | ss_0p665V_100C | CI, mismatch |
-| far-end RLM (through the channel into rx_term) | 0.987 (tt 0.982, ff 0.980) | >= 0.92 (stretch 0.97) | transistors | ss_0p665V_100C | CI, lane |
-| worst sub-eye width at 1e-12, slicer by slicer (each at its trained threshold around its trained instant; the worst of twelve) | **0.161 UI** (phase 2 high at code 88, margins 2.6 / 8.9 ps); tt 0.282, ff 0.356 | >= 0.15 (stretch 0.25) | model (estimate) | ss_0p665V_100C | CI, lane |
-| for reference: the widest span at one fixed threshold / the contour's span (best threshold at every instant) | contour 0.203 UI (tt 0.337, ff 0.434) | (printed) | model (estimate) | ss_0p665V_100C | CI, lane; docs/bathtub.png |
-| serialiser slots' edge shifts (rise and fall, spread) | 1.65 ps (tt 1.37, ff 1.17) | (printed; carried in the model) | transistors | ss_0p665V_100C | CI, lane |
-| threshold error after adaptation, DAC step included, over all twelve slicers and four DACs, the CTLE's devices drawn too | 4.01 mV (seed 5, phase 0, low threshold) <- 2.73 mV (seed 2, phase 3, high: the engine before this one, twelve integrators a DQ on 256 words a level) | <= 10 mV | transistors (offsets, thresholds), logic on the model (codes) | ss_0p665V_100C | CI, mismatch: 20 seeds, 240 slicers |
-| slicer offset sigma / worst; CTLE output offset sigma; DAC step | 21.7 / 62.1 mV; 2.9 mV; 3.14 mV | (printed) | transistors | ss_0p665V_100C | CI, mismatch |
-| logic bench: failures / cases / unknown outputs after reset | 0 / 10 / 0 | 0 / >= 6 / 0 | logic (Icarus 13, cocotb 2.1) on the synthetic model | | CI, logic |
-| symbols compared / symbol errors / bubbles / latency (timing plan's) | 257 / 0 / 0 / 15 symbols (tt 137 / 0 / 0 / 16, ff 137 / 0 / 0 / 16) | >= 127 / 0 | transistors | ss_0p665V_100C | CI, lane: PRBS7 seed 0x7F; at ss two periods in one run of 37 words (592 bits simulated), at tt and ff one period in one run of 22 words (352 bits) (lane/run_lane.py, docs/failures/lane-segments-history.md) |
-| worst sub-eye height at the slicers' sampling instant (low / mid / high), left / right margin of the worst | 44.8 mV (46.8 / 44.8 / 53.1), 24.4 / 16.4 ps | >= 25 mV | transistors | ss_0p665V_100C | CI, lane |
-| the same at tt and ff, over one PRBS7 period (each slicer about 34 symbols, against about 64 over two: a kinder worst; no binding row reads it) | 43.6 mV (45.7 / 43.6 / 48.8), 26.7 / 16.4 ps (over two periods in CI's run of ffa50dd 42.3); 50.0 mV (51.9 / 50.0 / 54.3) | >= 25 (stretch at these corners) | transistors | tt; ff | CI, lane; docs/eye-typical.png (tt) |
-| model against the lane, sub-eye by sub-eye at the lane's own instants and symbols (the run's own pattern and start) | 16.2 % <- 13.4 / 14.4 % (ss); tt 8.0 / 5.4 %, ff 14.0 / 2.5 % | <= 20 % | model vs transistors, same codes, symbols and instants | ss_0p665V_100C | CI, lane |
-| energy per bit | 0.166 pJ/bit (ss 0.148, ff 0.189; by block in docs/datasheet.md) | <= 0.7 | transistors | tt_0p70V_25C | CI, lane, over the compared symbols |
-| CPU per simulated bit (start-up included) | 1.35 s (ss 1.24, ff 1.44) on 8 cores <- 3.40 s (ss 3.10, ff 3.81) in CI's run of 2097815 on 8 cores: the same deck, on a machine that ran the block stage's four parts in 272 to 273 CPU s a corner in this run against 430 to 563 in earlier runs (docs/failures/ci-cpu-budget.md) | aim <= 2 | transistors: 2 ps Gear; rusage CPU, which moves with the machine (docs/failures/ci-cpu-budget.md, docs/failures/lane-time-step.md) | tt_0p70V_25C | CI on 8 cores, lane |
-| delay line range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps | >= 72 / <= 4 / >= 0 ps | transistors | ss_0p665V_100C | CI, delay |
-| every row with the estimated wire loads doubled | the study of 1594bf3 (docs/wire-loads.md); not rerun with the junction terms, the edge model and the 7-bit DAC | each row's | | | `make wireloads` of 1594bf3 |
-| channel loss at 7 GHz: the trace alone / with the pads | 6.00 / 6.48 dB | 6 dB for the trace | model (RLGC ladder, ngspice .ac) | | channel/make_channel.py; docs/channel-loss.png |
-| CTLE boost at 7 GHz (gain at 7 GHz less DC gain; the project's own row ctle_boost_7ghz, not the specification's) | 5.74 dB (tt 6.07, ff 5.51); DC gain -3.14 dB, the gain's peak at 5.91 GHz (tt -2.96 dB, 7.11 GHz) | >= 5 dB (the project's) | transistors | ss_0p665V_100C | CI, rx_ctle |
-| delay line's smallest step across a carry of its binary weights (0 -> 1, 1 -> 2, 3 -> 4, 7 -> 8, 15 -> 16, 31 -> 32, 47 -> 48; the project's own row clk_delay_carry_step, not the specification's) | 1.48 ps (1 -> 2; 7 -> 8 1.59 ps, 31 -> 32 1.52 ps) | >= 0 ps (the project's) | transistors | ss_0p665V_100C | CI, clk_delay |
-
-The energy counts the slice's own supplies, the TX clock buffer (tx_clkbuf) among them; the forwarded clock's line
-driver and terminations are printed apart (energy_fwd_clock_pj_per_bit) and are not the slice's. The eye, the
-training trace and the bathtub in docs/ are drawn from CI's run of 36c6afa (each names it).
+What the design still lacks, each with its figure (docs/datasheet.md, Known limitations): the trained instant sits
+8 to 14 ps after the instant of the lane's best worst sub-eye (7.6 to 10.8 mV of height given away), and the
+model's data arrive 4 to 6 ps later than the lane's, which the training on the model carries into the lane; the slicers' offsets (21.7 mV sigma, 62.1 mV worst) are taken
+by the references, not trimmed; Zout under the ZQ comparator's mismatch reaches 43.9 ohm (seed 16, against 44);
+the 4:1 serialiser's edges spread 16.5 ps peak to peak over PRBS7 at ss (5.0 at ff, 7.8 at tt; its own bench) and
+the driver's supply peaks at 1.5 to 1.6 times its static current on 3 -> 0; the sub-eye width's stretch is missed at
+ss; CI on 2 cores takes 122 minutes against its 120. With the estimated wire loads doubled (docs/wire-loads.md) no
+row fails where its bench ran through, but at ss the lane's analysis stops at its timing plan's check of the
+demultiplexer's clock, so the lane's transient rows have no figure there (docs/failures/clock-measure-wload2-ss.md).
 
 ![CTLE output eye at typical](docs/eye-typical.png)
 ![training trace](docs/training.png)
@@ -103,100 +105,71 @@ docs/logic.md; the flow's rows are in the results above, the routed logic's plot
 
 ## Sign-off
 
-`signoff` is a tool that this project needs (it is installed on the machine, not part of the project): it runs
-the project's benches at the typical, slow and fast corners and holds each figure to the specification's locked
-limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, included by signoff/ipamdqslice.toml).
-Only a last line of `SIGNOFF PASS` is signed off. Every row that is not met and every block, bench and fault of the
-specification not built yet stands in signoff/pending, which CI prints: today two parts of the first release (the
-port note; the datasheet of a release). CI's run on a clean clone of commit 05e2c5b on this machine's 8 cores
-(2026-12-22, started 11:29; ../shared beside it, an empty HOME, CI=true, nothing else running) gave the figures above
-and ended **SIGNOFF PASS**, exit 0: lock passed; the spec check passed 25 of 25 items in 1894 s, every row at every
-corner with its value; the faults check caught all five planted faults in 70 s (the logic's thermometer decode; the
-ZQ comparator's crossed taps: zout_max out of range in bench lane at ss, which stops after the driver when the
-logic's ZQ calibration fails; the CTLE's degeneration: its boost at 7 GHz under the project's row ctle_boost_7ghz;
-the delay line's swapped weights: its carry step 7 -> 8 under the project's row clk_delay_carry_step; the block's
-SDC periods in ns: flow_setup_slack after the block's floorplan).
+`signoff` is a tool that this project needs; it is installed on the machine, not part of the project. It runs the
+benches that the rows name at the typical, slow and fast corners and holds each figure to the specification's
+locked limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, which signoff/ipamdqslice.toml
+includes). Only a last line of SIGNOFF PASS is signed off. signoff/pending lists every row not met and every part
+of the specification not built; CI prints it. Today it is empty.
+
+CI (.ci/run) installs what it uses, runs `make check` and then `signoff run` on every configuration in signoff/.
+Its run of the release, 4f7640b, on a clean clone (8 cores, ../shared beside it, an empty HOME, CI=true, nothing
+else running; started 00:53 on 2026-12-23) ended **SIGNOFF PASS**, exit 0. It ran 638 tests; the lock check passed;
+the spec check passed 25 of 25 items in 2114 s; the faults check caught all five planted faults (signoff/
+ipamdqslice.toml) in 82 s. The one stretch row missed is subeye_width_stretch (0.161 UI at ss against 0.25).
+
+The release run, `signoff run signoff/ipamdqslice.toml --release` on another clean clone of 4f7640b (the same
+set-up, nothing else running; started 01:35 on 2026-12-23, 2086 s), ended **SIGNOFF PASS**, exit 0: lock passed,
+the spec check 25 of 25 items in 1991 s, the faults 5 of 5 in 76 s, every row's figure the same as in CI's run. It
+lists no open item (signoff/pending is empty) and, as a note that gates nothing, the one stretch row missed.
+
+CI's time:
 
 | commit | cores | wall | CPU-minutes | verdict |
 |---|---|---|---|---|
-| 05e2c5b | 8 | 2020 s (33.7 minutes) | 221.3 | SIGNOFF PASS |
+| 4f7640b (the release) | 8 | 2252 s (37.5 minutes) | 246.4 | SIGNOFF PASS |
 | d052227 | 2 (`taskset -c 0,1`) | 7325 s (122.1 minutes): over the 120 by 2.1 | 240.1 | SIGNOFF PASS |
-| 026e444 | 8 | 2258 s (37.6 minutes) | 247.2 | SIGNOFF PASS |
 
-Where it went on 8 cores (each bench's wall from its run folder's times, beside the others; the CPU that each
-prints): the flow 31.6 minutes and 133.8 CPU-minutes (60 % of the run's CPU; it starts first and is the longest path:
-the spec check ended with it); the lane at tt / ss / ff 16.0 / 20.4 / 16.5 minutes (the block stage's four parts
-272 to 273 CPU s a corner, the transient 474 / 732 / 508 CPU s); the mismatch bench 14.0 minutes and 28.8 CPU-minutes;
-the logic bench 3.6 minutes, the delay bench 3.1, clk_delay 2.8, rx_ctle 0.2 a corner; the faults 70 s. Against
-CI's run of e07786b: bench blocks no longer runs (its three block stages, about 36 CPU-minutes there: bench lane
-prints the driver's and the model's figures once a corner), and the flow took 133.8 CPU-minutes against 369. The
-same decks cost this machine about half the CPU today that they cost in earlier runs (the block stage's four parts
-272 CPU s a corner against 430 to 563): a 2-core run on a slow day (1.5 to 1.9 times, docs/failures/
-ci-cpu-budget.md) would take 165 to 210 minutes. What would still have to go is in docs/failures/ci-cpu-budget.md:
-first the top's detailed router (86 of the flow's CPU-minutes on 8 cores).
-
-CI's run on a clean clone of commit d052227 under `taskset -c 0,1` (2026-12-22, started 15:31; ../shared beside it,
-an empty HOME, CI=true, nothing else running; nproc, every job count and signoff's own core count 2) ended **SIGNOFF
-PASS**, exit 0, in **7325 s (122.1 minutes) and 240.1 CPU-minutes**: make check 42 s, the spec check 25 of 25 items in
-7113 s, the faults 5 of 5 in 151 s. Every figure and code that the benches printed, but their times, is the same as in
-CI's run of 979f848 on 8 cores (which gave the figures of 05e2c5b's run above). It misses CI's 120 minutes on 2 cores by
-2.1 minutes, and the flow is the whole of it: the spec check ran the flow from its start to its end (7113 s, 135.5
-CPU-minutes) with one other bench beside it at a time (the lane at ss / tt / ff 20.1 / 16.2 / 20.4 minutes, the
-mismatch bench 35.7, the delay bench 5.4, the logic bench 3.2, rx_ctle 0.9 for its three corners, clk_delay 1.9), all of which had ended
-15 minutes before the flow did. Beside them the flow took twice its 59.1 minutes alone: the block 25.8 minutes (its
-detailed router 19.2), the top 92.3 (placement 5.9, its detailed router 79.8 minutes and 98.0 CPU-minutes against
-40.0 and 79.3 alone, with the same violations after every pass). So CI fits 2 cores only with a shorter flow: the
-top's detailed router first (docs/failures/ci-cpu-budget.md). CI's run of 026e444 on 8 cores (a clean clone, nothing else running, started
-22:02 on 2026-12-22) ended **SIGNOFF PASS**, exit 0, in 2258 s and 247.2 CPU-minutes (the spec check 25 of 25 items in
-2094 s, the faults 5 of 5 in 95 s), with every figure and code that the benches printed, their times aside, the same
-as in CI's run of 51b182b (and so of 05e2c5b's above): the flow 34.9 minutes and 144.2 CPU-minutes, the lane at ss /
-tt / ff 22.9 / 18.4 / 19.2 minutes, the mismatch bench 16.7. A run of a78557e under `taskset -c 0,1`, whose flow
-took one thread in a bench run, leaving the other CPU to the bench beside it, was stopped at 71 minutes: every figure that it reached was the same, but
-on one thread the top's router's first pass took 35.7 minutes and 32.1 CPU-minutes (14.8 and 28.1 on two threads
-alone), and the setting was reverted (026e444; the same note).
+The 2-core figure is of d052227, and it stands: the release's 246.4 CPU-minutes on 8 cores are those of CI's run of
+026e444 on 8 cores (247.2), whose benches and flow are d052227's, and nothing that the release adds runs in CI but
+its tests.
+On 2 cores CI is CPU-bound, and the flow is its critical path. Earlier runs and the levers tried on CI's time are
+in docs/failures/ci-cpu-budget.md.
 
 ## Use
 
-On a fresh machine with ngspice, Icarus, the ASAP7 kit under $PDK_ROOT, the stock OpenROAD flow under $FLOW_HOME
-(with Yosys and OpenROAD) and signoff on PATH, each target sets itself
-up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest and cocotb):
+On a machine with ngspice, Icarus, the ASAP7 kit under $PDK_ROOT, the stock OpenROAD flow under $FLOW_HOME (with
+Yosys and OpenROAD) and signoff on PATH, each target sets itself up (a Python virtual environment in .venv with
+numpy, scipy, matplotlib, pytest and cocotb). A first run:
 
-- `make check`: the tests (pytest), which `.ci/run` calls.
-- `make synth`: the logic's synthesis and its timing without wires (above; about 5 minutes on one core).
-- `make flow`: the logic through the kit's stock OpenROAD flow (flow/run.py, the bench `flow`; above), in
-  build/flow; `make layout-plot FLOW_DIR=<a flow's work folder> FLOW_RUN="<that run>"` draws docs/layout-logic.png
-  with KLayout ($PYTHON_EXE).
-- `make lane`: the bench `lane` at typical (`signoff sim signoff/ipamdqslice.toml lane --corner tt_0p70V_25C`):
-  the block simulations, the model, the training logic on the model, the driver at the ZQ codes (Zout, far-end RLM,
-  the codes frozen over supply and temperature), then the transistor lane with the codes it found and, beside its
-  transient, the model's sub-eye widths; it succeeds when the lane's PRBS rows are met. `make lane CORNER=ss_0p665V_100C` runs another corner.
-  About 25 to 30 minutes alone at ss (the block stage about 7 minutes of wall with its parts side by side, then one
-  run of 592 bits at about 2 to 2.6 CPU seconds a bit); one period (352 bits) at the other corners.
-- `make signoff`: the whole sign-off run; `make plots`: the plots in docs/ from the named runs; `make datasheet
-  RUN_DIR=<a sign-off run's output folder> RUN_NAME="<that run>"`: docs/datasheet.md (every row with its corner,
-  limit, figure, source and status, the pins, the block diagram, the codes, the energy by block, the plots).
-- `make wireloads BASE=<a sign-off run's output folder> BASE_NAME="<that run>"`: the wire-load study (outside CI):
-  every bench that a row names, at every corner, with the estimated wire loads doubled (wload = 2), and
-  docs/wire-loads.md, written by wireloads/report.py, with every row at both wire loads. About 22 minutes on 8
-  cores.
-- One block's bench while designing: `signoff sim signoff/ipamdqslice.toml BLOCK --corner tt_0p70V_25C`;
-  `signoff sim signoff/ipamdqslice.toml blocks --corner ss_0p665V_100C` for the calibrated driver and the model
-  without the lane's transient (no row names bench blocks: the sign-off takes the same figures from bench lane,
-  which pays the block stage once a corner; about 6.5 to 8.5 minutes of wall and 7 to 9 CPU minutes on 2 cores
-  beside another bench in CI's run of 94bb7d9), `... logic` for the logic's cocotb bench (7.2 minutes in CI's run of 2097815 on 8 cores),
-  `... mismatch --corner ss_0p665V_100C` for the threshold error over the twelve slicers and the ZQ comparator's
-  mismatch (44.2 CPU minutes and 26 minutes of wall in CI's run of 94bb7d9 on 2 cores, 98 CPU minutes in CI's run
-  of 36c6afa on 8; MISMATCH_JOBS ngspice runs at once, by default half the cores, at least 2), `... delay --corner
-  ss_0p665V_100C` for the forwarded-clock path's 64 codes and its live code changes (benches/run_delay.py: the
-  deck's codes in parts side by side, one ngspice a core, at most four; docs/failures/delay-bench-cpu.md).
-- The block stage of `blocks` and `lane` (blocks/link.py measure_all_link) runs its four measurements (link, dac,
-  slicer, clock) side by side, IPAM_JOBS of them at once (default: min(4, the cores that the process may use, its
-  CPU affinity: 2 under `taskset -c 0,1`); IPAM_JOBS=1 runs them one after the other); the clock part runs its 64
-  lines runs in two chains side by side (one with IPAM_JOBS=1). Every job count of the project (IPAM_JOBS,
-  MISMATCH_JOBS, the delay bench's parts) follows that affinity, never the machine's CPU count. The
-  held levels at the CTLE output are taken first: a link that can carry no PAM4 at its codes stops the stage
-  there. IPAM_NICE_BLOCKS / IPAM_NICE_LANE give bench blocks or lane a niceness (unset in CI: at 10, bench blocks
-  passed its time-out at ff behind the lanes in CI's run of 6575838).
+- `make check`: the tests (pytest), which `.ci/run` calls; about a minute.
+- `make lane`: the bench `lane` at typical (`make lane CORNER=ss_0p665V_100C` for another corner): the block
+  simulations, the model, the training logic on the model, the driver at the ZQ codes, then the transistor lane
+  with the codes that the logic found and the model beside it. It names its log (build/lane.CORNER.txt) and its run
+  folder at the start, prints each stage as it ends and the lane's transient as simulated time against its end
+  (tools/progress.py), then the whole output; it succeeds when the lane's PRBS rows are met. 12.3 minutes at tt in a
+  make lane of 2026-12-23 on 8 cores; at ss the lane runs 592 bits against 352 and takes longer.
+- `make signoff`: the whole sign-off run (what CI runs after the tests).
+
+Studies and documents, outside CI:
+
+- `make port-note`: bench `port_note` at the three corners (the ZQ path on transistors, the three-point loop of the
+  logic and the one-point calibration on its model, the driver at both code sets on transistors) and
+  docs/port-note-figures.md, which docs/port-note.md reads; about 40 s.
+- `make wireloads BASE=<a sign-off run's output folder> BASE_NAME="<that run>"`: every bench that a row names, at
+  every corner, with the estimated wire loads doubled, and docs/wire-loads.md (wireloads/report.py).
+- `make datasheet-benches`: tx_ser4to1 and tx_driver at every corner (the known limitations' figures).
+- `make datasheet RUN_DIR=<a sign-off run's output folder> RUN_NAME="<that run>" RELEASE_LOG=<the release run's
+  output> RELEASE_NAME="<that run>" BENCH_RUN=build/datasheet-benches BENCH_RUN_NAME="<that run>"`:
+  docs/datasheet.md (docs/make_datasheet.py).
+- `make synth`, `make flow`, `make layout-plot`: the logic's synthesis, the stock flow, the routed logic's plot
+  (docs/logic.md).
+- `make plots`: the plots in docs/ from named runs.
+
+While designing, one bench at one corner: `signoff sim signoff/ipamdqslice.toml BENCH --corner tt_0p70V_25C`, with
+BENCH a block's bench (the cell's name), `blocks` (the block stage and the model without the lane's transient),
+`logic`, `mismatch`, `delay` or `port_note`. Every job count of the project (IPAM_JOBS, the block stage's parts;
+MISMATCH_JOBS; the delay bench's parts) follows the cores that the process may use (its CPU affinity), never the
+machine's count; IPAM_NICE_BLOCKS / IPAM_NICE_LANE give bench blocks or lane a niceness.
 
 ## Layout of the project
 
@@ -205,8 +178,8 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 | cells/ | the fourteen blocks, one hand-written SPICE subcircuit a file, topology and sizes argued in each header |
 | benches/ | one ngspice deck a block (registered in signoff/ipamdqslice.toml): short, with loops in .control, or written by its committed generator benches/make_<bench>.py (which its second line names); run_delay.py, the command of bench delay, runs benches/delay.sp in parts side by side; behavioural/ holds the stand-ins that closed the lane's deck first, used by no signoff bench |
 | wireloads/ | the wire-load study (`make wireloads`): its runs and the generator of docs/wire-loads.md |
-| blocks/ | the command benches `lane` (the rows' bench: one run a corner) and `blocks` (design work) (blocks/run.py) and the block simulations that feed the model: the ZQ path and the calibrated driver (zq.py), the TX edge responses and the slots' shifts (tx_edges.py), rx_refdac's thresholds (dac.py), the slicer's sampling instant and offset (slicer.py), the forwarded-clock path (clock.py), what their decks share (decks.py), all the parts of a corner side by side (link.py) |
-| tools/ | junctions.py: the junction areas and perimeters of every transistor line (`make junctions`; the rule in docs/interfaces.md) |
+| blocks/ | the command benches `lane` (the rows' bench: one run a corner) and `blocks` (design work) (blocks/run.py) and the block simulations that feed the model: the ZQ path and the calibrated driver (zq.py), the port note's bench (port_note.py), the TX edge responses and the slots' shifts (tx_edges.py), rx_refdac's thresholds (dac.py), the slicer's sampling instant and offset (slicer.py), the forwarded-clock path (clock.py), what their decks share (decks.py), all the parts of a corner side by side (link.py) |
+| tools/ | junctions.py: the junction areas and perimeters of every transistor line (`make junctions`; the rule in docs/interfaces.md); progress.py: `make lane`'s progress |
 | channel/ | the channel's generator (an RLGC ladder fitted to 6 dB at 7 GHz for the trace alone, behind an ideal T line) and what it writes |
 | lane/ | the parents (generated by lane/make_parents.py), the lane's deck builder and its measurements |
 | measure/ | the measurement code of the transistor benches (PRBS7, waveform reading, decoding, alignment, eyes, energy) |
@@ -218,4 +191,4 @@ up (a Python virtual environment in .venv with numpy, scipy, matplotlib, pytest 
 | verif/ | the logic's cocotb bench around the model, the Icarus reset test, the command bench `logic` and the training runner (train.py) |
 | tests/ | pytest cases; tests/cases/ for inputs that the project writes; tests/faults/ the planted faults |
 | signoff/ | the configuration, the copy of the locked limits, and pending |
-| docs/ | the datasheet (datasheet.md, written by make_datasheet.py), interfaces and timing, registers, training, the model, the wire-load study (wire-loads.md), plots and their scripts, failures/ (each design failure: what was seen, cause, fix) |
+| docs/ | the datasheet (datasheet.md, written by make_datasheet.py), the port note (port-note.md, its figures port-note-figures.md by make_port_note_figures.py), interfaces and timing, registers, training, the model, the logic (logic.md), the wire-load study (wire-loads.md), plots and their scripts, failures/ (each design failure: what was seen, cause, fix) |

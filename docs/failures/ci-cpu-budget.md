@@ -607,3 +607,22 @@ the lane at ss / tt / ff 22.9 / 18.4 / 19.2 minutes (the transient 773 / 525 / 5
 minutes and 2,063 CPU s; the logic bench 4.6, the delay bench 3.7. The aim on 8 cores, 45 minutes, is met; on 2 cores
 CI's run of d052227 (122.1 minutes) stands, and nothing tried since shortens it.
 
+
+## CI's run of 4f7640b on 8 cores (the first release)
+A clean clone of 4f7640b (../shared beside it, an empty HOME, CI=true, nothing else running; started 00:53 on
+2026-12-23) ended **SIGNOFF PASS**, exit 0, in **2252 s (37.5 minutes) and 246.4 CPU-minutes**: make check 638
+tests, the spec check 25 of 25 items in 2114 s, the faults 5 of 5 in 82 s. Every code and row figure is that of CI's
+run of 026e444 (and so of 05e2c5b's). The release adds to CI only its tests (638 against 592 cases, about the same
+40 s); its new bench port_note and its studies are make targets that no row names. The benches, as they printed
+their own wall and CPU beside each other:
+
+| bench | wall | CPU |
+|---|---|---|
+| flow | 2114 s (35.2 minutes; the top's routing 840 s): the whole of the spec check | 8766 CPU s (146.1 CPU-minutes) |
+| lane tt / ss / ff | the block stage 393 / 392 / 398 s, its four parts 329 / 324 / 328 CPU s; the transient 685 / 967 / 746 s | the transient 552 / 800 / 600 CPU s |
+| mismatch ss | 931 s | 1915 CPU s |
+
+The same design under `taskset -c 0,1` is CI's run of d052227 (122.1 minutes, 240.1 CPU-minutes): the release's
+8-core CPU, 246.4 CPU-minutes, is that of 026e444's run on 8 cores (247.2), so that 2-core figure stands and was not
+run again. The release run (`signoff run --release` on another clean clone of 4f7640b, started 01:35, nothing else
+running) ended SIGNOFF PASS in 2086 s with the same figures.

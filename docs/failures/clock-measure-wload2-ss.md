@@ -30,3 +30,13 @@ half a period, as at wload = 1, the guess is that edge as before, so no figure o
 clock part at ss with wload = 1 was run again on CI's header of 4f7640b and compared with that run's clock figures
 (path delays, phase errors, jitter and the forwarded clock's phase equal to the digit). Tests: tests/test_blocks_clock.py (a runt first pulse in a run-in and in a
 probe code's run, a clk_rx delay past half a period).
+
+## Still open: the lane's timing plan at ss with the wire loads doubled
+With the clock part mended, the wire-load study of f995eef ran bench lane through its block stage, its training and
+its transient at ss_0p665V_100C with wload = 2 (the driver's figures, Zout and RLM, were printed), but the lane's
+analysis stopped at the timing plan's check of the demultiplexer's clock: "the ck1g75 edge at 1.17662e-09 s follows
+no ck180 rising edge within 2 UI" (lane/analyse.py _pass). So the rows that the lane's transient gives (symbols,
+errors, sub-eye height and width, energy, the model's agreement) have no figure at ss with wload = 2
+(docs/wire-loads.md). Not looked into yet: whether rx_demux1to2's ck1g75 (ck180 divided by two) comes more than
+2 UI after its ck180 edge with the doubled clock-net wire, or the check meets an edge before the phase clocks have
+settled. The mismatch bench ran through at ss with wload = 2 (threshold error in docs/wire-loads.md).
