@@ -626,3 +626,9 @@ The same design under `taskset -c 0,1` is CI's run of d052227 (122.1 minutes, 24
 8-core CPU, 246.4 CPU-minutes, is that of 026e444's run on 8 cores (247.2), so that 2-core figure stands and was not
 run again. The release run (`signoff run --release` on another clean clone of 4f7640b, started 01:35, nothing else
 running) ended SIGNOFF PASS in 2086 s with the same figures.
+
+CI's run of bef878d on 8 cores (the release's documents after it, the study's runner and the clock part's
+measurement mend of f995eef; a clean clone, nothing else running, started 03:59 on 2026-12-23) ended SIGNOFF PASS,
+exit 0, in 2540 s and 279.8 CPU-minutes: 642 tests, the spec check 25 of 25 items in 2375 s, the faults 5 of 5 in 84
+s, every row's figure in values.csv and every figure of bench lane at the three corners (wall and CPU aside) the same
+as in CI's run of 4f7640b. The flow, unchanged, took 9678 CPU s against 8766: the host's day, as above.
