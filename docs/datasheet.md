@@ -242,7 +242,7 @@ ff_0p735V_0C (transistor lane, over the compared symbols):
 
 The wire-load study (`make wireloads`, docs/wire-loads.md: every row at wload = 1 and 2 at every corner), its summary as the page gives it:
 
-- wload = 1: CI's sign-off run of 4f7640b, the release (.ci/run on a clean clone, 2026-12-23, 8 cores) (run folder /work/runs-notes/ci-run-4f7640b); at the corners where that run does not run a bench: make wireloads of f995eef (the same run; signoff sim -j 4 at wload = 1) (run folder build/wireloads/wload1).
+- wload = 1: CI's sign-off run of 4f7640b, the release (.ci/run on a clean clone, 2026-12-23, 8 cores) (run folder build/signoff-ci/ipamdqslice); at the corners where that run does not run a bench: make wireloads of f995eef (the same run; signoff sim -j 4 at wload = 1) (run folder build/wireloads/wload1).
 - wload = 2: make wireloads of f995eef (a clean clone, 2026-12-23, 8 cores, started 03:17; signoff sim -j 8 --at wload=2; this page written from its run folders by wireloads/report.py of the commit that holds the page, which reads the study's bench logs where its values.csv lacks a figure) (run folder build/wireloads/wload2): the benches that the rows name (lane, mismatch, delay, logic), at every corner, with the estimated wire loads doubled (0.3 fF a local net, 2 fF a clock net).
 - The sign-off run's 21 recorded inputs (report.json: cells, decks) are the work tree's, byte for byte.
 - Bench flow is not run at either wire load: the flow is built (bench flow, flow/run.py: the logic through the kit's stock OpenROAD flow), but the schematic's wire loads (wload) do not enter it: it times the logic at the kit's Liberty corners with the wires of its own placement and routing, so the study runs it at neither wire load. Its rows show the sign-off run's figure.
