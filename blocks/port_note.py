@@ -48,6 +48,7 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 from blocks import common          # noqa: E402
+from blocks.run import say, print_figures   # noqa: E402  (a name printed twice is an error, as in bench lane)
 
 BRANCHES = ("mu0", "mu1", "mu2", "md0", "md1")
 SCHEMES = ("3p", "1p")
@@ -55,10 +56,6 @@ F_AC = 1e9                         # the capacitance's frequency (as benches/tx_
 R_HOLD = 1e6                       # the DC hold of a gate-load node probed by the .ac
 # the capacitance cases: name -> what the deck's control block prints as cap_<name>_ff
 CAP_CASES = ("drv_l0", "drv_l3", "pu_on", "pu_off", "pd_on", "pd_off", "gpu_a4", "gpu_a3", "gpd_a3")
-
-
-def say(msg):
-    print(f"# {msg}", flush=True)
 
 
 def _bits(value):
@@ -141,13 +138,6 @@ def driver_figures(scheme, drv):
     fig[f"rlm_near_{scheme}"] = drv["rlm_near"]
     fig[f"rlm_far_{scheme}"] = drv["rlm"]
     return fig
-
-
-def print_figures(fig):
-    for k, v in fig.items():
-        if isinstance(v, bool):
-            v = int(v)
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
 
 
 def run(header, netlist, d, vdd, corner):

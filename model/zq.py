@@ -33,6 +33,8 @@ there; the model's saturation includes it.
 logic_loop(zq) runs the logic's loop (rtl/zq_cal.sv) comparison by comparison on the model's comparator: the
 codes, counts and failure that the logic puts out for this ZQ path, including its fail-safe rule.
 """
+import copy
+
 import numpy as np
 from scipy.optimize import brentq
 
@@ -444,7 +446,6 @@ def one_point(zq):
         return {"codes": codes, "counts": counts, "sat_search": "C_1P", "comparisons": ncmp}
     p = min(max((2 * c1p + 3) // 6, 0), cm)
     codes.update(mu0=p, mu1=p, mu2=p)
-    import copy
     leg = copy.copy(zq)                      # the same tables and comparator, the resistor taken off
     leg.r_zq = ONE_POINT_R_OPEN
 
@@ -467,7 +468,6 @@ def one_point_exact(zq, pull_up_code):
     (real-valued) at which the pull-down pulls the pad across reference 2 against the three pull-ups at
     pull_up_code each, the resistor off (ONE_POINT_R_OPEN); n_at_exact, the same against pull-ups at c1p / 3 each.
     Returns {"c1p", "n_at_code", "n_at_exact"}, None where the crossing lies outside the code range."""
-    import copy
     cm = zq.code_max
     ref = zq.refs_v[2] + zq.offsets_v[2]
     c1p = _crossing(lambda c: zq.pad_voltage(*zq.composite(c)) - ref, 0.0, 3.0 * cm)
