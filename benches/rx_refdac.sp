@@ -4,7 +4,9 @@ rx_refdac bench: three 7-bit R-2R threshold DACs of one phase, loaded by the sli
 * input (pmos_slvt nfin=8, as in rx_slicer). Operating points: the mid threshold over all 128 codes (average,
 * smallest and largest step: monotonic if the smallest step is positive), then codes 0, 63, 64, 127 on all
 * three thresholds (range and mid-code values, common mode and supply current at code 64).
-* xdut2 steps its mid code 0 -> 127 at 1 ns (transient) for the settling time to 1 mV.
+* xdut2 steps its mid code 0 -> 127 at 1 ns (transient, 12 ns) for the settling time to 1 mV of the settled
+* value: the mid threshold of the sweep's operating point at code 127 (xdut, low and high DACs at code 0, the
+* state that xdut2 steps to), not a value of the same transient, which may still be moving.
 * First-cut codes: nearest codes to the targets -81.9, -0.0, 82.5 mV (the rx_ctle bench at tt_0p70V_25C: centres between its DC output levels).
 vdd vdd 0 {vdd}
 vdd2 vdd2 0 {vdd}
@@ -73,7 +75,7 @@ Nld8 0 s2mp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=
 Nld9 0 s2mn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nld10 0 s2hp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nld11 0 s2hn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-.tran 1p 5n 0 1p
+.tran 1p 12n 0 1p
 .control
 set noaskquit
 * Each op makes a plot of its own: a result is carried back to the first plot (p0) in a string variable and the
@@ -226,13 +228,31 @@ echo "code_hi = $&code_hi"
 echo "thr_lo_first_mv = $&tlo"
 echo "thr_mid_first_mv = $&tmi"
 echo "thr_hi_first_mv = $&thi"
-* --- xdut2: mid code 0 -> 127 at 1 ns; settling to within 1 mV of the value at 4.9 ns
+* --- xdut2: mid code 0 -> 127 at 1 ns; settling to within 1 mV of the settled value, the operating point's mid
+* threshold at code 127 (thr[127] of the sweep above: xdut, whose low and high DACs were at code 0 there, as xdut2's
+* are). The settling time is the last sample of the transient at which the output is more than 1 mV from it (from
+* either side), less the step's 1 ns: to the transient's 1 ps step. A last such sample within 0.5 ns of the run's
+* end is no settling time (the output was not seen to stay within the band) and stops the bench.
+* settle_residual_mv: the transient's last value less the settled value.
+* (The sweep's vectors live in the first plot: the settled value goes to the transient's plot as a string.)
+let tmp_vf = thr[127]
+set s_vf = "$&tmp_vf"
 run
+let vfinal = $s_vf
+let settle_band = 1m
+let settle_from = 1n
 let d2 = v(s2mp) - v(s2mn)
-meas tran dfin find d2 at=4.9n
-let dtgt = dfin - 1m
-meas tran tset when d2=$&dtgt rise=1 from=1n
-let settle = (tset - 1n)*1e9
+let tout = time * (abs(d2 - vfinal) gt settle_band)
+let tlast = vecmax(tout)
+let tend = vecmax(time)
+let nend = length(d2) - 1
+let resid = (d2[nend] - vfinal)*1e3
+echo "settle_residual_mv = $&resid"
+if tlast gt tend - 0.5n
+  echo "rx_refdac bench: the output is still more than 1 mV from the settled value 0.5 ns before the run's end"
+  quit 1
+end
+let settle = (tlast - settle_from)*1e9
 echo "settle_1mv_ns = $&settle"
 .endc
 .end

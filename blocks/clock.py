@@ -26,7 +26,7 @@ if ROOT not in sys.path:
 
 from blocks import common                       # noqa: E402
 from blocks.decks import (UI, T7, T35, T0, T_RST, RAMP, R_SRC_CLK, R_SRC_FWD, PHASES,   # noqa: E402
-                          MeasureError, read_figures, _hdr, _run, _tran_lines)
+                          MeasureError, read_figures, read_spectrum, _hdr, _run, _tran_lines)
 from lane import deck as ldeck                  # noqa: E402
 from measure.waveform import crossings          # noqa: E402
 from measure.wrdata import read_wrdata          # noqa: E402
@@ -587,16 +587,6 @@ def read_op_nodes(path):
     return out
 
 
-def read_spectrum(path):
-    """(freq, onoise_spectrum) from a wrdata file of a noise plot (two columns, no header)."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no noise spectrum {path}: the noise analysis did not write it")
-    a = np.loadtxt(path, ndmin=2)
-    if a.shape[0] < 10 or a.shape[1] != 2 or not np.all(np.isfinite(a)) or np.any(np.diff(a[:, 0]) <= 0):
-        raise MeasureError(f"{path}: not a noise spectrum (two columns, rising frequency, 10 points or more)")
-    return a[:, 0], a[:, 1]
-
-
 def front_figures(w, vdd, fwd):
     """The front run: source -> ck (settled), ck -> dck and dck -> ck0 at code 0, the phases' errors, and where
     the divider starts after its reset: rst's falling mid-swing crossing t_rel and the source edge (index k1,
@@ -721,6 +711,12 @@ def divider_parity(d_line, t_rel, first_dck, dck_before, first_index, n_back=2):
     return np.array(ks), marginal
 
 
+def tx_ck0_model_s():
+    """A rising crossing of the bench's TX ck0 (lane/deck.py: T0 + n T3.5) in the model's time, whose origin is the
+    launch of symbol 0 (TX_LAUNCH0): the clock part's tx_ck0_s (model/params.py)."""
+    return ldeck.T0 - ldeck.TX_LAUNCH0
+
+
 def measure_clock(header, netlist, d, vdd, fwd_clock_phase_s=None, jitter_codes=(0, 63), chains=LINE_CHAINS):
     """Part 'clock' (transistors): path_delay_s at every code, phase_error_s, fwd_clock_phase_s, jitter_rms_s.
 
@@ -772,7 +768,10 @@ def measure_clock(header, netlist, d, vdd, fwd_clock_phase_s=None, jitter_codes=
              "jitter_per_node_s": {str(c): per_node[c] for c in jitter_codes},
              "node_slopes_v_per_s": {str(c): slopes[c].tolist() for c in jitter_codes},
              "noise_threshold_v": vm, "cpu_s": cpu + cpu_n}
+    # the TX ck0's rising crossing in the model's time (origin: the launch of symbol 0, lane/deck.py TX_LAUNCH0),
+    # from which the forwarded edges that path_delay_s counts from rise fwd_clock_phase_s later (model/params.py)
     return {"path_delay_s": [float(v) for v in path], "fwd_clock_phase_s": fwd_clock_phase_s,
+            "tx_ck0_s": tx_ck0_model_s(),
             "phase_error_s": fr["phase_error_s"], "jitter_rms_s": max(jit.values()), "check": check}
 
 

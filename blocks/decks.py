@@ -63,6 +63,18 @@ def _run(d, name, text):
     return common.run_ngspice(d, path, os.path.join(d, name + ".log"))
 
 
+def read_spectrum(path):
+    """(freq, spectral density) from a wrdata file of a noise plot (two columns, no header, rising frequency); a
+    missing file or another shape is a MeasureError."""
+    import numpy as np
+    if not os.path.isfile(path):
+        raise common.MeasureError(f"no noise spectrum {path}: the noise analysis did not write it")
+    a = np.loadtxt(path, ndmin=2)
+    if a.shape[0] < 10 or a.shape[1] != 2 or not np.all(np.isfinite(a)) or np.any(np.diff(a[:, 0]) <= 0):
+        raise common.MeasureError(f"{path}: not a noise spectrum (two columns, rising frequency, 10 points or more)")
+    return a[:, 0], a[:, 1]
+
+
 def rx_term_ports(netlist):
     """The port list of rx_term in the netlist (after pad): ['en'] or ['en', 't0', .., 't4']."""
     text = open(netlist).read()

@@ -155,6 +155,19 @@ def trim_coverage(p):
     return fig
 
 
+def noise_figures(p):
+    """The noise at a decision (part noise, blocks/link.py noise_part), in mV rms: the specification's input noise
+    (which the rows' figures take), rx_refdac's and the slicer's own, and their root-sum-square (which the model's
+    width with the slice's own noise takes); and the slicer's noise window (blocks/slicer.py
+    measure_slicer_noise), in ps."""
+    nz = p["noise"]
+    fig = {f"noise_{name}_mv": 1e3 * float(nz[key]) for name, key in
+           (("input", "vn_input_rms_v"), ("refdac", "vn_refdac_rms_v"), ("slicer", "vn_slicer_rms_v"),
+            ("slice_total", "vn_slice_rms_v"))}
+    fig["noise_slicer_window_ps"] = 1e12 * float(p["slicer"]["check"]["noise"]["t_eff_s"])
+    return fig
+
+
 def judge_model(p, dac, delay):
     """Step 6: the model at the trained codes. Returns its figures."""
     from model import report as mreport
@@ -220,6 +233,15 @@ def train_and_measure(header, netlist, d, vdd, corner, model_figures=True):
         for col, name in enumerate(("rise", "fall")):
             fig[f"edge_slot{k}_shift_{name}_ps"] = 1e12 * float(p["link"]["slot_shift_s"][k][col])
     fig["edge_slot_shift_spread_ps"] = ck["slot_shift_spread_ps"]
+    for d in ("rise", "fall"):
+        fig[f"edge_prbs_lag_{d}_ps"] = ck[f"prbs_lag_{d}_ps"]
+        fig[f"edge_prbs_lag_{d}_sd_ps"] = ck[f"prbs_lag_{d}_sd_ps"]
+        fig[f"edge_prbs_transitions_{d}"] = ck[f"prbs_transitions_{d}"]
+    fig.update(noise_figures(p))
+    for a, v in enumerate(ck["sampled_level_shift_mv"]):
+        fig[f"sampled_level{a}_shift_mv"] = v                  # held level at the aperture less its operating point
+    for a, v in enumerate(ck["sampled_level_ripple_pp_mv"]):
+        fig[f"sampled_level{a}_ripple_pp_mv"] = v
     for b in BRANCHES:
         fig[f"code_{b}"] = codes[b]
     if trim is not None:

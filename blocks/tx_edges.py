@@ -14,16 +14,18 @@ k = 0, 1, 2, 3: slot k.
 
 The sequence (EdgePlan): level 0 for LEAD symbols, then an Eulerian circuit of the twelve transitions between the
 four levels, 0 1 0 2 0 3 1 2 1 3 2 3 0, each new level held HOLD symbols, every transition in serialiser slot 0;
-then a slot section of 0 <-> 3 transitions held 5 or 6 symbols, a rise and a fall in each of the four slots.
+then a slot section of 0 <-> 3 transitions held 5 or 6 symbols, a rise and a fall in each of the four slots; then
+PRBS_SYMBOLS symbols of the lane's PRBS7 stream (the PRBS section).
 
 The edges (slot 0): the window of edge m (HOLD UI from its nominal launch, the bench clock's mid-swing crossing
 at its source: symbol s goes out at T0 + (s + 3) UI, the TX timing above) is the CTLE output less level
 a_0 (from the operating points, link_levels) less the edges before it, each continued past its window; the window
-less its step is the edge's residual r, continued past the window by the residual of a cheap step run of the same
-level (tail_deck: the channel and receiver alone, driven from a 50 ohm source from a neighbouring level's pad
-voltage to this one's, so that the termination's and the CTLE's operating point at the level the edge settles on
-shapes the tail of the channel's skin-effect branches, about 1.6 ns) scaled by least squares over the window's last FIT_UI, to TAIL_UI; the rms misfit of that fit is refused
-beyond MAX_MISFIT_V (1 mV, a tenth of the model's agreement budget on a 45 mV sub-eye).
+less its step is the edge's residual r, continued past the window by the residual of a cheap step run into the
+same level (tail_deck: tx_driver at the codes with its branch inputs stepped from a neighbouring level to this one,
+on the channel and the receiver, so that the driver's impedance and the termination's and the CTLE's operating
+point at the level the edge settles on shape the tail of the channel's skin-effect branches, about 1.6 ns) as that
+run gives it, to TAIL_UI, with no gain fitted; the rms misfit of the unscaled tail over the window's last FIT_UI
+is refused beyond MAX_MISFIT_V (1 mV, a tenth of the model's agreement budget on a 45 mV sub-eye).
 
 The run ends with a run of level 3 of LANDING symbols. The check that long runs land on the held levels: the
 model built from these edges and shifts (model/link.py's waveform on the whole sequence) against the run, over its
@@ -36,6 +38,11 @@ that the slot-0 edges predict (model/link.py's waveform on the whole sequence, s
 run shows; their difference is the section edge's lag. Slot k's shift (rise, fall) is its lag less the lag of
 slot 0's own edge of the same direction in the section (so that what the slot-0 edges miss in the section's
 history cancels); slot 0's lag in the section against the circuit's own edges is printed as a consistency check.
+Then the PRBS section (prbs_lags): each of its transitions' crossings of its two levels' middle, measured, less the
+one that the edges with those shifts predict on the whole sequence; the mean lag of the rises is added to every
+slot's rise shift, the falls' to every fall shift. The held transitions of the circuit and the slot section come
+later than the same transitions within PRBS7 (tx_ser4to1's pattern memory: at the lane's pad 2 to 3 ps,
+docs/failures/model-clocked-receiver.md), and the model is timed as the data that it carries.
 
 Every figure is from transistors (schematic) at the corner of the header; the arithmetic is in plain functions
 with pytest cases in tests/test_blocks_tx_edges.py.
@@ -48,6 +55,7 @@ from blocks import common
 from blocks.decks import (BRANCHES, PHASES, R_SRC_CLK, ROOT, T35, _driver_lines, _hdr, _run, _rx_lines,
                           _tran_lines, lane_integration)
 from lane import deck as ldeck
+from measure import prbs
 from measure.waveform import crossings
 from measure.wrdata import read_wrdata
 
@@ -87,6 +95,10 @@ PAIRS = [(i, j) for i in range(4) for j in range(4) if i != j]
 TAIL_FROM = {0: 1, 1: 0, 2: 1, 3: 2}
 TAILS = [(TAIL_FROM[j], j) for j in range(4)]
 SLOT_SECTION = [(3, 5), (0, 5), (3, 5), (0, 6), (3, 5), (0, 5), (3, 5), (0, 5)]    # (level, held symbols)
+# the PRBS section: PRBS_SYMBOLS symbols of the lane's PRBS7 stream (seed 0x7F) after the slot section, whose
+# transitions set the edges' common timing (prbs_lags); PRBS_MIN_TRANSITIONS of each direction at least
+PRBS_SYMBOLS = 64
+PRBS_MIN_TRANSITIONS = 12
 LANDING = 24
 
 
@@ -110,6 +122,8 @@ class EdgePlan:
             self.section.append((len(lv), prev, a, len(lv) % 4))
             lv += [a] * n
             prev = a
+        self.prbs = (len(lv), len(lv) + PRBS_SYMBOLS)      # stream symbols 0 .. PRBS_SYMBOLS - 1, whole words
+        lv += [int(v) for v in prbs.prbs7_symbols(PRBS_SYMBOLS, 0x7F)[2]]
         self.landing = len(lv)
         lv += [3] * LANDING
         lv += [3] * (-len(lv) % 4)                  # whole words (the bench data is a word a T3.5)
@@ -177,23 +191,28 @@ def levels_deck(header, netlist, codes, term_trim, root=ROOT):
     return "\n".join(L) + "\n"
 
 
-def tail_deck(header, netlist, term_trim, t_launch, n_ui, wave_file, root=ROOT):
-    """The slow tails: into each level j (from TAIL_FROM[j] = i), the channel and receiver driven from a 50 ohm
-    source (the driver's impedance) whose open-circuit voltage steps at t_launch (15 ps ramp) from level i's,
-    i vdd / 3 (the pad at i vdd / 6), to level j's, four copies side by side in one transient (ideal sources: no
-    copy loads another); then their operating points with every source at its final value. Returns (deck, t_stop,
-    vectors); the log holds 'tail_final_ij = volts' (outp - outn)."""
-    L = _hdr(header, netlist, "edge tails: channel and receiver from a 50 ohm source, one step a transition",
+def tail_deck(header, netlist, codes, term_trim, t_launch, n_ui, wave_file, root=ROOT):
+    """The slow tails: into each level j (from TAIL_FROM[j] = i), tx_driver at the codes on channel_dq and the
+    receiver, its five branch inputs stepped at t_launch (ideal sources, 15 ps ramps) from level i's values to
+    level j's, four copies side by side in one transient (each copy its own driver, channel and receiver, so that
+    none loads another); then their operating points with every source at its final value. The driver itself is
+    the source, so that the tail's slow part meets the line through the driver's own large-signal impedance at
+    level j, as the edges into j do: the tail continues an edge as it is, with no gain fitted (continue_residual).
+    Returns (deck, t_stop, vectors); the log holds 'tail_final_ij = volts' (outp - outn)."""
+    L = _hdr(header, netlist, "edge tails: tx_driver, channel and receiver, one step of the branch inputs a level",
              root, channel=True, writer=WRITER)
-    L += [".param fin=0", "Vdd_rx vdd_rx 0 {vdd}", ".subckt edge_rx s outp outn vdd_rx",
-          "Rs s pad_near 50", "xch pad_near pad_far channel_dq"]
-    L += [ln for ln in _rx_lines(netlist, term_trim) if not ln.startswith("*")]
+    L += [".param fin=0", "Vdd_rx vdd_rx 0 {vdd}", "Vdd_drv vdd_drv 0 {vdd}", "Vchi chi 0 {vdd}",
+          ".subckt edge_rx " + " ".join(BRANCHES) + " outp outn vdd_drv vdd_rx chi"]
+    L += [ln for ln in _driver_lines(codes) + _rx_lines(netlist, term_trim) if not ln.startswith("*")]
     L += [".ends edge_rx"]
     vecs = []
     for i, j in TAILS:
-        vi, vj = f"{i}*vdd/3", f"{j}*vdd/3"
-        L += [f"Vs{i}{j} s{i}{j} 0 DC {{{vi}+fin*({vj}-{vi})}} PWL(0 {{{vi}}} {t_launch:.6e} {{{vi}}} "
-              f"{t_launch + ldeck.RAMP:.6e} {{{vj}}})", f"Xr{i}{j} s{i}{j} op{i}{j} on{i}{j} vdd_rx edge_rx"]
+        for b in BRANCHES:
+            vi, vj = f"{BRANCH_ON[b](i)}*vdd", f"{BRANCH_ON[b](j)}*vdd"
+            L.append(f"V{b}{i}{j} {b}{i}{j} 0 DC {{{vi}+fin*({vj}-{vi})}} PWL(0 {{{vi}}} {t_launch:.6e} {{{vi}}} "
+                     f"{t_launch + ldeck.RAMP:.6e} {{{vj}}})")
+        L.append(f"Xr{i}{j} " + " ".join(f"{b}{i}{j}" for b in BRANCHES) + f" op{i}{j} on{i}{j} vdd_drv vdd_rx chi "
+                 "edge_rx")
         vecs += [f"v(op{i}{j})", f"v(on{i}{j})"]
     t_stop = t_launch + n_ui * UI
     L += [".save " + " ".join(vecs), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -213,9 +232,11 @@ def crossing_50(t, y, y0, y1):
 
 
 def continue_residual(r_window, tail_resid, fit_samples, n_out):
-    """The residual r of one edge over its window continued to n_out samples by a * tail_resid, a fitted by least
-    squares over the window's last fit_samples (tail_resid: the linear step run's residual, aligned on the same
-    grid, at least n_out long). Returns (continued r, a, rms misfit over the fit span in volts)."""
+    """The residual r of one edge over its window continued to n_out samples by tail_resid as it is (the step run
+    into the same level, its residual in volts of this edge's step, aligned on the same grid, at least n_out long):
+    no gain or offset is fitted. Over the window's last fit_samples the two are compared: returns (continued r,
+    the ratio that least squares would have fitted there, printed for information and used for nothing, rms misfit
+    of the unscaled tail over that span in volts)."""
     r_window = np.asarray(r_window, dtype=float)
     tail_resid = np.asarray(tail_resid, dtype=float)
     k = r_window.size
@@ -224,9 +245,9 @@ def continue_residual(r_window, tail_resid, fit_samples, n_out):
     a_, b_ = r_window[k - fit_samples:], tail_resid[k - fit_samples:k]
     if not np.any(b_) or np.ptp(b_) == 0:
         raise common.MeasureError("the tail run's residual is zero or flat over the fit span")
-    a = float(np.dot(a_, b_) / np.dot(b_, b_))
-    misfit = float(np.sqrt(np.mean((a_ - a * b_) ** 2)))
-    return np.concatenate((r_window, a * tail_resid[k:n_out])), a, misfit
+    ratio = float(np.dot(a_, b_) / np.dot(b_, b_))
+    misfit = float(np.sqrt(np.mean((a_ - b_) ** 2)))
+    return np.concatenate((r_window, tail_resid[k:n_out])), ratio, misfit
 
 
 def tail_residual(tail_t, tail_y, tail_final, t_tail_launch, n, dt=DT):
@@ -304,7 +325,8 @@ def slot_shifts(t, y, levels_v, edges, plan, dt=DT):
     part = {"ui_s": UI, "dt_s": dt, "levels_v": lv.tolist(), "edges_v": edges, "slot_shift_s": np.zeros((4, 2))}
     dummy = {"vdd": 0.7, "link": part, "dac": {"thr_v": np.zeros((4, 3, DAC_CODES))},
              "slicer": {"offset_v": np.zeros((4, 3)), "aperture_s": 0.0},
-             "clock": {"path_delay_s": np.zeros(64), "fwd_clock_phase_s": 0.0, "phase_error_s": np.zeros(4),
+             "clock": {"path_delay_s": np.zeros(64), "fwd_clock_phase_s": 0.0, "tx_ck0_s": 0.0,
+                       "phase_error_s": np.zeros(4),
                        "jitter_rms_s": 0.0},
              "noise": {"rj_rms_s": 0.0, "rj_paths": 0, "vn_rms_v": 0.0}}
     lk = Link(dummy)
@@ -323,25 +345,73 @@ def slot_shifts(t, y, levels_v, edges, plan, dt=DT):
     for k in range(4):
         for d, col in ((1, 0), (0, 1)):                 # rise: column 0, fall: column 1
             shift[k, col] = lags[(k, d)] - lags[(0, d)]
+    # the PRBS section: its transitions' mid crossings, measured, less those that the edges with these shifts
+    # predict on the whole sequence, set the edges' common timing (each direction apart): the held transitions of
+    # the circuit and the slot section cross later than the same transitions within PRBS7 (the serialiser's pattern
+    # memory, docs/failures/model-clocked-receiver.md), and the model is to be timed as the data it carries
+    part["slot_shift_s"] = shift
+    lags_prbs = prbs_lags(t, y, lv, edges, plan, Link(dummy), dt)
+    for col, name in ((0, "rise"), (1, "fall")):
+        shift[:, col] += lags_prbs[name][0]
     # the model with these shifts against the run: over the section, and at the end of the run of level 3
     part["slot_shift_s"] = shift
     lk = Link(dummy)
     g = np.arange(plan.launch(plan.section[0][0]), plan.launch(plan.nsym) - dt, dt)
     err = np.interp(g, t, y) - lk.waveform(plan.levels, g - t0)
-    sec = g < plan.launch(plan.landing)
+    sec = g < plan.launch(plan.prbs[0])
+    prb = (g >= plan.launch(plan.prbs[0])) & (g < plan.launch(plan.landing))
     end = g > plan.launch(plan.nsym) - 2 * UI
     landing = float(np.mean(err[end]))
     check = {"section_prediction_worst_mv": 1e3 * float(np.max(np.abs(err[sec]))),
+             "prbs_prediction_rms_mv": 1e3 * float(np.sqrt(np.mean(err[prb] ** 2))),
              "landing_residual_mv": 1e3 * landing,
              "landing_run_ui": plan.nsym - plan.landing,
              "section_lag_ps": {f"slot{k}_{'rise' if d else 'fall'}": 1e12 * v for (k, d), v in lags.items()},
              "slot0_section_lag_rise_ps": 1e12 * lags[(0, 1)], "slot0_section_lag_fall_ps": 1e12 * lags[(0, 0)],
+             "prbs_lag_rise_ps": 1e12 * lags_prbs["rise"][0], "prbs_lag_fall_ps": 1e12 * lags_prbs["fall"][0],
+             "prbs_lag_rise_sd_ps": 1e12 * lags_prbs["rise"][1], "prbs_lag_fall_sd_ps": 1e12 * lags_prbs["fall"][1],
+             "prbs_transitions_rise": lags_prbs["rise"][2], "prbs_transitions_fall": lags_prbs["fall"][2],
              "slot_shift_spread_ps": 1e12 * float(np.ptp(shift))}
     if abs(landing) > MAX_MISFIT_V:
         raise common.MeasureError(f"after a run of {plan.nsym - plan.landing} symbols of level 3 the run sits "
                                   f"{1e3 * landing:+.2f} mV from what its edges predict (limit "
                                   f"{1e3 * MAX_MISFIT_V:g} mV): the transient does not land on the held levels")
     return shift, check
+
+
+def prbs_lags(t, y, levels_v, edges, plan, lk, dt=DT):
+    """{"rise": (mean lag s, sd s, count), "fall": ...}: each transition of the plan's PRBS section (symbol k, from
+    level a to b), the run's crossing of the middle of levels a and b less the crossing that the model lk (the
+    edges with their slot shifts) predicts, each looked for within half a UI of where the edge a -> b of k's slot
+    crosses its own middle (k's launch plus that edge's mid crossing and its slot's shift). A transition whose
+    crossing is not single in either waveform is left out; fewer than PRBS_MIN_TRANSITIONS of a direction is an
+    error."""
+    lv = np.asarray(levels_v, dtype=float)
+    t0 = plan.launch(0)
+    k0, k1 = plan.prbs
+    out = {"rise": [], "fall": []}
+    for k in range(k0 + 1, k1):
+        a, b = plan.levels[k - 1], plan.levels[k]
+        if a == b:
+            continue
+        step = lv[b] - lv[a]
+        mid_k = int(np.argmax(np.asarray(edges[a][b]) / step > 0.5))
+        rise = b > a
+        t_exp = plan.launch(k) + mid_k * dt + lk.shift[k % 4, 0 if rise else 1]
+        g = t_exp + dt * np.arange(-int(round(UI / 2 / dt)), int(round(UI / 2 / dt)) + 1)
+        mid = 0.5 * (lv[a] + lv[b])
+        d = "rise" if rise else "fall"
+        cm = crossings(g, np.interp(g, t, y), mid, d)
+        cp = crossings(g, lk.waveform(plan.levels, g - t0), mid, d)
+        if cm.size == 1 and cp.size == 1:
+            out[d].append(float(cm[0] - cp[0]))
+    res = {}
+    for d, v in out.items():
+        if len(v) < PRBS_MIN_TRANSITIONS:
+            raise common.MeasureError(f"the PRBS section has {len(v)} {d} transitions whose crossings can be told, "
+                                      f"fewer than {PRBS_MIN_TRANSITIONS}")
+        res[d] = (float(np.mean(v)), float(np.std(v)), len(v))
+    return res
 
 
 def _driver_codes(driver_codes):
@@ -385,7 +455,7 @@ def measure_edges(header, netlist, d, vdd, driver_codes, term_trim=None, plan=No
     cpu += _run(d, "edges", lane_integration(text))
     w = read_wrdata(wave, expect=vecs, t_end=plan.t_stop)
     twave = os.path.join(d, "edges_tail_wave.txt")
-    ttext, t_stop, tvecs = tail_deck(header, netlist, term_trim, TAIL_LAUNCH, TAIL_UI + 8, twave)
+    ttext, t_stop, tvecs = tail_deck(header, netlist, codes, term_trim, TAIL_LAUNCH, TAIL_UI + 8, twave)
     cpu += _run(d, "edges_tail", ttext)
     tw = read_wrdata(twave, expect=tvecs, t_end=t_stop)
     fins = common.read_figures(os.path.join(d, "edges_tail.log"), [f"tail_final_{i}{j}" for i, j in TAILS])

@@ -31,49 +31,50 @@
 *   several periods every edge sees nearly one code on all nodes and the delay glides.
 * - Why 4:1: a gate that turns off stops loading early on its ramp, one that turns on loads fully only near
 *   the top of its ramp; equal ramps (700 ps) made 31 -> 32 dip by 42 ps before settling over 2.5 ns.
-*   With on 4 times faster than off, ck0's period (285.7 ps) moves by at most 14.3 ps across 31 <-> 32 at ss
-*   (2:1 and 8:1 both gave 24 ps in scratch runs); roff sets how fast 63 -> 0 takes out the whole range.
-* - benches/delay.sp, live schedule 31 -> 32 -> 31 -> 63 -> 0 -> 63 with the clock running (transistors):
-*   divider phase shift (0 = no edge lost or added; 142.9 ps = one lost) -0.78 / -1.33 / -0.64 ps, narrowest
-*   pulse on out or outb 55.1 / 51.9 / 57.8 ps (at 63 -> 0), ck0 period change at 31 <-> 32 at most
-*   8.5 / 14.3 / 9.7 ps, at tt / ss / ff. A 300 ps equal ramp left 29.7 ps pulses at ss.
-* - settling: the delay is within 1.4 ps of the static sweep's 3.15 ns after a change at ss (0.7 ps at tt):
-*   the logic waits 4 word clocks (4.6 ns) after a code change before it counts decisions
+*   With on 4 times faster than off, ck0's period (285.7 ps) moves by at most 14.5 ps across 31 <-> 32 at ss
+*   (the live schedule below; 2:1 and 8:1 both gave 24 ps in scratch runs of the design work, before the
+*   junction terms, which no bench runs); roff sets how fast 63 -> 0 takes out the whole range.
+* - benches/delay.sp, live schedule 31 -> 32 -> 31 -> 63 -> 0 -> 63 with the clock running: divider phase shift
+*   (0 = no edge lost or added; 142.9 ps = one lost) -0.97 / -1.96 / -0.67 ps, narrowest pulse on out or outb
+*   53.5 / 51.4 / 57.1 ps, ck0 period change at 31 <-> 32 at most 8.3 / 14.5 / 10.2 ps, at tt / ss / ff (the
+*   delay bench's runs named at the end of this header). The equal ramps of 700 ps and of 300 ps (29.7 ps pulses
+*   at ss) were design-work netlists before the junction terms; no bench runs them.
+* - settling: the delay is within 2.0 ps of the static sweep's 3.15 ns after a change at ss (0.9 ps at tt,
+*   0.6 ps at ff): the logic waits 4 word clocks (4.6 ns) after a code change before it counts decisions
 *   (docs/failures/clk_delay-live-code-change.md).
 *
 * Sizes:
 * - unit: transmission gate nfin 2 + 2, MOS capacitor nfin 7 + 7, local-net wire 0.15 fF. A cell of w units
 *   is w units merged (nfin 2w and 7w, w x 0.15 fF of wire), so every part of a bit's load scales with its
 *   weight and steps stay uniform. The MOS capacitor pair averages 0.046 + 0.048 fF a fin over a 0..vdd swing
-*   at tt (0.039 + 0.043 at ss, 0.056 + 0.057 at ff; charge of a ramp in a scratch run), 0.66 fF a unit at tt.
+*   at tt (0.039 + 0.043 at ss, 0.056 + 0.057 at ff; charge of a ramp in a scratch run of the design work, not
+*   measured by a bench), 0.66 fF a unit at tt.
 *   Why MOS and not an ideal capacitor: a 0.55 fF ideal unit follows cscale (+15 % at ss, -15 % at ff) against
 *   the chain, whose own gates follow the kit's oxide (thinnest at ff): range 120 ps at ss but 57 ps at ff,
 *   less than one UI plus a step, so the training could not centre the clock at ff
-*   (docs/failures/clk_delay-range-at-ff.md). A gate-capacitance load tracks the chain: range ss / ff 1.48
-*   (2.1 with the ideal unit). nfin 6 + 6 gave 70.3 ps at ff (needed 71.4 + 1.4); nfin 7 + 7 gives 92.9 /
-*   117.1 / 79.3 ps at tt / ss / ff (benches/delay.sp, 64 codes, transistors): at ff one UI plus 7.9 ps,
-*   over five times its largest step there (1.46 ps).
+*   (docs/failures/clk_delay-range-at-ff.md). A gate-capacitance load tracks the chain: range ss / ff 1.49
+*   (2.1 with the ideal unit, a design-work netlist). nfin 6 + 6 gave 70.3 ps at ff before the junction terms
+*   (needed 71.4 + 1.4; not run by a bench now); nfin 7 + 7 gives 99.7 / 125.9 / 84.4 ps at tt / ss / ff
+*   (benches/delay.sp, 64 codes): at ff one UI plus 13.0 ps, 8.2 times its largest step there (1.59 ps).
 * - c5's cells carry one capacitor fin more (cell parameter t=1: 57 + 57 fins for 56 + 56): without it c5 weighed
-*   about 0.8 unit under 32 and 31 -> 32 stepped only 0.28 ps at tt and 0.27 ps at ff (0.89 ps at ss).
-* - chain inverters nfin 8/8: with the load above, steps over all 64 codes of 0.76..1.73 ps at tt,
-*   1.27..2.22 ps at ss and 0.73..1.46 ps at ff (benches/delay.sp, limit 4 ps), and nodes that swing rail to
-*   rail at ss code 63 (benches/clk_delay.sp: every loaded node swings at least 96.5 % of vdd). Input stage
-*   nfin 4/4 to halve the load on clk_rx, which drives eight of these (unchanged); output stage nfin 8/8 for
-*   the divider's clock inputs.
-* - supply at 7 GHz with the divider-input replica load (benches/clk_delay.sp): 295 / 898 uA at code 0 / 63
-*   at tt, 256 / 764 uA at ss, 353 / 1102 uA at ff (ideal 0.55 fF unit: 295 / 828, 256 / 788, 353 / 883 uA);
-*   the MOS load costs 8 % more at tt code 63 and 25 % at ff code 63, nothing at code 0; worst duty of out
-*   over nine codes 48.1 / 46.5 / 48.6 % at tt / ss / ff.
-* - delay of code 0, in to out: 59.6 ps at tt, 76.4 ps at ss, 49.6 ps at ff (benches/clk_delay.sp).
-* The figures above are from before the junction terms. With them (signoff sim of fd383da):
-* - benches/delay.sp at ss / ff: range 124.6 / 83.9 ps (at ff one UI plus 12.4 ps, 7.8 times its largest
-*   step), steps 1.05..2.46 / 0.49..1.59 ps, monotonic; live schedule: divider phase shift -2.16 / -0.71 ps,
-*   narrowest pulse 51.8 / 57.3 ps, ck0 period change at 31 <-> 32 at most 15.2 / 10.5 ps, delay within 2.2 /
-*   0.6 ps of the static sweep at the end of each interval (the logic's 4.6 ns wait is unchanged).
-* - benches/clk_delay.sp at tt: delay of code 0 76.9 ps, range 98.3 ps, step 31 -> 32 0.40 ps (0.64 ps without
-*   the junction terms: c5 weighs a little less against the lower bits), supply 383 / 1021 uA at code 0 / 63,
-*   worst duty of out 47.8 %, every loaded node swings at least 99.4 % of vdd.
-* - not rerun with them: benches/delay.sp at tt, benches/clk_delay.sp at ss and ff.
+*   about 0.8 unit under 32 and 31 -> 32 stepped only 0.28 ps at tt and 0.27 ps at ff (0.89 ps at ss; before the
+*   junction terms, a netlist that no bench runs). With it 31 -> 32 steps 0.75 / 1.68 / 0.65 ps at tt / ss / ff
+*   in benches/delay.sp and 0.58 / 1.52 / 0.56 ps in benches/clk_delay.sp.
+* - chain inverters nfin 8/8: with the load above, steps over all 64 codes of 0.75..1.90 ps at tt,
+*   1.49..2.45 ps at ss and 0.65..1.59 ps at ff (benches/delay.sp, limit 4 ps), and nodes that still swing
+*   nearly rail to rail at ss code 63 (benches/clk_delay.sp: every loaded node swings at least 93.3 % of vdd at
+*   ss, 99.8 % at tt). Input stage nfin 4/4 to halve the load on clk_rx, which drives eight of these
+*   (unchanged); output stage nfin 8/8 for the divider's clock inputs.
+* - supply at 7 GHz with the divider-input replica load (benches/clk_delay.sp): 359 / 1002 uA at code 0 / 63
+*   at tt, 319 / 852 uA at ss, 421 / 1212 uA at ff; worst duty of out over its fourteen codes 47.9 / 45.7 /
+*   48.6 % at tt / ss / ff. (The ideal 0.55 fF unit's supply, against which the MOS load was costed in the design
+*   work, is not measured by a bench.)
+* - delay of code 0, in to out: 72.3 ps at tt, 94.7 ps at ss, 58.7 ps at ff; range over the bench's codes 99.1 /
+*   123.9 / 84.0 ps; smallest carry step 0.58 / 1.48 / 0.56 ps (benches/clk_delay.sp).
+* Runs (schematic, with junction areas and wire loads): benches/clk_delay.sp, signoff sim clk_delay of 63ffb41 at
+* tt_0p70V_25C, ss_0p665V_100C and ff_0p735V_0C, 2026-12-23; benches/delay.sp (the bench delay, clk_rx ->
+* clk_delay -> clk_div2quad), signoff sim delay of 63ffb41 at tt_0p70V_25C and ff_0p735V_0C, 2026-12-23, and CI's
+* run of bef878d at ss_0p665V_100C (the same cells).
 .subckt clk_delay_inv i o vdd vss n=1
 Np o i vdd vdd pmos_lvt l=20n nfin={n} asej={9.18e-16*(floor(ceil((n)/12)/2)+1)*(n)/ceil((n)/12)} adej={9.18e-16*ceil(ceil((n)/12)/2)*(n)/ceil((n)/12)} psej={6.8e-08*(floor(ceil((n)/12)/2)+1)+2.7e-08*(2-(ceil((n)/12)-2*floor(ceil((n)/12)/2)))*(n)/ceil((n)/12)} pdej={6.8e-08*ceil(ceil((n)/12)/2)+2.7e-08*(ceil((n)/12)-2*floor(ceil((n)/12)/2))*(n)/ceil((n)/12)}
 Nn o i vss vss nmos_lvt l=20n nfin={n} asej={9.18e-16*(floor(ceil((n)/12)/2)+1)*(n)/ceil((n)/12)} adej={9.18e-16*ceil(ceil((n)/12)/2)*(n)/ceil((n)/12)} psej={6.8e-08*(floor(ceil((n)/12)/2)+1)+2.7e-08*(2-(ceil((n)/12)-2*floor(ceil((n)/12)/2)))*(n)/ceil((n)/12)} pdej={6.8e-08*ceil(ceil((n)/12)/2)+2.7e-08*(ceil((n)/12)-2*floor(ceil((n)/12)/2))*(n)/ceil((n)/12)}

@@ -11,31 +11,37 @@
 * 2. AC coupling (15 fF) into a self-biased inverter on each leg (40 kohm from output to input): each
 *    inverter sits at its own switching threshold whatever the corner and the pair's output common mode,
 *    so the duty cycle does not depend on the input common mode (a common mode of 0.125 or 0.25 V at half
-*    the typical amplitude gave a duty of 49.6..49.9 % at ss and ff).
+*    the typical amplitude gave a duty of 49.6..49.9 % at ss and ff in the design work; the bench runs the
+*    typical input only, so this is not measured by a bench).
 * 3. Two more inverters a leg, with weak cross-coupled inverter pairs between the legs after the second
 *    inverter and at the outputs, which keep ck and ckb complementary.
 * 4. Idle state: 1 Mohm from ck to vss and from ckb to vdd. Behind the coupling capacitors the receiver has no
 *    DC input, and without them its only DC state is ck = ckb at mid supply, which left the clock path with
-*    no operating point (docs/failures/clk_rx-operating-point.md). With them ck idles low and ckb high, and
-*    the skew they add is -0.01 ps at tt and -0.06 ps at ss (benches/clk_rx.sp).
+*    no operating point (docs/failures/clk_rx-operating-point.md). With them ck idles low and ckb high; the
+*    skew with them is -0.03 ps at tt and -0.05 ps at ss (below); what they add on their own is not measured by
+*    a bench.
 * Start-up: the coupling capacitors settle with about 0.35 ns of time constant: at ss, rising ck to rising
 *    ckb is within 0.7 ps of half a period from 0.6 ns, 0.4 ps from 0.75 ns and 0.1 ps from 1.2 ns (the
-*    waveform of benches/clk_rx.sp); the bench measures from 1.2 ns.
+*    deck of signoff sim clk_rx of 63ffb41 at ss_0p665V_100C, 2026-12-23, run again with a measurement of each
+*    rising edge: 0.66 / 0.36 / 0.07 ps at 0.62 / 0.76 / 1.19 ns; the bench itself prints no figure of it);
+*    the bench measures from 1.2 ns.
 *
 * Sizes:
-* - input pair pmos_lvt nfin 8, tail nfin 12 (160 uA at tt, 104 uA at ss, 233 uA at ff), loads 2 kohm: the
-*   receiver still toggles at ss with a quarter of the typical amplitude (each leg 0.145..0.205 V, 60 mV
-*   amplitude through the source divider); a first cut with nfin 4 / 4 and 1.5 kohm (about 70 uA) stopped
-*   toggling at ss at half the typical amplitude (docs/failures/clk_rx-low-swing.md).
+* - input pair pmos_lvt nfin 8, tail nfin 12, loads 2 kohm (the tail's current, about 160 uA at tt in the
+*   design work, is not measured by a bench): the receiver still toggled at ss with a quarter of the typical
+*   amplitude (each leg 0.145..0.205 V, 60 mV amplitude through the source divider), and a first cut with nfin
+*   4 / 4 and 1.5 kohm (about 70 uA) stopped toggling at ss at half the typical amplitude
+*   (docs/failures/clk_rx-low-swing.md); the bench runs the typical amplitude only, so neither is measured by a
+*   bench now.
 * - coupling 15 fF, feedback 40 kohm: 30 fF was still 0.3 ps off half a period at 1.3 ns at ss; 20 kohm
 *   settles sooner but, loading the first inverter, lost the clock at ss with a third of the typical
 *   amplitude.
 * - inverters nfin 2 (self-biased), 6, 16 (the output drives 8 x 8 fins of clk_delay inputs and 1 fF of
 *   clock wire); cross-coupled pairs nfin 2 after the second inverter and nfin 4 at the outputs.
 * benches/clk_rx.sp (delay from the input crossing, duty of ck, skew of rising ckb from half a period,
-* supply including the charging of the sixteen load gates): tt 32.7 ps, 49.8 %, -0.04 ps, 293 uA (signoff
-* sim of fd383da, with the junction terms; without them 29.4 ps, 49.8 %, -0.01 ps, 281 uA); before the junction
-* terms, not rerun: ss 40.7 ps, 49.8 %, -0.06 ps, 217 uA; ff 22.6 ps, 49.7 %, -0.01 ps, 383 uA.
+* supply including the charging of the sixteen load gates; schematic, with junction areas and wire loads:
+* signoff sim clk_rx of 63ffb41 at each corner, 2026-12-23): tt_0p70V_25C 32.4 ps, 49.8 %, -0.03 ps, 289 uA;
+* ss_0p665V_100C 45.0 ps, 49.8 %, -0.05 ps, 224 uA; ff_0p735V_0C 24.7 ps, 49.7 %, -0.02 ps, 391 uA.
 .subckt clk_rx_inv i o vdd vss n=1
 Np o i vdd vdd pmos_lvt l=20n nfin={n} asej={9.18e-16*(floor(ceil((n)/12)/2)+1)*(n)/ceil((n)/12)} adej={9.18e-16*ceil(ceil((n)/12)/2)*(n)/ceil((n)/12)} psej={6.8e-08*(floor(ceil((n)/12)/2)+1)+2.7e-08*(2-(ceil((n)/12)-2*floor(ceil((n)/12)/2)))*(n)/ceil((n)/12)} pdej={6.8e-08*ceil(ceil((n)/12)/2)+2.7e-08*(ceil((n)/12)-2*floor(ceil((n)/12)/2))*(n)/ceil((n)/12)}
 Nn o i vss vss nmos_lvt l=20n nfin={n} asej={9.18e-16*(floor(ceil((n)/12)/2)+1)*(n)/ceil((n)/12)} adej={9.18e-16*ceil(ceil((n)/12)/2)*(n)/ceil((n)/12)} psej={6.8e-08*(floor(ceil((n)/12)/2)+1)+2.7e-08*(2-(ceil((n)/12)-2*floor(ceil((n)/12)/2)))*(n)/ceil((n)/12)} pdej={6.8e-08*ceil(ceil((n)/12)/2)+2.7e-08*(ceil((n)/12)-2*floor(ceil((n)/12)/2))*(n)/ceil((n)/12)}

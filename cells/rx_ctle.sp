@@ -37,21 +37,20 @@
 *    none on its input ports), on top of the net's own 0.15 fF (Cw5, Cw6). Co = 1.2f on each output places the
 *    peak near 7 GHz with the twelve slicers' gates and that wire (3f before the wire was counted; alone, the
 *    1.8 fF of wire took 0.24 dB of the peaking and moved the peak to 6.7 GHz).
-* Run: benches/rx_ctle.sp (signoff sim ... rx_ctle --corner C, transistors):
+* Run: benches/rx_ctle.sp (schematic, with junction areas and wire loads; signoff sim rx_ctle of 63ffb41 at each
+* corner, 2026-12-23, the same figures as CI's run of bef878d):
 *   corner          DC gain   peaking at 7 GHz (peak)  levels, pad 0 / vdd/6 / vdd/3 / vdd/2  RLM    current  CM
-*   tt_0p70V_25C    -2.96 dB  5.80 dB (6.49 GHz)       -122.2 / -41.6 / +41.5 / +123.6 mV  0.984  323 uA   141 mV
-*   ss_0p665V_100C  -3.14 dB  5.78 dB (5.97 GHz)       -112.1 / -38.5 / +38.7 / +115.9 mV  0.968  319 uA   161 mV
-*   ff_0p735V_0C    -3.20 dB  5.53 dB (8.64 GHz)       -125.4 / -42.6 / +42.2 / +123.6 mV  0.981  336 uA   123 mV
-* input capacitance 32 / 37 / 28 fF at 7 GHz. Against the cell with gr on 1 pF to vss and Co = 3f (and no wire to
-* the slicers): DC levels, RLM, current and DC gain identical in that deck (the resistors are unchanged);
-* peaking at 7 GHz 6.10 / 5.74 / 5.56 dB then, the gain curve within 0.04 dB up to 7 GHz at every corner. Supply
-* rejection (10 mV on vdd, pad at the three centres between levels, worst): 30 / 28 / 22 dB at 100 MHz / 1 GHz /
-* 3.5 GHz at tt (14 / 13 / 8 dB before), 30 / 27 / 22 dB at ss, 40 / 33 / 26 dB at ff.
-* Junction terms: the tt row and the tt figures that follow are from a signoff sim of fd383da; the ss and ff
-* rows and figures are from before them and were not rerun. At tt they moved only the AC figures: peaking at
-* 7 GHz 6.10 -> 5.80 dB, peak 7.29 -> 6.49 GHz (the pair's 192-fin drains put about 2.4 fF of junction on each
-* output, twice Co; Co was not changed), supply rejection 30.2 / 27.4 / 20.7 dB at 100 MHz / 1 GHz / 3.5 GHz
-* (30.2 / 28.4 / 22.3 without); input capacitance 32.2 fF, DC gain, levels, RLM, current and CM unchanged.
+*   tt_0p70V_25C    -2.96 dB  6.07 dB (7.11 GHz)       -122.2 / -41.6 / +41.5 / +123.6 mV  0.984  323 uA   141 mV
+*   ss_0p665V_100C  -3.14 dB  5.74 dB (5.91 GHz)       -112.1 / -38.5 / +38.7 / +115.9 mV  0.968  319 uA   161 mV
+*   ff_0p735V_0C    -3.20 dB  5.51 dB (8.54 GHz)       -125.4 / -42.6 / +42.2 / +123.6 mV  0.981  336 uA   123 mV
+* input capacitance 32.2 / 36.6 / 27.8 fF at 7 GHz. Supply rejection (10 mV on vdd, pad at the three centres
+* between levels, worst): 30.2 / 28.1 / 21.9 dB at 100 MHz / 1 GHz / 3.5 GHz at tt, 29.9 / 27.1 / 21.5 dB at ss,
+* 39.9 / 33.0 / 25.0 dB at ff (14 / 13 / 8 dB at tt with gr on 1 pF to vss only, a netlist that no bench runs now).
+* The pair's 192-fin lines are drawn as 16 fingers of 12 fins, eight drain strips shared by two fingers each (the
+* rule of the interfaces and timing plan, Junction areas: adej 88.1e-15 m2, pdej 0.544 um on each output).
+* The variants named above (gr on 1 pF to vss with Co = 3f, gr on the in side's 131 fF, capacitors from vref to
+* gr, the wire without Co changed) are design-work runs on other netlists; their figures are not measured by a
+* bench of this cell.
 .subckt rx_ctle in vref ibias outp outn vdd vss
 Ra1 in gi {33.3k*rscale}
 Ra2 gi vss {87.5k*rscale}

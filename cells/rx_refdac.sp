@@ -19,11 +19,14 @@
 * (2.2 ns, 2.9 ns at ss) the lane's outputs were still moving 0.85 mV over its compared window at tt
 * (docs/failures/rx_refdac-settling-kickback.md).
 * Range: set by the mismatch bench (mismatch/run.py, ss_0p665V_100C, 20 seeds, delvtrand 15 mV over the root of
-* the fins): the slicers' input-referred offsets are 26.7 mV sigma (-55 to +62 mV, mostly from the latch pairs),
-* and the logic tracks the levels either side of each threshold with the slicer itself, so the DAC must reach the
-* outer CTLE levels (about +-116 mV at ss) less a slicer's offset: 174 mV over those seeds. The first scaling
-* (Ra 51.7k, Rb 332k: +-119 mV, 3.8 mV a code at ss) left the threshold error at 26.0 mV
-* (docs/failures/mismatch-dac-range.md); +-199.5 mV at ss (outer level plus 3.1 sigma of offset) is kept.
+* the fins). The logic tracks the levels either side of each threshold with the slicer itself, so the DAC must
+* reach the outer CTLE levels (about +-116 mV at ss) less a slicer's offset. The range was set on the first run of
+* that bench (phase 0 only, 60 slicers, before the junction terms: offsets 26.7 mV sigma, -55 to +62 mV, 174 mV
+* needed); the first scaling (Ra 51.7k, Rb 332k: +-119 mV, 3.8 mV a code at ss) had left the threshold error at
+* 26.0 mV there (docs/failures/mismatch-dac-range.md). The bench of CI's run of bef878d (all twelve slicers and
+* four DACs, 240 slicers, every device drawn) gives offsets of 21.73 mV sigma, worst 62.1 mV, and levels less
+* offsets needing up to 195.58 mV, inside the +-199.49 mV that the DAC reaches at ss (no slicer beyond it; the
+* outer level plus 3.8 sigma of offset).
 * Step: the seventh bit halves it to 3.14 mV at ss. With six bits (6.33 mV at ss) the model's sub-eye width at
 * the trained thresholds was 0.143 UI at ss against 0.169 UI at the best fixed threshold: the 1e-12 eye is
 * diamond-shaped and a 6.3 mV step straddled the best threshold (docs/failures/subeye-width-dac-step.md).
@@ -31,14 +34,17 @@
 * need about 510), so the lane deck stays small; no DC current flows through a matched switch, and a threshold
 * shift of a driver device changes its on-resistance (about 1 kohm at nfin=4) by a small share of the 400k leg,
 * so the codes stay monotonic under mismatch. Sizes: R = 200k keeps the static current near 14 uA for the three
-* thresholds (benches/rx_refdac.sp) with settling to 1 mV in under 4 ns after a full-scale code step; nfin=4
+* thresholds (benches/rx_refdac.sp), with settling to 1 mV of the settled value in 4.7 ns at tt and 6.0 ns at ss
+* after a full-scale code step (mid code 0 -> 127), 3.5 ns at ff; nfin=4
 * drivers keep the pull-up / pull-down on-resistance difference small against 2R, which sets the largest step
 * error (at the mid-code carry 63 -> 64: about 0.6 mV short at ss, as with six bits at 31 -> 32, now a fifth of a
-* step). Values from benches/rx_refdac.sp (signoff sim, this netlist): tt_0p70V_25C step 3.31 mV (largest 3.33,
-* smallest 2.80), range -210.2 to +210.2 mV, CM 139.9 mV, settling 3.66 ns to 1 mV, 14.8 uA; ss_0p665V_100C step
-* 3.14 mV (largest 3.16, smallest 2.53), range -199.5 to +199.5 mV, CM 132.8 mV, settling 3.79 ns to 1 mV,
-* 14.1 uA; ff_0p735V_0C step 3.48 mV (largest 3.49, smallest 2.98), range -220.7 to +220.7 mV, CM 146.9 mV,
-* settling 3.25 ns to 1 mV, 18.0 uA.
+* step). Values from benches/rx_refdac.sp (schematic, with junction areas and wire loads: signoff sim rx_refdac of
+* 63ffb41's cells at each corner, 2026-12-23, the bench's settling taken against the operating point at the final
+* code): tt_0p70V_25C step 3.31 mV (largest 3.33, smallest 2.80), range -210.2 to +210.2 mV, CM 139.9 mV, settling
+* 4.67 ns to 1 mV, 14.8 uA; ss_0p665V_100C step 3.14 mV (largest 3.16, smallest 2.53), range -199.5 to +199.5 mV,
+* CM 132.8 mV, settling 6.04 ns to 1 mV, 14.1 uA; ff_0p735V_0C step 3.48 mV (largest 3.49, smallest 2.98), range
+* -220.7 to +220.7 mV, CM 146.9 mV, settling 3.47 ns to 1 mV, 18.0 uA. (The earlier 3.66 / 3.79 / 3.25 ns were
+* taken against the transient's own value at 4.9 ns, which was still moving.)
 .subckt rx_refdac_thr c0 c1 c2 c3 c4 c5 c6 p n vdd vss
 Nia0 c0n c0 vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Nib0 c0n c0 vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07

@@ -9,18 +9,25 @@
 *    With one shared tail the reference common mode (the DAC's, a fraction of vdd) against the signal common mode
 *    (the CTLE's, which follows rscale) moved current between the pairs and scaled the threshold: benches/rx_slicer.sp
 *    with a shared 12-fin tail gave 86 mV (tt_0p70V_25C), 99 mV (ss_0p665V_100C) and 74 mV (ff_0p735V_0C) for an 80 mV
-*    reference; the split tails fix each pair's current (docs/failures/rx_slicer-shared-tail-threshold-gain.md).
+*    reference (that netlist, before the junction terms, is not run by a bench now); the split tails fix each
+*    pair's current (docs/failures/rx_slicer-shared-tail-threshold-gain.md).
 *  - input devices pmos_slvt nfin=8: the inputs sit near 0.14 V, so a PMOS pair has about 0.5 V of gate drive;
-*    8 fins give a threshold spread of 15 mV / sqrt(8) = 5.3 mV sigma a device (about 11 mV for the four that set
-*    the decision), which the DAC's +-126 mV range covers on top of the +-82 mV thresholds.
+*    8 fins give a threshold spread of 15 mV / sqrt(8) = 5.3 mV sigma a device, about 11 mV for the four input
+*    devices alone. The slicer's whole offset is about twice that, mostly from the cross-coupled pairs: the
+*    mismatch bench in CI's run of bef878d (ss_0p665V_100C, every device of the twelve slicers drawn, 20 seeds,
+*    240 slicers) gives 21.73 mV sigma, worst 62.1 mV (seed_19, phase 2, low threshold). rx_refdac's range,
+*    +-199.49 mV at ss in the same run, covers it on top of the thresholds (targets -89.0 to +76.9 mV there): the
+*    levels either side of a threshold, less each slicer's offset, needed up to 195.58 mV, and no slicer lay beyond
+*    the range.
 *  - regeneration: cross-coupled PMOS Nlp1/Nlp2 (nfin=4, sources on the pair drains xa/xb) and cross-coupled NMOS
 *    Nln1/Nln2 (nfin=2) to vss. Reset NMOS (nfin=2, gate ckb) pull oa, ob, xa, xb to vss while clk is low, which
 *    clears the previous decision (no memory in the integrating nodes).
 *  - oa/ob buffered by inverters (nfin=2/2) into a NAND SR latch (nfin=2/2): oa, ob both low in reset -> san, sbn both
 *    high -> the latch holds; ob rising (side B wins) sets q. The latch drives a flop input (about 1 fF).
-* Run: benches/rx_slicer.sp at tt_0p70V_25C (signoff sim of fd383da): clock-to-q 39.8 ps at 20 mV overdrive,
-* 0.1 mV (smallest step tried) decided right within half a period, offset 0, threshold 81 mV for an 80 mV
-* reference, 4.9 fJ a decision (without the junction terms: 32.9 ps, 80 mV, 3.8 fJ).
+* Run: benches/rx_slicer.sp at tt_0p70V_25C (schematic, with junction areas and wire loads: signoff sim rx_slicer of
+* 63ffb41, 2026-12-23): clock-to-q 39.8 ps at 20 mV overdrive, 0.1 mV (smallest step tried) decided right within
+* half a period, offset 0, hysteresis 0, threshold 81 mV for an 80 mV reference, 4.86 fJ a decision, 24.3 uA.
+* (The figures without the junction terms, which an earlier header gave, are not measured by a bench.)
 .subckt rx_slicer inp inn refp refn clk q qb vdd vss
 Nck1 ckb clk vdd vdd pmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
 Nck2 ckb clk vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07

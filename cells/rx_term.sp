@@ -16,12 +16,14 @@
 * 55 ohm at every corner with a code to spare at each end. 45 ohm at ss needs c = 17, 55 ohm at ff c = 2 (first
 * code at or below it): four bits (0..15) reached no lower than 47.6 ohm at ss, so the fifth leg (16 units) takes
 * the range to 0..31, which keeps the step: 1/(20 + c) of the conductance, 2 to
-* 5 % (the nearest code within about 2.5 % of the resistor). benches/rx_term.sp (resistance at vdd/2; signoff sim
-* rx_term of the work tree with this leg): code 8 gives 49.9 ohm at tt_0p70V_25C (49.3 at 0 V, 1.1 % over
-* 0..vdd/2), codes 0..31 span 69.9..27.4 ohm at tt, 83.2..32.7 at ss_0p665V_100C (45 ohm at code 17, 44.998 ohm,
-* codes 18 to 31 to spare; 55 ohm at 11) and 58.7..23.0 at ff_0p735V_0C (55 ohm at code 2, 53.4 ohm, codes 0 and
-* 1 to spare; 45 ohm at 7). Pad capacitance of the termination at code 8: 6.40 fF at tt, 6.53 at ss, 6.61 at ff
-* (4.75 fF at tt with four legs), from the switches' junctions behind the resistors.
+* 5 % (the nearest code within about 2.5 % of the resistor). benches/rx_term.sp (resistance at vdd/2; schematic,
+* with junction areas and wire loads: signoff sim rx_term of 63ffb41 at each corner, 2026-12-23): code 8 gives
+* 49.9 ohm at tt_0p70V_25C (49.3 at 0 V, 1.1 % over 0..vdd/2; 59.4 ohm and 1.8 % at ss_0p665V_100C, 42.0 ohm and
+* 0.8 % at ff_0p735V_0C), codes 0..31 span 69.9..27.4 ohm at tt, 83.2..32.7 at ss (45 ohm at code 17, 44.998 ohm,
+* codes 18 to 31 to spare; 55 ohm at 11; code 15 47.6 ohm) and 58.7..23.0 at ff (55 ohm at code 2, 53.4 ohm,
+* codes 0 and 1 to spare; 45 ohm at 7). Pad capacitance of the termination at code 8: 6.40 fF at tt, 6.53 at ss,
+* 6.61 at ff, from the switches' junctions behind the resistors (the four-leg trim of the design work is not
+* measured by a bench).
 * Gates: g_k = NOT(NAND(en, t_k)), NAND2 1 fin a device, inverter 2/2 fins (lvt): static; the switch gate sits at
 * vdd when on, as with en on the base leg. Wire loads: {0.15f*wload} on each local net.
 .subckt rx_term pad en t0 t1 t2 t3 t4 vdd vss

@@ -9,8 +9,9 @@
 *   level 3: mu0 mu1 mu2 -> vdd/2; level 2: mu0 mu1 + md1 -> vdd/3; level 1: mu0 + md0 -> vdd/6;
 *   level 0: md0 + md1 -> 0; 50 ohm at every level (into 50 ohm to ground).
 *
-* The pull-up question: how to reach vdd/2 from 0.7 V gates. One-fin DC sweeps (TT, 25 C, 0.7 V; R = Vds/I,
-* r = dVds/dI) at the pull-up's Vds of 0.35 / 0.47 / 0.58 V (levels 3 / 2 / 1):
+* The pull-up question: how to reach vdd/2 from 0.7 V gates. One-fin DC sweeps of the design work (TT, 25 C,
+* 0.7 V; R = Vds/I, r = dVds/dI; not measured by a bench) at the pull-up's Vds of 0.35 / 0.47 / 0.58 V (levels
+* 3 / 2 / 1):
 *   pmos_lvt, |Vgs| = 0.7 V:                  R = 11.6 / 13.7 / 15.9 kohm, r = 25.6 / 36.8 / 47.9 kohm
 *   nmos_slvt source follower (N-over-N),
 *     Vgs = vdd - Vpad = 0.35 / 0.47 / 0.58 V: R = 30.7 / 19.5 / 15.8 kohm, r = 10.2 /  8.9 /  9.1 kohm
@@ -27,8 +28,8 @@
 * Pull-downs: nmos_slvt at full gate drive is in triode, but at level 2 (Vds = 0.233 V) r/R = 1.76, which held
 * Zout at levels 1 and 2 near 59 to 60 ohm without a resistor. A series resistor takes 2/3 of each pull-down
 * unit: md1 unit = 5 nmos_slvt fins + 2000 ohm, md0 unit = 10 fins + 1000 ohm (md0 unit = 2 x md1 unit).
-* Sizes give tt codes 18 18 18 20 20 (mu0 mu1 mu2 md0 md1), ss 25 25 26 24 24, ff 13 14 13 16 18
-* (benches/tx_driver.sp, code search over the cell's own branch I-V curves, each corner).
+* Sizes give tt codes 18 18 18 20 20 (mu0 mu1 mu2 md0 md1), ss 25 25 26 24 24, ff 13 14 13 16 18 (the first-cut
+* codes that benches/tx_driver.sp holds, from a search over the cell's own branch I-V curves at each corner).
 *
 * Sizing equations of the reference, Section 3.2: (3.2.1) and (3.2.2) hold as they are; (3.2.3), the saturated
 * NMOS pull-up, does not: the pull-up here is PMOS || NMOS + R with r close to R. (3.2.4), the triode pull-down,
@@ -42,18 +43,20 @@
 *   pull-up NMOS gate  gn = NOR2(a3, cb):  P 2w fins (stack), N w fins each    -- load 3w NMOS gate fins
 *   pull-down gate     gd = NOR2(a3, cb):  md1 as gn; md0 P 4w, N 2w           -- load 5w / 10w fins
 *   cb = INV(c), 1 fin each. The NAND path has one inverter more than the NOR paths (opposite gate polarity);
-*   NAND and i4 are sized so that the PMOS gates lag the NMOS gates by about 5 ps (tt).
-* Figures (benches/tx_driver.sp, signoff sim of fd383da, codes 18 18 18 20 20): levels 0 / 116.8 /
-* 233.7 / 349.4 mV, Zout 49.7 / 50.5 / 50.4 / 51.0 ohm, RLM 0.994, 20-80 % rise 9.6 ps / fall 12.0 ps (level
-* 0 <-> 3 into 50 ohm || 200 fF), input-to-pad delay 39.3 ps rise / 38.0 ps fall; the driver's own pad capacitance
-* is 25.4 / 27.4 fF (1 GHz AC at levels 0 / 3), of which about 12 to 14 fF are the output devices' junctions (one
-* finger a device line: a wide device's far diffusion edge counts in full); mean static supply energy over the
-* four levels 0.107 pJ/bit. Without the junction terms: rise 8.8 / fall 11.2 ps, delay 35.6 / 34.8 ps, pad
-* capacitance 13.3 / 13.6 fF; levels, Zout and codes unchanged.
-* Rerun (signoff sim of the bench on 1305b4e, cell unchanged, junction terms as fingers of at most 12): tt rise
-* 9.2 / fall 11.7 ps, delay 38.1 / 37.1 ps, pad capacitance 19.5 / 19.4 fF; levels, Zout, RLM, codes and static
-* energy as above; ss rise 11.7 / fall 15.7 ps, delay 48.3 / 48.0 ps, 18.3 / 18.7 fF; ff 7.3 / 9.2 ps, 32.0 / 30.7
-* ps, 20.7 / 18.9 fF (the junctions' share of the pad capacitance was not measured again).
+*   NAND and i4 are sized so that the PMOS gates lag the NMOS gates by about 5 ps (tt; a design-work figure,
+*   not measured by a bench).
+* Figures (benches/tx_driver.sp; schematic, with junction areas and wire loads: signoff sim tx_driver of 63ffb41
+* at each corner, 2026-12-23, at the bench's first-cut codes): tt_0p70V_25C (codes 18 18 18 20 20) levels 0.0 /
+* 116.8 / 233.7 / 349.4 mV, Zout 49.7 / 50.5 / 50.4 / 51.0 ohm, RLM 0.994, 20-80 % rise 9.24 ps / fall 11.66 ps
+* (level 0 <-> 3 into 50 ohm || 200 fF), input-to-pad delay 38.1 ps rise / 37.1 ps fall, the driver's own pad
+* capacitance 19.5 / 19.4 fF (1 GHz AC at levels 0 / 3), mean static supply energy over the four levels
+* 0.107 pJ/bit; ss_0p665V_100C (codes 25 25 26 24 24) levels 0.1 / 118.7 / 236.8 / 355.6 mV, Zout 50.0 / 50.7 /
+* 50.9 / 51.3 ohm, RLM 0.997, rise 11.72 / fall 15.71 ps, delay 48.3 / 48.0 ps, pad capacitance 18.3 / 18.7 fF,
+* 0.092 pJ/bit; ff_0p735V_0C (codes 13 14 13 16 18) levels 0.0 / 111.7 / 224.9 / 337.0 mV, Zout 50.0 / 52.6 /
+* 48.6 / 49.7 ohm, RLM 0.994, rise 7.34 / fall 9.17 ps, delay 32.0 / 30.7 ps, pad capacitance 20.7 / 18.9 fF,
+* 0.124 pJ/bit. The junction terms follow the rule of the interfaces and timing plan (Junction areas: a line of
+* more than 12 fins drawn as fingers of at most 12); the output devices' share of the pad capacitance is not
+* measured by a bench.
 * Wire loads: {0.15f*wload} on every internal net.
 
 * inverter, nf fins of each type (pre-driver chain and static code inverters)

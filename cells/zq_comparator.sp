@@ -4,10 +4,13 @@
 * next rising edge. rsel1 rsel0 = 00: VDDQ/6, 01: VDDQ/3, 10 (and 11): VDDQ/2.
 *
 * Designed for the ZQ loop's slow clock: zq_clk = 875 MHz / 4 = 218.75 MHz (one decision every four word-clock
-* cycles, 4.571 ns period); the decision takes 28 to 47 ps (clock to out, benches/zq_comparator.sp, ff to ss,
-* before the junction terms; at tt 42.7 to 44.3 ps with them against 33.5 to 35.3 ps without, signoff sim of
-* fd383da), the rest of the period lets the references and the pad settle (below). Offsets at tt with them:
-* +0.125 / -0.375 / -0.5 mV (rsel 0 / 1 / 2, ramp of 0.25 mV a decision; without: +0.125 / -0.375 / -0.375 mV).
+* cycles, 4.571 ns period); the decision takes 39.2 to 41.0 ps at tt, 51.1 to 53.9 ps at ss and 31.8 to 33.5 ps at
+* ff (clock to out at 10 mV of overdrive, rsel 0 to 2; 36.7 to 39.4 / 49.1 to 52.9 / 30.4 to 30.9 ps at the ramp's
+* flip, 0.25 mV at most), the rest of the period lets the references and the pad settle (below). Offsets
+* (ramp of 0.25 mV a decision, rsel 0 / 1 / 2): +0.125 / -0.375 / -0.5 mV at tt, +0.124 / -0.499 / -0.624 mV at
+* ss, 0 / -0.375 / -0.375 mV at ff; hysteresis 0.25 mV at most; supply 120 / 100 / 148 uA with the ladder. All
+* from benches/zq_comparator.sp (schematic, with junction areas and wire loads: signoff sim zq_comparator of
+* 63ffb41 at tt_0p70V_25C, ss_0p665V_100C and ff_0p735V_0C, 2026-12-23).
 *
 * Ladder (vdd = VDDQ to vss): 3R, R, R, R with R = 1 kohm (ideal, {1k*rscale}), taps t3 = VDDQ/2, t2 = VDDQ/3,
 * t1 = VDDQ/6; the ratio does not depend on rscale. Ladder current VDDQ/(6R) = 117 uA at 0.7 V (82 uW while the
@@ -24,9 +27,10 @@
 * s1 = !rsel1 & rsel0, s2 = rsel1. The selected tap drives node ref with the comparator's own 200 fF (cscale).
 * The zq input sees the pad (about 25 ohm: the replica driver || the ZQ resistor) through the cell's own 3 kohm
 * (rscale) into the same 200 fF, a 0.6 ns time constant like the reference side's, so that both inputs take the
-* kickback alike: with 1.5 kohm the offset was -0.75 / -1.25 / -1.25 mV at ss_0p665V_100C (rsel 0 / 1 / 2), with
-* 3 kohm +0.25 / -0.25 / -0.75 mV (blocks/zq.py transient, 0.5 mV steps). A code change of the replica driver
-* right after a decision settles at zqi within e^-7.5 by the next one.
+* kickback alike: with 1.5 kohm the offset was -0.75 / -1.25 / -1.25 mV at ss_0p665V_100C (rsel 0 / 1 / 2; a
+* design-work netlist, not measured by a bench now), with 3 kohm +0.25 / -0.25 / -0.75 mV (blocks/zq.py transient,
+* 0.5 mV steps; the same in the mismatch bench's nominal comparator ramp of CI's run of bef878d). A code change of
+* the replica driver right after a decision settles at zqi within e^-7.5 by the next one.
 *
 * Comparator: PMOS-input StrongARM (the pad sits between about 0.1 and 0.4 V: a PMOS pair keeps 0.3 V or more of
 * gate drive where an NMOS pair would be off), zq on side A, ref on side B; side B wins (ob rises) when zq > ref,
@@ -44,8 +48,11 @@
 * (at 0.665 V; the pull-downs do not move, because their second loop sees the same offset as the first).
 * With nfin = 160 a device: sigma = 1.19 mV a device, 1.68 mV the pair, 3 sigma = 5.0 mV, i.e. a 3-sigma Zout error
 * of 0.9 / 1.1 / 1.5 ohm at levels 1 / 2 / 3: a quarter of the 6 ohm margin to 44 and 56 ohm, leaving the rest to
-* the code's quantisation and the driver's own nonlinearity (64 fins would give 3.7 ohm at level 3). The
-* systematic offset of the schematic (no mismatch) is within about 1 mV and goes into the model's parameters.
+* the code's quantisation and the driver's own nonlinearity (64 fins would give 3.7 ohm at level 3). That is an
+* estimate from the pair alone: the mismatch bench, every device of the comparator drawn (CI's run of bef878d at
+* ss_0p665V_100C, 20 seeds of its own), gives an offset of 5.07 mV sigma, worst -18.5 mV (zq_seed_13, VDDQ/6),
+* and Zout after the logic's ZQ loop of 43.9 to 55.0 ohm (zq_seed_16 lowest). The systematic offset of the
+* schematic (no mismatch) is within about 1 mV and goes into the model's parameters.
 * The tail (pmos_slvt 24 fins, gate ckb) runs the 320 fins of pair at a low current density (high gm/Id); the
 * decision time is not critical here.
 * Wire loads: {0.15f*wload} on each local net, {1f*wload} on clk and ckb.

@@ -26,6 +26,11 @@ from lane.deck import (UI, T175, PHASES, THRESH, SUPPLIES, ENERGY_WEIGHT, TX_LAU
                        R_SRC_FWD)
 
 RUN_IN = 47              # received symbols before the compared ones: reset release, the first words, settling
+# A run compares only symbols with at least HISTORY_UI symbols of its own before them: its start (the TX from 0 V
+# under its reset, the receiver from its rest point) is then 128 UI back, where the channel's and the CTLE's slow
+# tails have decayed (at 31 UI an edge's residual was still 4.3 mV, and the model-minus-lane mean moved about 3 mV
+# over a run's first 150 symbols in CI's run of 0acd8df)
+HISTORY_UI = 128
 ALIGN_WINDOW = 48        # the information figure's latency search: 0..47 symbols
 PASS_BEFORE_CK180 = 6 * UI
 DATA_DELAY_WINDOW = (2 * UI, 6 * UI)
@@ -145,9 +150,10 @@ def expected_symbols(instants, d):
 
 
 def compared_positions(instants, k_exp, n_received, n_sent):
-    """Received positions that are compared: after the run-in, read from a whole pass, with a sent symbol."""
+    """Received positions that are compared: after the run-in, read from a whole pass, with a sent symbol that has
+    at least HISTORY_UI symbols of its run before it."""
     r = np.arange(RUN_IN, n_received)
-    ok = np.isfinite(instants[r]) & (k_exp[r] >= 0) & (k_exp[r] < n_sent)
+    ok = np.isfinite(instants[r]) & (k_exp[r] >= HISTORY_UI) & (k_exp[r] < n_sent)
     r = r[ok]
     if r.size == 0 or np.any(np.diff(r) != 1):
         raise ValueError("the compared received symbols are not one run after the run-in")
@@ -200,6 +206,19 @@ def eye_from_samples(X, labels, offsets=EYE_OFFSETS):
             "widths": [a + b for a, b in zip(left, right)], "best_offset": float(offsets[ib]),
             "best_heights": [float(v) for v in scan[ib]], "samples": X[i0], "labels": labels,
             "offsets": offsets, "scan": scan}
+
+
+def phase_margins(X, labels, offsets=EYE_OFFSETS):
+    """The three sub-eyes' left and right margins (seconds) of one set of symbols: X (len(offsets), symbols) their
+    samples over the scan, labels their sent levels (measure/eye.py margins of the sub-eye heights at each
+    offset)."""
+    X = np.asarray(X, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    labels = np.asarray(labels)
+    if X.ndim != 2 or X.shape != (offsets.size, labels.size) or labels.size == 0:
+        raise ValueError(f"phase samples of shape {X.shape}: want ({offsets.size} offsets, {labels.size} symbols)")
+    scan = np.array([pam4.subeye_heights(X[i], labels) for i in range(offsets.size)])
+    return eyemargin.margins(offsets, scan)
 
 
 def decision_errors(x, labels, phase, thr):
@@ -381,6 +400,22 @@ def evaluate_segments(segments, vdd, aperture):
         hp = pam4.subeye_heights(eye["samples"][sel], labels[sel])
         for j, name in enumerate(("low", "mid", "high")):
             fig[f"subeye_{name}_p{ph}_mv"] = 1e3 * hp[j]
+    # each phase's three sub-eyes' margins on their own symbols (the scan over the same offsets), and how far the
+    # trained instant sits from the centre of the worst sub-eye: its left less its right margin (pooled: the
+    # narrowest of the three; by slicer: the narrowest of the twelve)
+    X_all = np.concatenate([p["X"] for p in parts], axis=1)
+    narrowest = (np.inf, 0.0)
+    for ph in range(4):
+        sel = phase == ph
+        left_p, right_p = phase_margins(X_all[:, sel], labels[sel], eye["offsets"])
+        for j, name in enumerate(("low", "mid", "high")):
+            fig[f"subeye_{name}_p{ph}_left_ps"] = 1e12 * left_p[j]
+            fig[f"subeye_{name}_p{ph}_right_ps"] = 1e12 * right_p[j]
+            if left_p[j] + right_p[j] < narrowest[0]:
+                narrowest = (left_p[j] + right_p[j], left_p[j] - right_p[j])
+    jw = int(np.argmin(eye["widths"]))
+    fig["lane_worst_subeye_margin_imbalance_ps"] = 1e12 * (eye["left"][jw] - eye["right"][jw])
+    fig["lane_worst_slicer_margin_imbalance_ps"] = 1e12 * narrowest[1]
     fig["eye_best_offset_ps"] = 1e12 * eye["best_offset"]
     fig["subeye_height_at_best_offset_mv"] = 1e3 * min(eye["best_heights"])
     fig["ctle_decision_errors"] = eye["decision_errors"]

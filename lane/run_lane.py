@@ -29,24 +29,25 @@ from blocks import common               # noqa: E402
 from measure.wrdata import read_wrdata, WaveformError   # noqa: E402
 
 # The stream that the lane sends, as segments (first word, words), each a run of its own with its own start-up,
-# run side by side (analyse.evaluate_segments compares each stream symbol once, after each segment's run-in of 31
-# symbols, and pools the eye). A segment's first symbols carry its own start (the receiver's slow tail: symbols
+# run side by side (analyse.evaluate_segments compares each stream symbol once, after each segment's own history of
+# analyse.HISTORY_UI = 128 symbols, and pools the eye). A segment's first symbols carry its own start (the receiver's slow tail: symbols
 # within about 100 of a run's start differ from a long run's by up to 1.7 mV, docs/failures/lane-segments-
 # history.md), so a later segment would have to start early enough that its first compared symbol has at least
 # HISTORY_MIN symbols of the stream before it in its own run (then its samples are within 0.13 mV rms of one run's
 # over the same symbols at tt_0p70V_25C, and the pooled worst sub-eye within 0.21 mV).
-# PERIODS_TWO: two PRBS7 periods (stream symbols 31 to 287, 257 compared), so that each of the four phases' slicers
-# meets each pattern of the period about twice (about 64 symbols a slicer), in one run of 37 words. Two segments
-# side by side (words 0..25 and 11..36) took 52 words against 37 for 26 words of wall: about 40 % more CPU for the
-# same symbols (docs/failures/ci-cpu-budget.md), where CI is bound by its CPU on a machine of two cores, not by the
-# lane's wall.
-# PERIODS_ONE: one PRBS7 period and ten symbols in one run of 22 words (137 compared, the rows ask 127).
-PERIODS_TWO = ((0, 37),)
-PERIODS_ONE = ((0, 22),)
-# What a run of n words compares, as the lane's runs show it (analyse.RUN_IN received symbols less the latency of
-# 15 or 16 symbols; the last symbols' cursors near the run's end): local symbols 31 to 8 n - 9. HISTORY_MIN: the
-# stream symbols that a later segment's first compared symbol must have before it in its own run.
-FIRST_COMPARED, LAST_BEFORE_END, HISTORY_MIN = 31, 9, 104
+# PERIODS_TWO: two PRBS7 periods and more (stream symbols 128 to 391, 264 compared), so that each of the four phases'
+# slicers meets each pattern of the period about twice (about 66 symbols a slicer), in one run of 50 words. Two
+# segments side by side (words 0..25 and 11..36) took 52 words against 37 for 26 words of wall: about 40 % more CPU
+# for the same symbols (docs/failures/ci-cpu-budget.md), where CI is bound by its CPU on a machine of two cores,
+# not by the lane's wall.
+# PERIODS_ONE: one PRBS7 period and one symbol in one run of 33 words (stream symbols 128 to 255, 128 compared, the
+# rows ask 127).
+PERIODS_TWO = ((0, 50),)
+PERIODS_ONE = ((0, 33),)
+# What a run of n words compares: local symbols HISTORY_UI (128) to 8 n - 9 (the last symbols' cursors near the
+# run's end). HISTORY_MIN: the stream symbols that a later segment's first compared symbol must have before it in its
+# own run (the same 128).
+FIRST_COMPARED, LAST_BEFORE_END, HISTORY_MIN = analyse.HISTORY_UI, 9, analyse.HISTORY_UI
 
 
 def segment_plan(segments):

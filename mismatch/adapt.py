@@ -4,7 +4,10 @@ the mismatched DACs measured at the codes it lands on, and the effective thresho
 Adaptation of a seed: verif/train.py train(steps=("threshold",)) on the seed's link (its CTLE's shift applied) with
 its slicers' offsets in slicer.offset_v and its DACs' transfer in dac.thr_v, the delay code held. A seed whose model
 is the same as in any earlier round is not trained again (the training is seeded, so it would land on the same
-codes).
+codes). A training that ends at a code end (the logic's fail code 4: a threshold code at 0 or CODE_MAX) gives its
+codes, which are judged, and code_end_fail holds the seeds whose latest adaptation (trained then or before) ended
+so: such a seed fails (mismatch/judge.py). Any other failure of a training, or codes that are not four by three
+of the DAC's, stops the bench.
 The DACs: each mismatched DAC is measured (operating points, its outputs loaded by slicer reference inputs) at the
 codes that the nearest-code rule gives and three either side before the first adaptation, then at any code the
 adaptation lands on that is not measured yet, and the seed is adapted again on those values (at most
@@ -61,26 +64,39 @@ class Adaptation:
         ps = self.seed_params(n, offset)
         text = json.dumps(ps, sort_keys=True)
         if (n, text) in self.cache:
-            return self.cache[(n, text)]
-        wd = os.path.join(self.d, f"train_{label}_{n}")
-        os.makedirs(wd, exist_ok=True)
-        try:
-            res = self.train(ps, wd, steps=("threshold",), overrides={"delay": self.delay_code})
-        except RuntimeError as e:
-            raise SimError(f"{n}: the training could not run: {e}")
+            # a model trained before: its codes, and whether that training ended at a code end
+            c, end = self.cache[(n, text)]
+        else:
+            wd = os.path.join(self.d, f"train_{label}_{n}")
+            os.makedirs(wd, exist_ok=True)
+            try:
+                res = self.train(ps, wd, steps=("threshold",), overrides={"delay": self.delay_code})
+            except RuntimeError as e:
+                raise SimError(f"{n}: the training could not run: {e}")
+            with self.lock:
+                self.trains += 1
+            try:
+                c = np.asarray(res.get("dac"), dtype=float)
+            except (TypeError, ValueError):
+                raise SimError(f"{n}: adaptation returned codes {res.get('dac')}") from None
+            if c.shape != (4, 3) or np.any(c != np.round(c)) or np.any(c < 0) or np.any(c > CODE_MAX):
+                raise SimError(f"{n}: adaptation returned codes {res.get('dac')}")
+            c = c.astype(int)
+            end = False
+            if res.get("status") != "pass":
+                if res.get("fail_step") == "threshold" and res.get("fail_code") == 4:
+                    end = True      # the logic stopped at a code end: its codes are judged, and the seed fails
+                else:
+                    raise SimError(f"{n}: threshold adaptation failed: {res.get('fail_step')} "
+                                   f"{res.get('fail_reason')}")
+            self.cache[(n, text)] = (c, end)
         with self.lock:
-            self.trains += 1
-        c = np.asarray(res.get("dac"), dtype=int)
-        if c.shape != (4, 3) or np.any(c < 0) or np.any(c > CODE_MAX):
-            raise SimError(f"{n}: adaptation returned codes {res.get('dac')}")
-        self.code_end_fail.discard(n)
-        if res.get("status") != "pass":
-            if res.get("fail_step") == "threshold" and res.get("fail_code") == 4:
-                self.code_end_fail.add(n)          # the logic stopped at a code end: counted, codes judged
+            # code_end_fail: the seeds whose latest adaptation (trained now or before) ended at a code end
+            if end:
+                self.code_end_fail.add(n)
             else:
-                raise SimError(f"{n}: threshold adaptation failed: {res.get('fail_step')} {res.get('fail_reason')}")
-        self.cache[(n, text)] = c
-        return c
+                self.code_end_fail.discard(n)
+        return c.copy()
 
     def adapt_all(self, offset, label):
         """{seed: codes}: adapt() of every seed, jobs at once (each training is a process of its own)."""

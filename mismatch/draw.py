@@ -149,14 +149,35 @@ def mismatched_copy(subs, name, suffix, dvt):
 
 
 # ---- the slicer's offset predicted from its draw -------------------------------------------------------------
-# Offset of rx_slicer per volt of one device's delvtrand, references equal: this bench's ramps on slicers with one
-# device at +20 mV and all others at 0, ss_0p665V_100C, 2 ps step, 0.25 mV resolution
-# (docs/failures/mismatch-dac-range.md).
-# The bench uses it only to centre its first ramp and to choose the reference at which it takes each offset; a
-# cell that no longer matches it costs window moves, not accuracy.
-SENSITIVITY = {"ni1": 1.0, "ni3": -1.0, "ni2": 0.9625, "ni4": -0.9625, "nlp1": 1.8875, "nlp2": -1.8875,
-               "nln1": -0.7375, "nln2": 0.7375, "nr1": -0.1125, "nr2": 0.1125, "nr3": -0.1375, "nr4": 0.1375,
-               "nia1": -0.0125, "nib1": 0.0125, "nia2": -0.15, "nib2": 0.15}
+# Offset of rx_slicer per volt of one device's delvtrand, at a working reference near balance; a device of side A
+# and its twin of side B carry one coefficient with opposite signs (the cell is symmetric).
+# From CI's run of bef878d (the mismatch bench at ss_0p665V_100C, the cell with its junction terms): a least-squares
+# fit of the offsets that the bench measured (per_slicer offset_v of its mismatch.json) on the draws of its
+# delvtrand.json, over the 78 of its 240 slicers whose working reference lay within COARSE_SKIP_V (40 mV) of zero,
+# where the bench takes the prediction without a coarse ramp: one coefficient a pair of twins and a constant
+# (0.22 mV, not used). Fit residual 1.02 mV rms (4.3 mV worst), 1.17 mV rms leaving each slicer out of its own fit;
+# over the other 162 slicers, at the outer references where the pairs' gains differ (the failure note "Threshold
+# adaptation under mismatch: the DAC's range is short of the slicers' offsets", Cause), the prediction misses by
+# 4.9 mV rms (17.7 mV worst). The devices left out (the clock inverter, the tails, the SR latch) fit within 0.05
+# of 0 near balance. The sigma that the table predicts from 15 mV / sqrt(nfin), 21.5 mV (18.7 mV of it from the
+# cross-coupled pairs), is the run's 21.7 mV.
+# The table before (1.0 for the input pairs, 1.8875 for the cross-coupled PMOS, 0.7375 for the cross-coupled NMOS,
+# -0.11 to 0.15 for the resets and the output inverters' NMOS) came from unit runs of an earlier form of this bench
+# (one device at +20 mV, all others at 0, references equal, ss_0p665V_100C, 2 ps step, 0.25 mV resolution) on the
+# cell before its junction terms; against the same run it missed the near-balance offsets by 5.6 mV rms (13.3 mV
+# worst). No bench of the project runs those unit runs now, so the figures of that kind cannot be had from a run
+# here; the fit above is what the bench itself measures.
+# The bench uses the table only to centre its first ramp and to choose the reference at which it takes each offset;
+# a cell that no longer matches it costs window moves, not accuracy. Changing the table is still a change of the
+# bench's figures, since the offsets are taken at other references: with this table (signoff sim mismatch at
+# ss_0p665V_100C of 63ffb41's tree with this file, 2026-12-23) threshold_error_mv 4.050 against CI's 4.006 of
+# bef878d, offset_sigma_mv 21.752 against 21.730, worst_offset_mv 62.172 against 62.099,
+# offset_prediction_correlation 0.984 against 0.969, reference_needed_levels_mv 195.65 against 195.58; 1388 decks
+# against 1603 (1612 CPU s of decks against 1764) and 42 trainings against 39; the codes' span, the DAC's and the
+# ZQ part's figures the same.
+SENSITIVITY = {"ni1": 0.981, "ni3": -0.981, "ni2": 1.000, "ni4": -1.000, "nlp1": 1.622, "nlp2": -1.622,
+               "nln1": -0.484, "nln2": 0.484, "nr1": 0.010, "nr2": -0.010, "nr3": -0.044, "nr4": 0.044,
+               "nia1": -0.005, "nib1": 0.005, "nia2": -0.074, "nib2": 0.074}
 
 
 def predicted_offset(slicer_devs, dvt):

@@ -52,9 +52,27 @@ Per seed, on transistors (mismatch/search.py's decks: one slicer a deck, a 3.5 G
    (first_adaptation_*).
 Target of threshold t of phase p: mismatch/targets.py (the midpoint of the means of the shifted model's noise-free
 samples of levels t and t + 1 at phase p's sampling instant, over PRBS7).
-threshold_error_mv = the worst |effective threshold - target| over the seeds, phases and thresholds simulated, at
-the codes the adaptation ended on.
-Also printed: the worst seed / phase / threshold, the offsets' spread and worst, the CTLE's offset, whether an
+The judgement (mismatch/judge.py), from thresholds measured above only (no deck of its own):
+- A slicer is judged at the code it settled at. A slicer whose code the last adaptation still moved
+  (codes_still_moving = 1) is judged at every code that the adaptations put it at from its first move on (both
+  codes of a slicer that swaps between two), each at the effective threshold measured there, and the worst counts
+  (slicers_judged_at_several_codes, codes_judged; each such slicer and its errors on stderr).
+- A seed fails when any of its adaptations ended at a code end (the logic's fail code 4: a threshold code at 0 or
+  search.CODE_MAX) or when a code it is judged at is one: it is named on stderr with its reason and counted
+  (seeds_failed); its codes are still judged.
+threshold_error_mv = the worst |effective threshold - target| over the seeds, phases, thresholds and codes judged;
+when a seed failed it is 'failed' (no number: the row can not pass), and threshold_error_passing_seeds_mv gives the
+worst over the seeds that did not fail. seeds = the seeds run and judged, the failed ones among them.
+first_adaptation_model_vs_transistor_worst_mv: over the slicers whose code the first adaptation moved
+(first_adaptation_slicers_moved), |eff(new) - (DAC(new) + eff(old) - DAC(old))|, the effective threshold on
+transistors at the first adaptation's code against the model's threshold there, which carried the offset measured
+at the code before (old = the first measured code, the DACs the slicer's own); its sign, its slicer, and _bound_mv,
+the gap read plus the half step of the fine ramps (judge.READ_V) that each flip is read to. The slicers that the
+adaptation left at their code are not in it: there the model's threshold is that code's own measurement (zero by
+construction). The locating ramp at a new code starts at the model's threshold, so the gap is read in quarter
+millivolts. model_vs_transistor_worst_mv is the same gap at the last adaptation over every slicer, zero at each one
+that it left at its code.
+Also printed: the worst seed / phase / threshold / code, the offsets' spread and worst, the CTLE's offset, whether an
 adapted code reached a code end (0 or search.CODE_MAX), the DAC's step and range, the reference range that the seeds
 needed (at the targets, reference_needed_mv, and at the level means either side, which the logic's adaptation tracks
 with the slicer itself, reference_needed_levels_mv; beyond the DAC's range the logic pulls the threshold in), and the
@@ -90,7 +108,7 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 from blocks.common import MeasureError, SimError, cores, env_jobs, signoff_env  # noqa: E402
-from mismatch import draw, search, targets, zq_part  # noqa: E402
+from mismatch import draw, judge, search, targets, zq_part  # noqa: E402
 from mismatch.adapt import Adaptation, measure_effective  # noqa: E402
 from mismatch.cells import CellFiles  # noqa: E402
 from model import params as mparams  # noqa: E402
@@ -172,6 +190,24 @@ def ctle_shifts(lv_nom, lv_seed):
             raise MeasureError(f"{n}: CTLE output levels {lv} do not rise")
         out[n] = lv - np.asarray(lv_nom, dtype=float)
     return out
+
+
+def judgement_lines(verdict, n_seeds):
+    """The row's figures from a judgement (mismatch/judge.py judge) of n_seeds seeds: threshold_error_mv, 'failed'
+    when a seed failed (no number, so that no limit can pass it); threshold_error_passing_seeds_mv, the worst over
+    the seeds that did not fail ('none' when none passed); seeds, every seed run and judged, the failed ones among
+    them; seeds_failed."""
+    seeds = {k[0] for k in verdict["judged"]}
+    if len(seeds) != n_seeds or not set(verdict["failed"]) <= seeds:
+        raise ValueError(f"the judgement holds seeds {sorted(seeds)} ({len(seeds)} of {n_seeds}) and failed ones "
+                         f"{sorted(verdict['failed'])}")
+    te, ps = verdict["threshold_error_v"], verdict["passing"]
+    if (te is None) != bool(verdict["failed"]):
+        raise ValueError("a threshold error with a failed seed, or none without one")
+    return [f"threshold_error_mv = {'failed' if te is None else f'{te * 1e3:.3f}'}",
+            f"threshold_error_passing_seeds_mv = {'none' if ps is None else f'{abs(ps[2]) * 1e3:.3f}'}",
+            f"seeds = {n_seeds}",
+            f"seeds_failed = {len(verdict['failed'])}"]
 
 
 def main(argv=None):
@@ -258,7 +294,10 @@ def main(argv=None):
         st.start("nominal_link")
         params = {"corner": corner, "vdd": vdd, "source": "mismatch/run.py: blocks/zq.py, blocks/link.py decks of "
                   "this run", "zq": zq_nom}
-        params.update(measure_all_link(header, netlist, os.path.join(d, "link"), vdd, codes, term_trim=trim))
+        # the static edge run alone (sampled=False): the held levels as the clocked slicers see them move the
+        # targets and the trained thresholds alike, which this bench compares with each other
+        params.update(measure_all_link(header, netlist, os.path.join(d, "link"), vdd, codes, term_trim=trim,
+                                       sampled=False))
         params["vdd"], params["corner"] = vdd, corner
         params = json.loads(json.dumps(params))
         mparams.validate(params)
@@ -371,13 +410,21 @@ def main(argv=None):
         # model is adapted again, until no code moves (at most 1 + rounds adaptations). A seed whose model did not
         # change is not trained again.
         rounds_log, eff_model, first = [], {}, None
+        # each slicer's codes: the first measured, then each adaptation's (mismatch/judge.py judged_codes); the seeds
+        # whose adaptation of a round ended at a code end (the logic's fail code 4), by round
+        history = {k: [int(codes0[k[0]][k[1], k[2]])] for k in keys}
+        code_end = {}
         for rnd in range(0, a.rounds + 1):
             st.start("adaptation" if rnd == 0 else "rounds")
             off_code = {k: eff[k] - adapt.dac_at(k, codes_ad) for k in keys}
             new = adapt.run(off_code, f"r{rnd}")
+            for n in sorted(adapt.code_end_fail):
+                code_end.setdefault(n, []).append(f"r{rnd}")
+            for k in keys:
+                history[k].append(int(new[k[0]][k[1], k[2]]))
             moved = [k for k in keys if new[k[0]][k[1], k[2]] != codes_ad[k[0]][k[1], k[2]]]
             rounds_log.append({"round": rnd, "moved": [f"{n}/p{p}/t{t}" for n, p, t in moved],
-                               "trains_so_far": adapt.trains})
+                               "code_end_seeds": sorted(adapt.code_end_fail), "trains_so_far": adapt.trains})
             for k in keys:
                 eff_model[k] = adapt.dac_at(k, new) + off_code[k]
             if moved:
@@ -416,8 +463,14 @@ def main(argv=None):
         st.stop()
 
         # ---- figures ------------------------------------------------------------------------------------------
+        # every slicer at the code it settled at, a slicer still moving at every code it visited since its first
+        # move; a seed with a code end fails (mismatch/judge.py)
+        verdict = judge.judge(keys, history, visited, {k: float(tgt[k[0]][k[1], k[2]]) for k in keys}, code_end)
         err = {k: eff[k] - tgt[k[0]][k[1], k[2]] for k in keys}
-        (wn, wp, wt), werr = search.worst(err)
+        (wn, wp, wt), wcode, werr = verdict["worst"]
+        failed = verdict["failed"]
+        moving = [k for k in keys if len(verdict["judged"][k]) > 1]
+        judged_all = np.array([c for k in keys for c in verdict["judged"][k]])
         err1 = {k: first["eff"][k] - tgt[k[0]][k[1], k[2]] for k in keys}
         (w1n, w1p, w1t), w1err = search.worst(err1)
         # beyond the DAC: the reference that the target needs with the slicer's offset at its code
@@ -427,12 +480,15 @@ def main(argv=None):
                                              for x in (k[2], k[2] + 1))]
         (on, op_, ot), woff = search.worst(offset)
         offs = np.array([offset[k] for k in keys])
-        allc = np.array([codes_ad[n][p] for n, _ in seeds for p in phases])
+        allc = np.concatenate([np.array([codes_ad[n][p] for n, _ in seeds for p in phases]).ravel(), judged_all])
         step = float((thr_nom[:, -1] - thr_nom[:, 0]).mean() / CODE_MAX)
         need = max(abs(tgt[n][p, t] - off_final[(n, p, t)]) for n, p, t in keys)
         need_lvl = max(abs(lvl_means[n][p, x] - off_final[(n, p, t)]) for n, p, t in keys for x in (t, t + 1))
         gap = search.worst({k: eff[k] - eff_model[k] for k in keys})
-        gap1 = search.worst({k: first["eff"][k] - first["model"][k] for k in keys})
+        # the first adaptation's gap: over the slicers it moved, the model's threshold at the new code (the DAC there
+        # plus the offset measured at the code before) against transistors at that code (mismatch/judge.py)
+        n_gap1, gap1_key, gap1 = judge.adaptation_gap(
+            keys, {k: history[k][0] for k in keys}, {k: history[k][1] for k in keys}, first["model"], first["eff"])
         corr = float(np.corrcoef([pred[k] for k in keys], offs)[0, 1])
         ctle_off = np.array([dv[n].mean() for n, _ in seeds])
         (cw_n, cw_a), cw = search.worst({(n, a_): dv[n][a_] for n, _ in seeds for a_ in range(4)})
@@ -459,14 +515,20 @@ def main(argv=None):
                 "model_threshold_v": float(eff_model[(n, p, t)]), "effective_threshold_v": eff[(n, p, t)],
                 "error_v": err[(n, p, t)], "offset_at_code_v": off_final[(n, p, t)],
                 "first": {"code": int(first["codes"][n][p, t]), "effective_threshold_v": first["eff"][(n, p, t)],
-                          "model_threshold_v": first["model"][(n, p, t)], "error_v": err1[(n, p, t)]}}
+                          "model_threshold_v": first["model"][(n, p, t)], "error_v": err1[(n, p, t)]},
+                "code_history": history[(n, p, t)], "codes_judged": verdict["judged"][(n, p, t)],
+                "error_at_judged_codes_v": {str(c): verdict["errors"][((n, p, t), c)]
+                                            for c in verdict["judged"][(n, p, t)]}}
                 for n, p, t in keys},
             "rounds": rounds_log, "codes_still_moving": still_moving,
+            "seeds_failed": failed, "code_end_by_seed": code_end,
+            "threshold_error_v": verdict["threshold_error_v"],
+            "threshold_error_passing_seeds_v": None if verdict["passing"] is None else abs(verdict["passing"][2]),
             "beyond_dac_range": [f"{n}/p{p}/t{t}" for n, p, t in beyond],
             "beyond_dac_range_levels": [f"{n}/p{p}/t{t}" for n, p, t in beyond_lvl],
             "trainings": adapt.trains,
             "zq": zqr, "decks": runner.log, "cpu_bench_decks_s": runner.cpu, "cpu_stage_s": st.cpu,
-            "adaptation_code_end_failures": sorted(adapt.code_end_fail),
+            "adaptation_code_end_failures": sorted(code_end),
         }
         with open(os.path.join(d, "mismatch.json"), "w") as fh:
             json.dump(record, fh, indent=1, default=float)
@@ -475,25 +537,44 @@ def main(argv=None):
             "CTLE (model.link.shift_levels)")
         say(f"phases under mismatch: {phases} (three slicers and their DAC each), seeds {seeds[0][0]}.."
             f"{seeds[-1][0]}, the CTLE of each seed; ZQ seeds {zq_seeds[0][0]}..{zq_seeds[-1][0]}")
-        print(f"threshold_error_mv = {abs(werr) * 1e3:.3f}")
+        for n, why in failed.items():
+            say(f"seed {n} FAILED: {'; '.join(why)} (its codes judged all the same; threshold_error_mv has no passing "
+                "figure)")
+        for k in moving:
+            say(f"{k[0]}/p{k[1]}/t{k[2]} still moving: judged at codes {verdict['judged'][k]} (history "
+                f"{history[k]}), errors {[round(verdict['errors'][(k, c)] * 1e3, 3) for c in verdict['judged'][k]]} mV")
+        for line in judgement_lines(verdict, len(seeds)):
+            print(line)
         print(f"rounds_run = {len(rounds_log)}")
         print(f"codes_still_moving = {int(still_moving)}")
         print(f"slicers_moved_last_round = {len(rounds_log[-1]['moved']) if rounds_log else 0}")
+        print(f"slicers_judged_at_several_codes = {len(moving)}")
+        print(f"codes_judged = {len(judged_all)}")
         print(f"threshold_error_first_adaptation_mv = {abs(w1err) * 1e3:.3f}")
         print(f"first_adaptation_worst_seed = {int(w1n[5:])}")
         print(f"first_adaptation_worst_phase = {w1p}")
         print(f"first_adaptation_worst_threshold = {w1t}")
         print(f"first_adaptation_worst_error_signed_mv = {w1err * 1e3:.3f}")
-        print(f"first_adaptation_model_vs_transistor_worst_mv = {gap1[1] * 1e3:.3f}")
+        print(f"first_adaptation_slicers_moved = {n_gap1}")
+        if n_gap1:
+            print(f"first_adaptation_model_vs_transistor_worst_mv = {abs(gap1) * 1e3:.3f}")
+            print(f"first_adaptation_model_vs_transistor_signed_mv = {gap1 * 1e3:.3f}")
+            print(f"first_adaptation_model_vs_transistor_bound_mv = {(abs(gap1) + judge.READ_V) * 1e3:.3f}")
+            print(f"first_adaptation_model_vs_transistor_seed = {int(gap1_key[0][5:])}")
+            print(f"first_adaptation_model_vs_transistor_phase = {gap1_key[1]}")
+            print(f"first_adaptation_model_vs_transistor_threshold = {gap1_key[2]}")
+        else:
+            # no slicer moved: the model's thresholds are the measurements they were built on, no gap to read
+            print("first_adaptation_model_vs_transistor_worst_mv = none")
         print(f"slicers_beyond_dac_range = {len(beyond)}")
         print(f"slicers_beyond_dac_range_levels = {len(beyond_lvl)}")
         print(f"trainings = {adapt.trains}")
-        print(f"seeds = {len(seeds)}")
         print(f"phases_mismatched = {len(phases)}")
         print(f"slicers_mismatched = {len(keys)}")
         print(f"worst_seed = {int(wn[5:])}")
         print(f"worst_phase = {wp}")
         print(f"worst_threshold = {wt}")
+        print(f"worst_code = {wcode}")
         print(f"worst_error_signed_mv = {werr * 1e3:.3f}")
         print(f"worst_offset_mv = {woff * 1e3:.3f}")
         print(f"worst_offset_seed = {int(on[5:])}")
@@ -512,8 +593,8 @@ def main(argv=None):
         print(f"ctle_nominal_vs_link_levels_mv = {link_vs_ctle * 1e3:.3f}")
         print(f"dac_mismatch_worst_mv = {adapt.dac_deviation() * 1e3:.4f}")
         print(f"dac_nominal_link_vs_bench_mv = {dac_link_vs_bench * 1e3:.4f}")
-        print(f"code_end_reached = {int(allc.min() == 0 or allc.max() == CODE_MAX or bool(adapt.code_end_fail))}")
-        print(f"adaptation_code_end_failures = {len(adapt.code_end_fail)}")
+        print(f"code_end_reached = {int(allc.min() == 0 or allc.max() == CODE_MAX or bool(code_end))}")
+        print(f"adaptation_code_end_failures = {len(code_end)}")
         print(f"code_margin_min = {int(min(allc.min(), CODE_MAX - allc.max()))}")
         print(f"code_min = {int(allc.min())}")
         print(f"code_max = {int(allc.max())}")

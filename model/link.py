@@ -26,7 +26,10 @@ symbol sequence) and the statistical eye (model/stateye.py: a four-state recursi
 
 Sampling instants (clock part; whole periods T4 = 4 UI of the 3.5 GHz phases):
 
-    t(m, p) = fwd_clock_phase_s + path_delay_s[code] + p UI + phase_error_s[p] + aperture_s + m T4
+    t(m, p) = tx_ck0_s + fwd_clock_phase_s + path_delay_s[code] + p UI + phase_error_s[p] + aperture_s + m T4
+
+(tx_ck0_s: a TX ck0 rising crossing in the model's time, from whose forwarded edge path_delay_s counts, so that
+phase p here is the lane's slicer p, the one clocked by ck0, ck90, ck180, ck270 for p = 0..3.)
 
 Decisions: slicer (p, t) says 1 when y + noise > dac.thr_v[p][t][code(p, t)] + slicer.offset_v[p][t].
 With a seed, the noise is Gaussian of vn_rms_v on each sample (one draw a sampling instant, common to its three
@@ -79,6 +82,7 @@ class Link:
         ck = params["clock"]
         self.path_delay = np.asarray(ck["path_delay_s"], dtype=float)
         self.fwd = float(ck["fwd_clock_phase_s"])
+        self.tx_ck0 = float(ck["tx_ck0_s"])
         self.phase_error = np.asarray(ck["phase_error_s"], dtype=float)
         nz = params["noise"]
         self.vn = float(nz["vn_rms_v"])
@@ -178,7 +182,7 @@ class Link:
 
     def ck0_instant(self, delay_code):
         """The first ck0 sampling instant at or after t = 0 (s)."""
-        b = self.fwd + self.path_delay[self._code(delay_code)] + self.phase_error[0] + self.aperture
+        b = self.tx_ck0 + self.fwd + self.path_delay[self._code(delay_code)] + self.phase_error[0] + self.aperture
         return float(b - np.floor(b / (4 * self.ui)) * 4 * self.ui) - self.phase_error[0]
 
     def instants(self, delay_code, rows):

@@ -40,21 +40,36 @@ the logic's own cases. Times are seconds, voltages volts, currents amperes.
     dac:
       thr_v          [4][3][K]   differential threshold (refp - refn) of phase p, threshold t (low, mid, high) at
                                  each code; K = DAC_CODES (128, 7 bits; validate checks it)
+      vn_rms_v       float   (from the block benches) the rms noise of a threshold, refp - refn (.noise over the
+                             band that a slicer sees, blocks/dac.py); the noise part takes it
     slicer:
       offset_v       [4][3]  input-referred offset of each slicer (decides 1 when x > thr + offset)
       aperture_s     float   the slicer's effective sampling instant after its clock's mid-swing crossing
+      vn_rms_v       float   (from the block benches) the slicer's input-referred rms noise (its input devices'
+                             noise through its own sampling function, blocks/slicer.py); the noise part takes it
     clock:
       path_delay_s   [64]    from the forwarded clock's rising crossing at the bench source to the rising mid-swing
                              crossing of the divider's ck0, at each delay code (channel pair, clk_rx, clk_delay,
                              clk_div2quad); the bench's forwarded clock rises together with the TX clock ck0
                              (plus fwd_clock_phase_s)
       fwd_clock_phase_s float  the bench's forwarded-clock edge after TX ck0 (a property of the bench)
+      tx_ck0_s       float   a rising crossing of the TX ck0 in the model's time (whose origin is the crossing that
+                             launches symbol 0 in slot 0): the forwarded edges from which path_delay_s counts rise
+                             fwd_clock_phase_s after it, so that the model's phase p is the lane's slicer p (the
+                             lane: T0 - TX_LAUNCH0, -11 UI, ck270 launching slot 0 three UI after a ck0 edge)
       phase_error_s  [4]     ck0, ck90, ck180, ck270 crossings less their ideal 0, 1, 2, 3 UI after ck0
       jitter_rms_s   float   the delay line's rms jitter from .noise
     noise:
       rj_rms_s       float   random jitter a path (0.6 ps: the specification's assumption)
       rj_paths       int     paths that add it (TX data and RX clock: 2)
-      vn_rms_v       float   rms input noise (1 mV: the specification's assumption)
+      vn_rms_v       float   the rms input noise that the model adds to each sample (1 mV: the specification's
+                             assumption, which its width row states; the rows' figures and the training take it)
+      vn_input_rms_v float   (optional) the same input noise, as the first of the slice's terms (equal to vn_rms_v)
+      vn_refdac_rms_v float  (optional) rx_refdac's output noise on the threshold: part dac's vn_rms_v
+      vn_slicer_rms_v float  (optional) the slicer's input-referred noise: part slicer's vn_rms_v
+      vn_slice_rms_v float   (optional) the root-sum-square of the three: the noise at a decision with the slice's
+                             own, which the model's width with the slice's noise takes (model/report.py figures)
+                             (the four come together or not at all; validate checks that they add up)
 """
 import json
 
@@ -73,9 +88,11 @@ REQUIRED = {
     "link": ["ui_s", "dt_s", "levels_v", "edges_v", "slot_shift_s"],
     "dac": ["thr_v"],
     "slicer": ["offset_v", "aperture_s"],
-    "clock": ["path_delay_s", "fwd_clock_phase_s", "phase_error_s", "jitter_rms_s"],
+    "clock": ["path_delay_s", "fwd_clock_phase_s", "tx_ck0_s", "phase_error_s", "jitter_rms_s"],
     "noise": ["rj_rms_s", "rj_paths", "vn_rms_v"],
 }
+# the terms of noise.vn_rms_v (optional: together or not at all)
+NOISE_TERMS = ("vn_input_rms_v", "vn_refdac_rms_v", "vn_slicer_rms_v")
 SHAPES = {
     ("zq", "i_pu_full"): (3, None), ("zq", "refs_v"): (3,), ("link", "levels_v"): (4,),
     ("link", "edges_v"): (4, 4, None), ("link", "slot_shift_s"): (4, 2), ("dac", "thr_v"): (4, 3, DAC_CODES),
@@ -104,6 +121,24 @@ def validate(p, parts=None):
             want = SHAPES.get((part, key))
             if want and (a.ndim != len(want) or any(w is not None and w != s for w, s in zip(want, a.shape))):
                 raise ParamsError(f"params: {part}.{key} has shape {a.shape}, want {want}")
+    if "noise" in (parts or REQUIRED):
+        nz = p["noise"]
+        have = [k for k in NOISE_TERMS if k in nz]
+        if have:
+            if len(have) != len(NOISE_TERMS):
+                raise ParamsError(f"params: noise has {have} of its terms {list(NOISE_TERMS)}: all or none")
+            t = np.array([nz[k] for k in NOISE_TERMS], dtype=float)
+            if not np.all(np.isfinite(t)) or np.any(t < 0):
+                raise ParamsError(f"params: noise terms {dict(zip(NOISE_TERMS, t))} are not finite and >= 0")
+            rss = float(np.sqrt(np.sum(t ** 2)))
+            if "vn_slice_rms_v" not in nz or abs(float(nz["vn_slice_rms_v"]) - rss) > 1e-9 * max(rss, 1e-12):
+                raise ParamsError(f"params: noise.vn_slice_rms_v {nz.get('vn_slice_rms_v')!r} is not the "
+                                  f"root-sum-square of its terms ({rss!r})")
+            if float(nz["vn_input_rms_v"]) != float(nz["vn_rms_v"]):
+                raise ParamsError(f"params: noise.vn_input_rms_v {nz['vn_input_rms_v']!r} is not vn_rms_v "
+                                  f"{nz['vn_rms_v']!r} (the input noise that the model adds)")
+        elif "vn_slice_rms_v" in nz:
+            raise ParamsError("params: noise.vn_slice_rms_v without its terms")
     if "zq" in (parts or REQUIRED):
         n = len(p["zq"]["v_pad"])
         for key in ("i_md0_full", "i_md1_full"):

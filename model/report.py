@@ -37,6 +37,9 @@ def figures(params, dac_codes, delay_code, target=TARGET, stat=None):
       ber_estimate               the estimated error rate at the trained instants and thresholds, worst of the
                                  twelve slicers; ber_estimate_log10
       ber_assumptions            (text) the noise and jitter assumed; ber_note (text)
+      subeye_width_slice_noise_ui, ber_estimate_slice_noise_log10, noise_slice_mv   where the parameter set has
+                                 the slice's own noise (noise.vn_slice_rms_v: the input noise, rx_refdac's and the
+                                 slicer's): the worst slicer's width and the worst error rate with it (estimates)
     """
     lk = params if isinstance(params, Link) else Link(params)
     se = stat or StatEye(lk)
@@ -86,6 +89,19 @@ def figures(params, dac_codes, delay_code, target=TARGET, stat=None):
     w = worst[3]
     out["sampling_offset_from_centre_ui"] = float(0.5 * (w["left_s"] - w["right_s"]) / lk.ui) \
         if worst[0] > 0 else float("nan")
+    # the same slicers with the slice's own noise at a decision (rx_refdac's and the slicer's beside the input
+    # noise: params noise.vn_slice_rms_v), where the parameter set has it; the rows take the specification's
+    if not isinstance(params, Link) and "vn_slice_rms_v" in params.get("noise", {}):
+        vs = float(params["noise"]["vn_slice_rms_v"])
+        se_s = StatEye(lk, vn_v=vs)
+        ws, bs = [], []
+        for p in range(4):
+            sw = se_s.slicer_widths(slots[p], taus[p], thr[p], target)
+            ws += [float(w["width_ui"]) for w in sw]
+            bs.append(se_s.bers(slots[p], taus[p], thr[p]))
+        out["subeye_width_slice_noise_ui"] = float(min(ws))
+        out["ber_estimate_slice_noise_log10"] = float(np.log10(max(np.max(bs), 1e-300)))
+        out["noise_slice_mv"] = 1e3 * vs
     ber = np.array(bers)
     out["ber_estimate"] = float(ber.max())
     out["ber_estimate_log10"] = float(np.log10(max(ber.max(), 1e-300)))
@@ -122,8 +138,15 @@ def pattern_at_instants(params, levels, t_s, symbols, offsets_s=None, firsts=Non
         for idx, g in groups:
             x[idx] = lk.waveform(lv[g:], t[idx] - g * lk.ui + o)
         return x
-    hs = [pam4.subeye_heights(samples(o), lv[k]) for o in offs]
-    return {"heights_v": np.array(hs), "offsets_s": offs, "samples_v": samples(0.0)}
+    X = np.array([samples(o) for o in offs])
+    hs = [pam4.subeye_heights(x, lv[k]) for x in X]
+    return {"heights_v": np.array(hs), "offsets_s": offs, "samples_v": samples(0.0), "samples_at_offsets_v": X}
+
+
+def analyse_phase_margins(X, labels, offsets):
+    """lane/analyse.py phase_margins (the lane's own margin method), imported where it is used."""
+    from lane.analyse import phase_margins
+    return phase_margins(X, labels, offsets)
 
 
 def segment_firsts(eye):
@@ -170,8 +193,17 @@ def compare_lane(params, dac_codes, delay_code, lane_figures, levels=None):
                                  three sub-eyes (the rows' figures)
       model_subeye_{low,mid,high}_mv, ..._width_ui, height_error_{name}_pct, width_error_{name}_pct
       model_subeye_{name}_p{p}_mv and lane_subeye_{name}_p{p}_mv   the same heights phase by phase (printed)
-      model_instant_offset_p{p}_ps   the model's own sampling instant (its clock model at delay_code) less the
-                                 lane's, phase by phase (median over the compared symbols)
+      model_instant_offset_p{p}_ps   the model's own sampling instant of phase p (its clock model at delay_code)
+                                 less the lane's slicer p's (phase_offsets), less its whole UIs; and
+                                 model_instant_offset_worst_ps; model_phase_rotation_ui: those whole UIs modulo 4 UI
+                                 (-1, 0, 1 or 2; 0 where the model's phase p is slicer p)
+      model_error_rms_mv, model_error_worst_mv, model_error_mean_mv, model_error_level{a}_mean_mv   the model's
+                                 noise-free sample less the lane's CTLE output at the lane's instant, symbol by symbol
+                                 over the compared symbols (rms, worst, mean, mean by the symbol's level)
+      model_subeye_{name}_p{p}_left_ps / _right_ps, margin_error_{name}_p{p}_{left,right}_ps   each phase's
+                                 sub-eye margins on its own symbols (lane/analyse.py phase_margins, the lane's method),
+                                 and the model's less the lane's; margin_error_worst_ps (the largest in size, signed)
+                                 with its phase, sub-eye and side (0 left, 1 right)
       model_data_delay_ps, model_data_delay_minus_lane_ps   where the lane gives data_delay_ps: the model's data
                                  delay found by the lane's own method (model_data_delay), and it less the lane's
 
@@ -237,6 +269,40 @@ def compare_lane(params, dac_codes, delay_code, lane_figures, levels=None):
             hl = pam4.subeye_heights(x_lane[sel], levels[sym[sel]])
             for i, name in enumerate(NAMES):
                 out[f"lane_subeye_{name}_p{p}_mv"] = 1e3 * float(hl[i])
+    # symbol by symbol at the instants: the model's noise-free sample less the lane's CTLE output there
+    if x_lane.size != ph.size:
+        raise KeyError("the lane's eye has no 'samples' of its compared symbols")
+    err = r["samples_v"] - x_lane
+    out["model_error_rms_mv"] = 1e3 * float(np.sqrt(np.mean(err ** 2)))
+    out["model_error_worst_mv"] = 1e3 * float(err[np.argmax(np.abs(err))])
+    out["model_error_mean_mv"] = 1e3 * float(np.mean(err))
+    for a in range(4):
+        sel = levels[sym] == a
+        if np.any(sel):
+            out[f"model_error_level{a}_mean_mv"] = 1e3 * float(np.mean(err[sel]))
+    # margin by margin: each phase's three sub-eyes, left and right, model against lane (the lane's own phase
+    # margins, lane/analyse.py phase_margins, on the same symbols and offsets)
+    errs = []
+    for p in range(4):
+        sel = ph == p
+        if not np.any(sel):
+            raise ValueError(f"the lane compared no symbol of phase {p}")
+        ml, mr = analyse_phase_margins(r["samples_at_offsets_v"][:, sel], levels[sym[sel]], offsets)
+        for i, name in enumerate(NAMES):
+            out[f"model_subeye_{name}_p{p}_left_ps"] = 1e12 * ml[i]
+            out[f"model_subeye_{name}_p{p}_right_ps"] = 1e12 * mr[i]
+            for side, m in (("left", ml[i]), ("right", mr[i])):
+                key = f"subeye_{name}_p{p}_{side}_ps"
+                if key not in lane_figures:
+                    raise KeyError(f"the lane's figures have no {key!r}")
+                e = 1e12 * m - float(lane_figures[key])
+                out[f"margin_error_{name}_p{p}_{side}_ps"] = e
+                errs.append((abs(e), e, p, i, side))
+    worst = max(errs)
+    out["margin_error_worst_ps"] = worst[1]
+    out["margin_error_worst_phase"] = worst[2]
+    out["margin_error_worst_subeye"] = worst[3]
+    out["margin_error_worst_side"] = 0 if worst[4] == "left" else 1
     # the model's data timing against the lane's: the lane's own method (lane/analyse.py data_delay, the sent
     # symbols' correlation with the CTLE output over the same stream symbols) on the model's waveform, whose time
     # origin is stream symbol 0's launch
@@ -244,13 +310,47 @@ def compare_lane(params, dac_codes, delay_code, lane_figures, levels=None):
         d_model = model_data_delay(lk, levels)
         out["model_data_delay_ps"] = 1e12 * d_model
         out["model_data_delay_minus_lane_ps"] = 1e12 * d_model - float(lane_figures["data_delay_ps"])
-    # the model's own instants against the lane's
-    rows = int(np.ceil((t_model.max() + 8 * lk.ui) / lk.ui)) + 8
-    tm, pm_ = lk.instants(delay_code, rows)
-    n = lk.centred_symbol(tm)
-    own = dict(zip(n.tolist(), tm.tolist()))
+    # the model's own instants against the lane's, phase by phase (phase_offsets: the model's phase p against the
+    # lane's slicer p, never matched by symbol, so that names rotated by a UI show)
+    offs = phase_offsets(lk, delay_code, t_model, ph)
+    rot = phase_rotation_ui(offs, lk.ui)
+    rest = offs - np.rint(offs / lk.ui) * lk.ui            # each phase's offset less its whole UIs
     for p in range(4):
-        d = [own[k] - t for k, t, q in zip(sym, t_model, ph) if q == p and k in own]
-        if d:
-            out[f"model_instant_offset_p{p}_ps"] = 1e12 * float(np.median(d))
+        out[f"model_instant_offset_p{p}_ps"] = 1e12 * rest[p]
+    out["model_instant_offset_worst_ps"] = 1e12 * float(rest[np.argmax(np.abs(rest))])
+    out["model_phase_rotation_ui"] = rot
     return out
+
+
+def phase_offsets(lk, delay_code, t_lane, phase):
+    """The model's sampling instant of phase p less the lane's slicer p's (median over the lane's compared
+    instants t_lane of that phase, model time), each difference taken modulo one 3.5 GHz period (4 UI) into
+    (-2, 2] UI: [4] seconds. A phase with no instant is an error. The model's phase p is the lane's slicer p where
+    every offset lies within half a UI (phase_rotation_ui 0); a whole UI or more means that the two name their
+    phases apart."""
+    t_lane = np.asarray(t_lane, dtype=float)
+    phase = np.asarray(phase, dtype=int)
+    if t_lane.shape != phase.shape or t_lane.ndim != 1:
+        raise ValueError("the lane's instants and phases must be 1-D arrays of one length")
+    tm, _ = lk.instants(delay_code, 4)
+    period = 4 * lk.ui
+    out = np.zeros(4)
+    for p in range(4):
+        sel = phase == p
+        if not np.any(sel):
+            raise ValueError(f"the lane compared no symbol of phase {p}: the phases can not be matched")
+        d = (tm[p] - t_lane[sel]) % period
+        d = np.where(d > period / 2, d - period, d)
+        out[p] = float(np.median(d))
+    return out
+
+
+def phase_rotation_ui(offsets_s, ui):
+    """How many UI the model's phase names sit from the lane's: the whole UIs of the phases' offsets
+    (phase_offsets), modulo the 4 UI of a 3.5 GHz period (so that -2 and +2 UI are one rotation), which must agree
+    between the four phases (else an error: no one rotation names them); -1, 0, 1 or 2, 0 where the model's phase p
+    is the lane's slicer p."""
+    k = np.rint(np.asarray(offsets_s, dtype=float) / ui).astype(int) % 4
+    if k.shape != (4,) or np.any(k != k[0]):
+        raise ValueError(f"the phases' offsets {np.asarray(offsets_s) * 1e12} ps are not one rotation")
+    return int(k[0]) - 4 if k[0] == 3 else int(k[0])

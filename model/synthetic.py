@@ -149,7 +149,7 @@ def params(r_zq=50.0, vdd=0.7, offsets=None, comparator_offset_v=None, levels_mv
                  "driver_codes": {"mu0": 18, "mu1": 18, "mu2": 18, "md0": 20, "md1": 20}},
         "dac": {"thr_v": np.broadcast_to(thr, (4, 3, DAC_CODES)).copy()},
         "slicer": {"offset_v": slicer_off, "aperture_s": aperture_s},
-        "clock": {"path_delay_s": path_delay, "fwd_clock_phase_s": fwd, "phase_error_s": pe,
+        "clock": {"path_delay_s": path_delay, "fwd_clock_phase_s": fwd, "tx_ck0_s": 0.0, "phase_error_s": pe,
                   "jitter_rms_s": jitter_rms_s},
         "noise": {"rj_rms_s": 0.6e-12, "rj_paths": 2, "vn_rms_v": 1e-3},
     }

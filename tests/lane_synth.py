@@ -17,8 +17,8 @@ UI = deck.UI
 VDD = 0.7
 
 
-def lane_waves(levels_mv=(-120, -40, 45, 130), c=0.0, d=3.6 * UI, aperture=15e-12, nsym=184, dt=1e-12,
-               thr_mv=(-80.0, 0.0, 85.0), t_end=14.7e-9, first_symbol=0):
+def lane_waves(levels_mv=(-120, -40, 45, 130), c=0.0, d=3.6 * UI, aperture=15e-12, nsym=280, dt=1e-12,
+               thr_mv=(-80.0, 0.0, 85.0), t_end=21.56e-9, first_symbol=0):
     """(waveforms, levels sent, {received index: sent index}) of a run that sends nsym symbols of the PRBS7 stream
     from stream symbol first_symbol on (lane/deck.py Plan's segments), from t = 0 as a run from symbol 0 would."""
     _, _, stream = prbs.prbs7_symbols(first_symbol + nsym, 0x7F)

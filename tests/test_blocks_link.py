@@ -116,10 +116,10 @@ def test_measure_all_link_runs_the_clock_lines_in_chains_one_with_one_job(monkey
         fn = calls["clock"][0]
         assert fn.func is L.bclock.measure_clock and calls["clock"][1][2] == str(tmp_path / "clock")
         seen[jobs] = fn.keywords["chains"]
-        return {n: ({"check": {"cpu_s": 0.0}}, 0.0) for n in calls}
+        return {n: ({"check": {"cpu_s": 0.0}, "vn_rms_v": 1e-3}, 0.0) for n in calls}   # dac and slicer: noise
     monkeypatch.setattr(L, "run_parts", run_parts)
     for jobs in (1, 2, 4):
-        L.measure_all_link("h", "n", str(tmp_path), 0.7, {}, jobs=jobs)
+        L.measure_all_link("h", "n", str(tmp_path), 0.7, {}, jobs=jobs, sampled=False)
     assert L.bclock.LINE_CHAINS == 2 and seen == {1: 1, 2: 2, 4: 2}
 
 

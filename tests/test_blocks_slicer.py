@@ -103,3 +103,178 @@ def test_flip_instant_mixed_zone_and_no_flip():
         S.flip_instant(tau, np.ones(10, dtype=int))
     with pytest.raises(S.MeasureError):
         S.flip_instant(tau, np.array([1, 0, 0, 0, 0, 0, 0, 0, 0, 1]))
+
+
+# ---- the slicer's input-referred noise (measure_slicer_noise): sampling function and windowed noise ------------
+import os                                     # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def pwl_at(pts, t):
+    a = np.array(pts)
+    return np.interp(t, a[:, 0], a[:, 1], right=0.0)
+
+
+def test_window_bins_tile_and_each_pulse_has_its_area():
+    """The bins' pulses (ramps of one bin centred on each edge) add up to a flat input over the fine bins, and each
+    has the area amplitude x width that the sampling function divides by."""
+    centre, t_edge = 60.3e-12, 30e-12
+    bins = S.window_bins(centre, t_edge)
+    assert len(bins) == 2 * 10 + 2 and (len(bins) + 2) % 3 == 0
+    t = np.arange(0, 150e-12, 0.01e-12)
+    tot = sum(pwl_at(S._pulse_pwl(*b[:2], 1.0), t) for b in bins)
+    inner = (t > bins[0][0] + 1e-12) & (t < bins[-1][0] + bins[-1][1] - 1e-12)
+    assert np.allclose(tot[inner], 1.0, rtol=0, atol=1e-9)
+    for b in bins:
+        area = np.trapezoid(pwl_at(S._pulse_pwl(*b), t), t)
+        assert area * PS == pytest.approx(b[1] * b[2] * PS, rel=1e-3)
+    assert bins[1][0] * PS == pytest.approx((centre - 10e-12) * PS, abs=1e-6) and bins[0][0] == t_edge - 10e-12
+    with pytest.raises(S.MeasureError, match="no early bin"):
+        S.window_bins(t_edge + 1e-12, t_edge)
+
+
+def synthetic_readouts(bins, w_of_t, dc_v=S.NOISE_DC_V, shape_drift=0.0):
+    """Readouts of a linear sampler with sampling function w_of_t: each bin's response is its pulse's area-weighted
+    integral of w, amplified by the regeneration G(t) = exp(t / 3 ps) (shape_drift: later readouts weigh the late
+    bins more, as a readout taken before the regeneration has taken over would)."""
+    t = np.arange(0, 200e-12, 0.1e-12)
+    g = np.exp((t - 100e-12) / 3e-12)
+    tf = np.arange(0, 150e-12, 0.01e-12)
+    wf = w_of_t(tf)
+    resp = []
+    for b in bins:
+        p = pwl_at(S._pulse_pwl(*b), tf)
+        r = np.trapezoid(wf * p, tf)
+        resp.append(r * g * (1 + shape_drift * (b[0] - 50e-12) / 10e-12 * (t - 100e-12) / 10e-12))
+    dc = dc_v * np.trapezoid(wf, tf) * g
+    return t, np.array(resp), dc
+
+
+def test_sampling_function_of_a_raised_cosine_window():
+    """A raised-cosine window 9 ps long, (1 + cos(2 pi (t - c) / 9 ps)) / 9 ps (a gain of one): (int w)^2 / int w^2
+    = 9 ps / 1.5 = 6 ps, within 0.5 % on 1 ps bins whose pulses are triangles over two bins (taken as rectangles,
+    T_eff came out 8 % long on a flat window); its centroid its middle; the bins' sum the DC gain. So S / (2 T_eff)
+    of white noise S (windowed_noise) is the window's known sampled variance."""
+    bins = S.window_bins(60e-12, 30e-12)
+    c, tw = 60.4e-12, 9e-12
+    cosine = lambda x: (np.abs(x - c) < tw / 2) * (1 + np.cos(2 * np.pi * (x - c) / tw)) / tw     # noqa: E731
+    t, resp, dc = synthetic_readouts(bins, cosine)
+    sf = S.sampling_function(t, resp, dc, bins)
+    for r in sf["readouts"]:
+        assert r["t_eff_s"] * PS == pytest.approx(6.0, rel=0.005)
+        assert r["centroid_s"] * PS == pytest.approx(60.4, abs=0.01)
+        assert r["bins_gain"] == pytest.approx(r["dc_gain"], rel=1e-3)
+    assert [r["dc_gain"] for r in sf["readouts"]] == pytest.approx([8, 16], rel=0.04)
+    gain = sf["readouts"][-1]["dc_gain"]
+    assert np.max(sf["w"]) / gain * 1e-12 == pytest.approx(2 / 9, rel=0.03)     # the peak, 2 / T, per ps
+    chk = S.window_checks(sf, slice(1, len(bins) - 1))
+    assert chk["wide_bins_share"] < 1e-6
+
+
+def test_sampling_function_of_a_gaussian_window():
+    """A Gaussian window of sigma 2 ps: (int w)^2 / int w^2 = 2 sqrt(pi) sigma = 7.09 ps, within 0.5 % on 1 ps bins;
+    of sigma 1.2 ps (narrower than the tt window), 4.25 ps within 1 %."""
+    bins = S.window_bins(60e-12, 30e-12)
+    for sig, tol in ((2e-12, 0.005), (1.2e-12, 0.01)):
+        t, resp, dc = synthetic_readouts(bins, lambda x: np.exp(-0.5 * ((x - 61.3e-12) / sig) ** 2))
+        sf = S.sampling_function(t, resp, dc, bins)
+        assert sf["readouts"][-1]["t_eff_s"] * PS == pytest.approx(2 * np.sqrt(np.pi) * sig * PS, rel=tol)
+        assert sf["readouts"][-1]["centroid_s"] * PS == pytest.approx(61.3, abs=0.02)
+
+
+def test_window_checks_refuse_what_is_not_a_linear_window():
+    bins = S.window_bins(60e-12, 30e-12)
+    fine = slice(1, len(bins) - 1)
+    gauss = lambda x: np.exp(-0.5 * ((x - 61e-12) / 2e-12) ** 2)          # noqa: E731
+    t, resp, dc = synthetic_readouts(bins, gauss)
+    bad = resp.copy()
+    bad[11] *= 1.5                                                       # a bin not linear: the sum is off
+    with pytest.raises(S.MeasureError, match="add up"):
+        S.window_checks(S.sampling_function(t, bad, dc, bins), fine)
+    t, resp, dc = synthetic_readouts(bins, gauss, shape_drift=0.3)       # the readout still shapes w
+    with pytest.raises(S.MeasureError, match="moves with the readout|add up"):
+        S.window_checks(S.sampling_function(t, resp, dc, bins), fine)
+    t, resp, dc = synthetic_readouts(bins, lambda x: np.exp(-0.5 * ((x - 50.5e-12) / 1e-12) ** 2))
+    with pytest.raises(S.MeasureError, match="edge of the fine bins"):
+        S.window_checks(S.sampling_function(t, resp, dc, bins), fine)
+    t, resp, dc = synthetic_readouts(bins, lambda x: gauss(x) + 0.05 * ((x > 25e-12) & (x < 48e-12)))
+    with pytest.raises(S.MeasureError, match="wide bins hold"):
+        S.window_checks(S.sampling_function(t, resp, dc, bins), fine)
+    with pytest.raises(S.MeasureError, match="never"):
+        S.sampling_function(t, resp, dc * 1e-3, bins)
+
+
+def test_windowed_noise_is_s_over_two_t_for_white_noise_and_adds_a_common_flicker():
+    """White noise of one-sided density S through a flat window of T (w = 1 / T over six 1 ps bins, m = w x 1 ps):
+    sigma^2 = S / (2 T) (S = 8.7e-17 V^2/Hz, T = 6 ps: 2.69 mV; a two-sided reading would give 3.81, a T_eff of half
+    the window 3.81 too). A bin with a huge density but no weight adds nothing. A flicker excess K / f, the same in
+    every bin, adds K ln(f_white / f_lo)."""
+    w = np.array([0, 1, 1, 1, 1, 1, 1, 0], dtype=float) / 6e-12
+    m = w * 1e-12
+    f = np.logspace(3, 11, 81)
+    s_white = 8.7e-17
+    asd = np.full((8, f.size), np.sqrt(s_white))
+    asd[0] = asd[-1] = 1e-6                                               # off devices: no weight
+    sigma, sw, sf = S.windowed_noise(w, m, f, asd)
+    assert 1e3 * sigma == pytest.approx(1e3 * np.sqrt(s_white / (2 * 6e-12)), rel=1e-6)
+    assert 1e3 * sigma == pytest.approx(2.69, abs=0.01) and sf == 0.0
+    k = 1e-9
+    sigma2, sw2, sf2 = S.windowed_noise(w, m, f, np.sqrt(asd ** 2 + k / f))
+    assert sw2 == pytest.approx(sw, rel=5e-3)                             # K / f is 3e-19 at 3 GHz: in the white level
+    assert sf2 ** 2 == pytest.approx(k * np.log(1e9 / 1e3), rel=0.02)     # less the part in the white level
+    with pytest.raises(S.MeasureError, match="not positive"):
+        S.windowed_noise(-w, -m, f, asd)
+
+
+def test_input_stage_of_the_cell_and_a_cell_without_it(tmp_path):
+    net = os.path.join(ROOT, "cells", "rx_slicer.sp")
+    devs, drains, sources, ports = S.input_stage(net)
+    assert sorted(d[2] for d in devs) == ["inn", "inp", "refn", "refp"]
+    assert drains == ["xa", "xb"] and sources == ["tl", "tr"] and ports[-2:] == ["vdd", "vss"]
+    assert all("pmos_slvt" in d[5] and "nfin=8" in d[5] for d in devs)
+    text = open(net).read()
+    bad = tmp_path / "bad.sp"
+    bad.write_text("\n".join(x for x in text.splitlines() if not x.startswith("Ni4 ")) + "\n")
+    with pytest.raises(S.MeasureError, match="input devices on gates"):
+        S.input_stage(str(bad))
+    bad.write_text("* nothing\n")
+    with pytest.raises(S.MeasureError, match="no .subckt rx_slicer"):
+        S.input_stage(str(bad))
+
+
+def test_window_deck_puts_three_slicers_on_each_clock_and_starts_every_latch_alike():
+    bins = S.window_bins(60e-12, 30e-12)
+    text, vecs, t_stop = S.window_deck("h.sp", "n.sp", 0.138, 0.1399, bins, 0.7, "w.txt", ["xa", "xb", "tl", "tr"])
+    lines = text.splitlines()
+    n = len(bins) + 2
+    slicers = [x.split() for x in lines if x.startswith("xs")]
+    assert len(slicers) == n and all(s[-1] == "rx_slicer" for s in slicers)
+    assert [s[5] for s in slicers] == [f"clk{k // 3}" for k in range(n)]
+    assert sum(1 for x in lines if x.startswith("Xckdrv")) == n // 3
+    assert sum(1 for x in lines if x.startswith(".ic v(q")) == n
+    assert "Vxip0 ip0 ip0g 0" in lines and f"Vxip1 ip1 ip1g {S.NOISE_DC_V / 2:.6e}" in lines
+    assert f"v(xs{n - 1}.oa)" in vecs and "v(xs0.tl)" in vecs and t_stop == pytest.approx(110e-12)
+    with pytest.raises(ValueError, match="multiple of three"):
+        S.window_deck("h.sp", "n.sp", 0.138, 0.1399, bins[:-1], 0.7, "w.txt", ["xa"])
+
+
+def test_input_noise_deck_holds_each_bin_and_reads_its_log(tmp_path):
+    net = os.path.join(ROOT, "cells", "rx_slicer.sp")
+    devs, drains, sources, ports = S.input_stage(net)
+    b = {"inp": 0.138, "inn": 0.138, "refp": 0.14, "refn": 0.14, "xa": 0.1, "xb": 0.1, "tl": 0.44, "tr": 0.44}
+    deck = S.input_noise_deck("h.sp", net, devs, drains, sources, ports, [b, dict(b, xa=0.2, xb=0.2)], "/r/sn")
+    lines = deck.splitlines()
+    assert sum(1 for x in lines if x.startswith("noise v(so) vdm dec 10 1000 1e+11")) == 2
+    assert "klu" not in deck.lower() and "Bso so 0 V = i(Vh_xa) - i(Vh_xb)" in lines
+    assert sorted(x.split()[0] for x in lines if x.startswith("Ni")) == ["Ni1_r", "Ni2_r", "Ni3_r", "Ni4_r"]
+    assert "alter vh_xa dc = 0.200000" in lines
+    log = tmp_path / "sn.log"
+    log.write_text("noise_bias 0 8.6e-05 8.6e-05\n")
+    with pytest.raises(S.MeasureError, match="1 bins of 2"):
+        S.read_noise_bias_log(str(log), 2)
+    log.write_text("noise_bias 0 8.6e-05 8.6e-05\nnoise_bias 1 9e-05 9e-05\n")
+    assert S.read_noise_bias_log(str(log), 2) == [(8.6e-05, 8.6e-05), (9e-05, 9e-05)]
+    log.write_text("noise_bias 0 8.6e-05 8.6e-05\nnoise_bias 0 8.6e-05 8.6e-05\n")
+    with pytest.raises(S.MeasureError, match="repeated"):
+        S.read_noise_bias_log(str(log), 2)

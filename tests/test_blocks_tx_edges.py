@@ -56,12 +56,18 @@ def test_plan_holds_every_transition_and_every_slot():
         te.EdgePlan(hold=6)
 
 
-def test_continue_residual_known_scale_and_misfit():
-    tail = -np.exp(-np.arange(400) / 50.0)
+def test_continue_residual_takes_the_tail_as_it_is():
+    tail = -1e-2 * np.exp(-np.arange(400) / 50.0)
+    out, a, mf = te.continue_residual(tail[:100], tail, 30, 400)
+    assert a == pytest.approx(1.0, abs=1e-12) and mf == pytest.approx(0.0, abs=1e-15)
+    assert np.max(np.abs(out - tail)) < 1e-15
+    # a window 0.7 times the tail: the tail goes on unscaled (no gain is fitted); the ratio that least squares
+    # would fit is reported, and the misfit is the unscaled tail's over the last 30 samples
     r = 0.7 * tail[:100]
     out, a, mf = te.continue_residual(r, tail, 30, 400)
-    assert a == pytest.approx(0.7, abs=1e-12) and mf == pytest.approx(0.0, abs=1e-12)
-    assert np.max(np.abs(out - 0.7 * tail)) < 1e-12
+    assert a == pytest.approx(0.7, abs=1e-12)
+    assert mf == pytest.approx(np.sqrt(np.mean((0.3 * tail[70:100]) ** 2)), rel=1e-12)
+    assert np.array_equal(out[100:], tail[100:]) and np.array_equal(out[:100], r)
     # a tail of another shape does not fit: the misfit says by how much (mV)
     _, _, mf = te.continue_residual(0.7 * (-np.exp(-np.arange(100) / 20.0)), tail, 30, 400)
     assert 1.0 < 1e3 * mf < 50.0
@@ -126,3 +132,26 @@ def test_levels_handed_in_are_held_to_the_same_rise(monkeypatch, tmp_path):
         with pytest.raises(common.LinkNotPam4):
             te.measure_edges("h", "n", str(tmp_path), 0.7, codes, None, None, lv)
     assert te._rising([-0.1, 0.0, 0.1, 0.2]) == [-0.1, 0.0, 0.1, 0.2]
+
+
+@pytest.mark.parametrize("late", [2e-12, -1.5e-12])
+def test_prbs_section_sets_the_edges_common_timing(late, monkeypatch):
+    """The run's PRBS section late by `late` against its held transitions (as a serialiser with pattern memory
+    makes it): every slot's rise and fall shift moves by `late`, sign kept; with too few transitions it fails."""
+    plan = te.EdgePlan()
+    shift = np.array([[0.0, 0.0], [2e-12, -1e-12], [-3e-12, 0.5e-12], [1e-12, 4e-12]])
+    p = known_params(slot_shift_s=shift)
+    t, y, tails = run_of(p, plan)
+    edges, _ = te.extract_edges(t, y, LEVELS, plan, tails, te.TAIL_LAUNCH)
+    lo, hi = plan.launch(plan.prbs[0]) + 2 * UI, plan.launch(plan.landing)
+    sel = (t > lo) & (t < hi)
+    y2 = y.copy()
+    y2[sel] = np.interp(t[sel] - late, t, y)
+    got, check = te.slot_shifts(t, y2, LEVELS, edges, plan)
+    assert np.max(np.abs(got - (shift + late))) * 1e12 < 0.15
+    assert check["prbs_lag_rise_ps"] == pytest.approx(1e12 * late, abs=0.15)
+    assert check["prbs_lag_fall_ps"] == pytest.approx(1e12 * late, abs=0.15)
+    assert check["prbs_transitions_rise"] >= te.PRBS_MIN_TRANSITIONS
+    monkeypatch.setattr(te, "PRBS_MIN_TRANSITIONS", 1000)
+    with pytest.raises(common.MeasureError, match="PRBS section"):
+        te.slot_shifts(t, y2, LEVELS, edges, plan)

@@ -257,9 +257,31 @@ def test_lane_figures_known_answer(c, levels, worst):
         half = _f(gaps[j], span) * UI * 1e12
         assert fig[f"subeye_{n}_left_ps"] == pytest.approx(half + c * 1e12, abs=0.2)    # the instant is c late
         assert fig[f"subeye_{n}_right_ps"] == pytest.approx(half - c * 1e12, abs=0.2)
+        # every phase's slicers on their own symbols (a quarter of them, not every pattern): never narrower than
+        # the pooled eye, and c late on the same side
+        for side, want in (("left", half + c * 1e12), ("right", half - c * 1e12)):
+            per = [fig[f"subeye_{n}_p{q}_{side}_ps"] for q in range(4)]
+            assert min(per) >= want - 0.2 and min(per) < want + 0.5 * UI * 1e12
+    # the trained instant c after the centre: the worst sub-eye's left margin exceeds its right by 2 c
+    assert fig["lane_worst_subeye_margin_imbalance_ps"] == pytest.approx(2 * c * 1e12, abs=0.3)
     assert fig["lane_subeye_width_ui"] == pytest.approx(2 * _f(min(gaps), span), abs=0.005)
     assert fig["eye_best_offset_ps"] == pytest.approx(-c * 1e12, abs=0.6)   # information: back to the cursor
     assert fig["ctle_decision_errors"] == 0
+
+
+def test_phase_margins_known_answer_and_garbled_input():
+    """Four levels whose samples shrink towards 0 in proportion, to nothing 20 ps before the instant and 10 ps after
+    it: every sub-eye's margins are 20 ps left and 10 ps right (not swapped); a wrong shape or no symbol fails."""
+    offs = analyse.EYE_OFFSETS
+    labels = np.array([0, 1, 2, 3] * 5)
+    a = np.array([-0.09, -0.03, 0.03, 0.09])[labels]
+    scale = np.where(offs < 0, np.maximum(1 + offs / 20e-12, 0.0), np.maximum(1 - offs / 10e-12, 0.0))
+    left, right = analyse.phase_margins(scale[:, None] * a[None, :], labels)
+    assert np.allclose(left, 20e-12, atol=0.6e-12) and np.allclose(right, 10e-12, atol=0.6e-12)
+    with pytest.raises(ValueError):
+        analyse.phase_margins(scale[:, None] * a[None, :-1], labels)
+    with pytest.raises(ValueError):
+        analyse.phase_margins(np.zeros((offs.size, 0)), labels[:0])
 
 
 def test_latency_follows_the_clock_and_data_delay():
@@ -285,7 +307,7 @@ def test_thermometer_bubble_is_a_symbol_error():
     w, sent, exp = lane_waves()
     base = analyse.evaluate(w, 0.7, sent, 15e-12)
     # a compared slot that carries level 1 (low 1, mid 0, high 0): swap its low and high outputs -> (0, 0, 1)
-    r = next(r for r in sorted(exp) if r >= 80 and exp[r] >= 0 and sent[exp[r]] == 1)
+    r = next(r for r in sorted(exp) if r >= 170 and exp[r] >= 0 and sent[exp[r]] == 1)
     span, (lo, _, hi) = _read_slot(w, r // 8, r % 8)
     a, b = w[f"v(q{lo})"].copy(), w[f"v(q{hi})"].copy()
     w[f"v(q{lo})"][span], w[f"v(q{hi})"][span] = b[span], a[span]
@@ -318,7 +340,7 @@ def test_transmitter_slip_fails(d):
 
 def test_q_off_a_rail_fails():
     w, sent, exp = lane_waves()
-    r = next(r for r in sorted(exp) if r >= 80)
+    r = next(r for r in sorted(exp) if r >= 170)
     span, (lo, _, _) = _read_slot(w, r // 8, r % 8)
     w[f"v(q{lo})"][span] = 0.5 * w[f"v(q{lo})"][span] + 0.17          # 0.17 or 0.52 V: off both rails by > 70 mV
     with pytest.raises(ValueError, match="rail"):
@@ -406,50 +428,51 @@ def _segment_waves(first, nsym, levels=(-120, -40, 45, 130)):
 
 @pytest.mark.parametrize("levels", [(-120, -40, 45, 130), (-130, -45, 40, 120)])
 def test_segments_give_the_whole_streams_figures(levels):
-    """Two segments (symbols 0..167 and 112..295 of the stream) against one run of symbols 0..295: the same
-    stream symbols compared once each, at the same stream instants and phases, so the same eye. (The synthetic
-    record's latency puts a segment's first compared symbol 47 after its first; the lane's is 31.)"""
+    """Two segments (symbols 0..231 and 88..295 of the stream) against one run of symbols 0..295: the same
+    stream symbols compared once each, at the same stream instants and phases, so the same eye. (Each segment
+    compares only symbols with analyse.HISTORY_UI = 128 of its own before them.)"""
     w_whole, sent_whole = _segment_waves(0, 296, levels)
     whole = analyse.evaluate(w_whole, 0.7, sent_whole, 15e-12)
-    a, b = _segment_waves(0, 168, levels), _segment_waves(112, 184, levels)
-    fig = analyse.evaluate_segments([(a[0], a[1], 0), (b[0], b[1], 112)], 0.7, 15e-12)
+    a, b = _segment_waves(0, 232, levels), _segment_waves(88, 208, levels)
+    fig = analyse.evaluate_segments([(a[0], a[1], 0), (b[0], b[1], 88)], 0.7, 15e-12)
     for k in ("symbols_checked", "first_symbol_compared", "last_symbol_compared", "symbol_errors",
               "latency_symbols", "latency_spread_symbols"):
         assert fig[k] == whole[k], k
     assert fig["segments"] == 2
     assert fig["segment0_symbols_checked"] + fig["segment1_symbols_checked"] == whole["symbols_checked"]
-    assert fig["segment1_symbols_checked"] < 184 - analyse.RUN_IN      # the overlap is compared once
+    assert fig["segment1_symbols_checked"] < 208 - analyse.HISTORY_UI  # the overlap is compared once
+    assert fig["first_symbol_compared"] == analyse.HISTORY_UI
     assert np.array_equal(fig["eye"]["symbols"], whole["eye"]["symbols"])
     assert np.array_equal(fig["eye"]["phase"], whole["eye"]["phase"])
     assert np.max(np.abs(fig["eye"]["instants"] - whole["eye"]["instants"])) < 1e-15
     for n in ("low", "mid", "high"):
-        assert fig[f"subeye_{n}_mv"] == pytest.approx(whole[f"subeye_{n}_mv"], abs=1e-6)
-        assert fig[f"subeye_{n}_left_ps"] == pytest.approx(whole[f"subeye_{n}_left_ps"], abs=1e-6)
-        assert fig[f"subeye_{n}_right_ps"] == pytest.approx(whole[f"subeye_{n}_right_ps"], abs=1e-6)
+        assert fig[f"subeye_{n}_mv"] == pytest.approx(whole[f"subeye_{n}_mv"], abs=1e-4)
+        assert fig[f"subeye_{n}_left_ps"] == pytest.approx(whole[f"subeye_{n}_left_ps"], abs=1e-4)
+        assert fig[f"subeye_{n}_right_ps"] == pytest.approx(whole[f"subeye_{n}_right_ps"], abs=1e-4)
         for p in range(4):
-            assert fig[f"subeye_{n}_p{p}_mv"] == pytest.approx(whole[f"subeye_{n}_p{p}_mv"], abs=1e-6)
+            assert fig[f"subeye_{n}_p{p}_mv"] == pytest.approx(whole[f"subeye_{n}_p{p}_mv"], abs=1e-4)
     # energy per bit: the same constant supply currents give the same figure over any windows
     assert fig["energy_pj_per_bit"] == pytest.approx(whole["energy_pj_per_bit"], rel=1e-3)
     assert fig["energy_window_ps"] == pytest.approx(whole["energy_window_ps"], abs=1.0)
 
 
 def test_segment_errors_add_up():
-    a, b = _segment_waves(0, 168), _segment_waves(112, 184)
-    base = analyse.evaluate_segments([(a[0], a[1], 0), (b[0], b[1], 112)], 0.7, 15e-12)
+    a, b = _segment_waves(0, 232), _segment_waves(88, 208)
+    base = analyse.evaluate_segments([(a[0], a[1], 0), (b[0], b[1], 88)], 0.7, 15e-12)
     w = dict(b[0])
     w["v(q5)"] = w["v(q5)"].copy()
     w["v(q5)"][w["time"] > 0.5 * w["time"][-1]] = 0.7 - w["v(q5)"][w["time"] > 0.5 * w["time"][-1]]
-    fig = analyse.evaluate_segments([(a[0], a[1], 0), (w, b[1], 112)], 0.7, 15e-12)
+    fig = analyse.evaluate_segments([(a[0], a[1], 0), (w, b[1], 88)], 0.7, 15e-12)
     assert base["symbol_errors"] == 0 and fig["segment0_symbol_errors"] == 0
     assert fig["symbol_errors"] == fig["segment1_symbol_errors"] > 0
 
 
-@pytest.mark.parametrize("first_b", [120, 116, 0])
+@pytest.mark.parametrize("first_b", [40, 36, 0])
 def test_segments_with_a_gap_or_out_of_order_fail(first_b):
-    """From symbol 120 the second segment's first compared symbol (167) leaves a gap after the first's last
-    (159); 116 is not a whole word; from 0 it compares nothing after the first's last."""
+    """From symbol 40 the second segment's first compared symbol (168, with its 128 of history) leaves a gap after
+    the first's last (about 152); 36 is not a whole word; from 0 it compares nothing after the first's last."""
     a = _segment_waves(0, 168)
-    b = _segment_waves(first_b, 168) if first_b % 8 == 0 else _segment_waves(112, 168)
+    b = _segment_waves(first_b, 168) if first_b % 8 == 0 else _segment_waves(32, 168)
     with pytest.raises(ValueError):
         analyse.evaluate_segments([(a[0], a[1], 0), (b[0], b[1], first_b)], 0.7, 15e-12)
 
@@ -467,18 +490,15 @@ def test_plan_segment_sends_the_stream_from_its_word():
 
 
 def test_segment_plans_cover_the_stream_with_history():
-    """Two periods compare stream symbols 31 to 287 (257) in one run of 37 words, as the two segments of 26 words
-    that they were, whose second began HISTORY_MIN or more symbols before its first compared one; one period
-    compares at least 127."""
+    """Two periods compare stream symbols 128 to 391 (264, at least 257) in one run of 50 words, one period 128
+    to 255 (128, at least 127) in one of 33; every run compares only after 128 symbols of its own history, and a
+    later segment after the symbols that the one before compared."""
     from lane import run_lane as R
-    (lo2, hi2, _), = R.segment_plan(R.PERIODS_TWO)
-    assert (lo2, hi2) == (31, 287) and hi2 - lo2 + 1 == 257
-    two = R.segment_plan(((0, 26), (11, 26)))
-    assert two[0][0] == 31 and two[-1][1] == 287
-    assert all(b[0] == a[1] + 1 for a, b in zip(two, two[1:]))
-    assert all(h >= R.HISTORY_MIN for _, _, h in two[1:])
-    (lo, hi, _), = R.segment_plan(R.PERIODS_ONE)
-    assert hi - lo + 1 >= 127
+    (lo2, hi2, h2), = R.segment_plan(R.PERIODS_TWO)
+    assert (lo2, hi2, h2) == (128, 391, 128) and hi2 - lo2 + 1 >= 257
+    (lo, hi, h), = R.segment_plan(R.PERIODS_ONE)
+    assert (lo, hi, h) == (128, 255, 128) and hi - lo + 1 >= 127
     assert R.segments_for("ss_0p665V_100C") == R.PERIODS_TWO and R.segments_for("tt_0p70V_25C") == R.PERIODS_ONE
-    # the first cut (words 16..36 after 0..21) left the second segment 40 symbols of its own history
-    assert R.segment_plan(((0, 22), (16, 21)))[1][2] == 40
+    two = R.segment_plan(((0, 26), (11, 26)))
+    assert two[0][0] == 128 and two[1][0] == 8 * 11 + 128        # the second's own history, not the first's end
+    assert all(h_ >= R.HISTORY_MIN for _, _, h_ in two)

@@ -40,7 +40,18 @@ def lane_from_model(p, shift_s=0.0):
         fig[f"subeye_{name}_mv"] = 1e3 * eye["heights"][j]
         fig[f"subeye_{name}_left_ps"] = 1e12 * eye["left"][j]
         fig[f"subeye_{name}_right_ps"] = 1e12 * eye["right"][j]
+    add_phase_margins(fig, analyse.eye_samples(w, t + t0), levels[n], ph)
     return fig
+
+
+def add_phase_margins(fig, X, labels, ph):
+    """The lane's phase-by-phase sub-eye margins (lane/analyse.py phase_margins), as evaluate_segments prints them."""
+    for q in range(4):
+        sel = ph == q
+        left, right = analyse.phase_margins(X[:, sel], labels[sel])
+        for j, name in enumerate(NAMES):
+            fig[f"subeye_{name}_p{q}_left_ps"] = 1e12 * left[j]
+            fig[f"subeye_{name}_p{q}_right_ps"] = 1e12 * right[j]
 
 
 @pytest.fixture(scope="module")
@@ -169,6 +180,7 @@ def lane_from_model_segments(p, first_b=64, n_a=111, n=N):
         fig[f"subeye_{name}_mv"] = 1e3 * eye["heights"][j]
         fig[f"subeye_{name}_left_ps"] = 1e12 * eye["left"][j]
         fig[f"subeye_{name}_right_ps"] = 1e12 * eye["right"][j]
+    add_phase_margins(fig, np.concatenate(X, axis=1), stream[sym], eye["phase"])
     return fig
 
 
@@ -224,3 +236,70 @@ def test_model_data_delay_needs_enough_symbols():
     lk = link.Link(synthetic.params(fall_delay_s=10e-12, slot_shift_s=SHIFTS))
     with pytest.raises(ValueError):
         report.model_data_delay(lk, prbs.prbs7_symbols(30, seed=0x7F)[2])
+
+
+# ---- the model's phase p is the lane's slicer p ------------------------------------------------------------------
+def test_phase_offsets_known_answer_and_rotation_fails():
+    """Lane instants 2 ps after the model's own, phase by phase, read -2 ps (model less lane) whatever the period;
+    the same instants with the phase names rotated by one UI are an error; a phase with no instant too."""
+    p = synthetic.params(fall_delay_s=10e-12, slot_shift_s=SHIFTS)
+    L = link.Link(p)
+    t, ph = L.instants(DELAY, 64)
+    offs = report.phase_offsets(L, DELAY, t + 2e-12, ph)
+    assert offs == pytest.approx([-2e-12] * 4, abs=1e-18)
+    assert report.phase_rotation_ui(offs, UI) == 0
+    rot = report.phase_offsets(L, DELAY, t + 2e-12, (ph + 1) % 4)      # slicer p reported as p + 1
+    assert report.phase_rotation_ui(rot, UI) == 1
+    assert report.phase_rotation_ui(report.phase_offsets(L, DELAY, t + 2e-12, (ph + 2) % 4), UI) == 2
+    assert report.phase_rotation_ui(report.phase_offsets(L, DELAY, t + 2e-12, (ph + 3) % 4), UI) == -1
+    # a rotation of 2 UI lands either side of the period's half: -2 and +2 UI are one rotation
+    assert report.phase_rotation_ui(np.array([-2 * UI + 0.3e-12, 2 * UI - 0.2e-12, -2 * UI, 2 * UI]), UI) == 2
+    with pytest.raises(ValueError, match="one rotation"):
+        report.phase_rotation_ui(np.array([0.0, 0.0, UI, 0.0]), UI)
+    with pytest.raises(ValueError, match="no symbol of phase 3"):
+        report.phase_offsets(L, DELAY, t[ph != 3], ph[ph != 3])
+
+
+def test_a_lane_whose_phases_are_named_apart_shows_it(case):
+    p, lane = case
+    assert report.compare_lane(p, CODES, DELAY, lane)["model_phase_rotation_ui"] == 0
+    bad = copy.deepcopy(lane)
+    bad["eye"]["phase"] = (np.asarray(bad["eye"]["phase"]) + 1) % 4      # slicer p reported as p + 1
+    c = report.compare_lane(p, CODES, DELAY, bad)
+    assert c["model_phase_rotation_ui"] == 1
+    for q in range(4):                                     # each phase's offset less the rotation's whole UI
+        assert abs(c[f"model_instant_offset_p{q}_ps"]) < 1e-3
+
+
+def test_symbol_errors_known_answer(case):
+    """The lane's CTLE output 1 mV above the model's at every compared instant: rms 1 mV, mean -1 mV (model less
+    lane), at every level; the model against itself: 0."""
+    p, lane = case
+    c0 = report.compare_lane(p, CODES, DELAY, lane)
+    assert c0["model_error_rms_mv"] == pytest.approx(0.0, abs=1e-4)
+    up = copy.deepcopy(lane)
+    up["eye"]["samples"] = np.asarray(up["eye"]["samples"]) + 1e-3
+    c = report.compare_lane(p, CODES, DELAY, up)
+    assert c["model_error_rms_mv"] == pytest.approx(1.0, abs=1e-3)
+    assert c["model_error_mean_mv"] == pytest.approx(-1.0, abs=1e-3)
+    for a in range(4):
+        assert c[f"model_error_level{a}_mean_mv"] == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_margins_compared_phase_by_phase(case):
+    """Each phase's margins, model against lane: 0 against itself; one lane margin 3 ps wider shows as -3 ps on
+    that margin alone, and is the worst."""
+    p, lane = case
+    c0 = report.compare_lane(p, CODES, DELAY, lane)
+    assert abs(c0["margin_error_worst_ps"]) < 1e-3
+    wide = copy.deepcopy(lane)
+    wide["subeye_mid_p2_right_ps"] += 3.0
+    c = report.compare_lane(p, CODES, DELAY, wide)
+    assert c["margin_error_mid_p2_right_ps"] == pytest.approx(-3.0, abs=1e-3)
+    assert c["margin_error_mid_p2_left_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert c["margin_error_worst_ps"] == pytest.approx(-3.0, abs=1e-3)
+    assert (c["margin_error_worst_phase"], c["margin_error_worst_subeye"], c["margin_error_worst_side"]) == (2, 1, 1)
+    gone = copy.deepcopy(lane)
+    del gone["subeye_high_p1_left_ps"]
+    with pytest.raises(KeyError):
+        report.compare_lane(p, CODES, DELAY, gone)

@@ -4,13 +4,15 @@ Python (numpy, scipy). It takes the parameters that the block simulations of one
 (model/params.py: parts zq, link, dac, slicer, clock, noise) and gives the ZQ path, the link at symbol level, and
 the peak-distortion and statistical eyes. Every error rate it gives is an **estimate of the model**, with the
 noise and jitter it assumes (the specification's: 0.6 ps rms random jitter on each of two paths, the delay line's
-jitter from .noise, 1 mV rms input noise); no rate is measured.
+jitter from .noise, 1 mV rms input noise; and the slice's own noise at a decision, rx_refdac's output noise and
+the slicer's input-referred noise, measured by the block benches: "Noise at a decision" below); no rate is
+measured.
 
 | module | what | main entry points |
 |---|---|---|
 | params.py | the schema and its check | `validate(p, parts)`, `load`, `save`, `ParamsError` |
 | zq.py | KCL on the ZQ pad: replica driver branches (tables scaled by code / code_max), ZQ resistor, rx_term; the comparator; the three-point loop's codes | `ZqPath(p).pad_voltage(codes, on, term_trim)`, `.compare(rsel, codes, on, term_trim)`, `solve_three_point(p)` |
-| link.py | the multiple-edge-response method: y(t) = levels_v[a_m] + sum_{n <= m} r_{a_(n-1) a_n}(t - n UI), r the residual of the edge response of each of the twelve transitions, each serialiser slot's edges moved by its measured shift; a sample written as a chain of pairwise edge terms; sampling instants of the four phases; decisions of the twelve slicers, with seeded noise and jitter | `Link(p).sample(levels, dac_codes, delay_code, seed)`, `.waveform`, `.chain(slot, tau)`, `.tau(code, phase)`, `.slot(code, phase)`, `shift_levels` |
+| link.py | the multiple-edge-response method: y(t) = levels_v[a_m] + sum_{n <= m} r_{a_(n-1) a_n}(t - n UI), r the residual of the edge response of each of the twelve transitions, each serialiser slot's edges moved by its measured shift; a sample written as a chain of pairwise edge terms; sampling instants of the four phases, phase p the lane's slicer p; decisions of the twelve slicers, with seeded noise and jitter | `Link(p).sample(levels, dac_codes, delay_code, seed)`, `.waveform`, `.chain(slot, tau)`, `.tau(code, phase)`, `.slot(code, phase)`, `shift_levels` |
 | pda.py | peak distortion: the worst case by a search over the symbol sequence (dynamic programming along the chain), inner and outer levels, heights and widths of the three sub-eyes; the same on a given pattern | `worst_case(p, tau, slot)`, `worst_case_eye`, `pattern_eye` |
 | stateye.py | the distribution of a sample by a four-state recursion along the chain (each level of the sampled symbol apart), Gaussian noise, jitter averaged over the sampling-time distribution; error rates; widths at 1e-12 slicer by slicer (at its trained threshold around its trained instant), at one fixed threshold, and the contour's span; heights at 1e-12 | `StatEye(p).slicer_widths`, `.fixed_threshold_widths`, `.widths`, `.bathtub`, `.heights`, `.bers`, `.assumptions` |
 | report.py | the figures at trained codes for the `blocks` bench (the worst of the twelve slicers); the model against the lane sub-eye by sub-eye at the lane's own instants and symbols | `figures(p, dac_codes, delay_code)`, `compare_lane(...)` |
@@ -22,6 +24,18 @@ jitter from .noise, 1 mV rms input noise); no rate is measured.
   TX_LAUNCH0; symbol n goes out in serialiser slot n mod 4. A sampling instant tau is counted from the launch
   of the symbol sampled; the phase in UI is (tau - t_main) / UI, t_main being the peak of the response to one
   symbol of level 3 among level 0 (slot 0); eyes are scanned over -0.5..+0.5 UI, maps over -1..+1 UI.
+- One naming of phases: the model's phase p is the lane's slicer p (the one clocked by ck0, ck90, ck180, ck270
+  for p = 0..3, fed by DAC p). The clock part's path delay counts from a forwarded edge that rises with the TX
+  ck0 (blocks/clock.py), and the TX ck0 rises 11 UI before the launch of symbol 0 (lane/deck.py: slot 0 goes out
+  on the ck270 edge 3 UI after a ck0 edge), so the model's ck0 instant is tx_ck0_s + fwd_clock_phase_s +
+  path_delay_s[code] + the aperture (model/params.py, tx_ck0_s = -11 UI). Before this the model timed the
+  forwarded edge from its own time 0, a UI off the lane's (docs/failures/model-phase-names.md).
+  tests/test_phase_naming.py trains distinct codes for each phase on the logic and finds each on the slicer of
+  the lane's deck that samples where the model's phase samples; with the model timed from its own time 0 it reads
+  a rotation of one UI. The lane's comparison prints each phase's instant against the model's and the rotation
+  (model_instant_offset_p{p}_ps, model_phase_rotation_ui). At ss_0p665V_100C the divider's start after its reset
+  is marginal at every code (the part's parity rule can not tell it), so there the lane may start on the other
+  forwarded edge: a rotation of 2 UI, which the lane's figures show.
 - Sub-eye i lies between levels i and i + 1 (0 low, 1 mid, 2 high). The row's width is the slice's: each
   slicer's sub-eye at its own trained threshold (DAC output plus offset), the span of instants with a rate below
   1e-12 that holds its own trained instant, with its left and right margins; the worst of the twelve. Printed
@@ -29,15 +43,95 @@ jitter from .noise, 1 mV rms input noise); no rate is measured.
   at every instant), each never smaller than the one before.
 - The statistical error rate of sub-eye i is (P_hi + P_lo) / 2 of the symbols of its two levels; its height at
   a target is q_hi - q_lo, each level's tail at the target.
+- The held levels are those that the clocked slicers see at their aperture (blocks/sampled_levels.py): the
+  operating points' levels moved by the kick-back of the twelve clocked slicers on the CTLE's outputs, measured
+  with the real receiver (DACs, slicers, demultiplexer) clocked by bench phase clocks with each level held; the
+  edges follow them (model/link.py shift_levels). The kick-back's ripple between the sampling instants and its
+  dynamics at a transition are not modelled.
 - Against the lane (report.compare_lane): the model's noise-free waveform on the lane's symbols, sampled at the
   lane's own instants (each compared symbol's phase clock crossing plus the aperture), scanned over the lane's
   offsets; each sub-eye's height there and width (left + right margin) against the lane's same sub-eye; the
-  largest error in per cent of the transistor figure is the row's. The model's own instants less the lane's
-  are printed phase by phase.
+  largest error in per cent of the transistor figure is the row's. Printed beside the rows: the model's sample
+  less the lane's symbol by symbol (rms, worst, mean and mean by level), the data delay found by the lane's own
+  correlation method on both waveforms (model_data_delay_minus_lane_ps), each phase's instant against the
+  model's, and margin by margin each phase's three sub-eyes, left and right, model against lane
+  (margin_error_{name}_p{p}_{left,right}_ps, the worst as margin_error_worst_ps), measured by the lane's own
+  method on each phase's symbols (lane/analyse.py phase_margins). The lane prints how far its trained instant sits
+  from the centre of its worst sub-eye (lane_worst_subeye_margin_imbalance_ps, left less right).
+- The edges' common timing is that of PRBS7's transitions: the edge run ends with 64 symbols of the lane's PRBS7
+  stream, and the mean lag of their mid crossings against the edges' prediction (rises and falls apart) is added to
+  every slot's shifts (blocks/tx_edges.py prbs_lags; printed as edge_prbs_lag_rise_ps and _fall_ps). The held
+  transitions from which the edges come cross later than the same transitions within PRBS7 (the serialiser's
+  pattern memory, docs/failures/model-clocked-receiver.md); the pattern's spread about that mean stays out of a
+  pairwise model, and is printed as the lags' standard deviation.
+- Every lane run compares only symbols with at least 128 symbols of its own run before them (lane/analyse.py
+  HISTORY_UI): its start, the TX from 0 V under its reset, lies that far back.
 - No scale or fudge: the edges are the transistor run's. The link's checks: every edge settles on its step by
   its table's end within 1 mV (model/link.py refuses the set otherwise); in the measurement (blocks/tx_edges.py)
-  each edge's continuation fits its window within 1 mV rms, and the model built from the edges predicts the end of
-  a 24-symbol run of level 3 within 1 mV of the transistor run (long runs land on the held levels).
+  each edge's window is continued by the tail run into the same level as that run gives it, with no gain fitted
+  (the tail run is tx_driver at the codes stepping its branch inputs into that level, on the channel and the
+  receiver, so that the tail meets the line through the driver's own impedance), and the unscaled continuation
+  must meet the window's last 4 UI within 1 mV rms; and the model built from the edges predicts the end of a
+  24-symbol run of level 3 within 1 mV of the transistor run (long runs land on the held levels).
+
+## Noise at a decision (part noise)
+
+The rows' figures and the training take the specification's noise: noise.vn_rms_v, 1 mV rms input noise, as the
+specification and its width row state the model's assumption. Beside it the part holds the slice's own noise at a
+decision, noise.vn_slice_rms_v, the root-sum-square of three independent terms, each referred to the slicer's
+input difference (inp - inn against refp - refn) (blocks/link.py noise_part; model/params.py checks that they add
+up; the `blocks` and `lane` benches print them as noise_input_mv, noise_refdac_mv, noise_slicer_mv,
+noise_slice_total_mv, and the slicer's noise window as noise_slicer_window_ps), and the model's figures give the
+worst slicer's width at 1e-12 with it beside the row's (model_subeye_width_slice_noise_ui, with
+model_ber_estimate_slice_noise_log10; docs/failures/subeye-width-slicer-noise.md):
+
+- **vn_input_rms_v**, 1 mV: the specification's assumption for the input (the CTLE's output and what comes before).
+- **vn_refdac_rms_v**: rx_refdac's output noise on a threshold (blocks/dac.py measure_noise). .noise of v(rmp, rmn)
+  of the mid threshold at codes 0, 64 and 127, the DAC loaded as in the lane (the three slicers' reference gates,
+  their clock low), integrated over 1 kHz to 100 GHz; the largest of the codes (they agree within 2 uV: the R-2R
+  ladder's output resistance does not depend on the code). Why that band: the slicer samples the reference with a
+  window of about 6 ps (a noise bandwidth near 80 GHz), which passes everything that the DAC's output pole (60.6
+  kohm on about 15 fF a side, about 175 MHz) lets through; the integral's running value is kept at each decade
+  (at tt 0.045 mV by 1 MHz, 0.432 by 100 MHz, 0.759 by 1 GHz, 0.811 by 10 GHz, 0.817 by 100 GHz), and the bench
+  refuses a spectrum whose last decade adds more than 2 % of the variance (1.4 % at tt: the one-pole tail,
+  (2 / pi) f_pole / f of kT/C above f). The figure is the kT/C of the 12.6 fF on each output, sqrt(2 kT / C) =
+  0.81 mV at 25 C.
+- **vn_slicer_rms_v**: rx_slicer's input-referred noise (blocks/slicer.py measure_slicer_noise). A StrongARM is
+  clocked and regenerative, so no .noise of the whole cell means anything; the bench takes the sampled-noise view
+  (linear periodically time-varying, quasi-static). To first order the slicer decides on the sign of the integral
+  of w(t) (x(t) + n(t)), x its input, n its input devices' noise referred to their gates and w its sampling
+  function; white noise of one-sided density S then gives S / (2 T_eff) in the decision, T_eff = (int w)^2 /
+  int w^2.
+  1. w on transistors: 24 copies of the slicer in one transient (three a clock net, driven and loaded as in the
+     lane; every SR latch started in the same state), copy 0 without input, copy 1 with 1 mV DC, each other copy
+     with a short differential pulse at its signal gates in one bin (1 ps bins over the 20 ps around the
+     instant that the ramps found, and one wide bin either side). Each copy's oa - ob less copy 0's, read where the
+     regeneration has amplified the DC copy 8 and 16 times (linear: +-0.5, +-1 and +-2 mV gave the same gain within
+     0.1 %), gives each bin's weight; the pulses are triangles over two bins, which the bench takes out (a
+     tridiagonal solve) before it squares w. Checked: the bins add up to the DC copy within 5 %, T_eff is the same at
+     both readouts within 5 %, the wide bins hold under 15 % of the window.
+  2. The input devices' noise at their bias in each bin: .noise of the cell's own four input-device lines with
+     their drains, sources and gates held at copy 0's voltages in that bin, referred by ngspice to the signal input
+     (the kit's BSIM-CMG thermal and flicker noise through OSDI). A device's drain-current noise and its gate voltage
+     times gm act in the same place, so bin j's gate-referred density S_j weighs in by w_j^2.
+  3. sigma^2 = int w^2 S dt / 2 / (int w)^2 for the white part (independent from bin to bin), and the flicker part,
+     slow against the window and so common to the bins of one decision, integrated from 1 kHz.
+  Not counted: the latch pairs' and the reset switches' noise (they act after the input pair's gain) and the tails'
+  (common mode to each pair). The sampled-noise arithmetic was checked once against a transient with the noise
+  injected (scripts outside the project, tt_0p70V_25C, 2026-12-23): white noise of the density at the window's
+  centroid bias (8.7e-17 V^2/Hz over the four gates, seeded 1 ps PWL sources), eight copies at inputs of -5 to +5
+  mV, 22 decisions each after the first cycle (176), and a probit fit of the decisions gave sigma 2.69 mV +- 13 %,
+  where S / (2 T_eff) of that deck's window (5.87 ps) gave 2.72 mV. That run took 149 CPU s; the bench's way takes
+  about 3 CPU s a corner.
+
+What the terms were in the `blocks` benches of this change: at tt_0p70V_25C the slicer's window T_eff is 6.1 ps
+(its centroid 14.2 ps after the clock's crossing at the slicer, against the ramps' aperture of 13.4 ps), its noise
+3.21 mV (white 3.19, flicker 0.28; with the whole window at the centroid's bias it would be 2.76 mV), rx_refdac's
+0.817 mV, so 3.46 mV in all, against the 1 mV that the model took before; at ss_0p665V_100C T_eff 10.0 ps (centroid
+19.3 ps after the clock's crossing, aperture 18.5 ps), the slicer's noise 3.78 mV (white 3.78, flicker 0.15; 3.18
+at the centroid's bias), rx_refdac's 0.854 mV, 4.00 mV in all. The two measurements add about 3.5 CPU s a corner
+(the slicer's 2.9, rx_refdac's 0.6). With them the 1e-12 eye is closed at the trained thresholds at both corners
+(subeye_width_ui 0; docs/failures/subeye-width-slicer-noise.md).
 
 ## The ZQ loop on the model (A Design of Multi-Level Single-Ended Transmitters for Memory Interfaces, Section 3.3)
 

@@ -58,3 +58,26 @@ cycles against 16384 (about 4230 at 50 ohm on the bench's model), mission entry 
 benches' training on the model uses shorter registers (verif/logic_bench.py quick_config: 128 words a tracking
 phase with k = 4, 10 settling and 16 counted words a delay code): on eight DQs about 6200 words of adaptation and
 1668 a sweep.
+
+## How bench `mismatch` judges the adaptation
+
+Bench `mismatch` (mismatch/run.py) runs the logic's threshold adaptation on each seed's model, with every slicer's
+offset measured on transistors at the code it is at, measures again each slicer whose code moved, and adapts again,
+until no code moves (at most four adaptations). mismatch/judge.py then judges on those measurements alone (no deck
+of its own):
+- a slicer is judged at the code it settled at; a slicer whose code the last adaptation still moved
+  (codes_still_moving = 1) is judged at every code that the adaptations put it at from its first move on, each at
+  the effective threshold measured there, and the worst of them counts in threshold_error_mv (a slicer that swaps
+  between two codes is judged at both; slicers_judged_at_several_codes, codes_judged, and each such slicer with its
+  errors on the bench's stderr);
+- a seed fails when any of its adaptations ended at a code end (the logic's fail code 4, a threshold code at 0 or
+  127) or when a code it is judged at is one; its codes are still judged, but threshold_error_mv is then 'failed'
+  (no number, so the row can not pass), the seed is named on stderr with its reason, seeds_failed counts it and
+  seeds still counts every seed run; threshold_error_passing_seeds_mv gives the worst over the seeds that passed;
+- first_adaptation_model_vs_transistor_worst_mv is the model against transistors at the first adaptation's codes:
+  over the slicers whose code it moved (first_adaptation_slicers_moved), the effective threshold on transistors at
+  the new code against the model's threshold there, the slicer's own DAC at the new code plus the offset measured at
+  the code before. The slicers it left at their code are not in it (there the model's threshold is that code's own
+  measurement: zero by construction). The transistor reading at a new code starts from the model's threshold on
+  the fine ramps' 0.5 mV grid, so the gap is read in steps of 0.25 mV and _bound_mv adds the quarter millivolt to
+  which each reading is good. model_vs_transistor_worst_mv is the same gap at the last adaptation, over every slicer.
