@@ -34,7 +34,9 @@ the logic's own cases. Times are seconds, voltages volts, currents amperes.
                              for long) to level j, less levels_v[i]; edges_v[i][i] = 0; each settles on
                              levels_v[j] - levels_v[i] by its last sample (model/link.py checks it)
       slot_shift_s   [4][2]  slot k's edges against slot 0's: [k][0] for rising transitions (j > i), [k][1] for
-                             falling ones; slot 0's are 0 (a symbol n goes out in slot n mod 4)
+                             falling ones (a symbol n goes out in slot n mod 4); every slot's
+                             also carries the PRBS7 transitions' mean lag against the held edges (blocks/
+                             tx_edges.py prbs_lags), slot 0's that lag alone
       driver_codes   {mu0 mu1 mu2 md0 md1: int}   the codes the edges were simulated with
 
     dac:

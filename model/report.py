@@ -339,9 +339,10 @@ def phase_offsets(lk, delay_code, t_lane, phase):
         sel = phase == p
         if not np.any(sel):
             raise ValueError(f"the lane compared no symbol of phase {p}: the phases can not be matched")
-        d = (tm[p] - t_lane[sel]) % period
-        d = np.where(d > period / 2, d - period, d)
-        out[p] = float(np.median(d))
+        d = tm[p] - t_lane[sel]
+        d = d[0] + (d - d[0] + period / 2) % period - period / 2     # one branch: none split across +-2 UI
+        m = float(np.median(d)) % period
+        out[p] = m - period if m > period / 2 else m
     return out
 
 

@@ -252,6 +252,11 @@ def test_phase_offsets_known_answer_and_rotation_fails():
     assert report.phase_rotation_ui(rot, UI) == 1
     assert report.phase_rotation_ui(report.phase_offsets(L, DELAY, t + 2e-12, (ph + 2) % 4), UI) == 2
     assert report.phase_rotation_ui(report.phase_offsets(L, DELAY, t + 2e-12, (ph + 3) % 4), UI) == -1
+    # instants 2 UI off with a little jitter either way: each phase's instants on one branch, whatever side of
+    # +-2 UI each lands on (a median across the two branches would read about 0)
+    jit = np.where(np.arange(t.size) % 2, 0.3e-12, -0.3e-12)
+    two = report.phase_offsets(L, DELAY, t + 2 * UI + jit, ph)
+    assert np.allclose(np.abs(two), 2 * UI, atol=0.31e-12) and report.phase_rotation_ui(two, UI) == 2
     # a rotation of 2 UI lands either side of the period's half: -2 and +2 UI are one rotation
     assert report.phase_rotation_ui(np.array([-2 * UI + 0.3e-12, 2 * UI - 0.2e-12, -2 * UI, 2 * UI]), UI) == 2
     with pytest.raises(ValueError, match="one rotation"):

@@ -22,6 +22,11 @@ wireloads` of f995eef, whose cells, benches, model and logic are the release's; 
 study's runner and in two windows of the clock part's measurement, which stopped at ss with the wire loads doubled
 and give the release's figures to the digit at wload = 1: docs/failures/clock-measure-wload2-ss.md).
 
+Since the release the model that trains the slice has been brought to what its transistors show (the Results
+section, The model against the lane): its phases named as the lane's slicers, the levels that the clocked slicers
+see, its edges timed by PRBS7's transitions and the slice's own noise printed beside the rows'. The figures below
+are from CI's run of 1d1f13e; the datasheet and the studies above are the release's.
+
 ## Block diagram
 
 ```
@@ -43,54 +48,102 @@ every code in docs/training.md.
 
 ## Results
 
-From CI's run of the release, 4f7640b, on a clean clone on 8 cores (2026-12-23): one bench run a corner, every
-figure from that run. Sources: **transistors** (schematic simulation of the hand-written cells on the ASAP7 models,
-with junction areas and estimated wire loads; no layout of the analog blocks exists), the **model** (built from the
-same run's transistor block simulations; its widths at 1e-12 are estimates that assume 0.6 ps rms random jitter on
-each of two paths, the delay line's jitter from .noise and 1 mV rms input noise), the **logic** (rtl/ in Icarus) and
-the **flow** (the routed logic). The limits are the specification's; where a row binds at one corner, that corner is
-named and the others are printed for the trend. Every row, with its status, is in docs/datasheet.md.
+From CI's run of 1d1f13e on a clean clone on 8 cores (2026-12-23): one bench run a corner, every figure from that
+run. Sources: **transistors** (schematic simulation of the hand-written cells on the ASAP7 models, with junction
+areas and estimated wire loads; no layout of the analog blocks exists), the **model** (built from the same run's
+transistor block simulations; its widths at 1e-12 are estimates that assume 0.6 ps rms random jitter on each of two
+paths, the delay line's jitter from .noise and 1 mV rms input noise, as the specification's width row states them),
+the **logic** (rtl/ in Icarus) and the **flow** (the routed logic). The limits are the specification's; where a row
+binds at one corner, that corner is named and the others are printed for the trend. docs/datasheet.md is the
+release's (4f7640b), with every row of that run.
 
 | figure | min / typical / max (corner) | limit | source | bench of that run |
 |---|---|---|---|---|
-| PRBS7 symbol errors / symbols compared (1) | 0 / 137 at tt and ff, 0 / 257 at ss | 0 / >= 127, every corner | transistors | lane |
-| worst sub-eye height at the CTLE output (2) | 43.6 (tt) / 43.6 / 50.0 (ff) mV; 44.8 at ss | >= 25 mV at ss | transistors | lane |
+| PRBS7 symbol errors / symbols compared (1) | 0 / 128 at tt and ff, 0 / 265 at ss | 0 / >= 127, every corner | transistors | lane |
+| worst sub-eye height at the CTLE output (2) | 44.9 (tt) / 44.9 / 51.1 (ss) mV; 51.1 at ss | >= 25 mV at ss | transistors | lane |
 | driver Zout after three-point ZQ, lowest and highest level | 46.2 (ss) to 52.6 (ff) ohm; ss 46.2 / 50.7 | 44 to 56 ohm at ss | transistors | lane |
 | far-end RLM, through the channel into rx_term | 0.980 (ff) / 0.982 / 0.987 (ss) | >= 0.92 at ss (stretch 0.97) | transistors | lane |
-| worst sub-eye width at 1e-12, slicer by slicer (3) | 0.161 (ss) / 0.282 / 0.356 (ff) UI | >= 0.15 UI at ss (stretch 0.25: missed at ss) | model (estimate) | lane |
-| threshold error after adaptation, DAC step included (4) | 4.01 mV at ss | <= 10 mV at ss | transistors and the logic on the model | mismatch |
+| worst sub-eye width at 1e-12, slicer by slicer (3) | 0.154 (ss) / 0.275 / 0.341 (ff) UI | >= 0.15 UI at ss (stretch 0.25: missed at ss) | model (estimate) | lane |
+| threshold error after adaptation, DAC step included (4) | 4.54 mV at ss | <= 10 mV at ss | transistors and the logic on the model | mismatch |
 | delay range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps at ss | >= 72 / <= 4 / >= 0 ps | transistors | delay |
-| energy per bit | 0.148 (ss) / 0.166 / 0.189 (ff) pJ/bit | <= 0.7 pJ/bit at tt | transistors | lane |
-| model against the lane: height / width error (5) | 8.0 / 5.4 % (tt), 16.2 / 14.4 % (ss), 14.0 / 2.5 % (ff) | <= 20 % | model against transistors | lane |
+| energy per bit | 0.146 (ss) / 0.163 / 0.186 (ff) pJ/bit | <= 0.7 pJ/bit at tt | transistors | lane |
+| model against the lane: height / width error (5) | 7.0 / 7.9 % (tt), 18.8 / 16.9 % (ss), 5.5 / 1.9 % (ff) | <= 20 % | model against transistors | lane |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 10 / 0 | 0 / >= 6 / 0 | logic | logic |
 | routed logic: setup / hold slack, violations | +33.2 / +25.9 ps, 0 | >= 0, 0 | flow (slow and fast Liberty, 5 % derate) | flow |
 | the project's own rows: CTLE boost at 7 GHz; the delay line's smallest carry step | 5.51 (ff) / 6.07 / 5.74 (ss) dB; 1.48 ps at ss | >= 5 dB; >= 0 ps | transistors | rx_ctle; clk_delay |
 
-(1) PRBS7, seed 0x7F, through the pads and the channel: at ss two periods in one run of 37 words (592 bits
-simulated), at tt and ff one period in one run of 22 words (352 bits); the latency is the timing plan's (15 symbols
-at ss, 16 at tt and ff), no thermometer bubble. (2) At each slicer's sampling instant (its clock's crossing plus its
-effective aperture), sub-eye by sub-eye (ss low / mid / high 46.8 / 44.8 / 53.1 mV). (3) Each of the twelve slicers
-at its trained threshold around its trained instant; the worst is phase 2's high slicer at ss. (4) Over all twelve
-slicers and four DACs at 20 seeds (240 slicers), the CTLE's devices drawn too. (5) The model on the lane's own
-instants, codes and symbols, sub-eye by sub-eye.
+(1) PRBS7, seed 0x7F, through the pads and the channel, each run compared only after 128 symbols of its own history
+(docs/failures/lane-compared-from-31-ui.md): at ss two periods in one run of 50 words (800 bits simulated), at tt
+and ff one period in one run of 33 words (528 bits); the latency is the timing plan's, no thermometer bubble. (2)
+At each slicer's sampling instant (its clock's crossing plus its effective aperture), sub-eye by sub-eye (ss low /
+mid / high 51.3 / 51.1 / 55.5 mV). (3) Each of the twelve slicers at its trained threshold around its trained
+instant. With the slice's own noise at a decision counted beside the 1 mV (the model against the lane, below) it
+is 0 UI at every corner. (4) Over all twelve slicers and four DACs at 20 seeds (240 slicers), the CTLE's devices
+drawn too; a slicer whose code still moved is judged at every code it visited (mismatch/judge.py). (5) The model on
+the lane's own instants, codes and symbols, sub-eye by sub-eye.
+
+The rows that moved by more than 5 % against CI's run of bef878d (the release's figures), and why: the worst
+sub-eye height at ss 44.75 -> 51.05 mV (the trained instant now sits at the centre of the lane's eye, below);
+the model's height agreement 8.0 -> 7.0 % (tt), 16.2 -> 18.8 % (ss), 14.0 -> 5.5 % (ff) and width agreement 5.4
+-> 7.9 % (tt), 14.4 -> 16.9 % (ss), 2.5 -> 1.9 % (ff) (the model's levels and timing, below; the lane's own margins
+moved with its instant); the symbols compared 137 -> 128 at tt and ff (257 -> 265 at ss; every run compares after
+128 symbols of its own history); the threshold error 4.006 -> 4.540 mV (the mismatch bench judges a moving slicer
+at every code it visits, its offset search is started from a sensitivity table fitted to the bench's own offsets,
+and its model is this model). The sub-eye width moved by less: 0.161 -> 0.154 UI at ss.
+
+### The model against the lane
+
+The logic trains on the model, so the model must see what the transistors see. From the same CI run, the model's
+noise-free waveform at the lane's own instants and symbols against the lane's CTLE output (model/report.py
+compare_lane; docs/model.md):
+
+| figure (model less lane, unless named) | tt | ss | ff | aim |
+|---|---|---|---|---|
+| data delay, by the lane's own correlation method on both waveforms (1 ps steps) | +1 ps | 0 ps | +1 ps | within 1 ps |
+| rms error a symbol (mean) | 2.10 mV (+0.05) | 2.98 mV (-1.22) | 2.50 mV (+1.61) | within 2 mV |
+| worst margin error, phase by phase and sub-eye by sub-eye (its slicer) | -3.2 ps (p2 mid, right) | -5.5 ps (p1 mid, right) | -2.1 ps (p2 high, left) | |
+| the lane's worst sub-eye, left less right margin: the trained instant's centring | +4.6 ps | -3.9 ps | +1.9 ps | within 4 ps |
+| the model's phases against the lane's slicers: rotation, and instant less its whole UIs | 0, -1.8 ps | 2 UI, +0.4 ps | 0, -1.1 ps | 0 |
+| the held levels at the slicers' aperture less their operating points, levels 0 .. 3 | +5.7 / +2.1 / -1.8 / -6.0 mV | +3.3 / +1.2 / -1.1 / -3.7 mV | +7.3 / +2.6 / -2.5 / -7.6 mV | |
+| PRBS7 transitions against the held edges, rise / fall (sd) | -4.2 / -3.2 ps (1.8 / 2.0) | -7.4 / -5.7 ps (3.0 / 3.2) | -2.8 / -2.4 ps (1.4 / 1.5) | |
+| noise at a decision: input / rx_refdac / slicer / root-sum-square | 1 / 0.82 / 3.21 / 3.46 mV | 1 / 0.85 / 3.78 / 4.00 mV | 1 / 0.85 / 3.06 / 3.33 mV | |
+| worst sub-eye width at 1e-12 with that noise; the worst slicer's estimated rate | 0 UI; 8e-9 | 0 UI; 5e-7 | 0 UI; 1e-12 | |
+
+What each line is: the data delays come from the same stream symbols; the rms error is over the compared symbols
+at offset 0. The margins are each phase's sub-eyes on their own symbols (the lane's own margin method on both);
+the model's own rows compare left plus right. The centring is the lane's own. The rotation is the model's phase
+p's instant against the lane's slicer p's, modulo 4 UI: at ss the divider's start after its reset is marginal at
+every delay code, and the lane's started on the other forwarded edge (docs/failures/model-phase-names.md;
+tests/test_phase_naming.py shows the naming right where the start is known). The held levels are measured with the
+real clocked receiver and each level held (blocks/sampled_levels.py): the slicers' kick-back compresses what they
+sample. The PRBS7 lags come from a PRBS7 section at the end of the edge run and time the model's edges: the held
+transitions cross later than the same ones within PRBS7 (the serialiser's pattern memory). The noise terms are
+rx_refdac's .noise and the slicer's input-referred noise through its own sampling function (docs/model.md, Noise
+at a decision); the rows keep the specification's 1 mV.
+
+Before this (CI's run of bef878d) the model's data came 4 to 6 ps late, it missed by 4.3 / 6.1 / 4.4 mV rms a
+symbol (tt / ss / ff), the trained instant sat 10 ps off the centre of the lane's worst sub-eye, and the model's
+phases were named a UI off the lane's at every corner. The aims missed: the rms error a symbol (2.1 to 3.0 mV
+against 2), the centring at tt (4.6 ps against 4), and the phase naming at ss; what was tried is in
+docs/failures/model-clocked-receiver.md and docs/failures/model-phase-names.md.
 
 Codes that the logic found, each trained on the model of its corner in the same run (none is picked by hand):
 
 | corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high (7 bits) | delay code |
 |---|---|---|---|---|
-| tt_0p70V_25C | 18 19 18 20 23 | 9 | 35 / 61 / 87 at every phase | 18 |
-| ss_0p665V_100C | 26 24 26 27 24 | 13 | 35 / 62 / 88 (phase 2 mid 61; phase 3 mid 61, high 87) | 35 |
-| ff_0p735V_0C | 13 13 15 16 16 | 3 | 39 / 63 / 87 (phase 1 low 38; phases 2, 3 high 86; phase 3 low 40) | 35 |
+| tt_0p70V_25C | 18 19 18 20 23 | 9 | 37 / 61 / 86 (phases 1, 3 mid 62; phase 2 low 36) | 16 |
+| ss_0p665V_100C | 26 24 26 27 24 | 13 | 36 / 62 / 88 (phase 2 low 35, phases 2, 3 high 87) | 32 |
+| ff_0p735V_0C | 13 13 15 16 16 | 3 | 40 / 63 / 85 (phase 0 high 86) | 33 |
 
-What the design still lacks, each with its figure (docs/datasheet.md, Known limitations): the trained instant sits
-8 to 14 ps after the instant of the lane's best worst sub-eye (7.6 to 10.8 mV of height given away), and the
-model's data arrive 4 to 6 ps later than the lane's, which the training on the model carries into the lane; the slicers' offsets (21.7 mV sigma, 62.1 mV worst) are taken
-by the references, not trimmed; Zout under the ZQ comparator's mismatch reaches 43.9 ohm (seed 16, against 44);
-the 4:1 serialiser's edges spread 16.5 ps peak to peak over PRBS7 at ss (5.0 at ff, 7.8 at tt; its own bench) and
-the driver's supply peaks at 1.5 to 1.6 times its static current on 3 -> 0; the sub-eye width's stretch is missed at
-ss; CI on 2 cores takes 122 minutes against its 120. With the estimated wire loads doubled (docs/wire-loads.md) no
-row fails where its bench ran through, but at ss the lane's analysis stops at its timing plan's check of the
-demultiplexer's clock, so the lane's transient rows have no figure there (docs/failures/clock-measure-wload2-ss.md).
+What the design still lacks, each with its figure: with its own noise at a decision (the slicer's 3.1 to 3.8 mV
+rms, rx_refdac's 0.8 mV) the slice's sub-eyes close at 1e-12 (docs/failures/subeye-width-slicer-noise.md); the
+slicers' offsets (21.7 mV sigma, 62.1 mV worst, the release's run) are taken by the references, not trimmed; Zout
+under the ZQ comparator's mismatch reaches 43.9 ohm (seed 16, against 44); the 4:1 serialiser's pattern memory (its
+edges spread 16.5 ps peak to peak over PRBS7 at ss in its own bench) and the driver's supply peak of 1.5 to 1.6
+times its static current on 3 -> 0; the divider's start after its reset is marginal at ss; the sub-eye width's
+stretch is missed at ss; CI on 2 cores takes longer than its 120 minutes (the Sign-off section). With the estimated
+wire loads doubled (docs/wire-loads.md, of the release) no row fails where its bench ran through, but at ss the
+lane's analysis stops at its timing plan's check of the demultiplexer's clock (docs/failures/clock-measure-wload2-ss.md).
 
 ![CTLE output eye at typical](docs/eye-typical.png)
 ![training trace](docs/training.png)
@@ -112,28 +165,19 @@ includes). Only a last line of SIGNOFF PASS is signed off. signoff/pending lists
 of the specification not built; CI prints it. Today it is empty.
 
 CI (.ci/run) installs what it uses, runs `make check` and then `signoff run` on every configuration in signoff/.
-Its run of the release, 4f7640b, on a clean clone (8 cores, ../shared beside it, an empty HOME, CI=true, nothing
-else running; started 00:53 on 2026-12-23) ended **SIGNOFF PASS**, exit 0. It ran 638 tests; the lock check passed;
-the spec check passed 25 of 25 items in 2114 s; the faults check caught all five planted faults (signoff/
-ipamdqslice.toml) in 82 s. The one stretch row missed is subeye_width_stretch (0.161 UI at ss against 0.25).
+Its runs on clean clones (../shared beside it, an empty HOME, CI=true, nothing else running, 2026-12-23):
 
-The release run, `signoff run signoff/ipamdqslice.toml --release` on another clean clone of 4f7640b (the same
-set-up, nothing else running; started 01:35 on 2026-12-23, 2086 s), ended **SIGNOFF PASS**, exit 0: lock passed,
-the spec check 25 of 25 items in 1991 s, the faults 5 of 5 in 76 s, every row's figure the same as in CI's run. It
-lists no open item (signoff/pending is empty) and, as a note that gates nothing, the one stretch row missed.
+| commit | cores | wall | CPU-minutes | tests | spec / faults | verdict |
+|---|---|---|---|---|---|---|
+| 1d1f13e | 8 | 2454 s | 273.5 | 717 | 25 of 25 in 2262 s / 5 of 5 in 105 s | SIGNOFF PASS |
+| 4f7640b (the release) | 8 | 2252 s | 246.4 | 638 | 25 of 25 in 2114 s / 5 of 5 in 82 s | SIGNOFF PASS |
+| d052227 | 2 (`taskset -c 0,1`) | 7325 s (122.1 minutes, over the 120) | 240.1 | | | SIGNOFF PASS |
 
-CI's time:
-
-| commit | cores | wall | CPU-minutes | verdict |
-|---|---|---|---|---|
-| 4f7640b (the release) | 8 | 2252 s (37.5 minutes) | 246.4 | SIGNOFF PASS |
-| d052227 | 2 (`taskset -c 0,1`) | 7325 s (122.1 minutes): over the 120 by 2.1 | 240.1 | SIGNOFF PASS |
-
-The 2-core figure is of d052227, and it stands: the release's 246.4 CPU-minutes on 8 cores are those of CI's run of
-026e444 on 8 cores (247.2), whose benches and flow are d052227's, and nothing that the release adds runs in CI but
-its tests.
-On 2 cores CI is CPU-bound, and the flow is its critical path. Earlier runs and the levers tried on CI's time are
-in docs/failures/ci-cpu-budget.md.
+The one stretch row missed is subeye_width_stretch (0.154 UI at ss against 0.25 in 1d1f13e's run). The release run,
+`signoff run signoff/ipamdqslice.toml --release` on another clean clone of 4f7640b, ended **SIGNOFF PASS** with the
+same figures as that commit's CI run and no open item. 1d1f13e adds about 26 CPU-minutes to CI's benches, so on 2
+cores it would take about 135 minutes (an estimate from its CPU; not run). The runs, what each added and the levers
+tried are in docs/failures/ci-cpu-budget.md.
 
 ## Use
 

@@ -4,9 +4,9 @@ Python (numpy, scipy). It takes the parameters that the block simulations of one
 (model/params.py: parts zq, link, dac, slicer, clock, noise) and gives the ZQ path, the link at symbol level, and
 the peak-distortion and statistical eyes. Every error rate it gives is an **estimate of the model**, with the
 noise and jitter it assumes (the specification's: 0.6 ps rms random jitter on each of two paths, the delay line's
-jitter from .noise, 1 mV rms input noise; and the slice's own noise at a decision, rx_refdac's output noise and
-the slicer's input-referred noise, measured by the block benches: "Noise at a decision" below); no rate is
-measured.
+jitter from .noise, 1 mV rms input noise, which the rows' figures take; and, for the figures printed beside them
+with the slice's own noise at a decision, rx_refdac's output noise and the slicer's input-referred noise, measured
+by the block benches: "Noise at a decision" below); no rate is measured.
 
 | module | what | main entry points |
 |---|---|---|

@@ -632,3 +632,22 @@ measurement mend of f995eef; a clean clone, nothing else running, started 03:59 
 exit 0, in 2540 s and 279.8 CPU-minutes: 642 tests, the spec check 25 of 25 items in 2375 s, the faults 5 of 5 in 84
 s, every row's figure in values.csv and every figure of bench lane at the three corners (wall and CPU aside) the same
 as in CI's run of 4f7640b. The flow, unchanged, took 9678 CPU s against 8766: the host's day, as above.
+
+
+## CI's run of 1d1f13e on 8 cores (the model against the lane)
+A clean clone of 1d1f13e (../shared beside it, an empty HOME, CI=true, nothing else running; started 07:07 on
+2026-12-23) ended **SIGNOFF PASS**, exit 0, in **2454 s (40.9 minutes) and 273.5 CPU-minutes**: make check 717 tests,
+the spec check 25 of 25 items in 2262 s, the faults 5 of 5 in 105 s. What it added against CI's run of 4f7640b, as
+the benches printed their CPU:
+
+| bench | 4f7640b | 1d1f13e | why |
+|---|---|---|---|
+| lane transient tt / ss / ff | 552 / 800 / 600 CPU s | 782 / 1041 / 840 CPU s | every run compares after 128 symbols of its own history: 33 words at tt and ff (22 before), 50 at ss (37) |
+| lane block stage, its parts tt / ss / ff | 329 / 324 / 328 CPU s | 583 / 549 / 616 CPU s | the held levels as the clocked slicers see them (blocks/sampled_levels.py, about 175 CPU s), the edge run's PRBS7 section (64 symbols more) and the tails from the driver |
+| mismatch ss | 1915 CPU s | 2003 CPU s | (its offset search from a fitted sensitivity table took its decks from 1603 to 1410 CPU s; the rest is its training and ZQ parts on this machine) |
+| flow | 8766 CPU s | 8638 CPU s | unchanged |
+
+About 26 CPU-minutes more in all (273.5 against 246.4). On 2 cores, where CI is bound by its CPU, that is about 13
+minutes more than d052227's 122.1 (an estimate from the CPU; the 2-core run was not made): about 135 minutes
+against the 120, and nothing was taken away for it. Levers not tried: the held levels' run shorter (its table
+settles within 0.03 mV from 0.9 ns at tt; it runs to 1.6 ns), and the lane's PRBS7 at ss as one period.
