@@ -121,8 +121,9 @@ transitions cross later than the same ones within PRBS7 (the serialiser's patter
 rx_refdac's .noise and the slicer's input-referred noise through its own sampling function (docs/model.md, Noise
 at a decision); the rows keep the specification's 1 mV.
 
-Before this (CI's run of bef878d) the model's data came 4 to 6 ps late, it missed by 4.3 / 6.1 / 4.4 mV rms a
-symbol (tt / ss / ff), the trained instant sat 10 ps off the centre of the lane's worst sub-eye, and the model's
+Before this (CI's run of bef878d) the model's data came 4 to 6 ps late, it missed by 4.3 / 6.1 / 4.3 mV rms a
+symbol (tt / ss / ff), the trained instant sat about 5 ps after the centre of the lane's worst sub-eye (its margins
+about 10 ps apart), and the model's
 phases were named a UI off the lane's at every corner. The aims missed: the rms error a symbol (2.1 to 3.0 mV
 against 2), the centring at tt (4.6 ps against 4), and the phase naming at ss; what was tried is in
 docs/failures/model-clocked-receiver.md and docs/failures/model-phase-names.md.
@@ -169,14 +170,16 @@ Its runs on clean clones (../shared beside it, an empty HOME, CI=true, nothing e
 
 | commit | cores | wall | CPU-minutes | tests | spec / faults | verdict |
 |---|---|---|---|---|---|---|
+| 502b324 (1d1f13e's benches) | 8 | 2206 s | 248.4 | 717 | 25 of 25 in 2054 s / 5 of 5 in 74 s | SIGNOFF PASS |
 | 1d1f13e | 8 | 2454 s | 273.5 | 717 | 25 of 25 in 2262 s / 5 of 5 in 105 s | SIGNOFF PASS |
 | 4f7640b (the release) | 8 | 2252 s | 246.4 | 638 | 25 of 25 in 2114 s / 5 of 5 in 82 s | SIGNOFF PASS |
 | d052227 | 2 (`taskset -c 0,1`) | 7325 s (122.1 minutes, over the 120) | 240.1 | | | SIGNOFF PASS |
 
 The one stretch row missed is subeye_width_stretch (0.154 UI at ss against 0.25 in 1d1f13e's run). The release run,
 `signoff run signoff/ipamdqslice.toml --release` on another clean clone of 4f7640b, ended **SIGNOFF PASS** with the
-same figures as that commit's CI run and no open item. 1d1f13e adds about 26 CPU-minutes to CI's benches, so on 2
-cores it would take about 135 minutes (an estimate from its CPU; not run). The runs, what each added and the levers
+same figures as that commit's CI run and no open item. 502b324's run gave every row's figure of 1d1f13e's; the two
+runs' CPU differ by the host's speed. 1d1f13e adds 15 to 26 CPU-minutes to CI's benches against the release's run,
+so on 2 cores it would take about 130 to 135 minutes (an estimate from its CPU; not run). The runs, what each added and the levers
 tried are in docs/failures/ci-cpu-budget.md.
 
 ## Use

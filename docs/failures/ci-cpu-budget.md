@@ -647,7 +647,11 @@ the benches printed their CPU:
 | mismatch ss | 1915 CPU s | 2003 CPU s | (its offset search from a fitted sensitivity table took its decks from 1603 to 1410 CPU s; the rest is its training and ZQ parts on this machine) |
 | flow | 8766 CPU s | 8638 CPU s | unchanged |
 
-About 26 CPU-minutes more in all (273.5 against 246.4). On 2 cores, where CI is bound by its CPU, that is about 13
-minutes more than d052227's 122.1 (an estimate from the CPU; the 2-core run was not made): about 135 minutes
-against the 120, and nothing was taken away for it. Levers not tried: the held levels' run shorter (its table
+About 26 CPU-minutes more in all (273.5 against 246.4). CI's run of 502b324 (1d1f13e's benches, the README after
+them and one mend of compare_lane's phase offsets; a clean clone, nothing else running, started 07:51) ended
+SIGNOFF PASS, exit 0, in 2206 s and 248.4 CPU-minutes with every row's figure of 1d1f13e's: its benches took lane
+transients 686 / 938 / 747 CPU s, block-stage parts 540 / 508 / 577, mismatch 1740 and the flow 8079 CPU s, the
+host faster that hour; against the release's run that is about 15 CPU-minutes more. On 2 cores, where CI is bound
+by its CPU, 15 to 26 CPU-minutes are about 8 to 13 minutes more than d052227's 122.1 (an estimate from the CPU; the
+2-core run was not made): about 130 to 135 minutes against the 120, and nothing was taken away for it. Levers not tried: the held levels' run shorter (its table
 settles within 0.03 mV from 0.9 ns at tt; it runs to 1.6 ns), and the lane's PRBS7 at ss as one period.
