@@ -273,7 +273,7 @@ def extract_edges(t, y, levels_v, plan, tails, t_tail_launch, dt=DT, tail_ui=TAI
     k_win = plan.hold * usamp
     edges = np.zeros((4, 4, n_out))
     lag = {}
-    misfits, scales, done = {}, {}, []
+    misfits, ratios, done = {}, {}, []
     for s, a, b in plan.edges:
         tl = plan.launch(s)
         grid = tl + dt * np.arange(k_win)
@@ -298,12 +298,12 @@ def extract_edges(t, y, levels_v, plan, tails, t_tail_launch, dt=DT, tail_ui=TAI
             tr = np.concatenate((tr, np.zeros(n_out - tr.size)))
         rr, sc, mf = continue_residual(r, tr, FIT_UI * usamp, n_out)
         edges[a, b] = rr + step
-        misfits[(a, b)], scales[(a, b)] = mf, sc
+        misfits[(a, b)], ratios[(a, b)] = mf, sc
         lag[(a, b)] = mid * dt
         done.append((s, a, b))
     worst = max(misfits, key=misfits.get)
     check = {"tail_misfit_mv": {f"{a}{b}": 1e3 * v for (a, b), v in misfits.items()},
-             "tail_scale": {f"{a}{b}": v for (a, b), v in scales.items()},
+             "tail_fit_ratio": {f"{a}{b}": v for (a, b), v in ratios.items()},    # information: no gain is used
              "tail_misfit_worst_mv": 1e3 * misfits[worst], "tail_misfit_worst_edge": f"{worst[0]}->{worst[1]}",
              "mid_crossing_ps": {f"{a}{b}": 1e12 * v for (a, b), v in lag.items()},
              "settle_residual_worst_mv": 1e3 * float(np.max(np.abs(edges[:, :, -1] - (lv[None, :] - lv[:, None])))),
