@@ -59,6 +59,9 @@ PIN_TEXT = {
     "vdd_dly": "supply: delay line", "vdd_div": "supply: divider",
     "vdd_ld": "supply: the seven other DQs' delay-line inputs (not this slice's)", "vss": "ground",
 }
+# rx_slice's trim ports of slicer s = 3 p + t (lane/make_parents.py SLC_TRIM)
+PIN_TEXT.update({f"trm{s}_": f"offset trim of slicer {s} (phase {s // 3}, {('low', 'mid', 'high')[s % 3]} threshold), "
+                 "6 bits, zero trim at code 32" for s in range(12)})
 BLOCK_OF = {"ser": "serialisers and encoders", "drv": "driver", "tck": "TX clock buffer",
             "ctle": "termination and CTLE", "dac": "reference DACs", "slc": "slicers", "dmx": "demultiplexer",
             "ckrx": "clock receiver", "dly": "delay line", "div": "divider",

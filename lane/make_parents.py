@@ -12,7 +12,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 from tools.junctions import terms  # noqa: E402
-from model.params import DAC_BITS, TERM_TRIM_BITS  # noqa: E402
+from model.params import DAC_BITS, TERM_TRIM_BITS, TRIM_BITS  # noqa: E402
 CELLS = os.path.join(os.path.dirname(HERE), "cells")
 
 BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
@@ -24,6 +24,9 @@ THRESH = ["l", "m", "h"]
 
 TRIM_PINS = [f"t{k}" for k in range(TERM_TRIM_BITS)]    # rx_term's binary trim legs, t0 the least significant
 TERM_TRIM = [f"tt{k}" for k in range(TERM_TRIM_BITS)]   # rx_slice's ports that carry them
+# rx_slice's ports that carry slicer s's offset trim (s = 3 p + t: phase p, threshold t), trm<s>_0 the least
+# significant bit (rx_slicer tr0..tr5); the lane deck (lane/deck.py) ties them to the codes
+SLC_TRIM = [[f"trm{s}_{k}" for k in range(TRIM_BITS)] for s in range(12)]
 
 
 def subckt_ports(text, name):
@@ -100,7 +103,7 @@ def rx_slice(term_cell=None):
     q = [f"q{k}" for k in range(24)]
     term = rx_term_ports(term_cell)
     trim = TERM_TRIM if "t0" in term else []
-    ports = ["pad", "ibias"] + PHASES + ["rst"] + codes + trim + q + ["ck1g75", "outp", "outn",
+    ports = ["pad", "ibias"] + PHASES + ["rst"] + codes + trim + sum(SLC_TRIM, []) + q + ["ck1g75", "outp", "outn",
              "vdd_ctle", "vdd_dac", "vdd_slc", "vdd_dmx", "vdd_lg", "vss"]
     out = [HEADER.format(name="rx_slice"),
            f"* written for rx_term ports: {' '.join(term)}",
@@ -108,7 +111,8 @@ def rx_slice(term_cell=None):
            + (f", its trim legs t0..t{TERM_TRIM_BITS - 1} on ports tt0..tt{TERM_TRIM_BITS - 1}" if trim else "")
            + "), rx_ctle (pad against vref),",
            "* four rx_refdac (one a phase, each with its own codes), twelve rx_slicer (phase p,",
-           "* threshold t: instance xslc_p_t) and rx_demux1to2. vref = vdd/4, the mid-level of the pad, comes from an",
+           "* threshold t: instance xslc_p_t, its offset trim tr0..tr5 on ports trm<3p+t>_0..5) and rx_demux1to2.",
+           "* vref = vdd/4, the mid-level of the pad, comes from an",
            "* ideal 3:1 ratio ladder (30 kohm over 10 kohm, 17.5 uA at 0.7 V), written with rscale like every ideal",
            "* resistor; a ratio holds under the resistors' spread. The CTLE output outp, outn is a port so that the",
            "* bench can record the eye at the slicers' inputs.",
@@ -126,13 +130,14 @@ def rx_slice(term_cell=None):
            "Rvref_bot vref vss {10k*rscale}",
            "Cvref vref vss {200f*cscale}",
            "xterm pad vdd_ctle " + (" ".join(TERM_TRIM) + " " if trim else "") + "vdd_ctle vss rx_term",
-           "xctle pad vref ibias outp outn vdd_ctle vss rx_ctle"]
+           "xctle pad vref ibias outp outn vss vdd_ctle vss rx_ctle"]
     for p in range(4):
         out.append(wrap([f"xdac{p}"] + dac_codes(p)
                         + [f"r{p}{t}{s}" for t in THRESH for s in "pn"] + ["vdd_dac", "vss", "rx_refdac"]))
     for p, ck in enumerate(PHASES):
         for t, th in enumerate(THRESH):
-            out.append(f"xslc_{p}_{t} outp outn r{p}{th}p r{p}{th}n {ck} dec{3*p+t} decb{3*p+t} vdd_slc vss rx_slicer")
+            out.append(wrap([f"xslc_{p}_{t}", "outp", "outn", f"r{p}{th}p", f"r{p}{th}n", ck, f"dec{3*p+t}",
+                             f"decb{3*p+t}"] + SLC_TRIM[3 * p + t] + ["vdd_slc", "vss", "rx_slicer"]))
     out.append(wrap(["xdmx"] + [f"dec{k}" for k in range(12)] + PHASES + q + ["ck1g75", "rst", "vdd_dmx", "vss",
                                                                                 "rx_demux1to2"]))
     for n in q + ["ck1g75"]:

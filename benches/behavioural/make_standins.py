@@ -94,7 +94,8 @@ def term():
 
 def ctle():
     return "\n".join([
-        ".subckt rx_ctle in vref ibias outp outn vdd vss",
+        ".subckt rx_ctle in vref ibias outp outn cal vdd vss",
+        "* cal (the calibration switch of the cell) is not modelled here",
         "* flat gain 1.5 differential, a zero at 3.5 GHz and poles at 8 and 25 GHz (about 7 dB of peaking)",
         "Bd d vss V = v(in,vss)-v(vref,vss)",
         "R1 d z {1/(2*3.14159*3.5e9*1p)}",
@@ -122,7 +123,8 @@ def refdac():
 
 def slicer():
     return "\n".join([
-        ".subckt rx_slicer inp inn refp refn clk q qb vdd vss",
+        "* the offset trim tr0..tr5 is the transistor cell's; the stand-in leaves it open (an ideal slicer)",
+        ".subckt rx_slicer inp inn refp refn clk q qb tr0 tr1 tr2 tr3 tr4 tr5 vdd vss",
         f"Bc c vss V = v(vdd,vss)*((v(inp,vss)-v(inn,vss) > v(refp,vss)-v(refn,vss)) ? 1 : 0)",
         "xf c clk q 0 vdd vss bh_dff",
         f"Bqb qbi vss V = v(vdd,vss)-v(q,vss)", "Rqb qbi qb 1k", "Cqb qb vss 2f",

@@ -96,16 +96,20 @@ the receiver by 50 ohm to ground on each leg.
 - **rx_term** (pad, en, t0, t1, t2, t3, vdd, vss): 50 ohm to vss at the highest level when en is high, at the
   trim code t4..t0 (binary, t0 least significant; a larger code is more conductance) that the logic's ZQ loop
   finds against the ZQ resistor; code 8 is the untrimmed design.
-- **rx_ctle** (in, vref, ibias, outp, outn, vdd, vss): in = the receiver pad (0 to about vdd/2), vref = vdd/4 from a
+- **rx_ctle** (in, vref, ibias, outp, outn, cal, vdd, vss): in = the receiver pad (0 to about vdd/2), vref = vdd/4 from a
   ratio ladder in the receiver parent (the mid-level of the pad), ibias = the bench's reference current (a current
   sink of 20 uA into the block's ibias pin: the bench pulls 20 uA out of ibias to vss through a current source with
-  a large resistor in parallel). outp - outn is the equalised signal, positive for pad above vref.
+  a large resistor in parallel). outp - outn is the equalised signal, positive for pad above vref. cal (logic level):
+  high joins the two attenuated gates, so that outp - outn is the CTLE's own offset; tied to vss in every parent.
 - **rx_refdac** (cl0..cl6, cm0..cm6, ch0..ch6, rlp, rln, rmp, rmn, rhp, rhn, vdd, vss): three 7-bit binary codes
-  (bit 0 the least significant; 128 codes, about 3.1 mV a code at ss over the same +-199.5 mV range); each
+  (bit 0 the least significant; 128 codes, about 2.4 mV a code at ss over +-150 mV); each
   threshold is a differential pair (rXp - rXn) at the common mode that the slicer wants. One for each phase.
-- **rx_slicer** (inp, inn, refp, refn, clk, q, qb, vdd, vss): decides (inp - inn) > (refp - refn) on the rising
-  edge of clk; q holds the decision (latched) until the next decision, so it is valid from clk rising + clock-to-q
-  for a whole T3.5. Twelve of them: phase p (clock ck(90 p)), threshold t (0 low, 1 mid, 2 high).
+- **rx_slicer** (inp, inn, refp, refn, clk, q, qb, tr0..tr5, vdd, vss): decides (inp - inn) > (refp - refn) +
+  trim on the rising edge of clk; q holds the decision (latched) until the next decision, so it is valid from clk
+  rising + clock-to-q for a whole T3.5. tr0..tr5: the offset trim, code c = sum tr_k 2^k (tr0 the least
+  significant), offset binary with zero trim at code 32, raising the code raises the threshold (about 3 mV a code
+  at ss; cells/rx_slicer.sp). Twelve of them: phase p (clock ck(90 p)), threshold t (0 low, 1 mid, 2 high); in
+  rx_slice slicer 3p + t's trim is on ports trm<3p+t>_0..5.
 - **rx_demux1to2** (d0..d11, ck0, ck90, ck180, ck270, q0..q23, ck1g75, rst, vdd, vss): d(3p + t) from the slicer of
   phase p and threshold t; each d(3p+t) changes only within 80 ps after the rising edge of ck(90 p). One T3.5 of
   decisions (d0..d11 sampled in one pass p = 0, 1, 2, 3) goes to q0..q11 and the next to q12..q23; all q change
