@@ -1,4 +1,4 @@
-zq_comparator bench: references, input-referred offset, decision time and supply current of the ZQ comparator
+zq_comparator bench: references and their settling, offset, decision time and supply current of the ZQ comparator
 * signoff supplies models, .temp, .param vdd rscale cscale wload and the zq_comparator netlist.
 * ZQ pad: a source through 25 ohm (the replica driver's Thevenin, about 50 ohm, in parallel with the 50 ohm ZQ
 * resistor) with the pad's 200 fF. Clock: 218.75 MHz (875 MHz / 4, period T = 4571.43 ps), 0 to vdd, 15 ps
@@ -12,14 +12,30 @@ zq_comparator bench: references, input-referred offset, decision time and supply
 * two decisions around each flip) give offset = their mean less the reference at ref, and hysteresis = their
 * difference; decision_time_small is clock to out at the up flip (an overdrive of at most 0.25 mV). Supply
 * current: the mean vdd current over edges 4 to 53 (the ladder's 117 uA included).
+* The kickback, in the same transient: from the reset edge of decision 20 (clk falling) to 10 ps before decision
+* 21, node ref against its operating point: its peak, what is left at the decision, and the time after the edge
+* when it last stands 100 uV or more off (the whole 2.286 ns window when it still does at its end); node zqi
+* against the pad's source: its peak and what is left (the RC's lag behind the ramp is in it).
+* The reference after an rsel change (a fourth transient, rs = 3): rsel steps 0 -> 2 -> 0 -> 1 -> 2 -> 1 -> 0 every
+* 10 ns with the clock held low, as the logic holds zq_clk while a code and rsel settle; node ref against the
+* operating point of the new rsel: the time after the rsel source's edge when it last stands 100 uV or more off,
+* and what is left 5.714 ns after the edge (5 word-clock cycles at 875 MHz, one less than the logic's least settle:
+* 6 cycles from the edge that registers rsel to the one that raises zq_clk, rtl/zq_cal.sv); the settle reads 9.9 ns,
+* the whole dwell, when ref still stands 100 uV or more off at its end.
 .param rs=0 ts=4571.43p t0=2n
-.param vr = {rs == 0 ? vdd/6 : rs == 1 ? vdd/3 : vdd/2}
+.param vr = {rs == 0 ? vdd/6 : rs == 2 ? vdd/2 : vdd/3}
+* rs = 3: the reference selection steps (rsel 0, 2, 0, 1, 2, 1, 0 at 5 ns + j 10 ns, j = 1..6, 15 ps edges), the
+* clock held low (the logic's zq_clk is low while a code and rsel settle), the pad's waveform around vdd/3
+.param st = {rs == 3 ? vdd : 0}
+.param ckh = {rs == 3 ? 0 : vdd}
 vdd vdd 0 {vdd}
-vr0 r0g 0 {(rs == 1) ? vdd : 0}
-vr1 r1g 0 {(rs == 2) ? vdd : 0}
+vr0 r0g r0s {(rs == 1) ? vdd : 0}
+vs0 r0s 0 pwl(0 0 35n 0 35.015n {st} 45n {st} 45.015n 0 55n 0 55.015n {st} 65n {st} 65.015n 0)
+vr1 r1g r1s {(rs == 2) ? vdd : 0}
+vs1 r1s 0 pwl(0 0 15n 0 15.015n {st} 25n {st} 25.015n 0 45n 0 45.015n {st} 55n {st} 55.015n 0)
 Rr0 r0g rsel0 1k
 Rr1 r1g rsel1 1k
-vclk ckg 0 pulse(0 {vdd} {t0 - 7.5p} 15p 15p {ts/2 - 15p} {ts})
+vclk ckg 0 pulse(0 {ckh} {t0 - 7.5p} 15p 15p {ts/2 - 15p} {ts})
 Rclk ckg clk 100
 vz zg 0 pwl(0 {vr-10m} {t0+0.5*ts} {vr-10m} {t0+0.6*ts} {vr+10m} {t0+1.5*ts} {vr+10m} {t0+1.6*ts} {vr-10m}
 + {t0+3*ts} {vr-3m} {t0+4*ts} {vr-3m} {t0+28*ts} {vr+3m} {t0+29*ts} {vr+3m} {t0+53*ts} {vr-3m} {t0+55*ts} {vr-3m})
@@ -61,6 +77,15 @@ while k < 3
   set svid = "$&vid"
   set svrr = "$&vrr"
   set svd = "$&vd"
+  if k = 0
+    set sref0 = "$&vrr"
+  end
+  if k = 1
+    set sref1 = "$&vrr"
+  end
+  if k = 2
+    set sref2 = "$&vrr"
+  end
   tran 1p 252n 0 2p
   let tend = time[length(time) - 1]
   if tend < 251e-9
@@ -99,7 +124,80 @@ while k < 3
   echo "decision_time_ps_rsel$&k = $&tdec"
   echo "decision_time_small_ps_rsel$&k = $&tsm"
   echo "supply_current_ua_rsel$&k = $&iua"
+  * the kickback: ref (and zqi) from the reset edge of decision 20 (clk falling) to 10 ps before decision 21,
+  * against ref's operating point (zqi against the pad's source); settle = the last time |ref - settled| is 100 uV
+  * or more (the whole window when it still is at its end, 0 when it never is)
+  let tkf = t0 + 20.5*ts
+  let tkr = t0 + 21*ts - 10e-12
+  let dref = v(xdut.ref) - vrr
+  let adr = abs(dref)
+  let dzq = v(xdut.zqi) - v(zg)
+  meas tran kmax max adr from=$&tkf to=$&tkr
+  meas tran kres find dref at=$&tkr
+  meas tran zmax max dzq from=$&tkf to=$&tkr
+  meas tran zmin min dzq from=$&tkf to=$&tkr
+  meas tran zres find dzq at=$&tkr
+  let tks = 0
+  if kmax ge 1e-4
+    let tks = tkr - tkf
+    if abs(kres) lt 1e-4
+      meas tran tkl when adr=1e-4 fall=last from=$&tkf to=$&tkr
+      let tks = tkl - tkf
+    end
+  end
+  let zpk = zmax
+  if -zmin gt zpk
+    let zpk = -zmin
+  end
+  let kpkuv = kmax*1e6
+  let kresuv = kres*1e6
+  let tksps = tks*1e12
+  let zpkuv = zpk*1e6
+  let zresuv = zres*1e6
+  echo "ref_kick_peak_uv_rsel$&k = $&kpkuv"
+  echo "ref_kick_residue_uv_rsel$&k = $&kresuv"
+  echo "ref_kick_settle_ps_rsel$&k = $&tksps"
+  echo "zqi_kick_peak_uv_rsel$&k = $&zpkuv"
+  echo "zqi_kick_residue_uv_rsel$&k = $&zresuv"
   let k = k + 1
+end
+* the reference after each rsel change (rs = 3: 0 -> 2 -> 0 -> 1 -> 2 -> 1 -> 0, the clock low), against the
+* operating point of the new rsel above: settle = the last time |ref - settled| is 100 uV or more after the rsel
+* source's edge, residue = |ref - settled| 5.714 ns after it (a word-clock cycle inside the logic's least window)
+alterparam rs = 3
+reset
+tran 1p 76n 0 5p
+let tend = time[length(time) - 1]
+if tend < 75e-9
+  echo "rsel steps: ngspice stopped the transient at $&tend s; again at a 1 ps step"
+  tran 1p 76n 0 1p
+end
+compose newc values 2 0 1 2 1 0
+let j = 0
+foreach tr 0to2 2to0 0to1 1to2 2to1 1to0
+  let nc = newc[j]
+  let sv = $sref0
+  if nc = 1
+    let sv = $sref1
+  end
+  if nc = 2
+    let sv = $sref2
+  end
+  let tj = 15.0075e-9 + j*10e-9
+  let tw = tj + 5.714e-9
+  let te = tj + 9.9e-9
+  let ads = abs(v(xdut.ref) - sv)
+  meas tran sres find ads at=$&tw
+  meas tran sfin find ads at=$&te
+  let slps = (te - tj)*1e12
+  if sfin lt 1e-4
+    meas tran sl when ads=1e-4 fall=last from=$&tj to=$&te
+    let slps = (sl - tj)*1e12
+  end
+  let sresuv = sres*1e6
+  echo "ref_step_settle_ps_$tr = $&slps"
+  echo "ref_step_residue_uv_$tr = $&sresuv"
+  let j = j + 1
 end
 .endc
 .end

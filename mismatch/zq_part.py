@@ -33,6 +33,7 @@ on transistors at the codes found, once for each distinct set of codes and trim.
 """
 import concurrent.futures
 import os
+import re
 
 import numpy as np
 
@@ -281,3 +282,31 @@ def _worst_offset(offs):
             if best is None or abs(x) > abs(best[2]):
                 best = (n, k, x)
     return best
+
+
+def figure_lines(zqr, n_seeds, zout_nominal):
+    """The ZQ part's figure lines ('name = value', mismatch/run.py prints them) from run_zq_part's dict zqr, the ZQ
+    seeds run and the nominal codes' Zout (four ohms). A missing key, a Zout that is not finite or a worst seed not
+    named zq_seed_NN is an error."""
+    zn = [float(x) for x in zout_nominal]
+    vals = [zqr["zout_min"], zqr["zout_max"], zqr["worst_zout"], zqr["offset_sigma_v"], zqr["offset_worst"][2],
+            zqr["nominal_agree_v"]] + zn
+    if len(zn) != 4 or not np.all(np.isfinite(vals)):
+        raise ValueError(f"ZQ part: figures {vals} are not four nominal Zouts and finite values")
+    seeds = [zqr["worst_seed"], zqr["offset_worst"][0]]
+    if not all(isinstance(n, str) and re.fullmatch(r"zq_seed_\d+", n) for n in seeds):
+        raise ValueError(f"ZQ part: seeds {seeds} are not zq_seed_NN")
+    return [f"zq_mismatch_seeds = {int(n_seeds)}",
+            f"zq_mismatch_zout_min_ohm = {zqr['zout_min']:.3f}",
+            f"zq_mismatch_zout_max_ohm = {zqr['zout_max']:.3f}",
+            f"zq_mismatch_worst_seed = {int(zqr['worst_seed'][8:])}",
+            f"zq_mismatch_worst_zout_ohm = {zqr['worst_zout']:.3f}",
+            f"zq_mismatch_distinct_codes = {zqr['distinct_codes']}",
+            f"zq_mismatch_drivers_measured = {zqr['drivers_measured']}",
+            f"zq_comparator_offset_sigma_mv = {zqr['offset_sigma_v'] * 1e3:.3f}",
+            f"zq_comparator_offset_worst_mv = {zqr['offset_worst'][2] * 1e3:.3f}",
+            f"zq_comparator_offset_worst_seed = {int(zqr['offset_worst'][0][8:])}",
+            f"zq_comparator_offset_worst_reference = {zqr['offset_worst'][1]}",
+            f"zq_comparator_nominal_single_vs_ramp_mv = {zqr['nominal_agree_v'] * 1e3:.3f}",
+            f"zq_nominal_zout_min_ohm = {min(zn):.3f}",
+            f"zq_nominal_zout_max_ohm = {max(zn):.3f}"]
