@@ -1,12 +1,12 @@
 rx_refdac bench: three 7-bit R-2R threshold DACs of one phase, loaded by the slicers' reference inputs
 * signoff supplies models, .temp, .param vdd rscale cscale wload and the rx_refdac netlist.
-* Code pins are driven through 1 kohm (the logic's output); each output carries one slicer reference
-* input (pmos_slvt nfin=8, as in rx_slicer). Operating points: the mid threshold over all 128 codes (average,
-* smallest and largest step: monotonic if the smallest step is positive), then codes 0, 63, 64, 127 on all
-* three thresholds (range and mid-code values, common mode and supply current at code 64).
-* xdut2 steps its mid code 0 -> 127 at 1 ns (transient, 12 ns) for the settling time to 1 mV of the settled
-* value: the mid threshold of the sweep's operating point at code 127 (xdut, low and high DACs at code 0, the
-* state that xdut2 steps to), not a value of the same transient, which may still be moving.
+* Code pins are driven through 1 kohm (the logic's output); each output carries one slicer reference input (pmos_slvt
+* nfin=8, as in rx_slicer). Operating points: the mid threshold over all 128 codes (average, smallest and largest
+* step: monotonic if the smallest step is positive), then codes 0, 63, 64, 127 on all three thresholds (range and
+* mid-code values, common mode and supply current at code 64). xdut2 steps its mid code 0 -> 127 at 1 ns (60 ns at a
+* 5 ps maximum step) for the settling time to 1 mV of the settled value (the sweep's operating point at code 127, not
+* a value of the same transient, which may still be moving). Last, xdut's mid threshold's noise (.noise of rmp - rmn,
+* integrated: the cell's noise budget) and its output's resistance and capacitance (.ac), with their kT/C noise.
 * First-cut codes: nearest codes to the targets -81.9, -0.0, 82.5 mV (the rx_ctle bench at tt_0p70V_25C: centres between its DC output levels).
 vdd vdd 0 {vdd}
 vdd2 vdd2 0 {vdd}
@@ -75,7 +75,9 @@ Nld8 0 s2mp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=
 Nld9 0 s2mn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nld10 0 s2hp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nld11 0 s2hn vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-.tran 1p 12n 0 1p
+* Iinj (0 A, ac 1 into rmp) is the input of the .ac and .noise below; it carries no current in the others.
+Iinj 0 rmp dc 0 ac 1
+.tran 1p 60n 0 5p
 .control
 set noaskquit
 * Each op makes a plot of its own: a result is carried back to the first plot (p0) in a string variable and the
@@ -228,13 +230,9 @@ echo "code_hi = $&code_hi"
 echo "thr_lo_first_mv = $&tlo"
 echo "thr_mid_first_mv = $&tmi"
 echo "thr_hi_first_mv = $&thi"
-* --- xdut2: mid code 0 -> 127 at 1 ns; settling to within 1 mV of the settled value, the operating point's mid
-* threshold at code 127 (thr[127] of the sweep above: xdut, whose low and high DACs were at code 0 there, as xdut2's
-* are). The settling time is the last sample of the transient at which the output is more than 1 mV from it (from
-* either side), less the step's 1 ns: to the transient's 1 ps step. A last such sample within 0.5 ns of the run's
-* end is no settling time (the output was not seen to stay within the band) and stops the bench.
-* settle_residual_mv: the transient's last value less the settled value.
-* (The sweep's vectors live in the first plot: the settled value goes to the transient's plot as a string.)
+* --- xdut2: mid code 0 -> 127 at 1 ns; settling to within 1 mV of thr[127] of the sweep (xdut, low and high DACs at
+* code 0 as xdut2's are): the last sample more than 1 mV from it less the step's 1 ns; one within 0.5 ns of the run's
+* end stops the bench. settle_residual_mv: the last value less the settled value (passed to the plot as a string).
 let tmp_vf = thr[127]
 set s_vf = "$&tmp_vf"
 run
@@ -254,5 +252,49 @@ if tlast gt tend - 0.5n
 end
 let settle = (tlast - settle_from)*1e9
 echo "settle_1mv_ns = $&settle"
+* --- noise and output impedance of xdut's mid threshold at code 64 (low and high DACs at their first-cut codes).
+* noise_rms_mv: .noise of v(rmp, rmn) from 1 kHz to 100 GHz, integrated (Iinj the input; every device's and resistor's
+* noise; at codes 0, 64 and 127 it agreed to 0.01 % at each corner, this bench of the work tree after 63f6916).
+* r_out_kohm, c_out_ff: .ac of Iinj, real(v(rmp)) at 1 kHz, imag(1/v(rmp)) / (2 pi 1 GHz) at 1 GHz; kT/C: sqrt(2kT/c).
+setplot $p0
+foreach j 0 1 2 3 4 5 6
+  let bb = floor(64/2^$j) - 2*floor(64/2^($j+1))
+  let vb = bb*vdv
+  alter vcm$j dc = $&vb
+end
+set s_vn = "0"
+ noise v(rmp, rmn) iinj dec 20 1k 100g
+let tmp_vn = onoise_total*1e3
+set s_vn = "$&tmp_vn"
+setplot $p0
+let nmax = $s_vn
+if nmax le 0
+  echo "rx_refdac bench: no output noise was integrated"
+  quit 1
+end
+echo "noise_rms_mv = $&nmax"
+let rout = 0
+let cout = 0
+ac dec 1 1k 1g
+let zo = v(rmp)
+let nz = length(zo) - 1
+let rout = real(zo[0])/1e3
+let cout = imag(1/zo[nz])/(2*pi*real(frequency[nz]))*1e15
+set s_rout = "$&rout"
+set s_cout = "$&cout"
+setplot $p0
+let rout = $s_rout
+let cout = $s_cout
+if rout le 0 | cout le 0
+  echo "rx_refdac bench: no output resistance or capacitance was measured"
+  quit 1
+end
+let tkel = $temp + 273.15
+let ktc = sqrt(2*1.380649e-23*tkel/(cout*1e-15))*1e3
+let tauo = rout*cout*1e-3
+echo "r_out_kohm = $&rout"
+echo "c_out_ff = $&cout"
+echo "kt_c_noise_mv = $&ktc"
+echo "tau_out_ns = $&tauo"
 .endc
 .end

@@ -20,6 +20,7 @@ if ROOT not in sys.path:
 
 from blocks import common                       # noqa: E402
 from blocks.decks import MeasureError, NUM, read_spectrum, _hdr, _run   # noqa: E402
+from lane import deck as ldeck                  # noqa: E402
 from model.params import DAC_BITS, DAC_CODES     # noqa: E402
 
 WRITER = "blocks/dac.py"      # named in the first line of each deck that it writes
@@ -34,7 +35,8 @@ def _dac_lines():
     bits = " ".join(f"c{b}" for b in range(DAC_BITS))
     L.append(f"xdac {bits} {bits} {bits} rlp rln rmp rmn rhp rhn vdd 0 rx_refdac")
     for t in "lmh":
-        L.append(f"xs{t} cm cm r{t}p r{t}n ck q{t} qb{t} vdd 0 rx_slicer")
+        nodes, ties = ldeck.slicer_trim_pins(t)
+        L += ties + [f"xs{t} cm cm r{t}p r{t}n ck q{t} qb{t} " + " ".join(nodes) + " vdd 0 rx_slicer"]
     return L
 
 
@@ -48,7 +50,7 @@ def dac_deck(header, netlist, root=ROOT):
     at tt / ss / ff the deck took 19.1 / 18.6 / 23.2 CPU s with them and 9.5 / 6.9 / 7.6 without, every printed
     value the same (docs/failures/ci-cpu-budget.md)."""
     L = _hdr(header, netlist, f"dac: rx_refdac thresholds at codes 0..{DAC_CODES - 1}", root, writer=WRITER)
-    L += ["Vdd vdd 0 {vdd}", "Vcm cm 0 0.14", "Vck ck 0 0"]
+    L += ["Vdd vdd 0 {vdd}", "Vcm cm 0 0.14", "Vck ck 0 0", "Vtrm_hi trm_hi 0 {vdd}"]
     L += _dac_lines()
     L += [".control", "option noopiter", "option numdgt=12", "op", "let vdv = v(vdd)", 'set p0 = $curplot',
           "let k = 0", f"while k < {DAC_CODES}"]
@@ -108,7 +110,7 @@ def noise_deck(header, netlist, spec_prefix, codes=NOISE_CODES, root=ROOT):
     and its spectrum into spec_prefix_k.txt (frequency, onoise_spectrum in V / sqrt(Hz)). No KLU (it breaks
     .noise)."""
     L = _hdr(header, netlist, "dac: noise of a threshold (refp - refn)", root, writer=WRITER)
-    L += ["Vdd vdd 0 {vdd} ac 1", "Vcm cm 0 0.14", "Vck ck 0 0"]
+    L += ["Vdd vdd 0 {vdd} ac 1", "Vcm cm 0 0.14", "Vck ck 0 0", "Vtrm_hi trm_hi 0 {vdd}"]
     L += _dac_lines()
     f0, f1 = NOISE_BAND_HZ
     L += [".control", "option noopiter", "option numdgt=12", "op", "let vdv = v(vdd)", "set p0 = $curplot"]

@@ -6,45 +6,60 @@
 * ladder for the p output, c(i)n the same leg of a second ladder for the n output, so that n carries the
 * complement code 127 - k and p - n = alpha vdd (2k - 127)/128. Each ladder: 2R = 400k legs, R = 200k between bit
 * nodes (p0..p5, n0..n5), 2R termination to vss at the LSB end; its MSB node is the output (Thevenin 200k, the
-* same as with six bits: one more R-2R section leaves the Thevenin resistance at R). Ra = 93.7k to vss and
-* Rb = 1220k to vdd at the output scale the ladder by alpha = 0.3032 and lift it by 0.0497 vdd. Derivation: with
-* six bits (Ra 94.8k, Rb 1230k: alpha 0.3056, lift 0.0497 vdd) the full scale was alpha vdd 63/64; with seven it
-* is alpha vdd 127/128, so alpha scales by 126/127 to keep the range, and the lift stays (the common mode,
-* alpha vdd 127/256 + lift, is then unchanged): 1/(1/200k + 1/Ra + 1/Rb) = alpha 200k = 60.6k and
-* Rb = 60.6k / 0.0497. About 1.65 mV a code on each side, 3.3 mV a code in p - n at vdd = 0.7 V, range -210 to
-* +210 mV, common mode 0.2 vdd = 140 mV at tt (the CTLE's output CM at tt, benches/rx_ctle.sp). The output
-* resistance is 60.6k; Co = 12 fF on each output (with the slicer's reference gate and wire, about 15 fF) holds
-* the reference against slicer kickback with a time constant of about 0.9 ns at tt (1.2 ns at ss): the
-* kickback's average (a few mV of common mode on both outputs at tt) settles within the lane's run-in. With 30 fF
-* (2.2 ns, 2.9 ns at ss) the lane's outputs were still moving 0.85 mV over its compared window at tt
-* (docs/failures/rx_refdac-settling-kickback.md).
-* Range: set by the mismatch bench (mismatch/run.py, ss_0p665V_100C, 20 seeds, delvtrand 15 mV over the root of
-* the fins). The logic tracks the levels either side of each threshold with the slicer itself, so the DAC must
-* reach the outer CTLE levels (about +-116 mV at ss) less a slicer's offset. The range was set on the first run of
-* that bench (phase 0 only, 60 slicers, before the junction terms: offsets 26.7 mV sigma, -55 to +62 mV, 174 mV
-* needed); the first scaling (Ra 51.7k, Rb 332k: +-119 mV, 3.8 mV a code at ss) had left the threshold error at
-* 26.0 mV there (docs/failures/mismatch-dac-range.md). The bench of CI's run of bef878d (all twelve slicers and
-* four DACs, 240 slicers, every device drawn) gives offsets of 21.73 mV sigma, worst 62.1 mV, and levels less
-* offsets needing up to 195.58 mV, inside the +-199.49 mV that the DAC reaches at ss (no slicer beyond it; the
-* outer level plus 3.8 sigma of offset).
-* Step: the seventh bit halves it to 3.14 mV at ss. With six bits (6.33 mV at ss) the model's sub-eye width at
-* the trained thresholds was 0.143 UI at ss against 0.169 UI at the best fixed threshold: the 1e-12 eye is
-* diamond-shaped and a 6.3 mV step straddled the best threshold (docs/failures/subeye-width-dac-step.md).
+* same as with six bits: one more R-2R section leaves the Thevenin resistance at R). Ra = 66.6k to vss and
+* Rb = 525k to vdd at the output scale the ladder by alpha = 0.228 and lift it by 0.0869 vdd, so that the common
+* mode alpha vdd 127/256 + lift stays 0.2 vdd: 1/(1/200k + 1/Ra + 1/Rb) = alpha 200k = 45.6k and
+* Rb = 45.6k / 0.0869. Full scale alpha vdd 127/128: about +-150 mV at ss (+-158 at tt), 2.37 mV a code in p - n
+* at ss (2.49 at tt), common mode 0.2 vdd (140 mV at tt). The output resistance is 45.6k. Why this range: the
+* slicers' offsets are trimmed now (cells/rx_slicer.sp, a step of about 3 mV), so the DAC need only reach the
+* outer CTLE levels, which the logic's adaptation tracks with the slicer itself (about +-116 mV at ss), plus a
+* trimmed slicer's residual; +-150 mV at ss leaves about 30 mV for that and keeps the thresholds (about +-90 mV)
+* where the slicer's reference pair is linear (within about 120 mV). Before the trim the DAC spanned +-199.5 mV
+* at ss (Ra 93.7k, Rb 1220k: alpha 0.3032, 3.14 mV a code) to cover untrimmed offsets of 21.7 mV sigma on top
+* (docs/failures/mismatch-dac-range.md), and drove the reference pair beyond its linear range there.
+* Co: set by a noise budget. The model assumes 1 mV rms of input noise at a decision in all (the specification);
+* this DAC's share of it is at most a third, 0.333 mV rms on a threshold p - n (rss with it, the total grows by 5 %),
+* at every corner at its own temperature and spread. Each output's noise is kT/C of its capacitance to ground
+* (the ladder's and the drivers' noise is shaped by the same R C), and p and n are independent ladders, so the
+* threshold carries 2 kT / C: C >= 2 kT / (0.333 mV)^2 = 92.7 fF at 100 C (ss, where the spread makes Co 1.15
+* times its value) and 67.9 fF at 0 C (ff, 0.85 times). Co = 82 fF on each output (94.3 fF at ss, 69.7 fF at ff,
+* with the output's wire and the slicer's reference gate about 0.6 fF more) gives 0.330 mV at ss, 0.327 mV at ff and
+* 0.316 mV at tt (the bench's .noise, integrated from 1 kHz to 100 GHz; the kT/C of the capacitance that its .ac
+* measures agrees to 0.1 %). The 12 fF of before gave 0.854 mV at ss (the blocks bench's .noise; it had been cut
+* from 30 fF so that the lane's run-in settled the slicers' kickback: docs/failures/rx_refdac-noise-budget.md).
+* The time constant this sets,
+* 45.6k x 82.6 fF = 3.8 ns at tt (5.0 ns at ss, 2.7 ns at ff), makes a full-scale step settle to 1 mV in 22 ns at
+* tt (28 ns at ss); a step of the adaptation (one to four codes, 2.4 to 9.5 mV) settles to 1 mV in 3 to 9 ns, three
+* to eight word clocks. The slicers' kickback moves both outputs of a threshold alike by about 1.5 mV at tt once
+* their clocks run and then settles with the same 5 ns: the lane takes it into its start (lane/deck.py,
+* KICK_T_STOP), not into a smaller Co.
+* Range: before the slicers' offset trim, the mismatch bench (mismatch/run.py, ss_0p665V_100C, 20 seeds, delvtrand
+* 15 mV over the root of the fins) set it: CI's run of bef878d (240 slicers) gave offsets of 21.73 mV sigma, worst
+* 62.1 mV, and levels less offsets needing up to 195.58 mV, inside the +-199.49 mV that the DAC then reached at ss
+* (docs/failures/mismatch-dac-range.md). With the trim, the range is the outer levels plus a trimmed residual (above).
+* Step: 7 bits over the narrower range give 2.36 mV at ss (3.14 mV before the trim). With six bits (6.33 mV at ss)
+* the model's sub-eye width at the trained thresholds was 0.143 UI at ss against 0.169 UI at the best fixed
+* threshold: the 1e-12 eye is diamond-shaped and a 6.3 mV step straddled the best threshold
+* (docs/failures/subeye-width-dac-step.md).
 * Why R-2R driven by inverters: 28 transistors a threshold (a 128-tap string with a 128:1 pass-gate tree would
 * need about 510), so the lane deck stays small; no DC current flows through a matched switch, and a threshold
 * shift of a driver device changes its on-resistance (about 1 kohm at nfin=4) by a small share of the 400k leg,
-* so the codes stay monotonic under mismatch. Sizes: R = 200k keeps the static current near 14 uA for the three
-* thresholds (benches/rx_refdac.sp), with settling to 1 mV of the settled value in 4.7 ns at tt and 6.0 ns at ss
-* after a full-scale code step (mid code 0 -> 127), 3.5 ns at ff; nfin=4
+* so the codes stay monotonic under mismatch. Sizes: R = 200k keeps the static current at 17 to 23 uA for the
+* three thresholds with Ra and Rb (benches/rx_refdac.sp), and with Co sets the settling above; nfin=4
 * drivers keep the pull-up / pull-down on-resistance difference small against 2R, which sets the largest step
-* error (at the mid-code carry 63 -> 64: about 0.6 mV short at ss, as with six bits at 31 -> 32, now a fifth of a
-* step). Values from benches/rx_refdac.sp (schematic, with junction areas and wire loads: signoff sim rx_refdac of
-* 63ffb41's cells at each corner, 2026-12-23, the bench's settling taken against the operating point at the final
-* code): tt_0p70V_25C step 3.31 mV (largest 3.33, smallest 2.80), range -210.2 to +210.2 mV, CM 139.9 mV, settling
-* 4.67 ns to 1 mV, 14.8 uA; ss_0p665V_100C step 3.14 mV (largest 3.16, smallest 2.53), range -199.5 to +199.5 mV,
-* CM 132.8 mV, settling 6.04 ns to 1 mV, 14.1 uA; ff_0p735V_0C step 3.48 mV (largest 3.49, smallest 2.98), range
-* -220.7 to +220.7 mV, CM 146.9 mV, settling 3.47 ns to 1 mV, 18.0 uA. (The earlier 3.66 / 3.79 / 3.25 ns were
-* taken against the transient's own value at 4.9 ns, which was still moving.)
+* error (at the mid-code carry 63 -> 64: 0.46 mV short at ss, as with six bits at 31 -> 32, a fifth of a step).
+* Values from benches/rx_refdac.sp (schematic, with junction areas and wire loads: signoff sim rx_refdac of the
+* work tree after 63f6916 at each corner, 2026-12-23; settling to 1 mV of the operating point at the final code
+* after a full-scale mid code step 0 -> 127; noise by .noise, r_out and c_out by .ac, at the mid threshold):
+*   tt_0p70V_25C: step 2.49 mV (largest 2.50, smallest 2.10), range -158.1 to +158.1 mV, CM 139.9 mV, 18.4 uA,
+*     settling 21.7 ns to 1 mV, noise 0.316 mV rms (kT/C of c_out 0.316), r_out 45.65 kohm, c_out 82.63 fF, 3.77 ns;
+*   ss_0p665V_100C: step 2.36 mV (largest 2.38, smallest 1.90), range -150.1 to +150.1 mV, CM 132.9 mV, 17.1 uA,
+*     settling 28.4 ns to 1 mV, noise 0.330 mV rms (0.330), r_out 52.50 kohm, c_out 94.86 fF, 4.98 ns;
+*   ff_0p735V_0C: step 2.61 mV (largest 2.63, smallest 2.25), range -166.0 to +166.0 mV, CM 146.9 mV, 22.5 uA,
+*     settling 15.9 ns to 1 mV, noise 0.327 mV rms (0.327), r_out 38.80 kohm, c_out 70.44 fF, 2.73 ns.
+* (Before the trim, Ra 93.7k and Rb 1220k: step 3.31 / 3.14 / 3.48 mV, range +-210.2 / +-199.5 / +-220.7 mV,
+* r_out 60.69 / 69.80 / 51.58 kohm at tt / ss / ff; with Co = 12 fF, 63ffb41's cells: settling 4.67 / 6.04 /
+* 3.47 ns.)
 .subckt rx_refdac_thr c0 c1 c2 c3 c4 c5 c6 p n vdd vss
 Nia0 c0n c0 vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Nib0 c0n c0 vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
@@ -89,9 +104,9 @@ Rsp4 p4 p5 {200k*rscale}
 Rlp5 c5b p5 {400k*rscale}
 Rsp5 p5 p {200k*rscale}
 Rlp6 c6b p {400k*rscale}
-Rap p vss {93.7k*rscale}
-Rbp p vdd {1220k*rscale}
-Cop p vss {12f*cscale}
+Rap p vss {66.6k*rscale}
+Rbp p vdd {525k*rscale}
+Cop p vss {82f*cscale}
 * n ladder, legs driven by c(i)n
 Rtn n0 vss {400k*rscale}
 Rln0 c0n n0 {400k*rscale}
@@ -107,9 +122,9 @@ Rsn4 n4 n5 {200k*rscale}
 Rln5 c5n n5 {400k*rscale}
 Rsn5 n5 n {200k*rscale}
 Rln6 c6n n {400k*rscale}
-Ran n vss {93.7k*rscale}
-Rbn n vdd {1220k*rscale}
-Con n vss {12f*cscale}
+Ran n vss {66.6k*rscale}
+Rbn n vdd {525k*rscale}
+Con n vss {82f*cscale}
 Cw1 c0n vss {0.15f*wload}
 Cw2 c0b vss {0.15f*wload}
 Cw3 c1n vss {0.15f*wload}

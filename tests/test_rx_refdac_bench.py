@@ -91,3 +91,62 @@ def test_not_settled_by_the_run_end_gives_no_figure(tmp_path):
     t, resid, rc = run_settle(tmp_path, f"{v_final} * (1 - exp(-{{x}} / {tau}))", v_final, t_stop="5n")
     assert t is None and rc != 0
     assert resid < -1.0
+
+
+# ---- the noise and output impedance lines ------------------------------------------------------------------------
+K_B = 1.380649e-23
+
+
+def noise_lines():
+    """The deck's lines from the noise section's start to its last echo (comments dropped)."""
+    text = open(DECK).read()
+    m = re.search(r"^setplot \$p0\nforeach j 0 1 2 3 4 5 6\n.*?^echo \"tau_out_ns = [^\n]*\n", text, re.M | re.S)
+    assert m, "benches/rx_refdac.sp: no noise measurement found"
+    return [line for line in m.group(0).splitlines() if not line.startswith("*")]
+
+
+def run_noise(tmp_path, cp, cn, r=60e3, temp=100, inj=True):
+    """The noise lines on two RC outputs (rmp: r and cp, rmn: r and cn, both from a 0.14 V source) with the code
+    sources the lines alter. Returns ({figure: value}, ngspice's exit code)."""
+    deck = ["* noise measurement test", f".temp {temp}", "Vs s 0 0.14",
+            f"R1 s rmp {r!r}", f"C1 rmp 0 {cp!r}", f"R2 s rmn {r!r}", f"C2 rmn 0 {cn!r}"]
+    deck += [f"vcm{j} g{j} 0 0\nRg{j} g{j} 0 1k" for j in range(7)]
+    if inj:
+        deck.append("Iinj 0 rmp dc 0 ac 1")
+    deck += [".control", "set noaskquit", "op", "set p0 = $curplot", "let vdv = 0.7", *noise_lines(),
+             ".endc", ".end"]
+    path = tmp_path / "noise.sp"
+    path.write_text("\n".join(deck) + "\n")
+    proc = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
+    figs = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", proc.stdout, re.M)}
+    return figs, proc.returncode
+
+
+@pytest.mark.parametrize("temp", [0, 100])
+def test_noise_of_two_equal_outputs_is_2kt_over_c(tmp_path, temp):
+    c = 82e-15
+    figs, rc = run_noise(tmp_path, c, c, temp=temp)
+    assert rc == 0
+    want = math.sqrt(2 * K_B * (temp + 273.15) / c) * 1e3          # mV: both outputs' kT/C
+    assert figs["noise_rms_mv"] == pytest.approx(want, rel=5e-3)
+    assert figs["kt_c_noise_mv"] == pytest.approx(want, rel=1e-3)
+    assert figs["r_out_kohm"] == pytest.approx(60.0, rel=1e-3)
+    assert figs["c_out_ff"] == pytest.approx(82.0, rel=2e-3)
+    assert figs["tau_out_ns"] == pytest.approx(60e3 * c * 1e9, rel=2e-3)
+
+
+def test_noise_counts_both_outputs(tmp_path):
+    # unequal outputs: the noise adds kT/Cp and kT/Cn, the impedance is the p output's alone
+    cp, cn = 80e-15, 20e-15
+    figs, rc = run_noise(tmp_path, cp, cn)
+    assert rc == 0
+    kt = K_B * 373.15
+    assert figs["noise_rms_mv"] == pytest.approx(math.sqrt(kt / cp + kt / cn) * 1e3, rel=5e-3)
+    assert figs["kt_c_noise_mv"] == pytest.approx(math.sqrt(2 * kt / cp) * 1e3, rel=1e-3)
+    assert figs["c_out_ff"] == pytest.approx(80.0, rel=2e-3)
+
+
+def test_noise_without_its_input_source_gives_no_figure(tmp_path):
+    figs, rc = run_noise(tmp_path, 82e-15, 82e-15, inj=False)
+    assert rc != 0
+    assert "noise_rms_mv" not in figs and "c_out_ff" not in figs
