@@ -7,6 +7,11 @@ rx_ctle bench: gain and peaking (.ac), DC levels, RLM, output CM and supply curr
 * Supply: vsup through 0.2 ohm of source resistance to the vdd node, which feeds the CTLE, the vref ladder and the
 * termination's gate, as vdd_ctle does in the receiver parent.
 * vprobe (0 V) measures the CTLE's own input current for its input capacitance at 7 GHz.
+* cal (vcal) is at 0 for every figure but the calibration case, the last: cal at vdd, the pad held at 0 and at
+* vdd/2 (op); cal_diff_mv_lo / _hi = outp - outn there (the CTLE's own offset, near 0 for the nominal cell),
+* cal_gate_diff_mv_lo / _hi = gi - gr (what the joined gates leave between them).
+* rlm: the CTLE's own DC RLM, 3 x the smallest of the three steps between level_0_mv .. level_3_mv (outp - outn
+* with the pad held at 0, vdd/6, vdd/3, vdd/2, the far-end pad levels) over their sum.
 * ibias: the bench pulls 20 uA out of the pin to vss (current source with 1 Mohm across it).
 * Load: the signal inputs of the twelve slicers (three a phase, four phases) on each output: pmos_slvt nfin=8
 * gates with the source at vdd and the drain at vss, as in rx_slicer during evaluation; the slicers' own supply
@@ -18,19 +23,18 @@ rx_ctle bench: gain and peaking (.ac), DC levels, RLM, output CM and supply curr
 * psrr_db_F = 20 log10(supply ripple / differential output ripple), the worst of the three pad levels at F;
 * ripple_out_mv_F the largest differential output ripple there (amplitude, for 10 mV on the supply node);
 * psrr_db the worst of all; supply_ripple_min_mv the smallest supply-node ripple of the nine runs (shows the sine
-* was there). Figures (transistors; after: this deck, signoff sim ... rx_ctle --corner C; before: this deck on
-* the previous rx_ctle), supply rejection at 100 MHz / 1 GHz / 3.5 GHz in dB, worst ripple in mV:
-*   corner           before: gr with 1 pF to vss only          after: gr with 824 fF to vss, 171 fF to vdd
-*   tt_0p70V_25C     14.0 / 12.6 / 8.0 dB   2.0 / 2.3 / 4.0   30.2 / 28.4 / 22.3 dB   0.31 / 0.38 / 0.76
-*   ss_0p665V_100C   13.8 / 12.4 / 7.8 dB   2.0 / 2.4 / 4.1   29.9 / 27.3 / 21.9 dB   0.32 / 0.43 / 0.81
-*   ff_0p735V_0C     14.3 / 13.4 / 9.5 dB   1.9 / 2.1 / 3.4   39.9 / 33.4 / 25.6 dB   0.10 / 0.21 / 0.53
-* Before, gi carried 0.17 of the ripple (Ca3) and gr none (its 1 pF filtered it above 160 kHz): about 2 mV out at
-* every pad level. After, the worst is at the pad at 5 vdd/12 (near the top level, where the in-side tail has
-* the least headroom and converts more of the common-mode ripple): at tt and 100 MHz, 0.03 / 0.05 / 0.31 mV for
-* the pad at vdd/12 / vdd/4 / 5 vdd/12. About half of the 100 MHz residual at the top comes from the termination
-* replica, whose gate is on vdd (0.22 mV of pad ripple; 0.17 mV out with that gate on a still source). Capacitors
-* from vref to gr (600 / 224 / 171 fF to vref / vss / vdd) gave only 14.3 / 14.3 / 10.2 dB at tt: vref is no AC
-* ground (docs/failures/rx_ctle-supply-ripple-ref-gate.md).
+* was there). Figures (transistors, schematic; signoff sim ... rx_ctle --corner C of the work tree after 63f6916,
+* 2026-12-23, the cell with its calibration switch), supply rejection at 100 MHz / 1 GHz / 3.5 GHz, worst
+* differential ripple for 10 mV on the supply node:
+*   tt_0p70V_25C     30.3 / 28.1 / 21.7 dB   0.30 / 0.39 / 0.82 mV   (the cell of 63f6916: 30.2 / 28.4 / 22.3 dB)
+*   ss_0p665V_100C   30.0 / 27.0 / 21.3 dB   0.32 / 0.45 / 0.86 mV   (29.9 / 27.1 / 21.5 dB)
+*   ff_0p735V_0C     40.3 / 32.8 / 24.8 dB   0.10 / 0.23 / 0.57 mV   (39.9 / 33.4 / 25.6 dB)
+* The worst is at the pad at 5 vdd/12 (near the top level, where the in-side tail has
+* the least headroom and converts more of the common-mode ripple). Earlier, gr on 1 pF to vss only gave 14.0 / 12.6
+* / 8.0 dB at tt (gi carried 0.17 of the ripple and gr none), and capacitors from vref to gr (600 / 224 / 171 fF to
+* vref / vss / vdd) only 14.3 / 14.3 / 10.2 dB: vref is no AC ground
+* (docs/failures/rx_ctle-supply-ripple-ref-gate.md).
+* The calibration case (cal_diff_mv_lo / _hi): -0.21 / +0.48 mV at tt, -0.22 / +0.59 at ss, -0.19 / +0.36 at ff.
 vsup vsup 0 dc {vdd} sin({vdd} 0 1e8)
 Rsup vsup vdd 0.2
 vrep vrep 0 {vdd}
@@ -45,7 +49,8 @@ Cpad in 0 {200f*cscale}
 Rterm in tmid {39.6*rscale}
 Nterm tmid vdd 0 0 nmos_slvt l=20n nfin=500 asej=2.40428571e-13 adej=2.295e-13 psej=2.13885714e-06 pdej=1.428e-06
 vprobe in inc 0
-xdut inc vref ibias outp outn vdd 0 rx_ctle
+vcal cal 0 0
+xdut inc vref ibias outp outn cal vdd 0 rx_ctle
 Nlp1 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nlp2 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nlp3 0 outp vrep vrep pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
@@ -90,6 +95,10 @@ meas dc vsmid find v(src) when v(in)=$&vrr
 meas dc vslo find v(src) when v(in)=$&ulo
 meas dc vshi find v(src) when v(in)=$&uhi
 set pads = ( $&vslo $&vsmid $&vshi )
+meas dc vs0 find v(src) when v(in)=0
+meas dc vs3 find v(src) when v(in)=$&u3
+set calpads = ( $&vs0 $&vs3 )
+set vdds = $&vdv
 meas dc cm find v(outp) when v(in)=$&vrr
 meas dc idd find i(vsup) when v(in)=$&vrr
 * headroom: in-side input device source-drain at pad = 0, in-side tail source-drain at pad = vdd/2
@@ -206,5 +215,16 @@ foreach fnm 100mhz 1ghz 3p5ghz
 end
 echo "psrr_db = $wst"
 echo "supply_ripple_min_mv = $smin"
+* calibration: cal high (vdd) joins gi and gr, so outp - outn is the CTLE's own offset; pad at 0 and at vdd/2
+alter vcal dc = $vdds
+foreach nm lo hi
+  alter vsrc dc = $calpads[1]
+  shift calpads
+  op
+  let cd = v(outp,outn)*1e3
+  let cg = (v(xdut.gi) - v(xdut.gr))*1e3
+  echo "cal_diff_mv_$nm = $&cd"
+  echo "cal_gate_diff_mv_$nm = $&cg"
+end
 .endc
 .end

@@ -1,7 +1,9 @@
 * rx_ctle: one-stage pseudo-differential CTLE, the receiver pad (in, 0 to about vdd/2) against vref (vdd/4).
 * Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * outp - outn is positive for in above vref. Source degeneration (Rs || Cs between the two sources, each half with
-* its own tail) gives the peaking; the tails mirror the bench's 20 uA reference current.
+* its own tail) gives the peaking; the tails mirror the bench's 20 uA reference current. cal high (vdd) joins the
+* two attenuated gates through two transmission gates in series, so that outp - outn is the CTLE's own offset (the
+* logic trims the slicers' offsets with it); cal low (vss) in normal operation.
 * Topology and reasons for the sizes:
 *  - Compensated attenuator at each gate. in -> gi: Ra1 = 33.3k to in, Ra2 = 87.5k to vss, Ra3 = 117k to vdd give
 *    gi = 0.6 in + 0.171 vdd (0.12 V at vdd = 0.7 V); Ca1 = 78.75f, Ca2 = 25f, Ca3 = 22.5f keep the same ratio at
@@ -37,21 +39,41 @@
 *    none on its input ports), on top of the net's own 0.15 fF (Cw5, Cw6). Co = 1.2f on each output places the
 *    peak near 7 GHz with the twelve slicers' gates and that wire (3f before the wire was counted; alone, the
 *    1.8 fF of wire took 0.24 dB of the peaking and moved the peak to 6.7 GHz).
-* Run: benches/rx_ctle.sp (schematic, with junction areas and wire loads; signoff sim rx_ctle of 63ffb41 at each
-* corner, 2026-12-23, the same figures as CI's run of bef878d):
+*  - Calibration: gi -> cm: Ncn (nmos_rvt nfin=8, gate cal) with Ncq (pmos_rvt nfin=8, gate calb); cm -> gr: Ncm /
+*    Ncr, the same; Ncg (nmos_slvt nfin=4, gate calb) holds cm at vss while cal is low; calb from the inverter Nci /
+*    Ncp (slvt, 2 fins each). On, gr (1 Mohm divider) is joined to gi (20 kohm) through about 5 kohm, so both gates
+*    sit near gi and outp - outn is the pair's, the tails' and the loads' own offset (the bench's cal figures below).
+*    Off, one transmission gate straight from gi to gr coupled the signal into gr, which holds a charge for a
+*    microsecond: the blocks bench's landing check at ss sat 2.13 mV off (limit 1 mV; 1.18 mV at 2 fins), against
+*    0.83 mV without a switch; with cm held at vss, 0.79 mV. The switch costs sub-eye width at ss: the blocks bench
+*    at ss_0p665V_100C on copies of the work tree after 63f6916 gave 0.160 UI with it and 0.174 UI without it
+*    (docs/failures/rx_ctle-dc-rlm-at-ss.md).
+*  - DC RLM at ss: 0.969 here, short of the 0.98 aimed at. A redesign (0.5 in + 0.2 vdd, a 384-fin pair, Rs 900,
+*    Cs 134f, no Co) reached 0.984 at ss on this bench, but the blocks bench at ss gave a sub-eye width of 0.114 UI
+*    without the switch and 0.125 UI with it, below the specification's 0.15: the high and middle sub-eyes close
+*    (docs/failures/rx_ctle-dc-rlm-at-ss.md, attempts 1 to 7). This cell is the first cut with the switch.
+* Run: benches/rx_ctle.sp (schematic, with junction areas and wire loads; signoff sim rx_ctle of the work tree
+* after 63f6916 at each corner, 2026-12-23, the calibration switch in; RLM is the CTLE's own DC RLM, rlm, the pad
+* held at the four far-end levels):
 *   corner          DC gain   peaking at 7 GHz (peak)  levels, pad 0 / vdd/6 / vdd/3 / vdd/2  RLM    current  CM
-*   tt_0p70V_25C    -2.96 dB  6.07 dB (7.11 GHz)       -122.2 / -41.6 / +41.5 / +123.6 mV  0.984  323 uA   141 mV
-*   ss_0p665V_100C  -3.14 dB  5.74 dB (5.91 GHz)       -112.1 / -38.5 / +38.7 / +115.9 mV  0.968  319 uA   161 mV
-*   ff_0p735V_0C    -3.20 dB  5.51 dB (8.54 GHz)       -125.4 / -42.6 / +42.2 / +123.6 mV  0.981  336 uA   123 mV
-* input capacitance 32.2 / 36.6 / 27.8 fF at 7 GHz. Supply rejection (10 mV on vdd, pad at the three centres
-* between levels, worst): 30.2 / 28.1 / 21.9 dB at 100 MHz / 1 GHz / 3.5 GHz at tt, 29.9 / 27.1 / 21.5 dB at ss,
-* 39.9 / 33.0 / 25.0 dB at ff (14 / 13 / 8 dB at tt with gr on 1 pF to vss only, a netlist that no bench runs now).
+*   tt_0p70V_25C    -2.96 dB  6.04 dB (7.11 GHz)       -122.1 / -41.5 / +41.6 / +123.7 mV  0.984  323 uA   141 mV
+*   ss_0p665V_100C  -3.14 dB  5.72 dB (5.91 GHz)       -111.1 / -37.4 / +39.7 / +117.0 mV  0.969  319 uA   162 mV
+*   ff_0p735V_0C    -3.20 dB  5.48 dB (8.54 GHz)       -125.4 / -42.6 / +42.2 / +123.6 mV  0.981  336 uA   123 mV
+* input capacitance 32.4 / 36.7 / 27.9 fF at 7 GHz. Source-drain room: the input device at pad = 0 242 / 194 /
+* 270 mV, the in-side tail at pad = vdd/2 94 / 105 / 109 mV. Supply rejection (10 mV on vdd, pad at the three
+* centres between levels, worst): 30.3 / 28.1 / 21.7 dB at 100 MHz / 1 GHz / 3.5 GHz at tt, 30.0 / 27.0 / 21.3 dB
+* at ss, 40.3 / 32.8 / 24.8 dB at ff (14 / 13 / 8 dB at tt with gr on 1 pF to vss only, a netlist that no bench runs
+* now). With cal high, pad at 0 / vdd/2: outp - outn = -0.21 / +0.48 mV at tt, -0.22 / +0.59 mV at ss, -0.19 /
+* +0.36 mV at ff (gi - gr -0.18 / +0.38, -0.19 / +0.49, -0.16 / +0.30 mV: the switches' on-resistance against
+* gr's divider). Without the switch (63ffb41's cell, the same bench): peaking 6.07 / 5.74 / 5.51 dB, RLM 0.984 /
+* 0.968 / 0.981, the levels within 0.2 mV at tt and ff; at ss they sit 1.0 to 1.1 mV higher with the switch (the
+* off gates leak from gr, on its 1 Mohm divider, into cm, held at vss).
 * The pair's 192-fin lines are drawn as 16 fingers of 12 fins, eight drain strips shared by two fingers each (the
 * rule of the interfaces and timing plan, Junction areas: adej 88.1e-15 m2, pdej 0.544 um on each output).
 * The variants named above (gr on 1 pF to vss with Co = 3f, gr on the in side's 131 fF, capacitors from vref to
 * gr, the wire without Co changed) are design-work runs on other netlists; their figures are not measured by a
 * bench of this cell.
-.subckt rx_ctle in vref ibias outp outn vdd vss
+.subckt rx_ctle in vref ibias outp outn cal vdd vss
 Ra1 in gi {33.3k*rscale}
 Ra2 gi vss {87.5k*rscale}
 Ra3 gi vdd {117k*rscale}
@@ -84,4 +106,14 @@ Cw6 outn vss {0.15f*wload}
 Cw7 ibias vss {0.15f*wload}
 Cw8 outp vss {12*0.15f*wload}
 Cw9 outn vss {12*0.15f*wload}
+Ncn gi cal cm vss nmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Ncq gi calb cm vdd pmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Ncm cm cal gr vss nmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Ncr cm calb gr vdd pmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Ncg cm calb vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Cw12 cm vss {0.15f*wload}
+Nci calb cal vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ncp calb cal vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Cw10 cal vss {0.15f*wload}
+Cw11 calb vss {0.15f*wload}
 .ends
