@@ -286,7 +286,8 @@ def macro_tcl(places, path):
 # and its mission words: (the top's bus, the block's port, the width a DQ). The block puts them on its lower edge
 # (block_pins_tcl) and the top on the die's edge beside its macro (pins_tcl), so that the two face each other.
 DQ_PORTS = (("tx_d", "tx_d", 16), ("rx_q", "rx_q", 24), ("tx_ck1g75", "tx_ck1g75", 1), ("rx_ck1g75", "rx_ck1g75", 1),
-            ("dac_code", "dac_code", 84), ("dly_code", "dly_code", 6), ("tx_word", "tx_word_in", 32),
+            ("dac_code", "dac_code", 84), ("trim_code", "trim_code", 72), ("ctle_cal", "ctle_cal", 1),
+            ("dly_code", "dly_code", 6), ("tx_word", "tx_word_in", 32),
             ("rx_word", "rx_word", 32), ("rx_word_valid", "rx_word_valid", 1))
 # the top's other ports, on the die's left edge (the register bus, the status) and right edge (the ZQ block's and the
 # codes that every DQ's driver and termination share), both beside the band of the top's own cells

@@ -55,6 +55,13 @@ module dq_core #(
   input  logic [3:0]  thr_p,         // the phases written
   input  logic [27:0] thr_code,      // phase q's code at [7q+6:7q]
   input  logic        thr_done, thr_sat, thr_clip,
+  // the slicers' offset trim (dq_offs_trim, one a DQ; all DQs start together)
+  input  logic        trm_start,
+  input  logic [7:0]  trm_settle,
+  input  logic [5:0]  trm_win,
+  output logic [71:0] trim_code,     // slicer i = 3p + t at [6i+5:6i] (rx_slicer tr0..tr5)
+  output logic        ctle_cal,      // rx_ctle's cal: its inputs joined while the trim trains
+  output logic        trm_done, trm_sat,
   output logic        locked,
   output logic [31:0] exp_bits,      // the bits that were sent for this word (the reference)
   // codes and status
@@ -80,21 +87,36 @@ module dq_core #(
   logic [3:0]  al_ovr;
   assign dac_we = {4{reg_we}} & (4'b0001 << reg_addr[1:0]) & {4{reg_addr[3:2] == 2'd0}};
   assign dly_we = reg_we && reg_addr == 4'h8;
+  // the trim registers' writes are registered here (a cycle later than the bus write): the bus's path from the
+  // top into the trim's registers then starts at these flops (docs/failures/flow-dac-code-cal-mux.md)
+  logic        trm_we;
+  logic [1:0]  trm_wp;
+  logic [23:0] trm_wd;
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin trm_we <= 1'b0; trm_wp <= '0; trm_wd <= '0; end
+    else begin
+      trm_we <= reg_we && reg_addr[3:2] == 2'd1;
+      if (reg_we && reg_addr[3:2] == 2'd1) begin trm_wp <= reg_addr[1:0]; trm_wd <= reg_wdata[23:0]; end
+    end
   always_ff @(posedge clk or posedge rst)
     if (rst) begin al_ovr_en <= 1'b0; al_ovr <= '0; end
     else if (reg_we && reg_addr == 4'h9) begin al_ovr_en <= reg_wdata[2]; al_ovr <= reg_wdata[19:16]; end
+  logic [83:0] dac_reg;              // the DAC registers' codes (CAL_CODE while the trim trains)
   logic [20:0] dac_p;                // phase reg_addr[1:0]'s codes {high, mid, low}
-  assign dac_p = dac_code[21*reg_addr[1:0] +: 21];
+  logic [17:0] trm_p;                // phase reg_addr[1:0]'s trim codes {high, mid, low}
+  assign dac_p = dac_reg[21*reg_addr[1:0] +: 21];
+  assign trm_p = trim_code[18*reg_addr[1:0] +: 18];
   logic [31:0] rd_mux;
   always_comb
     case (reg_addr)
       4'h0, 4'h1, 4'h2, 4'h3: rd_mux = {9'd0, dac_p[20:14], 1'b0, dac_p[13:7], 1'b0, dac_p[6:0]};
+      4'h4, 4'h5, 4'h6, 4'h7: rd_mux = {10'd0, trm_p[17:12], 2'd0, trm_p[11:6], 2'd0, trm_p[5:0]};
       4'h8: rd_mux = {5'd0, dly_at_end, dly_nowin, dly_done, 1'b0, win_len, 2'd0, win_start, 2'd0, dly_code};
       4'h9: rd_mux = {12'd0, al_ovr, 13'd0, al_ovr_en, 2'd0};
       4'hA: rd_mux = {8'd0, err_cnt};
       4'hB: rd_mux = {16'd0, bub_cnt};
       4'hC: rd_mux = {8'd0, word_cnt};
-      4'hD: rd_mux = {16'd0, dly_at_end, thr_clip, orun, urun, align_off, 2'd0, align_done, dly_nowin, dly_done,
+      4'hD: rd_mux = {14'd0, trm_sat, trm_done, dly_at_end, thr_clip, orun, urun, align_off, 2'd0, align_done, dly_nowin, dly_done,
                       thr_sat, thr_done, locked};
       4'hE: rd_mux = {8'd0, pt_err, 10'd0, pt_code};   // the sweep's last finished code (held in it)
       default: rd_mux = '0;
@@ -199,19 +221,46 @@ module dq_core #(
     end
 
   // ---- the DAC codes' registers (threshold adaptation: thr_adapt, shared by the DQs) ----
-  // -81 / -1 / +81 mV: rx_refdac's codes nearest the CTLE's mid-levels at tt
-  localparam logic [6:0] RST_LO = 7'd39, RST_MID = 7'd63, RST_HI = 7'd88;
+  // -81 / -1 / +81 mV: rx_refdac's codes nearest the CTLE's mid-levels at tt (2.49 mV a code there)
+  localparam logic [6:0] RST_LO = 7'd31, RST_MID = 7'd63, RST_HI = 7'd96;
+  // While the trim trains, every DAC sits at CAL_CODE (half a step above a zero reference): the registers are set
+  // to it as the trim's cal rises, their codes saved, and given back as it falls (no bus or adaptation write lands
+  // meanwhile). The registers drive the DAC ports straight from their flops: a choice between the registers and
+  // CAL_CODE at the ports, on the trim's state, missed the top's slow corner by 277 ps after clock-tree synthesis
+  // (flow/run.py; docs/failures/flow-dac-code-cal-mux.md).
+  localparam logic [6:0] CAL_CODE = 7'd64;
   logic [6:0] c [12];
+  logic [6:0] c_save [12];
+  logic       cal_d;                 // ctle_cal a cycle before
   always_ff @(posedge clk or posedge rst)
-    if (rst) for (int n = 0; n < 12; n++) c[n] <= (n % 3 == 0) ? RST_LO : (n % 3 == 1) ? RST_MID : RST_HI;
-    else if (thr_we) begin
-      for (int q = 0; q < 4; q++)
-        if (thr_p[q]) c[3*q + 32'(thr_t)] <= thr_code[7*q +: 7];
-    end else if (!thr_busy)
-      for (int n = 0; n < 12; n++)
-        if (dac_we[n / 3]) c[n] <= reg_wdata[8 * (n % 3) +: 7];
+    if (rst) begin
+      cal_d <= 1'b0;
+      for (int n = 0; n < 12; n++) begin
+        c[n] <= (n % 3 == 0) ? RST_LO : (n % 3 == 1) ? RST_MID : RST_HI;
+        c_save[n] <= '0;
+      end
+    end else begin
+      cal_d <= ctle_cal;
+      if (ctle_cal && !cal_d)
+        for (int n = 0; n < 12; n++) begin c_save[n] <= c[n]; c[n] <= CAL_CODE; end
+      else if (!ctle_cal && cal_d)
+        for (int n = 0; n < 12; n++) c[n] <= c_save[n];
+      else if (ctle_cal) ;
+      else if (thr_we) begin
+        for (int q = 0; q < 4; q++)
+          if (thr_p[q]) c[3*q + 32'(thr_t)] <= thr_code[7*q +: 7];
+      end else if (!thr_busy)
+        for (int n = 0; n < 12; n++)
+          if (dac_we[n / 3]) c[n] <= reg_wdata[8 * (n % 3) +: 7];
+    end
   always_comb
-    for (int n = 0; n < 12; n++) dac_code[7*n +: 7] = c[n];
+    for (int n = 0; n < 12; n++) dac_reg[7*n +: 7] = c[n];
+  assign dac_code = dac_reg;
+
+  // ---- the slicers' offset trim ----
+  dq_offs_trim u_trm (.clk(clk), .rst(rst), .start(trm_start), .raw(raw), .raw_valid(raw_valid),
+                      .settle(trm_settle), .win(trm_win), .wr_en(trm_we), .wr_p(trm_wp),
+                      .wr_code(trm_wd), .trim(trim_code), .cal(ctle_cal), .done(trm_done), .sat(trm_sat));
 
   // ---- delay sweep: the delay code's register ----
   dq_dly_sweep #(.RST_CODE(DLY_RST)) u_dly (.clk(clk), .rst(rst), .start(dly_start), .valid(e2_valid),

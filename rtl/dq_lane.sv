@@ -1,6 +1,6 @@
 // dq_lane: the whole logic of one DQ, the unit that the flow hardens once and places NDQ times (flow/): the
 // word-clock logic (dq_core) with its two hand-over stages, the 16:8 serialiser on tx_ck1g75 (dq_tx_ser16to8) and
-// the 8:16 deserialiser on rx_ck1g75 (dq_rx_des8to16). It adds no logic of its own: the FIFOs' sticky flags stay
+// the 8:16 deserialiser on rx_ck1g75 (dq_rx_des8to16), and the slicers' offset trim (dq_offs_trim, in dq_core). It adds no logic of its own: the FIFOs' sticky flags stay
 // inside (dq_core reports them in DQ_STATUS), and every other port is dq_core's or a hand-over stage's.
 // Clocks: clk (875 MHz word clock), tx_ck1g75 and rx_ck1g75 (1.75 GHz, this DQ's), asynchronous to each other.
 // Resets: rst_w is the word domain's synchronised reset; rst_a the asynchronous one, which each 1.75 GHz stage
@@ -35,6 +35,12 @@ module dq_lane (
   input  logic [3:0]  thr_p,
   input  logic [27:0] thr_code,
   input  logic        thr_done, thr_sat, thr_clip,
+  input  logic        trm_start,
+  input  logic [7:0]  trm_settle,
+  input  logic [5:0]  trm_win,
+  output logic [71:0] trim_code,
+  output logic        ctle_cal,
+  output logic        trm_done, trm_sat,
   output logic        locked,
   output logic [31:0] exp_bits,
   output logic [83:0] dac_code,
@@ -55,7 +61,9 @@ module dq_lane (
     .dly_min_win(dly_min_win), .align_words(align_words), .reg_we(reg_we), .reg_addr(reg_addr),
     .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .urun(urun), .orun(orun), .thr_busy(thr_busy),
     .thr_we(thr_we), .thr_t(thr_t), .thr_p(thr_p), .thr_code(thr_code), .thr_done(thr_done),
-    .thr_sat(thr_sat), .thr_clip(thr_clip), .locked(locked), .exp_bits(exp_bits), .dac_code(dac_code),
+    .thr_sat(thr_sat), .thr_clip(thr_clip), .trm_start(trm_start), .trm_settle(trm_settle),
+    .trm_win(trm_win), .trim_code(trim_code), .ctle_cal(ctle_cal), .trm_done(trm_done), .trm_sat(trm_sat),
+    .locked(locked), .exp_bits(exp_bits), .dac_code(dac_code),
     .dly_code(dly_code), .dly_done(dly_done), .dly_nowin(dly_nowin), .align_done(align_done),
     .rx_word(rx_word), .rx_word_valid(rx_word_valid), .pt_strobe(pt_strobe), .pt_code(pt_code),
     .pt_err(pt_err));

@@ -1,7 +1,8 @@
 // ipam_logic: the logic of the DQ slice (NDQ DQs, one forwarded clock): register block, training sequencer, the
 // three-point ZQ loop with the termination trim, one threshold-adaptation engine for all DQs (thr_adapt), and per
-// DQ one dq_lane (rtl/dq_lane.sv: the 16:8 serialiser, the 8:16 deserialiser, PRBS7 generator and checkers, the DAC
-// and delay registers, the delay sweep and word alignment), the unit that the flow hardens once (flow/).
+// DQ one dq_lane (rtl/dq_lane.sv: the 16:8 serialiser, the 8:16 deserialiser, PRBS7 generator and checkers, the
+// slicers' offset trim, the DAC and delay registers, the delay sweep and word alignment), the unit that the flow
+// hardens once (flow/).
 // Clocks: clk is the 875 MHz word clock (the register bus, the sequencer, ZQ and all per-DQ training logic);
 // tx_ck1g75[d] and rx_ck1g75[d] are the 1.75 GHz clocks that DQ d's tx_ser2to1 and rx_demux1to2 hand over (only
 // the 16:8 and 8:16 stages run on them; each crossing is a 4-entry Gray-pointer FIFO). rst is asynchronous and
@@ -10,8 +11,11 @@
 //   zq_code, drv_code [4:0] cmu0 (bit 0 = cmu0_0), [9:5] cmu1, [14:10] cmu2, [19:15] cmd0, [24:20] cmd1
 //   zq_on [0] mu0 [1] mu1 [2] mu2 [3] md0 [4] md1 (1 = the branch conducts)
 //   dac_code [84d + 7(3p + t) +: 7]: DQ d, phase p (ck0, ck90, ck180, ck270), threshold t (low, mid, high)
+//   trim_code [72d + 6(3p + t) +: 6]: the same slicer's offset trim (rx_slicer tr0..tr5); ctle_cal[d] DQ d's
+//   rx_ctle cal (high while the trim trains)
 //   dly_code [6d +: 6]; tx_d [16d +: 16] = tx_ser2to1 d0..d15; rx_q [24d +: 24] = rx_demux1to2 q0..q23
-//   train_status [3:0] state, [7:4] fail step, [11:8] fail code, [12] busy, [13] pass, [14] fail
+//   train_status [3:0] state, [7:4] fail step, [11:8] fail code, [12] busy, [13] pass, [14] fail (registered: a
+//   word clock behind the sequencer)
 // Checked with: verilator --lint-only -Wall --top-module ipam_logic rtl/*.sv (clean; the signal named unused
 // below collects register bits and engine flags that nothing reads), make synth (synth/run.py: yosys's check
 // -assert on the mapped netlist, whose cell statistics hold no latch), iverilog -g2012 (verif/: the cocotb bench
@@ -50,6 +54,8 @@ module ipam_logic #(
   output logic [24:0]       drv_code,
   output logic [4:0]        term_trim,
   output logic [84*NDQ-1:0] dac_code,
+  output logic [72*NDQ-1:0] trim_code,
+  output logic [NDQ-1:0]    ctle_cal,
   output logic [6*NDQ-1:0]  dly_code,
   output logic [15:0]       train_status
 );
@@ -58,8 +64,10 @@ module ipam_logic #(
 
   // ---------------- registers ----------------
   logic        r_mis_prbs;
-  logic [3:0]  r_step_en;
-  logic [23:0] r_to_zq, r_to_thr, r_to_dly, r_to_mis;
+  logic [4:0]  r_step_en;
+  logic [23:0] r_to_zq, r_to_thr, r_to_dly, r_to_mis, r_to_trm;
+  logic [7:0]  r_trm_settle;
+  logic [5:0]  r_trm_win;
   logic [7:0]  r_zq_settle, r_lock_words, r_dly_settle, r_dly_count, r_align_words;
   logic [6:0]  r_thr_k;
   logic [11:0] r_track;
@@ -71,7 +79,8 @@ module ipam_logic #(
 
   always_ff @(posedge clk or posedge rst_w)
     if (rst_w) begin
-      r_mis_prbs <= 1'b0; r_step_en <= 4'hF;
+      r_mis_prbs <= 1'b0; r_step_en <= 5'h1F;
+      r_to_trm <= 24'd1024; r_trm_settle <= 8'd8; r_trm_win <= 6'd16;
       r_to_zq <= 24'd16384; r_to_thr <= 24'd32768; r_to_dly <= 24'd4096; r_to_mis <= 24'd256;
       r_zq_settle <= 8'd8; r_lock_words <= 8'd16; r_thr_k <= 7'd4; r_track <= 12'd512;
       r_dly_settle <= 8'd8; r_dly_count <= 8'd32; r_min_win <= 6'd4; r_align_words <= 8'd4;
@@ -83,7 +92,7 @@ module ipam_logic #(
       if (we) begin
         case (addr)
           8'h00: begin p_start <= wdata[0]; p_clr <= wdata[1]; p_inject <= wdata[2]; r_mis_prbs <= wdata[3]; end
-          8'h01: r_step_en <= wdata[3:0];
+          8'h01: r_step_en <= wdata[4:0];
           8'h04: r_to_zq  <= wdata[23:0];
           8'h05: r_to_thr <= wdata[23:0];
           8'h06: r_to_dly <= wdata[23:0];
@@ -100,6 +109,11 @@ module ipam_logic #(
             r_min_win    <= (wdata[21:16] == 6'd0) ? 6'd1 : wdata[21:16];
           end
           8'h0B: r_align_words <= (wdata[7:0] == 8'd0) ? 8'd1 : wdata[7:0];
+          8'h0C: begin
+            r_trm_settle <= (wdata[7:0] == 8'd0) ? 8'd1 : wdata[7:0];
+            r_trm_win    <= (wdata[13:8] == 6'd0) ? 6'd1 : wdata[13:8];
+          end
+          8'h0D: r_to_trm <= wdata[23:0];
           8'h14: begin r_ovr_drv <= wdata[24:0]; r_ovr_drv_en <= wdata[31]; end
           8'h15: begin r_ovr_term <= wdata[4:0]; r_ovr_term_en <= wdata[31]; end
           default: ;
@@ -123,7 +137,8 @@ module ipam_logic #(
   assign term_trim = r_ovr_term_en ? r_ovr_term : cal_trim;
 
   // ---------------- DQs ----------------
-  logic thr_start, dly_start, align_start;
+  logic thr_start, dly_start, align_start, trm_start;
+  logic [NDQ-1:0] trm_done, trm_sat;
   logic [1:0] tx_src;
   logic [3:0] st, fail_step, fail_code;
   logic       dly_pre;
@@ -167,6 +182,8 @@ module ipam_logic #(
       .align_words(r_align_words), .reg_we(we && addr[7:4] == 4'(d + 4)), .reg_addr(addr[3:0]),
       .reg_wdata(wdata), .reg_rdata(dq_rdata[d]), .thr_busy(thr_busy), .thr_we(thr_wdq[d]), .thr_t(thr_t),
       .thr_p(thr_p), .thr_code(thr_code), .thr_done(thr_done[d]), .thr_sat(thr_sat[d]), .thr_clip(thr_clip[d]),
+      .trm_start(trm_start), .trm_settle(r_trm_settle), .trm_win(r_trm_win),
+      .trim_code(trim_code[72*d +: 72]), .ctle_cal(ctle_cal[d]), .trm_done(trm_done[d]), .trm_sat(trm_sat[d]),
       .locked(locked[d]), .exp_bits(exp_all[32*d +: 32]), .dac_code(dac_code[84*d +: 84]),
       .dly_code(dly_code[6*d +: 6]), .dly_done(dly_done[d]), .dly_nowin(dly_nowin[d]), .align_done(al_done[d]),
       .rx_word(rx_word[32*d +: 32]), .rx_word_valid(rx_word_valid[d]), .urun(urun[d]), .orun(orun[d]),
@@ -175,9 +192,11 @@ module ipam_logic #(
 
   // ---------------- sequencer ----------------
   ipam_seq u_seq (.clk(clk), .rst(rst_w), .start(p_start), .step_en(r_step_en), .to_zq(r_to_zq),
-                  .to_thr(r_to_thr), .to_dly(r_to_dly), .to_mis(r_to_mis), .zq_done(zq_done), .zq_range(zq_range),
+                  .to_thr(r_to_thr), .to_dly(r_to_dly), .to_mis(r_to_mis), .to_trm(r_to_trm), .zq_done(zq_done),
+                  .zq_range(zq_range), .trm_done(&trm_done), .trm_sat(|trm_sat),
                   .thr_done(thr_all_done), .thr_sat(|thr_sat), .dly_done(&dly_done), .dly_nowin(|dly_nowin),
-                  .mis_done(&al_done), .zq_start(zq_start), .zq_abort(zq_abort), .thr_start(thr_start),
+                  .mis_done(&al_done), .zq_start(zq_start), .zq_abort(zq_abort), .trm_start(trm_start),
+                  .thr_start(thr_start),
                   .dly_start(dly_start), .align_start(align_start), .state(st), .dly_pre(dly_pre),
                   .fail_step(fail_step),
                   .fail_code(fail_code));
@@ -192,15 +211,21 @@ module ipam_logic #(
         4'd2: fail_dq[d] = (fail_code == 4'd1) ? ~thr_done[d] : thr_sat[d];
         4'd3: fail_dq[d] = (fail_code == 4'd1) ? ~dly_done[d] : dly_nowin[d];
         4'd4: fail_dq[d] = ~al_done[d];
+        4'd7: fail_dq[d] = (fail_code == 4'd1) ? ~trm_done[d] : trm_sat[d];
         default: ;
       endcase
   end
 
   logic busy, pass, fail;
-  assign busy = (st >= 4'd1 && st <= 4'd4);
+  assign busy = (st >= 4'd1 && st <= 4'd4) || st == 4'd7;
   assign pass = (st == 4'd5);
   assign fail = (st == 4'd6);
-  assign train_status = {1'b0, fail, pass, busy, fail_code, fail_step, st};
+  // train_status leaves the logic from flops of its own, a word clock behind the sequencer: decoded from the
+  // sequencer's state at the port, busy (states 1 to 4 and 7) missed the top's slow corner by 45 ps after clock-tree
+  // synthesis (docs/failures/flow-dac-code-cal-mux.md)
+  always_ff @(posedge clk or posedge rst_w)
+    if (rst_w) train_status <= '0;
+    else       train_status <= {1'b0, fail, pass, busy, fail_code, fail_step, st};
 
   // ---------------- read side ----------------
   // Two registered stages: at the first edge each DQ registers its register at offset addr[3:0] (dq_core), and
@@ -225,7 +250,7 @@ module ipam_logic #(
     else begin
       rd_loc <= '0;
       case (addr)
-        8'h01: rd_loc <= {28'd0, r_step_en};
+        8'h01: rd_loc <= {27'd0, r_step_en};
         8'h00: rd_loc <= {28'd0, r_mis_prbs, 3'd0};
         8'h02: rd_loc <= {2'd0, |orun, |urun, zq_sub, fail_dq, zq_range, fail, pass, busy, fail_code, fail_step, st};
         8'h03: rd_loc <= {24'd0, zq_sat};
@@ -237,6 +262,8 @@ module ipam_logic #(
         8'h09: rd_loc <= {4'd0, r_track, 1'b0, r_thr_k, r_lock_words};
         8'h0A: rd_loc <= {10'd0, r_min_win, r_dly_count, r_dly_settle};
         8'h0B: rd_loc <= {24'd0, r_align_words};
+        8'h0C: rd_loc <= {18'd0, r_trm_win, r_trm_settle};
+        8'h0D: rd_loc <= {8'd0, r_to_trm};
         8'h10: rd_loc <= {7'd0, drv_code};
         8'h11: rd_loc <= {27'd0, term_trim};
         8'h12: rd_loc <= {1'b0, zc3, 1'b0, zc2, 1'b0, zc1, 1'b0, zc0};

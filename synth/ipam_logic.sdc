@@ -47,7 +47,7 @@ proc ports_of {names} {
 }
 set bus_in  [ports_of {addr wdata we tx_word}]
 set bus_out [ports_of {rdata rx_word rx_word_valid zq_code zq_on zq_term_en zq_term_trim zq_rsel zq_clk drv_code
-                       term_trim dac_code dly_code train_status}]
+                       term_trim dac_code trim_code ctle_cal dly_code train_status}]
 set_input_delay  [expr {0.3 * $word_ps}] -clock clk $bus_in
 set_output_delay [expr {0.3 * $word_ps}] -clock clk $bus_out
 for {set d 0} {$d < $ndq} {incr d} {

@@ -220,7 +220,7 @@ def test_pins_tcl_puts_each_dq_beside_its_macro(tmp_path):
     flow.pins_tcl(places, 40.0, str(p))
     lines = [ln for ln in p.read_text().splitlines() if ln.startswith("ipam_constrain ")]
     per_dq = sum(k for _, _, k in flow.DQ_PORTS)
-    assert per_dq == 197
+    assert per_dq == 270          # 197 and, since the offset trim, 72 trim bits and the CTLE's cal
     for d, (x, _) in enumerate(places):
         edge = "bottom" if d < 4 else "top"
         ln = lines[d]
@@ -237,8 +237,8 @@ def test_block_pins_tcl_puts_the_slice_ports_on_the_lower_edge(tmp_path):
     flow.block_pins_tcl(str(p))
     text = p.read_text()
     # the block's own names (its mission word in is tx_word_in), the same ports as the top's DQ_PORTS
-    assert "set slice {tx_d rx_q tx_ck1g75 rx_ck1g75 dac_code dly_code tx_word_in rx_word rx_word_valid}" in text
-    assert "[llength $lower] != 197" in text
+    assert "set slice {tx_d rx_q tx_ck1g75 rx_ck1g75 dac_code trim_code ctle_cal dly_code tx_word_in rx_word rx_word_valid}" in text
+    assert "[llength $lower] != 270" in text
     assert "-region bottom:* -pin_names $lower" in text and "-region top:* -pin_names $upper" in text
     assert "regexp {^([^\\[]+)} $n -> base" in text
 

@@ -2,6 +2,8 @@
 
 - ZQ: on every rising edge of zq_clk the replica's codes, branch inputs, termination and rsel are read and the
   comparator's answer comes from model.zq.ZqPath.compare (or a stuck value, for the time-out cases).
+- Offset trim: while DQ d's ctle_cal is high, its decisions come from model.link.Link.sample_cal (every slicer's
+  input is the CTLE's own offset, its thresholds at the DAC codes and trim codes that the logic puts out).
 - Data path: once a word clock the wrapper (verif/tb_logic.sv) hands over 16 transmitted symbols a DQ (read from
   the 16:8 serialiser's outputs) and takes 16 rows of slicer decisions a DQ (fed into the 8:16 deserialiser).
   The decisions come from model.link.Link.sample on the transmitted symbols, a block of BLOCK_WORDS words at a
@@ -35,9 +37,9 @@ SYM_WORD = 16
 # register map (docs/registers.md)
 R_CTRL, R_STEP_EN, R_STATUS, R_ZQ_SAT = 0x00, 0x01, 0x02, 0x03
 R_TO_ZQ, R_TO_THR, R_TO_DLY, R_TO_MIS = 0x04, 0x05, 0x06, 0x07
-R_ZQ_CFG, R_THR_CFG, R_DLY_CFG, R_MIS_CFG = 0x08, 0x09, 0x0A, 0x0B
+R_ZQ_CFG, R_THR_CFG, R_DLY_CFG, R_MIS_CFG, R_TRM_CFG, R_TO_TRM = 0x08, 0x09, 0x0A, 0x0B, 0x0C, 0x0D
 R_DRV, R_TERM, R_ZQC0, R_ZQC1, R_OVR_DRV, R_OVR_TERM = 0x10, 0x11, 0x12, 0x13, 0x14, 0x15
-STEP_BITS = {"zq": 1, "threshold": 2, "delay": 4, "mission": 8}
+STEP_BITS = {"zq": 1, "threshold": 2, "delay": 4, "mission": 8, "trim": 16}
 
 
 def dq_reg(d, off):
@@ -58,6 +60,11 @@ class Bench:
         self.words = 0
         self.blocks = 0
         self.block_log = []            # (word, dac codes DQ0 (4, 3), delay code DQ0) a block
+        self.trim_log = []             # (word, trim codes DQ0 (4, 3), cal DQ0) a block
+        # the slicers' thresholds take the trim codes that the logic puts out (the model's slicer part has the
+        # trim's step or table); off for a model without them, whose offsets then stand for trimmed slicers
+        self.use_trim = self.link is not None and (self.link.trim_step is not None or
+                                                   self.link.trim_table is not None)
         self.zq_log = []               # (sub, rsel, codes dict, on, trim, out) a comparison
         self.sweep = [dict() for _ in range(ndq)]   # code -> errored words, as the logic finished them
         self.steps = []                # (word, state) at every change of the sequencer's state (train_status[3:0])
@@ -84,14 +91,17 @@ class Bench:
         await FallingEdge(self.dut.clk)
         return int(self.dut.rdata.value)
 
-    async def quick_config(self, track_words=128, k=4, dly_settle=10, dly_count=16, min_win=4):
+    async def quick_config(self, track_words=128, k=4, dly_settle=10, dly_count=16, min_win=4, trm_settle=8,
+                           trm_win=16):
         """Shorter training than the registers' reset values (docs/registers.md), for the model's runs: threshold
         tracking of track_words words a level (each DQ's four phases at once, threshold by threshold) with k
         votes a step, the delay sweep settling dly_settle
         words (more than this bench's pipeline of model blocks) and counting over dly_count words a code, with
-        the narrowest window at the register's reset value."""
+        the narrowest window at the register's reset value; the offset trim settling trm_settle words after each
+        trial (more than this bench's pipeline) and counting trm_win words a bit (the registers' reset values)."""
         await self.write(R_THR_CFG, 16 | k << 8 | track_words << 16)
         await self.write(R_DLY_CFG, dly_settle | dly_count << 8 | min_win << 16)
+        await self.write(R_TRM_CFG, trm_settle | trm_win << 8)
 
     async def status(self):
         return decode_status(await self.read(R_STATUS))
@@ -143,6 +153,15 @@ class Bench:
             out.append(np.array([[(w >> (DAC_BITS * (3 * p + t))) & m for t in range(3)] for p in range(4)]))
         return out
 
+    def trim_codes(self):
+        v = int(self.dut.trim_code.value)
+        return [np.array([[(v >> (72 * dq + 6 * (3 * p + t))) & 63 for t in range(3)] for p in range(4)])
+                for dq in range(self.ndq)]
+
+    def cal_flags(self):
+        v = int(self.dut.ctle_cal.value)
+        return [bool((v >> dq) & 1) for dq in range(self.ndq)]
+
     def dly_codes(self):
         v = int(self.dut.dly_code.value)
         return [(v >> (6 * dq)) & 63 for dq in range(self.ndq)]
@@ -153,15 +172,22 @@ class Bench:
         H = self.H
         dac = self.dac_codes()
         dly = self.dly_codes()
+        trim = self.trim_codes()
+        cal = self.cal_flags()
         self.block_log.append((self.words, dac[0].copy(), dly[0]))
+        self.trim_log.append((self.words, trim[0].copy(), cal[0]))
         for dq in range(self.ndq):
             hist = np.concatenate(self.tx_hist[dq][-(BLOCK_WORDS + H // SYM_WORD + 1):])
             win = hist[-(B + H):]
             if win.size < B + H:
                 win = np.concatenate([np.zeros(B + H - win.size, dtype=int), win])
             seed = None if self.seed is None else (self.seed * 1000003 + dq * 7919 + self.blocks) % (2 ** 32)
-            dec, _ = self.link.sample(win, dac[dq], dly[dq], seed=seed, from_row=H - 4)
-            rows = dec[H - 4:H + B - 4]
+            tc = trim[dq] if self.use_trim else None
+            if cal[dq]:
+                rows = self.link.sample_cal(dac[dq], tc, B, seed=seed)
+            else:
+                dec, _ = self.link.sample(win, dac[dq], dly[dq], seed=seed, from_row=H - 4, trim_codes=tc)
+                rows = dec[H - 4:H + B - 4]
             if rows.shape[0] < B:
                 rows = np.concatenate([rows, np.zeros((B - rows.shape[0], 3), dtype=int)])
             for w in range(BLOCK_WORDS):
@@ -245,13 +271,15 @@ class Bench:
                   "C4": z1 & 0x7F, "C5": (z1 >> 8) & 0x7F, "C6": (z1 >> 16) & 0x7F, "term": (z1 >> 24) & 0x1F}
         dqs = []
         for dq in range(self.ndq):
-            dac = []
+            dac, trm = [], []
             for p in range(4):
                 v = await self.read(dq_reg(dq, p))
                 m = (1 << DAC_BITS) - 1          # each code in its own byte of the register (docs/registers.md)
                 dac.append([v & m, (v >> 8) & m, (v >> 16) & m])
+                v = await self.read(dq_reg(dq, 4 + p))
+                trm.append([v & 63, (v >> 8) & 63, (v >> 16) & 63])
             dl = await self.read(dq_reg(dq, 8))
-            dqs.append({"dac": dac, "delay": dl & 63, "win_start": (dl >> 8) & 63, "win_len": (dl >> 16) & 127,
+            dqs.append({"dac": dac, "trim": trm, "delay": dl & 63, "win_start": (dl >> 8) & 63, "win_len": (dl >> 16) & 127,
                         "win_at_end": bool((dl >> 26) & 1),
                         "errors": await self.read(dq_reg(dq, 10)), "bubbles": await self.read(dq_reg(dq, 11)),
                         "words": await self.read(dq_reg(dq, 12)), "dq_status": await self.read(dq_reg(dq, 13))})

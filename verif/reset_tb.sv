@@ -21,6 +21,8 @@ module reset_tb;
   logic [4:0]        zq_term_trim, term_trim;
   logic [1:0]        zq_rsel;
   logic [84*NDQ-1:0] dac_code;
+  logic [72*NDQ-1:0] trim_code;
+  logic [NDQ-1:0]    ctle_cal;
   logic [6*NDQ-1:0]  dly_code;
   logic [15:0]       train_status;
 
@@ -30,11 +32,11 @@ module reset_tb;
     .tx_word({NDQ{32'h5A5A_A5A5}}), .rx_word(rx_word), .rx_word_valid(rx_word_valid),
     .zq_code(zq_code), .zq_on(zq_on), .zq_term_en(zq_term_en), .zq_term_trim(zq_term_trim), .zq_rsel(zq_rsel),
     .zq_clk(zq_clk), .zq_out(1'b0), .drv_code(drv_code), .term_trim(term_trim), .dac_code(dac_code),
-    .dly_code(dly_code), .train_status(train_status));
+    .trim_code(trim_code), .ctle_cal(ctle_cal), .dly_code(dly_code), .train_status(train_status));
 
-  logic [32+16*NDQ+32*NDQ+NDQ+25+5+1+4+2+1+25+4+84*NDQ+6*NDQ+16-1:0] outs, seen;
+  logic [32+16*NDQ+32*NDQ+NDQ+25+5+1+5+2+1+25+5+84*NDQ+72*NDQ+NDQ+6*NDQ+16-1:0] outs, seen;
   assign outs = {rdata, tx_d, rx_word, rx_word_valid, zq_code, zq_on, zq_term_en, zq_term_trim, zq_rsel, zq_clk,
-                 drv_code, term_trim, dac_code, dly_code, train_status};
+                 drv_code, term_trim, dac_code, trim_code, ctle_cal, dly_code, train_status};
 
   task automatic check(input string when);
     int n;

@@ -23,7 +23,8 @@ sys.path.insert(0, ROOT)
 
 from verif import sim  # noqa: E402
 
-CASES = ["sequencer_timeouts", "prbs7", "zq_calibration", "zq_beyond_range", "threshold_adaptation",
+CASES = ["sequencer_timeouts", "prbs7", "zq_calibration", "zq_beyond_range", "offset_trim", "offset_trim_beyond_range",
+         "threshold_adaptation",
          "delay_sweep", "delay_no_window", "delay_min_window", "delay_window_end", "mission_mode"]
 
 

@@ -32,6 +32,8 @@ module tb_logic #(parameter int NDQ = 8) (
   output logic [24:0]       drv_code,
   output logic [4:0]        term_trim,
   output logic [84*NDQ-1:0] dac_code,
+  output logic [72*NDQ-1:0] trim_code,
+  output logic [NDQ-1:0]    ctle_cal,
   output logic [6*NDQ-1:0]  dly_code,
   output logic [15:0]       train_status,
   output logic              clk,
@@ -54,7 +56,7 @@ module tb_logic #(parameter int NDQ = 8) (
     .tx_word(tx_word), .rx_word(rx_word), .rx_word_valid(rx_word_valid),
     .zq_code(zq_code), .zq_on(zq_on), .zq_term_en(zq_term_en), .zq_term_trim(zq_term_trim), .zq_rsel(zq_rsel),
     .zq_clk(zq_clk), .zq_out(zq_out), .drv_code(drv_code), .term_trim(term_trim), .dac_code(dac_code),
-    .dly_code(dly_code), .train_status(train_status));
+    .trim_code(trim_code), .ctle_cal(ctle_cal), .dly_code(dly_code), .train_status(train_status));
 
   for (genvar d = 0; d < NDQ; d++) begin : g_dbg
     assign dbg_pt_strobe[d]          = u_dut.pt_strobe[d];

@@ -3,7 +3,8 @@
 Each test writes its figures to $IPAM_OUT/<test>.json (run_logic.py prints them); a failed check raises, so that
 cocotb marks the test failed. The model's parameters come from model/synthetic.py (ideal-ish blocks).
 Cases: the sequencer's time-outs, PRBS7 (generator into checker, an injected error and a bubble counted), ZQ
-calibration (r_zq 50, 43 and 58 ohm), a ZQ resistor beyond each end of the code range (15 and 200 ohm), threshold
+calibration (r_zq 50, 43 and 58 ohm), a ZQ resistor beyond each end of the code range (15 and 200 ohm), the
+slicers' offset trim (offsets that differ, a CTLE offset in cal; and a slicer beyond the trim's range), threshold
 adaptation with slicer offsets that differ, the delay sweep, a delay sweep with no open window, one whose widest
 window is narrower than the register's minimum, one whose window reaches the end of the code range, mission mode
 carrying words (with the training's length step by step), and train (not a case: verif/train.py's run, configured
@@ -268,6 +269,61 @@ async def zq_beyond_range(dut):
         **fig)
 
 
+TRIM_STEP_V = 2.7e-3
+
+
+@cocotb.test()
+async def offset_trim(dut):
+    """The trim leaves every slicer's threshold (offset, CTLE offset in cal, DAC at the cal code) within a step and a
+    half of its input, on every DQ, with offsets of 20 mV sigma; the DAC registers are given back unchanged."""
+    off = np.random.default_rng(17).normal(0.0, 0.020, (4, 3))
+    cal_in = 1.5e-3
+    p = synthetic.params(offsets=off, trim_step_v=TRIM_STEP_V, cal_input_v=cal_in)
+    link = Link(p)
+    b = await bench(dut, p, seed=13, source="model")
+    await b.quick_config()
+    before = (await b.results())["dq"][0]["dac"]
+    st = await b.train(["trim"], max_words=4000, poll=16)
+    res = await b.results()
+    thr = np.asarray(p["dac"]["thr_v"])
+    cal_code = 64
+    worst, resid0 = 0.0, None
+    for d in res["dq"]:
+        tc = np.asarray(d["trim"])
+        resid = thr[:, :, cal_code] + off + link.trim_shift(tc) - cal_in
+        worst = max(worst, float(np.max(np.abs(resid))))
+        resid0 = resid if resid0 is None else resid0
+    want = np.clip(np.round(32 - (thr[:, :, cal_code] + off - cal_in) / TRIM_STEP_V), 0, 63)
+    dq0 = np.asarray(res["dq"][0]["trim"])
+    ok = bool(st["pass"]) and worst <= 1.5 * TRIM_STEP_V and res["dq"][0]["dac"] == before
+    check("offset_trim", ok, f"status pass {st['pass']} (step {st['fail_step']} code {st['fail_code']}) in "
+          f"{st['words']} words; worst residual {worst * 1e3:.2f} mV over {NDQ} DQs x 12 slicers (limit 1.5 steps, "
+          f"{1.5 * TRIM_STEP_V * 1e3:.2f} mV); DQ0 codes {dq0.tolist()} against the nearest {want.astype(int).tolist()}; "
+          f"DAC registers {'kept' if res['dq'][0]['dac'] == before else 'changed'}",
+          offsets_mv=(off * 1e3).round(2).tolist(), cal_input_mv=cal_in * 1e3, step_mv=TRIM_STEP_V * 1e3,
+          codes_dq0=dq0.tolist(), nearest_dq0=want.astype(int).tolist(),
+          residual_mv_dq0=(resid0 * 1e3).round(2).tolist(), worst_mv=worst * 1e3, words=st["words"])
+
+
+@cocotb.test()
+async def offset_trim_beyond_range(dut):
+    """A slicer whose offset lies beyond the trim's range (+100 mV against -86 / +84 mV) ends at code 0: the step
+    fails with fail step 7, fail code 5, and the DQ is named."""
+    off = np.zeros((4, 3))
+    off[2, 1] = 0.100
+    p = synthetic.params(offsets=off, trim_step_v=TRIM_STEP_V)
+    b = await bench(dut, p, seed=15, source="model")
+    await b.quick_config()
+    st = await b.train(["trim"], max_words=4000, poll=16)
+    res = await b.results()
+    code = res["dq"][0]["trim"][2][1]
+    ok = (bool(st["fail"]) and st["fail_step"] == 7 and st["fail_code"] == 5 and code == 0
+          and st["fail_dq"] == (1 << min(NDQ, 8)) - 1)
+    check("offset_trim_beyond_range", ok, f"fail {st['fail']}, step {st['fail_step']}, code {st['fail_code']} "
+          f"(want 7, 5), failing DQs {st['fail_dq']:#x}; slicer (2, mid) at trim code {code} (want 0)",
+          status=[st["fail_step"], st["fail_code"]], fail_dq=st["fail_dq"], code=code)
+
+
 @cocotb.test()
 async def threshold_adaptation(dut):
     """Thresholds within a DAC step or two of the midpoints between the model's levels, slicer offsets differing."""
@@ -397,7 +453,8 @@ async def delay_window_end(dut):
 
 # the training at the registers' reset values, step by step (docs/registers.md; rtl/thr_adapt.sv,
 # rtl/dq_dly_sweep.sv): words, against each step's time-out
-RESET_LENGTHS = {"threshold": (NDQ * 3 * 2 * 512, 32768, f"{NDQ} DQs x 3 thresholds x 2 levels x 512 words, and each "
+RESET_LENGTHS = {"trim": (3 * 6 * (8 + 16), 1024, "3 thresholds x 6 bits x (8 settling + 16 counted words)"),
+                 "threshold": (NDQ * 3 * 2 * 512, 32768, f"{NDQ} DQs x 3 thresholds x 2 levels x 512 words, and each "
                                f"DQ's lock"),
                  "delay": (64 * (8 + 32), 4096, "64 codes x (8 settling + 32 counted words), each sweep"),
                  "zq": (None, 16384, "comparisons x (8 settle + 6) cycles"),
@@ -407,7 +464,7 @@ WORD_NS = 1e3 / 875.0
 
 def step_lengths(steps, end_word):
     """[(state name, words)] from the bench's record of the sequencer's state changes [(word, state)]."""
-    names = {1: "zq", 2: "threshold", 3: "delay", 4: "mission entry"}
+    names = {1: "zq", 2: "threshold", 3: "delay", 4: "mission entry", 7: "trim"}
     out = []
     for (w, st), nxt in zip(steps, steps[1:] + [(end_word, None)]):
         if st in names:
@@ -417,13 +474,13 @@ def step_lengths(steps, end_word):
 
 @cocotb.test()
 async def mission_mode(dut):
-    """Full training (ZQ, thresholds, delay, alignment) then mission words carried with no error."""
-    p = synthetic.params()
+    """Full training (ZQ, the offset trim, thresholds, delay, alignment) then mission words carried with no error."""
+    p = synthetic.params(trim_step_v=TRIM_STEP_V)
     b = await bench(dut, p, seed=9, source="off")
     await b.quick_config()
     st = await b.train(["zq"], max_words=40000, poll=64)
     b.source = "model"
-    st = await b.train(["threshold", "delay", "mission"], max_words=40000, poll=64)
+    st = await b.train(["trim", "threshold", "delay", "mission"], max_words=40000, poll=64)
     t_end = b.words
     rng = np.random.default_rng(11)
     sent, got = [], []

@@ -2,6 +2,10 @@
 
     train(params, workdir, steps=("zq", "threshold", "delay"), seed=1, overrides=None, ndq=8) -> dict
 
+steps: any of "zq", "trim" (the slicers' offset trim, rtl/dq_offs_trim.sv: the model's slicer part needs its
+trim_step_v or trim_v), "threshold", "delay", "mission"; the sequencer runs them in its own order (ZQ, trim,
+the first delay sweep, threshold adaptation, the delay sweep, mission entry).
+
 All eight DQs (ndq) run in the RTL, each on the same params with its own noise seeds (seed, DQ, block); the
 codes returned are DQ 0's. The ZQ comparator is the model's ZqPath.compare with the resistor of
 params["zq"]["r_zq_ohm"]; the slicer decisions come from model.link.Link.sample (verif/logic_bench.py).
@@ -17,11 +21,12 @@ overrides (all optional):
                                   "threshold" is not run)
     "delay": int                  delay code written before the run (held when "delay" is not run; the sweep
                                   overwrites it)
+    "trim": [[low, mid, high]] x 4 trim codes written before the run (held when "trim" is not run)
     "timeouts": {step: cycles}    time-out registers (step zq, threshold, delay, mission)
     "registers": {addr: value}    any register writes, last
 Returns {"status": "pass" | "fail", "fail_step": None | step, "fail_code": int, "fail_reason": str,
-         "zq": {mu0 mu1 mu2 md0 md1 term_trim}, "dac": [[..3]..4], "delay": code,
-         "dq": [per-DQ {"dac", "delay", "win_start", "win_len"}], "zq_counts": {...},
+         "zq": {mu0 mu1 mu2 md0 md1 term_trim}, "dac": [[..3]..4], "trim": [[..3]..4], "delay": code,
+         "dq": [per-DQ {"dac", "trim", "delay", "win_start", "win_len"}], "zq_counts": {...},
          "trace": {"zq": [[rsel, mu0, mu1, mu2, md0, md1, on, trim (-1 off), out], ...] one a comparison,
                    "threshold": [[word, [[low, mid, high] x 4]], ...] DQ 0's codes a model block,
                    "delay_errors": [64 error counts of DQ 0, None for a code not finished]},
@@ -37,10 +42,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-STEP_NAMES = {1: "zq", 2: "threshold", 3: "delay", 4: "mission"}
-STATE_NAMES = {0: "idle", 1: "zq", 2: "threshold", 3: "delay", 4: "mission entry", 5: "pass", 6: "fail"}
+STEP_NAMES = {1: "zq", 2: "threshold", 3: "delay", 4: "mission", 7: "trim"}
+STATE_NAMES = {0: "idle", 1: "zq", 2: "threshold", 3: "delay", 4: "mission entry", 5: "pass", 6: "fail",
+               7: "trim"}
 FAIL_REASONS = {0: "none", 1: "time-out", 2: "no open delay window", 3: "ZQ code out of range",
-                4: "threshold code at an end of the DAC range"}
+                4: "threshold code at an end of the DAC range", 5: "trim code at an end of its range"}
 
 
 def train(params, workdir, steps=("zq", "threshold", "delay"), seed=1, overrides=None, ndq=8):
@@ -49,7 +55,7 @@ def train(params, workdir, steps=("zq", "threshold", "delay"), seed=1, overrides
     # the ZQ step alone needs only the ZQ part of the model (the link is measured at the codes it finds); the
     # whole model's validation holds the DAC's table to the logic's 7-bit codes (DAC_CODES thresholds)
     validate(params, parts=["zq"] if set(steps) <= {"zq"} else None)
-    unknown = [s for s in steps if s not in ("zq", "threshold", "delay", "mission")]
+    unknown = [s for s in steps if s not in ("zq", "trim", "threshold", "delay", "mission")]
     if unknown:
         raise ValueError(f"unknown steps {unknown}")
     workdir = os.path.abspath(workdir)
@@ -98,7 +104,8 @@ async def run_in_cocotb(dut, ndq):
         await b.write(lb.R_OVR_DRV, lb.pack_codes(ov["zq"]) | 1 << 31)
     if "term_trim" in ov:
         await b.write(lb.R_OVR_TERM, int(ov["term_trim"]) | 1 << 31)
-    regs_to = {"zq": lb.R_TO_ZQ, "threshold": lb.R_TO_THR, "delay": lb.R_TO_DLY, "mission": lb.R_TO_MIS}
+    regs_to = {"zq": lb.R_TO_ZQ, "threshold": lb.R_TO_THR, "delay": lb.R_TO_DLY, "mission": lb.R_TO_MIS,
+               "trim": lb.R_TO_TRM}
     for k, v in ov.get("timeouts", {}).items():
         await b.write(regs_to[k], int(v))
     # the DAC and delay registers drive the DACs and the delay line: adaptation starts from the DAC codes written
@@ -111,6 +118,11 @@ async def run_in_cocotb(dut, ndq):
                 await b.write(lb.dq_reg(dq, p), int(c[0]) | int(c[1]) << 8 | int(c[2]) << 16)
         if "delay" in ov:
             await b.write(lb.dq_reg(dq, 8), int(ov["delay"]))
+        if "trim" in ov:
+            tr = np.asarray(ov["trim"], dtype=int)
+            for p in range(4):
+                c = tr[p]
+                await b.write(lb.dq_reg(dq, 4 + p), int(c[0]) | int(c[1]) << 8 | int(c[2]) << 16)
     for addr, v in ov.get("registers", {}).items():
         await b.write(int(addr, 0) if isinstance(addr, str) else int(addr), int(v))
 
@@ -129,12 +141,13 @@ async def run_in_cocotb(dut, ndq):
         "status": "pass" if st["pass"] else "fail",
         "fail_step": STEP_NAMES.get(st["fail_step"]), "fail_code": st["fail_code"],
         "fail_reason": FAIL_REASONS.get(st["fail_code"], "unknown") + (" (did not end)" if st.get("hung") else ""),
-        "zq": res["zq"], "dac": d0["dac"], "delay": d0["delay"], "zq_counts": res["zq_counts"],
-        "dq": [{k: d[k] for k in ("dac", "delay", "win_start", "win_len")} for d in res["dq"]],
+        "zq": res["zq"], "dac": d0["dac"], "trim": d0["trim"], "delay": d0["delay"], "zq_counts": res["zq_counts"],
+        "dq": [{k: d[k] for k in ("dac", "trim", "delay", "win_start", "win_len")} for d in res["dq"]],
         "trace": {
             "zq": [[r, c["mu0"], c["mu1"], c["mu2"], c["md0"], c["md1"], on, -1 if t is None else t, o]
                    for r, c, on, t, o in b.zq_log],
             "threshold": [[w, c.tolist()] for w, c, _ in b.block_log],
+            "trim": [[w, c.tolist(), int(cal)] for w, c, cal in b.trim_log],
             "delay_errors": [b.sweep[0].get(c) for c in range(64)],
         },
         "ndq": ndq, "words": b.words - w0,

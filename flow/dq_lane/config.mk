@@ -8,7 +8,8 @@ export DESIGN_NICKNAME    = ipam_logic_dq_lane
 export PLATFORM           = asap7
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(addprefix $(IPAM_ROOT)/rtl/,dq_lane.sv dq_core.sv dq_dly_sweep.sv dq_word_align.sv \
-                              prbs7_gen.sv prbs7_run.sv prbs7_selfsync.sv dq_tx_ser16to8.sv dq_rx_des8to16.sv sync2.sv)
+                              prbs7_gen.sv prbs7_run.sv prbs7_selfsync.sv dq_tx_ser16to8.sv dq_rx_des8to16.sv sync2.sv \
+                              dq_offs_trim.sv)
 export SDC_FILE           = $(IPAM_ROOT)/flow/dq_lane.sdc
 
 # synthesis at the slow corner (the platform's default is the fast one); timing and repair at both corners

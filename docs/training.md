@@ -9,7 +9,7 @@ the same bench run (blocks/run.py). No code is picked by hand or from a run that
 | 1 | blocks/zq.py measure_zq | replica tx_driver's branch I-V (each branch alone at code 31, and at 16 to check that conductance is proportional to the code), zq_comparator's references and offset at each rsel, rx_term's I-V at its 32 trim codes | | |
 | 2 | verif/train.py, step zq | | three-point ZQ loop against the ZQ resistor (rtl/zq_cal.sv) | drv_code (mu0 mu1 mu2 md0 md1), term_trim |
 | 3 | blocks/link.py measure_all_link (with blocks/dac.py, blocks/slicer.py, blocks/clock.py) | the step responses of the twelve transitions between the four levels and the serialiser slots' shifts, on the TX path (tx_clkbuf, tx_ser4to1, tx_driver at the step-2 codes) through pads, channel, rx_term (step-2 trim) and rx_ctle (blocks/tx_edges.py); rx_refdac's 128 codes (7 bits); the slicer's offset and effective sampling instant; the forwarded-clock path's delay at the 64 codes, its phase errors and the delay line's jitter from .noise | | |
-| 4 | verif/train.py, all steps | | ZQ again (the same codes), threshold adaptation of the twelve slicers of each DQ (rtl/thr_adapt.sv, one engine for the DQs), the delay sweep over 64 codes (rtl/dq_dly_sweep.sv) | dac (4 phases x 3), dly_code |
+| 4 | verif/train.py, all steps | | ZQ again (the same codes), the slicers' offset trim (rtl/dq_offs_trim.sv, one engine a DQ: rx_ctle's cal joins its inputs, every DAC at code 64, a successive approximation of each slicer's 6-bit trim on its own decisions), threshold adaptation of the twelve slicers of each DQ (rtl/thr_adapt.sv, one engine for the DQs), the delay sweep over 64 codes (rtl/dq_dly_sweep.sv); from here the model's slicers hold the trim codes found (model.link.fold_trim) | trim (4 phases x 3), dac (4 phases x 3), dly_code |
 | 5 | blocks/zq.py measure_driver (bench lane, and bench blocks for design work; run right after step 2 and printed at once, so that Zout is judged even where the link at those codes can not be measured) | the driver at the step-2 codes: Zout at the four levels, levels into 50 ohm, far-end levels through the channel into rx_term, RLM; again at vdd -5 % / +5 % and 0 / 100 C with the codes frozen | | |
 | 6 | model/report.py (bench lane: beside step 7's transient) | | | the model's sub-eye heights and widths at those codes (estimates) |
 | 7 (lane) | lane/run_lane.py run | the whole transistor lane with every code above, PRBS7 through pads and channel | | |
@@ -54,12 +54,18 @@ docs/plot_training.py draws the trace (docs/training.png).
 The training's length (the logic bench's mission_mode case, which prints it step by step; eight DQs): at the
 registers' reset values the adaptation is 8 x 3 x 2 x 512 = 24576 words after the locks (28.1 us at 875 MHz)
 against a time-out of 32768, each delay sweep 64 x (8 + 32) = 2560 against 4096, the ZQ step its comparisons x 14
-cycles against 16384 (about 4230 at 50 ohm on the bench's model), mission entry at most 80 against 256. The
+cycles against 16384 (about 4230 at 50 ohm on the bench's model), mission entry at most 80 against 256. The offset trim takes 3 x 6 x (8 + 16) = 432 words against 1024. The
 benches' training on the model uses shorter registers (verif/logic_bench.py quick_config: 128 words a tracking
 phase with k = 4, 10 settling and 16 counted words a delay code): on eight DQs about 6200 words of adaptation and
 1668 a sweep.
 
 ## How bench `mismatch` judges the adaptation
+
+Ahead of the adaptation the bench trims each seed's slicers as the logic does (mismatch/trim.py): each slicer's raw
+offset at the trim's start code 32 and the cal code's reference (a locating ramp on transistors), the logic's trim
+on the seed's model (the nominal slicer's trim step, the seed's CTLE offset as the input in cal), and the trimmed
+offset at the code it found (transistors again); every later deck holds each slicer at its trim code. A seed whose
+trim ends at code 0 or 63 (fail code 5) fails. raw_offset_* and trimmed_offset_* are printed.
 
 Bench `mismatch` (mismatch/run.py) runs the logic's threshold adaptation on each seed's model, with every slicer's
 offset measured on transistors at the code it is at, measures again each slicer whose code moved, and adapts again,
