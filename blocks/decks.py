@@ -113,7 +113,7 @@ def _rx_lines(netlist, term_trim):
         rx_term_instance(netlist, "xterm", "pad_far", "vdd_rx", "vdd_rx", term_trim, hi="vdd_rx"),
         "Rvref_top vdd_rx vref {30k*rscale}", "Rvref_bot vref 0 {10k*rscale}", "Cvref vref 0 {200f*cscale}",
         f"Iref ibias 0 {IBIAS:g}", "Rref ibias 0 10meg",
-        "xctle pad_far vref ibias outp outn vdd_rx 0 rx_ctle",
+        "xctle pad_far vref ibias outp outn 0 vdd_rx 0 rx_ctle",
         "* the twelve slicers' signal inputs on each output: pmos_slvt nfin=8 gates (source at vdd, drain at vss,",
         "* as in rx_slicer during evaluation); twelve written as one device of 96 fins, as benches/rx_ctle.sp",
         "Vrep vrep 0 {vdd}",

@@ -36,10 +36,11 @@ The order (docs/training.md):
   2. verif/train.py train(steps = zq): the logic's three-point ZQ loop and termination trim on the ZQ model;
   3. blocks/link.py measure_all_link at those driver codes and that trim: the edge responses of the twelve
      transitions and the serialiser slots' shifts through pads, channel, rx_term and rx_ctle (blocks/tx_edges.py),
-     the DAC's transfer, the slicer's offset and sampling instant, the clock path's delay a code, its jitter from
-     .noise and the divider's phase errors (transistors);
-  4. train(all steps) on the whole model: ZQ again (it must find the same codes), threshold adaptation, the delay
-     sweep; the codes of DQ 0 are the slice's;
+     the DAC's transfer, the slicer's offset, its offset trim's step and its sampling instant, the clock path's
+     delay a code, its jitter from .noise and the divider's phase errors (transistors);
+  4. train(all steps) on the whole model: ZQ again (it must find the same codes), the slicers' offset trim (rx_ctle's
+     cal), threshold adaptation, the delay sweep; the codes of DQ 0 are the slice's; from here on the model's
+     slicers hold the trim codes it found (model.link.fold_trim), as the lane's slicers do;
   5. (run right after 2 and printed at once, so that Zout is judged even where the link at those codes can not be
      measured) blocks/zq.py measure_driver at those codes (transistors): Zout, levels, far-end RLM; and again with
      the codes frozen at vdd -5 % / +5 % and at 0 and 100 C;
@@ -62,6 +63,7 @@ sys.path.insert(0, ROOT)
 
 from blocks import common          # noqa: E402
 from model import params as mparams   # noqa: E402
+from model.link import fold_trim      # noqa: E402
 
 BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
 
@@ -211,7 +213,7 @@ def train_and_measure(header, netlist, d, vdd, corner, model_figures=True):
     mparams.validate(p)
     mparams.save(p, os.path.join(d, "params.json"))
     say("4. the logic's whole training on the model")
-    r2 = vtrain.train(p, sub("train"), steps=("zq", "threshold", "delay"), seed=1)
+    r2 = vtrain.train(p, sub("train"), steps=("zq", "trim", "threshold", "delay"), seed=1)
     with open(os.path.join(d, "training.json"), "w") as fh:
         json.dump(r2, fh, indent=1)
     if r2.get("status") != "pass":
@@ -221,7 +223,9 @@ def train_and_measure(header, netlist, d, vdd, corner, model_figures=True):
         raise common.SimError(f"the whole training found ZQ codes {r2['zq']}, the ZQ step alone {r1['zq']}: "
                               f"the same loop on the same ZQ model must find the same codes")
     dac = [[int(c) for c in row] for row in r2["dac"]]
+    trims = [[int(c) for c in row] for row in r2["trim"]]
     delay = int(r2["delay"])
+    p = fold_trim(p, trims)
     fig = judge_model(p, dac, delay) if model_figures else {}
     ck = p["link"]["check"]
     fig["edge_tail_misfit_worst_mv"] = ck["tail_misfit_worst_mv"]
@@ -249,16 +253,17 @@ def train_and_measure(header, netlist, d, vdd, corner, model_figures=True):
     for ph in range(4):
         for t, name in enumerate(("low", "mid", "high")):
             fig[f"code_dac_p{ph}_{name}"] = dac[ph][t]
+            fig[f"code_trim_p{ph}_{name}"] = trims[ph][t]
     fig["code_delay"] = delay
     fig["training_zq_pass"] = int(r1.get("status") == "pass")
     fig["training_pass"] = int(r2.get("status") == "pass")
     # the step that failed (0 none, 1 ZQ, 2 threshold adaptation, 3 delay sweep, 4 mission) and why
     # (docs/registers.md's fail codes)
-    steps = {None: 0, "zq": 1, "threshold": 2, "delay": 3, "mission": 4}
+    steps = {None: 0, "zq": 1, "threshold": 2, "delay": 3, "mission": 4, "trim": 7}
     fig["training_fail_step"] = steps[r2.get("fail_step")]
     fig["training_fail_code"] = int(r2.get("fail_code") or 0)
     fig["blocks_wall_s"] = time.time() - t0
-    return p, r2, {"codes": codes, "term_trim": trim, "dac": dac, "delay": delay}, fig
+    return p, r2, {"codes": codes, "term_trim": trim, "dac": dac, "trim": trims, "delay": delay}, fig
 
 
 def main():
@@ -307,7 +312,7 @@ def main():
     from lane import run_lane
     from model import report as mreport
     lane_codes = {"driver": codes["codes"], "term_trim": codes["term_trim"], "dac": codes["dac"],
-                  "delay": codes["delay"], "aperture_s": p["slicer"]["aperture_s"]}
+                  "trim": codes["trim"], "delay": codes["delay"], "aperture_s": p["slicer"]["aperture_s"]}
     # step 6 (the model's figures, Python) in a thread beside step 7 (the lane's transient, ngspice processes):
     # the model's figures then cost the run no wall
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:

@@ -29,6 +29,9 @@ from model.params import DAC_BITS, DAC_CODES     # noqa: E402
 WRITER = "blocks/slicer.py"      # named in the first line of each deck that it writes
 
 
+# the references of every slicer deck here come through rx_refdac's own output impedance: its output resistance and
+# its output capacitor with the output's wire (cells/rx_refdac.sp; the slicer's own reference gate is in the slicer)
+R_DAC, C_DAC = "{45.6k*rscale}", "{82f*cscale+0.15f*wload}"
 SLICER_A = 12e-3          # the input ramp runs from -A to +A (differential) ...
 SLICER_TR = 60e-12        # ... over 2 TR: 0.2 mV/ps, linear across the slicer's whole sampling window
 SLICER_T0 = 300e-12       # first rising clock edge (bench source) of the slicer run
@@ -48,7 +51,7 @@ def cm_deck(header, netlist, root=ROOT):
              writer=WRITER)
     L += ["Vdd_rx vdd_rx 0 {vdd}", "Vpad pad_far 0 {vdd/4}", "Rvref_top vdd_rx vref {30k*rscale}",
           "Rvref_bot vref 0 {10k*rscale}", f"Iref ibias 0 {IBIAS:g}", "Rref ibias 0 10meg",
-          "xctle pad_far vref ibias outp outn vdd_rx 0 rx_ctle", "Vrep vrep 0 {vdd}",
+          "xctle pad_far vref ibias outp outn 0 vdd_rx 0 rx_ctle", "Vrep vrep 0 {vdd}",
           "Nldp 0 outp vrep vrep pmos_slvt l=20n nfin=96", "Nldn 0 outn vrep vrep pmos_slvt l=20n nfin=96",
           "Vhi hi 0 {vdd}"]
     mid = DAC_CODES // 2
@@ -65,8 +68,8 @@ def slicer_deck(header, netlist, cm_in, cm_ref, taus_b, taus_c, lag, wave_file, 
     like the divider's output stage (nfin 4/4), whose net carries the two slicers, a third slicer's clock input
     (its clock inverter and the gates it drives) and a demultiplexer clock input (inverter nfin 2/2), 1 fF of wire.
     Each slicer's inputs come from a CTLE-like source (1 kohm to the CTLE's output CM, 3 fF, and the other eleven
-    slicers' gates, pmos_slvt nfin 88); its references from a DAC-like source (36.6 kohm and 30 fF to the DAC's
-    mid-code CM, refp = refn). In cycle k slicer B's input ramps from -A to +A and slicer C's from +A to -A, each
+    slicers' gates, pmos_slvt nfin 88); its references from the DAC's own output impedance (R_DAC, C_DAC) at the
+    DAC's mid-code CM, refp = refn. In cycle k slicer B's input ramps from -A to +A and slicer C's from +A to -A, each
     crossing zero (at the source) taus[k] - lag after the cycle's clock edge at the source; each returns to its
     start SLICER_RET (140 ps) after the edge, once the decision is latched. Replica inputs (the same source and network, a
     96-fin gate in place of the slicer) show the input without the slicer's kickback: the waveform of the lane's
@@ -75,7 +78,7 @@ def slicer_deck(header, netlist, cm_in, cm_ref, taus_b, taus_c, lag, wave_file, 
     if len(taus_c) != n:
         raise ValueError("slicer B and C need the same number of cycles")
     L = _hdr(header, netlist, "slicer: sampling instant and offset from swept input ramps", root, writer=WRITER)
-    L += ["Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"]
+    L += ["Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}", "Vtrm_hi trm_hi 0 {vdd}"]
     L += ldeck.clock_source("sck", "sck", T35, SLICER_T0 + T35 / 2, R_SRC_CLK)
     L += ["Xckdrv sck clk vddl 0 clk_div2quad_inv n=4", "Cwclk clk 0 {1f*wload}",
           "* a third slicer's clock input: its clock inverter (pmos 6 / nmos 4, slvt) and the gates on its output",
@@ -103,9 +106,11 @@ def slicer_deck(header, netlist, cm_in, cm_ref, taus_b, taus_c, lag, wave_file, 
                       f"C{node} {node} 0 {{3.15f*cscale}}",
                       f"N{node}l 0 {node} vrep vrep pmos_slvt l=20n nfin={96 if role else 88}"]
         L += [f"Vr{name} r{name}_s 0 {cm_ref:.6f}",
-              f"Rr{name}p r{name}_s r{name}p 36.6k", f"Rr{name}n r{name}_s r{name}n 36.6k",
-              f"Cr{name}p r{name}p 0 30f", f"Cr{name}n r{name}n 0 30f",
-              f"xs{name} i{name}p i{name}n r{name}p r{name}n clk q{name} qb{name} vdd 0 rx_slicer",
+              f"Rr{name}p r{name}_s r{name}p {R_DAC}", f"Rr{name}n r{name}_s r{name}n {R_DAC}",
+              f"Cr{name}p r{name}p 0 {C_DAC}", f"Cr{name}n r{name}n 0 {C_DAC}",
+              *ldeck.slicer_trim_pins(name)[1],
+              f"xs{name} i{name}p i{name}n r{name}p r{name}n clk q{name} qb{name} "
+              + " ".join(ldeck.slicer_trim_pins(name)[0]) + " vdd 0 rx_slicer",
               f"Nq{name}p fq{name} q{name} vddl vddl pmos_lvt l=20n nfin=2",
               f"Nq{name}n fq{name} q{name} 0 0 nmos_lvt l=20n nfin=2"]
     vecs = ["v(clk)", "v(qb)", "v(qc)", "v(ibpr)", "v(ibnr)", "v(icpr)", "v(icnr)"]
@@ -144,7 +149,7 @@ def flip_instant(tau, dec):
 
     The zone runs from the last tau before the first decision unlike the earliest one to the first tau after the
     last decision like it; the flip instant is its centre. Near the flip a decision can depend on the one before
-    (the references' 36.6 kohm / 30 fF hold the previous decision's kickback for about 1 ns), so decisions may
+    (the references' R_DAC / C_DAC hold the previous decision's kickback for a few ns), so decisions may
     alternate inside the zone; its width says by how much. Both decisions must occur and the last tau must
     decide unlike the first, else an error."""
     o = np.argsort(tau)
@@ -213,11 +218,99 @@ def measure_slicer(header, netlist, d, vdd, coarse=np.arange(-16e-12, 84.1e-12, 
     lag = clock_lag(t, w["v(clk)"], vdd, len(taus["b"]))
     noise = measure_slicer_noise(header, netlist, d, vdd, cm["ctle_cm"], cm["ref_cm"], lag, aperture)
     cpu += noise["cpu_s"]
+    trim = measure_trim_step(header, netlist, d, vdd, cm["ctle_cm"], cm["ref_cm"])
+    cpu += trim["cpu_s"]
     return {"offset_v": [[offset] * 3 for _ in range(4)], "aperture_s": aperture, "vn_rms_v": noise["vn_rms_v"],
-            "check": {"flip_rising_s": tb, "flip_falling_s": tc, "mixed_zone_s": [zb, zc],
+            "trim_step_v": trim["trim_step_v"],
+            "check": {"trim_flips_v": trim["flips_v"], "flip_rising_s": tb, "flip_falling_s": tc, "mixed_zone_s": [zb, zc],
                       "ramp_slope_v_per_s": s,
                       "ctle_cm_v": cm["ctle_cm"], "ref_cm_v": cm["ref_cm"], "coarse_pass": passes,
                       "clock_lag_s": lag, "noise": noise, "cpu_s": cpu}}
+
+
+# ---- the offset trim's step (measure_trim_step) -------------------------------------------------------------
+# Two slicers on the lane-like clock net, at trim codes TRIM_STEP_CODES, each deciding the same up staircase of
+# differential inputs (TRIM_STAIR_V, one value a cycle, applied half a period before its edge and held across it,
+# after a preset of -TRIM_PRESET_V); each slicer's flip is the mid-point between its last 0 and its first 1. The step
+# is the flips' difference over the codes between them: what the model's slicer part takes as trim_step_v (the
+# logic's trim trains on it). References from the DAC's own output impedance (R_DAC, C_DAC).
+TRIM_STEP_CODES = (24, 40)
+TRIM_STAIR_V = np.arange(-45e-3, 45e-3 + 1e-9, 1.5e-3)
+TRIM_PRESET_V = 60e-3
+
+
+def trim_step_deck(header, netlist, cm_in, cm_ref, wave_file, codes=TRIM_STEP_CODES, stair=TRIM_STAIR_V,
+                   root=ROOT):
+    """The deck of measure_trim_step: (text, vectors, stop time, the edges at the source)."""
+    L = _hdr(header, netlist, "slicer: the offset trim's step from up staircases at two trim codes", root,
+             writer=WRITER)
+    L += ["Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}", "Vtrm_hi trm_hi 0 {vdd}"]
+    L += ldeck.clock_source("sck", "sck", T35, SLICER_T0 + T35 / 2, R_SRC_CLK)
+    L += ["Xckdrv sck clk vddl 0 clk_div2quad_inv n=4", "Cwclk clk 0 {1f*wload}", "Vrep vrep 0 {vdd}"]
+    vals = [-TRIM_PRESET_V] + [float(v) for v in stair]
+    edges = [SLICER_T0 + k * T35 for k in range(len(vals))]
+    pts = [(0.0, vals[0])]
+    for k in range(1, len(vals)):
+        t0 = edges[k] - T35 / 2
+        pts += [(t0, vals[k - 1]), (t0 + 20e-12, vals[k])]
+    xs_p = " ".join(f"{t:.6e} {cm_in + 0.5 * v:.6f}" for t, v in pts)
+    xs_n = " ".join(f"{t:.6e} {cm_in - 0.5 * v:.6f}" for t, v in pts)
+    for name, code in zip("uv", codes):
+        for side, xs in (("p", xs_p), ("n", xs_n)):
+            node = f"i{name}{side}"
+            L += [f"V{node} {node}_s 0 PWL({xs})", f"R{node} {node}_s {node} {{1k*rscale}}",
+                  f"C{node} {node} 0 {{3.15f*cscale}}",
+                  f"N{node}l 0 {node} vrep vrep pmos_slvt l=20n nfin=88"]
+        pins, ties = ldeck.slicer_trim_pins(name, code)
+        L += [f"Vr{name} r{name}_s 0 {cm_ref:.6f}",
+              f"Rr{name}p r{name}_s r{name}p {R_DAC}", f"Rr{name}n r{name}_s r{name}n {R_DAC}",
+              f"Cr{name}p r{name}p 0 {C_DAC}", f"Cr{name}n r{name}n 0 {C_DAC}", *ties,
+              f"xs{name} i{name}p i{name}n r{name}p r{name}n clk q{name} qb{name} " + " ".join(pins)
+              + " vdd 0 rx_slicer",
+              f"Nq{name}p fq{name} q{name} vddl vddl pmos_lvt l=20n nfin=2",
+              f"Nq{name}n fq{name} q{name} 0 0 nmos_lvt l=20n nfin=2", f"Cq{name} fq{name} 0 {{0.15f*wload}}"]
+    t_stop = edges[-1] + T35
+    vecs = ["v(qu)", "v(qv)"]
+    L += [".save " + " ".join(vecs), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+          f"tran 1p {t_stop:.6e} 0 1p", f"wrdata {wave_file} " + " ".join(vecs), ".endc", ".options klu", ".end"]
+    return "\n".join(L) + "\n", vecs, t_stop, edges
+
+
+def stair_flip(values, q_at_reads, vdd):
+    """The flip of an up staircase: the mid-point between the last value decided 0 and the first decided 1, with
+    the preset (the first read) decided 0 and every read after the first 1 decided 1; else an error."""
+    d = (np.asarray(q_at_reads, dtype=float) > vdd / 2).astype(int)
+    v = np.asarray(values, dtype=float)
+    if d.size != v.size + 1:
+        raise MeasureError(f"staircase: {d.size} reads for {v.size} values and the preset")
+    if d[0] != 0:
+        raise MeasureError("staircase: the preset was decided 1")
+    ones = np.nonzero(d[1:])[0]
+    if ones.size == 0 or ones[0] == 0:
+        raise MeasureError("staircase: the flip lies outside the staircase")
+    i = int(ones[0])
+    if not np.all(d[1 + i:] == 1):
+        raise MeasureError("staircase: the decisions go back to 0 after the flip")
+    return 0.5 * (v[i - 1] + v[i])
+
+
+def measure_trim_step(header, netlist, d, vdd, cm_in, cm_ref):
+    """The offset trim's step (V a code) of the nominal slicer (see TRIM_STEP_CODES): {"trim_step_v", "flips_v",
+    "cpu_s"}. A step that is not positive (the code does not raise the threshold) is an error."""
+    wave = os.path.join(d, "slicer_trim_wave.txt")
+    text, vecs, t_stop, edges = trim_step_deck(header, netlist, cm_in, cm_ref, wave)
+    cpu = _run(d, "slicer_trim", text)
+    w = read_wrdata(wave, expect=vecs, t_end=t_stop)
+    reads = np.array(edges) + 0.55 * T35
+    flips = {}
+    for name, code in zip("uv", TRIM_STEP_CODES):
+        q = np.interp(reads, w["time"], w[f"v(q{name})"])
+        flips[code] = stair_flip(TRIM_STAIR_V, q, vdd)
+    lo, hi = TRIM_STEP_CODES
+    step = (flips[hi] - flips[lo]) / (hi - lo)
+    if not step > 0:
+        raise MeasureError(f"the trim's flips {flips} do not rise with the code")
+    return {"trim_step_v": float(step), "flips_v": {str(k): float(v) for k, v in flips.items()}, "cpu_s": cpu}
 
 
 # ---- the slicer's input-referred noise (measure_slicer_noise) --------------------------------------------------
@@ -227,7 +320,11 @@ def measure_slicer(header, netlist, d, vdd, coarse=np.arange(-16e-12, 84.1e-12, 
 # NOISE_BIN_S wide from NOISE_FINE_HALF_S before to NOISE_FINE_HALF_S after the expected sampling instant, and one
 # wide bin either side of them (from NOISE_EARLY_S before the clock edge at the source, and to the readout).
 NOISE_BIN_S = 1e-12
-NOISE_FINE_HALF_S = 10e-12
+# 16 ps (10 ps before): with the offset trim's capacitors on xa, xb the integration is longer, and at
+# ss_0p665V_100C the wide bins held 18.3 % of the window with +-10 ps of fine bins (signoff sim blocks of the work
+# tree after 63f6916, 2026-12-23); 2 x 16 fine bins keep the copies (fine bins, two wide, two references) a
+# multiple of three.
+NOISE_FINE_HALF_S = 16e-12
 NOISE_EARLY_S = 10e-12
 NOISE_LATE_S = 20e-12          # the late wide bin: from the fine bins' end for this long
 NOISE_PULSE_V = 4e-3           # a fine bin's pulse (differential): 4 mV ps, as much as 1 mV for 4 ps
@@ -307,7 +404,7 @@ def window_deck(header, netlist, cm_in, cm_ref, bins, vdd, wave_file, inner, t_e
     net as in the lane's phase (the bench clock through 100 ohm into an inverter like the divider's output stage,
     nfin 4/4, whose net carries the three slicers, a demultiplexer clock input and 1 fF of wire), each slicer's
     inputs from a CTLE-like source (1 kohm, 3.15 fF, the other eleven slicers' gates) and its references from a
-    DAC-like one (36.6 kohm, 30 fF) as in slicer_deck, the clock's first rising edge at the source t_edge after the
+    DAC's own output impedance (R_DAC, C_DAC) as in slicer_deck, the clock's first rising edge at the source t_edge after the
     operating point (clock low: reset). Between each source and the slicer's signal pins a differential source:
     copy 0 none (0 V), copy 1 NOISE_DC_V throughout, copy 2 + j the pulse of bins[j]. Every copy's SR latch starts
     in the same state (.ic q = vdd, qb = 0), so that the copies are one circuit but for their inputs (the latch's
@@ -320,7 +417,7 @@ def window_deck(header, netlist, cm_in, cm_ref, bins, vdd, wave_file, inner, t_e
         raise ValueError(f"window_deck: {len(inputs)} copies, want a multiple of three (three slicers a clock net)")
     L = _hdr(header, netlist, "slicer noise: the sampling function from pulses at the signal gates", root,
              writer=WRITER)
-    L += ["Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}", "Vrep vrep 0 {vdd}"]
+    L += ["Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}", "Vrep vrep 0 {vdd}", "Vtrm_hi trm_hi 0 {vdd}"]
     t_stop = t_edge + t_run
     vecs = []
     for k, inp in enumerate(inputs):
@@ -341,9 +438,11 @@ def window_deck(header, netlist, cm_in, cm_ref, bins, vdd, wave_file, inner, t_e
             else:
                 pts = _pulse_pwl(*inp[:2], sign * inp[2])
                 L.append(f"Vx{node} {node} {node}g PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in pts) + ")")
-        L += [f"Vr{k} r{k}_s 0 {cm_ref:.6f}", f"Rr{k}p r{k}_s r{k}p 36.6k", f"Rr{k}n r{k}_s r{k}n 36.6k",
-              f"Cr{k}p r{k}p 0 30f", f"Cr{k}n r{k}n 0 30f",
-              f"xs{k} ip{k}g in{k}g r{k}p r{k}n clk{n} q{k} qb{k} vdd 0 rx_slicer",
+        L += [f"Vr{k} r{k}_s 0 {cm_ref:.6f}", f"Rr{k}p r{k}_s r{k}p {R_DAC}", f"Rr{k}n r{k}_s r{k}n {R_DAC}",
+              f"Cr{k}p r{k}p 0 {C_DAC}", f"Cr{k}n r{k}n 0 {C_DAC}",
+              *ldeck.slicer_trim_pins(k)[1],
+              f"xs{k} ip{k}g in{k}g r{k}p r{k}n clk{n} q{k} qb{k} " + " ".join(ldeck.slicer_trim_pins(k)[0])
+              + " vdd 0 rx_slicer",
               f"Nq{k}p fq{k} q{k} vddl vddl pmos_lvt l=20n nfin=2", f"Nq{k}n fq{k} q{k} 0 0 nmos_lvt l=20n nfin=2",
               f".ic v(q{k})={vdd:.6g} v(qb{k})=0"]
         vecs += [f"v(xs{k}.{n_})" for n_ in READOUT_NODES]

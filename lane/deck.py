@@ -9,14 +9,17 @@ resistance with 15 ps (0-100 %) ramps, as a real buffer would.
 """
 import math
 import os
+import re
+
+import numpy as np
 
 try:
     import tomllib
 except ModuleNotFoundError:  # Python < 3.11
     import tomli as tomllib
 
-from measure import prbs
-from model.params import DAC_BITS, TERM_TRIM_BITS
+from measure import prbs, waveform
+from model.params import DAC_BITS, TERM_TRIM_BITS, TRIM_BITS
 
 UI = 1.0 / 14e9
 T7 = 2 * UI
@@ -77,10 +80,26 @@ def _code(v, nbits, what):
     return v
 
 
+# rx_slicer's trim code in the lane until the logic's trim codes are passed in: the logic's start code (rtl/
+# dq_offs_trim.sv RST_CODE); zero trim lies between codes 31 and 32 (cells/rx_slicer.sp), so code 32 is half a
+# trim step above it.
+SLICER_TRIM_TIE = 32
+
+
+def slicer_trim_pins(name, code=SLICER_TRIM_TIE, hi="trm_hi"):
+    """rx_slicer's trim pins for instance `name` of a bench deck: (the six nodes trm<name>_0..5, tr0 first, and the
+    lines that tie them to code: each through 1 kohm, as from a logic output, to node hi (a 1; the deck's own
+    source at vdd) or 0 V). The nodes are where a bench drives a slicer's own trim code."""
+    nodes = [f"trm{name}_{k}" for k in range(TRIM_BITS)]
+    lines = [f"Rtrm{name}_{k} trm{name}_{k} {hi if (code >> k) & 1 else '0'} {{1k*rscale}}" for k in range(TRIM_BITS)]
+    return nodes, lines
+
+
 def check_codes(codes, term_trim_legs):
     """The codes that training found, as run() takes them, checked and normalised:
     {"driver": {mu0 mu1 mu2 md0 md1: 0..31}, "term_trim": 0..31 or None, "dac": 4 x 3 (phase, low/mid/high: 0..127),
-     "delay": 0..63, "aperture_s": the slicer's effective sampling instant after its clock's mid-swing crossing}.
+     "trim": 4 x 3 (the slicers' offset trims: 0..63), "delay": 0..63, "aperture_s": the slicer's effective sampling
+     instant after its clock's mid-swing crossing}.
     term_trim_legs: whether rx_term has trim legs (then term_trim must be a code; without them it must be None)."""
     try:
         drv = codes["driver"]
@@ -90,6 +109,11 @@ def check_codes(codes, term_trim_legs):
             raise ValueError(f"dac codes must be 4 phases x 3 thresholds, got {dac!r}")
         out["dac"] = [[_code(dac[p][t], DAC_BITS, f"dac code of phase {p}, threshold {THRESH[t][1]}") for t in range(3)]
                       for p in range(4)]
+        st = codes["trim"]
+        if len(st) != 4 or any(len(row) != 3 for row in st):
+            raise ValueError(f"slicer trim codes must be 4 phases x 3 thresholds, got {st!r}")
+        out["trim"] = [[_code(st[p][t], TRIM_BITS, f"trim code of phase {p}, threshold {THRESH[t][1]}")
+                        for t in range(3)] for p in range(4)]
         out["delay"] = _code(codes["delay"], 6, "delay code")
         ap = codes["aperture_s"]
         tt = codes.get("term_trim")
@@ -248,6 +272,12 @@ def circuit(plan, codes, bench, root, header, netlist, with_tx=True, with_clk=Tr
             dac += ["chi" if x else "0" for x in bits(codes["dac"][p][t], DAC_BITS)]
     dly = ["chi" if x else "0" for x in bits(codes["delay"], 6)]
     trim = [] if codes["term_trim"] is None else ["chi" if x else "0" for x in bits(codes["term_trim"], TERM_TRIM_BITS)]
+    # the twelve slicers' offset trims (rx_slice ports trm<3p+t>_0..5): the codes that the logic's trim found
+    slicer_trim = codes["trim"]
+    strim = []
+    for p in range(4):
+        for t in range(3):
+            strim += ["chi" if x else "0" for x in bits(slicer_trim[p][t], TRIM_BITS)]
     L.append("* TX slice, channel, RX slice, forwarded-clock path")
     if with_tx:
         L.append("xtx " + " ".join(f"d{k}" for k in range(16)) + " " + " ".join(f"t{ck}" for ck in PHASES)
@@ -265,7 +295,7 @@ def circuit(plan, codes, bench, root, header, netlist, with_tx=True, with_clk=Tr
         L += ["Rno_ckp fp_far 0 50", "Rno_ckn fn_far 0 50"] + [f"Rno_{ck} r{ck} 0 1k" for ck in PHASES]
     if with_rx:
         L.append("xrx pad_far ibias " + " ".join(f"r{ck}" for ck in PHASES) + " rst " + " ".join(dac) + " "
-                 + (" ".join(trim) + " " if trim else "")
+                 + (" ".join(trim) + " " if trim else "") + " ".join(strim) + " "
                  + " ".join(f"q{k}" for k in range(24)) + " rx_ck1g75 ctle_p ctle_n"
                  + " vdd_ctle vdd_dac vdd_slc vdd_dmx vdd_lg 0 rx_slice")
     else:
@@ -327,9 +357,9 @@ def read_op(path):
 
 # The receiver's slow bias nodes, whose drift over the compared window the bench checks (analyse.drift): vref
 # (7.5 kohm, 200 fF), the CTLE's tail-mirror gate (ibias, 100 fF) and reference gate (gr, about 1 Mohm and 1 pF), the
-# twelve DAC outputs (60.6 kohm, 12 fF and the slicer's reference gate: cells/rx_refdac.sp).
-BIAS_NODES = (["v(xrx.vref)", "v(ibias)", "v(xrx.xctle.gr)"]
-              + [f"v(xrx.r{p}{t}{s})" for p in range(4) for t, _ in THRESH for s in "pn"])
+# twelve DAC outputs' 24 nodes (45.6 kohm, 82 fF and the slicer's reference gate: cells/rx_refdac.sp; DAC_NODES).
+DAC_NODES = [f"v(xrx.r{p}{t}{s})" for p in range(4) for t, _ in THRESH for s in "pn"]
+BIAS_NODES = ["v(xrx.vref)", "v(ibias)", "v(xrx.xctle.gr)"] + DAC_NODES
 # The forwarded clock's bench line driver (Thevenin source and its 50 ohm) and the receiver's terminations.
 FWD_VECS = ["v(fp_s)", "v(fn_s)", "v(fp_near)", "v(fn_near)", "v(fp_far)", "v(fn_far)", "i(vtp)", "i(vtn)"]
 
@@ -366,3 +396,183 @@ def build(plan, codes, bench, root, header, netlist, wave_file, ic=None, ic_from
           f".options klu method={METHOD}",
           ".end"]
     return "\n".join(L) + "\n", vecs
+
+
+# ---- The references' start: the slicers' kickback taken into the DAC outputs' start ------------------------------
+# The receiver's operating point holds the slicers' clocks low (and the clock path's own operating point holds some
+# phases high). Once the clocks run, the charge that each slicer's reference gates hold on average differs from the
+# held state's: both outputs of every threshold step alike, about 1.5 mV at tt with rx_refdac's 82 fF, within the
+# clocks' first cycles (by about 1.1 ns), and then return to the DAC's own value with its output time constant
+# (R_out C_out: 5.0 ns at tt, 6.6 ns at ss), longer than the lane's 128 symbols of run-in (a run of lane/deck.py at
+# tt_0p70V_25C: from 1.14 ns on every DAC node fell as one exponential of 5.07 ns). The start-up stage (KICK_T_STOP)
+# runs the lane's own deck from the two parts' operating points over the clocks' first cycles, reads each DAC node's
+# T1.75 average at its end, less the operating point (delta at t_m = KICK_T_STOP - T1.75 / 2), and starts the lane
+# with that node lower by kick = delta exp(t_m / tau): the node, linear in its start (R_out to the ladder's value,
+# C_out), then relaxes from -kick as the kickback pushes it up, and the two cancel from the kickback's end on. What a
+# real interface has at the start of mission mode, slicers that have run through training, the lane thus has from
+# the first compared symbol; the drift check (analyse.drift) still judges the result.
+KICK_T_STOP = 1.6e-9
+# A start-up offset beyond this is no kickback: the stage stops the bench (at tt every node's was 1.2 to 2.0 mV).
+KICK_MAX_V = 10e-3
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def header_params(header):
+    """{name: value} of the header's '.param name=value' lines (signoff writes vdd, rscale, cscale, wload)."""
+    out = {}
+    with open(header) as fh:
+        for line in fh:
+            m = re.match(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.I)
+            if m:
+                out[m.group(1).lower()] = spice_value(m.group(2), {})
+    return out
+
+
+def spice_value(text, params):
+    """A value of a netlist line: a number with a SPICE suffix (400k, 82f, 1meg), or {an expression} of such numbers
+    and params (+ - * / and brackets only). Anything else is an error."""
+    t = text.strip()
+    if t.startswith("{") and t.endswith("}"):
+        t = t[1:-1]
+    num = r"(\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*"
+
+    def one(m):
+        return repr(float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0))
+    expr = re.sub(r"(?<![\w.])" + num, one, t.lower())
+    names = set(re.findall(r"(?<![\w.])[a-z_]\w*", expr))
+    if names - set(params) or not re.fullmatch(r"[\w.+\-*/() ]+", expr):
+        raise ValueError(f"value {text!r}: not a number or an expression of {sorted(params)}")
+    try:
+        v = eval(expr, {"__builtins__": {}}, dict(params))        # only numbers, the params and + - * / ( )
+    except (SyntaxError, ZeroDivisionError, TypeError, NameError) as exc:
+        raise ValueError(f"value {text!r}: {exc}") from None
+    if not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise ValueError(f"value {text!r} is not finite")
+    return float(v)
+
+
+def _subckt(text, name):
+    """The element lines of subckt name in a netlist (continuations joined, comments dropped)."""
+    lines, cur = [], None
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:].strip()
+            continue
+        lines.append(s)
+    for i, s in enumerate(lines):
+        tok = s.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == name:
+            body = []
+            for e in lines[i + 1:]:
+                if e.lower().startswith(".ends"):
+                    return [t for t in tok[2:] if "=" not in t], body
+                body.append(e)
+    raise ValueError(f"the netlist holds no subckt {name}")
+
+
+def dac_output_tau(header, netlist):
+    """rx_refdac's output time constant at the header's corner: (R_out, C_out, tau) of one output of a threshold.
+    R_out: the Thevenin resistance at the threshold part's (rx_refdac_thr) output p, from its resistors, with every
+    transistor drain (the code inverters' outputs), vdd and vss as AC ground; C_out: the capacitors on p there and on
+    the parent's (rx_refdac) net of Xmid's p. The slicer's reference gate (about 0.5 fF at tt by benches/rx_refdac.sp's
+    .ac, against 82 fF) is left out."""
+    params = header_params(header)
+    for k in ("rscale", "cscale", "wload"):
+        if k not in params:
+            raise ValueError(f"{header}: no .param {k}")
+    with open(netlist) as fh:
+        text = fh.read()
+    ports, body = _subckt(text, "rx_refdac_thr")
+    if len(ports) < 4 or ports[-4:-2] != ["p", "n"] or ports[-2:] != ["vdd", "vss"]:
+        raise ValueError(f"rx_refdac_thr ports {ports}: want ... p n vdd vss")
+    ground = {"vdd", "vss", "0"}
+    res, cap_p = [], 0.0
+    for e in body:
+        tok = e.split()
+        kind = tok[0][0].lower()
+        if kind == "n":
+            ground.add(tok[1].lower())
+        elif kind == "r":
+            res.append((tok[1].lower(), tok[2].lower(), spice_value(tok[3], params)))
+        elif kind == "c" and "p" in (tok[1].lower(), tok[2].lower()):
+            cap_p += spice_value(tok[3], params)
+    nodes = sorted({a for a, b, _ in res} | {b for a, b, _ in res} - ground)
+    nodes = [x for x in nodes if x not in ground]
+    if "p" not in nodes:
+        raise ValueError("rx_refdac_thr: no resistor on its output p")
+    idx = {x: i for i, x in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for a, b, r in res:
+        if r <= 0:
+            raise ValueError(f"rx_refdac_thr: a resistor of {r} ohm")
+        for x, y in ((a, b), (b, a)):
+            if x in idx:
+                g[idx[x], idx[x]] += 1 / r
+                if y in idx:
+                    g[idx[x], idx[y]] -= 1 / r
+    inj = np.zeros(len(nodes))
+    inj[idx["p"]] = 1.0
+    try:
+        r_out = float(np.linalg.solve(g, inj)[idx["p"]])
+    except np.linalg.LinAlgError:
+        raise ValueError("rx_refdac_thr: its output p has no resistive path to a driven node") from None
+    pports, pbody = _subckt(text, "rx_refdac")
+    xmid = [e.split() for e in pbody if e.split()[0].lower() == "xmid"]
+    if len(xmid) != 1:
+        raise ValueError("rx_refdac: no single instance Xmid of rx_refdac_thr")
+    out = xmid[0][1:-1][ports.index("p")].lower()
+    for e in pbody:
+        tok = e.split()
+        if tok[0][0].lower() == "c" and out in (tok[1].lower(), tok[2].lower()):
+            cap_p += spice_value(tok[3], params)
+    if not (r_out > 0 and cap_p > 0):
+        raise ValueError(f"rx_refdac: output {r_out} ohm, {cap_p} F")
+    return r_out, cap_p, r_out * cap_p
+
+
+def build_kick(plan, codes, bench, root, header, netlist, wave_file, ic):
+    """The start-up stage's deck: the lane's own circuit from the operating points ic (uic) up to KICK_T_STOP,
+    writing the DAC nodes (DAC_NODES) alone."""
+    L = circuit(plan, codes, bench, root, header, netlist, with_tx=True)
+    L.append("* the references' start-up stage (lane/deck.py KICK_T_STOP): from the two parts' operating points")
+    L += _node_lines(".ic", ic)
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+          f"tran 1p {KICK_T_STOP:.6e} 0 {TMAX * 1e12:g}p uic",
+          "rusage all",
+          f"wrdata {wave_file} " + " ".join(DAC_NODES),
+          ".endc",
+          f".options klu method={METHOD}",
+          ".end"]
+    return "\n".join(L) + "\n", list(DAC_NODES)
+
+
+def kick_offsets(w, ic, tau, t_stop=KICK_T_STOP, nodes=DAC_NODES, limit=KICK_MAX_V):
+    """{node name (as ic holds it): kick} of the start-up stage's waveforms w (time, v(node)): each node's T1.75
+    average at the stage's end less its start ic[node], carried back to t = 0 with the output's time constant tau:
+    (mean - ic) exp(t_m / tau), t_m = t_stop - T1.75 / 2. The lane starts from ic less each kick. A node that the
+    waveforms or ic lack, a record that does not reach t_stop, a tau that is not positive or a kick beyond limit is
+    an error."""
+    if not (isinstance(tau, (int, float)) and math.isfinite(tau) and tau > 0):
+        raise ValueError(f"tau = {tau!r}: want a positive time constant")
+    t = np.asarray(w["time"], dtype=float)
+    if t.size < 2 or t[-1] < t_stop * (1 - 1e-6):
+        raise ValueError(f"the start-up stage's record ends at {t[-1] if t.size else 0:.4g} s, before {t_stop:.4g} s")
+    t_m = t_stop - T175 / 2
+    out = {}
+    for n in nodes:
+        name = n[2:-1] if n.startswith("v(") and n.endswith(")") else n
+        if n.lower() not in w or name not in ic:
+            raise ValueError(f"start-up stage: no {n} in its waveforms or its start")
+        v = np.asarray(w[n.lower()], dtype=float)
+        if not np.all(np.isfinite(v)):
+            raise ValueError(f"start-up stage: {n} is not finite")
+        k = (waveform.mean(t, v, t_stop - T175, t_stop) - ic[name]) * math.exp(t_m / tau)
+        if abs(k) > limit:
+            raise ValueError(f"start-up stage: {n} moved {k * 1e3:+.2f} mV (carried to t = 0), beyond the "
+                             f"{limit * 1e3:g} mV of a slicer's kickback")
+        out[name] = k
+    return out

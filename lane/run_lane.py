@@ -2,7 +2,8 @@
 """Command bench `lane`: the whole transistor lane at one corner, PRBS7 PAM4 through pads and channel.
 
 run(codes, header, netlist, d, vdd, corner) is what the block chain (blocks/run.py) calls with the codes that the
-training logic found on the model: it writes the decks, runs ngspice (the start-up operating points, then the
+training logic found on the model: it writes the decks, runs ngspice (the start-up operating points, the start-up
+stage that takes the slicers' kickback into the DAC outputs' start (lane/deck.py KICK_T_STOP), then the
 transient), compares the recovered symbols with those sent at the latency of the timing plan, and returns the
 figures (and the eye's data for a plot). It raises LaneError when a simulation or a measurement fails. The PRBS7
 stream is sent as segments (segments_for: two PRBS7 periods at the corner whose lane row binds a margin, one
@@ -108,8 +109,9 @@ def _op(d, name, text):
 
 
 def _run_segment(c, bench, header, netlist, d, plan):
-    """One segment: its start-up operating points and its transient in folder d. Returns (waveforms, CPU s of the
-    start-up, CPU s in all, wall s of the transient, how it started)."""
+    """One segment: its start-up (operating points, the references' start-up stage) and its transient in folder d.
+    Returns (waveforms, CPU s of the start-up, CPU s in all, wall s of the transient, how it started, the start-up
+    stage's {tau, r_out, c_out, cpu, worst (node, kick)})."""
     os.makedirs(d, exist_ok=True)
     try:
         common.write_spiceinit(d)
@@ -130,9 +132,35 @@ def _run_segment(c, bench, header, netlist, d, plan):
         parts[part] = ic
     ic = dict(parts["clk"])
     ic.update(parts["rx"])
-    start = "the receiver's and the clock path's operating points (the TX slice from 0 V under its reset)"
+    # 2. the references' start (deck.py KICK_T_STOP): the lane's own deck over the clocks' first cycles from there;
+    # each DAC output starts lower by what the slicers' kickback then puts on it, carried back to t = 0 with the
+    # DAC's output time constant, so that the references sit at their settled value once the slicers run
+    try:
+        r_out, c_out, tau = deck.dac_output_tau(header, netlist)
+    except (OSError, ValueError) as exc:
+        raise LaneError(f"start-up: rx_refdac's output time constant: {exc}") from None
+    kwave = os.path.join(d, "lane_kick_wave.txt")
+    ktext, kvecs = deck.build_kick(plan, c, bench, ROOT, header, netlist, kwave, ic)
+    kdeck = os.path.join(d, "lane_kick.sp")
+    with open(kdeck, "w") as fh:
+        fh.write(ktext)
+    if os.path.exists(kwave):
+        os.remove(kwave)
+    cpu_kick = _ngspice(d, kdeck, os.path.join(d, "lane_kick_ngspice.log"))
+    cpu += cpu_kick
+    try:
+        kw = read_wrdata(kwave, expect=[v.lower() for v in kvecs], t_end=deck.KICK_T_STOP * 0.999)
+        kick = deck.kick_offsets(kw, ic, tau)
+    except (WaveformError, ValueError) as exc:
+        raise LaneError(f"start-up stage: {exc}") from None
+    for n, k in kick.items():
+        ic[n] -= k
+    start = ("the receiver's and the clock path's operating points, the DAC outputs less the slicers' kickback of "
+             "a start-up stage (the TX slice from 0 V under its reset)")
     cpu_start = cpu
-    # 2. the whole lane from there
+    kinfo = {"tau": tau, "r_out": r_out, "c_out": c_out, "cpu": cpu_kick,
+             "worst": max(kick.items(), key=lambda kv: abs(kv[1]))}
+    # 3. the whole lane from there
     wave = os.path.join(d, "lane_wave.txt")
     text, vecs = deck.build(plan, c, bench, ROOT, header, netlist, wave, ic=ic, ic_from=start.split(" (")[0])
     deck_file = os.path.join(d, "lane.sp")
@@ -147,7 +175,7 @@ def _run_segment(c, bench, header, netlist, d, plan):
         w = read_wrdata(wave, expect=[v.lower() for v in vecs if v.startswith("v(")], t_end=plan.t_stop * 0.999)
     except WaveformError as exc:
         raise LaneError(str(exc)) from None
-    return w, cpu_start, cpu, wall, start
+    return w, cpu_start, cpu, wall, start, kinfo
 
 
 def segment_dir(d, j, n):
@@ -202,6 +230,13 @@ def run(codes, header, netlist, d, vdd, corner, segments=None):
     fig["cpu_s_per_bit"] = cpu / bits_sim
     fig["cpu_s"] = cpu
     fig["cpu_start_s"] = sum(r[1] for r in results)
+    # the references' start-up stage (deck.py KICK_T_STOP): its CPU (inside cpu_start_s), the DAC output's time
+    # constant it used and the largest start offset it gave a DAC output
+    fig["cpu_start_kick_s"] = sum(r[5]["cpu"] for r in results)
+    fig["start_dac_tau_ns"] = results[0][5]["tau"] * 1e9
+    kw = max((r[5]["worst"] for r in results), key=lambda kv: abs(kv[1]))
+    fig["start_dac_kick_worst_mv"] = kw[1] * 1e3
+    fig["start_dac_kick_worst_node"] = f"v({kw[0]})"
     fig["wall_s"] = max(r[3] for r in results)
     for j, r in enumerate(results):
         if len(results) > 1:

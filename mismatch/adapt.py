@@ -177,12 +177,13 @@ class Adaptation:
                    for (n, p), ms in self.measured.items() for t in range(3) for k in ms[t])
 
 
-def measure_effective(runner, header, cells, vdd, keys, codes, centre, cm_thr, parts, label, held):
+def measure_effective(runner, header, cells, vdd, keys, codes, centre, cm_thr, parts, label, held, trims):
     """({key: effective threshold}, {key: hysteresis}) of the slicers keys, each with its mismatched DAC at codes (the
     threshold's part of the DAC, parts = mismatch/draw.py dac_parts) on its reference inputs, on transistors: the mean
     of the up and down flips of a fine ramp (search.FINAL) around centre[key], and the up flip less the down flip.
     The part is held at its code (search.driven_part): its code inverters' outputs from held (Adaptation.held, the
-    DAC's operating point at that code); a code without an operating point is an error."""
+    DAC's operating point at that code); a code without an operating point is an error. trims {key: the slicer's
+    offset trim code} (mismatch/trim.py)."""
     cases, cen, dac_of = [], {}, {}
     for n, p, t in keys:
         inst, sub = parts[t]
@@ -197,7 +198,7 @@ def measure_effective(runner, header, cells, vdd, keys, codes, centre, cm_thr, p
                "codes": [int(x) for x in codes[n][p]], "held": volts}
         cn = "e" + tag(n, p, t)
         cases.append({"name": cn, "sub": "rx_slicer_" + tag(n, p, t), "cm_in": cm_thr[n][t],
-                      "ref": ("dac", dac["inst"], t)})
+                      "ref": ("dac", dac["inst"], t), "trim": int(trims[(n, p, t)])})
         cen[cn] = centre[(n, p, t)]
         dac_of[cn] = dac
     got = search.find_flips(runner, label, header, cells, vdd, cases, cen, search.FINAL, dac_of)

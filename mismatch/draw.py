@@ -151,33 +151,25 @@ def mismatched_copy(subs, name, suffix, dvt):
 # ---- the slicer's offset predicted from its draw -------------------------------------------------------------
 # Offset of rx_slicer per volt of one device's delvtrand, at a working reference near balance; a device of side A
 # and its twin of side B carry one coefficient with opposite signs (the cell is symmetric).
-# From CI's run of bef878d (the mismatch bench at ss_0p665V_100C, the cell with its junction terms): a least-squares
-# fit of the offsets that the bench measured (per_slicer offset_v of its mismatch.json) on the draws of its
-# delvtrand.json, over the 78 of its 240 slicers whose working reference lay within COARSE_SKIP_V (40 mV) of zero,
-# where the bench takes the prediction without a coarse ramp: one coefficient a pair of twins and a constant
-# (0.22 mV, not used). Fit residual 1.02 mV rms (4.3 mV worst), 1.17 mV rms leaving each slicer out of its own fit;
-# over the other 162 slicers, at the outer references where the pairs' gains differ (the failure note "Threshold
-# adaptation under mismatch: the DAC's range is short of the slicers' offsets", Cause), the prediction misses by
-# 4.9 mV rms (17.7 mV worst). The devices left out (the clock inverter, the tails, the SR latch) fit within 0.05
-# of 0 near balance. The sigma that the table predicts from 15 mV / sqrt(nfin), 21.5 mV (18.7 mV of it from the
-# cross-coupled pairs), is the run's 21.7 mV.
-# The table before (1.0 for the input pairs, 1.8875 for the cross-coupled PMOS, 0.7375 for the cross-coupled NMOS,
-# -0.11 to 0.15 for the resets and the output inverters' NMOS) came from unit runs of an earlier form of this bench
-# (one device at +20 mV, all others at 0, references equal, ss_0p665V_100C, 2 ps step, 0.25 mV resolution) on the
-# cell before its junction terms; against the same run it missed the near-balance offsets by 5.6 mV rms (13.3 mV
-# worst). No bench of the project runs those unit runs now, so the figures of that kind cannot be had from a run
-# here; the fit above is what the bench itself measures.
+# From unit runs of the cell of this table (cells/rx_slicer.sp with its offset trim: inputs 8 fins, PMOS latch 12,
+# NMOS latch 6, at trim code 32; its bit-0 and bit-5 capacitors then 64 and 845 aF, the half-step pair 80 aF, 2 %
+# below the cell's final 66 and 858 aF): one device at delvtrand = +20 mV, all others at 0, references equal through
+# 61.1 kohm and 12 fF, ss_0p665V_100C, the kit's 1 ps step, the flip found by a 2 mV staircase and then a
+# 0.15 mV one (scratch decks of the change that added the trim, 2026-12-23, not kept): offset per volt = (flip with
+# the device at +20 mV - flip with none) / 20 mV. Measured: Ni1 1.000, Nlp1 1.177, Nln1 -0.493, Nr1 0.008, Nr3
+# -0.022, Nia2 -0.030, Nib2 +0.025 (within 0.005 of Nia2's opposite, as the twins' symmetry says); Ni2 1.007 (the
+# cell with its final capacitors). Not run, taken by the cell's symmetry or from the table before: the twins of
+# side B, Nia1 / Nib1 (the buffers' PMOS) as before; the clock inverter, the tails, the SR latch and the
+# trim's inverters and switches fit within 0.05 of 0 before and are left out. The sigma that the table predicts
+# from 15 mV / sqrt(nfin): 13.5 mV (inputs 10.6, cross-coupled PMOS 7.2, NMOS 4.3).
+# The table before (0.981 / 1.000 for the pairs, 1.622 for the cross-coupled PMOS of 4 fins, -0.484 for the NMOS
+# of 2 fins) was a least-squares fit of the offsets of CI's run of bef878d on its draws, for the cell without a
+# trim; its predicted 21.5 mV sigma was that run's 21.7 mV.
 # The bench uses the table only to centre its first ramp and to choose the reference at which it takes each offset;
-# a cell that no longer matches it costs window moves, not accuracy. Changing the table is still a change of the
-# bench's figures, since the offsets are taken at other references: with this table (signoff sim mismatch at
-# ss_0p665V_100C of 63ffb41's tree with this file, 2026-12-23) threshold_error_mv 4.050 against CI's 4.006 of
-# bef878d, offset_sigma_mv 21.752 against 21.730, worst_offset_mv 62.172 against 62.099,
-# offset_prediction_correlation 0.984 against 0.969, reference_needed_levels_mv 195.65 against 195.58; 1388 decks
-# against 1603 (1612 CPU s of decks against 1764) and 42 trainings against 39; the codes' span, the DAC's and the
-# ZQ part's figures the same.
-SENSITIVITY = {"ni1": 0.981, "ni3": -0.981, "ni2": 1.000, "ni4": -1.000, "nlp1": 1.622, "nlp2": -1.622,
-               "nln1": -0.484, "nln2": 0.484, "nr1": 0.010, "nr2": -0.010, "nr3": -0.044, "nr4": 0.044,
-               "nia1": -0.005, "nib1": 0.005, "nia2": -0.074, "nib2": 0.074}
+# a cell that no longer matches it costs window moves, not accuracy.
+SENSITIVITY = {"ni1": 1.000, "ni3": -1.000, "ni2": 1.007, "ni4": -1.007, "nlp1": 1.177, "nlp2": -1.177,
+               "nln1": -0.493, "nln2": 0.493, "nr1": 0.008, "nr2": -0.008, "nr3": -0.022, "nr4": 0.022,
+               "nia1": -0.005, "nib1": 0.005, "nia2": -0.030, "nib2": 0.030}
 
 
 def predicted_offset(slicer_devs, dvt):

@@ -23,6 +23,13 @@ Per seed, on transistors (mismatch/search.py's decks: one slicer a deck, a 3.5 G
    and its output common modes. The seed's model link is model.link.shift_levels(params, dv): the adaptation runs
    on it and the targets are taken on it. The slicers' input common mode for threshold t is the mean of the seed's
    CTLE output common modes at levels t and t + 1.
+0. The slicers' offset trim (mismatch/trim.py), as the logic trains it before it adapts: each slicer's raw offset at
+   the trim's start code and the cal code's reference (a locating ramp), the logic's trim (verif/train.py
+   train(steps=("trim",))) on the seed's model with those offsets and the nominal slicer's trim step, and the
+   trimmed offset at the code it found (a locating ramp again). Every later deck holds each slicer at its trim
+   code, and the trimmed offset stands where the prediction from the draw stood (the coarse ramp's reference, the
+   first guess of each code); a seed whose trim ends at a code end fails. raw_offset_* and trimmed_offset_* are
+   printed, offset_* are the trimmed slicers' offsets at their adapted codes.
 1. Where each slicer will work. The offset predicted from the draw (mismatch/draw.py SENSITIVITY) gives the
    reference R that the threshold's target needs; where |R| >= 40 mV (the outer thresholds, where the prediction
    misses by 7 to 8 mV rms) a coarse ramp (2 mV steps, the references from bench sources through 36 kohm / 30 fF
@@ -87,10 +94,11 @@ slice, not of the bench: slicers_beyond_dac_range counts them (and _levels those
 tracks, lie beyond it).
 
 --phases N puts phases 0..N-1 under mismatch (the others keep the nominal link's values); --seeds N and
---zq-seeds N take the first N of the fixed seeds; --rounds N bounds the adaptations after the first; --jobs N (or
-MISMATCH_JOBS; default half the cores that the process may use, at least 2: default_jobs) runs N decks or
-trainings at once. cpu_stage_*_s gives each stage's CPU (this process and its
-children), cpu_s the whole.
+--zq-seeds N take the first N of the fixed seeds; --seeds 0 runs the ZQ part alone (design work on zq_comparator,
+no row's case: the draws, the nominal ZQ path, loop and driver, then the ZQ part; only the zq_* and CPU figures
+are printed); --rounds N bounds the adaptations after the first; --jobs N (or MISMATCH_JOBS; default half the cores
+that the process may use, at least 2: default_jobs) runs N decks or trainings at once. cpu_stage_*_s gives each
+stage's CPU (this process and its children), cpu_s the whole.
 """
 import argparse
 import json
@@ -109,6 +117,7 @@ if ROOT not in sys.path:
 
 from blocks.common import MeasureError, SimError, cores, env_jobs, signoff_env  # noqa: E402
 from mismatch import draw, judge, search, targets, zq_part  # noqa: E402
+from mismatch import trim as mtrim  # noqa: E402
 from mismatch.adapt import Adaptation, measure_effective  # noqa: E402
 from mismatch.cells import CellFiles  # noqa: E402
 from model import params as mparams  # noqa: E402
@@ -217,7 +226,8 @@ def main(argv=None):
     ap.add_argument("--dir")
     ap.add_argument("--phases", type=int, default=4, choices=[1, 2, 3, 4],
                     help="phases under mismatch (0..phases-1); 4, all twelve slicers, is the row's case")
-    ap.add_argument("--seeds", type=int, default=draw.N_SEEDS, help="first N of the fixed seeds (20 for the row)")
+    ap.add_argument("--seeds", type=int, default=draw.N_SEEDS,
+                    help="first N of the fixed seeds (20 for the row); 0: the ZQ part alone (design work, no row)")
     ap.add_argument("--zq-seeds", type=int, default=draw.N_SEEDS, help="first N of the fixed ZQ seeds")
     ap.add_argument("--jobs", type=int, default=default_jobs(),
                     help="ngspice runs (and trainings) at once (default: MISMATCH_JOBS, else default_jobs)")
@@ -238,8 +248,8 @@ def main(argv=None):
         phases = list(range(a.phases))
         seeds = draw.SEEDS[:a.seeds]
         zq_seeds = draw.ZQ_SEEDS[:a.zq_seeds]
-        if not seeds or not zq_seeds:
-            raise ValueError("at least one seed and one ZQ seed")
+        if a.seeds < 0 or not zq_seeds:
+            raise ValueError("--seeds 0 or more (0: the ZQ part alone) and at least one ZQ seed")
         keys = [(n, p, t) for n, _ in seeds for p in phases for t in range(3)]
         from blocks import zq as bzq
         from blocks.link import measure_all_link
@@ -290,6 +300,25 @@ def main(argv=None):
         trim = r_zq["zq"].get("term_trim")
         drv_nom = bzq.measure_driver(header, netlist, os.path.join(d, "driver_nominal"), vdd, codes, trim)
         say(f"nominal ZQ loop: driver codes {codes}, trim {trim}; Zout {np.round(drv_nom['zout_ohm'], 2)} ohm")
+        if not seeds:
+            # design work (--seeds 0): the ZQ part alone, no receiver stage and no receiver figure
+            st.start("zq")
+            zqr = zq_part.run_zq_part(runner, header, netlist, cells, d, vdd, zq_nom,
+                                      {n: "zq_comparator_" + n.replace("zq_seed_", "z") for n, _ in zq_seeds},
+                                      train, (zq_part.code_key(r_zq["zq"]), drv_nom), say)
+            st.stop()
+            with open(os.path.join(d, "mismatch.json"), "w") as fh:
+                json.dump({"corner": corner, "vdd": vdd, "zq_seeds": [s for s, _ in zq_seeds], "driver_codes": codes,
+                           "term_trim": trim, "zq": zqr, "cpu_stage_s": st.cpu}, fh, indent=1, default=float)
+            say(f"the ZQ part alone (--seeds 0): ZQ seeds {zq_seeds[0][0]}..{zq_seeds[-1][0]}")
+            for line in zq_part.figure_lines(zqr, len(zq_seeds), drv_nom["zout_ohm"]):
+                print(line)
+            for name, c in st.cpu.items():
+                print(f"cpu_stage_{name}_s = {c:.1f}")
+            print(f"cpu_bench_decks_s = {runner.cpu:.1f}")
+            print(f"cpu_s = {cpu_now():.1f}")
+            print(f"wall_s = {time.time() - t_wall:.1f}")
+            return 0
 
         st.start("nominal_link")
         params = {"corner": corner, "vdd": vdd, "source": "mismatch/run.py: blocks/zq.py, blocks/link.py decks of "
@@ -343,16 +372,34 @@ def main(argv=None):
             tgt[n], lvl_means[n] = targets.targets_v(seed_link[n], delay_code)
         tgt_nom = targets.targets_v(params, delay_code)[0]
 
-        # ---- 1. where each slicer will work: its offset, coarsely, at the reference its target needs ----------
-        st.start("coarse")
+        # ---- 0. the slicers' offset trim, as the logic trains it before adapting (mismatch/trim.py) ------------
+        st.start("trim")
         pred = {k: draw.predicted_offset(sl_devs, draws[k[0]][(k[1], "slicer", k[2])]) for k in keys}
-        r_op = {k: float(tgt[k[0]][k[1], k[2]] - pred[k]) for k in keys}
+        ref_cal = {k: float(thr_nom[k[2], mtrim.CAL_CODE]) for k in keys}
+        cm_cal = {k: float(cm_thr[k[0]][1]) for k in keys}
+        cm_nom_mid = float((cm[0][1] + cm[0][2]) / 2)
+        trim_step, trim_flips = mtrim.nominal_step(runner, header, cells, vdd, cm_nom_mid,
+                                                   float(thr_nom[1, mtrim.CAL_CODE]), dac_cm)
+        start = {k: mtrim.TRIM_START for k in keys}
+        raw = mtrim.located_offsets(runner, header, cells, vdd, keys, start, cm_cal, ref_cal, dac_cm, pred, "trim_raw")
+        cal_in = {n: float(dv[n].mean()) for n, _ in seeds}
+        trim_codes, trim_end = mtrim.train_trims(train, d, seeds, phases, seed_link, thr_nom, raw, trim_step, cal_in)
+        trims = {k: int(trim_codes[k[0]][k[1], k[2]]) for k in keys}
+        trimmed = mtrim.located_offsets(runner, header, cells, vdd, keys, trims, cm_cal, ref_cal, dac_cm,
+                                        {k: raw[k] + trim_step * (trims[k] - mtrim.TRIM_START) for k in keys},
+                                        "trim_done")
+
+        # ---- 1. where each slicer will work: its offset, coarsely, at the reference its target needs ----------
+        # (each slicer trimmed: its offset near zero reference is the trimmed one just measured)
+        st.start("coarse")
+        r_op = {k: float(tgt[k[0]][k[1], k[2]] - trimmed[k]) for k in keys}
         cases = [{"name": "o" + tag(*k), "sub": "rx_slicer_" + tag(*k), "cm_in": cm_thr[k[0]][k[2]],
-                  "ref": ("cm", dac_cm, r_op[k])} for k in keys if abs(r_op[k]) >= search.COARSE_SKIP_V]
-        est = dict(pred)
+                  "ref": ("cm", dac_cm, r_op[k]), "trim": trims[k]} for k in keys
+                 if abs(r_op[k]) >= search.COARSE_SKIP_V]
+        est = dict(trimmed)
         if cases:
             got = search.find_flips(runner, "coarse", header, cells, vdd, cases,
-                                    {c["name"]: c["ref"][2] + pred[key_of(c["name"], keys)] for c in cases},
+                                    {c["name"]: c["ref"][2] + trimmed[key_of(c["name"], keys)] for c in cases},
                                     search.COARSE)
             for c in cases:
                 k = key_of(c["name"], keys)
@@ -370,7 +417,7 @@ def main(argv=None):
         def locate(ks, codes, guess, label):
             ref = {k: adapt.dac_at(k, codes) for k in ks}
             cs = [{"name": "l" + tag(*k), "sub": "rx_slicer_" + tag(*k), "cm_in": cm_thr[k[0]][k[2]],
-                   "ref": ("cm", dac_cm, ref[k])} for k in ks]
+                   "ref": ("cm", dac_cm, ref[k]), "trim": trims[k]} for k in ks]
             got = search.find_flips(runner, label, header, cells, vdd, cs,
                                     {"l" + tag(*k): guess[k] for k in ks}, search.LOCATE)
             return {k: got["l" + tag(*k)][0] for k in ks}
@@ -398,7 +445,7 @@ def main(argv=None):
         st.start("threshold_first_code")
         eff, hyst = measure_effective(runner, header, cells, vdd, keys, codes0,
                                       {k: located[k] + search.LOCATE_TO_FINE_V for k in keys}, cm_thr, parts, "thr0_",
-                                      adapt.held)
+                                      adapt.held, trims)
         codes_ad = codes0
         visited = {k: {int(codes0[k[0]][k[1], k[2]]): (eff[k], hyst[k])} for k in keys}
         located_last = dict(located)
@@ -413,7 +460,7 @@ def main(argv=None):
         # each slicer's codes: the first measured, then each adaptation's (mismatch/judge.py judged_codes); the seeds
         # whose adaptation of a round ended at a code end (the logic's fail code 4), by round
         history = {k: [int(codes0[k[0]][k[1], k[2]])] for k in keys}
-        code_end = {}
+        code_end = {n: ["offset trim (fail code 5)"] for n in trim_end}
         for rnd in range(0, a.rounds + 1):
             st.start("adaptation" if rnd == 0 else "rounds")
             off_code = {k: eff[k] - adapt.dac_at(k, codes_ad) for k in keys}
@@ -440,7 +487,7 @@ def main(argv=None):
                     located_last.update(loc)
                     e, h = measure_effective(runner, header, cells, vdd, todo, new,
                                              {k: loc[k] + search.LOCATE_TO_FINE_V for k in todo}, cm_thr, parts,
-                                             f"thr{rnd + 1}_", adapt.held)
+                                             f"thr{rnd + 1}_", adapt.held, trims)
                 for k in todo:
                     visited[k][int(new[k[0]][k[1], k[2]])] = (e[k], h[k])
                 for k in moved:
@@ -489,7 +536,14 @@ def main(argv=None):
         # plus the offset measured at the code before) against transistors at that code (mismatch/judge.py)
         n_gap1, gap1_key, gap1 = judge.adaptation_gap(
             keys, {k: history[k][0] for k in keys}, {k: history[k][1] for k in keys}, first["model"], first["eff"])
-        corr = float(np.corrcoef([pred[k] for k in keys], offs)[0, 1])
+        raw_a = np.array([raw[k] for k in keys])
+        trimmed_a = np.array([trimmed[k] for k in keys])
+        corr = float(np.corrcoef([pred[k] for k in keys], raw_a)[0, 1])
+        (rw_n, rw_p, rw_t), rw = search.worst(raw)
+        (tw_n, tw_p, tw_t), tw = search.worst(trimmed)
+        trim_all = np.array([trims[k] for k in keys])
+        used = max(abs(float(adapt.thr_mm[(n, p)][t, c])) for k in keys for n, p, t in [k]
+                   for c in verdict["judged"][k])
         ctle_off = np.array([dv[n].mean() for n, _ in seeds])
         (cw_n, cw_a), cw = search.worst({(n, a_): dv[n][a_] for n, _ in seeds for a_ in range(4)})
 
@@ -511,6 +565,7 @@ def main(argv=None):
                 "located_up_flip_last_measured_v": located_last[(n, p, t)],
                 "measured_codes": {str(c): list(v) for c, v in visited[(n, p, t)].items()},
                 "predicted_offset_v": pred[(n, p, t)], "code": int(codes_ad[n][p, t]),
+                "raw_offset_v": raw[(n, p, t)], "trim_code": trims[(n, p, t)], "trimmed_offset_v": trimmed[(n, p, t)],
                 "dac_at_code_v": float(adapt.thr_mm[(n, p)][t, codes_ad[n][p, t]]),
                 "model_threshold_v": float(eff_model[(n, p, t)]), "effective_threshold_v": eff[(n, p, t)],
                 "error_v": err[(n, p, t)], "offset_at_code_v": off_final[(n, p, t)],
@@ -583,6 +638,25 @@ def main(argv=None):
         print(f"offset_sigma_mv = {offs.std(ddof=1) * 1e3:.3f}")
         print(f"offset_mean_mv = {offs.mean() * 1e3:.3f}")
         print(f"offset_prediction_correlation = {corr:.3f}")
+        # the offset trim (mismatch/trim.py): raw at the trim's start code, trimmed at the code the logic found, both
+        # at the cal code's reference; offset_* above are the trimmed slicers' offsets at their adapted codes
+        print(f"raw_offset_sigma_mv = {raw_a.std(ddof=1) * 1e3:.3f}")
+        print(f"raw_offset_worst_mv = {rw * 1e3:.3f}")
+        print(f"raw_offset_worst_seed = {int(rw_n[5:])}")
+        print(f"raw_offset_worst_phase = {rw_p}")
+        print(f"raw_offset_worst_threshold = {rw_t}")
+        print(f"trimmed_offset_sigma_mv = {trimmed_a.std(ddof=1) * 1e3:.3f}")
+        print(f"trimmed_offset_mean_mv = {trimmed_a.mean() * 1e3:.3f}")
+        print(f"trimmed_offset_worst_mv = {tw * 1e3:.3f}")
+        print(f"trimmed_offset_worst_seed = {int(tw_n[5:])}")
+        print(f"trim_step_nominal_mv = {trim_step * 1e3:.3f}")
+        for c, v in trim_flips.items():
+            print(f"trim_flip_nominal_code{c}_mv = {v * 1e3:.3f}")
+        print(f"trim_code_min = {int(trim_all.min())}")
+        print(f"trim_code_max = {int(trim_all.max())}")
+        print(f"trim_code_end_failures = {len(trim_end)}")
+        # the reference pair's used range: the largest |DAC output| at a code a slicer was judged at
+        print(f"dac_used_reference_max_mv = {used * 1e3:.2f}")
         print(f"hysteresis_worst_mv = {search.worst(hyst)[1] * 1e3:.3f}")
         print(f"model_vs_transistor_worst_mv = {gap[1] * 1e3:.3f}")
         print(f"ctle_offset_sigma_mv = {ctle_off.std(ddof=1) * 1e3:.3f}")
@@ -609,20 +683,8 @@ def main(argv=None):
                 print(f"target_nominal_p{p}_t{t}_mv = {tgt_nom[p, t] * 1e3:.3f}")
         print(f"dac_cm_mv = {dac_cm * 1e3:.2f}")
         print(f"delay_code = {delay_code}")
-        print(f"zq_mismatch_seeds = {len(zq_seeds)}")
-        print(f"zq_mismatch_zout_min_ohm = {zqr['zout_min']:.3f}")
-        print(f"zq_mismatch_zout_max_ohm = {zqr['zout_max']:.3f}")
-        print(f"zq_mismatch_worst_seed = {int(zqr['worst_seed'][8:])}")
-        print(f"zq_mismatch_worst_zout_ohm = {zqr['worst_zout']:.3f}")
-        print(f"zq_mismatch_distinct_codes = {zqr['distinct_codes']}")
-        print(f"zq_mismatch_drivers_measured = {zqr['drivers_measured']}")
-        print(f"zq_comparator_offset_sigma_mv = {zqr['offset_sigma_v'] * 1e3:.3f}")
-        print(f"zq_comparator_offset_worst_mv = {zqr['offset_worst'][2] * 1e3:.3f}")
-        print(f"zq_comparator_offset_worst_seed = {int(zqr['offset_worst'][0][8:])}")
-        print(f"zq_comparator_offset_worst_reference = {zqr['offset_worst'][1]}")
-        print(f"zq_comparator_nominal_single_vs_ramp_mv = {zqr['nominal_agree_v'] * 1e3:.3f}")
-        print(f"zq_nominal_zout_min_ohm = {min(drv_nom['zout_ohm']):.3f}")
-        print(f"zq_nominal_zout_max_ohm = {max(drv_nom['zout_ohm']):.3f}")
+        for line in zq_part.figure_lines(zqr, len(zq_seeds), drv_nom["zout_ohm"]):
+            print(line)
         for name, c in st.cpu.items():
             print(f"cpu_stage_{name}_s = {c:.1f}")
         print(f"cpu_bench_decks_s = {runner.cpu:.1f}")

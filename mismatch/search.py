@@ -3,10 +3,11 @@ CTLE operating points, the runner that runs them and adds up their CPU, and the 
 
 Slicer decks (ngspice, the corner's header): a 3.5 GHz clock of 15 ps ramps through 100 ohm, each slicer loaded by
 a flop input on q and qb (an inverter each, its output with a local net's wire), the kit's 1 ps maximum step (see
-MAX_STEP); inputs from a 1 kohm / 6 fF source (the CTLE's output), references either through 36 kohm / 30 fF (the
-DAC's output) from bench sources or straight from a mismatched DAC's threshold part held at its code (driven_part:
-its R-2R ladder with its code inverters' outputs as sources at their operating point). Every deck includes the
-corner's header and the files of the subcircuits it instantiates only (mismatch/cells.py).
+MAX_STEP); inputs from a 1 kohm / 6 fF source (the CTLE's output), references either through rx_refdac's output
+impedance (R_SRC_REF, C_REF: 45.6 kohm and 82 fF at tt) from bench sources or straight from a mismatched DAC's
+threshold part held at its code (driven_part: its R-2R ladder with its code inverters' outputs as sources at their
+operating point). Every deck includes the corner's header and the files of the subcircuits it instantiates only
+(mismatch/cells.py).
 """
 import concurrent.futures
 import os
@@ -28,7 +29,14 @@ T_FIRST = 100e-12          # first rising clock edge
 T_RAMP = 20e-12            # input steps, half a period before each edge
 T_SAMPLE = 0.55 * T_CLK    # q is read this long after each edge (clock-to-q is about 43 ps at ss)
 R_SRC_IN, C_IN = "1k", "6f"        # CTLE output stand-in (as benches/rx_slicer.sp)
-R_SRC_REF, C_REF = "36k", "30f"    # DAC output stand-in for the offset (benches/rx_slicer.sp)
+# rx_slicer's offset trim tr0..tr5: every slicer case gives its trim code ("trim"; mismatch/trim.py: the logic's
+# start code 32, where the trim is zero, then the code that the logic's trim found)
+TRIM_PINS = 6
+# The bench references of the coarse and locating ramps: rx_refdac's own output impedance, taken from the cell as
+# sized (cells/rx_refdac.sp): its output resistance (the R-2R ladder's 200k with Ra and Rb, 45.6 kohm by the
+# .ac of benches/rx_refdac.sp) and its output capacitance (Co = 82 fF and the output's wire; the slicer's own
+# reference gate is in the slicer), both with the corner's spread, as the fine ramps see them through the held DAC.
+R_SRC_REF, C_REF = "{45.6k*rscale}", "{82f*cscale+0.15f*wload}"
 # The wire of a local net on the outputs of the flop-input stand-ins (inverters on q and qb). The kit's cards carry no
 # junction or fringe capacitance, so without it those outputs had only their gate overlap to q: at ff_0p735V_0C the
 # coarse ramps (2 ps) stopped with 'timestep too small' as the latch flipped (docs/failures/mismatch-wire-load-stops.md).
@@ -248,7 +256,7 @@ def slicer_deck(title, header, cells, cases, dacs, vdd, max_step=None, reltol=No
          f".include {header}"] + cells.include_lines([c["sub"] for c in cases] + [d["sub"] for d in dacs])
     if reltol:
         L.append(f".options reltol={reltol:g}")
-    L += ["vdd vdd 0 {vdd}",
+    L += ["vdd vdd 0 {vdd}", "vtrm_hi trm_hi 0 {vdd}",
          f"vclk ckg 0 pulse(0 {{vdd}} {T_FIRST * 1e12:.3f}p 15p 15p {(T_CLK / 2 - 15e-12) * 1e12:.3f}p "
          f"{T_CLK * 1e12:.3f}p)"]
     for j, cm in enumerate(cms):
@@ -304,7 +312,16 @@ def slicer_deck(title, header, cells, cases, dacs, vdd, max_step=None, reltol=No
         else:
             i, t = c["ref"][1], c["ref"][2]
             refp, refn = f"{i}_r{'lmh'[t]}p", f"{i}_r{'lmh'[t]}n"
-        L += [f"x{s} inp_{s} inn_{s} {refp} {refn} ck_{s} q_{s} qb_{s} vdd 0 {c['sub']}",
+        # the slicer's offset trim: its own six lines trm_<case>_0..5 at the case's code, each through 1 kohm (a
+        # logic output) to trm_hi (a 1) or 0; a case without a code is an error, not a slicer at some code
+        if "trim" not in c:
+            raise ValueError(f"case {s}: no trim code")
+        code = c["trim"]
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 1 << TRIM_PINS:
+            raise ValueError(f"case {s}: trim code {code} is not 0..{(1 << TRIM_PINS) - 1}")
+        trm = [f"trm_{s}_{k}" for k in range(TRIM_PINS)]
+        L += [f"Rtrm_{s}_{k} {trm[k]} {'trm_hi' if (code >> k) & 1 else '0'} {{1k*rscale}}" for k in range(TRIM_PINS)]
+        L += [f"x{s} inp_{s} inn_{s} {refp} {refn} ck_{s} q_{s} qb_{s} {' '.join(trm)} vdd 0 {c['sub']}",
               f"Nlq1_{s} lq_{s} q_{s} vdd vdd pmos_slvt l=20n nfin=2",
               f"Nlq2_{s} lq_{s} q_{s} 0 0 nmos_slvt l=20n nfin=2",
               f"Nlb1_{s} lb_{s} qb_{s} vdd vdd pmos_slvt l=20n nfin=2",
@@ -394,7 +411,7 @@ def ctle_deck(title, header, cells, subs, pads_v, vdd):
             L += [f"vpad{s} pad{s} 0 {v:.6f}",
                   f"Rr1_{s} vdd vref{s} {{30k*rscale}}", f"Rr2_{s} vref{s} 0 {{10k*rscale}}",
                   f"Ib{s} ib{s} 0 20u", f"Rb{s} ib{s} 0 1meg",
-                  f"xctle{s} pad{s} vref{s} ib{s} op{s} on{s} vdd 0 {sub}"]
+                  f"xctle{s} pad{s} vref{s} ib{s} op{s} on{s} 0 vdd 0 {sub}"]
     L += [".control", "set noaskquit", "op"]
     for i in range(len(subs)):
         for j in range(len(pads_v)):

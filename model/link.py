@@ -31,7 +31,10 @@ Sampling instants (clock part; whole periods T4 = 4 UI of the 3.5 GHz phases):
 (tx_ck0_s: a TX ck0 rising crossing in the model's time, from whose forwarded edge path_delay_s counts, so that
 phase p here is the lane's slicer p, the one clocked by ck0, ck90, ck180, ck270 for p = 0..3.)
 
-Decisions: slicer (p, t) says 1 when y + noise > dac.thr_v[p][t][code(p, t)] + slicer.offset_v[p][t].
+Decisions: slicer (p, t) says 1 when y + noise > dac.thr_v[p][t][code(p, t)] + slicer.offset_v[p][t] + trim(p, t),
+trim(p, t) the offset trim at its code: slicer.trim_v[p][t][c] where given, else slicer.trim_step_v (c - TRIM_ZERO),
+and 0 when no trim codes are given (the offsets then hold whatever trim the slicers carry). While rx_ctle's cal
+joins its inputs (sample_cal), y is slicer.cal_input_v (0 unless given) for every slicer.
 With a seed, the noise is Gaussian of vn_rms_v on each sample (one draw a sampling instant, common to its three
 slicers, as input-referred noise of the CTLE is), and each instant moves by a Gaussian of
 sigma_t = sqrt(rj_paths rj_rms_s^2 + jitter_rms_s^2); both from numpy.random.default_rng(seed).
@@ -40,7 +43,7 @@ import copy
 
 import numpy as np
 
-from model.params import ParamsError, validate
+from model.params import TRIM_CODES, TRIM_ZERO, ParamsError, validate
 
 PARTS = ["link", "dac", "slicer", "clock", "noise"]
 SLOTS = 4
@@ -79,6 +82,10 @@ class Link:
         self.thr_v = np.asarray(thr, dtype=float)
         self.offset_v = np.asarray(params["slicer"]["offset_v"], dtype=float)
         self.aperture = float(params["slicer"]["aperture_s"])
+        sl = params["slicer"]
+        self.trim_step = float(sl["trim_step_v"]) if "trim_step_v" in sl else None
+        self.trim_table = np.asarray(sl["trim_v"], dtype=float) if "trim_v" in sl else None
+        self.cal_input = float(sl.get("cal_input_v", 0.0))
         ck = params["clock"]
         self.path_delay = np.asarray(ck["path_delay_s"], dtype=float)
         self.fwd = float(ck["fwd_clock_phase_s"])
@@ -212,7 +219,36 @@ class Link:
                          for p in range(4)])
 
     # ---- the contract ------------------------------------------------------------------------------------
-    def sample(self, levels, dac_codes, delay_code, seed=None, from_row=0):
+    def trim_shift(self, trim_codes):
+        """[4][3] threshold shifts (V) of the slicers at their trim codes (None: zeros, no trim applied)."""
+        if trim_codes is None:
+            return np.zeros((4, 3))
+        c = np.asarray(trim_codes)
+        if c.shape != (4, 3) or not np.all((c >= 0) & (c < TRIM_CODES)) or not np.all(c == np.round(c)):
+            raise ValueError(f"trim_codes must be integers 0..{TRIM_CODES - 1} of shape (4, 3), got {c!r}")
+        c = c.astype(int)
+        if self.trim_table is not None:
+            return self.trim_table[np.arange(4)[:, None], np.arange(3)[None, :], c]
+        if self.trim_step is None:
+            raise ParamsError("params: trim codes given but the slicer part has neither trim_v nor trim_step_v")
+        return self.trim_step * (c - TRIM_ZERO)
+
+    def sample_cal(self, dac_codes, trim_codes, rows, seed=None):
+        """Decisions of the twelve slicers while rx_ctle's cal joins its inputs: every sample is cal_input_v (plus
+        the input noise if seeded), row j taken by phase j % 4. Returns int (rows, 3) of 0/1 (low, mid, high)."""
+        codes = _dac_codes(dac_codes, self.thr_v.shape[2])
+        rows = int(rows)
+        if rows < 0:
+            raise ValueError(f"rows must be >= 0, got {rows}")
+        p = np.arange(rows) % 4
+        v = np.full(rows, self.cal_input)
+        if seed is not None:
+            v = v + np.random.default_rng(seed).normal(0.0, self.vn, rows)
+        thr = (self.thr_v[p[:, None], np.arange(3)[None, :], codes[p]] + self.offset_v[p]
+               + self.trim_shift(trim_codes)[p])
+        return (v[:, None] > thr).astype(int)
+
+    def sample(self, levels, dac_codes, delay_code, seed=None, from_row=0, trim_codes=None):
         """Decisions of the twelve slicers on the symbols `levels`.
 
         Returns (decisions, info): decisions int (M, 3) of 0/1 (low, mid, high), row j taken by phase j % 4 in
@@ -222,7 +258,8 @@ class Link:
         index of each row), "v" the sampled value (with noise if seeded), "thr_v" (M, 3) the thresholds with
         offsets, "sigma_t_s" and "vn_v" (the noise assumed, 0 if seed is None). Rows before from_row are not
         evaluated (their decisions 0, their "v" NaN), for a caller that keeps only the later rows; the noise is drawn
-        for every row all the same, so the rows kept are those of a call with from_row = 0.
+        for every row all the same, so the rows kept are those of a call with from_row = 0. trim_codes: the
+        slicers' offset trim codes ([4][3]), or None for no trim shift.
         """
         lv = _levels(levels)
         codes = _dac_codes(dac_codes, self.thr_v.shape[2])
@@ -242,11 +279,25 @@ class Link:
         v = np.full(t.size, np.nan)
         k = slice(max(int(from_row), 0), None)
         v[k] = self._waveform(lv, t[k]) + (v_noise[k] if seed is not None else 0.0)
-        thr = self.thr_v[p[:, None], np.arange(3)[None, :], codes[p]] + self.offset_v[p]
+        thr = (self.thr_v[p[:, None], np.arange(3)[None, :], codes[p]] + self.offset_v[p]
+               + self.trim_shift(trim_codes)[p])
         dec = (v[:, None] > thr).astype(int)
         info = {"t_s": t, "phase": p, "symbol": n, "v": v, "thr_v": thr, "sigma_t_s": sig,
                 "vn_v": self.vn if seed is not None else 0.0}
         return dec, info
+
+
+def fold_trim(params, trim_codes):
+    """A copy of params whose slicer offsets carry the threshold shifts of the trim codes ([4][3]), with the trim's
+    own keys removed: a model of slicers that hold those codes, for callers that pass no trim codes."""
+    shift = Link(params).trim_shift(trim_codes)
+    q = copy.deepcopy(params)
+    sl = q["slicer"]
+    sl["offset_v"] = (np.asarray(sl["offset_v"], dtype=float) + shift).tolist()
+    for key in ("trim_step_v", "trim_v"):
+        sl.pop(key, None)
+    sl["trim_codes_folded"] = np.asarray(trim_codes, dtype=int).tolist()
+    return q
 
 
 def _levels(levels):

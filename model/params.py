@@ -49,6 +49,12 @@ the logic's own cases. Times are seconds, voltages volts, currents amperes.
       aperture_s     float   the slicer's effective sampling instant after its clock's mid-swing crossing
       vn_rms_v       float   (from the block benches) the slicer's input-referred rms noise (its input devices'
                              noise through its own sampling function, blocks/slicer.py); the noise part takes it
+      trim_step_v    float   (optional) the offset trim's step: trim code c (rx_slicer tr0..tr5, 0..TRIM_CODES-1)
+                             adds trim_step_v (c - TRIM_ZERO) to each slicer's threshold (raising the code raises it)
+      trim_v         [4][3][TRIM_CODES]  (optional) each slicer's own threshold shift at each trim code, used
+                             instead of trim_step_v where given (the mismatch bench's slicers)
+      cal_input_v    float   (optional, 0) the slicers' input (outp - outn) while rx_ctle's cal joins its inputs:
+                             the CTLE's own offset, against which the trim trains
     clock:
       path_delay_s   [64]    from the forwarded clock's rising crossing at the bench source to the rising mid-swing
                              crossing of the divider's ck0, at each delay code (channel pair, clk_rx, clk_delay,
@@ -83,6 +89,9 @@ DAC_CODES = 1 << DAC_BITS
 # rx_term's trim width: t0..t4, bit 0 the least significant (codes 0..TERM_CODES - 1)
 TERM_TRIM_BITS = 5
 TERM_CODES = 1 << TERM_TRIM_BITS
+TRIM_BITS = 6                   # rx_slicer's offset trim tr0..tr5 (rtl/dq_offs_trim.sv)
+TRIM_CODES = 1 << TRIM_BITS
+TRIM_ZERO = 32                  # zero trim at code 32 (cells/rx_slicer.sp: offset binary, a half-step pair)
 
 REQUIRED = {
     "zq": ["v_pad", "i_pu_full", "i_md0_full", "i_md1_full", "code_max", "r_zq_ohm", "refs_v",
@@ -98,7 +107,7 @@ NOISE_TERMS = ("vn_input_rms_v", "vn_refdac_rms_v", "vn_slicer_rms_v")
 SHAPES = {
     ("zq", "i_pu_full"): (3, None), ("zq", "refs_v"): (3,), ("link", "levels_v"): (4,),
     ("link", "edges_v"): (4, 4, None), ("link", "slot_shift_s"): (4, 2), ("dac", "thr_v"): (4, 3, DAC_CODES),
-    ("slicer", "offset_v"): (4, 3),
+    ("slicer", "offset_v"): (4, 3), ("slicer", "trim_v"): (4, 3, TRIM_CODES),
     ("clock", "path_delay_s"): (64,), ("clock", "phase_error_s"): (4,),
 }
 
@@ -123,6 +132,13 @@ def validate(p, parts=None):
             want = SHAPES.get((part, key))
             if want and (a.ndim != len(want) or any(w is not None and w != s for w, s in zip(want, a.shape))):
                 raise ParamsError(f"params: {part}.{key} has shape {a.shape}, want {want}")
+    if "slicer" in (parts or REQUIRED):
+        for key in ("trim_step_v", "trim_v", "cal_input_v"):
+            if key in p["slicer"]:
+                a = np.asarray(p["slicer"][key], dtype=float)
+                want = SHAPES.get(("slicer", key), ())
+                if not np.all(np.isfinite(a)) or a.shape != want:
+                    raise ParamsError(f"params: slicer.{key} is not finite or has shape {a.shape}, want {want}")
     if "noise" in (parts or REQUIRED):
         nz = p["noise"]
         have = [k for k in NOISE_TERMS if k in nz]

@@ -108,12 +108,14 @@ def params(r_zq=50.0, vdd=0.7, offsets=None, comparator_offset_v=None, levels_mv
            common_mode_mv=125.0, slow_fraction=0.2, edge_sigma_s=20e-12, tau_slow_s=60e-12, t_lat_s=150e-12,
            n_ui=16, dt_s=1e-12, delay_step_s=1.6e-12, center_code=31.5, phase_error_s=None,
            jitter_rms_s=0.3e-12, aperture_s=10e-12, dac_step_v=3.31e-3, fall_delay_s=0.0, slot_shift_s=None,
-           corner="synthetic"):
+           trim_step_v=None, cal_input_v=0.0, corner="synthetic"):
     """A complete params dict (every part of model/params.py) of ideal-ish blocks (module docstring).
 
     offsets: None (all zero), an array [4][3] of slicer offsets (V), or a dict with optional keys "slicer"
     ([4][3]) and "comparator" (V). comparator_offset_v, if given, overrides offsets["comparator"].
     slow_fraction, tau_slow_s: the ISI tail; a large slow_fraction with a long tau_slow_s closes the eye.
+    trim_step_v: the slicers' offset trim step (None: no trim part, the offsets stand for trimmed slicers);
+    cal_input_v: the slicers' input while the CTLE's cal joins its inputs.
     """
     if offsets is None:
         offsets = {}
@@ -153,4 +155,7 @@ def params(r_zq=50.0, vdd=0.7, offsets=None, comparator_offset_v=None, levels_mv
                   "jitter_rms_s": jitter_rms_s},
         "noise": {"rj_rms_s": 0.6e-12, "rj_paths": 2, "vn_rms_v": 1e-3},
     }
+    if trim_step_v is not None:
+        p["slicer"]["trim_step_v"] = float(trim_step_v)
+        p["slicer"]["cal_input_v"] = float(cal_input_v)
     return validate(p)

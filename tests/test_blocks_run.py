@@ -108,7 +108,7 @@ def test_a_failed_zq_calibration_prints_the_driver_and_stops_before_the_link(mon
 
 
 CODES = {"codes": {"mu0": 20, "mu1": 21, "mu2": 22, "md0": 23, "md1": 24}, "term_trim": 9,
-         "dac": [[40, 64, 88]] * 4, "delay": 35}
+         "dac": [[40, 64, 88]] * 4, "trim": [[32, 31, 32]] * 4, "delay": 35}
 
 
 def _lane(monkeypatch, lane_figs, seen):

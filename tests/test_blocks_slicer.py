@@ -121,7 +121,8 @@ def test_window_bins_tile_and_each_pulse_has_its_area():
     has the area amplitude x width that the sampling function divides by."""
     centre, t_edge = 60.3e-12, 30e-12
     bins = S.window_bins(centre, t_edge)
-    assert len(bins) == 2 * 10 + 2 and (len(bins) + 2) % 3 == 0
+    n_fine = int(round(2 * S.NOISE_FINE_HALF_S / S.NOISE_BIN_S))
+    assert len(bins) == n_fine + 2 and (len(bins) + 2) % 3 == 0
     t = np.arange(0, 150e-12, 0.01e-12)
     tot = sum(pwl_at(S._pulse_pwl(*b[:2], 1.0), t) for b in bins)
     inner = (t > bins[0][0] + 1e-12) & (t < bins[-1][0] + bins[-1][1] - 1e-12)
@@ -129,7 +130,7 @@ def test_window_bins_tile_and_each_pulse_has_its_area():
     for b in bins:
         area = np.trapezoid(pwl_at(S._pulse_pwl(*b), t), t)
         assert area * PS == pytest.approx(b[1] * b[2] * PS, rel=1e-3)
-    assert bins[1][0] * PS == pytest.approx((centre - 10e-12) * PS, abs=1e-6) and bins[0][0] == t_edge - 10e-12
+    assert bins[1][0] * PS == pytest.approx((centre - S.NOISE_FINE_HALF_S) * PS, abs=1e-6) and bins[0][0] == t_edge - 10e-12
     with pytest.raises(S.MeasureError, match="no early bin"):
         S.window_bins(t_edge + 1e-12, t_edge)
 
@@ -189,16 +190,18 @@ def test_window_checks_refuse_what_is_not_a_linear_window():
     gauss = lambda x: np.exp(-0.5 * ((x - 61e-12) / 2e-12) ** 2)          # noqa: E731
     t, resp, dc = synthetic_readouts(bins, gauss)
     bad = resp.copy()
-    bad[11] *= 1.5                                                       # a bin not linear: the sum is off
+    mid = 1 + int(round(S.NOISE_FINE_HALF_S / S.NOISE_BIN_S))               # the fine bin at the centre
+    bad[mid] *= 1.5                                                      # a bin not linear: the sum is off
     with pytest.raises(S.MeasureError, match="add up"):
         S.window_checks(S.sampling_function(t, bad, dc, bins), fine)
     t, resp, dc = synthetic_readouts(bins, gauss, shape_drift=0.3)       # the readout still shapes w
     with pytest.raises(S.MeasureError, match="moves with the readout|add up"):
         S.window_checks(S.sampling_function(t, resp, dc, bins), fine)
-    t, resp, dc = synthetic_readouts(bins, lambda x: np.exp(-0.5 * ((x - 50.5e-12) / 1e-12) ** 2))
+    h = S.NOISE_FINE_HALF_S                                              # the fine bins: 60 ps +- h
+    t, resp, dc = synthetic_readouts(bins, lambda x: np.exp(-0.5 * ((x - (60e-12 - h + 0.5e-12)) / 1e-12) ** 2))
     with pytest.raises(S.MeasureError, match="edge of the fine bins"):
         S.window_checks(S.sampling_function(t, resp, dc, bins), fine)
-    t, resp, dc = synthetic_readouts(bins, lambda x: gauss(x) + 0.05 * ((x > 25e-12) & (x < 48e-12)))
+    t, resp, dc = synthetic_readouts(bins, lambda x: gauss(x) + 0.08 * ((x > 25e-12) & (x < 60e-12 - h - 2e-12)))
     with pytest.raises(S.MeasureError, match="wide bins hold"):
         S.window_checks(S.sampling_function(t, resp, dc, bins), fine)
     with pytest.raises(S.MeasureError, match="never"):
@@ -251,6 +254,11 @@ def test_window_deck_puts_three_slicers_on_each_clock_and_starts_every_latch_ali
     slicers = [x.split() for x in lines if x.startswith("xs")]
     assert len(slicers) == n and all(s[-1] == "rx_slicer" for s in slicers)
     assert [s[5] for s in slicers] == [f"clk{k // 3}" for k in range(n)]
+    # each slicer's trim pins on its own nodes, tied to code 32 (bit 5 to trm_hi, a source at vdd)
+    assert [s[8:14] for s in slicers] == [[f"trm{k}_{b}" for b in range(6)] for k in range(n)]
+    ties = {x.split()[1]: x.split()[2] for x in lines if x.startswith("Rtrm")}
+    assert all(ties[f"trm{k}_{b}"] == ("trm_hi" if b == 5 else "0") for k in range(n) for b in range(6))
+    assert "Vtrm_hi trm_hi 0 {vdd}" in lines
     assert sum(1 for x in lines if x.startswith("Xckdrv")) == n // 3
     assert sum(1 for x in lines if x.startswith(".ic v(q")) == n
     assert "Vxip0 ip0 ip0g 0" in lines and f"Vxip1 ip1 ip1g {S.NOISE_DC_V / 2:.6e}" in lines
@@ -278,3 +286,42 @@ def test_input_noise_deck_holds_each_bin_and_reads_its_log(tmp_path):
     log.write_text("noise_bias 0 8.6e-05 8.6e-05\nnoise_bias 0 8.6e-05 8.6e-05\n")
     with pytest.raises(S.MeasureError, match="repeated"):
         S.read_noise_bias_log(str(log), 2)
+
+
+# ---- the offset trim's step (blocks/slicer.py stair_flip, trim_step_deck) ----------------------------------------
+def test_stair_flip_known_answer():
+    from blocks import slicer as S
+    vals = np.arange(-45e-3, 45e-3 + 1e-9, 1.5e-3)
+    for flip in (-24.4e-3, 0.2e-3, 16.6e-3):
+        q = [0.0] + [0.7 if v > flip else 0.0 for v in vals]
+        got = S.stair_flip(vals, q, 0.7)
+        assert abs(got - flip) <= 0.75e-3 + 1e-12
+
+
+@pytest.mark.parametrize("q", [
+    [0.7] + [0.7] * 61,                       # the preset decided 1
+    [0.0] + [0.0] * 61,                       # never flips
+    [0.0] + [0.7] * 61,                       # flips at the first value: outside
+    [0.0] + [0.0] * 30 + [0.7] * 5 + [0.0] + [0.7] * 25,    # goes back to 0
+    [0.0] + [0.0] * 30 + [0.7] * 30,          # one read short
+])
+def test_stair_flip_garbled_fails(q):
+    from blocks import slicer as S
+    from blocks.decks import MeasureError
+    vals = np.arange(-45e-3, 45e-3 + 1e-9, 1.5e-3)
+    assert vals.size == 61
+    with pytest.raises(MeasureError):
+        S.stair_flip(vals, q, 0.7)
+
+
+def test_trim_step_deck_ties_each_slicer_to_its_code():
+    from blocks import slicer as S
+    text, vecs, t_stop, edges = S.trim_step_deck("h.spice", "n.spice", 0.14, 0.13, "w.txt")
+    lines = text.splitlines()
+    # code 24 = 011000b on slicer u, code 40 = 101000b on slicer v (tr0 first)
+    for name, code in zip("uv", S.TRIM_STEP_CODES):
+        for k in range(6):
+            tie = [ln for ln in lines if ln.startswith(f"Rtrm{name}_{k} ")][0].split()
+            assert tie[2] == ("trm_hi" if (code >> k) & 1 else "0"), (name, k)
+    assert len(edges) == S.TRIM_STAIR_V.size + 1 and t_stop > edges[-1]
+    assert any("{45.6k*rscale}" in ln for ln in lines if ln.startswith("Rrup "))

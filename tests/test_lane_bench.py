@@ -17,7 +17,8 @@ from lane import deck, make_parents, analyse   # noqa: E402
 from lane_synth import lane_waves, UI          # noqa: E402
 
 CODES = {"driver": {"mu0": 18, "mu1": 18, "mu2": 18, "md0": 20, "md1": 20}, "term_trim": None,
-         "dac": [[11, 31, 52], [12, 30, 53], [10, 33, 50], [9, 29, 55]], "delay": 8, "aperture_s": 15e-12}
+         "dac": [[11, 31, 52], [12, 30, 53], [10, 33, 50], [9, 29, 55]],
+         "trim": [[32, 31, 33], [30, 34, 29], [35, 28, 32], [27, 36, 1]], "delay": 8, "aperture_s": 15e-12}
 PLAIN_CELL = "* rx_term without trim legs (test input)\n.subckt rx_term pad en vdd vss\n.ends\n"
 TRIM_CELL = ("* rx_term with trim legs (test input)\n.subckt rx_term pad en t0 t1 t2 t3 t4 vdd vss\n"
              "Rt pad mid {39.6*rscale}\nNsw mid en vss vss nmos_slvt l=20n nfin=500\n.ends\n")
@@ -46,6 +47,9 @@ def test_codes_checked():
     ({"dac": [[11, 31]] * 4}, False),                            # two thresholds
     ({"dac": [[11, 31, 128]] * 4}, False),                       # not 7-bit
     ({"dac": [[-1, 31, 52]] * 4}, False),                        # negative
+    ({"trim": [[32, 31, 33]] * 3}, False),                       # three phases of slicer trims
+    ({"trim": [[32, 31, 64]] * 4}, False),                       # not 6-bit
+    ({"trim": [[32, 31.0, 33]] * 4}, False),                     # not an integer
     ({"delay": -1}, False), ({"delay": 8.0}, False),
     ({"aperture_s": -1e-12}, False), ({"aperture_s": 80e-12}, False), ({"aperture_s": float("nan")}, False),
     ({"term_trim": 8}, False),                                   # a trim code for a cell without legs
@@ -105,6 +109,11 @@ def test_deck_wires_each_phase_dac_and_the_trim(tmp_path, trim):
             assert code == CODES["dac"][p][t]          # each phase its own codes, bit 0 the least significant
     if trim is not None:
         assert sum((at[f"tt{k}"] == "chi") << k for k in range(5)) == trim
+    for sl in range(12):                               # each slicer its own trim ports, at its own trained code
+        assert sum((at[f"trm{sl}_{k}"] == "chi") << k for k in range(6)) == CODES["trim"][sl // 3][sl % 3]
+        p, t = divmod(sl, 3)
+        inst = [ln for ln in text.replace("\n+ ", " ").splitlines() if ln.startswith(f"xslc_{p}_{t} ")][0].split()
+        assert inst[8:14] == [f"trm{sl}_{k}" for k in range(6)] and inst[-1] == "rx_slicer"
     assert at["q0"] == "q0" and at["ck1g75"] == "rx_ck1g75"
 
 

@@ -157,7 +157,7 @@ def test_find_flips_wrong_presets_fail(monkeypatch):
 
 def test_deck_holds_each_value_across_its_edge():
     vals = [-0.02, 0.001, 0.002, -0.003]
-    case = {"name": "k", "sub": "rx_slicer", "values": vals, "cm_in": 0.16, "ref": ("cm", 0.13, 0.0)}
+    case = {"name": "k", "sub": "rx_slicer", "values": vals, "cm_in": 0.16, "ref": ("cm", 0.13, 0.0), "trim": 32}
     deck, names = R.slicer_deck("t", "h", WHOLE, [case], [], 0.665)
     line = [l for l in deck.splitlines() if l.startswith("vip_k ")][0]
     nums = [float(x[:-1]) * (1e-12 if x.endswith("p") else 1e-3)
@@ -346,7 +346,7 @@ def test_slicer_deck_load_outputs_have_a_wire():
     # The inverters that stand in for the flop inputs on q and qb drove nets with no capacitor: on the kit's cards
     # (no junction or fringe capacitance) a drain-only net has just its gate overlap to q, and at ff_0p735V_0C the
     # coarse ramps stopped with 'timestep too small' as the latch flipped. Every such net now has a local wire.
-    case = {"name": "k", "sub": "rx_slicer", "values": [0.0, 0.001, 0.002], "cm_in": 0.16, "ref": ("cm", 0.13, 0.0)}
+    case = {"name": "k", "sub": "rx_slicer", "values": [0.0, 0.001, 0.002], "cm_in": 0.16, "ref": ("cm", 0.13, 0.0), "trim": 32}
     deck, _ = R.slicer_deck("t", "h", WHOLE, [case], [], 0.665)
     lines = [l.split() for l in deck.splitlines() if l[:1] in "NC" and len(l.split()) >= 4]
     drains = {t[1] for t in lines if t[0].startswith("N")}
@@ -368,3 +368,20 @@ def test_default_jobs_follow_affinity(monkeypatch):
     for bad in ("0", "-2", "1.5", "x"):
         with pytest.raises(SystemExit):
             M.default_jobs({"MISMATCH_JOBS": bad})
+
+
+@pytest.mark.parametrize("trim", [None, 64, -1, 32.0, True])
+def test_slicer_deck_needs_each_slicers_trim_code(trim):
+    case = {"name": "k", "sub": "rx_slicer", "values": [0.0, 0.001], "cm_in": 0.16, "ref": ("cm", 0.13, 0.0)}
+    if trim is not None:
+        case["trim"] = trim
+    with pytest.raises(ValueError):
+        R.slicer_deck("t", "h", WHOLE, [case], [], 0.665)
+
+
+def test_slicer_deck_ties_the_trim_code_lsb_first():
+    case = {"name": "k", "sub": "rx_slicer", "values": [0.0, 0.001], "cm_in": 0.16, "ref": ("cm", 0.13, 0.0),
+            "trim": 37}                                          # 100101b
+    deck, _ = R.slicer_deck("t", "h", WHOLE, [case], [], 0.665)
+    ties = {ln.split()[1]: ln.split()[2] for ln in deck.splitlines() if ln.startswith("Rtrm_k_")}
+    assert [ties[f"trm_k_{k}"] for k in range(6)] == ["trm_hi", "0", "trm_hi", "0", "0", "trm_hi"]

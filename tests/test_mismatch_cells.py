@@ -74,7 +74,7 @@ def test_cell_files_refuse_a_missing_child_or_a_name_twice(tmp_path):
 
 def test_slicer_deck_includes_its_own_subckts_only(tmp_path):
     cf = C.CellFiles(str(tmp_path / "cells"), [("net", NETLIST), ("mm", COPIES)])
-    case = {"name": "k", "sub": "inv_s01", "values": [0.0, 1e-3, 2e-3], "cm_in": 0.2, "ref": ("cm", 0.3, 0.0)}
+    case = {"name": "k", "sub": "inv_s01", "values": [0.0, 1e-3, 2e-3], "cm_in": 0.2, "ref": ("cm", 0.3, 0.0), "trim": 32}
     deck, _ = S.slicer_deck("t", "hdr.sp", cf, [case], [], 0.665)
     inc = [ln for ln in deck.splitlines() if ln.startswith(".include")]
     assert inc == [".include hdr.sp", f".include {tmp_path / 'cells' / 'inv_s01.sp'}"]

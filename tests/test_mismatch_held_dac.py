@@ -86,13 +86,13 @@ def test_cell_files_add_a_derived_part(tmp_path):
 
 
 def test_slicer_deck_with_a_held_part(tmp_path):
-    cf = C.CellFiles(str(tmp_path / "cells"), [("net", CELL + "\n.subckt rx_slicer ip in rp rn ck q qb vdd vss\n"
+    cf = C.CellFiles(str(tmp_path / "cells"), [("net", CELL + "\n.subckt rx_slicer ip in rp rn ck q qb t0 t1 t2 t3 t4 t5 vdd vss\n"
                                                 "R1 q vss 1k\n.ends\n")])
     cf.add("rx_refdac_thr_held", S.driven_part(cf.blocks["rx_refdac_thr"], "rx_refdac_thr_held"))
     held = {n: (0.664 if n.endswith("b") else 0.001) for n in S.code_drivers(cf.blocks["rx_refdac_thr"])}
     held["c3n"] = 0.6631234567891
     case = {"name": "es01p0t1", "sub": "rx_slicer", "values": [0.0, 0.001, 0.002], "cm_in": 0.15,
-            "ref": ("dac", "ds01p0t1", 1)}
+            "ref": ("dac", "ds01p0t1", 1), "trim": 32}
     dac = {"inst": "ds01p0t1", "sub": "rx_refdac_thr_held", "thr": 1, "codes": [0, 63, 37], "held": held}
     deck, _ = S.slicer_deck("t", "h", cf, [case], [dac], 0.665)
     assert not re.search(r"^Rc_", deck, re.M)                                # no code pins
@@ -103,6 +103,15 @@ def test_slicer_deck_with_a_held_part(tmp_path):
     s = [ln for ln in deck.splitlines() if ln.startswith("xes01p0t1 ")][0].split()
     assert s[3:5] == ["ds01p0t1_rmp", "ds01p0t1_rmn"]
     assert f".include {cf.path('rx_refdac_thr_held')}" in deck
+    # the trim pins: the slicer's own six lines, at the case's code (32, the start code, when none is given)
+    assert s[8:14] == [f"trm_es01p0t1_{k}" for k in range(6)] and s[14:16] == ["vdd", "0"]
+    ties = {ln.split()[1]: ln.split()[2] for ln in deck.splitlines() if ln.startswith("Rtrm_es01p0t1_")}
+    assert ties == {f"trm_es01p0t1_{k}": ("trm_hi" if k == 5 else "0") for k in range(6)}
+    deck5, _ = S.slicer_deck("t", "h", cf, [dict(case, trim=5)], [dac], 0.665)
+    ties = {ln.split()[1]: ln.split()[2] for ln in deck5.splitlines() if ln.startswith("Rtrm_es01p0t1_")}
+    assert [ties[f"trm_es01p0t1_{k}"] for k in range(6)] == ["trm_hi", "0", "trm_hi", "0", "0", "0"]
+    with pytest.raises(ValueError):
+        S.slicer_deck("t", "h", cf, [dict(case, trim=64)], [dac], 0.665)
     with pytest.raises(ValueError):                                          # held needs one threshold's part
         S.slicer_deck("t", "h", cf, [case], [dict(dac, thr=None)], 0.665)
 
@@ -201,18 +210,20 @@ def test_measure_effective_holds_the_part_at_its_code(tmp_path, monkeypatch):
 
     def fake_find_flips(runner, label, header, cells, vdd, cases, centre, window, dacs_of_case=None):
         seen.update(dacs_of_case)
+        seen.update({"trim_" + c["name"]: c["trim"] for c in cases})
         return {c["name"]: (centre[c["name"]] + 1e-4, centre[c["name"]] - 1e-4) for c in cases}
 
     monkeypatch.setattr(S, "find_flips", fake_find_flips)
     keys = [("seed_01", 0, 2)]
     codes = {"seed_01": np.array([[5, 30, 51]] * 4)}
     eff, hyst = A.measure_effective(None, "h", cf, 0.665, keys, codes, {keys[0]: 0.01}, {"seed_01": [0.15] * 3},
-                                    parts, "thr0_", ad.held)
+                                    parts, "thr0_", ad.held, {keys[0]: 27})
     assert eff[keys[0]] == pytest.approx(0.01) and hyst[keys[0]] == pytest.approx(2e-4)
+    assert seen["trim_es01p0t2"] == 27                                        # the slicer at its trim code
     d = seen["es01p0t2"]
     assert d["sub"] == "rx_refdac_thr_s01p0_xhi_held" and d["held"] is ad.held[("seed_01", 0)][2][51]
     assert "rx_refdac_thr_s01p0_xhi_held" in cf.blocks
     codes["seed_01"][0, 2] = 52                                               # no operating point there
     with pytest.raises(SimError):
         A.measure_effective(None, "h", cf, 0.665, keys, codes, {keys[0]: 0.01}, {"seed_01": [0.15] * 3}, parts,
-                            "thr1_", ad.held)
+                            "thr1_", ad.held, {keys[0]: 27})

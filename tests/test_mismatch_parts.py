@@ -79,7 +79,7 @@ def test_dac_parts_of_the_cell():
 
 def test_slicer_deck_with_one_threshold_part_of_the_dac():
     case = {"name": "es01p0t2", "sub": "rx_slicer_s01p0t2", "values": [0.0, 0.001, 0.002], "cm_in": 0.15,
-            "ref": ("dac", "ds01p0t2", 2)}
+            "ref": ("dac", "ds01p0t2", 2), "trim": 32}
     dac = {"inst": "ds01p0t2", "sub": "part_s01p0_xhi", "thr": 2, "codes": [0, 63, 37]}
     deck, _ = S.slicer_deck("t", "h", WHOLE, [case], [dac], 0.665)
     pins = re.findall(r"^Rc_ds01p0t2_(\d)(\d) (\S+) ", deck, re.M)
@@ -96,7 +96,7 @@ def test_ctle_deck_and_shifts():
     deck, names = S.ctle_deck("t", "h", WHOLE, ["rx_ctle", "rx_ctle_s01"], [0.01, 0.12, 0.23, 0.34], 0.665)
     assert names[:2] == ["l_0_0", "cm_0_0"] and len(names) == 16
     assert re.search(r"^vpad1_3 pad1_3 0 0\.340000$", deck, re.M)
-    assert re.search(r"^xctle1_2 pad1_2 vref1_2 ib1_2 op1_2 on1_2 vdd 0 rx_ctle_s01$", deck, re.M)
+    assert re.search(r"^xctle1_2 pad1_2 vref1_2 ib1_2 op1_2 on1_2 0 vdd 0 rx_ctle_s01$", deck, re.M)
     nom = [-0.11, -0.04, 0.04, 0.115]
     dv = RUN.ctle_shifts(nom, {"seed_01": [-0.107, -0.0385, 0.0425, 0.1152], "seed_02": [-0.112, -0.04, 0.04, 0.11]})
     assert np.max(np.abs(dv["seed_01"] - [3e-3, 1.5e-3, 2.5e-3, 0.2e-3])) < 1e-9

@@ -322,3 +322,74 @@ def test_rows_before_from_row_are_skipped_and_the_rest_unchanged():
     b, ib = L.sample(lv, np.full((4, 3), 31), 20, seed=5, from_row=50)
     assert np.array_equal(a[50:], b[50:]) and np.array_equal(ia["t_s"], ib["t_s"])
     assert b[:50].sum() == 0 and np.all(np.isnan(ib["v"][:50])) and np.all(np.isfinite(ib["v"][50:]))
+
+
+# ---- the slicers' offset trim in the model (model/link.py trim_shift, sample_cal, fold_trim) ----------------------
+def _trim_params(step=2e-3, cal=0.0, offsets=None):
+    from model import synthetic
+    return synthetic.params(offsets=offsets, trim_step_v=step, cal_input_v=cal)
+
+
+def test_trim_shift_known_answer_and_sign():
+    from model.link import Link
+    link = Link(_trim_params(step=2e-3))
+    codes = np.full((4, 3), 31)
+    codes[1, 2] = 40
+    sh = link.trim_shift(codes)
+    # zero trim at code 32: code 31 is a step below it, code 40 eight steps above (raising the code raises the
+    # threshold)
+    assert sh[0, 0] == pytest.approx(-2e-3, abs=1e-9)
+    assert sh[1, 2] == pytest.approx(16e-3, abs=1e-9)
+    assert np.all(link.trim_shift(None) == 0.0)
+
+
+@pytest.mark.parametrize("bad", [np.full((4, 3), 64), np.full((4, 3), -1), np.full((3, 3), 32),
+                                 np.full((4, 3), 31.5)])
+def test_trim_shift_rejects_garbled_codes(bad):
+    from model.link import Link
+    with pytest.raises(ValueError):
+        Link(_trim_params()).trim_shift(bad)
+
+
+def test_trim_codes_without_a_trim_part_fail():
+    from model import synthetic
+    from model.link import Link
+    from model.params import ParamsError
+    with pytest.raises(ParamsError):
+        Link(synthetic.params()).trim_shift(np.full((4, 3), 32))
+
+
+def test_sample_cal_decides_the_cal_input_against_each_threshold():
+    from model.link import Link
+    off = np.zeros((4, 3))
+    off[2, 1] = 10e-3                                  # this slicer's threshold 10 mV up
+    p = _trim_params(step=2e-3, cal=5e-3, offsets=off)
+    link = Link(p)
+    thr = np.asarray(p["dac"]["thr_v"])
+    dac = np.full((4, 3), 64)
+    base = thr[0, 0, 64]                               # +half a DAC step (about 1.7 mV)
+    codes = np.full((4, 3), 33)                        # +2 mV of trim each
+    dec = link.sample_cal(dac, codes, 8)               # noise-free: 5 mV against base + 2 mV, and + 10 mV at (2, 1)
+    assert dec.shape == (8, 3)
+    assert base + 2e-3 < 5e-3 < base + 12e-3
+    assert np.all(dec[np.arange(8) % 4 != 2] == 1)
+    assert np.all(dec[np.arange(8) % 4 == 2][:, [0, 2]] == 1)
+    assert np.all(dec[np.arange(8) % 4 == 2][:, 1] == 0)
+    # the trim moves it back: 10 mV / 2 mV = 5 codes lower puts (2, 1) at base + 2 mV + 10 mV - 10 mV
+    codes[2, 1] = 28
+    assert np.all(link.sample_cal(dac, codes, 8)[:, 1] == 1)
+    with pytest.raises(ValueError):
+        link.sample_cal(dac, codes, -1)
+
+
+def test_fold_trim_moves_the_offsets_by_the_trim():
+    from model.link import Link, fold_trim
+    p = _trim_params(step=2.5e-3)
+    codes = np.full((4, 3), 30)
+    q = fold_trim(p, codes)
+    assert "trim_step_v" not in q["slicer"] and "trim_step_v" in p["slicer"]
+    assert np.allclose(q["slicer"]["offset_v"], -2 * 2.5e-3, atol=1e-12)
+    lv = np.array([0, 1, 2, 3, 2, 1, 0, 3] * 4)
+    a, _ = Link(p).sample(lv, np.full((4, 3), 64), 30, trim_codes=codes)
+    b, _ = Link(q).sample(lv, np.full((4, 3), 64), 30)
+    assert np.array_equal(a, b)

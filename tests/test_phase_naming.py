@@ -91,7 +91,7 @@ def _lane_instants(p, lines, code, n=16):
 
 
 def _deck(dac):
-    codes = {"driver": {b: 16 for b in deck.BRANCHES}, "term_trim": 10, "dac": dac, "delay": DELAY,
+    codes = {"driver": {b: 16 for b in deck.BRANCHES}, "term_trim": 10, "dac": dac, "trim": [[32] * 3] * 4, "delay": DELAY,
              "aperture_s": 10e-12}
     c = deck.check_codes(codes, True)
     bench = deck.read_bench(os.path.join(ROOT, "lane", "codes.toml"))
