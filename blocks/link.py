@@ -125,7 +125,8 @@ def sampled_shift(link_part, sampled, aperture_s):
     out["check"] = dict(link_part["check"])
     out["check"].update({"levels_op_v": lv.tolist(), "sampled_level_shift_mv": [1e3 * v for v in dv],
                          "sampled_level_ripple_pp_mv": sampled["check"]["ripple_pp_mv"],
-                         "sampled_level_dac_codes": sampled["dac_codes"]})
+                         "sampled_level_dac_codes": sampled["dac_codes"],
+                         "sampled_level_solver": sampled["check"]["solver"]})
     return out
 
 

@@ -246,6 +246,8 @@ def train_and_measure(header, netlist, d, vdd, corner, model_figures=True):
         fig[f"sampled_level{a}_shift_mv"] = v                  # held level at the aperture less its operating point
     for a, v in enumerate(ck["sampled_level_ripple_pp_mv"]):
         fig[f"sampled_level{a}_ripple_pp_mv"] = v
+    # 1 where KLU's operating point failed and the held levels' deck ran on Sparse 1.3 (blocks/sampled_levels.py)
+    fig["sampled_levels_on_sparse"] = {"klu": 0, "sparse": 1}[ck["sampled_level_solver"]]
     for b in BRANCHES:
         fig[f"code_{b}"] = codes[b]
     if trim is not None:
@@ -274,8 +276,8 @@ def main():
     ap.add_argument("--dir")
     a = ap.parse_args()
     PRINTED.clear()
-    # IPAM_NICE_BLOCKS / IPAM_NICE_LANE: a niceness for this bench and its ngspice runs (.ci/run lowers bench
-    # blocks' priority, so that the lane benches, CI's longest path, get the cores first); unset: unchanged
+    # IPAM_NICE_BLOCKS / IPAM_NICE_LANE: a niceness for this bench and its ngspice runs (.ci/run lowers the lanes'
+    # priority, so that the flow, CI's longest path, gets the cores first); unset: unchanged
     nice = os.environ.get(f"IPAM_NICE_{a.bench.upper()}", "").strip()
     if nice:
         if not re.fullmatch(r"\d+", nice):

@@ -14,21 +14,19 @@ rx_term at the trim, the vref ladder, rx_ctle, the four DACs, the twelve slicers
 logic's input replicas) clocked by the bench's quadrature 3.5 GHz phase clocks through 100 ohm (15 ps edges, as
 lane/deck.py's clock sources), the demultiplexer's reset released as in the lane; the DACs at codes that put each
 threshold between the operating points' levels (dac_codes_between), so that every slicer decides as it does on
-that level in the lane. The transient runs from the operating point for RUN_TO (the kick's own settling: the DAC
-outputs' 61 kohm and 12 fF, about 0.7 ns, and the CTLE's outputs) with the lane's integration (Gear, 2 ps).
+that level in the lane. The transient runs from the operating point for RUN_TO (the kick's own settling at the CTLE's
+outputs, which the table's settle check holds; the DAC outputs' 45.6 kohm and 82 fF settle more slowly, about
+3.8 ns at tt, but move the thresholds, not the levels) with the lane's integration (Gear, 2 ps).
 
-What is measured (level_table): for each level, the CTLE output over the last TABLE_PERIODS 3.5 GHz periods, at
-each of TABLE_BINS instants over one UI after each phase clock's rising mid-swing crossing, averaged over the four
-phases and the periods: the level that a slicer sees at that instant after its own clock. The model takes it at the
-slicer's aperture (shift_at: the table at aperture_s less the operating point), and model/link.py shift_levels
-moves its levels and edges by it (blocks/link.py measure_all_link). Where the kick is not a level's steady state
-(a decision that flips at a transition) the edges of the static run stand; this is a level shift at the sampling
-instant, not a model of the kick's dynamics.
-
-Every figure is from transistors (schematic) at the corner of the header; the arithmetic is in plain functions
-with pytest cases in tests/test_blocks_sampled_levels.py.
+The solver (run_deck): KLU, as the other decks; where KLU's operating point fails (the log says so: OP_FAILED),
+the same deck again on ngspice's default Sparse 1.3 solver with source stepping first, which finds it. Seen at
+ff_0p735V_0C with the trimmed slicers (CI's run of 744d05c): KLU's gmin and source stepping failed on the four
+receivers together, though the same deck with 63f6916's slicer or 63f6916's CTLE converged, as did the deck on
+Sparse; on Sparse the whole run took about 313 s of wall on one CPU (541 s with gmin stepping tried first)
+against about 165 CPU s on KLU at tt. Any other failure, or a failure on Sparse too, is raised.
 """
 import os
+import re
 
 import numpy as np
 
@@ -114,6 +112,37 @@ def sampled_levels_deck(header, netlist, codes, term_trim, levels_v, wave_file, 
     return lane_integration("\n".join(L) + "\n"), vecs, thr_codes
 
 
+# what ngspice's log says when no operating point was found (the run is then retried on Sparse 1.3)
+OP_FAILED = re.compile(r"The operating point could not be simulated|DC solution failed")
+KLU_LINE = ".options klu"
+# on Sparse, source stepping straight away: the gmin stepping that fails on KLU failed on Sparse too at ff and took
+# about 230 s more of the run's 541 s (design-work runs of CI's deck at ff)
+SPARSE_LINE = ".options gminsteps=0"
+
+
+def run_deck(d, text, run=None):
+    """Run the deck (name sampled_levels in folder d) on KLU; if ngspice fails and its log says that the operating
+    point was not found, run it again without KLU (Sparse 1.3) and with source stepping first (SPARSE_LINE in place
+    of the KLU line). Returns (CPU seconds of both runs, "klu" or
+    "sparse"); the KLU run's log is kept as sampled_levels_klu.log. A deck without the KLU line, another failure,
+    or a failure on Sparse raises."""
+    run = run or _run
+    lines = text.splitlines()
+    if lines.count(KLU_LINE) != 1:
+        raise common.MeasureError(f"the sampled levels' deck has {lines.count(KLU_LINE)} '{KLU_LINE}' lines, not one")
+    try:
+        return run(d, "sampled_levels", text), "klu"
+    except common.SimError as err:
+        log = os.path.join(d, "sampled_levels.log")
+        body = open(log, errors="replace").read() if os.path.isfile(log) else ""
+        if not OP_FAILED.search(body):
+            raise
+        first = getattr(err, "cpu", 0.0) or 0.0
+        os.replace(log, os.path.join(d, "sampled_levels_klu.log"))
+    sparse = "\n".join(SPARSE_LINE if ln == KLU_LINE else ln for ln in lines) + "\n"
+    return first + run(d, "sampled_levels", sparse), "sparse"
+
+
 def level_table(t, y, phase_rises, t_from, bins=TABLE_BINS, ui=UI):
     """The CTLE output y(t) at bins instants over one UI after each phase's rising crossings (phase_rises: four
     arrays) that lie after t_from and leave a UI of the record after them: (table [bins] averaged over phases and
@@ -149,7 +178,7 @@ def measure_sampled_levels(header, netlist, d, vdd, driver_codes, term_trim, lev
     codes = {b: int(driver_codes[b]) for b in BRANCHES}
     wave = os.path.join(d, "sampled_levels_wave.txt")
     text, vecs, thr_codes = sampled_levels_deck(header, netlist, codes, term_trim, levels_v, wave)
-    cpu = _run(d, "sampled_levels", text)
+    cpu, solver = run_deck(d, text)
     w = read_wrdata(wave, expect=vecs, t_end=RUN_TO * 0.999)
     t = w["time"]
     rises = [crossings(t, w[f"v(r{ck})"], vdd / 2, "rise") for ck in PHASES]
@@ -170,4 +199,4 @@ def measure_sampled_levels(header, netlist, d, vdd, driver_codes, term_trim, lev
                                   f"next at {RUN_TO * 1e9:g} ns (limit {1e3 * SETTLE_LIMIT_V:g} mV): not settled")
     return {"table_v": tables, "table_phase_v": per_phase, "tau_s": tau.tolist(), "dac_codes": thr_codes,
             "levels_op_v": [float(v) for v in levels_v],
-            "check": {"cpu_s": cpu, "ripple_pp_mv": ripple, "settle_mv": 1e3 * max(settle)}}
+            "check": {"cpu_s": cpu, "ripple_pp_mv": ripple, "settle_mv": 1e3 * max(settle), "solver": solver}}

@@ -45,7 +45,7 @@ def _sampled(levels, shift_mv):
     tau = (UI * np.arange(sl.TABLE_BINS) / sl.TABLE_BINS).tolist()
     table = [[lv + 1e-3 * s] * sl.TABLE_BINS for lv, s in zip(levels, shift_mv)]
     return {"table_v": table, "tau_s": tau, "levels_op_v": list(levels), "dac_codes": [30, 64, 98],
-            "check": {"ripple_pp_mv": [0.0] * 4}}
+            "check": {"ripple_pp_mv": [0.0] * 4, "solver": "klu"}}
 
 
 def test_part_link_moves_to_the_sampled_levels():
@@ -63,3 +63,66 @@ def test_part_link_moves_to_the_sampled_levels():
     assert out["check"]["levels_op_v"] == pytest.approx(lv.tolist(), abs=1e-15)
     with pytest.raises(common.MeasureError):                                  # a run at other levels
         blink.sampled_shift(lk, _sampled(lv + 1e-3, shift), aperture_s=10e-12)
+
+
+# ---- the solver: KLU, and Sparse 1.3 again only where KLU's operating point failed (run_deck) --------------------
+DECK = "* a deck\nV1 a 0 1\n.control\ntran 1p 1n\n.endc\n.options klu\n.options method=gear\n.end\n"
+
+
+def fake_runner(d, outcomes):
+    """A stand-in for blocks/decks.py _run: each call takes the next (log text, cpu, fails) of outcomes, writes the
+    log where _run writes it and raises SimError (its cpu set) when fails; the decks it was given are kept."""
+    seen = []
+
+    def run(folder, name, text):
+        assert folder == d and name == "sampled_levels"
+        seen.append(text)
+        log, cpu, fails = outcomes[len(seen) - 1]
+        (d / (name + ".log")).write_text(log)
+        if fails:
+            err = common.SimError("ngspice exited 1")
+            err.cpu = cpu
+            raise err
+        return cpu
+    return run, seen
+
+
+def test_run_deck_klu_when_it_converges(tmp_path):
+    run, seen = fake_runner(tmp_path, [("ok", 160.0, False)])
+    assert sl.run_deck(tmp_path, DECK, run=run) == (160.0, "klu")
+    assert len(seen) == 1 and ".options klu" in seen[0].splitlines()
+
+
+def test_run_deck_sparse_after_klu_op_failure(tmp_path):
+    log = "Warning: source stepping failed\nError: The operating point could not be simulated successfully.\n"
+    run, seen = fake_runner(tmp_path, [(log, 70.0, True), ("ok", 310.0, False)])
+    cpu, solver = sl.run_deck(tmp_path, DECK, run=run)
+    assert (cpu, solver) == (380.0, "sparse")                 # both runs' CPU counted, not the second's alone
+    assert len(seen) == 2
+    assert ".options klu" not in seen[1].splitlines()
+    assert seen[1] == seen[0].replace(".options klu\n", ".options gminsteps=0\n")   # the same deck, source stepping
+    assert (tmp_path / "sampled_levels_klu.log").read_text() == log
+
+
+def test_run_deck_other_failure_is_raised(tmp_path):
+    # a failure that is not the operating point (a transient that stops) is not retried
+    run, seen = fake_runner(tmp_path, [("doAnalyses: TRAN:  Timestep too small\n", 50.0, True)])
+    with pytest.raises(common.SimError):
+        sl.run_deck(tmp_path, DECK, run=run)
+    assert len(seen) == 1
+
+
+def test_run_deck_sparse_failure_is_raised(tmp_path):
+    log = "Error: The operating point could not be simulated successfully.\n"
+    run, seen = fake_runner(tmp_path, [(log, 70.0, True), (log, 90.0, True)])
+    with pytest.raises(common.SimError):
+        sl.run_deck(tmp_path, DECK, run=run)
+    assert len(seen) == 2
+
+
+@pytest.mark.parametrize("deck", [DECK.replace(".options klu\n", ""), DECK + ".options klu\n"])
+def test_run_deck_needs_one_klu_line(tmp_path, deck):
+    run, seen = fake_runner(tmp_path, [("ok", 1.0, False)])
+    with pytest.raises(common.MeasureError):
+        sl.run_deck(tmp_path, deck, run=run)
+    assert not seen
