@@ -19,8 +19,8 @@ Blocks:
   (L_a - L_0) (s(t) - s(t - UI)), whose cursors sum to its step). The defaults give a main cursor of 0.833 of a
   step (71 mV of an 85 mV step), a pre-cursor of 4.2 % and post-cursors of 9.3, 2.2, 0.7 %, and a
   peak-distortion sub-eye of about 28 mV. slot_shift_s moves the edges of slots 1..3 (0 by default).
-- DAC: thr_v = 3.31 mV x (code - 63.5) at every phase and threshold, 128 codes (-210..+210 mV, as rx_refdac's
-  7-bit range at tt).
+- DAC: thr_v = 2.49 mV x (code - 63.5) at every phase and threshold, 128 codes (-158..+158 mV, as rx_refdac's
+  7-bit range at tt; its reset codes 31 / 63 / 96 in rtl/dq_core.sv then sit at -81 / -1 / +81 mV).
 - Slicer: aperture 10 ps, offsets 0 unless given.
 - Clock: path_delay_s = base + 1.6 ps x code, base set so that code center_code samples ck0 at the peak of h;
   phase errors 0 unless given; delay-line jitter 0.3 ps rms.
@@ -107,7 +107,7 @@ def edges(levels_v, t, t_lat=150e-12, edge_sigma_s=20e-12, tau_slow_s=60e-12, sl
 def params(r_zq=50.0, vdd=0.7, offsets=None, comparator_offset_v=None, levels_mv=(0.0, 85.0, 170.0, 250.0),
            common_mode_mv=125.0, slow_fraction=0.2, edge_sigma_s=20e-12, tau_slow_s=60e-12, t_lat_s=150e-12,
            n_ui=16, dt_s=1e-12, delay_step_s=1.6e-12, center_code=31.5, phase_error_s=None,
-           jitter_rms_s=0.3e-12, aperture_s=10e-12, dac_step_v=3.31e-3, fall_delay_s=0.0, slot_shift_s=None,
+           jitter_rms_s=0.3e-12, aperture_s=10e-12, dac_step_v=2.49e-3, fall_delay_s=0.0, slot_shift_s=None,
            trim_step_v=None, cal_input_v=0.0, corner="synthetic"):
     """A complete params dict (every part of model/params.py) of ideal-ish blocks (module docstring).
 

@@ -250,10 +250,10 @@ class WholeGridEye(stateye.StatEye):
 
 
 def test_figures_are_those_of_the_whole_grid_recursion():
-    p = synthetic.params(fall_delay_s=3e-12, slot_shift_s=np.asarray(SHIFTS) / 4, n_ui=7)
+    p = synthetic.params(fall_delay_s=3e-12, slot_shift_s=np.asarray(SHIFTS) / 4, n_ui=7, dac_step_v=3.31e-3)
     L = link.Link(p)
     code = min(range(64), key=lambda c: abs(L.tau(c, 0) - L.t_main))
-    dac = [[44, 64, 86]] * 4                          # each sub-eye's best threshold at the main cursor
+    dac = [[44, 64, 86]] * 4                          # each sub-eye's best threshold at the main cursor (3.31 mV a code)
     fast = report.figures(p, dac, code, stat=stateye.StatEye(L, n_thr=21, span_ui=0.6))
     slow = report.figures(p, dac, code, stat=WholeGridEye(L, n_thr=21, span_ui=0.6))
     assert fast.keys() == slow.keys()
