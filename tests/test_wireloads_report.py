@@ -401,8 +401,10 @@ def test_todays_plan():
     assert "flow" not in study and "blocks" not in study          # no row names bench blocks
     # the project's rows' benches, rx_ctle and clk_delay: signoff sim --at wload=2 refuses their decks (no {wload}
     # in their own text), so the study names them as not run, with that reason
-    own = {r["bench"] for r in rows if r["own"]}
-    assert own == {"rx_ctle", "clk_delay"} and not own & set(study)
+    # (bench mismatch has the project's rows on Zout under the comparator's mismatch beside the specification's: the
+    # study runs it for those)
+    own = {r["bench"] for r in rows if r["own"]} - {r["bench"] for r in rows if not r["own"]}
+    assert own == {"rx_ctle", "clk_delay", "rx_slicer", "rx_refdac"} and not own & set(study)
     assert all("{wload}" in report.NOT_RUN[b] for b in own)
     assert study[0] == "lane"                                     # the long pole first
     assert once == {b for b in study if benches[b].get("no_corners")}

@@ -55,7 +55,7 @@ NOT_RUN = {"flow": "the flow is built (bench flow, flow/run.py: the logic throug
                    "corners with the wires of its own placement and routing, so the study runs it at neither wire "
                    "load",
            # the project's own rows' short benches: signoff sim --at wload=2 refuses a deck whose own text never
-           # uses {wload} (the cells' uses are not seen), and these two decks carry no wire of their own (their
+           # uses {wload} (the cells' uses are not seen), and these decks carry no wire of their own (their
            # blocks' wires are in the cells); the lane's and the delay bench's rows read the same blocks at both
            # wire loads
            "rx_ctle": "signoff sim --at wload=2 refuses benches/rx_ctle.sp, whose own text uses no {wload} (its "
@@ -63,7 +63,12 @@ NOT_RUN = {"flow": "the flow is built (bench flow, flow/run.py: the logic throug
                       "bench lane, whose rows (sub-eye height and width, the model's agreement) read it",
            "clk_delay": "signoff sim --at wload=2 refuses benches/clk_delay.sp, whose own text uses no {wload} (its "
                         "wires are in the cell); clk_delay's wires are doubled in bench delay, whose rows (range, "
-                        "steps, monotonic) read the same line with the whole forwarded-clock path"}
+                        "steps, monotonic) read the same line with the whole forwarded-clock path",
+           "rx_slicer": "signoff sim --at wload=2 refuses benches/rx_slicer.sp, whose own text uses no {wload} (its "
+                        "wires are in the cell); rx_slicer's wires are doubled in bench lane and bench mismatch",
+           "rx_refdac": "signoff sim --at wload=2 refuses benches/rx_refdac.sp, whose own text uses no {wload} (its "
+                        "wires are in the cell); rx_refdac's wires are doubled in bench lane, whose noise figure "
+                        "reads it"}
 
 # The block (cells/*.sp) whose wire loads each figure follows, with the reason a designer gives, from the cells'
 # headers. block None: the study alone cannot tell which block moves the figure (every bench here runs all its
@@ -128,6 +133,15 @@ BLOCKS = {
     "clk_delay.carry_step_min_ps": {"block": "clk_delay", "why": "each carry weighs one bit against the bits below "
                                     "it; every part of a bit's load, its wire included (w x 0.15 fF), scales with its "
                                     "weight"},
+    "rx_slicer.hysteresis_mv": {"block": "rx_slicer", "why": "the NAND latch's load on the buffers, which its "
+                                "device order keeps the same whatever it holds; wire adds to every node alike"},
+    "rx_refdac.noise_rms_mv": {"block": "rx_refdac", "why": "kT/C of each output's capacitance to ground: more wire "
+                               "on the output is more capacitance and less noise"},
+    "rx_ctle.rlm": {"block": "rx_ctle", "why": "DC levels: no capacitance enters them"},
+    "mismatch.zq_mismatch_zout_min_ohm": {"block": "zq_comparator", "why": "as lane.zout_min_ohm, under the "
+                                          "comparator's mismatch"},
+    "mismatch.zq_mismatch_zout_max_ohm": {"block": "zq_comparator", "why": "as lane.zout_max_ohm, under the "
+                                          "comparator's mismatch"},
 }
 
 # How a row is judged against "within 10 % of its limit". Figures here are judged meets/fails only, with why.
