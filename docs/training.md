@@ -65,7 +65,12 @@ Ahead of the adaptation the bench trims each seed's slicers as the logic does (m
 offset at the trim's start code 32 and the cal code's reference (a locating ramp on transistors), the logic's trim
 on the seed's model (the nominal slicer's trim step, the seed's CTLE offset as the input in cal), and the trimmed
 offset at the code it found (transistors again); every later deck holds each slicer at its trim code. A seed whose
-trim ends at code 0 or 63 (fail code 5) fails. raw_offset_* and trimmed_offset_* are printed.
+trim ends at code 0 or 63 (fail code 5) fails. raw_offset_* and trimmed_offset_* are printed: at ss_0p665V_100C
+(bench mismatch of the work tree after 63f6916, 240 slicers) 13.5 mV sigma raw (worst -40.2 mV) and 3.2 mV sigma
+trimmed, mean -2.7 mV (worst -10.9 mV), trim codes 19 to 46; the threshold error after the adaptation 3.0 mV. The
+trimmed offsets lean one way by about a trim step (2.9 mV at ss): the successive approximation ends on the last
+code whose decision in cal is high, and the DAC's cal code 64 is half a DAC step (+0.95 mV) above zero, both on the
+same side. The adaptation that follows takes the residual with each slicer's own offset (its levels' medians).
 
 Bench `mismatch` (mismatch/run.py) runs the logic's threshold adaptation on each seed's model, with every slicer's
 offset measured on transistors at the code it is at, measures again each slicer whose code moved, and adapts again,
