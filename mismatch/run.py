@@ -219,22 +219,7 @@ def judgement_lines(verdict, n_seeds):
             f"seeds_failed = {len(verdict['failed'])}"]
 
 
-def apply_nice(environ=None):
-    """MISMATCH_NICE: a niceness for this bench and its ngspice runs (.ci/run lowers the lanes' and this bench's
-    priority, so that the flow, CI's longest path, gets the cores first); unset or empty: unchanged. Anything but a
-    whole number of 0 or more is an error. Returns the niceness added."""
-    environ = os.environ if environ is None else environ
-    nice = environ.get("MISMATCH_NICE", "").strip()
-    if not nice:
-        return 0
-    if not re.fullmatch(r"\d+", nice):
-        raise ValueError(f"MISMATCH_NICE = {nice!r}: want a whole number of 0 or more")
-    os.nice(int(nice))
-    return int(nice)
-
-
 def main(argv=None):
-    apply_nice()
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--header")
     ap.add_argument("--netlist")

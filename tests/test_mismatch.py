@@ -385,17 +385,3 @@ def test_slicer_deck_ties_the_trim_code_lsb_first():
     deck, _ = R.slicer_deck("t", "h", WHOLE, [case], [], 0.665)
     ties = {ln.split()[1]: ln.split()[2] for ln in deck.splitlines() if ln.startswith("Rtrm_k_")}
     assert [ties[f"trm_k_{k}"] for k in range(6)] == ["trm_hi", "0", "trm_hi", "0", "0", "trm_hi"]
-
-
-# ---- MISMATCH_NICE: the bench's niceness from the environment (mismatch/run.py apply_nice) ----------------------
-def test_apply_nice_reads_a_whole_number(monkeypatch):
-    from mismatch import run as mrun
-    seen = []
-    monkeypatch.setattr(mrun.os, "nice", lambda n: seen.append(n))
-    assert mrun.apply_nice({}) == 0 and mrun.apply_nice({"MISMATCH_NICE": " "}) == 0
-    assert seen == []
-    assert mrun.apply_nice({"MISMATCH_NICE": "5"}) == 5 and seen == [5]
-    for bad in ("-5", "five", "2.5"):
-        with pytest.raises(ValueError):
-            mrun.apply_nice({"MISMATCH_NICE": bad})
-    assert seen == [5]
