@@ -219,6 +219,18 @@ def judgement_lines(verdict, n_seeds):
             f"seeds_failed = {len(verdict['failed'])}"]
 
 
+def print_zq_and_cpu(zqr, n_zq, zout_nominal, st, runner, t_wall):
+    """The bench's last lines: the ZQ part's figures (zq_part.figure_lines), each stage's CPU, the decks' CPU, the
+    bench's CPU and wall."""
+    for line in zq_part.figure_lines(zqr, n_zq, zout_nominal):
+        print(line)
+    for name, c in st.cpu.items():
+        print(f"cpu_stage_{name}_s = {c:.1f}")
+    print(f"cpu_bench_decks_s = {runner.cpu:.1f}")
+    print(f"cpu_s = {cpu_now():.1f}")
+    print(f"wall_s = {time.time() - t_wall:.1f}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--header")
@@ -311,13 +323,7 @@ def main(argv=None):
                 json.dump({"corner": corner, "vdd": vdd, "zq_seeds": [s for s, _ in zq_seeds], "driver_codes": codes,
                            "term_trim": trim, "zq": zqr, "cpu_stage_s": st.cpu}, fh, indent=1, default=float)
             say(f"the ZQ part alone (--seeds 0): ZQ seeds {zq_seeds[0][0]}..{zq_seeds[-1][0]}")
-            for line in zq_part.figure_lines(zqr, len(zq_seeds), drv_nom["zout_ohm"]):
-                print(line)
-            for name, c in st.cpu.items():
-                print(f"cpu_stage_{name}_s = {c:.1f}")
-            print(f"cpu_bench_decks_s = {runner.cpu:.1f}")
-            print(f"cpu_s = {cpu_now():.1f}")
-            print(f"wall_s = {time.time() - t_wall:.1f}")
+            print_zq_and_cpu(zqr, len(zq_seeds), drv_nom["zout_ohm"], st, runner, t_wall)
             return 0
 
         st.start("nominal_link")
@@ -683,13 +689,7 @@ def main(argv=None):
                 print(f"target_nominal_p{p}_t{t}_mv = {tgt_nom[p, t] * 1e3:.3f}")
         print(f"dac_cm_mv = {dac_cm * 1e3:.2f}")
         print(f"delay_code = {delay_code}")
-        for line in zq_part.figure_lines(zqr, len(zq_seeds), drv_nom["zout_ohm"]):
-            print(line)
-        for name, c in st.cpu.items():
-            print(f"cpu_stage_{name}_s = {c:.1f}")
-        print(f"cpu_bench_decks_s = {runner.cpu:.1f}")
-        print(f"cpu_s = {cpu_now():.1f}")
-        print(f"wall_s = {time.time() - t_wall:.1f}")
+        print_zq_and_cpu(zqr, len(zq_seeds), drv_nom["zout_ohm"], st, runner, t_wall)
     except (SimError, MeasureError, ValueError, mparams.ParamsError, OSError, RuntimeError) as e:
         # RuntimeError: what the measurement and training parts raise (blocks/link.py, blocks/zq.py, verif/)
         print(f"mismatch: FAILED: {type(e).__name__}: {e}", file=sys.stderr)
