@@ -24,8 +24,12 @@ and give the release's figures to the digit at wload = 1: docs/failures/clock-me
 
 Since the release the model that trains the slice has been brought to what its transistors show (the Results
 section, The model against the lane): its phases named as the lane's slicers, the levels that the clocked slicers
-see, its edges timed by PRBS7's transitions and the slice's own noise printed beside the rows'. The figures below
-are from CI's run of 1d1f13e; the datasheet and the studies above are the release's.
+see, its edges timed by PRBS7's transitions and the slice's own noise printed beside the rows'. The receiver's
+margins have been reworked since: each slicer has a 6-bit offset trim that the logic trains before the threshold
+adaptation (on the CTLE's new calibration input) and no longer remembers its last decision, rx_refdac's output
+capacitance comes from its noise budget and its range is narrowed to where the slicers' reference pairs are
+linear, and the ZQ comparator has a preamplifier sized from its mismatch. The figures below are from CI's run of
+3daed09; the datasheet and the studies above are the release's.
 
 ## Block diagram
 
@@ -48,7 +52,7 @@ every code in docs/training.md.
 
 ## Results
 
-From CI's run of 1d1f13e on a clean clone on 8 cores (2026-12-23): one bench run a corner, every figure from that
+From CI's run of 3daed09 on a clean clone on 8 cores (2026-12-23): one bench run a corner, every figure from that
 run. Sources: **transistors** (schematic simulation of the hand-written cells on the ASAP7 models, with junction
 areas and estimated wire loads; no layout of the analog blocks exists), the **model** (built from the same run's
 transistor block simulations; its widths at 1e-12 are estimates that assume 0.6 ps rms random jitter on each of two
@@ -60,36 +64,42 @@ release's (4f7640b), with every row of that run.
 | figure | min / typical / max (corner) | limit | source | bench of that run |
 |---|---|---|---|---|
 | PRBS7 symbol errors / symbols compared (1) | 0 / 128 at tt and ff, 0 / 265 at ss | 0 / >= 127, every corner | transistors | lane |
-| worst sub-eye height at the CTLE output (2) | 44.9 (tt) / 44.9 / 51.1 (ss) mV; 51.1 at ss | >= 25 mV at ss | transistors | lane |
-| driver Zout after three-point ZQ, lowest and highest level | 46.2 (ss) to 52.6 (ff) ohm; ss 46.2 / 50.7 | 44 to 56 ohm at ss | transistors | lane |
-| far-end RLM, through the channel into rx_term | 0.980 (ff) / 0.982 / 0.987 (ss) | >= 0.92 at ss (stretch 0.97) | transistors | lane |
-| worst sub-eye width at 1e-12, slicer by slicer (3) | 0.154 (ss) / 0.275 / 0.341 (ff) UI | >= 0.15 UI at ss (stretch 0.25: missed at ss) | model (estimate) | lane |
-| threshold error after adaptation, DAC step included (4) | 4.54 mV at ss | <= 10 mV at ss | transistors and the logic on the model | mismatch |
+| worst sub-eye height at the CTLE output (2) | 44.2 (tt) / 44.2 / 49.8 (ff) mV; 49.1 at ss | >= 25 mV at ss | transistors | lane |
+| driver Zout after three-point ZQ, lowest and highest level | 45.9 (tt) to 52.6 (ff) ohm; ss 46.2 / 50.7 | 44 to 56 ohm at ss | transistors | lane |
+| far-end RLM, through the channel into rx_term | 0.973 (tt) / 0.973 / 0.980 (ss) | >= 0.92 at ss (stretch 0.97) | transistors | lane |
+| worst sub-eye width at 1e-12, slicer by slicer (3) | 0.160 (ss) / 0.264 / 0.351 (ff) UI | >= 0.15 UI at ss (stretch 0.25: missed at ss) | model (estimate) | lane |
+| threshold error after the offset trim and the adaptation, DAC step included (4) | 3.02 mV at ss | <= 10 mV at ss | transistors and the logic on the model | mismatch |
 | delay range / largest step / smallest step | 125.9 / 2.45 / 1.49 ps at ss | >= 72 / <= 4 / >= 0 ps | transistors | delay |
-| energy per bit | 0.146 (ss) / 0.163 / 0.186 (ff) pJ/bit | <= 0.7 pJ/bit at tt | transistors | lane |
-| model against the lane: height / width error (5) | 7.0 / 7.9 % (tt), 18.8 / 16.9 % (ss), 5.5 / 1.9 % (ff) | <= 20 % | model against transistors | lane |
-| logic bench: failures / cases / unknown outputs after reset | 0 / 10 / 0 | 0 / >= 6 / 0 | logic | logic |
-| routed logic: setup / hold slack, violations | +33.2 / +25.9 ps, 0 | >= 0, 0 | flow (slow and fast Liberty, 5 % derate) | flow |
-| the project's own rows: CTLE boost at 7 GHz; the delay line's smallest carry step | 5.51 (ff) / 6.07 / 5.74 (ss) dB; 1.48 ps at ss | >= 5 dB; >= 0 ps | transistors | rx_ctle; clk_delay |
+| energy per bit | 0.150 (ss) / 0.166 / 0.189 (ff) pJ/bit | <= 0.7 pJ/bit at tt | transistors | lane |
+| model against the lane: height / width error (5) | 5.6 / 7.7 % (tt), 15.3 / 17.2 % (ss), 6.9 / 2.0 % (ff) | <= 20 % | model against transistors | lane |
+| logic bench: failures / cases / unknown outputs after reset | 0 / 12 / 0 | 0 / >= 6 / 0 | logic | logic |
+| routed logic: setup / hold slack, violations | +20.7 / +24.1 ps, 0 | >= 0, 0 | flow (slow and fast Liberty, 5 % derate) | flow |
+| the project's own rows: CTLE boost at 7 GHz; the delay line's smallest carry step | 5.48 (ff) / 6.04 / 5.72 (ss) dB; 1.48 ps at ss | >= 5 dB; >= 0 ps | transistors | rx_ctle; clk_delay |
+| the project's own rows at ss: the slicer's hysteresis; rx_refdac's noise on a threshold | 0.0 mV (both signs' rows); 0.330 mV rms | -0.2 to +0.2 mV; <= 0.333 mV | transistors | rx_slicer; rx_refdac |
+| the project's own rows at ss: the CTLE's own DC RLM; Zout under the ZQ comparator's mismatch (6) | 0.969 (missed: pending); 45.0 to 54.3 ohm | >= 0.98; 44 to 56 ohm | transistors (the ZQ loop: the logic on the model) | rx_ctle; mismatch |
 
 (1) PRBS7, seed 0x7F, through the pads and the channel, each run compared only after 128 symbols of its own history
 (docs/failures/lane-compared-from-31-ui.md): at ss two periods in one run of 50 words (800 bits simulated), at tt
 and ff one period in one run of 33 words (528 bits); the latency is the timing plan's, no thermometer bubble. (2)
 At each slicer's sampling instant (its clock's crossing plus its effective aperture), sub-eye by sub-eye (ss low /
-mid / high 51.3 / 51.1 / 55.5 mV). (3) Each of the twelve slicers at its trained threshold around its trained
+mid / high 50.4 / 49.1 / 57.0 mV). (3) Each of the twelve slicers at its trained threshold around its trained
 instant. With the slice's own noise at a decision counted beside the 1 mV (the model against the lane, below) it
 is 0 UI at every corner. (4) Over all twelve slicers and four DACs at 20 seeds (240 slicers), the CTLE's devices
-drawn too; a slicer whose code still moved is judged at every code it visited (mismatch/judge.py). (5) The model on
-the lane's own instants, codes and symbols, sub-eye by sub-eye.
+drawn too; each seed's slicers trimmed first as the logic trims them (raw offsets 13.5 mV sigma, worst -40.2 mV;
+trimmed 3.2 mV sigma, mean -2.7 mV, worst -10.9 mV; trim codes 19 to 46), then adapted; a slicer whose code still
+moved is judged at every code it visited (mismatch/judge.py). (5) The model on the lane's own instants, codes and
+symbols, sub-eye by sub-eye. (6) The CTLE's DC levels with the pad held at the four far-end levels (0.984 / 0.981
+at tt / ff): the redesign that reached 0.984 at ss narrowed the upper sub-eyes to 0.125 UI at ss, so the first cut
+stays (docs/failures/rx_ctle-dc-rlm-at-ss.md); Zout over 20 seeds of the comparator's own mismatch, 1.13 mV sigma of
+offset (5.07 mV and 43.9 ohm before its preamplifier).
 
-The rows that moved by more than 5 % against CI's run of bef878d (the release's figures), and why: the worst
-sub-eye height at ss 44.75 -> 51.05 mV (the trained instant now sits at the centre of the lane's eye, below);
-the model's height agreement 8.0 -> 7.0 % (tt), 16.2 -> 18.8 % (ss), 14.0 -> 5.5 % (ff) and width agreement 5.4
--> 7.9 % (tt), 14.4 -> 16.9 % (ss), 2.5 -> 1.9 % (ff) (the model's levels and timing, below; the lane's own margins
-moved with its instant); the symbols compared 137 -> 128 at tt and ff (257 -> 265 at ss; every run compares after
-128 symbols of its own history); the threshold error 4.006 -> 4.540 mV (the mismatch bench judges a moving slicer
-at every code it visits, its offset search is started from a sensitivity table fitted to the bench's own offsets,
-and its model is this model). The sub-eye width moved by less: 0.161 -> 0.154 UI at ss.
+The rows that moved by more than 5 % against CI's run of 1d1f13e, and why: the threshold error 4.54 -> 3.02 mV
+(the slicers' offsets are trimmed before the adaptation, and the DAC's step is 2.36 mV at ss against 3.14); the
+model's height agreement 7.0 -> 5.6 % (tt), 18.8 -> 15.3 % (ss), 5.5 -> 6.9 % (ff) (the slicer, the DAC and the
+CTLE's switch changed the edges and the held levels that the model reads); the logic cases 10 -> 12 (the offset
+trim's two); the routed logic's setup slack +33.2 -> +20.7 ps (each DQ's block grew from about 7,200 to 10,100
+routed cells with the trim engine and its registers, and the die from 245 x 159 to 278 x 175 um: docs/logic.md).
+The sub-eye width moved by less: 0.154 -> 0.160 UI at ss.
 
 ### The model against the lane
 
@@ -100,14 +110,14 @@ compare_lane; docs/model.md):
 | figure (model less lane, unless named) | tt | ss | ff | aim |
 |---|---|---|---|---|
 | data delay, by the lane's own correlation method on both waveforms (1 ps steps) | +1 ps | 0 ps | +1 ps | within 1 ps |
-| rms error a symbol (mean) | 2.10 mV (+0.05) | 2.98 mV (-1.22) | 2.50 mV (+1.61) | within 2 mV |
-| worst margin error, phase by phase and sub-eye by sub-eye (its slicer) | -3.2 ps (p2 mid, right) | -5.5 ps (p1 mid, right) | -2.1 ps (p2 high, left) | |
-| the lane's worst sub-eye, left less right margin: the trained instant's centring | +4.6 ps | -3.9 ps | +1.9 ps | within 4 ps |
-| the model's phases against the lane's slicers: rotation, and instant less its whole UIs | 0, -1.8 ps | 2 UI, +0.4 ps | 0, -1.1 ps | 0 |
-| the held levels at the slicers' aperture less their operating points, levels 0 .. 3 | +5.7 / +2.1 / -1.8 / -6.0 mV | +3.3 / +1.2 / -1.1 / -3.7 mV | +7.3 / +2.6 / -2.5 / -7.6 mV | |
-| PRBS7 transitions against the held edges, rise / fall (sd) | -4.2 / -3.2 ps (1.8 / 2.0) | -7.4 / -5.7 ps (3.0 / 3.2) | -2.8 / -2.4 ps (1.4 / 1.5) | |
-| noise at a decision: input / rx_refdac / slicer / root-sum-square | 1 / 0.82 / 3.21 / 3.46 mV | 1 / 0.85 / 3.78 / 4.00 mV | 1 / 0.85 / 3.06 / 3.33 mV | |
-| worst sub-eye width at 1e-12 with that noise; the worst slicer's estimated rate | 0 UI; 8e-9 | 0 UI; 5e-7 | 0 UI; 1e-12 | |
+| rms error a symbol (mean) | 1.62 mV (+0.20) | 3.31 mV (-1.55) | 2.01 mV (+1.48) | within 2 mV |
+| worst margin error, phase by phase and sub-eye by sub-eye (its slicer) | -3.3 ps (p2 mid, right) | -5.6 ps (p1 mid, right) | -2.1 ps (p2 high, left) | |
+| the lane's worst sub-eye, left less right margin: the trained instant's centring | +7.0 ps | -0.6 ps | +3.4 ps | within 4 ps |
+| the model's phases against the lane's slicers: rotation, and instant less its whole UIs | 0, -1.8 ps | 2 UI, -0.3 ps | 0, -1.1 ps | 0 |
+| the held levels at the slicers' aperture less their operating points, levels 0 .. 3 | +4.3 / +1.6 / -1.3 / -4.5 mV | +2.4 / +0.9 / -0.8 / -2.8 mV | +6.3 / +2.2 / -2.0 / -6.5 mV | |
+| PRBS7 transitions against the held edges, rise / fall (sd) | -4.1 / -3.3 ps (1.8 / 2.0) | -7.4 / -5.7 ps (3.0 / 3.2) | -2.8 / -2.5 ps (1.4 / 1.5) | |
+| noise at a decision: input / rx_refdac / slicer / root-sum-square | 1 / 0.32 / 2.13 / 2.37 mV | 1 / 0.33 / 2.45 / 2.67 mV | 1 / 0.33 / 2.10 / 2.35 mV | |
+| worst sub-eye width at 1e-12 with that noise; the worst slicer's estimated rate | 0.187 UI; 2e-13 | 0 UI; 2e-11 | 0.313 UI; 2e-16 | |
 
 What each line is: the data delays come from the same stream symbols; the rms error is over the compared symbols
 at offset 0. The margins are each phase's sub-eyes on their own symbols (the lane's own margin method on both);
@@ -121,30 +131,37 @@ transitions cross later than the same ones within PRBS7 (the serialiser's patter
 rx_refdac's .noise and the slicer's input-referred noise through its own sampling function (docs/model.md, Noise
 at a decision); the rows keep the specification's 1 mV.
 
-Before this (CI's run of bef878d) the model's data came 4 to 6 ps late, it missed by 4.3 / 6.1 / 4.3 mV rms a
-symbol (tt / ss / ff), the trained instant sat about 5 ps after the centre of the lane's worst sub-eye (its margins
-about 10 ps apart), and the model's
-phases were named a UI off the lane's at every corner. The aims missed: the rms error a symbol (2.1 to 3.0 mV
-against 2), the centring at tt (4.6 ps against 4), and the phase naming at ss; what was tried is in
+Against CI's run of 1d1f13e: the rms error a symbol 2.10 / 2.98 / 2.50 mV (tt / ss / ff), the centring +4.6 /
+-3.9 / +1.9 ps, the slice's own noise 3.46 / 4.00 / 3.33 mV rms, with which the width at 1e-12 was 0 UI at every
+corner. The slicer's offset trim lengthened its integration (its noise 3.78 -> 2.45 mV rms at ss) and rx_refdac's
+82 fF took its noise from 0.85 to 0.33 mV: the slice's sub-eyes now open at 1e-12 with its own noise at tt and ff,
+not yet at ss (an estimated 2e-11 at the worst slicer). The aims missed: the rms error a symbol at ss and ff (3.31
+and 2.01 mV against 2), the centring at tt (+7.0 ps against 4: the trained instant sits 0.016 UI after the centre
+of the model's own eye there), and the phase naming at ss; what was tried for the model's aims is in
 docs/failures/model-clocked-receiver.md and docs/failures/model-phase-names.md.
 
 Codes that the logic found, each trained on the model of its corner in the same run (none is picked by hand):
 
-| corner | driver mu0 mu1 mu2 md0 md1 | termination trim | DAC low / mid / high (7 bits) | delay code |
-|---|---|---|---|---|
-| tt_0p70V_25C | 18 19 18 20 23 | 9 | 37 / 61 / 86 (phases 1, 3 mid 62; phase 2 low 36) | 16 |
-| ss_0p665V_100C | 26 24 26 27 24 | 13 | 36 / 62 / 88 (phase 2 low 35, phases 2, 3 high 87) | 32 |
-| ff_0p735V_0C | 13 13 15 16 16 | 3 | 40 / 63 / 85 (phase 0 high 86) | 33 |
+| corner | driver mu0 mu1 mu2 md0 md1 | termination trim | slicers' offset trim (6 bits; 32 is no trim) | DAC low / mid / high (7 bits) | delay code |
+|---|---|---|---|---|---|
+| tt_0p70V_25C | 18 19 18 21 23 | 9 | 31 (phase 0 mid 30) | 28 / 62 / 95 (phase 0 mid 63; phases 2, 3 high 96; phase 3 low 27) | 15 |
+| ss_0p665V_100C | 26 24 27 27 24 | 13 | 31 | 28 / 63 / 98 (phase 3 mid 64; phases 1, 2 high 97) | 31 |
+| ff_0p735V_0C | 13 13 15 16 16 | 3 | 30 | 34 / 64 / 94 (phase 1 low 33; phase 3 high 93) | 32 |
 
-What the design still lacks, each with its figure: with its own noise at a decision (the slicer's 3.1 to 3.8 mV
-rms, rx_refdac's 0.8 mV) the slice's sub-eyes close at 1e-12 (docs/failures/subeye-width-slicer-noise.md); the
-slicers' offsets (21.7 mV sigma, 62.1 mV worst, the release's run) are taken by the references, not trimmed; Zout
-under the ZQ comparator's mismatch reaches 43.9 ohm (seed 16, against 44); the 4:1 serialiser's pattern memory (its
-edges spread 16.5 ps peak to peak over PRBS7 at ss in its own bench) and the driver's supply peak of 1.5 to 1.6
-times its static current on 3 -> 0; the divider's start after its reset is marginal at ss; the sub-eye width's
-stretch is missed at ss; CI on 2 cores takes longer than its 120 minutes (the Sign-off section). With the estimated
-wire loads doubled (docs/wire-loads.md, of the release) no row fails where its bench ran through, but at ss the
-lane's analysis stops at its timing plan's check of the demultiplexer's clock (docs/failures/clock-measure-wload2-ss.md).
+The trim codes are those of the nominal slicers (no mismatch in the lane): the successive approximation ends a code
+below the one whose threshold meets the input, as docs/training.md says.
+
+What the design still lacks, each with its figure: with its own noise at a decision (the slicer's 2.1 to 2.5 mV
+rms, rx_refdac's 0.33 mV) the slice's worst sub-eye closes at 1e-12 at ss (an estimated 2e-11;
+docs/failures/subeye-width-slicer-noise.md); the CTLE's own DC RLM at ss is 0.969 against the 0.98 aimed at (the
+project's row ctle_dc_rlm, pending); the slicer's trim reaches -66.6 to +63.6 mV at ff (its capacitors scale with
+the corner's 0.85; -98.6 to +94.6 mV at ss), against raw offsets of 13.5 mV sigma, worst -40.2 mV, at ss; the 4:1 serialiser's pattern memory
+(its edges spread 16.5 ps peak to peak over PRBS7 at ss in its own bench) and the driver's supply peak of 1.5 to
+1.6 times its static current on 3 -> 0; the divider's start after its reset is marginal at ss; the sub-eye
+width's stretch is missed at ss; CI takes 46.5 minutes on 8 cores against its 45, and by its CPU longer than its 120 on 2
+cores (the Sign-off section). With the estimated wire loads doubled (docs/wire-loads.md, of the release) no row
+fails where its bench ran through, but at ss the lane's analysis stops at its timing plan's check of the
+demultiplexer's clock (docs/failures/clock-measure-wload2-ss.md).
 
 ![CTLE output eye at typical](docs/eye-typical.png)
 ![training trace](docs/training.png)
@@ -163,24 +180,27 @@ docs/logic.md; the flow's rows are in the results above, the routed logic's plot
 benches that the rows name at the typical, slow and fast corners and holds each figure to the specification's
 locked limits (signoff/ipamdqslice.limits.toml, an equal copy of the locked file, which signoff/ipamdqslice.toml
 includes). Only a last line of SIGNOFF PASS is signed off. signoff/pending lists every row not met and every part
-of the specification not built; CI prints it. Today it is empty.
+of the specification not built; CI prints it. Today it holds one row of the project's own, none of the
+specification's: ctle_dc_rlm, the CTLE's own DC RLM at ss (0.969 against 0.98; its attempts in
+docs/failures/rx_ctle-dc-rlm-at-ss.md).
 
 CI (.ci/run) installs what it uses, runs `make check` and then `signoff run` on every configuration in signoff/.
-Its runs on clean clones (../shared beside it, an empty HOME, CI=true, nothing else running, 2026-12-23):
+Its runs on clean clones (../shared beside it, an empty HOME, nothing else running, 2026-12-23; the runs before
+3daed09's also with CI=true, which nothing in the project reads):
 
 | commit | cores | wall | CPU-minutes | tests | spec / faults | verdict |
 |---|---|---|---|---|---|---|
-| 502b324 (1d1f13e's benches) | 8 | 2206 s | 248.4 | 717 | 25 of 25 in 2054 s / 5 of 5 in 74 s | SIGNOFF PASS |
+| 3daed09 | 8 | 2787 s (46.5 minutes, over the 45) | 327.4 | 811 | 30 of 31 in 2637 s (ctle_dc_rlm pending) / 5 of 5 in 70 s | SIGNOFF OPEN |
+| f19deb8 (the same benches, the lanes and bench mismatch at niceness 5) | 8 | 3079 s | 340.5 | 812 | 30 of 31 in 2891 s / 5 of 5 in 66 s | SIGNOFF OPEN |
 | 1d1f13e | 8 | 2454 s | 273.5 | 717 | 25 of 25 in 2262 s / 5 of 5 in 105 s | SIGNOFF PASS |
 | 4f7640b (the release) | 8 | 2252 s | 246.4 | 638 | 25 of 25 in 2114 s / 5 of 5 in 82 s | SIGNOFF PASS |
 | d052227 | 2 (`taskset -c 0,1`) | 7325 s (122.1 minutes, over the 120) | 240.1 | | | SIGNOFF PASS |
 
-The one stretch row missed is subeye_width_stretch (0.154 UI at ss against 0.25 in 1d1f13e's run). The release run,
-`signoff run signoff/ipamdqslice.toml --release` on another clean clone of 4f7640b, ended **SIGNOFF PASS** with the
-same figures as that commit's CI run and no open item. 502b324's run gave every row's figure of 1d1f13e's; the two
-runs' CPU differ by the host's speed. 1d1f13e adds 15 to 26 CPU-minutes to CI's benches against the release's run,
-so on 2 cores it would take about 130 to 135 minutes (an estimate from its CPU; not run). The runs, what each added and the levers
-tried are in docs/failures/ci-cpu-budget.md.
+The one stretch row missed is subeye_width_stretch (0.160 UI at ss against 0.25). 3daed09 gave every figure of
+f19deb8's run; its flow took 2637 s of the 2787 (docs/logic.md). On 2 cores CI is, by its CPU, over its 120
+minutes (not run). The release run, `signoff run signoff/ipamdqslice.toml --release` on another
+clean clone of 4f7640b, ended **SIGNOFF PASS** with the same figures as that commit's CI run and no open item. The
+runs, what each added and the levers tried are in docs/failures/ci-cpu-budget.md.
 
 ## Use
 
@@ -225,12 +245,12 @@ machine's count; IPAM_NICE_BLOCKS / IPAM_NICE_LANE give bench blocks or lane a n
 | cells/ | the fourteen blocks, one hand-written SPICE subcircuit a file, topology and sizes argued in each header |
 | benches/ | one ngspice deck a block (registered in signoff/ipamdqslice.toml): short, with loops in .control, or written by its committed generator benches/make_<bench>.py (which its second line names); run_delay.py, the command of bench delay, runs benches/delay.sp in parts side by side; behavioural/ holds the stand-ins that closed the lane's deck first, used by no signoff bench |
 | wireloads/ | the wire-load study (`make wireloads`): its runs and the generator of docs/wire-loads.md |
-| blocks/ | the command benches `lane` (the rows' bench: one run a corner) and `blocks` (design work) (blocks/run.py) and the block simulations that feed the model: the ZQ path and the calibrated driver (zq.py), the port note's bench (port_note.py), the TX edge responses, the slots' shifts and the PRBS7 transitions' timing (tx_edges.py), the held levels as the clocked slicers see them (sampled_levels.py), rx_refdac's thresholds and output noise (dac.py), the slicer's sampling instant, offset and input-referred noise (slicer.py), the forwarded-clock path (clock.py), what their decks share (decks.py), all the parts of a corner side by side (link.py) |
+| blocks/ | the command benches `lane` (the rows' bench: one run a corner) and `blocks` (design work) (blocks/run.py) and the block simulations that feed the model: the ZQ path and the calibrated driver (zq.py), the port note's bench (port_note.py), the TX edge responses, the slots' shifts and the PRBS7 transitions' timing (tx_edges.py), the held levels as the clocked slicers see them (sampled_levels.py), rx_refdac's thresholds and output noise (dac.py), the slicer's sampling instant, offset, trim step and input-referred noise (slicer.py), the forwarded-clock path (clock.py), what their decks share (decks.py), all the parts of a corner side by side (link.py) |
 | tools/ | junctions.py: the junction areas and perimeters of every transistor line (`make junctions`; the rule in docs/interfaces.md); progress.py: `make lane`'s progress |
 | channel/ | the channel's generator (an RLGC ladder fitted to 6 dB at 7 GHz for the trace alone, behind an ideal T line) and what it writes |
 | lane/ | the parents (generated by lane/make_parents.py), the lane's deck builder and its measurements |
 | measure/ | the measurement code of the transistor benches (PRBS7, waveform reading, decoding, alignment, eyes, energy) |
-| mismatch/ | the command bench `mismatch` (run.py): the draws (draw.py), the slicers' flip searches (search.py), the targets (targets.py), the adaptation in rounds (adapt.py), the codes judged and the seeds that fail (judge.py), the ZQ comparator under mismatch (zq_part.py) |
+| mismatch/ | the command bench `mismatch` (run.py): the draws (draw.py), the slicers' offset trim on each seed (trim.py), the slicers' flip searches (search.py), the targets (targets.py), the adaptation in rounds (adapt.py), the codes judged and the seeds that fail (judge.py), the ZQ comparator under mismatch (zq_part.py) |
 | model/ | the model of the link from edge responses (sub-eyes slicer by slicer, peak distortion, the statistical eye, jitter, bathtub, the ZQ path); docs/model.md |
 | rtl/ | the logic, synthesisable SystemVerilog |
 | synth/ | the logic's synthesis for asap7 and its timing without wires (`make synth`: run.py, the constraints ipam_logic.sdc) |

@@ -655,3 +655,26 @@ host faster that hour; against the release's run that is about 15 CPU-minutes mo
 by its CPU, 15 to 26 CPU-minutes are about 8 to 13 minutes more than d052227's 122.1 (an estimate from the CPU; the
 2-core run was not made): about 130 to 135 minutes against the 120, and nothing was taken away for it. Levers not tried: the held levels' run shorter (its table
 settles within 0.03 mV from 0.9 ns at tt; it runs to 1.6 ns), and the lane's PRBS7 at ss as one period.
+
+## CI's runs of 744d05c, f19deb8 and 3daed09 on 8 cores (the receiver's margins)
+Clean clones (../shared beside them, an empty HOME, nothing else running, 2026-12-23). 3daed09 ended **SIGNOFF
+OPEN** (the project's row ctle_dc_rlm pending), exit 0, in **2787 s (46.5 minutes) and 327.4 CPU-minutes**: make
+check 811 tests, the spec check 30 of 31 items in 2637 s, the faults 5 of 5 in 70 s. Over the 45 minutes that CI
+may take on 8 cores. What the benches printed against CI's run of 1d1f13e:
+
+| bench | 1d1f13e | 3daed09 | why |
+|---|---|---|---|
+| flow | 8638 CPU s | 10412 CPU s, 2637 s of wall | each DQ's block 7,154 -> 10,127 routed cells (the offset trim and its registers), the die 245 x 159 -> 278 x 175 um; the top's routing 19.4 minutes |
+| lane transient tt / ss / ff | 782 / 1041 / 840 CPU s | 817 / 1174 / 990 CPU s | the references' start-up (lane/deck.py's kick stage, 60 to 75 CPU s a corner) |
+| lane block stage, its parts tt / ss / ff | 583 / 549 / 616 CPU s | 556 / 537 / 819 CPU s | at ff the held levels' deck fails on KLU and runs again on Sparse 1.3 (docs/failures/sampled-levels-klu-op-ff.md) |
+| mismatch ss | 2003 CPU s | 2953 CPU s | the offset trim's stage (raw offsets, the logic's trim on each seed, the trimmed offsets: about 520 to 600 CPU s) and the finer DAC |
+| rx_slicer, rx_refdac at ss | not run | about 230 and 35 CPU s | the project's rows on the slicer's hysteresis and the DAC's noise |
+
+The flow is CI's longest path: the other benches ended by about 41 minutes. Tried: the lanes and bench mismatch at
+niceness 5 (IPAM_NICE_LANE, a new MISMATCH_NICE), so that the flow would take the cores first. In CI's run of
+f19deb8 the flow took 2501 s (its top's routing 21.5 minutes) and the niced benches ended about 10 minutes after
+it: 3079 s and 340.5 CPU-minutes, every figure the same as 3daed09's. Reverted (5c05a19). CI's run of 744d05c (2646 s,
+290.5 CPU-minutes) failed before this: the lane at ff stopped early in its held-levels run, so it spent about 25
+CPU-minutes less than a whole run. On 2 cores, 327.4 CPU-minutes are about 165 minutes against the 120 (an
+estimate from the CPU; not run). Levers not tried: one trim engine for the eight DQs in the top (as thr_adapt),
+which would take about 1,600 cells from each block, and the held levels' run at ff on Sparse from the start.
