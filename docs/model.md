@@ -143,3 +143,87 @@ md1 is off at level 1 in this slice, so C2 (md0 against mu0 and the resistor, at
 the codes from the real-valued crossings, and under "loop" what a comparator loop gets (C0 searched from below,
 C1 from above, so C0 + C1 = 2 c* - 1 halves the quantisation), and the termination trim: nearest the resistor at
 VDDQ/2, and the loop's (pull-up at C3 + C4, which is 50 ohm at VDDQ/3, against the resistor and rx_term).
+
+## Results: the model against the lane (CI's run of 3daed09)
+
+The logic trains on the model, so the model must see what the transistors see. From CI's run of 3daed09 on a clean
+clone on 8 cores (2026-12-23), bench lane at each corner: the model's noise-free waveform at the lane's own instants
+and symbols against the lane's CTLE output (model/report.py compare_lane; the section Conventions, "Against the
+lane"). Since the release (4f7640b) the model has been brought to what its transistors show: its phases named as the
+lane's slicers, the levels that the clocked slicers see, its edges timed by PRBS7's transitions and the slice's own
+noise printed beside the rows'.
+
+| figure (model less lane, unless named) | tt | ss | ff | aim |
+|---|---|---|---|---|
+| data delay, by the lane's own correlation method on both waveforms (1 ps steps) | +1 ps | 0 ps | +1 ps | within 1 ps |
+| rms error a symbol (mean) | 1.62 mV (+0.20) | 3.31 mV (-1.55) | 2.01 mV (+1.48) | within 2 mV |
+| worst margin error, phase by phase and sub-eye by sub-eye (its slicer) | -3.3 ps (p2 mid, right) | -5.6 ps (p1 mid, right) | -2.1 ps (p2 high, left) | |
+| the lane's worst sub-eye, left less right margin: the trained instant's centring | +7.0 ps | -0.6 ps | +3.4 ps | within 4 ps |
+| the model's phases against the lane's slicers: rotation, and instant less its whole UIs | 0, -1.8 ps | 2 UI, -0.3 ps | 0, -1.1 ps | 0 |
+| the held levels at the slicers' aperture less their operating points, levels 0 .. 3 | +4.3 / +1.6 / -1.3 / -4.5 mV | +2.4 / +0.9 / -0.8 / -2.8 mV | +6.3 / +2.2 / -2.0 / -6.5 mV | |
+| PRBS7 transitions against the held edges, rise / fall (sd) | -4.1 / -3.3 ps (1.8 / 2.0) | -7.4 / -5.7 ps (3.0 / 3.2) | -2.8 / -2.5 ps (1.4 / 1.5) | |
+| noise at a decision: input / rx_refdac / slicer / root-sum-square | 1 / 0.32 / 2.13 / 2.37 mV | 1 / 0.33 / 2.45 / 2.67 mV | 1 / 0.33 / 2.10 / 2.35 mV | |
+| worst sub-eye width at 1e-12 with that noise; the worst slicer's estimated rate | 0.187 UI; 2e-13 | 0 UI; 2e-11 | 0.313 UI; 2e-16 | |
+
+What each line is: the data delays come from the same stream symbols; the rms error is over the compared symbols
+at offset 0. The margins are each phase's sub-eyes on their own symbols (the lane's own margin method on both);
+the model's own rows compare left plus right. The centring is the lane's own. The rotation is the model's phase
+p's instant against the lane's slicer p's, modulo 4 UI: at ss the divider's start after its reset is marginal at
+every delay code, and the lane's started on the other forwarded edge (docs/failures/model-phase-names.md;
+tests/test_phase_naming.py shows the naming right where the start is known). The held levels are measured with the
+real clocked receiver and each level held (blocks/sampled_levels.py): the slicers' kick-back compresses what they
+sample. The PRBS7 lags come from a PRBS7 section at the end of the edge run and time the model's edges: the held
+transitions cross later than the same ones within PRBS7 (the serialiser's pattern memory). The noise terms are
+rx_refdac's .noise and the slicer's input-referred noise through its own sampling function (the section Noise at a
+decision, above); the rows keep the specification's 1 mV. The widths and rates are estimates of the model, with the
+noise and jitter that the top of this page names.
+
+Against CI's run of 1d1f13e: the rms error a symbol 2.10 / 2.98 / 2.50 mV (tt / ss / ff), the centring +4.6 /
+-3.9 / +1.9 ps, the slice's own noise 3.46 / 4.00 / 3.33 mV rms, with which the width at 1e-12 was 0 UI at every
+corner. The slicer's offset trim lengthened its integration (its noise 3.78 -> 2.45 mV rms at ss) and rx_refdac's
+82 fF took its noise from 0.85 to 0.33 mV: the slice's sub-eyes now open at 1e-12 with its own noise at tt and ff,
+not yet at ss (an estimated 2e-11 at the worst slicer). The aims missed: the rms error a symbol at ss and ff (3.31
+and 2.01 mV against 2), the centring at tt (+7.0 ps against 4: the trained instant sits 0.016 UI after the centre
+of the model's own eye there), and the phase naming at ss; what was tried for the model's aims is in
+docs/failures/model-clocked-receiver.md and docs/failures/model-phase-names.md.
+
+### Notes to the README's results table (CI's run of 3daed09)
+
+The README's results table gives each row of that run with a one-line note; the notes in full, row by row:
+
+- **PRBS7 symbol errors / symbols compared**: PRBS7, seed 0x7F, through the pads and the channel, each run compared
+  only after 128 symbols of its own history (docs/failures/lane-compared-from-31-ui.md): at ss two periods in one run
+  of 50 words (800 bits simulated), at tt and ff one period in one run of 33 words (528 bits); the latency is the
+  timing plan's, no thermometer bubble.
+- **Worst sub-eye height at the CTLE output**: at each slicer's sampling instant (its clock's crossing plus its
+  effective aperture), sub-eye by sub-eye (ss low / mid / high 50.4 / 49.1 / 57.0 mV).
+- **Worst sub-eye width at 1e-12, slicer by slicer** (model, an estimate): each of the twelve slicers at its trained
+  threshold around its trained instant. With the slice's own noise at a decision counted beside the 1 mV (the table
+  above, its last line) it is 0.187 / 0 / 0.313 UI at tt / ss / ff.
+- **Threshold error after the offset trim and the adaptation, DAC step included**: over all twelve slicers and four
+  DACs at 20 seeds (240 slicers), the CTLE's devices drawn too; each seed's slicers trimmed first as the logic trims
+  them (raw offsets 13.5 mV sigma, worst -40.2 mV; trimmed 3.2 mV sigma, mean -2.7 mV, worst -10.9 mV; trim codes 19
+  to 46), then adapted; a slicer whose code still moved is judged at every code it visited (mismatch/judge.py;
+  docs/training.md, How bench `mismatch` judges the adaptation).
+- **Model against the lane: height / width error**: the model on the lane's own instants, codes and symbols, sub-eye
+  by sub-eye (the table above).
+- **The CTLE's own DC RLM; Zout under the ZQ comparator's mismatch** (the project's rows, at ss): the CTLE's DC
+  levels with the pad held at the four far-end levels (0.984 / 0.981 at tt / ff): the redesign that reached 0.984 at
+  ss narrowed the upper sub-eyes to 0.125 UI at ss, so the first cut stays (docs/failures/rx_ctle-dc-rlm-at-ss.md);
+  Zout over 20 seeds of the comparator's own mismatch, 1.13 mV sigma of offset (5.07 mV and 43.9 ohm before its
+  preamplifier).
+- **Codes**: the slicers' trim codes are those of the nominal slicers (no mismatch in the lane): the successive
+  approximation ends a code below the one whose threshold meets the input, as docs/training.md says.
+
+The receiver's margins since the release: each slicer has a 6-bit offset trim that the logic trains before the
+threshold adaptation (on the CTLE's new calibration input) and no longer remembers its last decision, rx_refdac's
+output capacitance comes from its noise budget and its range is narrowed to where the slicers' reference pairs are
+linear, and the ZQ comparator has a preamplifier sized from its mismatch.
+
+The rows that moved by more than 5 % against CI's run of 1d1f13e, and why: the threshold error 4.54 -> 3.02 mV
+(the slicers' offsets are trimmed before the adaptation, and the DAC's step is 2.36 mV at ss against 3.14); the
+model's height agreement 7.0 -> 5.6 % (tt), 18.8 -> 15.3 % (ss), 5.5 -> 6.9 % (ff) (the slicer, the DAC and the
+CTLE's switch changed the edges and the held levels that the model reads); the logic cases 10 -> 12 (the offset
+trim's two); the routed logic's setup slack +33.2 -> +20.7 ps (each DQ's block grew from about 7,200 to 10,100
+routed cells with the trim engine and its registers, and the die from 245 x 159 to 278 x 175 um: docs/logic.md).
+The sub-eye width moved by less: 0.154 -> 0.160 UI at ss.

@@ -678,3 +678,30 @@ it: 3079 s and 340.5 CPU-minutes, every figure the same as 3daed09's. Reverted (
 CPU-minutes less than a whole run. On 2 cores, 327.4 CPU-minutes are about 165 minutes against the 120 (an
 estimate from the CPU; not run). Levers not tried: one trim engine for the eight DQs in the top (as thr_adapt),
 which would take about 1,600 cells from each block, and the held levels' run at ff on Sparse from the start.
+
+## CI's runs on clean clones, side by side
+CI (.ci/run) installs what it uses, runs `make check` and then `signoff run` on every configuration in signoff/.
+Its runs on clean clones of the last commits, each given in full in a section above (../shared beside each clone,
+an empty HOME, nothing else running, on 2026-12-23, d052227's on 2026-12-22; the runs before 3daed09's also with
+CI=true, which nothing in the project reads):
+
+| commit | cores | wall | CPU-minutes | tests | spec / faults | verdict |
+|---|---|---|---|---|---|---|
+| 3daed09 | 8 | 2787 s (46.5 minutes, over the 45) | 327.4 | 811 | 30 of 31 in 2637 s (ctle_dc_rlm pending) / 5 of 5 in 70 s | SIGNOFF OPEN |
+| f19deb8 (the same benches, the lanes and bench mismatch at niceness 5) | 8 | 3079 s | 340.5 | 812 | 30 of 31 in 2891 s / 5 of 5 in 66 s | SIGNOFF OPEN |
+| 1d1f13e | 8 | 2454 s | 273.5 | 717 | 25 of 25 in 2262 s / 5 of 5 in 105 s | SIGNOFF PASS |
+| 4f7640b (the release) | 8 | 2252 s | 246.4 | 638 | 25 of 25 in 2114 s / 5 of 5 in 82 s | SIGNOFF PASS |
+| d052227 | 2 (`taskset -c 0,1`) | 7325 s (122.1 minutes, over the 120) | 240.1 | | | SIGNOFF PASS |
+
+3daed09 gave every figure of f19deb8's run; its flow took 2637 s of the 2787 (docs/logic.md). On 2 cores CI is, by
+its CPU, over its 120 minutes (about 165 minutes from 3daed09's 327.4 CPU-minutes, an estimate; not run). The
+release run, `signoff run signoff/ipamdqslice.toml --release` on another clean clone of 4f7640b, ended **SIGNOFF
+PASS** with the same figures as that commit's CI run and no open item.
+
+The levers: those tried, kept or left, are in the sections "Tried, and kept or left", "The top's detailed router:
+where its time goes, and the levers tried on it" and "A threshold-adaptation engine in each DQ's block, and a denser
+block: the top's die against its wires"; those not tried yet close the sections "CI's run of 1d1f13e on 8 cores (the
+model against the lane)" and "CI's runs of 744d05c, f19deb8 and 3daed09 on 8 cores (the receiver's margins)". Every
+job count of the project (IPAM_JOBS, the block stage's parts; MISMATCH_JOBS; the delay bench's parts) follows the
+cores that the process may use (its CPU affinity), never the machine's count; IPAM_NICE_BLOCKS / IPAM_NICE_LANE give
+bench blocks or lane a niceness (at equal priority in CI since 5c05a19: .ci/run).
