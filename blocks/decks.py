@@ -37,6 +37,8 @@ R_SRC_FWD = ldeck.R_SRC_FWD
 IBIAS = ldeck.IBIAS
 PHASES = ldeck.PHASES
 BRANCHES = ldeck.BRANCHES
+DRV_INPUTS = ldeck.DRV_INPUTS
+drv_input_on = ldeck.drv_input_on
 
 MeasureError = common.MeasureError
 NUM = common.NUM
@@ -125,7 +127,7 @@ def _driver_lines(codes):
     drv = []
     for b in BRANCHES:
         drv += ["chi" if x else "0" for x in _bits(int(codes[b]), 5)]
-    return ["xdrv " + " ".join(BRANCHES) + " " + " ".join(drv) + " pad_near vdd_drv 0 tx_driver",
+    return ["xdrv " + " ".join(DRV_INPUTS) + " " + " ".join(drv) + " pad_near vdd_drv 0 tx_driver",
             "xch pad_near pad_far channel_dq"]
 
 

@@ -31,8 +31,8 @@ import re
 import numpy as np
 
 from blocks import common
-from blocks.decks import BRANCHES, PHASES, R_SRC_CLK, ROOT, T35, T0, T_RST, RAMP, UI, IBIAS, _hdr, _run, \
-    _driver_lines, lane_integration
+from blocks.decks import BRANCHES, DRV_INPUTS, PHASES, R_SRC_CLK, ROOT, T35, T0, T_RST, RAMP, UI, IBIAS, _hdr, \
+    _run, _driver_lines, drv_input_on, lane_integration
 from blocks.tx_edges import BRANCH_ON
 from lane import deck as ldeck
 from measure.waveform import crossings
@@ -93,7 +93,7 @@ def sampled_levels_deck(header, netlist, codes, term_trim, levels_v, wave_file, 
     trim = [] if term_trim is None else ["chi" if b else "0" for b in _bits(term_trim, TERM_TRIM_BITS)]
     # the twelve slicers' offset trims (rx_slice ports trm<3p+t>_0..5) at the lane's tie (lane/deck.py)
     strim = ["chi" if b else "0" for _ in range(12) for b in _bits(ldeck.SLICER_TRIM_TIE, TRIM_BITS)]
-    L += [".subckt lvl_rx " + " ".join(BRANCHES) + " " + " ".join(f"r{ck}" for ck in PHASES)
+    L += [".subckt lvl_rx " + " ".join(DRV_INPUTS) + " " + " ".join(f"r{ck}" for ck in PHASES)
           + " rst outp outn vdd_drv vdd_rx chi"]
     L += [ln for ln in _driver_lines(codes) if not ln.startswith("*")]
     L += [f"Iref ibias 0 {IBIAS:g}", "Rref ibias 0 10meg",
@@ -102,9 +102,10 @@ def sampled_levels_deck(header, netlist, codes, term_trim, levels_v, wave_file, 
           + " ck1g75 outp outn vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx 0 rx_slice", ".ends lvl_rx"]
     vecs = [f"v(r{ck})" for ck in PHASES]
     for a in range(4):
-        for b in BRANCHES:
-            L.append(f"V{b}_{a} {b}_{a} 0 {{vdd*{BRANCH_ON[b](a)}}}")
-        L.append(f"Xl{a} " + " ".join(f"{b}_{a}" for b in BRANCHES) + " " + " ".join(f"r{ck}" for ck in PHASES)
+        on = {b: BRANCH_ON[b](a) for b in BRANCHES}
+        for x in DRV_INPUTS:
+            L.append(f"V{x}_{a} {x}_{a} 0 {{vdd*{drv_input_on(x, on)}}}")
+        L.append(f"Xl{a} " + " ".join(f"{x}_{a}" for x in DRV_INPUTS) + " " + " ".join(f"r{ck}" for ck in PHASES)
                  + f" rst op{a} on{a} vdd_drv vdd_rx chi lvl_rx")
         vecs += [f"v(op{a})", f"v(on{a})"]
     L += [".save " + " ".join(vecs), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",

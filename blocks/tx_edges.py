@@ -40,9 +40,9 @@ slot 0's own edge of the same direction in the section (so that what the slot-0 
 history cancels); slot 0's lag in the section against the circuit's own edges is printed as a consistency check.
 Then the PRBS section (prbs_lags): each of its transitions' crossings of its two levels' middle, measured, less the
 one that the edges with those shifts predict on the whole sequence; the mean lag of the rises is added to every
-slot's rise shift, the falls' to every fall shift. The held transitions of the circuit and the slot section come
-later than the same transitions within PRBS7 (tx_ser4to1's pattern memory: at the lane's pad 2 to 3 ps,
-docs/failures/model-clocked-receiver.md), and the model is timed as the data that it carries.
+slot's rise shift, the falls' to every fall shift, so that the model is timed as the data that it carries: with the
+tri-state serialiser (its pattern memory, docs/failures/tx_ser4to1-pattern-memory.md) the held transitions came 3 to
+7 ps later than the same ones within PRBS7; the lags are printed at every corner (edge_prbs_lag_rise_ps / _fall_ps).
 
 Every figure is from transistors (schematic) at the corner of the header; the arithmetic is in plain functions
 with pytest cases in tests/test_blocks_tx_edges.py.
@@ -52,8 +52,8 @@ import os
 import numpy as np
 
 from blocks import common
-from blocks.decks import (BRANCHES, PHASES, R_SRC_CLK, ROOT, T35, _driver_lines, _hdr, _run, _rx_lines,
-                          _tran_lines, lane_integration)
+from blocks.decks import (BRANCHES, DRV_INPUTS, PHASES, R_SRC_CLK, ROOT, T35, _driver_lines, _hdr, _run, _rx_lines,
+                          _tran_lines, drv_input_on, lane_integration)
 from lane import deck as ldeck
 from measure import prbs
 from measure.waveform import crossings
@@ -77,7 +77,19 @@ BRANCH_ON = {  # tx_therm_enc: mu0 = msb + lsb, mu1 = msb, mu2 = msb lsb, md0 = 
 
 
 WRITER = "blocks/tx_edges.py"
-LEAD = 4
+# The start of the edge run: tx_ser4to1's latches come up in states of their own, not the word's (at an operating
+# point with the TX powered, and as well when the TX powers up from 0 V), so that the serialisers send a few UI of
+# another level until their latch chains have taken word 0 in: a step from that level (a bench run at tt gave a
+# level near 2 at the operating point) leaves the channel's skin-effect tail on the line for nanoseconds (level 0
+# still 10.7 mV off its operating point 4 symbols on, 4 mV after 2 ns; the first edge then missed its tail run by
+# 6.95 mV rms: docs/failures/model-edge-window.md). So the TX starts from 0 V as in the lane (lane/deck.py's
+# TX_SUPPLY_RAMP): the serialisers' supply ramps over SER_RAMP from t = 0, and the driver's only from DRV_RAMP_START,
+# when the latch chains hold word 0 (level 0), so that the driver powers up onto level 0 with the pad at 0 V. Level 0
+# then sits on its operating point within 0.05 mV from 0.8 ns on (design-work run at tt); the first edge, LEAD
+# symbols on, is launched at 1.17 ns.
+SER_RAMP = ldeck.TX_SUPPLY_RAMP
+DRV_RAMP_START = 400e-12
+LEAD = 12
 HOLD = 12
 CIRCUIT = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0]       # each of the twelve transitions once
 FIT_UI = 4
@@ -145,7 +157,10 @@ def edge_deck(header, netlist, codes, term_trim, plan, wave_file, root=ROOT):
     receiver. The launch instants are read at the bench clocks' nodes (the buffer's inputs), as in the lane."""
     L = _hdr(header, netlist, "edges: edge responses, TX serialisers + driver + channel + rx_term + rx_ctle",
              root, channel=True, writer=WRITER)
-    L += ["Vdd_ser vdd_ser 0 {vdd}", "Vdd_drv vdd_drv 0 {vdd}", "Vdd_rx vdd_rx 0 {vdd}", "Vchi chi 0 {vdd}",
+    L += ["* the TX from 0 V (LEAD): the serialisers' supply first, the driver's once word 0 is in the latches",
+          f"Vdd_ser vdd_ser 0 PWL(0 0 {SER_RAMP:.6e} {{vdd}})",
+          f"Vdd_drv vdd_drv 0 PWL(0 0 {DRV_RAMP_START:.6e} 0 {DRV_RAMP_START + SER_RAMP:.6e} {{vdd}})",
+          "Vdd_rx vdd_rx 0 {vdd}", "Vchi chi 0 {vdd}",
           "* bench TX clocks: quadrature 3.5 GHz through 100 ohm, 15 ps edges (lane/deck.py)"]
     for p, ck in enumerate(PHASES):
         L += ldeck.clock_source(f"t{ck}", f"t{ck}", T35, T0 + p * UI, R_SRC_CLK)
@@ -159,11 +174,12 @@ def edge_deck(header, netlist, codes, term_trim, plan, wave_file, root=ROOT):
             L += ldeck.step_source(f"d{b}_{k}", f"d{b}_{k}", lv, t_change, R_SRC_CLK)
     # the TX clock buffer between the bench clocks and the serialisers, as in the lane's TX slice (there it also
     # drives tx_ser2to1's ck0 and ck180, about a fifth more load on those two phases, which this deck leaves out)
+    pulses = " ".join(f"bp{k}" for k in range(4))
     L.append("xtck " + " ".join(f"t{ck}" for ck in PHASES) + " " + " ".join(f"b{ck}" for ck in PHASES)
-             + " vdd_ser 0 tx_clkbuf")
+             + f" {pulses} vdd_ser 0 tx_clkbuf")
     for b in BRANCHES:
         L.append(f"xser4_{b} " + " ".join(f"d{b}_{k}" for k in range(4)) + " "
-                 + " ".join(f"b{ck}" for ck in PHASES) + f" {b} vdd_ser 0 tx_ser4to1")
+                 + " ".join(f"b{ck}" for ck in PHASES) + f" {pulses} {b} {b}b vdd_ser 0 tx_ser4to1")
     L += _driver_lines(codes)
     L += _rx_lines(netlist, term_trim)
     vecs = ["v(outp)", "v(outn)", "v(tck270)"]
@@ -179,6 +195,8 @@ def levels_deck(header, netlist, codes, term_trim, root=ROOT):
     L += ["Vdd_drv vdd_drv 0 {vdd}", "Vdd_rx vdd_rx 0 {vdd}", "Vchi chi 0 {vdd}"]
     for b in BRANCHES:
         L.append(f"V{b} {b} 0 {{vdd*on_{b}}}")
+    for b in ldeck.PULLUPS:
+        L.append(f"V{b}b {b}b 0 {{vdd*(1-on_{b})}}")
     L += _driver_lines(codes)
     L += _rx_lines(netlist, term_trim)
     L += [".control", "option numdgt=12"]
@@ -202,17 +220,19 @@ def tail_deck(header, netlist, codes, term_trim, t_launch, n_ui, wave_file, root
     L = _hdr(header, netlist, "edge tails: tx_driver, channel and receiver, one step of the branch inputs a level",
              root, channel=True, writer=WRITER)
     L += [".param fin=0", "Vdd_rx vdd_rx 0 {vdd}", "Vdd_drv vdd_drv 0 {vdd}", "Vchi chi 0 {vdd}",
-          ".subckt edge_rx " + " ".join(BRANCHES) + " outp outn vdd_drv vdd_rx chi"]
+          ".subckt edge_rx " + " ".join(DRV_INPUTS) + " outp outn vdd_drv vdd_rx chi"]
     L += [ln for ln in _driver_lines(codes) + _rx_lines(netlist, term_trim) if not ln.startswith("*")]
     L += [".ends edge_rx"]
     vecs = []
     for i, j in TAILS:
-        for b in BRANCHES:
-            vi, vj = f"{BRANCH_ON[b](i)}*vdd", f"{BRANCH_ON[b](j)}*vdd"
-            L.append(f"V{b}{i}{j} {b}{i}{j} 0 DC {{{vi}+fin*({vj}-{vi})}} PWL(0 {{{vi}}} {t_launch:.6e} {{{vi}}} "
+        on_i = {b: BRANCH_ON[b](i) for b in BRANCHES}
+        on_j = {b: BRANCH_ON[b](j) for b in BRANCHES}
+        for x in DRV_INPUTS:
+            vi, vj = f"{drv_input_on(x, on_i)}*vdd", f"{drv_input_on(x, on_j)}*vdd"
+            L.append(f"V{x}{i}{j} {x}{i}{j} 0 DC {{{vi}+fin*({vj}-{vi})}} PWL(0 {{{vi}}} {t_launch:.6e} {{{vi}}} "
                      f"{t_launch + ldeck.RAMP:.6e} {{{vj}}})")
-        L.append(f"Xr{i}{j} " + " ".join(f"{b}{i}{j}" for b in BRANCHES) + f" op{i}{j} on{i}{j} vdd_drv vdd_rx chi "
-                 "edge_rx")
+        L.append(f"Xr{i}{j} " + " ".join(f"{x}{i}{j}" for x in DRV_INPUTS) + f" op{i}{j} on{i}{j} vdd_drv vdd_rx "
+                 "chi edge_rx")
         vecs += [f"v(op{i}{j})", f"v(on{i}{j})"]
     t_stop = t_launch + n_ui * UI
     L += [".save " + " ".join(vecs), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",

@@ -54,6 +54,7 @@ from blocks import common                  # noqa: E402
 from measure import pam4                   # noqa: E402
 from model.params import TERM_CODES, TERM_TRIM_BITS   # noqa: E402
 from measure.wrdata import read_table, WaveformError   # noqa: E402
+from lane.deck import DRV_INPUTS, drv_input_on        # noqa: E402
 
 BRANCHES = ("mu0", "mu1", "mu2", "md0", "md1")
 CODE_MAX = 31
@@ -189,17 +190,18 @@ def _bits(value, n):
 
 
 def driver_instance(name, pad, codes, on, vdd_node, hi="chi"):
-    """Lines of a tx_driver instance with static codes (dict branch -> 0..31) and its five branch inputs held by
-    bench sources through 100 ohm (on: dict branch -> 0/1)."""
+    """Lines of a tx_driver instance with static codes (dict branch -> 0..31) and its branch inputs held by bench
+    sources through 100 ohm (on: dict branch -> 0/1): the five true inputs and the pull-ups' complements."""
     L = []
     for b in BRANCHES:
         c = int(codes.get(b, 0))
         if not 0 <= c <= CODE_MAX:
             raise MeasureError(f"code of {b} = {c} is outside 0..{CODE_MAX}")
-        L.append(f"V{name}_{b} {name}_{b}s 0 {{vdd*{1 if on.get(b) else 0}}}")
-        L.append(f"R{name}_{b} {name}_{b}s {name}_{b} 100")
+    for x in DRV_INPUTS:
+        L.append(f"V{name}_{x} {name}_{x}s 0 {{vdd*{drv_input_on(x, on)}}}")
+        L.append(f"R{name}_{x} {name}_{x}s {name}_{x} 100")
     code_nodes = " ".join(hi if bit else "0" for b in BRANCHES for bit in _bits(codes.get(b, 0), 5))
-    ins = " ".join(f"{name}_{b}" for b in BRANCHES)
+    ins = " ".join(f"{name}_{x}" for x in DRV_INPUTS)
     L.append(f"X{name} {ins} {code_nodes} {pad} {vdd_node} 0 tx_driver")
     return L
 

@@ -5,7 +5,8 @@
 * Topology. Three pull-up branches mu0, mu1, mu2 (150 ohm each when calibrated) and pull-downs md0 (75 ohm) and
 * md1 (150 ohm), each of five binary segments (weights 1, 2, 4, 8, 16; code bit cXX_k = 1 enables segment k).
 * Segment k is 2^k copies of its branch's unit (fins x 2^k, series resistor / 2^k), so a branch's conductance
-* is exactly proportional to its code at any pad voltage. Inputs are true polarity (1 = branch conducts).
+* is exactly proportional to its code at any pad voltage. Inputs mu0..md1 are true polarity (1 = branch
+* conducts); mu0b..mu2b are the pull-ups' complements (muKb = not muK, arriving at the same time).
 *   level 3: mu0 mu1 mu2 -> vdd/2; level 2: mu0 mu1 + md1 -> vdd/3; level 1: mu0 + md0 -> vdd/6;
 *   level 0: md0 + md1 -> 0; 50 ohm at every level (into 50 ohm to ground).
 *
@@ -37,45 +38,95 @@
 * of the calibration (50, 75, 150 ohm with an ideal load, Delta0 = Delta1 = 0); md1 is off at level 1 in this
 * slice, so the left side of (3.2.8) is R_MD0 alone.
 *
-* Pre-drivers (all lvt, equal P and N fins unless stated), per branch: an input chain i1..i3 (pull-ups also i4),
-* fan-out about 4 a stage: mu0..mu2: 1, 5, 20, 28 fins; md0: 2, 8, 24; md1: 1, 4, 12. Per segment of weight w:
-*   pull-up PMOS gate  gp = NAND2(a4, c):  P 2w fins each, N 3w fins (stack)   -- load 4w PMOS gate fins
-*   pull-up NMOS gate  gn = NOR2(a3, cb):  P 2w fins (stack), N w fins each    -- load 3w NMOS gate fins
-*   pull-down gate     gd = NOR2(a3, cb):  md1 as gn; md0 P 4w, N 2w           -- load 5w / 10w fins
-*   cb = INV(c), 1 fin each. The NAND path has one inverter more than the NOR paths (opposite gate polarity);
-*   NAND and i4 are sized so that the PMOS gates lag the NMOS gates by about 5 ps (tt; a design-work figure,
-*   not measured by a bench).
-* Figures (benches/tx_driver.sp; schematic, with junction areas and wire loads: signoff sim tx_driver of 63ffb41
-* at each corner, 2026-12-23, at the bench's first-cut codes): tt_0p70V_25C (codes 18 18 18 20 20) levels 0.0 /
-* 116.8 / 233.7 / 349.4 mV, Zout 49.7 / 50.5 / 50.4 / 51.0 ohm, RLM 0.994, 20-80 % rise 9.24 ps / fall 11.66 ps
-* (level 0 <-> 3 into 50 ohm || 200 fF), input-to-pad delay 38.1 ps rise / 37.1 ps fall, the driver's own pad
-* capacitance 19.5 / 19.4 fF (1 GHz AC at levels 0 / 3), mean static supply energy over the four levels
-* 0.107 pJ/bit; ss_0p665V_100C (codes 25 25 26 24 24) levels 0.1 / 118.7 / 236.8 / 355.6 mV, Zout 50.0 / 50.7 /
-* 50.9 / 51.3 ohm, RLM 0.997, rise 11.72 / fall 15.71 ps, delay 48.3 / 48.0 ps, pad capacitance 18.3 / 18.7 fF,
-* 0.092 pJ/bit; ff_0p735V_0C (codes 13 14 13 16 18) levels 0.0 / 111.7 / 224.9 / 337.0 mV, Zout 50.0 / 52.6 /
-* 48.6 / 49.7 ohm, RLM 0.994, rise 7.34 / fall 9.17 ps, delay 32.0 / 30.7 ps, pad capacitance 20.7 / 18.9 fF,
-* 0.124 pJ/bit. The junction terms follow the rule of the interfaces and timing plan (Junction areas: a line of
-* more than 12 fins drawn as fingers of at most 12); the output devices' share of the pad capacitance is not
-* measured by a bench.
+* Pre-drivers (all lvt: an lvt inverter's FO4 is about 4 ps at tt against 5.5 ps rvt, and slvt would only leak
+* more), equal P and N fins unless stated. Every gate is four stages from its port, from complementary inputs:
+*   pull-up K, PMOS gate  gp = NAND2(a4, c), a4 = muKb -> i4 -> i5 -> i6 (true polarity)
+*   pull-up K, NMOS gate  gn = NOR2(a3, cb), a3 = muK -> i1 -> i2 -> i3 (inverted)
+*   pull-down md0 / md1   gd = NOR2(a3, cb), a3 = mdK -> i1 -> i2 -> i3 (inverted)
+*   cb = INV(c), 1 fin each; in each NAND/NOR the data device sits at the output and the enabled code device at
+*   the rail; the code devices in parallel (NAND P on c, NOR N on cb) only hold a disabled segment off: w fins.
+* Break-before-make. Only the pull-down paths are skewed: in each of their stages the device that turns the
+*   pull-down off is the strong one (i2 N, i3 P, the NOR's N) and the one that turns it on the weak one, so a
+*   pull-down's gate crosses vdd/2 2 to 4 ps before the first pull-up gate when it turns off and 3 ps after the
+*   last when it turns on; the pull-ups' paths are balanced (each gate's two edges within 1.2 ps at tt; the PMOS
+*   gate crosses 3.4 ps after the NMOS gate at tt, 4 to 6 ps at ss). tt, largest enabled segment, from the input at
+*   vdd/2: pull-ups gp 33.4 on / 32.2 off, gn 29.7 / 28.8 ps; md0 36.0 on / 24.5 off, md1 36.6 / 26.6 ps; the
+*   gap from the latest turn-off to the earliest turn-on is 3.1 ps on 0 -> 3 and 3.8 ps on 3 -> 0 (ss 3.6 / 3.5,
+*   ff 2.7 / 3.9). On 0 -> 3 the pad sits at 0 V while the pull-downs let go; on 3 -> 0 it starts to fall into the
+*   50 ohm load when the pull-ups let go, so the pull-ups' one crossing sets both the rise and the fall (0 -> 3
+*   and 3 -> 0 delays within 0.6 ps at every corner). The cost is at the middle level: 1 -> 2 crosses vdd/4
+*   when mu1 turns on, 2 -> 1 when md0 does, about 4 ps later (delays 35.0 / 39.2 ps at tt). Skewing the pull-ups
+*   too opened the gaps to 15 ps but put the rise about 20 ps after the fall, and a smaller pull-down skew (gap
+*   1.4 ps at ss) let 0.6 mA more through on 3 -> 0 (docs/failures/tx_driver-break-before-make.md).
+* Sizes, per segment of weight w (load: 4w PMOS gate fins on gp, 3w nmos_slvt on gn, 5w / 10w on gd):
+*   NAND2 (gp): data P 4w, stack N 5w + 5w; NOR2 (gn): stack P 2w + 2w, data N 2w; pull-down NOR2 (gd): stack
+*   P 2kw + 2kw, data N 2kw, k = 1 (md1) or 2 (md0). The NAND's stack at 5w against its P at 4w puts gp's falling
+*   and rising crossings 1.2 ps apart (tt); the NOR's stack against its one N puts gn's 0.9 ps apart, and gd's
+*   rise (the stack) well after its fall (the N alone), which is the pull-downs' skew.
+*   Chains, fan-out 2.6 to 7.8 a stage into the NAND/NOR inputs (a4: 9w x 31 fins, a3 of a pull-up 4w x 31, of md1
+*   4w x 31, of md0 8w x 31): muK 1, 3, 12; muKb 1, 4, 18; md1 1, P3/N6, P18/N10; md0 2, P6/N10, P30/N12
+*   (the first inverter of each input as before: 1/1, md0 2/2, the load that tx_ser4to1's output stage is sized
+*   for). The chain and gate sizes came from a coordinate search at tt (design work, /tmp decks of this bench's
+*   figures: |rise - fall|, |delay rise - fall|, the spread of the step delays, both break-before-make gaps of at
+*   least 3 ps, the down steps' supply peak) and were then run at ss and ff.
+* Supply peak. The down steps' peak (3 -> 0: 1.39 times the static current at tt) is the pre-drivers' own current
+*   while the pull-ups still conduct, not crowbar. A design-work run at tt with the chains and each segment's
+*   NAND/NOR on their own 0 V ammeters: at the 9.7 mA peak 1.0 mA in the chains, 2.8 mA in the NAND/NOR stages
+*   (the PMOS gates' charge and their own short-circuit current) and 5.9 mA in the outputs as they let go; 5 ps
+*   before it the chains draw 1.3 mA while the pull-ups carry 7.6 mA (their NMOS gates kicked 40 mV above vdd by
+*   a3's rise). supply_excess_step_* is the supply's current less what the driver sends into the pad's load. The
+*   up steps' peak is mostly the pad's own charge: 200 fF + the driver's 19 fF through 60 % of 0.35 V in a 9 ps
+*   edge is about 5 mA on top of the load's current, so a ratio near 1.6 on 0 -> 3 is the edge itself.
+* Figures (benches/tx_driver.sp; schematic, with junction areas and wire loads: signoff sim tx_driver of the work
+* tree, 2026-12-23, at each corner, at the bench's first-cut codes). tt_0p70V_25C (codes 18 18 18 20 20): levels
+* 0.0 / 116.8 / 233.7 / 349.4 mV, Zout 49.7 / 50.5 / 50.4 / 51.0 ohm, RLM 0.994, 20-80 % rise 9.02 ps / fall
+* 9.31 ps (level 0 <-> 3 into 50 ohm || 200 fF; rise less fall -0.29 ps), delay 37.82 ps rise / 37.67 ps fall
+* (the twelve level steps 35.0 to 39.2 ps), supply on 3 -> 0 peaking at 9.71 mA against 6.99 mA static (1.39;
+* the down steps 1.13 to 1.39, the up steps 1.11 to 1.64), pad capacitance 19.5 / 18.5 fF (1 GHz, levels 0 / 3),
+* energy 0.107 pJ/bit static (mean of the four levels), 0.116 pJ/bit with the switching (0.0057 of it switching);
+* ss_0p665V_100C (codes 25 25 26 24 24): levels 0.1 / 118.7 / 236.8 / 355.6 mV, Zout 50.0 / 50.7 / 50.9 /
+* 51.3 ohm, RLM 0.997, rise 11.96 / fall 11.33 ps, delay 48.71 / 48.17 ps (steps 44.4 to 50.0), 3 -> 0 peak
+* 8.20 mA against 6.19 mA (1.33; down steps 1.11 to 1.33, up 1.10 to 1.65), pad capacitance 18.3 / 17.5 fF,
+* 0.092 / 0.101 pJ/bit; ff_0p735V_0C (codes 13 14 13 16 18): levels 0.0 / 111.7 / 224.9 / 337.0 mV, Zout 50.0 /
+* 52.6 / 48.6 / 49.7 ohm, RLM 0.994, rise 7.22 / fall 7.74 ps, delay 31.50 / 31.01 ps (steps 29.1 to 32.4),
+* 3 -> 0 peak 11.32 mA against 7.93 mA (1.43; down 1.14 to 1.43, up 1.11 to 1.59), pad capacitance 20.7 /
+* 18.3 fF, 0.124 / 0.135 pJ/bit. Levels and Zout are those of the earlier cell to the last digit (the output
+* devices, segment weights and resistors are unchanged).
+* Against the earlier cell (one extra inverter on the PMOS path, no break-before-make; the same bench run on it in
+* design work, and its own signoff sim of 2026-12-23 at tt): rise / fall 9.24 / 11.66 ps at tt, 11.72 / 15.71 at
+* ss, 7.34 / 9.17 at ff; 3 -> 0 peak 1.55 / 1.46 / 1.63 times static (tt / ss / ff), the pull-downs' gates
+* crossing 10.8 ps before the PMOS gates on 3 -> 0 at tt; energy with the switching 0.118 / 0.103 / 0.136 pJ/bit,
+* now 1.4 %, 2.6 % and 0.6 % less (tt / ss / ff); step delays 35.7 to 38.3 ps at tt (now 35.0 to 39.2).
+* Devices: 298 against 286 (six chain inverters a pull-up against four), 4167
+* fins against 3638: the pre-drivers' lvt fins 3423 against 2894 (+18 %), the output devices unchanged (744
+* nmos_slvt, 372 pmos_lvt). Pad capacitance at level 3 0.9 fF less (18.5 against 19.4 fF at tt).
+* The output devices' share of the pad capacitance is not measured by a bench.
 * Wire loads: {0.15f*wload} on every internal net.
 
-* inverter, nf fins of each type (pre-driver chain and static code inverters)
+* inverter, nf fins of each type (pre-driver chains and static code inverters)
 .subckt tx_driver_inv a y vdd vss nf=1
 Nmp y a vdd vdd pmos_lvt l=20n nfin={nf} asej={9.18e-16*(floor(ceil((nf)/12)/2)+1)*(nf)/ceil((nf)/12)} adej={9.18e-16*ceil(ceil((nf)/12)/2)*(nf)/ceil((nf)/12)} psej={6.8e-08*(floor(ceil((nf)/12)/2)+1)+2.7e-08*(2-(ceil((nf)/12)-2*floor(ceil((nf)/12)/2)))*(nf)/ceil((nf)/12)} pdej={6.8e-08*ceil(ceil((nf)/12)/2)+2.7e-08*(ceil((nf)/12)-2*floor(ceil((nf)/12)/2))*(nf)/ceil((nf)/12)}
 Nmn y a vss vss nmos_lvt l=20n nfin={nf} asej={9.18e-16*(floor(ceil((nf)/12)/2)+1)*(nf)/ceil((nf)/12)} adej={9.18e-16*ceil(ceil((nf)/12)/2)*(nf)/ceil((nf)/12)} psej={6.8e-08*(floor(ceil((nf)/12)/2)+1)+2.7e-08*(2-(ceil((nf)/12)-2*floor(ceil((nf)/12)/2)))*(nf)/ceil((nf)/12)} pdej={6.8e-08*ceil(ceil((nf)/12)/2)+2.7e-08*(ceil((nf)/12)-2*floor(ceil((nf)/12)/2))*(nf)/ceil((nf)/12)}
 .ends tx_driver_inv
 
+* skewed inverter, np pmos and nn nmos fins (the pull-down chains' stages 2 and 3: the break-before-make skew)
+.subckt tx_driver_skinv a y vdd vss np=1 nn=1
+Nmp y a vdd vdd pmos_lvt l=20n nfin={np} asej={9.18e-16*(floor(ceil((np)/12)/2)+1)*(np)/ceil((np)/12)} adej={9.18e-16*ceil(ceil((np)/12)/2)*(np)/ceil((np)/12)} psej={6.8e-08*(floor(ceil((np)/12)/2)+1)+2.7e-08*(2-(ceil((np)/12)-2*floor(ceil((np)/12)/2)))*(np)/ceil((np)/12)} pdej={6.8e-08*ceil(ceil((np)/12)/2)+2.7e-08*(ceil((np)/12)-2*floor(ceil((np)/12)/2))*(np)/ceil((np)/12)}
+Nmn y a vss vss nmos_lvt l=20n nfin={nn} asej={9.18e-16*(floor(ceil((nn)/12)/2)+1)*(nn)/ceil((nn)/12)} adej={9.18e-16*ceil(ceil((nn)/12)/2)*(nn)/ceil((nn)/12)} psej={6.8e-08*(floor(ceil((nn)/12)/2)+1)+2.7e-08*(2-(ceil((nn)/12)-2*floor(ceil((nn)/12)/2)))*(nn)/ceil((nn)/12)} pdej={6.8e-08*ceil(ceil((nn)/12)/2)+2.7e-08*(ceil((nn)/12)-2*floor(ceil((nn)/12)/2))*(nn)/ceil((nn)/12)}
+.ends tx_driver_skinv
+
 * pull-up segment of weight w: gp = NAND(a4, c) drives the pmos, gn = NOR(a3, cb) the nmos; a3 = not a4
+* (a4 from the muKb chain, a3 from the muK chain; held static, a3 = inverted and a4 = true, as before)
 .subckt tx_driver_puseg a3 a4 c pad vdd vss w=1
 Xcb c cb vdd vss tx_driver_inv nf=1
-Nmp1 gp a4 vdd vdd pmos_lvt l=20n nfin={2*w} asej={9.18e-16*(floor(ceil((2*w)/12)/2)+1)*(2*w)/ceil((2*w)/12)} adej={9.18e-16*ceil(ceil((2*w)/12)/2)*(2*w)/ceil((2*w)/12)} psej={6.8e-08*(floor(ceil((2*w)/12)/2)+1)+2.7e-08*(2-(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2)))*(2*w)/ceil((2*w)/12)} pdej={6.8e-08*ceil(ceil((2*w)/12)/2)+2.7e-08*(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2))*(2*w)/ceil((2*w)/12)}
-Nmp2 gp c vdd vdd pmos_lvt l=20n nfin={2*w} asej={9.18e-16*(floor(ceil((2*w)/12)/2)+1)*(2*w)/ceil((2*w)/12)} adej={9.18e-16*ceil(ceil((2*w)/12)/2)*(2*w)/ceil((2*w)/12)} psej={6.8e-08*(floor(ceil((2*w)/12)/2)+1)+2.7e-08*(2-(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2)))*(2*w)/ceil((2*w)/12)} pdej={6.8e-08*ceil(ceil((2*w)/12)/2)+2.7e-08*(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2))*(2*w)/ceil((2*w)/12)}
-Nmn1 gp a4 sn vss nmos_lvt l=20n nfin={3*w} asej={4.59e-16*(floor(ceil((3*w)/12)/2)+1)*(3*w)/ceil((3*w)/12)} adej={9.18e-16*ceil(ceil((3*w)/12)/2)*(3*w)/ceil((3*w)/12)} psej={3.4e-08*(floor(ceil((3*w)/12)/2)+1)} pdej={6.8e-08*ceil(ceil((3*w)/12)/2)+2.7e-08*(ceil((3*w)/12)-2*floor(ceil((3*w)/12)/2))*(3*w)/ceil((3*w)/12)}
-Nmn2 sn c vss vss nmos_lvt l=20n nfin={3*w} asej={9.18e-16*(floor(ceil((3*w)/12)/2)+1)*(3*w)/ceil((3*w)/12)} adej={4.59e-16*ceil(ceil((3*w)/12)/2)*(3*w)/ceil((3*w)/12)} psej={6.8e-08*(floor(ceil((3*w)/12)/2)+1)+2.7e-08*(2-(ceil((3*w)/12)-2*floor(ceil((3*w)/12)/2)))*(3*w)/ceil((3*w)/12)} pdej={3.4e-08*ceil(ceil((3*w)/12)/2)}
+Nmp1 gp a4 vdd vdd pmos_lvt l=20n nfin={4*w} asej={9.18e-16*(floor(ceil((4*w)/12)/2)+1)*(4*w)/ceil((4*w)/12)} adej={9.18e-16*ceil(ceil((4*w)/12)/2)*(4*w)/ceil((4*w)/12)} psej={6.8e-08*(floor(ceil((4*w)/12)/2)+1)+2.7e-08*(2-(ceil((4*w)/12)-2*floor(ceil((4*w)/12)/2)))*(4*w)/ceil((4*w)/12)} pdej={6.8e-08*ceil(ceil((4*w)/12)/2)+2.7e-08*(ceil((4*w)/12)-2*floor(ceil((4*w)/12)/2))*(4*w)/ceil((4*w)/12)}
+Nmp2 gp c vdd vdd pmos_lvt l=20n nfin={w} asej={9.18e-16*(floor(ceil((w)/12)/2)+1)*(w)/ceil((w)/12)} adej={9.18e-16*ceil(ceil((w)/12)/2)*(w)/ceil((w)/12)} psej={6.8e-08*(floor(ceil((w)/12)/2)+1)+2.7e-08*(2-(ceil((w)/12)-2*floor(ceil((w)/12)/2)))*(w)/ceil((w)/12)} pdej={6.8e-08*ceil(ceil((w)/12)/2)+2.7e-08*(ceil((w)/12)-2*floor(ceil((w)/12)/2))*(w)/ceil((w)/12)}
+Nmn1 gp a4 sn vss nmos_lvt l=20n nfin={5*w} asej={4.59e-16*(floor(ceil((5*w)/12)/2)+1)*(5*w)/ceil((5*w)/12)} adej={9.18e-16*ceil(ceil((5*w)/12)/2)*(5*w)/ceil((5*w)/12)} psej={3.4e-08*(floor(ceil((5*w)/12)/2)+1)} pdej={6.8e-08*ceil(ceil((5*w)/12)/2)+2.7e-08*(ceil((5*w)/12)-2*floor(ceil((5*w)/12)/2))*(5*w)/ceil((5*w)/12)}
+Nmn2 sn c vss vss nmos_lvt l=20n nfin={5*w} asej={9.18e-16*(floor(ceil((5*w)/12)/2)+1)*(5*w)/ceil((5*w)/12)} adej={4.59e-16*ceil(ceil((5*w)/12)/2)*(5*w)/ceil((5*w)/12)} psej={6.8e-08*(floor(ceil((5*w)/12)/2)+1)+2.7e-08*(2-(ceil((5*w)/12)-2*floor(ceil((5*w)/12)/2)))*(5*w)/ceil((5*w)/12)} pdej={3.4e-08*ceil(ceil((5*w)/12)/2)}
 Nmp3 sp cb vdd vdd pmos_lvt l=20n nfin={2*w} asej={9.18e-16*(floor(ceil((2*w)/12)/2)+1)*(2*w)/ceil((2*w)/12)} adej={4.59e-16*ceil(ceil((2*w)/12)/2)*(2*w)/ceil((2*w)/12)} psej={6.8e-08*(floor(ceil((2*w)/12)/2)+1)+2.7e-08*(2-(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2)))*(2*w)/ceil((2*w)/12)} pdej={3.4e-08*ceil(ceil((2*w)/12)/2)}
 Nmp4 gn a3 sp vdd pmos_lvt l=20n nfin={2*w} asej={4.59e-16*(floor(ceil((2*w)/12)/2)+1)*(2*w)/ceil((2*w)/12)} adej={9.18e-16*ceil(ceil((2*w)/12)/2)*(2*w)/ceil((2*w)/12)} psej={3.4e-08*(floor(ceil((2*w)/12)/2)+1)} pdej={6.8e-08*ceil(ceil((2*w)/12)/2)+2.7e-08*(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2))*(2*w)/ceil((2*w)/12)}
-Nmn3 gn a3 vss vss nmos_lvt l=20n nfin={1*w} asej={9.18e-16*(floor(ceil((1*w)/12)/2)+1)*(1*w)/ceil((1*w)/12)} adej={9.18e-16*ceil(ceil((1*w)/12)/2)*(1*w)/ceil((1*w)/12)} psej={6.8e-08*(floor(ceil((1*w)/12)/2)+1)+2.7e-08*(2-(ceil((1*w)/12)-2*floor(ceil((1*w)/12)/2)))*(1*w)/ceil((1*w)/12)} pdej={6.8e-08*ceil(ceil((1*w)/12)/2)+2.7e-08*(ceil((1*w)/12)-2*floor(ceil((1*w)/12)/2))*(1*w)/ceil((1*w)/12)}
-Nmn4 gn cb vss vss nmos_lvt l=20n nfin={1*w} asej={9.18e-16*(floor(ceil((1*w)/12)/2)+1)*(1*w)/ceil((1*w)/12)} adej={9.18e-16*ceil(ceil((1*w)/12)/2)*(1*w)/ceil((1*w)/12)} psej={6.8e-08*(floor(ceil((1*w)/12)/2)+1)+2.7e-08*(2-(ceil((1*w)/12)-2*floor(ceil((1*w)/12)/2)))*(1*w)/ceil((1*w)/12)} pdej={6.8e-08*ceil(ceil((1*w)/12)/2)+2.7e-08*(ceil((1*w)/12)-2*floor(ceil((1*w)/12)/2))*(1*w)/ceil((1*w)/12)}
+Nmn3 gn a3 vss vss nmos_lvt l=20n nfin={2*w} asej={9.18e-16*(floor(ceil((2*w)/12)/2)+1)*(2*w)/ceil((2*w)/12)} adej={9.18e-16*ceil(ceil((2*w)/12)/2)*(2*w)/ceil((2*w)/12)} psej={6.8e-08*(floor(ceil((2*w)/12)/2)+1)+2.7e-08*(2-(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2)))*(2*w)/ceil((2*w)/12)} pdej={6.8e-08*ceil(ceil((2*w)/12)/2)+2.7e-08*(ceil((2*w)/12)-2*floor(ceil((2*w)/12)/2))*(2*w)/ceil((2*w)/12)}
+Nmn4 gn cb vss vss nmos_lvt l=20n nfin={w} asej={9.18e-16*(floor(ceil((w)/12)/2)+1)*(w)/ceil((w)/12)} adej={9.18e-16*ceil(ceil((w)/12)/2)*(w)/ceil((w)/12)} psej={6.8e-08*(floor(ceil((w)/12)/2)+1)+2.7e-08*(2-(ceil((w)/12)-2*floor(ceil((w)/12)/2)))*(w)/ceil((w)/12)} pdej={6.8e-08*ceil(ceil((w)/12)/2)+2.7e-08*(ceil((w)/12)-2*floor(ceil((w)/12)/2))*(w)/ceil((w)/12)}
 Nmpu x gp vdd vdd pmos_lvt l=20n nfin={4*w} asej={9.18e-16*(floor(ceil((4*w)/12)/2)+1)*(4*w)/ceil((4*w)/12)} adej={9.18e-16*ceil(ceil((4*w)/12)/2)*(4*w)/ceil((4*w)/12)} psej={6.8e-08*(floor(ceil((4*w)/12)/2)+1)+2.7e-08*(2-(ceil((4*w)/12)-2*floor(ceil((4*w)/12)/2)))*(4*w)/ceil((4*w)/12)} pdej={6.8e-08*ceil(ceil((4*w)/12)/2)+2.7e-08*(ceil((4*w)/12)-2*floor(ceil((4*w)/12)/2))*(4*w)/ceil((4*w)/12)}
 Nmnu vdd gn x vss nmos_slvt l=20n nfin={3*w} asej={9.18e-16*(floor(ceil((3*w)/12)/2)+1)*(3*w)/ceil((3*w)/12)} adej={9.18e-16*ceil(ceil((3*w)/12)/2)*(3*w)/ceil((3*w)/12)} psej={6.8e-08*(floor(ceil((3*w)/12)/2)+1)+2.7e-08*(2-(ceil((3*w)/12)-2*floor(ceil((3*w)/12)/2)))*(3*w)/ceil((3*w)/12)} pdej={6.8e-08*ceil(ceil((3*w)/12)/2)+2.7e-08*(ceil((3*w)/12)-2*floor(ceil((3*w)/12)/2))*(3*w)/ceil((3*w)/12)}
 Rs x pad {450/w*rscale}
@@ -92,8 +143,8 @@ Cx x vss {0.15f*wload}
 Xcb c cb vdd vss tx_driver_inv nf=1
 Nmp3 sp cb vdd vdd pmos_lvt l=20n nfin={2*k*w} asej={9.18e-16*(floor(ceil((2*k*w)/12)/2)+1)*(2*k*w)/ceil((2*k*w)/12)} adej={4.59e-16*ceil(ceil((2*k*w)/12)/2)*(2*k*w)/ceil((2*k*w)/12)} psej={6.8e-08*(floor(ceil((2*k*w)/12)/2)+1)+2.7e-08*(2-(ceil((2*k*w)/12)-2*floor(ceil((2*k*w)/12)/2)))*(2*k*w)/ceil((2*k*w)/12)} pdej={3.4e-08*ceil(ceil((2*k*w)/12)/2)}
 Nmp4 gd a3 sp vdd pmos_lvt l=20n nfin={2*k*w} asej={4.59e-16*(floor(ceil((2*k*w)/12)/2)+1)*(2*k*w)/ceil((2*k*w)/12)} adej={9.18e-16*ceil(ceil((2*k*w)/12)/2)*(2*k*w)/ceil((2*k*w)/12)} psej={3.4e-08*(floor(ceil((2*k*w)/12)/2)+1)} pdej={6.8e-08*ceil(ceil((2*k*w)/12)/2)+2.7e-08*(ceil((2*k*w)/12)-2*floor(ceil((2*k*w)/12)/2))*(2*k*w)/ceil((2*k*w)/12)}
-Nmn3 gd a3 vss vss nmos_lvt l=20n nfin={k*w} asej={9.18e-16*(floor(ceil((k*w)/12)/2)+1)*(k*w)/ceil((k*w)/12)} adej={9.18e-16*ceil(ceil((k*w)/12)/2)*(k*w)/ceil((k*w)/12)} psej={6.8e-08*(floor(ceil((k*w)/12)/2)+1)+2.7e-08*(2-(ceil((k*w)/12)-2*floor(ceil((k*w)/12)/2)))*(k*w)/ceil((k*w)/12)} pdej={6.8e-08*ceil(ceil((k*w)/12)/2)+2.7e-08*(ceil((k*w)/12)-2*floor(ceil((k*w)/12)/2))*(k*w)/ceil((k*w)/12)}
-Nmn4 gd cb vss vss nmos_lvt l=20n nfin={k*w} asej={9.18e-16*(floor(ceil((k*w)/12)/2)+1)*(k*w)/ceil((k*w)/12)} adej={9.18e-16*ceil(ceil((k*w)/12)/2)*(k*w)/ceil((k*w)/12)} psej={6.8e-08*(floor(ceil((k*w)/12)/2)+1)+2.7e-08*(2-(ceil((k*w)/12)-2*floor(ceil((k*w)/12)/2)))*(k*w)/ceil((k*w)/12)} pdej={6.8e-08*ceil(ceil((k*w)/12)/2)+2.7e-08*(ceil((k*w)/12)-2*floor(ceil((k*w)/12)/2))*(k*w)/ceil((k*w)/12)}
+Nmn3 gd a3 vss vss nmos_lvt l=20n nfin={2*k*w} asej={9.18e-16*(floor(ceil((2*k*w)/12)/2)+1)*(2*k*w)/ceil((2*k*w)/12)} adej={9.18e-16*ceil(ceil((2*k*w)/12)/2)*(2*k*w)/ceil((2*k*w)/12)} psej={6.8e-08*(floor(ceil((2*k*w)/12)/2)+1)+2.7e-08*(2-(ceil((2*k*w)/12)-2*floor(ceil((2*k*w)/12)/2)))*(2*k*w)/ceil((2*k*w)/12)} pdej={6.8e-08*ceil(ceil((2*k*w)/12)/2)+2.7e-08*(ceil((2*k*w)/12)-2*floor(ceil((2*k*w)/12)/2))*(2*k*w)/ceil((2*k*w)/12)}
+Nmn4 gd cb vss vss nmos_lvt l=20n nfin={w} asej={9.18e-16*(floor(ceil((w)/12)/2)+1)*(w)/ceil((w)/12)} adej={9.18e-16*ceil(ceil((w)/12)/2)*(w)/ceil((w)/12)} psej={6.8e-08*(floor(ceil((w)/12)/2)+1)+2.7e-08*(2-(ceil((w)/12)-2*floor(ceil((w)/12)/2)))*(w)/ceil((w)/12)} pdej={6.8e-08*ceil(ceil((w)/12)/2)+2.7e-08*(ceil((w)/12)-2*floor(ceil((w)/12)/2))*(w)/ceil((w)/12)}
 Nmpd y gd vss vss nmos_slvt l=20n nfin={nf*w} asej={9.18e-16*(floor(ceil((nf*w)/12)/2)+1)*(nf*w)/ceil((nf*w)/12)} adej={9.18e-16*ceil(ceil((nf*w)/12)/2)*(nf*w)/ceil((nf*w)/12)} psej={6.8e-08*(floor(ceil((nf*w)/12)/2)+1)+2.7e-08*(2-(ceil((nf*w)/12)-2*floor(ceil((nf*w)/12)/2)))*(nf*w)/ceil((nf*w)/12)} pdej={6.8e-08*ceil(ceil((nf*w)/12)/2)+2.7e-08*(ceil((nf*w)/12)-2*floor(ceil((nf*w)/12)/2))*(nf*w)/ceil((nf*w)/12)}
 Rs pad y {r/w*rscale}
 Ccb cb vss {0.15f*wload}
@@ -102,12 +153,15 @@ Csp sp vss {0.15f*wload}
 Cy y vss {0.15f*wload}
 .ends tx_driver_pdseg
 
-.subckt tx_driver mu0 mu1 mu2 md0 md1 cmu0_0 cmu0_1 cmu0_2 cmu0_3 cmu0_4 cmu1_0 cmu1_1 cmu1_2 cmu1_3 cmu1_4 cmu2_0 cmu2_1 cmu2_2 cmu2_3 cmu2_4 cmd0_0 cmd0_1 cmd0_2 cmd0_3 cmd0_4 cmd1_0 cmd1_1 cmd1_2 cmd1_3 cmd1_4 pad vdd vss
-* branch mu0: 150 ohm pull-up (tt code 18), chain mu0 -> mu0_a1 -> mu0_a2 -> mu0_a3 (inverted) -> mu0_a4 (true)
+.subckt tx_driver mu0 mu1 mu2 md0 md1 mu0b mu1b mu2b cmu0_0 cmu0_1 cmu0_2 cmu0_3 cmu0_4 cmu1_0 cmu1_1 cmu1_2 cmu1_3 cmu1_4 cmu2_0 cmu2_1 cmu2_2 cmu2_3 cmu2_4 cmd0_0 cmd0_1 cmd0_2 cmd0_3 cmd0_4 cmd1_0 cmd1_1 cmd1_2 cmd1_3 cmd1_4 pad vdd vss
+* branch mu0: 150 ohm pull-up; NMOS gate path mu0 -> mu0_a1 -> mu0_a2 -> mu0_a3 (inverted) -> NOR gn;
+* PMOS gate path mu0b -> mu0_b1 -> mu0_b2 -> mu0_a4 (true) -> NAND gp
 Xmu0i1 mu0 mu0_a1 vdd vss tx_driver_inv nf=1
-Xmu0i2 mu0_a1 mu0_a2 vdd vss tx_driver_inv nf=5
-Xmu0i3 mu0_a2 mu0_a3 vdd vss tx_driver_inv nf=20
-Xmu0i4 mu0_a3 mu0_a4 vdd vss tx_driver_inv nf=28
+Xmu0i2 mu0_a1 mu0_a2 vdd vss tx_driver_inv nf=3
+Xmu0i3 mu0_a2 mu0_a3 vdd vss tx_driver_inv nf=12
+Xmu0i4 mu0b mu0_b1 vdd vss tx_driver_inv nf=1
+Xmu0i5 mu0_b1 mu0_b2 vdd vss tx_driver_inv nf=4
+Xmu0i6 mu0_b2 mu0_a4 vdd vss tx_driver_inv nf=18
 Xmu0s0 mu0_a3 mu0_a4 cmu0_0 pad vdd vss tx_driver_puseg w=1
 Xmu0s1 mu0_a3 mu0_a4 cmu0_1 pad vdd vss tx_driver_puseg w=2
 Xmu0s2 mu0_a3 mu0_a4 cmu0_2 pad vdd vss tx_driver_puseg w=4
@@ -116,12 +170,17 @@ Xmu0s4 mu0_a3 mu0_a4 cmu0_4 pad vdd vss tx_driver_puseg w=16
 Cmu0_a1 mu0_a1 vss {0.15f*wload}
 Cmu0_a2 mu0_a2 vss {0.15f*wload}
 Cmu0_a3 mu0_a3 vss {0.15f*wload}
+Cmu0_b1 mu0_b1 vss {0.15f*wload}
+Cmu0_b2 mu0_b2 vss {0.15f*wload}
 Cmu0_a4 mu0_a4 vss {0.15f*wload}
-* branch mu1: 150 ohm pull-up (tt code 18), chain mu1 -> mu1_a1 -> mu1_a2 -> mu1_a3 (inverted) -> mu1_a4 (true)
+* branch mu1: 150 ohm pull-up; NMOS gate path mu1 -> mu1_a1 -> mu1_a2 -> mu1_a3 (inverted) -> NOR gn;
+* PMOS gate path mu1b -> mu1_b1 -> mu1_b2 -> mu1_a4 (true) -> NAND gp
 Xmu1i1 mu1 mu1_a1 vdd vss tx_driver_inv nf=1
-Xmu1i2 mu1_a1 mu1_a2 vdd vss tx_driver_inv nf=5
-Xmu1i3 mu1_a2 mu1_a3 vdd vss tx_driver_inv nf=20
-Xmu1i4 mu1_a3 mu1_a4 vdd vss tx_driver_inv nf=28
+Xmu1i2 mu1_a1 mu1_a2 vdd vss tx_driver_inv nf=3
+Xmu1i3 mu1_a2 mu1_a3 vdd vss tx_driver_inv nf=12
+Xmu1i4 mu1b mu1_b1 vdd vss tx_driver_inv nf=1
+Xmu1i5 mu1_b1 mu1_b2 vdd vss tx_driver_inv nf=4
+Xmu1i6 mu1_b2 mu1_a4 vdd vss tx_driver_inv nf=18
 Xmu1s0 mu1_a3 mu1_a4 cmu1_0 pad vdd vss tx_driver_puseg w=1
 Xmu1s1 mu1_a3 mu1_a4 cmu1_1 pad vdd vss tx_driver_puseg w=2
 Xmu1s2 mu1_a3 mu1_a4 cmu1_2 pad vdd vss tx_driver_puseg w=4
@@ -130,12 +189,17 @@ Xmu1s4 mu1_a3 mu1_a4 cmu1_4 pad vdd vss tx_driver_puseg w=16
 Cmu1_a1 mu1_a1 vss {0.15f*wload}
 Cmu1_a2 mu1_a2 vss {0.15f*wload}
 Cmu1_a3 mu1_a3 vss {0.15f*wload}
+Cmu1_b1 mu1_b1 vss {0.15f*wload}
+Cmu1_b2 mu1_b2 vss {0.15f*wload}
 Cmu1_a4 mu1_a4 vss {0.15f*wload}
-* branch mu2: 150 ohm pull-up (tt code 18), chain mu2 -> mu2_a1 -> mu2_a2 -> mu2_a3 (inverted) -> mu2_a4 (true)
+* branch mu2: 150 ohm pull-up; NMOS gate path mu2 -> mu2_a1 -> mu2_a2 -> mu2_a3 (inverted) -> NOR gn;
+* PMOS gate path mu2b -> mu2_b1 -> mu2_b2 -> mu2_a4 (true) -> NAND gp
 Xmu2i1 mu2 mu2_a1 vdd vss tx_driver_inv nf=1
-Xmu2i2 mu2_a1 mu2_a2 vdd vss tx_driver_inv nf=5
-Xmu2i3 mu2_a2 mu2_a3 vdd vss tx_driver_inv nf=20
-Xmu2i4 mu2_a3 mu2_a4 vdd vss tx_driver_inv nf=28
+Xmu2i2 mu2_a1 mu2_a2 vdd vss tx_driver_inv nf=3
+Xmu2i3 mu2_a2 mu2_a3 vdd vss tx_driver_inv nf=12
+Xmu2i4 mu2b mu2_b1 vdd vss tx_driver_inv nf=1
+Xmu2i5 mu2_b1 mu2_b2 vdd vss tx_driver_inv nf=4
+Xmu2i6 mu2_b2 mu2_a4 vdd vss tx_driver_inv nf=18
 Xmu2s0 mu2_a3 mu2_a4 cmu2_0 pad vdd vss tx_driver_puseg w=1
 Xmu2s1 mu2_a3 mu2_a4 cmu2_1 pad vdd vss tx_driver_puseg w=2
 Xmu2s2 mu2_a3 mu2_a4 cmu2_2 pad vdd vss tx_driver_puseg w=4
@@ -144,11 +208,13 @@ Xmu2s4 mu2_a3 mu2_a4 cmu2_4 pad vdd vss tx_driver_puseg w=16
 Cmu2_a1 mu2_a1 vss {0.15f*wload}
 Cmu2_a2 mu2_a2 vss {0.15f*wload}
 Cmu2_a3 mu2_a3 vss {0.15f*wload}
+Cmu2_b1 mu2_b1 vss {0.15f*wload}
+Cmu2_b2 mu2_b2 vss {0.15f*wload}
 Cmu2_a4 mu2_a4 vss {0.15f*wload}
-* branch md0: 75 ohm pull-down (tt code 20), chain md0 -> md0_a1 -> md0_a2 -> md0_a3 (inverted)
+* branch md0: 75 ohm pull-down; gate path md0 -> md0_a1 -> md0_a2 -> md0_a3 (inverted) -> NOR gd
 Xmd0i1 md0 md0_a1 vdd vss tx_driver_inv nf=2
-Xmd0i2 md0_a1 md0_a2 vdd vss tx_driver_inv nf=8
-Xmd0i3 md0_a2 md0_a3 vdd vss tx_driver_inv nf=24
+Xmd0i2 md0_a1 md0_a2 vdd vss tx_driver_skinv np=6 nn=10
+Xmd0i3 md0_a2 md0_a3 vdd vss tx_driver_skinv np=30 nn=12
 Xmd0s0 md0_a3 cmd0_0 pad vdd vss tx_driver_pdseg w=1 nf=10 r=1000 k=2
 Xmd0s1 md0_a3 cmd0_1 pad vdd vss tx_driver_pdseg w=2 nf=10 r=1000 k=2
 Xmd0s2 md0_a3 cmd0_2 pad vdd vss tx_driver_pdseg w=4 nf=10 r=1000 k=2
@@ -157,10 +223,10 @@ Xmd0s4 md0_a3 cmd0_4 pad vdd vss tx_driver_pdseg w=16 nf=10 r=1000 k=2
 Cmd0_a1 md0_a1 vss {0.15f*wload}
 Cmd0_a2 md0_a2 vss {0.15f*wload}
 Cmd0_a3 md0_a3 vss {0.15f*wload}
-* branch md1: 150 ohm pull-down (tt code 20), chain md1 -> md1_a1 -> md1_a2 -> md1_a3 (inverted)
+* branch md1: 150 ohm pull-down; gate path md1 -> md1_a1 -> md1_a2 -> md1_a3 (inverted) -> NOR gd
 Xmd1i1 md1 md1_a1 vdd vss tx_driver_inv nf=1
-Xmd1i2 md1_a1 md1_a2 vdd vss tx_driver_inv nf=4
-Xmd1i3 md1_a2 md1_a3 vdd vss tx_driver_inv nf=12
+Xmd1i2 md1_a1 md1_a2 vdd vss tx_driver_skinv np=3 nn=6
+Xmd1i3 md1_a2 md1_a3 vdd vss tx_driver_skinv np=18 nn=10
 Xmd1s0 md1_a3 cmd1_0 pad vdd vss tx_driver_pdseg w=1 nf=5 r=2000 k=1
 Xmd1s1 md1_a3 cmd1_1 pad vdd vss tx_driver_pdseg w=2 nf=5 r=2000 k=1
 Xmd1s2 md1_a3 cmd1_2 pad vdd vss tx_driver_pdseg w=4 nf=5 r=2000 k=1

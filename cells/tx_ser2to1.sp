@@ -22,10 +22,14 @@
 *   d8..d15: symbols 4..7. So the ck0 edge that raises ck1g75 is the one that first shows d0..d7 on q, and the
 *   next ck0 edge (ck1g75 falling) shows d8..d15. After reset, R1 itself puts out d0..d7 of the word that is on
 *   the inputs during reset, R2 its d8..d15, and the first launched word appears at R3.
-*   Input window: d0..d15 may change anywhere from about 45 ps after a ck1g75 rising edge's ck0 edge to about 20 ps
-*   before the next one (local runs of the bench with all words launched at one delay, ss and ff corners: from
-*   -240 to +265 ps around R(2n) no error, +275 ps fails). A launch 35 ps after R(2n) leaves about 230 ps to the
-*   set-up limit and 275 ps to the hold limit.
+*   Capture window (design-work runs of benches/tx_ser2to1.sp with every word's d0..d7 or d8..d15 launched from
+*   100 ohm sources at one offset from R(2n), shifted until bits failed; 2026-12-23, schematic with junction areas
+*   and wire loads; mid-rail crossings at the pins; tt / ss / ff): d0..d7 must cross at least 22.4 / 28.9 / 16.9 ps
+*   before R(2n+1) and may cross up to 16.5 / 19.5 / 13.4 ps before R(2n-1) without being taken there (the flops'
+*   set-up time); d8..d15 may cross up to 18.1 / 23.1 / 14.1 ps after R(2n+1) (the latch closes when sel rises) and
+*   no sooner than 29.0 / 36.5 / 24.0 ps after R(2n-1). The logic's flops (benches/make_tx_ser2to1.py) change d
+*   113 to 118 ps (tt), 152 to 163 ps (ss) and 88 to 91 ps (ff) after R(2n): set-up slack 145 / 94 / 178 ps, hold
+*   slack 369 / 402 / 349 ps (run below).
 *   Hold of the flops at R(2n+2): the mux changes only after e, then sel, have switched (clock-to-e plus an
 *   inverter after the same ck0 edge, about 20 ps or more).
 * Sizes (all lvt: an lvt inverter's FO4 delay is about 4 ps at tt, so every stage has many times its delay in
@@ -38,18 +42,26 @@
 *   inverter gave 14.1 ps at ff, local run).
 *   divider: nand pmos 1 parallel / nmos 2+2, nor pmos 4+4 / nmos 2 parallel: e drives four inverter inputs.
 *   sel and selb inverters 3/3: each drives 16 transmission-gate and keeper gates (about 1.5 fF).
-*   ck1g75: 2/2 then 4/4, to drive the logic's clock buffer (about 2.5 fF with wire).
-* Wire loads: {0.15f*wload} on each internal net, {1f*wload} on the clock nets ck0, ck180 and ck1g75; none on
-* series-stack nodes.
-* The figures of this run were taken before the series-stack nodes carried {0.15f*wload} (docs/failures/
-* lane-time-step.md) and were not rerun since.
-* Run: benches/tx_ser2to1.sp (rst release, 11 PRBS7 words, 168 output bits checked).
-*   tt_0p70V_25C (signoff sim of fd383da): clock-to-q 28.9 to 29.6 ps; ck1g75 (with its 1 fF of wire)
-*     rises 39.3 ps after R1 (ck0 edge number 1) and falls 43.1 ps after its ck0 edge; 0 errors in 168 bits;
-*     30.3 uW from vdd plus 2.1 fF a clock phase (7.4 uW as C vdd^2 f). Without the junction terms, with the
-*     stack-node wire: clock-to-q 23.3 to 24.0 ps, ck1g75 +33.8 / +37.0 ps, 24.0 uW.
-*   ss_0p665V_100C (before the junction terms and the stack-node wire, not rerun): clock-to-q 29.1 to 30.8 ps,
-*     ck1g75 +45.2 ps, 0 errors. ff_0p735V_0C (likewise): clock-to-q 19.5 to 19.8 ps, ck1g75 +27.1 ps, 0 errors.
+*   ck1g75: 2/2 then 4/4, to drive the logic's clock input (the INVx1 of its 16:8 stage behind 1 fF of wire: 0.93 fC
+*     a rising edge at tt, 1.33 fF as charge over vdd, run below).
+* Wire loads: {0.15f*wload} on each internal net, the series-stack nodes included (docs/failures/lane-time-step.md),
+* {1f*wload} on the clock nets ck0, ck180 and ck1g75.
+* Run: benches/tx_ser2to1.sp (rst release, 11 PRBS7 words, 168 output bits checked; d0..d15 launched by the logic's
+*   flops, kit DFFASRHQNx1 behind its INVx1 on ck1g75, on ck1g75's falling edge; the supplies ramped from 0 V over
+*   the first 200 ps, rst high); signoff sim tx_ser2to1 of the work tree, 2026-12-23, schematic with junction areas and wire
+*   loads:
+*   tt_0p70V_25C: clock-to-q 28.9 to 29.6 ps; ck1g75 rises 36.5 ps after R1 (ck0 edge number 1) and falls 40.6 ps
+*     after its ck0 edge; 0 errors in 168 bits; 28.8 uW from vdd plus 2.17 / 2.14 fF on ck0 / ck180 (7.4 uW as
+*     C vdd^2 f); hand-over: d changes 112.7 to 118.1 ps after R(2n) (the logic's clock-to-q 72.4 to 77.8 ps from
+*     ck1g75 falling), set-up slack 145.2 ps (d8..d15: 185.8), hold slack 369.4 ps (d0..d7: 415.0); ck1g75 gives
+*     the logic 0.93 fC a rising edge.
+*   ss_0p665V_100C: clock-to-q 37.1 to 39.1 ps; ck1g75 +47.5 / +54.2 ps; 0 errors in 168 bits; 25.8 uW, 2.05 / 2.02
+*     fF (6.3 uW); hand-over: d 151.9 to 163.0 ps after R(2n) (clock-to-q 98.0 to 109.1 ps), set-up slack 93.8 ps
+*     (d8..d15: 146.2), hold slack 402.5 ps (d0..d7: 457.1); 0.86 fC a rising edge.
+*   ff_0p735V_0C: clock-to-q 23.6 to 23.8 ps; ck1g75 +29.5 / +32.5 ps; 0 errors in 168 bits; 34.2 uW, 2.33 / 2.30
+*     fF (8.7 uW); hand-over: d 87.8 to 90.8 ps after R(2n) (clock-to-q 55.5 to 58.6 ps), set-up slack 178.0 ps
+*     (d8..d15: 209.1), hold slack 349.5 ps (d0..d7: 386.9); 1.01 fC a rising edge. (This corner runs since the
+*     supplies ramp from 0 V: docs/failures/tx_ser2to1-ff-operating-point.md.)
 * flop: master transparent while ck low, slave while ck high; q = d sampled at ck rising; ckb = ck180
 .subckt tx_ser2to1_ff d ck ckb q vdd vss
 Nm1 d ckb x1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

@@ -15,27 +15,24 @@
 * Sizes (all lvt; the lvt inverter FO4 delay is about 4 ps at tt, ample for a stage that switches once a T3.5):
 *   stage-1 inverters pmos 4 / nmos 4 on both inputs: mb drives 16 fins (nand, inverter, nor), lb 12. With 3/3 on
 *     lsb the worst skew was 3.6 ps at tt (local run of the bench); equal 4/4 gave 2.8 ps.
-*   transmission gates 1/1, the smallest: md0 and md1 still come 0.5 to 1 ps before the mean mu delays; 2/2 made
-*     them 1.4 ps earlier still (local run at tt).
+*   transmission gates 1/1, the smallest: md0 and md1 still come 0.3 to 1.4 ps before the mean mu delays at tt (run
+*     below); 2/2 made them 1.4 ps earlier still (local run at tt).
 *   nand2: nmos 4 + 4 in series, pmos 2 parallel; nor2: pmos 4 + 4 in series, nmos 2 parallel; inverters 2/2:
 *     each output stage drives like a 2/2 inverter into one tx_ser4to1 input latch (about 0.5 fF with wire).
 * What is left of the skew is the two-input gates' own spread (one input switching against both, and the charge
-*   of the stack's inner node): mu0 and mu2 each span about 2.5 ps.
+*   of the stack's inner node): mu0 spans 4.5 ps and mu2 3.7 ps at tt (run below).
 * Wire loads: {0.15f*wload} on each internal net (mb, lb, md, ld) and on each of the five outputs (the wire from the
-*   encoder to its tx_ser4to1 input: the TX slice's parent holds no wire of its own, so the cell carries it); none on
-*   the series-stack nodes (shared diffusion).
+*   encoder to its tx_ser4to1 input: the TX slice's parent holds no wire of its own, so the cell carries it), and on
+*   the series-stack nodes n1 and p1 (docs/failures/lane-time-step.md).
 * The size trials above are local runs of the bench as it was then (its 0.3 fF at each output in place of the
 *   output wire and the latch replica's own wire loads).
-* The figures of this run were taken before the series-stack nodes carried {0.15f*wload} (docs/failures/
-* lane-time-step.md) and were not rerun since.
 * Run: benches/tx_therm_enc.sp (every level-to-level step; each output into a replica of tx_ser4to1's first-rank
-*   latch with its wire loads; the output wire is the cell's own).
-*   tt_0p70V_25C (signoff sim of fd383da): mean delays mu0 11.9, mu1 11.2, mu2 12.3, md0 10.9, md1
-*     10.9 ps; all arcs 9.7 to 14.2 ps; worst skew 4.5 ps; 4.5 uW at one level step a T3.5. Without the
-*     junction terms, with the stack-node wire: means 9.6 / 9.1 / 9.9 / 8.6 / 8.6 ps, arcs 8.0 to 11.3 ps, worst
-*     skew 3.3 ps, 3.3 uW.
-*   ss_0p665V_100C (before the junction terms and the stack-node wire, not rerun): arcs 9.7 to 13.0 ps, worst skew
-*     3.3 ps. ff_0p735V_0C (likewise): arcs 6.8 to 9.2 ps, worst skew 2.4 ps.
+*   latch with its wire loads; the output wire is the cell's own); signoff sim tx_therm_enc of the work tree,
+*   2026-12-23, schematic with junction areas and wire loads (the series-stack nodes' {0.15f*wload} included):
+*   tt_0p70V_25C: mean delays mu0 11.9, mu1 11.2, mu2 12.3, md0 10.9, md1 10.9 ps; all arcs 9.7 to 14.2 ps; worst
+*     skew 4.5 ps; 4.5 uW at one level step a T3.5.
+*   ss_0p665V_100C: means 15.0 / 14.1 / 15.7 / 13.9 / 13.9 ps; arcs 12.0 to 18.3 ps; worst skew 6.3 ps; 3.8 uW.
+*   ff_0p735V_0C: means 9.8 / 9.3 / 10.2 / 8.9 / 8.9 ps; arcs 8.1 to 11.6 ps; worst skew 3.5 ps; 5.4 uW.
 *   (All 72 arcs found at each corner: arcs_bad = 0.)
 .subckt tx_therm_enc msb lsb mu0 mu1 mu2 md0 md1 vdd vss
 * stage 1

@@ -39,6 +39,18 @@ IBIAS = 20e-6         # the reference current that the bench pulls out of the CT
 
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
+# tx_driver's branch inputs: the five true ones, then the complements of the pull-ups (their PMOS gate paths), which
+# each pull-up's tx_ser4to1 puts out on qb (cells/tx_driver.sp)
+PULLUPS = ["mu0", "mu1", "mu2"]
+DRV_INPUTS = BRANCHES + [f"{b}b" for b in PULLUPS]
+
+
+def drv_input_on(inp, on):
+    """The level (0 or 1) of tx_driver input inp (a branch or a pull-up's complement 'mu0b') when the branches'
+    levels are on (dict branch -> 0/1; a branch not named is 0)."""
+    if inp.endswith("b"):
+        return 1 - int(bool(on.get(inp[:-1], 0)))
+    return int(bool(on.get(inp, 0)))
 THRESH = [("l", "low"), ("m", "mid"), ("h", "high")]
 SUPPLIES = ["ser", "drv", "tck", "ctle", "dac", "slc", "dmx", "ckrx", "dly", "div", "ld", "lg"]
 # The TX slice's supplies ramp from 0 V over TX_SUPPLY_RAMP at the start, while rst is high (it falls at T_RST =
@@ -281,7 +293,7 @@ def circuit(plan, codes, bench, root, header, netlist, with_tx=True, with_clk=Tr
     L.append("* TX slice, channel, RX slice, forwarded-clock path")
     if with_tx:
         L.append("xtx " + " ".join(f"d{k}" for k in range(16)) + " " + " ".join(f"t{ck}" for ck in PHASES)
-                 + " rst pad_near tx_ck1g75 " + " ".join(drv) + " vdd_ser vdd_drv vdd_tck 0 tx_slice")
+                 + " rst pad_near tx_ck1g75 " + " ".join(drv) + " vdd_ser vdd_drv vdd_tck vdd_lg 0 tx_slice")
     else:
         L.append("Rno_tx pad_near 0 50")
     L.append("xch pad_near pad_far channel_dq")

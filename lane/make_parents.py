@@ -19,6 +19,8 @@ BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
 DRV_CODES = [f"c{b}_{k}" for b in BRANCHES for k in range(5)]       # cmu0_0 .. cmd1_4
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 TX_CK = [f"{p}_buf" for p in PHASES]  # the TX slice's clocks after tx_clkbuf
+TX_PULSES = [f"p{k}_buf" for k in range(4)]  # tx_clkbuf's 25 % pulses p0..p3 (high during UI slot k of the four)
+PULLUPS = ["mu0", "mu1", "mu2"]  # the branches whose PMOS gate path takes the complement (tx_driver mu0b..mu2b)
 THRESH = ["l", "m", "h"]
 
 
@@ -76,23 +78,48 @@ def wrap(words, indent="+ ", width=110):
 
 def tx_slice():
     d = [f"d{k}" for k in range(16)]
-    ports = d + PHASES + ["rst", "pad", "ck1g75"] + DRV_CODES + ["vdd_ser", "vdd_drv", "vdd_tck", "vss"]
+    ports = d + PHASES + ["rst", "pad", "ck1g75"] + DRV_CODES + ["vdd_ser", "vdd_drv", "vdd_tck", "vdd_lg", "vss"]
     out = [HEADER.format(name="tx_slice"),
            "* TX slice: tx_clkbuf (the quadrature 3.5 GHz clocks from the ports ck0..ck270 to the buffered nets",
-           "* ck0_buf..ck270_buf), tx_ser2to1 (8 symbols a 1.75 GHz cycle to 4 a 3.5 GHz cycle, on ck0_buf and",
-           "* ck180_buf), four tx_therm_enc (one a symbol), five tx_ser4to1 (one a driver branch: mu0 mu1 mu2 md0",
-           "* md1, on all four buffered phases) and tx_driver. The serialiser path is fed from vdd_ser, the driver",
-           "* from vdd_drv and the clock buffers from vdd_tck, so that the bench can integrate each one's energy.",
+           "* ck0_buf..ck270_buf, and the 25 % pulses p0_buf..p3_buf made from them), tx_ser2to1 (8 symbols a",
+           "* 1.75 GHz cycle to 4 a 3.5 GHz cycle, on ck0_buf and ck180_buf), four tx_therm_enc (one a symbol), five",
+           "* tx_ser4to1 (one a driver branch: mu0 mu1 mu2 md0 md1, on all four buffered phases and pulses; each",
+           "* pull-up's qb drives tx_driver's muKb, the pull-downs' qb only its wire) and tx_driver. The serialiser",
+           "* path is fed from vdd_ser, the driver from vdd_drv and the clock buffers from vdd_tck, so that the bench",
+           "* can integrate each one's energy.",
+           "* tx_ser2to1's ck1g75 goes to the logic, which launches d0..d15 on it: it is loaded by a replica of the",
+           "* logic's clock input (tx_slice_logic_clock) and by the wire to the logic ({1f*wload}). The logic",
+           "* (synthesis of rtl/) takes ck1g75 through one inverter, the kit's INVx1_ASAP7_75t_R (rvt, nfin 3 each),",
+           "* onto the clock pins of the sixteen flops that launch d0..d15 (DFFASRHQNx1_ASAP7_75t_R, whose clock",
+           "* input is two inverters of rvt nfin 2 each in a row): the replica is that inverter with its output's",
+           "* clock wire, and the sixteen flops' two clock inverters lumped as two inverters of 32 fins each with",
+           "* sixteen flops' 0.15 fF of wire on each (benches/tx_ser2to1.sp times the hand-over with the flops",
+           "* themselves; this replica gave its ck1g75 edges within 0.01 ps and its charge a edge within 0.1 % at tt",
+           "* and ss in design-work runs). It is fed from vdd_lg, so that its energy is the logic's, not this slice's.",
+           ".subckt tx_slice_logic_clock ck vdd vss",
+           "Np ckn ck vdd vdd pmos_rvt l=20n nfin=3 " + terms(3),
+           "Nn ckn ck vss vss nmos_rvt l=20n nfin=3 " + terms(3),
+           "Cw ckn vss {1f*wload}",
+           "Npf ckb ckn vdd vdd pmos_rvt l=20n nfin=32 " + terms(32),
+           "Nnf ckb ckn vss vss nmos_rvt l=20n nfin=32 " + terms(32),
+           "Cwb ckb vss {2.4f*wload}",
+           "Nps ckc ckb vdd vdd pmos_rvt l=20n nfin=32 " + terms(32),
+           "Nns ckc ckb vss vss nmos_rvt l=20n nfin=32 " + terms(32),
+           "Cwc ckc vss {2.4f*wload}",
+           ".ends tx_slice_logic_clock",
            wrap([".subckt tx_slice"] + ports)]
     q = [f"q{k}" for k in range(8)]
-    out.append(wrap(["xtck"] + PHASES + TX_CK + ["vdd_tck", "vss", "tx_clkbuf"]))
+    out.append(wrap(["xtck"] + PHASES + TX_CK + TX_PULSES + ["vdd_tck", "vss", "tx_clkbuf"]))
     out.append(wrap(["xser2"] + d + [TX_CK[0], TX_CK[2]] + q + ["ck1g75", "rst", "vdd_ser", "vss", "tx_ser2to1"]))
+    out.append("xlgck ck1g75 vdd_lg vss tx_slice_logic_clock")
+    out.append("Cck1g75 ck1g75 vss {1f*wload}")
     for m in range(4):
         out.append(f"xenc{m} q{2*m} q{2*m+1} " + " ".join(f"{b}_s{m}" for b in BRANCHES) + f" vdd_ser vss tx_therm_enc")
     for b in BRANCHES:
-        out.append(f"xser4_{b} " + " ".join(f"{b}_s{m}" for m in range(4)) + " " + " ".join(TX_CK)
-                   + f" {b} vdd_ser vss tx_ser4to1")
-    out.append(wrap(["xdrv"] + BRANCHES + DRV_CODES + ["pad", "vdd_drv", "vss", "tx_driver"]))
+        out.append(wrap([f"xser4_{b}"] + [f"{b}_s{m}" for m in range(4)] + TX_CK + TX_PULSES
+                        + [b, f"{b}b", "vdd_ser", "vss", "tx_ser4to1"]))
+    out.append(wrap(["xdrv"] + BRANCHES + [f"{b}b" for b in PULLUPS] + DRV_CODES + ["pad", "vdd_drv", "vss",
+                                                                                     "tx_driver"]))
     out.append(".ends tx_slice\n")
     return "\n".join(out)
 

@@ -150,10 +150,17 @@ def test_term_instance_and_codes():
             zq.term_instance("t", "p", bad, "vdd")
     lines = zq.driver_instance("d", "pad", {"mu0": 18, "md1": 1}, {"mu0": 1}, "vdd")
     inst = lines[-1].split()
-    # ports: 5 inputs, then cmu0_0..4 (18 = 0b10010, bit 0 first), ..., cmd1_0..4, pad vdd vss
-    assert inst[6:11] == ["0", "chi", "0", "0", "chi"]
-    assert inst[26:31] == ["chi", "0", "0", "0", "0"]
-    assert inst[31:] == ["pad", "vdd", "0", "tx_driver"]
+    # ports: 5 inputs, the pull-ups' 3 complements, then cmu0_0..4 (18 = 0b10010, bit 0 first), ..., cmd1_0..4,
+    # pad vdd vss
+    assert inst[1:9] == [f"d_{x}" for x in ("mu0", "mu1", "mu2", "md0", "md1", "mu0b", "mu1b", "mu2b")]
+    assert inst[9:14] == ["0", "chi", "0", "0", "chi"]
+    assert inst[29:34] == ["chi", "0", "0", "0", "0"]
+    assert inst[34:] == ["pad", "vdd", "0", "tx_driver"]
+    # each input's source: mu0 on, so mu0b off; mu1 off, so mu1b on; md0 off
+    src = {ln.split()[1]: ln.split()[3] for ln in lines if ln.startswith("Vd_")}
+    assert src["d_mu0s"] == "{vdd*1}" and src["d_mu0bs"] == "{vdd*0}"
+    assert src["d_mu1s"] == "{vdd*0}" and src["d_mu1bs"] == "{vdd*1}"
+    assert src["d_md0s"] == "{vdd*0}" and "d_md0bs" not in src
     with pytest.raises(zq.MeasureError):
         zq.driver_instance("d", "pad", {"mu0": 32}, {}, "vdd")
 

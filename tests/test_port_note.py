@@ -210,9 +210,10 @@ def test_count_driver_of_the_cell():
     assert c["md0"]["output"] == {"nmos_slvt": 310}
     assert c["mu2"]["segments"]["resistors"] == [450, 225, 112.5, 56.25, 28.125]
     assert c["md0"]["segments"]["resistors"] == [1000, 500, 250, 125, 62.5]
-    # the chains: inverters of 1, 5, 20, 28 fins (P and N each) on a pull-up, 1, 4, 12 on md1
-    assert sum(c["mu1"]["chain"]["fins"].values()) == 2 * (1 + 5 + 20 + 28)
-    assert sum(c["md1"]["chain"]["fins"].values()) == 2 * (1 + 4 + 12)
+    # the chains: on a pull-up two of three inverters, 1, 3, 12 fins (P and N each) from muK to the NMOS gate path and
+    # 1, 4, 18 from muKb to the PMOS gate path; on md1 an inverter of 1 and two skewed ones, P 3 / N 6 and P 18 / N 10
+    assert sum(c["mu1"]["chain"]["fins"].values()) == 2 * (1 + 3 + 12) + 2 * (1 + 4 + 18)
+    assert sum(c["md1"]["chain"]["fins"].values()) == 2 * 1 + (3 + 6) + (18 + 10)
 
 
 def test_count_devices_synthetic(tmp_path):

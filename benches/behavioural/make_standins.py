@@ -68,13 +68,15 @@ def therm_enc():
 
 
 def ser4to1():
-    s = [".subckt tx_ser4to1 d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vdd vss"]
+    s = [".subckt tx_ser4to1 d0 d1 d2 d3 ck0 ck90 ck180 ck270 p0 p1 p2 p3 q qb vdd vss",
+         "* the pulses p0..p3 are not used here: the windows are formed from the phases"]
     for k in range(4):
         s.append(f"xr{k} d{k} ck0 r{k} 0 vdd vss bh_dff")
     w = [f"({hi('ck0')} && !{hi('ck90')})", f"({hi('ck90')} && !{hi('ck180')})",
          f"({hi('ck180')} && !{hi('ck270')})", f"({hi('ck270')} && !{hi('ck0')})"]
     sel = " || ".join(f"({w[k]} && {hi(f'r{k}')})" for k in range(4))
     s.append(gate("mux", "q", sel).rstrip())
+    s.append(gate("muxb", "qb", f"!({sel})").rstrip())
     s.append(".ends")
     return "\n".join(s)
 
@@ -82,7 +84,8 @@ def ser4to1():
 def driver():
     codes = " ".join(f"c{b}_{k}" for b in ["mu0", "mu1", "mu2", "md0", "md1"] for k in range(5))
     th = "+".join(f"(({hi(b)}) ? 1 : 0)" for b in ["mu0", "mu1", "mu2"])
-    return "\n".join([f".subckt tx_driver mu0 mu1 mu2 md0 md1 {codes} pad vdd vss",
+    return "\n".join([f".subckt tx_driver mu0 mu1 mu2 md0 md1 mu0b mu1b mu2b {codes} pad vdd vss",
+                      "* the complements mu0b..mu2b are not used here",
                       "* Thevenin: 50 ohm behind vdd * (number of pull-up branches on) / 3",
                       f"Bth th vss V = v(vdd,vss)*({th})/3",
                       "Rth th pad 50", ".ends"])

@@ -68,21 +68,65 @@ voltage.
 
 - Bench clocks ck0, ck90, ck180, ck270: 3.5 GHz, rail to rail, 15 ps 0-100 % ramps, each through 100 ohm; ck90
   rises 1 UI after ck0.
+- **tx_clkbuf** (ck0i, ck90i, ck180i, ck270i, ck0, ck90, ck180, ck270, p0, p1, p2, p3, vdd, vss): the TX slice's
+  clock buffers, between the slice's clock ports and the serialisers. ckX = ckXi buffered, same phase (ck0 rises at
+  t = 0 and is high 0..2 UI, ck90 1..3, ck180 2..4, ck270 3..5), about 15 ps later at tt. pk is a 25 % pulse, high
+  during UI slot k (mod 4 UI): p0 = ck270 AND ck0 (0..1 UI), p1 = ck0 AND ck90 (1..2), p2 = ck90 AND ck180
+  (2..3), p3 = ck180 AND ck270 (3..4), made from the buffered phases by one NAND2 and one inverter each; p(k) falls
+  where p(k+1) rises (p(k) falls 0.6 to 1.7 ps after, over the corners), about 36 ps after ckXi at tt. Each pk
+  drives the five tx_ser4to1; ck0 and ck180 also drive tx_ser2to1's clock pins.
 - **tx_ser2to1** (d0..d15, ck0, ck180, q0..q7, ck1g75, rst, vdd, vss). ck1g75 = ck0 divided by two (the half-word
   clock that the logic launches d0..d15 on). While rst is high ck1g75 is low; the first ck0 rising edge after rst
   falls makes ck1g75 rise. The logic (the bench) changes d0..d15 right after each falling edge of ck1g75; the block
   takes symbols 0..3 (d0..d7) out on q0..q7 for one T3.5 and symbols 4..7 (d8..d15) for the next, q changing
   shortly after a ck0 rising edge (retimed by ck0 flops). q(2m) is the msb and q(2m+1) the lsb of output symbol
   m = 0..3; output symbol 0 goes on the line first.
+  Hand-over from the logic (timing plan; R(m) = the ck0 rising edges, R1 the first after rst falls, ck1g75 rising
+  after odd and falling after even ones): the logic's 16:8 stage (rtl/dq_tx_ser16to8.sv) launches word n on the
+  falling edge of ck1g75 after R(2n), from DFFASRHQNx1_ASAP7_75t_R flops clocked through one INVx1_ASAP7_75t_R on
+  ck1g75, d = not QN through an INVx1 (what synthesis of rtl/ maps it to). The cell takes d0..d7 at R(2n+1) (its ck0
+  flops) and d8..d15 when its latch closes just after R(2n+1) (sel rising); R(2n-1) is the last edge that must not
+  take word n. Capture window (mid-rail crossings at the pins; design-work runs, every word launched from 100 ohm
+  sources at one offset until bits failed): d0..d7 at least 22.4 / 28.9 / 16.9 ps (tt / ss / ff) before R(2n+1) and
+  no earlier than 16.5 / 19.5 / 13.4 ps before R(2n-1); d8..d15 up to 18.1 / 23.1 / 14.1 ps after R(2n+1) and no
+  sooner than 29.0 / 36.5 / 24.0 ps after R(2n-1). ck1g75 is loaded as the logic loads it: {1f*wload} of wire to
+  the logic and its INVx1, whose output ({1f*wload} of clock wire) clocks the sixteen flops. A lumped replica for the
+  lane's TX slice (the INVx1, rvt 3/3, into one rvt inverter 32/32 for the sixteen flops' first clock inverters and
+  one 32/32 for their second, {1f*wload}, {2.4f*wload} and {2.4f*wload} on the three nets) gave the bench's ck1g75
+  edges within 0.01 ps and its charge a rising edge within 0.1 % at tt and ss (design-work runs). The bench (signoff sim
+  tx_ser2to1 of the work tree, 2026-12-23, schematic with junction areas and wire loads, the supplies ramped from
+  0 V over the first 200 ps while rst is high; setup slack = R(2n+1) - d - the set-up requirement, hold slack =
+  d - R(2n-1) - the hold requirement, worst of 82 d changes):
+
+  | corner | ck1g75 falls after R(2n) | logic clock-to-q from ck1g75 | d changes after R(2n) | setup slack | hold slack | ck1g75 charge a rising edge |
+  |---|---|---|---|---|---|---|
+  | tt_0p70V_25C | 40.6 ps | 72.4 to 77.8 ps | 112.7 to 118.1 ps | 145.2 ps (d0..d7) | 369.4 ps (d8..d15) | 0.93 fC |
+  | ss_0p665V_100C | 54.2 ps | 98.0 to 109.1 ps | 151.9 to 163.0 ps | 93.8 ps (d0..d7) | 402.5 ps (d8..d15) | 0.86 fC |
+  | ff_0p735V_0C | 32.5 ps | 55.5 to 58.6 ps | 87.8 to 90.8 ps | 178.0 ps (d0..d7) | 349.5 ps (d8..d15) | 1.01 fC |
+
+  The bench carries the sixteen flops that launch d0..d15 only; the synthesised netlist hangs 46 flops of the 16:8
+  stage on that INVx1 (before the clock tree): a design-work run at ss with the other 30 on it gave the inverter
+  57.5 ps (29.2 with 16), d changes 197 to 208 ps after R(2n) and a setup slack of 48.6 ps. The routed logic's clock
+  insertion delay from the ck1g75 port to the flops is to be held against the setup slack.
 - **tx_therm_enc** (msb, lsb, mu0, mu1, mu2, md0, md1, vdd, vss): static gates. mu0 = msb + lsb, mu1 = msb,
   mu2 = msb lsb, md0 = not msb (on at levels 0 and 1), md1 = not lsb (on at levels 0 and 2). Four of them, one for each output symbol m of tx_ser2to1.
-- **tx_ser4to1** (d0, d1, d2, d3, ck0, ck90, ck180, ck270, q, vdd, vss): one for each driver branch (mu0, mu1,
-  mu2, md0, md1). d(m) = that branch's bit of output symbol m; all four change together, 20 to 100 ps after a ck0
-  rising edge, and hold for the rest of T3.5. q sends d0, d1, d2, d3 in that order, one UI each, at 14 GS/s, at a
-  fixed latency, true polarity (q high = the branch conducts). q drives the driver's branch input.
-- **tx_driver** (mu0, mu1, mu2, md0, md1, cmu0_0..4, cmu1_0..4, cmu2_0..4, cmd0_0..4, cmd1_0..4, pad, vdd, vss):
-  true-polarity branch inputs, static 5-bit codes (1 = segment enabled), pre-drivers inside. Pad levels into a
-  50 ohm load to ground: 0, vdd/6, vdd/3, vdd/2; output impedance 50 ohm at each level.
+- **tx_ser4to1** (d0, d1, d2, d3, ck0, ck90, ck180, ck270, p0, p1, p2, p3, q, qb, vdd, vss): one for each driver
+  branch (mu0, mu1, mu2, md0, md1), on tx_clkbuf's buffered phases and pulses. d(m) = that branch's bit of output
+  symbol m; all four change together, 20 to 100 ps after a ck0 rising edge (t = 0), and hold to 305.7 ps. q sends
+  d0, d1, d2, d3 in that order, one UI each, at 14 GS/s, true polarity (q high = the branch conducts): d0 in pulse
+  slot 3 (p3) from 3 UI + tmux, d1 in p0 of the next period, d2 in p1, d3 in p2; tmux (tx_clkbuf's pulse gate and
+  the serialiser's three mux stages) is 49 ps at tt, 67 ps at ss and 38 ps at ff, the edge count is fixed. qb is the
+  complement of q through a path of the same three stages, within about 1 ps of q: the pull-up branches take their
+  PMOS gate path from qb and their NMOS gate path from q; a pull-down branch (md0, md1) leaves qb unloaded but for
+  its wire. q drives the driver's branch input.
+- **tx_driver** (mu0, mu1, mu2, md0, md1, mu0b, mu1b, mu2b, cmu0_0..4, cmu1_0..4, cmu2_0..4, cmd0_0..4, cmd1_0..4,
+  pad, vdd, vss): true-polarity branch inputs mu0..md1 (high = the branch conducts) and the pull-ups' complements
+  mu0b..mu2b (muKb = not muK, switching at the same time: the q and qb of pull-up K's tx_ser4to1, from complementary
+  paths of equal depth); muK drives the NMOS gate path of pull-up K, muKb its PMOS gate path, md0/md1 the pull-down
+  paths, each path three inverters and a NAND2/NOR2. Every input sees one inverter of nfin 1/1 (md0: 2/2). Static
+  5-bit codes (1 = segment enabled), pre-drivers inside, break-before-make: at a level step the branches that turn
+  off do so before the others turn on. Pad levels into a 50 ohm load to ground: 0, vdd/6, vdd/3, vdd/2; output
+  impedance 50 ohm at each level. A static use (the ZQ replica) holds each muKb at the complement of its muK.
 
 ## Channel and pads (channel/, not IP)
 

@@ -28,3 +28,22 @@ into level 3 settle where the transistor termination conducts more and the CTLE 
 are slower. Fix: tail_deck runs a step into each level from a neighbouring one (four copies side by side in one
 transient, 38 CPU s at ss); the same waveforms then gave a landing residual of 0.34 mV and fit misfits of 0.01 to
 0.35 mV (twelve tails, one a transition, gave 0.26 mV at 134 CPU s: not kept).
+
+## Then: the static serialiser's start left a step's tail under the first edge
+The first blocks run at tt_0p70V_25C with the static tx_ser4to1 (pulse-clocked NAND/NOR mux, its q and qb for the
+driver's balanced gate paths) stopped on the same check: edge 0 -> 1 missed its tail run by 6.95 mV rms (limit
+1 mV). The run's level 0 before that edge sat at -110.6 mV against its operating point's -121.3 mV and crept
+towards it by about 0.17 mV a UI.
+
+Cause: the edge run started at an operating point with the TX powered, where the serialisers' latches hold states
+of their own rather than word 0's: mu0, md0 and md1 stood high (the pad at 229 mV, a level near 2). When the latch
+chains had taken word 0 in, the pad stepped to level 0, and the channel's skin-effect tail of that 229 mV step
+(1/sqrt(t)-like: the far end still 6 mV off after 2 ns) lay under the first edge's window. The tri-state cut's
+operating point happened to put its outputs at the word's level. Holding level 0 longer (24 symbols) left 2.97 mV
+of misfit; the TX powering up from 0 V all at once (as in the lane) still sent 3.5 UI of another level before the
+chains held word 0 (level 0 1.2 mV off after 1 ns).
+
+Fix: the edge run powers the TX up from 0 V in two steps: the serialisers' supply over 200 ps from t = 0, the
+driver's over 200 ps from 400 ps, when the latch chains hold word 0, so the driver comes up onto level 0 with the
+pad at 0 V (a design-work copy of the deck at tt: level 0 within 0.05 mV of its operating point from 0.8 ns on).
+The first edge is launched 12 symbols on, at 1.17 ns (blocks/tx_edges.py, SER_RAMP, DRV_RAMP_START, LEAD).

@@ -16,6 +16,10 @@ R netlists, 307 two-transistor stack nodes read) give such a shared-diffusion no
 1 to 6 aF), so the estimate is pessimistic for these nodes by a factor of about 4 to 100.
 
 ## State
+Mended in tx_ser4to1 by its static mux on 25 % pulses (docs/failures/tx_ser4to1-pattern-memory.md): its stack nodes
+no longer hold a charge that depends on the data, and they carry only their shared diffusion's junction
+capacitance. What follows is the state before that change.
+
 The stack-node capacitors stay in the cells (they are what lets the lane run at 2 ps, and every other cell of
 the project carries the same estimate on its stack nodes). With them the lane meets its rows at every corner in
 the clean-clone sign-off run (0 errors in 145 symbols, worst sub-eye 46.1 mV). Not mended yet: the tri-state
