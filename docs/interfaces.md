@@ -167,7 +167,8 @@ the receiver by 50 ohm to ground on each leg.
 ## ZQ block
 
 - The ZQ pad carries a replica **tx_driver** (the same cell; its branch inputs mu0..md1 held static by the logic's
-  zq_on[4:0], its codes zq_code[24:0] in the cell's port order), the external ZQ resistor (50 ohm to vss, a bench
+  zq_on[4:0], each pull-up's complement mu0b..mu2b at the opposite level, its codes zq_code[24:0] in the cell's
+  port order), the external ZQ resistor (50 ohm to vss, a bench
   part) and a replica **rx_term** (en = zq_term_en, trim = zq_term_trim[4:0]).
 - **zq_comparator** (zq, rsel0, rsel1, clk, out, vdd, vss): compares the ZQ pad with VDDQ/6, VDDQ/3 or VDDQ/2 (rsel
   = 0, 1, 2) from its own ratio ladder; out = 1 when the pad is above, decided on the rising edge of clk (the logic's
