@@ -144,6 +144,51 @@ the codes from the real-valued crossings, and under "loop" what a comparator loo
 C1 from above, so C0 + C1 = 2 c* - 1 halves the quantisation), and the termination trim: nearest the resistor at
 VDDQ/2, and the loop's (pull-up at C3 + C4, which is 50 ohm at VDDQ/3, against the resistor and rx_term).
 
+## Results: the model against the lane (CI's run of 8c47ef0)
+
+CI's run of 8c47ef0 (a clean clone, 8 cores, 2026-12-23) with the static serialiser and the driver's balanced gate
+paths; the same run's figures as the README's results table. The 4:1 serialiser is a static NAND/NOR mux on four 25 % pulses that tx_clkbuf makes
+once, with q and qb on paths of equal depth; tx_driver takes each pull-up's PMOS gate path from qb and its NMOS gate
+path from q (four stages on every path) and lets the pull-downs go before the pull-ups turn on. Block benches
+(schematic, `signoff sim` of the work tree of 558f3c5's cells, 2026-12-23; the figures of each cell's header):
+
+| figure | tt | ss | ff | aim |
+|---|---|---|---|---|
+| tx_ser4to1 over 132 UI of PRBS7: edge spread peak to peak | 0.60 ps | 0.53 ps | 0.75 ps | <= 3 ps at ss |
+| single UIs, narrowest / widest | 70.86 / 72.00 ps | 70.92 / 71.91 ps | 70.70 / 72.15 ps | 71.4 +- 3 ps |
+| mean high / low UI; mean rise less fall | 71.66 / 71.19; -0.47 ps | 71.61 / 71.25; -0.36 ps | 71.75 / 71.11; -0.64 ps | |
+| tx_driver 20-80 % rise / fall (0 <-> 3) | 9.02 / 9.31 ps | 11.96 / 11.33 ps | 7.22 / 7.74 ps | within 1 ps at tt |
+| tx_driver supply peak / static on 3 -> 0 | 1.39 | 1.33 | 1.43 | <= 1.2 (missed) |
+| tx_driver energy a bit, static / with switching | 0.107 / 0.116 pJ | 0.092 / 0.101 pJ | 0.124 / 0.135 pJ | |
+| hand-over into tx_ser2to1 from the logic's flops: setup / hold slack | 145.2 / 369.4 ps | 93.8 / 402.5 ps | 178.0 / 349.5 ps | >= 0 |
+
+Bench lane, same CI run (model against transistors):
+
+| figure | tt | ss | ff | aim |
+|---|---|---|---|---|
+| PRBS7 transitions against the held edges, rise / fall (sd) | -0.33 / +0.62 ps (0.46 / 0.41) | -1.26 / +1.20 ps (0.80 / 0.81) | -0.16 / +0.29 ps (0.33 / 0.31) | (3daed09: -7.4 / -5.7 ps at ss) |
+| the model's rms error a symbol | 1.35 mV | 2.08 mV | 2.04 mV | 2 mV |
+| noise at a decision (input, rx_refdac, slicer: root-sum-square) | 2.37 mV | 2.67 mV | 2.35 mV | |
+| worst sub-eye width at 1e-12 with that noise; the worst slicer's estimated rate | 0.161 UI; 1e-13 | 0 UI; 3e-10 | 0.318 UI; 2e-16 | open at ss |
+| the model's phases against the lane's slicers: rotation | 0 | 0 | 0 | 0 |
+
+Energy by supply from the same lane runs (pJ/bit at tt / ss / ff): driver 0.118 / 0.105 / 0.126; tx_clkbuf
+0.0070 / 0.0061 / 0.0083 (its pulses about 2.6 fJ/bit at tt, from its bench's 195.7 against 122.3 uW); serialisers
+and encoders 0.0047 / 0.0042 / 0.0057; the receiver, the delay line, the divider and an eighth of clk_rx the rest.
+Against CI's run of 3daed09 the slice's total rose from 0.166 to 0.173 pJ/bit at tt.
+
+
+What moved against CI's run of 3daed09 (the section below): the PRBS7 lags fell from -4.1 / -3.3, -7.4 / -5.7 and
+-2.8 / -2.5 ps (tt / ss / ff, rise / fall) to within 1.3 ps, and their spread from 1.4 to 3.2 ps sd to 0.3 to 0.8
+ps: the serialiser's pattern memory is gone (docs/failures/tx_ser4to1-pattern-memory.md). The rms error a symbol
+went from 1.62 / 3.31 / 2.01 mV to 1.35 / 2.08 / 2.04 mV, and the phases' rotation at ss from 2 UI to 0 (the
+divider's start after its reset is still not retimed; this run's start gave the right order). The width with the
+slice's own noise moved from 0.187 / 0 / 0.313 UI to 0.161 / 0 / 0.318 UI; the worst slicer's estimated rate at ss
+from 2e-11 to 3e-10. At ss the odd phases' sub-eyes (p1, p3: 0.160 to 0.203 UI) are narrower than the even ones'
+(p0, p2: 0.182 to 0.233 UI), and the edge run's slot shifts spread 3.9 ps at ss (2.2 at tt, 1.4 at ff); the
+driver's level steps now differ by up to 4.2 ps at tt and 5.6 ps at ss in delay (its bench, the break-before-make
+skew on the pull-downs). Which of the two narrows the odd phases was not isolated (docs/failures/bathtub-two-minima.md).
+
 ## Results: the model against the lane (CI's run of 3daed09)
 
 The logic trains on the model, so the model must see what the transistors see. From CI's run of 3daed09 on a clean

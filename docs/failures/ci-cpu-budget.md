@@ -705,3 +705,23 @@ model against the lane)" and "CI's runs of 744d05c, f19deb8 and 3daed09 on 8 cor
 job count of the project (IPAM_JOBS, the block stage's parts; MISMATCH_JOBS; the delay bench's parts) follows the
 cores that the process may use (its CPU affinity), never the machine's count; IPAM_NICE_BLOCKS / IPAM_NICE_LANE give
 bench blocks or lane a niceness (at equal priority in CI since 5c05a19: .ci/run).
+
+## CI's run of 8c47ef0 on 8 cores (the transmitter's edges)
+A clean clone of 8c47ef0 (../shared beside it, an empty HOME, CI=true, nothing else running; started 21:18 on
+2026-12-23) ended **SIGNOFF OPEN** (the project's row ctle_dc_rlm pending), exit 0, in **3801 s (63.4 minutes) and
+455.4 CPU-minutes**: make check 813 tests, the spec check 30 of 31 items in 3601 s, the faults 5 of 5 in 87 s. Over
+the 45 minutes asked on 8 cores and over CI's run of f947f04 (3044 s, 354.5 CPU-minutes). What the benches printed
+against CI's run of 3daed09:
+
+| bench | 3daed09 | 8c47ef0 | why |
+|---|---|---|---|
+| flow | 10412 CPU s, 2637 s of wall | 12906 CPU s, 3601 s of wall (the top's routing 1661 s) | the logic is unchanged: the same work beside more CPU-hungry benches (the lanes and their block stages) |
+| lane transient tt / ss / ff | 817 / 1174 / 990 CPU s | 1346 / 1745 / 1387 CPU s | the static serialiser: five cells of 156 devices (112 before) whose pulse-selected gates switch every UI whatever the data, tx_clkbuf's four pulse gates, the driver's two more inverters a pull-up, the logic's clock replica |
+| lane block stage, its parts tt / ss / ff | 556 / 537 / 819 CPU s | 901 / 864 / 1448 CPU s | the edge run with the static serialisers and the TX powered up from 0 V (12 symbols of lead), beside the rest |
+| mismatch ss | 2953 CPU s | 4705 CPU s | unchanged bench (its ZQ stage 570 CPU s): the host's load, as the flow's |
+
+The flow is still CI's longest path, and it took 964 s more of wall than in 3daed09's run with the same logic: the
+cores were busier for longer. No lever was applied in this change to take the added CPU back; the levers not tried
+stand as before (one trim engine for the eight DQs in the top, about 1,600 cells out of each DQ's block; the held
+levels' run shorter; the held levels at ff on Sparse from the start). On 2 cores CI is further over its 120
+minutes (not run).
