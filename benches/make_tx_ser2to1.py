@@ -54,6 +54,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 from tools.junctions import annotate_text  # noqa: E402
+from measure.prbs import prbs7  # noqa: E402  (x^7 + x^6 + 1, the lane's PRBS7)
 NAME = "tx_ser2to1"
 SCRIPT = f"benches/make_{NAME}.py"
 
@@ -102,17 +103,8 @@ T_ARN_PS = T_RST_PS - 200.0             # the flops' set/reset released (mid-ram
 T_END_PS = edge(M_LAST) + 2 * T_PS
 
 
-def prbs7(nbits, seed):
-    """PRBS7, x^7 + x^6 + 1: the new bit is s[6] xor s[5], shifted in at s[0]."""
-    state, out = seed, []
-    for _ in range(nbits):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        out.append(new)
-        state = ((state << 1) | new) & 0x7F
-    return out
 
-
-BITS = prbs7(NWORD * NBIT, SEED)
+BITS = [int(b) for b in prbs7(NWORD * NBIT, SEED)]
 WORDS = [BITS[n * NBIT:(n + 1) * NBIT] for n in range(NWORD)]
 
 

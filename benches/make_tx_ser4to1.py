@@ -29,6 +29,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 from tools.junctions import annotate_text  # noqa: E402
+from measure.prbs import prbs7  # noqa: E402  (x^7 + x^6 + 1, the lane's PRBS7)
 NAME = "tx_ser4to1"
 SCRIPT = f"benches/make_{NAME}.py"
 
@@ -46,19 +47,10 @@ PULSES = ["p0", "p1", "p2", "p3"]
 LOAD_WORDS = {"mu0": "1010", "mu1": "1100", "mu2": "0110", "md1": "1001"}  # static words of the four loads
 
 
-def prbs7(nbits, seed):
-    """PRBS7, x^7 + x^6 + 1: the new bit is s[6] xor s[5], shifted in at s[0]."""
-    state, out = seed, []
-    for _ in range(nbits):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        out.append(new)
-        state = ((state << 1) | new) & 0x7F
-    return out
-
 
 def words():
     w = [[0, 1, 1, 0], [1, 1, 0, 0]] + [[1, 0, 1, 0]] * NALT + [[0, 1, 0, 1]] * NALT
-    p = prbs7(4 * NPRBS, SEED)
+    p = [int(b) for b in prbs7(4 * NPRBS, SEED)]
     w += [p[4 * n:4 * n + 4] for n in range(NPRBS)]
     w += [[0, 0, 0, 0], [1, 1, 1, 1]]
     return w
