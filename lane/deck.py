@@ -51,6 +51,8 @@ def drv_input_on(inp, on):
     if inp.endswith("b"):
         return 1 - int(bool(on.get(inp[:-1], 0)))
     return int(bool(on.get(inp, 0)))
+
+
 THRESH = [("l", "low"), ("m", "mid"), ("h", "high")]
 SUPPLIES = ["ser", "drv", "tck", "ctle", "dac", "slc", "dmx", "ckrx", "dly", "div", "ld", "lg"]
 # The TX slice's supplies ramp from 0 V over TX_SUPPLY_RAMP at the start, while rst is high (it falls at T_RST =

@@ -13,6 +13,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 from tools.junctions import terms  # noqa: E402
 from model.params import DAC_BITS, TERM_TRIM_BITS, TRIM_BITS  # noqa: E402
+from lane.deck import DRV_INPUTS  # noqa: E402  (tx_driver's branch inputs: the five true ones, the pull-ups' complements)
 CELLS = os.path.join(os.path.dirname(HERE), "cells")
 
 BRANCHES = ["mu0", "mu1", "mu2", "md0", "md1"]
@@ -20,7 +21,6 @@ DRV_CODES = [f"c{b}_{k}" for b in BRANCHES for k in range(5)]       # cmu0_0 .. 
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 TX_CK = [f"{p}_buf" for p in PHASES]  # the TX slice's clocks after tx_clkbuf
 TX_PULSES = [f"p{k}_buf" for k in range(4)]  # tx_clkbuf's 25 % pulses p0..p3 (high during UI slot k of the four)
-PULLUPS = ["mu0", "mu1", "mu2"]  # the branches whose PMOS gate path takes the complement (tx_driver mu0b..mu2b)
 THRESH = ["l", "m", "h"]
 
 
@@ -118,8 +118,7 @@ def tx_slice():
     for b in BRANCHES:
         out.append(wrap([f"xser4_{b}"] + [f"{b}_s{m}" for m in range(4)] + TX_CK + TX_PULSES
                         + [b, f"{b}b", "vdd_ser", "vss", "tx_ser4to1"]))
-    out.append(wrap(["xdrv"] + BRANCHES + [f"{b}b" for b in PULLUPS] + DRV_CODES + ["pad", "vdd_drv", "vss",
-                                                                                     "tx_driver"]))
+    out.append(wrap(["xdrv"] + DRV_INPUTS + DRV_CODES + ["pad", "vdd_drv", "vss", "tx_driver"]))
     out.append(".ends tx_slice\n")
     return "\n".join(out)
 
