@@ -404,7 +404,7 @@ def test_todays_plan():
     # (bench mismatch has the project's rows on Zout under the comparator's mismatch beside the specification's: the
     # study runs it for those)
     own = {r["bench"] for r in rows if r["own"]} - {r["bench"] for r in rows if not r["own"]}
-    assert own == {"rx_ctle", "clk_delay", "rx_slicer", "rx_refdac"} and not own & set(study)
+    assert own == {"rx_ctle", "clk_delay", "rx_slicer", "rx_refdac", "rx_slice_cal"} and not own & set(study)
     assert all("{wload}" in report.NOT_RUN[b] for b in own)
     assert study[0] == "lane"                                     # the long pole first
     assert once == {b for b in study if benches[b].get("no_corners")}

@@ -68,7 +68,10 @@ NOT_RUN = {"flow": "the flow is built (bench flow, flow/run.py: the logic throug
                         "wires are in the cell); rx_slicer's wires are doubled in bench lane and bench mismatch",
            "rx_refdac": "signoff sim --at wload=2 refuses benches/rx_refdac.sp, whose own text uses no {wload} (its "
                         "wires are in the cell); rx_refdac's wires are doubled in bench lane, whose noise figure "
-                        "reads it"}
+                        "reads it",
+           "rx_slice_cal": "signoff sim --at wload=2 refuses benches/rx_slice_cal.sp, whose own text uses no {wload} "
+                           "(the wires are in the cells and the parent); its figure is an operating point, which no "
+                           "capacitor enters"}
 
 # The block (cells/*.sp) whose wire loads each figure follows, with the reason a designer gives, from the cells'
 # headers. block None: the study alone cannot tell which block moves the figure (every bench here runs all its
@@ -138,6 +141,8 @@ BLOCKS = {
     "rx_refdac.noise_rms_mv": {"block": "rx_refdac", "why": "kT/C of each output's capacitance to ground: more wire "
                                "on the output is more capacitance and less noise"},
     "rx_ctle.rlm": {"block": "rx_ctle", "why": "DC levels: no capacitance enters them"},
+    "rx_slice_cal.cal_input_mv": {"block": "rx_ctle", "why": "an operating point (the slicers' input while the "
+                                  "trim runs): no capacitance enters it"},
     "mismatch.zq_mismatch_zout_min_ohm": {"block": "zq_comparator", "why": "as lane.zout_min_ohm, under the "
                                           "comparator's mismatch"},
     "mismatch.zq_mismatch_zout_max_ohm": {"block": "zq_comparator", "why": "as lane.zout_max_ohm, under the "

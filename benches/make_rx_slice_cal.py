@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""Writes benches/rx_slice_cal.sp, the bench of the receiver slice in the offset trim's conditions.
+
+What it holds: the transistor receiver slice (lane/rx_slice.sp: rx_term, the vref ladder, rx_ctle, the four
+rx_refdac, the twelve rx_slicer, rx_demux1to2 and the logic's input replicas) as the logic sets it while its offset
+trim runs (rtl/dq_offs_trim.sv, rtl/dq_core.sv): every DAC at the cal code CAL_CODE, every slicer at the trim's
+start code TRIM_START, rx_ctle's cal as the parent takes it from the logic's ctle_cal (high while the trim runs).
+The line: channel_dq from a near end that holds a steady level, the Thevenin voltage LINE_LEVEL vdd / 3 behind
+50 ohm (the driver's impedance after ZQ) into the trace; the far end is the receiver's pad. A line without data is
+the trim's best case: data on the line only adds to what the slicers see.
+
+What it measures: the slicers' input, outp - outn of rx_ctle (the twelve slicers share it), at the operating
+point: cal_input_mv with ctle_cal high, line_level_mv with ctle_cal low (the CTLE's output at the line's level,
+what the slicers see when cal does not reach the CTLE). While the trim runs, a slicer's successive approximation
+settles where its own threshold meets its input, so the trim that it finds is the slicer's offset trim only when
+that input is the CTLE's own offset: for the nominal cells, zero. The row holds cal_input_mv within CAL_LIMIT_MV,
+a third to a half of a trim step (2.07 mV a code at ff, 3.05 at ss: cells/rx_slicer.sp).
+
+The slicers' clocks are held low through 1 kohm and the demultiplexer's reset is held high (the receiver's own
+operating point converges so, as the lane's start-up finds it: docs/failures/lane-operating-point.md): at the
+operating point the slicers are their input gates on outp and outn, and what each one kicks back as it decides is
+part of its own offset, which the trim takes with it. Every supply port is on one node, vsup (a node named vdd at
+the top of the deck left ngspice with no operating point: gmin and source stepping failed).
+
+Run:  python3 benches/make_rx_slice_cal.py [OUT]     (OUT defaults to benches/rx_slice_cal.sp)
+"""
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, ROOT)
+from lane import make_parents  # noqa: E402
+from model.params import DAC_BITS, TERM_TRIM_BITS, TRIM_BITS  # noqa: E402
+
+NAME = "rx_slice_cal"
+SCRIPT = f"benches/make_{NAME}.py"
+CAL_CODE = 64          # rtl/dq_core.sv CAL_CODE: every DAC while the trim runs (half a step above a zero reference)
+TRIM_START = 32        # rtl/dq_offs_trim.sv RST_CODE: the slicers' trim codes before the search (zero trim)
+TERM_TRIM = 8          # rx_term's untrimmed design code (docs/interfaces.md, RX)
+LINE_LEVEL = 2         # the steady level on the line (0..3: the far end at about LINE_LEVEL vdd / 6)
+CAL_LIMIT_MV = 1.0
+
+
+def bits(v, n):
+    return [(v >> k) & 1 for k in range(n)]
+
+
+def nodes_for(ports):
+    """Each port of rx_slice to its node in the deck (a code bit to chi or 0); a port that the bench does not know
+    is an error."""
+    dac = {}
+    for p in range(4):
+        for name, b in zip(make_parents.dac_codes(p), bits(CAL_CODE, DAC_BITS) * 3):
+            dac[name] = "chi" if b else "0"
+    tt = {f"tt{k}": ("chi" if b else "0") for k, b in enumerate(bits(TERM_TRIM, TERM_TRIM_BITS))}
+    trm = {name: ("chi" if b else "0") for s in range(12)
+           for name, b in zip(make_parents.SLC_TRIM[s], bits(TRIM_START, TRIM_BITS))}
+    fixed = {"pad": "pad_far", "ibias": "ibias", "rst": "rst", "cal": "cal", "vss": "0",
+             "outp": "outp", "outn": "outn", "ck1g75": "ck1g75"}
+    out = []
+    for p in ports:
+        if p in fixed:
+            out.append(fixed[p])
+        elif p in make_parents.PHASES or (p.startswith("q") and p[1:].isdigit()):
+            out.append(p)
+        elif p.startswith("vdd_"):
+            out.append("vsup")
+        elif p in dac:
+            out.append(dac[p])
+        elif p in tt:
+            out.append(tt[p])
+        elif p in trm:
+            out.append(trm[p])
+        else:
+            raise ValueError(f"rx_slice port {p}: the bench does not know what drives it")
+    return out
+
+
+def deck():
+    with open(os.path.join(ROOT, "lane", "rx_slice.sp")) as fh:
+        ports = make_parents.subckt_ports(fh.read(), "rx_slice")
+    has_cal = "cal" in ports
+    inst = make_parents.wrap(["xrx"] + nodes_for(ports) + ["rx_slice"])
+    cal_note = ("* rx_slice's port cal takes ctle_cal through 1 kohm from the bench's logic source vcal (vdd: high)."
+                if has_cal else
+                "* lane/rx_slice.sp has no port cal: inside the parent rx_ctle's cal is tied to vss, and the bench's\n"
+                "* logic source vcal (ctle_cal) reaches nothing.")
+    L = [f"* {NAME} bench: the receiver slice as the offset trim holds it, the slicers' input at the operating point",
+         f"* generated by {SCRIPT}; do not edit by hand; rerun: python3 {SCRIPT}",
+         "* signoff supplies models, .temp, .param vdd rscale cscale wload and the netlist of rx_term, rx_ctle,",
+         "* rx_refdac, rx_slicer and rx_demux1to2; the parent lane/rx_slice.sp and channel/channel.sp are included",
+         "* (their paths from the project's root, which signoff puts on ngspice's sourcepath).",
+         f"* Every DAC at code {CAL_CODE} (rtl/dq_core.sv CAL_CODE), every slicer's trim at code {TRIM_START}",
+         f"* (rtl/dq_offs_trim.sv RST_CODE), rx_term at its design code {TERM_TRIM}; every code bit tied to the code",
+         "* rail chi (vdd) or 0, as the lane's deck ties them. The slicers' clocks are held low through 1 kohm and the",
+         "* demultiplexer's reset high (as at the lane's start); every supply port on vsup. The 20 uA reference",
+         "* current is pulled out of ibias (a current source with 10 Mohm across it).",
+         f"* The line: the near end of channel_dq at {LINE_LEVEL} vdd / 3 behind 50 ohm (the driver's impedance after",
+         f"* ZQ), a steady level {LINE_LEVEL}: the far end, the pad, at about {LINE_LEVEL} vdd / 6.",
+         cal_note,
+         "* cal_input_mv: outp - outn at the operating point with ctle_cal high (the slicers' input while the trim",
+         f"* runs; the row holds it within +-{CAL_LIMIT_MV:g} mV); line_level_mv: the same with ctle_cal low;",
+         "* cal_gate_diff_mv: rx_ctle's gi - gr with ctle_cal high (what the joined gates leave between them).",
+         ".include lane/rx_slice.sp",
+         ".include channel/channel.sp",
+         "Vsup vsup 0 {vdd}",
+         "Vchi chi 0 {vdd}",
+         f"Vtx tx_s 0 {{vdd*{LINE_LEVEL}/3}}",
+         "Rtx tx_s pad_near 50",
+         "xch pad_near pad_far channel_dq",
+         "Iref ibias 0 20u",
+         "Rref ibias 0 10meg"]
+    L += [f"R{ck} {ck} 0 1k" for ck in make_parents.PHASES]
+    L += ["Rrst rst chi 1k",
+          "vcal cal_s 0 {vdd}",
+          "Rcal cal_s cal 1k",
+          inst,
+          ".control",
+          "op",
+          "let cal_in = (v(outp) - v(outn))*1000",
+          "let cal_gate = (v(xrx.xctle.gi) - v(xrx.xctle.gr))*1000",
+          'echo "cal_input_mv = $&cal_in"',
+          'echo "cal_gate_diff_mv = $&cal_gate"',
+          "alter vcal dc=0",
+          "op",
+          "let line_lv = (v(outp) - v(outn))*1000",
+          'echo "line_level_mv = $&line_lv"',
+          ".endc",
+          ".options klu",
+          ".end"]
+    return "\n".join(L) + "\n"
+
+
+def main():
+    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, f"{NAME}.sp")
+    with open(path, "w") as f:
+        f.write(deck())
+
+
+if __name__ == "__main__":
+    main()
