@@ -4,23 +4,34 @@
 What it holds: the transistor receiver slice (lane/rx_slice.sp: rx_term, the vref ladder, rx_ctle, the four
 rx_refdac, the twelve rx_slicer, rx_demux1to2 and the logic's input replicas) as the logic sets it while its offset
 trim runs (rtl/dq_offs_trim.sv, rtl/dq_core.sv): every DAC at the cal code CAL_CODE, every slicer at the trim's
-start code TRIM_START, rx_ctle's cal as the parent takes it from the logic's ctle_cal (high while the trim runs).
-The line: channel_dq from a near end that holds a steady level, the Thevenin voltage LINE_LEVEL vdd / 3 behind
-50 ohm (the driver's impedance after ZQ) into the trace; the far end is the receiver's pad. A line without data is
-the trim's best case: data on the line only adds to what the slicers see.
+start code TRIM_START, rx_slice's port cal (rx_ctle's) driven as the logic's ctle_cal, low until T_CAL and then
+high, through 1 kohm with a 15 ps edge. The line: while the trim's lead-in and search run, the transmitter sends
+HOLD_WORD, every symbol level HOLD_LEVEL (rtl/dq_core.sv); the bench holds channel_dq's near end at the Thevenin
+voltage HOLD_LEVEL vdd / 3 behind 50 ohm (the driver's impedance after ZQ), from the start (the logic's own line
+goes steady a few words after cal rises, the words in flight through its serialisers).
 
-What it measures: the slicers' input, outp - outn of rx_ctle (the twelve slicers share it), at the operating
-point: cal_input_mv with ctle_cal high, line_level_mv with ctle_cal low (the CTLE's output at the line's level,
-what the slicers see when cal does not reach the CTLE). While the trim runs, a slicer's successive approximation
-settles where its own threshold meets its input, so the trim that it finds is the slicer's offset trim only when
-that input is the CTLE's own offset: for the nominal cells, zero. The row holds cal_input_mv within CAL_LIMIT_MV,
-a third to a half of a trim step (2.07 mV a code at ff, 3.05 at ss: cells/rx_slicer.sp).
+What it measures (one transient from the operating point with cal low, Gear, ngspice's own step up to 2 ns): the
+slicers' input, outp - outn of rx_ctle (the twelve slicers share it):
+- line_level_mv: at the operating point, cal low: the CTLE's output at the held level, what the slicers see when
+  cal does not reach the CTLE;
+- cal_first_window_mv: the value of the largest magnitude from LEAD_WORDS words after cal rises (the first trial's
+  settling words, then its counted words: the window where the successive approximation decides the most significant
+  bit of the first threshold's four slicers) to LEAD_WORDS + SETTLE_WORDS + WIN_WORDS words;
+- cal_input_mv: at the end of the search, LEAD_WORDS + 18 (SETTLE_WORDS + WIN_WORDS) words after cal rises (what
+  every later trial sees); cal_gate_diff_mv: rx_ctle's gi - gr there (what the joined gates leave between them).
+While the trim runs, a slicer's successive approximation settles where its own threshold meets its input, so the
+trim that it finds is the slicer's offset trim only when that input is the CTLE's own offset: for the nominal cells,
+zero. The rows hold cal_first_window_mv and cal_input_mv within CAL_LIMIT_MV, a third to a half of a trim step
+(2.07 mV a code at ff, 3.05 at ss: cells/rx_slicer.sp). SETTLE_WORDS and WIN_WORDS are the reset values of the
+trim's register (rtl/ipam_logic.sv, TRM_CFG); a word is 8 / 7 ns (875 MHz).
 
 The slicers' clocks are held low through 1 kohm and the demultiplexer's reset is held high (the receiver's own
-operating point converges so, as the lane's start-up finds it: docs/failures/lane-operating-point.md): at the
-operating point the slicers are their input gates on outp and outn, and what each one kicks back as it decides is
-part of its own offset, which the trim takes with it. Every supply port is on one node, vsup (a node named vdd at
-the top of the deck left ngspice with no operating point: gmin and source stepping failed).
+operating point converges so, as the lane's start-up finds it: docs/failures/lane-operating-point.md): the slicers
+are their input gates on outp and outn, and what each one kicks back as it decides is part of its own offset, which
+the trim takes with it. Every supply port is on one node, vsup (a node named vdd at the top of the deck left ngspice
+with no operating point: gmin and source stepping failed). The operating point starts with source stepping
+(gminsteps=0): 807 to 942 Newton iterations and 9.6 to 12.5 CPU s a corner against 985 to 2114 and 10.5 to 23.6
+with gmin stepping first, every figure the same to 0.002 mV (design-work runs of this deck, 2026-12-24).
 
 Run:  python3 benches/make_rx_slice_cal.py [OUT]     (OUT defaults to benches/rx_slice_cal.sp)
 """
@@ -38,7 +49,13 @@ SCRIPT = f"benches/make_{NAME}.py"
 CAL_CODE = 64          # rtl/dq_core.sv CAL_CODE: every DAC while the trim runs (half a step above a zero reference)
 TRIM_START = 32        # rtl/dq_offs_trim.sv RST_CODE: the slicers' trim codes before the search (zero trim)
 TERM_TRIM = 8          # rx_term's untrimmed design code (docs/interfaces.md, RX)
-LINE_LEVEL = 2         # the steady level on the line (0..3: the far end at about LINE_LEVEL vdd / 6)
+HOLD_LEVEL = 1         # rtl/dq_core.sv HOLD_WORD: the level of every symbol while the trim's lead-in and search run
+LEAD_WORDS = 64        # rtl/dq_offs_trim.sv LEAD_WORDS
+SETTLE_WORDS = 8       # rtl/ipam_logic.sv: TRM_CFG's reset value, settle
+WIN_WORDS = 16         # and win
+T_WORD = 8 / 7e9       # the word clock's period, 875 MHz
+T_CAL = 100e-12        # cal starts to rise (its 15 ps edge)
+RAMP = 15e-12
 CAL_LIMIT_MV = 1.0
 
 
@@ -80,13 +97,14 @@ def nodes_for(ports):
 def deck():
     with open(os.path.join(ROOT, "lane", "rx_slice.sp")) as fh:
         ports = make_parents.subckt_ports(fh.read(), "rx_slice")
-    has_cal = "cal" in ports
+    if "cal" not in ports:
+        raise ValueError("lane/rx_slice.sp has no port cal: the bench drives rx_ctle's cal through it")
     inst = make_parents.wrap(["xrx"] + nodes_for(ports) + ["rx_slice"])
-    cal_note = ("* rx_slice's port cal takes ctle_cal through 1 kohm from the bench's logic source vcal (vdd: high)."
-                if has_cal else
-                "* lane/rx_slice.sp has no port cal: inside the parent rx_ctle's cal is tied to vss, and the bench's\n"
-                "* logic source vcal (ctle_cal) reaches nothing.")
-    L = [f"* {NAME} bench: the receiver slice as the offset trim holds it, the slicers' input at the operating point",
+    t0 = T_CAL + RAMP                                               # cal high
+    w_from = t0 + LEAD_WORDS * T_WORD
+    w_to = t0 + (LEAD_WORDS + SETTLE_WORDS + WIN_WORDS) * T_WORD
+    t_end = t0 + (LEAD_WORDS + 18 * (SETTLE_WORDS + WIN_WORDS)) * T_WORD
+    L = [f"* {NAME} bench: the receiver slice as the offset trim holds it, the slicers' input as cal rises and after",
          f"* generated by {SCRIPT}; do not edit by hand; rerun: python3 {SCRIPT}",
          "* signoff supplies models, .temp, .param vdd rscale cscale wload and the netlist of rx_term, rx_ctle,",
          "* rx_refdac, rx_slicer and rx_demux1to2; the parent lane/rx_slice.sp and channel/channel.sp are included",
@@ -96,38 +114,51 @@ def deck():
          "* rail chi (vdd) or 0, as the lane's deck ties them. The slicers' clocks are held low through 1 kohm and the",
          "* demultiplexer's reset high (as at the lane's start); every supply port on vsup. The 20 uA reference",
          "* current is pulled out of ibias (a current source with 10 Mohm across it).",
-         f"* The line: the near end of channel_dq at {LINE_LEVEL} vdd / 3 behind 50 ohm (the driver's impedance after",
-         f"* ZQ), a steady level {LINE_LEVEL}: the far end, the pad, at about {LINE_LEVEL} vdd / 6.",
-         cal_note,
-         "* cal_input_mv: outp - outn at the operating point with ctle_cal high (the slicers' input while the trim",
-         f"* runs; the row holds it within +-{CAL_LIMIT_MV:g} mV); line_level_mv: the same with ctle_cal low;",
-         "* cal_gate_diff_mv: rx_ctle's gi - gr with ctle_cal high (what the joined gates leave between them).",
+         f"* The line: the near end of channel_dq at {HOLD_LEVEL} vdd / 3 behind 50 ohm (the driver's impedance after",
+         f"* ZQ): level {HOLD_LEVEL}, which the logic sends while the trim's lead-in and search run (rtl/dq_core.sv",
+         "* HOLD_WORD); the far end, the pad, at about that level.",
+         "* rx_slice's port cal: the logic's ctle_cal, the source vcal through 1 kohm, low at the operating point and",
+         f"* rising at {T_CAL * 1e12:g} ps in {RAMP * 1e12:g} ps, as the trim starts. A word is {T_WORD * 1e9:.6g} ns.",
+         "* line_level_mv: outp - outn at the operating point (cal low); cal_first_window_mv: the value of outp - outn",
+         f"* of the largest magnitude from {LEAD_WORDS} to {LEAD_WORDS + SETTLE_WORDS + WIN_WORDS} words after cal is "
+         f"high (the first trial's",
+         "* settling and counted words); cal_input_mv, cal_gate_diff_mv: outp - outn and rx_ctle's gi - gr at the",
+         f"* search's end, {LEAD_WORDS + 18 * (SETTLE_WORDS + WIN_WORDS)} words after cal is high. The rows hold "
+         f"the first two within +-{CAL_LIMIT_MV:g} mV.",
          ".include lane/rx_slice.sp",
          ".include channel/channel.sp",
          "Vsup vsup 0 {vdd}",
          "Vchi chi 0 {vdd}",
-         f"Vtx tx_s 0 {{vdd*{LINE_LEVEL}/3}}",
+         f"Vtx tx_s 0 {{vdd*{HOLD_LEVEL}/3}}",
          "Rtx tx_s pad_near 50",
          "xch pad_near pad_far channel_dq",
          "Iref ibias 0 20u",
          "Rref ibias 0 10meg"]
     L += [f"R{ck} {ck} 0 1k" for ck in make_parents.PHASES]
     L += ["Rrst rst chi 1k",
-          "vcal cal_s 0 {vdd}",
+          f"vcal cal_s 0 PWL(0 0 {T_CAL:.6e} 0 {t0:.6e} {{vdd}})",
           "Rcal cal_s cal 1k",
           inst,
           ".control",
-          "op",
-          "let cal_in = (v(outp) - v(outn))*1000",
-          "let cal_gate = (v(xrx.xctle.gi) - v(xrx.xctle.gr))*1000",
-          'echo "cal_input_mv = $&cal_in"',
-          'echo "cal_gate_diff_mv = $&cal_gate"',
-          "alter vcal dc=0",
-          "op",
-          "let line_lv = (v(outp) - v(outn))*1000",
+          f"tran 20p {t_end:.6e} 0 2n",
+          "let vd = (v(outp) - v(outn))*1000",
+          "let line_lv = vd[0]",
+          f"meas tran wmax max vd from={w_from:.6e} to={w_to:.6e}",
+          f"meas tran wmin min vd from={w_from:.6e} to={w_to:.6e}",
+          "let first = wmax",
+          "if abs(wmin) > abs(wmax)",
+          "  let first = wmin",
+          "end",
+          f"meas tran cal_in find vd at={t_end:.6e}",
+          f"meas tran cal_gate find v(xrx.xctle.gi) at={t_end:.6e}",
+          f"meas tran cal_gr find v(xrx.xctle.gr) at={t_end:.6e}",
+          "let gate = (cal_gate - cal_gr)*1000",
           'echo "line_level_mv = $&line_lv"',
+          'echo "cal_first_window_mv = $&first"',
+          'echo "cal_input_mv = $&cal_in"',
+          'echo "cal_gate_diff_mv = $&gate"',
           ".endc",
-          ".options klu",
+          ".options klu method=gear gminsteps=0",
           ".end"]
     return "\n".join(L) + "\n"
 

@@ -91,13 +91,14 @@ def sampled_levels_deck(header, netlist, codes, term_trim, levels_v, wave_file, 
         for c in thr_codes:
             dac += ["chi" if b else "0" for b in _bits(c, DAC_BITS)]
     trim = [] if term_trim is None else ["chi" if b else "0" for b in _bits(term_trim, TERM_TRIM_BITS)]
-    # the twelve slicers' offset trims (rx_slice ports trm<3p+t>_0..5) at the lane's tie (lane/deck.py)
+    # rx_slice's cal low (0 V), as in mission mode; the twelve slicers' offset trims (rx_slice ports trm<3p+t>_0..5)
+    # at the lane's tie (lane/deck.py)
     strim = ["chi" if b else "0" for _ in range(12) for b in _bits(ldeck.SLICER_TRIM_TIE, TRIM_BITS)]
     L += [".subckt lvl_rx " + " ".join(DRV_INPUTS) + " " + " ".join(f"r{ck}" for ck in PHASES)
           + " rst outp outn vdd_drv vdd_rx chi"]
     L += [ln for ln in _driver_lines(codes) if not ln.startswith("*")]
     L += [f"Iref ibias 0 {IBIAS:g}", "Rref ibias 0 10meg",
-          "xrx pad_far ibias " + " ".join(f"r{ck}" for ck in PHASES) + " rst " + " ".join(dac) + " "
+          "xrx pad_far ibias " + " ".join(f"r{ck}" for ck in PHASES) + " rst 0 " + " ".join(dac) + " "
           + (" ".join(trim) + " " if trim else "") + " ".join(strim) + " " + " ".join(f"q{k}" for k in range(24))
           + " ck1g75 outp outn vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx 0 rx_slice", ".ends lvl_rx"]
     vecs = [f"v(r{ck})" for ck in PHASES]

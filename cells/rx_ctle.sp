@@ -2,8 +2,9 @@
 * Junction terms (asej adej psej pdej) written by tools/junctions.py, rule in docs/interfaces.md (Junction areas).
 * outp - outn is positive for in above vref. Source degeneration (Rs || Cs between the two sources, each half with
 * its own tail) gives the peaking; the tails mirror the bench's 20 uA reference current. cal high (vdd) joins the
-* two attenuated gates through two transmission gates in series, so that outp - outn is the CTLE's own offset (the
-* logic trims the slicers' offsets with it); cal low (vss) in normal operation.
+* two attenuated gates through two transmission gates in series, so that on a steady line outp - outn is the CTLE's
+* own offset (the logic trims the slicers' offsets with it, the line held at level 1: rtl/dq_offs_trim.sv; the join
+* does not hold the gates together against data); cal low (vss) in normal operation.
 * Topology and reasons for the sizes:
 *  - Compensated attenuator at each gate. in -> gi: Ra1 = 33.3k to in, Ra2 = 87.5k to vss, Ra3 = 117k to vdd give
 *    gi = 0.6 in + 0.171 vdd (0.12 V at vdd = 0.7 V); Ca1 = 78.75f, Ca2 = 25f, Ca3 = 22.5f keep the same ratio at

@@ -39,6 +39,8 @@ PIN_TEXT = {
     "ck0": "quadrature 3.5 GHz clock, 0 degrees", "ck90": "quadrature 3.5 GHz clock, 90 degrees",
     "ck180": "quadrature 3.5 GHz clock, 180 degrees", "ck270": "quadrature 3.5 GHz clock, 270 degrees",
     "rst": "asynchronous reset, active high",
+    "cal": "rx_ctle's cal, from the logic's ctle_cal of this DQ: high while the slicers' offset trim runs (the "
+           "CTLE's gates joined), low otherwise",
     "pad": "the DQ pad (TX: driver output; RX: termination and CTLE input)",
     "ck1g75": "1.75 GHz clock handed to the logic (TX: tx_ser2to1's; RX: rx_demux1to2's)",
     "cmu0_": "ZQ code of pull-up branch mu0, 5 bits", "cmu1_": "ZQ code of pull-up branch mu1, 5 bits",

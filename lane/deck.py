@@ -308,7 +308,9 @@ def circuit(plan, codes, bench, root, header, netlist, with_tx=True, with_clk=Tr
     else:
         L += ["Rno_ckp fp_far 0 50", "Rno_ckn fn_far 0 50"] + [f"Rno_{ck} r{ck} 0 1k" for ck in PHASES]
     if with_rx:
-        L.append("xrx pad_far ibias " + " ".join(f"r{ck}" for ck in PHASES) + " rst " + " ".join(dac) + " "
+        # rx_slice's cal (rx_ctle's) is the logic's ctle_cal, low in mission mode (docs/registers.md, state 5): tied
+        # to 0 V as the codes are tied to their rails
+        L.append("xrx pad_far ibias " + " ".join(f"r{ck}" for ck in PHASES) + " rst 0 " + " ".join(dac) + " "
                  + (" ".join(trim) + " " if trim else "") + " ".join(strim) + " "
                  + " ".join(f"q{k}" for k in range(24)) + " rx_ck1g75 ctle_p ctle_n"
                  + " vdd_ctle vdd_dac vdd_slc vdd_dmx vdd_lg 0 rx_slice")

@@ -129,8 +129,8 @@ def rx_slice(term_cell=None):
     q = [f"q{k}" for k in range(24)]
     term = rx_term_ports(term_cell)
     trim = TERM_TRIM if "t0" in term else []
-    ports = ["pad", "ibias"] + PHASES + ["rst"] + codes + trim + sum(SLC_TRIM, []) + q + ["ck1g75", "outp", "outn",
-             "vdd_ctle", "vdd_dac", "vdd_slc", "vdd_dmx", "vdd_lg", "vss"]
+    ports = ["pad", "ibias"] + PHASES + ["rst", "cal"] + codes + trim + sum(SLC_TRIM, []) + q + ["ck1g75", "outp",
+             "outn", "vdd_ctle", "vdd_dac", "vdd_slc", "vdd_dmx", "vdd_lg", "vss"]
     out = [HEADER.format(name="rx_slice"),
            f"* written for rx_term ports: {' '.join(term)}",
            "* RX slice: rx_term on the pad (enabled"
@@ -142,6 +142,9 @@ def rx_slice(term_cell=None):
            "* ideal 3:1 ratio ladder (30 kohm over 10 kohm, 17.5 uA at 0.7 V), written with rscale like every ideal",
            "* resistor; a ratio holds under the resistors' spread. The CTLE output outp, outn is a port so that the",
            "* bench can record the eye at the slicers' inputs.",
+           "* rx_ctle's cal is the port cal, driven by the logic's ctle_cal of this DQ (rtl/ipam_logic.sv): high while",
+           "* the slicers' offset trim runs (its gates joined, so that the slicers see the CTLE's own offset), low",
+           "* otherwise.",
            "* The demultiplexer's outputs q0..q23 and its clock ck1g75 go to the logic: each is loaded by a replica of",
            "* the logic's input (rx_slice_logic_input: an inverter nfin 2/2, lvt, into its own 0.15 fF of wire) and",
            "* by the wire to the logic ({0.15f*wload} on each q, {1f*wload} more on the clock ck1g75). The replicas",
@@ -156,7 +159,7 @@ def rx_slice(term_cell=None):
            "Rvref_bot vref vss {10k*rscale}",
            "Cvref vref vss {200f*cscale}",
            "xterm pad vdd_ctle " + (" ".join(TERM_TRIM) + " " if trim else "") + "vdd_ctle vss rx_term",
-           "xctle pad vref ibias outp outn vss vdd_ctle vss rx_ctle"]
+           "xctle pad vref ibias outp outn cal vdd_ctle vss rx_ctle"]
     for p in range(4):
         out.append(wrap([f"xdac{p}"] + dac_codes(p)
                         + [f"r{p}{t}{s}" for t in THRESH for s in "pn"] + ["vdd_dac", "vss", "rx_refdac"]))

@@ -1,7 +1,8 @@
 """The slicers' offset trim under mismatch (mismatch/run.py, stage 'trim', ahead of the threshold adaptation).
 
-The logic trims each slicer before it adapts the thresholds (rtl/dq_offs_trim.sv): rx_ctle's cal joins its inputs,
-every DAC sits at the cal code (CAL_CODE, half a step above a zero reference), and a successive approximation on
+The logic trims each slicer before it adapts the thresholds (rtl/dq_offs_trim.sv): rx_ctle's cal joins its inputs
+while the line is held steady (rtl/dq_core.sv HOLD_WORD), every DAC sits at the cal code (CAL_CODE, half a step
+above a zero reference), and a successive approximation on
 the slicer's own decisions sets its trim code (rx_slicer tr0..tr5). Here, per seed, on transistors and on the model:
 1. raw: each mismatched slicer with its trim at the logic's start code (TRIM_START) decides a locating ramp
    (search.LOCATE) on bench references at the nominal DAC's value at the cal code (through the DAC's own output

@@ -34,7 +34,9 @@ phase p here is the lane's slicer p, the one clocked by ck0, ck90, ck180, ck270 
 Decisions: slicer (p, t) says 1 when y + noise > dac.thr_v[p][t][code(p, t)] + slicer.offset_v[p][t] + trim(p, t),
 trim(p, t) the offset trim at its code: slicer.trim_v[p][t][c] where given, else slicer.trim_step_v (c - TRIM_ZERO),
 and 0 when no trim codes are given (the offsets then hold whatever trim the slicers carry). While rx_ctle's cal
-joins its inputs (sample_cal), y is slicer.cal_input_v (0 unless given) for every slicer.
+joins its inputs on a steady line (sample_cal), y is slicer.cal_input_v (0 unless given) for every slicer; the join
+does not hold the gates together against data, so a caller whose line carries data while cal is high samples it with
+sample() (verif/logic_bench.py).
 With a seed, the noise is Gaussian of vn_rms_v on each sample (one draw a sampling instant, common to its three
 slicers, as input-referred noise of the CTLE is), and each instant moves by a Gaussian of
 sigma_t = sqrt(rj_paths rj_rms_s^2 + jitter_rms_s^2); both from numpy.random.default_rng(seed).
@@ -234,8 +236,9 @@ class Link:
         return self.trim_step * (c - TRIM_ZERO)
 
     def sample_cal(self, dac_codes, trim_codes, rows, seed=None):
-        """Decisions of the twelve slicers while rx_ctle's cal joins its inputs: every sample is cal_input_v (plus
-        the input noise if seeded), row j taken by phase j % 4. Returns int (rows, 3) of 0/1 (low, mid, high)."""
+        """Decisions of the twelve slicers while rx_ctle's cal joins its inputs on a steady line: every sample is
+        cal_input_v (plus the input noise if seeded), row j taken by phase j % 4. Returns int (rows, 3) of 0/1 (low,
+        mid, high)."""
         codes = _dac_codes(dac_codes, self.thr_v.shape[2])
         rows = int(rows)
         if rows < 0:

@@ -53,8 +53,8 @@ the logic's own cases. Times are seconds, voltages volts, currents amperes.
                              adds trim_step_v (c - TRIM_ZERO) to each slicer's threshold (raising the code raises it)
       trim_v         [4][3][TRIM_CODES]  (optional) each slicer's own threshold shift at each trim code, used
                              instead of trim_step_v where given (the mismatch bench's slicers)
-      cal_input_v    float   (optional, 0) the slicers' input (outp - outn) while rx_ctle's cal joins its inputs:
-                             the CTLE's own offset, against which the trim trains
+      cal_input_v    float   (optional, 0) the slicers' input (outp - outn) while rx_ctle's cal joins its inputs
+                             on a steady line: the CTLE's own offset, against which the trim trains
     clock:
       path_delay_s   [64]    from the forwarded clock's rising crossing at the bench source to the rising mid-swing
                              crossing of the divider's ck0, at each delay code (channel pair, clk_rx, clk_delay,

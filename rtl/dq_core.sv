@@ -126,14 +126,22 @@ module dq_core #(
     else     reg_rdata <= rd_mux;
 
   // ---- transmit ----
+  // While the offset trim's lead-in and search run (trm_hold, from dq_offs_trim), the DQ sends HOLD_WORD, every
+  // symbol level 1, so that the line is steady while rx_ctle's cal joins its gates: the join holds them together
+  // only against what changes slowly (rtl/dq_offs_trim.sv).
+  localparam logic [31:0] HOLD_WORD = 32'hAAAAAAAA;   // symbol m: bit 2m (msb) 0, bit 2m+1 (lsb) 1: level 1
+  logic        trm_hold;
   logic [31:0] prbs_word;
   prbs7_gen u_gen (.clk(clk), .rst(rst), .en(1'b1), .inject(inject), .word(prbs_word));
-  always_comb
+  // per bit: HOLD_WORD's ones are forced high and its zeros low while trm_hold is high
+  always_comb begin
     case (tx_src)
       2'd1:    tx_word = 32'h24BE0D63;   // dq_word_align's MARKER
       2'd2:    tx_word = tx_word_in;
       default: tx_word = prbs_word;
     endcase
+    tx_word = (tx_word & ~{32{trm_hold}}) | (HOLD_WORD & {32{trm_hold}});
+  end
 
   // ---- thermometer decode ----
   logic [31:0] bits;
@@ -260,7 +268,8 @@ module dq_core #(
   // ---- the slicers' offset trim ----
   dq_offs_trim u_trm (.clk(clk), .rst(rst), .start(trm_start), .raw(raw), .raw_valid(raw_valid),
                       .settle(trm_settle), .win(trm_win), .wr_en(trm_we), .wr_p(trm_wp),
-                      .wr_code(trm_wd), .trim(trim_code), .cal(ctle_cal), .done(trm_done), .sat(trm_sat));
+                      .wr_code(trm_wd), .trim(trim_code), .cal(ctle_cal), .hold(trm_hold), .done(trm_done),
+                      .sat(trm_sat));
 
   // ---- delay sweep: the delay code's register ----
   dq_dly_sweep #(.RST_CODE(DLY_RST)) u_dly (.clk(clk), .rst(rst), .start(dly_start), .valid(e2_valid),

@@ -50,7 +50,10 @@ def _deck_dac_codes(lines):
     """Each phase's three codes as the lane's deck wires them into rx_slice (ports p{p}c{l,m,h}{bit})."""
     xrx = next(x for x in lines if x.startswith("xrx "))
     nodes = xrx.split()[1:]
-    start = 7                                     # pad_far ibias r0 r90 r180 r270 rst, then the codes
+    from lane import make_parents
+    ports = make_parents.subckt_ports(open(os.path.join(ROOT, "lane", "rx_slice.sp")).read(), "rx_slice")
+    assert len(nodes) == len(ports) + 1                             # the ports, then the subcircuit's name
+    start = ports.index("p0cl0")                                    # the codes follow pad .. rst cal
     bits = nodes[start:start + 4 * 3 * DAC_BITS]
     out = []
     for p in range(4):

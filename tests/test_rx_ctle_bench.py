@@ -2,7 +2,8 @@
 known answer: a resonant low-pass whose gain peaks at f0 sqrt(1 - 2 zeta^2), and an RC whose gain only falls (the
 peak then at the sweep's first point, where a slope-crossing search would find nothing). The deck's own DC levels
 and RLM lines on known transfers (bottom, top or middle step the short one; a sweep that misses the top level
-prints no RLM), and rx_ctle's port list (with cal) at every instance in the tree."""
+prints no RLM), and rx_ctle's port list (with cal) at every instance in the tree: cal low in the block decks, the
+parent's port cal in rx_slice."""
 import math
 import os
 import re
@@ -109,7 +110,8 @@ def test_rlm_missing_top_level_gives_no_figure(tmp_path):
     assert run_rlm(tmp_path, "0.7*v(in)", stop=0.3) is None
 
 
-# ---- rx_ctle's ports: every instance in the tree has the cell's port list, cal tied low -------------------------
+# ---- rx_ctle's ports: every instance in the tree has the cell's port list; cal tied low in the block decks, on
+# rx_slice's port cal (the logic's ctle_cal) in the parent ---------------------------------------------------------
 def cell_ports():
     text = open(os.path.join(ROOT, "cells", "rx_ctle.sp")).read()
     m = re.search(r"^\.subckt rx_ctle (.*)$", text, re.M)
@@ -122,8 +124,8 @@ def test_cell_ports_have_cal():
 
 @pytest.mark.parametrize("path,pattern,low", [
     ("benches/rx_ctle.sp", r"^xdut (.*) rx_ctle$", "cal"),
-    ("lane/rx_slice.sp", r"^xctle (.*) rx_ctle$", "vss"),
-    ("lane/make_parents.py", r'"xctle (.*) rx_ctle"', "vss"),
+    ("lane/rx_slice.sp", r"^xctle (.*) rx_ctle$", "cal"),
+    ("lane/make_parents.py", r'"xctle (.*) rx_ctle"', "cal"),
     ("blocks/decks.py", r'"xctle (.*) rx_ctle"', "0"),
     ("blocks/slicer.py", r'"xctle (.*) rx_ctle"', "0"),
     ("mismatch/search.py", r'f"xctle\{s\} (.*) \{sub\}"', "0"),

@@ -73,6 +73,33 @@ def test_code_bits_least_significant_first():
     assert gen.bits(8, 5) == [0, 0, 0, 1, 0]
 
 
+# ---- the deck's numbers are the logic's ----------------------------------------------------------------------
+def rtl(name):
+    return open(os.path.join(ROOT, "rtl", name)).read()
+
+
+def test_numbers_are_the_logics():
+    assert int(re.search(r"CAL_CODE = 7'd(\d+);", rtl("dq_core.sv")).group(1)) == gen.CAL_CODE
+    assert int(re.search(r"RST_CODE = 6'd(\d+);", rtl("dq_offs_trim.sv")).group(1)) == gen.TRIM_START
+    assert int(re.search(r"LEAD_WORDS = 8'd(\d+);", rtl("dq_offs_trim.sv")).group(1)) == gen.LEAD_WORDS
+    hold = int(re.search(r"HOLD_WORD = 32'h([0-9A-Fa-f]{8});", rtl("dq_core.sv")).group(1), 16)
+    levels = {2 * ((hold >> (2 * m)) & 1) + ((hold >> (2 * m + 1)) & 1) for m in range(16)}
+    assert levels == {gen.HOLD_LEVEL}                       # symbol m = 2 bit(2m) + bit(2m+1), every one the same
+    lg = rtl("ipam_logic.sv")
+    assert int(re.search(r"r_trm_settle <= 8'd(\d+);", lg).group(1)) == gen.SETTLE_WORDS
+    assert int(re.search(r"r_trm_win <= 6'd(\d+);", lg).group(1)) == gen.WIN_WORDS
+
+
+def test_cal_rises_once_through_the_logics_source():
+    nodes = deck_instance()
+    assert nodes[parent_ports().index("cal")] == "cal"
+    text = open(DECK).read()
+    m = re.search(r"^vcal cal_s 0 PWL\(0 0 (\S+) 0 (\S+) \{vdd\}\)$", text, re.M)
+    assert m and float(m.group(1)) == pytest.approx(gen.T_CAL) and float(m.group(2)) > float(m.group(1))
+    assert re.search(r"^Rcal cal_s cal 1k$", text, re.M)
+    assert re.search(rf"^Vtx tx_s 0 \{{vdd\*{gen.HOLD_LEVEL}/3\}}$", text, re.M)
+
+
 # ---- the deck's measurement lines on a stand-in parent ----------------------------------------------------------
 def control_lines():
     text = open(DECK).read()
@@ -81,16 +108,19 @@ def control_lines():
     return m.group(1).splitlines()
 
 
-def run_standin(tmp_path, cal_high_mv, cal_low_mv, gate_mv):
-    """The deck's control lines on a stand-in rx_slice: outp - outn = cal_high_mv while its port cal is high and
-    cal_low_mv while it is low (outp a B source of v(cal); a parent without the port cal sees it low), and its xctle's
-    gi - gr = gate_mv."""
+def word(k):
+    """The instant k words after cal is high."""
+    return gen.T_CAL + gen.RAMP + k * gen.T_WORD
+
+
+def run_standin(tmp_path, pts_mv, gate_mv):
+    """The deck's control lines on a stand-in rx_slice whose outp - outn follows the PWL pts_mv [(t, mV)] and whose
+    xctle's gi - gr is gate_mv."""
     ports = parent_ports()
-    cal = "v(cal)" if "cal" in ports else "0"
+    pwl = " ".join(f"{t:.9e} {0.15 + v * 1e-3:.9e}" for t, v in pts_mv)
     stand = [".subckt rx_ctle_standin vss", f"Vg gi gr {gate_mv * 1e-3}", "Rg gr vss 1k", ".ends",
-             ".subckt rx_slice " + " ".join(ports),
-             f"Bp outp 0 V = 0.15 + ({cal} > 0.35 ? {cal_high_mv * 1e-3} : {cal_low_mv * 1e-3})",
-             "Vn outn 0 0.15", "xctle 0 rx_ctle_standin"]
+             ".subckt rx_slice " + " ".join(ports), f"Vp outp 0 PWL({pwl})", "Vn outn 0 0.15",
+             "xctle 0 rx_ctle_standin"]
     stand += [f"Rt_{p} {p} 0 1meg" for p in ports if p not in ("outp", "outn", "vss")]
     stand += [".ends"]
     deck = ["* rx_slice_cal measurement test", "Vsup vsup 0 0.7", "Vchi chi 0 0.7", *stand,
@@ -104,13 +134,21 @@ def run_standin(tmp_path, cal_high_mv, cal_low_mv, gate_mv):
     return vals, out
 
 
+END = gen.LEAD_WORDS + 18 * (gen.SETTLE_WORDS + gen.WIN_WORDS)
+W0, W1 = gen.LEAD_WORDS, gen.LEAD_WORDS + gen.SETTLE_WORDS + gen.WIN_WORDS
+
+
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-@pytest.mark.parametrize("hi,lo,gate", [(0.4, 41.0, 0.3), (-2.5, -39.0, -1.7)])
-def test_figures_known_answer_both_signs(tmp_path, hi, lo, gate):
-    vals, out = run_standin(tmp_path, hi, lo, gate)
-    assert set(vals) == {"cal_input_mv", "cal_gate_diff_mv", "line_level_mv"}, out
-    # with ctle_cal high (in mV), where the parent takes it; the parent without the port cal sees it low
-    want_hi = hi if "cal" in parent_ports() else lo
-    assert vals["cal_input_mv"] == pytest.approx(want_hi, abs=0.01)
-    assert vals["line_level_mv"] == pytest.approx(lo, abs=0.01)       # with ctle_cal low
-    assert vals["cal_gate_diff_mv"] == pytest.approx(gate, abs=0.01)
+@pytest.mark.parametrize("peak,dip,want", [(0.6, -0.3, 0.6), (0.3, -0.6, -0.6)])
+def test_figures_known_answer_both_orders(tmp_path, peak, dip, want):
+    # -42 mV at the start (cal low), a -5 mV spike before the window and a +5 mV one after it (neither may count),
+    # inside the window a peak and a dip of unequal size, then the settled value at the end; gi - gr -0.07 mV
+    pts = [(0.0, -42.0), (word(W0 - 8), -5.0), (word(W0 - 1), 0.1), (word(W0 + 4), peak), (word(W0 + 10), 0.1),
+           (word(W0 + 16), dip), (word(W1 - 1), 0.1), (word(W1 + 6), 5.0), (word(W1 + 12), 0.1),
+           (word(END - 50), -0.25), (word(END) + 1e-9, -0.25)]
+    vals, out = run_standin(tmp_path, pts, -0.07)
+    assert set(vals) == {"line_level_mv", "cal_first_window_mv", "cal_input_mv", "cal_gate_diff_mv"}, out
+    assert vals["line_level_mv"] == pytest.approx(-42.0, abs=0.01)
+    assert vals["cal_first_window_mv"] == pytest.approx(want, abs=0.01)     # signed: the larger magnitude
+    assert vals["cal_input_mv"] == pytest.approx(-0.25, abs=0.01)
+    assert vals["cal_gate_diff_mv"] == pytest.approx(-0.07, abs=0.001)

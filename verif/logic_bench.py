@@ -2,8 +2,12 @@
 
 - ZQ: on every rising edge of zq_clk the replica's codes, branch inputs, termination and rsel are read and the
   comparator's answer comes from model.zq.ZqPath.compare (or a stuck value, for the time-out cases).
-- Offset trim: while DQ d's ctle_cal is high, its decisions come from model.link.Link.sample_cal (every slicer's
-  input is the CTLE's own offset, its thresholds at the DAC codes and trim codes that the logic puts out).
+- Offset trim: while DQ d's ctle_cal is high and the symbols that DQ sent over the block and the history before it
+  are all one level (a steady line), its decisions come from model.link.Link.sample_cal (every slicer's input is the
+  CTLE's own offset, its thresholds at the DAC codes and trim codes that the logic puts out). With ctle_cal high on a
+  line that carries data, they come from Link.sample as with cal low: rx_ctle's join holds its gates together only
+  against what changes slowly, and on transistors the data reach the slicers with cal high almost as with it low
+  (rtl/dq_offs_trim.sv; docs/failures/rx_slice-ctle-cal-tied-low.md).
 - Data path: once a word clock the wrapper (verif/tb_logic.sv) hands over 16 transmitted symbols a DQ (read from
   the 16:8 serialiser's outputs) and takes 16 rows of slicer decisions a DQ (fed into the 8:16 deserialiser).
   The decisions come from model.link.Link.sample on the transmitted symbols, a block of BLOCK_WORDS words at a
@@ -61,6 +65,8 @@ class Bench:
         self.blocks = 0
         self.block_log = []            # (word, dac codes DQ0 (4, 3), delay code DQ0) a block
         self.trim_log = []             # (word, trim codes DQ0 (4, 3), cal DQ0) a block
+        self.cal_words = []            # DQ0's ctle_cal a word, and the 16 symbols that it sent (tx_hist keeps
+        self.sent_words = []           # only the last words)
         # the slicers' thresholds take the trim codes that the logic puts out (the model's slicer part has the
         # trim's step or table); off for a model without them, whose offsets then stand for trimmed slicers
         self.use_trim = self.link is not None and (self.link.trim_step is not None or
@@ -183,7 +189,7 @@ class Bench:
                 win = np.concatenate([np.zeros(B + H - win.size, dtype=int), win])
             seed = None if self.seed is None else (self.seed * 1000003 + dq * 7919 + self.blocks) % (2 ** 32)
             tc = trim[dq] if self.use_trim else None
-            if cal[dq]:
+            if cal[dq] and np.all(win == win[0]):
                 rows = self.link.sample_cal(dac[dq], tc, B, seed=seed)
             else:
                 dec, _ = self.link.sample(win, dac[dq], dly[dq], seed=seed, from_row=H - 4, trim_codes=tc)
@@ -204,6 +210,8 @@ class Bench:
             lv = symbols_of_chunks(int(d.tx_sym.value), self.ndq)
             for dq in range(self.ndq):
                 self.tx_hist[dq].append(lv[dq])
+            self.cal_words.append(int(d.ctle_cal.value) & 1)
+            self.sent_words.append(lv[0])
             self.words += 1
             state = int(d.train_status.value) & 0xF
             if not self.steps or self.steps[-1][1] != state:

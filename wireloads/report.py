@@ -70,8 +70,8 @@ NOT_RUN = {"flow": "the flow is built (bench flow, flow/run.py: the logic throug
                         "wires are in the cell); rx_refdac's wires are doubled in bench lane, whose noise figure "
                         "reads it",
            "rx_slice_cal": "signoff sim --at wload=2 refuses benches/rx_slice_cal.sp, whose own text uses no {wload} "
-                           "(the wires are in the cells and the parent); its figure is an operating point, which no "
-                           "capacitor enters"}
+                           "(the wires are in the cells and the parent); its figures are the join of rx_ctle's gates "
+                           "settling into a 1 pF node and the settled value, which the wires do not move"}
 
 # The block (cells/*.sp) whose wire loads each figure follows, with the reason a designer gives, from the cells'
 # headers. block None: the study alone cannot tell which block moves the figure (every bench here runs all its
@@ -141,8 +141,11 @@ BLOCKS = {
     "rx_refdac.noise_rms_mv": {"block": "rx_refdac", "why": "kT/C of each output's capacitance to ground: more wire "
                                "on the output is more capacitance and less noise"},
     "rx_ctle.rlm": {"block": "rx_ctle", "why": "DC levels: no capacitance enters them"},
-    "rx_slice_cal.cal_input_mv": {"block": "rx_ctle", "why": "an operating point (the slicers' input while the "
-                                  "trim runs): no capacitance enters it"},
+    "rx_slice_cal.cal_input_mv": {"block": "rx_ctle", "why": "the slicers' input at the trim's search's end, "
+                                  "settled: no capacitance enters it"},
+    "rx_slice_cal.cal_first_window_mv": {"block": "rx_ctle", "why": "the join of rx_ctle's gates settling into its "
+                                         "1 pF reference gate over tens of ns: a wire's 0.15 fF is a part in "
+                                         "several thousand of it"},
     "mismatch.zq_mismatch_zout_min_ohm": {"block": "zq_comparator", "why": "as lane.zout_min_ohm, under the "
                                           "comparator's mismatch"},
     "mismatch.zq_mismatch_zout_max_ohm": {"block": "zq_comparator", "why": "as lane.zout_max_ohm, under the "

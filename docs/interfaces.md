@@ -144,7 +144,12 @@ the receiver by 50 ohm to ground on each leg.
   ratio ladder in the receiver parent (the mid-level of the pad), ibias = the bench's reference current (a current
   sink of 20 uA into the block's ibias pin: the bench pulls 20 uA out of ibias to vss through a current source with
   a large resistor in parallel). outp - outn is the equalised signal, positive for pad above vref. cal (logic level):
-  high joins the two attenuated gates, so that outp - outn is the CTLE's own offset; tied to vss in every parent.
+  high joins the two attenuated gates, so that on a steady line outp - outn is the CTLE's own offset; low in normal
+  operation. In rx_slice it is the port cal, driven by the logic's ctle_cal[d] for that DQ (docs/registers.md):
+  high while the slicers' offset trim runs, when the transmitter holds the line at level 1 (the join, about
+  5 kohm into the 1 pF reference gate, does not hold the gates together against data: rtl/dq_offs_trim.sv). The
+  lane's deck ties it low, as in mission mode; benches/rx_slice_cal.sp drives it as the trim does; the block decks
+  that hold rx_ctle alone tie it low.
 - **rx_refdac** (cl0..cl6, cm0..cm6, ch0..ch6, rlp, rln, rmp, rmn, rhp, rhn, vdd, vss): three 7-bit binary codes
   (bit 0 the least significant; 128 codes, about 2.4 mV a code at ss over +-150 mV); each
   threshold is a differential pair (rXp - rXn) at the common mode that the slicer wants. One for each phase.

@@ -9,7 +9,7 @@ the same bench run (blocks/run.py). No code is picked by hand or from a run that
 | 1 | blocks/zq.py measure_zq | replica tx_driver's branch I-V (each branch alone at code 31, and at 16 to check that conductance is proportional to the code), zq_comparator's references and offset at each rsel, rx_term's I-V at its 32 trim codes | | |
 | 2 | verif/train.py, step zq | | three-point ZQ loop against the ZQ resistor (rtl/zq_cal.sv) | drv_code (mu0 mu1 mu2 md0 md1), term_trim |
 | 3 | blocks/link.py measure_all_link (with blocks/dac.py, blocks/slicer.py, blocks/clock.py) | the step responses of the twelve transitions between the four levels and the serialiser slots' shifts, on the TX path (tx_clkbuf, tx_ser4to1, tx_driver at the step-2 codes) through pads, channel, rx_term (step-2 trim) and rx_ctle (blocks/tx_edges.py); rx_refdac's 128 codes (7 bits); the slicer's offset and effective sampling instant; the forwarded-clock path's delay at the 64 codes, its phase errors and the delay line's jitter from .noise | | |
-| 4 | verif/train.py, all steps | | ZQ again (the same codes), the slicers' offset trim (rtl/dq_offs_trim.sv, one engine a DQ: rx_ctle's cal joins its inputs, every DAC at code 64, a successive approximation of each slicer's 6-bit trim on its own decisions), threshold adaptation of the twelve slicers of each DQ (rtl/thr_adapt.sv, one engine for the DQs), the delay sweep over 64 codes (rtl/dq_dly_sweep.sv); from here the model's slicers hold the trim codes found (model.link.fold_trim) | trim (4 phases x 3), dac (4 phases x 3), dly_code |
+| 4 | verif/train.py, all steps | | ZQ again (the same codes), the slicers' offset trim (rtl/dq_offs_trim.sv, one engine a DQ: rx_ctle's cal, rx_slice's port cal, joins its inputs, the transmitter holds the line at level 1, every DAC at code 64, a successive approximation of each slicer's 6-bit trim on its own decisions; the model's slicers see the CTLE's own offset only while the line is steady, the data as with cal low otherwise, as on transistors: verif/logic_bench.py), threshold adaptation of the twelve slicers of each DQ (rtl/thr_adapt.sv, one engine for the DQs), the delay sweep over 64 codes (rtl/dq_dly_sweep.sv); from here the model's slicers hold the trim codes found (model.link.fold_trim) | trim (4 phases x 3), dac (4 phases x 3), dly_code |
 | 5 | blocks/zq.py measure_driver (bench lane, and bench blocks for design work; run right after step 2 and printed at once, so that Zout is judged even where the link at those codes can not be measured) | the driver at the step-2 codes: Zout at the four levels, levels into 50 ohm, far-end levels through the channel into rx_term, RLM; again at vdd -5 % / +5 % and 0 / 100 C with the codes frozen | | |
 | 6 | model/report.py (bench lane: beside step 7's transient) | | | the model's sub-eye heights and widths at those codes (estimates) |
 | 7 (lane) | lane/run_lane.py run | the whole transistor lane with every code above, PRBS7 through pads and channel | | |
@@ -54,10 +54,28 @@ docs/plot_training.py draws the trace (docs/training.png).
 The training's length (the logic bench's mission_mode case, which prints it step by step; eight DQs): at the
 registers' reset values the adaptation is 8 x 3 x 2 x 512 = 24576 words after the locks (28.1 us at 875 MHz)
 against a time-out of 32768, each delay sweep 64 x (8 + 32) = 2560 against 4096, the ZQ step its comparisons x 14
-cycles against 16384 (about 4230 at 50 ohm on the bench's model), mission entry at most 80 against 256. The offset trim takes 3 x 6 x (8 + 16) = 432 words against 1024. The
+cycles against 16384 (about 4230 at 50 ohm on the bench's model), mission entry at most 80 against 256. The offset trim takes 64 + 3 x 6 x (8 + 16) + 128 = 624 words against 1024
+(its lead-in, search and restore: the section below). The
 benches' training on the model uses shorter registers (verif/logic_bench.py quick_config: 128 words a tracking
 phase with k = 4, 10 settling and 16 counted words a delay code): on eight DQs about 6200 words of adaptation and
 1668 a sweep.
+
+## The offset trim's line and its lead-in and restore
+
+rx_ctle's cal joins its two attenuated gates through about 5 kohm into the reference gate's 1 pF. That holds the
+gates together against what changes slowly, not against data: the data reach the in-side gate through its
+attenuator's 79 fF (about 290 ohm at 7 GHz), so on a line that carries PRBS7 the slicers' input with cal high is the
+data almost as with cal low (68 against 73 mV rms at tt, a design-work run of rx_term, rx_ctle and channel_dq;
+docs/failures/rx_slice-ctle-cal-tied-low.md), and a successive approximation on it ends anywhere inside the middle
+eye. So the logic holds the line while it trims (rtl/dq_offs_trim.sv, rtl/dq_core.sv HOLD_WORD): every DQ sends
+level 1 through the trim's lead-in and search. With the line steady the join pulls the reference gate to the
+in-side gate's value at level 1 (32 to 51 mV from its own at the corners: line_level_mv of bench rx_slice_cal), and
+the slicers' input settles to the CTLE's own offset with a time constant of about 17 to 32 ns (ff to ss): after
+the lead-in of 64 words it is within 0.4 mV of zero over the first trial's window and at the search's end
+(transistors, bench rx_slice_cal of the work tree, 2026-12-24: cal_first_window_mv -0.22 / -0.37 / -0.13 mV,
+cal_input_mv -0.08 / -0.05 / -0.09 mV at tt / ss / ff; rows at every corner, +-1 mV; without the lead-in the first
+trial's settling words began 2.1 to 2.5 mV off, about a trim step). After the search the restore sends PRBS7 again for 128 words with cal still high, so that the
+join, not the reference gate's own 1 us divider, brings that gate back to the data's mean before cal falls.
 
 ## How bench `mismatch` judges the adaptation
 
