@@ -60,7 +60,7 @@ module dq_core #(
   input  logic [7:0]  trm_settle,
   input  logic [5:0]  trm_win,
   output logic [71:0] trim_code,     // slicer i = 3p + t at [6i+5:6i] (rx_slicer tr0..tr5)
-  output logic        ctle_cal,      // rx_ctle's cal: its inputs joined while the trim trains
+  output logic        ctle_cal,      // rx_ctle's cal: its inputs joined while the trim trains (a word after trm_cal)
   output logic        trm_done, trm_sat,
   output logic        locked,
   output logic [31:0] exp_bits,      // the bits that were sent for this word (the reference)
@@ -131,6 +131,7 @@ module dq_core #(
   // only against what changes slowly (rtl/dq_offs_trim.sv).
   localparam logic [31:0] HOLD_WORD = 32'hAAAAAAAA;   // symbol m: bit 2m (msb) 0, bit 2m+1 (lsb) 1: level 1
   logic        trm_hold;
+  logic        trm_cal;               // dq_offs_trim's cal (ctle_cal is its copy a word later: below)
   logic [31:0] prbs_word;
   prbs7_gen u_gen (.clk(clk), .rst(rst), .en(1'b1), .inject(inject), .word(prbs_word));
   // per bit: HOLD_WORD's ones are forced high and its zeros low while trm_hold is high
@@ -239,7 +240,7 @@ module dq_core #(
   localparam logic [6:0] CAL_CODE = 7'd64;
   logic [6:0] c [12];
   logic [6:0] c_save [12];
-  logic       cal_d;                 // ctle_cal a cycle before
+  logic       cal_d;                 // trm_cal a cycle before
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
       cal_d <= 1'b0;
@@ -248,12 +249,12 @@ module dq_core #(
         c_save[n] <= '0;
       end
     end else begin
-      cal_d <= ctle_cal;
-      if (ctle_cal && !cal_d)
+      cal_d <= trm_cal;
+      if (trm_cal && !cal_d)
         for (int n = 0; n < 12; n++) begin c_save[n] <= c[n]; c[n] <= CAL_CODE; end
-      else if (!ctle_cal && cal_d)
+      else if (!trm_cal && cal_d)
         for (int n = 0; n < 12; n++) c[n] <= c_save[n];
-      else if (ctle_cal) ;
+      else if (trm_cal) ;
       else if (thr_we) begin
         for (int q = 0; q < 4; q++)
           if (thr_p[q]) c[3*q + 32'(thr_t)] <= thr_code[7*q +: 7];
@@ -266,10 +267,18 @@ module dq_core #(
   assign dac_code = dac_reg;
 
   // ---- the slicers' offset trim ----
+  // ctle_cal leaves the DQ from a flop of its own, a word after the engine's cal (trm_cal), which also drives the
+  // DAC registers' change to and from CAL_CODE: with the engine's flop driving those registers and the port, the
+  // port's clock-to-output in the routed block was 560 ps against at most 448 for every other output, and the top
+  // missed its slow corner by 47.5 ps on it (docs/failures/rx_slice-ctle-cal-tied-low.md). The word's lag falls in
+  // the trim's lead-in at its start and after its restore at its end.
   dq_offs_trim u_trm (.clk(clk), .rst(rst), .start(trm_start), .raw(raw), .raw_valid(raw_valid),
                       .settle(trm_settle), .win(trm_win), .wr_en(trm_we), .wr_p(trm_wp),
-                      .wr_code(trm_wd), .trim(trim_code), .cal(ctle_cal), .hold(trm_hold), .done(trm_done),
+                      .wr_code(trm_wd), .trim(trim_code), .cal(trm_cal), .hold(trm_hold), .done(trm_done),
                       .sat(trm_sat));
+  always_ff @(posedge clk or posedge rst)
+    if (rst) ctle_cal <= 1'b0;
+    else     ctle_cal <= trm_cal;
 
   // ---- delay sweep: the delay code's register ----
   dq_dly_sweep #(.RST_CODE(DLY_RST)) u_dly (.clk(clk), .rst(rst), .start(dly_start), .valid(e2_valid),

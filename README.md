@@ -10,7 +10,7 @@ and trains the slice. Pre-layout: every analog block is a hand-written SPICE sub
 
 ```
  logic (rtl/): 16:8 @ 1.75 GHz, PRBS7, registers, sequencer, ZQ loop, offset trim, threshold adaptation, delay sweep
-   | 16 b @ 1.75 GHz                                                 drv_code, term_trim, trim, dac, dly_code
+   | 16 b @ 1.75 GHz                                       drv_code, term_trim, trim, dac, dly_code, ctle_cal
  TX  tx_ser2to1 --8 b @ 3.5 GHz--> 4 x tx_therm_enc --20 b--> 5 x tx_ser4to1 --q, qb 14 GS/s--> tx_driver --> pad
        | ck1g75 to the logic's flops                                ^ 4 phases, 4 pulses of 1 UI        | 200 fF
        ^ tx_clkbuf <-- quadrature 3.5 GHz (bench) ------------------+
@@ -18,6 +18,7 @@ and trains the slice. Pre-layout: every analog block is a hand-written SPICE sub
  ZQ  tx_driver (replica) + rx_term (replica) --> ZQ pad --> 50 ohm to ground; zq_comparator (VDDQ/6, /3, /2)
  RX  pad --> rx_term --> rx_ctle --> 12 x rx_slicer (3 a phase) --> rx_demux1to2 --> 24 b @ 1.75 GHz --> logic
      200 fF  (trim)  ^ vref = vdd/4   ^ 4 x rx_refdac (one a phase); a 6 b offset trim a slicer
+                     ^ cal (ctle_cal: the gates joined while the offset trim runs, the TX holding level 1)
  CK  7 GHz forwarded clock (bench), complementary pair of the same trace
         --> clk_rx --> clk_delay (6 b) --> clk_div2quad --> ck0 ck90 ck180 ck270 @ 3.5 GHz
 ```
@@ -116,7 +117,7 @@ each target makes its own .venv.
   then the transistor lane at the codes found; log in build/lane.CORNER.txt.
 - `make signoff`: the whole sign-off run, as CI runs it after the tests.
 - One bench, one corner: `signoff sim signoff/ipamdqslice.toml BENCH --corner tt_0p70V_25C` (BENCH a cell's bench,
-  `blocks`, `logic`, `mismatch`, `delay` or `port_note`).
+  `rx_slice_cal`, `blocks`, `logic`, `mismatch`, `delay` or `port_note`).
 - Studies, outside CI: `make port-note`, `make wireloads`, `make datasheet-benches`, `make datasheet` (arguments in
   the Makefile), `make synth`, `make flow`, `make layout-plot`, `make plots`.
 

@@ -11,13 +11,13 @@ speed) onto the kit's RVT cells from the slow Liberty (the flow's WC_NLDM_LIB_FI
 and times the mapped netlist with OpenSTA at the slow (SS) and the fast (FF) Liberty, with synth/ipam_logic.sdc
 (the 875 MHz word clock, the two 1.75 GHz clocks of each DQ's 16:8 and 8:16 stages, the ports' budgets, a 5 %
 derate early and late) and no wires. The tables are from `make synth` of the work tree that holds the offset trim's
-line hold, lead-in and restore (rtl/dq_offs_trim.sv, rtl/dq_core.sv; 2026-12-24: yosys 159 s, OpenSTA 10 s a corner,
+line hold, lead-in and restore (rtl/dq_offs_trim.sv, rtl/dq_core.sv; 2026-12-24: yosys 135 s, OpenSTA 11 s a corner,
 on one core); in brackets where they differ, `make synth` of the logic before them (eca0140):
 
 | module (cells per instance, its hierarchy included) | cells | instances | all |
 |---|---|---|---|
-| dq_lane (one DQ's logic, the unit that the flow hardens: dq_core and the two hand-over stages) | 9,094 (8,962) | 8 | 72,752 (71,696) |
-| of it: dq_core (a DQ's word-clock logic: PRBS, checkers, reference, DAC, trim and delay registers, counters, the read register, and below) | 6,649 (6,524) | 8 | 53,192 (52,192) |
+| dq_lane (one DQ's logic, the unit that the flow hardens: dq_core and the two hand-over stages) | 9,106 (8,962) | 8 | 72,848 (71,696) |
+| of it: dq_core (a DQ's word-clock logic: PRBS, checkers, reference, DAC, trim and delay registers, counters, the read register, and below) | 6,661 (6,524) | 8 | 53,288 (52,192) |
 | of dq_core: dq_offs_trim (the slicers' offset trim: four SAR engines, one a phase), dq_word_align, dq_dly_sweep | 1,676 (1,631), 800, 714 | 8, 8, 8 | 25,520 (25,160) |
 | of dq_core: prbs7_selfsync (two a DQ), prbs7_run (four), prbs7_gen | 89, 44, 83 | 16, 32, 8 | 3,496 |
 | of it: dq_rx_des8to16 (the 8:16 stage, its hand-over FIFO and the write's staging register) | 1,564 | 8 | 12,512 |
@@ -26,14 +26,14 @@ on one core); in brackets where they differ, `make synth` of the logic before th
 | zq_cal (the three-point ZQ loop) | 1,713 (1,698) | 1 | 1,713 (1,698) |
 | ipam_seq (the sequencer) | 800 | 1 | 800 |
 | sync2, rst_sync | 14, 7 | 33, 1 | 469 |
-| the whole logic | | | 82,265 (80,547) |
+| the whole logic | | | 82,077 (80,547) |
 
 | Liberty | word clock clk: setup / hold | tx_ck1g75 (8 clocks) | rx_ck1g75 (8 clocks) | resets: recovery / removal |
 |---|---|---|---|---|
-| slow (SS) | +58.8 / +68.6 ps (+61.4 / +68.6) | +170.8 / +63.1 ps | +194.6 / +62.9 ps | -1914.3 / +175.7 ps (unbuffered) |
-| fast (FF) | +541.4 / +31.6 ps (+544.9 / +31.6) | +383.2 / +28.8 ps | +394.9 / +26.4 ps | -266.1 / +83.0 ps (unbuffered) |
+| slow (SS) | +79.4 / +68.6 ps (+61.4 / +68.6) | +170.8 / +63.1 ps | +194.6 / +62.9 ps | -1914.3 / +175.7 ps (unbuffered) |
+| fast (FF) | +539.0 / +31.6 ps (+544.9 / +31.6) | +383.2 / +28.8 ps | +394.9 / +26.4 ps | -266.1 / +83.0 ps (unbuffered) |
 
-The slowest setup paths at the slow corner are within a DQ's word-clock logic (58.8 ps of slack). The synchronised
+The slowest setup paths at the slow corner are within a DQ's word-clock logic (79.4 ps of slack). The synchronised
 word-clock reset reaches every flop of the word domain through one net that synthesis does not buffer: its
 recovery check is printed apart (the flow builds it as a buffered tree, as it does the clocks, and times it with
 the rest below). The aim of about 1,500 cells a DQ and 15,000 in all is not reached: a DQ is about 9,000 cells,
@@ -46,8 +46,8 @@ docs/failures/flow-paths-across-the-die.md): the 8:16 stage's FIFO write is regi
 registered stages (rdata is the register at the addr of two cycles before, docs/registers.md), and each DQ's
 reference bits leave it from flops. The slicers' offset trim (dq_offs_trim, the trim registers and the DAC codes
 saved while it runs) took a DQ from 6,500 cells (63f6916's logic, 60,858 in all) to 8,962; its line hold, lead-in and
-restore (docs/failures/rx_slice-ctle-cal-tied-low.md) to 9,094: each DQ's synthesis maps its own copy of dq_core,
-and the eight copies grew by 59 to 181 cells (dq_core's own logic) and by 42 to 76 (dq_offs_trim). The logic's earlier history: docs/failures/logic-cells-and-timing.md.
+restore and ctle_cal's own output flop (docs/failures/rx_slice-ctle-cal-tied-low.md) to 9,106: each DQ's synthesis maps its own copy of dq_core,
+and the eight copies grew by 51 to 129 cells (dq_core's own logic) and by 42 to 76 (dq_offs_trim). The logic's earlier history: docs/failures/logic-cells-and-timing.md.
 
 ## The logic through the stock flow
 

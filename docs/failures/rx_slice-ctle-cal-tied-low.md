@@ -64,10 +64,16 @@ After the fix (the work tree that became the commit after eca0140, 2026-12-24):
   release): the join brings gr to the data's mean, which lies a few mV from vref's mapping, and gr then relaxes
   through its divider. Without the restore the release at level 2 left -36.5 mV (above). The first delay sweep, which needs
   one open code, runs on that residual; the adaptation after it ends microseconds later.
-- make synth (NDQ = 8): a DQ (dq_lane) 9,094 cells against 8,962, the whole logic 82,265 against 80,547; the
-  slowest setup path at the slow Liberty 58.8 ps of slack against 61.4 (docs/logic.md). The hold written as an if
+- make synth (NDQ = 8): a DQ (dq_lane) 9,106 cells against 8,962, the whole logic 82,077 against 80,547; the
+  slowest setup path at the slow Liberty 79.4 ps of slack against 61.4 (docs/logic.md). The hold written as an if
   ahead of the transmit case gave 9,111 a DQ; as a mask after it (kept) the same logic in a synthesis of dq_core
   alone took 29 cells more than before instead of 147.
+- The stock flow (bench flow in CI's run of 51b011f, a clean clone, 8 cores): the top missed its slow corner after
+  routing, -47.5 ps of setup slack (tns -188.7 ps) on the paths from each DQ's block to its output ctle_cal (the
+  block's clock-to-output 560 ps, against at most 448 for every other output of the block): the trim engine's cal
+  flop drove the DAC registers' change to and from the cal code and the port together, through two buffers to 33
+  loads. ctle_cal now leaves each DQ from a flop of its own, a word after the engine's cal (rtl/dq_core.sv); the
+  lag falls inside the lead-in at the start and after the restore at the end.
 
 Left open: a join strong enough to hold the gates against data would need well under 10 ohm at 7 GHz on the
 in-side gate; the gr relaxation after the release is a property of the reference gate's 1 us divider, which the
