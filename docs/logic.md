@@ -94,7 +94,11 @@ stage:
 | top (ipam_logic, 277.8 x 175.3 um, eight macros) | +65.1 | -106.2 (not judged) / +32.5 | -18.3 (not judged) / +10.1 | +23.8 / +24.0, 0 violations (5,041, 1,211, 873, 21) | +20.7 / +28.2 |
 
 (worst over the slow and the fast corner, 5 % derate; each stage's slack is the flow's own metric, as judged by
-flow/run.py.) The block took 15.0 minutes of wall in that run (its routing 7.1), the top 28.4 (placement
+flow/run.py.) In CI's run of de40dd0 (2026-12-24: the trim's line hold, lead-in and restore, ctle_cal from a flop
+of its own), the block ended at +43.3 / +23.8 ps with 10,104 routed cells and the top at +11.7 / +22.3 ps (its
+placement -147.3, its clock tree -23.6, its routing +24.5 / +24.7 ps, 0 violations), the flow 3389 s of wall; in CI's
+run of 51b011f, before ctle_cal had its own flop, the top's routing ended at -47.5 ps on the eight paths to ctle_cal
+(docs/failures/rx_slice-ctle-cal-tied-low.md). The block took 15.0 minutes of wall in that run (its routing 7.1), the top 28.4 (placement
 5.1, its routing 19.4 minutes) <- 10.6 and 20.5 minutes (the top's detailed router 12.1) in CI's run of 05e2c5b.
 With the lanes and bench mismatch at niceness 5 (CI's run of f19deb8) the flow took 2501 s, its top's routing 21.5
 minutes: no faster, and the niced benches ended after it.

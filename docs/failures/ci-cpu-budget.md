@@ -725,3 +725,19 @@ cores were busier for longer. No lever was applied in this change to take the ad
 stand as before (one trim engine for the eight DQs in the top, about 1,600 cells out of each DQ's block; the held
 levels' run shorter; the held levels at ff on Sparse from the start). On 2 cores CI is further over its 120
 minutes (not run).
+
+## CI's runs of 51b011f and de40dd0 on 8 cores (the offset trim on a held line)
+A clean clone of 51b011f (../shared beside it, an empty HOME, CI=true, nothing else running; 2026-12-24) ended
+**SIGNOFF FAIL** in 3414 s and 427.4 CPU-minutes: the flow's top missed its slow corner after routing (-47.5 ps on
+each DQ's path to ctle_cal; docs/failures/rx_slice-ctle-cal-tied-low.md) and with it the planted fault
+flow_sdc_period_in_ns could catch nothing; every other row was met. A clean clone of de40dd0 (ctle_cal from a flop of
+its own; started 10:21 on 2026-12-24) ended **SIGNOFF OPEN** (the project's row ctle_dc_rlm pending), exit 0, in
+**3606 s (60.1 minutes) and 426.6 CPU-minutes**: make check 823 tests, the spec check 34 of 35 items in 3390 s,
+the faults 5 of 5 in 109 s. Against CI's run of 8c47ef0: the flow 12067 CPU s and 3389 s of wall (its top's routing
+1828 s) against 12906 and 3601, still the longest path; the lane transients 1271 / 1779 / 1429 CPU s at tt / ss / ff
+against 1346 / 1745 / 1387. What the change adds: bench rx_slice_cal, one transient a corner of about 10 to 13 CPU s
+alone (benches/make_rx_slice_cal.py: source stepping first halved its operating point), the four rows at every
+corner; the trim's lead-in and restore (192 words more a training, on the model in Icarus: the logic bench took 113
+CPU s against 115 beside it); in the flow the block routed 10,104 cells (u_core 6,890) against 10,127 (6,917) in CI's
+run of 3daed09 (make synth gives 144 more: docs/logic.md). No lever was applied to take these back;
+CI's wall and CPU both came out lower than in 8c47ef0's run, which is the host's spread, not a saving.

@@ -75,6 +75,11 @@ After the fix (the work tree that became the commit after eca0140, 2026-12-24):
   loads. ctle_cal now leaves each DQ from a flop of its own, a word after the engine's cal (rtl/dq_core.sv); the
   lag falls inside the lead-in at the start and after the restore at the end.
 
+CI's run of de40dd0 (a clean clone, 8 cores, 2026-12-24; transistors for the lane and rx_slice_cal, the logic on the
+model for the training): SIGNOFF OPEN with only the project's row ctle_dc_rlm pending; bench rx_slice_cal's figures
+as above at every corner; the training passed at every corner with trim codes 31 at tt and ss and 30 at ff; the lane
+at those codes 0 symbol errors in 128 / 267 / 128 symbols at tt / ss / ff (528 / 800 / 528 bits simulated).
+
 Left open: a join strong enough to hold the gates against data would need well under 10 ohm at 7 GHz on the
 in-side gate; the gr relaxation after the release is a property of the reference gate's 1 us divider, which the
 CTLE's supply rejection relies on (cells/rx_ctle.sp).
