@@ -5,7 +5,7 @@ What it holds: the transistor receiver slice (lane/rx_slice.sp: rx_term, the vre
 rx_refdac, the twelve rx_slicer, rx_demux1to2 and the logic's input replicas) as the logic sets it while its offset
 trim runs (rtl/dq_offs_trim.sv, rtl/dq_core.sv): every DAC at the cal code CAL_CODE, every slicer at the trim's
 start code TRIM_START, rx_slice's port cal (rx_ctle's) driven as the logic's ctle_cal, low until T_CAL and then
-high, through 1 kohm with a 15 ps edge. The line: while the trim's lead-in and search run, the transmitter sends
+high, through 1 kohm with a 15 ps edge. The line: while the trim's run-in and search run, the transmitter sends
 HOLD_WORD, every symbol level HOLD_LEVEL (rtl/dq_core.sv); the bench holds channel_dq's near end at the Thevenin
 voltage HOLD_LEVEL vdd / 3 behind 50 ohm (the driver's impedance after ZQ), from the start (the logic's own line
 goes steady a few words after cal rises, the words in flight through its serialisers).
@@ -49,7 +49,7 @@ SCRIPT = f"benches/make_{NAME}.py"
 CAL_CODE = 64          # rtl/dq_core.sv CAL_CODE: every DAC while the trim runs (half a step above a zero reference)
 TRIM_START = 32        # rtl/dq_offs_trim.sv RST_CODE: the slicers' trim codes before the search (zero trim)
 TERM_TRIM = 8          # rx_term's untrimmed design code (docs/interfaces.md, RX)
-HOLD_LEVEL = 1         # rtl/dq_core.sv HOLD_WORD: the level of every symbol while the trim's lead-in and search run
+HOLD_LEVEL = 1         # rtl/dq_core.sv HOLD_WORD: the level of every symbol while the trim's run-in and search run
 LEAD_WORDS = 64        # rtl/dq_offs_trim.sv LEAD_WORDS
 SETTLE_WORDS = 8       # rtl/ipam_logic.sv: TRM_CFG's reset value, settle
 WIN_WORDS = 16         # and win
@@ -115,7 +115,7 @@ def deck():
          "* demultiplexer's reset high (as at the lane's start); every supply port on vsup. The 20 uA reference",
          "* current is pulled out of ibias (a current source with 10 Mohm across it).",
          f"* The line: the near end of channel_dq at {HOLD_LEVEL} vdd / 3 behind 50 ohm (the driver's impedance after",
-         f"* ZQ): level {HOLD_LEVEL}, which the logic sends while the trim's lead-in and search run (rtl/dq_core.sv",
+         f"* ZQ): level {HOLD_LEVEL}, which the logic sends while the trim's run-in and search run (rtl/dq_core.sv",
          "* HOLD_WORD); the far end, the pad, at about that level.",
          "* rx_slice's port cal: the logic's ctle_cal, the source vcal through 1 kohm, low at the operating point and",
          f"* rising at {T_CAL * 1e12:g} ps in {RAMP * 1e12:g} ps, as the trim starts. A word is {T_WORD * 1e9:.6g} ns.",

@@ -126,7 +126,7 @@ module dq_core #(
     else     reg_rdata <= rd_mux;
 
   // ---- transmit ----
-  // While the offset trim's lead-in and search run (trm_hold, from dq_offs_trim), the DQ sends HOLD_WORD, every
+  // While the offset trim's run-in and search run (trm_hold, from dq_offs_trim), the DQ sends HOLD_WORD, every
   // symbol level 1, so that the line is steady while rx_ctle's cal joins its gates: the join holds them together
   // only against what changes slowly (rtl/dq_offs_trim.sv).
   localparam logic [31:0] HOLD_WORD = 32'hAAAAAAAA;   // symbol m: bit 2m (msb) 0, bit 2m+1 (lsb) 1: level 1
@@ -271,7 +271,7 @@ module dq_core #(
   // DAC registers' change to and from CAL_CODE: with the engine's flop driving those registers and the port, the
   // port's clock-to-output in the routed block was 560 ps against at most 448 for every other output, and the top
   // missed its slow corner by 47.5 ps on it (docs/failures/rx_slice-ctle-cal-tied-low.md). The word's lag falls in
-  // the trim's lead-in at its start and after its restore at its end.
+  // the trim's run-in at its start and after its restore at its end.
   dq_offs_trim u_trm (.clk(clk), .rst(rst), .start(trm_start), .raw(raw), .raw_valid(raw_valid),
                       .settle(trm_settle), .win(trm_win), .wr_en(trm_we), .wr_p(trm_wp),
                       .wr_code(trm_wd), .trim(trim_code), .cal(trm_cal), .hold(trm_hold), .done(trm_done),

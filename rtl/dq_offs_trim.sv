@@ -9,14 +9,15 @@
 // out `hold`, and dq_core sends the steady word HOLD_WORD (every symbol level 1) in place of PRBS7: the slicers
 // then see the CTLE's own offset (benches/rx_slice_cal.sp, at every corner).
 // Timing of a training (words counted on raw_valid):
-//   lead-in  LEAD_WORDS words, cal and hold high: the join pulls the reference gate from its own value to the
+//   run-in   LEAD_WORDS words, cal and hold high: the join pulls the reference gate from its own value to the
 //            in-side gate's at the held level; the slicers' input settles from the CTLE's output at that level to
 //            the offset within 0.4 mV at ss (64 words after cal rises, benches/rx_slice_cal.sp's first window);
 //   search   the twelve codes, as below, cal and hold high;
 //   restore  REST_WORDS words, cal high, hold low: the line carries PRBS7 again and the join brings the reference
-//            gate back from the held level to the data's mean with its time constant (about 30 ns at tt, 40 at ss)
-//            instead of its own divider's (about 1 us: 35 to 50 mV off after a release from the held level,
-//            decaying over microseconds into the delay sweep and the adaptation that follow); then cal falls.
+//            gate back from the held level to the data's mean with its time constant (about 24 ns at tt, 32 at ss,
+//            from the run-in's settling) instead of its own divider's (about 1 us: a release straight from the held
+//            level would leave the CTLE's output 32 to 51 mV off at the corners, decaying over microseconds into
+//            the delay sweep and the adaptation that follow); then cal falls.
 // Slicer i = 3p + t decides raw[3m + t] for the symbols m of a word with m % 4 == p: four decisions a word.
 // Search: successive approximation, most significant bit first, threshold by threshold (t = 0, 1, 2), each on its
 // four slicers (phases 0..3) at once, so that four counters serve the twelve slicers. Bit b of a code is set on top
@@ -47,7 +48,7 @@ module dq_offs_trim (
   input  logic [23:0] wr_code,      // [5:0] low, [13:8] mid, [21:16] high
   output logic [71:0] trim,         // slicer i = 3p + t at [6i+5:6i]
   output logic        cal,          // the engine runs (a flop): rx_ctle's inputs joined, the DACs at CAL_CODE
-  output logic        hold,         // lead-in and search (a flop): the transmitter sends HOLD_WORD
+  output logic        hold,         // run-in and search (a flop): the transmitter sends HOLD_WORD
   output logic        done,         // level: the last training ended (until the next start)
   output logic        sat           // the last training left a code at 0 or 63
 );

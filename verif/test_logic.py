@@ -270,7 +270,7 @@ async def zq_beyond_range(dut):
 
 
 TRIM_STEP_V = 2.7e-3
-# the trim at quick_config's settle 8 and win 16 (rtl/dq_offs_trim.sv): lead-in, search, restore
+# the trim at quick_config's settle 8 and win 16 (rtl/dq_offs_trim.sv): run-in, search, restore
 TRIM_LEAD, TRIM_REST = 64, 128
 TRIM_WORDS = TRIM_LEAD + 3 * 6 * (8 + 16) + TRIM_REST
 TX_LAG_WORDS = 8      # words from the logic's word to the symbols that the bench reads (the 16:8 stage), at most
@@ -278,7 +278,7 @@ TX_LAG_WORDS = 8      # words from the logic's word to the symbols that the benc
 
 def trim_line(b):
     """What DQ 0 sent while its ctle_cal was high (the bench's per-word record): the number of words that cal was
-    high; whether every symbol was level 1 from TX_LAG_WORDS words after cal rose to the search's end (the lead-in and
+    high; whether every symbol was level 1 from TX_LAG_WORDS words after cal rose to the search's end (the run-in and
     the search: the line held); whether the restore's words, from TX_LAG_WORDS after the search's end to cal's fall,
     carried more than one level (the line carrying data again before cal falls)."""
     cal = np.asarray(b.cal_words)
@@ -299,7 +299,7 @@ def trim_line(b):
 async def offset_trim(dut):
     """The trim leaves every slicer's threshold (offset, CTLE offset in cal, DAC at the cal code) within a step and a
     half of its input, on every DQ, with offsets of 20 mV sigma; the DAC registers are given back unchanged; ctle_cal
-    is high for the lead-in, the search and the restore (624 words), the line at level 1 through the first two and
+    is high for the run-in, the search and the restore (624 words), the line at level 1 through the first two and
     carrying data again through the restore (what DQ 0 sent, word by word)."""
     off = np.random.default_rng(17).normal(0.0, 0.020, (4, 3))
     cal_in = 1.5e-3
@@ -327,7 +327,7 @@ async def offset_trim(dut):
           f"{st['words']} words; worst residual {worst * 1e3:.2f} mV over {NDQ} DQs x 12 slicers (limit 1.5 steps, "
           f"{1.5 * TRIM_STEP_V * 1e3:.2f} mV); DQ0 codes {dq0.tolist()} against the nearest {want.astype(int).tolist()}; "
           f"DAC registers {'kept' if res['dq'][0]['dac'] == before else 'changed'}; ctle_cal high {line['cal_words']} "
-          f"words (want {TRIM_WORDS}), the line at level 1 through the lead-in and search {line['held_ok']}, "
+          f"words (want {TRIM_WORDS}), the line at level 1 through the run-in and search {line['held_ok']}, "
           f"data on it through the restore {line['restore_has_data']}",
           offsets_mv=(off * 1e3).round(2).tolist(), cal_input_mv=cal_in * 1e3, step_mv=TRIM_STEP_V * 1e3,
           codes_dq0=dq0.tolist(), nearest_dq0=want.astype(int).tolist(),

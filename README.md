@@ -56,7 +56,7 @@ The last four rows are the project's own. (1) After 128 symbols of each run's ow
 bits simulated), at tt and ff 33 (528 bits). (2) With the slice's own noise at a decision (below): 0.161 / 0 /
 0.316 UI at tt / ss / ff. (3) DAC step included; 240 slicers, 20 seeds. (4) 20 seeds of the comparator's mismatch.
 (5) rx_slice with ctle_cal rising as the trim starts, every DAC at the cal code, the line held at level 1 as the
-logic holds it while it trims (docs/training.md, "The offset trim's line and its lead-in and restore").
+logic holds it while it trims (docs/training.md, "The offset trim's line and its run-in and restore").
 The model against the lane line by line: docs/model.md, sections "Results: the model against the lane" (CI's runs
 of 8c47ef0 and of 3daed09).
 
@@ -74,10 +74,6 @@ Codes that the logic found on each corner's model in the same run (none picked b
 | tt_0p70V_25C | 18 19 18 21 23 | 9 | 31 | 28 / 62 / 95 (others within one code) | 27 |
 | ss_0p665V_100C | 26 24 27 27 24 | 13 | 31 | 29 / 64 / 98 (others within one code) | 45 |
 | ff_0p735V_0C | 13 13 15 16 16 | 3 | 30 | 34 / 64 / 94 (others within one code) | 44 |
-
-Against CI's run of 8c47ef0, training with the trim on a held line (docs/training.md) moved the delay code at ss by
-one (46 before) and left every slicer at tt on trim code 31 (phase 0's mid at 30 before); the lane's worst sub-eye at
-ss rose from 46.1 to 48.5 mV, and the model's height error there from 7.7 to 9.1 %.
 
 ![CTLE output eye at typical](docs/eye-typical.png)
 ![training trace](docs/training.png)

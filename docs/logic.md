@@ -11,7 +11,7 @@ speed) onto the kit's RVT cells from the slow Liberty (the flow's WC_NLDM_LIB_FI
 and times the mapped netlist with OpenSTA at the slow (SS) and the fast (FF) Liberty, with synth/ipam_logic.sdc
 (the 875 MHz word clock, the two 1.75 GHz clocks of each DQ's 16:8 and 8:16 stages, the ports' budgets, a 5 %
 derate early and late) and no wires. The tables are from `make synth` of the work tree that holds the offset trim's
-line hold, lead-in and restore (rtl/dq_offs_trim.sv, rtl/dq_core.sv; 2026-12-24: yosys 135 s, OpenSTA 11 s a corner,
+line hold, run-in and restore (rtl/dq_offs_trim.sv, rtl/dq_core.sv; 2026-12-24: yosys 135 s, OpenSTA 11 s a corner,
 on one core); in brackets where they differ, `make synth` of the logic before them (eca0140):
 
 | module (cells per instance, its hierarchy included) | cells | instances | all |
@@ -45,7 +45,7 @@ that a wire across the die or the block broke (docs/failures/flow-rx-fifo-write-
 docs/failures/flow-paths-across-the-die.md): the 8:16 stage's FIFO write is registered, the register read is two
 registered stages (rdata is the register at the addr of two cycles before, docs/registers.md), and each DQ's
 reference bits leave it from flops. The slicers' offset trim (dq_offs_trim, the trim registers and the DAC codes
-saved while it runs) took a DQ from 6,500 cells (63f6916's logic, 60,858 in all) to 8,962; its line hold, lead-in and
+saved while it runs) took a DQ from 6,500 cells (63f6916's logic, 60,858 in all) to 8,962; its line hold, run-in and
 restore and ctle_cal's own output flop (docs/failures/rx_slice-ctle-cal-tied-low.md) to 9,106: each DQ's synthesis maps its own copy of dq_core,
 and the eight copies grew by 51 to 129 cells (dq_core's own logic) and by 42 to 76 (dq_offs_trim). The logic's earlier history: docs/failures/logic-cells-and-timing.md.
 
@@ -94,7 +94,7 @@ stage:
 | top (ipam_logic, 277.8 x 175.3 um, eight macros) | +65.1 | -106.2 (not judged) / +32.5 | -18.3 (not judged) / +10.1 | +23.8 / +24.0, 0 violations (5,041, 1,211, 873, 21) | +20.7 / +28.2 |
 
 (worst over the slow and the fast corner, 5 % derate; each stage's slack is the flow's own metric, as judged by
-flow/run.py.) In CI's run of de40dd0 (2026-12-24: the trim's line hold, lead-in and restore, ctle_cal from a flop
+flow/run.py.) In CI's run of de40dd0 (2026-12-24: the trim's line hold, run-in and restore, ctle_cal from a flop
 of its own), the block ended at +43.3 / +23.8 ps with 10,104 routed cells and the top at +11.7 / +22.3 ps (its
 placement -147.3, its clock tree -23.6, its routing +24.5 / +24.7 ps, 0 violations), the flow 3389 s of wall; in CI's
 run of 51b011f, before ctle_cal had its own flop, the top's routing ended at -47.5 ps on the eight paths to ctle_cal

@@ -23,7 +23,7 @@ Reset values are given in brackets. Time-outs and counts are in word-clock cycle
 | 0x09 | THR_CFG | rw | [7:0] lock words: error-free msb words before the PRBS reference locks (>= 1) [16]; [14:8] k: votes an integrator step (1..127) [4]; [27:16] words a tracking phase (>= 128) [512]: the engine serves one DQ's three thresholds in turn, each on its four phases at once, a tracking phase for the lower level and one for the upper, so the step takes NDQ x 3 x 2 x this many words after the locks |
 | 0x0A | DLY_CFG | rw | [7:0] words to settle after each code change [8]; [15:8] words counted a code (>= 1) [32]; [21:16] narrowest window accepted by the sweep whose code is kept (>= 1) [4 codes, about 8 ps at ss]; the first sweep, ahead of threshold adaptation, only needs an open code and accepts one |
 | 0x0B | MIS_CFG | rw | [7:0] consecutive words in which the marker must sit at the same offset (>= 1) [4] |
-| 0x0C | TRM_CFG | rw | [7:0] words to settle after each trial code of the offset trim (>= 1) [8]; [13:8] words counted a bit (>= 1; four decisions a word a slicer) [16]: the trim takes 64 + 3 x 6 x (settle + count) + 128 words (a lead-in, the search a threshold at a time with its four phases at once, a restore), every DQ at once (rtl/dq_offs_trim.sv) |
+| 0x0C | TRM_CFG | rw | [7:0] words to settle after each trial code of the offset trim (>= 1) [8]; [13:8] words counted a bit (>= 1; four decisions a word a slicer) [16]: the trim takes 64 + 3 x 6 x (settle + count) + 128 words (a run-in, the search a threshold at a time with its four phases at once, a restore), every DQ at once (rtl/dq_offs_trim.sv) |
 | 0x0D | TO_TRM | rw | [23:0] time-out of the offset trim [1024] |
 | 0x10 | DRV_CODE | ro | [24:0] driver codes in use (`drv_code`): [4:0] cmu0, [9:5] cmu1, [14:10] cmu2, [19:15] cmd0, [24:20] cmd1 [18 18 18 20 20, the driver's typical codes (cells/tx_driver.sp), until calibrated]; after a failed calibration see ZQ failure below |
 | 0x11 | TERM_TRIM | ro | [4:0] termination trim in use (`term_trim`) [8] |
@@ -59,7 +59,7 @@ DQ d (0..NDQ-1) at base 0x40 + 0x10 d (DQ 0 at 0x40, DQ 7 at 0xB0); offsets:
 | 4 | mission entry: word alignment running (the transmitters send the marker word) |
 | 5 | mission mode: training passed; the transmitters send `tx_word` (or PRBS7, CTRL[3]) and `rx_word` carries the recovered words |
 | 6 | failed (fail step and fail code say where and why) |
-| 7 | the slicers' offset trim running (rx_ctle's cal, rx_slice's port cal, high on every DQ; every DAC at code 64; the transmitters send the steady word 0xAAAAAAAA, every symbol level 1, through the lead-in and the search, and PRBS7 again through the restore before cal falls) |
+| 7 | the slicers' offset trim running (rx_ctle's cal, rx_slice's port cal, high on every DQ; every DAC at code 64; the transmitters send the steady word 0xAAAAAAAA, every symbol level 1, through the run-in and the search, and PRBS7 again through the restore before cal falls) |
 
 | fail step (STATUS[7:4]) | fail code (STATUS[11:8]) |
 |---|---|
@@ -81,7 +81,7 @@ word clock behind the sequencer.
 - `dac_code[84 d + 7 (3 p + t) +: 7]`: DQ d, phase p, threshold t (0 low, 1 mid, 2 high) (every register holds
   code 64 while the offset trim runs, and its own code again after it); `trim_code[72 d + 6 (3 p + t) +: 6]`: the same
   slicer's offset trim (tr0..tr5); `ctle_cal[d]`: DQ d's rx_ctle cal (rx_slice's port cal), high while the trim runs
-  (its lead-in, search and restore), low otherwise;
+  (its run-in, search and restore), low otherwise;
   `dly_code[6 d +: 6]`.
 - `tx_d[16 d +: 16]` = DQ d's tx_ser2to1 d0..d15 (changed after each falling edge of that DQ's `tx_ck1g75`);
   `rx_q[24 d +: 24]` = DQ d's rx_demux1to2 q0..q23 (sampled on the rising edge of its `rx_ck1g75`).

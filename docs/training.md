@@ -55,12 +55,12 @@ The training's length (the logic bench's mission_mode case, which prints it step
 registers' reset values the adaptation is 8 x 3 x 2 x 512 = 24576 words after the locks (28.1 us at 875 MHz)
 against a time-out of 32768, each delay sweep 64 x (8 + 32) = 2560 against 4096, the ZQ step its comparisons x 14
 cycles against 16384 (about 4230 at 50 ohm on the bench's model), mission entry at most 80 against 256. The offset trim takes 64 + 3 x 6 x (8 + 16) + 128 = 624 words against 1024
-(its lead-in, search and restore: the section below). The
+(its run-in, search and restore: the section below). The
 benches' training on the model uses shorter registers (verif/logic_bench.py quick_config: 128 words a tracking
 phase with k = 4, 10 settling and 16 counted words a delay code): on eight DQs about 6200 words of adaptation and
 1668 a sweep.
 
-## The offset trim's line and its lead-in and restore
+## The offset trim's line and its run-in and restore
 
 rx_ctle's cal joins its two attenuated gates through about 5 kohm into the reference gate's 1 pF. That holds the
 gates together against what changes slowly, not against data: the data reach the in-side gate through its
@@ -68,12 +68,12 @@ attenuator's 79 fF (about 290 ohm at 7 GHz), so on a line that carries PRBS7 the
 data almost as with cal low (68 against 73 mV rms at tt, a design-work run of rx_term, rx_ctle and channel_dq;
 docs/failures/rx_slice-ctle-cal-tied-low.md), and a successive approximation on it ends anywhere inside the middle
 eye. So the logic holds the line while it trims (rtl/dq_offs_trim.sv, rtl/dq_core.sv HOLD_WORD): every DQ sends
-level 1 through the trim's lead-in and search. With the line steady the join pulls the reference gate to the
+level 1 through the trim's run-in and search. With the line steady the join pulls the reference gate to the
 in-side gate's value at level 1 (32 to 51 mV from its own at the corners: line_level_mv of bench rx_slice_cal), and
 the slicers' input settles to the CTLE's own offset with a time constant of about 17 to 32 ns (ff to ss): after
-the lead-in of 64 words it is within 0.4 mV of zero over the first trial's window and at the search's end
+the run-in of 64 words it is within 0.4 mV of zero over the first trial's window and at the search's end
 (transistors, bench rx_slice_cal of the work tree, 2026-12-24: cal_first_window_mv -0.22 / -0.37 / -0.13 mV,
-cal_input_mv -0.08 / -0.05 / -0.09 mV at tt / ss / ff; rows at every corner, +-1 mV; without the lead-in the first
+cal_input_mv -0.08 / -0.05 / -0.09 mV at tt / ss / ff; rows at every corner, +-1 mV; without the run-in the first
 trial's settling words began 2.1 to 2.5 mV off, about a trim step). After the search the restore sends PRBS7 again for 128 words with cal still high, so that the
 join, not the reference gate's own 1 us divider, brings that gate back to the data's mean before cal falls.
 

@@ -737,7 +737,7 @@ the faults 5 of 5 in 109 s. Against CI's run of 8c47ef0: the flow 12067 CPU s an
 1828 s) against 12906 and 3601, still the longest path; the lane transients 1271 / 1779 / 1429 CPU s at tt / ss / ff
 against 1346 / 1745 / 1387. What the change adds: bench rx_slice_cal, one transient a corner of about 10 to 13 CPU s
 alone (benches/make_rx_slice_cal.py: source stepping first halved its operating point), the four rows at every
-corner; the trim's lead-in and restore (192 words more a training, on the model in Icarus: the logic bench took 113
+corner; the trim's run-in and restore (192 words more a training, on the model in Icarus: the logic bench took 113
 CPU s against 115 beside it); in the flow the block routed 10,104 cells (u_core 6,890) against 10,127 (6,917) in CI's
 run of 3daed09 (make synth gives 144 more: docs/logic.md). No lever was applied to take these back;
 CI's wall and CPU both came out lower than in 8c47ef0's run, which is the host's spread, not a saving.

@@ -40,14 +40,14 @@
   ctle_cal[d] of that DQ drives; the lane's deck and the held levels' deck (blocks/sampled_levels.py) tie it low, as
   in mission mode (the circuit that they simulate is the one before: cal was on vss = 0 V there).
 - The logic holds the line while it trims (rtl/dq_offs_trim.sv, rtl/dq_core.sv): every DQ sends HOLD_WORD
-  (0xAAAAAAAA, every symbol level 1) through a lead-in of 64 words with cal high and the whole search, then PRBS7
+  (0xAAAAAAAA, every symbol level 1) through a run-in of 64 words with cal high and the whole search, then PRBS7
   again through a restore of 128 words with cal still high, and only then does cal fall. The trim takes 624 words
   at the registers' reset values (432 before), against its time-out of 1024.
 - The logic bench's model gives the slicers the CTLE's own offset only while cal is high on a steady line (the
   symbols of the block and its history all one level), and the data as with cal low otherwise
   (verif/logic_bench.py).
 - Bench rx_slice_cal, now with a transient from the operating point with cal low as the trim starts, and four of
-  the project's rows at every corner: the slicers' input over the first trial's window after the lead-in
+  the project's rows at every corner: the slicers' input over the first trial's window after the run-in
   (cal_first_window_mv) and at the search's end (cal_input_mv), each within +-1 mV.
 
 After the fix (the work tree that became the commit after eca0140, 2026-12-24):
@@ -58,7 +58,7 @@ After the fix (the work tree that became the commit after eca0140, 2026-12-24):
   words (3.05 mV in 452 words before). The same bench with the new model and the logic as it was: offset_trim
   failed (worst residual 26.89 mV), so did offset_trim_beyond_range (fail 0, the slicer beyond the range at code 1)
   and mission_mode (fail step 3, code 2), as in the run above.
-- The restore, in the design-work deck above with the logic's timing (lead-in and search at level 1, then the
+- The restore, in the design-work deck above with the logic's timing (run-in and search at level 1, then the
   restore), against the same deck without any trim: the CTLE's output over a PRBS7 period sat +5.91 mV off at the
   release and +1.26 mV off 1 us later at tt, -1.79 and -2.20 mV at ss (the largest, -4.40 mV, 0.1 us after the
   release): the join brings gr to the data's mean, which lies a few mV from vref's mapping, and gr then relaxes
@@ -73,12 +73,15 @@ After the fix (the work tree that became the commit after eca0140, 2026-12-24):
   block's clock-to-output 560 ps, against at most 448 for every other output of the block): the trim engine's cal
   flop drove the DAC registers' change to and from the cal code and the port together, through two buffers to 33
   loads. ctle_cal now leaves each DQ from a flop of its own, a word after the engine's cal (rtl/dq_core.sv); the
-  lag falls inside the lead-in at the start and after the restore at the end.
+  lag falls inside the run-in at the start and after the restore at the end.
 
 CI's run of de40dd0 (a clean clone, 8 cores, 2026-12-24; transistors for the lane and rx_slice_cal, the logic on the
 model for the training): SIGNOFF OPEN with only the project's row ctle_dc_rlm pending; bench rx_slice_cal's figures
 as above at every corner; the training passed at every corner with trim codes 31 at tt and ss and 30 at ff; the lane
 at those codes 0 symbol errors in 128 / 267 / 128 symbols at tt / ss / ff (528 / 800 / 528 bits simulated).
+Against CI's run of 8c47ef0 the training moved the delay code at ss by one (45, against 46) and left every slicer at
+tt on trim code 31 (phase 0's mid at 30 before); the lane's worst sub-eye at ss rose from 46.1 to 48.5 mV, and the
+model's height error there from 7.7 to 9.1 %.
 
 Left open: a join strong enough to hold the gates against data would need well under 10 ohm at 7 GHz on the
 in-side gate; the gr relaxation after the release is a property of the reference gate's 1 us divider, which the
