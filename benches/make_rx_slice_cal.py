@@ -121,10 +121,10 @@ def deck():
          f"* rising at {T_CAL * 1e12:g} ps in {RAMP * 1e12:g} ps, as the trim starts. A word is {T_WORD * 1e9:.6g} ns.",
          "* line_level_mv: outp - outn at the operating point (cal low); cal_first_window_mv: the value of outp - outn",
          f"* of the largest magnitude from {LEAD_WORDS} to {LEAD_WORDS + SETTLE_WORDS + WIN_WORDS} words after cal is "
-         f"high (the first trial's",
-         "* settling and counted words); cal_input_mv, cal_gate_diff_mv: outp - outn and rx_ctle's gi - gr at the",
-         f"* search's end, {LEAD_WORDS + 18 * (SETTLE_WORDS + WIN_WORDS)} words after cal is high. The rows hold "
-         f"the first two within +-{CAL_LIMIT_MV:g} mV.",
+         "high (the first trial's settling",
+         "* and counted words); cal_input_mv, cal_gate_diff_mv: outp - outn and rx_ctle's gi - gr at the search's end,",
+         f"* {LEAD_WORDS + 18 * (SETTLE_WORDS + WIN_WORDS)} words after cal is high. The rows hold cal_first_window_mv "
+         f"and cal_input_mv within +-{CAL_LIMIT_MV:g} mV.",
          ".include lane/rx_slice.sp",
          ".include channel/channel.sp",
          "Vsup vsup 0 {vdd}",
